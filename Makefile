@@ -1,0 +1,36 @@
+# fractionswing: `make cells` builds every cell, `make test` checks them.
+PY      ?= python3.11
+VENV    := .venv
+BIN     := $(VENV)/bin
+STAMP   := $(VENV)/.installed
+JOBS    ?= $(shell nproc)
+TOOLS   := magic netgen klayout ngspice xschem openroad
+
+.PHONY: cells test tools bench drc clean
+
+$(STAMP): requirements.txt pyproject.toml
+	@command -v $(PY) >/dev/null || { echo "error: $(PY) not found (need Python 3.11)"; exit 1; }
+	$(PY) -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -r requirements.txt
+	$(BIN)/pip install -q --no-deps -e .
+	touch $@
+
+tools:
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "error: required tool '$$t' not found on PATH"; exit 1; }; done
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT/sky130A not found"; exit 1; }
+
+cells: $(STAMP) tools
+	$(BIN)/fractionswing cells -j $(JOBS)
+
+drc: cells
+	$(BIN)/fractionswing drc -j $(JOBS)
+
+test: cells
+	$(BIN)/pytest -q -n0 2>/dev/null || $(BIN)/pytest -q
+
+bench: cells
+	$(BIN)/python bench/bench_cells.py
+
+clean:
+	rm -rf build
