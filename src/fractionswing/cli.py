@@ -1,0 +1,57 @@
+"""The `fractionswing` command. Each sub-command imports its flow lazily so that
+one missing tool does not break the others."""
+import sys
+import click
+
+from .errors import FsError
+
+
+@click.group()
+def cli():
+    """Double-height DSL standard cells for SKY130."""
+
+
+@cli.command()
+@click.option("-j", "--jobs", default=0, help="parallel jobs (default: all cores)")
+@click.argument("cells", nargs=-1)
+def cells(jobs, cells):
+    """Build every cell (or CELLS): GDS, then .mag through Magic."""
+    from .flows import build
+    build.build_many(cells or None, jobs=jobs or None)
+
+
+@cli.command()
+@click.argument("cell")
+def build(cell):
+    """Build one cell's views under build/."""
+    from .flows import build as b
+    b.build_many([cell], jobs=1)
+
+
+@cli.command()
+@click.argument("cells", nargs=-1)
+def audit(cells):
+    """List every node held by a single contact or via; non-zero exit if any."""
+    from .flows import audit as a
+    sys.exit(a.main(list(cells)))
+
+
+@cli.command(context_settings={"ignore_unknown_options": True, "allow_extra_args": True})
+@click.pass_context
+def vref(ctx):
+    """VREF sweep and static-current law (see `fractionswing vref --help`)."""
+    from .design import vref as v
+    sys.exit(v.main(ctx.args))
+
+
+def main():
+    try:
+        cli.main(standalone_mode=False)
+    except FsError as e:
+        click.echo(f"error: {e}", err=True)
+        sys.exit(2)
+    except click.exceptions.Abort:
+        sys.exit(130)
+    except click.ClickException as e:
+        e.show()
+        sys.exit(e.exit_code)
