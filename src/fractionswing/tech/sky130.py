@@ -1,0 +1,47 @@
+"""sky130A facts used by the generators: GDS layer map (the kit's numbers and names),
+design rules we build against, and the double-height template's fixed geometry.
+
+All lengths are integer nanometres so that every coordinate lands on the 5 nm
+manufacturing grid exactly.
+"""
+
+# (layer, datatype) as in $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon1": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvtp": (78, 44),
+    "areaid.sc": (81, 4), "prBoundary": (235, 4),
+}
+PIN_DATATYPE = 16      # li1.pin 67/16, met1.pin 68/16, met2.pin 69/16
+LABEL_DATATYPE = 5     # li1.label 67/5 ...
+PIN_LAYERS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16)}
+LABEL_LAYERS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "nwell": (64, 5),
+                "pwell": (64, 59)}
+
+# Minimum rules (nm) from the sky130 periphery rules; generators add GRID on top
+# where they choose a spacing ("one grid step above the minimum").
+GRID = 5
+RULE = {
+    "poly.width": 150, "poly.space": 210, "poly.endcap": 130, "poly.diff_space": 75,
+    "diff.space": 270, "diff.overhang_gate": 250,
+    "licon.size": 170, "licon.space": 170, "licon.diff_encl": 40, "licon.diff_encl_1d": 60,
+    "licon.poly_encl": 50, "licon.poly_encl_1d": 80, "licon.gate_space": 55,
+    "licon.poly_to_diff": 190, "npc.licon_encl": 100, "npc.diff_licon_space": 90,
+    "li.width": 170, "li.space": 170, "li.licon_encl_1d": 80,
+    "mcon.size": 170, "mcon.space": 190, "m1.mcon_encl": 30, "m1.mcon_encl_1d": 60,
+    "m1.width": 140, "m1.space": 140,
+    "via.size": 150, "via.space": 170, "m1.via_encl": 55, "m1.via_encl_1d": 85,
+    "m2.via_encl": 55, "m2.via_encl_1d": 85, "m2.width": 140, "m2.space": 140,
+    "nwell.diff_encl": 180, "nwell.ndiff_space": 340, "sdm.diff_encl": 125,
+}
+
+# The hd placement and track grids (tracks.info of sky130_fd_sc_hd).
+SITE_W = 460                 # our SITE is 0.46 x 5.44, two hd rows, lower one R0
+CELL_H = 5440
+HALF_H = 2720
+LI_TRACK_X0, LI_TRACK_PX = 230, 460
+LI_TRACK_Y0, LI_TRACK_PY = 170, 340
+
+MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8",
+          "p_hvt": "sky130_fd_pr__pfet_01v8_hvt"}
