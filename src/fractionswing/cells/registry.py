@@ -1,0 +1,39 @@
+"""The cell list. Each cell module describes its function, pins and the column plan
+once; every view is generated from that description plus the drawn layout."""
+from importlib import import_module
+from pathlib import Path
+
+import yaml
+
+from ..errors import FsError
+
+CELL_MODULES = ["dsl_buf_x1", "dsl_xor2_x1", "dsl_term", "ls_c2d_x1", "ls_d2c_x1"]
+SIZES_FILE = Path(__file__).with_name("sizes.yaml")
+
+
+def names():
+    return list(CELL_MODULES)
+
+
+def get(name):
+    if name not in CELL_MODULES:
+        raise FsError(f"unknown cell '{name}'; known cells: {', '.join(CELL_MODULES)}")
+    return import_module(f"{__package__}.{name}")
+
+
+def sizes():
+    """Device sizes in integer nm, keyed as in sizes.yaml."""
+    raw = yaml.safe_load(SIZES_FILE.read_text())
+    out = {}
+    for key, v in raw.items():
+        if isinstance(v, dict) and "w" in v:
+            out[key] = {"model": v["model"], "w": int(round(v["w"] * 1000)),
+                        "l": int(round(v["l"] * 1000)), "nf": int(v.get("nf", 1))}
+        else:
+            out[key] = v
+    return out
+
+
+def draw(name):
+    mod = get(name)
+    return mod.draw(sizes())

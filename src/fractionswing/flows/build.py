@@ -1,0 +1,91 @@
+"""`make cells` / `fractionswing build`: Python -> GDS (gdstk) -> .mag (Magic).
+
+Each view is written under a temporary name and renamed, so an interrupted build
+never leaves a file that looks finished."""
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+
+import gdstk
+
+from .. import BUILD
+from ..errors import FsError
+from ..cells import registry
+from ..tech.sky130 import LAYERS, PIN_LAYERS, LABEL_LAYERS
+
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        raise FsError(f"required tool '{tool}' not found on PATH")
+
+
+def to_gdstk(canvas):
+    cell = gdstk.Cell(canvas.name)
+    for layer, rects in canvas.rects.items():
+        ln, dt = LAYERS[layer]
+        for x0, y0, x1, y1 in rects:
+            cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=ln, datatype=dt))
+    for net, layer, (x0, y0, x1, y1) in canvas.pins:
+        xc, yc = (x0 + x1) / 2000, (y0 + y1) / 2000
+        if layer in PIN_LAYERS:
+            ln, dt = PIN_LAYERS[layer]
+            cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=ln, datatype=dt))
+        ln, dt = LABEL_LAYERS[layer]
+        cell.add(gdstk.Label(net, (xc, yc), layer=ln, texttype=dt))
+    return cell
+
+
+def write_gds(canvas, path):
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(to_gdstk(canvas))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".gds.tmp")
+    lib.write_gds(str(tmp))
+    os.replace(tmp, path)
+
+
+def write_mag(name, gds, magdir):
+    """Read the GDS in Magic and save it as a .mag (the view Magic users open)."""
+    magdir.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=BUILD) as tmp:
+        script = os.path.join(tmp, "mag.tcl")
+        with open(script, "w") as f:
+            f.write(f"gds read {gds}\nload {name}\nsave {tmp}/{name}.mag\nquit -noprompt\n")
+        r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script],
+                           cwd=tmp, capture_output=True, text=True, timeout=300)
+        out = os.path.join(tmp, f"{name}.mag")
+        if r.returncode != 0 or not os.path.exists(out):
+            raise FsError(f"{name}: magic could not write .mag: {r.stderr.strip()[-200:]}")
+        os.replace(out, magdir / f"{name}.mag")
+
+
+def build_one(name):
+    t0 = time.time()
+    canvas = registry.draw(name)
+    gds = BUILD / "gds" / f"{name}.gds"
+    write_gds(canvas, gds)
+    t1 = time.time()
+    write_mag(name, gds, BUILD / "mag")
+    return name, t1 - t0, time.time() - t1
+
+
+def build_many(names=None, jobs=None):
+    names = list(names) if names else registry.names()
+    for n in names:
+        registry.get(n)                      # unknown names fail before any work
+    need("magic")
+    BUILD.mkdir(exist_ok=True)
+    jobs = jobs or os.cpu_count() or 1
+    t0 = time.time()
+    with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
+        futs = {ex.submit(build_one, n): n for n in names}
+        for i, fut in enumerate(as_completed(futs), 1):
+            name, tgen, tmag = fut.result()
+            print(f"[{i}/{len(names)}] {name}: gds {tgen:.2f} s, mag {tmag:.2f} s", flush=True)
+    print(f"built {len(names)} cells in {time.time() - t0:.1f} s")
