@@ -16,6 +16,7 @@ from __future__ import annotations
 
 import math
 import os
+import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -302,3 +303,12 @@ def standin(out: Path, name: str = "fs_standin", mutate=None) -> Path:
     lib = gdstk.Library("fs_standin", unit=1e-6, precision=1e-9)
     lib.add(c)
     return write_atomic(lib, out)
+
+
+def run_cli(main):
+    """`python -m fractionswing.flows.X args`: exit with main's code, one-line errors."""
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except FsError as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(2)

@@ -12,7 +12,6 @@ from __future__ import annotations
 import os
 import shutil
 import subprocess
-import sys
 import tempfile
 import time
 import xml.etree.ElementTree as ET
@@ -204,8 +203,4 @@ def main(cells: list[str], jobs: int = 0) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except FsError as e:
-        print(f"error: {e}", file=sys.stderr)
-        sys.exit(2)
+    arrays.run_cli(main)

@@ -1,0 +1,106 @@
+"""Shared fixtures for the layout checks. They need the built cells (`make cells`,
+which `make test` runs first); with none built the tests fail, never skip."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from fractionswing.flows import arrays
+
+NO_CELLS = "<no cells built: run `make cells`>"
+
+
+def pytest_generate_tests(metafunc):
+    if "cell" in metafunc.fixturenames:
+        names = arrays.cell_names() or [NO_CELLS]
+        metafunc.parametrize("cell", names)
+
+
+@pytest.fixture
+def cell(request):
+    return request.param
+
+
+@pytest.fixture(scope="session")
+def cells():
+    names = arrays.cell_names()
+    if not names:
+        pytest.fail(NO_CELLS)
+    missing = [c for c in names if not arrays.cell_gds(c).is_file()]
+    if missing:
+        pytest.fail(f"cells not built: {', '.join(missing)} (run `make cells`)")
+    return names
+
+
+def require(cell: str) -> Path:
+    if cell == NO_CELLS:
+        pytest.fail(NO_CELLS)
+    g = arrays.cell_gds(cell)
+    if not g.is_file():
+        pytest.fail(f"{g} not built (run `make cells`)")
+    return g
+
+
+def flat_copy(cell: str, newname: str | None = None) -> gdstk.Cell:
+    """A flattened, deep copy of one of our cells (for damage tests)."""
+    ld = arrays.load_cell(require(cell), cell)
+    c = ld.top.copy(newname or cell, deep_copy=True)
+    c.flatten()
+    for path in list(c.paths):       # paths (e.g. kit-style rails) as polygons
+        c.add(*path.to_polygons())
+        c.remove(path)
+    return c
+
+
+def write_cell(c: gdstk.Cell, out: Path) -> Path:
+    lib = gdstk.Library("fs_test", unit=1e-6, precision=1e-9)
+    lib.add(c)
+    return arrays.write_atomic(lib, out)
+
+
+MET1 = (68, 20)
+
+
+def met1_spacing_damage(c: gdstk.Cell, gap: float = 0.10) -> tuple:
+    """Add a legal-sized met1 square `gap` um from a power rail, where no other met1
+    is near, so that the one error it makes is a met1 spacing below 0.14 um.
+    Returns the square's box."""
+    met1 = c.get_polygons(layer=MET1[0], datatype=MET1[1])
+    size, clear = 0.30, 0.30
+    for y0, up in ((arrays.HALF + 0.24 + gap, True), (arrays.HALF - 0.24 - gap, False),
+                   (0.24 + gap, True), (arrays.HEIGHT - 0.24 - gap, False)):
+        ya, yb = (y0, y0 + size) if up else (y0 - size, y0)
+        x = 0.2
+        while x + size < arrays.cell_width(c) - 0.2:
+            # keep-out: the square grown by `clear`, except toward the rail
+            lo = ya - gap / 2 if up else ya - clear
+            hi = yb + clear if up else yb + gap / 2
+            keep = gdstk.rectangle((x - clear, lo), (x + size + clear, hi))
+            if not gdstk.boolean(keep, met1, "and"):
+                box = (x, ya, x + size, yb)
+                c.add(gdstk.rectangle(box[:2], box[2:], *MET1))
+                return box
+            x = round(x + 0.05, 3)
+    pytest.fail(f"no free place for a met1 spacing damage in {c.name}")
+
+
+@pytest.fixture(scope="session")
+def drc_runs(tmp_path_factory, cells):
+    """Every DRC layout, checked once by both decks, all runs in parallel:
+    {name: Job}; 'DAMAGE' is a copy of the first cell with a met1 spacing cut."""
+    from fractionswing.flows import drc
+    d = tmp_path_factory.mktemp("drc")
+    jobs = drc.layouts(cells, d)
+    dmg = flat_copy(cells[0], "fs_damage")
+    box = met1_spacing_damage(dmg)
+    g = write_cell(dmg, d / "fs_damage.gds")
+    tg, tt = arrays.between_taps("fs_damage", d / "fs_damage__taps.gds", gds=g)
+    damage = drc.Job("DAMAGE", tg, tt)
+    damage.box = box
+    drc.run_jobs(jobs + [damage], os.cpu_count() or 2)
+    out = {j.name: j for j in jobs}
+    out["DAMAGE"] = damage
+    return out

@@ -1,0 +1,119 @@
+"""Contact audit: our cells have no single-contact or open node, and the audit
+catches a node whose contacts were removed from a copy."""
+import pytest
+
+from fractionswing.errors import FsError
+from fractionswing.flows import arrays, audit
+
+from conftest import flat_copy, require, write_cell
+
+CONTACT_LAYER = {"source/drain": audit.L["licon"], "gate": audit.L["licon"],
+                 "li1-met1": audit.L["mcon"], "met1-met2": audit.L["via"],
+                 "met2-met3": audit.L["via2"]}
+
+
+def test_cell_passes_audit(cell):
+    nodes = audit.audit_gds(require(cell), cell)
+    assert nodes, f"{cell}: no nodes found at all"
+    probs = [str(n) for n in nodes if n.problem]
+    assert not probs, "\n".join(probs)
+
+
+def _without(cell, contacts, tmp_path, tag):
+    """Copy of `cell` with the given contact polygons removed; its audit nodes."""
+    c = flat_copy(cell, f"{cell}_{tag}")
+    boxes = {_key(p) for p in contacts}
+    layers = {(p.layer, p.datatype) for p in contacts}
+    gone = [p for p in c.polygons if (p.layer, p.datatype) in layers and _key(p) in boxes]
+    assert len(gone) == len(contacts), "could not find the contacts to remove"
+    c.remove(*gone)
+    g = write_cell(c, tmp_path / f"{c.name}.gds")
+    return audit.audit_gds(g, c.name)
+
+
+def _key(p):
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return tuple(round(v, 4) for v in (x0, y0, x1, y1))
+
+
+def _at(nodes, kind, where, tol=0.3):
+    return [n for n in nodes if n.kind == kind and abs(n.where[0] - where[0]) < tol
+            and abs(n.where[1] - where[1]) < tol]
+
+
+def _pick(cells, kinds, min_count):
+    """The first node of each kind, over all cells, with at least min_count contacts."""
+    found = {}
+    for c in cells:
+        for n in audit.audit_gds(require(c), c):
+            if n.kind in kinds and n.kind not in found and n.count >= min_count \
+                    and not (n.kind == "source/drain" and n.channels >= 2):
+                found[n.kind] = (c, n)
+    return found
+
+
+@pytest.mark.parametrize("kind", ["source/drain", "gate"])
+def test_damage_all_contacts_removed_is_open(kind, cells, tmp_path):
+    found = _pick(cells, [kind], 1)
+    assert kind in found, f"no {kind} node with a contact in any cell"
+    cell, node = found[kind]
+    nodes = _without(cell, node.contacts, tmp_path, "open")
+    hit = [n for n in _at(nodes, kind, node.where) if n.problem == "open"]
+    assert hit, f"removing all {node.count} contacts of {node} was not reported"
+
+
+def test_damage_all_vias_removed_is_floating(cells, tmp_path):
+    """A metal pair losing all its cuts: the upper metal is left floating, if
+    nothing else holds it."""
+    for c in cells:
+        nodes = audit.audit_gds(require(c), c)
+        for n in nodes:
+            if "-" not in n.kind:
+                continue
+            upper = n.kind.split("-")[1]
+            after = _without(c, n.contacts, tmp_path, "float")
+            new = [m for m in after if m.kind == f"floating {upper}"]
+            old = [m for m in nodes if m.kind == f"floating {upper}"]
+            if len(new) > len(old):
+                return
+    pytest.fail("no metal pair whose removal leaves a floating metal: damage untested")
+
+
+@pytest.mark.parametrize("kind", list(CONTACT_LAYER))
+def test_damage_one_of_pair_removed_is_single(kind, cells, tmp_path):
+    found = _pick(cells, [kind], 2)
+    if kind not in found:
+        present = any(n.kind == kind for c in cells for n in audit.audit_gds(require(c), c))
+        assert not present, f"{kind} nodes exist but none has two contacts"
+        pytest.skip(f"no {kind} node in any cell")
+    cell, node = found[kind]
+    nodes = _without(cell, node.contacts[1:], tmp_path, "single")
+    hit = [n for n in _at(nodes, kind, node.where, tol=max(0.3, _spread(node)))
+           if n.problem == "single"]
+    assert hit, f"leaving one of {node.count} contacts of {node} was not reported"
+
+
+def _spread(node):
+    xs = [x for p in node.contacts for x, _ in p.points]
+    ys = [y for p in node.contacts for _, y in p.points]
+    return max(max(xs) - min(xs), max(ys) - min(ys)) + 0.1
+
+
+def test_unknown_cell_lists_known(cells):
+    with pytest.raises(FsError, match="known cells: .*" + cells[0]):
+        audit.main(["no_such_cell_xyz"])
+
+
+def test_main_nonzero_on_damage(cells, tmp_path, monkeypatch, capsys):
+    found = _pick(cells, ["gate"], 1)
+    cell, node = found["gate"]
+    c = flat_copy(cell, cell)
+    keys = {_key(q) for q in node.contacts}
+    gone = [p for p in c.polygons if (p.layer, p.datatype) == audit.L["licon"]
+            and _key(p) in keys]
+    assert len(gone) == node.count
+    c.remove(*gone)
+    write_cell(c, tmp_path / "gds" / f"{cell}.gds")
+    monkeypatch.setattr(arrays, "gds_dir", lambda: tmp_path / "gds")
+    assert audit.main([cell]) != 0
+    assert "open gate" in capsys.readouterr().out
