@@ -1,0 +1,37 @@
+"""Wall time of the DRC runs, per layout and per deck, and of the whole parallel run.
+Prints figures only; it asserts no speed. Usage: python bench/bench_drc.py [-j N] [CELL...]"""
+import argparse
+import os
+import tempfile
+import time
+from pathlib import Path
+
+from fractionswing.flows import arrays, drc
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args()
+    cells = arrays.resolve_cells(a.cells)
+    with tempfile.TemporaryDirectory(prefix="fs_bench_drc_") as d:
+        t = time.monotonic()
+        jobs = drc.layouts(cells, Path(d))
+        t_build = time.monotonic() - t
+        t = time.monotonic()
+        drc.run_jobs(jobs, a.jobs)
+        wall = time.monotonic() - t
+    print(f"{'layout':<24}{'magic s':>9}{'klayout s':>11}{'magic err':>11}{'klayout err':>13}")
+    for j in jobs:
+        m = j.magic[0] if j.magic else "?"
+        k = j.klayout[0] if j.klayout else "?"
+        print(f"{j.name:<24}{j.seconds.get('magic', 0):9.1f}{j.seconds.get('klayout', 0):11.1f}"
+              f"{m!s:>11}{k!s:>13}")
+    cpu = sum(sum(j.seconds.values()) for j in jobs)
+    print(f"layouts built in {t_build:.1f} s; {len(jobs)} layouts, {2 * len(jobs)} tool runs: "
+          f"{wall:.1f} s wall with {a.jobs} jobs ({cpu:.1f} s summed)")
+
+
+if __name__ == "__main__":
+    arrays.run_cli(lambda _: main() or 0)
