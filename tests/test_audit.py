@@ -62,21 +62,28 @@ def test_damage_all_contacts_removed_is_open(kind, cells, tmp_path):
     assert hit, f"removing all {node.count} contacts of {node} was not reported"
 
 
-def test_damage_all_vias_removed_is_floating(cells, tmp_path):
-    """A metal pair losing all its cuts: the upper metal is left floating, if
-    nothing else holds it."""
+def test_damage_all_cuts_removed_is_floating(cells, tmp_path):
+    """A met1 region (not a feed-through rail) with every mcon and via on it
+    removed is reported floating."""
     for c in cells:
-        nodes = audit.audit_gds(require(c), c)
-        for n in nodes:
-            if "-" not in n.kind:
+        cell = arrays.load_cell(require(c), c)
+        met1 = audit._regions(cell.top.get_polygons(layer=68, datatype=20))
+        cuts = [p for ld in (audit.L["mcon"], audit.L["via"])
+                for p in cell.top.get_polygons(layer=ld[0], datatype=ld[1])]
+        for r in met1:
+            (x0, _), (x1, _) = r.bounding_box()
+            if x0 <= 1e-6 and x1 >= cell.width - 1e-6:
                 continue
-            upper = n.kind.split("-")[1]
-            after = _without(c, n.contacts, tmp_path, "float")
-            new = [m for m in after if m.kind == f"floating {upper}"]
-            old = [m for m in nodes if m.kind == f"floating {upper}"]
-            if len(new) > len(old):
-                return
-    pytest.fail("no metal pair whose removal leaves a floating metal: damage untested")
+            mine = [p for p, inside in zip(cuts, r.contain(*[audit._centre(p) for p in cuts]))
+                    if inside]
+            if not mine:
+                continue
+            nodes = _without(c, mine, tmp_path, "float")
+            where = audit._centre(r)
+            hit = [n for n in _at(nodes, "floating met1", where, tol=0.01)]
+            assert hit, f"{c}: met1 at {where} without its {len(mine)} cuts not reported"
+            return
+    pytest.fail("no met1 region with cuts that is not a feed-through: damage untested")
 
 
 @pytest.mark.parametrize("kind", list(CONTACT_LAYER))

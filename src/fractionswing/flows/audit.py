@@ -6,7 +6,9 @@ From each cell's GDS (flattened):
   li1-met1      mcon per (li1 region, met1 region) pair they join;
   met1-met2     via per (met1 region, met2 region) pair;
   met2-met3     via2 per (met2 region, met3 region) pair;
-  floating      a li1/met1/met2/met3 region that no contact or via touches.
+  floating      a li1/met1/met2/met3 region that no contact or via touches,
+                unless it runs from the left to the right cell edge: a feed-through
+                rail that joins its neighbours by abutment.
 A node with one contact is reported ("single"), a source/drain or gate with none
 ("open"). One exception, stated rather than hidden: a source/drain region between
 two or more transistor channels with no contact is the inner node of a series
@@ -85,7 +87,7 @@ def _index(regions, points):
     return idx
 
 
-def nodes_of(cell: gdstk.Cell, name: str) -> list[Node]:
+def nodes_of(cell: gdstk.Cell, name: str, width: float) -> list[Node]:
     diff, poly = _polys(cell, "diff"), _polys(cell, "poly")
     sd = gdstk.boolean(diff, poly, "not", precision=PREC) if diff else []
     channels = gdstk.boolean(diff, poly, "and", precision=PREC) if diff and poly else []
@@ -129,14 +131,17 @@ def nodes_of(cell: gdstk.Cell, name: str) -> list[Node]:
     touched["met3"].update(i for i in _index(regions["met3"], v3) if i >= 0)
     for k in layers:
         for i, r in enumerate(regions[k]):
-            if i not in touched[k]:
+            (x0, _), (x1, _) = r.bounding_box()
+            feed_through = x0 <= 1e-6 and x1 >= width - 1e-6
+            if i not in touched[k] and not feed_through:
                 nodes.append(Node(name, f"floating {k}", _centre(r)))
     return nodes
 
 
 def audit_gds(gds: Path, name: str) -> list[Node]:
     """Every node of the cell (problems are those with a non-empty .problem)."""
-    return nodes_of(arrays.load_cell(gds, name).top, name)
+    ld = arrays.load_cell(gds, name)
+    return nodes_of(ld.top, name, ld.width)
 
 
 def main(cells: list[str]) -> int:
