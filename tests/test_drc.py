@@ -51,3 +51,17 @@ def test_missing_gds_is_an_error(tmp_path):
         drc.magic_drc(tmp_path / "absent.gds", "x")
     with pytest.raises(FsError):
         drc.klayout_drc(tmp_path / "absent.gds", "x")
+
+
+def test_main_nonzero_on_damage(drc_runs, tmp_path, monkeypatch, capsys):
+    """`fractionswing drc` on the damaged copy alone fails and names the rule."""
+    import shutil
+    from fractionswing.flows import arrays
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    shutil.copy(drc_runs["DAMAGE"].gds.parent / "fs_damage.gds", gds / "fs_damage.gds")
+    monkeypatch.setattr(arrays, "gds_dir", lambda: gds)
+    monkeypatch.setattr(arrays, "cell_names", lambda: ["fs_damage"])
+    assert drc.main(["fs_damage"], 2, tmp_path / "out") != 0
+    out = capsys.readouterr().out
+    assert "FAIL fs_damage" in out and "met1.2" in out and "m1.2" in out

@@ -81,3 +81,12 @@ def test_damage_embedded_kit_cell_is_reported(cells, kit, tmp_path, kit_name, up
     half = "upper half" if upper else "lower half"
     assert any(x.kit == kit_name and x.window == half for x in m), \
         f"{kit_name} pasted in the {half} not found: {[str(x) for x in m]}"
+
+
+def test_main_nonzero_on_damage(cells, tmp_path, monkeypatch, capsys):
+    g = _fake(cells, "sky130_fd_sc_hd__nand2_1", False, 0, False, tmp_path)
+    monkeypatch.setattr(arrays, "gds_dir", lambda: tmp_path)
+    monkeypatch.setattr(arrays, "cell_names", lambda: ["fs_fake"])
+    assert g == tmp_path / "fs_fake.gds"
+    assert kitxor.main(["fs_fake"]) != 0
+    assert "EQUAL fs_fake" in capsys.readouterr().out

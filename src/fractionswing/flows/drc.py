@@ -172,10 +172,10 @@ def describe(job: Job, limit: int = 20) -> list[str]:
     return lines
 
 
-def main(cells: list[str], jobs: int = 0) -> int:
+def main(cells: list[str], jobs: int = 0, outdir: Path | None = None) -> int:
     cells = arrays.resolve_cells(cells)
     workers = jobs or os.cpu_count() or 1
-    outdir = BUILD / "drc"
+    outdir = Path(outdir or BUILD / "drc")
     outdir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
     todo = layouts(cells, outdir)
