@@ -177,6 +177,17 @@ class Canvas:
         self.rect("met1", xc - 130, y0, xc + 130, y1)
         self.rect("met2", xc - 130, y0, xc + 130, y1)
 
+    def via2h(self, k, yb, half="lo", dx=0):
+        """Two met1-met2 vias side by side at bottom yb; the pair is centred dx
+        right of the column (shift it away from a neighbour's metal)."""
+        xc = self.x(k) + dx
+        for xa in (xc - 235, xc + 85):
+            y0, y1 = self.yy(half, yb, yb + T.VIA)
+            self.rect("via", xa, y0, xa + T.VIA, y1)
+        y0, y1 = self.yy(half, yb - 55, yb + T.VIA + 55)
+        self.rect("met1", xc - 320, y0, xc + 320, y1)
+        self.rect("met2", xc - 320, y0, xc + 320, y1)
+
     def landing(self, k, half="lo"):
         """met1 landing on an NMOS source/drain strip (two mcons)."""
         self.mcon2(k, T.N_LANDING_MCON[0], half)
