@@ -29,6 +29,15 @@ def build(cell):
 
 
 @cli.command()
+@click.option("-j", "--jobs", default=0, help="parallel jobs (default: all cores)")
+@click.argument("cells", nargs=-1)
+def drc(jobs, cells):
+    """Magic and KLayout DRC of each cell between taps and of abutment arrays."""
+    from .flows import drc as d
+    sys.exit(d.main(list(cells), jobs))
+
+
+@cli.command()
 @click.argument("cells", nargs=-1)
 def audit(cells):
     """List every node held by a single contact or via; non-zero exit if any."""

@@ -189,8 +189,10 @@ class Canvas:
         self.rect("met2", xc - 320, y0, xc + 320, y1)
 
     def landing(self, k, half="lo"):
-        """met1 landing on an NMOS source/drain strip (two mcons)."""
+        """met1 landing on an NMOS source/drain strip (two mcons); the strip's li1
+        is lengthened to cover the upper mcon."""
         self.mcon2(k, T.N_LANDING_MCON[0], half)
+        self.li_col(k, T.N_LANDING_MCON[0], T.N_LANDING_MCON[0] + T.MCON_PITCH + T.MCON, half)
 
     def pad_m1(self, k, half="lo"):
         """Two mcons on a gate pad, with their met1."""

@@ -59,9 +59,9 @@ def load_stage(c, o, a, a_n, q, q_n, sz):
     # a_n: cascode source -> met2 -> PMOS gate pad
     c.landing(o + 9)
     c.m1_col(o + 9, T.N_LANDING_M1[0], T.PAD_M1[1])
-    c.via2x(o + 9, 1145)
+    c.via2x(o + 9, 1160)
     c.pad_m1(o + 4)
-    c.via2x(o + 4, 1145)
+    c.via2x(o + 4, 1160)
     c.m2_h(c.x(o + 4), c.x(o + 9), 1290, 1480)
     c.pin(a, "li1", o + 1, *na[o + 1])
     c.pin(a_n, "li1", o + 9, *nb[o + 9])

@@ -20,7 +20,7 @@ PINS = {"A": "input", "A_N": "input", "B": "input", "B_N": "input", "X": "output
         "X_N": "output", "VREF": "bias", "VPWR": "power", "VGND": "ground",
         "VPB": "nwell", "VNB": "pwell"}
 NCOLS = 21
-PADROW_VIA = 1150             # via pair on a pad's met1, 140 below the upper track
+PADROW_VIA = 1165             # via pair on a pad's met1, 140 below the upper track
 
 
 def pad_via(c, k):

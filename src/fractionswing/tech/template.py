@@ -32,26 +32,26 @@ RAIL_LI_HW = 85
 N_DIFF_Y0 = 300               # li1 strip bottom 260 >= VGND li1 rail top 85 + 170 (li.3)
 N_W_MAX = 590                 # top 890 keeps nsdm (to 1015, as the kit's) enclosing by 125
 N_LANDING_MCON = (415, 760)   # two mcons on a drain/source strip; met1 385..960 (m1.2 to rail)
-N_LANDING_M1 = (385, 960)
+N_LANDING_M1 = (385, 975)
 
 # Gate pad row: two poly licons stacked vertically.
-PAD_LICON = (1180, 1520)      # bottoms; 1180 - 890 = 290 >= licon.14 190; li1 1100 >= 930 + 170
-PAD_POLY = (1130, 1740)
+PAD_LICON = (1195, 1535)      # bottoms; 1195 - 890 = 305 >= licon.14 190
+PAD_POLY = (1145, 1755)
 PAD_POLY_HW = 165             # licon 170 + 2 * 80 (licon.8a) -> 330
-PAD_LI = (1100, 1770)         # li.5: 80 beyond the licons at both ends
-PAD_MCON = (1135, 1495)
-PAD_M1 = (1105, 1695)         # 145 above the NMOS landing (m1.2)
-NPC = (1080, 1790)            # licon.6 and npc.1; spacing to diffusion licons >= 90 (licon.4)
+PAD_LI = (1115, 1785)         # li.5: 80 beyond the licons; 170 above a landing strip (945)
+PAD_MCON = (1150, 1510)
+PAD_M1 = (1120, 1710)         # 145 above the NMOS landing (m1.2)
+NPC = (1095, 1805)            # licon.6 and npc.1; spacing to diffusion licons >= 90 (licon.4)
 
 # Lower channel: one met1 track plus li1 wiring.
-TRACK_M1 = (1845, 2105)       # 150 above pad met1; 260 tall holds a via pair across it
+TRACK_M1 = (1860, 2120)       # 150 above pad met1; 260 tall holds a via pair across it
 CHAN_LI = (1940, None)        # li1 must stay 170 above pad li1
 
 # PMOS row, centred on the VPWR rail; sources reach the rail through a met1 tab.
 P_CENTER = 2720
 P_W_MAX = 1200
-TAB_M1_Y0 = 2245              # 140 above the channel track
-TAB_MCON = (2275, 2635)
+TAB_M1_Y0 = 2260              # 140 above the channel track
+TAB_MCON = (2290, 2650)
 
 # Implants and wells, kit-compatible at the cell edge (tapvpwrvgnd_1 beside us).
 NWELL = (1305, CELL_H - 1305)
