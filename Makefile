@@ -27,7 +27,7 @@ drc: cells
 	$(BIN)/fractionswing drc -j $(JOBS)
 
 test: cells
-	$(BIN)/pytest -q -n0 2>/dev/null || $(BIN)/pytest -q
+	$(BIN)/pytest -q
 
 bench: cells
 	$(BIN)/python bench/bench_cells.py

@@ -64,3 +64,5 @@ def main():
     except click.ClickException as e:
         e.show()
         sys.exit(e.exit_code)
+if __name__ == "__main__":
+    main()

@@ -14,8 +14,9 @@ import gdstk
 
 from .. import BUILD
 from ..errors import FsError
-from ..cells import registry
-from ..tech.sky130 import LAYERS, PIN_LAYERS, LABEL_LAYERS
+from ..cells import registry, plot
+from ..tech import laygo2_tech
+from ..tech.sky130 import PIN_LAYERS, LABEL_LAYERS
 
 MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
 
@@ -26,18 +27,22 @@ def need(tool):
 
 
 def to_gdstk(canvas):
+    """Walk the cell's laygo2 Design and write its items with gdstk (laygo2's own
+    GDS export has wrong units)."""
+    design = laygo2_tech.to_design(canvas)
     cell = gdstk.Cell(canvas.name)
-    for layer, rects in canvas.rects.items():
-        ln, dt = LAYERS[layer]
-        for x0, y0, x1, y1 in rects:
-            cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=ln, datatype=dt))
-    for net, layer, (x0, y0, x1, y1) in canvas.pins:
-        xc, yc = (x0 + x1) / 2000, (y0 + y1) / 2000
+    for r in design.rects.values():
+        (x0, y0), (x1, y1) = r.xy / 1000.0
+        ln, dt = laygo2_tech.gds_layer(r.layer)
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=ln, datatype=dt))
+    for p in design.pins.values():
+        (x0, y0), (x1, y1) = p.xy / 1000.0
+        layer = p.layer[0]
         if layer in PIN_LAYERS:
             ln, dt = PIN_LAYERS[layer]
-            cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=ln, datatype=dt))
+            cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=ln, datatype=dt))
         ln, dt = LABEL_LAYERS[layer]
-        cell.add(gdstk.Label(net, (xc, yc), layer=ln, texttype=dt))
+        cell.add(gdstk.Label(p.netname, ((x0 + x1) / 2, (y0 + y1) / 2), layer=ln, texttype=dt))
     return cell
 
 
@@ -70,6 +75,10 @@ def build_one(name):
     canvas = registry.draw(name)
     gds = BUILD / "gds" / f"{name}.gds"
     write_gds(canvas, gds)
+    png = BUILD / "png" / f"{name}.png"
+    png.parent.mkdir(parents=True, exist_ok=True)
+    plot.plot(canvas, png.with_suffix(".tmp.png"))
+    os.replace(png.with_suffix(".tmp.png"), png)
     t1 = time.time()
     write_mag(name, gds, BUILD / "mag")
     return name, t1 - t0, time.time() - t1
