@@ -38,6 +38,15 @@ def drc(jobs, cells):
 
 
 @cli.command()
+@click.option("-o", "--outdir", default=None, help="output folder (default: lef/)")
+@click.argument("cells", nargs=-1)
+def lef(outdir, cells):
+    """LEF abstracts (and the SITE's tech LEF) from the built layout."""
+    from .flows import lef as l
+    sys.exit(l.main(list(cells), outdir))
+
+
+@cli.command()
 @click.argument("cells", nargs=-1)
 def audit(cells):
     """List every node held by a single contact or via; non-zero exit if any."""

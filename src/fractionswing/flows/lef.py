@@ -1,0 +1,247 @@
+"""LEF abstracts from the built GDS (`fractionswing lef`, `make lef`).
+
+Pins are the connected li1/met1/met2 shapes that carry the pin's label, written with
+their true drawn rectangles; every other shape on li1, met1 and met2 is OBS. Gate
+areas for antenna come from the cell's devices (their gate nets), diffusion areas
+from the layout (diffusion outside gates under the pin's li1).
+"""
+import os
+import sys
+from pathlib import Path
+
+import gdstk
+
+from .. import BUILD, ROOT
+from ..cells import registry
+from ..errors import FsError
+from ..tech.sky130 import LAYERS, CELL_H, SITE_W
+
+SITE = "fs_dsl"
+LEF_DIR = ROOT / "lef"
+ROUTE_LAYERS = ["li1", "met1", "met2"]
+USE = {"power": "POWER", "ground": "GROUND", "nwell": "POWER", "pwell": "GROUND",
+       "bias": "POWER"}
+DIRECTION = {"input": "INPUT", "output": "OUTPUT"}
+
+
+HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
+
+
+def tech_lef():
+    return (f"# fractionswing: our double-height SITE (two sky130_fd_sc_hd rows)\n{HEADER}"
+            f"SITE {SITE}\n  CLASS CORE ;\n  SYMMETRY X Y ;\n"
+            f"  SIZE {SITE_W / 1000:.3f} BY {CELL_H / 1000:.3f} ;\nEND {SITE}\nEND LIBRARY\n")
+
+
+def _rects(cell, layer):
+    ln, dt = LAYERS[layer]
+    out = []
+    for p in cell.polygons:
+        if (p.layer, p.datatype) == (ln, dt):
+            (x0, y0), (x1, y1) = p.bounding_box()
+            out.append(tuple(int(round(v * 1000)) for v in (x0, y0, x1, y1)))
+    return out
+
+
+def _touch(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def groups(rects):
+    """Connected groups of rectangles (touching or overlapping)."""
+    parent = list(range(len(rects)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i in range(len(rects)):
+        for j in range(i + 1, len(rects)):
+            if _touch(rects[i], rects[j]):
+                parent[find(i)] = find(j)
+    out = {}
+    for i, r in enumerate(rects):
+        out.setdefault(find(i), []).append(r)
+    return [sorted(g) for g in out.values()]
+
+
+def _labels(cell):
+    want = {(LAYERS[l][0], 5): l for l in ROUTE_LAYERS}
+    return [(want[(lb.layer, lb.texttype)], lb.text, lb.origin) for lb in cell.labels
+            if (lb.layer, lb.texttype) in want]
+
+
+def _inside(pt, r):
+    x, y = int(round(pt[0] * 1000)), int(round(pt[1] * 1000))
+    return r[0] <= x <= r[2] and r[1] <= y <= r[3]
+
+
+def load(name, gds=None):
+    gds = Path(gds or BUILD / "gds" / f"{name}.gds")
+    if not gds.exists():
+        raise FsError(f"{gds} not built; run `make cells`")
+    lib = gdstk.read_gds(str(gds))
+    cells = [c for c in lib.cells if c.name == name]
+    if not cells:
+        raise FsError(f"{gds} has no cell {name}")
+    return cells[0]
+
+
+def pin_shapes(cell):
+    """{net: {layer: [rects]}} and the remaining (obstruction) rects per layer."""
+    pins, obs = {}, {}
+    labels = _labels(cell)
+    for layer in ROUTE_LAYERS:
+        for g in groups(_rects(cell, layer)):
+            nets = sorted({t for ll, t, o in labels if ll == layer and any(_inside(o, r) for r in g)})
+            if len(nets) > 1:
+                raise FsError(f"{cell.name}: {layer} shape carries labels {nets}")
+            if nets:
+                pins.setdefault(nets[0], {}).setdefault(layer, []).extend(g)
+            else:
+                obs.setdefault(layer, []).extend(g)
+    return pins, obs
+
+
+def _um2(a):
+    return a / 1e6
+
+
+def antenna(name, cell, pins):
+    c = registry.draw(name)
+    gate = {}
+    for d in c.devices:
+        gate[d.g] = gate.get(d.g, 0) + d.w * d.l
+    ln, dt = LAYERS["diff"]
+    diff = [p for p in cell.polygons if (p.layer, p.datatype) == (ln, dt)]
+    ln, dt = LAYERS["poly"]
+    poly = [p for p in cell.polygons if (p.layer, p.datatype) == (ln, dt)]
+    sd = gdstk.boolean(diff, poly, "not")
+    dif = {}
+    for net, layers in pins.items():
+        li = [gdstk.rectangle((r[0] / 1000, r[1] / 1000), (r[2] / 1000, r[3] / 1000))
+              for r in layers.get("li1", [])]
+        tot = 0.0
+        for region in sd:
+            if li and gdstk.boolean([region], li, "and"):
+                tot += region.area()
+        dif[net] = tot
+    return gate, dif
+
+
+def _rect_line(r):
+    return "        RECT %.3f %.3f %.3f %.3f ;\n" % tuple(v / 1000 for v in r)
+
+
+def macro(name, gds=None):
+    mod = registry.get(name)
+    cell = load(name, gds)
+    pins, obs = pin_shapes(cell)
+    gate, dif = antenna(name, cell, pins)
+    w = registry.draw(name).width
+    out = [HEADER, f"MACRO {name}\n  CLASS CORE ;\n  FOREIGN {name} ;\n  ORIGIN 0.000 0.000 ;\n",
+           f"  SIZE {w / 1000:.3f} BY {CELL_H / 1000:.3f} ;\n  SYMMETRY X Y ;\n  SITE {SITE} ;\n"]
+    for net in sorted(mod.PINS):
+        kind = mod.PINS[net]
+        out.append(f"  PIN {net}\n")
+        out.append(f"    DIRECTION {DIRECTION.get(kind, 'INOUT')} ;\n")
+        out.append(f"    USE {USE.get(kind, 'SIGNAL')} ;\n")
+        if net in ("VPWR", "VGND"):
+            out.append("    SHAPE ABUTMENT ;\n")
+        if kind in ("input", "output"):
+            if gate.get(net):
+                out.append("    ANTENNAGATEAREA %.6f ;\n" % (gate[net] / 1e6))
+            if dif.get(net):
+                out.append("    ANTENNADIFFAREA %.6f ;\n" % dif[net])
+        out.append("    PORT\n")
+        if kind == "nwell":
+            out.append("      LAYER nwell ;\n" + _rect_line((-190, 1305, w + 190, CELL_H - 1305)))
+        elif kind == "pwell":
+            out.append("      LAYER pwell ;\n" + _rect_line((0, 0, w, 1015))
+                       + _rect_line((0, CELL_H - 1015, w, CELL_H)))
+        else:
+            layers = pins.get(net)
+            if not layers:
+                raise FsError(f"{name}: pin {net} has no labelled shape in the layout")
+            for layer in ROUTE_LAYERS:
+                if layer in layers:
+                    out.append(f"      LAYER {layer} ;\n")
+                    out.extend(_rect_line(r) for r in sorted(layers[layer]))
+        out.append(f"    END\n  END {net}\n")
+    out.append("  OBS\n")
+    for layer in ROUTE_LAYERS:
+        if obs.get(layer):
+            out.append(f"      LAYER {layer} ;\n")
+            out.extend(_rect_line(r) for r in sorted(obs[layer]))
+    out.append(f"  END\nEND {name}\nEND LIBRARY\n")
+    return "".join(out)
+
+
+def write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+def parse_ports(text):
+    """{(macro, pin): {layer: [rects nm]}} read back from LEF text."""
+    out, macro_, pin, layer = {}, None, None, None
+    in_port = False
+    for line in text.splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            macro_ = t[1]
+        elif t[0] == "PIN":
+            pin = t[1]
+        elif t[0] == "PORT":
+            in_port = True
+        elif t[0] == "END" and in_port and len(t) == 1:
+            in_port = False
+        elif t[0] == "LAYER" and in_port:
+            layer = t[1]
+        elif t[0] == "RECT" and in_port:
+            r = tuple(int(round(float(v) * 1000)) for v in t[1:5])
+            out.setdefault((macro_, pin), {}).setdefault(layer, []).append(r)
+    return out
+
+
+def check(name, lef_text, gds=None):
+    """Every LEF port rectangle must lie on the layout's shapes of that net and layer.
+    Returns a list of problems (empty when the LEF agrees with the layout)."""
+    cell = load(name, gds)
+    pins, _ = pin_shapes(cell)
+    bad = []
+    for (m, net), layers in parse_ports(lef_text).items():
+        if m != name:
+            continue
+        for layer, rects in layers.items():
+            if layer not in ROUTE_LAYERS:
+                continue
+            drawn = [gdstk.rectangle((r[0], r[1]), (r[2], r[3]))
+                     for r in pins.get(net, {}).get(layer, [])]
+            for r in rects:
+                box = gdstk.rectangle((r[0], r[1]), (r[2], r[3]))
+                if not drawn or gdstk.boolean([box], drawn, "not"):
+                    bad.append(f"{name}: pin {net} {layer} rect {r} is off the layout's {net} shape")
+    return bad
+
+
+def main(cells, outdir=None):
+    cells = cells or registry.names()
+    outdir = Path(outdir or LEF_DIR)
+    write(outdir / "fractionswing_tech.lef", tech_lef())
+    for i, name in enumerate(cells, 1):
+        text = macro(name)
+        problems = check(name, text)
+        if problems:
+            for p in problems:
+                print(p, file=sys.stderr)
+            return 1
+        write(outdir / f"{name}.lef", text)
+        print(f"[{i}/{len(cells)}] {name}: lef/{name}.lef", flush=True)
+    return 0
