@@ -95,7 +95,7 @@ MACRO dsl_xor2_x1
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 0.560 9.660 0.820 ;
+        RECT 0.000 0.535 9.660 0.845 ;
         RECT 1.020 0.385 1.280 1.025 ;
         RECT 3.780 0.385 4.040 1.025 ;
         RECT 5.620 0.385 5.880 1.025 ;

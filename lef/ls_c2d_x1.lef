@@ -61,7 +61,7 @@ MACRO ls_c2d_x1
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 0.560 3.220 0.820 ;
+        RECT 0.000 0.535 3.220 0.845 ;
     END
   END VREF
   PIN X

@@ -73,7 +73,7 @@ MACRO ls_d2c_x1
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 0.560 5.980 0.820 ;
+        RECT 0.000 0.535 5.980 0.845 ;
         RECT 1.020 0.385 1.280 1.025 ;
         RECT 3.780 0.385 4.040 1.025 ;
     END

@@ -9,7 +9,7 @@ and on up to the upper pad row, where trees pick them up. A reaches its PMOS gat
 """
 from ..tech import template as T
 
-VREF_TRACK = (560, 820)       # met2, centred on the hd met2 track at y = 0.69
+VREF_TRACK = (535, 845)       # met2 0.31 tall, centred on the hd met2 track at y = 0.69; holds a via2 (M2M3_PR_R)
 
 
 def vref_track(c):
