@@ -10,7 +10,7 @@ from fractionswing.cells import registry
 from fractionswing.cells.canvas import Canvas
 from fractionswing.errors import FsError
 from fractionswing.tech import laygo2_tech
-from fractionswing.tech.sky130 import CELL_H, SITE_W
+from fractionswing.tech.sky130 import CELL_H, SITE_W, PIN_LAYERS
 
 CELLS = registry.names()
 
@@ -51,7 +51,7 @@ def test_gds_matches_description(name):
     (cell,) = [x for x in lib.cells if x.name == name]
     c = registry.draw(name)
     assert len(cell.polygons) == sum(len(v) for v in c.rects.values()) + \
-        sum(1 for _, layer, _ in c.pins if layer in ("li1", "met1", "met2"))
+        sum(1 for _, layer, _ in c.pins if layer in PIN_LAYERS)
     assert (BUILD / "mag" / f"{name}.mag").exists()
 
 

@@ -15,7 +15,8 @@ LAYERS = {
 }
 PIN_DATATYPE = 16      # li1.pin 67/16, met1.pin 68/16, met2.pin 69/16
 LABEL_DATATYPE = 5     # li1.label 67/5 ...
-PIN_LAYERS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16)}
+PIN_LAYERS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16),
+              "nwell": (64, 16), "pwell": (122, 16)}   # nwell.pin, pwell.pin: VPB/VNB ports as in hd cells
 LABEL_LAYERS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "nwell": (64, 5),
                 "pwell": (64, 59)}
 
