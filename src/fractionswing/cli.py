@@ -56,6 +56,16 @@ def pex(jobs, cells):
 
 
 @cli.command()
+@click.option("--corner", default="tt,ss", show_default=True,
+              help="comma-separated corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (or tt, ss, ff)")
+@click.argument("cells", nargs=-1)
+def sim(corner, cells):
+    """Function (vs the Verilog models) and swing of each cell on extracted R+C netlists."""
+    from .flows import sim as s
+    sys.exit(s.main(list(cells), corner))
+
+
+@cli.command()
 @click.argument("cells", nargs=-1)
 def audit(cells):
     """List every node held by a single contact or via; non-zero exit if any."""

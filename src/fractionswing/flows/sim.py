@@ -1,0 +1,610 @@
+"""`fractionswing sim --corner tt,ss CELL...`: functional and swing sign-off of the
+cells on their extracted R+C netlists (build/pex/<cell>.spice, written by flows/pex.py).
+
+One ngspice session per corner runs every requested cell at once (corners in parallel).
+Bench of one cell (all nets named b<i>_...):
+
+  * every logical input p is an ideal full-swing CMOS PWL source (EDGE rise/fall);
+    a DSL input pair p/p_N is made from it by a real, extracted ls_c2d_x1, with WIRE_C on
+    each leg; a CMOS input (ls_c2d_x1 under test) takes the source directly;
+  * every DSL output pair is loaded by a real, extracted dsl_term plus WIRE_C per leg;
+    a CMOS output (ls_d2c_x1) by CMOS_C;
+  * the vectors (tests/cases/sim/<cell>.vec, every input combination, each transition
+    between combinations at least once for two-input cells) change every PERIOD; each is
+    read SAMPLE after the CMOS source edge starts.
+
+Checks, per cell and corner:
+  func   outputs at SAMPLE equal the Icarus simulation of verilog/<cell>.v on the same
+         vectors. A DSL output is read at the differential crossing: its value is the sign
+         of v(X) - v(X_N), and |v(X) - v(X_N)| < MIN_DIFF counts as unknown (a mismatch).
+         A CMOS output is 1 above 0.8 VDD, 0 below 0.2 VDD, else unknown.
+  swing  every DSL net of the cell (inputs as held by the cell's own load stage, outputs
+         as held by the receiving dsl_term) sits in its band at every SAMPLE: the high leg
+         in `high`, the low leg in `low` (src/fractionswing/design/swing.yaml if present,
+         else src/fractionswing/flows/sim_bands.yaml).
+  rails  each load stage on a DSL input rebuilds the full-swing internal pair: the
+         cascode drain (found in the extracted netlist as the non-pin side of the VREF
+         gated NMOS on that leg) is within RAIL_HI * VDD of VPWR when its leg is high and
+         within RAIL_LO * VDD of VGND when low, at every SAMPLE (the low one is ratioed:
+         the PMOS gated by the other leg stays on, seen ~0.21 V at tt).
+         For dsl_term this, with swing, is
+         its stated DC/transient test.
+Delays (reported, not checked): from the crossing of the last changed input of the cell
+(differential pair crossing, or VDD/2 for a CMOS input) to the output crossing.
+"""
+from __future__ import annotations
+
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from .. import BUILD
+from ..cells import registry
+from ..errors import FsError
+
+ROOT = Path(__file__).resolve().parents[3]
+VERILOG = ROOT / "verilog"
+VECTORS = ROOT / "tests" / "cases" / "sim"
+BANDS_DESIGN = ROOT / "src" / "fractionswing" / "design" / "swing.yaml"
+BANDS_OWN = Path(__file__).with_name("sim_bands.yaml")
+SIZES = ROOT / "src" / "fractionswing" / "cells" / "sizes.yaml"
+WORK = BUILD / "sim"
+
+# kit corner name -> (model section, temperature C, VDD V)
+CORNERS = {
+    "tt_025C_1v80": ("tt", 25.0, 1.80),
+    "ss_100C_1v60": ("ss", 100.0, 1.60),
+    "ff_n40C_1v95": ("ff", -40.0, 1.95),
+}
+ALIASES = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
+
+PERIOD = 2.0e-9        # one vector per PERIOD
+SAMPLE = 1.8e-9        # read SAMPLE after the source edge starts
+EDGE = 50e-12          # ideal CMOS source rise/fall
+TSTEP = 10e-12
+WIRE_C = 2e-15         # wire cap per DSL leg
+CMOS_C = 5e-15         # load on a CMOS output
+MIN_DIFF = 0.2         # V, |v(X) - v(X_N)| below this reads as unknown
+RAIL_HI = 0.10         # internal node of a high leg within 10 % of VDD of VPWR
+RAIL_LO = 0.20         # internal node of a low leg within 20 % of VDD of VGND
+CMOS_HI, CMOS_LO = 0.8, 0.2
+DRIVER = "ls_c2d_x1"   # makes DSL pairs from CMOS sources
+LOAD = "dsl_term"      # receives DSL output pairs
+SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "VREF": "vref"}
+
+
+# ---------------------------------------------------------------- corners, cells
+
+def corner_name(c: str) -> str:
+    c = c.strip()
+    name = ALIASES.get(c, c)
+    if name not in CORNERS:
+        raise FsError(f"unknown corner '{c}' (choose from {', '.join(list(CORNERS) + list(ALIASES))})")
+    return name
+
+
+def parse_corners(spec) -> list[str]:
+    items = spec.split(",") if isinstance(spec, str) else list(spec)
+    out = []
+    for c in items:
+        if c.strip():
+            n = corner_name(c)
+            if n not in out:
+                out.append(n)
+    if not out:
+        raise FsError("no corner given (e.g. --corner tt,ss)")
+    return out
+
+
+def vref_for(corner: str, sizes_file: Path = SIZES) -> tuple[float, str]:
+    """Operating VREF from sizes.yaml `vref` (full corner name, then process letter);
+    otherwise the tt offset above VDD/2 kept (the paper's rule VREF = VDD/2 + Vtn)."""
+    raw = yaml.safe_load(Path(sizes_file).read_text()).get("vref")
+    proc, _, vdd = CORNERS[corner]
+    if isinstance(raw, (int, float)):
+        return float(raw), "sizes.yaml"
+    raw = raw or {}
+    for k in (corner, proc):
+        if k in raw:
+            return float(raw[k]), f"sizes.yaml vref.{k}"
+    for k in ("tt_025C_1v80", "tt"):
+        if k in raw:
+            v = vdd / 2 + float(raw[k]) - 0.9
+            return round(v, 4), f"VDD/2 + (vref.{k} - 0.9) (no vref for {corner} in sizes.yaml)"
+    raise FsError(f"sizes.yaml has no vref for {corner} nor tt")
+
+
+@dataclass
+class CellIO:
+    inputs: list        # logical input names
+    in_pair: dict       # name -> bool (DSL pair)
+    outputs: list
+    out_pair: dict
+
+
+def cell_io(cell: str) -> CellIO:
+    pins = registry.get(cell).PINS
+    ins = [p for p, d in pins.items() if d == "input" and not p.endswith("_N")]
+    outs = [p for p, d in pins.items() if d == "output" and not p.endswith("_N")]
+    return CellIO(ins, {p: f"{p}_N" in pins for p in ins}, outs, {p: f"{p}_N" in pins for p in outs})
+
+
+def read_vectors(cell: str, path: Path | None = None) -> list[tuple[int, ...]]:
+    """Vectors of a cell: a header line naming the inputs, then one line of bits each.
+    Every input combination must appear."""
+    io = cell_io(cell)
+    p = Path(path or VECTORS / f"{cell}.vec")
+    if not p.is_file():
+        raise FsError(f"no vectors for {cell}: {p}")
+    lines = [l.split("#")[0].split() for l in p.read_text().splitlines()]
+    lines = [l for l in lines if l]
+    if not lines or lines[0] != io.inputs:
+        raise FsError(f"{p}: header must name the inputs {' '.join(io.inputs)}")
+    vecs = []
+    for l in lines[1:]:
+        if len(l) != len(io.inputs) or any(b not in "01" for b in l):
+            raise FsError(f"{p}: bad vector line '{' '.join(l)}'")
+        vecs.append(tuple(int(b) for b in l))
+    missing = set(itertools.product((0, 1), repeat=len(io.inputs))) - set(vecs)
+    if missing:
+        raise FsError(f"{p}: input combinations missing: {sorted(missing)}")
+    return vecs
+
+
+# ---------------------------------------------------------------- netlists
+
+@dataclass
+class Netlist:
+    path: Path
+    subckt: str
+    ports: list
+    devices: list       # (name, d, g, s, b, model)
+
+
+_SUFFIX = re.compile(r"\.(t|n)\d+$")
+
+
+def base(node: str) -> str:
+    return _SUFFIX.sub("", node)
+
+
+def read_netlist(path: Path, cell: str) -> Netlist:
+    path = Path(path)
+    if not path.is_file():
+        raise FsError(f"extracted netlist of {cell} not found: {path} (run the pex flow)")
+    text = path.read_text()
+    # join continuation lines
+    text = re.sub(r"\n\+", " ", text)
+    sub, ports, devs = None, None, []
+    for line in text.splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt" and sub is None:
+            sub, ports = t[1], t[2:]
+        elif t[0][0] in "xXmM" and sub is not None and len(t) >= 6:
+            model = next((x for x in t[5:6] + t[1:6] if "sky130_fd_pr__" in x), None)
+            if model:
+                devs.append((t[0], t[1], t[2], t[3], t[4], model))
+    if sub is None:
+        raise FsError(f"{path}: no .subckt")
+    missing = [p for p in registry.get(cell).PINS if p not in ports]
+    if missing:
+        raise FsError(f"{path}: subckt {sub} lacks port(s) {', '.join(missing)} "
+                      f"(bodies or pins would float)")
+    return Netlist(path, sub, ports, devs)
+
+
+def internal_nodes(nl: Netlist, leg: str) -> str:
+    """The cascode drain on a DSL input leg: the non-pin terminal of the NMOS whose
+    gate is VREF and whose other terminal is the leg."""
+    hits = []
+    for name, d, g, s, b, model in nl.devices:
+        if "nfet" not in model or base(g) != "VREF":
+            continue
+        if base(s) == leg and base(d) != leg:
+            hits.append(d)
+        elif base(d) == leg and base(s) != leg:
+            hits.append(s)
+    if len({base(h) for h in hits}) != 1:
+        raise FsError(f"{nl.path}: cannot find one VREF cascode on leg {leg} "
+                      f"(found {sorted({base(h) for h in hits}) or 'none'})")
+    return hits[0]
+
+
+# ---------------------------------------------------------------- Icarus
+
+def expected(cell: str, vectors, verilog: Path | None = None, workdir: Path | None = None):
+    """Outputs of verilog/<cell>.v on the vectors, from Icarus: list of {out: 0/1}.
+    Each DSL output pair must also be complementary in the model."""
+    io = cell_io(cell)
+    v = Path(verilog or VERILOG / f"{cell}.v")
+    if not v.is_file():
+        raise FsError(f"Verilog model of {cell} not found: {v}")
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise FsError(f"{tool} not found on PATH")
+    conns = []
+    for p in io.inputs:
+        conns.append(f".{p}({p})")
+        if io.in_pair[p]:
+            conns.append(f".{p}_N(~{p})")
+    outs = []
+    for p in io.outputs:
+        outs.append(p)
+        if io.out_pair[p]:
+            outs.append(f"{p}_N")
+    conns += [f".{o}({o})" for o in outs]
+    body = []
+    for vec in vectors:
+        body.append(" ".join(f"{p} = 1'b{b};" for p, b in zip(io.inputs, vec)))
+        fmt = " ".join("%b" for _ in outs)
+        body.append(f"#1 $display(\"@@ {fmt}\"{''.join(', ' + o for o in outs)});")
+    tb = (f"`timescale 1ns/1ps\nmodule fs_sim_tb;\n"
+          f"  reg {', '.join(io.inputs)};\n"
+          + (f"  wire {', '.join(outs)};\n" if outs else "")
+          + f"  {cell} dut ({', '.join(conns)});\n"
+          f"  initial begin\n    " + "\n    ".join(body) + "\n    $finish;\n  end\nendmodule\n")
+    with tempfile.TemporaryDirectory(dir=workdir) as td:
+        tbf = Path(td) / "tb.v"
+        tbf.write_text(tb)
+        exe = Path(td) / "tb.vvp"
+        r = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tbf), str(v)],
+                           capture_output=True, text=True)
+        if r.returncode:
+            raise FsError(f"iverilog failed on {v}: {(r.stderr or r.stdout).strip().splitlines()[0:1]}")
+        r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
+        if r.returncode:
+            raise FsError(f"vvp failed on {v}: {r.stderr.strip()[:200]}")
+    rows = [l.split()[1:] for l in r.stdout.splitlines() if l.startswith("@@")]
+    if len(rows) != len(vectors):
+        raise FsError(f"Icarus gave {len(rows)} rows for {len(vectors)} vectors ({v})")
+    res = []
+    for row in rows:
+        vals = dict(zip(outs, row))
+        e = {}
+        for p in io.outputs:
+            if vals[p] not in ("0", "1"):
+                raise FsError(f"{v}: model output {p} is '{vals[p]}'")
+            e[p] = int(vals[p])
+            if io.out_pair[p] and vals[f"{p}_N"] != str(1 - e[p]):
+                raise FsError(f"{v}: model outputs {p}/{p}_N not complementary")
+        res.append(e)
+    return res
+
+
+# ---------------------------------------------------------------- benches
+
+@dataclass
+class Bench:
+    label: str                    # name printed (cell name, or a damage label)
+    cell: str                     # cell kind (pins, vectors, bands)
+    netlist: Path                 # extracted netlist of the cell under test
+    verilog: Path | None = None   # model giving the expected outputs
+    vectors: list = field(default_factory=list)
+    expect: list = field(default_factory=list)
+    nl: Netlist | None = None
+
+
+def bands_for(cell: str) -> tuple[dict, str]:
+    src = BANDS_DESIGN if BANDS_DESIGN.is_file() else BANDS_OWN
+    data = yaml.safe_load(src.read_text()) or {}
+    if cell not in data:
+        raise FsError(f"{src}: no swing bands for {cell}")
+    return data[cell], str(src.relative_to(ROOT))
+
+
+def pwl(bits, vdd) -> str:
+    pts = [(0.0, bits[0] * vdd)]
+    for i in range(1, len(bits)):
+        t0 = i * PERIOD
+        pts += [(t0, bits[i - 1] * vdd), (t0 + EDGE, bits[i] * vdd)]
+    return " ".join(f"{t:.4g} {v:.4g}" for t, v in pts)
+
+
+def instance(name: str, nl: Netlist, conn: dict) -> str:
+    nodes = []
+    for p in nl.ports:
+        if p in conn:
+            nodes.append(conn[p])
+        elif p in SUPPLY:
+            nodes.append(SUPPLY[p])
+        else:
+            raise FsError(f"{nl.path}: port {p} is not a pin of the cell")
+    return f"{name} {' '.join(nodes)} {nl.subckt}"
+
+
+class Deck:
+    def __init__(self, corner: str, benches: list[Bench], driver: Netlist, load: Netlist,
+                 work: Path):
+        self.corner, self.benches, self.work = corner, benches, work
+        self.proc, self.temp, self.vdd = CORNERS[corner]
+        self.vref, self.vref_src = vref_for(corner)
+        self.driver, self.load = driver, load
+        self.probes: list[str] = []
+        self.meta: list[dict] = []
+
+    def probe(self, node: str) -> int:
+        self.probes.append(node)
+        return len(self.probes)        # column (0 = time)
+
+    def text(self) -> str:
+        from ..design.sim import pdk_lib
+        L = [f"* fractionswing sim {self.corner}", f".lib {pdk_lib()} {self.proc}",
+             f".temp {self.temp}", ".option method=gear"]
+        subs, seen = {}, set()
+        for nl in [self.driver, self.load] + [b.nl for b in self.benches]:
+            if nl.subckt in subs and subs[nl.subckt] != nl.path.resolve():
+                raise FsError(f"two netlists define subckt {nl.subckt}: {subs[nl.subckt]}, {nl.path}")
+            subs[nl.subckt] = nl.path.resolve()
+        for p in dict.fromkeys(subs.values()):
+            L.append(f".include {p}")
+        L += [f"Vvpwr vpwr 0 {self.vdd}", f"Vvref vref 0 {self.vref}"]
+        tstop = 0.0
+        for i, b in enumerate(self.benches):
+            io, n = cell_io(b.cell), f"b{i}"
+            m = {"bench": b, "inputs": {}, "outputs": {}, "internal": {}}
+            tstop = max(tstop, len(b.vectors) * PERIOD)
+            conn = {}
+            for k, p in enumerate(io.inputs):
+                src = f"{n}_{p}_src"
+                L.append(f"V{n}_{p} {src} 0 PWL({pwl([v[k] for v in b.vectors], self.vdd)})")
+                if io.in_pair[p]:
+                    t, c = f"{n}_{p}", f"{n}_{p}_n"
+                    L.append(instance(f"X{n}_drv_{p}", self.driver, {"A": src, "X": t, "X_N": c}))
+                    L += [f"C{n}_{p}t {t} 0 {WIRE_C}", f"C{n}_{p}c {c} 0 {WIRE_C}"]
+                    conn[p], conn[f"{p}_N"] = t, c
+                    m["inputs"][p] = ("pair", self.probe(t), self.probe(c))
+                    hint = f"X{n}_dut".lower()
+                    m["internal"][p] = (self.probe(f"{hint}.{internal_nodes(b.nl, p)}"),
+                                        self.probe(f"{hint}.{internal_nodes(b.nl, p + '_N')}"))
+                else:
+                    conn[p] = src
+                    m["inputs"][p] = ("cmos", self.probe(src))
+            for p in io.outputs:
+                if io.out_pair[p]:
+                    t, c = f"{n}_{p}", f"{n}_{p}_n"
+                    L.append(instance(f"X{n}_load_{p}", self.load, {"A": t, "A_N": c}))
+                    L += [f"C{n}_{p}t {t} 0 {WIRE_C}", f"C{n}_{p}c {c} 0 {WIRE_C}"]
+                    conn[p], conn[f"{p}_N"] = t, c
+                    m["outputs"][p] = ("pair", self.probe(t), self.probe(c))
+                else:
+                    t = f"{n}_{p}"
+                    L.append(f"C{n}_{p} {t} 0 {CMOS_C}")
+                    conn[p] = t
+                    m["outputs"][p] = ("cmos", self.probe(t))
+            L.append(instance(f"X{n}_dut", b.nl, conn))
+            self.meta.append(m)
+        self.tstop = tstop
+        data = self.work / "waves.txt"
+        L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"tran {TSTEP:g} {tstop:g}",
+              f"wrdata {data} " + " ".join(f"v({p})" for p in self.probes),
+              "echo @@ done", "quit", ".endc", ".end"]
+        self.data = data
+        return "\n".join(L) + "\n"
+
+
+# ---------------------------------------------------------------- analysis
+
+def crossing(t, y, t0, t1, level=0.0):
+    """First time in [t0, t1] where y crosses `level` (linear interpolation), or None."""
+    i0, i1 = np.searchsorted(t, t0), np.searchsorted(t, t1)
+    s = y[i0:i1] >= level
+    idx = np.nonzero(s[1:] != s[:-1])[0]
+    if not len(idx):
+        return None
+    k = i0 + idx[0]
+    return t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+
+
+@dataclass
+class Result:
+    label: str
+    cell: str
+    corner: str
+    mismatches: list = field(default_factory=list)    # (vector index, out, want, got)
+    swing_fail: list = field(default_factory=list)    # text
+    rail_fail: list = field(default_factory=list)
+    levels: dict = field(default_factory=dict)        # net -> {low: [min,max], high: [..]}
+    internal: dict = field(default_factory=dict)      # leg -> {low: [values], high: [..]}
+    delay: float | None = None                        # max, s
+    bands_src: str = ""
+
+    @property
+    def ok(self):
+        return not (self.mismatches or self.swing_fail or self.rail_fail)
+
+    def line(self) -> str:
+        st = "PASS" if self.ok else "FAIL"
+        fails = []
+        if self.mismatches:
+            i, o, w, g = self.mismatches[0]
+            fails.append(f"func: {len(self.mismatches)} mismatch(es), first vector {i} {o}={g} want {w}")
+        if self.swing_fail:
+            fails.append(f"swing: {self.swing_fail[0]}" + (f" (+{len(self.swing_fail) - 1})" if len(self.swing_fail) > 1 else ""))
+        if self.rail_fail:
+            fails.append(f"rails: {self.rail_fail[0]}" + (f" (+{len(self.rail_fail) - 1})" if len(self.rail_fail) > 1 else ""))
+        lv = " ".join(f"{n}:{l['low'][1]:.3f}/{l['high'][0]:.3f}" for n, l in self.levels.items()
+                      if n in ("A", "X"))
+        d = f"{self.delay * 1e12:.0f}ps" if self.delay is not None else "-"
+        return (f"{st} {self.label:<22} {self.corner:<13} delay {d:>6}  worst low/high {lv}"
+                + ("  | " + "; ".join(fails) if fails else ""))
+
+
+def analyse(deck: Deck) -> list[Result]:
+    arr = np.loadtxt(deck.data, skiprows=1, ndmin=2)
+    t = arr[:, 0]
+    vdd = deck.vdd
+    out = []
+    for m in deck.meta:
+        b = m["bench"]
+        io = cell_io(b.cell)
+        bands, bsrc = bands_for(b.cell)
+        r = Result(b.label, b.cell, deck.corner, bands_src=bsrc)
+        samples = [i * PERIOD + SAMPLE for i in range(len(b.vectors))]
+        at = lambda col, ts: np.interp(ts, t, arr[:, col])
+        lv = {}
+
+        # inputs: swing as held by the cell's load stage; internal full-swing pair
+        for k, p in enumerate(io.inputs):
+            kind = m["inputs"][p]
+            if kind[0] != "pair":
+                continue
+            vt, vc = at(kind[1], samples), at(kind[2], samples)
+            qt, qc = (at(c, samples) for c in m["internal"][p])
+            for i, vec in enumerate(b.vectors):
+                hi_leg, lo_leg = (p, f"{p}_N") if vec[k] else (f"{p}_N", p)
+                vals = {p: vt[i], f"{p}_N": vc[i]}
+                for net, v in vals.items():
+                    lv.setdefault(net, {"low": [], "high": []})["high" if net == hi_leg else "low"].append(v)
+                # q follows its leg: near VGND when the leg is low, near VPWR when high
+                for q, leg in ((qt[i], p), (qc[i], f"{p}_N")):
+                    want_hi = leg == hi_leg
+                    r.internal.setdefault(leg, {"low": [], "high": []})[
+                        "high" if want_hi else "low"].append(float(q))
+                    lim = (1 - RAIL_HI) * vdd if want_hi else RAIL_LO * vdd
+                    if (q < lim) if want_hi else (q > lim):
+                        r.rail_fail.append(f"vector {i}: internal node of {leg} at {q:.3f} V, "
+                                           f"want {'>' if want_hi else '<'} {lim:.3f} V")
+        # outputs: function, swing held by the receiving load
+        for p in io.outputs:
+            kind = m["outputs"][p]
+            for i, vec in enumerate(b.vectors):
+                want = b.expect[i][p]
+                if kind[0] == "pair":
+                    vt, vc = at(kind[1], samples[i]), at(kind[2], samples[i])
+                    d = vt - vc
+                    got = "x" if abs(d) < MIN_DIFF else int(d > 0)
+                    hi_leg = p if d > 0 else f"{p}_N"
+                    for net, v in ((p, vt), (f"{p}_N", vc)):
+                        lv.setdefault(net, {"low": [], "high": []})["high" if net == hi_leg else "low"].append(v)
+                else:
+                    v = at(kind[1], samples[i])
+                    got = 1 if v > CMOS_HI * vdd else 0 if v < CMOS_LO * vdd else "x"
+                if got != want:
+                    r.mismatches.append((i, p, want, got))
+        for net, d in lv.items():
+            r.levels[net] = {k: [float(min(v)), float(max(v))] for k, v in d.items() if v}
+            if net not in bands:
+                raise FsError(f"{bsrc}: no band for {b.cell} net {net}")
+            for k in ("low", "high"):
+                if k not in r.levels[net]:
+                    continue
+                lo, hi = bands[net][k]
+                mn, mx = r.levels[net][k]
+                if mn < lo or mx > hi:
+                    r.swing_fail.append(f"{net} {k} {mn:.3f}..{mx:.3f} V outside [{lo}, {hi}]")
+        # delays
+        delays = []
+        for i in range(1, len(b.vectors)):
+            t0, t1 = i * PERIOD, (i + 1) * PERIOD
+            tin = []
+            for k, p in enumerate(io.inputs):
+                if b.vectors[i][k] == b.vectors[i - 1][k]:
+                    continue
+                kind = m["inputs"][p]
+                y = arr[:, kind[1]] - arr[:, kind[2]] if kind[0] == "pair" else arr[:, kind[1]]
+                c = crossing(t, y, t0, t1, 0.0 if kind[0] == "pair" else vdd / 2)
+                if c is not None:
+                    tin.append(c)
+            if not tin:
+                continue
+            for p in io.outputs:
+                if b.expect[i][p] == b.expect[i - 1][p]:
+                    continue
+                kind = m["outputs"][p]
+                y = arr[:, kind[1]] - arr[:, kind[2]] if kind[0] == "pair" else arr[:, kind[1]]
+                c = crossing(t, y, max(tin), t1, 0.0 if kind[0] == "pair" else vdd / 2)
+                if c is not None:
+                    delays.append(c - max(tin))
+        r.delay = max(delays) if delays else None
+        out.append(r)
+    return out
+
+
+# ---------------------------------------------------------------- running
+
+def pex_netlist(cell: str) -> Path:
+    """build/pex/<cell>.spice from flows/pex.py (extracted again when missing or older
+    than the cell's GDS)."""
+    from . import arrays, pex
+    p = BUILD / "pex" / f"{cell}.spice"
+    gds = arrays.cell_gds(cell)
+    if not gds.is_file():
+        raise FsError(f"{gds} not built (run `fractionswing cells`)")
+    if not p.is_file() or p.stat().st_mtime < gds.stat().st_mtime:
+        pex.extract(cell, "rc", p)
+    return p
+
+
+def make_bench(cell: str, netlist: Path | None = None, verilog: Path | None = None,
+               label: str | None = None, vectors: Path | None = None) -> Bench:
+    registry.get(cell)                                   # unknown cell -> FsError
+    b = Bench(label or cell, cell, Path(netlist or pex_netlist(cell)), verilog)
+    b.vectors = read_vectors(cell, vectors)
+    b.expect = expected(cell, b.vectors, verilog)
+    b.nl = read_netlist(b.netlist, cell)
+    return b
+
+
+def run_corners(benches: list[Bench], corners: list[str], work: Path = WORK,
+                driver: Path | None = None, load: Path | None = None) -> dict:
+    """One ngspice session per corner, all in parallel. {corner: [Result]}, plus
+    timings in {'_time': {corner: s}}."""
+    from ..design import sim as dsim
+    drv = read_netlist(driver or pex_netlist(DRIVER), DRIVER)
+    ld = read_netlist(load or pex_netlist(LOAD), LOAD)
+    decks, jobs = {}, []
+    for c in corners:
+        w = Path(work) / c
+        w.mkdir(parents=True, exist_ok=True)
+        d = Deck(c, benches, drv, ld, w)
+        decks[c] = d
+        jobs.append((c, d.text()))
+    res, times = {}, {}
+
+    def one(job):
+        c, text = job
+        t0 = time.monotonic()
+        dsim.finish(*dsim.start(text, decks[c].work, "sim"))
+        times[c] = time.monotonic() - t0
+        return c, analyse(decks[c])
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as ex:
+        for c, r in ex.map(one, jobs):
+            res[c] = r
+    res["_time"] = times
+    res["_vref"] = {c: (d.vref, d.vref_src) for c, d in decks.items()}
+    return res
+
+
+def main(cells, corners) -> int:
+    corners = parse_corners(corners)
+    cells = list(cells) or registry.names()
+    for c in cells:
+        registry.get(c)
+    benches = [make_bench(c) for c in cells]
+    t0 = time.monotonic()
+    res = run_corners(benches, corners)
+    bad = 0
+    for c in corners:
+        v, src = res["_vref"][c]
+        print(f"# {c}: VREF {v:.3f} V ({src}), ngspice {res['_time'][c]:.1f} s")
+        for r in res[c]:
+            print(r.line())
+            bad += not r.ok
+    n = len(cells) * len(corners)
+    print(f"sim: {n - bad}/{n} cell-corners pass ({time.monotonic() - t0:.1f} s)")
+    return 1 if bad else 0
