@@ -49,6 +49,15 @@ def lef(outdir, cells):
 @cli.command()
 @click.option("-j", "--jobs", default=0, help="parallel jobs (default: all cores)")
 @click.argument("cells", nargs=-1)
+def lvs(jobs, cells):
+    """Netgen LVS of each cell's extraction against its hand-drawn schematic."""
+    from .flows import lvs as m
+    sys.exit(m.main(list(cells), jobs))
+
+
+@cli.command()
+@click.option("-j", "--jobs", default=0, help="parallel jobs (default: all cores)")
+@click.argument("cells", nargs=-1)
 def pex(jobs, cells):
     """Magic R+C (build/pex) and C-only (build/pexc) extraction of each cell."""
     from .flows import pex as m
