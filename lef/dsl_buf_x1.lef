@@ -17,6 +17,12 @@ MACRO dsl_buf_x1
       LAYER li1 ;
         RECT 0.605 0.260 0.775 0.930 ;
         RECT 0.605 0.415 0.775 0.945 ;
+      LAYER met1 ;
+        RECT 0.545 0.385 0.835 0.975 ;
+        RECT 0.545 0.385 0.835 2.120 ;
+        RECT 0.545 1.860 3.135 2.120 ;
+        RECT 2.845 1.120 3.135 1.710 ;
+        RECT 2.845 1.700 3.135 1.870 ;
     END
   END A
   PIN A_N
@@ -28,6 +34,10 @@ MACRO dsl_buf_x1
       LAYER li1 ;
         RECT 4.285 0.260 4.455 0.930 ;
         RECT 4.285 0.415 4.455 0.945 ;
+      LAYER met1 ;
+        RECT 4.225 0.385 4.515 0.975 ;
+        RECT 4.225 0.385 4.515 1.710 ;
+        RECT 4.240 1.075 4.500 1.715 ;
     END
   END A_N
   PIN VGND
@@ -83,7 +93,10 @@ MACRO dsl_buf_x1
     ANTENNADIFFAREA 0.312700 ;
     PORT
       LAYER li1 ;
+        RECT 0.605 4.495 0.775 5.025 ;
         RECT 0.605 4.510 0.775 5.180 ;
+      LAYER met1 ;
+        RECT 0.545 4.465 0.835 5.055 ;
     END
   END X
   PIN X_N
@@ -92,7 +105,10 @@ MACRO dsl_buf_x1
     ANTENNADIFFAREA 0.312700 ;
     PORT
       LAYER li1 ;
+        RECT 2.445 4.495 2.615 5.025 ;
         RECT 2.445 4.510 2.615 5.180 ;
+      LAYER met1 ;
+        RECT 2.385 4.465 2.675 5.055 ;
     END
   END X_N
   OBS
@@ -120,9 +136,6 @@ MACRO dsl_buf_x1
         RECT 3.365 3.655 3.535 3.740 ;
         RECT 3.825 1.115 3.995 1.785 ;
       LAYER met1 ;
-        RECT 0.545 0.385 0.835 0.975 ;
-        RECT 0.545 0.385 0.835 2.120 ;
-        RECT 0.545 1.860 3.135 2.120 ;
         RECT 1.005 0.385 1.295 1.710 ;
         RECT 1.005 1.120 1.295 1.710 ;
         RECT 1.005 3.320 3.595 3.580 ;
@@ -131,15 +144,10 @@ MACRO dsl_buf_x1
         RECT 1.020 0.385 1.280 1.025 ;
         RECT 1.925 1.120 2.215 1.710 ;
         RECT 1.940 1.075 2.200 1.715 ;
-        RECT 2.845 1.120 3.135 1.710 ;
-        RECT 2.845 1.700 3.135 1.870 ;
         RECT 3.305 3.180 3.595 3.770 ;
         RECT 3.765 0.385 4.055 1.710 ;
         RECT 3.765 1.120 4.055 1.710 ;
         RECT 3.780 0.385 4.040 1.025 ;
-        RECT 4.225 0.385 4.515 0.975 ;
-        RECT 4.225 0.385 4.515 1.710 ;
-        RECT 4.240 1.075 4.500 1.715 ;
       LAYER met2 ;
         RECT 1.940 1.075 2.200 1.715 ;
         RECT 2.070 1.290 4.370 1.480 ;

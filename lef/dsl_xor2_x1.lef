@@ -17,6 +17,12 @@ MACRO dsl_xor2_x1
       LAYER li1 ;
         RECT 0.605 0.260 0.775 0.930 ;
         RECT 0.605 0.415 0.775 0.945 ;
+      LAYER met1 ;
+        RECT 0.545 0.385 0.835 0.975 ;
+        RECT 0.545 0.385 0.835 2.120 ;
+        RECT 0.545 1.860 3.135 2.120 ;
+        RECT 2.845 1.120 3.135 1.710 ;
+        RECT 2.845 1.700 3.135 1.870 ;
     END
   END A
   PIN A_N
@@ -28,6 +34,10 @@ MACRO dsl_xor2_x1
       LAYER li1 ;
         RECT 4.285 0.260 4.455 0.930 ;
         RECT 4.285 0.415 4.455 0.945 ;
+      LAYER met1 ;
+        RECT 4.225 0.385 4.515 0.975 ;
+        RECT 4.225 0.385 4.515 1.710 ;
+        RECT 4.240 1.075 4.500 1.715 ;
     END
   END A_N
   PIN B
@@ -39,6 +49,12 @@ MACRO dsl_xor2_x1
       LAYER li1 ;
         RECT 5.205 0.260 5.375 0.930 ;
         RECT 5.205 0.415 5.375 0.945 ;
+      LAYER met1 ;
+        RECT 5.145 0.385 5.435 0.975 ;
+        RECT 5.145 0.385 5.435 2.120 ;
+        RECT 5.145 1.860 7.735 2.120 ;
+        RECT 7.445 1.120 7.735 1.710 ;
+        RECT 7.445 1.700 7.735 1.870 ;
     END
   END B
   PIN B_N
@@ -50,6 +66,10 @@ MACRO dsl_xor2_x1
       LAYER li1 ;
         RECT 8.885 0.260 9.055 0.930 ;
         RECT 8.885 0.415 9.055 0.945 ;
+      LAYER met1 ;
+        RECT 8.825 0.385 9.115 0.975 ;
+        RECT 8.825 0.385 9.115 1.710 ;
+        RECT 8.840 1.075 9.100 1.715 ;
     END
   END B_N
   PIN VGND
@@ -108,7 +128,10 @@ MACRO dsl_xor2_x1
     ANTENNADIFFAREA 0.454300 ;
     PORT
       LAYER li1 ;
+        RECT 1.525 4.495 1.695 5.025 ;
         RECT 1.525 4.510 1.695 5.180 ;
+      LAYER met1 ;
+        RECT 1.465 4.465 1.755 5.055 ;
     END
   END X
   PIN X_N
@@ -117,7 +140,10 @@ MACRO dsl_xor2_x1
     ANTENNADIFFAREA 0.454300 ;
     PORT
       LAYER li1 ;
+        RECT 3.365 4.495 3.535 5.025 ;
         RECT 3.365 4.510 3.535 5.180 ;
+      LAYER met1 ;
+        RECT 3.305 4.465 3.595 5.055 ;
     END
   END X_N
   OBS
@@ -176,15 +202,12 @@ MACRO dsl_xor2_x1
         RECT 8.425 1.115 8.595 1.785 ;
       LAYER met1 ;
         RECT 0.370 4.795 1.010 5.055 ;
-        RECT 0.545 0.385 0.835 0.975 ;
-        RECT 0.545 0.385 0.835 2.120 ;
-        RECT 0.545 1.860 3.135 2.120 ;
         RECT 0.545 4.465 0.835 5.055 ;
         RECT 1.005 0.385 1.295 1.710 ;
         RECT 1.005 1.120 1.295 1.710 ;
+        RECT 1.005 3.730 1.295 4.320 ;
         RECT 1.020 0.385 1.280 1.025 ;
-        RECT 1.465 3.730 1.755 4.320 ;
-        RECT 1.480 3.720 1.740 4.360 ;
+        RECT 1.020 3.720 1.280 4.360 ;
         RECT 1.925 1.120 2.215 1.710 ;
         RECT 1.925 3.320 3.595 3.580 ;
         RECT 1.925 3.570 2.215 3.740 ;
@@ -192,8 +215,6 @@ MACRO dsl_xor2_x1
         RECT 1.940 1.075 2.200 1.715 ;
         RECT 2.035 4.515 2.675 4.775 ;
         RECT 2.385 4.465 2.675 5.055 ;
-        RECT 2.845 1.120 3.135 1.710 ;
-        RECT 2.845 1.700 3.135 1.870 ;
         RECT 2.845 3.730 3.135 4.320 ;
         RECT 2.860 3.720 3.120 4.360 ;
         RECT 3.305 3.180 3.595 3.770 ;
@@ -201,13 +222,7 @@ MACRO dsl_xor2_x1
         RECT 3.765 1.120 4.055 1.710 ;
         RECT 3.780 0.385 4.040 1.025 ;
         RECT 4.050 4.795 4.690 5.055 ;
-        RECT 4.225 0.385 4.515 0.975 ;
-        RECT 4.225 0.385 4.515 1.710 ;
         RECT 4.225 4.465 4.515 5.055 ;
-        RECT 4.240 1.075 4.500 1.715 ;
-        RECT 5.145 0.385 5.435 0.975 ;
-        RECT 5.145 0.385 5.435 2.120 ;
-        RECT 5.145 1.860 7.735 2.120 ;
         RECT 5.605 0.385 5.895 1.710 ;
         RECT 5.605 1.120 5.895 1.710 ;
         RECT 5.620 0.385 5.880 1.025 ;
@@ -217,21 +232,16 @@ MACRO dsl_xor2_x1
         RECT 6.540 3.720 6.800 4.360 ;
         RECT 6.985 4.465 7.275 5.055 ;
         RECT 6.985 4.515 7.625 4.775 ;
-        RECT 7.445 1.120 7.735 1.710 ;
-        RECT 7.445 1.700 7.735 1.870 ;
         RECT 7.905 3.730 8.195 4.320 ;
         RECT 7.920 3.720 8.180 4.360 ;
         RECT 8.365 0.385 8.655 1.710 ;
         RECT 8.365 1.120 8.655 1.710 ;
         RECT 8.380 0.385 8.640 1.025 ;
-        RECT 8.825 0.385 9.115 0.975 ;
-        RECT 8.825 0.385 9.115 1.710 ;
-        RECT 8.840 1.075 9.100 1.715 ;
       LAYER met2 ;
         RECT 0.370 4.795 1.010 5.055 ;
         RECT 0.690 4.915 4.370 5.055 ;
-        RECT 1.480 3.720 1.740 4.360 ;
-        RECT 1.610 3.960 2.990 4.150 ;
+        RECT 1.020 3.720 1.280 4.360 ;
+        RECT 1.150 3.960 2.990 4.150 ;
         RECT 1.940 1.075 2.200 1.715 ;
         RECT 2.035 4.515 2.675 4.775 ;
         RECT 2.070 1.290 4.370 1.480 ;

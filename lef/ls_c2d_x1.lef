@@ -17,6 +17,8 @@ MACRO ls_c2d_x1
         RECT 1.065 1.115 1.235 1.785 ;
         RECT 1.150 1.300 2.070 1.470 ;
         RECT 1.985 1.115 2.155 1.785 ;
+      LAYER met1 ;
+        RECT 1.005 1.120 1.295 1.710 ;
     END
   END A
   PIN VGND
@@ -70,7 +72,10 @@ MACRO ls_c2d_x1
     ANTENNADIFFAREA 0.312700 ;
     PORT
       LAYER li1 ;
+        RECT 0.605 4.495 0.775 5.025 ;
         RECT 0.605 4.510 0.775 5.180 ;
+      LAYER met1 ;
+        RECT 0.545 4.465 0.835 5.055 ;
     END
   END X
   PIN X_N
@@ -80,6 +85,9 @@ MACRO ls_c2d_x1
     PORT
       LAYER li1 ;
         RECT 0.605 0.260 0.775 0.930 ;
+        RECT 0.605 0.415 0.775 0.945 ;
+      LAYER met1 ;
+        RECT 0.545 0.385 0.835 0.975 ;
     END
   END X_N
   OBS

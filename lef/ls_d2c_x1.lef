@@ -17,6 +17,12 @@ MACRO ls_d2c_x1
       LAYER li1 ;
         RECT 0.605 0.260 0.775 0.930 ;
         RECT 0.605 0.415 0.775 0.945 ;
+      LAYER met1 ;
+        RECT 0.545 0.385 0.835 0.975 ;
+        RECT 0.545 0.385 0.835 2.120 ;
+        RECT 0.545 1.860 3.135 2.120 ;
+        RECT 2.845 1.120 3.135 1.710 ;
+        RECT 2.845 1.700 3.135 1.870 ;
     END
   END A
   PIN A_N
@@ -28,6 +34,10 @@ MACRO ls_d2c_x1
       LAYER li1 ;
         RECT 4.285 0.260 4.455 0.930 ;
         RECT 4.285 0.415 4.455 0.945 ;
+      LAYER met1 ;
+        RECT 4.225 0.385 4.515 0.975 ;
+        RECT 4.225 0.385 4.515 1.710 ;
+        RECT 4.240 1.075 4.500 1.715 ;
     END
   END A_N
   PIN VGND
@@ -86,7 +96,10 @@ MACRO ls_d2c_x1
       LAYER li1 ;
         RECT 4.285 2.385 4.455 3.055 ;
         RECT 4.285 3.045 4.455 4.520 ;
+        RECT 4.285 4.495 4.455 5.025 ;
         RECT 4.285 4.510 4.455 5.180 ;
+      LAYER met1 ;
+        RECT 4.225 4.465 4.515 5.055 ;
     END
   END X
   OBS
@@ -114,16 +127,11 @@ MACRO ls_d2c_x1
         RECT 5.205 2.290 5.375 2.395 ;
         RECT 5.205 2.385 5.375 3.055 ;
       LAYER met1 ;
-        RECT 0.545 0.385 0.835 0.975 ;
-        RECT 0.545 0.385 0.835 2.120 ;
-        RECT 0.545 1.860 3.135 2.120 ;
         RECT 1.005 0.385 1.295 1.710 ;
         RECT 1.005 1.120 1.295 1.710 ;
         RECT 1.020 0.385 1.280 1.025 ;
         RECT 1.925 1.120 2.215 1.710 ;
         RECT 1.940 1.075 2.200 1.715 ;
-        RECT 2.845 1.120 3.135 1.710 ;
-        RECT 2.845 1.700 3.135 1.870 ;
         RECT 3.305 3.180 3.595 3.770 ;
         RECT 3.305 3.320 4.975 3.580 ;
         RECT 3.765 0.385 4.055 1.710 ;
@@ -131,9 +139,6 @@ MACRO ls_d2c_x1
         RECT 3.765 3.570 4.055 3.740 ;
         RECT 3.765 3.730 4.055 4.320 ;
         RECT 3.780 0.385 4.040 1.025 ;
-        RECT 4.225 0.385 4.515 0.975 ;
-        RECT 4.225 0.385 4.515 1.710 ;
-        RECT 4.240 1.075 4.500 1.715 ;
         RECT 4.685 3.570 4.975 3.740 ;
         RECT 4.685 3.730 4.975 4.320 ;
       LAYER met2 ;

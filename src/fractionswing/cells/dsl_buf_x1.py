@@ -28,6 +28,8 @@ def draw(sz):
     c.m1_h(2, 7, *T.TRACK_M1, half="hi")
     c.pad_m1(2, half="hi")
     c.m1_col(2, T.PAD_M1[1] - 10, T.TRACK_M1[0] + 10, half="hi")
+    for k in (1, 5):                                     # met1 on the outputs for pin access
+        c.landing(k, half="hi")
     c.pin("X", "li1", 1, *t[1])
     c.pin("X_N", "li1", 5, *t[5])
     return c

@@ -4,7 +4,7 @@ differential XOR tree; X = A ^ B.
 Upper NMOS row:
   m1 | qa | X | qa_n | m2 | qa | X_N | qa_n | m1      (columns 1..9, top of the tree)
   m1 | qb | VGND | qb_n | m2                         (columns 11..15, bottom)
-Gate signals: qa (column 3) on li1 to pad 2 and on met2 to pad 6; qa_n (column 7)
+Gate signals: qa (column 3) on li1 to pad 2 and from there on met2 to pad 6; qa_n (column 7)
 on li1 to pad 8 and on the upper met1 track to pad 4; qb (13) on li1 to pad 12;
 qb_n (17) on met2 to pad 14. The tree's inner nodes: m1 (1, 9, 11) on met2 low over
 the NMOS row plus li1 from 9 to 11; m2 (5, 15) on met2 high over the NMOS row.
@@ -49,9 +49,9 @@ def draw(sz):
     c.li_link(3, 2, 1300, 1470, half="hi")           # qa -> pad 2
     c.li_link(7, 8, 1300, 1470, half="hi")           # qa_n -> pad 8
     c.li_link(13, 12, 1300, 1470, half="hi")         # qb -> pad 12
-    column_via(c, 3)                                 # qa -> met2 -> pad 6
+    pad_via(c, 2)                                    # qa -> pad 2 -> met2 -> pad 6
     pad_via(c, 6)
-    c.m2_h(c.x(3), c.x(6), 1290, 1480, half="hi")
+    c.m2_h(c.x(2), c.x(6), 1290, 1480, half="hi")
     c.li_col(7, 1700, T.PAD_LI[1], half="hi")        # qa_n -> upper track -> pad 4
     c.mcon2(7, 1700, half="hi")
     c.m1_h(4, 7, *T.TRACK_M1, half="hi")
@@ -74,6 +74,8 @@ def draw(sz):
     c.via2h(15, 720, half="hi", dx=175)
     c.m2_h(c.x(5), c.x(15), 785, 925, half="hi")
 
+    for k in (3, 7):                                 # met1 on the outputs for pin access
+        c.landing(k, half="hi")
     c.pin("X", "li1", 3, *t1[3])
     c.pin("X_N", "li1", 7, *t1[7])
     return c

@@ -33,6 +33,9 @@ def draw(sz):
     c.li_col(5, lo[5][1] - 10, p[5][0] + 10)        # ab: inverter drains
     c.li_col(5, T.PAD_LI[0], T.mirror(p[5][1]) + 10, half="hi")
     c.li_link(2, 5, 1300, 1470, half="hi")          # ab -> upper pad
+    c.pad_m1(2)                                     # met1 on every pin for access
+    c.landing(1)
+    c.landing(1, half="hi")
     c.pin("A", "li1", 2, *T.PAD_LI)
     c.pin("X_N", "li1", 1, *lo[1])
     c.pin("X", "li1", 1, *hi[1])

@@ -33,5 +33,6 @@ def draw(sz):
     for k in (8, 10):
         c.pad_m1(k, half="hi")
         c.m1_col(k, T.PAD_M1[1] - 10, T.TRACK_M1[0] + 10, half="hi")
+    c.landing(9, half="hi")                         # met1 on the output for pin access
     c.pin("X", "li1", 9, *n[9])
     return c

@@ -92,13 +92,31 @@ def pin_shapes(cell):
     """{net: {layer: [rects]}} and the remaining (obstruction) rects per layer."""
     pins, obs = {}, {}
     labels = _labels(cell)
+    byl = {layer: groups(_rects(cell, layer)) for layer in ROUTE_LAYERS}
+    owner = {}
     for layer in ROUTE_LAYERS:
-        for g in groups(_rects(cell, layer)):
+        for i, g in enumerate(byl[layer]):
             nets = sorted({t for ll, t, o in labels if ll == layer and any(_inside(o, r) for r in g)})
             if len(nets) > 1:
                 raise FsError(f"{cell.name}: {layer} shape carries labels {nets}")
             if nets:
-                pins.setdefault(nets[0], {}).setdefault(layer, []).extend(g)
+                owner[(layer, i)] = nets[0]
+    # A signal pin's met1 joined to its li1 through mcons is part of the pin: a
+    # router reaches the pin there (its li1 lies under that met1).
+    mcons = _rects(cell, "mcon")
+    for i, g in enumerate(byl["li1"]):
+        net = owner.get(("li1", i))
+        if not net:
+            continue
+        cuts = [m for m in mcons if any(_touch(m, r) for r in g)]
+        for j, g1 in enumerate(byl["met1"]):
+            if ("met1", j) not in owner and any(_touch(m, r) for m in cuts for r in g1):
+                owner[("met1", j)] = net
+    for layer in ROUTE_LAYERS:
+        for i, g in enumerate(byl[layer]):
+            net = owner.get((layer, i))
+            if net:
+                pins.setdefault(net, {}).setdefault(layer, []).extend(g)
             else:
                 obs.setdefault(layer, []).extend(g)
     return pins, obs

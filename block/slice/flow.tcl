@@ -1,0 +1,99 @@
+# fractionswing demonstrator block: our own OpenROAD flow (floorplan with our
+# double-height SITE beside unithd rows, taps, PDN, place, VREF straps, route).
+# Inputs come from the environment: FS_ROOT (repo), FS_OUT (build folder).
+set root $::env(FS_ROOT)
+set out $::env(FS_OUT)
+set fh $::env(FLOW_HOME)/platforms/sky130hd
+proc step {name} { puts "STEP $name [clock milliseconds]" }
+
+step read
+read_lef $fh/lef/sky130_fd_sc_hd.tlef
+read_lef $fh/lef/sky130_fd_sc_hd_merged.lef
+read_lef $root/lef/fractionswing_tech.lef
+foreach c $::env(FS_CELLS) { read_lef $root/lef/$c.lef }
+read_liberty $fh/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+if {[info exists ::env(FS_LIB)] && $::env(FS_LIB) ne ""} { read_liberty $::env(FS_LIB) }
+read_verilog $root/block/slice/slice.v
+link_design slice
+read_sdc $root/block/slice/slice.sdc
+
+step floorplan
+initialize_floorplan -die_area {0 0 60.72 65.28} -core_area {5.52 5.44 55.2 59.84} \
+    -site unithd -additional_sites fs_dsl
+source $fh/make_tracks.tcl
+place_pins -hor_layers met3 -ver_layers met2
+tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
+
+step pdn
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+add_global_connection -net VREF -pin_pattern {^VREF$} -power
+global_connect
+set_voltage_domain -name CORE -power VPWR -ground VGND
+define_pdn_grid -name grid -voltage_domains CORE
+add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch 5.44 -offset 0 -followpins
+add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57
+add_pdn_connect -grid grid -layers {met1 met4}
+pdngen
+
+step place
+global_placement -density 0.35 -skip_io
+detailed_placement
+check_placement -verbose
+write_def $out/placed.def
+
+step vref
+# VREF is a net of its own: a met3 stripe along each double-height row at the
+# height of the cells' VREF met2 track, two via2 into every cell on it, one met4
+# trunk joining the stripes, and a block pin on that trunk.
+set block [ord::get_db_block]
+set tech [ord::get_db_tech]
+set vref [$block findNet VREF]
+$vref setSpecial
+$vref setSigType POWER
+set sw [odb::dbSWire_create $vref ROUTED]
+set m3 [$tech findLayer met3]
+set m4 [$tech findLayer met4]
+set v2 [$tech findVia M2M3_PR_R]
+set v3 [$tech findVia M3M4_PR]
+set core [$block getCoreArea]
+set trunk_x [expr {[$core xMin] + 2300}]
+set ys {}
+foreach inst [$block getInsts] {
+  set m [$inst getMaster]
+  if {[[$m getSite] getName] ne "fs_dsl"} { continue }
+  set ox [lindex [$inst getOrigin] 0]
+  set oy [lindex [$inst getOrigin] 1]
+  set yc [expr {[$inst getOrient] eq "R0" ? $oy + 690 : $oy + 5440 - 690}]
+  lappend ys $yc
+  foreach k {1 2} { odb::dbSBox_create $sw $v2 [expr {$ox + 230 + 460 * $k}] $yc STRIPE }
+}
+set ys [lsort -integer -unique $ys]
+foreach yc $ys {
+  odb::dbSBox_create $sw $m3 [$core xMin] [expr {$yc - 200}] [$core xMax] [expr {$yc + 200}] STRIPE
+  odb::dbSBox_create $sw $v3 $trunk_x $yc STRIPE
+}
+odb::dbSBox_create $sw $m4 [expr {$trunk_x - 400}] 0 [expr {$trunk_x + 400}] [expr {[lindex $ys end] + 400}] STRIPE
+set bt [odb::dbBTerm_create $vref VREF]
+$bt setIoType INOUT
+$bt setSigType POWER
+set bp [odb::dbBPin_create $bt]
+odb::dbBox_create $bp $m4 [expr {$trunk_x - 400}] 0 [expr {$trunk_x + 400}] 800
+$bp setPlacementStatus FIRM
+
+step route
+set_routing_layers -signal met1-met4
+global_route
+detailed_route -output_drc $out/route_drc.rpt -verbose 0
+step fill
+filler_placement {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
+check_placement
+write_def $out/slice.def
+write_verilog -include_pwr_gnd $out/slice_pwr.v
+step sta
+report_checks -path_delay max -format full_clock_expanded
+report_worst_slack -max
+report_design_area
+step done
