@@ -9,8 +9,12 @@ sky130A_setup.tcl. Netgen always exits 0, so the verdict is read from its report
         has no property error (a wrong W or L still "matches uniquely").
 
 Anything else fails, and `Result.reason` says which check caught it:
-  "topology"  netlists do not match (devices or nets differ)
-  "pins"      the graphs match but a port lands on another net ("failed pin matching")
+  "topology"  "Netlists do not match" (devices or nets differ; netgen may then
+              end on "failed pin matching", the cause is still the graph)
+  "swapped"   netlists do not match, but "match locally but not globally": the same
+              graph up to connections swapped between symmetric nets (e.g. a pair's
+              true and complement legs exchanged), told apart by the port names
+  "pins"      the graphs match but ports land on other nets ("failed pin matching")
   "property"  matched with property errors (W, L, nf, m)
   "other"     any other final result (or none)
 Writes build/lvs/<cell>.rpt (short verdict) and build/lvs/<cell>.netgen.out (netgen's
@@ -38,7 +42,7 @@ MATCH = "Circuits match uniquely."
 class Result:
     cell: str
     final: str = ""                 # text after the last "Final result:"
-    reason: str = "other"           # match | topology | pins | property | other
+    reason: str = "other"           # match | topology | swapped | pins | property | other
     property_errors: list = field(default_factory=list)
     counts: dict = field(default_factory=dict)   # {"layout": (dev, nets), "schematic": ...}
     report: str = ""                # netgen's full report
@@ -68,17 +72,18 @@ def parse(report: str, cell: str) -> Result:
         report))
     if prop and not res.property_errors:
         res.property_errors = ["netgen reports property errors"]
-    m = re.findall(r"Number of devices:\s*(\d+)\s*\|Number of devices:\s*(\d+)", report)
-    n = re.findall(r"Number of nets:\s*(\d+)\s*\|Number of nets:\s*(\d+)", report)
+    m = re.findall(r"Number of devices:\s*(\d+)[^|\n]*\|Number of devices:\s*(\d+)", report)
+    n = re.findall(r"Number of nets:\s*(\d+)[^|\n]*\|Number of nets:\s*(\d+)", report)
     if m and n:
         res.counts = {"layout": (int(m[-1][0]), int(n[-1][0])),
                       "schematic": (int(m[-1][1]), int(n[-1][1]))}
     if res.final == MATCH and not prop:
         res.reason = "match"
+    elif "Netlists do not match" in report:
+        # netgen then often ends on "failed pin matching": the cause is the graph
+        res.reason = "swapped" if "match locally but not globally" in report else "topology"
     elif "pin matching" in res.final:
         res.reason = "pins"
-    elif "do not match" in res.final or "not match" in res.final:
-        res.reason = "topology"
     elif prop:
         res.reason = "property"
     return res

@@ -1,0 +1,238 @@
+"""LVS of every cell against its hand-drawn schematic, and damage tests: each damage
+is made on a copy (a flattened GDS copy or a schematic copy in a temp dir) and each
+asserts which check caught it (netgen's topology, pin or property verdict, or the
+contact audit). All LVS runs, real and damaged, happen once, in parallel."""
+from __future__ import annotations
+
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from fractionswing.errors import FsError
+from fractionswing.flows import audit, cdl, lvs
+from fractionswing.tech import template as T
+
+from conftest import flat_copy, write_cell
+
+XOR = "dsl_xor2_x1"
+BUF = "dsl_buf_x1"
+LI1_LABEL = (67, 5)
+# the cascode drain qa of the load stage at offset 0: lower NMOS row, column 3
+QA_COL = T.col_x(3) / 1000.0
+QA_Y = (T.N_DIFF_Y0 + 590 / 2) / 1000.0
+
+
+def _swap_labels(c, a, b):
+    n = 0
+    for lab in c.labels:
+        if (lab.layer, lab.texttype) == LI1_LABEL and lab.text in (a, b):
+            lab.text = b if lab.text == a else a
+            n += 1
+    assert n >= 2, f"labels {a}/{b} not found in {c.name}"
+
+
+def _remove(c, polys):
+    keys = {_key(p) for p in polys}
+    layers = {(p.layer, p.datatype) for p in polys}
+    gone = [p for p in c.polygons if (p.layer, p.datatype) in layers and _key(p) in keys]
+    assert len(gone) == len(polys), "could not find the shapes to remove"
+    c.remove(*gone)
+
+
+def _key(p):
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return tuple(round(v, 4) for v in (x0, y0, x1, y1))
+
+
+def _cascode_drain(cell, gds):
+    """The audit's source/drain node of the cascode drain qa (two licons)."""
+    nodes = [n for n in audit.audit_gds(gds, cell) if n.kind == "source/drain"
+             and abs(n.where[0] - QA_COL) < 0.2 and abs(n.where[1] - QA_Y) < 0.2]
+    assert len(nodes) == 1 and nodes[0].count >= 2, f"cascode drain of {cell}: {nodes}"
+    return nodes[0]
+
+
+def _cascode_link(c):
+    """The li1 between the cascode drain strip (column 3) and the PMOS drain above."""
+    hits = []
+    for p in c.get_polygons(layer=67, datatype=20):
+        (x0, y0), (x1, y1) = p.bounding_box()
+        if abs((x0 + x1) / 2 - QA_COL) < 1e-3 and y0 < 1.0 < 2.0 < y1 < T.P_CENTER / 1000:
+            hits.append(p)
+    assert len(hits) == 1, f"cascode-to-PMOS li1 link not found uniquely: {len(hits)}"
+    return hits
+
+
+def _sch_copy(src: Path, out: Path, edit) -> Path:
+    text = src.read_text()
+    new = edit(text)
+    assert new != text, "schematic edit changed nothing"
+    out.write_text(new)
+    return out
+
+
+def _gate(name, net):
+    """Edit: the gate lab_pin of instance `name` (the one at the G terminal) -> net."""
+    def edit(text):
+        m = re.search(rf"^C \{{sky130_fd_pr/\w+\.sym\}} (-?\d+) (-?\d+) 0 0 \{{name={name} ",
+                      text, re.M)
+        assert m, f"instance {name} not found"
+        x, y = int(m.group(1)) - 20, int(m.group(2))
+        return re.sub(rf"^(C \{{lab_pin\.sym\}} {x} {y} .*lab=)\w+\}}$", rf"\g<1>{net}}}",
+                      text, count=1, flags=re.M)
+    return edit
+
+
+@pytest.fixture(scope="session")
+def lvs_runs(tmp_path_factory, cells):
+    """{name: Result or FsError}: every real cell and every damage, in parallel."""
+    d = tmp_path_factory.mktemp("lvs")
+    jobs = {c: dict(cell=c) for c in cells}
+
+    # (a) true and complement of input A swapped in a layout copy of the XOR
+    c = flat_copy(XOR, "xor_swap_a")
+    _swap_labels(c, "A", "A_N")
+    jobs["swap_a_layout"] = dict(cell=XOR, gds=write_cell(c, d / "a.gds"), top=c.name)
+    # (b) the cascode node cut: li1 from cascode drain to PMOS drain removed
+    c = flat_copy(BUF, "buf_cut")
+    _remove(c, _cascode_link(c))
+    jobs["cascode_cut"] = dict(cell=BUF, gds=write_cell(c, d / "b.gds"), top=c.name)
+    # (c) every licon of the cascode drain removed; and one of its pair removed
+    node = _cascode_drain(BUF, flat_write(BUF, d))
+    for tag, polys in (("drain_open", node.contacts), ("drain_single", node.contacts[1:])):
+        c = flat_copy(BUF, f"buf_{tag}")
+        _remove(c, polys)
+        g = write_cell(c, d / f"{tag}.gds")
+        jobs[tag] = dict(cell=BUF, gds=g, top=c.name)
+        jobs[tag + ":audit"] = (g, c.name, node.where)
+    # (d) schematic copy: inputs A and B swapped in one branch of the XOR tree
+    src = cdl.schematic(XOR)
+    jobs["swap_ab_sch"] = dict(cell=XOR, sch=_sch_copy(
+        src, d / f"{XOR}.sch", lambda t: _gate("MB1", "qa")(_gate("MT1", "qb")(t))))
+    # (a') the same swap as (a) in a schematic copy (A <-> A_N on the cascodes and loads)
+    (d / "swapa").mkdir()
+    jobs["swap_a_sch"] = dict(cell=XOR, sch=_sch_copy(src, d / "swapa" / f"{XOR}.sch",
+                                                      _swap_pins_a))
+    # a wrong W in a schematic copy: matches uniquely but with a property error
+    (d / "w").mkdir()
+    jobs["wrong_w"] = dict(cell=XOR, sch=_sch_copy(
+        src, d / "w" / f"{XOR}.sch",
+        lambda t: t.replace("{name=MT1 W=0.59 ", "{name=MT1 W=0.80 ", 1)))
+
+    def run(job):
+        if isinstance(job, tuple):
+            return audit.audit_gds(job[0], job[1])
+        try:
+            return lvs.lvs(**job)
+        except FsError as e:
+            return e
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as ex:
+        results = dict(zip(jobs, ex.map(run, jobs.values())))
+    results["_drain_where"] = node.where
+    return results
+
+
+def flat_write(cell, d):
+    return write_cell(flat_copy(cell, cell), d / "flat" / f"{cell}.gds")
+
+
+def _swap_pins_a(text):
+    """A <-> A_N on every lab_pin of the schematic (ipins untouched)."""
+    return re.sub(r"lab=(A_N|A)\}$", lambda m: "lab=" + ("A" if m.group(1) == "A_N" else "A_N")
+                  + "}", text, flags=re.M)
+
+
+def _result(runs, name):
+    r = runs[name]
+    if isinstance(r, Exception):
+        pytest.fail(f"{name}: {r}")
+    return r
+
+
+def test_cell_matches_schematic(cell, lvs_runs):
+    r = _result(lvs_runs, cell)
+    assert r.final == lvs.MATCH and not r.property_errors and r.ok, lvs.short_report(r)
+    assert r.counts["layout"] == r.counts["schematic"] and r.counts["layout"][0] > 0
+
+
+def test_damage_a_swapped_pair_in_layout_fails(lvs_runs):
+    r = _result(lvs_runs, "swap_a_layout")
+    assert not r.ok and r.reason == "swapped", lvs.short_report(r)
+
+
+def test_damage_a_swapped_pair_in_schematic_fails(lvs_runs):
+    r = _result(lvs_runs, "swap_a_sch")
+    assert not r.ok and r.reason == "swapped", lvs.short_report(r)
+
+
+def test_damage_b_cascode_node_cut_fails(lvs_runs):
+    r = _result(lvs_runs, "cascode_cut")
+    assert not r.ok and r.reason == "topology", lvs.short_report(r)
+    assert r.counts["layout"][1] == r.counts["schematic"][1] + 1   # qa split in two
+
+
+def test_damage_c_all_drain_contacts_removed_fails(lvs_runs):
+    r = _result(lvs_runs, "drain_open")
+    assert not r.ok and r.reason == "topology", lvs.short_report(r)
+    nodes = lvs_runs["drain_open:audit"]
+    where = lvs_runs["_drain_where"]
+    assert [n for n in nodes if n.problem == "open" and n.kind == "source/drain"
+            and abs(n.where[0] - where[0]) < 0.01 and abs(n.where[1] - where[1]) < 0.01]
+
+
+def test_damage_c_one_of_pair_removed_audit_flags_lvs_passes(lvs_runs):
+    r = _result(lvs_runs, "drain_single")
+    assert r.ok, lvs.short_report(r)
+    nodes = lvs_runs["drain_single:audit"]
+    where = lvs_runs["_drain_where"]
+    hit = [n for n in nodes if n.problem == "single" and n.kind == "source/drain"
+           and abs(n.where[0] - where[0]) < 0.01 and abs(n.where[1] - where[1]) < 0.01]
+    assert hit, "audit did not flag the drain left with one licon"
+
+
+def test_damage_d_inputs_swapped_in_schematic_fails(lvs_runs):
+    r = _result(lvs_runs, "swap_ab_sch")
+    assert not r.ok and r.reason == "topology", lvs.short_report(r)
+
+
+def test_damage_wrong_width_is_a_property_error(lvs_runs):
+    r = _result(lvs_runs, "wrong_w")
+    assert not r.ok and r.reason == "property", lvs.short_report(r)
+    assert any("0.8" in p for p in r.property_errors)
+
+
+def test_parse_needs_the_last_final_result():
+    ok = "Final result: Circuits match uniquely.\n"
+    assert lvs.parse(ok, "c").ok
+    assert lvs.parse(ok + "Final result: Netlists do not match.\n", "c").reason == "topology"
+    assert lvs.parse("", "c").reason == "other"
+    assert lvs.parse(ok + "Property errors were found.\n", "c").reason == "property"
+    assert lvs.parse("Final result: Top level cell failed pin matching.\n", "c").reason == "pins"
+
+
+def test_schematic_pins_must_be_in_pins_order(tmp_path):
+    src = cdl.schematic(BUF).read_text()
+    bad = src.replace("{name=p1 lab=A}", "{name=p1 lab=TMP}").replace(
+        "{name=p2 lab=A_N}", "{name=p2 lab=A}").replace("{name=p1 lab=TMP}", "{name=p1 lab=A_N}")
+    assert bad != src
+    p = tmp_path / f"{BUF}.sch"
+    p.write_text(bad)
+    with pytest.raises(FsError, match="not PINS order"):
+        cdl.check_ports(cdl.netlist(p), BUF)
+
+
+def test_missing_symbol_is_an_error(tmp_path):
+    p = tmp_path / f"{BUF}.sch"
+    p.write_text(cdl.schematic(BUF).read_text().replace("nfet_01v8.sym", "nfet_nosuch.sym"))
+    with pytest.raises(FsError, match="symbol missing"):
+        cdl.netlist(p)
+
+
+def test_main_exit_codes(cells, tmp_path, capsys):
+    with pytest.raises(FsError, match="unknown cell"):
+        lvs.main(["no_such_cell"])
+    assert lvs.main([cells[0]], 1, outdir=tmp_path) == 0
+    assert "PASS" in (tmp_path / f"{cells[0]}.rpt").read_text()
