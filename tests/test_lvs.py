@@ -158,13 +158,11 @@ def test_cell_matches_schematic(cell, lvs_runs):
     assert r.counts["layout"] == r.counts["schematic"] and r.counts["layout"][0] > 0
 
 
-def test_damage_a_swapped_pair_in_layout_fails(lvs_runs):
-    r = _result(lvs_runs, "swap_a_layout")
-    assert not r.ok and r.reason == "swapped", lvs.short_report(r)
-
-
-def test_damage_a_swapped_pair_in_schematic_fails(lvs_runs):
-    r = _result(lvs_runs, "swap_a_sch")
+@pytest.mark.parametrize("name", ["swap_a_layout", "swap_a_sch"])
+def test_damage_a_swapped_pair_fails(name, lvs_runs):
+    """A <-> A_N in a layout copy (labels) or a schematic copy: same graph, but the
+    port names pin it down, and netgen finds connections swapped."""
+    r = _result(lvs_runs, name)
     assert not r.ok and r.reason == "swapped", lvs.short_report(r)
 
 
@@ -174,23 +172,24 @@ def test_damage_b_cascode_node_cut_fails(lvs_runs):
     assert r.counts["layout"][1] == r.counts["schematic"][1] + 1   # qa split in two
 
 
+def _audit_flags(runs, tag, problem):
+    where = runs["_drain_where"]
+    return [n for n in runs[tag + ":audit"] if n.problem == problem
+            and n.kind == "source/drain" and abs(n.where[0] - where[0]) < 0.01
+            and abs(n.where[1] - where[1]) < 0.01]
+
+
 def test_damage_c_all_drain_contacts_removed_fails(lvs_runs):
     r = _result(lvs_runs, "drain_open")
     assert not r.ok and r.reason == "topology", lvs.short_report(r)
-    nodes = lvs_runs["drain_open:audit"]
-    where = lvs_runs["_drain_where"]
-    assert [n for n in nodes if n.problem == "open" and n.kind == "source/drain"
-            and abs(n.where[0] - where[0]) < 0.01 and abs(n.where[1] - where[1]) < 0.01]
+    assert _audit_flags(lvs_runs, "drain_open", "open"), "audit missed the open drain"
 
 
 def test_damage_c_one_of_pair_removed_audit_flags_lvs_passes(lvs_runs):
     r = _result(lvs_runs, "drain_single")
     assert r.ok, lvs.short_report(r)
-    nodes = lvs_runs["drain_single:audit"]
-    where = lvs_runs["_drain_where"]
-    hit = [n for n in nodes if n.problem == "single" and n.kind == "source/drain"
-           and abs(n.where[0] - where[0]) < 0.01 and abs(n.where[1] - where[1]) < 0.01]
-    assert hit, "audit did not flag the drain left with one licon"
+    assert _audit_flags(lvs_runs, "drain_single", "single"), \
+        "audit did not flag the drain left with one licon"
 
 
 def test_damage_d_inputs_swapped_in_schematic_fails(lvs_runs):

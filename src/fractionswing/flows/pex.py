@@ -180,10 +180,11 @@ def summary(path: Path) -> dict:
     return {"devices": dev, "resistors": res, "caps": cap, "cap_fF": ctot}
 
 
-def check(path: Path, cell: str, devices: int) -> list[str]:
-    """Problems of an extracted parasitic netlist: port order other than PINS, a
-    device count other than `devices` (the schematic's), no or zero parasitic
-    capacitance. Resistors are checked by the caller (R+C view only)."""
+def check(path: Path, cell: str, want: list[tuple]) -> list[str]:
+    """Problems of an extracted parasitic netlist: port order other than PINS,
+    transistors (model, W, L) other than `want` (the schematic's, see devices()),
+    no or zero parasitic capacitance. Resistors are checked by the caller (R+C
+    view only)."""
     path = Path(path)
     if not path.is_file():
         return [f"{path} missing"]
@@ -196,8 +197,12 @@ def check(path: Path, cell: str, devices: int) -> list[str]:
     except FsError as e:
         probs.append(str(e))
     s = summary(path)
-    if s["devices"] != devices:
-        probs.append(f"{s['devices']} devices, schematic has {devices}")
+    have = devices(text)
+    if have != want:
+        probs.append(f"transistors differ from the schematic: extracted "
+                     f"{len(have)}, schematic {len(want)}; only extracted "
+                     f"{sorted(set(have) - set(want))}, only schematic "
+                     f"{sorted(set(want) - set(have))}")
     if s["caps"] == 0 or s["cap_fF"] <= 0:
         probs.append("no parasitic capacitance")
     return probs
@@ -214,15 +219,33 @@ def _value(s: str) -> float:
     return float(m.group(1)) * _SCALE.get(m.group(2).lower(), 1.0) / 1e-15
 
 
-def main(cells: list[str], jobs: int = 0) -> int:
+def devices(text: str) -> list[tuple]:
+    """(model, w, l) of every transistor instance in a netlist, sorted; w and l in um
+    as written (Magic: w=, l=; xschem: W=, L=)."""
+    out = []
+    for ln in text.splitlines():
+        w = ln.split()
+        if not w or w[0][0].upper() != "X":
+            continue
+        model = next((t for t in w if t.startswith("sky130_fd_pr__")), None)
+        kv = {k.lower(): v for k, _, v in (t.partition("=") for t in w if "=" in t)}
+        if model is None or "w" not in kv or "l" not in kv:
+            raise FsError(f"not a transistor line: {ln.strip()}")
+        out.append((model, round(float(kv["w"]), 4), round(float(kv["l"]), 4)))
+    return sorted(out)
+
+
+def main(cells: list[str], jobs: int = 0, outdir: Path | None = None) -> int:
     cells = arrays.resolve_cells(cells)
     tool("magic")
+    outdir = Path(outdir or BUILD)
     workers = jobs or os.cpu_count() or 1
-    print(f"pex: {len(cells)} cell(s), {workers} job(s) -> build/pex, build/pexc", flush=True)
+    print(f"pex: {len(cells)} cell(s), {workers} job(s) -> {outdir}/pex, {outdir}/pexc",
+          flush=True)
     t0 = time.monotonic()
     bad = []
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        futs = {ex.submit(pex_one, c): c for c in cells}
+        futs = {ex.submit(pex_one, c, outdir): c for c in cells}
         for f in as_completed(futs):
             c = futs[f]
             try:
@@ -231,7 +254,7 @@ def main(cells: list[str], jobs: int = 0) -> int:
                 bad.append(c)
                 print(f"FAIL {c}: {e}", flush=True)
                 continue
-            s = summary(BUILD / "pex" / f"{c}.spice")
+            s = summary(outdir / "pex" / f"{c}.spice")
             print(f"ok   {c}: {s['devices']} devices, {s['resistors']} R, {s['caps']} C "
                   f"({s['cap_fF']:.2f} fF) ({t['pex']:.1f} s R+C, {t['pexc']:.1f} s C)",
                   flush=True)

@@ -1,0 +1,43 @@
+"""Wall time of sign-off per cell: LVS (Magic extraction, xschem netlist, netgen) and
+parasitic extraction (R+C, C only), and of the whole parallel run. Prints figures
+only; it asserts no speed. Usage: python bench/bench_signoff.py [-j N] [CELL...]"""
+import argparse
+import os
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from fractionswing.flows import arrays, lvs, pex
+
+
+def one(cell, outdir):
+    r = lvs.lvs(cell)
+    t = pex.pex_one(cell, outdir)
+    return cell, r, t
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args()
+    cells = arrays.resolve_cells(a.cells)
+    with tempfile.TemporaryDirectory(prefix="fs_bench_signoff_") as d:
+        t = time.monotonic()
+        with ThreadPoolExecutor(max_workers=a.jobs) as ex:
+            rows = list(ex.map(lambda c: one(c, Path(d)), cells))
+        wall = time.monotonic() - t
+    print(f"{'cell':<14}{'lvs':>6}{'extract s':>11}{'xschem s':>10}{'netgen s':>10}"
+          f"{'pex R+C s':>11}{'pex C s':>9}")
+    total = 0.0
+    for c, r, tp in rows:
+        s = r.seconds
+        total += sum(s.values()) + sum(tp.values())
+        print(f"{c:<14}{'ok' if r.ok else 'FAIL':>6}{s['extract']:11.2f}{s['netlist']:10.2f}"
+              f"{s['netgen']:10.2f}{tp['pex']:11.2f}{tp['pexc']:9.2f}")
+    print(f"{len(cells)} cells: {wall:.1f} s wall with {a.jobs} jobs ({total:.1f} s summed)")
+
+
+if __name__ == "__main__":
+    arrays.run_cli(lambda _: main() or 0)
