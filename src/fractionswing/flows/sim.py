@@ -23,8 +23,8 @@ Checks, per cell and corner:
          in `high`, the low leg in `low` (src/fractionswing/design/swing.yaml if present,
          else src/fractionswing/flows/sim_bands.yaml).
   rails  each load stage on a DSL input rebuilds the full-swing internal pair: the
-         cascode drain (found in the extracted netlist as the non-pin side of the VREF
-         gated NMOS on that leg) is within RAIL_HI * VDD of VPWR when its leg is high and
+         cascode drain (found in the extracted netlist as the far side of the one NMOS
+         channel on that leg) is within RAIL_HI * VDD of VPWR when its leg is high and
          within RAIL_LO * VDD of VGND when low, at every SAMPLE (the low one is ratioed:
          the PMOS gated by the other leg stays on, seen ~0.21 V at tt).
          For dsl_term this, with swing, is
@@ -207,18 +207,18 @@ def read_netlist(path: Path, cell: str) -> Netlist:
 
 
 def internal_nodes(nl: Netlist, leg: str) -> str:
-    """The cascode drain on a DSL input leg: the non-pin terminal of the NMOS whose
-    gate is VREF and whose other terminal is the leg."""
+    """The cascode drain on a DSL input leg: the other channel terminal of the one NMOS
+    whose channel touches the leg (in a load stage only the cascode does; its gate is
+    VREF, not required here so that a miswired gate is still measured)."""
     hits = []
     for name, d, g, s, b, model in nl.devices:
-        if "nfet" not in model or base(g) != "VREF":
+        if "nfet" not in model:
             continue
-        if base(s) == leg and base(d) != leg:
-            hits.append(d)
-        elif base(d) == leg and base(s) != leg:
-            hits.append(s)
+        for x, y in ((s, d), (d, s)):
+            if base(x) == leg and base(y) not in (leg, "VGND"):
+                hits.append(y)
     if len({base(h) for h in hits}) != 1:
-        raise FsError(f"{nl.path}: cannot find one VREF cascode on leg {leg} "
+        raise FsError(f"{nl.path}: cannot find one cascode on leg {leg} "
                       f"(found {sorted({base(h) for h in hits}) or 'none'})")
     return hits[0]
 
@@ -436,10 +436,10 @@ class Result:
             fails.append(f"swing: {self.swing_fail[0]}" + (f" (+{len(self.swing_fail) - 1})" if len(self.swing_fail) > 1 else ""))
         if self.rail_fail:
             fails.append(f"rails: {self.rail_fail[0]}" + (f" (+{len(self.rail_fail) - 1})" if len(self.rail_fail) > 1 else ""))
-        lv = " ".join(f"{n}:{l['low'][1]:.3f}/{l['high'][0]:.3f}" for n, l in self.levels.items()
-                      if n in ("A", "X"))
+        lv = " ".join(f"{n} lo<={l['low'][1]:.3f} hi>={l['high'][0]:.3f}"
+                      for n, l in self.levels.items() if n in ("A", "X") and len(l) == 2)
         d = f"{self.delay * 1e12:.0f}ps" if self.delay is not None else "-"
-        return (f"{st} {self.label:<22} {self.corner:<13} delay {d:>6}  worst low/high {lv}"
+        return (f"{st} {self.label:<22} {self.corner:<13} delay {d:>6}  {lv}"
                 + ("  | " + "; ".join(fails) if fails else ""))
 
 
@@ -564,6 +564,7 @@ def run_corners(benches: list[Bench], corners: list[str], work: Path = WORK,
     """One ngspice session per corner, all in parallel. {corner: [Result]}, plus
     timings in {'_time': {corner: s}}."""
     from ..design import sim as dsim
+    corners = parse_corners(corners)
     drv = read_netlist(driver or pex_netlist(DRIVER), DRIVER)
     ld = read_netlist(load or pex_netlist(LOAD), LOAD)
     decks, jobs = {}, []

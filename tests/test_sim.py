@@ -1,0 +1,247 @@
+"""`fractionswing sim` on the extracted R+C netlists (build/pex, from flows/pex.py).
+
+One session fixture runs, all ngspice sessions in parallel: every cell at tt and ss, and
+the damaged benches at tt (each damaged copy under its own subckt name, in its own
+session, so a damage cannot disturb the good benches). Each damage test asserts which
+check caught it."""
+from __future__ import annotations
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from fractionswing.cells import registry
+from fractionswing.errors import FsError
+from fractionswing.flows import sim
+
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
+XOR = "dsl_xor2_x1"
+
+
+# ---------------------------------------------------------------- damaged copies
+
+def _rename(text: str, cell: str, new: str) -> str:
+    out, n = re.subn(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{new}", text, count=1, flags=re.M | re.I)
+    assert n == 1
+    out, n = re.subn(rf"^(\.ends)\s+{cell}\b", rf"\g<1> {new}", out, flags=re.M | re.I)
+    return out
+
+
+def _devices(text: str):
+    """(line index, tokens) of each transistor line."""
+    for i, line in enumerate(text.splitlines()):
+        t = line.split()
+        if t and t[0][0] in "xX" and any("sky130_fd_pr__" in x for x in t):
+            yield i, t
+
+
+def _edit(text: str, pick, change) -> str:
+    """Apply `change(tokens)` to the one device line where `pick(tokens)` holds."""
+    lines = text.splitlines()
+    hits = [(i, t) for i, t in _devices(text) if pick(t)]
+    assert len(hits) == 1, f"damage site not unique: {[h[1][0] for h in hits]}"
+    i, t = hits[0]
+    lines[i] = " ".join(change(list(t)))
+    return "\n".join(lines) + "\n"
+
+
+def _is_casc_on(leg):
+    return lambda t: "nfet" in " ".join(t) and sim.base(t[2]) == "VREF" and \
+        leg in (sim.base(t[1]), sim.base(t[3]))
+
+
+def _casc_drain_idx(t, leg):
+    return 3 if sim.base(t[1]) == leg else 1      # the terminal that is not the leg
+
+
+def _internal(text, leg):
+    """Base name of the internal node behind the cascode on `leg`."""
+    hits = {sim.base(t[_casc_drain_idx(t, leg)]) for _, t in _devices(text) if _is_casc_on(leg)(t)}
+    assert len(hits) == 1, hits
+    return hits.pop()
+
+
+def swap_ports(text):
+    """(a) A and A_N legs swapped at the ports: the port list stays (names, PINS order)
+    while every net of the body named A (or A.t<k>/A.n<k>) becomes A_N and back, so the
+    port A now reaches what was the cell's A_N leg."""
+    head, sep, body = text.partition("\n.subckt")
+    line, nl, rest = body.partition("\n")
+    swap = {"A": "A_N", "A_N": "A"}
+    rest2 = re.sub(r"(?<![\w.#])(A_N|A)(?=(\.[tn]\d+)?(\s|$))",
+                   lambda m: swap[m.group(1)], rest, flags=re.M)
+    assert rest2 != rest
+    return head + sep + line + nl + rest2
+
+
+def cut_cascode(text):
+    """(b) drain of the A-leg cascode disconnected from its PMOS load node."""
+    def ch(t):
+        t[_casc_drain_idx(t, "A")] = "fs_cut_node"
+        return t
+    return _edit(text, _is_casc_on("A"), ch)
+
+
+def weak_tree(text):
+    """swing damage: the tree NMOS from X gated by the A-side internal node drawn with
+    L = 1.0 instead of 0.15, so it pulls X only to a higher low level against the
+    receiving load's current; the pair still reads right."""
+    qa = _internal(text, "A")
+
+    def pick(t):
+        return "nfet" in " ".join(t) and sim.base(t[2]) == qa and "X" in (sim.base(t[1]), sim.base(t[3]))
+
+    def ch(t):
+        out = [re.sub(r"^l=.*", "l=1.0", x) for x in t]
+        assert out != t
+        return out
+    return _edit(text, pick, ch)
+
+
+def cut_pmos(text):
+    """rails damage: the PMOS load gated by A (which pulls the A_N-side internal node
+    up) has its drain cut, so that node can no longer rise to VPWR."""
+    qn = _internal(text, "A_N")
+
+    def pick(t):
+        return "pfet" in " ".join(t) and sim.base(t[2]) == "A" and qn in (sim.base(t[1]), sim.base(t[3]))
+
+    def ch(t):
+        t[1 if sim.base(t[1]) == qn else 3] = "fs_cut_node"
+        return t
+    return _edit(text, pick, ch)
+
+
+NETLIST_DAMAGE = {"swap": swap_ports, "cut": cut_cascode, "weak": weak_tree,
+                  "pmos": cut_pmos}
+
+
+def damaged_netlist(d: Path, name: str) -> Path:
+    src = sim.pex_netlist(XOR)
+    text = NETLIST_DAMAGE[name](src.read_text())
+    sub = f"{XOR}_dmg_{name}"
+    out = d / f"{sub}.spice"
+    out.write_text(_rename(text, XOR, sub))
+    assert out.read_text() != src.read_text()
+    return out
+
+
+def damaged_verilog(d: Path) -> Path:
+    """(c) the XOR model turned into an OR, in a temp copy."""
+    text = (sim.VERILOG / f"{XOR}.v").read_text()
+    bad = text.replace("assign X   = A ^ B;", "assign X   = A | B;")
+    assert bad != text
+    out = d / f"{XOR}.v"
+    out.write_text(bad)
+    return out
+
+
+# ---------------------------------------------------------------- the run
+
+@pytest.fixture(scope="session")
+def runs(tmp_path_factory):
+    d = tmp_path_factory.mktemp("sim")
+    good = [sim.make_bench(c) for c in registry.names()]
+    dmg = [sim.make_bench(XOR, netlist=damaged_netlist(d, n), label=f"dmg_{n}")
+           for n in NETLIST_DAMAGE]
+    dmg.append(sim.make_bench(XOR, verilog=damaged_verilog(d), label="dmg_verilog"))
+    with ThreadPoolExecutor(2) as ex:
+        fg = ex.submit(sim.run_corners, good, CORNERS, d / "good")
+        fd = ex.submit(sim.run_corners, dmg, ["tt_025C_1v80"], d / "damage")
+        res, dres = fg.result(), fd.result()
+    for c in CORNERS:
+        for r in res[c]:
+            print(r.line())
+    for r in dres["tt_025C_1v80"]:
+        print(r.line())
+    return {"good": {(r.label, c): r for c in CORNERS for r in res[c]},
+            "damage": {r.label: r for r in dres["tt_025C_1v80"]}}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", registry.names())
+def test_cell_functional_and_swing(runs, name, corner):
+    r = runs["good"][(name, corner)]
+    assert not r.mismatches, r.line()
+    assert not r.swing_fail, r.line()
+    assert not r.rail_fail, r.line()
+    io = sim.cell_io(name)
+    # every DSL net was measured at both levels, and the vectors were all applied
+    nets = [p + s for p in io.inputs if io.in_pair[p] for s in ("", "_N")] + \
+           [p + s for p in io.outputs if io.out_pair[p] for s in ("", "_N")]
+    assert nets and set(r.levels) == set(nets)
+    for n in nets:
+        assert set(r.levels[n]) == {"low", "high"}
+    if io.outputs:
+        assert r.delay is not None and 0 < r.delay < sim.SAMPLE
+
+
+def test_term_internal_nodes_reach_rails(runs):
+    """dsl_term's stated test: driven by ls_c2d_x1 through both values, both legs sit
+    in their bands (above) and the internal full-swing pair reaches the rails."""
+    for c in CORNERS:
+        r = runs["good"][("dsl_term", c)]
+        vdd = sim.CORNERS[c][2]
+        assert set(r.internal) == {"A", "A_N"}
+        for leg, d in r.internal.items():
+            assert d["high"] and min(d["high"]) > (1 - sim.RAIL_HI) * vdd
+            assert d["low"] and max(d["low"]) < sim.RAIL_LO * vdd
+        assert not r.rail_fail and not r.swing_fail
+
+
+def test_damage_swapped_ports_is_a_mismatch(runs):
+    r = runs["damage"]["dmg_swap"]
+    # X = !A ^ B: every vector mismatches
+    assert sorted({i for i, *_ in r.mismatches}) == list(range(len(sim.read_vectors(XOR)))), r.line()
+
+
+def test_damage_cut_cascode(runs):
+    r = runs["damage"]["dmg_cut"]
+    assert r.mismatches or r.swing_fail, r.line()
+
+
+def test_damage_weak_tree_is_a_swing_failure(runs):
+    r = runs["damage"]["dmg_weak"]
+    assert any(f.startswith("X low") for f in r.swing_fail), r.line()
+    assert not r.mismatches and not r.rail_fail, r.line()     # swing alone caught it
+
+
+def test_damage_pmos_cut_is_a_rail_failure(runs):
+    r = runs["damage"]["dmg_pmos"]
+    assert any("internal node of A_N" in f for f in r.rail_fail), r.line()
+
+
+def test_damage_verilog_expected_values_come_from_icarus(runs):
+    r = runs["damage"]["dmg_verilog"]
+    vecs = sim.read_vectors(XOR)
+    # the circuit is the good one: only the vectors where A | B differs from A ^ B fail
+    assert sorted({i for i, *_ in r.mismatches}) == [i for i, v in enumerate(vecs) if v == (1, 1)]
+    assert not r.swing_fail and not r.rail_fail, r.line()
+
+
+# ---------------------------------------------------------------- inputs
+
+def test_bad_corner_and_cell_are_errors():
+    with pytest.raises(FsError, match="unknown corner"):
+        sim.main(["dsl_buf_x1"], "tt,xx")
+    with pytest.raises(FsError, match="unknown cell"):
+        sim.main(["no_such_cell"], "tt")
+    assert sim.parse_corners("tt,ss,ff_n40C_1v95,tt") == list(sim.CORNERS)
+
+
+def test_vectors_must_hold_every_combination(tmp_path):
+    p = tmp_path / "x.vec"
+    p.write_text("A B\n0 0\n0 1\n1 1\n")
+    with pytest.raises(FsError, match="missing"):
+        sim.read_vectors(XOR, p)
+    p.write_text("A B\n0 0\n0 1\n1 0\n1 1\n")
+    assert len(sim.read_vectors(XOR, p)) == 4
+
+
+def test_cli_exit_codes():
+    import subprocess, sys
+    exe = Path(sys.executable).with_name("fractionswing")
+    r = subprocess.run([str(exe), "sim", "--corner", "zz", "dsl_buf_x1"], capture_output=True, text=True)
+    assert r.returncode != 0 and r.stderr.strip().count("\n") == 0 and "unknown corner" in r.stderr
