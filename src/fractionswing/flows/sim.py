@@ -388,9 +388,10 @@ class Deck:
             self.meta.append(m)
         self.tstop = tstop
         data = self.work / "waves.txt"
+        self.partial = self.work / ".waves.txt.part"      # renamed once ngspice is done
         L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"tran {TSTEP:g} {tstop:g}",
-              f"wrdata {data} " + " ".join(f"v({p})" for p in self.probes),
+              f"wrdata {self.partial} " + " ".join(f"v({p})" for p in self.probes),
               "echo @@ done", "quit", ".endc", ".end"]
         self.data = data
         return "\n".join(L) + "\n"
@@ -579,7 +580,12 @@ def run_corners(benches: list[Bench], corners: list[str], work: Path = WORK,
     def one(job):
         c, text = job
         t0 = time.monotonic()
-        dsim.finish(*dsim.start(text, decks[c].work, "sim"))
+        d = decks[c]
+        d.partial.unlink(missing_ok=True)
+        dsim.finish(*dsim.start(text, d.work, "sim"))
+        if not d.partial.is_file():
+            raise FsError(f"ngspice wrote no waveforms for {c} (see {d.work / 'sim.log'})")
+        os.replace(d.partial, d.data)
         times[c] = time.monotonic() - t0
         return c, analyse(decks[c])
 
