@@ -1,0 +1,340 @@
+"""`fractionswing vref --sweep`: VREF sweep of a DSL buffer chain, functional window,
+operating VREF per corner and the static-current law k (VDD - Vref + Vtn + Vtp)^2.
+
+One ngspice session per corner (the corners run concurrently); inside it a .control
+loop alters VREF (and temperature) and runs one transient each.
+
+Static current ("Istat") is the supply current of ONE load stage (stage S4's own VPWR)
+4.9 ns after the chain input's last edge, mean of both logic states: the current a
+stage draws between transitions at 100 MHz..1 GHz, and the one fitted to the law.
+It is not a DC value: the reduced-swing high node keeps creeping up through the
+sub-threshold cascode (logarithmically, for microseconds), so the current keeps
+falling (tt, VREF 1.3 V: 25 uA at 10 ns, 19 at 100 ns, 14 at 1 us, 6.6 at DC).
+The DC operating-point value ("Idc", input held low) is printed beside it; '*' marks
+rows where Istat still moved by >5 % over the last ns.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import FsError
+from . import sim
+
+N_STAGES = 6
+T_STATIC_NS = 4.9          # after the last input edge
+FULL_HI, FULL_LO = 0.8 * sim.VDD, 0.2 * sim.VDD   # full-swing pair must reach these
+MIN_DIFF = 0.10            # V, every reduced-swing pair must be split by this, right sign
+SETTLE_TOL = 0.05
+
+
+def _checks() -> tuple[str, str]:
+    """meas lines: sign of every stage's reduced-swing pair in both states."""
+    lines, echo = [], []
+    for k in range(N_STAGES + 1):
+        lines.append(f"let dd{k} = v(x{k})-v(x{k}n)")
+        lines.append(f"meas tran a{k} find dd{k} at=5.4n")
+        lines.append(f"meas tran b{k} find dd{k} at=10.4n")
+        echo.append(f"a{k}=$&a{k} b{k}=$&b{k}")
+    return "\n".join(lines), " ".join(echo)
+
+
+THRESH_EXTRA = """
+* threshold probes (constant current 100 nA * W/L): cascode at Vsb=0.5 V, Vds=1.0 V;
+* load pfet at |Vds|=1.8 V.  Not connected to the chain.
+Vtg tg 0 0
+Vtdn tdn 0 1.5
+Vtsn tsn 0 0.5
+XTN tdn tg tsn 0 sky130_fd_pr__nfet_01v8 w={casc_w} l={casc_l} nf={casc_nf}
+Vtsp tsp 0 1.8
+Vtdp tdp 0 0
+XTP tdp tg tsp tsp LOADMODEL w={load_w} l={load_l} nf={load_nf}
+"""
+
+THRESH_POST = """
+option temp=$fit_temp
+dc Vtg 0 1.8 0.002
+let icn = -1e-7*@casc_w@/@casc_l@
+let icp = 1e-7*@load_w@/@load_l@
+meas dc vgn when i(Vtdn)=icn
+meas dc vgp when i(Vtdp)=icp
+echo "@@ kind=vt temp=$fit_temp vgn=$&vgn vgp=$&vgp"
+"""
+
+
+def build_deck(corner: str, sizes: dict, vrefs, temps, stage="dsl_buf_x1", damage=False,
+               cw="5f", fit_temp=25, overrides=None, cells_path: Path | None = None) -> str:
+    sim.check_corner(corner)
+    s = {k: dict(v) if isinstance(v, dict) else v for k, v in sizes.items()}
+    for k, v in (overrides or {}).items():
+        s[k] = {**s[k], **v}
+    checks, echo = _checks()
+    cw_ = float(s["casc_n"]["w"]) * int(s["casc_n"].get("nf", 1))
+    lw_ = float(s["load_p"]["w"]) * int(s["load_p"].get("nf", 1))
+    post = (THRESH_POST.replace("$fit_temp", str(fit_temp))
+            .replace("@casc_w@", f"{cw_:g}").replace("@casc_l@", f"{s['casc_n']['l']:g}")
+            .replace("@load_w@", f"{lw_:g}").replace("@load_l@", f"{s['load_p']['l']:g}"))
+    term = "dsl_term"
+    return sim.render(
+        "chain.sp", pdklib=sim.pdk_lib(), corner=corner, cells=str(cells_path),
+        stage=stage, stage2=("dsl_buf_cut" if damage else stage), term=term, cw=cw,
+        extra=THRESH_EXTRA.replace("LOADMODEL", s["load_p"]["model"]),
+        temps=" ".join(str(t) for t in temps),
+        vrefs=" ".join(f"{v:.4g}" for v in vrefs),
+        checks=checks, echo=echo, post=post)
+
+
+def _f(row, k):
+    v = row.get(k)
+    return v if isinstance(v, float) and math.isfinite(v) else None
+
+
+def analyse(row: dict) -> dict:
+    """Reduce one raw bench row to the table figures and the functional verdict."""
+    out = {"temp": row["temp"], "vref": row["vref"]}
+    t = [_f(row, k) for k in ("tr2", "tr4", "tf2", "tf4")]
+    out["delay_r"] = (t[1] - t[0]) / 2 if t[0] is not None and t[1] is not None else None
+    out["delay_f"] = (t[3] - t[2]) / 2 if t[2] is not None and t[3] is not None else None
+    ds = [d for d in (out["delay_r"], out["delay_f"]) if d is not None]
+    out["delay"] = sum(ds) / 2 if len(ds) == 2 and min(ds) > 0 else None
+    i0 = _f(row, "i0")
+    out["idc"] = -i0 if i0 is not None else None
+    i = [_f(row, k) for k in ("i1", "i2", "i1e", "i2e")]
+    if None not in i:
+        out["istat"] = -(i[0] + i[1]) / 2
+        early = -(i[2] + i[3]) / 2
+        out["settled"] = abs(early - out["istat"]) <= SETTLE_TOL * max(abs(out["istat"]), 1e-9)
+    else:
+        out["istat"], out["settled"] = None, False
+    lv = {k: _f(row, k) for k in ("rh", "rl", "rh2", "rl2", "fh", "fl", "fh2", "fl2")}
+    ok_lv = None not in lv.values()
+    if ok_lv:
+        out["red_hi"] = (lv["rh"] + lv["rh2"]) / 2
+        out["red_lo"] = (lv["rl"] + lv["rl2"]) / 2
+        out["full_hi"] = min(lv["fh"], lv["fh2"])
+        out["full_lo"] = max(lv["fl"], lv["fl2"])
+    reasons = []
+    for k in range(N_STAGES + 1):
+        a, b = _f(row, f"a{k}"), _f(row, f"b{k}")
+        if a is None or b is None or a < MIN_DIFF or b > -MIN_DIFF:
+            reasons.append(f"stage{k}-logic")
+            break
+    if not ok_lv:
+        reasons.append("levels")
+    else:
+        if out["full_hi"] < FULL_HI:
+            reasons.append("full-high")
+        if out["full_lo"] > FULL_LO:
+            reasons.append("full-low")
+    if out["delay"] is None:
+        reasons.append("no-crossing")
+    if out["istat"] is None:
+        reasons.append("no-current")
+    out["functional"] = not reasons
+    out["why"] = ",".join(reasons) or "ok"
+    return out
+
+
+def sweep(corners, vrefs, temps=(25,), sizes=None, damage=False, stage="dsl_buf_x1",
+          overrides=None, cw="5f", tag="sweep") -> dict:
+    """{corner: {"rows": [...], "vt": {...}}} for every corner, one session each."""
+    sizes = sizes or sim.load_sizes()
+    fit_temp = 25 if 25 in temps else temps[0]
+    wd = sim.BUILD / tag
+    cells = wd / "cells.spice"
+    sim.write_atomic(cells, sim.render_lib(sizes, overrides))
+    jobs = [(build_deck(c, sizes, vrefs, temps, stage=stage, damage=damage, cw=cw,
+                        fit_temp=fit_temp, overrides=overrides, cells_path=cells), wd, f"chain_{c}")
+            for c in corners]
+    res = {}
+    for c, rows in zip(corners, sim.run_many(jobs)):
+        vt = next((r for r in rows if r.get("kind") == "vt"), {})
+        vtn = _f(vt, "vgn") - 0.5 if _f(vt, "vgn") is not None else None
+        vtp = _f(vt, "vgp") - 1.8 if _f(vt, "vgp") is not None else None
+        res[c] = {"rows": [analyse(r) for r in rows if "vref" in r],
+                  "vt": {"vtn": vtn, "vtp": vtp, "temp": fit_temp}}
+    return res
+
+
+def window(rows, temp=None) -> tuple[float, float] | None:
+    """Widest contiguous run of functional VREF points (at one temperature)."""
+    rs = sorted((r for r in rows if temp is None or r["temp"] == temp), key=lambda r: r["vref"])
+    best, cur = None, []
+    for r in rs + [None]:
+        if r is not None and r["functional"]:
+            cur.append(r["vref"])
+            continue
+        if cur and (best is None or cur[-1] - cur[0] > best[1] - best[0]):
+            best = (cur[0], cur[-1])
+        cur = []
+    return best
+
+
+def choose_vref(rows, temp=None, vdd=sim.VDD) -> float | None:
+    """Operating point (the paper's rule, VREF = VDD/2 + Vtn): the highest VREF whose
+    reduced-swing high stays at or below VDD/2, so no tree NMOS sees Vds > VDD/2, among
+    points that are functional with both grid neighbours functional (one step of margin)."""
+    rs = sorted((r for r in rows if temp is None or r["temp"] == temp), key=lambda r: r["vref"])
+    cand = [rs[i] for i in range(1, len(rs) - 1)
+            if rs[i - 1]["functional"] and rs[i]["functional"] and rs[i + 1]["functional"]
+            and rs[i]["red_hi"] <= vdd / 2]
+    if not cand:
+        return None
+    return max(cand, key=lambda r: r["vref"])["vref"]
+
+
+def fit_law(rows, temp=25, vdd=sim.VDD, vt=None):
+    """Fit I = k (VDD - Vref + Vt_sum)^2 over the functional points at `temp` by a
+    straight line of sqrt(I) against Vref. Returns k, Vt_sum (= Vtn + Vtp), R^2 of the
+    current, residuals and the range of Vref where |residual| <= 10 %."""
+    rs = [r for r in rows if r["temp"] == temp and r["functional"] and r["istat"] and r["istat"] > 0]
+    if len(rs) < 3:
+        return None
+    v = np.array([r["vref"] for r in rs])
+    i = np.array([r["istat"] for r in rs])
+    slope, icpt = np.polyfit(v, np.sqrt(i), 1)
+    sk = -slope
+    k = sk ** 2
+    vts = icpt / sk - vdd
+    pred = k * np.clip(vdd - v + vts, 0, None) ** 2
+    ss_res = float(np.sum((i - pred) ** 2))
+    ss_tot = float(np.sum((i - i.mean()) ** 2))
+    r2 = 1 - ss_res / ss_tot if ss_tot > 0 else float("nan")
+    rel = (i - pred) / i
+    good = v[np.abs(rel) <= 0.10]
+    res = {"k": k, "vt_sum": vts, "r2": r2, "vref": v, "i": i, "pred": pred, "rel": rel,
+           "holds": (float(good.min()), float(good.max())) if good.size else None, "n": len(rs)}
+    if vt and vt.get("vtn") is not None and vt.get("vtp") is not None:
+        res["vt_sum_dev"] = vt["vtn"] + vt["vtp"]
+    return res
+
+
+def fmt(x, scale=1.0, spec="{:.1f}"):
+    return "-" if x is None else spec.format(x * scale)
+
+
+def table(corner, rows) -> str:
+    head = (f"corner {corner}\n"
+            f"{'T':>5} {'VREF':>5} {'delay':>7} {'tr':>6} {'tf':>6} {'Istat':>7} {'Idc':>8} "
+            f"{'red_hi':>6} {'red_lo':>6} {'full_hi':>7} {'full_lo':>7} func\n"
+            f"{'C':>5} {'V':>5} {'ps':>7} {'ps':>6} {'ps':>6} {'uA':>7} {'uA':>8} "
+            f"{'V':>6} {'V':>6} {'V':>7} {'V':>7}")
+    lines = [head]
+    for r in rows:
+        lines.append(f"{r['temp']:5.0f} {r['vref']:5.2f} {fmt(r['delay'], 1e12):>7} "
+                     f"{fmt(r['delay_r'], 1e12):>6} {fmt(r['delay_f'], 1e12):>6} "
+                     f"{fmt(r['istat'], 1e6, '{:.2f}') + ('' if r['settled'] else '*'):>7} "
+                     f"{fmt(r['idc'], 1e6, '{:.2f}'):>8} {fmt(r.get('red_hi'), 1, '{:.3f}'):>6} "
+                     f"{fmt(r.get('red_lo'), 1, '{:.3f}'):>6} {fmt(r.get('full_hi'), 1, '{:.3f}'):>7} "
+                     f"{fmt(r.get('full_lo'), 1, '{:.3f}'):>7} "
+                     f"{'yes' if r['functional'] else 'no (' + r['why'] + ')'}")
+    return "\n".join(lines)
+
+
+def plot(res, path: Path, fits) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(2, 2, figsize=(10, 7))
+    colors = {"tt": "C0", "ss": "C3", "ff": "C2"}
+    for c, d in res.items():
+        for t in sorted({r["temp"] for r in d["rows"]}):
+            rs = [r for r in d["rows"] if r["temp"] == t]
+            v = [r["vref"] for r in rs]
+            ls = {-40: ":", 25: "-", 27: "-", 125: "--"}.get(int(t), "-.")
+            lab = f"{c} {t:g}C"
+            ax[0, 0].plot(v, [r["delay"] * 1e12 if r["functional"] and r["delay"] else np.nan for r in rs],
+                          ls, color=colors.get(c), label=lab)
+            ax[0, 1].semilogy(v, [r["istat"] * 1e6 if r["istat"] and r["istat"] > 0 else np.nan for r in rs],
+                              ls, color=colors.get(c), label=lab)
+            ax[1, 0].plot(v, [r.get("red_hi", np.nan) for r in rs], ls, color=colors.get(c), label=lab)
+            ax[1, 0].plot(v, [r.get("red_lo", np.nan) for r in rs], ls, color=colors.get(c))
+            bad = [r["vref"] for r in rs if not r["functional"]]
+            ax[1, 0].plot(bad, [0.02] * len(bad), "x", color=colors.get(c))
+        f = fits.get(c)
+        if f:
+            ax[0, 1].semilogy(f["vref"], f["pred"] * 1e6, "o", mfc="none", color=colors.get(c),
+                              label=f"{c} fit R2={f['r2']:.3f}")
+            ax[1, 1].plot(f["vref"], f["rel"] * 100, "o-", color=colors.get(c), label=c)
+    ax[0, 0].set(xlabel="VREF (V)", ylabel="stage delay (ps)", title="buffer stage delay (FO1 + 5 fF)")
+    ax[0, 1].set(xlabel="VREF (V)", ylabel="static current / load stage (uA)", title="static current (lines) and law fit (o)")
+    ax[1, 0].set(xlabel="VREF (V)", ylabel="V", title="reduced-swing high/low (x = not functional)")
+    ax[1, 1].set(xlabel="VREF (V)", ylabel="(I - fit)/I (%)", title="law residuals (functional points, 25 C)")
+    ax[1, 1].axhline(10, color="k", lw=0.5)
+    ax[1, 1].axhline(-10, color="k", lw=0.5)
+    for a in ax.flat:
+        a.grid(True, alpha=0.3)
+        a.legend(fontsize=6)
+    fig.tight_layout()
+    import io
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=80)
+    plt.close(fig)
+    sim.write_atomic(path, buf.getvalue())
+
+
+def _floats(text, what):
+    try:
+        return [float(x) for x in text.split(",") if x.strip()]
+    except ValueError:
+        raise FsError(f"bad {what} list '{text}'") from None
+
+
+def main(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="fractionswing vref", description=__doc__.split("\n")[0])
+    ap.add_argument("--sweep", action="store_true", help="run the VREF sweep (required)")
+    ap.add_argument("--corner", default="tt,ss,ff", help="comma list of tt,ss,ff")
+    ap.add_argument("--temp", default="25", help="comma list of temperatures (C), e.g. -40,25,125")
+    ap.add_argument("--from", dest="vmin", type=float, default=0.9)
+    ap.add_argument("--to", dest="vmax", type=float, default=1.8)
+    ap.add_argument("--step", type=float, default=0.05)
+    ap.add_argument("--plot", default=None, help="PNG path (default build/design/vref_sweep.png)")
+    ap.add_argument("--damage", action="store_true", help="cut stage 2's cascode (self-test)")
+    try:
+        a = ap.parse_args(argv)
+    except SystemExit as e:
+        return int(e.code or 0)
+    if not a.sweep:
+        raise FsError("nothing to do: pass --sweep")
+    corners = [c.strip() for c in a.corner.split(",") if c.strip()]
+    for c in corners:
+        sim.check_corner(c)
+    temps = _floats(a.temp, "temperature")
+    if not temps or any(t < -55 or t > 150 for t in temps):
+        raise FsError(f"temperatures must be within -55..150 C: '{a.temp}'")
+    if not (0 < a.vmin <= a.vmax <= sim.VDD + 1e-9) or a.step <= 0:
+        raise FsError("VREF range must satisfy 0 < from <= to <= 1.8 V with step > 0")
+    vrefs = list(np.round(np.arange(a.vmin, a.vmax + a.step / 2, a.step), 4))
+    t0 = time.time()
+    res = sweep(corners, vrefs, temps, damage=a.damage)
+    fits = {}
+    for c in corners:
+        rows = res[c]["rows"]
+        print(table(c, rows))
+        vt = res[c]["vt"]
+        for t in temps:
+            w = window(rows, t)
+            ch = choose_vref(rows, t)
+            print(f"  {c} {t:g}C: functional window "
+                  f"{'none' if not w else f'{w[0]:.2f}..{w[1]:.2f} V'}; operating VREF "
+                  f"{'none' if ch is None else f'{ch:.2f} V'}")
+        f = fit_law(rows, vt["temp"], vt=vt)
+        fits[c] = f
+        if f:
+            print(f"  law {c} {vt['temp']:g}C: I = k (VDD - Vref + Vtn + Vtp)^2, k = {f['k']*1e6:.1f} uA/V^2, "
+                  f"fitted Vtn+Vtp = {f['vt_sum']:.3f} V, R^2 = {f['r2']:.4f} over {f['n']} points; "
+                  f"devices: Vtn(casc, Vsb=0.5) = {fmt(vt['vtn'], 1, '{:.3f}')} V, "
+                  f"Vtp(load) = {fmt(vt['vtp'], 1, '{:.3f}')} V, sum = {fmt(f.get('vt_sum_dev'), 1, '{:.3f}')} V; "
+                  f"within 10 % for VREF {('%.2f..%.2f V' % f['holds']) if f['holds'] else 'nowhere'}")
+        else:
+            print(f"  law {c}: too few functional points to fit")
+    path = Path(a.plot) if a.plot else sim.BUILD / "vref_sweep.png"
+    plot(res, path, fits)
+    print(f"plot: {path}")
+    print(f"wall time {time.time() - t0:.1f} s")
+    any_window = any(window(res[c]["rows"]) for c in corners)
+    return 0 if any_window else 1
