@@ -6,7 +6,7 @@ STAMP   := $(VENV)/.installed
 JOBS    ?= $(shell nproc)
 TOOLS   := magic netgen klayout ngspice xschem openroad
 
-.PHONY: cells test tools bench drc clean
+.PHONY: cells test tools bench drc block clean
 
 $(STAMP): requirements.txt pyproject.toml
 	@command -v $(PY) >/dev/null || { echo "error: $(PY) not found (need Python 3.11)"; exit 1; }
@@ -25,6 +25,9 @@ cells: $(STAMP) tools
 
 drc: cells
 	$(BIN)/fractionswing drc -j $(JOBS)
+
+block: cells
+	$(BIN)/fractionswing block
 
 test: cells
 	$(BIN)/pytest -q

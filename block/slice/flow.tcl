@@ -36,13 +36,29 @@ define_pdn_grid -name grid -voltage_domains CORE
 add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch 5.44 -offset 0 -followpins
 add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57
 add_pdn_connect -grid grid -layers {met1 met4}
-pdngen
 
 step place
 global_placement -density 0.35 -skip_io
 detailed_placement
 check_placement -verbose
 write_def $out/placed.def
+
+step pdn_rails
+# pdngen puts followpins on every row and takes a row's bottom rail as ground; a
+# double-height R0 row's top rail would then be VPWR where the hd rows have VGND.
+# The unithd rows alone give the right rails, so the double rows are set aside
+# while pdngen runs and put back for fill and the placement check.
+set block [ord::get_db_block]
+set saved {}
+foreach r [$block getRows] {
+  if {[[$r getSite] getName] eq "fs_dsl"} {
+    lappend saved [list [$r getName] [$r getSite] {*}[$r getOrigin] [$r getOrient] \
+                       [$r getDirection] [$r getSiteCount] [$r getSpacing]]
+    odb::dbRow_destroy $r
+  }
+}
+pdngen
+foreach r $saved { odb::dbRow_create $block {*}$r }
 
 step vref
 # VREF is a net of its own: a met3 stripe along each double-height row at the
@@ -64,9 +80,12 @@ set ys {}
 foreach inst [$block getInsts] {
   set m [$inst getMaster]
   if {[[$m getSite] getName] ne "fs_dsl"} { continue }
-  set ox [lindex [$inst getOrigin] 0]
-  set oy [lindex [$inst getOrigin] 1]
-  set yc [expr {[$inst getOrient] eq "R0" ? $oy + 690 : $oy + 5440 - 690}]
+  # the placed box, not getOrigin: a flipped instance's origin is its top edge
+  set box [$inst getBBox]
+  set ox [$box xMin]
+  set oy [$box yMin]
+  set flipped [expr {[$inst getOrient] in {MX R180}}]
+  set yc [expr {$flipped ? $oy + 5440 - 690 : $oy + 690}]
   lappend ys $yc
   foreach k {1 2} { odb::dbSBox_create $sw $v2 [expr {$ox + 230 + 460 * $k}] $yc STRIPE }
 }
@@ -92,6 +111,7 @@ filler_placement {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_h
 check_placement
 write_def $out/slice.def
 write_verilog -include_pwr_gnd $out/slice_pwr.v
+write_verilog $out/slice.v
 step sta
 report_checks -path_delay max -format full_clock_expanded
 report_worst_slack -max

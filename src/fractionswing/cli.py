@@ -75,6 +75,37 @@ def sim(corner, cells):
 
 
 @cli.command()
+@click.option("--corner", required=True,
+              help="tt_025C_1v80, ss_100C_1v60 or ff_n40C_1v95 (comma list with --outdir)")
+@click.option("--data", "data_file", default=None,
+              help="render from this characterization JSON (no simulation)")
+@click.option("-o", "--outdir", default=None, help="write <outdir>/<p>/*.lib and *.char.json")
+@click.option("--fresh", is_flag=True, help="re-characterize even if build/char is current")
+def liberty(corner, data_file, outdir, fresh):
+    """Liberty of a corner to stdout (progress on stderr); characterizes if needed."""
+    from .flows import liberty as lb
+    sys.exit(lb.main([c.strip() for c in corner.split(",") if c.strip()], data_file, outdir,
+                     fresh))
+
+
+@cli.command()
+@click.option("-o", "--outdir", default=None, help="output folder (default: docs/cells/)")
+@click.argument("cells", nargs=-1)
+def datasheet(outdir, cells):
+    """Markdown datasheet and layout picture of each cell from the committed Liberty."""
+    from .flows import datasheet as ds
+    sys.exit(ds.main(list(cells), outdir))
+
+
+@cli.command()
+@click.option("--lib", default=None, help="Liberty for our cells (default: lib/tt if present)")
+def block(lib):
+    """Place, route and check the demonstrator block (block/slice)."""
+    from .flows import block as b
+    sys.exit(b.main(lib))
+
+
+@cli.command()
 @click.argument("cells", nargs=-1)
 def audit(cells):
     """List every node held by a single contact or via; non-zero exit if any."""
