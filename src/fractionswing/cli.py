@@ -23,9 +23,12 @@ def cells(jobs, cells):
 @cli.command()
 @click.argument("cell")
 def build(cell):
-    """Build one cell's views under build/."""
+    """Build one cell's views under build/: GDS, .mag, PNG, CDL, LEF."""
     from .flows import build as b
     b.build_many([cell], jobs=1)
+    b.views(cell)
+    click.echo(f"{cell}: build/gds, build/mag, build/png, build/cdl, build/lef; "
+               f"Verilog model verilog/{cell}.v")
 
 
 @cli.command()

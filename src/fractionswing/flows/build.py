@@ -84,6 +84,14 @@ def build_one(name):
     return name, t1 - t0, time.time() - t1
 
 
+def views(name):
+    """The views that need more than the layout: CDL from the hand-drawn schematic,
+    the LEF abstract (build/lef; `fractionswing lef` refreshes the committed lef/)."""
+    from . import cdl, lef
+    cdl.write(name, BUILD / "cdl" / f"{name}.cdl")
+    lef.write(BUILD / "lef" / f"{name}.lef", lef.macro(name))
+
+
 def build_many(names=None, jobs=None):
     names = list(names) if names else registry.names()
     for n in names:
