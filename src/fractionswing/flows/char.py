@@ -1,0 +1,556 @@
+"""NLDM characterization of the cells on their extracted R+C netlists (build/pex/, written
+by flows/pex.py) with ngspice: one ngspice session per corner, corners in parallel.
+
+What is simulated (all numbers go to build/char/<corner>.json and, for the committed
+corners, to lib/<p>/fractionswing__<corner>.char.json next to the Liberty):
+
+Stimulus. Inputs are IDEAL ramps, not a driving cell. A DSL input pair is a pair of
+  linear PWL sources moving in opposite directions between the corner's DSL levels
+  VLO and VHI (the true leg VLO->VHI while the complement goes VHI->VLO, both over
+  the same interval): the differential v(A)-v(A_N) is a straight ramp from -VSW to
+  +VSW (VSW = VHI - VLO). A CMOS input (ls_c2d_x1) is a 0..VDD ramp.
+  VLO/VHI are measured first in the same session: a real chain ls_c2d_x1 -> dsl_buf_x1
+  -> dsl_term (extracted), the buffer's output legs 5 ns after an edge (the level a
+  pair holds between transitions at 100 MHz..1 GHz; the high leg keeps creeping up
+  for microseconds, see design/vref.py).
+Loads. A DSL output pair is loaded by an extracted dsl_term (one receiving load
+  stage) plus a wire capacitor C_WIRE to ground on EACH leg: the load axis of DSL
+  outputs (Liberty index_2) is that wire cap in pF ON TOP OF one receiving load stage.
+  A CMOS output (ls_d2c_x1) is loaded by a plain capacitor (index_2 = total cap).
+Thresholds. DSL pins are timed at the differential crossing v(P) = v(P_N); their
+  transition is 20 %..80 % of the differential swing -VSW..+VSW (so +-0.6 VSW), the
+  same definition for the input ramp (ramp time = slew / 0.6) and the output. CMOS
+  pins: delay at 50 % VDD, transition 20 %..80 % VDD.
+Energy. Each cell under test has its own VPWR and VREF sources. Energy of an edge =
+  integral of VDD*I(VPWR) + VREF*I(VREF) over the HALF period after it, minus HALF
+  times the power of the last 0.5 ns of that half period (the static level the cell
+  has settled to). For the CMOS output of ls_d2c_x1, C_LOAD*VDD^2 is subtracted from
+  the rising edge (OpenSTA adds switching power 1/2 C V^2 per toggle itself).
+Static. Leakage/static current: DC operating point with every DSL input driven by a
+  real extracted ls_c2d_x1 (so the high leg floats to its own DC level) and every DSL
+  output loaded by a dsl_term; current of the cell's own VPWR (incl. VPB) and VREF.
+  Also reported per state: 'istat', the power 5.5 ns after an edge in the timing
+  bench (inputs held at VLO/VHI), which is what a pair switching every few ns sees.
+Input capacitance: AC (100 MHz) at the DC point with all inputs held at VLO/VHI by
+  ideal sources, -Im(I)/(2 pi f) of the one leg excited, for both logic states.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import yaml
+
+from .. import BUILD, ROOT
+from ..errors import FsError
+
+# ---------------------------------------------------------------- corners, grids
+CORNERS = {
+    "tt_025C_1v80": {"process": "tt", "temp": 25.0, "vdd": 1.80},
+    "ss_100C_1v60": {"process": "ss", "temp": 100.0, "vdd": 1.60},
+    "ff_n40C_1v95": {"process": "ff", "temp": -40.0, "vdd": 1.95},
+}
+SLEWS = [0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2]          # ns, input transition (20-80 %)
+WIRE = [0.0, 0.002, 0.005, 0.01, 0.02, 0.035, 0.05]    # pF per leg on top of one dsl_term
+CLOAD = [0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08]  # pF, CMOS output
+T1, T2, TSTOP = 0.5, 6.5, 12.5   # ns: pair rises at T1, falls at T2
+HALF = T2 - T1
+TSTEP = "5p"
+T_LEVEL = 5.0                   # ns after an edge where VLO/VHI are read
+F_AC = 1e8
+SLEW_FRAC = 0.6                 # 20..80 % of the (differential) swing
+SIZES = ROOT / "src" / "fractionswing" / "cells" / "sizes.yaml"
+CHAR_DIR = BUILD / "char"
+
+# ---------------------------------------------------------------- cells
+# inputs: (pin, kind); outputs: (pin, kind); benches: (toggled input, side inputs, sense)
+# sense +1: the output pair follows the toggled input pair.
+CELLS = {
+    "dsl_buf_x1": {
+        "inputs": [("A", "dsl")], "outputs": [("X", "dsl")],
+        "function": {"X": "A", "X_N": "!A"},
+        "benches": [("A", {}, +1)],
+    },
+    "dsl_xor2_x1": {
+        "inputs": [("A", "dsl"), ("B", "dsl")], "outputs": [("X", "dsl")],
+        "function": {"X": "(A&!B)|(!A&B)", "X_N": "(A&B)|(!A&!B)"},
+        "benches": [("A", {"B": 0}, +1), ("A", {"B": 1}, -1),
+                    ("B", {"A": 0}, +1), ("B", {"A": 1}, -1)],
+    },
+    "dsl_term": {
+        "inputs": [("A", "dsl")], "outputs": [], "function": {}, "benches": [],
+    },
+    "ls_c2d_x1": {
+        "inputs": [("A", "cmos")], "outputs": [("X", "dsl")],
+        "function": {"X": "A", "X_N": "!A"},
+        "benches": [("A", {}, +1)],
+    },
+    "ls_d2c_x1": {
+        "inputs": [("A", "dsl")], "outputs": [("X", "cmos")],
+        "function": {"X": "A"},
+        "benches": [("A", {}, +1)],
+    },
+}
+
+
+def check_corner(corner: str) -> dict:
+    if corner not in CORNERS:
+        raise FsError(f"unknown corner '{corner}' (choose from {', '.join(CORNERS)})")
+    return CORNERS[corner]
+
+
+def check_cells(cells) -> list[str]:
+    if not cells:
+        return list(CELLS)
+    for c in cells:
+        if c not in CELLS:
+            raise FsError(f"unknown cell '{c}'; known cells: {', '.join(CELLS)}")
+    return list(cells)
+
+
+def vref_for(corner: str) -> tuple[float, str]:
+    """VREF of a corner from sizes.yaml `vref`. An entry keyed by the full corner name
+    (e.g. ss_100C_1v60) is used as is. An entry keyed by the process (tt/ss/ff) is the
+    operating VREF AT 1.8 V (sizes.yaml says so); it follows the paper's rule VREF =
+    VDD/2 + Vtn to the corner's VDD: vref[p] + (VDD - 1.8)/2. A process without an entry
+    takes the tt entry the same way. The source is returned and printed in the Liberty."""
+    cc = check_corner(corner)
+    try:
+        v = yaml.safe_load(SIZES.read_text())["vref"]
+    except (OSError, yaml.YAMLError, KeyError, TypeError) as e:
+        raise FsError(f"cannot read vref from {SIZES}: {e}") from None
+    if not isinstance(v, dict):
+        v = {"tt": v}
+    if corner in v:
+        return float(v[corner]), f"sizes.yaml vref[{corner}]"
+    key = cc["process"] if cc["process"] in v else "tt"
+    if key not in v:
+        raise FsError(f"{SIZES}: vref has no entry for {corner}, {cc['process']} or tt")
+    val = round(float(v[key]) + (cc["vdd"] - 1.8) / 2, 4)
+    shift = f" {cc['vdd'] - 1.8:+.2f}/2" if cc["vdd"] != 1.8 else ""
+    return val, f"sizes.yaml vref[{key}] (at 1.8 V){shift}, VREF = VDD/2 + Vtn"
+
+
+# ---------------------------------------------------------------- helpers
+def write_atomic(path: Path, text: str) -> Path:
+    from .pex import write_atomic as wa
+    return wa(path, text)
+
+
+def pdk_lib() -> str:
+    from ..design.sim import pdk_lib as pl
+    return pl()
+
+
+def ports(cell: str) -> list[str]:
+    from . import pex
+    return pex.ports(cell)
+
+
+def netlists(cells) -> dict[str, Path]:
+    """The extracted R+C netlists of `cells` plus the helpers every bench needs
+    (ls_c2d_x1 drivers, dsl_term loads, dsl_buf_x1 for the level chain). A missing
+    or older-than-GDS netlist is (re)extracted through flows/pex.py."""
+    from . import arrays, pex
+    need = sorted(set(cells) | {"ls_c2d_x1", "dsl_term", "dsl_buf_x1"})
+    out = {}
+    for c in need:
+        p = BUILD / "pex" / f"{c}.spice"
+        g = arrays.cell_gds(c)
+        if not g.is_file():
+            raise FsError(f"{g} not built (run `fractionswing build {c}`)")
+        if not p.is_file() or p.stat().st_mtime < g.stat().st_mtime:
+            print(f"char: extracting {c} (flows/pex.py)", file=sys.stderr, flush=True)
+            pex.pex_one(c)
+        out[c] = p
+    return out
+
+
+def sha(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+def inst(name: str, cell: str, conn: dict[str, str]) -> str:
+    return f"X{name} " + " ".join(conn[p] for p in ports(cell)) + f" {cell}"
+
+
+def _n(x: float) -> str:
+    return f"{x:.6g}"
+
+
+# ---------------------------------------------------------------- circuit 1: levels, leakage, caps
+def _states(cell: str) -> list[dict]:
+    ins = [p for p, _ in CELLS[cell]["inputs"]]
+    out = [{}]
+    for p in ins:
+        out = [{**s, p: v} for s in out for v in (0, 1)]
+    return out
+
+
+def _state_name(st: dict) -> str:
+    return "&".join(p if v else f"!{p}" for p, v in st.items())
+
+
+def _outputs(cd: dict, b: str, conn: dict, L: list, dsl: str, vsup: str, cap: str) -> None:
+    """Connect and load the outputs of a bench's cell: a CMOS output gets `cap`; a DSL
+    pair a dsl_term on supply `vsup` plus `cap` per leg (dsl='term'), or two sources
+    at {vmid} (dsl='vmid')."""
+    for p, kind in cd["outputs"]:
+        if kind == "cmos":
+            conn[p] = f"{b}_{p}"
+            L.append(f"C{b}{p} {b}_{p} 0 {cap}")
+            continue
+        conn[p], conn[p + "_N"] = f"{b}_{p}", f"{b}_{p}n"
+        if dsl == "vmid":
+            L += [f"V{b}{p} {b}_{p} 0 {{vmid}}", f"V{b}{p}n {b}_{p}n 0 {{vmid}}"]
+            continue
+        L.append(inst(f"{b}t{p}", "dsl_term", {
+            "A": f"{b}_{p}", "A_N": f"{b}_{p}n", "VREF": "vr", "VPWR": vsup,
+            "VGND": "0", "VPB": vsup, "VNB": "0"}))
+        L += [f"C{b}{p}w {b}_{p} 0 {cap}", f"C{b}{p}nw {b}_{p}n 0 {cap}"]
+
+
+def deck_static(cells, cc, vref) -> tuple[str, list[dict]]:
+    """Level chain, leakage benches (real ls_c2d drivers) and AC cap benches."""
+    vdd = cc["vdd"]
+    L = [f"* fractionswing char: levels, leakage, input caps",
+         f".lib {pdk_lib()} {cc['process']}", "__INCLUDES__",
+         f".temp {_n(cc['temp'])}",
+         f".param vlo=0.1 vhi=0.7 vmid={{(vlo+vhi)/2}}",
+         f"Vvp vp 0 {_n(vdd)}", f"Vvr vr 0 {_n(vref)}",
+         f"Vld vd 0 {_n(vdd)}"]
+    meta = []
+    # level chain: CMOS pulse -> ls_c2d -> dsl_buf -> dsl_term
+    L.append(f"Vlc lc 0 pwl(0 0 {T1}n 0 {T1 + 0.05}n {_n(vdd)} {T2}n {_n(vdd)} {T2 + 0.05}n 0)")
+    L.append(inst("lvd", "ls_c2d_x1", {"A": "lc", "X": "la", "X_N": "la_n", "VREF": "vr",
+                                        "VPWR": "vd", "VGND": "0", "VPB": "vd", "VNB": "0"}))
+    L.append(inst("lvb", "dsl_buf_x1", {"A": "la", "A_N": "la_n", "X": "lx", "X_N": "lx_n",
+                                         "VREF": "vr", "VPWR": "vd", "VGND": "0", "VPB": "vd",
+                                         "VNB": "0"}))
+    L.append(inst("lvt", "dsl_term", {"A": "lx", "A_N": "lx_n", "VREF": "vr", "VPWR": "vd",
+                                       "VGND": "0", "VPB": "vd", "VNB": "0"}))
+    k = 0
+    for cell in cells:
+        cd = CELLS[cell]
+        # leakage benches
+        for st in _states(cell):
+            b = f"k{k}"
+            k += 1
+            conn = {"VREF": f"{b}_vr", "VPWR": f"{b}_vp", "VPB": f"{b}_vp", "VGND": "0", "VNB": "0"}
+            L += [f"V{b}p {b}_vp 0 {_n(vdd)}", f"V{b}r {b}_vr 0 {_n(vref)}"]
+            for p, kind in cd["inputs"]:
+                if kind == "cmos":
+                    conn[p] = f"{b}_{p}"
+                    L.append(f"V{b}{p} {b}_{p} 0 {_n(vdd * st[p])}")
+                else:
+                    conn[p], conn[p + "_N"] = f"{b}_{p}", f"{b}_{p}n"
+                    L.append(f"V{b}{p} {b}_{p}c 0 {_n(vdd * st[p])}")
+                    L.append(inst(f"{b}d{p}", "ls_c2d_x1", {
+                        "A": f"{b}_{p}c", "X": f"{b}_{p}", "X_N": f"{b}_{p}n", "VREF": "vr",
+                        "VPWR": "vd", "VGND": "0", "VPB": "vd", "VNB": "0"}))
+            _outputs(cd, b, conn, L, "term", "vd", "1f")
+            L.append(inst(f"{b}u", cell, conn))
+            meta.append({"kind": "leak", "b": b, "cell": cell, "state": st})
+        # cap benches: one excited leg per bench
+        for pin, kind in cd["inputs"]:
+            legs = [pin] if kind == "cmos" else [pin, pin + "_N"]
+            for leg in legs:
+                for v in (0, 1):
+                    b = f"c{k}"
+                    k += 1
+                    conn = {"VREF": "vr", "VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0"}
+                    for p, kd in cd["inputs"]:
+                        sv = v if p == pin else 0
+                        if kd == "cmos":
+                            conn[p] = f"{b}_{p}"
+                            val = {p: _n(vdd * sv)}
+                        else:
+                            conn[p], conn[p + "_N"] = f"{b}_{p}", f"{b}_{p}n"
+                            val = {p: "{vhi}" if sv else "{vlo}",
+                                   p + "_N": "{vlo}" if sv else "{vhi}"}
+                        for q, vv in val.items():
+                            ac = " ac 1" if q == leg else ""
+                            L.append(f"V{b}{q} {conn[q]} 0 dc {vv}{ac}")
+                    _outputs(cd, b, conn, L, "vmid", "vd", "1f")
+                    L.append(inst(f"{b}u", cell, conn))
+                    meta.append({"kind": "cap", "b": b, "cell": cell, "pin": leg,
+                                 "src": f"V{b}{leg}", "state": v})
+    return "\n".join(L) + "\n.end\n", meta
+
+
+def control_static(meta, cc, vref) -> str:
+    vdd = cc["vdd"]
+    ta, tb = T1 + T_LEVEL, T2 + T_LEVEL
+    C = [f"tran {TSTEP} {TSTOP}n",
+         f"meas tran lxa find v(lx) at={ta}n", f"meas tran lna find v(lx_n) at={ta}n",
+         f"meas tran lxb find v(lx) at={tb}n", f"meas tran lnb find v(lx_n) at={tb}n",
+         "let vhi_m = (lxa + lnb)/2", "let vlo_m = (lna + lxb)/2",
+         'set vhi = "$&vhi_m"', 'set vlo = "$&vlo_m"',
+         'echo "@@ kind=levels vhi=$vhi vlo=$vlo xa=$&lxa na=$&lna xb=$&lxb nb=$&lnb"',
+         "alterparam vlo = $vlo", "alterparam vhi = $vhi", "reset", "op"]
+    for m in meta:
+        if m["kind"] == "leak":
+            b = m["b"]
+            C.append(f"let {b}_ip = -i(V{b}p)")
+            C.append(f"let {b}_ir = -i(V{b}r)")
+            C.append(f'echo "@@ kind=leak b={b} ivpwr=$&{b}_ip ivref=$&{b}_ir"')
+    C.append(f"ac lin 1 {F_AC:g} {F_AC:g}")
+    for m in meta:
+        if m["kind"] == "cap":
+            b = m["b"]
+            C.append(f"let {b}_c = imag(i({m['src']}))/(2*pi*{F_AC:g})")
+            C.append(f'echo "@@ kind=cap b={b} c=$&{b}_c"')
+    return "\n".join(C)
+
+
+# ---------------------------------------------------------------- circuit 2: timing
+def timing_benches(cells) -> list[dict]:
+    out = []
+    for cell in cells:
+        cd = CELLS[cell]
+        kinds = dict(cd["inputs"])
+        for pin, side, sense in cd["benches"]:
+            out.append({"b": f"t{len(out)}", "cell": cell, "pin": pin, "side": side,
+                        "sense": sense, "in_kind": kinds[pin],
+                        "out": cd["outputs"][0][0], "out_kind": cd["outputs"][0][1]})
+    return out
+
+
+def deck_timing(benches, cc, vref) -> str:
+    vdd = cc["vdd"]
+    L = [f"* fractionswing char: timing", f".lib {pdk_lib()} {cc['process']}", "__INCLUDES__",
+         f".temp {_n(cc['temp'])}",
+         ".param vlo=0.1 vhi=0.7 tr=0.1n cw=0 cl=1f",
+         f"Vvl vl 0 {_n(vdd)}", f"Vvr vr 0 {_n(vref)}"]
+    a, b2 = f"{T1}e-9", f"{T2}e-9"
+    up = f"pwl(0 {{vlo}} {a} {{vlo}} {{{a}+tr}} {{vhi}} {b2} {{vhi}} {{{b2}+tr}} {{vlo}})"
+    dn = f"pwl(0 {{vhi}} {a} {{vhi}} {{{a}+tr}} {{vlo}} {b2} {{vlo}} {{{b2}+tr}} {{vhi}})"
+    cup = f"pwl(0 0 {a} 0 {{{a}+tr}} {_n(vdd)} {b2} {_n(vdd)} {{{b2}+tr}} 0)"
+    for t in benches:
+        b, cell, cd = t["b"], t["cell"], CELLS[t["cell"]]
+        conn = {"VREF": f"{b}_vr", "VPWR": f"{b}_vp", "VPB": f"{b}_vp", "VGND": "0", "VNB": "0"}
+        L += [f"V{b}p {b}_vp 0 {_n(vdd)}", f"V{b}r {b}_vr 0 {_n(vref)}"]
+        for p, kind in cd["inputs"]:
+            if kind == "cmos":
+                conn[p] = f"{b}_{p}"
+                L.append(f"V{b}{p} {b}_{p} 0 {cup}")
+                continue
+            conn[p], conn[p + "_N"] = f"{b}_{p}", f"{b}_{p}n"
+            if p == t["pin"]:
+                L.append(f"V{b}{p} {b}_{p} 0 {up}")
+                L.append(f"V{b}{p}n {b}_{p}n 0 {dn}")
+            else:
+                s = t["side"][p]
+                L.append(f"V{b}{p} {b}_{p} 0 {{{'vhi' if s else 'vlo'}}}")
+                L.append(f"V{b}{p}n {b}_{p}n 0 {{{'vlo' if s else 'vhi'}}}")
+        _outputs(cd, b, conn, L, "term", "vl", "{cw}" if t["out_kind"] == "dsl" else "{cl}")
+        L.append(inst(f"{b}u", cell, conn))
+    return "\n".join(L) + "\n.end\n"
+
+
+def control_timing(benches, cc, vref, points) -> str:
+    """points: list of (i, j, slew_ns, wire_pF, cload_pF)."""
+    vdd = cc["vdd"]
+    C = ["alterparam vlo = $vlo", "alterparam vhi = $vhi"]
+    for (i, j, sl, cw, cl) in points:
+        tr = sl / SLEW_FRAC
+        C += [f"alterparam tr = {tr:.6g}n", f"alterparam cw = {cw:.6g}p",
+              f"alterparam cl = {cl:.6g}p", "reset", f"tran {TSTEP} {TSTOP}n"]
+        for t in benches:
+            b = t["b"]
+            C.append(f"let {b}_pw = -(i(V{b}p)*{_n(vdd)} + i(V{b}r)*{_n(vref)})")
+            if t["out_kind"] == "cmos":
+                C.append(f"let {b}_d = v({b}_{t['out']}) - {_n(vdd / 2)}")
+                th = f"{_n(vdd * 0.3)}"
+            else:
+                C.append(f"let {b}_d = v({b}_{t['out']}) - v({b}_{t['out']}n)")
+                th = "$vth"
+            ev = []
+            for e, (ta, tb) in (("r", (T1, T2)), ("f", (T2, TSTOP))):
+                rising = (t["sense"] > 0) == (e == "r")
+                kw = "rise" if rising else "fall"
+                lo, hi = (f"-{th}", th) if rising else (th, f"-{th}")
+                C += [f"meas tran {b}{e}x when {b}_d=0 {kw}=1 from={ta}n to={tb}n",
+                      f"meas tran {b}{e}a when {b}_d={lo} {kw}=1 from={ta}n to={tb}n",
+                      f"meas tran {b}{e}b when {b}_d={hi} {kw}=1 from={ta}n to={tb}n",
+                      f"meas tran {b}{e}e integ {b}_pw from={ta}n to={tb}n",
+                      f"meas tran {b}{e}s avg {b}_pw from={tb - 0.5}n to={tb}n",
+                      f"meas tran {b}{e}q avg {b}_pw from={ta + T_LEVEL}n to={ta + T_LEVEL + 0.5}n"]
+                ev.append(" ".join(f"{e}{q}=$&{b}{e}{q}" for q in "xabesq"))
+            C.append(f'echo "@@ kind=t i={i} j={j} b={b} {" ".join(ev)}"')
+        C.append("destroy all")
+    return "\n".join(C)
+
+
+# ---------------------------------------------------------------- run
+def parse_rows(out: str) -> list[dict]:
+    """The `@@ key=value ...` lines ngspice echoed (shared with the design benches)."""
+    from ..design.sim import parse_rows as pr
+    return pr(out)
+
+
+def build_session(corner: str, cells, points, workdir: Path) -> tuple[Path, dict]:
+    cc = check_corner(corner)
+    vref, vsrc = vref_for(corner)
+    nets = netlists(cells)
+    inc = "\n".join(f".include {p}" for p in nets.values())
+    d1, meta = deck_static(cells, cc, vref)
+    benches = timing_benches(cells)
+    d2 = deck_timing(benches, cc, vref)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_atomic(workdir / "timing.cir", d2.replace("__INCLUDES__", inc))
+    ctl = [".control", "set noaskquit", control_static(meta, cc, vref),
+           'let vsw_m = $vhi - $vlo', f'let vth_m = {SLEW_FRAC} * vsw_m', 'set vth = "$&vth_m"']
+    if benches and points:
+        ctl += ["source timing.cir", control_timing(benches, cc, vref, points)]
+    ctl += ['echo "@@ kind=done"', "quit", ".endc"]
+    deck = d1.replace("__INCLUDES__", inc).replace("\n.end\n", "\n" + "\n".join(ctl) + "\n.end\n")
+    f = workdir / "static.cir"
+    write_atomic(f, deck)
+    info = {"corner": corner, **cc, "vref": vref, "vref_source": vsrc, "meta": meta,
+            "benches": benches, "points": points,
+            "netlists": {c: sha(p) for c, p in nets.items()}}
+    return f, info
+
+
+def start(f: Path) -> subprocess.Popen:
+    if not shutil.which("ngspice"):
+        raise FsError("ngspice not found on PATH")
+    # output to a file, not a pipe: sessions read one after another must not block
+    log = open(f.with_suffix(".log"), "w")
+    p = subprocess.Popen(["ngspice", "-b", f.name], cwd=f.parent, stdout=log,
+                         stderr=subprocess.STDOUT, text=True)
+    log.close()
+    return p
+
+
+def _num(row, k, what):
+    v = row.get(k)
+    if not isinstance(v, float) or math.isnan(v):
+        raise FsError(f"measurement {k} failed ({what}): {v!r}")
+    return v
+
+
+def collect(out: str, info: dict) -> dict:
+    rows = parse_rows(out)
+    if not rows or rows[-1].get("kind") != "done":
+        tail = " | ".join(l for l in out.splitlines() if "rror" in l)[:300]
+        raise FsError(f"ngspice did not finish the {info['corner']} session: {tail or 'no results'}")
+    vdd, vref = info["vdd"], info["vref"]
+    lv = next(r for r in rows if r.get("kind") == "levels")
+    vhi, vlo = _num(lv, "vhi", "levels"), _num(lv, "vlo", "levels")
+    if vhi - vlo < 0.2:
+        raise FsError(f"{info['corner']}: DSL swing {vhi - vlo:.3f} V (VLO {vlo:.3f}, VHI {vhi:.3f}) "
+                      f"is not a working pair at VREF {vref} V")
+    res = {k: info[k] for k in ("corner", "process", "temp", "vdd", "vref", "vref_source",
+                                "netlists")}
+    res["levels"] = {"vlo": round(vlo, 5), "vhi": round(vhi, 5)}
+    cells = {}
+    byb = {r["b"]: r for r in rows if "b" in r and r.get("kind") in ("leak", "cap")}
+    for m in info["meta"]:
+        c = cells.setdefault(m["cell"], {"cap": {}, "leak": [], "arcs": []})
+        r = byb[m["b"]]
+        if m["kind"] == "leak":
+            ip, ir = _num(r, "ivpwr", m["b"]), _num(r, "ivref", m["b"])
+            c["leak"].append({"when": _state_name(m["state"]), "state": m["state"],
+                              "i_vpwr_uA": round(ip * 1e6, 5), "i_vref_uA": round(ir * 1e6, 6),
+                              "power_nW": round((ip * vdd + ir * vref) * 1e9, 4)})
+        else:
+            cap = -_num(r, "c", m["b"]) * 1e12     # pF (current into the source is -I)
+            c["cap"].setdefault(m["pin"], {})[str(m["state"])] = round(cap, 7)
+    pts = info["points"]
+    tr = {}
+    for r in rows:
+        if r.get("kind") == "t":
+            tr[(r["b"], int(r["i"]), int(r["j"]))] = r
+    for t in info["benches"]:
+        arc = {"pin": t["pin"], "side": t["side"], "sense": t["sense"], "in_kind": t["in_kind"],
+               "out": t["out"], "out_kind": t["out_kind"]}
+        ni = max(p[0] for p in pts) + 1
+        nj = max(p[1] for p in pts) + 1
+        tabs = {k: [[None] * nj for _ in range(ni)] for k in
+                ("delay_r", "delay_f", "slew_r", "slew_f", "energy_r", "energy_f",
+                 "istat_r", "istat_f")}
+        for (i, j, sl, cw, cl) in pts:
+            r = tr.get((t["b"], i, j))
+            what = f"{info['corner']} {t['cell']} {t['pin']} {t['side']} slew={sl} load={cw}/{cl}"
+            if r is None:
+                raise FsError(f"no timing row for {what}")
+            rt = sl / SLEW_FRAC
+            for e, t0 in (("r", T1), ("f", T2)):
+                tin = (t0 + rt / 2) * 1e-9
+                d = _num(r, f"{e}x", what) - tin
+                s = abs(_num(r, f"{e}b", what) - _num(r, f"{e}a", what))
+                en = _num(r, f"{e}e", what) - _num(r, f"{e}s", what) * HALF * 1e-9
+                rises = (t["sense"] > 0) == (e == "r")
+                if t["out_kind"] == "cmos" and rises:
+                    en -= cl * 1e-12 * vdd ** 2
+                # a negative delay is real (ls_d2c_x1 trips before the differential
+                # crossing on slow inputs) and legal in Liberty; beyond the ramp it is not
+                if d <= -rt * 1e-9:
+                    raise FsError(f"delay {d:.3g} s before the input ramp for {what}")
+                tabs[f"delay_{e}"][i][j] = round(d * 1e9, 6)
+                tabs[f"slew_{e}"][i][j] = round(s * 1e9, 6)
+                tabs[f"energy_{e}"][i][j] = round(en * 1e12, 7)       # pJ
+                tabs[f"istat_{e}"][i][j] = round(_num(r, f"{e}q", what) / vdd * 1e6, 4)  # uA equiv
+        arc.update(tabs)
+        cells[t["cell"]]["arcs"].append(arc)
+    res["cells"] = cells
+    return res
+
+
+def run(corners, cells=None, slews=None, wires=None, cloads=None, workroot: Path | None = None,
+        log=None) -> dict[str, dict]:
+    """Characterize `cells` at `corners` (one ngspice session per corner, in parallel).
+    Returns {corner: result dict}."""
+    cells = check_cells(cells)
+    for c in corners:
+        check_corner(c)
+    slews, wires, cloads = slews or SLEWS, wires or WIRE, cloads or CLOAD
+    if not (len(wires) == len(cloads)):
+        raise FsError("wire and CMOS load axes must have the same length")
+    points = [(i, j, s, wires[j], cloads[j]) for i, s in enumerate(slews) for j in range(len(wires))]
+    workroot = Path(workroot or CHAR_DIR / "work")
+    log = log or (lambda s: print(s, file=sys.stderr, flush=True))
+    jobs = []
+    for c in corners:
+        f, info = build_session(c, cells, points, workroot / c)
+        info["index"] = {"slew": list(slews), "wire": list(wires), "cload": list(cloads)}
+        log(f"char: {c}: {len(cells)} cell(s), {len(info['benches'])} timing bench(es) x "
+            f"{len(points)} point(s), VREF {info['vref']} V ({info['vref_source']})")
+        jobs.append((c, f, info, time.monotonic(), start(f)))
+    out = {}
+    errors = []
+    for c, f, info, t0, p in jobs:
+        p.wait()
+        text = f.with_suffix(".log").read_text(errors="replace")
+        try:
+            r = collect(text, info)
+        except FsError as e:
+            errors.append(str(e))
+            continue
+        r["index"] = info["index"]
+        r["seconds"] = round(time.monotonic() - t0, 1)
+        out[c] = r
+        log(f"char: {c} done in {r['seconds']} s")
+    if errors:
+        raise FsError("; ".join(errors))
+    return out
+
+
+def save(res: dict, path: Path) -> Path:
+    return write_atomic(path, json.dumps(res, indent=1, sort_keys=True) + "\n")
+
+
+def load(path: Path) -> dict:
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise FsError(f"cannot read characterization data {path}: {e}") from None

@@ -1,0 +1,274 @@
+"""Checks of the committed Liberty files (lib/<p>/fractionswing__<corner>.lib).
+
+Cost: no full characterization is re-run. Regeneration is checked by rendering the
+Liberty again from the committed characterization data (lib/*/*.char.json) and the LEF;
+the physics is checked by ONE ngspice session at tt that re-simulates one arc per cell
+on the extracted netlists at an input slew and load that are NOT on the table grid
+(about a minute on two cores), compared with the Liberty's bilinear interpolation.
+OpenSTA reads every Liberty and times a path through all five cells.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from fractionswing.errors import FsError
+from fractionswing.flows import char, liberty
+
+CORNERS = list(char.CORNERS)
+KIT = {"tt_025C_1v80": "tt_025C_1v80", "ss_100C_1v60": "ss_100C_1v60",
+       "ff_n40C_1v95": "ff_n40C_1v95"}
+# the spot point: off the grid, near the grid point (0.1 ns, 5 fF) so that point weighs
+# about half of the bilinear value (the damage test halves it)
+SPOT_SLEW, SPOT_WIRE, SPOT_CLOAD = 0.13, 0.0065, 0.0065
+TOL = 0.10
+
+VERILOG = """module fs_path (in, b, out, outn);
+  input in, b;
+  output out, outn;
+  wire i1, b1, a, a_n, bb, bb_n, y, y_n, z, z_n;
+  sky130_fd_sc_hd__buf_1 k1 (.A(in), .X(i1));
+  sky130_fd_sc_hd__buf_1 k2 (.A(b), .X(b1));
+  ls_c2d_x1 u1 (.A(i1), .X(a), .X_N(a_n));
+  ls_c2d_x1 u2 (.A(b1), .X(bb), .X_N(bb_n));
+  dsl_buf_x1 u3 (.A(a), .A_N(a_n), .X(y), .X_N(y_n));
+  dsl_xor2_x1 u4 (.A(y), .A_N(y_n), .B(bb), .B_N(bb_n), .X(z), .X_N(z_n));
+  ls_d2c_x1 u5 (.A(z), .A_N(z_n), .X(out));
+  dsl_term u6 (.A(z), .A_N(z_n));
+  sky130_fd_sc_hd__buf_1 k3 (.A(out), .X(outn));
+endmodule
+"""
+
+STA = """read_liberty {kit}
+read_liberty {lib}
+read_verilog {v}
+link_design fs_path
+create_clock -name vclk -period 5
+set_input_delay 0 -clock vclk [get_ports {{in b}}]
+set_output_delay 0 -clock vclk [get_ports {{out outn}}]
+set_input_transition 0.1 [get_ports {{in b}}]
+set_load 0.005 [get_ports {{out outn}}]
+report_checks -path_delay max -through [get_pins u3/X_N] -format full -digits 4
+report_checks -path_delay max -through [get_pins u4/X] -through [get_pins u5/A] -digits 4
+report_edges -from [get_pins u3/A] -to [get_pins u3/X]
+report_edges -from [get_pins u3/A_N] -to [get_pins u3/X]
+report_edges -from [get_pins u4/B] -to [get_pins u4/X_N]
+set_power_activity -input -activity 0.2
+report_power -instances [get_cells u*] -digits 6
+"""
+
+# what OpenSTA prints when it drops or misreads something of a Liberty file
+BAD = re.compile(r"warning|error|ignored|not supported|unsupported|skipp|unknown", re.I)
+
+
+def committed(corner) -> Path:
+    p = liberty.lib_path(corner)
+    if not p.is_file():
+        pytest.fail(f"{p} not committed")
+    return p
+
+
+def run_sta(lib: Path, corner: str, tmp: Path) -> str:
+    if not shutil.which("sta"):
+        pytest.fail("OpenSTA `sta` not on PATH")
+    kit = (char.os.environ["PDK_ROOT"] + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/"
+           f"sky130_fd_sc_hd__{KIT[corner]}.lib")
+    v = tmp / "fs_path.v"
+    v.write_text(VERILOG)
+    s = tmp / "sta.tcl"
+    s.write_text(STA.format(kit=kit, lib=lib, v=v))
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(s)], capture_output=True,
+                       text=True, timeout=300, cwd=tmp)
+    return r.stdout + r.stderr
+
+
+def our_warnings(out: str, lib: Path) -> list[str]:
+    """Warnings or errors OpenSTA printed about our Liberty (or about our cells)."""
+    bad = []
+    for ln in out.splitlines():
+        if BAD.search(ln) and (lib.name in ln or re.search(r"dsl_|ls_c2d|ls_d2c|fs_path", ln)):
+            bad.append(ln)
+    return bad
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_reads_and_times(corner, tmp_path):
+    lib = committed(corner)
+    out = run_sta(lib, corner, tmp_path)
+    assert not our_warnings(out, lib), "\n".join(our_warnings(out, lib))
+    # a full path from the CMOS input through every kind of cell, timed
+    for inst in ("u1/X_N", "u3/X_N", "u4/", "u5/X", "k3/X"):
+        assert inst in out, f"path does not go through {inst}:\n{out[-3000:]}"
+    slack = re.findall(r"^\s*(-?[0-9.]+)\s+slack", out, re.M)
+    assert len(slack) >= 2, out[-3000:]
+    arr = re.findall(r"^\s*([0-9.]+)\s+data arrival time", out, re.M)
+    assert arr and all(0.1 < float(a) < 5 for a in arr), out[-3000:]
+    # arcs from each leg were loaded with the right sense (and the xor's conditions)
+    edges = out[out.index("A -> X combinational"):]
+    assert re.search(r"A -> X combinational\n  \^ -> \^ [0-9.]+:[0-9.]+\n  v -> v", edges), edges
+    assert re.search(r"A_N -> X combinational\n  \^ -> v [0-9.]+:[0-9.]+\n  v -> \^", edges), edges
+    assert re.search(r"B -> X_N combinational\n  Condition: A\n  \^ -> \^", edges), edges
+    assert re.search(r"B -> X_N combinational\n  Condition: !A\n  \^ -> v", edges), edges
+    # power: leakage of every DSL receiver, internal power of switching cells
+    pw = {m.group(5): [float(m.group(k)) for k in (1, 2, 3)] for m in re.finditer(
+        r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(u\d)$", out, re.M)}
+    assert set(pw) == {f"u{k}" for k in range(1, 7)}, out[-2000:]
+    for u in ("u3", "u4", "u5", "u6"):
+        assert pw[u][2] > 1e-6, (u, pw[u])        # a load stage draws microamps
+    for u in ("u1", "u3", "u4", "u5"):
+        assert pw[u][0] > 0, (u, pw[u])
+
+
+def test_sta_warning_check_catches_damage(tmp_path):
+    """Damage: a Liberty copy with a table template OpenSTA cannot read."""
+    lib = committed("tt_025C_1v80")
+    bad = tmp_path / lib.name
+    text = lib.read_text()
+    text = text.replace('variable_2 : "total_output_net_capacitance";',
+                        'variable_2 : "bogus_axis";', 1)
+    bad.write_text(text)
+    out = run_sta(bad, "tt_025C_1v80", tmp_path)
+    assert our_warnings(out, bad)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_regenerates_exactly(corner):
+    lib = committed(corner)
+    data = char.load(liberty.data_path(corner))
+    assert liberty.render(data) == lib.read_text(), \
+        f"{lib} differs from its regeneration: run `fractionswing liberty --outdir lib --corner {corner} --data ...`"
+
+
+def test_regeneration_check_catches_damage():
+    corner = "tt_025C_1v80"
+    data = char.load(liberty.data_path(corner))
+    arc = data["cells"]["dsl_buf_x1"]["arcs"][0]
+    arc["delay_r"][3][3] *= 1.01
+    assert liberty.render(data) != committed(corner).read_text()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_is_current(corner):
+    """The committed data was characterized with today's VREF and extracted netlists."""
+    why = liberty.staleness(char.load(liberty.data_path(corner)))
+    assert not why, f"{corner}: " + "; ".join(why) + " (regenerate the Liberty)"
+
+
+def test_currency_check_catches_damage():
+    data = char.load(liberty.data_path("tt_025C_1v80"))
+    data["netlists"]["dsl_buf_x1"] = "0" * 16
+    data["vref"] = -1.0
+    why = liberty.staleness(data)
+    assert any("dsl_buf_x1" in w for w in why) and any("VREF -1.0" in w for w in why), why
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_content(corner):
+    """Header, units, pg pins, areas from the LEF, functions, arcs of each leg."""
+    text = committed(corner).read_text()
+    cc = char.CORNERS[corner]
+    assert f"nom_voltage : {cc['vdd']:.6f};" in text
+    assert f"nom_temperature : {cc['temp']:.6f};" in text
+    assert f'operating_conditions ("{corner}")' in text
+    assert "ON TOP OF ONE RECEIVING LOAD STAGE" in text
+    for cell in char.CELLS:
+        m = re.search(rf'cell \("{cell}"\) \{{\s*area : ([0-9.]+);', text)
+        assert m and abs(float(m.group(1)) - liberty.lef_width(cell) * 5.44) < 1e-4
+        body = text[m.end():].split('\n  cell (')[0]
+        for pg in ("VPWR", "VGND", "VREF", "VPB", "VNB"):
+            assert f'pg_pin ("{pg}")' in body, (cell, pg)
+    tabs = liberty.parse_tables(text)
+    senses = dict(re.findall(r'related_pin : "(\w+)";\s*timing_sense : "(\w+)"', text))
+    assert senses  # parsed
+    keys = {(c, p, r) for (c, p, r, w, n) in tabs}
+    for c, p, r in [("dsl_buf_x1", "X", "A"), ("dsl_buf_x1", "X", "A_N"), ("dsl_buf_x1", "X_N", "A"),
+                    ("dsl_buf_x1", "X_N", "A_N"), ("dsl_xor2_x1", "X", "B_N"),
+                    ("ls_c2d_x1", "X_N", "A"), ("ls_d2c_x1", "X", "A_N")]:
+        assert (c, p, r) in keys, (c, p, r)
+
+
+# ---------------------------------------------------------------- spot re-simulation
+@pytest.fixture(scope="module")
+def spot(tmp_path_factory):
+    try:
+        res = char.run(["tt_025C_1v80"], slews=[SPOT_SLEW], wires=[SPOT_WIRE],
+                       cloads=[SPOT_CLOAD], workroot=tmp_path_factory.mktemp("spot"),
+                       log=lambda s: None)
+    except FsError as e:
+        pytest.fail(f"spot re-simulation failed: {e}")
+    return res["tt_025C_1v80"]
+
+
+def test_spot_point_is_off_grid():
+    assert SPOT_SLEW not in char.SLEWS and SPOT_WIRE not in char.WIRE and SPOT_CLOAD not in char.CLOAD
+
+
+def spot_errors(lib_text: str, spot: dict) -> list[str]:
+    """Table values (bilinear) vs the re-simulated spot for one arc per cell; dsl_term
+    (no arcs): input caps and leakage (single values)."""
+    tabs = liberty.parse_tables(lib_text)
+    errs = []
+    for cell, cd in spot["cells"].items():
+        if not cd["arcs"]:
+            for leg, c in cd["cap"].items():
+                sim = sum(c.values()) / len(c)
+                m = re.search(rf'cell \("{cell}"\).*?pin \("{leg}"\) \{{\s*direction : "input";\s*'
+                              r"capacitance : ([0-9.]+);", lib_text, re.S)
+                tab = float(m.group(1))
+                if abs(tab - sim) > TOL * sim:
+                    errs.append(f"{cell} {leg} cap {tab} vs {sim}")
+            sim = sum(l["power_nW"] for l in cd["leak"]) / len(cd["leak"])
+            m = re.search(rf'cell \("{cell}"\).*?cell_leakage_power : ([0-9.]+);', lib_text, re.S)
+            if abs(float(m.group(1)) - sim) > TOL * sim:
+                errs.append(f"{cell} leakage {m.group(1)} vs {sim}")
+            continue
+        a = cd["arcs"][0]
+        kind = a["out_kind"]
+        x, y = SPOT_SLEW, SPOT_WIRE if kind == "dsl" else SPOT_CLOAD
+        when = "&".join(p if v else f"!{p}" for p, v in a["side"].items()) or None
+        er = "r" if a["sense"] > 0 else "f"
+        ef = "f" if er == "r" else "r"
+        for name, key in (("cell_rise", f"delay_{er}"), ("cell_fall", f"delay_{ef}"),
+                          ("rise_transition", f"slew_{er}"), ("fall_transition", f"slew_{ef}")):
+            i1, i2, vals = tabs[(cell, a["out"], a["pin"], when, name)]
+            tab = liberty.bilinear(i1, i2, vals, x, y)
+            sim = a[key][0][0]
+            if abs(tab - sim) > TOL * sim:
+                errs.append(f"{cell} {a['pin']}->{a['out']} {name}: table {tab:.4f} ns, "
+                            f"simulated {sim:.4f} ns at slew {x} ns, load {y} pF")
+    return errs
+
+
+def test_spot_resimulation_matches_tables(spot):
+    lib = committed("tt_025C_1v80")
+    assert sorted(spot["cells"]) == sorted(char.CELLS)
+    errs = spot_errors(lib.read_text(), spot)
+    assert not errs, "\n".join(errs)
+
+
+def _nearest_grid(text: str) -> str:
+    """Halve the cell_rise of dsl_buf_x1 X<-A at the grid point next to the spot point."""
+    i = char.SLEWS.index(0.1)
+    j = char.WIRE.index(0.005)
+    m = re.search(r'cell \("dsl_buf_x1"\).*?pin \("X"\).*?related_pin : "A";.*?cell_rise \([^)]*\) \{\s*'
+                  r'values \( \\\n((?:\s*"[^"]*"(?:, \\\n)?)+)', text, re.S)
+    rows = re.findall(r'"([^"]*)"', m.group(1))
+    vals = [r.split(", ") for r in rows]
+    vals[i][j] = f"{float(vals[i][j]) / 2:.6f}"
+    new = m.group(1)
+    for old, nv in zip(rows, vals):
+        new = new.replace(f'"{old}"', f'"{", ".join(nv)}"', 1)
+    return text[:m.start(1)] + new + text[m.end(1):]
+
+
+def test_spot_check_catches_halved_delay(spot):
+    lib = committed("tt_025C_1v80")
+    text = lib.read_text()
+    bad = _nearest_grid(text)
+    assert bad != text
+    errs = spot_errors(bad, spot)
+    assert any("dsl_buf_x1" in e and "cell_rise" in e for e in errs), errs
