@@ -205,9 +205,18 @@ def fit_law(rows, temp=25, vdd=sim.VDD, vt=None):
     ss_tot = float(np.sum((i - i.mean()) ** 2))
     r2 = 1 - ss_res / ss_tot if ss_tot > 0 else float("nan")
     rel = (i - pred) / i
-    good = v[np.abs(rel) <= 0.10]
+    order = np.argsort(v)
+    spans, cur = [], []
+    for j in order:
+        if abs(rel[j]) <= 0.10:
+            cur.append(float(v[j]))
+        elif cur:
+            spans.append((cur[0], cur[-1]))
+            cur = []
+    if cur:
+        spans.append((cur[0], cur[-1]))
     res = {"k": k, "vt_sum": vts, "r2": r2, "vref": v, "i": i, "pred": pred, "rel": rel,
-           "holds": (float(good.min()), float(good.max())) if good.size else None, "n": len(rs)}
+           "holds": spans, "n": len(rs)}
     if vt and vt.get("vtn") is not None and vt.get("vtp") is not None:
         res["vt_sum_dev"] = vt["vtn"] + vt["vtp"]
     return res
@@ -288,7 +297,7 @@ def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="fractionswing vref", description=__doc__.split("\n")[0])
     ap.add_argument("--sweep", action="store_true", help="run the VREF sweep (required)")
     ap.add_argument("--corner", default="tt,ss,ff", help="comma list of tt,ss,ff")
-    ap.add_argument("--temp", default="25", help="comma list of temperatures (C), e.g. -40,25,125")
+    ap.add_argument("--temp", default="25", help="comma list of temperatures (C), e.g. --temp=-40,25,125")
     ap.add_argument("--from", dest="vmin", type=float, default=0.9)
     ap.add_argument("--to", dest="vmax", type=float, default=1.8)
     ap.add_argument("--step", type=float, default=0.05)
@@ -329,7 +338,7 @@ def main(argv: list[str]) -> int:
                   f"fitted Vtn+Vtp = {f['vt_sum']:.3f} V, R^2 = {f['r2']:.4f} over {f['n']} points; "
                   f"devices: Vtn(casc, Vsb=0.5) = {fmt(vt['vtn'], 1, '{:.3f}')} V, "
                   f"Vtp(load) = {fmt(vt['vtp'], 1, '{:.3f}')} V, sum = {fmt(f.get('vt_sum_dev'), 1, '{:.3f}')} V; "
-                  f"within 10 % for VREF {('%.2f..%.2f V' % f['holds']) if f['holds'] else 'nowhere'}")
+                  f"within 10 % for VREF {', '.join('%.2f..%.2f V' % h for h in f['holds']) or 'nowhere'}")
         else:
             print(f"  law {c}: too few functional points to fit")
     path = Path(a.plot) if a.plot else sim.BUILD / "vref_sweep.png"
