@@ -1,0 +1,84 @@
+"""Circuit-design checks (ngspice at schematic level). Each check has a damage test."""
+import math
+import shutil
+
+import pytest
+
+from fractionswing.design import sim, vref as V
+from fractionswing.errors import FsError
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+
+VREFS = [1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8]
+
+
+@pytest.fixture(scope="module")
+def sweep():
+    return V.sweep(("tt", "ss"), VREFS, (25,), tag="test_sweep")
+
+
+@pytest.fixture(scope="module")
+def damaged():
+    return V.sweep(("tt",), VREFS, (25,), damage=True, tag="test_damaged")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sweep_finds_window(sweep, corner):
+    rows = sweep[corner]["rows"]
+    w = V.window(rows)
+    assert w is not None, V.table(corner, rows)
+    op = sim.load_sizes()["vref"][corner]
+    assert w[0] < op < w[1], f"operating VREF {op} not inside window {w}"
+    r = next(r for r in rows if abs(r["vref"] - op) < 0.06)
+    assert r["functional"] and 10e-12 < r["delay"] < 500e-12
+
+
+def test_damaged_chain_not_functional(damaged):
+    rows = damaged["tt"]["rows"]
+    assert rows and not any(r["functional"] for r in rows), V.table("tt", rows)
+    assert V.window(rows) is None
+
+
+def test_law_fit_reports_constants(sweep):
+    d = sweep["tt"]
+    f = V.fit_law(d["rows"], 25, vt=d["vt"])
+    assert f is not None
+    assert f["k"] > 0 and math.isfinite(f["vt_sum"]) and -1 < f["vt_sum"] < 1
+    assert 0.9 < f["r2"] <= 1
+    assert math.isfinite(f["vt_sum_dev"])
+
+
+def test_law_fit_damage():
+    # too few points: no fit; points that do not fall with VREF give a poor R^2
+    assert V.fit_law([], 25) is None
+    rows = [{"temp": 25, "vref": v, "functional": True, "istat": i}
+            for v, i in [(1.2, 1e-6), (1.3, 9e-6), (1.4, 2e-6), (1.5, 8e-6), (1.6, 1e-6)]]
+    f = V.fit_law(rows, 25)
+    assert f["r2"] < 0.5
+
+
+def _row(**kw):
+    r = {"temp": 25.0, "vref": 1.5, "tr2": 1e-9, "tr4": 1.2e-9, "tf2": 6e-9, "tf4": 6.2e-9,
+         "i0": -1e-7, "i1": -5e-6, "i2": -5e-6, "i1e": -5e-6, "i2e": -5e-6,
+         "rh": 0.8, "rl": 0.01, "rh2": 0.8, "rl2": 0.01,
+         "fh": 1.8, "fl": 0.02, "fh2": 1.8, "fl2": 0.02}
+    for k in range(V.N_STAGES + 1):
+        r[f"a{k}"], r[f"b{k}"] = 0.7, -0.7
+    r.update(kw)
+    return r
+
+
+def test_analyse_verdicts():
+    assert V.analyse(_row())["functional"]
+    assert not V.analyse(_row(a3=-0.7))["functional"]          # wrong logic at stage 3
+    assert not V.analyse(_row(fl=0.9))["functional"]           # full-swing low not low
+    assert not V.analyse(_row(tr4="tr4"))["functional"]        # failed measurement
+
+
+def test_bad_input_errors():
+    with pytest.raises(FsError):
+        V.main(["--sweep", "--corner", "xx"])
+    with pytest.raises(FsError):
+        V.main([])
+    with pytest.raises(FsError):
+        V.main(["--sweep", "--from", "1.9", "--to", "2.0"])
