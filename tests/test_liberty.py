@@ -117,8 +117,8 @@ def test_sta_reads_and_times(corner, tmp_path):
     pw = {m.group(5): [float(m.group(k)) for k in (1, 2, 3)] for m in re.finditer(
         r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(u\d)$", out, re.M)}
     assert set(pw) == {f"u{k}" for k in range(1, 7)}, out[-2000:]
-    for u in ("u3", "u4", "u5", "u6"):
-        assert pw[u][2] > 1e-6, (u, pw[u])        # a load stage draws microamps
+    for u in ("u3", "u4", "u5", "u6"):      # a load stage's static current >> CMOS leakage
+        assert pw[u][2] > 100 * pw["u1"][2] > 0, (u, pw[u], pw["u1"])
     for u in ("u1", "u3", "u4", "u5"):
         assert pw[u][0] > 0, (u, pw[u])
 

@@ -94,6 +94,11 @@ def _legs(kind: str, pin: str) -> list[tuple[str, int]]:
     return [(pin, +1)] if kind == "cmos" else [(pin, +1), (pin + "_N", -1)]
 
 
+def _term_cap(data: dict) -> float:
+    caps = [v for leg in data["cells"]["dsl_term"]["cap"].values() for v in leg.values()]
+    return sum(caps) / len(caps)
+
+
 def render(data: dict) -> str:
     """The Liberty text of one corner's characterization data."""
     corner = data["corner"]
@@ -120,7 +125,9 @@ def render(data: dict) -> str:
           "   LOAD AXIS: index_2 of DSL outputs (X, X_N) is the WIRE capacitance in pF on each leg",
           "   ADDED ON TOP OF ONE RECEIVING LOAD STAGE (an extracted dsl_term, always present).",
           "   STA adds the receiver's pin capacitance to the wire, so its lookups are pessimistic",
-          "   by that amount. CMOS output (ls_d2c_x1 X): index_2 = total load capacitance in pF.",
+          f"   by that amount (one dsl_term leg here: {_term_cap(data):.4f} pF, i.e. STA looks up",
+          "   one receiver's pin capacitance further along the axis than the real load).",
+          "   CMOS output (ls_d2c_x1 X): index_2 = total load capacitance in pF.",
           "   A DSL output needs its receiver: the pull-up current comes from the receiving",
           "   load stage's VPWR (static current of a load stage: leakage_power of the receiver).",
           "   internal_power (pJ per event, minus the settled static power) is on the true",

@@ -19,8 +19,8 @@ DSL buffer: one load stage (cascodes at VREF under PMOS loads) rebuilds a full-s
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 6.28 | 6.52 | 6.07 |
-| A_N | input | DSL | 6.56 | 6.80 | 6.34 |
+| A | input | DSL | 6.28 | 6.42 | 6.11 |
+| A_N | input | DSL | 6.51 | 6.65 | 6.34 |
 | X | output | DSL open drain | - | - | - |
 | X_N | output | DSL open drain | - | - | - |
 | VREF | bias | cascode gates | - | - | - |
@@ -30,9 +30,9 @@ Input capacitance: AC at 100 MHz, mean of both logic states of the pair (inputs 
 
 ## Swing
 
-DSL pairs: no `design/swing.yaml` yet; levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): tt_025C_1v80: 0.046 .. 0.674 V; ss_100C_1v60: 0.044 .. 0.608 V; ff_n40C_1v95: 0.051 .. 0.718 V
+DSL pairs: no `design/swing.yaml` yet; levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): tt_025C_1v80: 0.029 .. 0.886 V; ss_100C_1v60: 0.018 .. 0.861 V; ff_n40C_1v95: 0.035 .. 0.931 V
 
-VREF per corner: tt_025C_1v80: 1.300 V (sizes.yaml vref[tt]); ss_100C_1v60: 1.200 V (derived: sizes.yaml has no vref for ss; vref[tt] + (VDD - 1.8)/2 (VREF = VDD/2 + Vtn, tt offset held)); ff_n40C_1v95: 1.375 V (derived: sizes.yaml has no vref for ff; vref[tt] + (VDD - 1.8)/2 (VREF = VDD/2 + Vtn, tt offset held))
+VREF per corner: tt_025C_1v80: 1.550 V (sizes.yaml vref[tt] (at 1.8 V), VREF = VDD/2 + Vtn); ss_100C_1v60: 1.500 V (sizes.yaml vref[ss] (at 1.8 V) -0.20/2, VREF = VDD/2 + Vtn); ff_n40C_1v95: 1.625 V (sizes.yaml vref[ff] (at 1.8 V) +0.15/2, VREF = VDD/2 + Vtn)
 
 ## Delay and energy
 
@@ -40,9 +40,9 @@ At input transition 0.1 ns and load 5 fF of wire per leg on top of one receiving
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 116.6 | 107.0 | 280.6 | 279.1 | 7.12 | 6.97 |
-| A -> X (+) | - | ss_100C_1v60 | 177.0 | 155.1 | 467.4 | 461.8 | 5.68 | 5.51 |
-| A -> X (+) | - | ff_n40C_1v95 | 83.8 | 79.8 | 188.0 | 186.2 | 8.22 | 8.16 |
+| A -> X (+) | - | tt_025C_1v80 | 128.5 | 114.8 | 198.4 | 193.9 | 12.23 | 11.75 |
+| A -> X (+) | - | ss_100C_1v60 | 209.0 | 181.0 | 305.0 | 297.8 | 9.42 | 8.89 |
+| A -> X (+) | - | ff_n40C_1v95 | 89.7 | 83.9 | 130.2 | 127.5 | 15.61 | 15.20 |
 
 ## Static current
 
@@ -50,9 +50,9 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A | 6.380 | 0.000 | 11.484 | 25.19 |
-| tt_025C_1v80 | A | 6.375 | 0.000 | 11.476 | 25.19 |
-| ss_100C_1v60 | !A | 2.209 | 0.000 | 3.534 | 15.04 |
-| ss_100C_1v60 | A | 2.209 | 0.000 | 3.535 | 15.04 |
-| ff_n40C_1v95 | !A | 18.048 | 0.000 | 35.193 | 40.41 |
-| ff_n40C_1v95 | A | 18.014 | 0.000 | 35.127 | 40.41 |
+| tt_025C_1v80 | !A | 1.727 | 0.000 | 3.109 | 15.72 |
+| tt_025C_1v80 | A | 1.727 | 0.000 | 3.108 | 15.72 |
+| ss_100C_1v60 | !A | 0.264 | 0.000 | 0.423 | 6.37 |
+| ss_100C_1v60 | A | 0.264 | 0.000 | 0.423 | 6.37 |
+| ff_n40C_1v95 | !A | 8.697 | 0.000 | 16.960 | 27.97 |
+| ff_n40C_1v95 | A | 8.682 | 0.000 | 16.930 | 27.97 |

@@ -18,8 +18,8 @@ A load stage alone: terminates (receives) a DSL pair. No outputs, no arcs; it is
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 5.79 | 6.01 | 5.59 |
-| A_N | input | DSL | 5.79 | 6.01 | 5.59 |
+| A | input | DSL | 5.85 | 6.00 | 5.68 |
+| A_N | input | DSL | 5.86 | 6.01 | 5.69 |
 | VREF | bias | cascode gates | - | - | - |
 | VPWR, VGND, VPB, VNB | power | rails, wells | - | - | - |
 
@@ -27,9 +27,9 @@ Input capacitance: AC at 100 MHz, mean of both logic states of the pair (inputs 
 
 ## Swing
 
-DSL pairs: no `design/swing.yaml` yet; levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): tt_025C_1v80: 0.046 .. 0.674 V; ss_100C_1v60: 0.044 .. 0.608 V; ff_n40C_1v95: 0.051 .. 0.718 V
+DSL pairs: no `design/swing.yaml` yet; levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): tt_025C_1v80: 0.029 .. 0.886 V; ss_100C_1v60: 0.018 .. 0.861 V; ff_n40C_1v95: 0.035 .. 0.931 V
 
-VREF per corner: tt_025C_1v80: 1.300 V (sizes.yaml vref[tt]); ss_100C_1v60: 1.200 V (derived: sizes.yaml has no vref for ss; vref[tt] + (VDD - 1.8)/2 (VREF = VDD/2 + Vtn, tt offset held)); ff_n40C_1v95: 1.375 V (derived: sizes.yaml has no vref for ff; vref[tt] + (VDD - 1.8)/2 (VREF = VDD/2 + Vtn, tt offset held))
+VREF per corner: tt_025C_1v80: 1.550 V (sizes.yaml vref[tt] (at 1.8 V), VREF = VDD/2 + Vtn); ss_100C_1v60: 1.500 V (sizes.yaml vref[ss] (at 1.8 V) -0.20/2, VREF = VDD/2 + Vtn); ff_n40C_1v95: 1.625 V (sizes.yaml vref[ff] (at 1.8 V) +0.15/2, VREF = VDD/2 + Vtn)
 
 ## Static current
 
@@ -37,9 +37,9 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A | 6.380 | 0.000 | 11.484 | - |
-| tt_025C_1v80 | A | 6.375 | 0.000 | 11.476 | - |
-| ss_100C_1v60 | !A | 2.209 | 0.000 | 3.534 | - |
-| ss_100C_1v60 | A | 2.209 | 0.000 | 3.535 | - |
-| ff_n40C_1v95 | !A | 18.048 | 0.000 | 35.193 | - |
-| ff_n40C_1v95 | A | 18.014 | 0.000 | 35.127 | - |
+| tt_025C_1v80 | !A | 1.727 | 0.000 | 3.109 | - |
+| tt_025C_1v80 | A | 1.727 | 0.000 | 3.108 | - |
+| ss_100C_1v60 | !A | 0.264 | 0.000 | 0.423 | - |
+| ss_100C_1v60 | A | 0.264 | 0.000 | 0.423 | - |
+| ff_n40C_1v95 | !A | 8.697 | 0.000 | 16.960 | - |
+| ff_n40C_1v95 | A | 8.682 | 0.000 | 16.930 | - |

@@ -19,10 +19,10 @@ DSL XOR: two load stages (A, B) and a six-NMOS XOR tree with open drains X/X_N.
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 7.09 | 7.35 | 6.86 |
-| A_N | input | DSL | 7.21 | 7.47 | 6.99 |
-| B | input | DSL | 6.42 | 6.66 | 6.21 |
-| B_N | input | DSL | 6.48 | 6.72 | 6.26 |
+| A | input | DSL | 6.97 | 7.11 | 6.81 |
+| A_N | input | DSL | 7.10 | 7.24 | 6.94 |
+| B | input | DSL | 6.42 | 6.56 | 6.26 |
+| B_N | input | DSL | 6.45 | 6.59 | 6.29 |
 | X | output | DSL open drain | - | - | - |
 | X_N | output | DSL open drain | - | - | - |
 | VREF | bias | cascode gates | - | - | - |
@@ -32,9 +32,9 @@ Input capacitance: AC at 100 MHz, mean of both logic states of the pair (inputs 
 
 ## Swing
 
-DSL pairs: no `design/swing.yaml` yet; levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): tt_025C_1v80: 0.046 .. 0.674 V; ss_100C_1v60: 0.044 .. 0.608 V; ff_n40C_1v95: 0.051 .. 0.718 V
+DSL pairs: no `design/swing.yaml` yet; levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): tt_025C_1v80: 0.029 .. 0.886 V; ss_100C_1v60: 0.018 .. 0.861 V; ff_n40C_1v95: 0.035 .. 0.931 V
 
-VREF per corner: tt_025C_1v80: 1.300 V (sizes.yaml vref[tt]); ss_100C_1v60: 1.200 V (derived: sizes.yaml has no vref for ss; vref[tt] + (VDD - 1.8)/2 (VREF = VDD/2 + Vtn, tt offset held)); ff_n40C_1v95: 1.375 V (derived: sizes.yaml has no vref for ff; vref[tt] + (VDD - 1.8)/2 (VREF = VDD/2 + Vtn, tt offset held))
+VREF per corner: tt_025C_1v80: 1.550 V (sizes.yaml vref[tt] (at 1.8 V), VREF = VDD/2 + Vtn); ss_100C_1v60: 1.500 V (sizes.yaml vref[ss] (at 1.8 V) -0.20/2, VREF = VDD/2 + Vtn); ff_n40C_1v95: 1.625 V (sizes.yaml vref[ff] (at 1.8 V) +0.15/2, VREF = VDD/2 + Vtn)
 
 ## Delay and energy
 
@@ -42,18 +42,18 @@ At input transition 0.1 ns and load 5 fF of wire per leg on top of one receiving
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | !B | tt_025C_1v80 | 133.2 | 111.7 | 594.7 | 610.0 | 10.16 | 9.21 |
-| A -> X (+) | !B | ss_100C_1v60 | 211.7 | 168.5 | 1099.4 | 1110.8 | 8.20 | 7.42 |
-| A -> X (+) | !B | ff_n40C_1v95 | 86.5 | 80.5 | 357.8 | 376.7 | 11.56 | 10.53 |
-| A -> X (-) | B | tt_025C_1v80 | 113.5 | 135.5 | 609.8 | 586.9 | 9.13 | 10.46 |
-| A -> X (-) | B | ss_100C_1v60 | 172.7 | 217.8 | 1106.4 | 1087.4 | 7.37 | 8.44 |
-| A -> X (-) | B | ff_n40C_1v95 | 81.6 | 87.4 | 377.6 | 352.7 | 10.44 | 11.88 |
-| B -> X (+) | !A | tt_025C_1v80 | 167.6 | 138.0 | 642.4 | 647.1 | 6.94 | 7.61 |
-| B -> X (+) | !A | ss_100C_1v60 | 272.9 | 209.0 | 1173.8 | 1177.1 | 5.46 | 5.95 |
-| B -> X (+) | !A | ff_n40C_1v95 | 109.1 | 97.7 | 386.9 | 391.1 | 8.07 | 9.03 |
-| B -> X (-) | A | tt_025C_1v80 | 138.4 | 166.7 | 651.6 | 636.1 | 7.45 | 7.12 |
-| B -> X (-) | A | ss_100C_1v60 | 209.5 | 271.4 | 1182.1 | 1165.7 | 5.83 | 5.61 |
-| B -> X (-) | A | ff_n40C_1v95 | 97.9 | 108.6 | 394.8 | 382.2 | 8.84 | 8.27 |
+| A -> X (+) | !B | tt_025C_1v80 | 152.7 | 129.8 | 348.7 | 346.5 | 14.93 | 13.95 |
+| A -> X (+) | !B | ss_100C_1v60 | 250.5 | 208.0 | 533.6 | 530.4 | 11.74 | 10.87 |
+| A -> X (+) | !B | ff_n40C_1v95 | 105.9 | 94.6 | 215.0 | 214.9 | 18.44 | 17.38 |
+| A -> X (-) | B | tt_025C_1v80 | 133.5 | 157.4 | 349.0 | 345.5 | 13.88 | 15.27 |
+| A -> X (-) | B | ss_100C_1v60 | 213.9 | 259.1 | 532.4 | 530.4 | 10.83 | 12.04 |
+| A -> X (-) | B | ff_n40C_1v95 | 97.0 | 109.0 | 217.3 | 212.9 | 17.30 | 18.81 |
+| B -> X (+) | !A | tt_025C_1v80 | 200.0 | 163.4 | 384.4 | 379.0 | 11.86 | 12.49 |
+| B -> X (+) | !A | ss_100C_1v60 | 351.3 | 278.8 | 590.9 | 583.2 | 9.02 | 9.43 |
+| B -> X (+) | !A | ff_n40C_1v95 | 130.5 | 113.7 | 239.4 | 235.8 | 15.25 | 16.14 |
+| B -> X (-) | A | tt_025C_1v80 | 163.3 | 199.5 | 381.7 | 380.6 | 12.31 | 12.07 |
+| B -> X (-) | A | ss_100C_1v60 | 278.4 | 350.7 | 585.5 | 586.9 | 9.29 | 9.20 |
+| B -> X (-) | A | ff_n40C_1v95 | 113.6 | 130.2 | 238.1 | 236.3 | 15.92 | 15.48 |
 
 ## Static current
 
@@ -61,15 +61,15 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A&!B | 12.759 | 0.000 | 22.966 | 50.36 |
-| tt_025C_1v80 | !A&B | 12.754 | 0.000 | 22.958 | 50.36 |
-| tt_025C_1v80 | A&!B | 12.754 | 0.000 | 22.958 | 50.36 |
-| tt_025C_1v80 | A&B | 12.750 | 0.000 | 22.950 | 50.36 |
-| ss_100C_1v60 | !A&!B | 4.418 | 0.000 | 7.068 | 30.08 |
-| ss_100C_1v60 | !A&B | 4.418 | 0.000 | 7.069 | 30.08 |
-| ss_100C_1v60 | A&!B | 4.418 | 0.000 | 7.069 | 30.08 |
-| ss_100C_1v60 | A&B | 4.418 | 0.000 | 7.069 | 30.08 |
-| ff_n40C_1v95 | !A&!B | 36.091 | 0.000 | 70.378 | 80.79 |
-| ff_n40C_1v95 | !A&B | 36.058 | 0.000 | 70.312 | 80.79 |
-| ff_n40C_1v95 | A&!B | 36.058 | 0.000 | 70.312 | 80.79 |
-| ff_n40C_1v95 | A&B | 36.024 | 0.000 | 70.247 | 80.79 |
+| tt_025C_1v80 | !A&!B | 3.455 | 0.000 | 6.219 | 31.44 |
+| tt_025C_1v80 | !A&B | 3.454 | 0.000 | 6.217 | 31.44 |
+| tt_025C_1v80 | A&!B | 3.454 | 0.000 | 6.217 | 31.44 |
+| tt_025C_1v80 | A&B | 3.453 | 0.000 | 6.216 | 31.44 |
+| ss_100C_1v60 | !A&!B | 0.528 | 0.000 | 0.845 | 12.73 |
+| ss_100C_1v60 | !A&B | 0.528 | 0.000 | 0.845 | 12.73 |
+| ss_100C_1v60 | A&!B | 0.528 | 0.000 | 0.845 | 12.73 |
+| ss_100C_1v60 | A&B | 0.528 | 0.000 | 0.845 | 12.73 |
+| ff_n40C_1v95 | !A&!B | 17.393 | 0.000 | 33.916 | 55.92 |
+| ff_n40C_1v95 | !A&B | 17.377 | 0.000 | 33.886 | 55.92 |
+| ff_n40C_1v95 | A&!B | 17.377 | 0.000 | 33.886 | 55.92 |
+| ff_n40C_1v95 | A&B | 17.362 | 0.000 | 33.856 | 55.92 |

@@ -19,7 +19,7 @@ CMOS to DSL level shifter: CMOS input A, inverter, two open-drain NMOS drive X/X
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | CMOS | 3.46 | 3.41 | 3.51 |
+| A | input | CMOS | 3.45 | 3.39 | 3.50 |
 | X | output | DSL open drain | - | - | - |
 | X_N | output | DSL open drain | - | - | - |
 | VREF | bias | cascode gates | - | - | - |
@@ -29,9 +29,9 @@ Input capacitance: AC at 100 MHz, mean of both logic states of the pair (inputs 
 
 ## Swing
 
-DSL pairs: no `design/swing.yaml` yet; levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): tt_025C_1v80: 0.046 .. 0.674 V; ss_100C_1v60: 0.044 .. 0.608 V; ff_n40C_1v95: 0.051 .. 0.718 V
+DSL pairs: no `design/swing.yaml` yet; levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): tt_025C_1v80: 0.029 .. 0.886 V; ss_100C_1v60: 0.018 .. 0.861 V; ff_n40C_1v95: 0.035 .. 0.931 V
 
-VREF per corner: tt_025C_1v80: 1.300 V (sizes.yaml vref[tt]); ss_100C_1v60: 1.200 V (derived: sizes.yaml has no vref for ss; vref[tt] + (VDD - 1.8)/2 (VREF = VDD/2 + Vtn, tt offset held)); ff_n40C_1v95: 1.375 V (derived: sizes.yaml has no vref for ff; vref[tt] + (VDD - 1.8)/2 (VREF = VDD/2 + Vtn, tt offset held))
+VREF per corner: tt_025C_1v80: 1.550 V (sizes.yaml vref[tt] (at 1.8 V), VREF = VDD/2 + Vtn); ss_100C_1v60: 1.500 V (sizes.yaml vref[ss] (at 1.8 V) -0.20/2, VREF = VDD/2 + Vtn); ff_n40C_1v95: 1.625 V (sizes.yaml vref[ff] (at 1.8 V) +0.15/2, VREF = VDD/2 + Vtn)
 
 ## Delay and energy
 
@@ -39,9 +39,9 @@ At input transition 0.1 ns and load 5 fF of wire per leg on top of one receiving
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 110.3 | 108.3 | 284.4 | 232.8 | -0.56 | 10.81 |
-| A -> X (+) | - | ss_100C_1v60 | 164.4 | 148.0 | 482.0 | 410.2 | -0.26 | 8.64 |
-| A -> X (+) | - | ff_n40C_1v95 | 75.7 | 83.1 | 179.3 | 140.7 | -0.82 | 12.77 |
+| A -> X (+) | - | tt_025C_1v80 | 123.8 | 129.6 | 206.9 | 183.9 | -0.53 | 10.86 |
+| A -> X (+) | - | ss_100C_1v60 | 190.7 | 195.3 | 314.5 | 291.8 | -0.22 | 8.70 |
+| A -> X (+) | - | ff_n40C_1v95 | 86.6 | 97.1 | 137.0 | 116.9 | -0.79 | 12.83 |
 
 ## Static current
 

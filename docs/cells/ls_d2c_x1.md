@@ -18,8 +18,8 @@ DSL to CMOS level shifter: one load stage, then a CMOS inverter gives a full-swi
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 5.79 | 6.01 | 5.59 |
-| A_N | input | DSL | 7.28 | 7.55 | 7.05 |
+| A | input | DSL | 5.86 | 6.01 | 5.69 |
+| A_N | input | DSL | 7.13 | 7.26 | 6.96 |
 | X | output | CMOS | - | - | - |
 | VREF | bias | cascode gates | - | - | - |
 | VPWR, VGND, VPB, VNB | power | rails, wells | - | - | - |
@@ -28,9 +28,9 @@ Input capacitance: AC at 100 MHz, mean of both logic states of the pair (inputs 
 
 ## Swing
 
-DSL pairs: no `design/swing.yaml` yet; levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): tt_025C_1v80: 0.046 .. 0.674 V; ss_100C_1v60: 0.044 .. 0.608 V; ff_n40C_1v95: 0.051 .. 0.718 V
+DSL pairs: no `design/swing.yaml` yet; levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): tt_025C_1v80: 0.029 .. 0.886 V; ss_100C_1v60: 0.018 .. 0.861 V; ff_n40C_1v95: 0.035 .. 0.931 V
 
-VREF per corner: tt_025C_1v80: 1.300 V (sizes.yaml vref[tt]); ss_100C_1v60: 1.200 V (derived: sizes.yaml has no vref for ss; vref[tt] + (VDD - 1.8)/2 (VREF = VDD/2 + Vtn, tt offset held)); ff_n40C_1v95: 1.375 V (derived: sizes.yaml has no vref for ff; vref[tt] + (VDD - 1.8)/2 (VREF = VDD/2 + Vtn, tt offset held))
+VREF per corner: tt_025C_1v80: 1.550 V (sizes.yaml vref[tt] (at 1.8 V), VREF = VDD/2 + Vtn); ss_100C_1v60: 1.500 V (sizes.yaml vref[ss] (at 1.8 V) -0.20/2, VREF = VDD/2 + Vtn); ff_n40C_1v95: 1.625 V (sizes.yaml vref[ff] (at 1.8 V) +0.15/2, VREF = VDD/2 + Vtn)
 
 ## Delay and energy
 
@@ -38,9 +38,9 @@ At input transition 0.1 ns and load 5 fF (bilinear in the Liberty tables). DSL p
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 233.8 | 96.6 | 108.7 | 50.3 | 11.96 | 10.98 |
-| A -> X (+) | - | ss_100C_1v60 | 331.6 | 146.5 | 153.6 | 72.7 | 9.75 | 8.81 |
-| A -> X (+) | - | ff_n40C_1v95 | 180.9 | 64.5 | 85.5 | 38.6 | 13.56 | 12.80 |
+| A -> X (+) | - | tt_025C_1v80 | 165.9 | 95.1 | 92.2 | 46.6 | 17.62 | 15.04 |
+| A -> X (+) | - | ss_100C_1v60 | 204.9 | 138.1 | 118.5 | 66.7 | 14.11 | 11.44 |
+| A -> X (+) | - | ff_n40C_1v95 | 135.0 | 70.1 | 76.0 | 36.3 | 21.45 | 18.99 |
 
 ## Static current
 
@@ -48,9 +48,9 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A | 6.380 | 0.000 | 11.484 | 25.21 |
-| tt_025C_1v80 | A | 6.375 | 0.000 | 11.476 | 25.21 |
-| ss_100C_1v60 | !A | 2.210 | 0.000 | 3.536 | 15.14 |
-| ss_100C_1v60 | A | 2.209 | 0.000 | 3.535 | 15.14 |
-| ff_n40C_1v95 | !A | 18.048 | 0.000 | 35.193 | 40.41 |
-| ff_n40C_1v95 | A | 18.014 | 0.000 | 35.127 | 40.41 |
+| tt_025C_1v80 | !A | 1.728 | 0.000 | 3.110 | 15.73 |
+| tt_025C_1v80 | A | 1.727 | 0.000 | 3.108 | 15.73 |
+| ss_100C_1v60 | !A | 0.266 | 0.000 | 0.425 | 6.40 |
+| ss_100C_1v60 | A | 0.264 | 0.000 | 0.423 | 6.40 |
+| ff_n40C_1v95 | !A | 8.697 | 0.000 | 16.960 | 27.97 |
+| ff_n40C_1v95 | A | 8.682 | 0.000 | 16.930 | 27.97 |
