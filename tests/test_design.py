@@ -82,3 +82,32 @@ def test_bad_input_errors():
         V.main([])
     with pytest.raises(FsError):
         V.main(["--sweep", "--from", "1.9", "--to", "2.0"])
+
+
+# ---- cell-family swing (spice/cells.sp) ----
+from fractionswing.design import swing as S  # noqa: E402
+
+
+def test_cells_functional_and_swing_file():
+    rows = S.measure(("tt",), (25,), tag="test_swing")
+    assert S.check(rows) == []
+    lv = S.levels(rows)
+    committed = __import__("yaml").safe_load(S.YAML.read_text())
+    assert set(committed) == set(S.CELLS) and S.overlaps(committed) == []
+    for cell, nets in lv.items():          # tt/25 C must lie inside the committed ranges
+        for net, d in nets.items():
+            for k in ("low", "high"):
+                lo, hi = committed[cell][net][k]
+                assert lo - 1e-3 <= d[k][0] and d[k][1] <= hi + 1e-3, (cell, net, k, d[k], (lo, hi))
+
+
+def test_cells_damaged_xor_input_cut():
+    sizes = sim.load_sizes()
+    text = sim.render_lib(sizes).replace("XLB B B_N BI BI_N", "XLB B B_N BIcut BI_N")
+    rows = S.measure(("tt",), (25,), tag="test_swing_damaged", lib_text=text)
+    assert any("pair x" in e for e in S.check(rows))
+
+
+def test_swing_overlap_damage():
+    assert S.overlaps({"c": {"A": {"low": [0.0, 0.05], "high": [0.8, 0.9]}}}) == []
+    assert S.overlaps({"c": {"A": {"low": [0.0, 0.75], "high": [0.8, 0.9]}}})

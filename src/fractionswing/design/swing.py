@@ -1,0 +1,133 @@
+"""Reduced-swing levels of every cell family over tt/ss/ff and -40/25/125 C, checked
+for logic, written to src/fractionswing/design/swing.yaml (python -m
+fractionswing.design.swing). Bench: spice/cells.sp, one ngspice session per corner,
+VREF = the corner's operating value from sizes.yaml."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import yaml
+
+from ..errors import FsError
+from . import sim
+
+TEMPS = (-40, 25, 125)
+TIMES = (0.0, 5.4, 10.4, 15.4, 20.4, 25.4, 30.4)          # ns; 0 = DC operating point
+STATES = ((0, 0), (1, 0), (0, 0), (1, 1), (0, 1), (1, 0), (0, 0))  # (in1, in2) at TIMES
+NODES = ("a", "a_n", "b", "b_n", "c", "c_n", "x", "x_n", "t", "t_n", "out")
+# bench pair -> logic value from (in1, in2)
+LOGIC = {"a": lambda p, q: p, "b": lambda p, q: p, "c": lambda p, q: q,
+         "x": lambda p, q: p ^ q, "t": lambda p, q: p}
+# cell -> {cell pin pair: bench pair}; ls_d2c_x1 also has its full-swing X (= out)
+CELLS = {
+    "ls_c2d_x1": {"X": "a"},
+    "dsl_buf_x1": {"A": "a", "X": "b"},
+    "dsl_xor2_x1": {"A": "b", "B": "c", "X": "x"},
+    "dsl_term": {"A": "t"},
+    "ls_d2c_x1": {"A": "x"},
+}
+YAML = Path(__file__).with_name("swing.yaml")
+MIN_DIFF = 0.10
+
+
+def deck(corner, sizes, cells_path, temps=TEMPS, cw="5f"):
+    meas = []
+    for k, t in enumerate(TIMES):
+        for n in NODES:
+            meas.append(f"meas tran m{k}_{n} find v({n}) at={t}n")
+        meas.append(f'echo "@@ temp=$tc k={k} ' + " ".join(f"{n}=$&m{k}_{n}" for n in NODES) + '"')
+    return sim.render("cells.sp", pdklib=sim.pdk_lib(), corner=sim.check_corner(corner),
+                      cells=str(cells_path), vref=f"{sizes['vref'][corner]:.4g}",
+                      temps=" ".join(str(t) for t in temps), cw=cw, meas="\n".join(meas))
+
+
+def measure(corners=sim.CORNERS, temps=TEMPS, sizes=None, tag="swing", lib_text=None):
+    """Rows {corner, temp, k, node voltages...} for every corner (concurrent sessions)."""
+    sizes = sizes or sim.load_sizes()
+    wd = sim.BUILD / tag
+    cells = wd / "cells.spice"
+    sim.write_atomic(cells, lib_text or sim.render_lib(sizes))
+    jobs = [(deck(c, sizes, cells, temps), wd, f"cells_{c}") for c in corners]
+    out = []
+    for c, rows in zip(corners, sim.run_many(jobs)):
+        for r in rows:
+            r["corner"] = c
+            out.append(r)
+    return out
+
+
+def check(rows) -> list[str]:
+    """Logic errors: every pair split by MIN_DIFF the right way, `out` full swing."""
+    errs = []
+    for r in rows:
+        p, q = STATES[int(r["k"])]
+        where = f"{r['corner']} {r['temp']:g}C t={TIMES[int(r['k'])]}ns"
+        for pair, f in LOGIC.items():
+            hi, lo = r.get(pair), r.get(pair + "_n")
+            if not isinstance(hi, float) or not isinstance(lo, float):
+                errs.append(f"{where}: {pair} not measured")
+                continue
+            d = (hi - lo) if f(p, q) else (lo - hi)
+            if d < MIN_DIFF:
+                errs.append(f"{where}: pair {pair} wrong or too small ({d:+.3f} V)")
+        o = r.get("out")
+        want = LOGIC["x"](p, q)
+        if not isinstance(o, float) or (want and o < 0.9 * sim.VDD) or (not want and o > 0.1 * sim.VDD):
+            errs.append(f"{where}: ls_d2c out {o} (want {want})")
+    return errs
+
+
+def levels(rows) -> dict:
+    """cell -> {net: {low: [min, max], high: [min, max]}} over all corners/temps/states."""
+    acc = {}
+    for r in rows:
+        p, q = STATES[int(r["k"])]
+        for pair, f in LOGIC.items():
+            v = f(p, q)
+            for rail, val in ((pair, v), (pair + "_n", 1 - v)):
+                acc.setdefault(rail, {"low": [], "high": []})["high" if val else "low"].append(r[rail])
+        acc.setdefault("out", {"low": [], "high": []})["high" if LOGIC["x"](p, q) else "low"].append(r["out"])
+    res = {}
+    for cell, pins in CELLS.items():
+        d = {}
+        for pin, pair in pins.items():
+            for suf in ("", "_N"):
+                a = acc[pair + suf.lower()]
+                d[pin + suf] = {k: [round(min(a[k]), 3), round(max(a[k]), 3)] for k in ("low", "high")}
+        if cell == "ls_d2c_x1":
+            a = acc["out"]
+            d["X"] = {k: [round(min(a[k]), 3), round(max(a[k]), 3)] for k in ("low", "high")}
+        res[cell] = d
+    return res
+
+
+def overlaps(lv: dict, margin: float = MIN_DIFF) -> list[str]:
+    """Nets whose worst high is not above their worst low by `margin`."""
+    return [f"{cell}.{net}: high min {d['high'][0]} - low max {d['low'][1]} < {margin}"
+            for cell, nets in lv.items() for net, d in nets.items()
+            if d["high"][0] - d["low"][1] < margin]
+
+
+def main(argv=None) -> int:
+    rows = measure()
+    errs = check(rows)
+    if errs:
+        raise FsError(f"cells not functional: {errs[0]} (+{len(errs) - 1} more)")
+    lv = levels(rows)
+    bad = overlaps(lv)
+    if bad:
+        raise FsError(f"swing too small: {bad[0]}")
+    head = ("# Reduced-swing levels (V) per cell pin, [min, max] over tt/ss/ff x -40/25/125 C,\n"
+            "# VREF = sizes.yaml per corner, DC and 4.9 ns after each input edge, each pair\n"
+            "# driven by one tree and loaded by one load stage + 5 fF per rail. The top of a high\n"
+            "# range is the idle (DC) level: the high rail creeps up through the sub-threshold\n"
+            "# cascode for microseconds after an edge (about VREF - 0.3 V at DC).\n"
+            "# Written by `python -m fractionswing.design.swing`; sign-off checks against it.\n")
+    sim.write_atomic(YAML, head + yaml.safe_dump(lv, sort_keys=False, default_flow_style=None))
+    print(open(YAML).read())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
