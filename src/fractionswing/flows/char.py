@@ -528,8 +528,13 @@ def run(corners, cells=None, slews=None, wires=None, cloads=None, workroot: Path
         jobs.append((c, f, info, time.monotonic(), start(f)))
     out = {}
     errors = []
+    done = {}
+    while len(done) < len(jobs):          # each session's own wall time
+        for c, f, info, t0, p in jobs:
+            if c not in done and p.poll() is not None:
+                done[c] = time.monotonic() - t0
+        time.sleep(0.2)
     for c, f, info, t0, p in jobs:
-        p.wait()
         text = f.with_suffix(".log").read_text(errors="replace")
         try:
             r = collect(text, info)
@@ -537,7 +542,7 @@ def run(corners, cells=None, slews=None, wires=None, cloads=None, workroot: Path
             errors.append(str(e))
             continue
         r["index"] = info["index"]
-        r["seconds"] = round(time.monotonic() - t0, 1)
+        r["seconds"] = round(done[c], 1)
         out[c] = r
         log(f"char: {c} done in {r['seconds']} s")
     if errors:
