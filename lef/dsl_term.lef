@@ -11,7 +11,7 @@ MACRO dsl_term
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.090000 ;
+    ANTENNAGATEAREA 0.240000 ;
     ANTENNADIFFAREA 0.268450 ;
     PORT
       LAYER li1 ;
@@ -28,7 +28,7 @@ MACRO dsl_term
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.090000 ;
+    ANTENNAGATEAREA 0.240000 ;
     ANTENNADIFFAREA 0.268450 ;
     PORT
       LAYER li1 ;
@@ -74,7 +74,9 @@ MACRO dsl_term
     PORT
       LAYER met1 ;
         RECT 0.000 2.480 5.060 2.960 ;
+        RECT 0.545 2.260 0.835 2.850 ;
         RECT 2.385 2.260 2.675 2.850 ;
+        RECT 4.225 2.260 4.515 2.850 ;
     END
   END VPWR
   PIN VREF
@@ -91,6 +93,8 @@ MACRO dsl_term
       LAYER li1 ;
         RECT 0.000 -0.085 5.060 0.085 ;
         RECT 0.000 5.355 5.060 5.525 ;
+        RECT 0.605 2.290 0.775 2.395 ;
+        RECT 0.605 2.385 0.775 3.055 ;
         RECT 1.065 1.115 1.235 1.785 ;
         RECT 1.525 0.260 1.695 0.930 ;
         RECT 1.525 0.920 1.695 2.395 ;
@@ -105,6 +109,8 @@ MACRO dsl_term
         RECT 3.365 2.385 3.535 3.055 ;
         RECT 3.365 3.045 3.535 4.325 ;
         RECT 3.825 1.115 3.995 1.785 ;
+        RECT 4.285 2.290 4.455 2.395 ;
+        RECT 4.285 2.385 4.455 3.055 ;
       LAYER met1 ;
         RECT 1.005 0.385 1.295 1.710 ;
         RECT 1.005 1.120 1.295 1.710 ;

@@ -11,7 +11,7 @@ MACRO dsl_xor2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.090000 ;
+    ANTENNAGATEAREA 0.240000 ;
     ANTENNADIFFAREA 0.268450 ;
     PORT
       LAYER li1 ;
@@ -28,7 +28,7 @@ MACRO dsl_xor2_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.090000 ;
+    ANTENNAGATEAREA 0.240000 ;
     ANTENNADIFFAREA 0.268450 ;
     PORT
       LAYER li1 ;
@@ -43,7 +43,7 @@ MACRO dsl_xor2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.090000 ;
+    ANTENNAGATEAREA 0.240000 ;
     ANTENNADIFFAREA 0.268450 ;
     PORT
       LAYER li1 ;
@@ -60,7 +60,7 @@ MACRO dsl_xor2_x1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.090000 ;
+    ANTENNAGATEAREA 0.240000 ;
     ANTENNADIFFAREA 0.268450 ;
     PORT
       LAYER li1 ;
@@ -106,8 +106,12 @@ MACRO dsl_xor2_x1
     PORT
       LAYER met1 ;
         RECT 0.000 2.480 9.660 2.960 ;
+        RECT 0.545 2.260 0.835 2.850 ;
         RECT 2.385 2.260 2.675 2.850 ;
+        RECT 4.225 2.260 4.515 2.850 ;
+        RECT 5.145 2.260 5.435 2.850 ;
         RECT 6.985 2.260 7.275 2.850 ;
+        RECT 8.825 2.260 9.115 2.850 ;
     END
   END VPWR
   PIN VREF
@@ -150,6 +154,8 @@ MACRO dsl_xor2_x1
       LAYER li1 ;
         RECT 0.000 -0.085 9.660 0.085 ;
         RECT 0.000 5.355 9.660 5.525 ;
+        RECT 0.605 2.290 0.775 2.395 ;
+        RECT 0.605 2.385 0.775 3.055 ;
         RECT 0.605 4.495 0.775 5.025 ;
         RECT 0.605 4.510 0.775 5.180 ;
         RECT 1.065 1.115 1.235 1.785 ;
@@ -175,9 +181,13 @@ MACRO dsl_xor2_x1
         RECT 3.450 3.970 3.910 4.140 ;
         RECT 3.825 1.115 3.995 1.785 ;
         RECT 3.825 3.655 3.995 4.325 ;
+        RECT 4.285 2.290 4.455 2.395 ;
+        RECT 4.285 2.385 4.455 3.055 ;
         RECT 4.285 4.495 4.455 5.025 ;
         RECT 4.285 4.510 4.455 5.180 ;
         RECT 4.370 4.790 5.290 4.960 ;
+        RECT 5.205 2.290 5.375 2.395 ;
+        RECT 5.205 2.385 5.375 3.055 ;
         RECT 5.205 4.510 5.375 5.180 ;
         RECT 5.665 1.115 5.835 1.785 ;
         RECT 5.665 3.655 5.835 4.325 ;
@@ -200,6 +210,8 @@ MACRO dsl_xor2_x1
         RECT 7.965 2.385 8.135 3.055 ;
         RECT 7.965 3.045 8.135 4.325 ;
         RECT 8.425 1.115 8.595 1.785 ;
+        RECT 8.885 2.290 9.055 2.395 ;
+        RECT 8.885 2.385 9.055 3.055 ;
       LAYER met1 ;
         RECT 0.370 4.795 1.010 5.055 ;
         RECT 0.545 4.465 0.835 5.055 ;

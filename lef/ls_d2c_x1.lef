@@ -5,13 +5,13 @@ MACRO ls_d2c_x1
   CLASS CORE ;
   FOREIGN ls_d2c_x1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.980 BY 5.440 ;
+  SIZE 6.900 BY 5.440 ;
   SYMMETRY X Y ;
   SITE fs_dsl ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.090000 ;
+    ANTENNAGATEAREA 0.240000 ;
     ANTENNADIFFAREA 0.268450 ;
     PORT
       LAYER li1 ;
@@ -28,7 +28,7 @@ MACRO ls_d2c_x1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.090000 ;
+    ANTENNAGATEAREA 0.240000 ;
     ANTENNADIFFAREA 0.268450 ;
     PORT
       LAYER li1 ;
@@ -46,8 +46,8 @@ MACRO ls_d2c_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.980 0.240 ;
-        RECT 0.000 5.200 5.980 5.680 ;
+        RECT 0.000 -0.240 6.900 0.240 ;
+        RECT 0.000 5.200 6.900 5.680 ;
     END
   END VGND
   PIN VNB
@@ -55,8 +55,8 @@ MACRO ls_d2c_x1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.980 1.015 ;
-        RECT 0.000 4.425 5.980 5.440 ;
+        RECT 0.000 0.000 6.900 1.015 ;
+        RECT 0.000 4.425 6.900 5.440 ;
     END
   END VNB
   PIN VPB
@@ -64,7 +64,7 @@ MACRO ls_d2c_x1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 6.170 4.135 ;
+        RECT -0.190 1.305 7.090 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -73,9 +73,11 @@ MACRO ls_d2c_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 5.980 2.960 ;
+        RECT 0.000 2.480 6.900 2.960 ;
+        RECT 0.545 2.260 0.835 2.850 ;
         RECT 2.385 2.260 2.675 2.850 ;
-        RECT 5.145 2.260 5.435 2.850 ;
+        RECT 4.225 2.260 4.515 2.850 ;
+        RECT 6.065 2.260 6.355 2.850 ;
     END
   END VPWR
   PIN VREF
@@ -83,7 +85,7 @@ MACRO ls_d2c_x1
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 0.535 5.980 0.845 ;
+        RECT 0.000 0.535 6.900 0.845 ;
         RECT 1.020 0.385 1.280 1.025 ;
         RECT 3.780 0.385 4.040 1.025 ;
     END
@@ -94,18 +96,20 @@ MACRO ls_d2c_x1
     ANTENNADIFFAREA 0.736700 ;
     PORT
       LAYER li1 ;
-        RECT 4.285 2.385 4.455 3.055 ;
-        RECT 4.285 3.045 4.455 4.520 ;
-        RECT 4.285 4.495 4.455 5.025 ;
-        RECT 4.285 4.510 4.455 5.180 ;
+        RECT 5.205 2.385 5.375 3.055 ;
+        RECT 5.205 3.045 5.375 4.520 ;
+        RECT 5.205 4.495 5.375 5.025 ;
+        RECT 5.205 4.510 5.375 5.180 ;
       LAYER met1 ;
-        RECT 4.225 4.465 4.515 5.055 ;
+        RECT 5.145 4.465 5.435 5.055 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 5.980 0.085 ;
-        RECT 0.000 5.355 5.980 5.525 ;
+        RECT 0.000 -0.085 6.900 0.085 ;
+        RECT 0.000 5.355 6.900 5.525 ;
+        RECT 0.605 2.290 0.775 2.395 ;
+        RECT 0.605 2.385 0.775 3.055 ;
         RECT 1.065 1.115 1.235 1.785 ;
         RECT 1.525 0.260 1.695 0.930 ;
         RECT 1.525 0.920 1.695 2.395 ;
@@ -119,13 +123,15 @@ MACRO ls_d2c_x1
         RECT 3.365 0.920 3.535 2.395 ;
         RECT 3.365 2.385 3.535 3.055 ;
         RECT 3.365 3.045 3.535 4.325 ;
-        RECT 3.365 4.510 3.535 5.180 ;
-        RECT 3.365 5.170 3.535 5.440 ;
         RECT 3.825 1.115 3.995 1.785 ;
-        RECT 3.825 3.655 3.995 4.325 ;
+        RECT 4.285 2.290 4.455 2.395 ;
+        RECT 4.285 2.385 4.455 3.055 ;
+        RECT 4.285 4.510 4.455 5.180 ;
+        RECT 4.285 5.170 4.455 5.440 ;
         RECT 4.745 3.655 4.915 4.325 ;
-        RECT 5.205 2.290 5.375 2.395 ;
-        RECT 5.205 2.385 5.375 3.055 ;
+        RECT 5.665 3.655 5.835 4.325 ;
+        RECT 6.125 2.290 6.295 2.395 ;
+        RECT 6.125 2.385 6.295 3.055 ;
       LAYER met1 ;
         RECT 1.005 0.385 1.295 1.710 ;
         RECT 1.005 1.120 1.295 1.710 ;
@@ -133,14 +139,14 @@ MACRO ls_d2c_x1
         RECT 1.925 1.120 2.215 1.710 ;
         RECT 1.940 1.075 2.200 1.715 ;
         RECT 3.305 3.180 3.595 3.770 ;
-        RECT 3.305 3.320 4.975 3.580 ;
+        RECT 3.305 3.320 5.895 3.580 ;
         RECT 3.765 0.385 4.055 1.710 ;
         RECT 3.765 1.120 4.055 1.710 ;
-        RECT 3.765 3.570 4.055 3.740 ;
-        RECT 3.765 3.730 4.055 4.320 ;
         RECT 3.780 0.385 4.040 1.025 ;
         RECT 4.685 3.570 4.975 3.740 ;
         RECT 4.685 3.730 4.975 4.320 ;
+        RECT 5.605 3.570 5.895 3.740 ;
+        RECT 5.605 3.730 5.895 4.320 ;
       LAYER met2 ;
         RECT 1.940 1.075 2.200 1.715 ;
         RECT 2.070 1.290 4.370 1.480 ;

@@ -18,12 +18,12 @@ C {iopin.sym} -400 -140 0 0 {name=p6 lab=VPWR}
 C {iopin.sym} -400 -100 0 0 {name=p7 lab=VGND}
 C {iopin.sym} -400 -60 0 0 {name=p8 lab=VPB}
 C {iopin.sym} -400 -20 0 0 {name=p9 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPA W=0.60 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -300 0 0 {name=MPA W=1.6 L=0.15 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=A_N}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=qa}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPB W=0.60 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -300 0 0 {name=MPB W=1.6 L=0.15 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l5 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=A}
 C {lab_pin.sym} 320 -270 0 1 {name=l7 sig_type=std_logic lab=qa_n}

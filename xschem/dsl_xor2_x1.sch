@@ -22,12 +22,12 @@ C {iopin.sym} -400 -80 0 0 {name=p8 lab=VPWR}
 C {iopin.sym} -400 -40 0 0 {name=p9 lab=VGND}
 C {iopin.sym} -400 0 0 0 {name=p10 lab=VPB}
 C {iopin.sym} -400 40 0 0 {name=p11 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPA W=0.60 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -300 0 0 {name=MPA W=1.6 L=0.15 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=A_N}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=qa}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPAN W=0.60 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -300 0 0 {name=MPAN W=1.6 L=0.15 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l5 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=A}
 C {lab_pin.sym} 320 -270 0 1 {name=l7 sig_type=std_logic lab=qa_n}
@@ -42,12 +42,12 @@ C {lab_pin.sym} 320 -30 0 1 {name=l13 sig_type=std_logic lab=qa_n}
 C {lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 320 30 0 1 {name=l15 sig_type=std_logic lab=A_N}
 C {lab_pin.sym} 320 0 0 1 {name=l16 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPB W=0.60 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -300 0 0 {name=MPB W=1.6 L=0.15 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l17 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 580 -300 0 0 {name=l18 sig_type=std_logic lab=B_N}
 C {lab_pin.sym} 620 -270 0 1 {name=l19 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 620 -300 0 1 {name=l20 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPBN W=0.60 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -300 0 0 {name=MPBN W=1.6 L=0.15 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l21 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 880 -300 0 0 {name=l22 sig_type=std_logic lab=B}
 C {lab_pin.sym} 920 -270 0 1 {name=l23 sig_type=std_logic lab=qb_n}

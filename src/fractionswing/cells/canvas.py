@@ -36,6 +36,7 @@ class Canvas:
     pins: list = field(default_factory=list)      # (net, layer, rect)
     devices: list = field(default_factory=list)
     pads: dict = field(default_factory=dict)      # (half, k) -> net
+    pislands: list = field(default_factory=list)  # PMOS islands (xa, xb, hvt)
 
     @property
     def width(self):
@@ -86,7 +87,7 @@ class Canvas:
         first = snap(y0 + (w - span) / 2)
         return [first + i * T.LICON_PITCH for i in range(n)]
 
-    def island(self, row, k0, seq, size, half="lo", pads=None, prefix="M"):
+    def island(self, row, k0, seq, size, half="lo", pads=None, prefix="M", nf=1):
         """A diffusion island starting at column k0.
 
         seq alternates source/drain nets and gate nets: [sd, g, sd, g, sd ...];
@@ -94,10 +95,15 @@ class Canvas:
         row of `half`) or "p" (the PMOS row).  pads gives, per gate, the pad row
         ("lo"/"hi") it is contacted in; NMOS gates use their own half."""
         w, l, model = size["w"], size["l"], size["model"]
+        if size.get("nf", 1) != nf:      # the caller's seq must draw every finger
+            raise FsError(f"{self.name}: sizes ask nf={size.get('nf', 1)} for {prefix}, "
+                          f"the column plan draws {nf}")
         if row == "n" and not 590 <= w <= T.N_W_MAX:
             raise FsError(f"{self.name}: NMOS finger W {w} nm outside 590..{T.N_W_MAX}")
         if row == "p" and not 590 <= w <= T.P_W_MAX:
             raise FsError(f"{self.name}: PMOS finger W {w} nm outside 590..{T.P_W_MAX}")
+        if row == "n" and "pfet" in model or row == "p" and "nfet" in model:
+            raise FsError(f"{self.name}: {model} in the {row} row")
         if not 150 <= l <= 600:
             raise FsError(f"{self.name}: L {l} nm outside 150..600")
         nsd = (len(seq) + 1) // 2
@@ -109,6 +115,8 @@ class Canvas:
             dy0 = snap(T.P_CENTER - w / 2)
             dy1 = dy0 + w
         self.rect("diff", xa, dy0, xb, dy1)
+        if row == "p":
+            self.pislands.append((xa, xb, model.endswith("_hvt")))
         licons = self._licons(dy0, w)
         ly0, ly1 = licons[0] - 80, licons[-1] + T.LICON + 80
         strips = {}
@@ -125,12 +133,15 @@ class Canvas:
             prow = half if row == "n" else (pads[j] if pads else "lo")
             if row == "n":
                 py0, py1 = self.yy(half, T.N_DIFF_Y0 - 130, T.PAD_POLY[1])
+            elif prow == "strap":        # joined by poly_strap() to a padded finger
+                py0, py1 = T.P_STRAP[0], dy1 + 130
             elif prow == "lo":
                 py0, py1 = T.PAD_POLY[0], dy1 + 130
             else:
                 py0, py1 = dy0 - 130, T.mirror(T.PAD_POLY[0])
             self.rect("poly", xc - l // 2, py0, xc + l - l // 2, py1)
-            self.gate_pad(prow, k, g)
+            if prow != "strap":
+                self.gate_pad(prow, k, g)
             d, s = seq[2 * j], seq[2 * j + 2]
             self.devices.append(Device(f"{prefix}{len(self.devices)}", row, d, g, s, w, l, model))
         return strips
@@ -155,6 +166,32 @@ class Canvas:
         self.rect("li1", xc - 85, y0, xc + 85, y1)
         y0, y1 = self.yy(half, T.PAD_LICON[0] - 100, T.PAD_LICON[1] + T.LICON + 100)
         self.rect("npc", xc - 185, y0, xc + 185, y1)
+
+    def poly_strap(self, k0, k1):
+        """Join PMOS gate fingers at columns k0..k1 with poly in the lower channel
+        (one of them carries the pad): one two-contact pad serves both fingers."""
+        a, b = sorted((self.x(k0), self.x(k1)))
+        self.rect("poly", a - 75, T.P_STRAP[0], b + 75, T.P_STRAP[1])
+
+    def finish(self):
+        """hvtp over the PMOS rows of hvt islands, as a kit-like band with holes
+        around standard-Vt islands; pieces narrower than hvtp.1 are left out."""
+        if not any(h for *_, h in self.pislands):
+            return
+        pieces = [(0, self.width)]
+        for xa, xb, hvt in self.pislands:
+            if hvt:
+                continue
+            ha, hb = xa - T.HVTP_MARGIN, xb + T.HVTP_MARGIN
+            pieces = [p for a, b in pieces
+                      for p in ((a, min(b, ha)), (max(a, hb), b)) if p[1] > p[0]]
+        pieces = [(a, b) for a, b in pieces if b - a >= T.HVTP_MIN]
+        for xa, xb, hvt in self.pislands:
+            if hvt and not any(a <= xa - T.HVTP_MARGIN and xb + T.HVTP_MARGIN <= b
+                               for a, b in pieces):
+                raise FsError(f"{self.name}: hvt PMOS at x {xa}..{xb} not covered by hvtp")
+        for a, b in pieces:
+            self.rect("hvtp", a, T.HVTP_Y[0], b, T.HVTP_Y[1])
 
     # ---- contacts ------------------------------------------------------------
     def mcon2(self, k, yb, half="lo", m1=True):

@@ -1,8 +1,9 @@
 """Pieces shared by the DSL cells: the VREF track and the load stage.
 
 Load stage at column offset o (columns o+1 .. o+9):
-  PMOS              q | A_N | VPWR | A | q_n           (cross-coupled, lower pads)
-  lower NMOS   A | VREF | q             q_n | VREF | A_N (cascodes)
+  PMOS         VPWR | A_N | q | A_N | VPWR | A | q_n | A | VPWR  (two fingers per load;
+               the fingers' gates joined by a poly strap, one lower pad each at o+4, o+6)
+  lower NMOS   A | VREF | q             q_n | VREF | A_N          (cascodes)
 q/q_n are li1 columns at o+3 / o+7 from the cascode drains through the PMOS drains
 and on up to the upper pad row, where trees pick them up. A reaches its PMOS gate
 (pad o+6) on the lower channel track, A_N (pad o+4) on met2.
@@ -43,10 +44,14 @@ def load_stage(c, o, a, a_n, q, q_n, sz):
     casc, load = sz["casc_n"], sz["load_p"]
     na = c.island("n", o + 1, [a, "VREF", q], casc, prefix=f"MC{a}_")
     nb = c.island("n", o + 7, [q_n, "VREF", a_n], casc, prefix=f"MC{a_n}_")
-    p = c.island("p", o + 3, [q, a_n, "VPWR", a, q_n], load, pads=["lo", "lo"], prefix=f"MP{a}_")
+    p = c.island("p", o + 1, ["VPWR", a_n, q, a_n, "VPWR", a, q_n, a, "VPWR"], load,
+                 pads=["strap", "lo", "lo", "strap"], prefix=f"MP{a}_", nf=2)
+    c.poly_strap(o + 2, o + 4)
+    c.poly_strap(o + 6, o + 8)
     vref_gate(c, o + 2)
     vref_gate(c, o + 8)
-    pmos_source_tab(c, o + 5, p[o + 5])
+    for k in (o + 1, o + 5, o + 9):
+        pmos_source_tab(c, k, p[k])
     for k, n in ((o + 3, na), (o + 7, nb)):
         c.li_col(k, n[k][1] - 10, p[k][0] + 10)               # cascode drain -> PMOS drain
         c.li_col(k, T.PAD_LI[0], T.mirror(p[k][1]) + 10, half="hi")   # on up to the upper pads

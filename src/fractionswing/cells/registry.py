@@ -36,4 +36,6 @@ def sizes():
 
 def draw(name):
     mod = get(name)
-    return mod.draw(sizes())
+    c = mod.draw(sizes())
+    c.finish()
+    return c
