@@ -135,9 +135,10 @@ XN X AI_N VGND VNB sky130_fd_pr__nfet_01v8 w={drv_n_w} l={drv_n_l} nf={drv_n_nf}
 .ends
 
 * ---- CVSL reference versions (same trees, cross-coupled PMOS on full-swing outputs) ----
+* CVSL loads have their own size (cvsl_w, cvsl_l, {cvsl_model}): ratioed, they must be weak.
 .subckt cvsl_load Q Q_N VPWR VPB
-XP1 Q   Q_N VPWR VPB sky130_fd_pr__pfet_01v8 w={load_w} l={load_l} nf={load_nf} ad={load_ad} as={load_as} pd={load_pd} ps={load_ps}
-XP2 Q_N Q   VPWR VPB sky130_fd_pr__pfet_01v8 w={load_w} l={load_l} nf={load_nf} ad={load_ad} as={load_as} pd={load_pd} ps={load_ps}
+XP1 Q   Q_N VPWR VPB {cvsl_model} w={cvsl_w} l={cvsl_l} ad={cvsl_w*0.29} as={cvsl_w*0.29} pd={2*(cvsl_w+0.29)} ps={2*(cvsl_w+0.29)}
+XP2 Q_N Q   VPWR VPB {cvsl_model} w={cvsl_w} l={cvsl_l} ad={cvsl_w*0.29} as={cvsl_w*0.29} pd={2*(cvsl_w+0.29)} ps={2*(cvsl_w+0.29)}
 .ends
 .subckt cvsl_xor2 A A_N B B_N X X_N VPWR VGND VPB VNB
 XL X X_N VPWR VPB cvsl_load

@@ -111,3 +111,20 @@ def test_cells_damaged_xor_input_cut():
 def test_swing_overlap_damage():
     assert S.overlaps({"c": {"A": {"low": [0.0, 0.05], "high": [0.8, 0.9]}}}) == []
     assert S.overlaps({"c": {"A": {"low": [0.0, 0.75], "high": [0.8, 0.9]}}})
+
+
+# ---- hand-drawn schematics vs simulated SPICE ----
+from fractionswing.design import schematics as X  # noqa: E402
+
+
+@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not on PATH")
+def test_schematics_match_spice():
+    for name in X.PAIRS:
+        assert X.check(name) == [], name
+
+
+@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not on PATH")
+def test_schematic_check_damage():
+    lib = sim.render_lib(sim.load_sizes()) + "\n" + (sim.SPICE / "bias.spice").read_text()
+    cut = lib.replace("XC2 AI_N VREF A_N VNB", "XC2 AI_N VREF A_X VNB", 1)   # cascode source moved
+    assert X.check("dsl_load", cut)

@@ -26,6 +26,8 @@ CORNERS = ("tt", "ss", "ff")
 VDD = 1.8
 # sizes.yaml key -> SPICE parameter prefix used by spice/dsl_lib.spice
 CLASSES = {"tree_n": "tree", "casc_n": "casc", "load_p": "load", "drv_n": "drv_n", "drv_p": "drv_p"}
+# CVSL reference loads (comparison only, not a library device): best delay of svt/hvt 0.59 x L 0.15..0.50
+CVSL_LOAD = {"model": "sky130_fd_pr__pfet_01v8", "w": 0.59, "l": 0.30}
 MAX_FINGER = {"n": 0.65, "p": 0.80}  # layout limits (um)
 
 
@@ -85,12 +87,15 @@ def render_lib(sizes: dict, overrides: dict | None = None) -> str:
     """The cell library with sizes as .param lines (overrides: {sizes_key: {w,l,nf,model}})."""
     s = {k: dict(v) if isinstance(v, dict) else v for k, v in sizes.items()}
     for k, v in (overrides or {}).items():
-        s[k] = {**s[k], **v}
+        s[k] = {**s.get(k, {}), **v}
     lines = ["* generated from sizes.yaml"]
     for key, prefix in CLASSES.items():
         lines += device_params(prefix, s[key])
     text = (SPICE / "dsl_lib.spice").read_text()
     text = text.replace("{load_model}", s["load_p"]["model"])
+    cv = {**CVSL_LOAD, **s.get("cvsl_p", {})}
+    text = text.replace("{cvsl_model}", cv["model"])
+    lines.append(f".param cvsl_w={cv['w']:.4g} cvsl_l={cv['l']:.4g}")
     return "\n".join(lines) + "\n" + text
 
 

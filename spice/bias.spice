@@ -1,0 +1,25 @@
+* Bias cells at schematic level (paper Fig. 17 idea with SKY130 devices).
+* vref_gen: a resistor divider sets node M near VDD/2 (the reduced-swing high the
+* library aims for); a replica of the load-stage cascode (same W/L, body at VGND),
+* diode-connected on top of M and fed by R1, adds one cascode Vgs: VREF = M + Vgs.
+* The cascode of a load stage then holds its high reduced-swing node near M in every
+* corner and temperature, because the replica tracks its threshold and body effect.
+* Resistors: sky130_fd_pr__res_xhigh_po_0p35 (about 2 kohm/sq).
+.subckt vref_gen VREF VPWR VGND
+XR1 VPWR VREF VGND sky130_fd_pr__res_xhigh_po_0p35 l={r1_l}
+XMR VREF VREF M VGND sky130_fd_pr__nfet_01v8 w={casc_w} l={casc_l} nf={casc_nf} ad={casc_ad} as={casc_as} pd={casc_pd} ps={casc_ps}
+XRA VPWR M VGND sky130_fd_pr__res_xhigh_po_0p35 l={ra_l}
+XRB M VGND VGND sky130_fd_pr__res_xhigh_po_0p35 l={rb_l}
+* decoupling on VREF: MiM capacitor (about 2 fF/um2)
+XCD VREF VGND sky130_fd_pr__cap_mim_m3_1 w={cd_w} l={cd_l} mf=1 m=1
+.ends
+
+* vref_sw: SLEEP=1 disconnects VREF_OUT from VREF_IN (pfet pass) and clamps it to VGND
+* (nfet), so every cascode turns off and no load stage draws static current.
+.subckt vref_sw VREF_IN VREF_OUT SLEEP VPWR VGND
+XPI SLB SLEEP VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.59 l=0.15
+XNI SLB SLEEP VGND VGND sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
+XPP VREF_OUT SLEEP VREF_IN VPWR sky130_fd_pr__pfet_01v8 w={sw_w} l=0.15 nf={sw_nf}
+XNP VREF_OUT SLB VREF_IN VGND sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
+XNC VREF_OUT SLEEP VGND VGND sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
+.ends
