@@ -117,8 +117,15 @@ def test_sta_reads_and_times(corner, tmp_path):
     pw = {m.group(5): [float(m.group(k)) for k in (1, 2, 3)] for m in re.finditer(
         r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(u\d)$", out, re.M)}
     assert set(pw) == {f"u{k}" for k in range(1, 7)}, out[-2000:]
-    for u in ("u3", "u4", "u5", "u6"):      # a load stage's static current >> CMOS leakage
-        assert pw[u][2] > 100 * pw["u1"][2] > 0, (u, pw[u], pw["u1"])
+    # each DSL receiver's leakage is its load stages' static current as characterized
+    # (cell_leakage_power, nW), and it exceeds the CMOS level shifter's leakage
+    text = lib.read_text()
+    leak = {c: float(v) * 1e-9 for c, v in re.findall(
+        r'cell \("(\w+)"\) \{\n(?:.*\n)*?\s*cell_leakage_power : ([0-9.eE+-]+);', text)}
+    cells = {"u3": "dsl_buf_x1", "u4": "dsl_xor2_x1", "u5": "ls_d2c_x1", "u6": "dsl_term"}
+    for u, cell in cells.items():
+        assert pw[u][2] == pytest.approx(leak[cell], rel=1e-3), (u, pw[u], leak[cell])
+        assert pw[u][2] > 10 * pw["u1"][2] > 0, (u, pw[u], pw["u1"])
     for u in ("u1", "u3", "u4", "u5"):
         assert pw[u][0] > 0, (u, pw[u])
 

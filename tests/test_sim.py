@@ -37,13 +37,14 @@ def _devices(text: str):
             yield i, t
 
 
-def _edit(text: str, pick, change) -> str:
-    """Apply `change(tokens)` to the one device line where `pick(tokens)` holds."""
+def _edit(text: str, pick, change, fingers: int = 1) -> str:
+    """Apply `change(tokens)` to the device where `pick(tokens)` holds: exactly
+    `fingers` lines (a multi-finger device is one line per finger)."""
     lines = text.splitlines()
     hits = [(i, t) for i, t in _devices(text) if pick(t)]
-    assert len(hits) == 1, f"damage site not unique: {[h[1][0] for h in hits]}"
-    i, t = hits[0]
-    lines[i] = " ".join(change(list(t)))
+    assert len(hits) == fingers, f"damage site not unique: {[h[1][0] for h in hits]}"
+    for i, t in hits:
+        lines[i] = " ".join(change(list(t)))
     return "\n".join(lines) + "\n"
 
 
@@ -111,7 +112,7 @@ def cut_pmos(text):
     def ch(t):
         t[1 if sim.base(t[1]) == qn else 3] = "fs_cut_node"
         return t
-    return _edit(text, pick, ch)
+    return _edit(text, pick, ch, fingers=registry.sizes()["load_p"]["nf"])
 
 
 NETLIST_DAMAGE = {"swap": swap_ports, "cut": cut_cascode, "weak": weak_tree,
