@@ -165,10 +165,40 @@ def run(corner="tt", temp=25, tag="compare", cvsl=None):
     return res
 
 
+def plot(res, path, corner):
+    import io
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    names = list(res)
+    fig, ax = plt.subplots(1, 3, figsize=(12, 3.6))
+    col = ["C0" if n.startswith("dsl") else "C1" if n.startswith("cvsl") else "C2" for n in names]
+    ax[0].barh(names, [max(r["tr"], r["tf"]) * 1e12 for r in res.values()], color=col)
+    ax[0].set(xlabel="worst-edge delay (ps)", title=f"delay, {corner} 25 C")
+    ax[1].barh(names, [r["e100"] * 1e15 for r in res.values()], color=col)
+    ax[1].set(xlabel="fJ/op", title="energy/op at 100 MHz")
+    ax[2].barh(names, [r["e1g"] * 1e15 for r in res.values()], color=col)
+    ax[2].set(xlabel="fJ/op", title="energy/op at 1 GHz")
+    for a in ax[1:]:
+        a.set_yticklabels([])
+    for a in ax:
+        a.invert_yaxis()
+        a.grid(True, axis="x", alpha=0.3)
+    fig.tight_layout()
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=70)
+    plt.close(fig)
+    sim.write_atomic(path, buf.getvalue())
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     corner = argv[0] if argv else "tt"
+    if len(argv) > 2 or (len(argv) == 2 and not argv[1].endswith(".png")):
+        raise FsError("usage: python -m fractionswing.design.compare [tt|ss|ff] [plot.png]")
     res = run(corner)
+    if len(argv) == 2:
+        plot(res, Path(argv[1]), corner)
     print(f"corner {corner} 25 C, each output drives one like-cell input + {CW} wire (per rail)")
     print(f"{'cell':16} {'t_rise ps':>9} {'t_fall ps':>9} {'I_static uA':>11} {'E/op 100MHz fJ':>14} {'E/op 1GHz fJ':>12}")
     for n, r in res.items():

@@ -28,7 +28,7 @@ VARIANTS = {
     "load hvt 1x0.80": ({"load_p": {"nf": 1}}, "dsl_buf_x1"),
     "casc L=0.15": ({"casc_n": {"l": 0.15}}, "dsl_buf_x1"),
     "casc L=0.50": ({"casc_n": {"l": 0.50}}, "dsl_buf_x1"),
-    "tree 1 finger": ({"tree_n": {"nf": 1}}, "dsl_buf_x1"),
+    "tree 2 fingers": ({"tree_n": {"nf": 2}}, "dsl_buf_x1"),
 }
 
 
