@@ -128,3 +128,23 @@ def test_schematic_check_damage():
     lib = sim.render_lib(sim.load_sizes()) + "\n" + (sim.SPICE / "bias.spice").read_text()
     cut = lib.replace("XC2 AI_N VREF A_N VNB", "XC2 AI_N VREF A_X VNB", 1)   # cascode source moved
     assert X.check("dsl_load", cut)
+
+
+# ---- VREF generator: inside the functional window (sweep lower edges + 0.1 V margin) ----
+from fractionswing.design import bias as BI  # noqa: E402
+
+# lower window edges from the committed sweep (docs/design.md), -40/25/125 C
+EDGE = {("tt", -40): 1.25, ("tt", 25): 1.30, ("tt", 125): 1.40,
+        ("ss", -40): 1.20, ("ss", 25): 1.25, ("ss", 125): 1.40}
+
+
+def test_vref_gen_in_window():
+    v = BI.gen_dc(("tt", "ss"), (-40, 25, 125))
+    for (c, t), edge in EDGE.items():
+        assert edge + 0.1 <= v[(c, float(t))] <= 1.75, (c, t, v[(c, float(t))])
+
+
+def test_vref_gen_damage():
+    # RB 5x shorter (a divider mistake) pulls VREF below the window at tt
+    v = BI.gen_dc(("tt",), (25,), gen={"rb_l": 12}, tag="vref_gen_damaged")
+    assert v[("tt", 25.0)] < EDGE[("tt", 25)] + 0.1

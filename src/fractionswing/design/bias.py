@@ -8,7 +8,7 @@ import sys
 from . import sim
 
 TEMPS = (-40, 25, 125)
-GEN = {"r1_l": 219, "ra_l": 84, "rb_l": 70, "cd_w": 10, "cd_l": 10}
+GEN = {"r1_l": 20, "ra_l": 300, "rb_l": 60, "cd_w": 10, "cd_l": 10}
 
 
 def droop_lines(ns=(1, 16, 128)) -> str:
@@ -33,6 +33,23 @@ def run(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="bias"):
                         droop=droop_lines(), twake_v=f"{sizes['vref'][c] - 0.05:.3f}", **g), wd, f"bias_{c}")
             for c in corners]
     return {c: rows for c, rows in zip(corners, sim.run_many(jobs))}
+
+
+def gen_dc(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="vref_gen_dc") -> dict:
+    """{(corner, temp): VREF} of an unloaded vref_gen at its DC operating point."""
+    g = {**GEN, **(gen or {})}
+    wd = sim.BUILD / tag
+    cells = wd / "cells.spice"
+    sim.write_atomic(cells, sim.render_lib(sim.load_sizes()))
+    jobs = []
+    for c in corners:
+        deck = "\n".join([
+            "* vref_gen alone, DC", f".lib {sim.pdk_lib()} {sim.check_corner(c)}", f".include {cells}",
+            f".include {sim.SPICE / 'bias.spice'}", ".param " + " ".join(f"{k}={v}" for k, v in g.items()),
+            "VDD vpwr 0 1.8", "XG g vpwr 0 vref_gen", ".control", f"foreach t {' '.join(map(str, temps))}",
+            "option temp=$t", "op", 'echo "@@ temp=$t v=$&v(g)"', "end", ".endc", ".end"])
+        jobs.append((deck, wd, f"gen_{c}"))
+    return {(c, r["temp"]): r["v"] for c, rows in zip(corners, sim.run_many(jobs)) for r in rows}
 
 
 def main(argv=None) -> int:
