@@ -33,7 +33,7 @@ test: cells
 	$(BIN)/pytest -q
 
 bench: cells
-	$(BIN)/python bench/bench_cells.py
+	@for b in bench/bench_*.py; do echo "== $$b"; $(BIN)/python $$b || exit 1; done
 
 clean:
 	rm -rf build

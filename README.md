@@ -20,15 +20,27 @@ the venv; packages are pinned in `requirements.txt`.
 
 ## Ten minutes with one cell
 
-    .venv/bin/fractionswing build dsl_buf_x1   # build/gds/, build/mag/, build/png/dsl_buf_x1.png
-    .venv/bin/fractionswing drc dsl_buf_x1     # between kit taps and in abutment arrays
-    .venv/bin/fractionswing audit dsl_buf_x1   # nodes held by a single contact (want none)
-    .venv/bin/fractionswing vref --sweep       # VREF window and static-current law (docs/design.md)
+    .venv/bin/fractionswing build dsl_xor2_x1    # GDS, .mag, PNG, CDL, LEF under build/
+    .venv/bin/fractionswing drc dsl_xor2_x1      # Magic + KLayout, between kit taps and in arrays
+    .venv/bin/fractionswing audit dsl_xor2_x1    # nodes held by a single contact (want none)
+    .venv/bin/fractionswing lvs dsl_xor2_x1      # against the hand-drawn xschem/dsl_xor2_x1.sch
+    .venv/bin/fractionswing pex dsl_xor2_x1      # R+C netlist build/pex/, C-only build/pexc/
+    .venv/bin/fractionswing sim --corner tt,ss dsl_xor2_x1   # every input combination, extracted
+    less docs/cells/dsl_xor2_x1.md               # the datasheet (picture, swing, delay, energy)
 
-Other commands: `fractionswing cells [-j N]` (all cells, progress per cell),
-`make bench` (build and DRC timings). Still to come, with their issues:
-`fractionswing lvs`, `fractionswing sim --corner tt,ss CELL...`,
-`fractionswing liberty --corner tt_025C_1v80`, `make block`.
+Library views and flows:
+
+    fractionswing lef                                  # lef/<cell>.lef, lef/fractionswing_tech.lef
+    fractionswing liberty --corner tt_025C_1v80 > lib/tt/fractionswing__tt_025C_1v80.lib
+    fractionswing liberty --corner tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 -o lib   # all three
+    fractionswing datasheet                            # docs/cells/<cell>.md
+    fractionswing vref --sweep [--corner tt,ss,ff]     # VREF window and static-current law
+    fractionswing cells [-j N]                         # all cells, progress per cell
+    make block                                         # the routed demonstrator block/slice
+    make bench                                         # timings (bench/*.py print figures)
+
+Corners are the kit's: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (tt, ss, ff for short).
+An unknown cell or corner, or a missing tool, stops with a one-line error and exit 2.
 
 ## Cells
 
@@ -57,20 +69,47 @@ lower NMOS row, gate-pad row, channel (one met1 track), PMOS row centred under t
 rail, channel, pad row, upper NMOS row. A gate spans two columns of source/drain pitch,
 which leaves room for two stacked licons on every gate pad and for li1 column wires
 beside it: every source, drain, gate and via stack has two cuts (`fractionswing audit`).
-The cost is area: dsl_buf_x1 is 11 sites (27.5 um^2). Implants and wells match the kit at
+The cost is area: dsl_buf_x1 is 11 sites (27.5 um^2), dsl_xor2_x1 21 sites. Implants and wells match the kit at
 the cell edge so our cells abut each other and kit cells (taps, fill).
 
 laygo2 0.6.9's own GDS writer has wrong units, so designs are written by walking the
 laygo2 Design with gdstk (flows/build.py). Only gdstk wheels are needed; laygo2 imports
 numpy, pyyaml and matplotlib.
 
+## Sign-off, views and the block
+
+- LVS (`flows/lvs.py`): Magic `ext2spice lvs` against the xschem netlist of the
+  hand-drawn schematic, netgen with the kit's `sky130A_setup.tcl`; a pass is a unique
+  match with no property errors.
+- Simulation (`flows/sim.py`): one ngspice session per corner over R+C extracted
+  netlists; DSL inputs come from an extracted ls_c2d_x1, outputs feed an extracted
+  dsl_term plus wire; expected values come from Icarus running `verilog/<cell>.v`;
+  levels are checked against the stated swing (`src/fractionswing/design/swing.yaml`).
+- Liberty (`flows/char.py`, `flows/liberty.py`): NLDM 7x7 tables on the extracted
+  netlists; true and complement pins are pins of their own (OpenSTA ignores
+  `complementary_pin`); a DSL output's load axis is wire capacitance on top of one
+  receiving load stage. The raw characterization (`lib/*/*.char.json`) is committed so
+  the Liberty's exact regeneration is checked without re-simulating.
+- Block (`flows/block.py`, `block/slice/`): our own OpenROAD Tcl builds unithd rows
+  with our SITE as additional rows, places the kit's taps and fill, draws VPWR/VGND
+  followpins from the unithd rows only, strings VREF as a met3 stripe per
+  double-height row with two via2 into each cell and a met4 trunk to the block's
+  VREF pin, routes, merges the GDS with ORFS's def2stream.py, and checks it: Magic
+  and KLayout DRC, netgen LVS (the kit's SPICE netlists for kit cells: the kit's CDL
+  names devices `nfet_01v8`, which the setup does not equate with Magic's names) and
+  a gate-level simulation.
+
 ## Layout of the repository
 
     src/fractionswing/tech/     sky130A: layers, rules, template, laygo2 technology
     src/fractionswing/cells/    cell generators, sizes.yaml, plots
-    src/fractionswing/flows/    build, drc, audit, kitxor (one module per flow)
+    src/fractionswing/flows/    build, drc, audit, kitxor, lvs, pex, cdl, sim, char,
+                                liberty, lef, datasheet, block (one module per flow)
     src/fractionswing/design/   circuit-design benches behind `fractionswing vref`
-    spice/ xschem/              benches and hand-drawn schematics
+    xschem/                     hand-drawn schematics (the LVS reference)
+    verilog/ lef/ lib/          committed views; docs/cells/ datasheets
+    spice/                      benches; docs/design.md the circuit design
+    block/slice/                demonstrator netlist, SDC, OpenROAD flow
     tests/                      pytest (tests/cases: inputs we wrote; tests/fixtures: taken)
     bench/                      benchmarks that print timings
     build/                      everything generated (never committed)
