@@ -1,0 +1,241 @@
+# Circuit design at 1.8 V (issue 3)
+
+Schematic-level ngspice 45 results, sky130A `combined` models, VDD 1.8 V. These are pre-layout
+numbers: extraction will add wire R and C. Benches are in `spice/`, the code that runs them in
+`src/fractionswing/design/`; each table below says which command regenerates it.
+
+## Chosen sizes and VREF (sizes.yaml)
+
+| device | model | finger W x nf | L | reason (numbers below) |
+|---|---|---|---|---|
+| tree_n | nfet_01v8 | 0.59 x 1 | 0.15 | Vds <= VDD/2; 2 fingers would be 14 % faster, but the x1 layout fits one |
+| casc_n | nfet_01v8 | 0.59 x 1 | 0.30 | same delay as L 0.15 at equal current, 20 % faster than L 0.50, half the field of L 0.15 |
+| load_p | **pfet_01v8_hvt** | 0.80 x 2 | 0.15 | fastest load at equal static current; 5.5x less current than pfet_01v8 2x0.80 |
+| drv_n / drv_p | nfet / pfet_01v8 | 0.59 / 0.80 x 1 | 0.15 | level-shifter inverters |
+| vref | | | | 1.60 V in tt, ss and ff (what vref_gen delivers: 1.58-1.62 V over corners and -40..125 C) |
+
+`w` is the width of one finger (layout limits: NMOS finger 0.59, PMOS 0.59..0.80, L 0.15..0.50).
+
+**Fanout.** Every figure is for a stage driving **one** load stage (FO1) plus 5 fF per rail.
+Each extra load stage on the same pair adds about 10 ps (tt, VREF 1.55 V: FO1 79.6, FO2 89.0, FO3 99.6,
+FO4 110.3 ps; still functional) and its static current flows through the driving tree too.
+
+## 1. Topology: where the load PMOS gates go
+
+Load stage = two nfet cascodes (gate VREF, source on the reduced-swing pair A/A_N, drain on the
+full-swing pair AI/AI_N) under two cross-coupled PMOS; trees are gated by AI/AI_N, their open
+drains are the outputs X/X_N. Buffer chain, 25 C, same devices, `python -m fractionswing.design.study`:
+
+| PMOS gates on | load | tt delay | tt static / load stage | VREF window tt/ss/ff |
+|---|---|---|---|---|
+| **reduced-swing pair (paper Fig. 5/6)** | hvt 2x0.80 | **84.2 ps** | 5.3 uA | 1.30 / 1.25 / 1.35 .. 1.80 V |
+| full-swing pair (CVSL-like) | hvt 2x0.80 | fails | - | none (PMOS wins the ratio fight, chain never flips) |
+| full-swing pair | hvt 1x0.59, L 0.30 | 420 ps | 0.1 uA | 1.25 / 1.25 / 1.20 .. 1.80 V |
+| full-swing pair | svt 1x0.59, L 0.50 | 555 ps | 0.1 uA | 1.20 / 1.25 / 1.15 .. 1.80 V |
+
+**The library uses the paper's hookup.** With gates on the full-swing nodes the off PMOS is really
+off (no static current), but every transition is ratioed: the tree has to pull the full-swing node
+down through the cascode against a fully-on PMOS, so the PMOS must be weak, and the stage is 5-7x
+slower; with the strong load the paper hookup uses, it does not switch at all. With the gates on the
+reduced-swing nodes the "off" PMOS sits half on (its gate is at the reduced high, about VREF - Vtn)
+and already conducts when the input flips; the reduced nodes move first and pull the PMOS over.
+That half-on PMOS is the static current.
+
+## 2. Sizing
+
+Same study, all at VREF 1.60 V, 25 C (delay at equal static current 10 uA in the last column):
+
+| variant | corner | window (V) | delay (ps) | static (uA) | d @ 10 uA (ps) |
+|---|---|---|---|---|---|
+| **chosen** | tt / ss / ff | 1.30 / 1.25 / 1.35 | 84.2 / 107.9 / 69.1 | 5.3 / 2.2 / 18.0 | 78.9 / 96.2 / 77.0 |
+| load pfet_01v8 2x0.80 | tt / ss / ff | 1.45 / 1.45 / 1.45 | 70.5 / 82.9 / 60.8 | 28.9 / 20.0 / 40.7 | - / 89.6 / - |
+| load pfet_01v8 1x0.80 | tt / ss / ff | 1.30 / 1.25 / 1.30 | 92.4 / 115.5 / 74.9 | 14.2 / 9.1 / 21.6 | 102.1 / 112.8 / 94.2 |
+| load hvt 1x0.80 | tt / ss / ff | 1.15 / 1.15 / 1.20 | 129.3 / 166.8 / 103.6 | 2.7 / 1.1 / 7.1 | 101.2 / 114.1 / 96.5 |
+| casc L 0.15 | tt / ss / ff | 1.25 / 1.25 / 1.25 | 89.4 / 111.7 / 74.9 | 4.6 / 2.4 / 14.1 | 78.7 / 89.3 / 79.9 |
+| casc L 0.50 | tt / ss / ff | 1.40 / 1.35 / 1.45 | 90.3 / 105.3 / 80.1 | 7.1 / 3.2 / 21.1 | 95.0 / 121.6 / 75.7 |
+| tree 2 fingers | tt / ss / ff | 1.25 / 1.25 / 1.30 | 72.0 / 91.5 / 62.1 | 5.3 / 2.2 / 18.3 | 69.4 / 87.5 / 68.3 |
+
+(window = lower edge; the upper edge is 1.80 V in every row.)
+
+- **hvt loads.** The static current is set by the half-on PMOS, so a higher |Vtp| (hvt -0.77 V vs
+  svt -0.56 V at tt, constant current 100 nA W/L, |Vds| 1.8 V) buys a wide, strong PMOS for the same
+  current. At tt, hvt 2x0.80 is 19 % slower than svt 2x0.80 (84 vs 71 ps) but draws 5.5x less
+  (5.3 vs 28.9 uA), and the svt load's window starts 0.15 V higher (1.45 V) with a full-swing low of
+  0.14-0.18 V. Against svt 1x0.80 (similar window): 9 % faster at 37 % of the current. At equal
+  current (10 uA) hvt 2x0.80 is the fastest load (79 ps vs 102 for svt 1x0.80). Against hvt: an
+  hvtp implant in the cell, 30 % slower at ss than svt 2x0.80, and ff/125 C static current still
+  32 uA at 1.60 V.
+- **Cascode L 0.30.** At equal static current L 0.15 and 0.30 are equally fast (78.7 / 78.9 ps),
+  L 0.50 is 20 % slower and its window starts 0.10 V higher. L 0.15 lets the reduced high follow
+  the corner more (ff 0.972 V, tree Vds 70 mV above VDD/2). Hot carriers: the cascode is the device
+  with large Vds (0.9 V static on the high side, up to VDD - reduced low = 1.8 V during a
+  transition, at Vgs = VREF): L 0.30 halves the lateral field against L 0.15. The trees see at
+  most the reduced high (0.84-1.0 V in operation, 1.28 V worst idle, swing.yaml).
+- **Tree L 0.15, one finger.** Trees see Vds <= reduced high, the paper's argument for the shortest
+  L. Two fingers would give 72 ps instead of 84 ps at tt (-14 %); the x1 layout holds one finger
+  (layout owner's decision), so 2 fingers are left for an x2 drive.
+
+## 3. VREF sweep and the static-current law
+
+`fractionswing vref --sweep --corner tt,ss,ff --temp=-40,25,125 --plot docs/img/vref_sweep.png`
+(buffer chain: ls_c2d -> 6 buffers -> dsl_term; stage delay = differential crossing of stage 2 to
+stage 4 over 2; one ngspice session per corner, 100 s wall for 3 corners x 3 temperatures x 19
+VREF points; `bench/bench_vref.py` prints the times).
+
+![VREF sweep](img/vref_sweep.png)
+
+**When static current is measured.** Per load stage (its own supply), 4.9 ns after the last input
+edge, mean of both states. It is not a DC value: after an edge the reduced high creeps up through
+the sub-threshold cascode for microseconds and the current falls (tt, VREF 1.3 V, old sizes:
+25 uA at 10 ns, 19 at 100 ns, 14 at 1 us, 6.6 at DC). The table prints the DC operating point
+(`Idc`) beside it: with hvt loads an idle stage draws 0.11 uA at tt/1.55 V, 10 uA at ff/125 C.
+
+| corner | T (C) | functional window (V) | at operating VREF: delay (ps) | static (uA) | reduced high / low (V) | full-swing low (V) |
+|---|---|---|---|---|---|---|
+| tt (1.60) | -40 / 25 / 125 | 1.25 / 1.30 / 1.40 .. 1.80 | 92.0 / 84.2 / 89.6 | 1.4 / 5.3 / 15.6 | 0.912 / 0.008 (25 C) | 0.023 |
+| ss (1.60) | -40 / 25 / 125 | 1.20 / 1.25 / 1.40 .. 1.80 | 116.4 / 107.9 / 106.0 | 0.5 / 2.2 / 8.4 | 0.886 / 0.004 | 0.011 |
+| ff (1.60) | -40 / 25 / 125 | 1.25 / 1.35 / 1.50 .. 1.80 | 72.8 / 69.1 / 78.5 | 9.1 / 18.0 / 31.7 | 0.937 / 0.025 | 0.072 |
+
+Functional = every stage's pair split by >= 0.1 V the right way in both states, full-swing high
+>= 1.44 V and low <= 0.36 V, crossings found. Below the window the cascode cannot pull the
+full-swing node down against the PMOS (both full-swing nodes stay at 1.5-1.7 V). Above it nothing
+fails, the stage just slows (tt 1.80 V: about 100 ps) and the static current vanishes.
+
+**Operating VREF** (printed by the sweep): the highest VREF whose reduced high stays <= VDD/2 (the
+paper's VREF = VDD/2 + Vtn, so no tree sees Vds > VDD/2) with one functional grid step each side.
+It gives tt 1.55, ss 1.60, ff 1.55 at 25 C. The library runs at **1.60 V in every corner**: at
+125 C the ff window starts at 1.50 V, one grid step from 1.55, and the VREF generator (section 4)
+is flat at 1.60 +- 0.02 V rather than tracking corners. At tt, 1.60 instead of 1.55 costs 6 % delay
+(84.2 vs 79.6 ps) and saves 36 % static current (5.3 vs 8.2 uA); the reduced high is 0.91 V,
+12 mV above VDD/2. Margins to the functional window's lower edge: 0.30 / 0.35 / 0.25 V at 25 C,
+0.20 / 0.20 / 0.10 V at 125 C (tt / ss / ff).
+
+**Law** I = k (VDD - Vref + Vtn + Vtp)^2, fitted as a line of sqrt(I) vs VREF over the functional
+points at 25 C:
+
+| corner | k (uA/V^2) | fitted Vtn+Vtp (V) | R^2 | devices: Vtn(casc, Vsb 0.5) + Vtp(load) | within 10 % |
+|---|---|---|---|---|---|
+| tt | 121 | +0.031 | 0.989 | 0.666 - 0.766 = -0.100 | 1.30..1.50 V |
+| ss | 95 | -0.012 | 0.962 | 0.696 - 0.864 = -0.168 | 1.30..1.40 V |
+| ff | 135 | +0.164 | 0.9995 | 0.637 - 0.596 = +0.042 | 1.35..1.80 V |
+
+The law holds where the half-on PMOS is in strong inversion (low VREF, and all of ff); at high VREF
+the PMOS overdrive goes below ~0.1 V, the current turns exponential and the square law
+underestimates it (+30..100 % residuals at 1.75-1.80 V at tt/ss). The fitted threshold sum is
+0.13-0.17 V above the extracted one: the reduced high sits above VREF - Vtn(100 nA) because the
+cascode holds it at sub-threshold current, and Vtp is taken at |Vds| 1.8 V.
+
+## 4. Bias cells (`spice/bias.spice`, `python -m fractionswing.design.bias`)
+
+**vref_gen** (`xschem/vref_gen.sch`): R1 (VDD-VREF, xhigh_po 0.35 x 20 um, about 114 kohm) feeds a
+diode-connected replica of the cascode (0.59/0.30) whose source sits on a divider node M (RA 0.35 x
+300 um, RB 0.35 x 60 um); 200 fF MiM decap on VREF. The paper's Fig. 17 idea (resistors plus one
+MOS threshold). The replica runs at ~1 uA, close enough to its zero-temperature-coefficient point
+that VREF barely moves with temperature; a first version at 0.2 uA (R1 219 um) tracked Vtn
+(tt 1.61 / 1.57 / 1.52 V at -40 / 25 / 125 C) and fell to 1.50 V at ff/125 C, on the window edge.
+
+**vref_sw** (`xschem/vref_sw.sch`): SLEEP=1 opens a pass gate (pfet + nfet) between the generator
+and the cells' VREF and clamps VREF to VGND with an nfet.
+
+Bench: N copies of ls_c2d -> dsl_buf -> dsl_term on one generator, all switching together
+(N = 1, 16, 128); and generator -> vref_sw -> ls_c2d -> 2 buffers -> ls_d2c with SLEEP high
+from 12 to 32 ns ("awake" load current read 4.9 ns after an edge).
+
+| corner | T (C) | VREF (V) | dip N=1 / 16 / 128 (mV) | I gen (uA) | asleep: loads | awake: loads (3 stages) | wake to 1.55 V |
+|---|---|---|---|---|---|---|---|
+| tt | -40 / 25 / 125 | 1.614 / 1.604 / 1.591 | 4 / 40 / 116 (25 C) | 1.8 | 0.02 / 0.21 / 20 nA | 1.7 / 9.3 / 34.9 uA | 0.4-0.7 ns |
+| ss | -40 / 25 / 125 | 1.621 / 1.611 / 1.599 | 4 / 43 / 126 (25 C) | 1.8 | 20 / 0.03 / 5 nA | 0.5 / 3.2 / 16.6 uA | 0.5-0.7 ns |
+| ff | -40 / 25 / 125 | 1.607 / 1.597 / 1.584 | 3 / 35 / 101 (25 C) | 1.8 | 0.04 / 1.7 / 97 nA | 16.8 / 41.2 / 81.6 uA | 0.5 / 1.5 / 9.1 ns |
+
+- VREF is 1.58-1.62 V over all corners and temperatures, inside every functional window with at
+  least 0.08 V margin (ff/125 C: window from 1.50 V). No Monte Carlo yet.
+- There is no static droop (the VREF load is gates only). The dip is dynamic, when N stages switch
+  the same way at once (the A/A_N coupling does not fully cancel): 40 mV for 16 stages, 0.1 V for
+  128 with one 200 fF MiM; for wide buses add decap or one generator per ~16-32 stages.
+- Asleep, every cascode is off and the load stages draw 0.02-97 nA instead of 0.5-82 uA. Node
+  states: both full-swing nodes go to VDD (the PMOS pull them up, nothing pulls down), so every
+  tree pulls both of its outputs low: **all reduced-swing pairs sit at 0 / 0 V (an illegal DSL
+  state) and ls_d2c's X is 0 regardless of A.** Anything CMOS that reads DSL outputs during sleep
+  needs an isolation cell that clamps it; wake-up must also expect one invalid cycle.
+- Wake-up: VREF back within 50 mV in 0.4-1.5 ns (charge sharing with the generator's decap); at
+  ff/125 C the generator is 16 mV low and recovers through its ~100 kohm output in 9 ns.
+
+## 5. Swing per cell family
+
+`python -m fractionswing.design.swing` writes `src/fractionswing/design/swing.yaml` (min/max over
+tt/ss/ff x -40/25/125 C, at the corner's VREF; DC and 4.9 ns after each edge; every pair driven by
+one tree, loaded by one load stage + 5 fF). Summary:
+
+| cell | pin | low min..max (V) | high min..max (V) |
+|---|---|---|---|
+| ls_c2d_x1 | X | 0.000..0.057 | 0.844..1.001 |
+| ls_c2d_x1 | X_N | 0.001..0.057 | 0.844..1.283 |
+| dsl_buf_x1 | A | 0.000..0.057 | 0.844..1.001 |
+| dsl_buf_x1 | A_N | 0.001..0.057 | 0.844..1.283 |
+| dsl_buf_x1 | X | 0.000..0.057 | 0.843..0.999 |
+| dsl_buf_x1 | X_N | 0.001..0.057 | 0.843..1.282 |
+| dsl_xor2_x1 | A | 0.000..0.057 | 0.843..0.999 |
+| dsl_xor2_x1 | A_N | 0.001..0.057 | 0.843..1.282 |
+| dsl_xor2_x1 | B | 0.000..0.057 | 0.844..1.035 |
+| dsl_xor2_x1 | B_N | 0.000..0.057 | 0.844..1.283 |
+| dsl_xor2_x1 | X | 0.000..0.120 | 0.832..0.987 |
+| dsl_xor2_x1 | X_N | 0.002..0.120 | 0.832..1.242 |
+| dsl_term | A | 0.000..0.057 | 0.844..1.001 |
+| dsl_term | A_N | 0.001..0.057 | 0.844..1.283 |
+| ls_d2c_x1 | A | 0.000..0.120 | 0.832..0.987 |
+| ls_d2c_x1 | A_N | 0.002..0.120 | 0.832..1.242 |
+| ls_d2c_x1 | X | 0.000..0.000 | 1.800..1.800 |
+
+The top of each high range is the idle level (DC, long after the last edge): tree Vds reaches
+about 1.3 V there, above VDD/2; 4.9 ns after an edge it is 0.8-1.0 V. XOR2 outputs have the
+highest low level (two series tree devices).
+
+## 6. First comparison: DSL vs CVSL vs kit
+
+`python -m fractionswing.design.compare tt docs/img/compare_tt.png`. Input A toggles, other inputs
+static (XOR: X = A; FA with B=1, C=0: S = !A, CO = A); every output drives one like-cell input plus
+5 fF (per rail for pairs). Kit cells are the kit netlists read at run time, with the same diffusion
+area/perimeter our devices get. CVSL uses the same trees with cross-coupled pfet_01v8 0.59/0.30
+loads (the fastest of svt/hvt 0.59 x L 0.15..0.50; the DSL load would win the ratio fight and
+stop CVSL). Energy/op: supply energy over whole ops at toggle rate f. "Static": supply current
+9.9 ns after an edge; only the toggling input's load stage draws it (a stage idle since t = 0 is at
+its DC level).
+
+![comparison](img/compare_tt.png)
+
+| cell | tt delay rise/fall (ps) | ss | ff | tt static (uA) | tt E/op 100 MHz / 1 GHz (fJ) |
+|---|---|---|---|---|---|
+| DSL xor2 | 95 / 95 | 133 / 133 | 72 / 72 | 2.2 | 91 / 37 |
+| CVSL xor2 | 208 / 146 | 249 / 178 | 174 / 120 | 0.004 | 42 / 42 |
+| kit xor2_1 | 242 / 179 | 301 / 221 | 203 / 150 | 0.000 | 26 / 26 |
+| DSL xor3 | 104 / 104 | 140 / 140 | 78 / 78 | 2.3 | 92 / 37 |
+| CVSL xor3 | 228 / 167 | 276 / 203 | 190 / 138 | 0.011 | 39 / 40 |
+| kit xor3_1 | 252 / 307 | 313 / 394 | 210 / 251 | 0.000 | 47 / 47 |
+| DSL FA sum | 115 / 116 | 155 / 156 | 87 / 87 | 2.3 | 93 / 39 (sum+carry) |
+| DSL FA carry | 141 / 172 | 186 / 228 | 110 / 133 | | |
+| CVSL FA sum | 246 / 184 | 297 / 223 | 205 / 152 | 0.016 | 107 / 105 |
+| CVSL FA carry | 289 / 360 | 351 / 449 | 239 / 290 | | |
+| kit fa_1 sum | 354 / 475 | 466 / 632 | 276 / 377 | 0.005 | 48 / 47 |
+| kit fa_1 carry | 200 / 355 | 258 / 468 | 168 / 274 | | |
+
+Honest reading: DSL is 2.1-4.1x faster than the kit cell on the worst edge at every corner
+(tt: xor2 95 vs 242 ps, xor3 104 vs 307 ps, FA sum 116 vs 475 ps, carry 172 vs 355 ps) and about
+2x faster than CVSL with the same trees. At 1 GHz it costs 1.4x the kit xor2's energy/op but less
+than kit xor3/fa_1 (37-39 vs 47 fJ at tt; 61-63 fJ at ff, 29-31 at ss); at 100 MHz the static
+current dominates and DSL costs 2-3.5x the kit at tt (91-93 vs 26-48 fJ) and up to 11x at ff
+(282-294 fJ); only at ss is it close (50 fJ). DSL pays off where ops come at >~ 1 GHz or
+on critical paths; it is the wrong choice for slow logic. Schematic level only; the kit cells'
+delays also rise after extraction (toolchain note: +30 %), ours will too.
+
+## Schematics
+
+`xschem/dsl_load.sch`, `dsl_tree_buf.sch`, `dsl_tree_xor2.sch`, `vref_gen.sch`, `vref_sw.sch`
+(kit sky130_fd_pr symbols). `python -m fractionswing.design.schematics` netlists each with xschem in
+batch and compares it device by device (model, terminals, W, L, nf) with the simulated SPICE; the
+tests do the same.
+
+## Not done yet
+
+- Post-layout (extracted) versions of every table.
+- VREF generator mismatch (no Monte Carlo) and supply (1.62-1.98 V) sensitivity.
+- Isolation/clamp cells for the sleep state (section 4 shows they are needed).
