@@ -87,7 +87,7 @@ def cut_cascode(text):
 
 def weak_tree(text):
     """swing damage: the tree NMOS from X gated by the A-side internal node drawn with
-    L = 1.0 instead of 0.15, so it pulls X only to a higher low level against the
+    L = 5.0 instead of 0.15, so it pulls X only to a higher low level against the
     receiving load's current; the pair still reads right."""
     qa = _internal(text, "A")
 
@@ -95,7 +95,7 @@ def weak_tree(text):
         return "nfet" in " ".join(t) and sim.base(t[2]) == qa and "X" in (sim.base(t[1]), sim.base(t[3]))
 
     def ch(t):
-        out = [re.sub(r"^l=.*", "l=1.0", x) for x in t]
+        out = [re.sub(r"^l=.*", "l=5.0", x) for x in t]
         assert out != t
         return out
     return _edit(text, pick, ch)

@@ -3,6 +3,7 @@ for logic, written to src/fractionswing/design/swing.yaml (python -m
 fractionswing.design.swing). Bench: spice/cells.sp, one ngspice session per corner,
 VREF = the corner's operating value from sizes.yaml."""
 from __future__ import annotations
+import math
 
 import sys
 from pathlib import Path
@@ -27,6 +28,8 @@ CELLS = {
     "dsl_term": {"A": "t"},
     "ls_d2c_x1": {"A": "x"},
 }
+# bench pairs driven by a library cell's output (ls_c2d_x1: a, c; trees: b, x)
+DRIVERS = ("a", "b", "c", "x")
 YAML = Path(__file__).with_name("swing.yaml")
 MIN_DIFF = 0.10
 
@@ -93,13 +96,22 @@ def levels(rows) -> dict:
         d = {}
         for pin, pair in pins.items():
             for suf in ("", "_N"):
-                a = acc[pair + suf.lower()]
-                d[pin + suf] = {k: [round(min(a[k]), 3), round(max(a[k]), 3)] for k in ("low", "high")}
+                # an input pair is held at whatever level its driver gives: the band
+                # covers every driver in the library (ls_c2d_x1 and the DSL trees)
+                srcs = [pair] if pin == "X" else DRIVERS
+                d[pin + suf] = {k: band([v for q in srcs for v in acc[q + suf.lower()][k]])
+                                for k in ("low", "high")}
         if cell == "ls_d2c_x1":
             a = acc["out"]
-            d["X"] = {k: [round(min(a[k]), 3), round(max(a[k]), 3)] for k in ("low", "high")}
+            d["X"] = {k: band(a[k]) for k in ("low", "high")}
         res[cell] = d
     return res
+
+
+def band(values):
+    """[min, max] to the mV, rounded outward so the stated band holds every level
+    that was measured (rounding to nearest once cut 0.0015 V to 0.002)."""
+    return [math.floor(min(values) * 1000) / 1000, math.ceil(max(values) * 1000) / 1000]
 
 
 def overlaps(lv: dict, margin: float = MIN_DIFF) -> list[str]:

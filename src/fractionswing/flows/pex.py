@@ -220,8 +220,8 @@ def _value(s: str) -> float:
 
 
 def devices(text: str) -> list[tuple]:
-    """(model, w, l) of every transistor instance in a netlist, sorted; w and l in um
-    as written (Magic: w=, l=; xschem: W=, L=)."""
+    """(model, w, l) of every transistor finger in a netlist, sorted; w and l in um
+    (Magic: w=, l= per finger; xschem: W= total over nf=, L=)."""
     out = []
     for ln in text.splitlines():
         w = ln.split()
@@ -231,7 +231,11 @@ def devices(text: str) -> list[tuple]:
         kv = {k.lower(): v for k, _, v in (t.partition("=") for t in w if "=" in t)}
         if model is None or "w" not in kv or "l" not in kv:
             raise FsError(f"not a transistor line: {ln.strip()}")
-        out.append((model, round(float(kv["w"]), 4), round(float(kv["l"]), 4)))
+        # a multi-finger device (xschem: W is the total over nf fingers) is drawn and
+        # extracted as nf transistors of W/nf each
+        nf = int(float(kv.get("nf", 1))) * int(float(kv.get("mult", kv.get("m", 1))))
+        w_each = float(kv["w"]) / int(float(kv.get("nf", 1)))
+        out.extend([(model, round(w_each, 4), round(float(kv["l"]), 4))] * nf)
     return sorted(out)
 
 

@@ -69,8 +69,10 @@ CORNERS = {
 }
 ALIASES = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
 
-PERIOD = 2.0e-9        # one vector per PERIOD
-SAMPLE = 1.8e-9        # read SAMPLE after the source edge starts
+# Levels are read when swing.yaml states them: 4.9 ns after each input edge (the high
+# leg keeps creeping up through the sub-threshold cascode, so an earlier read is lower).
+PERIOD = 5.0e-9        # one vector per PERIOD
+SAMPLE = 4.9e-9        # read SAMPLE after the source edge starts
 EDGE = 50e-12          # ideal CMOS source rise/fall
 TSTEP = 10e-12
 WIRE_C = 2e-15         # wire cap per DSL leg

@@ -19,7 +19,7 @@ CMOS to DSL level shifter: CMOS input A, inverter, two open-drain NMOS drive X/X
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | CMOS | 3.45 | 3.39 | 3.50 |
+| A | input | CMOS | 3.45 | 3.40 | 3.50 |
 | X | output | DSL open drain | - | - | - |
 | X_N | output | DSL open drain | - | - | - |
 | VREF | bias | cascode gates | - | - | - |
@@ -29,9 +29,19 @@ Input capacitance: AC at 100 MHz, mean of both logic states of the pair (inputs 
 
 ## Swing
 
-DSL pairs: no `design/swing.yaml` yet; levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): tt_025C_1v80: 0.029 .. 0.886 V; ss_100C_1v60: 0.018 .. 0.861 V; ff_n40C_1v95: 0.035 .. 0.931 V
+DSL pairs: stated in `src/fractionswing/design/swing.yaml`: `{dsl_buf_x1: {A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284],
+      low: [0.0, 0.12]}, X: {high: [0.843, 1.0], low: [0.0, 0.058]}, X_N: {high: [
+        0.843, 1.282], low: [0.0, 0.058]}}, dsl_term: {A: {high: [0.832, 1.036], low: [
+        0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [0.0, 0.12]}}, dsl_xor2_x1: {
+    A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [
+        0.0, 0.12]}, B: {high: [0.832, 1.036], low: [0.0, 0.12]}, B_N: {high: [0.831,
+        1.284], low: [0.0, 0.12]}, X: {high: [0.832, 0.987], low: [0.0, 0.12]}, X_N: {
+      high: [0.831, 1.243], low: [0.001, 0.12]}}, ls_c2d_x1: {X: {high: [0.844, 1.002],
+      low: [0.0, 0.057]}, X_N: {high: [0.843, 1.284], low: [0.0, 0.057]}}, ls_d2c_x1: {
+    A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [
+        0.0, 0.12]}, X: {high: [1.799, 1.8], low: [0.0, 0.001]}}}`
 
-VREF per corner: tt_025C_1v80: 1.550 V (sizes.yaml vref[tt] (at 1.8 V), VREF = VDD/2 + Vtn); ss_100C_1v60: 1.500 V (sizes.yaml vref[ss] (at 1.8 V) -0.20/2, VREF = VDD/2 + Vtn); ff_n40C_1v95: 1.625 V (sizes.yaml vref[ff] (at 1.8 V) +0.15/2, VREF = VDD/2 + Vtn)
+VREF per corner: tt_025C_1v80: 1.600 V (sizes.yaml vref[tt] (at 1.8 V), VREF = VDD/2 + Vtn); ss_100C_1v60: 1.500 V (sizes.yaml vref[ss] (at 1.8 V) -0.20/2, VREF = VDD/2 + Vtn); ff_n40C_1v95: 1.675 V (sizes.yaml vref[ff] (at 1.8 V) +0.15/2, VREF = VDD/2 + Vtn)
 
 ## Delay and energy
 
@@ -39,9 +49,9 @@ At input transition 0.1 ns and load 5 fF of wire per leg on top of one receiving
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 123.8 | 129.6 | 206.9 | 183.9 | -0.53 | 10.86 |
-| A -> X (+) | - | ss_100C_1v60 | 190.7 | 195.3 | 314.5 | 291.8 | -0.22 | 8.70 |
-| A -> X (+) | - | ff_n40C_1v95 | 86.6 | 97.1 | 137.0 | 116.9 | -0.79 | 12.83 |
+| A -> X (+) | - | tt_025C_1v80 | 135.8 | 149.4 | 231.2 | 215.6 | -0.52 | 10.88 |
+| A -> X (+) | - | ss_100C_1v60 | 207.7 | 221.0 | 348.1 | 332.8 | -0.22 | 8.71 |
+| A -> X (+) | - | ff_n40C_1v95 | 93.8 | 107.7 | 159.3 | 142.6 | -0.78 | 12.85 |
 
 ## Static current
 

@@ -10,7 +10,7 @@ DSL to CMOS level shifter: one load stage, then a CMOS inverter gives a full-swi
 
 ## Size
 
-5.980 um x 5.44 um = 32.53 um^2 (13 sites of `fs_dsl` 0.46 x 5.44; from `lef/ls_d2c_x1.lef`)
+6.900 um x 5.44 um = 37.54 um^2 (15 sites of `fs_dsl` 0.46 x 5.44; from `lef/ls_d2c_x1.lef`)
 
 ![ls_d2c_x1 layout](img/ls_d2c_x1.png)
 
@@ -18,8 +18,8 @@ DSL to CMOS level shifter: one load stage, then a CMOS inverter gives a full-swi
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 5.86 | 6.01 | 5.69 |
-| A_N | input | DSL | 7.13 | 7.26 | 6.96 |
+| A | input | DSL | 7.34 | 7.42 | 7.22 |
+| A_N | input | DSL | 8.65 | 8.72 | 8.54 |
 | X | output | CMOS | - | - | - |
 | VREF | bias | cascode gates | - | - | - |
 | VPWR, VGND, VPB, VNB | power | rails, wells | - | - | - |
@@ -28,9 +28,19 @@ Input capacitance: AC at 100 MHz, mean of both logic states of the pair (inputs 
 
 ## Swing
 
-DSL pairs: no `design/swing.yaml` yet; levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): tt_025C_1v80: 0.029 .. 0.886 V; ss_100C_1v60: 0.018 .. 0.861 V; ff_n40C_1v95: 0.035 .. 0.931 V
+DSL pairs: stated in `src/fractionswing/design/swing.yaml`: `{dsl_buf_x1: {A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284],
+      low: [0.0, 0.12]}, X: {high: [0.843, 1.0], low: [0.0, 0.058]}, X_N: {high: [
+        0.843, 1.282], low: [0.0, 0.058]}}, dsl_term: {A: {high: [0.832, 1.036], low: [
+        0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [0.0, 0.12]}}, dsl_xor2_x1: {
+    A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [
+        0.0, 0.12]}, B: {high: [0.832, 1.036], low: [0.0, 0.12]}, B_N: {high: [0.831,
+        1.284], low: [0.0, 0.12]}, X: {high: [0.832, 0.987], low: [0.0, 0.12]}, X_N: {
+      high: [0.831, 1.243], low: [0.001, 0.12]}}, ls_c2d_x1: {X: {high: [0.844, 1.002],
+      low: [0.0, 0.057]}, X_N: {high: [0.843, 1.284], low: [0.0, 0.057]}}, ls_d2c_x1: {
+    A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [
+        0.0, 0.12]}, X: {high: [1.799, 1.8], low: [0.0, 0.001]}}}`
 
-VREF per corner: tt_025C_1v80: 1.550 V (sizes.yaml vref[tt] (at 1.8 V), VREF = VDD/2 + Vtn); ss_100C_1v60: 1.500 V (sizes.yaml vref[ss] (at 1.8 V) -0.20/2, VREF = VDD/2 + Vtn); ff_n40C_1v95: 1.625 V (sizes.yaml vref[ff] (at 1.8 V) +0.15/2, VREF = VDD/2 + Vtn)
+VREF per corner: tt_025C_1v80: 1.600 V (sizes.yaml vref[tt] (at 1.8 V), VREF = VDD/2 + Vtn); ss_100C_1v60: 1.500 V (sizes.yaml vref[ss] (at 1.8 V) -0.20/2, VREF = VDD/2 + Vtn); ff_n40C_1v95: 1.675 V (sizes.yaml vref[ff] (at 1.8 V) +0.15/2, VREF = VDD/2 + Vtn)
 
 ## Delay and energy
 
@@ -38,9 +48,9 @@ At input transition 0.1 ns and load 5 fF (bilinear in the Liberty tables). DSL p
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 165.9 | 95.1 | 92.2 | 46.6 | 17.62 | 15.04 |
-| A -> X (+) | - | ss_100C_1v60 | 204.9 | 138.1 | 118.5 | 66.7 | 14.11 | 11.44 |
-| A -> X (+) | - | ff_n40C_1v95 | 135.0 | 70.1 | 76.0 | 36.3 | 21.45 | 18.99 |
+| A -> X (+) | - | tt_025C_1v80 | 160.8 | 85.8 | 86.8 | 42.6 | 22.46 | 19.05 |
+| A -> X (+) | - | ss_100C_1v60 | 206.9 | 129.8 | 113.8 | 62.0 | 16.18 | 13.09 |
+| A -> X (+) | - | ff_n40C_1v95 | 134.6 | 59.1 | 72.9 | 33.1 | 28.84 | 25.82 |
 
 ## Static current
 
@@ -48,9 +58,9 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A | 1.728 | 0.000 | 3.110 | 15.73 |
-| tt_025C_1v80 | A | 1.727 | 0.000 | 3.108 | 15.73 |
-| ss_100C_1v60 | !A | 0.266 | 0.000 | 0.425 | 6.40 |
-| ss_100C_1v60 | A | 0.264 | 0.000 | 0.423 | 6.40 |
-| ff_n40C_1v95 | !A | 8.697 | 0.000 | 16.960 | 27.97 |
-| ff_n40C_1v95 | A | 8.682 | 0.000 | 16.930 | 27.97 |
+| tt_025C_1v80 | !A | 0.061 | 0.000 | 0.109 | 4.87 |
+| tt_025C_1v80 | A | 0.060 | 0.000 | 0.109 | 4.87 |
+| ss_100C_1v60 | !A | 0.012 | 0.000 | 0.019 | 1.69 |
+| ss_100C_1v60 | A | 0.011 | 0.000 | 0.017 | 1.69 |
+| ff_n40C_1v95 | !A | 0.589 | 0.000 | 1.148 | 15.60 |
+| ff_n40C_1v95 | A | 0.589 | 0.000 | 1.148 | 15.60 |
