@@ -114,6 +114,8 @@ write_verilog -include_pwr_gnd $out/slice_pwr.v
 write_verilog $out/slice.v
 step sta
 report_checks -path_delay max -format full_clock_expanded
+# the DSL path itself: flip-flop -> ls_c2d -> dsl_buf -> dsl_xor2 -> ls_d2c -> flip-flop
+report_checks -path_delay max -through [get_pins uxor/X] -fields {slew cap} -digits 3
 report_worst_slack -max
 report_design_area
 step done
