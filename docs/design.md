@@ -88,7 +88,7 @@ VREF points; `bench/bench_vref.py` prints the times).
 edge, mean of both states. It is not a DC value: after an edge the reduced high creeps up through
 the sub-threshold cascode for microseconds and the current falls (tt, VREF 1.3 V, old sizes:
 25 uA at 10 ns, 19 at 100 ns, 14 at 1 us, 6.6 at DC). The table prints the DC operating point
-(`Idc`) beside it: with hvt loads an idle stage draws 0.11 uA at tt/1.55 V, 10 uA at ff/125 C.
+(`Idc`) beside it: with hvt loads an idle stage draws 0.06 uA at tt, 6.7 uA at ff/125 C (VREF 1.60 V).
 
 | corner | T (C) | functional window (V) | at operating VREF: delay (ps) | static (uA) | reduced high / low (V) | full-swing low (V) |
 |---|---|---|---|---|---|---|
