@@ -98,8 +98,8 @@ the sub-threshold cascode for microseconds and the current falls (tt, VREF 1.3 V
 
 Functional = every stage's pair split by >= 0.1 V the right way in both states, full-swing high
 >= 1.44 V and low <= 0.36 V, crossings found. Below the window the cascode cannot pull the
-full-swing node down against the PMOS (both full-swing nodes stay at 1.5-1.7 V). Above it nothing
-fails, the stage just slows (tt 1.80 V: about 100 ps) and the static current vanishes.
+full-swing node down against the PMOS (the full-swing low rises to 0.3-0.9 V, then both full-swing nodes stay at 1.5-1.7 V). Above it nothing
+fails, the stage just slows (tt 1.80 V: 111 ps, 1.084 V reduced high) and the static current vanishes.
 
 **Operating VREF** (printed by the sweep): the highest VREF whose reduced high stays <= VDD/2 (the
 paper's VREF = VDD/2 + Vtn, so no tree sees Vds > VDD/2) with one functional grid step each side.
