@@ -235,3 +235,15 @@ def test_main_exit_codes(cells, tmp_path, capsys):
         lvs.main(["no_such_cell"])
     assert lvs.main([cells[0]], 1, outdir=tmp_path) == 0
     assert "PASS" in (tmp_path / f"{cells[0]}.rpt").read_text()
+
+
+def test_committed_cdl_is_regenerated_exactly(cell, tmp_path):
+    """cdl/<cell>.cdl is the xschem netlist of the hand-drawn schematic, as committed."""
+    fresh = cdl.write(cell, tmp_path / f"{cell}.cdl").read_text()
+    assert (cdl.CDL_DIR / f"{cell}.cdl").read_text() == fresh
+
+
+def test_damaged_cdl_differs_from_the_schematic(tmp_path):
+    fresh = cdl.write("dsl_buf_x1", tmp_path / "x.cdl").read_text()
+    damaged = (cdl.CDL_DIR / "dsl_buf_x1.cdl").read_text().replace("W=0.59", "W=0.60", 1)
+    assert damaged != (cdl.CDL_DIR / "dsl_buf_x1.cdl").read_text() and damaged != fresh

@@ -109,6 +109,15 @@ def block(lib):
 
 
 @cli.command()
+@click.option("-o", "--outdir", default="cdl", help="output folder (default: cdl/)")
+@click.argument("cells", nargs=-1)
+def cdl(outdir, cells):
+    """CDL of each cell, netlisted by xschem from its hand-drawn schematic."""
+    from .flows import cdl as c
+    sys.exit(c.main(list(cells), outdir))
+
+
+@cli.command()
 @click.argument("cells", nargs=-1)
 def audit(cells):
     """List every node held by a single contact or via; non-zero exit if any."""

@@ -74,12 +74,18 @@ def write(cell: str, path=None) -> Path:
     arrays.resolve_cells([cell])
     text = netlist(schematic(cell), cell)
     check_ports(text, cell)
+    # xschem names the schematic by absolute path; keep the view the same on any checkout
+    text = text.replace(str(ROOT) + "/", "")
     return write_atomic(Path(path or BUILD / "cdl" / f"{cell}.cdl"), text)
 
 
-def main(cells: list[str]) -> int:
+CDL_DIR = ROOT / "cdl"          # the committed view (`fractionswing cdl`)
+
+
+def main(cells: list[str], outdir=None) -> int:
     for c in arrays.resolve_cells(cells):
-        print(f"cdl: {c} -> {write(c)}", flush=True)
+        dest = Path(outdir) / f"{c}.cdl" if outdir else None
+        print(f"cdl: {c} -> {write(c, dest)}", flush=True)
     return 0
 
 
