@@ -174,7 +174,21 @@ def netlists(cells) -> dict[str, Path]:
 
 
 def sha(path: Path) -> str:
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+    """Fingerprint of an extracted netlist that ignores what Magic varies from run to
+    run (the order of the parasitic lines, so the element numbers, and which end of
+    a capacitor or resistor comes first): comments dropped, element names cut to
+    their type letter, R/C terminals sorted, lines sorted."""
+    lines = []
+    for ln in Path(path).read_text().splitlines():
+        t = ln.split()
+        if not t or ln.startswith("*"):
+            continue
+        if t[0][0] in "CRXcrx" and not ln.lower().startswith((".subckt", ".ends")):
+            t[0] = t[0][0].upper()
+            if t[0] in "CR" and len(t) >= 4:      # a two-terminal element either way round
+                t[1:3] = sorted(t[1:3])
+        lines.append(" ".join(t))
+    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()[:16]
 
 
 def inst(name: str, cell: str, conn: dict[str, str]) -> str:
