@@ -31,6 +31,7 @@ the venv; packages are pinned in `requirements.txt`.
 Library views and flows:
 
     fractionswing lef                                  # lef/<cell>.lef, lef/fractionswing_tech.lef
+    fractionswing cdl                                  # cdl/<cell>.cdl from the schematics
     fractionswing liberty --corner tt_025C_1v80 > lib/tt/fractionswing__tt_025C_1v80.lib
     fractionswing liberty --corner tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 -o lib   # all three
     fractionswing datasheet                            # docs/cells/<cell>.md
@@ -107,7 +108,7 @@ numpy, pyyaml and matplotlib.
                                 liberty, lef, datasheet, block (one module per flow)
     src/fractionswing/design/   circuit-design benches behind `fractionswing vref`
     xschem/                     hand-drawn schematics (the LVS reference)
-    verilog/ lef/ lib/          committed views; docs/cells/ datasheets
+    verilog/ lef/ lib/ cdl/     committed views; docs/cells/ datasheets
     spice/                      benches; docs/design.md the circuit design
     block/slice/                demonstrator netlist, SDC, OpenROAD flow
     tests/                      pytest (tests/cases: inputs we wrote; tests/fixtures: taken)
