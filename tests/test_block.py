@@ -62,3 +62,14 @@ def test_damaged_model_is_caught_by_gate_level_check(routed, tmp_path, monkeypat
     shutil.copy(block.SRC.parents[1] / "tests/cases/slice_tb.v", tmp_path / "tests/cases")
     _, (verdict, n) = block.simulate(block.OUT / "slice.v")
     assert verdict == "FAIL"
+
+
+def test_router_violation_count_reads_the_report(tmp_path):
+    rpt = tmp_path / "route_drc.rpt"
+    rpt.write_text("")
+    assert block.router_violations(rpt) == 0
+    rpt.write_text("violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n"
+                   "violation type: Metal Spacing\n\tsrcs: net3\n")
+    assert block.router_violations(rpt) == 2
+    with pytest.raises(Exception):
+        block.router_violations(tmp_path / "none.rpt")

@@ -49,6 +49,7 @@ def run(cmd, log, env=None, cwd=OUT, timeout=1800):
 
 
 def openroad(lib=None):
+    (OUT / "route_drc.rpt").unlink(missing_ok=True)
     env = dict(os.environ, FS_ROOT=str(ROOT), FS_OUT=str(OUT),
                FS_CELLS=" ".join(registry.names()), FS_LIB=str(lib or ""))
     log = run([pex.tool("openroad"), "-no_init", "-exit", str(SRC / "flow.tcl")],
@@ -57,10 +58,17 @@ def openroad(lib=None):
     times = {a: (int(tb) - int(ta)) / 1000 for (a, ta), (_, tb) in zip(steps, steps[1:])}
     slack = re.findall(r"^worst slack max ([-\d.]+)", log, re.M)
     area = re.findall(r"^Design area ([\d.]+) um\^2 (\d+)% utilization", log, re.M)
-    drt = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", log)
     return {"steps": times, "slack": float(slack[-1]) if slack else None,
             "area": float(area[-1][0]) if area else None,
-            "router_violations": int(drt[-1]) if drt else 0}
+            "router_violations": router_violations(OUT / "route_drc.rpt")}
+
+
+def router_violations(report: Path) -> int:
+    """Violations the detailed router left, from its -output_drc report (one
+    `violation type:` entry each; the router writes the file even when clean)."""
+    if not report.is_file():
+        raise FsError(f"{report} missing: the detailed router did not finish")
+    return len(re.findall(r"^\s*violation type:", report.read_text(), re.M))
 
 
 def lyt():
