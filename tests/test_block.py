@@ -31,8 +31,8 @@ def test_block_gate_level_function(routed):
 
 def test_vref_is_its_own_net_with_a_pin(routed):
     text = (block.OUT / "slice.def").read_text()
-    assert re.search(r"^\s*- VREF \+ NET VREF .*\+ USE POWER", text, re.M | re.S)
-    vref = text[text.index("- VREF ( PIN VREF )") if "- VREF ( PIN VREF )" in text else text.index("\n- VREF"):]
+    assert re.search(r"^\s*- VREF \+ NET VREF .*\+ USE POWER", text, re.M)
+    vref = text[text.index("- VREF ( PIN VREF )"):]
     vref = vref[:vref.index(";")]
     assert "met3" in vref and "met4" in vref and "met1" not in vref
 

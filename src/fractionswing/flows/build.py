@@ -49,10 +49,8 @@ def to_gdstk(canvas):
 def write_gds(canvas, path):
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(to_gdstk(canvas))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".gds.tmp")
-    lib.write_gds(str(tmp))
-    os.replace(tmp, path)
+    from .arrays import write_atomic
+    write_atomic(lib, path)
 
 
 def write_mag(name, gds, magdir):

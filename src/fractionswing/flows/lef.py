@@ -5,7 +5,6 @@ their true drawn rectangles; every other shape on li1, met1 and met2 is OBS. Gat
 areas for antenna come from the cell's devices (their gate nets), diffusion areas
 from the layout (diffusion outside gates under the pin's li1).
 """
-import os
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ import gdstk
 from .. import BUILD, ROOT
 from ..cells import registry
 from ..errors import FsError
+from .pex import write_atomic
 from ..tech.sky130 import LAYERS, CELL_H, SITE_W
 
 SITE = "fs_dsl"
@@ -126,8 +126,7 @@ def _um2(a):
     return a / 1e6
 
 
-def antenna(name, cell, pins):
-    c = registry.draw(name)
+def antenna(c, cell, pins):
     gate = {}
     for d in c.devices:
         gate[d.g] = gate.get(d.g, 0) + d.w * d.l
@@ -156,8 +155,9 @@ def macro(name, gds=None):
     mod = registry.get(name)
     cell = load(name, gds)
     pins, obs = pin_shapes(cell)
-    gate, dif = antenna(name, cell, pins)
-    w = registry.draw(name).width
+    canvas = registry.draw(name)
+    gate, dif = antenna(canvas, cell, pins)
+    w = canvas.width
     out = [HEADER, f"MACRO {name}\n  CLASS CORE ;\n  FOREIGN {name} ;\n  ORIGIN 0.000 0.000 ;\n",
            f"  SIZE {w / 1000:.3f} BY {CELL_H / 1000:.3f} ;\n  SYMMETRY X Y ;\n  SITE {SITE} ;\n"]
     for net in sorted(mod.PINS):
@@ -197,11 +197,7 @@ def macro(name, gds=None):
 
 
 def write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
+    return write_atomic(Path(path), text)
 
 
 def parse_ports(text):
