@@ -6,6 +6,7 @@ from fractionswing.errors import FsError
 from fractionswing.flows import arrays, audit
 
 from conftest import flat_copy, require, write_cell
+from cases import via2_stack
 
 CONTACT_LAYER = {"source/drain": audit.L["licon"], "gate": audit.L["licon"],
                  "li1-met1": audit.L["mcon"], "met1-met2": audit.L["via"],
@@ -92,12 +93,31 @@ def test_damage_one_of_pair_removed_is_single(kind, cells, tmp_path):
     if kind not in found:
         present = any(n.kind == kind for c in cells for n in audit.audit_gds(require(c), c))
         assert not present, f"{kind} nodes exist but none has two contacts"
-        pytest.skip(f"no {kind} node in any cell")
+        assert kind in CASE_KINDS, f"no {kind} node with two contacts in any cell nor in a case"
+        _damage_case(kind)
+        return
     cell, node = found[kind]
     nodes = _without(cell, node.contacts[1:], tmp_path, "single")
     hit = [n for n in _at(nodes, kind, node.where, tol=max(0.3, _spread(node)))
            if n.problem == "single"]
     assert hit, f"leaving one of {node.count} contacts of {node} was not reported"
+
+
+# kinds no cell has yet, checked on a case drawn in tests/cases/
+CASE_KINDS = {"met2-met3"}
+
+
+def _damage_case(kind):
+    """The case is clean as drawn; with one of its two cuts removed it is 'single'."""
+    c = via2_stack.draw()
+    clean = [n for n in audit.nodes_of(c, c.name, via2_stack.WIDTH) if n.kind == kind]
+    assert len(clean) == 1 and clean[0].count == 2 and not clean[0].problem, clean
+    gone = [p for p in c.polygons if (p.layer, p.datatype) == audit.L["via2"]
+            and _key(p) == _key(clean[0].contacts[1])]
+    assert len(gone) == 1
+    c.remove(*gone)
+    nodes = [n for n in audit.nodes_of(c, c.name, via2_stack.WIDTH) if n.kind == kind]
+    assert [n.problem for n in nodes] == ["single"], [str(n) for n in nodes]
 
 
 def _spread(node):

@@ -1,13 +1,10 @@
 """Circuit-design checks (ngspice at schematic level). Each check has a damage test."""
 import math
-import shutil
 
 import pytest
 
 from fractionswing.design import sim, vref as V
 from fractionswing.errors import FsError
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 VREFS = [1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8]
 
@@ -117,13 +114,11 @@ def test_swing_overlap_damage():
 from fractionswing.design import schematics as X  # noqa: E402
 
 
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not on PATH")
 def test_schematics_match_spice():
     for name in X.PAIRS:
         assert X.check(name) == [], name
 
 
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not on PATH")
 def test_schematic_check_damage():
     lib = sim.render_lib(sim.load_sizes()) + "\n" + (sim.SPICE / "bias.spice").read_text()
     cut = lib.replace("XC2 AI_N VREF A_N VNB", "XC2 AI_N VREF A_X VNB", 1)   # cascode source moved

@@ -81,7 +81,10 @@ def _index(regions, points):
     if not points:
         return idx
     for i, r in enumerate(regions):
-        for j, inside in enumerate(r.contain(*points)):
+        hits = r.contain(*points)
+        if isinstance(hits, bool):       # gdstk answers one point with a bare bool
+            hits = (hits,)
+        for j, inside in enumerate(hits):
             if inside and idx[j] < 0:
                 idx[j] = i
     return idx
