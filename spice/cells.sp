@@ -6,10 +6,10 @@
 * Levels are read at DC (t=0) and 4.9 ns after each input edge (all four input states).
 .lib $pdklib $corner
 .include $cells
-VDD vpwr 0 1.8
+VDD vpwr 0 $vdd
 VREF vref 0 $vref
-VIN1 in1 0 PULSE(0 1.8 0.5n 50p 50p 4.95n 10n)
-VIN2 in2 0 PULSE(0 1.8 10.5n 50p 50p 9.95n 20n)
+VIN1 in1 0 PULSE(0 $vdd 0.5n 50p 50p 4.95n 10n)
+VIN2 in2 0 PULSE(0 $vdd 10.5n 50p 50p 9.95n 20n)
 XC1 in1 a a_n vpwr 0 vpwr 0 ls_c2d_x1
 XB  a a_n b b_n vref vpwr 0 vpwr 0 dsl_buf_x1
 XC2 in2 c c_n vpwr 0 vpwr 0 ls_c2d_x1

@@ -24,7 +24,7 @@ def test_sweep_finds_window(sweep, corner):
     rows = sweep[corner]["rows"]
     w = V.window(rows)
     assert w is not None, V.table(corner, rows)
-    op = sim.load_sizes()["vref"][corner]
+    op = sim.op_vref(corner)
     assert w[0] < op < w[1], f"operating VREF {op} not inside window {w}"
     r = next(r for r in rows if abs(r["vref"] - op) < 0.06)
     assert r["functional"] and 10e-12 < r["delay"] < 500e-12

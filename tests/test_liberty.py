@@ -118,16 +118,92 @@ def test_sta_reads_and_times(corner, tmp_path):
         r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(u\d)$", out, re.M)}
     assert set(pw) == {f"u{k}" for k in range(1, 7)}, out[-2000:]
     # each DSL receiver's leakage is its load stages' static current as characterized
-    # (cell_leakage_power, nW), and it exceeds the CMOS level shifter's leakage
-    text = lib.read_text()
-    leak = {c: float(v) * 1e-9 for c, v in re.findall(
-        r'cell \("(\w+)"\) \{\n(?:.*\n)*?\s*cell_leakage_power : ([0-9.eE+-]+);', text)}
+    # (cell_leakage_power, nW), and STA adds exactly that
+    leak = leakages(lib.read_text())
     cells = {"u3": "dsl_buf_x1", "u4": "dsl_xor2_x1", "u5": "ls_d2c_x1", "u6": "dsl_term"}
     for u, cell in cells.items():
         assert pw[u][2] == pytest.approx(leak[cell], rel=1e-3), (u, pw[u], leak[cell])
-        assert pw[u][2] > 10 * pw["u1"][2] > 0, (u, pw[u], pw["u1"])
+    assert pw["u1"][2] > 0, pw["u1"]
     for u in ("u1", "u3", "u4", "u5"):
         assert pw[u][0] > 0, (u, pw[u])
+
+
+def leakages(text: str) -> dict:
+    """{cell: W} from a Liberty's cell_leakage_power (nW)."""
+    return {c: float(v) * 1e-9 for c, v in re.findall(
+        r'cell \("(\w+)"\) \{\n(?:.*\n)*?\s*cell_leakage_power : ([0-9.eE+-]+);', text)}
+
+
+# Leakage bounds from the design's own figure: a DSL receiver leaks what its idle load
+# stages draw. docs/design.md section 3, "idle power per load stage at the sign-off
+# corners", is bias.idle(): the schematic-level DC power of one load stage at the
+# corner's VDD, temperature and VREF, recomputed here.
+# - Per stage: every receiver's leakage / its load stages equals a bare load stage's
+#   (dsl_term) within STAGE_TOL: the stages are the same circuit; the rest of a cell
+#   (trees, the ls_d2c inverter) is CMOS with no static path. One stage too few or too
+#   many (xor2) is a factor 2.
+# - Magnitude: dsl_term within a factor LEAK_BAND of the design figure. The idle level is
+#   sub-threshold and so exponential in small differences: extracted/schematic measured
+#   1.10 (tt), 1.01 (ss), 0.57 (ff, -40 C; the schematic's nf=2 load alone draws 1.24x
+#   two extracted nf=1 fingers at Vsg 0.7 V there). A dropped VPWR or VREF term, a unit
+#   slip or a wrong VREF is far outside.
+# - The CMOS level shifter has no static path: it leaks less than one idle load stage.
+STAGE_TOL = 0.15
+LEAK_BAND = 2.0
+
+
+@pytest.fixture(scope="module")
+def design_idle():
+    from fractionswing.design import bias
+    return bias.idle(tag="test_liberty_idle")
+
+
+def leak_errors(text: str, corner: str, idle: float) -> list[str]:
+    leak = leakages(text)
+    missing = [c for c in char.CELLS if c not in leak]
+    if missing:
+        return [f"{c}: no cell_leakage_power" for c in missing]
+    errs = []
+    stage = leak["dsl_term"]
+    r = stage / idle
+    if not 1 / LEAK_BAND <= r <= LEAK_BAND:
+        errs.append(f"{corner} dsl_term: leakage {stage * 1e9:.2f} nW is {r:.2f}x the design's idle "
+                    f"load stage ({idle * 1e9:.2f} nW)")
+    for cell, d in char.CELLS.items():
+        stages = sum(1 for _, kind in d["inputs"] if kind == "dsl")
+        if stages:
+            r = leak[cell] / (stages * stage)
+            if abs(r - 1) > STAGE_TOL:
+                errs.append(f"{corner} {cell}: leakage {leak[cell] * 1e9:.2f} nW is {r:.2f}x its "
+                            f"{stages} load stage(s) ({stage * 1e9:.2f} nW each, dsl_term)")
+        elif not 0 < leak[cell] < idle:
+            errs.append(f"{corner} {cell}: CMOS leakage {leak[cell] * 1e9:.3f} nW not below one "
+                        f"idle load stage ({idle * 1e9:.2f} nW)")
+    return errs
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_leakage_is_the_load_stages(corner, design_idle):
+    assert leak_errors(committed(corner).read_text(), corner, design_idle[corner]) == []
+
+
+def test_leakage_bound_damage(design_idle):
+    """Damage: xor2 characterized as if it had one load stage; ls_c2d leaking like one;
+    the load stage's VREF or VPWR current dropped (a third of it left)."""
+    c = "tt_025C_1v80"
+    text = committed(c).read_text()
+    leak = leakages(text)
+
+    def scaled(cell, f):
+        return re.sub(rf'(cell \("{cell}"\) \{{\n(?:.*\n)*?\s*cell_leakage_power : )([0-9.eE+-]+);',
+                      lambda m: f"{m.group(1)}{float(m.group(2)) * f:.6f};", text, count=1)
+    errs = leak_errors(scaled("dsl_xor2_x1", 0.5), c, design_idle[c])
+    assert any("dsl_xor2_x1" in e for e in errs), errs
+    f = design_idle[c] * 1.01 / leak["ls_c2d_x1"]
+    errs = leak_errors(scaled("ls_c2d_x1", f), c, design_idle[c])
+    assert any("ls_c2d_x1" in e for e in errs), errs
+    errs = leak_errors(scaled("dsl_term", 0.33), c, design_idle[c])
+    assert any("dsl_term" in e for e in errs), errs
 
 
 def test_sta_warning_check_catches_damage(tmp_path):

@@ -133,6 +133,14 @@ def vref(ctx):
     sys.exit(v.main(ctx.args))
 
 
+@cli.command()
+@click.option("--release", is_flag=True, help="exit non-zero while the list holds a row")
+def unmet(release):
+    """Print the unmet list (docs/unmet.md)."""
+    from . import unmet as u
+    sys.exit(u.main(release))
+
+
 def main():
     try:
         cli.main(standalone_mode=False)

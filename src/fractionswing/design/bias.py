@@ -3,12 +3,17 @@ N load stages switching together, vref_sw sleep behaviour (python -m
 fractionswing.design.bias). Bench: spice/bias.sp + spice/bias.spice."""
 from __future__ import annotations
 
+import hashlib
 import sys
+from pathlib import Path
 
+import yaml
+
+from .. import corners as K
 from . import sim
 
 TEMPS = (-40, 25, 125)
-GEN = {"r1_l": 20, "ra_l": 300, "rb_l": 60, "cd_w": 10, "cd_l": 10}
+GEN = dict(sim.load_sizes()["vref_gen"])
 
 
 def droop_lines(ns=(1, 16, 128)) -> str:
@@ -30,31 +35,105 @@ def run(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="bias"):
     sim.write_atomic(cells, sim.render_lib(sizes))
     jobs = [(sim.render("bias.sp", pdklib=sim.pdk_lib(), corner=sim.check_corner(c), cells=str(cells),
                         bias=str(sim.SPICE / "bias.spice"), temps=" ".join(map(str, temps)),
-                        droop=droop_lines(), twake_v=f"{sizes['vref'][c] - 0.05:.3f}", **g), wd, f"bias_{c}")
+                        droop=droop_lines(), twake_v=f"{sim.op_vref(c) - 0.05:.3f}", **g), wd, f"bias_{c}")
             for c in corners]
     return {c: rows for c, rows in zip(corners, sim.run_many(jobs))}
 
 
-def gen_dc(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="vref_gen_dc") -> dict:
-    """{(corner, temp): VREF} of an unloaded vref_gen at its DC operating point."""
+def gen_dc(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="vref_gen_dc", vdds=None) -> dict:
+    """{(process, temp, vdd): VREF} of an unloaded vref_gen at its DC operating point
+    ((process, temp) at the nominal 1.8 V when no vdds are given). One session per process."""
+    nominal = vdds is None
+    vdds = (sim.VDD,) if nominal else tuple(vdds)
     g = {**GEN, **(gen or {})}
     wd = sim.BUILD / tag
     cells = wd / "cells.spice"
     sim.write_atomic(cells, sim.render_lib(sim.load_sizes()))
     jobs = []
     for c in corners:
+        if c not in K.PROCESSES:
+            raise sim.FsError(f"unknown process '{c}' (choose from {', '.join(K.PROCESSES)})")
         deck = "\n".join([
-            "* vref_gen alone, DC", f".lib {sim.pdk_lib()} {sim.check_corner(c)}", f".include {cells}",
+            "* vref_gen alone, DC", f".lib {sim.pdk_lib()} {c}", f".include {cells}",
             f".include {sim.SPICE / 'bias.spice'}", ".param " + " ".join(f"{k}={v}" for k, v in g.items()),
-            "VDD vpwr 0 1.8", "XG g vpwr 0 vref_gen", ".control", f"foreach t {' '.join(map(str, temps))}",
-            "option temp=$t", "op", 'echo "@@ temp=$t v=$&v(g)"', "end", ".endc", ".end"])
+            f"VDD vpwr 0 {vdds[0]}", "XG g vpwr 0 vref_gen", ".control",
+            f"foreach v {' '.join(map(str, vdds))}", "alter VDD dc = $v",
+            f"foreach t {' '.join(map(str, temps))}",
+            "option temp=$t", "op", 'echo "@@ vdd=$v temp=$t v=$&v(g)"', "end", "end", ".endc", ".end"])
         jobs.append((deck, wd, f"gen_{c}"))
-    return {(c, r["temp"]): r["v"] for c, rows in zip(corners, sim.run_many(jobs)) for r in rows}
+    out = {(c, r["temp"], round(r["vdd"], 3)): r["v"] for c, rows in zip(corners, sim.run_many(jobs))
+           for r in rows}
+    if nominal:
+        return {(c, t): v for (c, t, _), v in out.items()}
+    return out
+
+
+def fingerprint(gen=None) -> str:
+    """What vref.yaml's values depend on: the generator's netlist, its sizes and the
+    cascode replica's sizes (rendered into the cell library)."""
+    g = {**GEN, **(gen or {})}
+    text = (sim.SPICE / "bias.spice").read_text() + repr(sorted(g.items())) + \
+        repr(sorted(sim.load_sizes()["casc_n"].items()))
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def vref_table(names=None, gen=None, tag="vref_table") -> dict:
+    """{condition: VREF} for every condition of corners.conditions() (or `names`)."""
+    names = list(names or K.conditions())
+    conds = {n: K.parse(n) for n in names}
+    procs = sorted({c["process"] for c in conds.values()}, key=K.PROCESSES.index)
+    temps = sorted({c["temp"] for c in conds.values()})
+    vdds = sorted({c["vdd"] for c in conds.values()})
+    got = gen_dc(procs, temps, gen=gen, tag=tag, vdds=vdds)
+    return {n: round(got[(c["process"], c["temp"], round(c["vdd"], 3))], 4) for n, c in conds.items()}
+
+
+def write_table(path: Path = K.TABLE) -> dict:
+    table = vref_table()
+    text = ("# VREF (V) that vref_gen delivers, unloaded, at DC, at each corner's process, VDD and\n"
+            "# temperature. Written by `fractionswing vref --gen`; corners.py reads it; tests\n"
+            "# re-simulate it. Do not edit by hand.\n"
+            + yaml.safe_dump({"generator": {"params": GEN, "fingerprint": fingerprint()},
+                              "vref": table}, sort_keys=False))
+    sim.write_atomic(Path(path), text)
+    return table
+
+
+def idle(names=None, tag="idle") -> dict:
+    """{corner: W} DC power of ONE idle load stage (schematic level) at each sign-off
+    corner, at that corner's VDD, temperature and VREF (vref.yaml): VDD * I(VPWR) +
+    VREF * I(VREF) of a dsl_buf_x1 driven by ls_c2d_x1 into a dsl_term, mean of both
+    input states. The design's own figure for what a receiver leaks."""
+    names = list(names or K.CORNERS)
+    wd = sim.BUILD / tag
+    cells = wd / "cells.spice"
+    sim.write_atomic(cells, sim.render_lib(sim.load_sizes()))
+    jobs = []
+    for n in names:
+        c = K.parse(n)
+        vdd, vr = c["vdd"], K.vref(n)
+        deck = "\n".join([
+            f"* one idle load stage at {n}", f".lib {sim.pdk_lib()} {c['process']}", f".include {cells}",
+            f".option temp={c['temp']}",
+            f"VDD vpwr 0 {vdd}", f"Vmon vmon 0 {vdd}", f"VREF vref 0 {vr}", f"Vrm vrm 0 {vr}",
+            "VIN in 0 0",
+            "XD in a an vpwr 0 vpwr 0 ls_c2d_x1",
+            "XB a an b bn vrm vmon 0 vmon 0 dsl_buf_x1",
+            "XT b bn vref vpwr 0 vpwr 0 dsl_term",
+            ".control", f"foreach v 0 {vdd}", "alter VIN dc = $v", "op",
+            'echo "@@ vin=$v ip=$&i(Vmon) ir=$&i(Vrm)"', "end", ".endc", ".end"])
+        jobs.append((deck, wd, f"idle_{n}"))
+    out = {}
+    for n, rows in zip(names, sim.run_many(jobs)):
+        c = K.parse(n)
+        p = [-(r["ip"] * c["vdd"] + r["ir"] * K.vref(n)) for r in rows]
+        out[n] = sum(p) / len(p)
+    return out
 
 
 def main(argv=None) -> int:
     res = run()
-    op = sim.load_sizes()["vref"]
+    op = {c: sim.op_vref(c) for c in res}
     print(f"{'c':3} {'T':>5} {'VREF':>6} {'target':>6} {'N=1 dev':>8} {'N=16 dev':>9} {'N=128 dev':>10} "
           f"{'Igen uA':>7} | sleep: {'VREF':>6} {'Iload':>8} {'AI/AI_N':>11} {'A/A_N':>11} {'d2c X':>6} | wake ns")
     for c, rows in res.items():

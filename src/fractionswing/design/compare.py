@@ -146,7 +146,7 @@ def run(corner="tt", temp=25, tag="compare", cvsl=None):
     sim.write_atomic(kit, kit_netlist())
     body, meas = netlist()
     deck = sim.render("compare.sp", pdklib=sim.pdk_lib(), corner=sim.check_corner(corner), cells=str(cells),
-                      kit=str(kit), vref=f"{sizes['vref'][corner]:.4g}", temp=str(temp), body=body,
+                      kit=str(kit), vref=f"{sim.op_vref(corner):.4g}", temp=str(temp), body=body,
                       control=control(meas))
     rows = sim.run(deck, wd, f"compare_{corner}")
     d = {r["kind"]: r for r in rows}

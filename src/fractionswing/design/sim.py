@@ -41,6 +41,12 @@ def pdk_lib() -> str:
     return str(lib)
 
 
+def op_vref(corner: str) -> float:
+    """VREF at a design point (process at 1.8 V, 25 C): what vref_gen delivers there."""
+    from .. import corners
+    return corners.vref(corners.DESIGN_POINTS[check_corner(corner)])
+
+
 def check_corner(corner: str) -> str:
     if corner not in CORNERS:
         raise FsError(f"unknown corner '{corner}' (choose from {', '.join(CORNERS)})")
@@ -53,7 +59,7 @@ def load_sizes(path: Path | None = None) -> dict:
         data = yaml.safe_load(p.read_text())
     except (OSError, yaml.YAMLError) as e:
         raise FsError(f"cannot read sizes file {p}: {e}") from None
-    for key in list(CLASSES) + ["vref"]:
+    for key in list(CLASSES) + ["vref_gen"]:
         if key not in data:
             raise FsError(f"sizes file {p} lacks key '{key}'")
     for key in CLASSES:

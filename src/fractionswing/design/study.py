@@ -2,7 +2,7 @@
 
 Each variant is a full VREF sweep of the buffer chain at tt/ss/ff 25 C, with one
 device class or the PMOS gate hookup changed from sizes.yaml. Printed per variant and
-corner: functional window, and at the corner's operating VREF (sizes.yaml): stage
+corner: functional window, and at the corner's operating VREF (vref.yaml): stage
 delay, static current per load stage (4.9 ns after the last edge), reduced high/low,
 full-swing low, and the delay at equal static current (10 uA) for a fair comparison.
 """
@@ -49,8 +49,8 @@ def run_variant(name, vrefs, corners=sim.CORNERS):
 
 def main(argv=None) -> int:
     names = (argv or sys.argv[1:]) or list(VARIANTS)
-    vrefs = list(np.round(np.arange(1.0, 1.801, 0.05), 3))
-    op = sim.load_sizes()["vref"]
+    op = {c: sim.op_vref(c) for c in sim.CORNERS}
+    vrefs = sorted(set(np.round(np.arange(1.0, 1.801, 0.05), 3).tolist()) | set(op.values()))
     print(f"{'variant':28} {'c':3} {'window V':11} {'VREF':>5} {'delay ps':>8} {'Istat uA':>8} "
           f"{'red_hi':>6} {'red_lo':>6} {'full_lo':>7} {'d@10uA ps':>9}")
     with ThreadPoolExecutor(2) as ex:

@@ -295,7 +295,9 @@ def _floats(text, what):
 
 def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="fractionswing vref", description=__doc__.split("\n")[0])
-    ap.add_argument("--sweep", action="store_true", help="run the VREF sweep (required)")
+    ap.add_argument("--sweep", action="store_true", help="run the VREF sweep")
+    ap.add_argument("--gen", action="store_true",
+                    help="simulate vref_gen at every corner and rewrite src/fractionswing/vref.yaml")
     ap.add_argument("--corner", default="tt,ss,ff", help="comma list of tt,ss,ff")
     ap.add_argument("--temp", default="25", help="comma list of temperatures (C), e.g. --temp=-40,25,125")
     ap.add_argument("--from", dest="vmin", type=float, default=0.9)
@@ -307,8 +309,17 @@ def main(argv: list[str]) -> int:
         a = ap.parse_args(argv)
     except SystemExit as e:
         return int(e.code or 0)
+    if a.gen:
+        from . import bias
+        from .. import corners as K
+        table = bias.write_table()
+        for n, v in table.items():
+            print(f"  {n}: VREF {v:.4f} V")
+        print(f"wrote {K.TABLE}")
+        if not a.sweep:
+            return 0
     if not a.sweep:
-        raise FsError("nothing to do: pass --sweep")
+        raise FsError("nothing to do: pass --sweep or --gen")
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]
     for c in corners:
         sim.check_corner(c)

@@ -49,14 +49,12 @@ from pathlib import Path
 import yaml
 
 from .. import BUILD, ROOT
+from .. import corners as K
 from ..errors import FsError
 
 # ---------------------------------------------------------------- corners, grids
-CORNERS = {
-    "tt_025C_1v80": {"process": "tt", "temp": 25.0, "vdd": 1.80},
-    "ss_100C_1v60": {"process": "ss", "temp": 100.0, "vdd": 1.60},
-    "ff_n40C_1v95": {"process": "ff", "temp": -40.0, "vdd": 1.95},
-}
+# sign-off corners and their VREF: one definition (corners.py)
+CORNERS = {n: K.parse(n) for n in K.CORNERS}
 SLEWS = [0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2]          # ns, input transition (20-80 %)
 WIRE = [0.0, 0.002, 0.005, 0.01, 0.02, 0.035, 0.05]    # pF per leg on top of one dsl_term
 CLOAD = [0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08]  # pF, CMOS output
@@ -66,7 +64,6 @@ TSTEP = "5p"
 T_LEVEL = 5.0                   # ns after an edge where VLO/VHI are read
 F_AC = 1e8
 SLEW_FRAC = 0.6                 # 20..80 % of the (differential) swing
-SIZES = ROOT / "src" / "fractionswing" / "cells" / "sizes.yaml"
 CHAR_DIR = BUILD / "char"
 
 # ---------------------------------------------------------------- cells
@@ -114,28 +111,6 @@ def check_cells(cells) -> list[str]:
             raise FsError(f"unknown cell '{c}'; known cells: {', '.join(CELLS)}")
     return list(cells)
 
-
-def vref_for(corner: str) -> tuple[float, str]:
-    """VREF of a corner from sizes.yaml `vref`. An entry keyed by the full corner name
-    (e.g. ss_100C_1v60) is used as is. An entry keyed by the process (tt/ss/ff) is the
-    operating VREF AT 1.8 V (sizes.yaml says so); it follows the paper's rule VREF =
-    VDD/2 + Vtn to the corner's VDD: vref[p] + (VDD - 1.8)/2. A process without an entry
-    takes the tt entry the same way. The source is returned and printed in the Liberty."""
-    cc = check_corner(corner)
-    try:
-        v = yaml.safe_load(SIZES.read_text())["vref"]
-    except (OSError, yaml.YAMLError, KeyError, TypeError) as e:
-        raise FsError(f"cannot read vref from {SIZES}: {e}") from None
-    if not isinstance(v, dict):
-        v = {"tt": v}
-    if corner in v:
-        return float(v[corner]), f"sizes.yaml vref[{corner}]"
-    key = cc["process"] if cc["process"] in v else "tt"
-    if key not in v:
-        raise FsError(f"{SIZES}: vref has no entry for {corner}, {cc['process']} or tt")
-    val = round(float(v[key]) + (cc["vdd"] - 1.8) / 2, 4)
-    shift = f" {cc['vdd'] - 1.8:+.2f}/2" if cc["vdd"] != 1.8 else ""
-    return val, f"sizes.yaml vref[{key}] (at 1.8 V){shift}, VREF = VDD/2 + Vtn"
 
 
 # ---------------------------------------------------------------- helpers
@@ -412,7 +387,7 @@ def parse_rows(out: str) -> list[dict]:
 
 def build_session(corner: str, cells, points, workdir: Path) -> tuple[Path, dict]:
     cc = check_corner(corner)
-    vref, vsrc = vref_for(corner)
+    vref, vsrc = K.vref(corner), K.source(corner)
     nets = netlists(cells)
     inc = "\n".join(f".include {p}" for p in nets.values())
     d1, meta = deck_static(cells, cc, vref)

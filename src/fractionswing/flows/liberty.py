@@ -30,6 +30,7 @@ from pathlib import Path
 
 from .. import ROOT
 from ..errors import FsError
+from .. import corners as K
 from . import char
 
 LIB = ROOT / "lib"
@@ -247,7 +248,7 @@ def current_hashes(cells) -> dict:
 def staleness(data: dict) -> list[str]:
     """Why `data` no longer describes today's cells: VREF or extracted netlists changed."""
     why = []
-    vref, src = char.vref_for(data["corner"])
+    vref, src = K.vref(data["corner"]), K.source(data["corner"])
     if data.get("vref") != vref:
         why.append(f"characterized at VREF {data.get('vref')} V, now {vref} V ({src})")
     now = current_hashes(list(char.CELLS))

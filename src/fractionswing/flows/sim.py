@@ -50,6 +50,7 @@ import numpy as np
 import yaml
 
 from .. import BUILD
+from .. import corners as K
 from ..cells import registry
 from ..errors import FsError
 
@@ -58,16 +59,11 @@ VERILOG = ROOT / "verilog"
 VECTORS = ROOT / "tests" / "cases" / "sim"
 BANDS_DESIGN = ROOT / "src" / "fractionswing" / "design" / "swing.yaml"
 BANDS_OWN = Path(__file__).with_name("sim_bands.yaml")
-SIZES = ROOT / "src" / "fractionswing" / "cells" / "sizes.yaml"
 WORK = BUILD / "sim"
 
 # kit corner name -> (model section, temperature C, VDD V)
-CORNERS = {
-    "tt_025C_1v80": ("tt", 25.0, 1.80),
-    "ss_100C_1v60": ("ss", 100.0, 1.60),
-    "ff_n40C_1v95": ("ff", -40.0, 1.95),
-}
-ALIASES = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
+# sign-off corners and their VREF: one definition (corners.py)
+CORNERS = {n: tuple(K.parse(n)[k] for k in ("process", "temp", "vdd")) for n in K.CORNERS}
 
 # Levels are read when swing.yaml states them: 4.9 ns after each input edge (the high
 # leg keeps creeping up through the sub-threshold cascode, so an earlier read is lower).
@@ -89,11 +85,7 @@ SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "VREF": "vref"
 # ---------------------------------------------------------------- corners, cells
 
 def corner_name(c: str) -> str:
-    c = c.strip()
-    name = ALIASES.get(c, c)
-    if name not in CORNERS:
-        raise FsError(f"unknown corner '{c}' (choose from {', '.join(list(CORNERS) + list(ALIASES))})")
-    return name
+    return K.library(c)
 
 
 def parse_corners(spec) -> list[str]:
@@ -108,23 +100,6 @@ def parse_corners(spec) -> list[str]:
         raise FsError("no corner given (e.g. --corner tt,ss)")
     return out
 
-
-def vref_for(corner: str, sizes_file: Path = SIZES) -> tuple[float, str]:
-    """Operating VREF from sizes.yaml `vref` (full corner name, then process letter);
-    otherwise the tt offset above VDD/2 kept (the paper's rule VREF = VDD/2 + Vtn)."""
-    raw = yaml.safe_load(Path(sizes_file).read_text()).get("vref")
-    proc, _, vdd = CORNERS[corner]
-    if isinstance(raw, (int, float)):
-        return float(raw), "sizes.yaml"
-    raw = raw or {}
-    for k in (corner, proc):
-        if k in raw:
-            return float(raw[k]), f"sizes.yaml vref.{k}"
-    for k in ("tt_025C_1v80", "tt"):
-        if k in raw:
-            v = vdd / 2 + float(raw[k]) - 0.9
-            return round(v, 4), f"VDD/2 + (vref.{k} - 0.9) (no vref for {corner} in sizes.yaml)"
-    raise FsError(f"sizes.yaml has no vref for {corner} nor tt")
 
 
 @dataclass
@@ -332,7 +307,7 @@ class Deck:
                  work: Path):
         self.corner, self.benches, self.work = corner, benches, work
         self.proc, self.temp, self.vdd = CORNERS[corner]
-        self.vref, self.vref_src = vref_for(corner)
+        self.vref, self.vref_src = K.vref(corner), K.source(corner)
         self.driver, self.load = driver, load
         self.probes: list[str] = []
         self.meta: list[dict] = []

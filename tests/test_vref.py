@@ -1,0 +1,95 @@
+"""One VREF per corner: what vref_gen delivers there (vref.yaml), re-simulated here;
+every flow reads it from corners.py and nowhere else states a VREF value."""
+import re
+from pathlib import Path
+
+import pytest
+import yaml
+
+from fractionswing import corners as K
+from fractionswing.design import bias, sim
+from fractionswing.errors import FsError
+
+SRC = Path(K.__file__).parent
+TOL = 0.0002     # V: the table is rounded to 0.1 mV; a re-simulation lands within that
+
+
+def diffs(committed: dict, simulated: dict, tol=TOL) -> list[str]:
+    out = [f"{c}: missing from the table" for c in simulated if c not in committed]
+    out += [f"{c}: table {committed[c]:.4f} V, vref_gen gives {v:.4f} V"
+            for c, v in simulated.items() if c in committed and abs(committed[c] - v) > tol]
+    return out
+
+
+@pytest.fixture(scope="module")
+def simulated():
+    return bias.vref_table(tag="test_vref_table")
+
+
+def test_table_is_what_vref_gen_delivers(simulated):
+    assert set(simulated) == set(K.conditions())
+    assert diffs(K.load_table(), simulated) == []
+
+
+def test_table_damage_detected():
+    """A divider mistake (RB 5x shorter) moves VREF: the table no longer matches."""
+    bad = bias.vref_table(["tt_025C_1v80"], gen={"rb_l": 12}, tag="test_vref_damaged")
+    assert diffs(K.load_table(), bad)
+
+
+def test_fingerprint_current():
+    data = yaml.safe_load(K.TABLE.read_text())
+    assert data["generator"]["fingerprint"] == bias.fingerprint(), "run `fractionswing vref --gen`"
+    assert data["generator"]["params"] == bias.GEN
+    assert bias.fingerprint({"ra_l": 301}) != bias.fingerprint()
+
+
+def test_every_corner_has_its_vref():
+    for c in K.conditions():
+        v = K.vref(c)
+        vdd = K.parse(c)["vdd"]
+        assert vdd / 2 < v < vdd, (c, v)
+
+
+def test_flows_read_the_one_vref():
+    from fractionswing.flows import char
+    from fractionswing.flows import sim as fsim
+    for c in K.CORNERS:
+        assert char.CORNERS[c] == K.parse(c)
+        assert fsim.CORNERS[c] == tuple(K.parse(c)[k] for k in ("process", "temp", "vdd"))
+    for p in sim.CORNERS:
+        assert sim.op_vref(p) == K.vref(K.DESIGN_POINTS[p])
+
+
+# a VREF typed as a number (vref = 1.6, "vref": 1.50, vref: {tt: 1.60})
+TYPED = re.compile(r"vref\w*['\"]?\s*[:=]\s*[{(\[]?\s*(\w+\s*:\s*)?\d\.\d", re.I)
+
+
+def typed_vrefs(folder: Path) -> list[str]:
+    return [f"{p.relative_to(folder)}:{i}" for p in sorted(folder.rglob("*"))
+            if p.suffix in (".py", ".yaml") and p.name != "vref.yaml"
+            for i, line in enumerate(p.read_text().splitlines(), 1) if TYPED.search(line)]
+
+
+def test_no_vref_typed_anywhere_else():
+    assert typed_vrefs(SRC) == []
+    assert "vref" not in yaml.safe_load((SRC / "cells" / "sizes.yaml").read_text())
+
+
+def test_typed_vref_damage(tmp_path):
+    (tmp_path / "sizes.yaml").write_text("tree_n: {w: 1}\nvref:    {tt: 1.60, ss: 1.60}\n")
+    (tmp_path / "x.py").write_text("VREF = 1.5\n")
+    assert typed_vrefs(tmp_path) == ["sizes.yaml:2", "x.py:1"]
+
+
+@pytest.mark.parametrize("bad", ["tt_25C_1v80", "xx_025C_1v80", "tt_n040C_1v80", "tt_025C_180"])
+def test_bad_corner_name(bad):
+    with pytest.raises(FsError, match="bad corner name"):
+        K.vref(bad)
+
+
+def test_corner_without_vref(tmp_path):
+    with pytest.raises(FsError, match="no VREF for corner ss_125C_1v60"):
+        K.vref("ss_125C_1v60")
+    with pytest.raises(FsError, match="cannot read the VREF table"):
+        K.vref("tt_025C_1v80", path=tmp_path / "none.yaml")

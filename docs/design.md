@@ -12,7 +12,7 @@ numbers: extraction will add wire R and C. Benches are in `spice/`, the code tha
 | casc_n | nfet_01v8 | 0.59 x 1 | 0.30 | same delay as L 0.15 at equal current, 20 % faster than L 0.50, half the field of L 0.15 |
 | load_p | **pfet_01v8_hvt** | 0.80 x 2 | 0.15 | fastest load at equal static current; 5.5x less current than pfet_01v8 2x0.80 |
 | drv_n / drv_p | nfet / pfet_01v8 | 0.59 / 0.80 x 1 | 0.15 | level-shifter inverters |
-| vref | | | | 1.60 V in tt, ss and ff (what vref_gen delivers: 1.58-1.62 V over corners and -40..125 C) |
+| vref | | | | what vref_gen delivers at each corner: one table, `src/fractionswing/vref.yaml` (section 4a) |
 
 `w` is the width of one finger (layout limits: NMOS finger 0.59, PMOS 0.59..0.80, L 0.15..0.50).
 
@@ -133,6 +133,40 @@ diode-connected replica of the cascode (0.59/0.30) whose source sits on a divide
 MOS threshold). The replica runs at ~1 uA, close enough to its zero-temperature-coefficient point
 that VREF barely moves with temperature; a first version at 0.2 uA (R1 219 um) tracked Vtn
 (tt 1.61 / 1.57 / 1.52 V at -40 / 25 / 125 C) and fell to 1.50 V at ff/125 C, on the window edge.
+
+### 4a. One VREF per corner (`fractionswing vref --gen`, `src/fractionswing/corners.py`)
+
+Every flow (sim, char, Liberty, datasheets, the design benches, the VREF sweep's operating
+point) takes VREF from one table, `src/fractionswing/vref.yaml`: vref_gen's DC output, unloaded,
+simulated at each condition's process, VDD and temperature. `tests/test_vref.py` re-simulates it
+(0.2 mV) and fails if anything else in `src/` types a VREF value. Sign-off corners and the
+design points the schematic benches run at (1.8 V, 25 C):
+
+| condition | VREF (V) | VREF - VDD/2 (V) |
+|---|---|---|
+| tt_025C_1v80 | 1.6038 | 0.704 |
+| ss_100C_1v60 | 1.4396 | 0.640 |
+| ff_n40C_1v95 | 1.7274 | 0.752 |
+| ss_025C_1v80 (design point) | 1.6110 | 0.711 |
+| ff_025C_1v80 (design point) | 1.5968 | 0.697 |
+
+Until this table, the ss Liberty used 1.50 V (VDD/2 rule), `fractionswing sim` 1.60 V and ff
+1.675 V: the generator follows VDD with a slope of about 0.8 (its divider), not 0.5.
+
+**Idle power per load stage at the sign-off corners** (`bias.idle()`: one dsl_buf_x1 load
+stage driven by ls_c2d_x1 into dsl_term, DC, mean of both input states, VDD*I(VPWR) +
+VREF*I(VREF); schematic) against the Liberty's extracted dsl_term leakage:
+
+| corner | schematic (nW) | Liberty dsl_term (nW) | ratio |
+|---|---|---|---|
+| tt_025C_1v80 | 93.7 | 102.9 | 1.10 |
+| ss_100C_1v60 | 44.4 | 44.8 | 1.01 |
+| ff_n40C_1v95 | 890.5 | 506.5 | 0.57 |
+
+The idle level is sub-threshold, so small model differences move it: at ff/-40 C the schematic's
+one nf=2 load (w 1.6) draws 1.24x the two nf=1 fingers that Magic extracts, at Vsg 0.7 V. Note the
+law I = k (VDD - Vref + Vtn + Vtp)^2 at work: the ss corner at VREF 1.44 V draws 2.5x what it drew
+at 1.50 V. `tests/test_liberty.py` bounds every receiver's leakage by these figures.
 
 **vref_sw** (`xschem/vref_sw.sch`): SLEEP=1 opens a pass gate (pfet + nfet) between the generator
 and the cells' VREF and clamps VREF to VGND with an nfet.

@@ -18,8 +18,8 @@ A load stage alone: terminates (receives) a DSL pair. No outputs, no arcs; it is
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 7.32 | 7.40 | 7.21 |
-| A_N | input | DSL | 7.31 | 7.39 | 7.20 |
+| A | input | DSL | 7.32 | 7.44 | 7.19 |
+| A_N | input | DSL | 7.31 | 7.43 | 7.18 |
 | VREF | bias | cascode gates | - | - | - |
 | VPWR, VGND, VPB, VNB | power | rails, wells | - | - | - |
 
@@ -27,19 +27,19 @@ Input capacitance: AC at 100 MHz, mean of both logic states of the pair (inputs 
 
 ## Swing
 
-DSL pairs: stated in `src/fractionswing/design/swing.yaml`: `{dsl_buf_x1: {A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284],
-      low: [0.0, 0.12]}, X: {high: [0.843, 1.0], low: [0.0, 0.058]}, X_N: {high: [
-        0.843, 1.282], low: [0.0, 0.058]}}, dsl_term: {A: {high: [0.832, 1.036], low: [
-        0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [0.0, 0.12]}}, dsl_xor2_x1: {
-    A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [
-        0.0, 0.12]}, B: {high: [0.832, 1.036], low: [0.0, 0.12]}, B_N: {high: [0.831,
-        1.284], low: [0.0, 0.12]}, X: {high: [0.832, 0.987], low: [0.0, 0.12]}, X_N: {
-      high: [0.831, 1.243], low: [0.001, 0.12]}}, ls_c2d_x1: {X: {high: [0.844, 1.002],
-      low: [0.0, 0.057]}, X_N: {high: [0.843, 1.284], low: [0.0, 0.057]}}, ls_d2c_x1: {
-    A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [
-        0.0, 0.12]}, X: {high: [1.799, 1.8], low: [0.0, 0.001]}}}`
+DSL pairs: stated in `src/fractionswing/design/swing.yaml`: `{dsl_buf_x1: {A: {high: [0.751, 1.033], low: [0.0, 0.121]}, A_N: {high: [0.752, 1.287],
+      low: [0.0, 0.121]}, X: {high: [0.772, 1.005], low: [0.0, 0.058]}, X_N: {high: [
+        0.771, 1.286], low: [0.0, 0.058]}}, dsl_term: {A: {high: [0.751, 1.033], low: [
+        0.0, 0.121]}, A_N: {high: [0.752, 1.287], low: [0.0, 0.121]}}, dsl_xor2_x1: {
+    A: {high: [0.751, 1.033], low: [0.0, 0.121]}, A_N: {high: [0.752, 1.287], low: [
+        0.0, 0.121]}, B: {high: [0.751, 1.033], low: [0.0, 0.121]}, B_N: {high: [
+        0.752, 1.287], low: [0.0, 0.121]}, X: {high: [0.751, 0.996], low: [0.0, 0.121]},
+    X_N: {high: [0.752, 1.246], low: [0.001, 0.121]}}, ls_c2d_x1: {X: {high: [0.775,
+        1.006], low: [0.0, 0.058]}, X_N: {high: [0.774, 1.287], low: [0.0, 0.058]}},
+  ls_d2c_x1: {A: {high: [0.751, 1.033], low: [0.0, 0.121]}, A_N: {high: [0.752, 1.287],
+      low: [0.0, 0.121]}, X: {high: [1.599, 1.95], low: [0.0, 0.001]}}}`
 
-VREF per corner: tt_025C_1v80: 1.600 V (sizes.yaml vref[tt] (at 1.8 V), VREF = VDD/2 + Vtn); ss_100C_1v60: 1.500 V (sizes.yaml vref[ss] (at 1.8 V) -0.20/2, VREF = VDD/2 + Vtn); ff_n40C_1v95: 1.675 V (sizes.yaml vref[ff] (at 1.8 V) +0.15/2, VREF = VDD/2 + Vtn)
+VREF per corner: tt_025C_1v80: 1.604 V (vref_gen at tt_025C_1v80, DC (vref.yaml)); ss_100C_1v60: 1.440 V (vref_gen at ss_100C_1v60, DC (vref.yaml)); ff_n40C_1v95: 1.727 V (vref_gen at ff_n40C_1v95, DC (vref.yaml))
 
 ## Static current
 
@@ -47,9 +47,9 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A | 0.060 | 0.000 | 0.109 | - |
-| tt_025C_1v80 | A | 0.060 | 0.000 | 0.109 | - |
-| ss_100C_1v60 | !A | 0.011 | 0.000 | 0.017 | - |
-| ss_100C_1v60 | A | 0.011 | 0.000 | 0.017 | - |
-| ff_n40C_1v95 | !A | 0.589 | 0.000 | 1.148 | - |
-| ff_n40C_1v95 | A | 0.589 | 0.000 | 1.148 | - |
+| tt_025C_1v80 | !A | 0.057 | 0.000 | 0.103 | - |
+| tt_025C_1v80 | A | 0.057 | 0.000 | 0.103 | - |
+| ss_100C_1v60 | !A | 0.027 | 0.000 | 0.044 | - |
+| ss_100C_1v60 | A | 0.027 | 0.000 | 0.044 | - |
+| ff_n40C_1v95 | !A | 0.260 | 0.000 | 0.507 | - |
+| ff_n40C_1v95 | A | 0.260 | 0.000 | 0.506 | - |

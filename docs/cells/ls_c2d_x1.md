@@ -29,19 +29,19 @@ Input capacitance: AC at 100 MHz, mean of both logic states of the pair (inputs 
 
 ## Swing
 
-DSL pairs: stated in `src/fractionswing/design/swing.yaml`: `{dsl_buf_x1: {A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284],
-      low: [0.0, 0.12]}, X: {high: [0.843, 1.0], low: [0.0, 0.058]}, X_N: {high: [
-        0.843, 1.282], low: [0.0, 0.058]}}, dsl_term: {A: {high: [0.832, 1.036], low: [
-        0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [0.0, 0.12]}}, dsl_xor2_x1: {
-    A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [
-        0.0, 0.12]}, B: {high: [0.832, 1.036], low: [0.0, 0.12]}, B_N: {high: [0.831,
-        1.284], low: [0.0, 0.12]}, X: {high: [0.832, 0.987], low: [0.0, 0.12]}, X_N: {
-      high: [0.831, 1.243], low: [0.001, 0.12]}}, ls_c2d_x1: {X: {high: [0.844, 1.002],
-      low: [0.0, 0.057]}, X_N: {high: [0.843, 1.284], low: [0.0, 0.057]}}, ls_d2c_x1: {
-    A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [
-        0.0, 0.12]}, X: {high: [1.799, 1.8], low: [0.0, 0.001]}}}`
+DSL pairs: stated in `src/fractionswing/design/swing.yaml`: `{dsl_buf_x1: {A: {high: [0.751, 1.033], low: [0.0, 0.121]}, A_N: {high: [0.752, 1.287],
+      low: [0.0, 0.121]}, X: {high: [0.772, 1.005], low: [0.0, 0.058]}, X_N: {high: [
+        0.771, 1.286], low: [0.0, 0.058]}}, dsl_term: {A: {high: [0.751, 1.033], low: [
+        0.0, 0.121]}, A_N: {high: [0.752, 1.287], low: [0.0, 0.121]}}, dsl_xor2_x1: {
+    A: {high: [0.751, 1.033], low: [0.0, 0.121]}, A_N: {high: [0.752, 1.287], low: [
+        0.0, 0.121]}, B: {high: [0.751, 1.033], low: [0.0, 0.121]}, B_N: {high: [
+        0.752, 1.287], low: [0.0, 0.121]}, X: {high: [0.751, 0.996], low: [0.0, 0.121]},
+    X_N: {high: [0.752, 1.246], low: [0.001, 0.121]}}, ls_c2d_x1: {X: {high: [0.775,
+        1.006], low: [0.0, 0.058]}, X_N: {high: [0.774, 1.287], low: [0.0, 0.058]}},
+  ls_d2c_x1: {A: {high: [0.751, 1.033], low: [0.0, 0.121]}, A_N: {high: [0.752, 1.287],
+      low: [0.0, 0.121]}, X: {high: [1.599, 1.95], low: [0.0, 0.001]}}}`
 
-VREF per corner: tt_025C_1v80: 1.600 V (sizes.yaml vref[tt] (at 1.8 V), VREF = VDD/2 + Vtn); ss_100C_1v60: 1.500 V (sizes.yaml vref[ss] (at 1.8 V) -0.20/2, VREF = VDD/2 + Vtn); ff_n40C_1v95: 1.675 V (sizes.yaml vref[ff] (at 1.8 V) +0.15/2, VREF = VDD/2 + Vtn)
+VREF per corner: tt_025C_1v80: 1.604 V (vref_gen at tt_025C_1v80, DC (vref.yaml)); ss_100C_1v60: 1.440 V (vref_gen at ss_100C_1v60, DC (vref.yaml)); ff_n40C_1v95: 1.727 V (vref_gen at ff_n40C_1v95, DC (vref.yaml))
 
 ## Delay and energy
 
@@ -49,9 +49,9 @@ At input transition 0.1 ns and load 5 fF of wire per leg on top of one receiving
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 135.8 | 149.4 | 231.2 | 215.6 | -0.52 | 10.88 |
-| A -> X (+) | - | ss_100C_1v60 | 207.7 | 221.0 | 348.1 | 332.8 | -0.22 | 8.71 |
-| A -> X (+) | - | ff_n40C_1v95 | 93.8 | 107.7 | 159.3 | 142.6 | -0.78 | 12.85 |
+| A -> X (+) | - | tt_025C_1v80 | 136.2 | 149.9 | 230.1 | 214.8 | -0.52 | 10.88 |
+| A -> X (+) | - | ss_100C_1v60 | 199.2 | 208.7 | 378.2 | 358.9 | -0.23 | 8.70 |
+| A -> X (+) | - | ff_n40C_1v95 | 97.3 | 112.9 | 151.8 | 137.7 | -0.77 | 12.86 |
 
 ## Static current
 

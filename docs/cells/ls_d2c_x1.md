@@ -18,8 +18,8 @@ DSL to CMOS level shifter: one load stage, then a CMOS inverter gives a full-swi
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 7.34 | 7.42 | 7.22 |
-| A_N | input | DSL | 8.65 | 8.72 | 8.54 |
+| A | input | DSL | 7.33 | 7.46 | 7.21 |
+| A_N | input | DSL | 8.65 | 8.77 | 8.52 |
 | X | output | CMOS | - | - | - |
 | VREF | bias | cascode gates | - | - | - |
 | VPWR, VGND, VPB, VNB | power | rails, wells | - | - | - |
@@ -28,19 +28,19 @@ Input capacitance: AC at 100 MHz, mean of both logic states of the pair (inputs 
 
 ## Swing
 
-DSL pairs: stated in `src/fractionswing/design/swing.yaml`: `{dsl_buf_x1: {A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284],
-      low: [0.0, 0.12]}, X: {high: [0.843, 1.0], low: [0.0, 0.058]}, X_N: {high: [
-        0.843, 1.282], low: [0.0, 0.058]}}, dsl_term: {A: {high: [0.832, 1.036], low: [
-        0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [0.0, 0.12]}}, dsl_xor2_x1: {
-    A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [
-        0.0, 0.12]}, B: {high: [0.832, 1.036], low: [0.0, 0.12]}, B_N: {high: [0.831,
-        1.284], low: [0.0, 0.12]}, X: {high: [0.832, 0.987], low: [0.0, 0.12]}, X_N: {
-      high: [0.831, 1.243], low: [0.001, 0.12]}}, ls_c2d_x1: {X: {high: [0.844, 1.002],
-      low: [0.0, 0.057]}, X_N: {high: [0.843, 1.284], low: [0.0, 0.057]}}, ls_d2c_x1: {
-    A: {high: [0.832, 1.036], low: [0.0, 0.12]}, A_N: {high: [0.831, 1.284], low: [
-        0.0, 0.12]}, X: {high: [1.799, 1.8], low: [0.0, 0.001]}}}`
+DSL pairs: stated in `src/fractionswing/design/swing.yaml`: `{dsl_buf_x1: {A: {high: [0.751, 1.033], low: [0.0, 0.121]}, A_N: {high: [0.752, 1.287],
+      low: [0.0, 0.121]}, X: {high: [0.772, 1.005], low: [0.0, 0.058]}, X_N: {high: [
+        0.771, 1.286], low: [0.0, 0.058]}}, dsl_term: {A: {high: [0.751, 1.033], low: [
+        0.0, 0.121]}, A_N: {high: [0.752, 1.287], low: [0.0, 0.121]}}, dsl_xor2_x1: {
+    A: {high: [0.751, 1.033], low: [0.0, 0.121]}, A_N: {high: [0.752, 1.287], low: [
+        0.0, 0.121]}, B: {high: [0.751, 1.033], low: [0.0, 0.121]}, B_N: {high: [
+        0.752, 1.287], low: [0.0, 0.121]}, X: {high: [0.751, 0.996], low: [0.0, 0.121]},
+    X_N: {high: [0.752, 1.246], low: [0.001, 0.121]}}, ls_c2d_x1: {X: {high: [0.775,
+        1.006], low: [0.0, 0.058]}, X_N: {high: [0.774, 1.287], low: [0.0, 0.058]}},
+  ls_d2c_x1: {A: {high: [0.751, 1.033], low: [0.0, 0.121]}, A_N: {high: [0.752, 1.287],
+      low: [0.0, 0.121]}, X: {high: [1.599, 1.95], low: [0.0, 0.001]}}}`
 
-VREF per corner: tt_025C_1v80: 1.600 V (sizes.yaml vref[tt] (at 1.8 V), VREF = VDD/2 + Vtn); ss_100C_1v60: 1.500 V (sizes.yaml vref[ss] (at 1.8 V) -0.20/2, VREF = VDD/2 + Vtn); ff_n40C_1v95: 1.675 V (sizes.yaml vref[ff] (at 1.8 V) +0.15/2, VREF = VDD/2 + Vtn)
+VREF per corner: tt_025C_1v80: 1.604 V (vref_gen at tt_025C_1v80, DC (vref.yaml)); ss_100C_1v60: 1.440 V (vref_gen at ss_100C_1v60, DC (vref.yaml)); ff_n40C_1v95: 1.727 V (vref_gen at ff_n40C_1v95, DC (vref.yaml))
 
 ## Delay and energy
 
@@ -48,9 +48,9 @@ At input transition 0.1 ns and load 5 fF (bilinear in the Liberty tables). DSL p
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 160.8 | 85.8 | 86.8 | 42.6 | 22.46 | 19.05 |
-| A -> X (+) | - | ss_100C_1v60 | 206.9 | 129.8 | 113.8 | 62.0 | 16.18 | 13.09 |
-| A -> X (+) | - | ff_n40C_1v95 | 134.6 | 59.1 | 72.9 | 33.1 | 28.84 | 25.82 |
+| A -> X (+) | - | tt_025C_1v80 | 160.2 | 85.9 | 86.7 | 42.6 | 22.49 | 19.05 |
+| A -> X (+) | - | ss_100C_1v60 | 219.4 | 128.3 | 116.2 | 62.1 | 16.07 | 13.27 |
+| A -> X (+) | - | ff_n40C_1v95 | 128.2 | 61.3 | 71.7 | 33.0 | 30.11 | 26.64 |
 
 ## Static current
 
@@ -58,9 +58,9 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A | 0.061 | 0.000 | 0.109 | 4.87 |
-| tt_025C_1v80 | A | 0.060 | 0.000 | 0.109 | 4.87 |
-| ss_100C_1v60 | !A | 0.012 | 0.000 | 0.019 | 1.69 |
-| ss_100C_1v60 | A | 0.011 | 0.000 | 0.017 | 1.69 |
-| ff_n40C_1v95 | !A | 0.589 | 0.000 | 1.148 | 15.60 |
-| ff_n40C_1v95 | A | 0.589 | 0.000 | 1.148 | 15.60 |
+| tt_025C_1v80 | !A | 0.057 | 0.000 | 0.103 | 4.69 |
+| tt_025C_1v80 | A | 0.057 | 0.000 | 0.103 | 4.69 |
+| ss_100C_1v60 | !A | 0.029 | 0.000 | 0.046 | 2.98 |
+| ss_100C_1v60 | A | 0.027 | 0.000 | 0.044 | 2.98 |
+| ff_n40C_1v95 | !A | 0.260 | 0.000 | 0.507 | 10.23 |
+| ff_n40C_1v95 | A | 0.260 | 0.000 | 0.506 | 10.23 |
