@@ -6,7 +6,7 @@ STAMP   := $(VENV)/.installed
 JOBS    ?= $(shell nproc)
 TOOLS   := magic netgen klayout ngspice xschem openroad
 
-.PHONY: cells test tools bench drc block clean
+.PHONY: cells test tools bench drc block clean unmet release
 
 $(STAMP): requirements.txt pyproject.toml
 	@command -v $(PY) >/dev/null || { echo "error: $(PY) not found (need Python 3.11)"; exit 1; }
@@ -34,6 +34,14 @@ test: cells
 
 bench: cells
 	@for b in bench/bench_*.py; do echo "== $$b"; $(BIN)/python $$b || exit 1; done
+
+unmet: $(STAMP)
+	@$(BIN)/fractionswing unmet
+
+# cuts nothing yet: it only refuses while docs/unmet.md holds a row
+release: $(STAMP)
+	$(BIN)/fractionswing unmet --release
+	@echo "release: no unmet figure (nothing is tagged yet)"
 
 clean:
 	rm -rf build

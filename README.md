@@ -36,11 +36,21 @@ Library views and flows:
     fractionswing liberty --corner tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 -o lib   # all three
     fractionswing datasheet                            # docs/cells/<cell>.md
     fractionswing vref --sweep [--corner tt,ss,ff]     # VREF window and static-current law
+    fractionswing vref --gen                           # re-simulate vref_gen: src/fractionswing/vref.yaml
+    fractionswing unmet                                # the unmet list (docs/unmet.md)
     fractionswing cells [-j N]                         # all cells, progress per cell
     make block                                         # the routed demonstrator block/slice
     make bench                                         # timings (bench/*.py print figures)
+    make release                                       # refuses while docs/unmet.md holds a row
 
 Corners are the kit's: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (tt, ss, ff for short).
+VREF at each corner is one fact, in one place: what the library's VREF generator (vref_gen)
+delivers at that corner's process, VDD and temperature, simulated into
+`src/fractionswing/vref.yaml` and read through `src/fractionswing/corners.py` by every flow
+(tt 1.604 V, ss 1.440 V, ff 1.727 V).
+
+Targets the library states and does not yet meet are listed in `docs/unmet.md`; CI prints
+that list at the end of every run. No test is skipped: a missing tool fails.
 An unknown cell or corner, or a missing tool, stops with a one-line error and exit 2.
 
 ## Cells

@@ -1,0 +1,26 @@
+# Unmet figures
+
+The one list of every figure the library states as a target and does not yet meet.
+`.ci/run` prints it at the end of every run; `make release` refuses while it holds a row.
+A row leaves this list only when the figure is measured as met (say where in the issue
+note). Add a row whenever a target is stated and not met; never drop a target instead.
+
+| figure | target | measured | where measured | issue |
+|---|---|---|---|---|
+| dsl_xor2_x1 area | <= 26 um^2 | 52.6 um^2 | lef/dsl_xor2_x1.lef | 10 |
+| dsl_buf_x1 area | <= 13 um^2 | 27.5 um^2 | lef/dsl_buf_x1.lef | 10 |
+| xor2 worst delay vs sky130_fd_sc_hd__xor2_1 (tt, 5 fF/leg, extracted) | <= 0.45x | 0.61x | issue 10 table (design/compare.py bench) | 10 |
+| buf worst delay vs sky130_fd_sc_hd__buf_1 (tt, 5 fF/leg, extracted) | <= 0.6x | 0.79x | issue 10 table | 10 |
+| buf worst delay vs buf_1 with no wire | <= 1.0x | 1.07x | issue 10 table | 10 |
+| extraction penalty, xor2 worst delay extracted / schematic | <= 1.35 | 1.83 | issue 10 table | 10 |
+| xor2 energy/op, both inputs toggling at 1 GHz, vs xor2_1 | <= 1.5x | 3.7x | issue 10 table | 10 |
+| xor2 static current 5 ns after an edge | <= 3 uA | 7.5-9.9 uA | issue 10 table | 10 |
+| STA delay on a DSL path vs SPICE (tt, buf-buf-xor2-term) | pessimism within the Liberty's stated accuracy | +25..+67 % | issue 13 table | 13 |
+| xor2 A->X fall from an idle pair vs its Liberty entry | within stated accuracy | 163 vs 140 ps (-17 %, optimistic) | issue 13 | 13 |
+| arcs timed from both legs (ls_d2c_x1 A_N) | every leg | A only | lib/*/fractionswing__*.lib | 13 |
+| Liberty-based power on a toggling DSL path vs SPICE (100 MHz, 1 GHz) | within 20 % | not measured | issue 13 | 13 |
+| Liberty corners | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95, 125 C corners | first three only | lib/ | 13 |
+| cells checked over sf/fs, -40..125 C, VDD +-10 %, VREF +-5 %, 200 MC samples | every point passes | not run (tt/ss/ff at their own temperature only) | issue 14 | 14 |
+| first-release cell count | 22 cells | 5 (dsl_buf_x1, dsl_xor2_x1, dsl_term, ls_c2d_x1, ls_d2c_x1) | src/fractionswing/cells/registry.py | 11, 12 |
+| vref_gen laid out and signed off; VREF over corners and 200 MC samples within every cell's window | done | schematic only (spice/bias.spice) | issue 12 | 12 |
+| 4-bit carry-select adder block routed and signed off | done | only block/slice (7 cells) | issue 15 | 15 |
