@@ -410,9 +410,15 @@ def parse_rows(out: str) -> list[dict]:
     return pr(out)
 
 
-def build_session(corner: str, cells, points, workdir: Path) -> tuple[Path, dict]:
+def build_session(corner: str, cells, points, workdir: Path,
+                  vref: float | None = None) -> tuple[Path, dict]:
+    """vref: simulate at this VREF instead of vref_for(corner) (a spot re-simulation
+    of committed data uses the VREF that data records)."""
     cc = check_corner(corner)
-    vref, vsrc = vref_for(corner)
+    if vref is None:
+        vref, vsrc = vref_for(corner)
+    else:
+        vref, vsrc = float(vref), "given by the caller"
     nets = netlists(cells)
     inc = "\n".join(f".include {p}" for p in nets.values())
     d1, meta = deck_static(cells, cc, vref)
@@ -521,9 +527,9 @@ def collect(out: str, info: dict) -> dict:
 
 
 def run(corners, cells=None, slews=None, wires=None, cloads=None, workroot: Path | None = None,
-        log=None) -> dict[str, dict]:
+        log=None, vref: dict | None = None) -> dict[str, dict]:
     """Characterize `cells` at `corners` (one ngspice session per corner, in parallel).
-    Returns {corner: result dict}."""
+    vref: {corner: V} to simulate at (default vref_for(corner)). Returns {corner: result dict}."""
     cells = check_cells(cells)
     for c in corners:
         check_corner(c)
@@ -535,7 +541,7 @@ def run(corners, cells=None, slews=None, wires=None, cloads=None, workroot: Path
     log = log or (lambda s: print(s, file=sys.stderr, flush=True))
     jobs = []
     for c in corners:
-        f, info = build_session(c, cells, points, workroot / c)
+        f, info = build_session(c, cells, points, workroot / c, (vref or {}).get(c))
         info["index"] = {"slew": list(slews), "wire": list(wires), "cload": list(cloads)}
         log(f"char: {c}: {len(cells)} cell(s), {len(info['benches'])} timing bench(es) x "
             f"{len(points)} point(s), VREF {info['vref']} V ({info['vref_source']})")
