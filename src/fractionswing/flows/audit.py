@@ -154,7 +154,13 @@ def main(cells: list[str]) -> int:
             print(n)
         bad += len(probs)
     print(f"audit: {len(cells)} cell(s), {bad} node(s) with a single contact or none")
-    return 1 if bad else 0
+    from . import rails
+    rb = [e for c in cells for e in rails.check(c)]
+    for e in rb:
+        print(e)
+    print(f"audit: {len(rb)} rail problem(s) (VPWR/VGND met1, VREF met2 on drawn metal, "
+          f"R0 R0 MY R0 row; LEF rail ports)")
+    return 1 if bad or rb else 0
 
 
 if __name__ == "__main__":
