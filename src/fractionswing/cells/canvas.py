@@ -37,6 +37,7 @@ class Canvas:
     devices: list = field(default_factory=list)
     pads: dict = field(default_factory=dict)      # (half, k) -> net
     pislands: list = field(default_factory=list)  # PMOS islands (xa, xb, hvt)
+    sd: list = field(default_factory=list)        # source/drain strips (net, xc, y0, y1)
 
     @property
     def width(self):
@@ -122,6 +123,7 @@ class Canvas:
         strips = {}
         for i, k in enumerate(ks):
             xc = self.x(k)
+            self.sd.append((seq[2 * i], xc, dy0, dy1))
             for lb in licons:
                 self.rect("licon1", xc - 85, lb, xc + 85, lb + T.LICON)
             self.rect("li1", xc - 85, ly0, xc + 85, ly1)

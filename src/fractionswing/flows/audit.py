@@ -10,9 +10,14 @@ From each cell's GDS (flattened):
                 unless it runs from the left to the right cell edge: a feed-through
                 rail that joins its neighbours by abutment.
 A node with one contact is reported ("single"), a source/drain or gate with none
-("open"). One exception, stated rather than hidden: a source/drain region between
-two or more transistor channels with no contact is the inner node of a series
-stack, which by design has no contact; it is not reported.
+("open"). One exception, stated rather than hidden: the inner node of a series
+stack has by design no contact. A source/drain region with no contact is exempt
+only when the cell's netlist says so: the generator names the net it drew there
+(Canvas.sd) and the committed CDL of the hand-drawn schematic (cdl/<cell>.cdl) must
+show that net as a series-stack internal net held entirely by this region: no port,
+no gate, and as many source/drain finger sides as the region touches channels. A
+shared drain of two fingers (its net a gate or port elsewhere), or one piece of a
+stack node that continues elsewhere, must be contacted and is reported "open".
 """
 from __future__ import annotations
 
@@ -41,6 +46,8 @@ class Node:
     where: tuple               # (x, y) centre of the node's region bbox, um
     contacts: list = field(default_factory=list)   # contact polygons (gdstk)
     channels: int = 0          # source/drain only: transistor channels it abuts
+    net: str = ""              # source/drain only: the net the generator drew there
+    stack: bool = False        # source/drain only: the netlist's series-stack inner node
 
     @property
     def count(self) -> int:
@@ -51,14 +58,15 @@ class Node:
         if self.kind.startswith("floating"):
             return "open"
         if self.count == 0:
-            if self.kind == "source/drain" and self.channels >= 2:
-                return ""          # inner node of a series stack
+            if self.kind == "source/drain" and self.channels >= 2 and self.stack:
+                return ""          # inner node of a series stack, per the netlist
             return "open" if self.kind in ("source/drain", "gate") else ""
         return "single" if self.count == 1 else ""
 
     def __str__(self):
         return (f"{self.cell}: {self.problem} {self.kind} at "
-                f"({self.where[0]:.3f}, {self.where[1]:.3f}), {self.count} contact(s)")
+                f"({self.where[0]:.3f}, {self.where[1]:.3f}), {self.count} contact(s)"
+                + (f", net {self.net}" if self.net else ""))
 
 
 def _polys(cell: gdstk.Cell, name: str):
@@ -87,7 +95,55 @@ def _index(regions, points):
     return idx
 
 
-def nodes_of(cell: gdstk.Cell, name: str, width: float) -> list[Node]:
+def cdl_devices(path: Path) -> tuple[set, list]:
+    """(ports, [(d, g, s, fingers)]) of the one .subckt in a CDL file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise FsError(f"cannot read {path}: {e}") from None
+    text = text.replace("\n+", " ")
+    ports, devs = None, []
+    for ln in text.splitlines():
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            ports = set(t[2:])
+        elif t[0][0] in "xXmM" and ports is not None and len(t) >= 6:
+            kv = dict(x.split("=", 1) for x in t[5:] if "=" in x)
+            try:
+                n = int(float(kv.get("nf", 1))) * int(float(kv.get("m", 1)))
+            except ValueError:
+                raise FsError(f"{path}: bad nf/m in '{ln.strip()}'") from None
+            devs.append((t[1], t[2], t[3], n))
+    if ports is None:
+        raise FsError(f"{path}: no .subckt")
+    return ports, devs
+
+
+def stack_nets(path: Path) -> dict[str, int]:
+    """{net: source/drain finger sides} of the series-stack internal nets of a CDL:
+    nets on no port and no gate, with source/drain terminals only."""
+    ports, devs = cdl_devices(path)
+    gates = {g for _, g, _, _ in devs}
+    sides = defaultdict(int)
+    for d, _, s, n in devs:
+        sides[d] += n
+        sides[s] += n
+    return {net: k for net, k in sides.items() if net not in ports and net not in gates}
+
+
+def sd_names(cell: str) -> list[tuple]:
+    """The generator's source/drain strips of a registered cell: (net, x, y) in um."""
+    from ..cells import registry
+    return [(net, xc / 1000, (y0 + y1) / 2000) for net, xc, y0, y1 in registry.draw(cell).sd]
+
+
+def nodes_of(cell: gdstk.Cell, name: str, width: float, sd_nets=None,
+             stacks=None) -> list[Node]:
+    """sd_nets: [(net, x, y)] naming source/drain regions; stacks: {net: finger
+    sides} of series-stack internal nets (stack_nets). Without them no region is
+    exempt."""
     diff, poly = _polys(cell, "diff"), _polys(cell, "poly")
     sd = gdstk.boolean(diff, poly, "not", precision=PREC) if diff else []
     channels = gdstk.boolean(diff, poly, "and", precision=PREC) if diff and poly else []
@@ -100,8 +156,12 @@ def nodes_of(cell: gdstk.Cell, name: str, width: float) -> list[Node]:
     for i, r in enumerate(sd):
         grown = gdstk.offset(r, TOUCH, precision=PREC)
         n_ch = sum(1 for ch in channels if gdstk.boolean(grown, ch, "and", precision=PREC))
+        nets = sorted({n for n, x, y in sd_nets or [] if r.contain((x, y))})
+        net = "/".join(nets)
+        stack = len(nets) == 1 and (stacks or {}).get(net) == n_ch
         nodes.append(Node(name, "source/drain", _centre(r),
-                          [licons[j] for j, k in enumerate(in_sd) if k == i], n_ch))
+                          [licons[j] for j, k in enumerate(in_sd) if k == i], n_ch,
+                          net, stack))
     for i, r in enumerate(gates):
         nodes.append(Node(name, "gate", _centre(r),
                           [licons[j] for j, k in enumerate(in_gate)
@@ -138,10 +198,18 @@ def nodes_of(cell: gdstk.Cell, name: str, width: float) -> list[Node]:
     return nodes
 
 
-def audit_gds(gds: Path, name: str) -> list[Node]:
-    """Every node of the cell (problems are those with a non-empty .problem)."""
+def audit_gds(gds: Path, name: str, cell: str | None = None, cdl: Path | None = None) -> list[Node]:
+    """Every node of the cell (problems are those with a non-empty .problem). `cell`:
+    the registered cell the layout is (default `name`; a copy under another name
+    without it gets no series-stack exemption); cdl: its netlist (cdl/<cell>.cdl)."""
+    from ..cells import registry
     ld = arrays.load_cell(gds, name)
-    return nodes_of(ld.top, name, ld.width)
+    cell = cell or name
+    if cell not in registry.names():
+        return nodes_of(ld.top, name, ld.width)
+    from .cdl import CDL_DIR
+    return nodes_of(ld.top, name, ld.width, sd_names(cell),
+                    stack_nets(cdl or CDL_DIR / f"{cell}.cdl"))
 
 
 def main(cells: list[str]) -> int:
