@@ -227,16 +227,34 @@ def internal_nodes(nl: Netlist, leg: str) -> str:
 
 # ---------------------------------------------------------------- Icarus
 
+def icarus(tb: str, model: Path, cell: str, workdir: Path | None = None) -> str:
+    """Standard output of the testbench text `tb` run by Icarus with the Verilog model."""
+    model = Path(model)
+    if not model.is_file():
+        raise FsError(f"Verilog model of {cell} not found: {model}")
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise FsError(f"{tool} not found on PATH")
+    with tempfile.TemporaryDirectory(dir=workdir) as td:
+        tbf = Path(td) / "tb.v"
+        tbf.write_text(tb)
+        exe = Path(td) / "tb.vvp"
+        r = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tbf), str(model)],
+                           capture_output=True, text=True)
+        if r.returncode:
+            raise FsError(f"iverilog failed on {model}: "
+                          f"{(r.stderr or r.stdout).strip().splitlines()[0:1]}")
+        r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
+        if r.returncode:
+            raise FsError(f"vvp failed on {model}: {r.stderr.strip()[:200]}")
+    return r.stdout
+
+
 def expected(cell: str, vectors, verilog: Path | None = None, workdir: Path | None = None):
     """Outputs of verilog/<cell>.v on the vectors, from Icarus: list of {out: 0/1}.
     Each DSL output pair must also be complementary in the model."""
     io = cell_io(cell)
     v = Path(verilog or VERILOG / f"{cell}.v")
-    if not v.is_file():
-        raise FsError(f"Verilog model of {cell} not found: {v}")
-    for tool in ("iverilog", "vvp"):
-        if not shutil.which(tool):
-            raise FsError(f"{tool} not found on PATH")
     conns = []
     for p in io.inputs:
         conns.append(f".{p}({p})")
@@ -258,18 +276,8 @@ def expected(cell: str, vectors, verilog: Path | None = None, workdir: Path | No
           + (f"  wire {', '.join(outs)};\n" if outs else "")
           + f"  {cell} dut ({', '.join(conns)});\n"
           f"  initial begin\n    " + "\n    ".join(body) + "\n    $finish;\n  end\nendmodule\n")
-    with tempfile.TemporaryDirectory(dir=workdir) as td:
-        tbf = Path(td) / "tb.v"
-        tbf.write_text(tb)
-        exe = Path(td) / "tb.vvp"
-        r = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tbf), str(v)],
-                           capture_output=True, text=True)
-        if r.returncode:
-            raise FsError(f"iverilog failed on {v}: {(r.stderr or r.stdout).strip().splitlines()[0:1]}")
-        r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
-        if r.returncode:
-            raise FsError(f"vvp failed on {v}: {r.stderr.strip()[:200]}")
-    rows = [l.split()[1:] for l in r.stdout.splitlines() if l.startswith("@@")]
+    rows = [l.split()[1:] for l in icarus(tb, v, cell, workdir).splitlines()
+            if l.startswith("@@")]
     if len(rows) != len(vectors):
         raise FsError(f"Icarus gave {len(rows)} rows for {len(vectors)} vectors ({v})")
     res = []
