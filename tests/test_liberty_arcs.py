@@ -1,0 +1,164 @@
+"""The committed Liberty files against independent references (issue 16):
+
+  * every output `function` against the cell's Verilog model run by Icarus, over all
+    combinations of the cell's input pins;
+  * every arc's `timing_sense` derived from the function under its `when`;
+  * a spot point of EVERY arc (and every input cap and leakage value) re-simulated at
+    EVERY corner, one ngspice session per corner, the corners in parallel, at the
+    VREF the committed characterization data records; compared with the Liberty's
+    bilinear lookup within libcheck.ACCURACY.
+
+Damage tests plant the issue's faults in copies: X_N's function written as X's and
+regenerated; one arc's sense flipped in the tt data and regenerated; one (not the
+first) arc's delays halved in the tt data and regenerated; a Verilog model changed.
+"""
+from __future__ import annotations
+
+import copy
+import time
+from pathlib import Path
+
+import pytest
+
+from fractionswing.errors import FsError
+from fractionswing.flows import char, libcheck, liberty
+
+CORNERS = list(char.CORNERS)
+# off the table grid, between grid points (the grid is char.SLEWS x char.WIRE/CLOAD)
+SPOT_SLEW, SPOT_WIRE, SPOT_CLOAD = 0.13, 0.0065, 0.0065
+XOR = "dsl_xor2_x1"
+
+
+def committed(corner) -> str:
+    p = liberty.lib_path(corner)
+    if not p.is_file():
+        pytest.fail(f"{p} not committed")
+    return p.read_text()
+
+
+def data(corner) -> dict:
+    return char.load(liberty.data_path(corner))
+
+
+# ---------------------------------------------------------------- functions
+@pytest.mark.parametrize("corner", CORNERS)
+def test_functions_match_verilog(corner):
+    text = committed(corner)
+    cells = libcheck.cells(text)
+    assert sorted(cells) == sorted(char.CELLS)
+    assert sum(len(c.functions) for c in cells.values()) == 7      # X, X_N of four; X of d2c
+    errs = libcheck.function_errors(text)
+    assert not errs, "\n".join(errs)
+
+
+def test_damage_function_x_n_written_as_x(monkeypatch):
+    """The issue's fault: X_N of dsl_xor2_x1 given X's function, Liberty regenerated."""
+    spec = copy.deepcopy(char.CELLS[XOR])
+    spec["function"]["X_N"] = spec["function"]["X"]
+    monkeypatch.setitem(char.CELLS, XOR, spec)
+    text = liberty.render(data("tt_025C_1v80"))
+    assert text != committed("tt_025C_1v80")
+    errs = libcheck.function_errors(text)
+    assert any(e.startswith(f"{XOR}: X_N function") for e in errs), errs
+
+
+def test_damage_verilog_model(tmp_path):
+    """The other side: a Verilog model copy whose X_N follows X."""
+    vd = tmp_path / "verilog"
+    vd.mkdir()
+    for f in libcheck.VERILOG.glob("*.v"):
+        (vd / f.name).write_text(f.read_text())
+    v = vd / f"{XOR}.v"
+    t = v.read_text()
+    assert "assign X_N = ~X;" in t
+    v.write_text(t.replace("assign X_N = ~X;", "assign X_N = X;"))
+    errs = libcheck.function_errors(committed("tt_025C_1v80"), vd)
+    assert errs and all(e.startswith(f"{XOR}: X_N") for e in errs), errs
+
+
+def test_evaluate_liberty_syntax():
+    v = {"A": 1, "B": 0, "C": 1}
+    for expr, want in (("A B", 0), ("A*C", 1), ("A'", 0), ("!(A^B)", 0), ("B+C", 1),
+                       ("A&!B|B", 1), ("(A|B)&B", 0), ("A^C", 0), ("!A'", 1)):
+        assert libcheck.evaluate(expr, v) == want, expr
+    with pytest.raises(FsError, match="not an input pin"):
+        libcheck.evaluate("A&D", v)
+
+
+# ---------------------------------------------------------------- senses
+@pytest.mark.parametrize("corner", CORNERS)
+def test_timing_senses_follow_functions(corner):
+    text = committed(corner)
+    n = sum(len(c.arcs) for c in libcheck.cells(text).values())
+    assert n == 24, n          # buf 4, xor 16, c2d 2, d2c 2
+    errs = libcheck.sense_errors(text)
+    assert not errs, "\n".join(errs)
+
+
+def test_damage_flipped_sense():
+    """The issue's fault: one arc's sense flipped in the tt data, Liberty regenerated."""
+    d = data("tt_025C_1v80")
+    arc = d["cells"][XOR]["arcs"][2]
+    arc["sense"] = -arc["sense"]
+    errs = libcheck.sense_errors(liberty.render(d))
+    pin = arc["pin"]
+    assert errs and all(f"{XOR}: " in e and f"{pin}" in e for e in errs), errs
+    assert len(errs) == 4, errs        # the arc's four leg-to-leg timing groups
+
+
+# ---------------------------------------------------------------- spot re-simulation
+@pytest.fixture(scope="module")
+def spot(tmp_path_factory):
+    vref = {c: data(c)["vref"] for c in CORNERS}
+    t0 = time.monotonic()
+    try:
+        res = char.run(CORNERS, slews=[SPOT_SLEW], wires=[SPOT_WIRE], cloads=[SPOT_CLOAD],
+                       workroot=tmp_path_factory.mktemp("spot_all"), log=lambda s: None,
+                       vref=vref)
+    except FsError as e:
+        pytest.fail(f"spot re-simulation failed: {e}")
+    print(f"\nspot re-simulation, {len(CORNERS)} corners in parallel: "
+          f"{time.monotonic() - t0:.1f} s wall; per session "
+          + ", ".join(f"{c} {r['seconds']} s" for c, r in res.items()))
+    return res
+
+
+def test_spot_point_is_off_grid():
+    assert SPOT_SLEW not in char.SLEWS and SPOT_WIRE not in char.WIRE \
+        and SPOT_CLOAD not in char.CLOAD
+    assert min(char.SLEWS) < SPOT_SLEW < max(char.SLEWS)
+    assert min(char.WIRE) < SPOT_WIRE < max(char.WIRE)
+
+
+def _check(text, res):
+    return libcheck.spot_errors(text, res, SPOT_SLEW, SPOT_WIRE, SPOT_CLOAD)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_spot_every_arc_every_corner(spot, corner):
+    res = spot[corner]
+    assert res["vref"] == data(corner)["vref"]
+    assert sorted(res["cells"]) == sorted(char.CELLS)
+    errs, rows = _check(committed(corner), res)
+    timing = [r for r in rows if r["table"] != "static"]
+    assert len(timing) == 4 * 24, len(timing)     # four tables of every timing group
+    worst = max(timing, key=lambda r: abs(r["dev"]))
+    print(f"\n{corner}: worst timing deviation {worst['dev']:+.2%} "
+          f"({worst['cell']} {worst['arc']} {worst['table']}), worst static "
+          f"{max(abs(r['dev']) for r in rows if r['table'] == 'static'):.3%}")
+    assert not errs, "\n".join(errs)
+
+
+def test_damage_halved_delays_of_a_later_arc(spot):
+    """The issue's fault: one arc's delays halved in the tt data (not the first arc of
+    its cell), Liberty regenerated."""
+    d = data("tt_025C_1v80")
+    arc = d["cells"][XOR]["arcs"][3]
+    for k in ("delay_r", "delay_f"):
+        arc[k] = [[v / 2 for v in row] for row in arc[k]]
+    errs, _ = _check(liberty.render(d), spot["tt_025C_1v80"])
+    when = liberty._when(arc["side"])
+    hit = [e for e in errs if e.startswith(f"{XOR} {arc['pin']}") and f"when {when}" in e]
+    assert hit, errs
+    assert all(f"when {when}" in e for e in errs), errs
+
