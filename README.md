@@ -22,7 +22,7 @@ the venv; packages are pinned in `requirements.txt`.
 
     .venv/bin/fractionswing build dsl_xor2_x1    # GDS, .mag, PNG, CDL, LEF under build/
     .venv/bin/fractionswing drc dsl_xor2_x1      # Magic + KLayout, between kit taps and in arrays
-    .venv/bin/fractionswing audit dsl_xor2_x1    # nodes held by a single contact (want none)
+    .venv/bin/fractionswing audit dsl_xor2_x1    # nodes held by a single contact, rails (want none)
     .venv/bin/fractionswing lvs dsl_xor2_x1      # against the hand-drawn xschem/dsl_xor2_x1.sch
     .venv/bin/fractionswing pex dsl_xor2_x1      # R+C netlist build/pex/, C-only build/pexc/
     .venv/bin/fractionswing sim --corner tt,ss dsl_xor2_x1   # every input combination, extracted
@@ -82,6 +82,15 @@ numpy, pyyaml and matplotlib.
 - LVS (`flows/lvs.py`): Magic `ext2spice lvs` against the xschem netlist of the
   hand-drawn schematic, netgen with the kit's `sky130A_setup.tcl`; a pass is a unique
   match with no property errors.
+- Audit (`flows/audit.py`, `flows/rails.py`): contacts per node; an uncontacted
+  source/drain between channels passes only if `cdl/<cell>.cdl` makes its net a
+  series-stack inner net held wholly there. VPWR/VGND met1 and VREF met2 must join
+  the neighbour on DRAWN metal (a row of copies R0 R0 MY R0, pin shapes ignored),
+  every pin shape lies on drawn metal, and the LEF's rail ports span the cell.
+- Liberty cross-checks (`flows/libcheck.py`, tests/test_liberty_arcs.py): every
+  `function` against `verilog/<cell>.v` in Icarus over all input combinations, every
+  `timing_sense` derived from function and `when`, and a spot point of every arc (plus
+  caps and leakage) re-simulated at every corner at the data's VREF, within 10 %.
 - Simulation (`flows/sim.py`): one ngspice session per corner over R+C extracted
   netlists; DSL inputs come from an extracted ls_c2d_x1, outputs feed an extracted
   dsl_term plus wire; expected values come from Icarus running `verilog/<cell>.v`;
