@@ -387,7 +387,7 @@ def parse_rows(out: str) -> list[dict]:
 
 def build_session(corner: str, cells, points, workdir: Path,
                   vref: float | None = None) -> tuple[Path, dict]:
-    """vref: simulate at this VREF instead of vref_for(corner) (a spot re-simulation
+    """vref: simulate at this VREF instead of corners.vref(corner) (a spot re-simulation
     of committed data uses the VREF that data records)."""
     cc = check_corner(corner)
     if vref is None:
@@ -504,7 +504,7 @@ def collect(out: str, info: dict) -> dict:
 def run(corners, cells=None, slews=None, wires=None, cloads=None, workroot: Path | None = None,
         log=None, vref: dict | None = None) -> dict[str, dict]:
     """Characterize `cells` at `corners` (one ngspice session per corner, in parallel).
-    vref: {corner: V} to simulate at (default vref_for(corner)). Returns {corner: result dict}."""
+    vref: {corner: V} to simulate at (default corners.vref(corner)). Returns {corner: result dict}."""
     cells = check_cells(cells)
     for c in corners:
         check_corner(c)
