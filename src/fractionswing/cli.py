@@ -78,6 +78,19 @@ def sim(corner, cells):
 
 
 @cli.command()
+@click.option("--set", "set_name", default="full", show_default=True,
+              help="full (the issue-14 sweep) or ci (the reduced set)")
+@click.option("--report", default=None,
+              help="Markdown report (default build/margins/margins_<set>.md); PNG beside it")
+@click.option("-j", "--jobs", default=3, show_default=True, help="ngspice sessions at once")
+@click.argument("cells", nargs=-1)
+def margins(set_name, report, jobs, cells):
+    """Every cell over process, temperature, VDD, VREF and mismatch (issue 14)."""
+    from .flows import margins as m
+    sys.exit(m.main(list(cells), set_name, report, jobs))
+
+
+@cli.command()
 @click.option("--corner", required=True,
               help="tt_025C_1v80, ss_100C_1v60 or ff_n40C_1v95 (comma list with --outdir)")
 @click.option("--data", "data_file", default=None,

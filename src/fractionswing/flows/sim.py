@@ -311,14 +311,33 @@ def instance(name: str, nl: Netlist, conn: dict) -> str:
 
 
 class Deck:
+    """One ngspice session. `corner` is a sign-off corner or any kit-style condition
+    (sf_125C_1v98: process, temperature, VDD); VREF is vref.yaml's unless `vref` is
+    given; `lib` overrides the model section (e.g. tt_mm for mismatch). `runs` makes the
+    session run the bench several times: [(tag, control lines before that tran)], each
+    run's waveforms in its own file (`data_of(tag)`); default one run, waves.txt."""
+
     def __init__(self, corner: str, benches: list[Bench], driver: Netlist, load: Netlist,
-                 work: Path):
+                 work: Path, vref: float | None = None, lib: str | None = None,
+                 runs: list | None = None):
         self.corner, self.benches, self.work = corner, benches, work
-        self.proc, self.temp, self.vdd = CORNERS[corner]
-        self.vref, self.vref_src = K.vref(corner), K.source(corner)
+        c = K.parse(corner)
+        self.proc, self.temp, self.vdd = c["process"], c["temp"], c["vdd"]
+        if vref is None:
+            self.vref, self.vref_src = K.vref(corner), K.source(corner)
+        else:
+            self.vref, self.vref_src = float(vref), "given"
+        self.lib = lib or self.proc
+        self.runs = list(runs or [("", [])])
         self.driver, self.load = driver, load
         self.probes: list[str] = []
         self.meta: list[dict] = []
+
+    def data_of(self, tag: str = "") -> Path:
+        return self.work / (f"waves_{tag}.txt" if tag else "waves.txt")
+
+    def partial_of(self, tag: str = "") -> Path:
+        return self.work / f".{self.data_of(tag).name}.part"     # renamed once ngspice is done
 
     def probe(self, node: str) -> int:
         self.probes.append(node)
@@ -326,7 +345,7 @@ class Deck:
 
     def text(self) -> str:
         from ..design.sim import pdk_lib
-        L = [f"* fractionswing sim {self.corner}", f".lib {pdk_lib()} {self.proc}",
+        L = [f"* fractionswing sim {self.corner}", f".lib {pdk_lib()} {self.lib}",
              f".temp {self.temp}", ".option method=gear"]
         subs, seen = {}, set()
         for nl in [self.driver, self.load] + [b.nl for b in self.benches]:
@@ -372,13 +391,14 @@ class Deck:
             L.append(instance(f"X{n}_dut", b.nl, conn))
             self.meta.append(m)
         self.tstop = tstop
-        data = self.work / "waves.txt"
-        self.partial = self.work / ".waves.txt.part"      # renamed once ngspice is done
-        L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"tran {TSTEP:g} {tstop:g}",
-              f"wrdata {self.partial} " + " ".join(f"v({p})" for p in self.probes),
-              "echo @@ done", "quit", ".endc", ".end"]
-        self.data = data
+        self.data, self.partial = self.data_of(), self.partial_of()
+        L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+        for tag, pre in self.runs:
+            L += list(pre) + [f"tran {TSTEP:g} {tstop:g}",
+                              f"wrdata {self.partial_of(tag)} " + " ".join(f"v({p})" for p in self.probes)]
+            if len(self.runs) > 1:
+                L.append("destroy all")
+        L += ["echo @@ done", "quit", ".endc", ".end"]
         return "\n".join(L) + "\n"
 
 
@@ -429,8 +449,10 @@ class Result:
                 + ("  | " + "; ".join(fails) if fails else ""))
 
 
-def analyse(deck: Deck) -> list[Result]:
-    arr = np.loadtxt(deck.data, skiprows=1, ndmin=2)
+def analyse(deck: Deck, data: Path | None = None, label: str | None = None) -> list[Result]:
+    """Results of every bench of a deck, from its waveforms (`data`, default the deck's
+    one run); `label` names the condition in the results (default the corner)."""
+    arr = np.loadtxt(data or deck.data, skiprows=1, ndmin=2)
     t = arr[:, 0]
     vdd = deck.vdd
     out = []
@@ -438,7 +460,7 @@ def analyse(deck: Deck) -> list[Result]:
         b = m["bench"]
         io = cell_io(b.cell)
         bands, bsrc = bands_for(b.cell)
-        r = Result(b.label, b.cell, deck.corner, bands_src=bsrc)
+        r = Result(b.label, b.cell, label or deck.corner, bands_src=bsrc)
         samples = [i * PERIOD + SAMPLE for i in range(len(b.vectors))]
         at = lambda col, ts: np.interp(ts, t, arr[:, col])
         lv = {}
@@ -545,11 +567,23 @@ def make_bench(cell: str, netlist: Path | None = None, verilog: Path | None = No
     return b
 
 
+def run_deck(d: Deck, text: str | None = None) -> None:
+    """Run one deck's ngspice session; each run's waveforms land in d.data_of(tag)."""
+    from ..design import sim as dsim
+    text = text or d.text()
+    for tag, _ in d.runs:
+        d.partial_of(tag).unlink(missing_ok=True)
+    dsim.finish(*dsim.start(text, d.work, "sim"))
+    for tag, _ in d.runs:
+        if not d.partial_of(tag).is_file():
+            raise FsError(f"ngspice wrote no waveforms for {d.corner} {tag} (see {d.work / 'sim.log'})")
+        os.replace(d.partial_of(tag), d.data_of(tag))
+
+
 def run_corners(benches: list[Bench], corners: list[str], work: Path = WORK,
                 driver: Path | None = None, load: Path | None = None) -> dict:
     """One ngspice session per corner, all in parallel. {corner: [Result]}, plus
     timings in {'_time': {corner: s}}."""
-    from ..design import sim as dsim
     corners = parse_corners(corners)
     drv = read_netlist(driver or pex_netlist(DRIVER), DRIVER)
     ld = read_netlist(load or pex_netlist(LOAD), LOAD)
@@ -565,12 +599,7 @@ def run_corners(benches: list[Bench], corners: list[str], work: Path = WORK,
     def one(job):
         c, text = job
         t0 = time.monotonic()
-        d = decks[c]
-        d.partial.unlink(missing_ok=True)
-        dsim.finish(*dsim.start(text, d.work, "sim"))
-        if not d.partial.is_file():
-            raise FsError(f"ngspice wrote no waveforms for {c} (see {d.work / 'sim.log'})")
-        os.replace(d.partial, d.data)
+        run_deck(decks[c], text)
         times[c] = time.monotonic() - t0
         return c, analyse(decks[c])
 
