@@ -6,7 +6,7 @@ STAMP   := $(VENV)/.installed
 JOBS    ?= $(shell nproc)
 TOOLS   := magic netgen klayout ngspice xschem openroad
 
-.PHONY: cells test tools bench drc block clean unmet release
+.PHONY: cells test tools bench drc block clean unmet release margins
 
 $(STAMP): requirements.txt pyproject.toml
 	@command -v $(PY) >/dev/null || { echo "error: $(PY) not found (need Python 3.11)"; exit 1; }
@@ -31,6 +31,11 @@ block: cells
 
 test: cells
 	$(BIN)/pytest -q
+
+# issue 14: every cell over process x temperature x VDD x VREF and mismatch (the full
+# set; tests/test_margins.py runs the reduced set `ci`): docs/margins.md and its plot
+margins: cells
+	$(BIN)/fractionswing margins --set full --report docs/margins.md
 
 bench: cells
 	@for b in bench/bench_*.py; do echo "== $$b"; $(BIN)/python $$b || exit 1; done

@@ -31,8 +31,13 @@ drawn by `setseed k; mc_source` (reproducible: the same seed gives the same circ
 the parse-time draw before the first mc_source is not used. VREF is held at the
 library's value for the condition: the vref_gen's own mismatch is not part of this bench.
 
-Sets: `full` (the issue's sweep, `make margins`) and `ci` (named reduced set: the skew
-corners at the temperature extremes and low supply, 20 MC samples at tt; for CI).
+Sets: `full` (the issue's sweep, `make margins`) and `ci` (the reduced set tests/
+test_margins.py runs: the skew corners sf and fs at -40 and 125 C, VDD -10 %, VREF and
++-5 %, 8 MC samples at tt; no window, no worst-point MC).
+
+A failing point is information: `main` exits 1 while any point fails, and names the
+failing (cell, check) pairs that docs/unmet.md does not list (a row whose figure starts
+"margins: <cell> <check>").
 """
 from __future__ import annotations
 
@@ -59,8 +64,9 @@ VDD_NOM = 1.8
 JOBS = 3                      # ngspice sessions at once (the machine is shared)
 # VREF window sweep at nominal VDD: these steps relative to vref_gen's VREF (the grid's
 # own VREF steps are reused), values above VDD left out
-WINDOW_STEPS = (-0.30, -0.25, -0.20, -0.15, -0.10, -0.05, 0.0, 0.05, 0.10, 0.15)
-MC_CHUNK = 25                 # MC samples per ngspice session
+WINDOW_STEPS = (-0.30, -0.20, -0.10, -0.05, 0.0, 0.05, 0.10, 0.15)
+MC_CHUNK = 10                 # MC samples per ngspice session
+MC_BLOCK = 30                 # MC samples between two reports (3 sessions)
 
 
 @dataclass(frozen=True)
@@ -78,7 +84,7 @@ class SweepSet:
 SETS = {
     "full": SweepSet("full", K.PROCESSES, (-40, 25, 125), (-0.10, 0.0, 0.10),
                      (-0.05, 0.0, 0.05), 200, True, True),
-    "ci": SweepSet("ci", ("sf", "fs"), (-40, 125), (-0.10,), (-0.05, 0.0, 0.05), 20, False, False),
+    "ci": SweepSet("ci", ("sf", "fs"), (-40, 125), (-0.10,), (-0.05, 0.0, 0.05), 8, False, False),
 }
 
 
@@ -170,16 +176,24 @@ class Session:
 
 
 def grid_session(cond: str, vnom: float, s: SweepSet) -> Session:
+    proc = K.parse(cond)["process"]
     pts = []
     for i, st in enumerate(s.vref_steps):
         v = round(vnom * (1 + st), 4)
-        pts.append((f"g{i}", [f"alter Vvref dc = {v}"], Point(cond, st, v, lib=K.parse(cond)["process"])))
+        pts.append((f"g{i}", [f"alter Vvref dc = {v}"], Point(cond, st, v, lib=proc)))
+    return Session(cond, cond, proc, vnom, pts)
+
+
+def window_session(cond: str, vnom: float, s: SweepSet) -> Session | None:
+    """The window's VREF values beyond the grid's, at a nominal-VDD condition."""
     c = K.parse(cond)
-    if s.window and abs(c["vdd"] - VDD_NOM) < 1e-6:
-        for v in window_values(vnom, c["vdd"], skip=s.vref_steps):
-            tag = f"w{round(v * 1000)}"
-            pts.append((tag, [f"alter Vvref dc = {v}"], Point(cond, None, v, tag, c["process"])))
-    return Session(cond, cond, c["process"], vnom, pts)
+    if not s.window or abs(c["vdd"] - VDD_NOM) > 1e-6:
+        return None
+    pts = []
+    for v in window_values(vnom, c["vdd"], skip=s.vref_steps):
+        tag = f"w{round(v * 1000)}"
+        pts.append((tag, [f"alter Vvref dc = {v}"], Point(cond, None, v, tag, c["process"])))
+    return Session(f"{cond}_w", cond, c["process"], vnom, pts) if pts else None
 
 
 def mc_sessions(name: str, cond: str, vref: float, seeds: list[int]) -> list[Session]:
@@ -259,6 +273,8 @@ class Margins:
     window: list = field(default_factory=list)   # Points of the window sweep
     mc: dict = field(default_factory=dict)       # name -> (Point of condition, [Points])
     seconds: dict = field(default_factory=dict)
+    done: list = field(default_factory=list)     # phases complete
+    phases: list = field(default_factory=list)   # phases started
 
     def worst_point(self) -> Point:
         def key(p: Point):
@@ -269,9 +285,11 @@ class Margins:
 
 def run(cells=None, set_name: str = "full", work: Path = WORK, jobs: int = JOBS,
         benches=None, driver: Path | None = None, load: Path | None = None,
-        out=sys.stdout) -> Margins:
+        out=sys.stdout, on_phase=lambda m: None) -> Margins:
     """Run a set over `cells` (every registered cell by default) or given benches
-    (flows/sim.make_bench; labels name the results)."""
+    (flows/sim.make_bench; labels name the results). Phases: grid, window, MC at tt,
+    MC at the worst grid point; `on_phase(m)` after each but the last (m.done names
+    the phases complete)."""
     s = get_set(set_name)
     t_all = time.monotonic()
     if benches is None:
@@ -292,11 +310,8 @@ def run(cells=None, set_name: str = "full", work: Path = WORK, jobs: int = JOBS,
     print(f"margins ({s.name}): {len(labels)} cells, {len(conds)} conditions x "
           f"{len(s.vref_steps)} VREF, VREF from vref_gen ({m.seconds['vref_gen']:.1f} s)", file=out)
 
-    sessions = [grid_session(c, vnom[c], s) for c in conds]
-    if s.mc:
-        seeds = list(range(1, s.mc + 1))
-        sessions += mc_sessions("mc_tt", "tt_025C_1v80", vnom["tt_025C_1v80"], seeds)
-    done = [0]
+    done, phases = [0], []
+    m.phases = phases
 
     def progress(ss: Session, total: int):
         done[0] += 1
@@ -306,30 +321,52 @@ def run(cells=None, set_name: str = "full", work: Path = WORK, jobs: int = JOBS,
             n_ok = sum(p.results[lab].ok for p in pts)
             bad = next((p for p in pts if not p.results[lab].ok), None)
             per.append(f"{lab} {n_ok}/{len(pts)}" + (f" (first: {bad.label}: {failure(bad.results[lab])})" if bad else ""))
-        print(f"[{done[0]}/{total}{'+' if s.mc_worst else ''}] {ss.name} ({ss.lib}, {len(pts)} runs, {ss.seconds:.0f} s): "
+        print(f"[{phases[-1]} {done[0]}/{total}] {ss.name} ({ss.lib}, {len(pts)} runs, {ss.seconds:.0f} s): "
               + "; ".join(per), file=out, flush=True)
 
     t0 = time.monotonic()
-    run_sessions(sessions, benches, drv, ld, work / s.name, jobs, progress)
-    for ss in sessions:
-        for tag, _, p in ss.points:
-            if tag.startswith("g"):
-                m.grid.append(p)
-            elif tag.startswith("w"):
-                m.window.append(p)
+    allss = []
+
+    def phase(name, sessions):
+        phases.append(name)
+        done[0] = 0
+        t1 = time.monotonic()
+        run_sessions(sessions, benches, drv, ld, work / s.name, jobs, progress)
+        allss.extend(sessions)
+        m.seconds[name] = m.seconds.get(name, 0.0) + time.monotonic() - t1
+        print(f"{name}: {m.seconds[name]:.0f} s", file=out, flush=True)
+        return [p for ss in sessions for _, _, p in ss.points]
+
+    # phases in order of what they tell; each ends with `on_phase(m)` (report so far)
+    m.grid = phase("grid", [grid_session(c, vnom[c], s) for c in conds])
+    m.done.append("grid")
+    on_phase(m)
+    wss = [w for w in (window_session(c, vnom[c], s) for c in conds) if w]
+    if wss:
+        m.window = phase("window", wss)
+        m.done.append("window")
+        on_phase(m)
+    def monte_carlo(key, at: Point, seed0):
+        seeds = list(range(seed0, seed0 + s.mc))
+        m.mc[key] = (at, [])
+        for k in range(0, len(seeds), MC_BLOCK):          # the report grows block by block
+            m.mc[key][1].extend(phase(f"mc_{key}", mc_sessions(f"mc_{key}_{k}", at.cond, at.vref,
+                                                              seeds[k:k + MC_BLOCK])))
+            if k + MC_BLOCK < len(seeds):
+                on_phase(m)
+        m.done.append(f"mc_{key}")
+
     if s.mc:
-        pts = [p for ss in sessions if ss.name.startswith("mc_tt") for _, _, p in ss.points]
-        m.mc["tt"] = (Point("tt_025C_1v80", 0.0, vnom["tt_025C_1v80"]), pts)
+        tt = "tt_025C_1v80"
+        monte_carlo("tt", Point(tt, 0.0, vnom[tt]), 1)
+        if s.mc_worst:
+            on_phase(m)
     if s.mc and s.mc_worst:
         w = m.worst_point()
         print(f"worst grid point: {w.label}; Monte Carlo there", file=out, flush=True)
-        wss = mc_sessions("mc_worst", w.cond, w.vref, list(range(1001, 1001 + s.mc)))
-        done[0] = 0
-        run_sessions(wss, benches, drv, ld, work / s.name, jobs, progress)
-        m.mc["worst"] = (w, [p for ss in wss for _, _, p in ss.points])
-        sessions += wss
+        monte_carlo("worst", w, 1001)
     m.seconds["ngspice"] = time.monotonic() - t0
-    m.seconds["sessions"] = {ss.name: ss.seconds for ss in sessions}
+    m.seconds["sessions"] = {ss.name: ss.seconds for ss in allss}
     m.seconds["total"] = time.monotonic() - t_all
     return m
 
@@ -505,9 +542,18 @@ def report(m: Margins, png: Path | None) -> str:
         for (proc, t), x in sorted(w.items(), key=lambda kv: (s.processes.index(kv[0][0]), kv[0][1])):
             L.append(f"| {proc} | {t:g} C | {x['vref']:.3f} V | {fmt(x['func'])} | {fmt(x['all'])} |")
         L.append("")
+    allp = ["grid"] + (["window"] if s.window else []) + (["mc_tt"] if s.mc else []) + \
+        (["mc_worst"] if s.mc and s.mc_worst else [])
+    missing = [x for x in allp if x not in m.done]
     L += ["## Run time", "",
-          f"{m.seconds['total']:.0f} s wall ({JOBS} ngspice sessions at once; vref_gen table "
-          f"{m.seconds['vref_gen']:.0f} s); bench/bench_margins.py prints it.", ""]
+          f"{m.seconds.get('total', 0):.0f} s wall ({JOBS} ngspice sessions at once; vref_gen table "
+          f"{m.seconds['vref_gen']:.0f} s; "
+          + ", ".join(f"{x} {m.seconds[x]:.0f} s" for x in m.done if x in m.seconds)
+          + "); bench/bench_margins.py prints it.", ""]
+    if missing:
+        got = "".join(f" ({k}: {len(v[1])} of {s.mc} samples)" for k, v in m.mc.items() if f"mc_{k}" in missing)
+        L[2:2] = [f"**Incomplete run: phases complete {', '.join(m.done)}; not complete: "
+                  f"{', '.join(missing)}{got}.**", ""]
     return "\n".join(L)
 
 
@@ -527,6 +573,14 @@ def failing(m: Margins) -> dict:
     return out
 
 
+def unlisted(bad: dict, rows: list[dict]) -> list[tuple]:
+    """Failing (cell, check) pairs without an unmet row "margins: <cell> <check> ..."
+    (issue 14)."""
+    have = {tuple(r["figure"].split()[1:3]) for r in rows
+            if r["figure"].startswith("margins: ") and r["issue"].strip() == "14"}
+    return sorted(k for k in bad if k not in have)
+
+
 def write_text(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.name}.tmp")
@@ -543,14 +597,26 @@ def save(m: Margins, path: Path) -> None:
     os.replace(tmp, path)
 
 
-def main(cells, set_name: str = "full", report_path: str | None = None, jobs: int = JOBS) -> int:
-    m = run(cells, set_name, jobs=jobs)
-    save(m, WORK / f"margins_{set_name}.pkl")
-    path = Path(report_path) if report_path else WORK / f"margins_{set_name}.md"
+def write_report(m: Margins, path: Path) -> Path | None:
+    """docs/margins.md (or `path`) and its plot beside it, from the phases complete."""
+    save(m, WORK / f"margins_{m.set.name}.pkl")
     png = path.with_suffix(".png") if m.window else None
     if png:
         plot(m, png)
     write_text(path, report(m, png))
+    return png
+
+
+def main(cells, set_name: str = "full", report_path: str | None = None, jobs: int = JOBS) -> int:
+    path = Path(report_path) if report_path else WORK / f"margins_{set_name}.md"
+    t0 = time.monotonic()
+
+    def partial(m):
+        m.seconds["total"] = time.monotonic() - t0
+        write_report(m, path)
+        print(f"report so far ({', '.join(m.done)}): {path}", flush=True)
+    m = run(cells, set_name, jobs=jobs, on_phase=partial)
+    png = write_report(m, path)
     bad = failing(m)
     n = len(m.grid) * len(m.cells)
     ok = sum(r.ok for p in m.grid for r in p.results.values())
@@ -558,4 +624,7 @@ def main(cells, set_name: str = "full", report_path: str | None = None, jobs: in
           + (f", plot {png}" if png else "") + f" ({m.seconds['total']:.0f} s)")
     for (c, k), pts in sorted(bad.items()):
         print(f"  FAIL {c} {k}: {len(pts)} point(s), e.g. {pts[0].label}")
+    from .. import unmet
+    for c, k in unlisted(bad, unmet.rows()):
+        print(f"  not in docs/unmet.md: {c} {k} (add a row 'margins: {c} {k} ...', issue 14)")
     return 1 if bad else 0

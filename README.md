@@ -37,6 +37,7 @@ Library views and flows:
     fractionswing datasheet                            # docs/cells/<cell>.md
     fractionswing vref --sweep [--corner tt,ss,ff]     # VREF window and static-current law
     fractionswing vref --gen                           # re-simulate vref_gen: src/fractionswing/vref.yaml
+    fractionswing margins [--set full|ci] [CELL...]    # issue-14 margins (make margins: docs/margins.md)
     fractionswing unmet                                # the unmet list (docs/unmet.md)
     fractionswing cells [-j N]                         # all cells, progress per cell
     make block                                         # the routed demonstrator block/slice
@@ -105,6 +106,15 @@ numpy, pyyaml and matplotlib.
   netlists; DSL inputs come from an extracted ls_c2d_x1, outputs feed an extracted
   dsl_term plus wire; expected values come from Icarus running `verilog/<cell>.v`;
   levels are checked against the stated swing (`src/fractionswing/design/swing.yaml`).
+- Margins (`flows/margins.py`, issue 14; `make margins` -> `docs/margins.md` and its
+  plot): every cell in the sim bench above over process tt/ss/ff/sf/fs x -40/25/125 C x
+  VDD 1.62/1.80/1.98 V x VREF (vref_gen's, simulated at each condition by
+  `design/bias.vref_table`, and +-5 %), a VREF window per process and temperature, and
+  200 mismatch Monte Carlo samples (kit `<process>_mm`, `setseed k; mc_source`) at tt
+  and at the worst grid point. One ngspice session per condition (and bench length),
+  3 at once. CI runs the reduced set `ci` (tests/test_margins.py: sf/fs at -40/125 C,
+  1.62 V, three VREFs, 8 samples, plus cells damaged by a doubled cascode L or a 3x
+  load). Failing points are listed in `docs/unmet.md` (rows "margins: <cell> <check>").
 - Liberty (`flows/char.py`, `flows/liberty.py`): NLDM 7x7 tables on the extracted
   netlists; true and complement pins are pins of their own (OpenSTA ignores
   `complementary_pin`); a DSL output's load axis is wire capacitance on top of one
