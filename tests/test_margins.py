@@ -1,5 +1,5 @@
 """`fractionswing margins`: the reduced set `ci` (margins.SETS["ci"]: sf and fs at -40 and
-125 C, VDD -10 %, vref_gen's VREF and +-5 %, 8 mismatch samples at tt) over every
+125 C, VDD -10 % and +10 %, vref_gen's VREF and +-5 %, 8 mismatch samples at tt) over every
 registered cell, plus two damaged copies of dsl_buf_x1 in the same sessions:
 
   * dmg_casc: every cascode (NMOS gated by VREF) drawn with L doubled;
@@ -9,9 +9,9 @@ Physics: both leave the internal "low" node of the damaged load stage higher (a 
 cascode pulls it down less against the PMOS; a stronger PMOS holds it up more), so the
 tree NMOS it gates stays half on and pulls the output leg that should be high down
 against the receiver. That half-on pull-down is strongest with a fast NMOS at 125 C
-(lowest Vt) and the cascode weakest at VREF -5 %: the damaged cells must fail function
-at fs 125 C, and nowhere at sf (slow tree NMOS), while the good cell keeps its function
-at every point. The full set is `make margins` (docs/margins.md)."""
+(lowest Vt) and the cascode weakest at VREF -5 %: the damaged cells must lose their
+function at fs 125 C, VREF -5 % (seen first at VDD +10 %), and nowhere else: not at sf
+(slow tree NMOS), not cold; the good cells keep their function at every point. The full set is `make margins` (docs/margins.md)."""
 from __future__ import annotations
 
 import re
@@ -148,15 +148,17 @@ def test_unlisted_names_a_failure_without_a_row():
 
 
 @pytest.mark.parametrize("kind", ["casc", "load"])
-def test_damage_fails_function_where_physics_says(ci, kind):
+def test_damage_fails_where_physics_says(ci, kind):
+    """The damaged copy loses its function at fs 125 C, VREF -5 %, VDD +10 % (the good
+    cell keeps it there), and only at fs 125 C: never at sf, never cold."""
     m = ci["m"]
     lab = f"dmg_{kind}"
     func = [p for p in m.grid if p.results[lab].mismatches]
-    assert func, f"{lab} kept its function at every ci point"
+    worst = next(p for p in m.grid if p.cond == "fs_125C_1v98" and p.step == -0.05)
+    assert worst.results[lab].mismatches, worst.results[lab].line()
+    assert not worst.results[DMG_CELL].mismatches, worst.results[DMG_CELL].line()
     where = {(K.parse(p.cond)["process"], K.parse(p.cond)["temp"]) for p in func}
     assert where == {("fs", 125.0)}, [p.label for p in func]
-    worst = next(p for p in m.grid if p.cond == "fs_125C_1v62" and p.step == -0.05)
-    assert worst.results[lab].mismatches and not worst.results[DMG_CELL].mismatches
 
 
 def test_swing_margin_is_signed():

@@ -83,11 +83,12 @@ def sim(corner, cells):
 @click.option("--report", default=None,
               help="Markdown report (default build/margins/margins_<set>.md); PNG beside it")
 @click.option("-j", "--jobs", default=3, show_default=True, help="ngspice sessions at once")
+@click.option("--render", is_flag=True, help="write the report again from the saved run (no simulation)")
 @click.argument("cells", nargs=-1)
-def margins(set_name, report, jobs, cells):
+def margins(set_name, report, jobs, render, cells):
     """Every cell over process, temperature, VDD, VREF and mismatch (issue 14)."""
     from .flows import margins as m
-    sys.exit(m.main(list(cells), set_name, report, jobs))
+    sys.exit(m.main(list(cells), set_name, report, jobs, render))
 
 
 @cli.command()

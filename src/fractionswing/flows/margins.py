@@ -32,8 +32,8 @@ the parse-time draw before the first mc_source is not used. VREF is held at the
 library's value for the condition: the vref_gen's own mismatch is not part of this bench.
 
 Sets: `full` (the issue's sweep, `make margins`) and `ci` (the reduced set tests/
-test_margins.py runs: the skew corners sf and fs at -40 and 125 C, VDD -10 %, VREF and
-+-5 %, 8 MC samples at tt; no window, no worst-point MC).
+test_margins.py runs: the skew corners sf and fs at -40 and 125 C, VDD -10 % and +10 %,
+VREF and +-5 %, 8 MC samples at tt; no window, no worst-point MC).
 
 A failing point is information: `main` exits 1 while any point fails, and names the
 failing (cell, check) pairs that docs/unmet.md does not list (a row whose figure starts
@@ -84,7 +84,7 @@ class SweepSet:
 SETS = {
     "full": SweepSet("full", K.PROCESSES, (-40, 25, 125), (-0.10, 0.0, 0.10),
                      (-0.05, 0.0, 0.05), 200, True, True),
-    "ci": SweepSet("ci", ("sf", "fs"), (-40, 125), (-0.10,), (-0.05, 0.0, 0.05), 8, False, False),
+    "ci": SweepSet("ci", ("sf", "fs"), (-40, 125), (-0.10, 0.10), (-0.05, 0.0, 0.05), 8, False, False),
 }
 
 
@@ -201,8 +201,9 @@ def mc_sessions(name: str, cond: str, vref: float, seeds: list[int]) -> list[Ses
     out = []
     for k in range(0, len(seeds), MC_CHUNK):
         chunk = seeds[k:k + MC_CHUNK]
-        pts = [(f"mc{sd}", [f"setseed {sd}", "mc_source"], Point(cond, None, vref, f"mc{sd}", lib))
-               for sd in chunk]
+        # a seed given twice (a reproducibility check) runs twice, each into its own file
+        pts = [(f"mc{sd}" + (f"r{i}" if sd in chunk[:i] else ""), [f"setseed {sd}", "mc_source"],
+                Point(cond, None, vref, f"mc{sd}", lib)) for i, sd in enumerate(chunk)]
         out.append(Session(f"{name}_{k // MC_CHUNK}", cond, lib, vref, pts))
     return out
 
@@ -425,7 +426,8 @@ def windows(m: Margins) -> dict:
                 lo -= 1
             while hi < len(pts) - 1 and ok[hi + 1]:
                 hi += 1
-            res[kind] = (pts[lo].vref, pts[hi].vref, pts[lo].vref <= vr <= pts[hi].vref)
+            res[kind] = (pts[lo].vref, pts[hi].vref, pts[lo].vref <= vr <= pts[hi].vref,
+                         lo == 0, hi == len(pts) - 1)      # edges at the ends of the sweep
         out[(proc, temp)] = res
     return out
 
@@ -532,13 +534,17 @@ def report(m: Margins, png: Path | None) -> str:
               f"VREF at vref_gen's value times 1 + ({', '.join(f'{x:+.2f}' for x in WINDOW_STEPS)}) "
               f"(up to VDD) at VDD {VDD_NOM} V; "
               "window: the run of VREF values where every cell passes that holds vref_gen's VREF "
-              "(functional: function only; all checks: function, swing and rails).", ""]
+              "(functional: function only; all checks: function, swing and rails); <= and >= mark an edge "
+              "at the end of the sweep (the window reaches at least that far).", ""]
         if png:
             L += [f"![VREF window]({png.name})", ""]
         L += ["| process | T | vref_gen VREF | functional window | all-checks window |", "|---|---|---|---|---|"]
 
         def fmt(x):
-            return "none" if x is None else f"{x[0]:.3f}..{x[1]:.3f} V" + ("" if x[2] else " (VREF outside)")
+            if x is None:
+                return "none"
+            return (f"{'<=' if x[3] else ''}{x[0]:.3f}..{'>=' if x[4] else ''}{x[1]:.3f} V"
+                    + ("" if x[2] else " (VREF outside)"))
         for (proc, t), x in sorted(w.items(), key=lambda kv: (s.processes.index(kv[0][0]), kv[0][1])):
             L.append(f"| {proc} | {t:g} C | {x['vref']:.3f} V | {fmt(x['func'])} | {fmt(x['all'])} |")
         L.append("")
@@ -581,6 +587,34 @@ def unlisted(bad: dict, rows: list[dict]) -> list[tuple]:
     return sorted(k for k in bad if k not in have)
 
 
+PLANS = {
+    "swing": "plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level "
+             "follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or "
+             "hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high",
+    "rails": "plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low "
+             "internal node stays below 0.2 VDD, or move VREF up there",
+    "func": "plan: re-size the cascode/load ratio and the tree, or move VREF into the functional window",
+}
+
+
+def unmet_rows(m: Margins) -> list[str]:
+    """docs/unmet.md rows for every failing (cell, check) of a run: figure, target,
+    measured (count, worst point), where measured, issue."""
+    out = []
+    for (c, k), pts in sorted(failing(m).items()):
+        ids = {id(q) for q in m.grid}
+        grid = [p for p in pts if id(p) in ids]
+        mc = [p for p in pts if id(p) not in ids]
+        first = min(pts, key=lambda p: (p.distance(), swing_margin(p.results[c])))
+        worst = min(pts, key=lambda p: swing_margin(p.results[c]))
+        meas = (f"{len(grid)}/{len(m.grid)} grid points fail" + (f", {len(mc)} MC samples" if mc else "")
+                + f"; nearest nominal {first.label}; worst {worst.label} "
+                f"(swing margin {swing_margin(worst.results[c]) * 1e3:+.0f} mV); {PLANS[k]}")
+        out.append(f"| margins: {c} {k} over the issue-14 grid ({m.set.name} set) | every point passes "
+                   f"({k}) | {meas} | docs/margins.md | 14 |")
+    return out
+
+
 def write_text(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.name}.tmp")
@@ -607,8 +641,22 @@ def write_report(m: Margins, path: Path) -> Path | None:
     return png
 
 
-def main(cells, set_name: str = "full", report_path: str | None = None, jobs: int = JOBS) -> int:
+def load(set_name: str) -> Margins:
+    import pickle
+    f = WORK / f"margins_{set_name}.pkl"
+    if not f.is_file():
+        raise FsError(f"no saved margins run {f} (run `fractionswing margins --set {set_name}`)")
+    return pickle.loads(f.read_bytes())
+
+
+def main(cells, set_name: str = "full", report_path: str | None = None, jobs: int = JOBS,
+         render: bool = False) -> int:
     path = Path(report_path) if report_path else WORK / f"margins_{set_name}.md"
+    if render:                       # the report again from the saved run, no simulation
+        m = load(set_name)
+        write_report(m, path)
+        print(f"margins ({set_name}, saved run: {', '.join(m.done)}): report {path}")
+        return 0
     t0 = time.monotonic()
 
     def partial(m):
@@ -625,6 +673,8 @@ def main(cells, set_name: str = "full", report_path: str | None = None, jobs: in
     for (c, k), pts in sorted(bad.items()):
         print(f"  FAIL {c} {k}: {len(pts)} point(s), e.g. {pts[0].label}")
     from .. import unmet
-    for c, k in unlisted(bad, unmet.rows()):
-        print(f"  not in docs/unmet.md: {c} {k} (add a row 'margins: {c} {k} ...', issue 14)")
+    miss = unlisted(bad, unmet.rows())
+    for row in unmet_rows(m):
+        if tuple(row.split()[2:4]) in miss:
+            print(f"  not in docs/unmet.md: {row}")
     return 1 if bad else 0

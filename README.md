@@ -113,7 +113,7 @@ numpy, pyyaml and matplotlib.
   200 mismatch Monte Carlo samples (kit `<process>_mm`, `setseed k; mc_source`) at tt
   and at the worst grid point. One ngspice session per condition (and bench length),
   3 at once. CI runs the reduced set `ci` (tests/test_margins.py: sf/fs at -40/125 C,
-  1.62 V, three VREFs, 8 samples, plus cells damaged by a doubled cascode L or a 3x
+  1.62/1.98 V, three VREFs, 8 samples, plus cells damaged by a doubled cascode L or a 3x
   load). Failing points are listed in `docs/unmet.md` (rows "margins: <cell> <check>").
 - Liberty (`flows/char.py`, `flows/liberty.py`): NLDM 7x7 tables on the extracted
   netlists; true and complement pins are pins of their own (OpenSTA ignores
