@@ -19,7 +19,8 @@ def main(argv) -> int:
     sess = m.seconds["sessions"]
     kinds = {}
     for k, v in sess.items():
-        kinds.setdefault(k.split("_")[0] if k.startswith("mc") else "grid", []).append(v)
+        kind = "_".join(k.split("_")[:2]) if k.startswith("mc_") else "window" if k.endswith("_w") else "grid"
+        kinds.setdefault(kind, []).append(v)
     n = len(m.grid) * len(m.cells)
     ok = sum(r.ok for p in m.grid for r in p.results.values())
     print(f"margins set {name}: {len(m.cells)} cells, {len(m.grid)} grid points, "
@@ -28,7 +29,7 @@ def main(argv) -> int:
     print(f"  wall {m.seconds['total']:.0f} s (vref_gen table {m.seconds['vref_gen']:.0f} s, "
           f"ngspice {m.seconds['ngspice']:.0f} s)")
     for k, v in kinds.items():
-        print(f"  {k:<5} sessions: {len(v):3d}, {sum(v):7.0f} s summed, longest {max(v):5.0f} s")
+        print(f"  {k:<8} sessions: {len(v):3d}, {sum(v):7.0f} s summed, longest {max(v):5.0f} s")
     print(f"  grid: {ok}/{n} cell-points pass")
     return 0
 

@@ -21,14 +21,14 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | Liberty-based power on a toggling DSL path vs SPICE (100 MHz, 1 GHz) | within 20 % | not measured | issue 13 | 13 |
 | Liberty corners | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95, 125 C corners | first three only | lib/ | 13 |
 | margins: dsl_buf_x1 rails over the issue-14 grid (full set) | every point passes (rails) | 3/135 grid points fail; nearest nominal fs_125C_1v80 VREF-5% (1.525 V); worst fs_125C_1v98 VREF-5% (1.663 V) (swing margin -79 mV); plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low internal node stays below 0.2 VDD, or move VREF up there | docs/margins.md | 14 |
-| margins: dsl_buf_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 69/135 grid points fail; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 VREF+5% (1.808 V) (swing margin -200 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
+| margins: dsl_buf_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 69/135 grid points fail, 201 MC samples; nearest nominal tt_025C_1v80 mc13 (1.604 V); worst sf_125C_1v98 mc1021 (1.808 V) (swing margin -243 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
 | margins: dsl_term rails over the issue-14 grid (full set) | every point passes (rails) | 3/135 grid points fail; nearest nominal fs_125C_1v80 VREF-5% (1.525 V); worst fs_125C_1v62 VREF-5% (1.386 V) (swing margin -21 mV); plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low internal node stays below 0.2 VDD, or move VREF up there | docs/margins.md | 14 |
-| margins: dsl_term swing over the issue-14 grid (full set) | every point passes (swing) | 55/135 grid points fail; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 VREF+5% (1.808 V) (swing margin -182 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
+| margins: dsl_term swing over the issue-14 grid (full set) | every point passes (swing) | 55/135 grid points fail, 200 MC samples; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 mc1051 (1.808 V) (swing margin -236 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
 | margins: dsl_xor2_x1 rails over the issue-14 grid (full set) | every point passes (rails) | 3/135 grid points fail; nearest nominal fs_125C_1v80 VREF-5% (1.525 V); worst fs_125C_1v98 VREF-5% (1.663 V) (swing margin -155 mV); plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low internal node stays below 0.2 VDD, or move VREF up there | docs/margins.md | 14 |
-| margins: dsl_xor2_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 80/135 grid points fail; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 VREF+5% (1.808 V) (swing margin -227 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
-| margins: ls_c2d_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 71/135 grid points fail; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 VREF+5% (1.808 V) (swing margin -200 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
+| margins: dsl_xor2_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 80/135 grid points fail, 200 MC samples; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 mc1146 (1.808 V) (swing margin -264 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
+| margins: ls_c2d_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 71/135 grid points fail, 200 MC samples; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 mc1144 (1.808 V) (swing margin -235 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
 | margins: ls_d2c_x1 rails over the issue-14 grid (full set) | every point passes (rails) | 3/135 grid points fail; nearest nominal fs_125C_1v80 VREF-5% (1.525 V); worst fs_125C_1v62 VREF-5% (1.386 V) (swing margin -21 mV); plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low internal node stays below 0.2 VDD, or move VREF up there | docs/margins.md | 14 |
-| margins: ls_d2c_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 55/135 grid points fail; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 VREF+5% (1.808 V) (swing margin -182 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
+| margins: ls_d2c_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 55/135 grid points fail, 200 MC samples; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 mc1166 (1.808 V) (swing margin -228 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
 | first-release cell count | 22 cells | 5 (dsl_buf_x1, dsl_xor2_x1, dsl_term, ls_c2d_x1, ls_d2c_x1) | src/fractionswing/cells/registry.py | 11, 12 |
 | vref_gen laid out and signed off; VREF over corners and 200 MC samples within every cell's window | done | schematic only (spice/bias.spice) | issue 12 | 12 |
 | 4-bit carry-select adder block routed and signed off | done | only block/slice (7 cells) | issue 15 | 15 |
