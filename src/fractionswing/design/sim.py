@@ -165,7 +165,13 @@ def run(deck: str, workdir: Path, name: str) -> list[dict]:
     return finish(*start(deck, workdir, name))
 
 
+MAX_SESSIONS = 3     # ngspice sessions at once (the machines are shared)
+
+
 def run_many(jobs: list[tuple[str, Path, str]]) -> list[list[dict]]:
-    """Run several ngspice sessions concurrently (one per corner)."""
-    started = [start(*j) for j in jobs]
-    return [finish(*s) for s in started]
+    """Run several ngspice sessions concurrently (one per corner), MAX_SESSIONS at once."""
+    out = []
+    for k in range(0, len(jobs), MAX_SESSIONS):
+        started = [start(*j) for j in jobs[k:k + MAX_SESSIONS]]
+        out += [finish(*s) for s in started]
+    return out

@@ -261,6 +261,31 @@ current dominates and DSL costs 2-3.5x the kit at tt (91-93 vs 26-48 fJ) and up 
 on critical paths; it is the wrong choice for slow logic. Schematic level only; the kit cells'
 delays also rise after extraction (toolchain note: +30 %), ours will too.
 
+## 7. Margins over skew corners, temperature, supply, VREF and mismatch (issue 14)
+
+`make margins` (`fractionswing margins`, src/fractionswing/flows/margins.py) writes
+[margins.md](margins.md) and its plot. Every point is the sign-off bench of flows/sim.py
+at another condition; VREF is what vref_gen delivers there (design/bias.vref_table, a DC
+simulation per condition) and that value +-5 %. Choices where the issue is silent:
+
+- a point passes when function, swing (design/swing.yaml, unchanged) and the internal
+  rails (flows/sim.py) all hold; the swing margin leaves out band edges at 0 V;
+- "fails first": of the failing points, the one fewest steps from tt, 25 C, 1.80 V,
+  vref_gen's VREF (then the smallest swing margin);
+- the worst point for Monte Carlo: most failing cells, then smallest swing margin;
+- Monte Carlo holds VREF at the library's value (vref_gen's own mismatch is issue 12);
+  the kit's `<process>_mm` sections draw mismatch per device instance, sample k is
+  `setseed k; mc_source` (reproducible), the parse-time draw is not used;
+- the VREF window is stepped at nominal VDD over -30..+15 % of vref_gen's VREF.
+
+What it found (first full run): no cell loses its function anywhere on the grid or in
+400 samples, and the functional window is wide (about 1.28 V to beyond 1.75 V at tt).
+What fails is the stated swing: the bands are the 1.8 V tt/ss/ff envelope with no
+margin (the top of the tt high band is the idle level at tt's own VREF), and the high
+level follows VREF - Vtn, which moves with VDD: every VDD +-10 % and most VREF +-5 %
+points leave a band; at fs 125 C and VREF -5 % the ratioed low internal node also
+misses the rails check. These are rows of docs/unmet.md (issue 14), not loosened bands.
+
 ## Schematics
 
 `xschem/dsl_load.sch`, `dsl_tree_buf.sch`, `dsl_tree_xor2.sch`, `vref_gen.sch`, `vref_sw.sch`
