@@ -286,6 +286,10 @@ level follows VREF - Vtn, which moves with VDD: every VDD +-10 % and most VREF +
 points leave a band; at fs 125 C and VREF -5 % the ratioed low internal node also
 misses the rails check. These are rows of docs/unmet.md (issue 14), not loosened bands.
 
+Run time: the committed run's 2512 s wall (margins.md) includes 713 s for which it was
+paused while tests ran: about 30 min at 3 sessions on a shared 8-core machine. The
+reduced set `ci` took 114 s on 2 sessions (bench/bench_margins.py ci 2).
+
 ## Schematics
 
 `xschem/dsl_load.sch`, `dsl_tree_buf.sch`, `dsl_tree_xor2.sch`, `vref_gen.sch`, `vref_sw.sch`
