@@ -162,3 +162,30 @@ def test_damage_halved_delays_of_a_later_arc(spot):
     assert hit, errs
     assert all(f"when {when}" in e for e in errs), errs
 
+
+
+# ---------------------------------------------------------------- every leg timed
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_leg_has_arcs(corner):
+    """Issue 13 item 3: arcs from every input leg (A and A_N) of every cell."""
+    errs = libcheck.leg_errors(committed(corner))
+    assert not errs, "\n".join(errs)
+
+
+def test_damage_a_n_leg_untimed():
+    """The issue's fault: ls_d2c_x1 with arcs from A only."""
+    text = committed("tt_025C_1v80")
+    start = text.index('cell ("ls_d2c_x1")')
+    body = text[start:]
+    k = body.index('related_pin : "A_N";')
+    t0 = body.rfind("timing ()", 0, k)
+    depth, i = 0, body.index("{", t0)
+    while True:
+        depth += {"{": 1, "}": -1}.get(body[i], 0)
+        if depth == 0:
+            break
+        i += 1
+    bad = text[:start] + body[:t0] + body[i + 1:]
+    assert 'related_pin : "A_N"' not in bad[start:]
+    errs = libcheck.leg_errors(bad)
+    assert errs == ["ls_d2c_x1: no timing group from A_N to X"], errs

@@ -498,3 +498,28 @@ def _side_values(side: dict, inputs: list[str]) -> dict:
         else:
             v[p] = 0
     return v
+
+
+# ---------------------------------------------------------------- every leg timed
+def leg_errors(text: str) -> list[str]:
+    """Every input leg that can start a transition (each input pin the output functions
+    depend on: A and A_N of a DSL pair alike) must have timing groups to every output
+    pin, covering each legal state of the other inputs (the groups' `when`)."""
+    errs = []
+    for name, c in cells(text).items():
+        for out in sorted(c.functions):
+            for leg in c.inputs:
+                groups = [a for a in c.arcs if a.pin == out and a.related == leg]
+                need = [v for v in legal(c.inputs)
+                        if derive_sense(c, out, leg, None) != "none"]
+                if not need:
+                    continue
+                if not groups:
+                    errs.append(f"{name}: no timing group from {leg} to {out}")
+                    continue
+                for v in need:
+                    if not any(not a.when or evaluate(a.when, v) for a in groups):
+                        at = " ".join(f"{p}={b}" for p, b in v.items())
+                        errs.append(f"{name}: {leg} -> {out} not timed at {at}")
+                        break
+    return errs
