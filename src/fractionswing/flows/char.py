@@ -13,19 +13,27 @@ Stimulus. Inputs are IDEAL ramps, not a driving cell. A DSL input pair is a pair
   -> dsl_term (extracted), the buffer's output legs 5 ns after an edge (the level a
   pair holds between transitions at 100 MHz..1 GHz; the high leg keeps creeping up
   for microseconds, see design/vref.py).
+History. Every arc is simulated in two benches: its toggled input starting low (rise
+  from the DC operating point at T1, fall HALF after that edge at T2) and starting high
+  (fall from DC, rise after an edge). Delay and transition tables hold the slower of the
+  two for every entry (EDGES); energies and static levels are the toggling history's.
 Loads. A DSL output pair is loaded by an extracted dsl_term (one receiving load
-  stage) plus a wire capacitor C_WIRE to ground on EACH leg: the load axis of DSL
-  outputs (Liberty index_2) is that wire cap in pF ON TOP OF one receiving load stage.
+  stage, on its own VPWR/VREF so its energy is measured) plus a wire capacitor C_WIRE
+  to ground on EACH leg. The Liberty's index_2 of DSL outputs is the total per leg as
+  STA computes it: dsl_term's pin capacitance plus C_WIRE (liberty.dsl_axis).
   A CMOS output (ls_d2c_x1) is loaded by a plain capacitor (index_2 = total cap).
 Thresholds. DSL pins are timed at the differential crossing v(P) = v(P_N); their
   transition is 20 %..80 % of the differential swing -VSW..+VSW (so +-0.6 VSW), the
   same definition for the input ramp (ramp time = slew / 0.6) and the output. CMOS
   pins: delay at 50 % VDD, transition 20 %..80 % VDD.
-Energy. Each cell under test has its own VPWR and VREF sources. Energy of an edge =
-  integral of VDD*I(VPWR) + VREF*I(VREF) over the HALF period after it, minus HALF
-  times the power of the last 0.5 ns of that half period (the static level the cell
-  has settled to). For the CMOS output of ls_d2c_x1, C_LOAD*VDD^2 is subtracted from
-  the rising edge (OpenSTA adds switching power 1/2 C V^2 per toggle itself).
+Energy. Each cell under test and its receiving dsl_term have their own VPWR and VREF
+  sources. Energy of an edge (energy: the cell's, eterm: the receiver's) = integral of
+  VDD*I(VPWR) + VREF*I(VREF) over the HALF period after it, minus HALF times the power
+  of the last 0.5 ns of that half period (the level it has settled to). istat / iterm:
+  the power T_LEVEL..T_LEVEL+0.5 ns after the edge (the static level of a pair that
+  toggles every few ns, which the Liberty writes as leakage). For the CMOS output of
+  ls_d2c_x1, C_LOAD*VDD^2 is subtracted from the rising edge (OpenSTA adds switching
+  power 1/2 C V^2 per toggle itself).
 Static. Leakage/static current: DC operating point with every DSL input driven by a
   real extracted ls_c2d_x1 (so the high leg floats to its own DC level) and every DSL
   output loaded by a dsl_term; current of the cell's own VPWR (incl. VPB) and VREF.
@@ -187,7 +195,8 @@ def _state_name(st: dict) -> str:
     return "&".join(p if v else f"!{p}" for p, v in st.items())
 
 
-def _outputs(cd: dict, b: str, conn: dict, L: list, dsl: str, vsup: str, cap: str) -> None:
+def _outputs(cd: dict, b: str, conn: dict, L: list, dsl: str, vsup: str, cap: str,
+             vref: str = "vr") -> None:
     """Connect and load the outputs of a bench's cell: a CMOS output gets `cap`; a DSL
     pair a dsl_term on supply `vsup` plus `cap` per leg (dsl='term'), or two sources
     at {vmid} (dsl='vmid')."""
@@ -201,7 +210,7 @@ def _outputs(cd: dict, b: str, conn: dict, L: list, dsl: str, vsup: str, cap: st
             L += [f"V{b}{p} {b}_{p} 0 {{vmid}}", f"V{b}{p}n {b}_{p}n 0 {{vmid}}"]
             continue
         L.append(inst(f"{b}t{p}", "dsl_term", {
-            "A": f"{b}_{p}", "A_N": f"{b}_{p}n", "VREF": "vr", "VPWR": vsup,
+            "A": f"{b}_{p}", "A_N": f"{b}_{p}n", "VREF": vref, "VPWR": vsup,
             "VGND": "0", "VPB": vsup, "VNB": "0"}))
         L += [f"C{b}{p}w {b}_{p} 0 {cap}", f"C{b}{p}nw {b}_{p}n 0 {cap}"]
 
@@ -300,15 +309,26 @@ def control_static(meta, cc, vref) -> str:
 
 
 # ---------------------------------------------------------------- circuit 2: timing
+HISTORIES = ("lo", "hi")        # the toggled input starts low / high (see EDGES)
+# input edge -> the window it happens in, per history: the first edge (at T1) starts
+# from the DC operating point ("idle pair"), the second (at T2) HALF after an edge
+EDGES = {"lo": (("r", T1, T2, "dc"), ("f", T2, TSTOP, "edge")),
+         "hi": (("f", T1, T2, "dc"), ("r", T2, TSTOP, "edge"))}
+
+
 def timing_benches(cells) -> list[dict]:
+    """One bench per arc and history: `lo` starts with the toggled input low (its rise
+    from DC, its fall after an edge), `hi` starts high (its fall from DC, its rise after
+    an edge). Every entry is thus simulated from both states a pair can be in."""
     out = []
     for cell in cells:
         cd = CELLS[cell]
         kinds = dict(cd["inputs"])
-        for pin, side, sense in cd["benches"]:
-            out.append({"b": f"t{len(out)}", "cell": cell, "pin": pin, "side": side,
-                        "sense": sense, "in_kind": kinds[pin],
-                        "out": cd["outputs"][0][0], "out_kind": cd["outputs"][0][1]})
+        for k, (pin, side, sense) in enumerate(cd["benches"]):
+            for h in HISTORIES:
+                out.append({"b": f"t{len(out)}", "cell": cell, "pin": pin, "side": side,
+                            "sense": sense, "in_kind": kinds[pin], "hist": h, "arc": k,
+                            "out": cd["outputs"][0][0], "out_kind": cd["outputs"][0][1]})
     return out
 
 
@@ -322,24 +342,28 @@ def deck_timing(benches, cc, vref) -> str:
     up = f"pwl(0 {{vlo}} {a} {{vlo}} {{{a}+tr}} {{vhi}} {b2} {{vhi}} {{{b2}+tr}} {{vlo}})"
     dn = f"pwl(0 {{vhi}} {a} {{vhi}} {{{a}+tr}} {{vlo}} {b2} {{vlo}} {{{b2}+tr}} {{vhi}})"
     cup = f"pwl(0 0 {a} 0 {{{a}+tr}} {_n(vdd)} {b2} {_n(vdd)} {{{b2}+tr}} 0)"
+    cdn = f"pwl(0 {_n(vdd)} {a} {_n(vdd)} {{{a}+tr}} 0 {b2} 0 {{{b2}+tr}} {_n(vdd)})"
     for t in benches:
         b, cell, cd = t["b"], t["cell"], CELLS[t["cell"]]
         conn = {"VREF": f"{b}_vr", "VPWR": f"{b}_vp", "VPB": f"{b}_vp", "VGND": "0", "VNB": "0"}
-        L += [f"V{b}p {b}_vp 0 {_n(vdd)}", f"V{b}r {b}_vr 0 {_n(vref)}"]
+        L += [f"V{b}p {b}_vp 0 {_n(vdd)}", f"V{b}r {b}_vr 0 {_n(vref)}",
+              f"V{b}l {b}_vl 0 {_n(vdd)}", f"V{b}lr {b}_vlr 0 {_n(vref)}"]
+        lo = t["hist"] == "lo"
         for p, kind in cd["inputs"]:
             if kind == "cmos":
                 conn[p] = f"{b}_{p}"
-                L.append(f"V{b}{p} {b}_{p} 0 {cup}")
+                L.append(f"V{b}{p} {b}_{p} 0 {cup if lo else cdn}")
                 continue
             conn[p], conn[p + "_N"] = f"{b}_{p}", f"{b}_{p}n"
             if p == t["pin"]:
-                L.append(f"V{b}{p} {b}_{p} 0 {up}")
-                L.append(f"V{b}{p}n {b}_{p}n 0 {dn}")
+                L.append(f"V{b}{p} {b}_{p} 0 {up if lo else dn}")
+                L.append(f"V{b}{p}n {b}_{p}n 0 {dn if lo else up}")
             else:
                 s = t["side"][p]
                 L.append(f"V{b}{p} {b}_{p} 0 {{{'vhi' if s else 'vlo'}}}")
                 L.append(f"V{b}{p}n {b}_{p}n 0 {{{'vlo' if s else 'vhi'}}}")
-        _outputs(cd, b, conn, L, "term", "vl", "{cw}" if t["out_kind"] == "dsl" else "{cl}")
+        _outputs(cd, b, conn, L, "term", f"{b}_vl", "{cw}" if t["out_kind"] == "dsl" else "{cl}",
+                 vref=f"{b}_vlr")
         L.append(inst(f"{b}u", cell, conn))
     return "\n".join(L) + "\n.end\n"
 
@@ -355,6 +379,7 @@ def control_timing(benches, cc, vref, points) -> str:
         for t in benches:
             b = t["b"]
             C.append(f"let {b}_pw = -(i(V{b}p)*{_n(vdd)} + i(V{b}r)*{_n(vref)})")
+            C.append(f"let {b}_pl = -(i(V{b}l)*{_n(vdd)} + i(V{b}lr)*{_n(vref)})")
             if t["out_kind"] == "cmos":
                 C.append(f"let {b}_d = v({b}_{t['out']}) - {_n(vdd / 2)}")
                 th = f"{_n(vdd * 0.3)}"
@@ -362,7 +387,7 @@ def control_timing(benches, cc, vref, points) -> str:
                 C.append(f"let {b}_d = v({b}_{t['out']}) - v({b}_{t['out']}n)")
                 th = "$vth"
             ev = []
-            for e, (ta, tb) in (("r", (T1, T2)), ("f", (T2, TSTOP))):
+            for e, ta, tb, _ in EDGES[t["hist"]]:
                 rising = (t["sense"] > 0) == (e == "r")
                 kw = "rise" if rising else "fall"
                 lo, hi = (f"-{th}", th) if rising else (th, f"-{th}")
@@ -371,8 +396,11 @@ def control_timing(benches, cc, vref, points) -> str:
                       f"meas tran {b}{e}b when {b}_d={hi} {kw}=1 from={ta}n to={tb}n",
                       f"meas tran {b}{e}e integ {b}_pw from={ta}n to={tb}n",
                       f"meas tran {b}{e}s avg {b}_pw from={tb - 0.5}n to={tb}n",
-                      f"meas tran {b}{e}q avg {b}_pw from={ta + T_LEVEL}n to={ta + T_LEVEL + 0.5}n"]
-                ev.append(" ".join(f"{e}{q}=$&{b}{e}{q}" for q in "xabesq"))
+                      f"meas tran {b}{e}q avg {b}_pw from={ta + T_LEVEL}n to={ta + T_LEVEL + 0.5}n",
+                      f"meas tran {b}{e}l integ {b}_pl from={ta}n to={tb}n",
+                      f"meas tran {b}{e}m avg {b}_pl from={tb - 0.5}n to={tb}n",
+                      f"meas tran {b}{e}n avg {b}_pl from={ta + T_LEVEL}n to={ta + T_LEVEL + 0.5}n"]
+                ev.append(" ".join(f"{e}{q}=$&{b}{e}{q}" for q in "xabesqlmn"))
             C.append(f'echo "@@ kind=t i={i} j={j} b={b} {" ".join(ev)}"')
         C.append("destroy all")
     return "\n".join(C)
@@ -465,25 +493,28 @@ def collect(out: str, info: dict) -> dict:
     for r in rows:
         if r.get("kind") == "t":
             tr[(r["b"], int(r["i"]), int(r["j"]))] = r
+    ni = max(p[0] for p in pts) + 1
+    nj = max(p[1] for p in pts) + 1
+    grid = lambda: [[None] * nj for _ in range(ni)]
+    arcs = {}
     for t in info["benches"]:
-        arc = {"pin": t["pin"], "side": t["side"], "sense": t["sense"], "in_kind": t["in_kind"],
-               "out": t["out"], "out_kind": t["out_kind"]}
-        ni = max(p[0] for p in pts) + 1
-        nj = max(p[1] for p in pts) + 1
-        tabs = {k: [[None] * nj for _ in range(ni)] for k in
-                ("delay_r", "delay_f", "slew_r", "slew_f", "energy_r", "energy_f",
-                 "istat_r", "istat_f")}
+        key = (t["cell"], t["arc"])
+        arc = arcs.setdefault(key, {
+            "pin": t["pin"], "side": t["side"], "sense": t["sense"], "in_kind": t["in_kind"],
+            "out": t["out"], "out_kind": t["out_kind"], "hist": {}})
         for (i, j, sl, cw, cl) in pts:
             r = tr.get((t["b"], i, j))
-            what = f"{info['corner']} {t['cell']} {t['pin']} {t['side']} slew={sl} load={cw}/{cl}"
+            what = (f"{info['corner']} {t['cell']} {t['pin']} {t['side']} {t['hist']} "
+                    f"slew={sl} load={cw}/{cl}")
             if r is None:
                 raise FsError(f"no timing row for {what}")
             rt = sl / SLEW_FRAC
-            for e, t0 in (("r", T1), ("f", T2)):
+            for e, t0, _, h in EDGES[t["hist"]]:
                 tin = (t0 + rt / 2) * 1e-9
                 d = _num(r, f"{e}x", what) - tin
                 s = abs(_num(r, f"{e}b", what) - _num(r, f"{e}a", what))
                 en = _num(r, f"{e}e", what) - _num(r, f"{e}s", what) * HALF * 1e-9
+                el = _num(r, f"{e}l", what) - _num(r, f"{e}m", what) * HALF * 1e-9
                 rises = (t["sense"] > 0) == (e == "r")
                 if t["out_kind"] == "cmos" and rises:
                     en -= cl * 1e-12 * vdd ** 2
@@ -491,12 +522,22 @@ def collect(out: str, info: dict) -> dict:
                 # crossing on slow inputs) and legal in Liberty; beyond the ramp it is not
                 if d <= -rt * 1e-9:
                     raise FsError(f"delay {d:.3g} s before the input ramp for {what}")
-                tabs[f"delay_{e}"][i][j] = round(d * 1e9, 6)
-                tabs[f"slew_{e}"][i][j] = round(s * 1e9, 6)
-                tabs[f"energy_{e}"][i][j] = round(en * 1e12, 7)       # pJ
-                tabs[f"istat_{e}"][i][j] = round(_num(r, f"{e}q", what) / vdd * 1e6, 4)  # uA equiv
-        arc.update(tabs)
-        cells[t["cell"]]["arcs"].append(arc)
+                H = arc["hist"]
+                for q, v in (("delay", round(d * 1e9, 6)), ("slew", round(s * 1e9, 6))):
+                    H.setdefault(f"{q}_{e}", {}).setdefault(h, grid())[i][j] = v
+                if h == "edge":       # energy and static current of a pair that toggles
+                    for q, v in (("energy", round(en * 1e12, 7)),             # pJ
+                                 ("eterm", round(el * 1e12, 7)),              # pJ, receiver
+                                 ("istat", round(_num(r, f"{e}q", what) / vdd * 1e6, 4)),
+                                 ("iterm", round(_num(r, f"{e}n", what) / vdd * 1e6, 4))):
+                        arc.setdefault(f"{q}_{e}", grid())[i][j] = v
+    for (cell, _), arc in sorted(arcs.items(), key=lambda kv: kv[0]):
+        for q in ("delay", "slew"):            # every entry: the slower history
+            for e in "rf":
+                h = arc["hist"][f"{q}_{e}"]
+                arc[f"{q}_{e}"] = [[max(h["dc"][i][j], h["edge"][i][j]) for j in range(nj)]
+                                   for i in range(ni)]
+        cells[cell]["arcs"].append(arc)
     res["cells"] = cells
     return res
 

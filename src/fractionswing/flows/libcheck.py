@@ -411,10 +411,12 @@ def _leg(pin: str, inputs_or_outputs: list[str]) -> tuple[str, int]:
 
 
 def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
-                tol: float = ACCURACY) -> tuple[list[str], list[dict]]:
+                tol: float = ACCURACY, hist: str | None = None) -> tuple[list[str], list[dict]]:
     """Every timing group of the Liberty against the re-simulated arcs of `spot` (one
     corner's char.run result at slew x and load y). Returns (errors, rows): one row per
-    compared value, with the relative deviation."""
+    compared value, with the relative deviation. hist ('dc' or 'edge'): compare the
+    delays and transitions of that history alone (char.EDGES) instead of the worst of
+    both; caps and leakage are then not compared."""
     errs, rows = [], []
     libc = cells(text)
     seen = set()
@@ -451,7 +453,7 @@ def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
                     errs.append(f"{name}: {a.related} -> {a.pin}: no {tab}")
                     continue
                 got = bilinear(*a.tables[tab], x, ly)
-                sim = s[key][0][0]
+                sim = s["hist"][key][hist][0][0] if hist else s[key][0][0]
                 dev = (got - sim) / abs(sim) if sim else float("inf")
                 rows.append({"cell": name, "arc": f"{a.related}->{a.pin}", "when": a.when,
                              "table": tab, "lib": got, "sim": sim, "dev": dev})
@@ -462,7 +464,7 @@ def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
                                 f"load {ly} pF")
     for name, c in libc.items():              # input caps and leakage of every cell
         sd = spot["cells"].get(name)
-        if sd is None:
+        if sd is None or hist:
             continue
         pairs_ = [(f"{name} {leg} capacitance", c.caps.get(leg),
                    sum(v.values()) / len(v)) for leg, v in sd["cap"].items()]
