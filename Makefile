@@ -6,7 +6,7 @@ STAMP   := $(VENV)/.installed
 JOBS    ?= $(shell nproc)
 TOOLS   := magic netgen klayout ngspice xschem openroad
 
-.PHONY: cells test tools bench drc block clean unmet release
+.PHONY: cells test tools bench drc block clean unmet release libcheck-all pathcheck
 
 $(STAMP): requirements.txt pyproject.toml
 	@command -v $(PY) >/dev/null || { echo "error: $(PY) not found (need Python 3.11)"; exit 1; }
@@ -31,6 +31,14 @@ block: cells
 
 test: cells
 	$(BIN)/pytest -q
+
+# the Liberty spot re-simulation at EVERY sign-off corner (CI runs the first three)
+libcheck-all: cells
+	FS_SPOT_CORNERS=all $(BIN)/pytest -q -s tests/test_liberty_arcs.py tests/test_liberty.py
+
+# STA vs SPICE on the DSL path, timing and power, every figure printed (tt, ss)
+pathcheck: cells
+	$(BIN)/fractionswing pathcheck --corner tt,ss
 
 bench: cells
 	@for b in bench/bench_*.py; do echo "== $$b"; $(BIN)/python $$b || exit 1; done

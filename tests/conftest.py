@@ -104,3 +104,49 @@ def drc_runs(tmp_path_factory, cells):
     out = {j.name: j for j in jobs}
     out["DAMAGE"] = damage
     return out
+
+
+# ---------------------------------------------------------------- Liberty spot re-simulation
+# One off-grid point of every arc re-simulated at the spot corners, one ngspice session per
+# corner, at most 3 at a time, shared by tests/test_liberty.py and test_liberty_arcs.py.
+# CI (2 cores) runs the kit's first three corners; `make libcheck-all` sets
+# FS_SPOT_CORNERS=all and runs the same tests at every sign-off corner.
+SPOT_POINT = (0.13, 0.0065, 0.0065)     # slew ns, DSL wire pF, CMOS load pF: off the grid
+CI_SPOT_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+
+
+def spot_corners() -> list[str]:
+    from fractionswing.flows import char
+    v = os.environ.get("FS_SPOT_CORNERS", "").strip()
+    if not v:
+        return list(CI_SPOT_CORNERS)
+    if v == "all":
+        return list(char.CORNERS)
+    cs = [c.strip() for c in v.split(",") if c.strip()]
+    for c in cs:
+        char.check_corner(c)
+    return cs
+
+
+@pytest.fixture(scope="session")
+def spot_runs(tmp_path_factory):
+    import time
+    from fractionswing.errors import FsError
+    from fractionswing.flows import char, liberty
+    corners = spot_corners()
+    res = {}
+    t0 = time.monotonic()
+    root = tmp_path_factory.mktemp("spot_all")
+    try:
+        for k in range(0, len(corners), 3):
+            batch = corners[k:k + 3]
+            vref = {c: char.load(liberty.data_path(c))["vref"] for c in batch}
+            res.update(char.run(batch, slews=[SPOT_POINT[0]], wires=[SPOT_POINT[1]],
+                                cloads=[SPOT_POINT[2]], workroot=root, log=lambda s: None,
+                                vref=vref))
+    except FsError as e:
+        pytest.fail(f"spot re-simulation failed: {e}")
+    print(f"\nspot re-simulation, {len(corners)} corners (3 at a time): "
+          f"{time.monotonic() - t0:.1f} s wall; per session "
+          + ", ".join(f"{c} {r['seconds']} s" for c, r in res.items()))
+    return {"point": SPOT_POINT, "res": res, "corners": corners}

@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from fractionswing.flows import char, datasheet, liberty
+from fractionswing.flows import libcheck, char, datasheet, liberty
 
 CELLS = list(char.CELLS)
 
@@ -36,12 +36,17 @@ def table_delay(md_text: str, corner: str) -> tuple[float, float] | None:
 
 
 def liberty_delay(cell: str, corner: str) -> tuple[float, float]:
-    tabs = liberty.parse_tables(liberty.lib_path(corner).read_text())
+    text = liberty.lib_path(corner).read_text()
+    tabs = liberty.parse_tables(text)
     when = {"dsl_xor2_x1": "!B"}.get(cell)
+    # the datasheet's load is REF_WIRE per leg on one receiving dsl_term; the Liberty's
+    # DSL load axis is the total: dsl_term's pin capacitance (as the Liberty states it) + wire
+    term = libcheck.cells(text)["dsl_term"].caps
+    rx = (term["A"] + term["A_N"]) / 2
     out = []
     for name in ("cell_rise", "cell_fall"):
         i1, i2, v = tabs[(cell, "X", "A", when, name)]
-        y = datasheet.REF_WIRE if cell != "ls_d2c_x1" else datasheet.REF_CLOAD
+        y = rx + datasheet.REF_WIRE if cell != "ls_d2c_x1" else datasheet.REF_CLOAD
         out.append(1000 * liberty.bilinear(i1, i2, v, datasheet.REF_SLEW, y))
     return tuple(out)
 

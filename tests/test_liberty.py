@@ -257,7 +257,8 @@ def test_liberty_content(corner):
     assert f"nom_voltage : {cc['vdd']:.6f};" in text
     assert f"nom_temperature : {cc['temp']:.6f};" in text
     assert f'operating_conditions ("{corner}")' in text
-    assert "ON TOP OF ONE RECEIVING LOAD STAGE" in text
+    assert "is the TOTAL capacitance per leg as STA" in text
+    assert "HISTORY: every delay and transition entry is the larger of two" in text
     for cell in char.CELLS:
         m = re.search(rf'cell \("{cell}"\) \{{\s*area : ([0-9.]+);', text)
         assert m and abs(float(m.group(1)) - liberty.lef_width(cell) * 5.44) < 1e-4
@@ -276,14 +277,11 @@ def test_liberty_content(corner):
 
 # ---------------------------------------------------------------- spot re-simulation
 @pytest.fixture(scope="module")
-def spot(tmp_path_factory):
-    try:
-        res = char.run(["tt_025C_1v80"], slews=[SPOT_SLEW], wires=[SPOT_WIRE],
-                       cloads=[SPOT_CLOAD], workroot=tmp_path_factory.mktemp("spot"),
-                       log=lambda s: None)
-    except FsError as e:
-        pytest.fail(f"spot re-simulation failed: {e}")
-    return res["tt_025C_1v80"]
+def spot(spot_runs):
+    """tt from the session's spot re-simulation (conftest.spot_runs, shared with
+    tests/test_liberty_arcs.py: one ngspice session per corner for both files)."""
+    assert (spot_runs["point"] == (SPOT_SLEW, SPOT_WIRE, SPOT_CLOAD))
+    return spot_runs["res"]["tt_025C_1v80"]
 
 
 def test_spot_point_is_off_grid():
@@ -295,6 +293,10 @@ def spot_errors(lib_text: str, spot: dict) -> list[str]:
     (no arcs): input caps and leakage (single values)."""
     tabs = liberty.parse_tables(lib_text)
     errs = []
+    rx = sum(float(m) for m in re.findall(
+        r'cell \("dsl_term"\).*?pin \("A"\) \{\s*direction : "input";\s*capacitance : ([0-9.]+);'
+        r'.*?pin \("A_N"\) \{\s*direction : "input";\s*capacitance : ([0-9.]+);',
+        lib_text, re.S)[0]) / 2
     for cell, cd in spot["cells"].items():
         if not cd["arcs"]:
             for leg, c in cd["cap"].items():
@@ -311,7 +313,8 @@ def spot_errors(lib_text: str, spot: dict) -> list[str]:
             continue
         a = cd["arcs"][0]
         kind = a["out_kind"]
-        x, y = SPOT_SLEW, SPOT_WIRE if kind == "dsl" else SPOT_CLOAD
+        # a DSL output's index_2 is the total cap: the receiver's pin cap plus wire
+        x, y = SPOT_SLEW, (rx + SPOT_WIRE) if kind == "dsl" else SPOT_CLOAD
         when = "&".join(p if v else f"!{p}" for p, v in a["side"].items()) or None
         er = "r" if a["sense"] > 0 else "f"
         ef = "f" if er == "r" else "r"

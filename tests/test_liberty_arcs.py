@@ -23,6 +23,8 @@ import pytest
 from fractionswing.errors import FsError
 from fractionswing.flows import char, libcheck, liberty
 
+from conftest import spot_corners
+
 CORNERS = list(char.CORNERS)
 # off the table grid, between grid points (the grid is char.SLEWS x char.WIRE/CLOAD)
 SPOT_SLEW, SPOT_WIRE, SPOT_CLOAD = 0.13, 0.0065, 0.0065
@@ -108,19 +110,10 @@ def test_damage_flipped_sense():
 
 # ---------------------------------------------------------------- spot re-simulation
 @pytest.fixture(scope="module")
-def spot(tmp_path_factory):
-    vref = {c: data(c)["vref"] for c in CORNERS}
-    t0 = time.monotonic()
-    try:
-        res = char.run(CORNERS, slews=[SPOT_SLEW], wires=[SPOT_WIRE], cloads=[SPOT_CLOAD],
-                       workroot=tmp_path_factory.mktemp("spot_all"), log=lambda s: None,
-                       vref=vref)
-    except FsError as e:
-        pytest.fail(f"spot re-simulation failed: {e}")
-    print(f"\nspot re-simulation, {len(CORNERS)} corners in parallel: "
-          f"{time.monotonic() - t0:.1f} s wall; per session "
-          + ", ".join(f"{c} {r['seconds']} s" for c, r in res.items()))
-    return res
+def spot(spot_runs):
+    """conftest.spot_runs: the CI spot corners (FS_SPOT_CORNERS=all: every corner)."""
+    assert spot_runs["point"] == (SPOT_SLEW, SPOT_WIRE, SPOT_CLOAD)
+    return spot_runs["res"]
 
 
 def test_spot_point_is_off_grid():
@@ -134,7 +127,13 @@ def _check(text, res):
     return libcheck.spot_errors(text, res, SPOT_SLEW, SPOT_WIRE, SPOT_CLOAD)
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+def test_spot_corners_cover_the_proof_corners():
+    """CI re-simulates the kit's first three corners at least; `make libcheck-all` all."""
+    from conftest import spot_corners, CI_SPOT_CORNERS
+    assert set(CI_SPOT_CORNERS) <= set(spot_corners()) <= set(CORNERS)
+
+
+@pytest.mark.parametrize("corner", spot_corners())
 def test_spot_every_arc_every_corner(spot, corner):
     res = spot[corner]
     assert res["vref"] == data(corner)["vref"]
@@ -189,3 +188,31 @@ def test_damage_a_n_leg_untimed():
     assert 'related_pin : "A_N"' not in bad[start:]
     errs = libcheck.leg_errors(bad)
     assert errs == ["ls_d2c_x1: no timing group from A_N to X"], errs
+
+
+# ---------------------------------------------------------------- one history per entry
+@pytest.mark.parametrize("corner", spot_corners())
+def test_idle_pair_resimulated_within_accuracy(spot, corner):
+    """Issue 13 item 2: every arc re-simulated from the idle (DC) state of its pair
+    agrees with the Liberty within libcheck.ACCURACY (the tables hold the slower of the
+    idle and after-edge histories)."""
+    errs, rows = libcheck.spot_errors(committed(corner), spot[corner], SPOT_SLEW, SPOT_WIRE,
+                                      SPOT_CLOAD, hist="dc")
+    assert len(rows) == 4 * 24, len(rows)
+    worst = max(rows, key=lambda r: abs(r["dev"]))
+    print(f"\n{corner}: idle-pair worst deviation {worst['dev']:+.2%} ({worst['cell']} "
+          f"{worst['arc']} {worst['table']})")
+    assert not errs, "\n".join(errs)
+
+
+def test_damage_tables_from_the_after_edge_history_only(spot):
+    """The issue's fault: tables characterized only shortly after an edge (the idle
+    pair's slower edge missing): the idle re-simulation of the xor2 finds them optimistic."""
+    d = data("tt_025C_1v80")
+    for cd in d["cells"].values():
+        for a in cd["arcs"]:
+            for k, h in a["hist"].items():
+                a[k] = h["edge"]
+    errs, _ = libcheck.spot_errors(liberty.render(d), spot["tt_025C_1v80"], SPOT_SLEW,
+                                   SPOT_WIRE, SPOT_CLOAD, hist="dc")
+    assert any(e.startswith(f"{XOR} A->X") and "cell_fall" in e for e in errs), errs

@@ -92,6 +92,17 @@ def liberty(corner, data_file, outdir, fresh):
 
 
 @cli.command()
+@click.option("--corner", default="tt,ss", show_default=True,
+              help="comma-separated corners (tt, ss, ff or full names)")
+def pathcheck(corner):
+    """OpenSTA on the committed Liberty vs ngspice of the same extracted DSL path
+    (delays of both histories, power at 100 MHz and 1 GHz); prints every figure."""
+    from .flows import pathcheck as pc
+    from . import corners as K
+    sys.exit(pc.main([K.library(c) for c in corner.split(",") if c.strip()]))
+
+
+@cli.command()
 @click.option("-o", "--outdir", default=None, help="output folder (default: docs/cells/)")
 @click.argument("cells", nargs=-1)
 def datasheet(outdir, cells):

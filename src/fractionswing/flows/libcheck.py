@@ -420,6 +420,14 @@ def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
     errs, rows = [], []
     libc = cells(text)
     seen = set()
+    # DSL outputs' index_2 is the total capacitance STA computes: the spot's one receiving
+    # load stage (dsl_term, at the pin capacitance this Liberty states) plus its wire
+    term = libc.get("dsl_term")
+    if term is None or not all(term.caps.get(p) for p in ("A", "A_N")):
+        errs.append("dsl_term: no pin capacitance of A and A_N in the Liberty")
+        rx = 0.0
+    else:
+        rx = (term.caps["A"] + term.caps["A_N"]) / 2
     for name, c in libc.items():
         sd = spot["cells"].get(name)
         if sd is None:
@@ -445,7 +453,7 @@ def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
             sg = 1 if sense == "positive_unate" else -1
             e_rise = "r" if sg * ps > 0 else "f"
             e_fall = "f" if e_rise == "r" else "r"
-            ly = y_dsl if s["out_kind"] == "dsl" else y_cmos
+            ly = rx + y_dsl if s["out_kind"] == "dsl" else y_cmos
             for tab, key in (("cell_rise", f"delay_{e_rise}"), ("cell_fall", f"delay_{e_fall}"),
                              ("rise_transition", f"slew_{e_rise}"),
                              ("fall_transition", f"slew_{e_fall}")):

@@ -16,9 +16,13 @@ Modelling choices written into the Liberty comments:
     complementary_pin). Arcs from each input leg to each output leg, e.g. A->X
     positive_unate, A->X_N negative_unate, A_N->X negative_unate, A_N->X_N
     positive_unate; all four carry the same numbers (one event of the pair).
-  * index_2 of DSL-output tables: wire capacitance in pF added on EACH leg on top
-    of one receiving load stage (an extracted dsl_term). OpenSTA adds the receiving
-    pin capacitance on top, which makes its lookup pessimistic by that pin's cap.
+  * index_2 of DSL-output tables: the total capacitance per leg as STA computes it,
+    receiver pin capacitance plus wire (dsl_axis): the tables were simulated with one
+    receiving load stage (an extracted dsl_term, at the pin capacitance this Liberty
+    states for it) plus wire. A DSL output with no receiver is outside the tables
+    (min_capacitance = the smallest DSL input-leg pin capacitance).
+  * every delay and transition entry is the slower of the pair idle at DC and the pair
+    shortly after an edge (char.EDGES).
   * internal_power: once per pair event, on the true output pin related to the true
     input pin only (X_N and the complement inputs carry none: no double count).
 """
@@ -96,8 +100,30 @@ def _legs(kind: str, pin: str) -> list[tuple[str, int]]:
 
 
 def _term_cap(data: dict) -> float:
+    """Pin capacitance (pF) of one receiving load stage: dsl_term's legs, both states."""
     caps = [v for leg in data["cells"]["dsl_term"]["cap"].values() for v in leg.values()]
     return sum(caps) / len(caps)
+
+
+def dsl_axis(data: dict) -> list[float]:
+    """index_2 of DSL outputs: the TOTAL capacitance per leg as STA computes it, i.e. the
+    one receiving load stage the tables were simulated with (its pin capacitance, as the
+    Liberty states it for dsl_term) plus the wire capacitance of char.WIRE."""
+    c = _term_cap(data)
+    return [round(c + w, 6) for w in data["index"]["wire"]]
+
+
+def min_dsl_pin_cap(data: dict) -> float:
+    """The smallest DSL input-leg pin capacitance of the library at this corner: an output
+    pair with at least one receiver never sees less (min_capacitance of DSL outputs)."""
+    caps = []
+    for cell, cd in data["cells"].items():
+        for pin, kind in char.CELLS[cell]["inputs"]:
+            if kind == "dsl":
+                for leg in (pin, pin + "_N"):
+                    c = cd["cap"][leg]
+                    caps.append(sum(c.values()) / len(c))
+    return min(caps)
 
 
 def render(data: dict) -> str:
@@ -117,20 +143,26 @@ def render(data: dict) -> str:
           "",
           "   DSL pins: a pair P/P_N swings between VLO and VHI"
           f" (this corner: {lv['vlo']:.3f} V .. {lv['vhi']:.3f} V, read 5 ns after an edge).",
-          "   True and complement pins are separate pins with arcs from each input leg.",
+          "   True and complement pins are separate pins with arcs from each input leg (A and",
+          "   A_N alike carry the tables of the pair's one event).",
           "   Delays of DSL pins are timed at the differential crossing v(P) = v(P_N);",
           "   their transition is 20..80 % of the differential swing -VSW..+VSW (VSW = VHI - VLO)",
           "   and the *_pct thresholds below mean that for DSL pins. CMOS pins: 50 %, 20..80 % VDD.",
           "   Inputs were driven by IDEAL ramps (differential pair of linear ramps VLO<->VHI for DSL,",
           "   0<->VDD for CMOS), not by a driving cell.",
-          "   LOAD AXIS: index_2 of DSL outputs (X, X_N) is the WIRE capacitance in pF on each leg",
-          "   ADDED ON TOP OF ONE RECEIVING LOAD STAGE (an extracted dsl_term, always present).",
-          "   STA adds the receiver's pin capacitance to the wire, so its lookups are pessimistic",
-          f"   by that amount (one dsl_term leg here: {_term_cap(data):.4f} pF, i.e. STA looks up",
-          "   one receiver's pin capacitance further along the axis than the real load).",
+          "   HISTORY: every delay and transition entry is the larger of two simulations of its",
+          "   edge: the pair idle at its DC operating point (the high leg crept up to its DC level)",
+          f"   and the pair {char.HALF:g} ns after the previous edge (char.EDGES). Energies and static",
+          "   currents are those of the toggling history.",
+          "   LOAD AXIS: index_2 of DSL outputs (X, X_N) is the TOTAL capacitance per leg as STA",
+          "   computes it: receiver pin capacitance plus wire. The tables were simulated with one",
+          "   receiving load stage (an extracted dsl_term, pin capacitance "
+          f"{_term_cap(data):.4f} pF as stated",
+          "   below) plus wire = index_2 - that pin capacitance. A DSL output needs a receiver",
+          "   (its pull-up is the receiver's load stage): a DSL output with no receiver is OUTSIDE",
+          "   the tables; min_capacitance of DSL outputs is the smallest DSL input-leg pin",
+          f"   capacitance of the library ({min_dsl_pin_cap(data):.4f} pF), so STA flags it.",
           "   CMOS output (ls_d2c_x1 X): index_2 = total load capacitance in pF.",
-          "   A DSL output needs its receiver: the pull-up current comes from the receiving",
-          "   load stage's VPWR (static current of a load stage: leakage_power of the receiver).",
           "   internal_power (pJ per event, minus the settled static power) is on the true",
           "   output pin related to the true input pin only; leakage_power is the DC power from",
           "   VPWR (+VPB) and VREF with inputs driven by real ls_c2d_x1 cells. */",
@@ -158,7 +190,7 @@ def render(data: dict) -> str:
           f"{I}  voltage : {vdd:.6f};", f"{I}  temperature : {temp:.6f};",
           f'{I}  tree_type : "balanced_tree";', f"{I}}}",
           f'{I}default_operating_conditions : "{corner}";']
-    for kind, ax in (("dsl", idx["wire"]), ("cmos", idx["cload"])):
+    for kind, ax in (("dsl", dsl_axis(data)), ("cmos", idx["cload"])):
         for grp, tn in (("lu_table_template", f"fs_del_{kind}_7x7"),
                         ("power_lut_template", f"fs_pwr_{kind}_7x7")):
             o += [f'{I}{grp} ("{tn}") {{', f'{I}  variable_1 : "input_transition_time";'
@@ -201,11 +233,14 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
     for out, okind in spec["outputs"]:
         tmpl = f"fs_del_{okind}_7x7"
         ptmpl = f"fs_pwr_{okind}_7x7"
-        ax = data["index"]["wire" if okind == "dsl" else "cload"]
+        ax = dsl_axis(data) if okind == "dsl" else data["index"]["cload"]
         for oleg, po in _legs(okind, out):
             o += [f'{J}pin ("{oleg}") {{', f'{K}direction : "output";',
                   f'{K}function : "{spec["function"][oleg]}";',
-                  f"{K}max_capacitance : {_f(max(ax))};",
+                  f"{K}max_capacitance : {_f(max(ax))};"]
+            if okind == "dsl":
+                o.append(f"{K}min_capacitance : {_f(min_dsl_pin_cap(data))};")
+            o += [
                   f'{K}related_power_pin : "VPWR";', f'{K}related_ground_pin : "VGND";']
             L = K + "  "
             for pin, ikind in spec["inputs"]:

@@ -1,0 +1,321 @@
+"""STA of a real DSL path against ngspice of the same extracted path (issue 13).
+
+The path: CMOS input `in` -> ls_c2d_x1 u1 -> dsl_buf_x1 u2 -> dsl_buf_x1 u3 ->
+dsl_xor2_x1 u4 (B from ls_c2d_x1 u5, input `b` held at 0) -> ls_d2c_x1 u6 -> `out`
+(CLOAD_OUT). Every DSL leg carries the same wire capacitance W to ground; each DSL
+output pair has exactly its one receiver. All cells are the R+C extracted netlists
+(build/pex) in ngspice; OpenSTA reads the Liberty and the same netlist, with W given to
+it as net wire load (set_load on the nets) and the same input transition.
+
+Timing. SPICE is run from both histories a pair can be in (input starting low: its
+rise from DC, its fall 6 ns after an edge, another rise after an edge; input starting
+high: its fall from DC), and the slower of the histories of each edge is compared with
+STA, which states max delays. Compared segments, per edge of `in`:
+  dsl3   u2 input pair crossing -> u4 output pair crossing (three DSL stages),
+  path   `in` at VDD/2 -> `out` at VDD/2 (through ls_c2d_x1 and ls_d2c_x1).
+DSL pins are timed at their differential crossing, as the Liberty states.
+
+Power. The same path toggled by a square wave at F (100 MHz, 1 GHz), b held at 0:
+SPICE average of VDD*I(VPWR) + VREF*I(VREF) of all six cells (own supplies) over whole
+periods after settling, against OpenSTA report_power (internal + switching + leakage
+of u1..u6) with `in` toggling twice per clock period of 1/F.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from .. import BUILD
+from .. import corners as K
+from ..errors import FsError
+from . import char
+
+SLEW = 0.1          # ns, 20..80 % input transition of `in`
+CLOAD_OUT = 0.005   # pF on `out`
+WIRES = (0.0, 0.005)          # pF per DSL leg
+FREQS = (1e8, 1e9)            # Hz
+DSL_NETS = ("a", "a_n", "y", "y_n", "z", "z_n", "x", "x_n", "bb", "bb_n")
+T1, T2, T3, TSTOP = 1.0, 7.0, 13.0, 19.0     # ns: edges of the timing benches
+ACCURACY = 0.10     # STA vs SPICE delay, issue 13
+POWER_ACCURACY = 0.20
+
+VERILOG = """module fs_sta_path (in, b, out);
+  input in, b;
+  output out;
+  wire a, a_n, y, y_n, z, z_n, x, x_n, bb, bb_n;
+  ls_c2d_x1 u1 (.A(in), .X(a), .X_N(a_n));
+  dsl_buf_x1 u2 (.A(a), .A_N(a_n), .X(y), .X_N(y_n));
+  dsl_buf_x1 u3 (.A(y), .A_N(y_n), .X(z), .X_N(z_n));
+  dsl_xor2_x1 u4 (.A(z), .A_N(z_n), .B(bb), .B_N(bb_n), .X(x), .X_N(x_n));
+  ls_c2d_x1 u5 (.A(b), .X(bb), .X_N(bb_n));
+  ls_d2c_x1 u6 (.A(x), .A_N(x_n), .X(out));
+endmodule
+"""
+# instance -> (cell, {port: net})
+INSTS = {
+    "u1": ("ls_c2d_x1", {"A": "in", "X": "a", "X_N": "a_n"}),
+    "u2": ("dsl_buf_x1", {"A": "a", "A_N": "a_n", "X": "y", "X_N": "y_n"}),
+    "u3": ("dsl_buf_x1", {"A": "y", "A_N": "y_n", "X": "z", "X_N": "z_n"}),
+    "u4": ("dsl_xor2_x1", {"A": "z", "A_N": "z_n", "B": "bb", "B_N": "bb_n", "X": "x",
+                           "X_N": "x_n"}),
+    "u5": ("ls_c2d_x1", {"A": "b", "X": "bb", "X_N": "bb_n"}),
+    "u6": ("ls_d2c_x1", {"A": "x", "A_N": "x_n", "X": "out"}),
+}
+
+
+def _n(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _copy(tag: str, cc: dict, vref: float, wire: float, stim: str) -> list[str]:
+    """One copy of the path, nets prefixed with `tag`, own VPWR/VREF sources."""
+    L = [f"V{tag}p {tag}_vp 0 {_n(cc['vdd'])}", f"V{tag}r {tag}_vr 0 {_n(vref)}",
+         f"V{tag}in {tag}_in 0 {stim}", f"V{tag}b {tag}_b 0 0",
+         f"C{tag}out {tag}_out 0 {_n(CLOAD_OUT)}p"]
+    for n in DSL_NETS:
+        if wire > 0:
+            L.append(f"C{tag}w{n} {tag}_{n} 0 {_n(wire)}p")
+    for u, (cell, conn) in INSTS.items():
+        c = {p: f"{tag}_{n}" for p, n in conn.items()}
+        c.update({"VREF": f"{tag}_vr", "VPWR": f"{tag}_vp", "VPB": f"{tag}_vp", "VGND": "0",
+                  "VNB": "0"})
+        L.append(char.inst(f"{tag}{u}", cell, c))
+    return L
+
+
+POWER_SETTLE = {1e8: (2, 2), 1e9: (5, 5)}   # periods to settle, periods averaged
+
+
+def deck(corner: str, part: str, wires=WIRES, freqs=FREQS, power_wire=0.005) -> tuple[str, dict]:
+    """part 'timing': the path from both histories at every wire (19 ns, 5 ps steps);
+    part 'power': one copy per frequency, square wave, averaged over whole periods."""
+    cc = char.check_corner(corner)
+    vdd, vref = cc["vdd"], K.vref(corner)
+    nets = char.netlists(list(char.CELLS))
+    tr = SLEW / char.SLEW_FRAC
+    L = [f"* fractionswing pathcheck {corner} {part}", f".lib {char.pdk_lib()} {cc['process']}"]
+    L += [f".include {p}" for p in nets.values()]
+    L.append(f".temp {_n(cc['temp'])}")
+    up = (f"pwl(0 0 {T1}n 0 {_n(T1 + tr)}n {_n(vdd)} {T2}n {_n(vdd)} {_n(T2 + tr)}n 0 "
+          f"{T3}n 0 {_n(T3 + tr)}n {_n(vdd)})")
+    dn = f"pwl(0 {_n(vdd)} {T1}n {_n(vdd)} {_n(T1 + tr)}n 0)"
+    meta = {"timing": [], "power": []}
+    k = 0
+    if part == "timing":
+        for w in wires:
+            for h, stim in (("lo", up), ("hi", dn)):
+                tag = f"t{k}"
+                k += 1
+                L += _copy(tag, cc, vref, w, stim)
+                meta["timing"].append({"tag": tag, "wire": w, "hist": h})
+        tstop, step = TSTOP, "5p"
+    else:
+        tstop = 0.0
+        for f in freqs:
+            per = 1e9 / f
+            tag = f"p{k}"
+            k += 1
+            stim = (f"pulse(0 {_n(vdd)} {_n(T1)}n {_n(tr)}n {_n(tr)}n {_n(per / 2 - tr)}n "
+                    f"{_n(per)}n)")
+            L += _copy(tag, cc, vref, power_wire, stim)
+            ns, nm = POWER_SETTLE[f]
+            t0 = T1 + ns * per
+            meta["power"].append({"tag": tag, "freq": f, "wire": power_wire, "period": per,
+                                  "from": t0, "to": t0 + nm * per})
+            tstop = max(tstop, t0 + nm * per)
+        step = "10p"
+    C = [".control", "set noaskquit", f"tran {step} {_n(tstop)}n"]
+    half = vdd / 2
+    for t in meta["timing"]:
+        g = t["tag"]
+        C += [f"let {g}_a = v({g}_a) - v({g}_a_n)", f"let {g}_x = v({g}_x) - v({g}_x_n)",
+              f"let {g}_i = v({g}_in) - {_n(half)}", f"let {g}_o = v({g}_out) - {_n(half)}"]
+        edges = ((("r", T1, T2), ("f", T2, T3), ("r", T3, TSTOP)) if t["hist"] == "lo"
+                 else (("f", T1, T2),))
+        ev = []
+        for n, (e, ta, tb) in enumerate(edges):
+            kw = "rise" if e == "r" else "fall"
+            for s in "aiox":
+                C.append(f"meas tran {g}e{n}{s} when {g}_{s}=0 {kw}=1 from={ta}n to={tb}n")
+            ev.append(f"e{n}={e}:$&{g}e{n}i:$&{g}e{n}a:$&{g}e{n}x:$&{g}e{n}o")
+        C.append(f'echo "@@ kind=t tag={g} ' + " ".join(ev) + '"')
+    for p in meta["power"]:
+        g = p["tag"]
+        C += [f"let {g}_pw = -(i(V{g}p)*{_n(vdd)} + i(V{g}r)*{_n(vref)})",
+              f"meas tran {g}pw avg {g}_pw from={_n(p['from'])}n to={_n(p['to'])}n",
+              f'echo "@@ kind=p tag={g} pw=$&{g}pw"']
+    C += ['echo "@@ kind=done"', "quit", ".endc"]
+    return "\n".join(L + C) + "\n.end\n", meta
+
+
+def spice(corners, workroot: Path | None = None, log=None, parts=("timing", "power")) -> dict:
+    """{corner: {"timing": [{wire, edge, dsl3, path} worst history], "power": [{freq, W}]}}:
+    one ngspice session per corner, in parallel."""
+    if not shutil.which("ngspice"):
+        raise FsError("ngspice not found on PATH")
+    workroot = Path(workroot or BUILD / "pathcheck")
+    log = log or (lambda s: print(s, file=sys.stderr, flush=True))
+    jobs = []
+    for c in corners:
+        for part in parts:
+            d, meta = deck(c, part)
+            wd = workroot / c
+            wd.mkdir(parents=True, exist_ok=True)
+            f = char.write_atomic(wd / f"{part}.cir", d)
+            jobs.append((c, part, f, meta, char.start(f)))
+            log(f"pathcheck: {c} {part}: ngspice started")
+    got = {}
+    for c, part, f, meta, p in jobs:
+        p.wait()
+        text = f.with_suffix(".log").read_text(errors="replace")
+        rows = char.parse_rows(text)
+        if not rows or rows[-1].get("kind") != "done":
+            raise FsError(f"pathcheck: ngspice did not finish {c} {part} ({f.with_suffix('.log')})")
+        g = got.setdefault(c, {"rows": [], "meta": {"timing": [], "power": []}})
+        g["rows"] += rows
+        for k in ("timing", "power"):
+            g["meta"][k] += meta[k]
+    out = {}
+    for c in corners:
+        rows, meta = got[c]["rows"], got[c]["meta"]
+        best = {}
+        for r in rows:
+            if r.get("kind") != "t":
+                continue
+            m = next(t for t in meta["timing"] if t["tag"] == r["tag"])
+            for k, v in r.items():
+                if not re.fullmatch(r"e\d", k):
+                    continue
+                e, ti, ta, tx, to = v.split(":")
+                try:
+                    ti, ta, tx, to = (float(x) for x in (ti, ta, tx, to))
+                except ValueError:
+                    raise FsError(f"pathcheck {c}: a crossing was not found ({r['tag']} {k}: {v})") from None
+                key = (m["wire"], e)
+                d = {"dsl3": (tx - ta) * 1e9, "path": (to - ti) * 1e9}
+                cur = best.setdefault(key, {"wire": m["wire"], "edge": e, "dsl3": 0.0, "path": 0.0,
+                                            "hists": []})
+                cur["hists"].append({"hist": m["hist"], "edge_no": k, **d})
+                cur["dsl3"] = max(cur["dsl3"], d["dsl3"])
+                cur["path"] = max(cur["path"], d["path"])
+        power = []
+        for r in rows:
+            if r.get("kind") == "p":
+                m = next(t for t in meta["power"] if t["tag"] == r["tag"])
+                power.append({"freq": m["freq"], "wire": m["wire"], "W": r["pw"]})
+        out[c] = {"timing": sorted(best.values(), key=lambda x: (x["wire"], x["edge"])),
+                  "power": power}
+    return out
+
+
+# ---------------------------------------------------------------- OpenSTA
+STA = """read_liberty {lib}
+read_verilog {v}
+link_design fs_sta_path
+create_clock -name vclk -period {period}
+set_input_delay 0 -clock vclk [get_ports {{in b}}]
+set_output_delay 0 -clock vclk [get_ports out]
+set_input_transition {slew} [get_ports {{in b}}]
+set_case_analysis 0 [get_ports b]
+set_load {cout} [get_ports out]
+{loads}
+report_checks -rise_from [get_ports in] -through [get_pins u2/A] -through [get_pins u3/A] -through [get_pins u4/A] -to [get_ports out] -format full -fields {{input_pins}} -digits 5 -path_delay max
+report_checks -fall_from [get_ports in] -through [get_pins u2/A] -through [get_pins u3/A] -through [get_pins u4/A] -to [get_ports out] -format full -fields {{input_pins}} -digits 5 -path_delay max
+set_power_activity -input_ports in -activity 2.0 -duty 0.5
+set_power_activity -input_ports b -activity 0.0 -duty 0.0
+report_power -instances [get_cells u*] -digits 8
+"""
+
+
+def run_sta(lib: Path, wire: float, workdir: Path, period_ns: float = 10.0) -> str:
+    if not shutil.which("sta"):
+        raise FsError("OpenSTA `sta` not on PATH")
+    workdir.mkdir(parents=True, exist_ok=True)
+    v = workdir / "fs_sta_path.v"
+    v.write_text(VERILOG)
+    loads = "\n".join(f"set_load {wire:g} [get_nets {n}]" for n in DSL_NETS)
+    s = workdir / "sta.tcl"
+    s.write_text(STA.format(lib=lib, v=v, period=period_ns, slew=SLEW, cout=CLOAD_OUT,
+                            loads=loads))
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(s)], capture_output=True,
+                       text=True, timeout=300, cwd=workdir)
+    return r.stdout + r.stderr
+
+
+def sta_path(out: str) -> dict:
+    """{'r'|'f': {'dsl3', 'path'}} (ns) from the two report_checks of run_sta."""
+    res = {}
+    reps = re.split(r"(?=Startpoint: )", out)
+    reps = [r for r in reps if r.startswith("Startpoint")]
+    if len(reps) < 2:
+        raise FsError(f"OpenSTA gave {len(reps)} path reports (want 2):\n{out[-2000:]}")
+    for e, rep in zip("rf", reps[:2]):
+        arr = {}
+        for m in re.finditer(r"^\s*(-?[0-9.]+)\s+(-?[0-9.]+)\s+([v^])\s+(\S+)", rep, re.M):
+            arr.setdefault(m.group(4), float(m.group(2)))
+        try:
+            x = arr["u4/X"] if "u4/X" in arr else arr["u4/X_N"]   # the leg STA found slower
+            res[e] = {"dsl3": x - arr["u2/A"], "path": arr["out"] - arr["in"]}
+        except KeyError as k:
+            raise FsError(f"OpenSTA path report lacks {k}:\n{rep[-2000:]}") from None
+    return res
+
+
+def sta_power(out: str) -> float:
+    """Total power (W) of u1..u6 from report_power -instances."""
+    tot = 0.0
+    n = 0
+    for m in re.finditer(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(u\d)$", out, re.M):
+        tot += float(m.group(4))
+        n += 1
+    if n != len(INSTS):
+        raise FsError(f"OpenSTA report_power listed {n} of {len(INSTS)} instances:\n{out[-2000:]}")
+    return tot
+
+
+def compare(lib: Path, corner: str, sp: dict, workdir: Path) -> tuple[list[str], list[dict]]:
+    """STA against the SPICE results `sp` (spice()[corner]) for every wire and edge, and
+    report_power against SPICE power at each frequency. Returns (errors, rows)."""
+    errs, rows = [], []
+    for w in sorted({t["wire"] for t in sp["timing"]}):
+        sta = sta_path(run_sta(lib, w, workdir / f"w{w:g}"))
+        for t in (t for t in sp["timing"] if t["wire"] == w):
+            for seg in ("dsl3", "path"):
+                s, g = t[seg], sta[t["edge"]][seg]
+                dev = (g - s) / s
+                rows.append({"corner": corner, "wire": w, "edge": t["edge"], "seg": seg,
+                             "sta": g, "spice": s, "dev": dev})
+                if abs(dev) > ACCURACY:
+                    errs.append(f"{corner} wire {w * 1e3:g} fF {seg} {t['edge']}: STA {g:.4f} ns, "
+                                f"SPICE {s:.4f} ns ({dev:+.1%})")
+    for p in sp["power"]:
+        out = run_sta(lib, p["wire"], workdir / f"p{p['freq']:g}", period_ns=1e9 / p["freq"])
+        g = sta_power(out)
+        dev = (g - p["W"]) / p["W"]
+        rows.append({"corner": corner, "wire": p["wire"], "edge": f"{p['freq'] / 1e6:g} MHz",
+                     "seg": "power", "sta": g, "spice": p["W"], "dev": dev})
+        if abs(dev) > POWER_ACCURACY:
+            errs.append(f"{corner} power at {p['freq'] / 1e6:g} MHz: STA {g * 1e6:.3f} uW, "
+                        f"SPICE {p['W'] * 1e6:.3f} uW ({dev:+.1%})")
+    return errs, rows
+
+
+def main(corners, libdir: Path | None = None) -> int:
+    from . import liberty
+    sp = spice(corners)
+    bad = 0
+    for c in corners:
+        lib = liberty.lib_path(c) if libdir is None else Path(libdir) / char.CORNERS[c]["process"] / f"fractionswing__{c}.lib"
+        errs, rows = compare(lib, c, sp[c], BUILD / "pathcheck" / c / "sta")
+        for r in rows:
+            unit = 1e6 if r["seg"] == "power" else 1e3
+            print(f"{c} W={r['wire'] * 1e3:g}fF {r['seg']:5s} {r['edge']:8s} "
+                  f"STA {r['sta'] * unit:9.3f} SPICE {r['spice'] * unit:9.3f} "
+                  f"{'uW' if r['seg'] == 'power' else 'ps'} {r['dev']:+.1%}")
+        for e in errs:
+            print("FAIL", e)
+        bad += len(errs)
+    return 1 if bad else 0
