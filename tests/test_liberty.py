@@ -158,15 +158,24 @@ def design_idle():
     return bias.idle(tag="test_liberty_idle")
 
 
-def leak_errors(text: str, corner: str, idle: float) -> list[str]:
-    leak = leakages(text)
+def dc_leakages(data: dict) -> dict:
+    """{cell: W}: DC leakage of every cell in a corner's characterization data (inputs
+    driven by real ls_c2d_x1 cells, mean of the states)."""
+    return {c: sum(l["power_nW"] for l in cd["leak"]) / len(cd["leak"]) * 1e-9
+            for c, cd in data["cells"].items()}
+
+
+def leak_errors(leak: dict, corner: str, idle: float, band: bool = True) -> list[str]:
+    """leak: {cell: W}. band: also hold dsl_term within LEAK_BAND of the design's idle
+    stage and the CMOS level shifter below it (DC values only: the Liberty's leakage is
+    the after-edge static power, see liberty.leakage_nW)."""
     missing = [c for c in char.CELLS if c not in leak]
     if missing:
         return [f"{c}: no cell_leakage_power" for c in missing]
     errs = []
     stage = leak["dsl_term"]
     r = stage / idle
-    if not 1 / LEAK_BAND <= r <= LEAK_BAND:
+    if band and not 1 / LEAK_BAND <= r <= LEAK_BAND:
         errs.append(f"{corner} dsl_term: leakage {stage * 1e9:.2f} nW is {r:.2f}x the design's idle "
                     f"load stage ({idle * 1e9:.2f} nW)")
     for cell, d in char.CELLS.items():
@@ -176,7 +185,7 @@ def leak_errors(text: str, corner: str, idle: float) -> list[str]:
             if abs(r - 1) > STAGE_TOL:
                 errs.append(f"{corner} {cell}: leakage {leak[cell] * 1e9:.2f} nW is {r:.2f}x its "
                             f"{stages} load stage(s) ({stage * 1e9:.2f} nW each, dsl_term)")
-        elif not 0 < leak[cell] < idle:
+        elif band and not 0 < leak[cell] < idle:
             errs.append(f"{corner} {cell}: CMOS leakage {leak[cell] * 1e9:.3f} nW not below one "
                         f"idle load stage ({idle * 1e9:.2f} nW)")
     return errs
@@ -184,19 +193,33 @@ def leak_errors(text: str, corner: str, idle: float) -> list[str]:
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_leakage_is_the_load_stages(corner, design_idle):
-    assert leak_errors(committed(corner).read_text(), corner, design_idle[corner]) == []
+    """The DC leakage in the committed data: the design's idle load stages; the Liberty's
+    (after-edge) leakage: still one stage's worth per load stage."""
+    d = char.load(liberty.data_path(corner))
+    assert leak_errors(dc_leakages(d), corner, design_idle[corner]) == []
+    assert leak_errors(leakages(committed(corner).read_text()), corner, design_idle[corner],
+                       band=False) == []
+
+
+def test_liberty_leakage_is_the_after_edge_static():
+    """Liberty leakage of dsl_term = one load stage's power 5 ns after an edge, which is
+    far above its DC level (the reason it is written, issue 13 item 4)."""
+    for corner in CORNERS:
+        d = char.load(liberty.data_path(corner))
+        lk = leakages(committed(corner).read_text())
+        st = liberty.stage_static_nW(d) * 1e-9
+        assert lk["dsl_term"] == pytest.approx(st, rel=1e-4), corner
+        assert lk["dsl_term"] > 3 * dc_leakages(d)["dsl_term"], corner
 
 
 def test_leakage_bound_damage(design_idle):
     """Damage: xor2 characterized as if it had one load stage; ls_c2d leaking like one;
     the load stage's VREF or VPWR current dropped (a third of it left)."""
     c = "tt_025C_1v80"
-    text = committed(c).read_text()
-    leak = leakages(text)
+    leak = dc_leakages(char.load(liberty.data_path(c)))
 
     def scaled(cell, f):
-        return re.sub(rf'(cell \("{cell}"\) \{{\n(?:.*\n)*?\s*cell_leakage_power : )([0-9.eE+-]+);',
-                      lambda m: f"{m.group(1)}{float(m.group(2)) * f:.6f};", text, count=1)
+        return {**leak, cell: leak[cell] * f}
     errs = leak_errors(scaled("dsl_xor2_x1", 0.5), c, design_idle[c])
     assert any("dsl_xor2_x1" in e for e in errs), errs
     f = design_idle[c] * 1.01 / leak["ls_c2d_x1"]
@@ -204,6 +227,10 @@ def test_leakage_bound_damage(design_idle):
     assert any("ls_c2d_x1" in e for e in errs), errs
     errs = leak_errors(scaled("dsl_term", 0.33), c, design_idle[c])
     assert any("dsl_term" in e for e in errs), errs
+    lib = leakages(committed(c).read_text())
+    errs = leak_errors({**lib, "dsl_xor2_x1": lib["dsl_xor2_x1"] * 0.5}, c, design_idle[c],
+                       band=False)
+    assert any("dsl_xor2_x1" in e for e in errs), errs
 
 
 def test_sta_warning_check_catches_damage(tmp_path):
@@ -306,7 +333,8 @@ def spot_errors(lib_text: str, spot: dict) -> list[str]:
                 tab = float(m.group(1))
                 if abs(tab - sim) > TOL * sim:
                     errs.append(f"{cell} {leg} cap {tab} vs {sim}")
-            sim = sum(l["power_nW"] for l in cd["leak"]) / len(cd["leak"])
+            lk = liberty.leakage_nW(cell, spot)
+            sim = sum(lk.values()) / len(lk)
             m = re.search(rf'cell \("{cell}"\).*?cell_leakage_power : ([0-9.]+);', lib_text, re.S)
             if abs(float(m.group(1)) - sim) > TOL * sim:
                 errs.append(f"{cell} leakage {m.group(1)} vs {sim}")

@@ -476,10 +476,11 @@ def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
             continue
         pairs_ = [(f"{name} {leg} capacitance", c.caps.get(leg),
                    sum(v.values()) / len(v)) for leg, v in sd["cap"].items()]
-        pairs_ += [(f"{name} leakage_power when {l['when']}", c.leak_when.get(l["when"]),
-                    l["power_nW"]) for l in sd["leak"]]
-        pairs_.append((f"{name} cell_leakage_power", c.leakage,
-                       sum(l["power_nW"] for l in sd["leak"]) / len(sd["leak"])))
+        from .liberty import leakage_nW
+        lk = leakage_nW(name, spot)         # the re-simulated static power, same rule
+        pairs_ += [(f"{name} leakage_power when {w}", c.leak_when.get(w), v)
+                   for w, v in lk.items()]
+        pairs_.append((f"{name} cell_leakage_power", c.leakage, sum(lk.values()) / len(lk)))
         for what, got, sim in pairs_:
             if got is None:
                 errs.append(f"{what}: missing from the Liberty")

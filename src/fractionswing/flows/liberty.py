@@ -24,7 +24,11 @@ Modelling choices written into the Liberty comments:
   * every delay and transition entry is the slower of the pair idle at DC and the pair
     shortly after an edge (char.EDGES).
   * internal_power: once per pair event, on the true output pin related to the true
-    input pin only (X_N and the complement inputs carry none: no double count).
+    input pin only (X_N and the complement inputs carry none: no double count); it is
+    the whole event's energy (the cell's own supplies and its receiving load stage's)
+    minus the switching energy STA adds for the two legs (event_energy).
+  * leakage_power: the static power of a cell whose pairs toggle (leakage_nW): each
+    load stage at its level 5 ns after an edge, the rest of the cell at DC.
 """
 from __future__ import annotations
 
@@ -126,6 +130,35 @@ def min_dsl_pin_cap(data: dict) -> float:
     return min(caps)
 
 
+REF_WIRE = 0.005     # pF per leg: the wire at which a stage's static level is read
+
+
+def stage_static_nW(data: dict) -> float:
+    """Static power (nW) of one load stage of a toggling pair: the receiving dsl_term of
+    dsl_buf_x1's bench, driven by the real buffer, char.T_LEVEL..+0.5 ns after each edge
+    of the toggling history (iterm), mean of both states and of every input slew, at the
+    characterized wire nearest REF_WIRE (the level grows with the wire: the high leg
+    creeps up more slowly)."""
+    arc = data["cells"]["dsl_buf_x1"]["arcs"][0]
+    wires = data["index"]["wire"]
+    j = min(range(len(wires)), key=lambda k: abs(wires[k] - REF_WIRE))
+    v = [row[j] for k in ("iterm_r", "iterm_f") for row in arc[k]]
+    return sum(v) / len(v) * data["vdd"] * 1e3
+
+
+def leakage_nW(cell: str, data: dict) -> dict[str, float]:
+    """{when: nW} written as leakage_power: a DSL cell's static power while its pairs
+    toggle (the static current that follows each edge). Each of its k load stages draws
+    one stage's after-edge power (stage_static_nW); the rest of the cell is its DC
+    leakage minus k idle load stages (dsl_term at DC). A CMOS-input cell (k = 0): DC."""
+    cd = data["cells"][cell]
+    k = sum(1 for _, kind in char.CELLS[cell]["inputs"] if kind == "dsl")
+    term = data["cells"]["dsl_term"]["leak"]
+    dc_stage = sum(l["power_nW"] for l in term) / len(term)
+    st = stage_static_nW(data) if k else 0.0
+    return {l["when"]: round(k * st + l["power_nW"] - k * dc_stage, 4) for l in cd["leak"]}
+
+
 def render(data: dict) -> str:
     """The Liberty text of one corner's characterization data."""
     corner = data["corner"]
@@ -163,9 +196,17 @@ def render(data: dict) -> str:
           "   the tables; min_capacitance of DSL outputs is the smallest DSL input-leg pin",
           f"   capacitance of the library ({min_dsl_pin_cap(data):.4f} pF), so STA flags it.",
           "   CMOS output (ls_d2c_x1 X): index_2 = total load capacitance in pF.",
-          "   internal_power (pJ per event, minus the settled static power) is on the true",
-          "   output pin related to the true input pin only; leakage_power is the DC power from",
-          "   VPWR (+VPB) and VREF with inputs driven by real ls_c2d_x1 cells. */",
+          "   POWER: internal_power (pJ per event, on the true output related to the true input",
+          "   only) holds the energy of the whole pair event:",
+          "   the cell's own VPWR+VREF plus its receiving load stage's (which pulls the rising",
+          "   leg up) minus what STA adds as switching power on the two legs (C_total*VDD^2 per",
+          "   event, 1/2 C VDD^2 per leg toggle), so it can be negative at large loads; dsl_term",
+          "   carries none (its event energy is its driver's). leakage_power of a DSL cell is its",
+          "   static power WHILE ITS PAIRS TOGGLE: each load stage draws what one stage draws",
+          f"   {char.T_LEVEL:g} ns after an edge with {REF_WIRE * 1e3:g} fF of wire per leg ({stage_static_nW(data):.2f} nW here;",
+          "   it decays towards the DC level over microseconds of idling), plus the cell's CMOS",
+          "   leakage at DC. Event energy:",
+          f"   the {char.HALF:g} ns after an edge above the level settled to at their end. */",
           f'library ("{name}") {{']
     I = "  "
     o += [f'{I}technology ("cmos");', f'{I}delay_model : "table_lookup";',
@@ -204,15 +245,27 @@ def render(data: dict) -> str:
     return "\n".join(o) + "\n"
 
 
+def event_energy(a: dict, e: str, ax: list[float], data: dict) -> list[list[float]]:
+    """internal_power table (pJ) of input edge `e` of char arc `a`: the cell's own energy;
+    for a DSL output also its receiving load stage's (eterm) minus the switching energy
+    STA adds for the two legs at that load (C_total * VDD^2 per event)."""
+    en = a[f"energy_{e}"]
+    if a["out_kind"] != "dsl":
+        return en
+    v2 = data["vdd"] ** 2
+    et = a[f"eterm_{e}"]
+    return [[en[i][j] + et[i][j] - ax[j] * v2 for j in range(len(ax))] for i in range(len(en))]
+
+
 def _cell(cell: str, cd: dict, data: dict) -> list[str]:
     spec = char.CELLS[cell]
     I, J, K = "  ", "    ", "      "
-    leak = cd["leak"]
+    leak = leakage_nW(cell, data)
     o = [f'{I}cell ("{cell}") {{', f"{J}area : {area(cell):.6f};",
-         f"{J}cell_leakage_power : {_f(sum(l['power_nW'] for l in leak) / len(leak))};"]
-    for l in leak:
-        o += [f"{J}leakage_power () {{", f"{K}value : {_f(l['power_nW'])};",
-              f'{K}when : "{l["when"]}";', f"{J}}}"]
+         f"{J}cell_leakage_power : {_f(sum(leak.values()) / len(leak))};"]
+    for when, v in leak.items():
+        o += [f"{J}leakage_power () {{", f"{K}value : {_f(v)};",
+              f'{K}when : "{when}";', f"{J}}}"]
     for n, t, extra in (("VPWR", "primary_power", None), ("VGND", "primary_ground", None),
                         ("VREF", "primary_power", None), ("VPB", "nwell", "device_layer"),
                         ("VNB", "pwell", "device_layer")):
@@ -263,8 +316,10 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
                         o.append(f"{K}}}")
                     if po > 0 and pr > 0:
                         mine = [a for a in arcs if a["pin"] == pin]
-                        rise = _avg([a["energy_r" if a["sense"] > 0 else "energy_f"] for a in mine])
-                        fall = _avg([a["energy_f" if a["sense"] > 0 else "energy_r"] for a in mine])
+                        rise = _avg([event_energy(a, "r" if a["sense"] > 0 else "f", ax, data)
+                                     for a in mine])
+                        fall = _avg([event_energy(a, "f" if a["sense"] > 0 else "r", ax, data)
+                                     for a in mine])
                         o += [f"{K}internal_power () {{", f'{L}related_pin : "{rleg}";']
                         o += _table("rise_power", ptmpl, rise, L)
                         o += _table("fall_power", ptmpl, fall, L)

@@ -38,6 +38,8 @@ Library views and flows:
     fractionswing vref --sweep [--corner tt,ss,ff]     # VREF window and static-current law
     fractionswing vref --gen                           # re-simulate vref_gen: src/fractionswing/vref.yaml
     fractionswing unmet                                # the unmet list (docs/unmet.md)
+    fractionswing pathcheck --corner tt,ss             # STA vs SPICE on a DSL path (= make pathcheck)
+    make libcheck-all                                  # Liberty spot checks at every corner
     fractionswing cells [-j N]                         # all cells, progress per cell
     make block                                         # the routed demonstrator block/slice
     make bench                                         # timings (bench/*.py print figures)
@@ -99,17 +101,29 @@ numpy, pyyaml and matplotlib.
   every pin shape lies on drawn metal, and the LEF's rail ports span the cell.
 - Liberty cross-checks (`flows/libcheck.py`, tests/test_liberty_arcs.py): every
   `function` against `verilog/<cell>.v` in Icarus over all input combinations, every
-  `timing_sense` derived from function and `when`, and a spot point of every arc (plus
-  caps and leakage) re-simulated at every corner at the data's VREF, within 10 %.
+  `timing_sense` derived from function and `when`, timing groups from every input
+  leg (A and A_N alike), and a spot point of every arc (plus caps and leakage)
+  re-simulated at the data's VREF within 10 %, also from the idle (DC) pair alone.
+  CI re-simulates tt, ss, ff; `make libcheck-all` every sign-off corner.
+- STA vs SPICE (`flows/pathcheck.py`, tests/test_sta_path.py): OpenSTA on the
+  committed Liberty against ngspice of the same extracted path ls_c2d -> buf -> buf
+  -> xor2 -> ls_d2c, 0 and 5 fF per leg, tt and ss, within 10 % on rise and fall;
+  `make pathcheck` prints every figure, report_power at 100 MHz and 1 GHz included.
 - Simulation (`flows/sim.py`): one ngspice session per corner over R+C extracted
   netlists; DSL inputs come from an extracted ls_c2d_x1, outputs feed an extracted
   dsl_term plus wire; expected values come from Icarus running `verilog/<cell>.v`;
   levels are checked against the stated swing (`src/fractionswing/design/swing.yaml`).
 - Liberty (`flows/char.py`, `flows/liberty.py`): NLDM 7x7 tables on the extracted
   netlists; true and complement pins are pins of their own (OpenSTA ignores
-  `complementary_pin`); a DSL output's load axis is wire capacitance on top of one
-  receiving load stage. The raw characterization (`lib/*/*.char.json`) is committed so
-  the Liberty's exact regeneration is checked without re-simulating.
+  `complementary_pin`); a DSL output's load axis is the total capacitance per leg as
+  STA computes it (receiver pin capacitance + wire; the tables are simulated with one
+  receiving dsl_term, a DSL output with no receiver is outside them and below
+  min_capacitance); every delay and transition entry is the slower of the pair idle at
+  DC and 6 ns after an edge; internal_power holds the whole pair event (the cell's and
+  its receiving load stage's supplies, minus what STA adds as switching power) and
+  leakage_power the static power of a pair that toggles (each load stage 5 ns after an
+  edge), see the Liberty header. The raw characterization (`lib/*/*.char.json`) is
+  committed so the Liberty's exact regeneration is checked without re-simulating.
 - Block (`flows/block.py`, `block/slice/`): our own OpenROAD Tcl builds unithd rows
   with our SITE as additional rows, places the kit's taps and fill, draws VPWR/VGND
   followpins from the unithd rows only, strings VREF as a met3 stripe per

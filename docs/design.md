@@ -155,9 +155,11 @@ Until this table, the ss Liberty used 1.50 V (VDD/2 rule), `fractionswing sim` 1
 
 **Idle power per load stage at the sign-off corners** (`bias.idle()`: one dsl_buf_x1 load
 stage driven by ls_c2d_x1 into dsl_term, DC, mean of both input states, VDD*I(VPWR) +
-VREF*I(VREF); schematic) against the Liberty's extracted dsl_term leakage:
+VREF*I(VREF); schematic) against the extracted dsl_term's DC leakage in the characterization
+data (`lib/*/*.char.json`; since issue 13 the Liberty's leakage_power is the static power of a
+pair that toggles, far above this DC level):
 
-| corner | schematic (nW) | Liberty dsl_term (nW) | ratio |
+| corner | schematic (nW) | extracted dsl_term, DC (nW) | ratio |
 |---|---|---|---|
 | tt_025C_1v80 | 93.7 | 102.9 | 1.10 |
 | ss_100C_1v60 | 44.4 | 44.8 | 1.01 |
@@ -166,7 +168,7 @@ VREF*I(VREF); schematic) against the Liberty's extracted dsl_term leakage:
 The idle level is sub-threshold, so small model differences move it: at ff/-40 C the schematic's
 one nf=2 load (w 1.6) draws 1.24x the two nf=1 fingers that Magic extracts, at Vsg 0.7 V. Note the
 law I = k (VDD - Vref + Vtn + Vtp)^2 at work: the ss corner at VREF 1.44 V draws 2.5x what it drew
-at 1.50 V. `tests/test_liberty.py` bounds every receiver's leakage by these figures.
+at 1.50 V. `tests/test_liberty.py` bounds every receiver's DC leakage by these figures.
 
 **vref_sw** (`xschem/vref_sw.sch`): SLEEP=1 opens a pass gate (pfet + nfet) between the generator
 and the cells' VREF and clamps VREF to VGND with an nfet.
