@@ -50,9 +50,9 @@ At input transition 0.1 ns and load 5 fF of wire per leg on top of one receiving
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 132.9 | 119.1 | 220.4 | 216.8 | 16.66 | 16.14 |
-| A -> X (+) | - | ss_100C_1v60 | 209.7 | 180.7 | 366.7 | 360.5 | 11.22 | 10.77 |
-| A -> X (+) | - | ff_n40C_1v95 | 91.2 | 84.8 | 143.0 | 140.6 | 23.80 | 23.32 |
+| A -> X (+) | - | tt_025C_1v80 | 132.9 | 137.0 | 220.7 | 216.9 | 16.57 | 16.14 |
+| A -> X (+) | - | ss_100C_1v60 | 209.7 | 214.9 | 366.7 | 362.4 | 11.14 | 10.77 |
+| A -> X (+) | - | ff_n40C_1v95 | 91.2 | 94.4 | 143.9 | 140.6 | 23.72 | 23.32 |
 
 ## Static current
 

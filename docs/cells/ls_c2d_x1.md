@@ -49,9 +49,9 @@ At input transition 0.1 ns and load 5 fF of wire per leg on top of one receiving
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 136.2 | 149.9 | 230.1 | 214.8 | -0.52 | 10.88 |
-| A -> X (+) | - | ss_100C_1v60 | 199.2 | 208.7 | 378.2 | 358.9 | -0.23 | 8.70 |
-| A -> X (+) | - | ff_n40C_1v95 | 97.3 | 112.9 | 151.8 | 137.7 | -0.77 | 12.86 |
+| A -> X (+) | - | tt_025C_1v80 | 136.2 | 171.7 | 230.1 | 217.8 | -0.55 | 10.88 |
+| A -> X (+) | - | ss_100C_1v60 | 199.2 | 248.1 | 378.2 | 364.0 | -0.26 | 8.70 |
+| A -> X (+) | - | ff_n40C_1v95 | 97.3 | 127.0 | 152.3 | 140.3 | -0.80 | 12.86 |
 
 ## Static current
 

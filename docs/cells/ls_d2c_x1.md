@@ -49,7 +49,7 @@ At input transition 0.1 ns and load 5 fF (bilinear in the Liberty tables). DSL p
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
 | A -> X (+) | - | tt_025C_1v80 | 160.2 | 85.9 | 86.7 | 42.6 | 22.49 | 19.05 |
-| A -> X (+) | - | ss_100C_1v60 | 219.4 | 128.3 | 116.2 | 62.1 | 16.07 | 13.27 |
+| A -> X (+) | - | ss_100C_1v60 | 219.4 | 128.3 | 116.2 | 62.2 | 16.07 | 13.27 |
 | A -> X (+) | - | ff_n40C_1v95 | 128.2 | 61.3 | 71.7 | 33.0 | 30.11 | 26.64 |
 
 ## Static current
