@@ -15,7 +15,7 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | extraction penalty, xor2 worst delay extracted / schematic | <= 1.35 | 1.83 | issue 10 table | 10 |
 | xor2 energy/op, both inputs toggling at 1 GHz, vs xor2_1 | <= 1.5x | 3.7x | issue 10 table | 10 |
 | xor2 static current 5 ns after an edge | <= 3 uA | 7.5-9.9 uA | issue 10 table | 10 |
-| Liberty-based power on a toggling DSL path vs SPICE (100 MHz, 1 GHz) | within 20 % | tt, 5 fF/leg: +31 % at 100 MHz (STA 152.8 vs SPICE 116.7 uW), +98 % at 1 GHz (1035 vs 522 uW) | `make pathcheck` (flows/pathcheck.py: ls_c2d-buf-buf-xor2-ls_d2c) | 13 |
+| Liberty-based power on a toggling DSL path vs SPICE (100 MHz, 1 GHz) | within 20 % | 5 fF/leg: tt +31 % at 100 MHz (STA 152.8 vs SPICE 116.7 uW), +98 % at 1 GHz (1035 vs 522 uW); ss +33 % (102.8 vs 77.2 uW), +107 % (689 vs 332 uW) | `make pathcheck` (flows/pathcheck.py: ls_c2d-buf-buf-xor2-ls_d2c) | 13 |
 | Liberty corners | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95, 125 C corners | first three only (characterization with both histories took 45 min per 3 corners on the shared machine; not run for the others) | lib/ | 13 |
 | cells checked over sf/fs, -40..125 C, VDD +-10 %, VREF +-5 %, 200 MC samples | every point passes | not run (tt/ss/ff at their own temperature only) | issue 14 | 14 |
 | first-release cell count | 22 cells | 5 (dsl_buf_x1, dsl_xor2_x1, dsl_term, ls_c2d_x1, ls_d2c_x1) | src/fractionswing/cells/registry.py | 11, 12 |
