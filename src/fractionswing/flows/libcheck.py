@@ -411,13 +411,23 @@ def _leg(pin: str, inputs_or_outputs: list[str]) -> tuple[str, int]:
 
 
 def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
-                tol: float = ACCURACY) -> tuple[list[str], list[dict]]:
+                tol: float = ACCURACY, hist: str | None = None) -> tuple[list[str], list[dict]]:
     """Every timing group of the Liberty against the re-simulated arcs of `spot` (one
     corner's char.run result at slew x and load y). Returns (errors, rows): one row per
-    compared value, with the relative deviation."""
+    compared value, with the relative deviation. hist ('dc' or 'edge'): compare the
+    delays and transitions of that history alone (char.EDGES) instead of the worst of
+    both; caps and leakage are then not compared."""
     errs, rows = [], []
     libc = cells(text)
     seen = set()
+    # DSL outputs' index_2 is the total capacitance STA computes: the spot's one receiving
+    # load stage (dsl_term, at the pin capacitance this Liberty states) plus its wire
+    term = libc.get("dsl_term")
+    if term is None or not all(term.caps.get(p) for p in ("A", "A_N")):
+        errs.append("dsl_term: no pin capacitance of A and A_N in the Liberty")
+        rx = 0.0
+    else:
+        rx = (term.caps["A"] + term.caps["A_N"]) / 2
     for name, c in libc.items():
         sd = spot["cells"].get(name)
         if sd is None:
@@ -443,7 +453,7 @@ def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
             sg = 1 if sense == "positive_unate" else -1
             e_rise = "r" if sg * ps > 0 else "f"
             e_fall = "f" if e_rise == "r" else "r"
-            ly = y_dsl if s["out_kind"] == "dsl" else y_cmos
+            ly = rx + y_dsl if s["out_kind"] == "dsl" else y_cmos
             for tab, key in (("cell_rise", f"delay_{e_rise}"), ("cell_fall", f"delay_{e_fall}"),
                              ("rise_transition", f"slew_{e_rise}"),
                              ("fall_transition", f"slew_{e_fall}")):
@@ -451,7 +461,7 @@ def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
                     errs.append(f"{name}: {a.related} -> {a.pin}: no {tab}")
                     continue
                 got = bilinear(*a.tables[tab], x, ly)
-                sim = s[key][0][0]
+                sim = s["hist"][key][hist][0][0] if hist else s[key][0][0]
                 dev = (got - sim) / abs(sim) if sim else float("inf")
                 rows.append({"cell": name, "arc": f"{a.related}->{a.pin}", "when": a.when,
                              "table": tab, "lib": got, "sim": sim, "dev": dev})
@@ -462,14 +472,15 @@ def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
                                 f"load {ly} pF")
     for name, c in libc.items():              # input caps and leakage of every cell
         sd = spot["cells"].get(name)
-        if sd is None:
+        if sd is None or hist:
             continue
         pairs_ = [(f"{name} {leg} capacitance", c.caps.get(leg),
                    sum(v.values()) / len(v)) for leg, v in sd["cap"].items()]
-        pairs_ += [(f"{name} leakage_power when {l['when']}", c.leak_when.get(l["when"]),
-                    l["power_nW"]) for l in sd["leak"]]
-        pairs_.append((f"{name} cell_leakage_power", c.leakage,
-                       sum(l["power_nW"] for l in sd["leak"]) / len(sd["leak"])))
+        from .liberty import leakage_nW
+        lk = leakage_nW(name, spot)         # the re-simulated static power, same rule
+        pairs_ += [(f"{name} leakage_power when {w}", c.leak_when.get(w), v)
+                   for w, v in lk.items()]
+        pairs_.append((f"{name} cell_leakage_power", c.leakage, sum(lk.values()) / len(lk)))
         for what, got, sim in pairs_:
             if got is None:
                 errs.append(f"{what}: missing from the Liberty")
@@ -498,3 +509,28 @@ def _side_values(side: dict, inputs: list[str]) -> dict:
         else:
             v[p] = 0
     return v
+
+
+# ---------------------------------------------------------------- every leg timed
+def leg_errors(text: str) -> list[str]:
+    """Every input leg that can start a transition (each input pin the output functions
+    depend on: A and A_N of a DSL pair alike) must have timing groups to every output
+    pin, covering each legal state of the other inputs (the groups' `when`)."""
+    errs = []
+    for name, c in cells(text).items():
+        for out in sorted(c.functions):
+            for leg in c.inputs:
+                groups = [a for a in c.arcs if a.pin == out and a.related == leg]
+                need = [v for v in legal(c.inputs)
+                        if derive_sense(c, out, leg, None) != "none"]
+                if not need:
+                    continue
+                if not groups:
+                    errs.append(f"{name}: no timing group from {leg} to {out}")
+                    continue
+                for v in need:
+                    if not any(not a.when or evaluate(a.when, v) for a in groups):
+                        at = " ".join(f"{p}={b}" for p, b in v.items())
+                        errs.append(f"{name}: {leg} -> {out} not timed at {at}")
+                        break
+    return errs
