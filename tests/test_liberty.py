@@ -16,7 +16,6 @@ from pathlib import Path
 
 import pytest
 
-from fractionswing.errors import FsError
 from fractionswing.flows import char, liberty
 
 CORNERS = list(char.CORNERS)

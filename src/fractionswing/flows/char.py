@@ -54,9 +54,8 @@ import sys
 import time
 from pathlib import Path
 
-import yaml
 
-from .. import BUILD, ROOT
+from .. import BUILD
 from .. import corners as K
 from ..errors import FsError
 
