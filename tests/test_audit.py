@@ -124,3 +124,41 @@ def test_main_nonzero_on_damage(cells, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(arrays, "gds_dir", lambda: tmp_path / "gds")
     assert audit.main([cell]) != 0
     assert "open gate" in capsys.readouterr().out
+
+
+def test_series_nodes_come_from_the_netlist():
+    from pathlib import Path
+    nand = (Path(__file__).parent / "cases" / "audit" / "nand2_series.cdl").read_text()
+    assert audit.series_nodes(nand) == 1
+    # n1 on a third source/drain is no series node any more
+    assert audit.series_nodes(nand + "XMN3 n1 A VGND VNB sky130_fd_pr__nfet_01v8\n") == 0
+    # our cells have none: xor2's m1/m2 join three sources/drains
+    for c in ("dsl_buf_x1", "dsl_xor2_x1"):
+        assert audit.allowed_series(c) == 0
+
+
+def test_damage_uncontacted_inner_node_is_open_unless_the_netlist_has_it(cells, tmp_path):
+    """A source/drain between two channels stripped of its licons: reported open for a
+    cell whose netlist has no series node, accepted where one series node is allowed."""
+    for c in cells:
+        for n in audit.audit_gds(require(c), c):
+            if n.kind == "source/drain" and n.channels == 2 and n.count >= 2:
+                cell, node = c, n
+                break
+        else:
+            continue
+        break
+    else:
+        pytest.fail("no source/drain between two channels in any cell: damage untested")
+    copy = flat_copy(cell, f"{cell}_inner")
+    keys = {_key(p) for p in node.contacts}
+    gone = [p for p in copy.polygons if (p.layer, p.datatype) == audit.L["licon"]
+            and _key(p) in keys]
+    assert len(gone) == node.count
+    copy.remove(*gone)
+    g = write_cell(copy, tmp_path / f"{copy.name}.gds")
+    strict = [n for n in _at(audit.audit_gds(g, copy.name), "source/drain", node.where, 0.01)]
+    assert strict and strict[0].problem == "open", f"{node} without licons not reported"
+    allowed = [n for n in _at(audit.audit_gds(g, copy.name, series=1), "source/drain",
+                              node.where, 0.01)]
+    assert allowed and allowed[0].problem == "", "a series node the netlist allows was reported"

@@ -11,8 +11,12 @@ From each cell's GDS (flattened):
                 rail that joins its neighbours by abutment.
 A node with one contact is reported ("single"), a source/drain or gate with none
 ("open"). One exception, stated rather than hidden: a source/drain region between
-two or more transistor channels with no contact is the inner node of a series
-stack, which by design has no contact; it is not reported.
+two transistor channels with no contact is the inner node of a series stack, which
+by design has no contact -- but only where the cell's netlist says so. The
+schematic netlist (cdl/<cell>.cdl) is read for series nodes: nets that are no port
+and join the sources/drains of exactly two transistors and no gate. A cell may have
+at most that many uncontacted source/drain regions between two channels; beyond that
+(and in a layout with no schematic of its name) every one of them is reported open.
 """
 from __future__ import annotations
 
@@ -41,6 +45,7 @@ class Node:
     where: tuple               # (x, y) centre of the node's region bbox, um
     contacts: list = field(default_factory=list)   # contact polygons (gdstk)
     channels: int = 0          # source/drain only: transistor channels it abuts
+    series_ok: bool = False    # an uncontacted series node the netlist provides for
 
     @property
     def count(self) -> int:
@@ -51,8 +56,8 @@ class Node:
         if self.kind.startswith("floating"):
             return "open"
         if self.count == 0:
-            if self.kind == "source/drain" and self.channels >= 2:
-                return ""          # inner node of a series stack
+            if self.kind == "source/drain" and self.channels == 2 and self.series_ok:
+                return ""          # inner node of a series stack, per the netlist
             return "open" if self.kind in ("source/drain", "gate") else ""
         return "single" if self.count == 1 else ""
 
@@ -138,10 +143,41 @@ def nodes_of(cell: gdstk.Cell, name: str, width: float) -> list[Node]:
     return nodes
 
 
-def audit_gds(gds: Path, name: str) -> list[Node]:
-    """Every node of the cell (problems are those with a non-empty .problem)."""
+def series_nodes(cdl_text: str) -> int:
+    """Series nodes of a SPICE/CDL subcircuit: non-port nets on the sources/drains of
+    exactly two transistors and on no gate."""
+    ports, sd, gate = set(), defaultdict(int), set()
+    for line in cdl_text.splitlines():
+        f = line.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt":
+            ports = set(f[2:])
+        elif f[0][0] in "XxMm" and len(f) >= 6:
+            d, g, s = f[1], f[2], f[3]
+            sd[d] += 1
+            sd[s] += 1
+            gate.add(g)
+    return sum(1 for n, k in sd.items() if k == 2 and n not in ports and n not in gate)
+
+
+def allowed_series(name: str) -> int:
+    from .cdl import CDL_DIR
+    p = CDL_DIR / f"{name}.cdl"
+    return series_nodes(p.read_text()) if p.is_file() else 0
+
+
+def audit_gds(gds: Path, name: str, series: int | None = None) -> list[Node]:
+    """Every node of the cell (problems are those with a non-empty .problem). `series`:
+    uncontacted series nodes allowed (default: as many as the cell's netlist has)."""
     ld = arrays.load_cell(gds, name)
-    return nodes_of(ld.top, name, ld.width)
+    nodes = nodes_of(ld.top, name, ld.width)
+    allowed = allowed_series(name) if series is None else series
+    inner = [n for n in nodes if n.kind == "source/drain" and n.count == 0 and n.channels == 2]
+    if len(inner) <= allowed:
+        for n in inner:
+            n.series_ok = True
+    return nodes
 
 
 def main(cells: list[str]) -> int:
