@@ -15,14 +15,14 @@ MACRO dsl_buf_x1
     ANTENNADIFFAREA 0.268450 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.260 0.775 0.930 ;
-        RECT 0.605 0.415 0.775 0.945 ;
+        RECT 1.525 0.260 1.695 0.930 ;
+        RECT 1.525 0.920 1.695 1.500 ;
       LAYER met1 ;
-        RECT 0.545 0.385 0.835 0.975 ;
-        RECT 0.545 0.385 0.835 2.120 ;
-        RECT 0.545 1.860 3.135 2.120 ;
-        RECT 2.845 1.120 3.135 1.710 ;
-        RECT 2.845 1.700 3.135 1.870 ;
+        RECT 1.465 0.940 1.755 1.530 ;
+        RECT 1.465 1.470 1.755 1.870 ;
+        RECT 1.465 1.860 2.215 2.120 ;
+        RECT 1.925 1.120 2.215 1.710 ;
+        RECT 1.925 1.700 2.215 1.870 ;
     END
   END A
   PIN A_N
@@ -32,12 +32,13 @@ MACRO dsl_buf_x1
     ANTENNADIFFAREA 0.268450 ;
     PORT
       LAYER li1 ;
-        RECT 4.285 0.260 4.455 0.930 ;
-        RECT 4.285 0.415 4.455 0.945 ;
+        RECT 3.365 0.260 3.535 0.930 ;
+        RECT 3.365 0.920 3.535 1.500 ;
       LAYER met1 ;
-        RECT 4.225 0.385 4.515 0.975 ;
-        RECT 4.225 0.385 4.515 1.710 ;
-        RECT 4.240 1.075 4.500 1.715 ;
+        RECT 3.305 0.940 3.595 1.530 ;
+        RECT 3.305 1.470 3.595 1.870 ;
+        RECT 3.305 1.860 4.055 2.120 ;
+        RECT 3.765 1.670 4.055 2.260 ;
     END
   END A_N
   PIN VGND
@@ -74,9 +75,9 @@ MACRO dsl_buf_x1
     PORT
       LAYER met1 ;
         RECT 0.000 2.480 5.060 2.960 ;
-        RECT 0.545 2.260 0.835 2.850 ;
+        RECT 1.465 2.260 1.755 2.850 ;
         RECT 2.385 2.260 2.675 2.850 ;
-        RECT 4.225 2.260 4.515 2.850 ;
+        RECT 3.305 2.260 3.595 2.850 ;
     END
   END VPWR
   PIN VREF
@@ -86,25 +87,13 @@ MACRO dsl_buf_x1
       LAYER met2 ;
         RECT 0.000 0.535 5.060 0.845 ;
         RECT 1.020 0.385 1.280 1.025 ;
-        RECT 3.780 0.385 4.040 1.025 ;
+        RECT 2.860 0.385 3.120 1.025 ;
     END
   END VREF
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.312700 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.605 4.495 0.775 5.025 ;
-        RECT 0.605 4.510 0.775 5.180 ;
-      LAYER met1 ;
-        RECT 0.545 4.465 0.835 5.055 ;
-    END
-  END X
-  PIN X_N
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 0.312700 ;
+    ANTENNADIFFAREA 0.177000 ;
     PORT
       LAYER li1 ;
         RECT 2.445 4.495 2.615 5.025 ;
@@ -112,52 +101,83 @@ MACRO dsl_buf_x1
       LAYER met1 ;
         RECT 2.385 4.465 2.675 5.055 ;
     END
+  END X
+  PIN X_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.177000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 4.495 1.235 5.025 ;
+        RECT 1.065 4.510 1.235 5.180 ;
+      LAYER met1 ;
+        RECT 1.005 4.465 1.295 5.055 ;
+    END
   END X_N
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 5.060 0.085 ;
         RECT 0.000 5.355 5.060 5.525 ;
-        RECT 0.605 2.290 0.775 2.395 ;
-        RECT 0.605 2.385 0.775 3.055 ;
+        RECT 0.605 0.260 0.775 0.930 ;
+        RECT 0.605 0.920 0.775 1.710 ;
+        RECT 0.605 1.700 0.775 3.740 ;
+        RECT 0.605 3.655 0.775 4.325 ;
+        RECT 0.605 3.665 0.775 3.730 ;
+        RECT 0.605 4.510 0.775 5.180 ;
+        RECT 0.605 5.170 0.775 5.440 ;
         RECT 1.065 1.115 1.235 1.785 ;
-        RECT 1.065 3.655 1.235 4.325 ;
-        RECT 1.525 0.260 1.695 0.930 ;
-        RECT 1.525 0.920 1.695 2.395 ;
+        RECT 1.525 2.290 1.695 2.395 ;
         RECT 1.525 2.385 1.695 3.055 ;
-        RECT 1.525 3.045 1.695 4.325 ;
-        RECT 1.525 4.510 1.695 5.180 ;
-        RECT 1.525 5.170 1.695 5.440 ;
-        RECT 1.610 3.970 2.070 4.140 ;
         RECT 1.985 1.115 2.155 1.785 ;
+        RECT 1.985 2.385 2.155 3.055 ;
+        RECT 1.985 3.045 2.155 3.665 ;
         RECT 1.985 3.655 2.155 4.325 ;
+        RECT 1.985 4.510 2.155 5.180 ;
+        RECT 1.985 5.170 2.155 5.440 ;
+        RECT 2.445 0.260 2.615 0.930 ;
+        RECT 2.445 0.920 2.615 1.500 ;
         RECT 2.445 2.290 2.615 2.395 ;
         RECT 2.445 2.385 2.615 3.055 ;
         RECT 2.905 1.115 3.075 1.785 ;
-        RECT 3.365 0.260 3.535 0.930 ;
-        RECT 3.365 0.920 3.535 2.395 ;
+        RECT 2.905 2.385 3.075 3.055 ;
+        RECT 2.905 3.045 3.075 3.740 ;
+        RECT 3.365 2.290 3.535 2.395 ;
         RECT 3.365 2.385 3.535 3.055 ;
-        RECT 3.365 3.045 3.535 4.325 ;
-        RECT 3.365 3.655 3.535 3.740 ;
-        RECT 3.825 1.115 3.995 1.785 ;
-        RECT 4.285 2.290 4.455 2.395 ;
-        RECT 4.285 2.385 4.455 3.055 ;
+        RECT 3.365 3.655 3.535 4.325 ;
+        RECT 3.825 1.700 3.995 3.740 ;
+        RECT 4.285 1.150 4.455 1.710 ;
+        RECT 4.285 1.700 4.455 3.740 ;
+        RECT 4.285 3.730 4.455 4.290 ;
       LAYER met1 ;
+        RECT 0.545 3.320 3.135 3.580 ;
+        RECT 0.545 3.570 0.835 3.740 ;
+        RECT 0.545 3.730 0.835 4.320 ;
         RECT 1.005 0.385 1.295 1.710 ;
         RECT 1.005 1.120 1.295 1.710 ;
-        RECT 1.005 3.320 3.595 3.580 ;
-        RECT 1.005 3.570 1.295 3.740 ;
-        RECT 1.005 3.730 1.295 4.320 ;
         RECT 1.020 0.385 1.280 1.025 ;
-        RECT 1.925 1.120 2.215 1.710 ;
-        RECT 1.940 1.075 2.200 1.715 ;
-        RECT 3.305 3.180 3.595 3.770 ;
-        RECT 3.765 0.385 4.055 1.710 ;
-        RECT 3.765 1.120 4.055 1.710 ;
-        RECT 3.780 0.385 4.040 1.025 ;
-      LAYER met2 ;
-        RECT 1.940 1.075 2.200 1.715 ;
-        RECT 2.070 1.290 4.370 1.480 ;
+        RECT 1.925 3.730 2.215 4.320 ;
+        RECT 1.940 3.725 2.200 4.365 ;
+        RECT 2.385 0.940 2.675 1.530 ;
+        RECT 2.400 1.075 2.660 1.715 ;
+        RECT 2.845 0.385 3.135 1.710 ;
+        RECT 2.845 1.120 3.135 1.710 ;
+        RECT 2.845 3.180 3.135 3.770 ;
+        RECT 2.860 0.385 3.120 1.025 ;
+        RECT 3.305 3.320 4.055 3.580 ;
+        RECT 3.305 3.570 3.595 3.740 ;
+        RECT 3.305 3.730 3.595 4.320 ;
+        RECT 3.765 3.180 4.055 3.770 ;
+        RECT 4.225 1.120 4.515 1.710 ;
+        RECT 4.225 3.730 4.515 4.320 ;
         RECT 4.240 1.075 4.500 1.715 ;
+        RECT 4.240 3.725 4.500 4.365 ;
+      LAYER met2 ;
+        RECT 1.940 3.725 2.200 4.365 ;
+        RECT 1.940 3.960 4.500 4.150 ;
+        RECT 2.400 1.075 2.660 1.715 ;
+        RECT 2.400 1.290 4.500 1.480 ;
+        RECT 4.240 1.075 4.500 1.715 ;
+        RECT 4.240 3.725 4.500 4.365 ;
   END
 END dsl_buf_x1
 END LIBRARY

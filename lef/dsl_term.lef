@@ -5,7 +5,7 @@ MACRO dsl_term
   CLASS CORE ;
   FOREIGN dsl_term ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.060 BY 5.440 ;
+  SIZE 4.140 BY 5.440 ;
   SYMMETRY X Y ;
   SITE fs_dsl ;
   PIN A
@@ -16,28 +16,25 @@ MACRO dsl_term
     PORT
       LAYER li1 ;
         RECT 0.605 0.260 0.775 0.930 ;
-        RECT 0.605 0.415 0.775 0.945 ;
+        RECT 0.605 0.920 0.775 1.710 ;
+        RECT 0.605 1.700 0.775 3.740 ;
       LAYER met1 ;
-        RECT 0.545 0.385 0.835 0.975 ;
-        RECT 0.545 0.385 0.835 2.120 ;
-        RECT 0.545 1.860 3.135 2.120 ;
-        RECT 2.845 1.120 3.135 1.710 ;
-        RECT 2.845 1.700 3.135 1.870 ;
+        RECT 0.545 3.180 0.835 3.770 ;
+        RECT 0.545 3.320 2.675 3.580 ;
+        RECT 2.385 3.570 2.675 3.740 ;
+        RECT 2.385 3.730 2.675 4.320 ;
     END
   END A
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.240000 ;
-    ANTENNADIFFAREA 0.268450 ;
     PORT
       LAYER li1 ;
-        RECT 4.285 0.260 4.455 0.930 ;
-        RECT 4.285 0.415 4.455 0.945 ;
+        RECT 1.525 3.655 1.695 4.325 ;
       LAYER met1 ;
-        RECT 4.225 0.385 4.515 0.975 ;
-        RECT 4.225 0.385 4.515 1.710 ;
-        RECT 4.240 1.075 4.500 1.715 ;
+        RECT 1.465 3.730 1.755 4.320 ;
+        RECT 1.480 3.725 1.740 4.365 ;
     END
   END A_N
   PIN VGND
@@ -46,8 +43,8 @@ MACRO dsl_term
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.060 0.240 ;
-        RECT 0.000 5.200 5.060 5.680 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
+        RECT 0.000 5.200 4.140 5.680 ;
     END
   END VGND
   PIN VNB
@@ -55,8 +52,8 @@ MACRO dsl_term
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.060 1.015 ;
-        RECT 0.000 4.425 5.060 5.440 ;
+        RECT 0.000 0.000 4.140 1.015 ;
+        RECT 0.000 4.425 4.140 5.440 ;
     END
   END VNB
   PIN VPB
@@ -64,7 +61,7 @@ MACRO dsl_term
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 5.250 4.135 ;
+        RECT -0.190 1.305 4.330 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -73,10 +70,10 @@ MACRO dsl_term
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 5.060 2.960 ;
-        RECT 0.545 2.260 0.835 2.850 ;
-        RECT 2.385 2.260 2.675 2.850 ;
-        RECT 4.225 2.260 4.515 2.850 ;
+        RECT 0.000 2.480 4.140 2.960 ;
+        RECT 1.005 2.260 1.295 2.850 ;
+        RECT 1.925 2.260 2.215 2.850 ;
+        RECT 2.845 2.260 3.135 2.850 ;
     END
   END VPWR
   PIN VREF
@@ -84,46 +81,47 @@ MACRO dsl_term
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 0.535 5.060 0.845 ;
+        RECT 0.000 0.535 4.140 0.845 ;
         RECT 1.020 0.385 1.280 1.025 ;
-        RECT 3.780 0.385 4.040 1.025 ;
+        RECT 2.860 0.385 3.120 1.025 ;
     END
   END VREF
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 5.060 0.085 ;
-        RECT 0.000 5.355 5.060 5.525 ;
-        RECT 0.605 2.290 0.775 2.395 ;
-        RECT 0.605 2.385 0.775 3.055 ;
+        RECT 0.000 -0.085 4.140 0.085 ;
+        RECT 0.000 5.355 4.140 5.525 ;
         RECT 1.065 1.115 1.235 1.785 ;
+        RECT 1.065 2.290 1.235 2.395 ;
+        RECT 1.065 2.385 1.235 3.055 ;
         RECT 1.525 0.260 1.695 0.930 ;
         RECT 1.525 0.920 1.695 2.395 ;
         RECT 1.525 2.385 1.695 3.055 ;
-        RECT 1.525 3.045 1.695 4.325 ;
-        RECT 1.985 1.115 2.155 1.785 ;
-        RECT 2.445 2.290 2.615 2.395 ;
+        RECT 1.985 2.290 2.155 2.395 ;
+        RECT 1.985 2.385 2.155 3.055 ;
+        RECT 2.445 0.260 2.615 0.930 ;
+        RECT 2.445 0.920 2.615 2.395 ;
         RECT 2.445 2.385 2.615 3.055 ;
+        RECT 2.445 3.655 2.615 4.325 ;
         RECT 2.905 1.115 3.075 1.785 ;
+        RECT 2.905 2.290 3.075 2.395 ;
+        RECT 2.905 2.385 3.075 3.055 ;
         RECT 3.365 0.260 3.535 0.930 ;
-        RECT 3.365 0.920 3.535 2.395 ;
-        RECT 3.365 2.385 3.535 3.055 ;
-        RECT 3.365 3.045 3.535 4.325 ;
-        RECT 3.825 1.115 3.995 1.785 ;
-        RECT 4.285 2.290 4.455 2.395 ;
-        RECT 4.285 2.385 4.455 3.055 ;
+        RECT 3.365 0.920 3.535 1.710 ;
+        RECT 3.365 1.700 3.535 3.740 ;
+        RECT 3.365 3.730 3.535 4.290 ;
       LAYER met1 ;
         RECT 1.005 0.385 1.295 1.710 ;
         RECT 1.005 1.120 1.295 1.710 ;
         RECT 1.020 0.385 1.280 1.025 ;
-        RECT 1.925 1.120 2.215 1.710 ;
-        RECT 1.940 1.075 2.200 1.715 ;
-        RECT 3.765 0.385 4.055 1.710 ;
-        RECT 3.765 1.120 4.055 1.710 ;
-        RECT 3.780 0.385 4.040 1.025 ;
+        RECT 2.845 0.385 3.135 1.710 ;
+        RECT 2.845 1.120 3.135 1.710 ;
+        RECT 2.860 0.385 3.120 1.025 ;
+        RECT 3.305 3.730 3.595 4.320 ;
+        RECT 3.320 3.725 3.580 4.365 ;
       LAYER met2 ;
-        RECT 1.940 1.075 2.200 1.715 ;
-        RECT 2.070 1.290 4.370 1.480 ;
-        RECT 4.240 1.075 4.500 1.715 ;
+        RECT 1.480 3.725 1.740 4.365 ;
+        RECT 1.480 3.960 3.580 4.150 ;
+        RECT 3.320 3.725 3.580 4.365 ;
   END
 END dsl_term
 END LIBRARY

@@ -36,6 +36,10 @@ def sizes():
 
 def draw(name):
     mod = get(name)
-    c = mod.draw(sizes())
+    if hasattr(mod, "DEVICES"):          # described as a netlist: the dense generator
+        from .generator import generate
+        c = generate(name, mod, sizes())
+    else:                                # drawn column by column (canvas.py)
+        c = mod.draw(sizes())
     c.finish()
     return c

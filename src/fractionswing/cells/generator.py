@@ -1,0 +1,876 @@
+"""Netlist-driven generator on the dense template (tech/dense.py).
+
+A cell module describes its circuit, not its geometry:
+
+    DEVICES = {"MPA": ("p", "qa", "A_N", "VPWR", "load_p"), ...}   # kind, d, g, s, size key
+    ROWS = {"lo": [...], "p": [...], "hi": [...]}                  # device order per row
+
+Sizes (W, L, nf, model) come from sizes.yaml. The generator
+
+  1. chains each row's devices into diffusion islands, sharing a source/drain between
+     neighbours of one net (a device is flipped when that makes it share);
+  2. places the rows as laygo2 VirtualInstances on a column placement grid
+     (laygo2 Design.place, mn = [column, 0]) and tries row offsets, PMOS pad
+     columns and pad bands, the narrowest cell first;
+  3. routes every net by name in the two channels (between the lower NMOS row and the
+     PMOS row, and between the PMOS row and the upper NMOS row): a net with terminals on
+     one column is joined by li1 along the column; a net spread over columns gets a
+     trunk, the met1 track T1 or the met2 trunk L2 of its channel, assigned left-edge
+     first-fit (the first trunk on which its span clears every other net), with a
+     two-cut junction on each of its columns; a net in both channels passes the PMOS
+     row on its own PMOS source/drain strip or on an li1 riser beside the PMOS
+     diffusion. Route shapes are laygo2 Rects whose x come from the laygo2 li1
+     routing grid (column -> track) and whose y are the template's track levels.
+     A candidate whose wires come closer to another net than li1/met1/met2/poly
+     spacing is dropped and the next one is tried;
+  4. hands the flattened Design to the Canvas the flows already read.
+
+No coordinate appears in a cell module; every number lives in tech/dense.py.
+"""
+from __future__ import annotations
+
+import hashlib
+import itertools
+import json
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from laygo2.object import database, grid, physical
+
+from ..errors import FsError
+from ..tech import dense as D
+from ..tech import laygo2_tech
+from ..tech.sky130 import CELL_H, SITE_W
+from .canvas import Canvas, Device
+
+RAILS = ("VGND", "VPWR")
+PLAN_CAP = 200000        # candidates enumerated per width
+ROUTE_CAP = 300          # of which the best-scored are routed
+
+
+# ---------------------------------------------------------------------------------------
+# shapes with nets
+
+class Shapes:
+    def __init__(self):
+        self.items = []                 # (layer, (x0, y0, x1, y1), net)
+        self.tags = []                  # the row (laygo2 instance) each shape belongs to
+        self.tag = "frame"
+
+    def add(self, layer, x0, y0, x1, y1, net):
+        x0, x1 = sorted((int(x0), int(x1)))
+        y0, y1 = sorted((int(y0), int(y1)))
+        self.items.append((layer, (x0, y0, x1, y1), net))
+        self.tags.append(self.tag)
+
+    def extend(self, other):
+        self.items.extend(other.items)
+        self.tags.extend(other.tags)
+
+
+def yy(half, y0, y1):
+    return (y0, y1) if half == "lo" else (D.mirror(y1), D.mirror(y0))
+
+
+def _gap(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2])
+    dy = max(a[1] - b[3], b[1] - a[3])
+    return dx, dy
+
+
+def _arrays(items):
+    """Per checked layer: an (n, 4) box array and the nets."""
+    out = {}
+    for layer in D.SPACE:
+        sel = [(r, n) for la, r, n in items if la == layer]
+        if sel:
+            out[layer] = (np.array([r for r, _ in sel]), np.array([n for _, n in sel], dtype=object))
+    return out
+
+
+def conflicts(new, old):
+    """True when a shape of `new` comes closer to a shape of another net of `old` on
+    one layer than that layer's spacing (checked as a square around each shape:
+    stricter than the decks' corner rule). `old` may be a list or an _arrays()."""
+    old = old if isinstance(old, dict) else _arrays(old)
+    for la, ra, na in new:
+        s = D.SPACE.get(la)
+        if s is None or la not in old:
+            continue
+        boxes, nets = old[la]
+        dx = np.maximum(ra[0] - boxes[:, 2], boxes[:, 0] - ra[2])
+        dy = np.maximum(ra[1] - boxes[:, 3], boxes[:, 1] - ra[3])
+        if np.any((dx < s) & (dy < s) & (nets != na)):
+            return True
+    return False
+
+
+# ---------------------------------------------------------------------------------------
+# primitive shapes (x from the laygo2 li1 routing grid, y from the template)
+
+_LI1_X = laygo2_tech.routing_grids()["li1"][0]
+
+
+def cx(k):
+    """Centre x of column k: the k-th track of laygo2's li1 routing grid."""
+    x = _CX.get(k)
+    if x is None:
+        x = _CX[k] = int(np.asarray(_LI1_X[k]).ravel()[0])
+    return x
+
+
+_CX = {}
+
+
+def li_col(s, k, y0, y1, half, net):
+    a, b = yy(half, y0, y1)
+    s.add("li1", cx(k) - 85, a, cx(k) + 85, b, net)
+
+
+def m1_col(s, k, y0, y1, half, net, hw=145):
+    a, b = yy(half, y0, y1)
+    s.add("met1", cx(k) - hw, a, cx(k) + hw, b, net)
+
+
+def mcon2(s, k, yb, half, net):
+    for b in (yb, yb + D.T.MCON_PITCH):
+        y0, y1 = yy(half, b, b + D.T.MCON)
+        s.add("mcon", cx(k) - 85, y0, cx(k) + 85, y1, net)
+    m1_col(s, k, yb - 30, yb + D.T.MCON_PITCH + D.T.MCON + 30, half, net)
+
+
+def via2x(s, k, yb, half, net):
+    for b in (yb, yb + D.T.VIA_PITCH):
+        y0, y1 = yy(half, b, b + D.T.VIA)
+        s.add("via", cx(k) - 75, y0, cx(k) + 75, y1, net)
+    y0, y1 = yy(half, yb - 85, yb + D.T.VIA_PITCH + D.T.VIA + 85)
+    s.add("met1", cx(k) - 130, y0, cx(k) + 130, y1, net)
+    s.add("met2", cx(k) - 130, y0, cx(k) + 130, y1, net)
+
+
+def gate_pad(s, k, half, net):
+    """A gate pad on column k: poly, two licons stacked, li1, npc."""
+    x = cx(k)
+    s.add("poly", x - D.PAD_POLY_HW, *yy(half, *D.PAD_POLY)[:1], x + D.PAD_POLY_HW,
+          yy(half, *D.PAD_POLY)[1], net)
+    for lb in D.PAD_LICON:
+        y0, y1 = yy(half, lb, lb + D.LICON)
+        s.add("licon1", x - 85, y0, x + 85, y1, net)
+    li_col(s, k, *D.PAD_LI, half, net)
+    y0, y1 = yy(half, D.PAD_LICON[0] - 100, D.PAD_LICON[1] + D.LICON + 100)
+    s.add("npc", x - 185, y0, x + 185, y1, net)
+
+
+def pad_m1(s, k, half, net):
+    mcon2(s, k, D.PAD_MCON[0], half, net)
+
+
+def sd_contacts(s, k, dy0, w, net):
+    """licons and li1 strip of a source/drain on column k over diffusion dy0..dy0+w
+    (absolute y); returns the strip (y0, y1)."""
+    ls = D.licons(dy0, w)
+    for lb in ls:
+        s.add("licon1", cx(k) - 85, lb, cx(k) + 85, lb + D.LICON, net)
+    y0, y1 = ls[0] - 80, ls[-1] + D.LICON + 80
+    s.add("li1", cx(k) - 85, y0, cx(k) + 85, y1, net)
+    return y0, y1
+
+
+# ---------------------------------------------------------------------------------------
+# rows
+
+@dataclass
+class Gate:
+    dev: str
+    net: str
+    l: int
+    w: int
+    model: str
+    d: str
+    s: str
+
+
+def chain(devs, order, kind, flips=None, breaks=None):
+    """Islands of a row: lists alternating source/drain nets and Gates (the fingers
+    between two source/drain columns). A device is turned round (flips[i]) as asked,
+    and again when that lets it share a source/drain with its left neighbour."""
+    islands = []
+    for i, name in enumerate(order):
+        k, d, g, s, sz = devs[name]
+        if k != kind[0]:
+            raise FsError(f"{name}: a {k}-device in the {kind} row")
+        nf = sz["nf"]
+        if kind == "n" and nf != 1:
+            raise FsError(f"{name}: NMOS rows take one finger per device (split it)")
+        if kind == "p" and nf not in (1, 2):
+            raise FsError(f"{name}: PMOS devices take 1 or 2 fingers")
+        cur = islands[-1] if islands else None
+        if nf == 2:
+            seq = [s, d, s]
+        else:
+            seq = [s, d] if flips and flips[i] else [d, s]
+            if cur and cur[-1] != seq[0] and cur[-1] == seq[-1] and \
+                    cur[1].model == sz["model"] and cur[1].w == sz["w"] and \
+                    not (breaks and i and breaks[i - 1]):
+                seq.reverse()
+        same = cur and cur[1].model == sz["model"] and cur[1].w == sz["w"] and \
+            not (breaks and i and breaks[i - 1])
+        if cur and cur[-1] == seq[0] and same:     # one diffusion: one Vt, one W
+            body = cur
+        else:
+            body = [seq[0]]
+            islands.append(body)
+        for nxt in seq[1:]:
+            body.append(Gate(name, g, sz["l"], sz["w"], sz["model"], body[-1], nxt))
+            body.append(nxt)
+    return islands
+
+
+def gate_step(g):
+    """Columns a gate spans: 1 (0.46 um pitch) when its L fits between two contacted
+    columns, else 2 (the gate sits on a column of its own)."""
+    return 1 if g.l <= D.L_HALF_PITCH_MAX else 2
+
+
+def row_cols(islands, kind):
+    """Relative columns: [(col, net)] source/drains, [(col2, Gate)] gates at
+    half-columns (col2 = 2 * column; odd = between two columns), and the row length."""
+    sds, gates = [], []
+    c = 0
+    for isl in islands:
+        for i, item in enumerate(isl):
+            if i % 2 == 0:
+                sds.append((c, item))
+            else:
+                st = gate_step(item)
+                gates.append((2 * c + st, item))
+                c += st
+        c += 2
+    return sds, gates, c - 1
+
+
+def island_spans(islands, kind):
+    """(first, last) relative source/drain column of each island, as row_cols counts."""
+    out, c = [], 0
+    for isl in islands:
+        first = c
+        c += sum(gate_step(g) for g in isl[1::2])
+        out.append((first, c))
+        c += 2
+    return out
+
+
+def pads_apart(pads):
+    """Pads in one band at least PAD_MIN_COLS apart, whatever their nets (two pads of
+    one net side by side would leave a poly and npc gap below the rules)."""
+    for (b1, k1, n1), (b2, k2, n2) in itertools.combinations(pads, 2):
+        if b1 == b2 and abs(k1 - k2) < D.PAD_MIN_COLS:
+            return False
+    return True
+
+
+# ---------------------------------------------------------------------------------------
+
+@dataclass
+class Plan:
+    width: int
+    off: dict
+    pads: dict        # PMOS device -> (column, band)
+    var: dict = None  # row variant (device turns) per row
+
+
+class Generator:
+    def __init__(self, name, mod, sizes):
+        self.name, self.mod = name, mod
+        self.devs = {}
+        for dn, (kind, d, g, s, key) in mod.DEVICES.items():
+            sz = sizes[key]
+            if kind == "n" and not D.N_W[0] <= sz["w"] <= D.N_W[1]:
+                raise FsError(f"{name}: {dn} NMOS finger W {sz['w']} nm outside {D.N_W}")
+            if kind == "p" and not D.P_W[0] <= sz["w"] <= D.P_W[1]:
+                raise FsError(f"{name}: {dn} PMOS finger W {sz['w']} nm outside {D.P_W}")
+            if not D.L_RANGE[0] <= sz["l"] <= D.L_RANGE[1]:
+                raise FsError(f"{name}: {dn} L {sz['l']} nm outside {D.L_RANGE}")
+            if ("nfet" in sz["model"]) != (kind == "n"):
+                raise FsError(f"{name}: {dn} model {sz['model']} in a {kind} row")
+            self.devs[dn] = (kind, d, g, s, sz)
+        placed = [d for r in mod.ROWS.values() for d in r]
+        if sorted(placed) != sorted(self.devs):
+            raise FsError(f"{name}: ROWS must place every device once")
+        self.variants = {}
+        for r in ("lo", "p", "hi"):
+            order = mod.ROWS.get(r, [])
+            kind = "n" if r != "p" else "p"
+            if len(order) <= 4:
+                flips = list(itertools.product((0, 1), repeat=len(order)))
+            else:
+                flips = [(0,) * len(order), (1,) * len(order)]
+            # PMOS: a diffusion may also break between two devices, leaving a column
+            # where a net rises through the row on li1
+            nb = max(0, len(order) - 1) if r == "p" else 0
+            vs, seen = [], set()
+            for rev, f, br in itertools.product((0, 1), flips,
+                                                itertools.product((0, 1), repeat=nb)):
+                isl = chain(self.devs, order[::-1] if rev else order, kind, f, br)
+                key = repr(isl)
+                if key in seen:
+                    continue
+                seen.add(key)
+                vs.append((row_cols(isl, kind), island_spans(isl, kind)) if isl
+                          else (([], [], 0), []))
+            self.variants[r] = vs
+        self.use({r: 0 for r in ("lo", "p", "hi")})
+        for _, g in self.rows["p"][1]:
+            if g.l > D.L_HALF_PITCH_MAX:
+                raise FsError(f"{name}: PMOS L {g.l} too long for the 0.46 um gate pitch")
+
+    def use(self, var):
+        self.var = dict(var)
+        self.rows = {r: self.variants[r][i][0] for r, i in var.items()}
+        self.islands = {r: self.variants[r][i][1] for r, i in var.items()}
+
+    # ---- placement candidates ----------------------------------------------------
+    def pad_options(self, offd):
+        """Per pad key (row, device or gate): (column, band) choices. A gate on a column
+        of its own has its pad there; a gate between two columns (and every finger of
+        a PMOS device, which share one pad) has it on one of its device's columns,
+        joined by a poly bar (a foreign finger or pad in the bar's way is caught by
+        the poly check). PMOS pads go in either band, NMOS pads in their own."""
+        out = {}
+        for r in ("lo", "hi", "p"):
+            o = offd[r]
+            bands = ("lo", "hi") if r == "p" else (r,)
+            per = {}
+            for i, (c2, g) in enumerate(self.rows[r][1]):
+                key = (r, g.dev) if r == "p" else (r, i)
+                per.setdefault(key, []).append(c2)
+            for key, c2s in per.items():
+                if any(c2 % 2 == 0 for c2 in c2s):
+                    cols = [c2s[0] // 2]
+                else:
+                    cols = sorted({(c2 - 1) // 2 for c2 in c2s} | {(c2 + 1) // 2 for c2 in c2s})
+                out[key] = [(c + o, b) for c in cols for b in bands]
+        return out
+
+    def pad_gate_nets(self):
+        nets = {}
+        for r in ("lo", "hi", "p"):
+            for i, (c2, g) in enumerate(self.rows[r][1]):
+                nets[(r, g.dev) if r == "p" else (r, i)] = g.net
+        return nets
+
+    def plans(self):
+        combos = list(itertools.product(*(range(len(self.variants[r])) for r in ("lo", "p", "hi"))))
+        need = min(max(self.variants[r][i][0][2] for r, i in zip(("lo", "p", "hi"), c))
+                   for c in combos) + 2
+        for width in range(need, need + 8):
+            cands = []
+            for c in combos:
+                self.use(dict(zip(("lo", "p", "hi"), c)))
+                for plan in self._plans(width):
+                    cands.append((self.score(plan), len(cands), plan))
+                    if len(cands) >= PLAN_CAP:
+                        break
+            cands.sort(key=lambda x: x[:2])
+            for *_, plan in cands[:ROUTE_CAP]:
+                yield plan
+
+    def score(self, plan):
+        """Sum over nets of the column span of their terminals (a short net is an
+        easy net): orders the candidates of one width before routing."""
+        cols = {}
+        for r in ("lo", "p", "hi"):
+            for c, net in self.rows[r][0]:
+                if net not in RAILS:
+                    cols.setdefault(net, []).append(c + plan.off[r])
+        nets = self.pad_gate_nets()
+        at = {}                     # (channel, column) -> nets ending there
+        for key, (k, b) in plan.pads.items():
+            cols.setdefault(nets[key], []).append(k)
+            at.setdefault((b, k), set()).add(nets[key])
+        for r in ("lo", "hi"):
+            for c, net in self.rows[r][0]:
+                if net not in RAILS:
+                    at.setdefault((r, c + plan.off[r]), set()).add(net)
+        padded = {(b, k) for (r, _), (k, b) in plan.pads.items() if r == "p"}
+        for c, net in self.rows["p"][0]:
+            if net not in RAILS:
+                for b in ("lo", "hi"):
+                    if (b, c + plan.off["p"]) not in padded:
+                        at.setdefault((b, c + plan.off["p"]), set()).add(net)
+        crowded = sum(len(v) - 1 for v in at.values())
+        return sum(max(v) - min(v) for n, v in cols.items() if n != "VREF") + 4 * crowded
+
+    def _plans(self, width):
+        lens = {r: self.rows[r][2] for r in self.rows}
+        if True:
+            ranges = {r: range(1, width - 1 - lens[r] + 1) if lens[r] else [0] for r in lens}
+            for off in itertools.product(*(ranges[r] for r in ("lo", "p", "hi"))):
+                offd = dict(zip(("lo", "p", "hi"), off))
+                popts = self.pad_options(offd)
+                nets = self.pad_gate_nets()
+                keys = sorted(popts)
+                for pads in itertools.product(*(popts[k] for k in keys)):
+                    if not pads_apart([(b, k, nets[key]) for key, (k, b) in zip(keys, pads)]):
+                        continue
+                    yield Plan(width, offd, dict(zip(keys, pads)), dict(self.var))
+
+    # ---- base layout of a plan -----------------------------------------------------
+    def base(self, plan):
+        if plan.var is not None:
+            self.use(plan.var)
+        s = Shapes()
+        terms = []          # (net, half, col, kind) kind N/G/P; P carries allowed sides
+        devices = []
+        pads = []           # (band, col, net)
+        pislands = []
+        W = plan.width
+        # frame nets (rails are drawn by Canvas.frame; here only for the checks)
+        for yc in (0, CELL_H):
+            s.add("li1", 0, yc - 85, W * SITE_W, yc + 85, "VGND")
+            s.add("met1", 0, yc - 240, W * SITE_W, yc + 240, "VGND")
+        s.add("met1", 0, CELL_H // 2 - 240, W * SITE_W, CELL_H // 2 + 240, "VPWR")
+        s.add("met2", 0, D.VREF_TRACK[0], W * SITE_W, D.VREF_TRACK[1], "VREF")
+        for half in ("lo", "hi"):
+            sds, gates, _ = self.rows[half]
+            o = plan.off[half]
+            s.tag = half
+            if not sds:
+                continue
+            w = D.N_W[0]
+            dy = yy(half, D.N_DIFF_Y0, D.N_DIFF_Y0 + w)
+            strips = {}
+            for c, net in sds:
+                k = c + o
+                strips[k] = sd_contacts(s, k, dy[0], w, net)
+                if net == "VGND":
+                    if half == "lo":
+                        li_col(s, k, 0, strips[k][0] + 10, "lo", net)
+                    else:
+                        s.add("li1", cx(k) - 85, strips[k][1] - 10, cx(k) + 85, CELL_H, net)
+                else:
+                    terms.append((net, half, k, "N"))
+            # diffusion per island: consecutive source/drains two columns apart
+            for a, b in self.islands[half]:
+                s.add("diff", cx(a + o) - D.SD_HW, dy[0], cx(b + o) + D.SD_HW, dy[1], "")
+            for i, (col2, g) in enumerate(gates):
+                x = cx(0) + (col2 + 2 * o) * SITE_W // 2
+                k, _ = plan.pads[(half, i)]
+                py0, py1 = yy(half, D.N_DIFF_Y0 - D.ENDCAP, D.PAD_POLY[1])
+                s.add("poly", x - g.l // 2, py0, x + g.l - g.l // 2, py1, g.net)
+                if cx(k) != x:
+                    bx0 = min(cx(k) - D.PAD_POLY_HW, x - g.l // 2)
+                    bx1 = max(cx(k) + D.PAD_POLY_HW, x + g.l - g.l // 2)
+                    s.add("poly", bx0, *yy(half, *D.BAR)[:1], bx1, yy(half, *D.BAR)[1], g.net)
+                gate_pad(s, k, half, g.net)
+                pads.append((half, k, g.net))
+                devices.append(Device(g.dev, "n", g.d, g.net, g.s, g.w, g.l, g.model))
+                if g.net == "VREF":
+                    if half != "lo":
+                        raise FsError(f"{self.name}: VREF gates belong in the lower row")
+                    pad_m1(s, k, half, "VREF")
+                    m1_col(s, k, D.VREF_M1_Y0, D.PAD_M1[1], half, "VREF")
+                    via2x(s, k, D.VREF_VIA_Y, half, "VREF")
+                else:
+                    terms.append((g.net, half, k, "G"))
+            self.nstrip = strips
+        sds, gates, _ = self.rows["p"]
+        o = plan.off["p"]
+        s.tag = "p"
+        pad_at = {}
+        for (r, dev), (k, band) in plan.pads.items():
+            if r == "p":
+                pad_at[k] = (band, dev)
+        pstrips = {}
+        for c, net in sds:
+            k = c + o
+            dy0 = D.p_diff(self._pw(k - o))[0]
+            w = self._pw(k - o)
+            pstrips[k] = sd_contacts(s, k, dy0, w, net)
+            sides = {"lo", "hi"}
+            if k in pad_at:
+                sides.discard(pad_at[k][0])
+            if net == "VPWR":
+                side = "lo" if "lo" in sides else "hi"
+                if side == "lo":
+                    li_col(s, k, D.TAB_MCON, pstrips[k][0] + 10, "lo", net)
+                else:
+                    s.add("li1", cx(k) - 85, pstrips[k][1] - 10, cx(k) + 85, D.mirror(D.TAB_MCON), net)
+                mcon2(s, k, D.TAB_MCON, side, net)
+            else:
+                terms.append((net, "p", k, tuple(sorted(sides))))
+        for isl in self._p_islands(sds, o):
+            (a, b), (w, hvt) = isl
+            dy0, dy1 = D.p_diff(w)
+            s.add("diff", cx(a) - D.SD_HW, dy0, cx(b) + D.SD_HW, dy1, "")
+            pislands.append((cx(a) - D.SD_HW, cx(b) + D.SD_HW, hvt))
+        for col2, g in gates:
+            x = (cx(0) + (col2 + 2 * o) * SITE_W // 2)
+            dy0, dy1 = D.p_diff(g.w)
+            k, band = plan.pads[("p", g.dev)]
+            if band == "lo":
+                y0, y1 = D.BAR[0], dy1 + D.ENDCAP
+            else:
+                y0, y1 = dy0 - D.ENDCAP, D.mirror(D.BAR[0])
+            s.add("poly", x - g.l // 2, y0, x + g.l - g.l // 2, y1, g.net)
+            bx0 = min(cx(k) - D.PAD_POLY_HW, x - g.l // 2)
+            bx1 = max(cx(k) + D.PAD_POLY_HW, x + g.l - g.l // 2)
+            s.add("poly", bx0, *yy(band, *D.BAR)[:1], bx1, yy(band, *D.BAR)[1], g.net)
+            devices.append(Device(g.dev, "p", g.d, g.net, g.s, g.w, g.l, g.model))
+        for (r, dev), (k, band) in plan.pads.items():
+            if r != "p":
+                continue
+            net = self.devs[dev][2]
+            gate_pad(s, k, band, net)
+            pads.append((band, k, net))
+            terms.append((net, band, k, "G"))
+        self.pstrips = pstrips
+        if not pads_apart(pads):
+            return None
+        return s, terms, devices, pislands
+
+    def _pw(self, c):
+        for col2, g in self.rows["p"][1]:
+            if abs(col2 - 2 * c) == 1:
+                return g.w
+        raise FsError(f"{self.name}: PMOS source/drain at {c} without a gate")
+
+    def _p_islands(self, sds, o):
+        out = []
+        cols = [c for c, _ in sds]
+        start = cols[0]
+        for a, b in zip(cols, cols[1:] + [None]):
+            if b is None or b != a + 1:
+                gs = [g for col2, g in self.rows["p"][1] if 2 * start < col2 < 2 * a]
+                w = gs[0].w
+                if any(x.w != w for x in gs):
+                    raise FsError(f"{self.name}: PMOS widths differ within one diffusion")
+                hvt = gs[0].model.endswith("_hvt")
+                out.append(((start + o, a + o), (w, hvt)))
+                if b is not None:
+                    start = b
+        return out
+
+    def _diffs(self, s, cols, step, dy):
+        start = cols[0]
+        for a, b in zip(cols, cols[1:] + [None]):
+            if b is None or b != a + step:
+                s.add("diff", cx(start) - D.SD_HW, dy[0], cx(a) + D.SD_HW, dy[1], "")
+                if b is not None:
+                    start = b
+
+    # ---- routing ------------------------------------------------------------------
+    def n_top(self, half, k):
+        y0, y1 = self.nstrip_of(half, k)
+        return y1 if half == "lo" else D.mirror(y0)
+
+    def nstrip_of(self, half, k):
+        return D.n_strip(D.N_W[0]) if half == "lo" else yy("hi", *D.n_strip(D.N_W[0]))
+
+    def p_bot(self, half, k):
+        y0, y1 = self.pstrips[k]
+        return y0 if half == "lo" else D.mirror(y1)
+
+    def column_shapes(self, net, half, k, kinds, trunk):
+        """li1 joining the net's terminals on column k of the channel `half` (lower-half
+        coordinates, mirrored for the upper channel), and the junction to `trunk`
+        (None or a key of dense.TRUNKS). kinds: subset of N, G, P (PMOS strip),
+        R (li1 riser), M (met2 riser: touches a met2 trunk only, no junction)."""
+        s = Shapes()
+        ntop = D.n_strip(D.N_W[0])[1]
+        if "R" in kinds:
+            pbot = D.PJ_MCON                    # the riser's li1 reaches down to here
+        elif "P" in kinds:
+            y0, y1 = self.pstrips[k]
+            pbot = y0 if half == "lo" else D.mirror(y1)
+        else:
+            pbot = None
+        has = [x for x in "NGP" if x in kinds or (x == "P" and "R" in kinds)]
+        if not has:
+            return s
+        top = {"N": ntop - 10, "G": D.PAD_LI[1] - 10, "P": None}
+        bot = {"N": None, "G": D.PAD_LI[0] + 10, "P": (pbot + 10) if pbot is not None else None}
+        for a, b in zip(has, has[1:]):
+            li_col(s, k, top[a], bot[b], half, net)
+        if not trunk:
+            return s
+        layer, (ty0, ty1) = D.TRUNKS[trunk]
+        at = "G" if "G" in kinds else ("N" if "N" in kinds else "P")
+        if at == "G":
+            pad_m1(s, k, half, net)
+            if layer == "met1":
+                m1_col(s, k, D.PAD_M1[1] - 10, ty0 + 10, half, net)
+        elif at == "N":
+            li_col(s, k, ntop - 10, D.NJ_LI_TOP, half, net)
+            mcon2(s, k, D.NJ_MCON, half, net)
+            if layer == "met1":
+                m1_col(s, k, D.NJ_MCON + 500, ty0 + 10, half, net)
+        elif layer == "met1":                   # P junction high: mcons over the track
+            if pbot > D.PJ_MCON:
+                li_col(s, k, D.PJ_MCON, pbot + 10, half, net)
+            mcon2(s, k, D.PJ_MCON, half, net)
+        else:                                   # P junction low: li1 down to the via pair
+            li_col(s, k, D.PAD_MCON[0], pbot + 10, half, net)
+            mcon2(s, k, D.PAD_MCON[0], half, net)
+        if layer == "met2":
+            via2x(s, k, D.VIA_Y, half, net)
+            v0, v1 = D.VIA_Y - 85, D.VIA_Y + D.T.VIA_PITCH + D.T.VIA + 85
+            if ty1 > v1:                        # a met2 column on to the trunk
+                a, b = yy(half, v1 - 10, ty1)
+                s.add("met2", cx(k) - 130, a, cx(k) + 130, b, net)
+            elif ty0 < v0:
+                a, b = yy(half, ty0, v0 + 10)
+                s.add("met2", cx(k) - 130, a, cx(k) + 130, b, net)
+        return s
+
+    def trunk_shapes(self, net, half, k0, k1, trunk):
+        s = Shapes()
+        layer, (y0, y1) = D.TRUNKS[trunk]
+        a, b = yy(half, y0, y1)
+        hw = 145 if layer == "met1" else 130
+        s.add(layer, cx(k0) - hw, a, cx(k1) + hw, b, net)
+        return s
+
+    def net_options(self, net, terms, plan):
+        """Every way to route `net`: Shapes, cheapest first."""
+        fixed = [(h, k, kd) for n, h, k, kd in terms if n == net and h != "p"]
+        strips = [(k, kd) for n, h, k, kd in terms if n == net and h == "p"]
+        chans = {h for h, _, _ in fixed}
+        strip_choices = []
+        for k, sides in strips:
+            subsets = [(x,) for x in sides] + ([tuple(sides)] if len(sides) == 2 else [])
+            strip_choices.append([(k, sub) for sub in subsets])
+        W = plan.width
+        pcols = set(self.pstrips)
+        lo_p, hi_p = (min(pcols), max(pcols)) if pcols else (None, None)
+        ways = []
+        for scs in itertools.product(*strip_choices) if strip_choices else [()]:
+            sc = tuple((k, x) for k, sub in scs for x in sub)
+            ch = set(chans) | {x for _, x in sc}
+            through = any(len(sub) == 2 for _, sub in scs)
+            bridges = [None]
+            if ch == {"lo", "hi"} and not through:
+                # li1 risers beside the PMOS diffusion, off the edge columns (a kit
+                # tap's li1 VPWR rail abuts there). No met2 across the VPWR rail: a
+                # block's power grid drops its via stacks onto the rails.
+                bridges = [("R", r) for r in range(1, W - 1) if r not in pcols]
+            for br in bridges:
+                per = {}
+                for h, k, kd in fixed:
+                    per.setdefault(h, {}).setdefault(k, set()).add(kd)
+                for k, x in sc:
+                    per.setdefault(x, {}).setdefault(k, set()).add("P")
+                if br is not None:
+                    for x in ("lo", "hi"):
+                        per.setdefault(x, {}).setdefault(br[1], set()).add(br[0])
+                chs = sorted(per)
+                choices = []
+                for h in chs:
+                    if len(per[h]) > 1 or (br and br[0] == "M"):
+                        opts = [t for t in D.TRUNKS if h in D.TRUNK_CHANNELS[t]]
+                        if br and br[0] == "M":
+                            opts = [t for t in opts if D.TRUNKS[t][0] == "met2"]
+                        choices.append(opts)
+                    else:
+                        choices.append([None])
+                for trunks in itertools.product(*choices):
+                    s = Shapes()
+                    cost = 0
+                    if br is not None and br[0] == "R":
+                        li_col(s, br[1], D.PJ_MCON, D.mirror(D.PJ_MCON), "lo", net)
+                        cost += 3
+                    if br is not None and br[0] == "M":
+                        ylo = D.TRUNKS[trunks[chs.index("lo")]][1][0]
+                        yhi = D.mirror(D.TRUNKS[trunks[chs.index("hi")]][1][0])
+                        s.add("met2", cx(br[1]) - 130, ylo, cx(br[1]) + 130, yhi, net)
+                        cost += 4
+                    for h, t in zip(chs, trunks):
+                        cols = sorted(per[h])
+                        for k in cols:
+                            s.extend(self.column_shapes(net, h, k, per[h][k], t))
+                        if t:
+                            s.extend(self.trunk_shapes(net, h, cols[0], cols[-1], t))
+                            cost += cols[-1] - cols[0] + D.TRUNK_COST[t]
+                    ways.append((cost, len(ways), s))
+        ways.sort(key=lambda x: x[:2])
+        return [w for *_, w in ways]
+
+    def route(self, plan, base, terms, budget=1500):
+        nets = sorted({n for n, *_ in terms})
+        opts = {n: self.net_options(n, terms, plan) for n in nets}
+        if any(not o for o in opts.values()):
+            return None
+        nets.sort(key=lambda n: len(opts[n]))
+        chosen = []
+        steps = [0]
+
+        def dfs(i, placed):
+            if i == len(nets):
+                return True
+            for s in opts[nets[i]]:
+                steps[0] += 1
+                if steps[0] > budget:
+                    return False
+                if not conflicts(s.items, placed[1]):
+                    chosen.append(s)
+                    items = placed[0] + s.items
+                    if dfs(i + 1, (items, _arrays(items))):
+                        return True
+                    chosen.pop()
+            return False
+
+        if dfs(0, (list(base.items), _arrays(base.items))):
+            return chosen
+        return None
+
+    def run(self, first=None):
+        tried = 0
+        for plan in itertools.chain([first] if first else [], self.plans()):
+            b = self.base(plan)
+            if b is None:
+                continue
+            s, terms, devices, pislands = b
+            if conflicts(s.items, s.items):
+                continue
+            tried += 1
+            routes = self.route(plan, s, terms)
+            if routes is not None:
+                return plan, s, routes, devices, pislands
+        raise FsError(f"{self.name}: no placement routes on the dense template "
+                      f"({tried} placements tried)")
+
+
+# ---------------------------------------------------------------------------------------
+# laygo2 objects
+
+def column_grid():
+    """Placement grid of the generator: one column (0.46 um) by one cell height."""
+    return grid.PlacementGrid(
+        name="fs_col",
+        vgrid=grid.OneDimGrid(name="fs_col_x", scope=[0, SITE_W], elements=[0]),
+        hgrid=grid.OneDimGrid(name="fs_col_y", scope=[0, CELL_H], elements=[0]))
+
+
+def _vinst(name, shapes, dx):
+    elems = {}
+    for i, (layer, (x0, y0, x1, y1), net) in enumerate(shapes):
+        elems[f"{layer}_{i}"] = physical.Rect(xy=np.array([[x0 - dx, y0], [x1 - dx, y1]]),
+                                              layer=[layer, "drawing"], netname=net or None)
+    return physical.VirtualInstance(name=name, libname="fractionswing", cellname=name,
+                                    xy=np.array([0, 0]), native_elements=elems,
+                                    unit_size=np.array([SITE_W, CELL_H]))
+
+
+def landings(g, plan, base, routes, mod):
+    """met1 on each output's NMOS source/drain strip (two mcons), as the kit gives a
+    router something to land on, where it clears every other net."""
+    placed = list(base.items) + [it for r in routes for it in r.items]
+    out = []
+    for net, kind in mod.PINS.items():
+        if kind != "output":
+            continue
+        for half in ("lo", "hi"):
+            for c, n in g.rows[half][0]:
+                if n != net:
+                    continue
+                k = c + plan.off[half]
+                s = Shapes()
+                mcon2(s, k, D.LANDING_MCON, half, net)
+                li_col(s, k, D.LANDING_MCON, D.LANDING_MCON + D.T.MCON_PITCH + D.T.MCON, half, net)
+                if not conflicts(s.items, placed):
+                    out.append(s)
+                    placed += s.items
+    return out
+
+
+def _cache_file(name, mod, sizes):
+    """build/plans/<cell>.json, keyed by everything the search depends on: the cell's
+    description, the sizes and the generator and template sources."""
+    from .. import BUILD
+    src = Path(__file__).read_text() + Path(D.__file__).read_text()
+    key = repr((sorted(mod.DEVICES.items()), sorted(mod.ROWS.items()), sorted(
+        (k, sorted(v.items()) if isinstance(v, dict) else v) for k, v in sizes.items()), src))
+    return BUILD / "plans" / f"{name}.json", hashlib.sha256(key.encode()).hexdigest()
+
+
+def generate(name, mod, sizes):
+    """The cell as a Canvas (what every flow reads), built through a laygo2 Design.
+    The search's result (a Plan) is remembered in build/plans; a remembered plan is
+    placed and routed again like any candidate, and the search runs when it fails."""
+    g = Generator(name, mod, sizes)
+    path, key = _cache_file(name, mod, sizes)
+    first = None
+    if path.is_file():
+        try:
+            got = json.loads(path.read_text())
+            if got.get("key") == key:
+                p = got["plan"]
+                first = Plan(p["width"], p["off"], {tuple(k.split("|", 1)) if not k.split("|")[1].isdigit()
+                                                    else (k.split("|")[0], int(k.split("|")[1])): tuple(v)
+                                                    for k, v in p["pads"].items()}, p["var"])
+        except (ValueError, KeyError):
+            first = None
+    plan, base, routes, devices, pislands = g.run(first)
+    routes = routes + landings(g, plan, base, routes, mod)
+    if plan != first:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(json.dumps({"key": key, "plan": {
+            "width": plan.width, "off": plan.off, "var": plan.var,
+            "pads": {f"{a}|{b}": list(v) for (a, b), v in plan.pads.items()}}}))
+        os.replace(tmp, path)
+    design = database.Design(name=name, libname="fractionswing")
+    pg = column_grid()
+    # device rows: one VirtualInstance per row, drawn relative to the row's first
+    # column and placed on the column grid at the row's offset
+    for rname in ("lo", "p", "hi"):
+        off = plan.off[rname]
+        mine = [it for it, t in zip(base.items, base.tags) if t == rname]
+        if mine:
+            design.place(_vinst(f"{rname}_row", mine, off * SITE_W), pg, mn=[off, 0])
+    for i, r in enumerate(routes):
+        for j, (layer, (x0, y0, x1, y1), net) in enumerate(r.items):
+            design.append(physical.Rect(xy=np.array([[x0, y0], [x1, y1]]),
+                                        layer=[layer, "drawing"], netname=net,
+                                        name=f"R{i}_{j}"))
+    c = Canvas(name, plan.width)
+    c.frame()
+    for vi in design.virtual_instances.values():
+        for e in vi.native_elements.values():
+            (x0, y0), (x1, y1) = e.xy + vi.xy
+            c.rect(e.layer[0], x0, y0, x1, y1)
+    for r in design.rects.values():
+        (x0, y0), (x1, y1) = r.xy
+        c.rect(r.layer[0], x0, y0, x1, y1)
+    c.pislands.extend(pislands)
+    c.devices.extend(devices)
+    c.plan = plan
+    c.sd_cols = {}
+    for r in ("lo", "p", "hi"):
+        for col, net in g.rows[r][0]:
+            c.sd_cols.setdefault((r, net), []).append(col + plan.off[r])
+    # VREF pin across the width, as every cell
+    c.rect("met2", 0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])
+    c.pins.append(("VREF", "met2", (0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])))
+    # signal pins on li1: a source/drain strip of the net, else one of its pads
+    for net, kind in mod.PINS.items():
+        if kind not in ("input", "output"):
+            continue
+        rect = _pin_rect(base, net)
+        if rect is None:
+            raise FsError(f"{name}: pin {net} has no li1 strip or pad")
+        c.pins.append((net, "li1", rect))
+    return c
+
+
+def _pin_rect(base, net):
+    li = [r for layer, r, n in base.items if layer == "li1" and n == net]
+    lic = [r for layer, r, n in base.items if layer == "licon1" and n == net]
+    # the tallest li1 strip of the net holding licons (a source/drain or a pad)
+    cands = [r for r in li if any(a[0] >= r[0] and a[2] <= r[2] and a[1] >= r[1] and a[3] <= r[3]
+                                  for a in lic)]
+    if not cands:
+        return None
+    return max(cands, key=lambda r: (r[3] - r[1], -r[0]))

@@ -1,0 +1,96 @@
+"""The netlist-driven generator (cells/generator.py) on the dense template: what it
+refuses, the spacing check it routes by, and the promises its cells keep."""
+import ast
+import inspect
+import types
+
+import pytest
+
+from fractionswing.cells import generator as G
+from fractionswing.cells import registry
+from fractionswing.errors import FsError
+from fractionswing.tech import dense as D
+
+DENSE = [n for n in registry.names() if hasattr(registry.get(n), "DEVICES")]
+
+
+def test_some_cells_are_generated():
+    assert "dsl_buf_x1" in DENSE
+
+
+@pytest.mark.parametrize("name", DENSE)
+def test_cell_module_has_no_coordinates(name):
+    """A dense cell module is a netlist and a device order: no number in it at all."""
+    tree = ast.parse(inspect.getsource(registry.get(name)))
+    nums = [n.value for n in ast.walk(tree) if isinstance(n, ast.Constant)
+            and isinstance(n.value, (int, float)) and not isinstance(n.value, bool)]
+    assert not nums, f"{name}: numbers {nums}"
+
+
+@pytest.mark.parametrize("name", DENSE)
+def test_devices_drawn_as_described(name):
+    """One drawn finger per finger of the netlist, on the netlist's gate and
+    source/drain nets."""
+    mod = registry.get(name)
+    sz = registry.sizes()
+    c = registry.draw(name)
+    assert len(c.devices) == sum(sz[key]["nf"] for *_, key in mod.DEVICES.values())
+    for x in c.devices:
+        kind, d, g, s, key = mod.DEVICES[x.name]
+        assert (x.kind, x.g, {x.d, x.s}, x.w, x.l) == (kind, g, {d, s}, sz[key]["w"], sz[key]["l"])
+
+
+@pytest.mark.parametrize("name", DENSE)
+def test_routes_keep_their_spacing(name):
+    """Every routed shape clears every other net's shapes by the layer's spacing."""
+    mod = registry.get(name)
+    g = G.Generator(name, mod, registry.sizes())
+    plan = registry.draw(name).plan
+    s, terms, _, _ = g.base(plan)
+    routes = g.route(plan, s, terms)
+    assert routes is not None
+    items = list(s.items)
+    for r in routes:
+        assert not G.conflicts(r.items, items)
+        items += r.items
+
+
+def test_conflict_check_catches_a_spacing_cut():
+    a = [("li1", (0, 0, 170, 500), "a")]
+    assert G.conflicts([("li1", (340, 0, 510, 500), "b")], a) is False
+    assert G.conflicts([("li1", (335, 0, 505, 500), "b")], a) is True       # 0.165 < 0.17
+    assert G.conflicts([("li1", (335, 0, 505, 500), "a")], a) is False      # one net
+    assert G.conflicts([("met1", (335, 0, 505, 500), "b")], a) is False     # other layer
+    assert G.conflicts([("poly", (0, 700, 150, 900), "b")],
+                       [("poly", (0, 0, 150, 500), "a")]) is True           # 0.20 < 0.21
+
+
+def test_pads_two_columns_apart():
+    assert G.pads_apart([("lo", 2, "A"), ("lo", 4, "B"), ("hi", 3, "C")])
+    assert not G.pads_apart([("lo", 2, "A"), ("lo", 3, "B")])
+    assert not G.pads_apart([("lo", 2, "A"), ("lo", 3, "A")])   # one net: still a poly gap
+
+
+def _mod(**kw):
+    base = dict(PINS={"A": "input"}, DEVICES={"M1": ("n", "X", "A", "VGND", "tree_n")},
+                ROWS={"lo": ["M1"]})
+    base.update(kw)
+    return types.SimpleNamespace(**base)
+
+
+@pytest.mark.parametrize("mod,msg", [
+    (_mod(ROWS={"lo": []}), "every device"),
+    (_mod(DEVICES={"M1": ("n", "X", "VREF", "VGND", "casc_n")}, ROWS={"hi": ["M1"]}), "VREF"),
+    (_mod(DEVICES={"M1": ("p", "X", "A", "VPWR", "tree_n")}, ROWS={"p": ["M1"]}), "model"),
+    (_mod(ROWS={"p": ["M1"]}), "row"),
+])
+def test_bad_descriptions_are_refused(mod, msg):
+    with pytest.raises(FsError, match=msg):
+        G.generate("bad", mod, registry.sizes())
+
+
+def test_width_outside_template_is_refused():
+    sz = registry.sizes()
+    sz["tree_n"] = {**sz["tree_n"], "w": 420}
+    with pytest.raises(FsError, match="W 420"):
+        G.Generator("bad", _mod(), sz)
