@@ -70,8 +70,23 @@ lower NMOS row, gate-pad row, channel (one met1 track), PMOS row centred under t
 rail, channel, pad row, upper NMOS row. A gate spans two columns of source/drain pitch,
 which leaves room for two stacked licons on every gate pad and for li1 column wires
 beside it: every source, drain, gate and via stack has two cuts (`fractionswing audit`).
-The cost is area: dsl_buf_x1 is 11 sites (27.5 um^2), dsl_xor2_x1 21 sites. Implants and wells match the kit at
+The cost is area: dsl_xor2_x1 is 21 sites (52.6 um^2). Implants and wells match the kit at
 the cell edge so our cells abut each other and kit cells (taps, fill).
+
+Two generators coexist. dsl_buf_x1, dsl_term and ls_d2c_x1 are described as their
+transistor netlist and a device order per row (`DEVICES`, `ROWS`; no coordinate in the
+module) and drawn by `cells/generator.py` on the dense template `tech/dense.py`: PMOS
+gates on the 0.46 um site pitch (the fingers of one device join a single two-contact pad
+on one of its own columns through a poly bar), NMOS gates of L <= 0.175 um likewise,
+longer ones (the 0.30 um cascodes) on a column of their own; neighbours of one net share
+their source/drain. The generator tries row offsets, device turns, diffusion breaks and
+pad columns/bands (narrowest cell first, candidates ordered by a crowding score), places
+the rows as laygo2 instances on a column grid and routes every net by name in the two
+channels: li1 along a column where a net's terminals line up, else a trunk (met1 track,
+or one of the met2 trunks) assigned first-fit with a two-cut junction per column, and an
+li1 riser beside the PMOS diffusion for a net in both channels. No met2 crosses the VPWR
+rail (a block's power grid drops its via stacks there). The plan found is remembered in
+build/plans. dsl_xor2_x1 and ls_c2d_x1 are still drawn column by column (`canvas.py`).
 
 laygo2 0.6.9's own GDS writer has wrong units, so designs are written by walking the
 laygo2 Design with gdstk (flows/build.py). Only gdstk wheels are needed; laygo2 imports
