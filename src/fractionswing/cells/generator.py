@@ -422,6 +422,7 @@ class Generator:
         if plan.var is not None:
             self.use(plan.var)
         s = Shapes()
+        s.sd = []           # source/drain strips (net, xc, y0, y1), read by the audit
         terms = []          # (net, half, col, kind) kind N/G/P; P carries allowed sides
         devices = []
         pads = []           # (band, col, net)
@@ -445,6 +446,7 @@ class Generator:
             for c, net in sds:
                 k = c + o
                 strips[k] = sd_contacts(s, k, dy[0], w, net)
+                s.sd.append((net, cx(k), *sorted(dy[:2])))
                 if net == "VGND":
                     if half == "lo":
                         li_col(s, k, 0, strips[k][0] + 10, "lo", net)
@@ -489,6 +491,7 @@ class Generator:
             dy0 = D.p_diff(self._pw(k - o))[0]
             w = self._pw(k - o)
             pstrips[k] = sd_contacts(s, k, dy0, w, net)
+            s.sd.append((net, cx(k), dy0, dy0 + w))
             sides = {"lo", "hi"}
             if k in pad_at:
                 sides.discard(pad_at[k][0])
@@ -845,6 +848,7 @@ def generate(name, mod, sizes):
         (x0, y0), (x1, y1) = r.xy
         c.rect(r.layer[0], x0, y0, x1, y1)
     c.pislands.extend(pislands)
+    c.sd.extend(base.sd)
     c.devices.extend(devices)
     c.plan = plan
     c.sd_cols = {}
