@@ -228,6 +228,15 @@ def chain(devs, order, kind, flips=None, breaks=None):
     return islands
 
 
+def _layout_key(islands):
+    """What a row variant draws: its nets and sizes, not which device sits where. Two
+    orders of like NMOS (four parallel ones of one size) draw the same row, so only one
+    of them is kept. PMOS fingers keep their device: its fingers share one pad."""
+    return repr([[x if isinstance(x, str) else (x.net, x.l, x.w, x.model, x.d, x.s,
+                                                 x.dev if "pfet" in x.model else "")
+                  for x in isl] for isl in islands])
+
+
 def gate_step(g):
     """Columns a gate spans: 1 (0.46 um pitch) when its L fits between two contacted
     columns, else 2 (the gate sits on a column of its own)."""
@@ -314,7 +323,7 @@ class Generator:
             for rev, f, br in itertools.product((0, 1), flips,
                                                 itertools.product((0, 1), repeat=nb)):
                 isl = chain(self.devs, order[::-1] if rev else order, kind, f, br)
-                key = repr(isl)
+                key = _layout_key(isl)
                 if key in seen:
                     continue
                 seen.add(key)
