@@ -285,6 +285,11 @@ class Bench:
 def bands_for(cell: str) -> tuple[dict, str]:
     src = BANDS_DESIGN if BANDS_DESIGN.is_file() else BANDS_OWN
     data = yaml.safe_load(src.read_text()) or {}
+    # a cell whose DSL pins carry another cell's levels (same load stage, same driver)
+    # says so in its module (SWING_AS); its extracted levels are still checked here
+    alias = getattr(registry.get(cell), "SWING_AS", None) if cell in registry.names() else None
+    if cell not in data and alias in data:
+        return data[alias], str(src.relative_to(ROOT))
     if cell not in data:
         raise FsError(f"{src}: no swing bands for {cell}")
     return data[cell], str(src.relative_to(ROOT))
