@@ -442,7 +442,28 @@ class Generator:
             s.add("li1", 0, yc - 85, W * SITE_W, yc + 85, "VGND")
             s.add("met1", 0, yc - 240, W * SITE_W, yc + 240, "VGND")
         s.add("met1", 0, CELL_H // 2 - 240, W * SITE_W, CELL_H // 2 + 240, "VPWR")
-        s.add("met2", 0, D.VREF_TRACK[0], W * SITE_W, D.VREF_TRACK[1], "VREF")
+        split = getattr(self.mod, "VREF_SPLIT", None)
+        if split:
+            # the VREF track cut in two (a switch between them): the left part carries
+            # split[0], the right part split[1]; each lower-row source/drain of those
+            # nets drops onto its part through two mcons and two vias
+            cols = {n: [c + plan.off["lo"] for c, x in self.rows["lo"][0] if x == n]
+                    for n in split}
+            if not all(cols.values()) or max(cols[split[0]]) >= min(cols[split[1]]):
+                return None
+            xm = (cx(max(cols[split[0]])) + cx(min(cols[split[1]]))) // 2
+            half_gap = D.SPACE["met2"] // 2
+            s.add("met2", 0, D.VREF_TRACK[0], xm - half_gap, D.VREF_TRACK[1], split[0])
+            s.add("met2", xm + half_gap, D.VREF_TRACK[0], W * SITE_W, D.VREF_TRACK[1], split[1])
+            self.vref_cut = xm
+            for n, ks in cols.items():
+                for k in ks:
+                    mcon2(s, k, D.LANDING_MCON, "lo", n)
+                    li_col(s, k, D.LANDING_MCON, D.LANDING_MCON + D.T.MCON_PITCH + D.T.MCON,
+                           "lo", n)
+                    via2x(s, k, D.VREF_VIA_Y, "lo", n)
+        else:
+            s.add("met2", 0, D.VREF_TRACK[0], W * SITE_W, D.VREF_TRACK[1], "VREF")
         for half in ("lo", "hi"):
             sds, gates, _ = self.rows[half]
             o = plan.off[half]
@@ -864,12 +885,19 @@ def generate(name, mod, sizes):
     for r in ("lo", "p", "hi"):
         for col, net in g.rows[r][0]:
             c.sd_cols.setdefault((r, net), []).append(col + plan.off[r])
-    # VREF pin across the width, as every cell
-    c.rect("met2", 0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])
-    c.pins.append(("VREF", "met2", (0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])))
+    # VREF pin across the width, as every cell (or its two parts, VREF_SPLIT)
+    split = getattr(mod, "VREF_SPLIT", None)
+    if split:
+        hg = D.SPACE["met2"] // 2
+        for net, (x0, x1) in zip(split, ((0, g.vref_cut - hg), (g.vref_cut + hg, c.width))):
+            c.rect("met2", x0, D.VREF_TRACK[0], x1, D.VREF_TRACK[1])
+            c.pins.append((net, "met2", (x0, D.VREF_TRACK[0], x1, D.VREF_TRACK[1])))
+    else:
+        c.rect("met2", 0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])
+        c.pins.append(("VREF", "met2", (0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])))
     # signal pins on li1: a source/drain strip of the net, else one of its pads
     for net, kind in mod.PINS.items():
-        if kind not in ("input", "output"):
+        if kind not in ("input", "output") or (split and net in split):
             continue
         rect = _pin_rect(base, net)
         if rect is None:
