@@ -29,6 +29,16 @@ Checks, per cell and corner:
          the PMOS gated by the other leg stays on, seen ~0.21 V at tt).
          For dsl_term this, with swing, is
          its stated DC/transient test.
+Sleep (a cell with a SLEEP input and a DSL input pair, the isolation cells): the vectors
+run twice in one transient. First pass: the island is awake, the pair follows A even
+while SLEEP = 1. Second pass: while SLEEP = 1 the island is asleep: the DUT's VREF is
+0 V (its vref_sw clamps it) and both legs of every input pair are pulled to VGND by a
+kit nfet each (every pair of a sleeping island ends at 0/0); on the wake edge VREF and
+the pair come back together. `func` checks the clamp in both passes and the output
+after every wake; `swing` and `rails` skip asleep vectors and instead require both legs
+below the low band's top there (the 0/0 pair really was applied).
+A CMOS output named VREF (vref_sw) reads 1 within VREF_TOL of the deck's VREF, 0 below
+CMOS_LO * VDD.
 Delays (reported, not checked): from the crossing of the last changed input of the cell
 (differential pair crossing, or VDD/2 for a CMOS input) to the output crossing.
 """
@@ -79,7 +89,10 @@ RAIL_LO = 0.20         # internal node of a low leg within 20 % of VDD of VGND
 CMOS_HI, CMOS_LO = 0.8, 0.2
 DRIVER = "ls_c2d_x1"   # makes DSL pairs from CMOS sources
 LOAD = "dsl_term"      # receives DSL output pairs
-SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "VREF": "vref"}
+SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "VREF": "vref",
+          "VREF_IN": "vref"}
+SLEEP = "SLEEP"        # the input that puts an island to sleep
+VREF_TOL = 0.02        # a switched VREF output within 2 % of VREF reads 1
 
 
 # ---------------------------------------------------------------- corners, cells
@@ -280,6 +293,13 @@ class Bench:
     vectors: list = field(default_factory=list)
     expect: list = field(default_factory=list)
     nl: Netlist | None = None
+    asleep: list = field(default_factory=list)    # per vector: island asleep (2nd pass)
+
+
+def sleeps(cell: str) -> bool:
+    """A cell with a SLEEP input, a DSL input pair and a VREF bias: run asleep too."""
+    io, pins = cell_io(cell), registry.get(cell).PINS
+    return SLEEP in io.inputs and any(io.in_pair.values()) and pins.get("VREF") == "bias"
 
 
 def bands_for(cell: str) -> tuple[dict, str]:
@@ -366,6 +386,11 @@ class Deck:
             m = {"bench": b, "inputs": {}, "outputs": {}, "internal": {}}
             tstop = max(tstop, len(b.vectors) * PERIOD)
             conn = {}
+            if any(b.asleep):
+                # island asleep: DUT VREF at 0 V, every input pair pulled to 0/0
+                L.append(f"V{n}_slp {n}_slp 0 PWL({pwl([int(a) for a in b.asleep], self.vdd)})")
+                L.append(f"V{n}_vref {n}_vref 0 PWL({pwl([1 - int(a) for a in b.asleep], self.vref)})")
+                conn["VREF"] = f"{n}_vref"
             for k, p in enumerate(io.inputs):
                 src = f"{n}_{p}_src"
                 L.append(f"V{n}_{p} {src} 0 PWL({pwl([v[k] for v in b.vectors], self.vdd)})")
@@ -374,6 +399,9 @@ class Deck:
                     L.append(instance(f"X{n}_drv_{p}", self.driver, {"A": src, "X": t, "X_N": c}))
                     L += [f"C{n}_{p}t {t} 0 {WIRE_C}", f"C{n}_{p}c {c} 0 {WIRE_C}"]
                     conn[p], conn[f"{p}_N"] = t, c
+                    if any(b.asleep):
+                        L += [f"X{n}_slp_{leg} {leg} {n}_slp 0 0 sky130_fd_pr__nfet_01v8 "
+                              f"W=0.59 L=0.15" for leg in (t, c)]
                     m["inputs"][p] = ("pair", self.probe(t), self.probe(c))
                     hint = f"X{n}_dut".lower()
                     m["internal"][p] = (self.probe(f"{hint}.{internal_nodes(b.nl, p)}"),
@@ -478,6 +506,12 @@ def analyse(deck: Deck, data: Path | None = None, label: str | None = None) -> l
             vt, vc = at(kind[1], samples), at(kind[2], samples)
             qt, qc = (at(c, samples) for c in m["internal"][p])
             for i, vec in enumerate(b.vectors):
+                if b.asleep and b.asleep[i]:
+                    top = bands.get(p, {}).get("low", [0, MIN_DIFF])[1]
+                    if max(vt[i], vc[i]) > top:
+                        r.swing_fail.append(f"vector {i} (asleep): pair {p} at {vt[i]:.3f}/"
+                                            f"{vc[i]:.3f} V, not 0/0 (want both < {top} V)")
+                    continue
                 hi_leg, lo_leg = (p, f"{p}_N") if vec[k] else (f"{p}_N", p)
                 vals = {p: vt[i], f"{p}_N": vc[i]}
                 for net, v in vals.items():
@@ -503,6 +537,10 @@ def analyse(deck: Deck, data: Path | None = None, label: str | None = None) -> l
                     hi_leg = p if d > 0 else f"{p}_N"
                     for net, v in ((p, vt), (f"{p}_N", vc)):
                         lv.setdefault(net, {"low": [], "high": []})["high" if net == hi_leg else "low"].append(v)
+                elif p == "VREF":
+                    v = at(kind[1], samples[i])
+                    got = 1 if abs(v - deck.vref) < VREF_TOL * deck.vref else \
+                        0 if v < CMOS_LO * vdd else "x"
                 else:
                     v = at(kind[1], samples[i])
                     got = 1 if v > CMOS_HI * vdd else 0 if v < CMOS_LO * vdd else "x"
@@ -567,6 +605,11 @@ def make_bench(cell: str, netlist: Path | None = None, verilog: Path | None = No
     registry.get(cell)                                   # unknown cell -> FsError
     b = Bench(label or cell, cell, Path(netlist or pex_netlist(cell)), verilog)
     b.vectors = read_vectors(cell, vectors)
+    b.asleep = [False] * len(b.vectors)
+    if sleeps(cell):
+        k = cell_io(cell).inputs.index(SLEEP)
+        b.asleep += [bool(v[k]) for v in b.vectors]
+        b.vectors = b.vectors + b.vectors
     b.expect = expected(cell, b.vectors, verilog)
     b.nl = read_netlist(b.netlist, cell)
     return b
