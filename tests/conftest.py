@@ -143,7 +143,7 @@ def spot_runs(tmp_path_factory):
             vref = {c: char.load(liberty.data_path(c))["vref"] for c in batch}
             res.update(char.run(batch, slews=[SPOT_POINT[0]], wires=[SPOT_POINT[1]],
                                 cloads=[SPOT_POINT[2]], workroot=root, log=lambda s: None,
-                                vref=vref))
+                                vref=vref, split=False))
     except FsError as e:
         pytest.fail(f"spot re-simulation failed: {e}")
     print(f"\nspot re-simulation, {len(corners)} corners (3 at a time): "

@@ -48,7 +48,7 @@ def test_functions_match_verilog(corner):
     text = committed(corner)
     cells = libcheck.cells(text)
     assert sorted(cells) == sorted(char.CELLS)
-    assert sum(len(c.functions) for c in cells.values()) == 7      # X, X_N of four; X of d2c
+    assert sum(len(c.functions) for c in cells.values()) == sum(len(s["function"]) for s in char.CELLS.values())
     errs = libcheck.function_errors(text)
     assert not errs, "\n".join(errs)
 

@@ -41,6 +41,15 @@ def drc(jobs, cells):
 
 
 @cli.command()
+@click.option("-o", "--outdir", default=None, help="output folder (default: verilog/)")
+@click.argument("cells", nargs=-1)
+def verilog(outdir, cells):
+    """Verilog models verilog/<cell>.v from each cell's description (PINS, FUNCTION)."""
+    from .flows import verilog as v
+    sys.exit(v.main(list(cells), outdir))
+
+
+@cli.command()
 @click.option("-o", "--outdir", default=None, help="output folder (default: lef/)")
 @click.argument("cells", nargs=-1)
 def lef(outdir, cells):

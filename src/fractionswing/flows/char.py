@@ -57,6 +57,7 @@ from pathlib import Path
 
 from .. import BUILD
 from .. import corners as K
+from ..cells import describe
 from ..errors import FsError
 
 # ---------------------------------------------------------------- corners, grids
@@ -74,34 +75,12 @@ SLEW_FRAC = 0.6                 # 20..80 % of the (differential) swing
 CHAR_DIR = BUILD / "char"
 
 # ---------------------------------------------------------------- cells
-# inputs: (pin, kind); outputs: (pin, kind); benches: (toggled input, side inputs, sense)
-# sense +1: the output pair follows the toggled input pair.
-CELLS = {
-    "dsl_buf_x1": {
-        "inputs": [("A", "dsl")], "outputs": [("X", "dsl")],
-        "function": {"X": "A", "X_N": "!A"},
-        "benches": [("A", {}, +1)],
-    },
-    "dsl_xor2_x1": {
-        "inputs": [("A", "dsl"), ("B", "dsl")], "outputs": [("X", "dsl")],
-        "function": {"X": "(A&!B)|(!A&B)", "X_N": "(A&B)|(!A&!B)"},
-        "benches": [("A", {"B": 0}, +1), ("A", {"B": 1}, -1),
-                    ("B", {"A": 0}, +1), ("B", {"A": 1}, -1)],
-    },
-    "dsl_term": {
-        "inputs": [("A", "dsl")], "outputs": [], "function": {}, "benches": [],
-    },
-    "ls_c2d_x1": {
-        "inputs": [("A", "cmos")], "outputs": [("X", "dsl")],
-        "function": {"X": "A", "X_N": "!A"},
-        "benches": [("A", {}, +1)],
-    },
-    "ls_d2c_x1": {
-        "inputs": [("A", "dsl")], "outputs": [("X", "cmos")],
-        "function": {"X": "A"},
-        "benches": [("A", {}, +1)],
-    },
-}
+# {cell: {"inputs": [(pin, kind)], "outputs": [(pin, kind)], "function": {leg: expr},
+#  "benches": [(toggled input, side inputs, {output: sense})]}}, read from each cell
+# module's PINS and FUNCTION (cells/describe.py); sense +1: the output follows the input.
+CELLS = describe.all_specs()
+# cells every bench instantiates: drivers, receivers and the level chain
+HELPERS = ("ls_c2d_x1", "dsl_term", "dsl_buf_x1")
 
 
 def check_corner(corner: str) -> dict:
@@ -141,7 +120,7 @@ def netlists(cells) -> dict[str, Path]:
     (ls_c2d_x1 drivers, dsl_term loads, dsl_buf_x1 for the level chain). A missing
     or older-than-GDS netlist is (re)extracted through flows/pex.py."""
     from . import arrays, pex
-    need = sorted(set(cells) | {"ls_c2d_x1", "dsl_term", "dsl_buf_x1"})
+    need = sorted(set(cells) | set(HELPERS))
     out = {}
     for c in need:
         p = BUILD / "pex" / f"{c}.spice"
@@ -195,22 +174,25 @@ def _state_name(st: dict) -> str:
 
 
 def _outputs(cd: dict, b: str, conn: dict, L: list, dsl: str, vsup: str, cap: str,
-             vref: str = "vr") -> None:
-    """Connect and load the outputs of a bench's cell: a CMOS output gets `cap`; a DSL
-    pair a dsl_term on supply `vsup` plus `cap` per leg (dsl='term'), or two sources
-    at {vmid} (dsl='vmid')."""
+             vref: str = "vr", cap_cmos: str | None = None) -> None:
+    """Connect and load the outputs of a bench's cell: a CMOS output gets `cap_cmos`
+    (default `cap`); a DSL pair a dsl_term on supply `vsup` plus `cap` per leg
+    (dsl='term'), or two sources at {vmid} (dsl='vmid'). `vsup` and `vref` may name
+    the output ({p}) so that each receiver has its own supply (its energy is its
+    output's)."""
     for p, kind in cd["outputs"]:
         if kind == "cmos":
             conn[p] = f"{b}_{p}"
-            L.append(f"C{b}{p} {b}_{p} 0 {cap}")
+            L.append(f"C{b}{p} {b}_{p} 0 {cap_cmos or cap}")
             continue
         conn[p], conn[p + "_N"] = f"{b}_{p}", f"{b}_{p}n"
         if dsl == "vmid":
             L += [f"V{b}{p} {b}_{p} 0 {{vmid}}", f"V{b}{p}n {b}_{p}n 0 {{vmid}}"]
             continue
+        vs, vr = vsup.replace("{p}", p), vref.replace("{p}", p)
         L.append(inst(f"{b}t{p}", "dsl_term", {
-            "A": f"{b}_{p}", "A_N": f"{b}_{p}n", "VREF": vref, "VPWR": vsup,
-            "VGND": "0", "VPB": vsup, "VNB": "0"}))
+            "A": f"{b}_{p}", "A_N": f"{b}_{p}n", "VREF": vr, "VPWR": vs,
+            "VGND": "0", "VPB": vs, "VNB": "0"}))
         L += [f"C{b}{p}w {b}_{p} 0 {cap}", f"C{b}{p}nw {b}_{p}n 0 {cap}"]
 
 
@@ -316,18 +298,20 @@ EDGES = {"lo": (("r", T1, T2, "dc"), ("f", T2, TSTOP, "edge")),
 
 
 def timing_benches(cells) -> list[dict]:
-    """One bench per arc and history: `lo` starts with the toggled input low (its rise
-    from DC, its fall after an edge), `hi` starts high (its fall from DC, its rise after
-    an edge). Every entry is thus simulated from both states a pair can be in."""
+    """One bench per arc group and history: `lo` starts with the toggled input low (its
+    rise from DC, its fall after an edge), `hi` starts high (its fall from DC, its rise
+    after an edge). Every entry is thus simulated from both states a pair can be in.
+    A bench times every output its input toggles (outs: [(pin, kind, sense)])."""
     out = []
     for cell in cells:
         cd = CELLS[cell]
         kinds = dict(cd["inputs"])
-        for k, (pin, side, sense) in enumerate(cd["benches"]):
+        okinds = dict(cd["outputs"])
+        for k, (pin, side, senses) in enumerate(cd["benches"]):
             for h in HISTORIES:
                 out.append({"b": f"t{len(out)}", "cell": cell, "pin": pin, "side": side,
-                            "sense": sense, "in_kind": kinds[pin], "hist": h, "arc": k,
-                            "out": cd["outputs"][0][0], "out_kind": cd["outputs"][0][1]})
+                            "in_kind": kinds[pin], "hist": h, "arc": k,
+                            "outs": [(o, okinds[o], s) for o, s in senses.items()]})
     return out
 
 
@@ -345,13 +329,18 @@ def deck_timing(benches, cc, vref) -> str:
     for t in benches:
         b, cell, cd = t["b"], t["cell"], CELLS[t["cell"]]
         conn = {"VREF": f"{b}_vr", "VPWR": f"{b}_vp", "VPB": f"{b}_vp", "VGND": "0", "VNB": "0"}
-        L += [f"V{b}p {b}_vp 0 {_n(vdd)}", f"V{b}r {b}_vr 0 {_n(vref)}",
-              f"V{b}l {b}_vl 0 {_n(vdd)}", f"V{b}lr {b}_vlr 0 {_n(vref)}"]
+        L += [f"V{b}p {b}_vp 0 {_n(vdd)}", f"V{b}r {b}_vr 0 {_n(vref)}"]
+        for o, kind in cd["outputs"]:        # each receiver on its own supply
+            if kind != "cmos":
+                L += [f"V{b}l{o} {b}_vl{o} 0 {_n(vdd)}", f"V{b}lr{o} {b}_vlr{o} 0 {_n(vref)}"]
         lo = t["hist"] == "lo"
         for p, kind in cd["inputs"]:
             if kind == "cmos":
                 conn[p] = f"{b}_{p}"
-                L.append(f"V{b}{p} {b}_{p} 0 {cup if lo else cdn}")
+                if p == t["pin"]:
+                    L.append(f"V{b}{p} {b}_{p} 0 {cup if lo else cdn}")
+                else:
+                    L.append(f"V{b}{p} {b}_{p} 0 {_n(vdd * t['side'][p])}")
                 continue
             conn[p], conn[p + "_N"] = f"{b}_{p}", f"{b}_{p}n"
             if p == t["pin"]:
@@ -361,8 +350,8 @@ def deck_timing(benches, cc, vref) -> str:
                 s = t["side"][p]
                 L.append(f"V{b}{p} {b}_{p} 0 {{{'vhi' if s else 'vlo'}}}")
                 L.append(f"V{b}{p}n {b}_{p}n 0 {{{'vlo' if s else 'vhi'}}}")
-        _outputs(cd, b, conn, L, "term", f"{b}_vl", "{cw}" if t["out_kind"] == "dsl" else "{cl}",
-                 vref=f"{b}_vlr")
+        _outputs(cd, b, conn, L, "term", f"{b}_vl{{p}}", "{cw}", vref=f"{b}_vlr{{p}}",
+                 cap_cmos="{cl}")
         L.append(inst(f"{b}u", cell, conn))
     return "\n".join(L) + "\n.end\n"
 
@@ -378,28 +367,35 @@ def control_timing(benches, cc, vref, points) -> str:
         for t in benches:
             b = t["b"]
             C.append(f"let {b}_pw = -(i(V{b}p)*{_n(vdd)} + i(V{b}r)*{_n(vref)})")
-            C.append(f"let {b}_pl = -(i(V{b}l)*{_n(vdd)} + i(V{b}lr)*{_n(vref)})")
-            if t["out_kind"] == "cmos":
-                C.append(f"let {b}_d = v({b}_{t['out']}) - {_n(vdd / 2)}")
-                th = f"{_n(vdd * 0.3)}"
-            else:
-                C.append(f"let {b}_d = v({b}_{t['out']}) - v({b}_{t['out']}n)")
-                th = "$vth"
             ev = []
             for e, ta, tb, _ in EDGES[t["hist"]]:
-                rising = (t["sense"] > 0) == (e == "r")
-                kw = "rise" if rising else "fall"
-                lo, hi = (f"-{th}", th) if rising else (th, f"-{th}")
-                C += [f"meas tran {b}{e}x when {b}_d=0 {kw}=1 from={ta}n to={tb}n",
-                      f"meas tran {b}{e}a when {b}_d={lo} {kw}=1 from={ta}n to={tb}n",
-                      f"meas tran {b}{e}b when {b}_d={hi} {kw}=1 from={ta}n to={tb}n",
-                      f"meas tran {b}{e}e integ {b}_pw from={ta}n to={tb}n",
+                C += [f"meas tran {b}{e}e integ {b}_pw from={ta}n to={tb}n",
                       f"meas tran {b}{e}s avg {b}_pw from={tb - 0.5}n to={tb}n",
-                      f"meas tran {b}{e}q avg {b}_pw from={ta + T_LEVEL}n to={ta + T_LEVEL + 0.5}n",
-                      f"meas tran {b}{e}l integ {b}_pl from={ta}n to={tb}n",
-                      f"meas tran {b}{e}m avg {b}_pl from={tb - 0.5}n to={tb}n",
-                      f"meas tran {b}{e}n avg {b}_pl from={ta + T_LEVEL}n to={ta + T_LEVEL + 0.5}n"]
-                ev.append(" ".join(f"{e}{q}=$&{b}{e}{q}" for q in "xabesqlmn"))
+                      f"meas tran {b}{e}q avg {b}_pw from={ta + T_LEVEL}n to={ta + T_LEVEL + 0.5}n"]
+                ev.append(" ".join(f"{e}{q}=$&{b}{e}{q}" for q in "esq"))
+            for k, (o, okind, sense) in enumerate(t["outs"]):
+                bo = f"{b}o{k}"
+                if okind == "cmos":
+                    C.append(f"let {bo}_d = v({b}_{o}) - {_n(vdd / 2)}")
+                    th = f"{_n(vdd * 0.3)}"
+                else:
+                    C.append(f"let {bo}_d = v({b}_{o}) - v({b}_{o}n)")
+                    C.append(f"let {bo}_pl = -(i(V{b}l{o})*{_n(vdd)} + i(V{b}lr{o})*{_n(vref)})")
+                    th = "$vth"
+                for e, ta, tb, _ in EDGES[t["hist"]]:
+                    rising = (sense > 0) == (e == "r")
+                    kw = "rise" if rising else "fall"
+                    lo, hi = (f"-{th}", th) if rising else (th, f"-{th}")
+                    C += [f"meas tran {bo}{e}x when {bo}_d=0 {kw}=1 from={ta}n to={tb}n",
+                          f"meas tran {bo}{e}a when {bo}_d={lo} {kw}=1 from={ta}n to={tb}n",
+                          f"meas tran {bo}{e}b when {bo}_d={hi} {kw}=1 from={ta}n to={tb}n"]
+                    qs = "xab"
+                    if okind != "cmos":
+                        C += [f"meas tran {bo}{e}l integ {bo}_pl from={ta}n to={tb}n",
+                              f"meas tran {bo}{e}m avg {bo}_pl from={tb - 0.5}n to={tb}n",
+                              f"meas tran {bo}{e}n avg {bo}_pl from={ta + T_LEVEL}n to={ta + T_LEVEL + 0.5}n"]
+                        qs = "xablmn"
+                    ev.append(" ".join(f"o{k}{e}{q}=$&{bo}{e}{q}" for q in qs))
             C.append(f'echo "@@ kind=t i={i} j={j} b={b} {" ".join(ev)}"')
         C.append("destroy all")
     return "\n".join(C)
@@ -447,8 +443,11 @@ def start(f: Path) -> subprocess.Popen:
         raise FsError("ngspice not found on PATH")
     # output to a file, not a pipe: sessions read one after another must not block
     log = open(f.with_suffix(".log"), "w")
+    # sessions run side by side, one per core: ngspice's OpenMP device threads would
+    # only fight over the same cores
+    env = {**os.environ, "OMP_NUM_THREADS": os.environ.get("OMP_NUM_THREADS", "1")}
     p = subprocess.Popen(["ngspice", "-b", f.name], cwd=f.parent, stdout=log,
-                         stderr=subprocess.STDOUT, text=True)
+                         stderr=subprocess.STDOUT, text=True, env=env)
     log.close()
     return p
 
@@ -497,40 +496,50 @@ def collect(out: str, info: dict) -> dict:
     grid = lambda: [[None] * nj for _ in range(ni)]
     arcs = {}
     for t in info["benches"]:
-        key = (t["cell"], t["arc"])
-        arc = arcs.setdefault(key, {
-            "pin": t["pin"], "side": t["side"], "sense": t["sense"], "in_kind": t["in_kind"],
-            "out": t["out"], "out_kind": t["out_kind"], "hist": {}})
-        for (i, j, sl, cw, cl) in pts:
-            r = tr.get((t["b"], i, j))
-            what = (f"{info['corner']} {t['cell']} {t['pin']} {t['side']} {t['hist']} "
-                    f"slew={sl} load={cw}/{cl}")
-            if r is None:
-                raise FsError(f"no timing row for {what}")
-            rt = sl / SLEW_FRAC
-            for e, t0, _, h in EDGES[t["hist"]]:
-                tin = (t0 + rt / 2) * 1e-9
-                d = _num(r, f"{e}x", what) - tin
-                s = abs(_num(r, f"{e}b", what) - _num(r, f"{e}a", what))
-                en = _num(r, f"{e}e", what) - _num(r, f"{e}s", what) * HALF * 1e-9
-                el = _num(r, f"{e}l", what) - _num(r, f"{e}m", what) * HALF * 1e-9
-                rises = (t["sense"] > 0) == (e == "r")
-                if t["out_kind"] == "cmos" and rises:
-                    en -= cl * 1e-12 * vdd ** 2
-                # a negative delay is real (ls_d2c_x1 trips before the differential
-                # crossing on slow inputs) and legal in Liberty; beyond the ramp it is not
-                if d <= -rt * 1e-9:
-                    raise FsError(f"delay {d:.3g} s before the input ramp for {what}")
-                H = arc["hist"]
-                for q, v in (("delay", round(d * 1e9, 6)), ("slew", round(s * 1e9, 6))):
-                    H.setdefault(f"{q}_{e}", {}).setdefault(h, grid())[i][j] = v
-                if h == "edge":       # energy and static current of a pair that toggles
-                    for q, v in (("energy", round(en * 1e12, 7)),             # pJ
-                                 ("eterm", round(el * 1e12, 7)),              # pJ, receiver
-                                 ("istat", round(_num(r, f"{e}q", what) / vdd * 1e6, 4)),
-                                 ("iterm", round(_num(r, f"{e}n", what) / vdd * 1e6, 4))):
-                        arc.setdefault(f"{q}_{e}", grid())[i][j] = v
-    for (cell, _), arc in sorted(arcs.items(), key=lambda kv: kv[0]):
+        first = True            # the cell's own energy goes to the first output it toggles
+        for k, (o, okind, sense) in enumerate(t["outs"]):
+            key = (t["cell"], t["arc"], k)
+            arc = arcs.setdefault(key, {
+                "pin": t["pin"], "side": t["side"], "sense": sense, "in_kind": t["in_kind"],
+                "out": o, "out_kind": okind, "hist": {}})
+            for (i, j, sl, cw, cl) in pts:
+                r = tr.get((t["b"], i, j))
+                what = (f"{info['corner']} {t['cell']} {t['pin']}->{o} {t['side']} {t['hist']} "
+                        f"slew={sl} load={cw}/{cl}")
+                if r is None:
+                    raise FsError(f"no timing row for {what}")
+                rt = sl / SLEW_FRAC
+                for e, t0, _, h in EDGES[t["hist"]]:
+                    tin = (t0 + rt / 2) * 1e-9
+                    q = f"o{k}{e}"
+                    d = _num(r, f"{q}x", what) - tin
+                    s_ = abs(_num(r, f"{q}b", what) - _num(r, f"{q}a", what))
+                    en = _num(r, f"{e}e", what) - _num(r, f"{e}s", what) * HALF * 1e-9
+                    if not first:
+                        en = 0.0
+                    rises = (sense > 0) == (e == "r")
+                    if okind == "cmos" and rises:
+                        en -= cl * 1e-12 * info["vdd"] ** 2
+                    # a negative delay is real (ls_d2c_x1 trips before the differential
+                    # crossing on slow inputs) and legal in Liberty; beyond the ramp it is not
+                    if d <= -rt * 1e-9:
+                        raise FsError(f"delay {d:.3g} s before the input ramp for {what}")
+                    H = arc["hist"]
+                    for qq, v in (("delay", round(d * 1e9, 6)), ("slew", round(s_ * 1e9, 6))):
+                        H.setdefault(f"{qq}_{e}", {}).setdefault(h, grid())[i][j] = v
+                    if h == "edge":       # energy and static current of a pair that toggles
+                        if okind == "cmos":
+                            el = ln = 0.0
+                        else:
+                            el = _num(r, f"{q}l", what) - _num(r, f"{q}m", what) * HALF * 1e-9
+                            ln = _num(r, f"{q}n", what)
+                        for qq, v in (("energy", round(en * 1e12, 7)),             # pJ
+                                      ("eterm", round(el * 1e12, 7)),              # pJ, receiver
+                                      ("istat", round(_num(r, f"{e}q", what) / info["vdd"] * 1e6, 4)),
+                                      ("iterm", round(ln / info["vdd"] * 1e6, 4))):
+                            arc.setdefault(f"{qq}_{e}", grid())[i][j] = v
+            first = False
+    for (cell, _, _), arc in sorted(arcs.items(), key=lambda kv: kv[0]):
         for q in ("delay", "slew"):            # every entry: the slower history
             for e in "rf":
                 h = arc["hist"][f"{q}_{e}"]
@@ -541,48 +550,95 @@ def collect(out: str, info: dict) -> dict:
     return res
 
 
+def jobs_default() -> int:
+    """Parallel ngspice sessions: FS_JOBS, else every core."""
+    try:
+        return max(1, int(os.environ.get("FS_JOBS") or os.cpu_count() or 1))
+    except ValueError:
+        raise FsError(f"FS_JOBS must be a whole number, not {os.environ['FS_JOBS']!r}") from None
+
+
+def merge(parts: list[dict]) -> dict:
+    """One corner's result from per-cell session results (same corner, VREF, axes).
+    The DSL levels every session measures on the same helper chain must agree."""
+    if not parts:
+        raise FsError("nothing to merge")
+    out = {k: v for k, v in parts[0].items() if k not in ("cells", "netlists", "seconds")}
+    out["cells"], out["netlists"], out["seconds"] = {}, {}, 0.0
+    for r in parts:
+        for k in ("corner", "vref", "index"):
+            if r.get(k) != out.get(k):
+                raise FsError(f"cannot merge characterizations with different {k}: "
+                              f"{r.get(k)!r} vs {out.get(k)!r}")
+        for k in ("vlo", "vhi"):
+            if abs(r["levels"][k] - out["levels"][k]) > 1e-3:
+                raise FsError(f"{r['corner']}: DSL level {k} differs between sessions "
+                              f"({r['levels'][k]} vs {out['levels'][k]} V)")
+        for c, h in r["netlists"].items():
+            if out["netlists"].setdefault(c, h) != h:
+                raise FsError(f"{r['corner']}: {c} was characterized from two netlists")
+        out["cells"].update(r["cells"])
+        out["seconds"] = round(out["seconds"] + r.get("seconds", 0.0), 1)
+    return out
+
+
 def run(corners, cells=None, slews=None, wires=None, cloads=None, workroot: Path | None = None,
-        log=None, vref: dict | None = None) -> dict[str, dict]:
-    """Characterize `cells` at `corners` (one ngspice session per corner, in parallel).
-    vref: {corner: V} to simulate at (default corners.vref(corner)). Returns {corner: result dict}."""
+        log=None, vref: dict | None = None, jobs: int | None = None,
+        todo: dict | None = None, split: bool = True) -> dict[str, dict]:
+    """Characterize `cells` at `corners`: one ngspice session per corner and cell, at
+    most `jobs` at once (default FS_JOBS or every core). todo: {corner: [cells]} to run
+    instead of every cell at every corner. vref: {corner: V} to simulate at (default
+    corners.vref(corner)). split=False: one session per corner holding every cell (less
+    overhead for a handful of points; no parallelism over cells).
+    Returns {corner: merged result dict}."""
     cells = check_cells(cells)
     for c in corners:
         check_corner(c)
+    todo = todo or {c: list(cells) for c in corners}
     slews, wires, cloads = slews or SLEWS, wires or WIRE, cloads or CLOAD
     if not (len(wires) == len(cloads)):
         raise FsError("wire and CMOS load axes must have the same length")
     points = [(i, j, s, wires[j], cloads[j]) for i, s in enumerate(slews) for j in range(len(wires))]
     workroot = Path(workroot or CHAR_DIR / "work")
     log = log or (lambda s: print(s, file=sys.stderr, flush=True))
-    jobs = []
-    for c in corners:
-        f, info = build_session(c, cells, points, workroot / c, (vref or {}).get(c))
-        info["index"] = {"slew": list(slews), "wire": list(wires), "cload": list(cloads)}
-        log(f"char: {c}: {len(cells)} cell(s), {len(info['benches'])} timing bench(es) x "
-            f"{len(points)} point(s), VREF {info['vref']} V ({info['vref_source']})")
-        jobs.append((c, f, info, time.monotonic(), start(f)))
-    out = {}
-    errors = []
-    done = {}
-    while len(done) < len(jobs):          # each session's own wall time
-        for c, f, info, t0, p in jobs:
-            if c not in done and p.poll() is not None:
-                done[c] = time.monotonic() - t0
+    jobs = jobs or jobs_default()
+    queue = []
+    for c, cl in todo.items():
+        groups = [[cell] for cell in check_cells(cl)] if split else [check_cells(cl)]
+        for group in groups:
+            cell = group[0] if split else "all"
+            f, info = build_session(c, group, points, workroot / c / cell, (vref or {}).get(c))
+            info["index"] = {"slew": list(slews), "wire": list(wires), "cload": list(cloads)}
+            queue.append((c, cell, f, info))
+    n = len(queue)
+    log(f"char: {n} session(s) (corner x cell), {len(points)} point(s) each, {jobs} at once")
+    running, results, errors, k = [], {}, [], 0
+    while queue or running:
+        while queue and len(running) < jobs:
+            c, cell, f, info = queue.pop(0)
+            running.append((c, cell, f, info, time.monotonic(), start(f)))
         time.sleep(0.2)
-    for c, f, info, t0, p in jobs:
-        text = f.with_suffix(".log").read_text(errors="replace")
-        try:
-            r = collect(text, info)
-        except FsError as e:
-            errors.append(str(e))
-            continue
-        r["index"] = info["index"]
-        r["seconds"] = round(done[c], 1)
-        out[c] = r
-        log(f"char: {c} done in {r['seconds']} s")
+        for item in list(running):
+            c, cell, f, info, t0, p = item
+            if p.poll() is None:
+                continue
+            running.remove(item)
+            k += 1
+            text = f.with_suffix(".log").read_text(errors="replace")
+            try:
+                r = collect(text, info)
+            except FsError as e:
+                errors.append(f"{c} {cell}: {e}")
+                log(f"char: [{k}/{n}] {c} {cell} FAILED: {e}")
+                continue
+            r["index"] = info["index"]
+            r["seconds"] = round(time.monotonic() - t0, 1)
+            results.setdefault(c, []).append(r)
+            log(f"char: [{k}/{n}] {c} {cell}: {len(info['benches'])} bench(es), "
+                f"VREF {info['vref']} V, {r['seconds']} s")
     if errors:
         raise FsError("; ".join(errors))
-    return out
+    return {c: merge(parts) for c, parts in results.items()}
 
 
 def save(res: dict, path: Path) -> Path:

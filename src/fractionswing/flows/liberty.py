@@ -298,7 +298,8 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
             L = K + "  "
             for pin, ikind in spec["inputs"]:
                 for rleg, pr in _legs(ikind, pin):
-                    for a in (a for a in arcs if a["pin"] == pin):
+                    mine = [a for a in arcs if a["pin"] == pin and a["out"] == out]
+                    for a in mine:
                         s = a["sense"]
                         er = "r" if s * po > 0 else "f"
                         ef = "f" if er == "r" else "r"
@@ -306,7 +307,7 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
                         o += [f"{K}timing () {{", f'{L}related_pin : "{rleg}";',
                               f'{L}timing_sense : "{sense}";',
                               f'{L}timing_type : "combinational";']
-                        if a["side"]:
+                        if a["side"] and len(mine) > 1:    # a condition only among several
                             o.append(f'{L}when : "{_when(a["side"])}";')
                             o.append(f'{L}sdf_cond : "{_when(a["side"])}";')
                         o += _table("cell_rise", tmpl, a[f"delay_{er}"], L)
@@ -314,8 +315,7 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
                         o += _table("cell_fall", tmpl, a[f"delay_{ef}"], L)
                         o += _table("fall_transition", tmpl, a[f"slew_{ef}"], L)
                         o.append(f"{K}}}")
-                    if po > 0 and pr > 0:
-                        mine = [a for a in arcs if a["pin"] == pin]
+                    if po > 0 and pr > 0 and mine:
                         rise = _avg([event_energy(a, "r" if a["sense"] > 0 else "f", ax, data)
                                      for a in mine])
                         fall = _avg([event_energy(a, "f" if a["sense"] > 0 else "r", ax, data)
@@ -336,7 +336,8 @@ def current_hashes(cells) -> dict:
 
 
 def staleness(data: dict) -> list[str]:
-    """Why `data` no longer describes today's cells: VREF or extracted netlists changed."""
+    """Why `data` no longer describes today's cells: VREF or extracted netlists changed,
+    cells added or removed."""
     why = []
     vref, src = K.vref(data["corner"]), K.source(data["corner"])
     if data.get("vref") != vref:
@@ -345,10 +346,44 @@ def staleness(data: dict) -> list[str]:
     changed = sorted(c for c in now if data.get("netlists", {}).get(c) != now[c])
     if changed:
         why.append(f"extracted netlists changed: {', '.join(changed)}")
+    have = set(data.get("cells", {}))
+    if have != set(char.CELLS):
+        why.append("cells differ: " + ", ".join(
+            [f"+{c}" for c in sorted(set(char.CELLS) - have)] +
+            [f"-{c}" for c in sorted(have - set(char.CELLS))]))
     return why
 
 
+def stale_cells(data: dict | None) -> list[str]:
+    """The cells of `data` that must be characterized again: all of them when VREF, the
+    axes or a helper cell (driver, receiver, level chain) changed; else those whose
+    extracted netlist changed or that are missing."""
+    every = list(char.CELLS)
+    if data is None or data.get("vref") != K.vref(data["corner"]):
+        return every
+    if data.get("index") != {"slew": char.SLEWS, "wire": char.WIRE, "cload": char.CLOAD}:
+        return every
+    now = current_hashes(every)
+    old = data.get("netlists", {})
+    if any(old.get(h) != now[h] for h in char.HELPERS):
+        return every
+    return [c for c in every if old.get(c) != now[c] or c not in data.get("cells", {})]
+
+
+def _cached(corner: str) -> dict | None:
+    """The newest characterization of `corner` on disk: build/char/, else the committed
+    lib/ data (a clean clone starts from what the repo holds)."""
+    for f in (char.CHAR_DIR / f"{corner}.json", data_path(corner)):
+        if f.is_file():
+            d = char.load(f)
+            if d.get("corner") == corner:
+                return d
+    return None
+
+
 def get_data(corners, data_file=None, fresh=False, log=None) -> dict[str, dict]:
+    """Characterization data of `corners`, re-simulating only the cells that changed
+    (one session per corner and cell; fresh: every cell)."""
     log = log or (lambda s: print(s, file=sys.stderr, flush=True))
     if data_file:
         if len(corners) != 1:
@@ -357,22 +392,40 @@ def get_data(corners, data_file=None, fresh=False, log=None) -> dict[str, dict]:
         if d.get("corner") != corners[0]:
             raise FsError(f"{data_file} holds corner {d.get('corner')!r}, not {corners[0]}")
         return {corners[0]: d}
-    out, todo = {}, []
+    out, todo, base = {}, {}, {}
     for c in corners:
-        f = char.CHAR_DIR / f"{c}.json"
-        if not fresh and f.is_file():
-            d = char.load(f)
-            if not staleness(d) and sorted(d.get("cells", {})) == sorted(char.CELLS):
-                log(f"liberty: {c}: cached characterization {f}")
-                out[c] = d
-                continue
-        todo.append(c)
+        d = None if fresh else _cached(c)
+        stale = stale_cells(d)
+        if not stale:
+            log(f"liberty: {c}: characterization current")
+            out[c] = _trim(d)
+            continue
+        log(f"liberty: {c}: characterizing {len(stale)} of {len(char.CELLS)} cell(s): "
+            f"{', '.join(stale)}")
+        todo[c] = stale
+        if d is not None and len(stale) < len(char.CELLS):
+            b = _trim(d)
+            b["cells"] = {k: v for k, v in b["cells"].items() if k not in stale}
+            b["netlists"] = {k: v for k, v in b["netlists"].items() if k not in stale}
+            base[c] = b
     if todo:
-        res = char.run(todo, log=log)
+        res = char.run(list(todo), log=log, todo=todo)
         for c, d in res.items():
+            if c in base:
+                d = char.merge([base[c], d])
+            d = _trim(d)
             char.save(d, char.CHAR_DIR / f"{c}.json")
             out[c] = d
     return out
+
+
+def _trim(d: dict) -> dict:
+    """Only the registered cells (a removed cell's data and netlist hash dropped)."""
+    d = dict(d)
+    d["cells"] = {c: v for c, v in d["cells"].items() if c in char.CELLS}
+    keep = set(char.CELLS) | set(char.HELPERS)
+    d["netlists"] = {c: h for c, h in d["netlists"].items() if c in keep}
+    return d
 
 
 def main(corners: list[str], data_file=None, outdir=None, fresh=False) -> int:
