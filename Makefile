@@ -6,7 +6,7 @@ STAMP   := $(VENV)/.installed
 JOBS    ?= $(shell nproc)
 TOOLS   := magic netgen klayout ngspice xschem openroad
 
-.PHONY: cells test tools bench drc block clean unmet release margins libcheck-all pathcheck
+.PHONY: views cells test tools bench drc block clean unmet release margins libcheck-all pathcheck
 
 $(STAMP): requirements.txt pyproject.toml
 	@command -v $(PY) >/dev/null || { echo "error: $(PY) not found (need Python 3.11)"; exit 1; }
@@ -31,6 +31,16 @@ block: cells
 
 test: cells
 	$(BIN)/pytest -q
+
+# every generated library view, after a layout, size or VREF change: LEF, CDL, Verilog,
+# Liberty at every sign-off corner (only the cells whose extracted netlist changed are
+# characterized again), datasheets
+views: cells
+	$(BIN)/fractionswing lef
+	$(BIN)/fractionswing cdl
+	$(BIN)/fractionswing verilog
+	$(BIN)/fractionswing liberty --corner all -o lib
+	$(BIN)/fractionswing datasheet
 
 # issue 14: every cell over process x temperature x VDD x VREF and mismatch (the full
 # set; tests/test_margins.py runs the reduced set `ci`): docs/margins.md and its plot

@@ -229,7 +229,8 @@ def test_bad_corner_and_cell_are_errors():
         sim.main(["dsl_buf_x1"], "tt,xx")
     with pytest.raises(FsError, match="unknown cell"):
         sim.main(["no_such_cell"], "tt")
-    assert sim.parse_corners("tt,ss,ff_n40C_1v95,tt") == list(sim.CORNERS)
+    assert sim.parse_corners("tt,ss,ff_n40C_1v95,tt") == ["tt_025C_1v80", "ss_100C_1v60",
+                                                          "ff_n40C_1v95"]
 
 
 def test_vectors_must_hold_every_combination(tmp_path):

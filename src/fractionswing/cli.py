@@ -102,7 +102,8 @@ def margins(set_name, report, jobs, render, cells):
 
 @cli.command()
 @click.option("--corner", required=True,
-              help="tt_025C_1v80, ss_100C_1v60 or ff_n40C_1v95 (comma list with --outdir)")
+              help="a sign-off corner (tt_025C_1v80 ...; tt, ss, ff), a comma list or "
+                   "'all' (several need --outdir)")
 @click.option("--data", "data_file", default=None,
               help="render from this characterization JSON (no simulation)")
 @click.option("-o", "--outdir", default=None, help="write <outdir>/<p>/*.lib and *.char.json")
@@ -110,8 +111,12 @@ def margins(set_name, report, jobs, render, cells):
 def liberty(corner, data_file, outdir, fresh):
     """Liberty of a corner to stdout (progress on stderr); characterizes if needed."""
     from .flows import liberty as lb
-    sys.exit(lb.main([c.strip() for c in corner.split(",") if c.strip()], data_file, outdir,
-                     fresh))
+    from . import corners as K
+    names = [c.strip() for c in corner.split(",") if c.strip()]
+    if names == ["all"]:                 # every sign-off corner
+        names = list(K.CORNERS)
+    sys.exit(lb.main([K.library(c) if c in K.ALIASES else c for c in names], data_file,
+                     outdir, fresh))
 
 
 @cli.command()

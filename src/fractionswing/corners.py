@@ -18,7 +18,9 @@ import yaml
 
 from .errors import FsError
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95",        # the kit's first three
+           "tt_100C_1v80", "ss_n40C_1v60", "ff_100C_1v95",        # the kit's other ends
+           "ss_125C_1v60", "ff_125C_1v95")                        # beyond: automotive hot
 ALIASES = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
 DESIGN_POINTS = {"tt": "tt_025C_1v80", "ss": "ss_025C_1v80", "ff": "ff_025C_1v80"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
