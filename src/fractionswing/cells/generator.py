@@ -456,12 +456,17 @@ class Generator:
             s.add("met2", 0, D.VREF_TRACK[0], xm - half_gap, D.VREF_TRACK[1], split[0])
             s.add("met2", xm + half_gap, D.VREF_TRACK[0], W * SITE_W, D.VREF_TRACK[1], split[1])
             self.vref_cut = xm
+            s.tag = "lo"                # drawn with the lower row
             for n, ks in cols.items():
-                for k in ks:
-                    mcon2(s, k, D.LANDING_MCON, "lo", n)
-                    li_col(s, k, D.LANDING_MCON, D.LANDING_MCON + D.T.MCON_PITCH + D.T.MCON,
-                           "lo", n)
+                for k in ks:            # the N junction's li1 and mcons, down to the vias
+                    li_col(s, k, D.n_strip(D.N_W[0])[1] - 10, D.NJ_LI_TOP, "lo", n)
+                    mcon2(s, k, D.NJ_MCON, "lo", n)
                     via2x(s, k, D.VREF_VIA_Y, "lo", n)
+                    m1_col(s, k, D.VREF_VIA_Y, D.NJ_MCON + 10, "lo", n, hw=130)
+                    # met2 on up into a trunk junction's via pair, should the net take one
+                    # (two met2 pads of one net 50 nm apart are a met2.2 notch)
+                    s.add("met2", cx(k) - 130, D.VREF_VIA_Y, cx(k) + 130, D.VIA_Y - 60, n)
+            s.tag = "frame"
         else:
             s.add("met2", 0, D.VREF_TRACK[0], W * SITE_W, D.VREF_TRACK[1], "VREF")
         for half in ("lo", "hi"):
@@ -802,8 +807,8 @@ def landings(g, plan, base, routes, mod):
     placed = list(base.items) + [it for r in routes for it in r.items]
     out = []
     for net, kind in mod.PINS.items():
-        if kind != "output":
-            continue
+        if kind != "output" or net in getattr(mod, "VREF_SPLIT", ()):
+            continue                    # a VREF part's pin is its met2 track
         for half in ("lo", "hi"):
             for c, n in g.rows[half][0]:
                 if n != net:
