@@ -16,6 +16,12 @@ extraction; a drawn rail cut short under a full-width pin shape is hidden there.
            with the pin shapes removed would give);
   lef      the LEF's port of each rail net has a rectangle spanning the band edge to
            edge (a LEF regenerated from a short rail shows it short).
+
+A cell that cuts the VREF track (VREF_SPLIT = (left net, right net) in its module,
+vref_sw) has no VREF band: its left net's pin runs from x = 0 and its right net's to
+the right edge along the VREF band, each on drawn met2 (one region from its edge to
+its middle), the two parts are apart (the cut is real), and the LEF port of each spans
+its part from its edge.
 """
 from __future__ import annotations
 
@@ -42,11 +48,21 @@ def _box(p):
     return x0, y0, x1, y1
 
 
-def bands(cell: gdstk.Cell, width: float) -> tuple[list[tuple], list[str]]:
+def split_of(name: str):
+    """The cell's VREF_SPLIT (left net, right net), or None."""
+    from ..cells import registry
+    if name not in registry.names():
+        return None
+    return getattr(registry.get(name), "VREF_SPLIT", None)
+
+
+def bands(cell: gdstk.Cell, width: float, split=None) -> tuple[list[tuple], list[str]]:
     """[(net, layer, y0, y1)] of the rail nets' pin shapes, and problems."""
     out, errs = [], []
     labels = [(lb.text, lb.origin) for lb in cell.get_labels()]
     for net, layer in RAILS.items():
+        if split and net == "VREF":
+            continue
         mine = []
         for p in _polys(cell, layer, PIN):
             pts = [o for t, o in labels if t == net]
@@ -160,11 +176,55 @@ def check_gds(gds: Path, name: str, lef_text: str | None = None) -> list[str]:
     for path in list(c.paths):
         c.add(*path.to_polygons())
         c.remove(path)
-    rails, errs = bands(c, ld.width)
+    split = split_of(name)
+    rails, errs = bands(c, ld.width, split)
     errs += unbacked(c)
     errs += strip_errors(c, ld.width, rails)
     if lef_text is not None:
         errs += lef_errors(name, lef_text, ld.width, rails)
+    if split:
+        errs += split_errors(c, ld.width, split, lef_text)
+    return errs
+
+
+def split_errors(cell: gdstk.Cell, width: float, split, lef_text=None) -> list[str]:
+    """A cut VREF track: each part's pin from its own edge, on one drawn met2 region
+    from that edge to its middle, the parts apart, LEF ports likewise."""
+    errs = []
+    labels = [(lb.text, lb.origin) for lb in cell.get_labels()]
+    drawn = gdstk.boolean(_polys(cell, "met2", DRAWING), [], "or", precision=PREC)
+    boxes = {}
+    for net, edge in zip(split, (0.0, width)):
+        pts = [o for t, o in labels if t == net]
+        mine = [p for p in _polys(cell, "met2", PIN) if any(p.contain(o) for o in pts)]
+        if not mine:
+            errs.append(f"{cell.name}: no met2 pin shape labelled {net} (VREF_SPLIT)")
+            continue
+        x0, y0, x1, y1 = max((_box(p) for p in mine), key=lambda b: b[2] - b[0])
+        if abs((x0 if edge == 0 else x1) - edge) > 1e-6:
+            errs.append(f"{cell.name}: {net} met2 pin spans x {x0:.3f}..{x1:.3f}, not from "
+                        f"the edge x {edge:.3f}")
+        y, xe, xm = (y0 + y1) / 2, (EPS if edge == 0 else width - EPS), (x0 + x1) / 2
+        reg = [i for i, r in enumerate(drawn) if r.contain((xe, y)) and r.contain((xm, y))]
+        if not reg:
+            errs.append(f"{cell.name}: {net} part of the VREF track is not one drawn met2 "
+                        f"region from its edge to its middle")
+        boxes[net] = (x0, y0, x1, y1, reg[0] if reg else None)
+    if len(boxes) == 2:
+        (a, b) = (boxes[split[0]], boxes[split[1]])
+        if a[2] >= b[0] or (a[4] is not None and a[4] == b[4]):
+            errs.append(f"{cell.name}: the VREF track is not cut between {split[0]} and "
+                        f"{split[1]}")
+    if lef_text is not None and boxes:
+        from . import lef
+        ports = lef.parse_ports(lef_text)
+        for net, (x0, y0, x1, y1, _) in boxes.items():
+            rects = ports.get((cell.name, net), {}).get("met2", [])
+            want = (round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
+            if not any(r[0] <= want[0] and r[2] >= want[2] and r[1] <= want[1] and r[3] >= want[3]
+                       for r in rects):
+                errs.append(f"{cell.name}: LEF pin {net} has no met2 rectangle over its part "
+                            f"x {x0:.3f}..{x1:.3f} of the VREF track")
     return errs
 
 
