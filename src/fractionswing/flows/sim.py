@@ -310,6 +310,9 @@ def bands_for(cell: str) -> tuple[dict, str]:
     alias = getattr(registry.get(cell), "SWING_AS", None) if cell in registry.names() else None
     if cell not in data and alias in data:
         return data[alias], str(src.relative_to(ROOT))
+    io = cell_io(cell)
+    if cell not in data and not any(io.in_pair.values()) and not any(io.out_pair.values()):
+        return {}, str(src.relative_to(ROOT))          # no DSL pin: no band to check
     if cell not in data:
         raise FsError(f"{src}: no swing bands for {cell}")
     return data[cell], str(src.relative_to(ROOT))
