@@ -17,7 +17,7 @@ Vld vld 0 1.8
 VSL sleep 0 PULSE(0 1.8 12n 100p 100p 20n 100n)
 VINS ins 0 PULSE(0 1.8 7n 50p 50p 100n 200n)
 XGS gs vgen 0 vref_gen
-XSW gs vs sleep vpwr 0 vref_sw
+XSW sleep vs gs vpwr 0 vpwr 0 vref_sw
 XDS ins s0 s0n vpwr 0 vpwr 0 ls_c2d_x1
 XS1 s0 s0n s1 s1n vs vld 0 vld 0 dsl_buf_x1
 XS2 s1 s1n s2 s2n vs vld 0 vld 0 dsl_buf_x1

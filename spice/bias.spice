@@ -14,12 +14,13 @@ XRB M VGND VGND sky130_fd_pr__res_xhigh_po_0p35 l={rb_l}
 XCD VREF VGND sky130_fd_pr__cap_mim_m3_1 w={cd_w} l={cd_l} mf=1 m=1
 .ends
 
-* vref_sw: SLEEP=1 disconnects VREF_OUT from VREF_IN (pfet pass) and clamps it to VGND
-* (nfet), so every cascode turns off and no load stage draws static current.
-.subckt vref_sw VREF_IN VREF_OUT SLEEP VPWR VGND
-XPI SLB SLEEP VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.59 l=0.15
-XNI SLB SLEEP VGND VGND sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
-XPP VREF_OUT SLEEP VREF_IN VPWR sky130_fd_pr__pfet_01v8 w={sw_w} l=0.15 nf={sw_nf}
-XNP VREF_OUT SLB VREF_IN VGND sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
-XNC VREF_OUT SLEEP VGND VGND sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
+* vref_sw: SLEEP=1 disconnects VREF (the island's) from VREF_IN (transmission gate) and
+* clamps it to VGND (nfet), so every cascode turns off and no load stage draws static
+* current. Ports and devices as the cell (xschem/vref_sw.sch, cells/vref_sw.py).
+.subckt vref_sw SLEEP VREF VREF_IN VPWR VGND VPB VNB
+XPI sb SLEEP VPWR VPB sky130_fd_pr__pfet_01v8 w=0.59 l=0.15
+XNI sb SLEEP VGND VNB sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
+XPP VREF SLEEP VREF_IN VPB sky130_fd_pr__pfet_01v8 w={sw_w} l=0.15 nf={sw_nf}
+XNP VREF sb VREF_IN VNB sky130_fd_pr__nfet_01v8 w=0.59 l=0.30
+XNC VREF SLEEP VGND VNB sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
 .ends
