@@ -22,10 +22,13 @@ def test_cell_rails_join(cell):
 def test_every_rail_net_has_a_band(cells):
     for c in cells:
         ld = arrays.load_cell(require(c), c)
-        found, errs = rails.bands(ld.top, ld.width)
+        split = rails.split_of(c)
+        found, errs = rails.bands(ld.top, ld.width, split)
         assert not errs, errs
         nets = sorted(n for n, *_ in found)
-        assert nets == ["VGND", "VGND", "VPWR", "VREF"], (c, found)
+        # a cell that cuts the VREF track has its two parts checked by split_errors
+        want = ["VGND", "VGND", "VPWR"] + ([] if split else ["VREF"])
+        assert nets == want, (c, found)
 
 
 def _cut(c: gdstk.Cell, layer: str, box, purposes=(rails.DRAWING,)):

@@ -296,6 +296,15 @@ class Bench:
     asleep: list = field(default_factory=list)    # per vector: island asleep (2nd pass)
 
 
+def sleep_vectors(cell: str, vecs: list) -> tuple[list, list]:
+    """(vectors, asleep flags): a sleeping cell's vectors once awake, then again with the
+    island asleep wherever SLEEP = 1; any other cell's vectors as they are."""
+    if not sleeps(cell):
+        return list(vecs), [False] * len(vecs)
+    k = cell_io(cell).inputs.index(SLEEP)
+    return list(vecs) + list(vecs), [False] * len(vecs) + [bool(v[k]) for v in vecs]
+
+
 def sleeps(cell: str) -> bool:
     """A cell with a SLEEP input, a DSL input pair and a VREF bias: run asleep too."""
     io, pins = cell_io(cell), registry.get(cell).PINS
@@ -607,12 +616,7 @@ def make_bench(cell: str, netlist: Path | None = None, verilog: Path | None = No
                label: str | None = None, vectors: Path | None = None) -> Bench:
     registry.get(cell)                                   # unknown cell -> FsError
     b = Bench(label or cell, cell, Path(netlist or pex_netlist(cell)), verilog)
-    b.vectors = read_vectors(cell, vectors)
-    b.asleep = [False] * len(b.vectors)
-    if sleeps(cell):
-        k = cell_io(cell).inputs.index(SLEEP)
-        b.asleep += [bool(v[k]) for v in b.vectors]
-        b.vectors = b.vectors + b.vectors
+    b.vectors, b.asleep = sleep_vectors(cell, read_vectors(cell, vectors))
     b.expect = expected(cell, b.vectors, verilog)
     b.nl = read_netlist(b.netlist, cell)
     return b
