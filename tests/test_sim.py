@@ -18,6 +18,7 @@ from fractionswing.flows import sim
 
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 XOR = "dsl_xor2_x1"
+ISO = "iso_d2c_lo_x1"
 
 
 # ---------------------------------------------------------------- damaged copies
@@ -129,6 +130,21 @@ def damaged_netlist(d: Path, name: str) -> Path:
     return out
 
 
+def iso_without_clamp(d: Path) -> Path:
+    """(d) iso_d2c_lo_x1 without its SLEEP NMOS on X: nothing holds X at 0 while SLEEP = 1
+    and the pair says 1."""
+    src = sim.pex_netlist(ISO).read_text()
+    lines = src.splitlines()
+    hits = [i for i, t in _devices(src) if "nfet" in " ".join(t) and sim.base(t[2]) == "SLEEP"
+            and "X" in (sim.base(t[1]), sim.base(t[3]))]
+    assert len(hits) == 1, hits
+    lines[hits[0]] = "* removed: " + lines[hits[0]]
+    sub = f"{ISO}_dmg_noclamp"
+    out = d / f"{sub}.spice"
+    out.write_text(_rename("\n".join(lines) + "\n", ISO, sub))
+    return out
+
+
 def damaged_verilog(d: Path) -> Path:
     """(c) the XOR model turned into an OR, in a temp copy."""
     text = (sim.VERILOG / f"{XOR}.v").read_text()
@@ -148,6 +164,7 @@ def runs(tmp_path_factory):
     dmg = [sim.make_bench(XOR, netlist=damaged_netlist(d, n), label=f"dmg_{n}")
            for n in NETLIST_DAMAGE]
     dmg.append(sim.make_bench(XOR, verilog=damaged_verilog(d), label="dmg_verilog"))
+    dmg.append(sim.make_bench(ISO, netlist=iso_without_clamp(d), label="dmg_noclamp"))
     with ThreadPoolExecutor(2) as ex:
         fg = ex.submit(sim.run_corners, good, CORNERS, d / "good")
         fd = ex.submit(sim.run_corners, dmg, ["tt_025C_1v80"], d / "damage")
@@ -172,7 +189,8 @@ def test_cell_functional_and_swing(runs, name, corner):
     # every DSL net was measured at both levels, and the vectors were all applied
     nets = [p + s for p in io.inputs if io.in_pair[p] for s in ("", "_N")] + \
            [p + s for p in io.outputs if io.out_pair[p] for s in ("", "_N")]
-    assert nets and set(r.levels) == set(nets)
+    assert set(r.levels) == set(nets)
+    assert nets or io.outputs          # no DSL pin (vref_sw): its CMOS output was read
     for n in nets:
         assert set(r.levels[n]) == {"low", "high"}
     if io.outputs:
@@ -247,3 +265,14 @@ def test_cli_exit_codes():
     exe = Path(sys.executable).with_name("fractionswing")
     r = subprocess.run([str(exe), "sim", "--corner", "zz", "dsl_buf_x1"], capture_output=True, text=True)
     assert r.returncode != 0 and r.stderr.strip().count("\n") == 0 and "unknown corner" in r.stderr
+
+
+def test_damage_iso_without_clamp(runs):
+    """Only vectors with SLEEP = 1 can go wrong, and they do, awake and asleep."""
+    r = runs["damage"]["dmg_noclamp"]
+    vecs, asleep = sim.sleep_vectors(ISO, sim.read_vectors(ISO))
+    k = sim.cell_io(ISO).inputs.index("SLEEP")
+    bad = {i for i, *_ in r.mismatches}
+    assert bad, r.line()
+    assert all(vecs[i][k] == 1 for i in bad), r.line()
+    assert any(asleep[i] for i in bad) and any(not asleep[i] for i in bad), r.line()

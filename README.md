@@ -65,8 +65,14 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 | dsl_term | load stage alone (terminates a pair) | A A_N |
 | ls_c2d_x1 | CMOS A -> DSL pair, X = A | A -> X X_N |
 | ls_d2c_x1 | DSL pair -> CMOS, X = A | A A_N -> X |
+| ls_c2d_x2 | CMOS A -> DSL pair, two pull-downs per leg | A -> X X_N |
+| ls_d2c_x2, ls_d2c_x4 | DSL pair -> CMOS, X = A, 2x / 4x driver | A A_N -> X |
+| iso_d2c_lo_x1 | DSL pair -> CMOS, X = A & ~SLEEP (clamp 0 while asleep) | A A_N SLEEP -> X |
+| iso_d2c_hi_x1 | DSL pair -> CMOS, X = A \| SLEEP (clamp 1 while asleep) | A A_N SLEEP -> X |
+| vref_sw | VREF switch: VREF = VREF_IN while SLEEP = 0, VGND while SLEEP = 1 | SLEEP VREF_IN -> VREF |
 
-All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB. Device sizes live
+All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB; vref_sw cuts
+the track (left part VREF_IN, right part VREF, see docs/design.md section 8). Device sizes live
 once in `src/fractionswing/cells/sizes.yaml`.
 
 ## How a cell is drawn
