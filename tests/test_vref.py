@@ -89,7 +89,7 @@ def test_bad_corner_name(bad):
 
 
 def test_corner_without_vref(tmp_path):
-    with pytest.raises(FsError, match="no VREF for corner ss_125C_1v60"):
-        K.vref("ss_125C_1v60")
+    with pytest.raises(FsError, match="no VREF for corner sf_125C_1v60"):
+        K.vref("sf_125C_1v60")
     with pytest.raises(FsError, match="cannot read the VREF table"):
         K.vref("tt_025C_1v80", path=tmp_path / "none.yaml")
