@@ -46,7 +46,9 @@ Library views and flows:
     make bench                                         # timings (bench/*.py print figures)
     make release                                       # refuses while docs/unmet.md holds a row
 
-Corners are the kit's: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (tt, ss, ff for short).
+Corners are the kit's: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (tt, ss, ff for short),
+the other ends of the kit's temperature range tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95,
+and ss_125C_1v60, ff_125C_1v95 beyond it (`--corner all` in `fractionswing liberty`).
 VREF at each corner is one fact, in one place: what the library's VREF generator (vref_gen)
 delivers at that corner's process, VDD and temperature, simulated into
 `src/fractionswing/vref.yaml` and read through `src/fractionswing/corners.py` by every flow
@@ -68,6 +70,26 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 
 All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB. Device sizes live
 once in `src/fractionswing/cells/sizes.yaml`.
+
+## Adding a cell
+
+A cell is described once, in `src/fractionswing/cells/<cell>.py`, and listed in
+`registry.CELL_MODULES`:
+
+    FUNCTION = "SUM = A ^ B ^ CIN; COUT = (A & B) | (A & CIN) | (B & CIN)"
+    DESCRIPTION = "one sentence for the datasheet and the Verilog header"
+    PINS = {"A": "input", "A_N": "input", ..., "VREF": "bias", "VPWR": "power", ...}
+    DEVICES = {"MPA": ("p", "qa", "A_N", "VPWR", "load_p"), ...}   # kind, d, g, s, size key
+    ROWS = {"lo": [...], "p": [...], "hi": [...]}                  # device order per row
+
+FUNCTION uses Verilog operators (~ & ^ |) over input pins; a pin P with a pin P_N is a
+pair. From this `cells/describe.py` derives pin kinds, the Liberty functions of both
+legs and the characterization benches (every output-toggling single-input transition);
+`fractionswing verilog` writes `verilog/<cell>.v`. Draw the schematic by hand in
+`xschem/<cell>.sch` (the LVS reference), write its vectors in
+`tests/cases/sim/<cell>.vec`, then `make views` regenerates LEF, CDL, Verilog, the
+Liberty of every corner (characterizing only the cells whose extracted netlist
+changed, one ngspice session per corner and cell, all cores) and the datasheets.
 
 ## How a cell is drawn
 
@@ -149,6 +171,10 @@ numpy, pyyaml and matplotlib.
   leakage_power the static power of a pair that toggles (each load stage 5 ns after an
   edge), see the Liberty header. The raw characterization (`lib/*/*.char.json`) is
   committed so the Liberty's exact regeneration is checked without re-simulating.
+  Characterization runs one ngspice session per corner and cell (FS_JOBS at once,
+  default all cores) and re-simulates only cells whose extracted netlist changed (all
+  of them when VREF or a helper cell of the benches changed: ls_c2d_x1, dsl_buf_x1,
+  dsl_term).
 - Block (`flows/block.py`, `block/slice/`): our own OpenROAD Tcl builds unithd rows
   with our SITE as additional rows, places the kit's taps and fill, draws VPWR/VGND
   followpins from the unithd rows only, strings VREF as a met3 stripe per
