@@ -1,6 +1,6 @@
 """`fractionswing margins`: the reduced set `ci` (margins.SETS["ci"]: sf and fs at -40 and
 125 C, VDD -10 % and +10 %, vref_gen's VREF and +-5 %, 8 mismatch samples at tt) over every
-registered cell, plus two damaged copies of dsl_buf_x1 in the same sessions:
+cell of CI_CELLS, plus two damaged copies of dsl_buf_x1 in the same sessions:
 
   * dmg_casc: every cascode (NMOS gated by VREF) drawn with L doubled;
   * dmg_load: every PMOS load (on a cascode's internal node) 3x wider.
@@ -29,6 +29,11 @@ from fractionswing.flows import margins as M
 from fractionswing.flows import sim
 
 DMG_CELL = "dsl_buf_x1"
+# CI's budget (under an hour on 2 cores for the whole library) holds the reduced set over
+# these: the load stage alone, a one- and a two-level tree and both level shifters, the
+# structures every other cell is built of. `make margins` runs the full set over every
+# registered cell and is what docs/margins.md and the unmet rows are written from.
+CI_CELLS = ("dsl_buf_x1", "dsl_term", "dsl_xor2_x1", "ls_c2d_x1", "ls_d2c_x1")
 
 
 def _is_device(t):
@@ -74,7 +79,8 @@ def damaged(cell: str, kind: str, d: Path) -> Path:
 @pytest.fixture(scope="session")
 def ci(tmp_path_factory):
     d = tmp_path_factory.mktemp("margins")
-    good = [sim.make_bench(c) for c in registry.names()]
+    assert set(CI_CELLS) <= set(registry.names())
+    good = [sim.make_bench(c) for c in CI_CELLS]
     dmg = [sim.make_bench(DMG_CELL, netlist=damaged(DMG_CELL, k, d), label=f"dmg_{k}")
            for k in ("casc", "load")]
     m = M.run(set_name="ci", benches=good + dmg, work=d / "run", jobs=2)
@@ -85,7 +91,7 @@ def ci(tmp_path_factory):
     drv = sim.read_netlist(sim.pex_netlist(sim.DRIVER), sim.DRIVER)
     ld = sim.read_netlist(sim.pex_netlist(sim.LOAD), sim.LOAD)
     rep = M.mc_sessions("rep", "tt_025C_1v80", m.vnom["tt_025C_1v80"], [3, 3, 4])
-    M.run_sessions(rep, [good[registry.names().index("dsl_term")]], drv, ld, d / "rep", 2,
+    M.run_sessions(rep, [good[CI_CELLS.index("dsl_term")]], drv, ld, d / "rep", 2,
                    lambda *a: None)
     return {"m": m, "good": [b.label for b in good], "rep": [p for _, _, p in rep[0].points]}
 
