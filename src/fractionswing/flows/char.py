@@ -57,7 +57,7 @@ from pathlib import Path
 
 from .. import BUILD
 from .. import corners as K
-from ..cells import describe
+from ..cells import describe, registry
 from ..errors import FsError
 
 # ---------------------------------------------------------------- corners, grids
@@ -155,7 +155,19 @@ def sha(path: Path) -> str:
 
 
 def inst(name: str, cell: str, conn: dict[str, str]) -> str:
-    return f"X{name} " + " ".join(conn[p] for p in ports(cell)) + f" {cell}"
+    """An instance line; a bias pin other than VREF (vref_sw's VREF_IN) takes the bench's
+    VREF source, `conn["VREF"]` as the bench set it before any output was connected."""
+    bias = conn.get("__bias__", conn.get("VREF"))
+    pins = registry.get(cell).PINS
+    nodes = []
+    for p in ports(cell):
+        if p in conn:
+            nodes.append(conn[p])
+        elif pins.get(p) == "bias":
+            nodes.append(bias)
+        else:
+            raise FsError(f"{cell}: port {p} has no connection in the bench")
+    return f"X{name} " + " ".join(nodes) + f" {cell}"
 
 
 def _n(x: float) -> str:
@@ -224,7 +236,8 @@ def deck_static(cells, cc, vref) -> tuple[str, list[dict]]:
         for st in _states(cell):
             b = f"k{k}"
             k += 1
-            conn = {"VREF": f"{b}_vr", "VPWR": f"{b}_vp", "VPB": f"{b}_vp", "VGND": "0", "VNB": "0"}
+            conn = {"VREF": f"{b}_vr", "VPWR": f"{b}_vp", "VPB": f"{b}_vp", "VGND": "0", "VNB": "0",
+                "__bias__": f"{b}_vr"}
             L += [f"V{b}p {b}_vp 0 {_n(vdd)}", f"V{b}r {b}_vr 0 {_n(vref)}"]
             for p, kind in cd["inputs"]:
                 if kind == "cmos":
@@ -246,7 +259,8 @@ def deck_static(cells, cc, vref) -> tuple[str, list[dict]]:
                 for v in (0, 1):
                     b = f"c{k}"
                     k += 1
-                    conn = {"VREF": "vr", "VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0"}
+                    conn = {"VREF": "vr", "VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0",
+                            "__bias__": "vr"}
                     for p, kd in cd["inputs"]:
                         sv = v if p == pin else 0
                         if kd == "cmos":
@@ -330,7 +344,8 @@ def deck_timing(benches, cc, vref) -> str:
     cdn = f"pwl(0 {_n(vdd)} {a} {_n(vdd)} {{{a}+tr}} 0 {b2} 0 {{{b2}+tr}} {_n(vdd)})"
     for t in benches:
         b, cell, cd = t["b"], t["cell"], CELLS[t["cell"]]
-        conn = {"VREF": f"{b}_vr", "VPWR": f"{b}_vp", "VPB": f"{b}_vp", "VGND": "0", "VNB": "0"}
+        conn = {"VREF": f"{b}_vr", "VPWR": f"{b}_vp", "VPB": f"{b}_vp", "VGND": "0", "VNB": "0",
+                "__bias__": f"{b}_vr"}
         L += [f"V{b}p {b}_vp 0 {_n(vdd)}", f"V{b}r {b}_vr 0 {_n(vref)}"]
         for o, kind in cd["outputs"]:        # each receiver on its own supply
             if kind != "cmos":

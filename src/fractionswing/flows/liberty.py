@@ -37,6 +37,7 @@ import sys
 from pathlib import Path
 
 from .. import ROOT
+from ..cells import registry
 from ..errors import FsError
 from .. import corners as K
 from . import char
@@ -225,7 +226,13 @@ def render(data: dict) -> str:
           f"{I}default_input_pin_cap : 0.000000;", f"{I}default_output_pin_cap : 0.000000;",
           f"{I}default_inout_pin_cap : 0.000000;", f"{I}default_cell_leakage_power : 0.000000;",
           f"{I}default_leakage_power_density : 0.000000;", f"{I}default_fanout_load : 1.000000;"]
-    for n, v in (("VPWR", vdd), ("VGND", 0.0), ("VPB", vdd), ("VNB", 0.0), ("VREF", vref)):
+    level = {"power": vdd, "nwell": vdd, "ground": 0.0, "pwell": 0.0, "bias": vref}
+    vmap = {"VPWR": vdd, "VGND": 0.0, "VPB": vdd, "VNB": 0.0, "VREF": vref}
+    for cell in sorted(data["cells"]):
+        for n, d in registry.get(cell).PINS.items():
+            if d in level and n not in vmap:
+                vmap[n] = level[d]          # e.g. vref_sw's VREF_IN at VREF
+    for n, v in vmap.items():
         o.append(f'{I}voltage_map ("{n}", {v:.6f});')
     o += [f'{I}operating_conditions ("{corner}") {{', f"{I}  process : 1.000000;",
           f"{I}  voltage : {vdd:.6f};", f"{I}  temperature : {temp:.6f};",
@@ -257,6 +264,17 @@ def event_energy(a: dict, e: str, ax: list[float], data: dict) -> list[list[floa
     return [[en[i][j] + et[i][j] - ax[j] * v2 for j in range(len(ax))] for i in range(len(en))]
 
 
+PG_TYPES = {"power": ("primary_power", None), "ground": ("primary_ground", None),
+            "bias": ("primary_power", None), "nwell": ("nwell", "device_layer"),
+            "pwell": ("pwell", "device_layer")}
+
+
+def pg_pins(cell: str) -> list[tuple[str, str, str | None]]:
+    """(name, pg_type, physical_connection) of the cell's supply pins, from its PINS (a
+    VREF that a cell drives, as vref_sw does, is a signal pin, not a pg_pin)."""
+    return [(n, *PG_TYPES[d]) for n, d in registry.get(cell).PINS.items() if d in PG_TYPES]
+
+
 def _cell(cell: str, cd: dict, data: dict) -> list[str]:
     spec = char.CELLS[cell]
     I, J, K = "  ", "    ", "      "
@@ -266,9 +284,7 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
     for when, v in leak.items():
         o += [f"{J}leakage_power () {{", f"{K}value : {_f(v)};",
               f'{K}when : "{when}";', f"{J}}}"]
-    for n, t, extra in (("VPWR", "primary_power", None), ("VGND", "primary_ground", None),
-                        ("VREF", "primary_power", None), ("VPB", "nwell", "device_layer"),
-                        ("VNB", "pwell", "device_layer")):
+    for n, t, extra in pg_pins(cell):
         o += [f'{J}pg_pin ("{n}") {{', f'{K}pg_type : "{t}";', f'{K}voltage_name : "{n}";']
         if extra:
             o.append(f'{K}physical_connection : "{extra}";')
