@@ -33,11 +33,13 @@ from fractionswing.design import sim as dsim
 from fractionswing.design.bias import GEN
 from fractionswing.flows import sim as fsim
 
-CELLS = ("ls_c2d_x1", "dsl_buf_x1", "vref_sw", "iso_d2c_lo_x1", "iso_d2c_hi_x1")
+CELLS = ("ls_c2d_x1", "dsl_buf_x1", "vref_sw", "iso_d2c_lo_x1", "ls_d2c_x1")
+HI = "iso_d2c_hi_x1"          # in the bench when built (arrays.cell_gds)
 T_ISO_ON, T_SLEEP, T_WAKE, T_ISO_OFF, T_STOP = 20e-9, 22e-9, 60e-9, 70e-9, 90e-9
 A_EDGES = (2.5e-9, 7.5e-9, 12.5e-9, 17.5e-9, 30e-9, 40e-9, 52.5e-9, 75e-9, 82.5e-9)
 A_FIRST = 0
 WIRE_C, X_C = "2f", "5f"
+VREF_AFTER = (0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 29e-9)     # VREF read after the wake edge
 
 
 def vref_gen_text() -> str:
@@ -64,7 +66,7 @@ def a_at(t):
     return (A_FIRST + sum(1 for e in A_EDGES if e < t)) % 2
 
 
-def deck(corner: str, nets: dict, kind: str) -> str:
+def deck(corner: str, nets: dict, kind: str, vref_awake: float = 0.0) -> str:
     c = K.parse(corner)
     vdd = c["vdd"]
     L = [f"* sleep island {kind} {corner}", f".lib {dsim.pdk_lib()} {c['process']}",
@@ -77,10 +79,15 @@ def deck(corner: str, nets: dict, kind: str) -> str:
           "XB1 s0 s0n s1 s1n vs visl 0 visl 0 dsl_buf_x1",
           "XB2 s1 s1n s2 s2n vs visl 0 visl 0 dsl_buf_x1",
           "XIL s2 s2n iso xl vs viso 0 viso 0 iso_d2c_lo_x1",
-          "XIH s2 s2n iso xh vs viso 0 viso 0 iso_d2c_hi_x1"]
+          # an un-isolated reader beside them (what a plain ls_d2c shows asleep)
+          "XPL s2 s2n xp vs viso 0 viso 0 ls_d2c_x1"]
+    if HI in nets:
+        L.append(f"XIH s2 s2n iso xh vs viso 0 viso 0 {HI}")
+    else:                       # keep the bench's nodes: xh = VDD (no cell)
+        L.append(f"VXH xh 0 {vdd}")
     for n in ("s0", "s0n", "s1", "s1n", "s2", "s2n"):
         L.append(f"C{n} {n} 0 {WIRE_C}")
-    L += [f"CXL xl 0 {X_C}", f"CXH xh 0 {X_C}"]
+    L += [f"CXL xl 0 {X_C}", f"CXP xp 0 {X_C}"] + ([f"CXH xh 0 {X_C}"] if HI in nets else [])
     if kind == "dc":
         L += ["VIN in 0 0", "VSLP slp 0 0", "VISOC iso 0 0", ".control"]
         for a in (0, 1):
@@ -101,6 +108,8 @@ def deck(corner: str, nets: dict, kind: str) -> str:
           f"meas tran vs_asleep find v(vs) at={T_WAKE - 1e-9:.4g}",
           f"meas tran xl_max max v(xl) from={T_ISO_ON + 0.5e-9:.4g} to={T_ISO_OFF:.4g}",
           f"meas tran xh_min min v(xh) from={T_ISO_ON + 0.5e-9:.4g} to={T_ISO_OFF:.4g}",
+          f"meas tran xp_min min v(xp) from={T_SLEEP:.4g} to={T_ISO_OFF:.4g}",
+          f"meas tran xp_max max v(xp) from={T_SLEEP:.4g} to={T_ISO_OFF:.4g}",
           f"meas tran d_asleep find d at={T_WAKE - 1e-9:.4g}",
           f"meas tran s2_asleep find v(s2) at={T_WAKE - 1e-9:.4g}",
           f"meas tran s2n_asleep find v(s2n) at={T_WAKE - 1e-9:.4g}"]
@@ -109,11 +118,18 @@ def deck(corner: str, nets: dict, kind: str) -> str:
     L += [f"let ds = {sgn} * d",
           f"meas tran t_valid when ds=0.2 rise=1 from={T_WAKE:.4g}",
           "echo \"@@ vs_awake=$&vs_awake vs_asleep=$&vs_asleep xl_max=$&xl_max xh_min=$&xh_min "
+          "xp_min=$&xp_min xp_max=$&xp_max "
           "d_asleep=$&d_asleep s2_asleep=$&s2_asleep s2n_asleep=$&s2n_asleep t_valid=$&t_valid\""]
     # VREF within 1 % of its awake value after the wake edge
-    L += ["let vtarget = 0.99 * vs_awake",
-          f"meas tran t_vref when v(vs)=vtarget rise=1 from={T_WAKE:.4g}",
+    L += [f"meas tran t_vref when v(vs)={vref_awake - 0.05:.4f} rise=1 from={T_WAKE:.4g}",
           'echo "@@ t_vref=$&t_vref"']
+    for k, dt in enumerate(VREF_AFTER):
+        L += [f"meas tran vw{k} find v(vs) at={T_WAKE + dt:.4g}", f'echo "@@ dt={dt:.4g} vw=$&vw{k}"']
+    # island + iso supply current 4.4 ns after the last A edge awake (17.5 ns) and asleep
+    L += ["let isum = abs(i(VISL)) + abs(i(VISO))",
+          f"meas tran i_edge avg isum from={T_SLEEP - 0.6e-9:.4g} to={T_SLEEP - 0.1e-9:.4g}",
+          f"meas tran i_sleep avg isum from={T_WAKE - 1.5e-9:.4g} to={T_WAKE - 1e-9:.4g}",
+          'echo "@@ i_edge=$&i_edge i_sleep=$&i_sleep"']
     # X after the release, at the middle of each later half-period
     for k, t in enumerate((72.5e-9, 77.5e-9, 80e-9, 85e-9, 88e-9)):
         L += [f"meas tran xl{k} find v(xl) at={t:.4g}", f"meas tran xh{k} find v(xh) at={t:.4g}",
@@ -124,10 +140,14 @@ def deck(corner: str, nets: dict, kind: str) -> str:
 
 def run(corner: str) -> dict:
     corner = K.library(corner)
-    nets = {c: fsim.pex_netlist(c) for c in CELLS}
+    from fractionswing.flows import arrays
+    cells = CELLS + ((HI,) if arrays.cell_gds(HI).is_file() else ())
+    nets = {c: fsim.pex_netlist(c) for c in cells}
     wd = dsim.BUILD / "sleep" / corner
-    dc, tr = dsim.run_many([(deck(corner, nets, "dc"), wd, "dc"), (deck(corner, nets, "tran"), wd, "tran")])
-    return {"corner": corner, "vdd": K.parse(corner)["vdd"], "dc": dc, "tran": tr}
+    dc = dsim.run(deck(corner, nets, "dc"), wd, "dc")          # one session at a time
+    vaw = [x["vs"] for x in dc if int(x["asleep"]) == 0][0]
+    tr = dsim.run(deck(corner, nets, "tran", vaw), wd, "tran")
+    return {"corner": corner, "vdd": K.parse(corner)["vdd"], "dc": dc, "tran": tr, "hi": HI in nets}
 
 
 def report(r: dict) -> list[str]:
@@ -146,18 +166,25 @@ def report(r: dict) -> list[str]:
     for row in r["tran"]:
         t.update(row)
     rows = [row for row in r["tran"] if "t" in row]
-    out.append(f"clamp over ISO window: X lo max {t['xl_max']:.3f} V, X hi min {t['xh_min']:.3f} V "
-               f"(VDD {vdd})")
+    vw = [row for row in r["tran"] if "dt" in row]
+    vaw = [x["vs"] for x in r["dc"] if int(x["asleep"]) == 0][0]
+    out.append(f"clamp over ISO window: X lo max {t['xl_max']:.3f} V, " +
+               (f"X hi min {t['xh_min']:.3f} V " if r["hi"] else f"({HI} not built) ") +
+               f"(VDD {vdd}); un-isolated ls_d2c_x1 X {t['xp_min']:.3f}..{t['xp_max']:.3f} V "
+               f"from SLEEP to release")
+    out.append(f"transient: island+iso {t['i_edge'] * 1e6:.3f} uA 4.4 ns after an A edge (awake), "
+               f"{t['i_sleep'] * 1e9:.3f} nA after 37 ns asleep: factor {t['i_edge'] / t['i_sleep']:.0f}")
     out.append(f"asleep: VREF {t['vs_asleep'] * 1e3:.2f} mV, pair s2 {t['s2_asleep']:.3f}/"
                f"{t['s2n_asleep']:.3f} V")
     tv = t["t_vref"] - T_WAKE if isinstance(t["t_vref"], float) else float("nan")
     tp = t["t_valid"] - T_WAKE if isinstance(t["t_valid"], float) else float("nan")
-    out.append(f"wake: VREF within 1 % in {tv * 1e9:.2f} ns, pair s2 valid in {tp * 1e9:.2f} ns "
-               f"(ISO released {(T_ISO_OFF - T_WAKE) * 1e9:.0f} ns after wake)")
+    out.append(f"wake: VREF within 50 mV of its DC {vaw:.3f} V in {tv * 1e9:.2f} ns, pair s2 valid "
+               f"in {tp * 1e9:.2f} ns (ISO released {(T_ISO_OFF - T_WAKE) * 1e9:.0f} ns after wake); "
+               "VREF after wake: " + ", ".join(f"{x['dt'] * 1e9:g} ns {x['vw']:.3f} V" for x in vw))
     for row in rows:
         a = a_at(row["t"])
         ok_l = (row["xl"] > 0.8 * vdd) == bool(a)
-        ok_h = (row["xh"] > 0.8 * vdd) == bool(a)
+        ok_h = (row["xh"] > 0.8 * vdd) == bool(a) or not r["hi"]
         out.append(f"after release t={row['t'] * 1e9:.1f} ns A={a}: X lo {row['xl']:.3f} "
                    f"X hi {row['xh']:.3f} {'ok' if ok_l and ok_h else 'WRONG'}")
     return out

@@ -68,7 +68,7 @@ def test_damage_part_short_of_its_edge(tmp_path):
     assert any("not one drawn met2 region" in e for e in errs), errs
 
 
-@pytest.mark.parametrize("iso", ["iso_d2c_lo_x1", "iso_d2c_hi_x1"])
+@pytest.mark.parametrize("iso", [c for c in ("iso_d2c_lo_x1", "iso_d2c_hi_x1") if c in registry.names()])
 def test_iso_vectors_run_awake_then_asleep(iso):
     """Every vector once awake, then again asleep wherever SLEEP = 1; SLEEP and wake
     each happen with A at 0 and at 1, and A changes while asleep."""
@@ -87,3 +87,46 @@ def test_iso_vectors_run_awake_then_asleep(iso):
 def test_plain_cells_do_not_sleep():
     for c in ("ls_d2c_x1", "dsl_buf_x1", "vref_sw"):
         assert not sim.sleeps(c)
+
+
+def _cdl_devices(cell):
+    """(model, {d, s}, g, total W, L) of each device of the committed CDL."""
+    import re
+    from fractionswing.flows import cdl
+    out = []
+    for line in (cdl.CDL_DIR / f"{cell}.cdl").read_text().splitlines():
+        t = line.split()
+        if t and t[0].startswith("XM"):
+            kv = dict(re.findall(r"(\w+)=([\d.]+)", line))
+            out.append((t[5], frozenset((t[1], t[3])), t[2], round(float(kv["W"]), 3),
+                        round(float(kv["L"]), 3)))
+    return sorted(out, key=repr)
+
+
+def _module_devices(cell):
+    sz = registry.sizes()
+    out = []
+    from importlib import import_module
+    mod = import_module(f"fractionswing.cells.{cell}")
+    for kind, d, g, s, key in mod.DEVICES.values():
+        z = sz[key]
+        out.append((z["model"], frozenset((d, s)), g, round(z["w"] * z["nf"] / 1000, 3),
+                    round(z["l"] / 1000, 3)))
+    return sorted(out, key=repr)
+
+
+@pytest.mark.parametrize("pending", registry.PENDING)
+def test_pending_cell_schematic_matches_its_module(pending):
+    """A described cell the generator cannot place yet has no LVS: its hand-drawn
+    schematic (committed CDL) and its module's DEVICES must at least agree."""
+    assert pending not in registry.names()
+    got, want = _cdl_devices(pending), _module_devices(pending)
+    # the schematic names its parallel-PMOS device MPXB, the module MPB: nets decide
+    assert got == want, (got, want)
+
+
+def test_damage_pending_check_sees_a_wrong_gate():
+    cell = registry.PENDING[0]
+    got = _cdl_devices(cell)
+    bad = [(m, ds, "SLEEP" if g == "sb" else g, w, l) for m, ds, g, w, l in got]
+    assert sorted(bad, key=repr) != _module_devices(cell)
