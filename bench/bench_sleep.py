@@ -18,8 +18,8 @@ clamp covers sleep, wake-up and the invalid cycle.
            stages and gates draw); vref_sw's own I(VAON); the factor awake / asleep.
   clamp    transient: X of iso_lo max and X of iso_hi min over the whole ISO window
            (A toggles while asleep), and X after the release against A.
-  wake     from SLEEP falling: VREF within 1 % of its awake value; pair s2 valid
-           (|s2 - s2n| > 0.2 V with A's sign).
+  wake     from SLEEP falling: pair s2 valid (|s2 - s2n| > 0.2 V with A's sign); VREF
+           at fixed times after the wake edge.
 """
 from __future__ import annotations
 
@@ -66,7 +66,7 @@ def a_at(t):
     return (A_FIRST + sum(1 for e in A_EDGES if e < t)) % 2
 
 
-def deck(corner: str, nets: dict, kind: str, vref_awake: float = 0.0) -> str:
+def deck(corner: str, nets: dict, kind: str) -> str:
     c = K.parse(corner)
     vdd = c["vdd"]
     L = [f"* sleep island {kind} {corner}", f".lib {dsim.pdk_lib()} {c['process']}",
@@ -121,8 +121,6 @@ def deck(corner: str, nets: dict, kind: str, vref_awake: float = 0.0) -> str:
           "xp_min=$&xp_min xp_max=$&xp_max "
           "d_asleep=$&d_asleep s2_asleep=$&s2_asleep s2n_asleep=$&s2n_asleep t_valid=$&t_valid\""]
     # VREF within 1 % of its awake value after the wake edge
-    L += [f"meas tran t_vref when v(vs)={vref_awake - 0.05:.4f} rise=1 from={T_WAKE:.4g}",
-          'echo "@@ t_vref=$&t_vref"']
     for k, dt in enumerate(VREF_AFTER):
         L += [f"meas tran vw{k} find v(vs) at={T_WAKE + dt:.4g}", f'echo "@@ dt={dt:.4g} vw=$&vw{k}"']
     # island + iso supply current 4.4 ns after the last A edge awake (17.5 ns) and asleep
@@ -145,8 +143,7 @@ def run(corner: str) -> dict:
     nets = {c: fsim.pex_netlist(c) for c in cells}
     wd = dsim.BUILD / "sleep" / corner
     dc = dsim.run(deck(corner, nets, "dc"), wd, "dc")          # one session at a time
-    vaw = [x["vs"] for x in dc if int(x["asleep"]) == 0][0]
-    tr = dsim.run(deck(corner, nets, "tran", vaw), wd, "tran")
+    tr = dsim.run(deck(corner, nets, "tran"), wd, "tran")
     return {"corner": corner, "vdd": K.parse(corner)["vdd"], "dc": dc, "tran": tr, "hi": HI in nets}
 
 
@@ -176,9 +173,10 @@ def report(r: dict) -> list[str]:
                f"{t['i_sleep'] * 1e9:.3f} nA after 37 ns asleep: factor {t['i_edge'] / t['i_sleep']:.0f}")
     out.append(f"asleep: VREF {t['vs_asleep'] * 1e3:.2f} mV, pair s2 {t['s2_asleep']:.3f}/"
                f"{t['s2n_asleep']:.3f} V")
-    tv = t["t_vref"] - T_WAKE if isinstance(t["t_vref"], float) else float("nan")
     tp = t["t_valid"] - T_WAKE if isinstance(t["t_valid"], float) else float("nan")
-    out.append(f"wake: VREF within 50 mV of its DC {vaw:.3f} V in {tv * 1e9:.2f} ns, pair s2 valid "
+    # (a first crossing of VREF - 50 mV can be an A edge's coupling spike: VREF is
+    # printed at fixed times instead)
+    out.append(f"wake: VREF DC {vaw:.3f} V awake; pair s2 valid "
                f"in {tp * 1e9:.2f} ns (ISO released {(T_ISO_OFF - T_WAKE) * 1e9:.0f} ns after wake); "
                "VREF after wake: " + ", ".join(f"{x['dt'] * 1e9:g} ns {x['vw']:.3f} V" for x in vw))
     for row in rows:
