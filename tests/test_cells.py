@@ -28,14 +28,19 @@ def test_frame(name):
     # VGND on both outer met1 rails, VPWR on the middle one, each 0.48 wide
     assert sorted((r[1], r[3]) for r in pins(c, "VGND")) == [(-240, 240), (CELL_H - 240, CELL_H + 240)]
     assert [(r[1], r[3]) for r in pins(c, "VPWR")] == [(CELL_H // 2 - 240, CELL_H // 2 + 240)]
-    # VREF: one met2 track across the whole cell, clear of every rail
-    (vref,) = [(layer, r) for n, layer, r in c.pins if n == "VREF"]
-    assert vref[0] == "met2" and vref[1][0] == 0 and vref[1][2] == c.width
+    # VREF: one met2 track across the whole cell, clear of every rail (or its two
+    # parts, left and right of the cut, on a cell with VREF_SPLIT)
+    split = getattr(mod, "VREF_SPLIT", None)
+    parts = [(layer, r) for net in (split or ("VREF",)) for n, layer, r in c.pins if n == net]
+    assert len(parts) == (2 if split else 1)
+    assert all(layer == "met2" for layer, _ in parts)
+    assert parts[0][1][0] == 0 and parts[-1][1][2] == c.width
+    assert len({(r[1], r[3]) for _, r in parts}) == 1
     for yc in (0, CELL_H // 2, CELL_H):
-        assert vref[1][3] < yc - 240 or vref[1][1] > yc + 240
+        assert all(r[3] < yc - 240 or r[1] > yc + 240 for _, r in parts)
     # signal pins on li1, each holding an hd li1 track point
     for net, direction in mod.PINS.items():
-        if direction in ("input", "output"):
+        if direction in ("input", "output") and net not in (split or ()):
             rects = [(layer, r) for n, layer, r in c.pins if n == net]
             assert rects, f"{name}: pin {net} not drawn"
             for layer, (x0, y0, x1, y1) in rects:

@@ -8,12 +8,12 @@ import yaml
 from ..errors import FsError
 
 CELL_MODULES = ["dsl_buf_x1", "dsl_xor2_x1", "dsl_term", "ls_c2d_x1", "ls_d2c_x1",
-                "ls_c2d_x2", "ls_d2c_x2", "ls_d2c_x4", "iso_d2c_lo_x1",
+                "ls_c2d_x2", "ls_d2c_x2", "iso_d2c_lo_x1",
                 "vref_sw"]
 # Described but not yet listed (their schematic, module, CDL, Verilog and vectors are
 # committed): the dense generator's search finds no placement for them in 40 minutes
 # (issue 12 report). List them here once it does.
-PENDING = ["iso_d2c_hi_x1"]
+PENDING = ["iso_d2c_hi_x1", "ls_d2c_x4"]
 SIZES_FILE = Path(__file__).with_name("sizes.yaml")
 
 
