@@ -204,8 +204,9 @@ def test_leakage_is_the_load_stages(corner, design_idle):
 
 
 def test_liberty_leakage_is_the_after_edge_static():
-    """Liberty leakage of dsl_term = one load stage's power 5 ns after an edge, which is
-    far above its DC level (the reason it is written, issue 13 item 4)."""
+    """Liberty leakage of dsl_term = one load stage's mean power 0.5..5 ns after an edge
+    (char.W_EVENT..W_STATIC), far above its DC level (the reason it is written, issue 13
+    item 4)."""
     for corner in CORNERS:
         d = char.load(liberty.data_path(corner))
         lk = leakages(committed(corner).read_text())

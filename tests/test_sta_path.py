@@ -8,8 +8,13 @@ history on rise and fall, for the three DSL stages and for the whole path throug
 level shifters. Damage: the Liberty rendered with the old load axis (index_2 = wire
 on top of one receiving load stage) fails the comparison.
 
-Power (report_power vs SPICE at 100 MHz and 1 GHz) is not met yet: `make pathcheck`
-prints the figures, docs/unmet.md holds the row.
+Power: OpenSTA report_power (internal + switching + leakage, `in` toggling twice per
+clock period) against the SPICE average power of the six cells at 100 MHz and 1 GHz,
+within pathcheck.POWER_ACCURACY (20 %) at 5 fF per leg (issue 13's row; 0 fF is
+simulated and printed, see POWER_WIRE). Damage: the same data
+rendered with the pre-issue-13/4 power model (event energy over a 6 ns window above the
+level at its end, the toggled input's load stage counted both in the cell and in its
+driver's eterm, leakage at the level 5 ns after an edge) fails it.
 """
 from __future__ import annotations
 
@@ -25,7 +30,7 @@ CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 def path_spice(tmp_path_factory):
     try:
         return pathcheck.spice(CORNERS, workroot=tmp_path_factory.mktemp("pathcheck"),
-                               log=lambda s: None, parts=("timing",))
+                               log=lambda s: None)
     except FsError as e:
         pytest.fail(f"path simulation failed: {e}")
 
@@ -66,3 +71,56 @@ def test_damage_old_load_axis(path_spice, tmp_path, monkeypatch):
                                    tmp_path)
     _show(rows)
     assert any("dsl3" in e for e in errs) and any("path" in e for e in errs), errs
+
+
+# the wire of issue 13's power row; at 0 fF the path's idle B pair (b held at 0) weighs
+# more than the model allows (docs/design.md section 8): printed, not asserted
+POWER_WIRE = 0.005
+
+
+def _power_errors(errs, corner, wire=POWER_WIRE):
+    return [e for e in errs if e.startswith(f"{corner} power wire {wire * 1e3:g} fF")]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_power_matches_spice(path_spice, corner, tmp_path):
+    sp = path_spice[corner]
+    assert len(sp["power"]) == len(pathcheck.WIRES) * len(pathcheck.FREQS)
+    errs, rows = pathcheck.compare(_lib(tmp_path, corner), corner, sp, tmp_path)
+    print()
+    _show(r for r in rows if r["seg"] == "power")
+    assert len([r for r in rows if r["seg"] == "power"]) == len(sp["power"])
+    assert not _power_errors(errs, corner), "\n".join(errs)
+
+
+def _old_event_energy(a, e, ax, data):
+    """Issue 13's first power model: own energy and eterm over char.HALF above the level
+    at its end, the toggled input's load stage not taken out of the cell's energy."""
+    en = a[f"energy_half_{e}"]
+    if a["out_kind"] != "dsl":
+        return en
+    et, v2 = a[f"eterm_half_{e}"], data["vdd"] ** 2
+    return [[en[i][j] + et[i][j] - ax[j] * v2 for j in range(len(ax))] for i in range(len(en))]
+
+
+def _old_stage_static_nW(data):
+    """... and a load stage's static power read char.T_LEVEL after an edge (iterm)."""
+    arc = data["cells"]["dsl_buf_x1"]["arcs"][0]
+    wires = data["index"]["wire"]
+    j = min(range(len(wires)), key=lambda k: abs(wires[k] - liberty.REF_WIRE))
+    v = [row[j] for k in ("iterm_r", "iterm_f") for row in arc[k]]
+    return sum(v) / len(v) * data["vdd"] * 1e3
+
+
+def test_damage_old_power_model(path_spice, tmp_path, monkeypatch):
+    corner = "tt_025C_1v80"
+    d = char.load(liberty.data_path(corner))
+    monkeypatch.setattr(liberty, "event_energy", _old_event_energy)
+    monkeypatch.setattr(liberty, "stage_static_nW", _old_stage_static_nW)
+    text = liberty.render(d)
+    assert text != liberty.lib_path(corner).read_text()
+    errs, rows = pathcheck.compare(_lib(tmp_path, corner, text), corner, path_spice[corner],
+                                   tmp_path)
+    _show(r for r in rows if r["seg"] == "power")
+    bad = _power_errors(errs, corner)
+    assert any("1000 MHz" in e for e in bad) and any("100 MHz" in e for e in bad), errs

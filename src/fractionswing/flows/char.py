@@ -27,11 +27,19 @@ Thresholds. DSL pins are timed at the differential crossing v(P) = v(P_N); their
   same definition for the input ramp (ramp time = slew / 0.6) and the output. CMOS
   pins: delay at 50 % VDD, transition 20 %..80 % VDD.
 Energy. Each cell under test and its receiving dsl_term have their own VPWR and VREF
-  sources. Energy of an edge (energy: the cell's, eterm: the receiver's) = integral of
-  VDD*I(VPWR) + VREF*I(VREF) over the HALF period after it, minus HALF times the power
-  of the last 0.5 ns of that half period (the level it has settled to). istat / iterm:
-  the power T_LEVEL..T_LEVEL+0.5 ns after the edge (the static level of a pair that
-  toggles every few ns, which the Liberty writes as leakage). For the CMOS output of
+  sources; p(t) = VDD*I(VPWR) + VREF*I(VREF). Of an edge whose input crosses 50 % at
+  tin: pstat / pterm (nW, the cell's / the receiver's) = mean p over tin+W_EVENT ..
+  tin+W_STATIC (0.5..5 ns: the static power of a pair toggling every 0.5..5 ns, which
+  the Liberty writes as leakage); energy / eterm = integral of p from the ramp's start
+  to tin+W_EVENT minus that time at pstat / pterm. Energy + static * T is then exact at
+  T = 0.5 ns and 5 ns (1 GHz and 100 MHz); a fixed 6 ns window above the level at its
+  end (the pre-issue-13/4 model, still reported as energy_half / eterm_half) counted
+  the slow tail after an edge that a pair toggling every 0.5 ns never draws.
+  eself: the same energy of a dsl_term alone driven by the same ideal ramps (two
+  extra benches per session), the part of a DSL cell's energy that is its toggled
+  input's load stage; in a path that stage's energy is its driver's eterm (real
+  drive), so the Liberty subtracts eself (else it is counted twice).
+  istat / iterm: the power T_LEVEL..T_LEVEL+0.5 ns after the edge. For the CMOS output of
   ls_d2c_x1, C_LOAD*VDD^2 is subtracted from the rising edge (OpenSTA adds switching
   power 1/2 C V^2 per toggle itself).
 Static. Leakage/static current: DC operating point with every DSL input driven by a
@@ -72,6 +80,11 @@ HALF = T2 - T1
 # <= 2 % on xor2 (tt, slews 0.05/0.4 ns, 0/20 fF) and takes 2.5x less time
 TSTEP = "20p"
 T_LEVEL = 5.0                   # ns after an edge where VLO/VHI are read
+# power windows, from the 50 % point of the input ramp: an edge's event energy is the
+# energy drawn until W_EVENT after it minus that time at the mean static power of
+# W_EVENT..W_STATIC (written as leakage). Exact for a pair toggling every W_EVENT (1 GHz)
+# and every W_STATIC (100 MHz): E(T) = event + static * T at both ends (docs/design.md).
+W_EVENT, W_STATIC = 0.5, 5.0    # ns
 F_AC = 1e8
 SLEW_FRAC = 0.6                 # 20..80 % of the (differential) swing
 CHAR_DIR = BUILD / "char"
@@ -314,6 +327,12 @@ def timing_benches(cells) -> list[dict]:
                 out.append({"b": f"t{len(out)}", "cell": cell, "pin": pin, "side": side,
                             "in_kind": kinds[pin], "hist": h, "arc": k,
                             "outs": [(o, okinds[o], s) for o, s in senses.items()]})
+    if any(t["in_kind"] == "dsl" for t in out):
+        # one load stage alone (dsl_term) under the same ideal ramps: the part of a
+        # cell's energy that is its input load stage, which its driver's eterm holds
+        for h in HISTORIES:
+            out.append({"b": f"t{len(out)}", "cell": "dsl_term", "pin": "A", "side": {},
+                        "in_kind": "dsl", "hist": h, "arc": -1, "outs": [], "self": True})
     return out
 
 
@@ -358,6 +377,19 @@ def deck_timing(benches, cc, vref) -> str:
     return "\n".join(L) + "\n.end\n"
 
 
+def _power_meas(m: str, vec: str, names: str, ta: float, tb: float, tr: float) -> list[str]:
+    """Power measurements of one edge (input ramp ta..ta+tr, next edge at tb, ns) on
+    vector `vec`, named m+names[k]: energy to tin+W_EVENT, mean static tin+W_EVENT ..
+    tin+W_STATIC, level at T_LEVEL, and the pre-13/4 HALF window (integral, final level)."""
+    w0, w1 = _n(ta + tr / 2 + W_EVENT), _n(ta + tr / 2 + W_STATIC)
+    e, s, q, h, g = names
+    return [f"meas tran {m}{e} integ {vec} from={ta}n to={w0}n",
+            f"meas tran {m}{s} avg {vec} from={w0}n to={w1}n",
+            f"meas tran {m}{q} avg {vec} from={ta + T_LEVEL}n to={ta + T_LEVEL + 0.5}n",
+            f"meas tran {m}{h} integ {vec} from={ta}n to={tb}n",
+            f"meas tran {m}{g} avg {vec} from={tb - 0.5}n to={tb}n"]
+
+
 def control_timing(benches, cc, vref, points) -> str:
     """points: list of (i, j, slew_ns, wire_pF, cload_pF)."""
     vdd = cc["vdd"]
@@ -371,10 +403,8 @@ def control_timing(benches, cc, vref, points) -> str:
             C.append(f"let {b}_pw = -(i(V{b}p)*{_n(vdd)} + i(V{b}r)*{_n(vref)})")
             ev = []
             for e, ta, tb, _ in EDGES[t["hist"]]:
-                C += [f"meas tran {b}{e}e integ {b}_pw from={ta}n to={tb}n",
-                      f"meas tran {b}{e}s avg {b}_pw from={tb - 0.5}n to={tb}n",
-                      f"meas tran {b}{e}q avg {b}_pw from={ta + T_LEVEL}n to={ta + T_LEVEL + 0.5}n"]
-                ev.append(" ".join(f"{e}{q}=$&{b}{e}{q}" for q in "esq"))
+                C += _power_meas(f"{b}{e}", f"{b}_pw", "esqhg", ta, tb, tr)
+                ev.append(" ".join(f"{e}{q}=$&{b}{e}{q}" for q in "esqhg"))
             for k, (o, okind, sense) in enumerate(t["outs"]):
                 bo = f"{b}o{k}"
                 if okind == "cmos":
@@ -393,10 +423,8 @@ def control_timing(benches, cc, vref, points) -> str:
                           f"meas tran {bo}{e}b when {bo}_d={hi} {kw}=1 from={ta}n to={tb}n"]
                     qs = "xab"
                     if okind != "cmos":
-                        C += [f"meas tran {bo}{e}l integ {bo}_pl from={ta}n to={tb}n",
-                              f"meas tran {bo}{e}m avg {bo}_pl from={tb - 0.5}n to={tb}n",
-                              f"meas tran {bo}{e}n avg {bo}_pl from={ta + T_LEVEL}n to={ta + T_LEVEL + 0.5}n"]
-                        qs = "xablmn"
+                        C += _power_meas(f"{bo}{e}", f"{bo}_pl", "lmnuv", ta, tb, tr)
+                        qs = "xablmnuv"
                     ev.append(" ".join(f"o{k}{e}{q}=$&{bo}{e}{q}" for q in qs))
             C.append(f'echo "@@ kind=t i={i} j={j} b={b} {" ".join(ev)}"')
         C.append("destroy all")
@@ -497,7 +525,21 @@ def collect(out: str, info: dict) -> dict:
     nj = max(p[1] for p in pts) + 1
     grid = lambda: [[None] * nj for _ in range(ni)]
     arcs = {}
+    eself = {}      # {edge: grid}: energy of one load stage under the ideal ramps
+    for t in (t for t in info["benches"] if t.get("self")):
+        for (i, j, sl, cw, cl) in pts:
+            r = tr.get((t["b"], i, j))
+            what = f"{info['corner']} load stage alone {t['hist']} slew={sl} wire={cw}"
+            if r is None:
+                raise FsError(f"no timing row for {what}")
+            for e, t0, _, h in EDGES[t["hist"]]:
+                if h == "edge":
+                    w0 = (sl / SLEW_FRAC / 2 + W_EVENT) * 1e-9
+                    en = _num(r, f"{e}e", what) - _num(r, f"{e}s", what) * w0
+                    eself.setdefault(e, grid())[i][j] = round(en * 1e12, 7)
     for t in info["benches"]:
+        if t.get("self"):
+            continue
         first = True            # the cell's own energy goes to the first output it toggles
         for k, (o, okind, sense) in enumerate(t["outs"]):
             key = (t["cell"], t["arc"], k)
@@ -516,12 +558,15 @@ def collect(out: str, info: dict) -> dict:
                     q = f"o{k}{e}"
                     d = _num(r, f"{q}x", what) - tin
                     s_ = abs(_num(r, f"{q}b", what) - _num(r, f"{q}a", what))
-                    en = _num(r, f"{e}e", what) - _num(r, f"{e}s", what) * HALF * 1e-9
+                    w0 = (tin - t0 * 1e-9) + W_EVENT * 1e-9     # s: ramp start -> window end
+                    en = _num(r, f"{e}e", what) - _num(r, f"{e}s", what) * w0
+                    eh = _num(r, f"{e}h", what) - _num(r, f"{e}g", what) * HALF * 1e-9
                     if not first:
-                        en = 0.0
+                        en = eh = 0.0
                     rises = (sense > 0) == (e == "r")
                     if okind == "cmos" and rises:
                         en -= cl * 1e-12 * info["vdd"] ** 2
+                        eh -= cl * 1e-12 * info["vdd"] ** 2
                     # a negative delay is real (ls_d2c_x1 trips before the differential
                     # crossing on slow inputs) and legal in Liberty; beyond the ramp it is not
                     if d <= -rt * 1e-9:
@@ -531,16 +576,26 @@ def collect(out: str, info: dict) -> dict:
                         H.setdefault(f"{qq}_{e}", {}).setdefault(h, grid())[i][j] = v
                     if h == "edge":       # energy and static current of a pair that toggles
                         if okind == "cmos":
-                            el = ln = 0.0
+                            el = ln = lm = elh = 0.0
                         else:
-                            el = _num(r, f"{q}l", what) - _num(r, f"{q}m", what) * HALF * 1e-9
+                            el = _num(r, f"{q}l", what) - _num(r, f"{q}m", what) * w0
                             ln = _num(r, f"{q}n", what)
+                            lm = _num(r, f"{q}m", what)
+                            elh = _num(r, f"{q}u", what) - _num(r, f"{q}v", what) * HALF * 1e-9
                         for qq, v in (("energy", round(en * 1e12, 7)),             # pJ
                                       ("eterm", round(el * 1e12, 7)),              # pJ, receiver
                                       ("istat", round(_num(r, f"{e}q", what) / info["vdd"] * 1e6, 4)),
-                                      ("iterm", round(ln / info["vdd"] * 1e6, 4))):
+                                      ("iterm", round(ln / info["vdd"] * 1e6, 4)),
+                                      ("pstat", round(_num(r, f"{e}s", what) * 1e9, 4)),   # nW
+                                      ("pterm", round(lm * 1e9, 4)),
+                                      ("energy_half", round(eh * 1e12, 7)),
+                                      ("eterm_half", round(elh * 1e12, 7))):
                             arc.setdefault(f"{qq}_{e}", grid())[i][j] = v
             first = False
+    for (cell, _, k), arc in arcs.items():
+        for e in "rf":      # the toggled input's own load stage (first output only)
+            arc[f"eself_{e}"] = (eself[e] if arc["in_kind"] == "dsl" and k == 0
+                                 else [[0.0] * nj for _ in range(ni)])
     for (cell, _, _), arc in sorted(arcs.items(), key=lambda kv: kv[0]):
         for q in ("delay", "slew"):            # every entry: the slower history
             for e in "rf":

@@ -25,10 +25,15 @@ Modelling choices written into the Liberty comments:
     shortly after an edge (char.EDGES).
   * internal_power: once per pair event, on the true output pin related to the true
     input pin only (X_N and the complement inputs carry none: no double count); it is
-    the whole event's energy (the cell's own supplies and its receiving load stage's)
-    minus the switching energy STA adds for the two legs (event_energy).
+    the whole event's energy: the cell's own supplies less its toggled input's load
+    stage (eself: that stage's energy is its driver's eterm), plus its receiving load
+    stage's (eterm), minus the switching energy STA adds for the two legs (event_energy).
+    Energies are drawn until char.W_EVENT (0.5 ns) after the input's 50 % point, less
+    that time at the static power below.
   * leakage_power: the static power of a cell whose pairs toggle (leakage_nW): each
-    load stage at its level 5 ns after an edge, the rest of the cell at DC.
+    load stage at its mean power char.W_EVENT..char.W_STATIC (0.5..5 ns) after an edge,
+    the rest of the cell at DC. With the energies above this is exact, for one stage,
+    at one edge every 0.5 ns (1 GHz) and every 5 ns (100 MHz).
 """
 from __future__ import annotations
 
@@ -135,15 +140,16 @@ REF_WIRE = 0.005     # pF per leg: the wire at which a stage's static level is r
 
 def stage_static_nW(data: dict) -> float:
     """Static power (nW) of one load stage of a toggling pair: the receiving dsl_term of
-    dsl_buf_x1's bench, driven by the real buffer, char.T_LEVEL..+0.5 ns after each edge
-    of the toggling history (iterm), mean of both states and of every input slew, at the
+    dsl_buf_x1's bench, driven by the real buffer, mean power char.W_EVENT..W_STATIC
+    after each edge of the toggling history (pterm), mean of both edges and of every
+    input slew, at the
     characterized wire nearest REF_WIRE (the level grows with the wire: the high leg
     creeps up more slowly)."""
     arc = data["cells"]["dsl_buf_x1"]["arcs"][0]
     wires = data["index"]["wire"]
     j = min(range(len(wires)), key=lambda k: abs(wires[k] - REF_WIRE))
-    v = [row[j] for k in ("iterm_r", "iterm_f") for row in arc[k]]
-    return sum(v) / len(v) * data["vdd"] * 1e3
+    v = [row[j] for k in ("pterm_r", "pterm_f") for row in arc[k]]
+    return sum(v) / len(v)
 
 
 def leakage_nW(cell: str, data: dict) -> dict[str, float]:
@@ -159,8 +165,17 @@ def leakage_nW(cell: str, data: dict) -> dict[str, float]:
     return {l["when"]: round(k * st + l["power_nW"] - k * dc_stage, 4) for l in cd["leak"]}
 
 
+POWER_KEYS = ("eself_r", "eself_f", "pterm_r", "pterm_f")   # since issue 13 item 4
+
+
 def render(data: dict) -> str:
     """The Liberty text of one corner's characterization data."""
+    for cell, cd in data["cells"].items():
+        for a in cd["arcs"]:
+            if any(k not in a for k in POWER_KEYS):
+                raise FsError(f"{data['corner']}: characterization data of {cell} has no "
+                              f"{'/'.join(POWER_KEYS)} (made before the issue-13 power model): "
+                              "characterize again")
     corner = data["corner"]
     cc = char.check_corner(corner)
     vdd, vref, temp = data["vdd"], data["vref"], data["temp"]
@@ -198,15 +213,18 @@ def render(data: dict) -> str:
           "   CMOS output (ls_d2c_x1 X): index_2 = total load capacitance in pF.",
           "   POWER: internal_power (pJ per event, on the true output related to the true input",
           "   only) holds the energy of the whole pair event:",
-          "   the cell's own VPWR+VREF plus its receiving load stage's (which pulls the rising",
-          "   leg up) minus what STA adds as switching power on the two legs (C_total*VDD^2 per",
-          "   event, 1/2 C VDD^2 per leg toggle), so it can be negative at large loads; dsl_term",
-          "   carries none (its event energy is its driver's). leakage_power of a DSL cell is its",
-          "   static power WHILE ITS PAIRS TOGGLE: each load stage draws what one stage draws",
-          f"   {char.T_LEVEL:g} ns after an edge with {REF_WIRE * 1e3:g} fF of wire per leg ({stage_static_nW(data):.2f} nW here;",
-          "   it decays towards the DC level over microseconds of idling), plus the cell's CMOS",
-          "   leakage at DC. Event energy:",
-          f"   the {char.HALF:g} ns after an edge above the level settled to at their end. */",
+          "   the cell's own VPWR+VREF less its toggled input's load stage (measured alone under",
+          "   the same ideal ramps: that stage's energy is in its driver's event), plus its",
+          "   receiving load stage's (which pulls the rising leg up), minus what STA adds as",
+          "   switching power on the two legs (C_total*VDD^2 per event, 1/2 C VDD^2 per leg",
+          "   toggle), so it can be negative at large loads; dsl_term carries none (its event",
+          "   energy is its driver's). leakage_power of a DSL cell is its static power WHILE ITS",
+          "   PAIRS TOGGLE: each load stage draws what one stage draws on average",
+          f"   {char.W_EVENT:g}..{char.W_STATIC:g} ns after an edge with {REF_WIRE * 1e3:g} fF of wire per leg ({stage_static_nW(data):.2f} nW here;",
+          "   it decays towards the DC level over microseconds of idling, so a pair held constant",
+          "   is overestimated), plus the cell's CMOS leakage at DC. Event energy: drawn until",
+          f"   {char.W_EVENT:g} ns after the input's 50 % point, less that time at the static power: energy",
+          f"   plus static then add up to what a pair toggling every {char.W_EVENT:g} ns and every {char.W_STATIC:g} ns draws. */",
           f'library ("{name}") {{']
     I = "  "
     o += [f'{I}technology ("cmos");', f'{I}delay_model : "table_lookup";',
@@ -249,12 +267,13 @@ def event_energy(a: dict, e: str, ax: list[float], data: dict) -> list[list[floa
     """internal_power table (pJ) of input edge `e` of char arc `a`: the cell's own energy;
     for a DSL output also its receiving load stage's (eterm) minus the switching energy
     STA adds for the two legs at that load (C_total * VDD^2 per event)."""
-    en = a[f"energy_{e}"]
+    en, es = a[f"energy_{e}"], a[f"eself_{e}"]
+    own = [[en[i][j] - es[i][j] for j in range(len(ax))] for i in range(len(en))]
     if a["out_kind"] != "dsl":
-        return en
+        return own
     v2 = data["vdd"] ** 2
     et = a[f"eterm_{e}"]
-    return [[en[i][j] + et[i][j] - ax[j] * v2 for j in range(len(ax))] for i in range(len(en))]
+    return [[own[i][j] + et[i][j] - ax[j] * v2 for j in range(len(ax))] for i in range(len(en))]
 
 
 def _cell(cell: str, cd: dict, data: dict) -> list[str]:

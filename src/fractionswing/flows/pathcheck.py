@@ -15,10 +15,13 @@ STA, which states max delays. Compared segments, per edge of `in`:
   path   `in` at VDD/2 -> `out` at VDD/2 (through ls_c2d_x1 and ls_d2c_x1).
 DSL pins are timed at their differential crossing, as the Liberty states.
 
-Power. The same path toggled by a square wave at F (100 MHz, 1 GHz), b held at 0:
-SPICE average of VDD*I(VPWR) + VREF*I(VREF) of all six cells (own supplies) over whole
-periods after settling, against OpenSTA report_power (internal + switching + leakage
-of u1..u6) with `in` toggling twice per clock period of 1/F.
+Power. The same path toggled by a square wave at F (100 MHz, 1 GHz), b held at 0, 0 and
+5 fF per leg: SPICE average of VDD*I(VPWR) + VREF*I(VREF) of the six cells (each on
+supplies of its own, summed) over whole periods after settling, against OpenSTA
+report_power (internal + switching + leakage of u1..u6) with `in` toggling twice per
+clock period of 1/F. Per instance the two differ by design (a DSL cell's supply feeds
+the load stage that pulls its DRIVER's output up; the Liberty gives that energy to the
+driver); only the totals are compared.
 """
 from __future__ import annotations
 
@@ -70,17 +73,23 @@ def _n(x: float) -> str:
     return f"{x:.6g}"
 
 
-def _copy(tag: str, cc: dict, vref: float, wire: float, stim: str) -> list[str]:
-    """One copy of the path, nets prefixed with `tag`, own VPWR/VREF sources."""
-    L = [f"V{tag}p {tag}_vp 0 {_n(cc['vdd'])}", f"V{tag}r {tag}_vr 0 {_n(vref)}",
-         f"V{tag}in {tag}_in 0 {stim}", f"V{tag}b {tag}_b 0 0",
+def _copy(tag: str, cc: dict, vref: float, wire: float, stim: str,
+          own: bool = False) -> list[str]:
+    """One copy of the path, nets prefixed with `tag`, own VPWR/VREF sources; own=True:
+    each instance on VPWR/VREF sources of its own (V{tag}{u}p / V{tag}{u}r), so that its
+    power can be set beside STA's per-instance report."""
+    L = [f"V{tag}in {tag}_in 0 {stim}", f"V{tag}b {tag}_b 0 0",
          f"C{tag}out {tag}_out 0 {_n(CLOAD_OUT)}p"]
+    sups = [f"{tag}{u}" for u in INSTS] if own else [tag]
+    for g in sups:
+        L += [f"V{g}p {g}_vp 0 {_n(cc['vdd'])}", f"V{g}r {g}_vr 0 {_n(vref)}"]
     for n in DSL_NETS:
         if wire > 0:
             L.append(f"C{tag}w{n} {tag}_{n} 0 {_n(wire)}p")
     for u, (cell, conn) in INSTS.items():
+        g = f"{tag}{u}" if own else tag
         c = {p: f"{tag}_{n}" for p, n in conn.items()}
-        c.update({"VREF": f"{tag}_vr", "VPWR": f"{tag}_vp", "VPB": f"{tag}_vp", "VGND": "0",
+        c.update({"VREF": f"{g}_vr", "VPWR": f"{g}_vp", "VPB": f"{g}_vp", "VGND": "0",
                   "VNB": "0"})
         L.append(char.inst(f"{tag}{u}", cell, c))
     return L
@@ -89,7 +98,7 @@ def _copy(tag: str, cc: dict, vref: float, wire: float, stim: str) -> list[str]:
 POWER_SETTLE = {1e8: (2, 2), 1e9: (5, 5)}   # periods to settle, periods averaged
 
 
-def deck(corner: str, part: str, wires=WIRES, freqs=FREQS, power_wire=0.005) -> tuple[str, dict]:
+def deck(corner: str, part: str, wires=WIRES, freqs=FREQS, power_wires=WIRES) -> tuple[str, dict]:
     """part 'timing': the path from both histories at every wire (19 ns, 5 ps steps);
     part 'power': one copy per frequency, square wave, averaged over whole periods."""
     cc = char.check_corner(corner)
@@ -114,18 +123,19 @@ def deck(corner: str, part: str, wires=WIRES, freqs=FREQS, power_wire=0.005) -> 
         tstop, step = TSTOP, "5p"
     else:
         tstop = 0.0
-        for f in freqs:
-            per = 1e9 / f
-            tag = f"p{k}"
-            k += 1
-            stim = (f"pulse(0 {_n(vdd)} {_n(T1)}n {_n(tr)}n {_n(tr)}n {_n(per / 2 - tr)}n "
-                    f"{_n(per)}n)")
-            L += _copy(tag, cc, vref, power_wire, stim)
-            ns, nm = POWER_SETTLE[f]
-            t0 = T1 + ns * per
-            meta["power"].append({"tag": tag, "freq": f, "wire": power_wire, "period": per,
-                                  "from": t0, "to": t0 + nm * per})
-            tstop = max(tstop, t0 + nm * per)
+        for w in power_wires:
+            for f in freqs:
+                per = 1e9 / f
+                tag = f"p{k}"
+                k += 1
+                stim = (f"pulse(0 {_n(vdd)} {_n(T1)}n {_n(tr)}n {_n(tr)}n {_n(per / 2 - tr)}n "
+                        f"{_n(per)}n)")
+                L += _copy(tag, cc, vref, w, stim, own=True)
+                ns, nm = POWER_SETTLE[f]
+                t0 = T1 + ns * per
+                meta["power"].append({"tag": tag, "freq": f, "wire": w, "period": per,
+                                      "from": t0, "to": t0 + nm * per})
+                tstop = max(tstop, t0 + nm * per)
         step = "10p"
     C = [".control", "set noaskquit", f"tran {step} {_n(tstop)}n"]
     half = vdd / 2
@@ -144,9 +154,13 @@ def deck(corner: str, part: str, wires=WIRES, freqs=FREQS, power_wire=0.005) -> 
         C.append(f'echo "@@ kind=t tag={g} ' + " ".join(ev) + '"')
     for p in meta["power"]:
         g = p["tag"]
-        C += [f"let {g}_pw = -(i(V{g}p)*{_n(vdd)} + i(V{g}r)*{_n(vref)})",
-              f"meas tran {g}pw avg {g}_pw from={_n(p['from'])}n to={_n(p['to'])}n",
-              f'echo "@@ kind=p tag={g} pw=$&{g}pw"']
+        ev = []
+        for u in INSTS:
+            C += [f"let {g}{u}_pw = -(i(V{g}{u}p)*{_n(vdd)} + i(V{g}{u}r)*{_n(vref)})",
+                  f"meas tran {g}{u}pw avg {g}{u}_pw from={_n(p['from'])}n to={_n(p['to'])}n"]
+            ev.append(f"{u}=$&{g}{u}pw")
+        C += [f"let {g}pw = " + " + ".join(f"{g}{u}pw" for u in INSTS),
+              f'echo "@@ kind=p tag={g} pw=$&{g}pw {" ".join(ev)}"']
     C += ['echo "@@ kind=done"', "quit", ".endc"]
     return "\n".join(L + C) + "\n.end\n", meta
 
@@ -205,7 +219,8 @@ def spice(corners, workroot: Path | None = None, log=None, parts=("timing", "pow
         for r in rows:
             if r.get("kind") == "p":
                 m = next(t for t in meta["power"] if t["tag"] == r["tag"])
-                power.append({"freq": m["freq"], "wire": m["wire"], "W": r["pw"]})
+                power.append({"freq": m["freq"], "wire": m["wire"], "W": r["pw"],
+                              "inst": {u: r[u] for u in INSTS}})
         out[c] = {"timing": sorted(best.values(), key=lambda x: (x["wire"], x["edge"])),
                   "power": power}
     return out
@@ -264,16 +279,20 @@ def sta_path(out: str) -> dict:
     return res
 
 
+def sta_power_insts(out: str) -> dict[str, dict]:
+    """{instance: {internal, switching, leakage, total}} (W) from report_power -instances."""
+    res = {}
+    for m in re.finditer(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(u\d)$", out, re.M):
+        res[m.group(5)] = dict(zip(("internal", "switching", "leakage", "total"),
+                                   (float(m.group(k)) for k in (1, 2, 3, 4))))
+    if sorted(res) != sorted(INSTS):
+        raise FsError(f"OpenSTA report_power listed {len(res)} of {len(INSTS)} instances:\n{out[-2000:]}")
+    return res
+
+
 def sta_power(out: str) -> float:
     """Total power (W) of u1..u6 from report_power -instances."""
-    tot = 0.0
-    n = 0
-    for m in re.finditer(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(u\d)$", out, re.M):
-        tot += float(m.group(4))
-        n += 1
-    if n != len(INSTS):
-        raise FsError(f"OpenSTA report_power listed {n} of {len(INSTS)} instances:\n{out[-2000:]}")
-    return tot
+    return sum(v["total"] for v in sta_power_insts(out).values())
 
 
 def compare(lib: Path, corner: str, sp: dict, workdir: Path) -> tuple[list[str], list[dict]]:
@@ -292,13 +311,16 @@ def compare(lib: Path, corner: str, sp: dict, workdir: Path) -> tuple[list[str],
                     errs.append(f"{corner} wire {w * 1e3:g} fF {seg} {t['edge']}: STA {g:.4f} ns, "
                                 f"SPICE {s:.4f} ns ({dev:+.1%})")
     for p in sp["power"]:
-        out = run_sta(lib, p["wire"], workdir / f"p{p['freq']:g}", period_ns=1e9 / p["freq"])
-        g = sta_power(out)
+        out = run_sta(lib, p["wire"], workdir / f"p{p['freq']:g}w{p['wire']:g}",
+                      period_ns=1e9 / p["freq"])
+        ins = sta_power_insts(out)
+        g = sum(v["total"] for v in ins.values())
         dev = (g - p["W"]) / p["W"]
         rows.append({"corner": corner, "wire": p["wire"], "edge": f"{p['freq'] / 1e6:g} MHz",
-                     "seg": "power", "sta": g, "spice": p["W"], "dev": dev})
+                     "seg": "power", "sta": g, "spice": p["W"], "dev": dev,
+                     "inst": {u: {**ins[u], "spice": p["inst"][u]} for u in INSTS}})
         if abs(dev) > POWER_ACCURACY:
-            errs.append(f"{corner} power at {p['freq'] / 1e6:g} MHz: STA {g * 1e6:.3f} uW, "
+            errs.append(f"{corner} power wire {p['wire'] * 1e3:g} fF at {p['freq'] / 1e6:g} MHz: STA {g * 1e6:.3f} uW, "
                         f"SPICE {p['W'] * 1e6:.3f} uW ({dev:+.1%})")
     return errs, rows
 
@@ -315,6 +337,10 @@ def main(corners, libdir: Path | None = None) -> int:
             print(f"{c} W={r['wire'] * 1e3:g}fF {r['seg']:5s} {r['edge']:8s} "
                   f"STA {r['sta'] * unit:9.3f} SPICE {r['spice'] * unit:9.3f} "
                   f"{'uW' if r['seg'] == 'power' else 'ps'} {r['dev']:+.1%}")
+            for u, v in r.get("inst", {}).items():     # where STA puts it vs each cell's supply
+                print(f"    {u} {INSTS[u][0]:12s} STA internal {v['internal'] * 1e6:8.2f} "
+                      f"switching {v['switching'] * 1e6:7.2f} leakage {v['leakage'] * 1e6:7.2f} "
+                      f"| SPICE own supply {v['spice'] * 1e6:8.2f} uW")
         for e in errs:
             print("FAIL", e)
         bad += len(errs)
