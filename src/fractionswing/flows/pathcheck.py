@@ -172,18 +172,24 @@ def spice(corners, workroot: Path | None = None, log=None, parts=("timing", "pow
         raise FsError("ngspice not found on PATH")
     workroot = Path(workroot or BUILD / "pathcheck")
     log = log or (lambda s: print(s, file=sys.stderr, flush=True))
-    jobs = []
+    queue = []
     for c in corners:
         for part in parts:
             d, meta = deck(c, part)
             wd = workroot / c
             wd.mkdir(parents=True, exist_ok=True)
-            f = char.write_atomic(wd / f"{part}.cir", d)
-            jobs.append((c, part, f, meta, char.start(f)))
+            queue.append((c, part, char.write_atomic(wd / f"{part}.cir", d), meta))
+    njobs, running, jobs = char.jobs_default(), [], []
+    while queue or running:         # at most FS_JOBS ngspice sessions at once
+        while queue and len(running) < njobs:
+            c, part, f, meta = queue.pop(0)
+            running.append(char.start(f))
+            jobs.append((c, part, f, meta, running[-1]))
             log(f"pathcheck: {c} {part}: ngspice started")
+        running[0].wait()
+        running = [p for p in running if p.poll() is None]
     got = {}
     for c, part, f, meta, p in jobs:
-        p.wait()
         text = f.with_suffix(".log").read_text(errors="replace")
         rows = char.parse_rows(text)
         if not rows or rows[-1].get("kind") != "done":

@@ -292,6 +292,74 @@ Run time: the committed run's 2512 s wall (margins.md) includes 713 s for which 
 paused while tests ran: about 30 min at 3 sessions on a shared 8-core machine. The
 reduced set `ci` took 114 s on 2 sessions (bench/bench_margins.py ci 2).
 
+## 8. Liberty power model (issue 13, item 4)
+
+Measured by `make pathcheck` (flows/pathcheck.py): ls_c2d -> buf -> buf -> xor2 (B from
+a second ls_c2d, b held at 0) -> ls_d2c, all extracted, `in` a square wave, SPICE power of
+the six cells (each on supplies of its own) against OpenSTA report_power with activity 2
+per clock period. Figures below: characterization on a small grid (slews 0.05/0.1/0.2/0.4
+ns, wires 0/5/10 fF, CMOS loads 2/5/10 fF; tt_025C_1v80 and ss_100C_1v60, today's
+layouts), the same data rendered with the old and the new model.
+
+| corner | wire/leg | freq | SPICE (uW) | old model STA | new model STA |
+|---|---|---|---|---|---|
+| tt | 0 fF | 100 MHz | 92.7 | 129.7 (+39.8 %) | 121.0 (+30.5 %) |
+| tt | 0 fF | 1 GHz | 432.7 | 821.4 (+89.8 %) | 468.3 (+8.2 %) |
+| tt | 5 fF | 100 MHz | 116.4 | 150.0 (+28.9 %) | 127.9 (+9.9 %) |
+| tt | 5 fF | 1 GHz | 519.4 | 1024.7 (+97.3 %) | 537.2 (+3.4 %) |
+| ss | 0 fF | 100 MHz | 61.0 | 86.3 (+41.3 %) | 79.5 (+30.2 %) |
+| ss | 0 fF | 1 GHz | 290.2 | 589.8 (+103.2 %) | 316.8 (+9.2 %) |
+| ss | 5 fF | 100 MHz | 76.8 | 100.3 (+30.6 %) | 81.8 (+6.5 %) |
+| ss | 5 fF | 1 GHz | 328.2 | 674.1 (+105.4 %) | 323.1 (-1.6 %) |
+
+Where the old excess came from (tt, 5 fF; per stage at slew 0.1 ns):
+
+- **(b) the energy window, the main term.** After an edge the receiving load stage draws
+  a slow tail (the high leg creeps up, the opposite load PMOS turns off slowly). The old
+  event energy integrated 6 ns above the level at their end: eterm 80.1 fJ. A pair
+  toggling every 0.5 ns (1 GHz) never draws most of that tail. The static level 5 ns
+  after an edge (10.5 uW) is below the mean a stage draws between edges (16.4 uW at
+  0.5..5 ns). New: p(t) after an edge is split so that E(T) = event + static * T holds at
+  T = 0.5 ns and T = 5 ns (the half periods at 1 GHz and 100 MHz): static = mean power
+  0.5..5 ns after the input's 50 % point (leakage), event = energy up to 0.5 ns less
+  0.5 ns of that static (eterm 47.2 fJ). On the path: -294 uW at 1 GHz and -29 uW at
+  100 MHz from the energies, +30 uW at both from the static.
+- **(a) double counting, the second term.** A DSL cell's own energy (ideal input ramps)
+  holds its input load stage switching against the ideal source: 12.4 fJ of the buffer's
+  17.5 fJ, rising steeply with the input slew (8 fJ at 0.05 ns, 40 fJ at 0.4 ns). In a
+  path that stage is driven by the real tree, and its energy is already in the driver's
+  eterm. Char now simulates a dsl_term alone under the same ramps (two extra benches
+  per session: eself) and the Liberty takes it out of every DSL-input cell's energy:
+  -223 uW at 1 GHz, -22 uW at 100 MHz on the path.
+- **(c) switching power on DSL legs: no net error.** STA adds 1/2 C VDD^2 per leg toggle
+  (C = receiver pin caps + wire, the load axis); internal_power subtracts C_total VDD^2
+  per event at the same C, so the two cancel and the real leg energy (about C VDD VSW,
+  drawn by the receiver's load stage) is what eterm measured. Input-pin internal_power
+  was not needed: OpenSTA reads it (Power::findInputInternalPower), but placing eterm on
+  the driver's output event already puts the energy where STA multiplies it by the
+  right activity.
+
+What is still off:
+
+- **an idle pair is charged as toggling.** leakage_power gives every load stage of a
+  cell the after-edge static power (16.5 uW at tt, 10.6 uW at ss), which a pair held
+  constant only draws for microseconds after its last edge; it then decays to the DC
+  level (0.1 uW). The path's B pair (b = 0) is such a pair: +16.5 uW at tt is +18 % of the
+  0 fF, 100 MHz figure. Liberty cannot make leakage depend on activity (OpenSTA weights
+  leakage `when` groups by duty, not by toggle rate), so this stays a stated limit.
+- **the static depends on the leg capacitance** (tt: 12.1 / 16.4 / 20.0 uW per stage at
+  0 / 5 / 10 fF of wire: the high leg rises more slowly and keeps the opposite load PMOS
+  on); leakage is read at 5 fF (liberty.REF_WIRE), so 0 fF wire is overestimated by
+  about 4.3 uW per toggling stage at tt. Reading it at 0 fF would happen to pass both
+  wires here only by cancelling the idle-pair error, so it was left at 5 fF.
+- hence 0 fF at 100 MHz is +30 % at tt and ss; 5 fF (issue 13's row) and 1 GHz at both
+  wires are within 10 %. tests/test_sta_path.py asserts the 5 fF rows and prints 0 fF.
+
+Cost: the two load-stage-alone benches add 3 % (dsl_buf_x1) to 7 % (dsl_xor2_x1) to a
+session (measured side by side, tt, 4 points); the extra measurements cost no simulation.
+The old-window figures are still stored (energy_half, eterm_half) so that the damage test
+can render the old model from the same data.
+
 ## Schematics
 
 `xschem/dsl_load.sch`, `dsl_tree_buf.sch`, `dsl_tree_xor2.sch`, `vref_gen.sch`, `vref_sw.sch`
