@@ -126,8 +126,10 @@ def test_sta_reads_and_times(corner, tmp_path):
     for u, cell in cells.items():
         assert pw[u][2] == pytest.approx(leak[cell], rel=1e-3), (u, pw[u], leak[cell])
     assert pw["u1"][2] > 0, pw["u1"]
+    # internal power was read and used; its sign is not fixed: it is the event energy
+    # less the C_total*VDD^2 STA adds as switching (the legs swing VSW < VDD)
     for u in ("u1", "u3", "u4", "u5"):
-        assert pw[u][0] > 0, (u, pw[u])
+        assert pw[u][0] != 0, (u, pw[u])
 
 
 def leakages(text: str) -> dict:
