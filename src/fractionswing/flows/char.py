@@ -655,6 +655,9 @@ def run(corners, cells=None, slews=None, wires=None, cloads=None, workroot: Path
     slews, wires, cloads = slews or SLEWS, wires or WIRE, cloads or CLOAD
     if not (len(wires) == len(cloads)):
         raise FsError("wire and CMOS load axes must have the same length")
+    if max(slews) / SLEW_FRAC / 2 + W_STATIC > HALF:
+        raise FsError(f"input slew {max(slews)} ns too slow: the static window would run past "
+                      f"the next edge ({HALF:g} ns after the input edge)")
     points = [(i, j, s, wires[j], cloads[j]) for i, s in enumerate(slews) for j in range(len(wires))]
     workroot = Path(workroot or CHAR_DIR / "work")
     log = log or (lambda s: print(s, file=sys.stderr, flush=True))
