@@ -6,7 +6,7 @@ STAMP   := $(VENV)/.installed
 JOBS    ?= $(shell nproc)
 TOOLS   := magic netgen klayout ngspice xschem openroad
 
-.PHONY: cells test tools bench drc block clean unmet release margins libcheck-all pathcheck
+.PHONY: cells test tools bench drc block clean unmet release margins libcheck-all pathcheck compare
 
 $(STAMP): requirements.txt pyproject.toml
 	@command -v $(PY) >/dev/null || { echo "error: $(PY) not found (need Python 3.11)"; exit 1; }
@@ -44,6 +44,11 @@ libcheck-all: cells
 # STA vs SPICE on the DSL path, timing and power, every figure printed (tt, ss)
 pathcheck: cells
 	$(BIN)/fractionswing pathcheck --corner tt,ss
+
+# DSL cells vs their kit counterparts (and CVSL), all extracted R+C, tt/ss/ff, 0 and 5 fF per leg:
+# docs/compare.md and docs/img/compare_<corner>.png in one command (flows/compare.py)
+compare: cells
+	$(BIN)/fractionswing compare --corner tt,ss,ff --wire 0,5 --report docs/compare.md
 
 bench: cells
 	@for b in bench/bench_*.py; do echo "== $$b"; $(BIN)/python $$b || exit 1; done

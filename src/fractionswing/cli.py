@@ -117,6 +117,17 @@ def pathcheck(corner):
 
 
 @cli.command()
+@click.option("--corner", default="tt,ss,ff", show_default=True, help="comma-separated corners (tt, ss, ff or full names)")
+@click.option("--wire", default="0,5", show_default=True, help="comma-separated wire capacitance per leg, fF")
+@click.option("--report", "report_path", default=None, help="write this Markdown page (and docs/img/compare_<corner>.png)")
+@click.argument("cells", nargs=-1)
+def compare(corner, wire, report_path, cells):
+    """Each DSL cell against its kit counterpart (and CVSL), all extracted R+C."""
+    from .flows import compare as c
+    sys.exit(c.main(list(cells), corner, wire, report_path))
+
+
+@cli.command()
 @click.option("-o", "--outdir", default=None, help="output folder (default: docs/cells/)")
 @click.argument("cells", nargs=-1)
 def datasheet(outdir, cells):

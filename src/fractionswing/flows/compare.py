@@ -1,0 +1,877 @@
+"""`fractionswing compare [--corner tt,ss,ff] [--wire 0,5] [CELL...]`: each DSL cell
+against its kit counterpart (and, where one exists, its CVSL reference), every side
+extracted by the same Magic R+C flow and run on the same bench. `--report` writes
+docs/compare.md and docs/img/compare_<corner>.png (`make compare`).
+
+THE COUNTERPART MAP lives here, in COMPARE (DSL cell -> kit cell, CVSL cell or None).
+A cell of the map that the registry does not hold yet is reported as missing and skipped.
+
+Netlists: our cells from build/pex/<cell>.spice (flows/pex.py, re-extracted when older
+than the GDS); kit cells extracted by the same Magic R+C script from a one-cell copy of
+the kit GDS under $PDK_ROOT, at run time, into build/compare/kit/ (never committed).
+
+Bench of one side (all nets of bench i are named b<i>_...), the same for every side:
+  * every input is driven as a library user would drive it, from an ideal CMOS source
+    (EDGE ramp) through two real cells:
+      DSL   source -> ls_c2d_x1 -> dsl_buf_x1 -> DUT pair
+      kit   source -> buf_1 -> buf_1 -> DUT input
+      CVSL  source -> buf_1 -> {buf_1 -> P, inv_1 -> P_N}   (full-swing pair)
+    and WIRE fF of wire on each DUT input leg;
+  * every output drives one like cell (output 0 into the like cell's first input, the
+    others into its last input: FA SUM -> A, COUT -> CIN) plus WIRE fF per leg; the like
+    cell's other inputs are static 0 (DSL: through an ls_c2d_x1), its DSL outputs are
+    terminated by dsl_term, kit and CVSL outputs are left open;
+  * the DUT has its own VPWR(+VPB) source and its own VREF source; energy and static
+    current are read from those two only (VDD * I(VPWR) + VREF * I(VREF)). A DSL cell's
+    supply feeds the load stages that hold its INPUT pairs, a CMOS/CVSL cell's supply
+    charges its OUTPUT: along a chain of like cells each scheme pays for every net once.
+
+One ngspice session per corner runs every bench (all cells, sides and wires) in three
+kinds of analysis (input sources re-programmed with `alter`):
+  edges   a vector sequence that holds every single-input transition (each input, each
+          assignment of the others, rise and fall) for PERIOD each. Delay: from the DUT
+          input's crossing (pair: v(P) = v(P_N); CMOS: VDD/2) to each output's (same
+          rule) for every transition that toggles that output; worst and mean per output.
+          Every vector's outputs are read at SETTLE after the edge and must equal the
+          cell's FUNCTION (a pair needs |v(X) - v(X_N)| >= MIN_DIFF): a bench whose DUT
+          is broken or measured on the wrong leg fails. Static current: DUT supply current
+          STATIC_AFTER after each measured input crossing (worst and mean).
+  energy  every input toggles once per op (all at the same instant, a new input vector
+          that is the complement of the last), ops at 100 MHz and 1 GHz; energy per op
+          integrated over whole ops after two settling ops. "per MHz": the slope
+          (P(1 GHz) - P(100 MHz)) / 900 MHz in uW/MHz, the dynamic part without static.
+  dc      `op` at every input combination: DUT supply current, worst and mean.
+Area: SIZE of the cell's LEF (ours: flows/lef.py on the current build; kit: the kit LEF).
+"""
+from __future__ import annotations
+
+import itertools
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import BUILD, ROOT
+from .. import corners as K
+from ..cells import registry
+from ..errors import FsError
+from .sim import crossing
+
+KIT = "sky130_fd_sc_hd__"
+# DSL cell -> (kit counterpart, CVSL reference or None). The one place this is stated.
+COMPARE = {
+    "dsl_buf_x1": (KIT + "buf_1", None),
+    "dsl_xor2_x1": (KIT + "xor2_1", None),
+    "dsl_xor3_x1": (KIT + "xor3_1", "cvsl_xor3_x1"),
+    "dsl_fa_x1": (KIT + "fa_1", "cvsl_fa_x1"),
+}
+# targets of issues 10 and 11 (tt, 5 fF per leg): ratio DSL / reference unless stated
+TARGETS = {
+    "dsl_xor2_x1": {"delay_kit": 0.45, "energy_1g_kit": 1.5, "area_um2": 26.0, "static_5ns_uA": 3.0},
+    "dsl_buf_x1": {"delay_kit": 0.6, "area_um2": 13.0},
+    "dsl_fa_x1": {"delay_kit_SUM": 0.35, "delay_cvsl": 0.5, "energy_1g_kit": 1.0, "area_kit": 2.0},
+    "dsl_xor3_x1": {"delay_kit": 0.35, "delay_cvsl": 0.5, "energy_1g_kit": 1.0},
+}
+DRIVER, REPEATER, TERM = "ls_c2d_x1", "dsl_buf_x1", "dsl_term"
+KIT_BUF, KIT_INV = KIT + "buf_1", KIT + "inv_1"
+WORK = BUILD / "compare"
+DOC = ROOT / "docs" / "compare.md"
+IMG = ROOT / "docs" / "img"
+
+T0 = 1e-9              # first edge
+PERIOD = 6e-9          # one vector per PERIOD in the edge run
+EDGE = 50e-12          # ideal CMOS source ramp
+SETTLE = 5.5e-9        # outputs read this long after each vector's source edge
+STATIC_AFTER = 5e-9    # static current read this long after the DUT input crossing
+MIN_DIFF = 0.2         # V, a pair output closer than this reads as unknown
+TSTEP, TMAX = 2e-12, 5e-12
+# tag: (op rate, ops simulated, first op of the window, ops in the window)
+ENERGY = {"100M": (100e6, 6, 2, 4), "1G": (1e9, 10, 2, 8)}
+MAX_SESSIONS = 2
+
+
+# ---------------------------------------------------------------- parts (one netlist each)
+
+@dataclass
+class Part:
+    name: str
+    family: str           # dsl | kit | cvsl
+    path: Path            # extracted R+C netlist
+    subckt: str
+    ports: list
+    inputs: list          # logical inputs (DSL order)
+    outputs: list
+    pair: bool            # inputs and outputs are pairs P/P_N
+    func: dict            # output -> Python expression over inputs
+    area: float           # um^2
+
+
+def family(name: str) -> str:
+    return "kit" if name.startswith(KIT) else "cvsl" if name.startswith("cvsl_") else "dsl"
+
+
+def parse_function(text: str) -> dict:
+    out = {}
+    for part in (text or "").split(";"):
+        if not part.strip():
+            continue
+        lhs, eq, rhs = part.partition("=")
+        if not eq or not re.fullmatch(r"[A-Za-z0-9_&|^~() ]+", rhs):
+            raise FsError(f"bad FUNCTION clause {part.strip()!r}")
+        out[lhs.strip()] = rhs.strip()
+    if not out:
+        raise FsError(f"no function in {text!r}")
+    return out
+
+
+def evaluate(func: dict, inputs: list, bits) -> dict:
+    v = dict(zip(inputs, bits))
+    return {o: eval(e, {"__builtins__": {}}, dict(v)) & 1 for o, e in func.items()}
+
+
+def kit_spice_ports(name: str) -> list[str]:
+    from . import arrays
+    p = arrays.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not p.is_file():
+        raise FsError(f"kit SPICE netlist not found: {p}")
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", p.read_text(), re.M)
+    if not m:
+        raise FsError(f"kit cell {name} not in {p}")
+    return m.group(1).split()
+
+
+def kit_area(name: str) -> float:
+    from . import arrays
+    p = arrays.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+    m = re.search(rf"^MACRO {re.escape(name)}\s*$.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)",
+                  p.read_text() if p.is_file() else "", re.M | re.S)
+    if not m:
+        raise FsError(f"no SIZE for {name} in {p}")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def our_area(name: str) -> float:
+    from . import lef
+    m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.macro(name))
+    if not m:
+        raise FsError(f"no SIZE in the LEF of {name}")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def kit_netlist(name: str, work: Path = WORK) -> Path:
+    """The kit cell extracted (R+C) by flows/pex.py's Magic script from a one-cell copy
+    of the kit GDS; ports in the kit SPICE order. Cached in build/compare/kit/."""
+    import gdstk
+    from . import arrays, pex
+    out = Path(work) / "kit" / f"{name}.spice"
+    if out.is_file():
+        return out
+    cell = arrays.kit_cell(name)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    for c in [cell] + list(cell.dependencies(True)):
+        lib.add(c)
+    gds = arrays.write_atomic(lib, Path(work) / "kit" / f"{name}.gds")
+    text = pex.magic_extract(gds, name, "rc")
+    return pex.write_atomic(out, pex.reorder_ports(text, name, kit_spice_ports(name)))
+
+
+def subckt_of(path: Path) -> tuple[str, list]:
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    m = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise FsError(f"{path}: no .subckt")
+    return m.group(1), m.group(2).split()
+
+
+def our_netlist(name: str) -> Path:
+    from .sim import pex_netlist
+    return pex_netlist(name)
+
+
+def make_part(name: str, func_of: str | None = None, path: Path | None = None) -> Part:
+    """A part from its netlist. Function, inputs and outputs come from the cell module
+    of `func_of` (the DSL cell it is compared with) or of `name` itself."""
+    fam = family(name)
+    ref = registry.get(func_of or name)
+    pins = ref.PINS
+    inputs = [p for p, d in pins.items() if d == "input" and not p.endswith("_N")]
+    outputs = [p for p, d in pins.items() if d == "output" and not p.endswith("_N")]
+    func = parse_function(ref.FUNCTION)
+    if sorted(func) != sorted(outputs):
+        raise FsError(f"{ref.__name__}: FUNCTION outputs {sorted(func)} != PINS outputs {outputs}")
+    if fam == "kit":
+        path = Path(path or kit_netlist(name))
+        area = kit_area(name)
+    else:
+        if name != (func_of or name):                       # CVSL: its own module, same function
+            own = registry.get(name)
+            f2 = parse_function(own.FUNCTION)
+            for bits in itertools.product((0, 1), repeat=len(inputs)):
+                if evaluate(f2, inputs, bits) != evaluate(func, inputs, bits):
+                    raise FsError(f"{name}: FUNCTION differs from {func_of}'s")
+        path = Path(path or our_netlist(name))
+        area = our_area(name)
+    sub, ports = subckt_of(path)
+    need = inputs + outputs
+    if fam != "kit":
+        need += [p + "_N" for p in inputs + outputs]
+    missing = [p for p in need if p not in ports]
+    if missing:
+        raise FsError(f"{path}: subckt {sub} lacks port(s) {', '.join(missing)}")
+    return Part(name, fam, path, sub, ports, inputs, outputs, fam != "kit", func, area)
+
+
+# ---------------------------------------------------------------- edge sequence
+
+@dataclass
+class Event:
+    k: int                # vector index (edge at T0 + k * PERIOD)
+    pin: str
+    rise: bool
+    others: dict          # the other inputs' values
+    toggles: list         # outputs that change
+
+    def label(self) -> str:
+        o = ",".join(f"{p}={v}" for p, v in self.others.items())
+        return f"{self.pin} {'rise' if self.rise else 'fall'}" + (f" ({o})" if o else "")
+
+
+def sequence(inputs: list, func: dict) -> tuple[list, list]:
+    """Vectors holding every single-input transition (each input, each assignment of
+    the others, rise and fall) and the Events that toggle at least one output."""
+    vecs = [tuple(0 for _ in inputs)]
+    for i, p in enumerate(inputs):
+        rest = [q for q in inputs if q != p]
+        for others in itertools.product((0, 1), repeat=len(rest)):
+            for b in (0, 1, 0):
+                v = list(others)
+                v.insert(i, b)
+                if tuple(v) != vecs[-1]:
+                    vecs.append(tuple(v))
+    events, seen = [], set()
+    for k in range(1, len(vecs)):
+        a, b = vecs[k - 1], vecs[k]
+        diff = [i for i in range(len(inputs)) if a[i] != b[i]]
+        if len(diff) != 1:
+            continue
+        i = diff[0]
+        key = (i, tuple(x for j, x in enumerate(b) if j != i), b[i])
+        if key in seen:
+            continue
+        seen.add(key)
+        ea, eb = evaluate(func, inputs, a), evaluate(func, inputs, b)
+        tog = [o for o in func if ea[o] != eb[o]]
+        if tog:
+            events.append(Event(k, inputs[i], bool(b[i]),
+                                {q: b[j] for j, q in enumerate(inputs) if j != i}, tog))
+    return vecs, events
+
+
+# ---------------------------------------------------------------- deck
+
+@dataclass
+class Bench:
+    label: str            # e.g. "dsl_xor2_x1/dsl/5f"
+    cell: str             # the DSL cell of the comparison
+    side: str             # dsl | kit | cvsl
+    dut: Part
+    like: Part            # the receiving like cell (normally the DUT's own netlist)
+    wire: float           # F per leg
+    vecs: list = field(default_factory=list)
+    events: list = field(default_factory=list)
+
+
+def _inst(name: str, part: Part, conn: dict, supply: dict | None = None) -> str:
+    """An instance line, ports by name (supplies to the shared rails unless given)."""
+    from .sim import instance
+    return instance(name, part, {**(supply or {}), **conn})
+
+
+class Deck:
+    def __init__(self, corner: str, benches: list[Bench], support: dict, work: Path):
+        self.corner = K.library(corner)
+        c = K.parse(self.corner)
+        self.proc, self.temp, self.vdd = c["process"], c["temp"], c["vdd"]
+        self.vref = K.vref(self.corner)
+        self.benches, self.support, self.work = benches, support, Path(work)
+        self.probes: list[str] = []
+        self.cols: list[dict] = []
+        self.currents: list[str] = []
+
+    def probe(self, node: str) -> int:
+        self.probes.append(node)
+        return len(self.probes)        # column in the edge file (0 = time)
+
+    def current(self, node: str) -> int:
+        self.currents.append(node)
+        return len(self.currents)      # column in the energy files
+
+    def _driver(self, n: str, fam: str, src: str, dst: str, dstn: str | None) -> list[str]:
+        s = self.support
+        if fam == "dsl":
+            return [_inst(f"X{n}_c2d", s[DRIVER], {"A": src, "X": f"{n}_m", "X_N": f"{n}_mn"}),
+                    _inst(f"X{n}_rep", s[REPEATER], {"A": f"{n}_m", "A_N": f"{n}_mn",
+                                                     "X": dst, "X_N": dstn})]
+        if fam == "kit":
+            return [_inst(f"X{n}_b1", s[KIT_BUF], {"A": src, "X": f"{n}_m"}),
+                    _inst(f"X{n}_b2", s[KIT_BUF], {"A": f"{n}_m", "X": dst})]
+        return [_inst(f"X{n}_b1", s[KIT_BUF], {"A": src, "X": f"{n}_m"}),
+                _inst(f"X{n}_b2", s[KIT_BUF], {"A": f"{n}_m", "X": dst}),
+                _inst(f"X{n}_i2", s[KIT_INV], {"A": f"{n}_m", "Y": dstn})]
+
+    def _static(self, n: str, fam: str) -> tuple[str, str | None, list]:
+        """Nets holding a static logic 0 for a like cell's unused input."""
+        if fam == "dsl":
+            return f"{n}_z", f"{n}_zn", [_inst(f"X{n}_z", self.support[DRIVER],
+                                              {"A": "0", "X": f"{n}_z", "X_N": f"{n}_zn"})]
+        if fam == "cvsl":
+            return "0", "vpwr", []
+        return "0", None, []
+
+    def text(self) -> str:
+        from ..design.sim import pdk_lib, render
+        L = [f"Vvpwr vpwr 0 {self.vdd}", f"Vvref vref 0 {self.vref:.4f}"]
+        parts = {}
+        for b in self.benches:
+            for p in [b.dut, b.like]:
+                parts.setdefault(p.subckt, p.path)
+        for p in self.support.values():
+            parts.setdefault(p.subckt, p.path)
+        for i, b in enumerate(self.benches):
+            n, d, fam = f"b{i}", b.dut, b.dut.family
+            col = {"in": {}, "out": {}}
+            conn = {}
+            for p in d.inputs:
+                src = f"{n}_{p}_s"
+                L.append(f"V{n}_{p} {src} 0 PWL(0 0)")
+                t, c = f"{n}_{p}", (f"{n}_{p}_n" if d.pair else None)
+                L += self._driver(f"{n}_{p}", fam, src, t, c)
+                conn[p] = t
+                L.append(f"C{n}_{p} {t} 0 {b.wire:g}")
+                if c:
+                    conn[p + "_N"] = c
+                    L.append(f"C{n}_{p}_n {c} 0 {b.wire:g}")
+                col["in"][p] = (self.probe(t), self.probe(c) if c else None)
+            for j, o in enumerate(d.outputs):
+                t, c = f"{n}_{o}", (f"{n}_{o}_n" if d.pair else None)
+                conn[o] = t
+                L.append(f"C{n}_{o} {t} 0 {b.wire:g}")
+                if c:
+                    conn[o + "_N"] = c
+                    L.append(f"C{n}_{o}_n {c} 0 {b.wire:g}")
+                col["out"][o] = (self.probe(t), self.probe(c) if c else None)
+                lk = b.like
+                target = lk.inputs[0] if j == 0 else lk.inputs[-1]
+                lc = {target: t}
+                if c:
+                    lc[target + "_N"] = c
+                for q in lk.inputs:
+                    if q != target:
+                        z, zn, extra = self._static(f"{n}_{o}_{q}", fam)
+                        L += extra
+                        lc[q] = z
+                        if zn:
+                            lc[q + "_N"] = zn
+                for q in lk.outputs:
+                    lc[q] = f"{n}_{o}_y{q}"
+                    if lk.pair:
+                        lc[q + "_N"] = f"{n}_{o}_y{q}_n"
+                        if fam == "dsl":
+                            L.append(_inst(f"X{n}_{o}_t{q}", self.support[TERM],
+                                           {"A": lc[q], "A_N": lc[q + "_N"]}))
+                L.append(_inst(f"X{n}_like_{o}", lk, lc))
+            L.append(f"V{n}_vdd {n}_vdd 0 {self.vdd}")
+            sup = {"VPWR": f"{n}_vdd", "VPB": f"{n}_vdd"}
+            if "VREF" in d.ports:
+                L.append(f"V{n}_vref {n}_vref 0 {self.vref:.4f}")
+                sup["VREF"] = f"{n}_vref"
+            col["ivdd"] = self.probe(f"i(V{n}_vdd)")
+            col["ivref"] = self.probe(f"i(V{n}_vref)") if "VREF" in d.ports else None
+            col["e_ivdd"] = self.current(f"i(V{n}_vdd)")
+            col["e_ivref"] = self.current(f"i(V{n}_vref)") if "VREF" in d.ports else None
+            L.append(_inst(f"X{n}_dut", d, conn, sup))
+            self.cols.append(col)
+        return render("compare.sp", pdklib=pdk_lib(), lib=self.proc, temp=f"{self.temp:g}",
+                      corner=self.corner,
+                      includes="\n".join(f".include {p.resolve()}" for p in dict.fromkeys(parts.values())),
+                      body="\n".join(L), control=self.control())
+
+    # --- control
+    def _alter(self, wave) -> list[str]:
+        """alter lines setting every input source; wave(bench, input index) -> [(t, bit)]."""
+        out = []
+        for i, b in enumerate(self.benches):
+            for k, p in enumerate(b.dut.inputs):
+                pts = wave(b, k)
+                pw = " ".join(f"{t:.5g} {v * self.vdd:.4g}" for t, v in pts)
+                out.append(f"alter @V{'b'}{i}_{p}[pwl] = [ {pw} ]")
+        return out
+
+    def edge_wave(self, b: Bench, k: int):
+        bits = [v[k] for v in b.vecs]
+        pts = [(0.0, bits[0])]
+        for j in range(1, len(bits)):
+            t = T0 + j * PERIOD
+            pts += [(t, bits[j - 1]), (t + EDGE, bits[j])]
+        return pts
+
+    @staticmethod
+    def toggle_wave(f: float, nops: int):
+        pts, v = [(0.0, 0)], 0
+        for j in range(nops):
+            t = T0 + j / f
+            pts += [(t, v), (t + EDGE, 1 - v)]
+            v = 1 - v
+        return pts
+
+    def edge_stop(self) -> float:
+        return T0 + max(len(b.vecs) for b in self.benches) * PERIOD
+
+    def file(self, tag: str) -> Path:
+        return self.work / f"{tag}.txt"
+
+    def control(self) -> str:
+        C = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+        vec = " ".join(p if p.startswith("i(") else f"v({p})" for p in self.probes)
+        C += self._alter(self.edge_wave)
+        C += [f"tran {TSTEP:g} {self.edge_stop():.5g} 0 {TMAX:g}",
+              f"wrdata {self.file('edges')} {vec}", "destroy all"]
+        cur = " ".join(self.currents)
+        for tag, (f, nops, _, _) in ENERGY.items():
+            C += self._alter(lambda b, k, f=f, nops=nops: self.toggle_wave(f, nops))
+            C += [f"tran {TSTEP:g} {T0 + nops / f:.5g} 0 {TMAX:g}",
+                  f"wrdata {self.file('energy_' + tag)} {cur}", "destroy all"]
+        nin = max(len(b.dut.inputs) for b in self.benches)
+        for s in range(2 ** nin):
+            C += self._alter(lambda b, k, s=s: [(0.0, (s >> k) & 1), (1.0, (s >> k) & 1)])
+            C.append("op")
+            toks = []
+            for i, b in enumerate(self.benches):
+                e = f"-i(vb{i}_vdd)" + (f"-i(vb{i}_vref)" if "VREF" in b.dut.ports else "")
+                C.append(f"let dc{i} = {e}")
+                toks.append(f"b{i}=$&dc{i}")
+            C.append(f"echo \"@@ kind=dc s={s} {' '.join(toks)}\"")
+            C.append("destroy all")
+        C.append("echo \"@@ kind=done\"")
+        return "\n".join(C)
+
+
+# ---------------------------------------------------------------- analysis
+
+def read_data(path: Path) -> np.ndarray:
+    if not Path(path).is_file():
+        raise FsError(f"ngspice wrote no {Path(path).name} (see {Path(path).parent}/compare.log)")
+    return np.loadtxt(path, skiprows=1, ndmin=2)
+
+
+def analyse(deck: Deck, dc_rows: list[dict]) -> list[dict]:
+    E = read_data(deck.file("edges"))
+    t = E[:, 0]
+    vdd, res = deck.vdd, []
+    for i, (b, col) in enumerate(zip(deck.benches, deck.cols)):
+        def sig(pc):
+            a, c = pc
+            return (E[:, a] - E[:, c], 0.0) if c else (E[:, a], vdd / 2)
+
+        r = {"label": b.label, "cell": b.cell, "side": b.side, "part": b.dut.name,
+             "wire": b.wire, "errors": [], "delays": {o: [] for o in b.dut.outputs},
+             "static5": [], "area": b.dut.area}
+        # function at every vector
+        for k, vec in enumerate(b.vecs):
+            ts = T0 + k * PERIOD + SETTLE
+            want = evaluate(b.dut.func, b.dut.inputs, vec)
+            for o, pc in col["out"].items():
+                y, lvl = sig(pc)
+                v = float(np.interp(ts, t, y))
+                if pc[1]:
+                    got = None if abs(v) < MIN_DIFF else int(v > 0)
+                else:
+                    got = 1 if v > 0.8 * vdd else 0 if v < 0.2 * vdd else None
+                if got != want[o]:
+                    r["errors"].append(f"vector {dict(zip(b.dut.inputs, vec))}: {o} reads "
+                                       f"{'?' if got is None else got} ({v:.3f} V), want {want[o]}")
+        iv = -E[:, col["ivdd"]] - (E[:, col["ivref"]] if col["ivref"] else 0.0)
+        for ev in b.events:
+            tk = T0 + ev.k * PERIOD
+            yi, li = sig(col["in"][ev.pin])
+            tin = crossing(t, yi, tk, tk + PERIOD, li)
+            if tin is None:
+                r["errors"].append(f"{ev.label()}: DUT input {ev.pin} never crosses")
+                continue
+            for o in ev.toggles:
+                yo, lo = sig(col["out"][o])
+                tout = crossing(t, yo, tin, tk + PERIOD, lo)
+                if tout is None:
+                    r["errors"].append(f"{ev.label()}: output {o} never crosses")
+                    continue
+                r["delays"][o].append((tout - tin, ev.label()))
+            r["static5"].append(float(np.interp(tin + STATIC_AFTER, t, iv)))
+        # energy
+        for tag, (f, nops, first, nwin) in ENERGY.items():
+            D = read_data(deck.file("energy_" + tag))
+            td = D[:, 0]
+            ivd = -D[:, col["e_ivdd"]]
+            ivr = -D[:, col["e_ivref"]] if col["e_ivref"] else np.zeros_like(td)
+            ta, tb = T0 + (first - 0.5) / f, T0 + (first - 0.5 + nwin) / f
+            m = (td >= ta) & (td <= tb)
+            tw = np.concatenate(([ta], td[m], [tb]))
+
+            def integ(y):
+                return float(np.trapezoid(np.interp(tw, td, y), tw))
+            r["e_" + tag] = (vdd * integ(ivd) + deck.vref * integ(ivr)) / nwin
+        r["idc"] = [row[f"b{i}"] for row in dc_rows]
+        res.append(r)
+    return res
+
+
+def summarize(r: dict) -> dict:
+    s = {}
+    for o, ds in r["delays"].items():
+        if ds:
+            w = max(ds)
+            s[o] = {"worst": w[0], "worst_edge": w[1], "mean": sum(d for d, _ in ds) / len(ds),
+                    "best": min(ds)[0], "best_edge": min(ds)[1], "n": len(ds)}
+    r["summary"] = s
+    f1, f2 = ENERGY["100M"][0], ENERGY["1G"][0]
+    r["uw_per_mhz"] = (r["e_1G"] * f2 - r["e_100M"] * f1) / ((f2 - f1) / 1e6) * 1e6
+    r["idc_max"] = max(r["idc"]) if r["idc"] else float("nan")
+    r["idc_mean"] = sum(r["idc"]) / len(r["idc"]) if r["idc"] else float("nan")
+    r["s5_max"] = max(r["static5"]) if r["static5"] else float("nan")
+    r["s5_mean"] = sum(r["static5"]) / len(r["static5"]) if r["static5"] else float("nan")
+    return r
+
+
+# ---------------------------------------------------------------- running
+
+def support_parts() -> dict:
+    """The driver, repeater and terminator cells of the benches (netlists only)."""
+    out = {}
+    for n in (DRIVER, REPEATER, TERM, KIT_BUF, KIT_INV):
+        p = kit_netlist(n) if family(n) == "kit" else our_netlist(n)
+        sub, ports = subckt_of(p)
+        out[n] = Part(n, family(n), p, sub, ports, [], [], False, {}, 0.0)
+    return out
+
+
+def run_session(corner: str, benches: list[Bench], support: dict, work: Path) -> list[dict]:
+    from ..design import sim as dsim
+    d = Deck(corner, benches, support, Path(work) / K.library(corner))
+    d.work.mkdir(parents=True, exist_ok=True)
+    for tag in ["edges"] + [f"energy_{t}" for t in ENERGY]:
+        d.file(tag).unlink(missing_ok=True)
+    rows = dsim.run(d.text(), d.work, "compare")
+    dc = [r for r in rows if r.get("kind") == "dc"]
+    for r in dc:
+        for k, v in r.items():
+            if k.startswith("b") and not isinstance(v, float):
+                raise FsError(f"{corner}: DC current of {k} not measured (see {d.work}/compare.log)")
+    return [summarize(r) for r in analyse(d, dc)]
+
+
+def parse_list(spec, conv, what: str) -> list:
+    items = [x.strip() for x in (spec.split(",") if isinstance(spec, str) else spec) if str(x).strip()]
+    if not items:
+        raise FsError(f"no {what} given")
+    try:
+        return [conv(x) for x in items]
+    except ValueError:
+        raise FsError(f"bad {what} '{spec}'") from None
+
+
+def resolve(cells: list[str]) -> tuple[list[str], list[str]]:
+    """(cells ready to compare, missing messages). Unknown names are errors."""
+    for c in cells:
+        if c not in COMPARE:
+            raise FsError(f"no comparison for '{c}'; compared cells: {', '.join(COMPARE)}")
+    ready, missing = [], []
+    for c in cells or list(COMPARE):
+        absent = [n for n in (c, COMPARE[c][1]) if n and n not in registry.names()]
+        if c in absent:
+            missing.append(f"{c}: missing (not in cells/registry.py yet), not compared")
+        else:
+            ready.append(c)
+            if absent:
+                missing.append(f"{c}: CVSL reference {absent[0]} missing (not in "
+                               f"cells/registry.py yet), compared with the kit only")
+    return ready, missing
+
+
+def benches_for(cell: str, wires: list[float], dut_path: Path | None = None) -> list[Bench]:
+    kit, cvsl = COMPARE[cell]
+    parts = [("dsl", make_part(cell))]
+    dut_override = make_part(cell, path=dut_path) if dut_path else None
+    parts.append(("kit", make_part(kit, func_of=cell)))
+    if cvsl and cvsl in registry.names():
+        parts.append(("cvsl", make_part(cvsl, func_of=cell)))
+    out = []
+    for side, p in parts:
+        for w in wires:
+            dut = dut_override if (side == "dsl" and dut_override) else p
+            b = Bench(f"{cell}/{side}/{w * 1e15:g}f", cell, side, dut, p, w)
+            b.vecs, b.events = sequence(p.inputs, p.func)
+            out.append(b)
+    return out
+
+
+def run(cells: list[str], corners: list[str], wires: list[float], work: Path = WORK,
+        extra: list[Bench] | None = None, log=print) -> dict:
+    """{corner: [result]} for every bench of `cells` (plus `extra` benches)."""
+    support = support_parts()
+    benches = []
+    for n, c in enumerate(cells, 1):
+        t0 = time.monotonic()
+        bs = benches_for(c, wires)
+        benches += bs
+        log(f"[{n}/{len(cells)}] {c}: netlists ready ({', '.join(sorted({b.dut.name for b in bs}))}) "
+            f"{time.monotonic() - t0:.1f} s", flush=True)
+    benches += list(extra or [])
+    if not benches:
+        raise FsError("nothing to compare")
+    out = {}
+
+    def one(corner):
+        t0 = time.monotonic()
+        r = run_session(corner, benches, support, work)
+        log(f"{corner}: ngspice session done, {len(benches)} benches, "
+            f"{time.monotonic() - t0:.0f} s", flush=True)
+        return corner, r
+    with ThreadPoolExecutor(max_workers=MAX_SESSIONS) as ex:
+        for corner, r in ex.map(one, corners):
+            out[corner] = r
+            for c in cells:
+                log(line(c, [x for x in r if x["cell"] == c], corner), flush=True)
+    return out
+
+
+# ---------------------------------------------------------------- reporting
+
+def ps(x):
+    return "—" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x * 1e12:.0f}"
+
+
+def pick(rs, side, wire):
+    for r in rs:
+        if r["side"] == side and abs(r["wire"] - wire) < 1e-18:
+            return r
+    return None
+
+
+def line(cell: str, rs: list[dict], corner: str) -> str:
+    bits = []
+    for w in sorted({r["wire"] for r in rs}):
+        d, k = pick(rs, "dsl", w), pick(rs, "kit", w)
+        for o in (d or k)["delays"]:
+            dw = d["summary"].get(o, {}).get("worst") if d else None
+            kw = k["summary"].get(o, {}).get("worst") if k else None
+            rt = f" ({dw / kw:.2f}x)" if dw and kw else ""
+            bits.append(f"{o}@{w * 1e15:g}f worst {ps(dw)} vs kit {ps(kw)} ps{rt}")
+    errs = sum(len(r["errors"]) for r in rs)
+    return f"  {corner} {cell}: " + "; ".join(bits) + (f"; {errs} ERROR(S)" if errs else "")
+
+
+def ratio(a, b):
+    return f"{a / b:.2f}" if a is not None and b else "—"
+
+
+def report(res: dict, cells: list[str], missing: list[str], wires: list[float]) -> str:
+    corners = list(res)
+    L = ["# DSL cells against the kit (and CVSL), after extraction", "",
+         "Generated by `make compare` (`fractionswing compare --report docs/compare.md`, "
+         "src/fractionswing/flows/compare.py, whose docstring states the bench). Do not edit by hand.", "",
+         "Both sides are extracted by the same Magic R+C flow (kit cells from the kit GDS at run "
+         "time) and run on the same bench: realistic drivers (DSL: ls_c2d_x1 -> dsl_buf_x1 -> DUT; "
+         "kit: buf_1 -> buf_1 -> DUT; CVSL: buf_1 -> buf_1 / inv_1 pair), each output into one like "
+         "cell, the wire capacitance stated per leg. Delay: every single-input transition that "
+         "toggles the output (each input, each assignment of the others, rise and fall), DUT input "
+         "crossing to output crossing (pairs: differential crossing; CMOS: VDD/2). **Worst is the "
+         "headline**; the mean is over the same transitions. Energy per op: the DUT's own VPWR + VREF "
+         "with every input toggling once per op (all at once), ops at 100 MHz and 1 GHz; "
+         "uW/MHz is the dynamic slope (P(1 GHz) - P(100 MHz)) / 900 MHz. Static current: DUT "
+         "supply at DC (worst input state) and 5 ns after an input edge (worst edge). Area from LEF.",
+         ""]
+    if missing:
+        L += ["**Not compared yet:**", ""] + [f"- {m}" for m in missing] + [""]
+    errs = [(c, r["label"], e) for c in corners for r in res[c] for e in r["errors"]]
+    if errs:
+        L += ["**Bench errors (these figures are not valid):**", ""]
+        L += [f"- {c} {lab}: {e}" for c, lab, e in errs[:40]] + [""]
+    L += ["## Headline (worst delay and ratios)", ""]
+    L += headline(res, cells, wires)
+    for c in corners:
+        v = K.vref(K.library(c))
+        L += [f"## {c} (VREF {v:.3f} V)", "", f"![comparison {c}](img/compare_{short(c)}.png)", "",
+              "### Delay (ps)", "",
+              "| cell | output | wire fF | side | part | worst | mean | best | worst / kit | mean / kit | worst edge |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for cell, w, side, r, k in table_rows(res[c], cells, wires):
+            for o, s in r["summary"].items():
+                ks = k["summary"].get(o) if k else None
+                L.append(f"| {cell} | {o} | {w * 1e15:g} | {side} | {r['part']} | {ps(s['worst'])} | "
+                         f"{ps(s['mean'])} | {ps(s['best'])} | "
+                         f"{ratio(s['worst'], ks and ks['worst'])} | {ratio(s['mean'], ks and ks['mean'])} | "
+                         f"{s['worst_edge']} |")
+        L += ["", "### Energy, static current, area", "",
+              "| cell | wire fF | side | part | E/op 100 MHz fJ | E/op 1 GHz fJ | uW/MHz | "
+              "I DC worst uA | I 5 ns worst uA | I 5 ns mean uA | area um^2 | E 1 GHz / kit | area / kit |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for cell, w, side, r, k in table_rows(res[c], cells, wires):
+            L.append(f"| {cell} | {w * 1e15:g} | {side} | {r['part']} | {r['e_100M'] * 1e15:.1f} | "
+                     f"{r['e_1G'] * 1e15:.1f} | {r['uw_per_mhz']:.4f} | {r['idc_max'] * 1e6:.3f} | "
+                     f"{r['s5_max'] * 1e6:.3f} | {r['s5_mean'] * 1e6:.3f} | {r['area']:.2f} | "
+                     f"{ratio(r['e_1G'], k and k['e_1G'])} | {ratio(r['area'], k and k['area'])} |")
+        L.append("")
+    return "\n".join(L) + "\n"
+
+
+def table_rows(res_c: list[dict], cells: list[str], wires: list[float]):
+    """(cell, wire, side, result, the kit result beside it) in table order."""
+    for cell in cells:
+        rs = [r for r in res_c if r["cell"] == cell]
+        for w in wires:
+            k = pick(rs, "kit", w)
+            for side in ("dsl", "kit", "cvsl"):
+                r = pick(rs, side, w)
+                if r:
+                    yield cell, w, side, r, k
+
+
+def short(corner: str) -> str:
+    return K.library(corner).split("_")[0]
+
+
+def headline(res: dict, cells: list[str], wires: list[float]) -> list[str]:
+    """Worst-delay ratios per corner and wire, then the issue targets (tt, 5 fF)."""
+    L = ["| cell | output | corner | wire fF | DSL worst ps | kit worst ps | DSL / kit | CVSL worst ps | DSL / CVSL |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        for c in res:
+            rs = [r for r in res[c] if r["cell"] == cell]
+            for w in wires:
+                d, k, v = pick(rs, "dsl", w), pick(rs, "kit", w), pick(rs, "cvsl", w)
+                if not d:
+                    continue
+                for o, s in d["summary"].items():
+                    kw = k and k["summary"].get(o, {}).get("worst")
+                    vw = v and v["summary"].get(o, {}).get("worst")
+                    L.append(f"| {cell} | {o} | {c} | {w * 1e15:g} | {ps(s['worst'])} | {ps(kw)} | "
+                             f"{ratio(s['worst'], kw)} | {ps(vw) if v else '—'} | {ratio(s['worst'], vw)} |")
+    L += ["", "Targets (issues 10 and 11; tt, 5 fF per leg):", "",
+          "| cell | figure | measured | target | met |", "|---|---|---|---|---|"]
+    tt = next((c for c in res if c.startswith("tt")), None)
+    for cell in cells:
+        if tt is None or 5e-15 not in wires:
+            L.append(f"| {cell} | (targets need tt and 5 fF in the run) | | | |")
+            continue
+        rs = [r for r in res[tt] if r["cell"] == cell]
+        d, k, v = pick(rs, "dsl", 5e-15), pick(rs, "kit", 5e-15), pick(rs, "cvsl", 5e-15)
+        for fig, want, have in targets(cell, d, k, v, [pick(rs, s, 0.0) for s in ("dsl", "kit")]):
+            ok = "—" if have is None else ("yes" if have <= want else "**no**")
+            L.append(f"| {cell} | {fig} | {'—' if have is None else f'{have:.3g}'} | <= {want:g} | {ok} |")
+    return L + [""]
+
+
+def targets(cell, d, k, v, nowire):
+    t = TARGETS.get(cell, {})
+    out = []
+
+    def worst(r, o=None):
+        if not r or not r["summary"]:
+            return None
+        return r["summary"][o]["worst"] if o else max(s["worst"] for s in r["summary"].values())
+    for key, want in t.items():
+        if key.startswith("delay_kit"):
+            o = key.split("_")[2] if key.count("_") == 2 else None
+            a, b = worst(d, o), worst(k, o)
+            out.append((f"worst delay / kit{' ' + o if o else ''}", want, a / b if a and b else None))
+        elif key == "delay_cvsl":
+            a, b = worst(d), worst(v)
+            out.append(("worst delay / CVSL", want, a / b if a and b else None))
+        elif key == "energy_1g_kit":
+            out.append(("E/op 1 GHz / kit", want, d["e_1G"] / k["e_1G"] if d and k else None))
+        elif key == "area_um2":
+            out.append(("area um^2", want, d["area"] if d else None))
+        elif key == "area_kit":
+            out.append(("area / kit", want, d["area"] / k["area"] if d and k else None))
+        elif key == "static_5ns_uA":
+            out.append(("static 5 ns after an edge, worst, uA", want, d["s5_max"] * 1e6 if d else None))
+    d0, k0 = nowire
+    a, b = worst(d0), worst(k0)
+    out.append(("worst delay / kit, no wire", 1.0, a / b if a and b else None))
+    return out
+
+
+def plot(res_c: list[dict], cells: list[str], corner: str, path: Path) -> None:
+    import io
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rows = []
+    for cell in cells:
+        for r in res_c:
+            if r["cell"] == cell:
+                for o, s in r["summary"].items():
+                    rows.append((f"{r['part'].replace(KIT, 'kit ')} {o} {r['wire'] * 1e15:g}f", r, s))
+    col = {"dsl": "C0", "kit": "C2", "cvsl": "C1"}
+    fig, ax = plt.subplots(1, 3, figsize=(12, 0.9 + 0.28 * max(len(rows), 4)))
+    names = [n for n, _, _ in rows]
+    y = np.arange(len(rows))
+    ax[0].barh(y, [s["worst"] * 1e12 for _, _, s in rows], color=[col[r["side"]] for _, r, _ in rows])
+    ax[0].scatter([s["mean"] * 1e12 for _, _, s in rows], y, color="k", s=10, zorder=3, label="mean")
+    ax[0].set(xlabel="delay ps (bar: worst, dot: mean)", title=f"delay, {corner}")
+    ax[0].set_yticks(y, names)
+    ax[0].legend(loc="lower right", fontsize=7)
+    ax[1].barh(y, [r["e_1G"] * 1e15 for _, r, _ in rows], color=[col[r["side"]] for _, r, _ in rows])
+    ax[1].scatter([r["e_100M"] * 1e15 for _, r, _ in rows], y, color="k", s=10, zorder=3, label="100 MHz")
+    ax[1].set(xlabel="fJ/op (bar: 1 GHz, dot: 100 MHz)", title="energy per op")
+    ax[1].legend(loc="lower right", fontsize=7)
+    ax[2].barh(y, [r["s5_max"] * 1e6 for _, r, _ in rows], color=[col[r["side"]] for _, r, _ in rows])
+    ax[2].set(xlabel="uA", title="static current 5 ns after an edge (worst)")
+    for a in ax[1:]:
+        a.set_yticks(y, [""] * len(y))
+    for a in ax:
+        a.invert_yaxis()
+        a.grid(True, axis="x", alpha=0.3)
+    fig.tight_layout()
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=70)
+    plt.close(fig)
+    from ..design.sim import write_atomic
+    write_atomic(path, buf.getvalue())
+
+
+def main(cells, corner="tt,ss,ff", wire="0,5", report_path=None) -> int:
+    corners = []
+    for c in parse_list(corner, str, "corner"):
+        n = K.library(c)
+        if n not in corners:
+            corners.append(n)
+    wires = sorted(set(w * 1e-15 for w in parse_list(wire, float, "wire (fF)")))
+    if any(w < 0 for w in wires):
+        raise FsError(f"negative wire capacitance in '{wire}'")
+    ready, missing = resolve(list(cells))
+    for m in missing:
+        print(m, flush=True)
+    if not ready:
+        print("compare: nothing to compare (every requested cell is missing)")
+        return 1
+    t0 = time.monotonic()
+    res = run(ready, corners, wires)
+    bad = 0
+    for c in corners:
+        for r in res[c]:
+            for e in r["errors"]:
+                print(f"ERROR {c} {r['label']}: {e}")
+                bad += 1
+    if report_path:
+        from ..design.sim import write_atomic
+        for c in corners:
+            plot(res[c], ready, c, IMG / f"compare_{short(c)}.png")
+        write_atomic(Path(report_path), report(res, ready, missing, wires))
+        print(f"wrote {report_path} and {', '.join(f'docs/img/compare_{short(c)}.png' for c in corners)}")
+    print(f"compare: {len(ready)} cell(s) x {len(corners)} corner(s), {bad} error(s), "
+          f"{time.monotonic() - t0:.0f} s")
+    return 1 if bad else 0

@@ -1,0 +1,168 @@
+"""The comparison bench (flows/compare.py), kept cheap: tt, 5 fF, dsl_buf_x1 against
+sky130_fd_sc_hd__buf_1, plus two damaged DSL netlists in the same ngspice session.
+
+  * the DSL buffer's delay is in a plausible range and every bench reads its function;
+  * the kit buf_1's rise delay equals a hand-written plain ngspice deck of the same chain
+    (ngspice .meas, not the flow's netlist writer or crossing code);
+  * damage: the DUT's X/X_N ports swapped (the wrong leg measured as X) and the DUT's tree
+    pull-down of X removed are both reported as errors, while the good benches are clean;
+  * bad names: unknown cell/corner give a one-line error and exit 2; a mapped cell that
+    the registry lacks is reported as missing, without a crash.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from fractionswing import BUILD
+from fractionswing import corners as K
+from fractionswing.cells import registry
+from fractionswing.design.sim import pdk_lib
+from fractionswing.flows import compare as C
+
+CELL = "dsl_buf_x1"
+WIRE = 5e-15
+TT = "tt_025C_1v80"
+WORK = BUILD / "test_compare"
+
+
+def damaged(kind: str) -> Path:
+    """A copy of the extracted DUT netlist, damaged, under its own subckt name."""
+    src = C.our_netlist(CELL).read_text()
+    name = f"{CELL}_{kind}"
+    text = re.sub(rf"^\.subckt\s+{CELL}\b", f".subckt {name}", src, count=1, flags=re.M)
+    text = re.sub(rf"^\.ends\s+{CELL}\b", f".ends {name}", text, flags=re.M)
+    if kind == "swapped":
+        # the nets X and X_N swapped inside the cell, its port names kept: the bench
+        # then measures the wrong leg as X (a port line reordering alone changes nothing,
+        # ports connect by name)
+        head = re.search(rf"^\.subckt {name} .*$", text, re.M).group(0)
+        body = text.replace(head, "%%HEAD%%")
+        body = re.sub(r"(?<![\w#])X_N(?=[.\s])", "@@", body)
+        body = re.sub(r"(?<![\w#])X(?=[.\s])", "X_N", body).replace("@@", "X")
+        assert body != text.replace(head, "%%HEAD%%")
+        text = body.replace("%%HEAD%%", head)
+    elif kind == "no_pulldown":
+        lines, cut = [], 0
+        for ln in text.splitlines():
+            w = ln.split()
+            if w and w[0].startswith("X") and "nfet" in ln and any(re.fullmatch(r"X(\.t\d+)?", w[j]) for j in (1, 3)):
+                cut += 1
+                continue
+            lines.append(ln)
+        assert cut >= 1
+        text = "\n".join(lines) + "\n"
+    p = WORK / f"{name}.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text)
+    return p
+
+
+@pytest.fixture(scope="module")
+def results():
+    extra = []
+    for kind in ("swapped", "no_pulldown"):
+        for b in C.benches_for(CELL, [WIRE], dut_path=damaged(kind)):
+            if b.side == "dsl":
+                b.label = f"{CELL}/damage_{kind}"
+                extra.append(b)
+    res = C.run([CELL], [TT], [WIRE], work=WORK, extra=extra)[TT]
+    return {r["label"]: r for r in res}
+
+
+def test_dsl_buf_plausible(results):
+    d = results[f"{CELL}/dsl/5f"]
+    assert d["errors"] == []
+    s = d["summary"]["X"]
+    assert s["n"] == 2                                   # A rise and A fall
+    assert 30e-12 < s["worst"] < 400e-12, s
+    assert s["best"] <= s["mean"] <= s["worst"]
+    assert 0 < d["e_1G"] < d["e_100M"]                   # DSL: static current dominates at 100 MHz
+    assert d["s5_max"] > d["idc_max"] > 0
+    assert d["area"] == pytest.approx(C.our_area(CELL))
+
+
+def test_kit_buf_matches_plain_simulation(results):
+    k = results[f"{CELL}/kit/5f"]
+    assert k["errors"] == []
+    rise = [d for d, lab in k["delays"]["X"] if lab == "A rise"]
+    assert len(rise) == 1
+    kit = C.kit_netlist(C.KIT_BUF)
+    vdd = K.parse(TT)["vdd"]
+    t1 = 10e-9
+    deck = f"""* plain kit chain: source -> buf_1 -> buf_1 -> buf_1 (DUT) -> buf_1
+.lib {pdk_lib()} tt
+.temp 25
+.option method=gear
+.include {kit}
+V1 s 0 PWL(0 0 {t1:g} 0 {t1 + 50e-12:g} {vdd})
+VP p 0 {vdd}
+X1 s 0 0 p p m sky130_fd_sc_hd__buf_1
+X2 m 0 0 p p a sky130_fd_sc_hd__buf_1
+Ca a 0 5f
+X3 a 0 0 p p x sky130_fd_sc_hd__buf_1
+Cx x 0 5f
+X4 x 0 0 p p y sky130_fd_sc_hd__buf_1
+.control
+tran 2p 14n 0 5p
+meas tran tpd trig v(a) val={vdd / 2} rise=1 targ v(x) val={vdd / 2} rise=1
+echo "@@ tpd=$&tpd"
+quit
+.endc
+.end
+"""
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "plain.sp").write_text(deck)
+    out = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=WORK, capture_output=True, text=True).stdout
+    m = re.search(r"@@ tpd=([0-9.eE+-]+)", out)
+    assert m, out[-500:]
+    plain = float(m.group(1))
+    assert rise[0] == pytest.approx(plain, abs=1.5e-12), (rise[0], plain)
+    # and the extracted kit cell is slower than the kit's own (unextracted) delay would be
+    assert 30e-12 < plain < 400e-12
+
+
+def test_damage_detected(results):
+    good = results[f"{CELL}/dsl/5f"]
+    assert good["errors"] == []
+    for kind in ("swapped", "no_pulldown"):
+        bad = results[f"{CELL}/damage_{kind}"]
+        assert bad["errors"], f"damage {kind} went unnoticed"
+    # swapped legs: every vector reads the inverse
+    assert sum("want" in e for e in results[f"{CELL}/damage_swapped"]["errors"]) >= 2
+
+
+def test_sequence_covers_every_transition():
+    _, ev = C.sequence(["A", "B"], C.parse_function("X = A ^ B"))
+    assert len(ev) == 8 and {e.label() for e in ev} >= {"B fall (A=1)", "A rise (B=0)"}
+    f = C.parse_function("SUM = A ^ B ^ CIN; COUT = (A & B) | (A & CIN) | (B & CIN)")
+    _, ev = C.sequence(["A", "B", "CIN"], f)
+    assert len(ev) == 24
+    assert sum("SUM" in e.toggles for e in ev) == 24
+    assert sum("COUT" in e.toggles for e in ev) == 12
+    # damage: a function that ignores B has no B transition at all
+    _, ev = C.sequence(["A", "B"], C.parse_function("X = A"))
+    assert {e.pin for e in ev} == {"A"}
+
+
+def cli(*args):
+    return subprocess.run([sys.executable, "-m", "fractionswing.cli", "compare", *args],
+                          capture_output=True, text=True)
+
+
+def test_bad_names():
+    for args in (["--corner", "xx", CELL], ["dsl_nosuch_x1"], ["--wire", "a", CELL]):
+        r = cli(*args)
+        assert r.returncode == 2, (args, r)
+        assert r.stderr.startswith("error: ") and len(r.stderr.strip().splitlines()) == 1
+
+
+def test_missing_cell_reported(monkeypatch, capsys):
+    assert "dsl_nand9_x1" not in registry.names()
+    monkeypatch.setitem(C.COMPARE, "dsl_nand9_x1", (C.KIT + "nand2_1", None))
+    assert C.main(["dsl_nand9_x1"], "tt", "5") == 1
+    assert "dsl_nand9_x1: missing" in capsys.readouterr().out

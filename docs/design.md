@@ -228,7 +228,8 @@ highest low level (two series tree devices).
 
 ## 6. First comparison: DSL vs CVSL vs kit
 
-`python -m fractionswing.design.compare tt docs/img/compare_tt.png`. Input A toggles, other inputs
+Schematic level, a record: the bench that produced it (design/compare.py) was replaced by the
+extracted comparison `fractionswing compare` (docs/compare.md, which also holds the plots). Input A toggles, other inputs
 static (XOR: X = A; FA with B=1, C=0: S = !A, CO = A); every output drives one like-cell input plus
 5 fF (per rail for pairs). Kit cells are the kit netlists read at run time, with the same diffusion
 area/perimeter our devices get. CVSL uses the same trees with cross-coupled pfet_01v8 0.59/0.30
@@ -236,8 +237,6 @@ loads (the fastest of svt/hvt 0.59 x L 0.15..0.50; the DSL load would win the ra
 stop CVSL). Energy/op: supply energy over whole ops at toggle rate f. "Static": supply current
 9.9 ns after an edge; only the toggling input's load stage draws it (a stage idle since t = 0 is at
 its DC level).
-
-![comparison](img/compare_tt.png)
 
 | cell | tt delay rise/fall (ps) | ss | ff | tt static (uA) | tt E/op 100 MHz / 1 GHz (fJ) |
 |---|---|---|---|---|---|
