@@ -55,7 +55,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import BUILD, ROOT
+from .. import BUILD
 from .. import corners as K
 from ..cells import registry
 from ..errors import FsError
@@ -79,8 +79,6 @@ TARGETS = {
 DRIVER, REPEATER, TERM = "ls_c2d_x1", "dsl_buf_x1", "dsl_term"
 KIT_BUF, KIT_INV = KIT + "buf_1", KIT + "inv_1"
 WORK = BUILD / "compare"
-DOC = ROOT / "docs" / "compare.md"
-IMG = ROOT / "docs" / "img"
 
 T0 = 1e-9              # first edge
 PERIOD = 6e-9          # one vector per PERIOD in the edge run
@@ -88,7 +86,8 @@ EDGE = 50e-12          # ideal CMOS source ramp
 SETTLE = 5.5e-9        # outputs read this long after each vector's source edge
 STATIC_AFTER = 5e-9    # static current read this long after the DUT input crossing
 MIN_DIFF = 0.2         # V, a pair output closer than this reads as unknown
-TSTEP, TMAX = 2e-12, 5e-12
+TSTEP, TMAX = 5e-12, 10e-12           # edge run: print step, largest time step
+E_TSTEP, E_TMAX = 20e-12, 50e-12       # energy runs
 # tag: (op rate, ops simulated, first op of the window, ops in the window)
 ENERGY = {"100M": (100e6, 6, 2, 4), "1G": (1e9, 10, 2, 8)}
 MAX_SESSIONS = 2
@@ -332,6 +331,15 @@ class Deck:
             return "0", "vpwr", []
         return "0", None, []
 
+    def _pin(self, L: list, conn: dict, p: str, t: str, c: str | None, wire: float) -> tuple:
+        """Connect DUT pin p (and p_N) to nets t (c), each with `wire` to ground; probe them."""
+        conn[p] = t
+        L.append(f"C_{t} {t} 0 {wire:g}")
+        if c:
+            conn[p + "_N"] = c
+            L.append(f"C_{c} {c} 0 {wire:g}")
+        return self.probe(t), (self.probe(c) if c else None)
+
     def text(self) -> str:
         from ..design.sim import pdk_lib, render
         L = [f"Vvpwr vpwr 0 {self.vdd}", f"Vvref vref 0 {self.vref:.4f}"]
@@ -350,20 +358,10 @@ class Deck:
                 L.append(f"V{n}_{p} {src} 0 PWL(0 0)")
                 t, c = f"{n}_{p}", (f"{n}_{p}_n" if d.pair else None)
                 L += self._driver(f"{n}_{p}", fam, src, t, c)
-                conn[p] = t
-                L.append(f"C{n}_{p} {t} 0 {b.wire:g}")
-                if c:
-                    conn[p + "_N"] = c
-                    L.append(f"C{n}_{p}_n {c} 0 {b.wire:g}")
-                col["in"][p] = (self.probe(t), self.probe(c) if c else None)
+                col["in"][p] = self._pin(L, conn, p, t, c, b.wire)
             for j, o in enumerate(d.outputs):
                 t, c = f"{n}_{o}", (f"{n}_{o}_n" if d.pair else None)
-                conn[o] = t
-                L.append(f"C{n}_{o} {t} 0 {b.wire:g}")
-                if c:
-                    conn[o + "_N"] = c
-                    L.append(f"C{n}_{o}_n {c} 0 {b.wire:g}")
-                col["out"][o] = (self.probe(t), self.probe(c) if c else None)
+                col["out"][o] = self._pin(L, conn, o, t, c, b.wire)
                 lk = b.like
                 target = lk.inputs[0] if j == 0 else lk.inputs[-1]
                 lc = {target: t}
@@ -443,7 +441,7 @@ class Deck:
         cur = " ".join(self.currents)
         for tag, (f, nops, _, _) in ENERGY.items():
             C += self._alter(lambda b, k, f=f, nops=nops: self.toggle_wave(f, nops))
-            C += [f"tran {TSTEP:g} {T0 + nops / f:.5g} 0 {TMAX:g}",
+            C += [f"tran {E_TSTEP:g} {T0 + nops / f:.5g} 0 {E_TMAX:g}",
                   f"wrdata {self.file('energy_' + tag)} {cur}", "destroy all"]
         nin = max(len(b.dut.inputs) for b in self.benches)
         for s in range(2 ** nin):
@@ -699,6 +697,7 @@ def report(res: dict, cells: list[str], missing: list[str], wires: list[float]) 
     if errs:
         L += ["**Bench errors (these figures are not valid):**", ""]
         L += [f"- {c} {lab}: {e}" for c, lab, e in errs[:40]] + [""]
+    L += ["## Reading", ""] + reading(res, cells, wires)
     L += ["## Headline (worst delay and ratios)", ""]
     L += headline(res, cells, wires)
     for c in corners:
@@ -725,6 +724,66 @@ def report(res: dict, cells: list[str], missing: list[str], wires: list[float]) 
                      f"{ratio(r['e_1G'], k and k['e_1G'])} | {ratio(r['area'], k and k['area'])} |")
         L.append("")
     return "\n".join(L) + "\n"
+
+
+def op_toggles(cell: str) -> list[str]:
+    """Outputs that toggle when every input toggles at once (the energy op)."""
+    p = registry.get(cell)
+    inputs = [q for q, d in p.PINS.items() if d == "input" and not q.endswith("_N")]
+    f = parse_function(p.FUNCTION)
+    a, b = evaluate(f, inputs, [0] * len(inputs)), evaluate(f, inputs, [1] * len(inputs))
+    return [o for o in f if a[o] != b[o]]
+
+
+def reading(res: dict, cells: list[str], wires: list[float]) -> list[str]:
+    """Sentences computed from the figures: worst case first, then what DSL pays."""
+    L = []
+    first = next((c for c in res if c.startswith("tt")), next(iter(res)))
+    for cell in cells:
+        tog = op_toggles(cell)
+        for c in [first]:
+            rs = [r for r in res[c] if r["cell"] == cell]
+            for w in wires:
+                d, k = pick(rs, "dsl", w), pick(rs, "kit", w)
+                if not d or not k:
+                    continue
+                parts = []
+                for o, s in d["summary"].items():
+                    ks = k["summary"].get(o)
+                    if not ks:
+                        continue
+                    verdict = "faster" if s["worst"] < ks["worst"] else "**slower**"
+                    parts.append(
+                        f"{o} worst {ps(s['worst'])} ps ({s['worst_edge']}) vs {ps(ks['worst'])} ps "
+                        f"({ks['worst_edge']}): {s['worst'] / ks['worst']:.2f}x, {verdict}; mean "
+                        f"{s['mean'] / ks['mean']:.2f}x; fastest edges {ps(s['best'])} vs {ps(ks['best'])} ps "
+                        f"({s['best'] / ks['best']:.2f}x)")
+                parts.append(
+                    f"energy/op {d['e_1G'] / k['e_1G']:.1f}x the kit at 1 GHz and "
+                    f"{d['e_100M'] / k['e_100M']:.1f}x at 100 MHz ({d['e_1G'] * 1e15:.0f} / "
+                    f"{d['e_100M'] * 1e15:.0f} fJ vs {k['e_1G'] * 1e15:.0f} / {k['e_100M'] * 1e15:.0f} fJ; "
+                    f"output{'s' if len(tog) != 1 else ''} toggling in that op: {', '.join(tog) or 'none'})")
+                parts.append(f"static {d['s5_max'] * 1e6:.2f} uA 5 ns after an edge, {d['idc_max'] * 1e6:.3f} uA "
+                             f"at DC (kit {k['s5_max'] * 1e6:.3f} / {k['idc_max'] * 1e6:.3f} uA)")
+                parts.append(f"area {d['area']:.2f} vs {k['area']:.2f} um^2 ({d['area'] / k['area']:.1f}x)")
+                L.append(f"- **{cell} vs {k['part'].replace(KIT, '')}, {short(c)}, {w * 1e15:g} fF**: "
+                         + "; ".join(parts) + ".")
+        span = []
+        for c in res:
+            for w in wires:
+                d = pick([r for r in res[c] if r["cell"] == cell], "dsl", w)
+                k = pick([r for r in res[c] if r["cell"] == cell], "kit", w)
+                for o, sd in (d["summary"].items() if d and k else []):
+                    if o in k["summary"]:
+                        span.append((sd["worst"] / k["summary"][o]["worst"], short(c), w, o))
+        if span:
+            hi, lo = max(span), min(span)
+            L.append(f"- **{cell}, every corner and wire**: worst-delay ratio to the kit from "
+                     f"{lo[0]:.2f}x ({lo[1]}, {lo[2] * 1e15:g} fF) to {hi[0]:.2f}x ({hi[1]}, "
+                     f"{hi[2] * 1e15:g} fF, {hi[3]})" + ("; **slower than the kit** there." if hi[0] > 1 else "."))
+    L += ["", "Every figure comes from this run; the lines above are generated from the same numbers "
+          "as the tables below, so they are re-stated whenever `make compare` runs again.", ""]
+    return L
 
 
 def table_rows(res_c: list[dict], cells: list[str], wires: list[float]):
@@ -763,7 +822,7 @@ def headline(res: dict, cells: list[str], wires: list[float]) -> list[str]:
           "| cell | figure | measured | target | met |", "|---|---|---|---|---|"]
     tt = next((c for c in res if c.startswith("tt")), None)
     for cell in cells:
-        if tt is None or 5e-15 not in wires:
+        if tt is None or not any(abs(w - 5e-15) < 1e-18 for w in wires):
             L.append(f"| {cell} | (targets need tt and 5 fF in the run) | | | |")
             continue
         rs = [r for r in res[tt] if r["cell"] == cell]
@@ -868,10 +927,11 @@ def main(cells, corner="tt,ss,ff", wire="0,5", report_path=None) -> int:
                 bad += 1
     if report_path:
         from ..design.sim import write_atomic
+        img = Path(report_path).parent / "img"          # the page links img/compare_<corner>.png
         for c in corners:
-            plot(res[c], ready, c, IMG / f"compare_{short(c)}.png")
+            plot(res[c], ready, c, img / f"compare_{short(c)}.png")
         write_atomic(Path(report_path), report(res, ready, missing, wires))
-        print(f"wrote {report_path} and {', '.join(f'docs/img/compare_{short(c)}.png' for c in corners)}")
+        print(f"wrote {report_path} and {', '.join(str(img / f'compare_{short(c)}.png') for c in corners)}")
     print(f"compare: {len(ready)} cell(s) x {len(corners)} corner(s), {bad} error(s), "
           f"{time.monotonic() - t0:.0f} s")
     return 1 if bad else 0
