@@ -20,7 +20,8 @@ import pytest
 
 from fractionswing import BUILD
 from fractionswing import corners as K
-from fractionswing.cells import registry
+from fractionswing.cells import describe, registry
+from fractionswing.errors import FsError
 from fractionswing.design.sim import pdk_lib
 from fractionswing.flows import compare as C
 
@@ -137,16 +138,21 @@ def test_damage_detected(results):
 
 
 def test_sequence_covers_every_transition():
-    _, ev = C.sequence(["A", "B"], C.parse_function("X = A ^ B"))
+    xor = describe.equations("x", "X = A ^ B", ["A", "B"])
+    _, ev = C.sequence(["A", "B"], xor)
     assert len(ev) == 8 and {e.label() for e in ev} >= {"B fall (A=1)", "A rise (B=0)"}
-    f = C.parse_function("SUM = A ^ B ^ CIN; COUT = (A & B) | (A & CIN) | (B & CIN)")
+    C.check_events("dsl_xor2_x1", ev)                     # the description's benches, both edges
+    f = describe.equations("fa", "SUM = A ^ B ^ CIN; COUT = (A & B) | (A & CIN) | (B & CIN)",
+                           ["A", "B", "CIN"])
     _, ev = C.sequence(["A", "B", "CIN"], f)
     assert len(ev) == 24
     assert sum("SUM" in e.toggles for e in ev) == 24
     assert sum("COUT" in e.toggles for e in ev) == 12
-    # damage: a function that ignores B has no B transition at all
-    _, ev = C.sequence(["A", "B"], C.parse_function("X = A"))
+    # damage: a sequence that misses a transition is refused
+    _, ev = C.sequence(["A", "B"], describe.equations("x", "X = A", ["A", "B"]))
     assert {e.pin for e in ev} == {"A"}
+    with pytest.raises(FsError, match="edge sequence"):
+        C.check_events("dsl_xor2_x1", ev)
 
 
 def cli(*args):

@@ -40,6 +40,8 @@ kinds of analysis (input sources re-programmed with `alter`):
           that is the complement of the last), ops at 100 MHz and 1 GHz; energy per op
           integrated over whole ops after two settling ops. "per MHz": the slope
           (P(1 GHz) - P(100 MHz)) / 900 MHz in uW/MHz, the dynamic part without static.
+          Also "in turn": one input toggles per op (A, B, A, B ...), so that every op
+          toggles an XOR's output (with all inputs at once an XOR2's output stands still).
   dc      `op` at every input combination: DUT supply current, worst and mean.
 Area: SIZE of the cell's LEF (ours: flows/lef.py on the current build; kit: the kit LEF).
 """
@@ -57,7 +59,7 @@ import numpy as np
 
 from .. import BUILD
 from .. import corners as K
-from ..cells import registry
+from ..cells import describe, registry
 from ..errors import FsError
 from .sim import crossing
 
@@ -88,8 +90,18 @@ STATIC_AFTER = 5e-9    # static current read this long after the DUT input cross
 MIN_DIFF = 0.2         # V, a pair output closer than this reads as unknown
 TSTEP, TMAX = 5e-12, 10e-12           # edge run: print step, largest time step
 E_TSTEP, E_TMAX = 20e-12, 50e-12       # energy runs
-# tag: (op rate, ops simulated, first op of the window, ops in the window)
-ENERGY = {"100M": (100e6, 6, 2, 4), "1G": (1e9, 10, 2, 8)}
+# tag: (op rate, mode). "all": every input toggles at every op (the issues' figure);
+# "turn": one input per op, in turn (A, B, A, B, ...), the activity of a datapath in which
+# an XOR2's output toggles at every op. Window: whole ops after FIRST settling ops,
+# window_ops() of them (both edges of every input the same number of times).
+ENERGY = {"100M": (100e6, "all"), "1G": (1e9, "all"),
+          "100M_turn": (100e6, "turn"), "1G_turn": (1e9, "turn")}
+FIRST = 2
+
+
+def window_ops(f: float, mode: str, n: int) -> int:
+    k = 1 if f < 5e8 else 2
+    return 4 * k if mode == "all" else 2 * n * k
 MAX_SESSIONS = 2
 
 
@@ -105,31 +117,21 @@ class Part:
     inputs: list          # logical inputs (DSL order)
     outputs: list
     pair: bool            # inputs and outputs are pairs P/P_N
-    func: dict            # output -> Python expression over inputs
+    func: dict            # output -> expression over inputs (cells/describe.py)
     area: float           # um^2
 
 
 def family(name: str) -> str:
-    return "kit" if name.startswith(KIT) else "cvsl" if name.startswith("cvsl_") else "dsl"
-
-
-def parse_function(text: str) -> dict:
-    out = {}
-    for part in (text or "").split(";"):
-        if not part.strip():
-            continue
-        lhs, eq, rhs = part.partition("=")
-        if not eq or not re.fullmatch(r"[A-Za-z0-9_&|^~() ]+", rhs):
-            raise FsError(f"bad FUNCTION clause {part.strip()!r}")
-        out[lhs.strip()] = rhs.strip()
-    if not out:
-        raise FsError(f"no function in {text!r}")
-    return out
+    """kit, or the cell module's PAIRS (dsl | cvsl, cells/describe.py)."""
+    if name.startswith(KIT):
+        return "kit"
+    return describe.spec(name)["pairs"] if name in registry.names() else "dsl"
 
 
 def evaluate(func: dict, inputs: list, bits) -> dict:
-    v = dict(zip(inputs, bits))
-    return {o: eval(e, {"__builtins__": {}}, dict(v)) & 1 for o, e in func.items()}
+    """{output: 0/1} of the cell's FUNCTION (cells/describe.py) at input bits."""
+    state = dict(zip(inputs, bits))
+    return {o: describe.evaluate(e, state) for o, e in func.items()}
 
 
 def kit_spice_ports(name: str) -> list[str]:
@@ -195,20 +197,16 @@ def make_part(name: str, func_of: str | None = None, path: Path | None = None) -
     """A part from its netlist. Function, inputs and outputs come from the cell module
     of `func_of` (the DSL cell it is compared with) or of `name` itself."""
     fam = family(name)
-    ref = registry.get(func_of or name)
-    pins = ref.PINS
-    inputs = [p for p, d in pins.items() if d == "input" and not p.endswith("_N")]
-    outputs = [p for p, d in pins.items() if d == "output" and not p.endswith("_N")]
-    func = parse_function(ref.FUNCTION)
-    if sorted(func) != sorted(outputs):
-        raise FsError(f"{ref.__name__}: FUNCTION outputs {sorted(func)} != PINS outputs {outputs}")
+    sp = describe.spec(func_of or name)
+    inputs = [p for p, _ in sp["inputs"]]
+    outputs = [p for p, _ in sp["outputs"]]
+    func = sp["expr"]
     if fam == "kit":
         path = Path(path or kit_netlist(name))
         area = kit_area(name)
     else:
         if name != (func_of or name):                       # CVSL: its own module, same function
-            own = registry.get(name)
-            f2 = parse_function(own.FUNCTION)
+            f2 = describe.spec(name)["expr"]
             for bits in itertools.product((0, 1), repeat=len(inputs)):
                 if evaluate(f2, inputs, bits) != evaluate(func, inputs, bits):
                     raise FsError(f"{name}: FUNCTION differs from {func_of}'s")
@@ -268,6 +266,17 @@ def sequence(inputs: list, func: dict) -> tuple[list, list]:
             events.append(Event(k, inputs[i], bool(b[i]),
                                 {q: b[j] for j, q in enumerate(inputs) if j != i}, tog))
     return vecs, events
+
+
+def check_events(cell: str, events: list) -> None:
+    """The edge sequence times exactly the benches cells/describe.py derives from the
+    cell's FUNCTION (every output-toggling single-input transition), rise and fall."""
+    want = {(pin, tuple(sorted(side.items())), rise, tuple(sorted(senses)))
+            for pin, side, senses in describe.spec(cell)["benches"] for rise in (True, False)}
+    have = {(e.pin, tuple(sorted(e.others.items())), e.rise, tuple(sorted(e.toggles))) for e in events}
+    if have != want:
+        raise FsError(f"{cell}: edge sequence times {len(have)} transitions, the description "
+                      f"has {len(want)} (differ: {sorted(have ^ want)[:3]})")
 
 
 # ---------------------------------------------------------------- deck
@@ -418,13 +427,18 @@ class Deck:
         return pts
 
     @staticmethod
-    def toggle_wave(f: float, nops: int):
+    def toggle_wave(f: float, nops: int, mode: str, k: int, n: int):
+        """Input k of n: toggles at every op ("all") or at ops k, k + n, ... ("turn")."""
         pts, v = [(0.0, 0)], 0
         for j in range(nops):
-            t = T0 + j / f
-            pts += [(t, v), (t + EDGE, 1 - v)]
-            v = 1 - v
+            if mode == "all" or j % n == k:
+                t = T0 + j / f
+                pts += [(t, v), (t + EDGE, 1 - v)]
+                v = 1 - v
         return pts
+
+    def energy_ops(self, f: float, mode: str) -> int:
+        return FIRST + max(window_ops(f, mode, len(b.dut.inputs)) for b in self.benches) + 1
 
     def edge_stop(self) -> float:
         return T0 + max(len(b.vecs) for b in self.benches) * PERIOD
@@ -439,8 +453,10 @@ class Deck:
         C += [f"tran {TSTEP:g} {self.edge_stop():.5g} 0 {TMAX:g}",
               f"wrdata {self.file('edges')} {vec}", "destroy all"]
         cur = " ".join(self.currents)
-        for tag, (f, nops, _, _) in ENERGY.items():
-            C += self._alter(lambda b, k, f=f, nops=nops: self.toggle_wave(f, nops))
+        for tag, (f, mode) in ENERGY.items():
+            nops = self.energy_ops(f, mode)
+            C += self._alter(lambda b, k, f=f, nops=nops, mode=mode:
+                             self.toggle_wave(f, nops, mode, k, len(b.dut.inputs)))
             C += [f"tran {E_TSTEP:g} {T0 + nops / f:.5g} 0 {E_TMAX:g}",
                   f"wrdata {self.file('energy_' + tag)} {cur}", "destroy all"]
         nin = max(len(b.dut.inputs) for b in self.benches)
@@ -509,7 +525,8 @@ def analyse(deck: Deck, dc_rows: list[dict]) -> list[dict]:
                 r["delays"][o].append((tout - tin, ev.label()))
             r["static5"].append(float(np.interp(tin + STATIC_AFTER, t, iv)))
         # energy
-        for tag, (f, nops, first, nwin) in ENERGY.items():
+        for tag, (f, mode) in ENERGY.items():
+            first, nwin = FIRST, window_ops(f, mode, len(b.dut.inputs))
             D = read_data(deck.file("energy_" + tag))
             td = D[:, 0]
             ivd = -D[:, col["e_ivdd"]]
@@ -611,6 +628,7 @@ def benches_for(cell: str, wires: list[float], dut_path: Path | None = None) -> 
             dut = dut_override if (side == "dsl" and dut_override) else p
             b = Bench(f"{cell}/{side}/{w * 1e15:g}f", cell, side, dut, p, w)
             b.vecs, b.events = sequence(p.inputs, p.func)
+            check_events(cell, b.events)
             out.append(b)
     return out
 
@@ -687,7 +705,9 @@ def report(res: dict, cells: list[str], missing: list[str], wires: list[float]) 
          "toggles the output (each input, each assignment of the others, rise and fall), DUT input "
          "crossing to output crossing (pairs: differential crossing; CMOS: VDD/2). **Worst is the "
          "headline**; the mean is over the same transitions. Energy per op: the DUT's own VPWR + VREF "
-         "with every input toggling once per op (all at once), ops at 100 MHz and 1 GHz; "
+         "with every input toggling once per op (all at once), ops at 100 MHz and 1 GHz (for an XOR2 "
+         "the output then does not toggle: the kit pays only its internal nodes), and with one input "
+         "toggling per op in turn (\"in turn\": every op toggles an XOR's output); "
          "uW/MHz is the dynamic slope (P(1 GHz) - P(100 MHz)) / 900 MHz. Static current: DUT "
          "supply at DC (worst input state) and 5 ns after an input edge (worst edge). Area from LEF.",
          ""]
@@ -715,11 +735,13 @@ def report(res: dict, cells: list[str], missing: list[str], wires: list[float]) 
                          f"{s['worst_edge']} |")
         L += ["", "### Energy, static current, area", "",
               "| cell | wire fF | side | part | E/op 100 MHz fJ | E/op 1 GHz fJ | uW/MHz | "
+              "E/op in turn 100 MHz fJ | E/op in turn 1 GHz fJ | "
               "I DC worst uA | I 5 ns worst uA | I 5 ns mean uA | area um^2 | E 1 GHz / kit | area / kit |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for cell, w, side, r, k in table_rows(res[c], cells, wires):
             L.append(f"| {cell} | {w * 1e15:g} | {side} | {r['part']} | {r['e_100M'] * 1e15:.1f} | "
-                     f"{r['e_1G'] * 1e15:.1f} | {r['uw_per_mhz']:.4f} | {r['idc_max'] * 1e6:.3f} | "
+                     f"{r['e_1G'] * 1e15:.1f} | {r['uw_per_mhz']:.4f} | {r['e_100M_turn'] * 1e15:.1f} | "
+                     f"{r['e_1G_turn'] * 1e15:.1f} | {r['idc_max'] * 1e6:.3f} | "
                      f"{r['s5_max'] * 1e6:.3f} | {r['s5_mean'] * 1e6:.3f} | {r['area']:.2f} | "
                      f"{ratio(r['e_1G'], k and k['e_1G'])} | {ratio(r['area'], k and k['area'])} |")
         L.append("")
@@ -728,9 +750,8 @@ def report(res: dict, cells: list[str], missing: list[str], wires: list[float]) 
 
 def op_toggles(cell: str) -> list[str]:
     """Outputs that toggle when every input toggles at once (the energy op)."""
-    p = registry.get(cell)
-    inputs = [q for q, d in p.PINS.items() if d == "input" and not q.endswith("_N")]
-    f = parse_function(p.FUNCTION)
+    sp = describe.spec(cell)
+    inputs, f = [q for q, _ in sp["inputs"]], sp["expr"]
     a, b = evaluate(f, inputs, [0] * len(inputs)), evaluate(f, inputs, [1] * len(inputs))
     return [o for o in f if a[o] != b[o]]
 
@@ -762,7 +783,9 @@ def reading(res: dict, cells: list[str], wires: list[float]) -> list[str]:
                     f"energy/op {d['e_1G'] / k['e_1G']:.1f}x the kit at 1 GHz and "
                     f"{d['e_100M'] / k['e_100M']:.1f}x at 100 MHz ({d['e_1G'] * 1e15:.0f} / "
                     f"{d['e_100M'] * 1e15:.0f} fJ vs {k['e_1G'] * 1e15:.0f} / {k['e_100M'] * 1e15:.0f} fJ; "
-                    f"output{'s' if len(tog) != 1 else ''} toggling in that op: {', '.join(tog) or 'none'})")
+                    f"output{'s' if len(tog) != 1 else ''} toggling in that op: {', '.join(tog) or 'none'}); "
+                    f"one input per op in turn: {d['e_1G_turn'] / k['e_1G_turn']:.1f}x at 1 GHz, "
+                    f"{d['e_100M_turn'] / k['e_100M_turn']:.1f}x at 100 MHz")
                 parts.append(f"static {d['s5_max'] * 1e6:.2f} uA 5 ns after an edge, {d['idc_max'] * 1e6:.3f} uA "
                              f"at DC (kit {k['s5_max'] * 1e6:.3f} / {k['idc_max'] * 1e6:.3f} uA)")
                 parts.append(f"area {d['area']:.2f} vs {k['area']:.2f} um^2 ({d['area'] / k['area']:.1f}x)")
@@ -799,7 +822,9 @@ def table_rows(res_c: list[dict], cells: list[str], wires: list[float]):
 
 
 def short(corner: str) -> str:
-    return K.library(corner).split("_")[0]
+    """tt, ss, ff for the three aliased corners, else the full name (file names)."""
+    n = K.library(corner)
+    return next((a for a, full in K.ALIASES.items() if full == n), n)
 
 
 def headline(res: dict, cells: list[str], wires: list[float]) -> list[str]:
@@ -850,7 +875,10 @@ def targets(cell, d, k, v, nowire):
             a, b = worst(d), worst(v)
             out.append(("worst delay / CVSL", want, a / b if a and b else None))
         elif key == "energy_1g_kit":
-            out.append(("E/op 1 GHz / kit", want, d["e_1G"] / k["e_1G"] if d and k else None))
+            out.append(("E/op 1 GHz / kit, every input at every op", want,
+                        d["e_1G"] / k["e_1G"] if d and k else None))
+            out.append(("E/op 1 GHz / kit, one input per op in turn (the pattern of issue 10's table)", want,
+                        d["e_1G_turn"] / k["e_1G_turn"] if d and k else None))
         elif key == "area_um2":
             out.append(("area um^2", want, d["area"] if d else None))
         elif key == "area_kit":
