@@ -572,13 +572,24 @@ def support_parts() -> dict:
     return out
 
 
-def run_session(corner: str, benches: list[Bench], support: dict, work: Path) -> list[dict]:
+def run_session(corner: str, benches: list[Bench], support: dict, work: Path,
+                stages: dict | None = None) -> list[dict]:
+    """One ngspice session; `stages` receives seconds per analysis (from the times its
+    output files were written: start-up and edges, each energy run, then the DC points)."""
     from ..design import sim as dsim
     d = Deck(corner, benches, support, Path(work) / K.library(corner))
     d.work.mkdir(parents=True, exist_ok=True)
-    for tag in ["edges"] + [f"energy_{t}" for t in ENERGY]:
+    tags = ["edges"] + [f"energy_{t}" for t in ENERGY]
+    for tag in tags:
         d.file(tag).unlink(missing_ok=True)
+    t0 = time.time()
     rows = dsim.run(d.text(), d.work, "compare")
+    if stages is not None:
+        last = t0
+        for tag in tags:
+            m = d.file(tag).stat().st_mtime if d.file(tag).is_file() else last
+            stages[tag], last = m - last, m
+        stages["dc"] = time.time() - last
     dc = [r for r in rows if r.get("kind") == "dc"]
     for r in dc:
         for k, v in r.items():
@@ -634,8 +645,10 @@ def benches_for(cell: str, wires: list[float], dut_path: Path | None = None) -> 
 
 
 def run(cells: list[str], corners: list[str], wires: list[float], work: Path = WORK,
-        extra: list[Bench] | None = None, log=print) -> dict:
-    """{corner: [result]} for every bench of `cells` (plus `extra` benches)."""
+        extra: list[Bench] | None = None, log=print, stages: dict | None = None) -> dict:
+    """{corner: [result]} for every bench of `cells` (plus `extra` benches); `stages`
+    receives {corner: {analysis: seconds}}."""
+    stages = {} if stages is None else stages
     support = support_parts()
     benches = []
     for n, c in enumerate(cells, 1):
@@ -651,9 +664,11 @@ def run(cells: list[str], corners: list[str], wires: list[float], work: Path = W
 
     def one(corner):
         t0 = time.monotonic()
-        r = run_session(corner, benches, support, work)
+        st = stages.setdefault(corner, {})
+        r = run_session(corner, benches, support, work, st)
         log(f"{corner}: ngspice session done, {len(benches)} benches, "
-            f"{time.monotonic() - t0:.0f} s", flush=True)
+            f"{time.monotonic() - t0:.0f} s (" + ", ".join(f"{k} {v:.0f} s" for k, v in st.items())
+            + ")", flush=True)
         return corner, r
     with ThreadPoolExecutor(max_workers=MAX_SESSIONS) as ex:
         for corner, r in ex.map(one, corners):
