@@ -172,3 +172,34 @@ def test_missing_cell_reported(monkeypatch, capsys):
     monkeypatch.setitem(C.COMPARE, "dsl_nand9_x1", (C.KIT + "nand2_1", None))
     assert C.main(["dsl_nand9_x1"], "tt", "5") == 1
     assert "dsl_nand9_x1: missing" in capsys.readouterr().out
+
+
+def test_cvsl_bench_wiring():
+    """The CVSL side (no CVSL cell is built yet): its DUT pair is driven by buf_1 (true)
+    and inv_1 (complement) from one buf_1, the like cell's unused pair is held at 0
+    (P = VGND, P_N = VPWR), no dsl_term, no VREF source. Damage: the kit wiring differs."""
+    def part(name, fam, ins, outs, ports, pair=True):
+        return C.Part(name, fam, Path(f"/nonexistent/{name}.spice"), name, ports, ins, outs, pair,
+                      {o: " ^ ".join(ins) for o in outs}, 1.0)
+    sup = ["VPWR", "VGND", "VPB", "VNB"]
+    cv = part("cvsl_x", "cvsl", ["A", "B"], ["X"], ["A", "A_N", "B", "B_N", "X", "X_N"] + sup)
+    support = {n: part(n, C.family(n), [], [], p, False) for n, p in [
+        (C.DRIVER, ["A", "X", "X_N", "VREF"] + sup), (C.REPEATER, ["A", "A_N", "X", "X_N", "VREF"] + sup),
+        (C.TERM, ["A", "A_N", "VREF"] + sup), (C.KIT_BUF, ["A", "VGND", "VNB", "VPB", "VPWR", "X"]),
+        (C.KIT_INV, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])]}
+    b = C.Bench("cvsl_x/cvsl/5f", "dsl_xor2_x1", "cvsl", cv, cv, 5e-15)
+    b.vecs, b.events = C.sequence(cv.inputs, cv.func)
+    text = C.Deck("tt", [b], support, WORK / "cvsl_deck").text()
+    lines = text.splitlines()
+    assert any(l.startswith("Xb0_A_b2 ") and l.split()[-2] == "b0_A" and l.endswith(C.KIT_BUF) for l in lines)
+    assert any(l.startswith("Xb0_A_i2 ") and l.split()[-2] == "b0_A_n" and l.endswith(C.KIT_INV) for l in lines)
+    like = next(l for l in lines if l.startswith("Xb0_like_X "))
+    assert like.split()[1:5] == ["b0_X", "b0_X_n", "0", "vpwr"]       # X -> A pair, B pair held at 0
+    assert not any(l.endswith(C.TERM) for l in lines)
+    assert "Vb0_vref" not in text
+    dut = next(l for l in lines if l.startswith("Xb0_dut "))
+    assert dut.split()[1:7] == ["b0_A", "b0_A_n", "b0_B", "b0_B_n", "b0_X", "b0_X_n"]
+    # damage: the same DUT as a kit part gets the kit's driver (no inverter leg)
+    b.dut = b.like = C.Part(**{**cv.__dict__, "family": "kit", "pair": False,
+                               "ports": [q for q in cv.ports if not q.endswith("_N")]})
+    assert "Xb0_A_i2" not in C.Deck("tt", [b], support, WORK / "cvsl_deck").text()
