@@ -823,19 +823,23 @@ def landings(g, plan, base, routes, mod):
     return out
 
 
+PLANS = Path(__file__).with_name("plans")
+
+
 def _cache_file(name, mod, sizes):
-    """build/plans/<cell>.json, keyed by everything the search depends on: the cell's
-    description, the sizes and the generator and template sources."""
-    from .. import BUILD
+    """cells/plans/<cell>.json, keyed by everything the search depends on: the cell's
+    description, the sizes and the generator and template sources. Committed: the plan
+    is the cell's placement decision (a search can take minutes per cell), so a clean
+    clone draws every cell without searching as long as nothing it depends on changed."""
     src = Path(__file__).read_text() + Path(D.__file__).read_text()
     key = repr((sorted(mod.DEVICES.items()), sorted(mod.ROWS.items()), sorted(
         (k, sorted(v.items()) if isinstance(v, dict) else v) for k, v in sizes.items()), src))
-    return BUILD / "plans" / f"{name}.json", hashlib.sha256(key.encode()).hexdigest()
+    return PLANS / f"{name}.json", hashlib.sha256(key.encode()).hexdigest()
 
 
 def generate(name, mod, sizes):
     """The cell as a Canvas (what every flow reads), built through a laygo2 Design.
-    The search's result (a Plan) is remembered in build/plans; a remembered plan is
+    The search's result (a Plan) is remembered in cells/plans; a remembered plan is
     placed and routed again like any candidate, and the search runs when it fails."""
     g = Generator(name, mod, sizes)
     path, key = _cache_file(name, mod, sizes)
