@@ -15,7 +15,7 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | extraction penalty, xor2 worst delay extracted / schematic | <= 1.35 | 1.83 | issue 10 table | 10 |
 | xor2 energy/op, both inputs toggling at 1 GHz, vs xor2_1 | <= 1.5x | 3.7x | issue 10 table | 10 |
 | xor2 static current 5 ns after an edge | <= 3 uA | 7.5-9.9 uA | issue 10 table | 10 |
-| Liberty-based power on a toggling DSL path vs SPICE (100 MHz, 1 GHz) | within 20 % | 5 fF/leg: tt +31 % at 100 MHz (STA 152.8 vs SPICE 116.7 uW), +98 % at 1 GHz (1035 vs 522 uW); ss +33 % (102.8 vs 77.2 uW), +107 % (689 vs 332 uW) | `make pathcheck` (flows/pathcheck.py: ls_c2d-buf-buf-xor2-ls_d2c) | 13 |
+| Liberty-based power on a toggling DSL path vs SPICE (100 MHz, 1 GHz), with no wire | within 20 % | 0 fF/leg at 100 MHz: tt +30.5 % (STA vs SPICE 92.7 uW), ss +30.2 % (61.0 uW): the held input pair of xor2 is charged the after-edge static of a toggling pair, which Liberty leakage cannot tell from an idle one; 1 GHz +8.2 / +9.2 %, and 5 fF/leg within 10 % at both frequencies (issue 13 row met) | `make pathcheck` (flows/pathcheck.py), docs/design.md section 8 | 13 |
 | Liberty corners | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95, 125 C corners | first three only (characterization with both histories took 45 min per 3 corners on the shared machine; not run for the others) | lib/ | 13 |
 | margins: dsl_buf_x1 rails over the issue-14 grid (full set) | every point passes (rails) | 3/135 grid points fail; nearest nominal fs_125C_1v80 VREF-5% (1.525 V); worst fs_125C_1v98 VREF-5% (1.663 V) (swing margin -79 mV); plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low internal node stays below 0.2 VDD, or move VREF up there | docs/margins.md | 14 |
 | margins: dsl_buf_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 69/135 grid points fail, 201 MC samples; nearest nominal tt_025C_1v80 mc13 (1.604 V); worst sf_125C_1v98 mc1021 (1.808 V) (swing margin -243 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
