@@ -824,16 +824,21 @@ def landings(g, plan, base, routes, mod):
 
 
 PLANS = Path(__file__).with_name("plans")
+# Bump when a generator or template change must search every cell again; otherwise a
+# remembered plan is placed and routed by today's code (and searched again only if that
+# fails), so generator work for new cells leaves the existing cells' layouts alone.
+GENERATOR_EPOCH = 1
 
 
 def _cache_file(name, mod, sizes):
-    """cells/plans/<cell>.json, keyed by everything the search depends on: the cell's
-    description, the sizes and the generator and template sources. Committed: the plan
-    is the cell's placement decision (a search can take minutes per cell), so a clean
-    clone draws every cell without searching as long as nothing it depends on changed."""
-    src = Path(__file__).read_text() + Path(D.__file__).read_text()
+    """cells/plans/<cell>.json, keyed by what the search depends on: the cell's
+    description, the sizes and GENERATOR_EPOCH. Committed: the plan is the cell's
+    placement decision (a search can take minutes per cell), so a clean clone draws
+    every cell without searching."""
+    used = {d[4] for d in mod.DEVICES.values()}       # only the sizes this cell draws
     key = repr((sorted(mod.DEVICES.items()), sorted(mod.ROWS.items()), sorted(
-        (k, sorted(v.items()) if isinstance(v, dict) else v) for k, v in sizes.items()), src))
+        (k, sorted(v.items()) if isinstance(v, dict) else v) for k, v in sizes.items()
+        if k in used), getattr(mod, "VREF_SPLIT", None), GENERATOR_EPOCH))
     return PLANS / f"{name}.json", hashlib.sha256(key.encode()).hexdigest()
 
 
