@@ -5,13 +5,16 @@
 * The cascode of a load stage then holds its high reduced-swing node near M in every
 * corner and temperature, because the replica tracks its threshold and body effect.
 * Resistors: sky130_fd_pr__res_xhigh_po_0p35 (about 2 kohm/sq).
+* Resistor and MOS bodies on VGND: the laid-out cell has no nwell and ties its pwell to
+* VGND with its own substrate tap.
 .subckt vref_gen VREF VPWR VGND
 XR1 VPWR VREF VGND sky130_fd_pr__res_xhigh_po_0p35 l={r1_l}
 XMR VREF VREF M VGND sky130_fd_pr__nfet_01v8 w={casc_w} l={casc_l} nf={casc_nf} ad={casc_ad} as={casc_as} pd={casc_pd} ps={casc_ps}
 XRA VPWR M VGND sky130_fd_pr__res_xhigh_po_0p35 l={ra_l}
 XRB M VGND VGND sky130_fd_pr__res_xhigh_po_0p35 l={rb_l}
-* decoupling on VREF: MiM capacitor (about 2 fF/um2)
-XCD VREF VGND sky130_fd_pr__cap_mim_m3_1 w={cd_w} l={cd_l} mf=1 m=1
+* decoupling on VREF: NMOS gate capacitor (about 8 fF/um2 in inversion at VREF), so the
+* cell keeps met3/met4 free
+XCD VGND VREF VGND VGND sky130_fd_pr__nfet_01v8 w={cd_w} l={cd_l}
 .ends
 
 * vref_sw: SLEEP=1 disconnects VREF_OUT from VREF_IN (pfet pass) and clamps it to VGND

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vref_gen: divider sets M near VDD/2, cascode replica adds one Vgs: VREF = M + Vgs} 0 -120 0 0 0.3 0.3 {}
+T {vref_gen: divider sets M near VDD/2, cascode replica adds one Vgs: VREF = M + Vgs; MCD: NMOS decoupling} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MR L=0.30 W=0.59 nf=1 model=nfet_01v8 mult=1 spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l1 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=VREF}
@@ -25,6 +25,8 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 200 0 0 {name=RB L=60 model=res_xhigh
 C {lab_pin.sym} 600 170 0 0 {name=l507 sig_type=std_logic lab=M}
 C {lab_pin.sym} 600 230 0 0 {name=l508 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 580 200 0 0 {name=l509 sig_type=std_logic lab=VGND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=CD model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 70 0 0 {name=l510 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 800 130 0 0 {name=l511 sig_type=std_logic lab=VGND}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MCD L=4.0 W=6.0 nf=1 model=nfet_01v8 mult=1 spiceprefix=X}
+C {lab_pin.sym} 820 70 0 0 {name=l510 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 780 100 0 0 {name=l511 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 820 130 0 0 {name=l512 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 820 100 0 0 {name=l513 sig_type=std_logic lab=VGND}

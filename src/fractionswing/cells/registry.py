@@ -8,6 +8,9 @@ import yaml
 from ..errors import FsError
 
 CELL_MODULES = ["dsl_buf_x1", "dsl_xor2_x1", "dsl_term", "ls_c2d_x1", "ls_d2c_x1"]
+# Bias cells: laid out and signed off like the others (build, DRC, LVS, PEX, LEF, audit)
+# but without a logic function, so the logic flows (sim, char, Liberty, Verilog) skip them.
+SUPPORT_MODULES = ["vref_gen"]
 SIZES_FILE = Path(__file__).with_name("sizes.yaml")
 
 
@@ -15,9 +18,14 @@ def names():
     return list(CELL_MODULES)
 
 
+def layout_names():
+    """Every cell with a layout: the logic cells and the bias cells."""
+    return list(CELL_MODULES) + list(SUPPORT_MODULES)
+
+
 def get(name):
-    if name not in CELL_MODULES:
-        raise FsError(f"unknown cell '{name}'; known cells: {', '.join(CELL_MODULES)}")
+    if name not in CELL_MODULES + SUPPORT_MODULES:
+        raise FsError(f"unknown cell '{name}'; known cells: {', '.join(layout_names())}")
     return import_module(f"{__package__}.{name}")
 
 

@@ -86,7 +86,7 @@ def cell_names() -> list[str]:
     """Every cell of the library: the registry when it exists, else the built GDS."""
     try:
         from ..cells import registry  # type: ignore[attr-defined]
-        return list(registry.names())
+        return list(registry.layout_names())
     except (ImportError, AttributeError):
         return sorted(p.stem for p in gds_dir().glob("*.gds"))
 

@@ -208,7 +208,7 @@ def audit_gds(gds: Path, name: str, cell: str | None = None, cdl: Path | None = 
     from ..cells import registry
     ld = arrays.load_cell(gds, name)
     cell = cell or name
-    if cell not in registry.names():
+    if cell not in registry.layout_names():
         return nodes_of(ld.top, name, ld.width)
     from .cdl import CDL_DIR
     return nodes_of(ld.top, name, ld.width, sd_names(cell),

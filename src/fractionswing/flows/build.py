@@ -91,7 +91,7 @@ def views(name):
 
 
 def build_many(names=None, jobs=None):
-    names = list(names) if names else registry.names()
+    names = list(names) if names else registry.layout_names()
     for n in names:
         registry.get(n)                      # unknown names fail before any work
     need("magic")

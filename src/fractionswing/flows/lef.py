@@ -246,7 +246,7 @@ def check(name, lef_text, gds=None):
 
 
 def main(cells, outdir=None):
-    cells = cells or registry.names()
+    cells = cells or registry.layout_names()
     outdir = Path(outdir or LEF_DIR)
     write(outdir / "fractionswing_tech.lef", tech_lef())
     for i, name in enumerate(cells, 1):

@@ -12,6 +12,7 @@ LAYERS = {
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvtp": (78, 44),
     "areaid.sc": (81, 4), "prBoundary": (235, 4),
+    "urpm": (79, 20), "poly.res": (66, 13),   # xhigh_po resistor implant and body marker
 }
 PIN_DATATYPE = 16      # li1.pin 67/16, met1.pin 68/16, met2.pin 69/16
 LABEL_DATATYPE = 5     # li1.label 67/5 ...
