@@ -81,7 +81,7 @@ def draw(sz):
     c.island("n", k0, [s, g, d], sz[key], half="hi", prefix=rname)
     xa, xb = T.col_x(k0) - P.TAP_HW, T.col_x(k0 + 2) + P.TAP_HW
     c.rect("nsdm", xa - P.SDM, T.mirror(T.N_DIFF_Y0 + sz[key]["w"]) - P.SDM,
-           xb + P.SDM, T.mirror(T.N_DIFF_Y0) + P.SDM)
+           xb + P.SDM, CELL_H + P.NSDM_EXT)
     P.draw_ptap(c, T.col_x(k0 + 1))
 
     # VREF: resistor head, capacitor tab and MR gate/drain onto the met2 track

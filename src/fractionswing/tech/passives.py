@@ -42,7 +42,8 @@ ROW_Y0 = 745                  # first strip's bottom: ((5440 - (6*600 + 350)) / 
                               # the cell edge (>= poly.9 0.48 to a neighbour's poly at 0.17)
 MIN_BODY = 1000               # no segment shorter than this
 URPM_M, PSDM_M, NPC_M = 200, 125, 95   # enclosures of the poly (kit's generator)
-EDGE = 600                    # poly to the cell's left edge (poly.9 0.48 + a neighbour's 0.08)
+EDGE = 650                    # poly to the cell's left edge: urpm 0.45 from it, so the cell
+                              # mirrored beside itself keeps urpm.2 (0.84) and poly.9 (0.48)
 RES_TO_DEV = 900              # resistor poly to any diffusion / transistor poly (poly.9 0.48,
                               # rpm.3 + nsd.5a 0.525, plus the urpm/psdm margins)
 DEV_SPACE = 450               # capacitor gate tab to the next transistor's diffusion
@@ -203,6 +204,7 @@ CAP_TAB_LICON_X = 190         # gate contacts 0.19 from the diffusion (licon.14)
 CAP_TAB_POLY = 440            # poly beyond the diffusion: 190 + 170 + 80 (licon.8a)
 SDM = 125                     # nsdm/psdm beyond diffusion and tap
 NPC_ENC = 100                 # npc around poly licons
+NSDM_EXT = 190                # nsdm beyond the cell edge, as the logic cells' bands (canvas.frame)
 
 
 def moscap_width(w: int) -> int:
@@ -220,7 +222,7 @@ def draw_moscap(c, x0: int, w: int, l: int):
         raise FsError(f"MOS capacitor L {l} nm does not fit the cell height")
     g0, g1 = CAP_DIFF_Y0 + CAP_SD, CAP_DIFF_Y0 + CAP_SD + l
     c.rect("diff", x0, CAP_DIFF_Y0, x0 + w, dy1)
-    c.rect("nsdm", x0 - SDM, CAP_DIFF_Y0 - SDM, x0 + w + SDM, dy1 + SDM)
+    c.rect("nsdm", x0 - SDM, -NSDM_EXT, x0 + w + SDM, CELL_H + NSDM_EXT)
     c.rect("poly", x0 - ENDCAP, g0, x0 + w + CAP_TAB_POLY, g1)
     n = max(1, (w - 2 * 115 - LICON) // LICON_PITCH + 1)
     span = LICON + (n - 1) * LICON_PITCH
@@ -250,8 +252,10 @@ def draw_moscap(c, x0: int, w: int, l: int):
 
 
 # ---- substrate tap -------------------------------------------------------------------
-TAP_Y = (T.N_DIFF_Y0, T.N_DIFF_Y0 + 590)
+TAP_Y = (400, 1150)           # licon.7: tap 0.12 beyond its licons in one direction; psdm
+                              # 0.275 from the edge, clear of a neighbour's nsdm (0.19 beyond it)
 TAP_HW = 145
+TAP_LICON_ENC = 120
 
 
 def draw_ptap(c, xc: int):
@@ -260,7 +264,7 @@ def draw_ptap(c, xc: int):
     y0, y1 = TAP_Y
     c.rect("tap", xc - TAP_HW, y0, xc + TAP_HW, y1)
     c.rect("psdm", xc - TAP_HW - SDM, y0 - SDM, xc + TAP_HW + SDM, y1 + SDM)
-    lb = [y0 + (y1 - y0 - LICON - LICON_PITCH) // 2]
+    lb = [y0 + TAP_LICON_ENC]
     lb.append(lb[0] + LICON_PITCH)
     for b in lb:
         b -= b % 5
