@@ -40,12 +40,40 @@ def run(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="bias"):
     return {c: rows for c, rows in zip(corners, sim.run_many(jobs))}
 
 
-def gen_dc(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="vref_gen_dc", vdds=None) -> dict:
+PEX = sim.ROOT / "build" / "pex" / "vref_gen.spice"     # extracted R+C (fractionswing pex vref_gen)
+JOBS = 2                                                 # ngspice sessions at once here
+
+
+def run_jobs(jobs) -> list[list[dict]]:
+    """Like sim.run_many, at most JOBS sessions at once."""
+    out = []
+    for k in range(0, len(jobs), JOBS):
+        started = [sim.start(*j) for j in jobs[k:k + JOBS]]
+        out += [sim.finish(*s) for s in started]
+    return out
+
+
+def netlist_lines(netlist="schematic", gen=None) -> list[str]:
+    """The vref_gen subckt to include: "schematic" (spice/bias.spice with sizes.yaml's
+    values; needs the rendered cell library for the replica's parameters) or the path
+    of an extracted netlist (ports VREF VPWR VGND, as PINS)."""
+    if netlist == "schematic":
+        g = {**GEN, **(gen or {})}
+        return [f".include {sim.SPICE / 'bias.spice'}",
+                ".param " + " ".join(f"{k}={v}" for k, v in g.items())]
+    p = Path(netlist)
+    if not p.is_file():
+        raise sim.FsError(f"no extracted vref_gen netlist {p} (run `fractionswing pex vref_gen`)")
+    return [f".include {p}"]
+
+
+def gen_dc(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="vref_gen_dc", vdds=None,
+           netlist="schematic") -> dict:
     """{(process, temp, vdd): VREF} of an unloaded vref_gen at its DC operating point
-    ((process, temp) at the nominal 1.8 V when no vdds are given). One session per process."""
+    ((process, temp) at the nominal 1.8 V when no vdds are given). One session per
+    process; `netlist` as netlist_lines()."""
     nominal = vdds is None
     vdds = (sim.VDD,) if nominal else tuple(vdds)
-    g = {**GEN, **(gen or {})}
     wd = sim.BUILD / tag
     cells = wd / "cells.spice"
     sim.write_atomic(cells, sim.render_lib(sim.load_sizes()))
@@ -55,16 +83,46 @@ def gen_dc(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="vref_gen_dc", vdds=N
             raise sim.FsError(f"unknown process '{c}' (choose from {', '.join(K.PROCESSES)})")
         deck = "\n".join([
             "* vref_gen alone, DC", f".lib {sim.pdk_lib()} {c}", f".include {cells}",
-            f".include {sim.SPICE / 'bias.spice'}", ".param " + " ".join(f"{k}={v}" for k, v in g.items()),
+            *netlist_lines(netlist, gen),
             f"VDD vpwr 0 {vdds[0]}", "XG g vpwr 0 vref_gen", ".control",
             f"foreach v {' '.join(map(str, vdds))}", "alter VDD dc = $v",
             f"foreach t {' '.join(map(str, temps))}",
             "option temp=$t", "op", 'echo "@@ vdd=$v temp=$t v=$&v(g)"', "end", "end", ".endc", ".end"])
         jobs.append((deck, wd, f"gen_{c}"))
-    out = {(c, r["temp"], round(r["vdd"], 3)): r["v"] for c, rows in zip(corners, sim.run_many(jobs))
+    out = {(c, r["temp"], round(r["vdd"], 3)): r["v"] for c, rows in zip(corners, run_jobs(jobs))
            for r in rows}
     if nominal:
         return {(c, t): v for (c, t, _), v in out.items()}
+    return out
+
+
+def gen_mc(cond: str, seeds, netlist=PEX, gen=None, tag="vref_gen_mc", chunk=50) -> dict:
+    """{seed: VREF} of an unloaded vref_gen at condition `cond` (kit-style name) with
+    the kit's mismatch models (`<process>_mm`: every device instance, resistors too,
+    draws its own mismatch). Sample k is `setseed k; mc_source` (reproducible), as
+    flows/margins.py draws them; `chunk` samples per ngspice session."""
+    c = K.parse(cond)
+    wd = sim.BUILD / tag
+    cells = wd / "cells.spice"
+    sim.write_atomic(cells, sim.render_lib(sim.load_sizes()))
+    seeds = list(seeds)
+    jobs = []
+    for k in range(0, len(seeds), chunk):
+        part = seeds[k:k + chunk]
+        deck = "\n".join([
+            f"* vref_gen alone, DC, mismatch at {cond}", f".lib {sim.pdk_lib()} {c['process']}_mm",
+            f".include {cells}", *netlist_lines(netlist, gen),
+            f"VDD vpwr 0 {c['vdd']}", "XG g vpwr 0 vref_gen", f".option temp={c['temp']}",
+            ".control", f"foreach s {' '.join(map(str, part))}", "setseed $s", "mc_source",
+            f"option temp={c['temp']}", "op", 'echo "@@ seed=$s v=$&v(g)"', "end", ".endc", ".end"])
+        jobs.append((deck, wd, f"mc_{cond}_{k // chunk}"))
+    out = {}
+    for rows in run_jobs(jobs):
+        for r in rows:
+            out[int(r["seed"])] = r["v"]
+    missing = [s for s in seeds if s not in out]
+    if missing:
+        raise sim.FsError(f"Monte Carlo at {cond}: no result for seed(s) {missing[:5]}")
     return out
 
 
@@ -77,14 +135,14 @@ def fingerprint(gen=None) -> str:
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
-def vref_table(names=None, gen=None, tag="vref_table") -> dict:
+def vref_table(names=None, gen=None, tag="vref_table", netlist="schematic") -> dict:
     """{condition: VREF} for every condition of corners.conditions() (or `names`)."""
     names = list(names or K.conditions())
     conds = {n: K.parse(n) for n in names}
     procs = sorted({c["process"] for c in conds.values()}, key=K.PROCESSES.index)
     temps = sorted({c["temp"] for c in conds.values()})
     vdds = sorted({c["vdd"] for c in conds.values()})
-    got = gen_dc(procs, temps, gen=gen, tag=tag, vdds=vdds)
+    got = gen_dc(procs, temps, gen=gen, tag=tag, vdds=vdds, netlist=netlist)
     return {n: round(got[(c["process"], c["temp"], round(c["vdd"], 3))], 4) for n, c in conds.items()}
 
 

@@ -358,3 +358,178 @@ def main(argv: list[str]) -> int:
     print(f"wall time {time.time() - t0:.1f} s")
     any_window = any(window(res[c]["rows"]) for c in corners)
     return 0 if any_window else 1
+
+
+# ======================================================================================
+# The static-power law on the EXTRACTED load stage (`fractionswing vref --law`)
+# ======================================================================================
+# dsl_term (build/pex, R+C) terminates a pair driven by an extracted ls_c2d_x1; dsl_term
+# has its own supply (VPWR+VPB), whose current is the load stage's static current:
+# "Istat" 4.9 ns after each input edge (mean of both states, as the sweep above) and
+# "Idc" at the DC operating point (input low). Fit I = k (VDD - Vref + Vt_sum)^2 as a
+# line of sqrt(I) against VREF over the points where the pair is split the right way
+# by >= MIN_DIFF in both states; Vtn (cascode at Vsb 0.5 V) and Vtp (load at |Vds| 1.8)
+# from the same constant-current probes as the sweep.
+
+LAW_BENCH = """* static-current law on the extracted load stage (dsl_term), $corner
+.lib $pdklib $corner
+.include $driver
+.include $term
+VDD vpwr 0 1.8
+VDT vdt 0 1.8
+VREF vref 0 1.6
+VIN in 0 PULSE(0 1.8 0.5n 20p 20p 5n 10n)
+XD in a an vref vpwr 0 vpwr 0 ls_c2d_x1
+XT a an vref vdt 0 vdt 0 dsl_term
+$extra
+.control
+foreach t $temps
+option temp=$$t
+foreach v $vrefs
+alter VREF dc = $$v
+tran 10p 10.4n
+meas tran i1 find i(VDT) at=5.4n
+meas tran i2 find i(VDT) at=10.4n
+meas tran i1e find i(VDT) at=4.4n
+meas tran i2e find i(VDT) at=9.4n
+let dd = v(a)-v(an)
+meas tran a1 find dd at=5.4n
+meas tran b1 find dd at=10.4n
+meas tran ah find v(a) at=5.4n
+echo "@@ kind=law temp=$$t vref=$$v i1=$$&i1 i2=$$&i2 i1e=$$&i1e i2e=$$&i2e a1=$$&a1 b1=$$&b1 ah=$$&ah"
+op
+echo "@@ kind=lawdc temp=$$t vref=$$v idc=$$&i(VDT)"
+end
+end
+$post
+.endc
+.end
+"""
+
+
+def law_deck(corner: str, vrefs, temps, term: Path, driver: Path, cells: Path, sizes: dict) -> str:
+    from string import Template
+    s = sizes
+    cw_ = float(s["casc_n"]["w"]) * int(s["casc_n"].get("nf", 1))
+    lw_ = float(s["load_p"]["w"]) * int(s["load_p"].get("nf", 1))
+    fit_temp = 25 if 25 in temps else temps[0]
+    post = (THRESH_POST.replace("$fit_temp", str(fit_temp))
+            .replace("@casc_w@", f"{cw_:g}").replace("@casc_l@", f"{s['casc_n']['l']:g}")
+            .replace("@load_w@", f"{lw_:g}").replace("@load_l@", f"{s['load_p']['l']:g}"))
+    extra = THRESH_EXTRA.replace("LOADMODEL", s["load_p"]["model"])
+    extra = extra.replace("{casc_w}", f"{s['casc_n']['w']:g}").replace("{casc_l}", f"{s['casc_n']['l']:g}") \
+        .replace("{casc_nf}", str(s["casc_n"].get("nf", 1))).replace("{load_w}", f"{s['load_p']['w']:g}") \
+        .replace("{load_l}", f"{s['load_p']['l']:g}").replace("{load_nf}", str(s["load_p"].get("nf", 1)))
+    return Template(LAW_BENCH).substitute(
+        corner=corner, pdklib=sim.pdk_lib(), driver=driver, term=term, cells=cells, extra=extra,
+        temps=" ".join(str(t) for t in temps), vrefs=" ".join(f"{v:.4g}" for v in vrefs), post=post)
+
+
+def law_rows(row: dict) -> dict:
+    out = {"temp": row["temp"], "vref": row["vref"]}
+    i = [_f(row, k) for k in ("i1", "i2", "i1e", "i2e")]
+    out["istat"] = -(i[0] + i[1]) / 2 if None not in i else None
+    out["settled"] = None not in i and abs((i[2] + i[3]) - (i[0] + i[1])) <= \
+        SETTLE_TOL * max(abs(i[0] + i[1]), 1e-12)
+    idc = _f(row, "idc")
+    out["idc"] = -idc if idc is not None else None
+    a, b = _f(row, "a1"), _f(row, "b1")
+    out["split"] = (a, b)
+    out["functional"] = a is not None and b is not None and a >= MIN_DIFF and b <= -MIN_DIFF \
+        and out["istat"] is not None and out["istat"] > 0
+    out["why"] = "ok" if out["functional"] else "pair-split"
+    out["red_hi"] = _f(row, "ah")
+    return out
+
+
+def law_extracted(corners=("tt", "ss", "ff"), vrefs=None, temps=(25,), damage=False, tag="law") -> dict:
+    """{corner: {"rows", "vt", "fit"}} on the extracted dsl_term (and ls_c2d_x1).
+    damage: the load stage's netlist with its cascodes' gates tied to VGND (a stage that
+    cannot draw current: the fit must fail)."""
+    from ..flows import sim as fsim
+    vrefs = list(vrefs if vrefs is not None else np.round(np.arange(1.0, 1.8001, 0.05), 3))
+    wd = sim.BUILD / tag
+    sizes = sim.load_sizes()
+    cells = wd / "cells.spice"
+    sim.write_atomic(cells, sim.render_lib(sizes))
+    term = fsim.pex_netlist("dsl_term")
+    driver = fsim.pex_netlist("ls_c2d_x1")
+    if damage:
+        text = term.read_text()
+        lines = text.splitlines()
+        head = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt dsl_term"))
+        ports = lines[head].split()[2:]
+        # VREF port renamed to an internal node held at VGND: the cascodes never turn on
+        lines[head] = lines[head].replace(" VREF ", " VREF_UNUSED ")
+        lines.insert(head + 1, "Vdmg VREF 0 0")
+        assert "VREF" in ports
+        term = wd / "dsl_term_damaged.spice"
+        sim.write_atomic(term, "\n".join(lines) + "\n")
+    jobs = []
+    for c in corners:
+        sim.check_corner(c)
+        jobs.append((law_deck(c, vrefs, list(temps), term, driver, cells, sizes), wd, f"law_{c}"))
+    from . import bias
+    res = {}
+    for c, rows in zip(corners, bias.run_jobs(jobs)):
+        vt = next((r for r in rows if r.get("kind") == "vt"), {})
+        vtn = _f(vt, "vgn") - 0.5 if _f(vt, "vgn") is not None else None
+        vtp = _f(vt, "vgp") - 1.8 if _f(vt, "vgp") is not None else None
+        dc = {(r["temp"], r["vref"]): r["idc"] for r in rows if r.get("kind") == "lawdc"}
+        rs = [law_rows({**r, "idc": dc.get((r["temp"], r["vref"]))}) for r in rows if r.get("kind") == "law"]
+        t0 = 25 if 25 in temps else temps[0]
+        vtd = {"vtn": vtn, "vtp": vtp, "temp": t0}
+        res[c] = {"rows": rs, "vt": vtd, "fit": fit_law(rs, t0, vt=vtd)}
+    return res
+
+
+def law_table(res) -> str:
+    L = ["| corner | k (uA/V^2) | fitted Vtn+Vtp (V) | R^2 | devices: Vtn(casc, Vsb 0.5) + Vtp(load) | "
+         "within 10 % | points |", "|---|---|---|---|---|---|---|"]
+    for c, d in res.items():
+        f, vt = d["fit"], d["vt"]
+        if not f:
+            L.append(f"| {c} | - | - | - | - | no fit (fewer than 3 functional points) | 0 |")
+            continue
+        dev = (f"{vt['vtn']:.3f} {vt['vtp']:+.3f} = {vt['vtn'] + vt['vtp']:+.3f}"
+               if vt["vtn"] is not None and vt["vtp"] is not None else "-")
+        L.append(f"| {c} | {f['k'] * 1e6:.0f} | {f['vt_sum']:+.3f} | {f['r2']:.4f} | {dev} | "
+                 + (", ".join("%.2f..%.2f V" % h for h in f["holds"]) or "nowhere") + f" | {f['n']} |")
+    return "\n".join(L)
+
+
+def law_plot(res, path: Path) -> None:
+    import io
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(1, 2, figsize=(10, 3.6))
+    colors = {"tt": "C0", "ss": "C3", "ff": "C2"}
+    for c, d in res.items():
+        rs = d["rows"]
+        v = [r["vref"] for r in rs]
+        ax[0].semilogy(v, [r["istat"] * 1e6 if r["istat"] and r["istat"] > 0 else np.nan for r in rs],
+                       "-", color=colors.get(c), label=f"{c} Istat")
+        ax[0].semilogy(v, [r["idc"] * 1e6 if r["idc"] and r["idc"] > 0 else np.nan for r in rs],
+                       ":", color=colors.get(c), label=f"{c} Idc")
+        f = d["fit"]
+        if f:
+            vv = np.array(v)
+            pred = f["k"] * np.clip(sim.VDD - vv + f["vt_sum"], 0, None) ** 2
+            ax[0].semilogy(vv, pred * 1e6, "--", color=colors.get(c), lw=0.8, label=f"{c} law fit")
+            rel = [(r["istat"] - f["k"] * max(sim.VDD - r["vref"] + f["vt_sum"], 0) ** 2) / r["istat"] * 100
+                   if r["istat"] and r["istat"] > 0 else np.nan for r in rs]
+            ax[1].plot(v, rel, "o-", ms=3, color=colors.get(c), label=c)
+    ax[0].set(xlabel="VREF (V)", ylabel="uA", title="extracted dsl_term: static current and law")
+    ax[1].set(xlabel="VREF (V)", ylabel="(I - fit)/I (%)", title="residuals, every point (fit: functional)")
+    ax[1].set_ylim(-100, 100)
+    for y in (-10, 10):
+        ax[1].axhline(y, color="k", lw=0.5)
+    for a in ax:
+        a.grid(True, alpha=0.3)
+        a.legend(fontsize=6)
+    fig.tight_layout()
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=80)
+    plt.close(fig)
+    sim.write_atomic(path, buf.getvalue())

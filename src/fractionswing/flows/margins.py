@@ -85,6 +85,9 @@ SETS = {
     "full": SweepSet("full", K.PROCESSES, (-40, 25, 125), (-0.10, 0.0, 0.10),
                      (-0.05, 0.0, 0.05), 200, True, True),
     "ci": SweepSet("ci", ("sf", "fs"), (-40, 125), (-0.10, 0.10), (-0.05, 0.0, 0.05), 8, False, False),
+    # every cell's functional VREF window alone (nominal VDD, every process x temperature):
+    # what design/vref.py checks vref_gen's PVT and Monte Carlo VREF against
+    "window": SweepSet("window", K.PROCESSES, (-40, 25, 125), (0.0,), (0.0,), 0, False, True),
 }
 
 
