@@ -21,9 +21,14 @@ def diffs(committed: dict, simulated: dict, tol=TOL) -> list[str]:
     return out
 
 
+def recorded_netlist() -> str:
+    """The vref_gen netlist the table was simulated on (extracted cell or schematic)."""
+    return yaml.safe_load(K.TABLE.read_text())["generator"].get("netlist", "schematic")
+
+
 @pytest.fixture(scope="module")
 def simulated():
-    return bias.vref_table(tag="test_vref_table")
+    return bias.vref_table(tag="test_vref_table", netlist=recorded_netlist())
 
 
 def test_table_is_what_vref_gen_delivers(simulated):
@@ -39,9 +44,11 @@ def test_table_damage_detected():
 
 def test_fingerprint_current():
     data = yaml.safe_load(K.TABLE.read_text())
-    assert data["generator"]["fingerprint"] == bias.fingerprint(), "run `fractionswing vref --gen`"
+    net = recorded_netlist()
+    assert data["generator"]["fingerprint"] == bias.fingerprint(netlist=net), "run `fractionswing vref --gen`"
     assert data["generator"]["params"] == bias.GEN
-    assert bias.fingerprint({"ra_l": 301}) != bias.fingerprint()
+    assert bias.fingerprint({"ra_l": 301}, netlist=net) != bias.fingerprint(netlist=net)
+    assert bias.fingerprint(netlist="extracted") != bias.fingerprint(netlist="schematic")
 
 
 def test_every_corner_has_its_vref():

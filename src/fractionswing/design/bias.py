@@ -126,13 +126,31 @@ def gen_mc(cond: str, seeds, netlist=PEX, gen=None, tag="vref_gen_mc", chunk=50)
     return out
 
 
-def fingerprint(gen=None) -> str:
+LAYOUT_SOURCES = ("cells/vref_gen.py", "tech/passives.py", "tech/template.py", "cells/canvas.py")
+
+
+def fingerprint(gen=None, netlist="extracted") -> str:
     """What vref.yaml's values depend on: the generator's netlist, its sizes and the
-    cascode replica's sizes (rendered into the cell library)."""
+    cascode replica's sizes (rendered into the cell library), and for the extracted
+    cell the sources that draw it."""
     g = {**GEN, **(gen or {})}
     text = (sim.SPICE / "bias.spice").read_text() + repr(sorted(g.items())) + \
         repr(sorted(sim.load_sizes()["casc_n"].items()))
+    if netlist == "extracted":
+        pkg = Path(__file__).resolve().parents[1]
+        text += "".join((pkg / f).read_text() for f in LAYOUT_SOURCES)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def resolve(netlist: str):
+    """"schematic" stays; "extracted" becomes build/pex/vref_gen.spice (extracted again
+    when missing or older than the GDS)."""
+    if netlist == "extracted":
+        from ..flows import sim as fsim
+        return fsim.pex_netlist("vref_gen")
+    if netlist != "schematic":
+        raise sim.FsError(f"unknown vref_gen netlist '{netlist}' (schematic or extracted)")
+    return netlist
 
 
 def vref_table(names=None, gen=None, tag="vref_table", netlist="schematic") -> dict:
@@ -142,16 +160,18 @@ def vref_table(names=None, gen=None, tag="vref_table", netlist="schematic") -> d
     procs = sorted({c["process"] for c in conds.values()}, key=K.PROCESSES.index)
     temps = sorted({c["temp"] for c in conds.values()})
     vdds = sorted({c["vdd"] for c in conds.values()})
-    got = gen_dc(procs, temps, gen=gen, tag=tag, vdds=vdds, netlist=netlist)
+    got = gen_dc(procs, temps, gen=gen, tag=tag, vdds=vdds, netlist=resolve(netlist))
     return {n: round(got[(c["process"], c["temp"], round(c["vdd"], 3))], 4) for n, c in conds.items()}
 
 
-def write_table(path: Path = K.TABLE) -> dict:
-    table = vref_table()
+def write_table(path: Path = K.TABLE, netlist="extracted") -> dict:
+    table = vref_table(netlist=netlist)
     text = ("# VREF (V) that vref_gen delivers, unloaded, at DC, at each corner's process, VDD and\n"
-            "# temperature. Written by `fractionswing vref --gen`; corners.py reads it; tests\n"
+            "# temperature (netlist: the extracted cell, build/pex/vref_gen.spice, or the\n"
+            "# schematic). Written by `fractionswing vref --gen`; corners.py reads it; tests\n"
             "# re-simulate it. Do not edit by hand.\n"
-            + yaml.safe_dump({"generator": {"params": GEN, "fingerprint": fingerprint()},
+            + yaml.safe_dump({"generator": {"params": GEN, "netlist": netlist,
+                                            "fingerprint": fingerprint(netlist=netlist)},
                               "vref": table}, sort_keys=False))
     sim.write_atomic(Path(path), text)
     return table

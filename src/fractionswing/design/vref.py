@@ -305,21 +305,54 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--step", type=float, default=0.05)
     ap.add_argument("--plot", default=None, help="PNG path (default build/design/vref_sweep.png)")
     ap.add_argument("--damage", action="store_true", help="cut stage 2's cascode (self-test)")
+    ap.add_argument("--schematic", action="store_true",
+                    help="--gen: simulate the schematic vref_gen instead of the extracted cell")
+    ap.add_argument("--pvt", action="store_true",
+                    help="extracted vref_gen over tt/ss/ff/sf/fs x -40/25/125 C x VDD +-10 %%")
+    ap.add_argument("--mc", action="store_true", help="extracted vref_gen, Monte Carlo mismatch")
+    ap.add_argument("--samples", type=int, default=MC_SAMPLES, help="Monte Carlo samples per condition")
+    ap.add_argument("--mc-corner", default=",".join(MC_CONDS), help="conditions for --mc (kit-style names)")
+    ap.add_argument("--report", default=None, help="--pvt/--mc report (Markdown; PNG beside it), e.g. docs/vref.md")
+    ap.add_argument("--law", action="store_true",
+                    help="static-current law on the extracted load stage (dsl_term); --plot for the PNG")
     try:
         a = ap.parse_args(argv)
     except SystemExit as e:
         return int(e.code or 0)
+    if a.pvt or a.mc:
+        if a.samples < 2:
+            raise FsError("--samples must be at least 2")
+        from .. import corners as K
+        conds = [c.strip() for c in a.mc_corner.split(",") if c.strip()]
+        for c in conds:
+            K.parse(c)
+        from . import bias
+        bias.resolve("extracted")
+        return run_proof(a.pvt, a.mc, a.samples, Path(a.report) if a.report else None, conds=conds)
+    if a.law:
+        corners = [c.strip() for c in a.corner.split(",") if c.strip()]
+        temps = _floats(a.temp, "temperature")
+        vrefs = list(np.round(np.arange(a.vmin, a.vmax + a.step / 2, a.step), 4))
+        t0 = time.time()
+        res = law_extracted(corners, vrefs, temps)
+        for c, d in res.items():
+            print(law_rows_text(c, d))
+        print(law_table(res))
+        path = Path(a.plot) if a.plot else sim.BUILD / "vref_law.png"
+        law_plot(res, path)
+        print(f"plot: {path}\nwall time {time.time() - t0:.1f} s")
+        return 0 if all(d["fit"] for d in res.values()) else 1
     if a.gen:
         from . import bias
         from .. import corners as K
-        table = bias.write_table()
+        table = bias.write_table(netlist="schematic" if a.schematic else "extracted")
         for n, v in table.items():
             print(f"  {n}: VREF {v:.4f} V")
         print(f"wrote {K.TABLE}")
         if not a.sweep:
             return 0
     if not a.sweep:
-        raise FsError("nothing to do: pass --sweep or --gen")
+        raise FsError("nothing to do: pass --sweep, --gen, --pvt, --mc or --law")
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]
     for c in corners:
         sim.check_corner(c)
@@ -533,3 +566,268 @@ def law_plot(res, path: Path) -> None:
     fig.savefig(buf, format="png", dpi=80)
     plt.close(fig)
     sim.write_atomic(path, buf.getvalue())
+
+
+# ======================================================================================
+# vref_gen proof on the extracted cell (`fractionswing vref --pvt --mc`)
+# ======================================================================================
+PVT_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PVT_TEMPS = (-40, 25, 125)
+PVT_VDDS = (1.62, 1.80, 1.98)           # VDD -10 %, nominal, +10 %
+MC_CONDS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+MC_SAMPLES = 200
+
+
+def cell_windows(m) -> dict:
+    """{cell: {(process, temp): (lo, hi, lo_at_sweep_end, hi_at_sweep_end)}}: per cell, the
+    run of VREF values where that cell is functional (function against its Verilog
+    model) that holds vref_gen's VREF, from a margins run with a window phase (every
+    process x temperature at nominal VDD; flows/margins.py, set 'window' or 'full')."""
+    from .. import corners as K
+    by = {}
+    for p in m.window + m.grid:
+        c = K.parse(p.cond)
+        if abs(c["vdd"] - 1.8) > 1e-6:
+            continue
+        by.setdefault((c["process"], c["temp"], p.cond), []).append(p)
+    out = {}
+    for (proc, temp, cond), pts in by.items():
+        pts.sort(key=lambda p: p.vref)
+        vr = m.vnom[cond]
+        for cell in m.cells:
+            ok = [not p.results[cell].mismatches for p in pts if cell in p.results]
+            if len(ok) != len(pts) or not any(ok):
+                out.setdefault(cell, {})[(proc, temp)] = None
+                continue
+            i = int(np.argmin([abs(p.vref - vr) for p in pts]))
+            if not ok[i]:
+                i = min((j for j in range(len(pts)) if ok[j]), key=lambda j: abs(pts[j].vref - vr))
+            lo = hi = i
+            while lo > 0 and ok[lo - 1]:
+                lo -= 1
+            while hi < len(pts) - 1 and ok[hi + 1]:
+                hi += 1
+            out.setdefault(cell, {})[(proc, temp)] = (pts[lo].vref, pts[hi].vref, lo == 0, hi == len(pts) - 1)
+    return out
+
+
+def load_windows(set_name: str = "window") -> dict:
+    from ..flows import margins
+    return cell_windows(margins.load(set_name))
+
+
+def margin(v: float, win) -> float:
+    """Distance (V) of v inside a window (lo, hi, lo_open, hi_open): negative outside.
+    An edge at the end of the sweep (the window reaches at least that far) counts as
+    that value, so the margin there is a lower bound."""
+    if win is None:
+        return float("-inf")
+    lo, hi = win[0], win[1]
+    return min(v - lo, hi - v)
+
+
+def check_pvt(pvt: dict, windows: dict) -> list[dict]:
+    """Every (process, temp, vdd) VREF against every cell's window at (process, temp).
+    Rows sorted worst first."""
+    rows = []
+    for (proc, temp, vdd), v in pvt.items():
+        for cell, wins in windows.items():
+            w = wins.get((proc, float(temp)))
+            rows.append({"process": proc, "temp": temp, "vdd": vdd, "vref": v, "cell": cell,
+                         "window": w, "margin": margin(v, w)})
+    rows.sort(key=lambda r: r["margin"])
+    return rows
+
+
+def mc_stats(samples: dict) -> dict:
+    v = np.array(list(samples.values()))
+    return {"n": len(v), "mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0,
+            "min": float(v.min()), "max": float(v.max())}
+
+
+def check_mc(cond: str, samples: dict, windows: dict, nominal: float | None = None) -> list[dict]:
+    """Monte Carlo samples at a condition against every cell's window there (nominal-VDD
+    windows at the condition's process and temperature)."""
+    from .. import corners as K
+    c = K.parse(cond)
+    st = mc_stats(samples)
+    out = []
+    for cell, wins in windows.items():
+        w = wins.get((c["process"], float(c["temp"])))
+        worst = min(samples.values(), key=lambda v: margin(v, w))
+        m = margin(worst, w)
+        n_out = sum(margin(v, w) < 0 for v in samples.values())
+        sig = (min(st["mean"] - w[0], w[1] - st["mean"]) / st["sigma"]) if w and st["sigma"] > 0 else None
+        out.append({"cond": cond, "cell": cell, "window": w, "worst": worst, "margin": m,
+                    "outside": n_out, "sigmas": sig, **st})
+    return out
+
+
+def proof_plot(pvt: dict, mc: dict, windows: dict, path: Path, samples: int = MC_SAMPLES) -> None:
+    import io
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(1, 2, figsize=(11, 3.8))
+    procs = list(PVT_PROCESSES)
+    xs, labels = [], []
+    for i, p in enumerate(procs):
+        for j, t in enumerate(PVT_TEMPS):
+            x = i * 4 + j
+            xs.append(x)
+            labels.append(f"{p}\n{t}")
+            for vdd, mk in zip(PVT_VDDS, ("v", "o", "^")):
+                v = pvt.get((p, float(t), vdd))
+                if v is not None:
+                    ax[0].plot(x, v, mk, color="C0", ms=4)
+            los = [w[(p, float(t))][0] for w in windows.values() if w.get((p, float(t)))]
+            his = [w[(p, float(t))][1] for w in windows.values() if w.get((p, float(t)))]
+            if los:
+                ax[0].plot([x - 0.4, x + 0.4], [max(los)] * 2, "r-", lw=1.5)
+                ax[0].plot([x - 0.4, x + 0.4], [min(his)] * 2, "r--", lw=1)
+    ax[0].set_xticks(xs)
+    ax[0].set_xticklabels(labels, fontsize=6)
+    ax[0].set(ylabel="VREF (V)", title="extracted vref_gen: VDD -10 % (v), nom (o), +10 % (^);\n"
+              "red: tightest cell window (low edge solid, high edge dashed)")
+    for k, (cond, s) in enumerate(mc.items()):
+        ax[1].hist(list(s.values()), bins=25, alpha=0.6, label=cond)
+    ax[1].set(xlabel="VREF (V)", ylabel="samples", title=f"Monte Carlo mismatch ({samples} samples per condition)")
+    ax[1].legend(fontsize=7)
+    for a in ax:
+        a.grid(True, alpha=0.3)
+    fig.tight_layout()
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=80)
+    plt.close(fig)
+    sim.write_atomic(path, buf.getvalue())
+
+
+def _win(w):
+    if w is None:
+        return "none"
+    return f"{'<=' if w[2] else ''}{w[0]:.3f}..{'>=' if w[3] else ''}{w[1]:.3f}"
+
+
+def proof_report(pvt: dict, mc: dict, windows: dict, sch_pvt: dict | None, png: Path | None,
+                 seconds: dict, samples: int = MC_SAMPLES) -> str:
+    L = ["# vref_gen: VREF over process, temperature, supply and mismatch",
+         "",
+         "Written by `fractionswing vref --pvt --mc --report docs/vref.md` (design/vref.py). "
+         "Netlist: the **extracted** vref_gen (`fractionswing pex vref_gen`, Magic R+C, "
+         "build/pex/vref_gen.spice), unloaded, DC operating point (the cells it feeds take only "
+         "gate current). Windows: each cell's functional VREF window (function against its "
+         "Verilog model in the sign-off bench of flows/sim.py, extracted cells) from "
+         "`fractionswing margins --set window` at nominal VDD 1.8 V, every process and "
+         "temperature, VREF stepped over vref_gen's value x (1 + "
+         "(-0.30, -0.20, -0.10, -0.05, 0, +0.05, +0.10, +0.15)) up to VDD; `<=`/`>=` mark an "
+         "edge at the end of that sweep (the window reaches at least that far, the margin "
+         "stated is then a lower bound). VDD +-10 % rows are checked against the nominal-VDD "
+         "window of their process and temperature (windows were not swept at 1.62/1.98 V; "
+         "docs/margins.md covers those supplies at vref_gen's VREF +-5 %).", ""]
+    if png:
+        L += [f"![vref_gen over PVT and mismatch]({png.name})", ""]
+    if pvt:
+        rows = check_pvt(pvt, windows)
+        bad = [r for r in rows if r["margin"] < 0]
+        vs = list(pvt.values())
+        L += ["## Process x temperature x supply (45 points)", "",
+              f"VREF {min(vs):.4f} .. {max(vs):.4f} V over all points; "
+              + (f"**{len(bad)} (point, cell) pairs outside a window**" if bad else
+                 "every point inside every cell's window") +
+              f"; smallest margin {rows[0]['margin'] * 1e3:.0f} mV "
+              f"({rows[0]['cell']} at {rows[0]['process']} {rows[0]['temp']:g} C {rows[0]['vdd']:.2f} V).", ""]
+        L += ["| process | T (C) | VREF at 1.62 / 1.80 / 1.98 V | schematic at 1.80 V | "
+              "tightest window (cell) | margin (mV) |", "|---|---|---|---|---|---|"]
+        for p in PVT_PROCESSES:
+            for t in PVT_TEMPS:
+                v3 = [pvt.get((p, float(t), d)) for d in PVT_VDDS]
+                if None in v3:
+                    continue
+                rr = [r for r in rows if r["process"] == p and r["temp"] == float(t)]
+                w = rr[0] if rr else None
+                sv = sch_pvt.get((p, float(t), 1.8)) if sch_pvt else None
+                L.append(f"| {p} | {t} | {' / '.join(f'{v:.4f}' for v in v3)} | "
+                         f"{'-' if sv is None else f'{sv:.4f}'} | "
+                         f"{_win(w['window']) if w else '-'} ({w['cell'] if w else '-'}) | "
+                         f"{w['margin'] * 1e3:.0f} |" if w else "")
+        L += ["", "Windows per cell (V, nominal VDD):", "",
+              "| process | T (C) | " + " | ".join(windows) + " |",
+              "|---|---|" + "---|" * len(windows)]
+        for p in PVT_PROCESSES:
+            for t in PVT_TEMPS:
+                L.append(f"| {p} | {t} | " + " | ".join(_win(w.get((p, float(t)))) for w in windows.values()) + " |")
+        L.append("")
+    if mc:
+        L += [f"## Monte Carlo mismatch ({samples} samples per condition)", "",
+              "The kit's mismatch models (`<process>_mm`; every device instance, the xhigh_po "
+              "segments and both transistors, draws its own mismatch), sample k = `setseed k; "
+              "mc_source` as flows/margins.py draws them, at the sign-off corners.", "",
+              "| condition | mean (V) | sigma (mV) | min .. max (V) | tightest cell: window | "
+              "worst-sample margin (mV) | (mean - edge) / sigma | samples outside |",
+              "|---|---|---|---|---|---|---|---|"]
+        for cond, s in mc.items():
+            rr = sorted(check_mc(cond, s, windows), key=lambda r: r["margin"])
+            r = rr[0]
+            sg = "-" if r["sigmas"] is None else f"{r['sigmas']:.0f}"
+            L.append(f"| {cond} | {r['mean']:.4f} | {r['sigma'] * 1e3:.2f} | {r['min']:.4f} .. {r['max']:.4f} | "
+                     f"{r['cell']}: {_win(r['window'])} | {r['margin'] * 1e3:.0f} | "
+                     f"{sg} | "
+                     f"{sum(x['outside'] for x in rr)} |")
+        L.append("")
+    L += ["## Run time", "", ", ".join(f"{k} {v:.0f} s" for k, v in seconds.items()) +
+          f" ({bias_jobs()} ngspice sessions at once).", ""]
+    return "\n".join(L)
+
+
+def bias_jobs() -> int:
+    from . import bias
+    return bias.JOBS
+
+
+def run_proof(pvt=True, mc=True, samples=MC_SAMPLES, report: Path | None = None,
+              windows: dict | None = None, conds=MC_CONDS) -> int:
+    from . import bias
+    from .. import corners as K
+    windows = windows if windows is not None else load_windows()
+    seconds, pvt_res, sch, mc_res = {}, {}, None, {}
+    if pvt:
+        t0 = time.time()
+        pvt_res = bias.gen_dc(PVT_PROCESSES, PVT_TEMPS, vdds=PVT_VDDS, netlist=bias.PEX, tag="vref_pvt")
+        seconds["PVT extracted"] = time.time() - t0
+        t0 = time.time()
+        sch = bias.gen_dc(PVT_PROCESSES, PVT_TEMPS, vdds=(1.8,), tag="vref_pvt_sch")
+        seconds["PVT schematic"] = time.time() - t0
+    if mc:
+        for cond in conds:
+            t0 = time.time()
+            mc_res[cond] = bias.gen_mc(cond, range(1, samples + 1), tag="vref_mc")
+            seconds[f"MC {cond}"] = time.time() - t0
+    bad = 0
+    if pvt_res:
+        rows = check_pvt(pvt_res, windows)
+        bad += sum(r["margin"] < 0 for r in rows)
+        print(f"PVT: VREF {min(pvt_res.values()):.4f}..{max(pvt_res.values()):.4f} V; smallest margin "
+              f"{rows[0]['margin'] * 1e3:.0f} mV ({rows[0]['cell']} {rows[0]['process']} {rows[0]['temp']:g} C "
+              f"{rows[0]['vdd']:.2f} V)")
+    for cond, s in mc_res.items():
+        rr = sorted(check_mc(cond, s, windows), key=lambda r: r["margin"])
+        bad += sum(r["outside"] for r in rr)
+        print(f"MC {cond}: mean {rr[0]['mean']:.4f} V sigma {rr[0]['sigma'] * 1e3:.2f} mV worst margin "
+              f"{rr[0]['margin'] * 1e3:.0f} mV ({rr[0]['cell']}), {sum(r['outside'] for r in rr)} outside")
+    if report:
+        report = Path(report)
+        png = report.with_suffix(".png")
+        proof_plot(pvt_res, mc_res, windows, png, samples)
+        sim.write_atomic(report, proof_report(pvt_res, mc_res, windows, sch, png, seconds, samples))
+        print(f"wrote {report} and {png}")
+    return 1 if bad else 0
+
+
+def law_rows_text(c, d) -> str:
+    L = [f"corner {c} (extracted dsl_term): T VREF Istat(uA) Idc(uA) split+ split- functional"]
+    for r in d["rows"]:
+        a, b = r["split"]
+        L.append(f"  {r['temp']:5.0f} {r['vref']:5.2f} {fmt(r['istat'], 1e6, '{:.3f}'):>8} "
+                 f"{fmt(r['idc'], 1e6, '{:.4f}'):>9} {fmt(a, 1, '{:.3f}'):>6} {fmt(b, 1, '{:.3f}'):>6} "
+                 f"{'yes' if r['functional'] else 'no'}")
+    return "\n".join(L)
