@@ -8,7 +8,7 @@ import pytest
 from fractionswing.cells import registry
 from fractionswing.flows import lef
 
-CELLS = registry.names()
+CELLS = registry.layout_names()
 
 
 @pytest.mark.parametrize("name", CELLS)

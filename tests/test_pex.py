@@ -28,10 +28,15 @@ def schematic_devices(cells):
     return {c: pex.devices(t) for c, t in nets.items()}
 
 
+@pytest.fixture(scope="session")
+def schematic_resistors(cells):
+    return {c: pex.resistors(cdl.netlist(cdl.schematic(c))) for c in cells}
+
+
 @pytest.mark.parametrize("view", ["pex", "pexc"])
-def test_extracted_view(cell, view, pex_dir, schematic_devices):
+def test_extracted_view(cell, view, pex_dir, schematic_devices, schematic_resistors):
     path = pex_dir / view / f"{cell}.spice"
-    assert pex.check(path, cell, schematic_devices[cell]) == []
+    assert pex.check(path, cell, schematic_devices[cell], schematic_resistors[cell]) == []
     s = pex.summary(path)
     assert s["devices"] == len(schematic_devices[cell]) > 0
     assert s["cap_fF"] > 0.5           # a cell's wiring holds at least some fF
@@ -93,6 +98,14 @@ def test_reorder_ports_follows_pins(cells):
     text = f"* x\n.subckt {c} " + " ".join(reversed(order[:3])) + "\n+ " + \
         " ".join(reversed(order[3:])) + "\nX0 a b c d m\n.ends\n"
     assert pex.subckt_ports(pex.reorder_ports(text, c, order), c) == order
+
+
+def test_damage_resistor_length(tmp_path):
+    """A resistor segment of the wrong length: the summed length differs."""
+    net = ("X0 a b VGND sky130_fd_pr__res_xhigh_po_0p35 l=60\n"
+           "X1 b c VGND sky130_fd_pr__res_xhigh_po_0p35 l=60\n")
+    assert pex.resistors(net) == {"sky130_fd_pr__res_xhigh_po_0p35": 120.0}
+    assert pex.resistors(net.replace("l=60\nX1", "l=59\nX1")) != pex.resistors(net)
 
 
 def test_unknown_cell(cells):

@@ -170,7 +170,7 @@ def summary(path: Path) -> dict:
         if not w:
             continue
         c = w[0][0].upper()
-        if c == "X":
+        if c == "X" and not _is_resistor(w):
             dev += 1
         elif c == "R":
             res += 1
@@ -180,7 +180,31 @@ def summary(path: Path) -> dict:
     return {"devices": dev, "resistors": res, "caps": cap, "cap_fF": ctot}
 
 
-def check(path: Path, cell: str, want: list[tuple]) -> list[str]:
+def _is_resistor(tokens) -> bool:
+    """A kit resistor subcircuit instance (sky130_fd_pr__res_*): two terminals and a
+    body, a length and no W/L pair of a transistor."""
+    return any(t.startswith("sky130_fd_pr__res_") for t in tokens)
+
+
+def resistors(text: str) -> dict:
+    """{model: total length (um)} of the kit resistors in a netlist. A resistor drawn
+    as several series segments (Magic extracts each) and the schematic's single device
+    of the summed length give the same total; netgen's LVS checks the topology."""
+    out = {}
+    for ln in text.splitlines():
+        w = ln.split()
+        if not w or w[0][0].upper() != "X" or not _is_resistor(w):
+            continue
+        model = next(t for t in w if t.startswith("sky130_fd_pr__res_"))
+        kv = {k.lower(): v for k, _, v in (t.partition("=") for t in w if "=" in t)}
+        if "l" not in kv:
+            raise FsError(f"resistor without a length: {ln.strip()}")
+        m = int(float(kv.get("mult", kv.get("m", 1))))
+        out[model] = round(out.get(model, 0.0) + float(kv["l"]) * m, 4)
+    return out
+
+
+def check(path: Path, cell: str, want: list[tuple], want_res: dict | None = None) -> list[str]:
     """Problems of an extracted parasitic netlist: port order other than PINS,
     transistors (model, W, L) other than `want` (the schematic's, see devices()),
     no or zero parasitic capacitance. Resistors are checked by the caller (R+C
@@ -203,6 +227,9 @@ def check(path: Path, cell: str, want: list[tuple]) -> list[str]:
                      f"{len(have)}, schematic {len(want)}; only extracted "
                      f"{sorted(set(have) - set(want))}, only schematic "
                      f"{sorted(set(want) - set(have))}")
+    if want_res is not None and resistors(text) != want_res:
+        probs.append(f"resistor lengths differ from the schematic: extracted {resistors(text)}, "
+                     f"schematic {want_res}")
     if s["caps"] == 0 or s["cap_fF"] <= 0:
         probs.append("no parasitic capacitance")
     return probs
@@ -225,8 +252,8 @@ def devices(text: str) -> list[tuple]:
     out = []
     for ln in text.splitlines():
         w = ln.split()
-        if not w or w[0][0].upper() != "X":
-            continue
+        if not w or w[0][0].upper() != "X" or _is_resistor(w):
+            continue                 # resistors: see resistors()
         model = next((t for t in w if t.startswith("sky130_fd_pr__")), None)
         kv = {k.lower(): v for k, _, v in (t.partition("=") for t in w if "=" in t)}
         if model is None or "w" not in kv or "l" not in kv:
