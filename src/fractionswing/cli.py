@@ -27,8 +27,10 @@ def build(cell):
     from .flows import build as b
     b.build_many([cell], jobs=1)
     b.views(cell)
-    click.echo(f"{cell}: build/gds, build/mag, build/png, build/cdl, build/lef; "
-               f"Verilog model verilog/{cell}.v")
+    from . import ROOT
+    v = ROOT / "verilog" / f"{cell}.v"
+    click.echo(f"{cell}: build/gds, build/mag, build/png, build/cdl, build/lef"
+               + (f"; Verilog model verilog/{cell}.v" if v.is_file() else "; no Verilog model (bias cell)"))
 
 
 @cli.command()

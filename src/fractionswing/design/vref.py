@@ -334,7 +334,18 @@ def main(argv: list[str]) -> int:
         temps = _floats(a.temp, "temperature")
         vrefs = list(np.round(np.arange(a.vmin, a.vmax + a.step / 2, a.step), 4))
         t0 = time.time()
-        res = law_extracted(corners, vrefs, temps)
+        vmin = {}
+        try:
+            wins = load_windows()
+            for c in corners:
+                los = [w[(c, 25.0)][0] for w in wins.values() if w.get((c, 25.0))]
+                if los:
+                    vmin[c] = max(los)
+            print("fit range from the library's functional window at 25 C (margins --set window): "
+                  + ", ".join(f"{c} >= {v:.3f} V" for c, v in vmin.items()))
+        except FsError as e:
+            print(f"no window run ({e}); fit over every point with a split pair")
+        res = law_extracted(corners, vrefs, temps, vmin=vmin)
         for c, d in res.items():
             print(law_rows_text(c, d))
         print(law_table(res))
@@ -475,7 +486,8 @@ def law_rows(row: dict) -> dict:
     return out
 
 
-def law_extracted(corners=("tt", "ss", "ff"), vrefs=None, temps=(25,), damage=False, tag="law") -> dict:
+def law_extracted(corners=("tt", "ss", "ff"), vrefs=None, temps=(25,), damage=False, tag="law",
+                  vmin: dict | None = None) -> dict:
     """{corner: {"rows", "vt", "fit"}} on the extracted dsl_term (and ls_c2d_x1).
     damage: the load stage's netlist with its cascodes' gates tied to VGND (a stage that
     cannot draw current: the fit must fail)."""
@@ -510,6 +522,11 @@ def law_extracted(corners=("tt", "ss", "ff"), vrefs=None, temps=(25,), damage=Fa
         vtp = _f(vt, "vgp") - 1.8 if _f(vt, "vgp") is not None else None
         dc = {(r["temp"], r["vref"]): r["idc"] for r in rows if r.get("kind") == "lawdc"}
         rs = [law_rows({**r, "idc": dc.get((r["temp"], r["vref"]))}) for r in rows if r.get("kind") == "law"]
+        lo = (vmin or {}).get(c)
+        if lo is not None:           # below the library's functional window: not a working stage
+            for r in rs:
+                if r["vref"] < lo - 1e-9 and r["functional"]:
+                    r["functional"], r["why"] = False, "below-window"
         t0 = 25 if 25 in temps else temps[0]
         vtd = {"vtn": vtn, "vtp": vtp, "temp": t0}
         res[c] = {"rows": rs, "vt": vtd, "fit": fit_law(rs, t0, vt=vtd)}

@@ -30,7 +30,6 @@ from .sky130 import CELL_H, SITE_W
 
 # ---- resistor (xhigh_po, 0.35 um) ------------------------------------------
 RES_W = 350
-RES_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
 SLOT = (2000, 190)            # licon slot: along the strip, across it (kit's contact head)
 SLOT_INSET = 80               # slot inside the poly across the strip: (350 - 190) / 2
 HEAD = 2080                   # poly beyond the body at each end: slot + 80 (licon.1c)

@@ -127,9 +127,10 @@ cascode holds it at sub-threshold current, and Vtp is taken at |Vds| 1.8 V.
 
 ## 4. Bias cells (`spice/bias.spice`, `python -m fractionswing.design.bias`)
 
-**vref_gen** (`xschem/vref_gen.sch`): R1 (VDD-VREF, xhigh_po 0.35 x 20 um, about 114 kohm) feeds a
-diode-connected replica of the cascode (0.59/0.30) whose source sits on a divider node M (RA 0.35 x
-300 um, RB 0.35 x 60 um); 200 fF MiM decap on VREF. The paper's Fig. 17 idea (resistors plus one
+**vref_gen** (`xschem/vref_gen.sch`, laid out as `cells/vref_gen.py`): R1 (VDD-VREF, xhigh_po 0.35 x
+20 um, about 114 kohm) feeds a diode-connected replica of the cascode (0.59/0.30) whose source sits on
+a divider node M (RA 0.35 x 300 um, RB 0.35 x 60 um); an NMOS gate capacitor (nfet_01v8 6 x 4 um, about
+200 fF in inversion at VREF) decouples VREF. The paper's Fig. 17 idea (resistors plus one
 MOS threshold). The replica runs at ~1 uA, close enough to its zero-temperature-coefficient point
 that VREF barely moves with temperature; a first version at 0.2 uA (R1 219 um) tracked Vtn
 (tt 1.61 / 1.57 / 1.52 V at -40 / 25 / 125 C) and fell to 1.50 V at ff/125 C, on the window edge.
@@ -170,6 +171,43 @@ one nf=2 load (w 1.6) draws 1.24x the two nf=1 fingers that Magic extracts, at V
 law I = k (VDD - Vref + Vtn + Vtp)^2 at work: the ss corner at VREF 1.44 V draws 2.5x what it drew
 at 1.50 V. `tests/test_liberty.py` bounds every receiver's DC leakage by these figures.
 
+### 4b. vref_gen laid out (`cells/vref_gen.py`, `tech/passives.py`)
+
+163 sites, 74.98 x 5.44 um; VGND rails outside, VPWR in the middle, VREF on the library's met2 VREF
+track (y 0.535..0.845) across the whole width, so the cells it feeds abut it on either side.
+Nothing above met2 is drawn: met3 and met4 stay free over the whole cell (no OBS needed).
+
+- **Resistors: sky130_fd_pr__res_xhigh_po_0p35.** The highest sheet resistance of the kit (about 2
+  kohm/sq) keeps the 2.2 Mohm of R1 + RA + RB to 380 um of 0.35 um strip; high_po (300 ohm/sq) would
+  need 6.7x the length, diffusion or well resistors have worse temperature and voltage coefficients.
+  0.35 um is the narrowest width the models cover. The chain VREF -R1- VPWR -RA- M -RB- VGND is one
+  snake of horizontal segments on 7 rows (0.6 um pitch), each segment a complete device (a 0.19 x 2.0
+  um licon slot per head, poly.res marker between the slots, urpm/psdm/npc over the block): R1 one
+  segment of 20 um, RA five of 60 um, RB one of 60 um. Segments of one resistor are equal because
+  netgen merges equal series devices into one of the summed length (unequal ones it reports as a
+  different series network), so LVS compares against the schematic's single RA of 300 um.
+  Extracted, each segment brings its own contact heads: VREF moves by 0.1 mV (tt: schematic 1.6038,
+  extracted 1.6037 V).
+- **Decoupling: an NMOS gate capacitor, not the MiM.** VREF (1.44-1.73 V) always holds the gate in
+  inversion, where nfet_01v8 gives about 8 fF/um2 against the MiM's 2 fF/um2: 24 um2 (6 x 4 um, one
+  finger, source/drain bands run into both VGND rails) instead of 100 um2. A 10 x 10 um MiM does not
+  fit a 5.44 um cell, and any MiM needs met3 (bottom plate, with capm.11's 0.5 um to other met3) and
+  met4 (the top plate's via3) over its whole area: a router could not cross the cell on met3/met4.
+- **No nwell, own substrate tap.** vref_gen has no PMOS, so it draws no nwell (a neighbour's nwell
+  edge stays 0.19 um into it, as the kit's); a p+ tap ties its pwell to VGND, so the cell has no
+  VPB/VNB pins (as the kit's tap cells) and its diffusions are within latch-up distance of its own
+  tap. A placer must not cut it with a tap column (it is wider than the 14 um tap pitch): place it
+  before tap insertion, or fixed.
+- Sign-off: Magic and KLayout DRC clean between kit taps and in every abutment with every cell
+  (55 layouts), kit XOR clean, audit clean, netgen LVS unique match with no property error (resistor
+  lengths, W/L), PEX, LEF.
+
+**An island of N cells.** The generator draws 1.8 uA from VPWR whatever N is (the cells take only
+gate current from VREF). N sets the dynamic dip: 4 / 40 / 116 mV for 1 / 16 / 128 stages switching
+the same way at once on one generator with 200 fF (table below). With the window margins of
+docs/vref.md, one generator per 16-32 simultaneously switching stages, or about 200 fF more per
+further 16 stages, keeps the dip within tens of mV.
+
 **vref_sw** (`xschem/vref_sw.sch`): SLEEP=1 opens a pass gate (pfet + nfet) between the generator
 and the cells' VREF and clamps VREF to VGND with an nfet.
 
@@ -187,7 +225,7 @@ from 12 to 32 ns ("awake" load current read 4.9 ns after an edge).
   least 0.08 V margin (ff/125 C: window from 1.50 V). No Monte Carlo yet.
 - There is no static droop (the VREF load is gates only). The dip is dynamic, when N stages switch
   the same way at once (the A/A_N coupling does not fully cancel): 40 mV for 16 stages, 0.1 V for
-  128 with one 200 fF MiM; for wide buses add decap or one generator per ~16-32 stages.
+  128 with one 200 fF decap; for wide buses add decap or one generator per ~16-32 stages.
 - Asleep, every cascode is off and the load stages draw 0.02-97 nA instead of 0.5-82 uA. Node
   states: both full-swing nodes go to VDD (the PMOS pull them up, nothing pulls down), so every
   tree pulls both of its outputs low: **all reduced-swing pairs sit at 0 / 0 V (an illegal DSL
