@@ -36,7 +36,9 @@ Library views and flows:
     fractionswing liberty --corner tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 -o lib   # all three
     fractionswing datasheet                            # docs/cells/<cell>.md
     fractionswing vref --sweep [--corner tt,ss,ff]     # VREF window and static-current law
-    fractionswing vref --gen                           # re-simulate vref_gen: src/fractionswing/vref.yaml
+    fractionswing vref --gen                           # re-simulate the extracted vref_gen: src/fractionswing/vref.yaml
+    fractionswing vref --pvt --mc --report docs/vref.md   # extracted vref_gen over PVT and mismatch vs every cell's window
+    fractionswing vref --law --corner tt,ss,ff         # static-current law on the extracted load stage (dsl_term)
     fractionswing margins [--set full|ci] [CELL...]    # issue-14 margins (make margins: docs/margins.md)
     fractionswing unmet                                # the unmet list (docs/unmet.md)
     fractionswing pathcheck --corner tt,ss             # STA vs SPICE on a DSL path (= make pathcheck)
@@ -65,8 +67,10 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 | dsl_term | load stage alone (terminates a pair) | A A_N |
 | ls_c2d_x1 | CMOS A -> DSL pair, X = A | A -> X X_N |
 | ls_d2c_x1 | DSL pair -> CMOS, X = A | A A_N -> X |
+| vref_gen | makes VREF from VPWR (bias cell, 163 sites; docs/vref.md) | -> VREF |
 
-All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB. Device sizes live
+All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB (vref_gen only VREF,
+VPWR, VGND: no nwell, its own tap ties the pwell to VGND). Device sizes live
 once in `src/fractionswing/cells/sizes.yaml`.
 
 ## How a cell is drawn
