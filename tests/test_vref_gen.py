@@ -121,3 +121,9 @@ def test_law_damage_stage_without_cascode_bias_has_no_fit():
     require("dsl_term")
     res = V.law_extracted(("tt",), [1.3, 1.4, 1.5, 1.6], damage=True, tag="test_law_dmg")
     assert res["tt"]["fit"] is None
+
+
+def test_window_upper_edge_only_when_measured():
+    """An upper edge at the end of the sweep is no limit; a measured one is."""
+    assert V.margin(1.78, WIN["dsl_buf_x1"][("tt", 25.0)]) > 0
+    assert V.margin(1.78, WIN["ls_d2c_x1"][("tt", 25.0)]) < 0

@@ -634,13 +634,15 @@ def load_windows(set_name: str = "window") -> dict:
 
 
 def margin(v: float, win) -> float:
-    """Distance (V) of v inside a window (lo, hi, lo_open, hi_open): negative outside.
-    An edge at the end of the sweep (the window reaches at least that far) counts as
-    that value, so the margin there is a lower bound."""
+    """Distance (V) of v inside a window (lo, hi, lo_at_end, hi_at_end): negative outside.
+    A lower edge at the end of the sweep counts as that value (the true edge is lower: the
+    margin is then a lower bound). An upper edge at the end of the sweep is no limit: the
+    cell still worked at the highest VREF swept (VDD or vref_gen's +15 %), and above the
+    window nothing fails, the stage only slows (docs/design.md section 3)."""
     if win is None:
         return float("-inf")
-    lo, hi = win[0], win[1]
-    return min(v - lo, hi - v)
+    lo, hi, _lo_end, hi_end = win
+    return v - lo if hi_end else min(v - lo, hi - v)
 
 
 def check_pvt(pvt: dict, windows: dict) -> list[dict]:
