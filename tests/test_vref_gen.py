@@ -91,8 +91,8 @@ def test_mismatch_is_drawn_and_reproducible():
     assert 0 < st["sigma"] < 0.05
 
 
-WIN = {"dsl_buf_x1": {("tt", 25.0): (1.30, 1.75, False, True)},
-       "ls_d2c_x1": {("tt", 25.0): (1.45, 1.70, False, False)}}
+WIN = {"dsl_buf_x1": {("tt", 25.0, 1.8): (1.30, 1.75, False, True)},
+       "ls_d2c_x1": {("tt", 25.0, 1.8): (1.45, 1.70, False, False)}}
 
 
 def test_window_check_passes_inside():
@@ -125,5 +125,5 @@ def test_law_damage_stage_without_cascode_bias_has_no_fit():
 
 def test_window_upper_edge_only_when_measured():
     """An upper edge at the end of the sweep is no limit; a measured one is."""
-    assert V.margin(1.78, WIN["dsl_buf_x1"][("tt", 25.0)]) > 0
-    assert V.margin(1.78, WIN["ls_d2c_x1"][("tt", 25.0)]) < 0
+    assert V.margin(1.78, WIN["dsl_buf_x1"][("tt", 25.0, 1.8)]) > 0
+    assert V.margin(1.78, WIN["ls_d2c_x1"][("tt", 25.0, 1.8)]) < 0

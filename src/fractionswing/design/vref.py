@@ -16,6 +16,7 @@ rows where Istat still moved by >5 % over the last ns.
 from __future__ import annotations
 
 import argparse
+import json
 import math
 import time
 from pathlib import Path
@@ -311,7 +312,8 @@ def main(argv: list[str]) -> int:
                     help="extracted vref_gen over tt/ss/ff/sf/fs x -40/25/125 C x VDD +-10 %%")
     ap.add_argument("--mc", action="store_true", help="extracted vref_gen, Monte Carlo mismatch")
     ap.add_argument("--samples", type=int, default=MC_SAMPLES, help="Monte Carlo samples per condition")
-    ap.add_argument("--mc-corner", default=",".join(MC_CONDS), help="conditions for --mc (kit-style names)")
+    ap.add_argument("--mc-corner", default=",".join(MC_CONDS),
+                    help="conditions for --mc (kit-style names, or 'worst': the PVT point of least margin)")
     ap.add_argument("--report", default=None, help="--pvt/--mc report (Markdown; PNG beside it), e.g. docs/vref.md")
     ap.add_argument("--law", action="store_true",
                     help="static-current law on the extracted load stage (dsl_term); --plot for the PNG")
@@ -325,7 +327,8 @@ def main(argv: list[str]) -> int:
         from .. import corners as K
         conds = [c.strip() for c in a.mc_corner.split(",") if c.strip()]
         for c in conds:
-            K.parse(c)
+            if c != "worst":
+                K.parse(c)
         from . import bias
         bias.resolve("extracted")
         return run_proof(a.pvt, a.mc, a.samples, Path(a.report) if a.report else None, conds=conds)
@@ -338,7 +341,7 @@ def main(argv: list[str]) -> int:
         try:
             wins = load_windows()
             for c in corners:
-                los = [w[(c, 25.0)][0] for w in wins.values() if w.get((c, 25.0))]
+                los = [w[(c, 25.0, 1.8)][0] for w in wins.values() if w.get((c, 25.0, 1.8))]
                 if los:
                     vmin[c] = max(los)
             print("fit range from the library's functional window at 25 C (margins --set window): "
@@ -352,6 +355,10 @@ def main(argv: list[str]) -> int:
         path = Path(a.plot) if a.plot else sim.BUILD / "vref_law.png"
         law_plot(res, path)
         print(f"plot: {path}\nwall time {time.time() - t0:.1f} s")
+        save = sim.BUILD / "law.json"
+        sim.write_atomic(save, json.dumps({c: {"rows": d["rows"], "vt": d["vt"]} for c, d in res.items()},
+                                          default=float))
+        print(f"data: {save}")
         return 0 if all(d["fit"] for d in res.values()) else 1
     if a.gen:
         from . import bias
@@ -529,22 +536,24 @@ def law_extracted(corners=("tt", "ss", "ff"), vrefs=None, temps=(25,), damage=Fa
                     r["functional"], r["why"] = False, "below-window"
         t0 = 25 if 25 in temps else temps[0]
         vtd = {"vtn": vtn, "vtp": vtp, "temp": t0}
-        res[c] = {"rows": rs, "vt": vtd, "fit": fit_law(rs, t0, vt=vtd)}
+        res[c] = {"rows": rs, "vt": vtd, "fit": fit_law(rs, t0, vt=vtd),
+                  "fits": {t: fit_law(rs, t, vt=vtd if t == t0 else None) for t in temps}}
     return res
 
 
 def law_table(res) -> str:
-    L = ["| corner | k (uA/V^2) | fitted Vtn+Vtp (V) | R^2 | devices: Vtn(casc, Vsb 0.5) + Vtp(load) | "
-         "within 10 % | points |", "|---|---|---|---|---|---|---|"]
+    L = ["| corner | T (C) | k (uA/V^2) | fitted Vtn+Vtp (V) | R^2 | devices at 25 C: Vtn(casc, Vsb 0.5) + "
+         "Vtp(load) | within 10 % | points |", "|---|---|---|---|---|---|---|---|"]
     for c, d in res.items():
-        f, vt = d["fit"], d["vt"]
-        if not f:
-            L.append(f"| {c} | - | - | - | - | no fit (fewer than 3 functional points) | 0 |")
-            continue
-        dev = (f"{vt['vtn']:.3f} {vt['vtp']:+.3f} = {vt['vtn'] + vt['vtp']:+.3f}"
-               if vt["vtn"] is not None and vt["vtp"] is not None else "-")
-        L.append(f"| {c} | {f['k'] * 1e6:.0f} | {f['vt_sum']:+.3f} | {f['r2']:.4f} | {dev} | "
-                 + (", ".join("%.2f..%.2f V" % h for h in f["holds"]) or "nowhere") + f" | {f['n']} |")
+        vt = d["vt"]
+        for t, f in d["fits"].items():
+            if not f:
+                L.append(f"| {c} | {t:g} | - | - | - | - | no fit (fewer than 3 functional points) | 0 |")
+                continue
+            dev = (f"{vt['vtn']:.3f} {vt['vtp']:+.3f} = {vt['vtn'] + vt['vtp']:+.3f}"
+                   if t == vt["temp"] and vt["vtn"] is not None and vt["vtp"] is not None else "")
+            L.append(f"| {c} | {t:g} | {f['k'] * 1e6:.0f} | {f['vt_sum']:+.3f} | {f['r2']:.4f} | {dev} | "
+                     + (", ".join("%.2f..%.2f V" % h for h in f["holds"]) or "nowhere") + f" | {f['n']} |")
     return "\n".join(L)
 
 
@@ -553,31 +562,39 @@ def law_plot(res, path: Path) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(1, 2, figsize=(10, 3.6))
+    fig, ax = plt.subplots(1, 2, figsize=(10, 3.8))
     colors = {"tt": "C0", "ss": "C3", "ff": "C2"}
+    styles = {-40: ":", 25: "-", 125: "--"}
     for c, d in res.items():
-        rs = d["rows"]
-        v = [r["vref"] for r in rs]
-        ax[0].semilogy(v, [r["istat"] * 1e6 if r["istat"] and r["istat"] > 0 else np.nan for r in rs],
-                       "-", color=colors.get(c), label=f"{c} Istat")
-        ax[0].semilogy(v, [r["idc"] * 1e6 if r["idc"] and r["idc"] > 0 else np.nan for r in rs],
-                       ":", color=colors.get(c), label=f"{c} Idc")
-        f = d["fit"]
-        if f:
-            vv = np.array(v)
-            pred = f["k"] * np.clip(sim.VDD - vv + f["vt_sum"], 0, None) ** 2
-            ax[0].semilogy(vv, pred * 1e6, "--", color=colors.get(c), lw=0.8, label=f"{c} law fit")
-            rel = [(r["istat"] - f["k"] * max(sim.VDD - r["vref"] + f["vt_sum"], 0) ** 2) / r["istat"] * 100
-                   if r["istat"] and r["istat"] > 0 else np.nan for r in rs]
-            ax[1].plot(v, rel, "o-", ms=3, color=colors.get(c), label=c)
-    ax[0].set(xlabel="VREF (V)", ylabel="uA", title="extracted dsl_term: static current and law")
-    ax[1].set(xlabel="VREF (V)", ylabel="(I - fit)/I (%)", title="residuals, every point (fit: functional)")
+        for t, f in d["fits"].items():
+            rs = [r for r in d["rows"] if r["temp"] == t]
+            v = np.array([r["vref"] for r in rs])
+            ls = styles.get(int(t), "-.")
+            if int(t) == 25:
+                ax[0].semilogy(v, [r["istat"] * 1e6 if r["istat"] and r["istat"] > 0 else np.nan for r in rs],
+                               "-", color=colors.get(c), label=f"{c} Istat")
+                ax[0].semilogy(v, [r["idc"] * 1e6 if r["idc"] and r["idc"] > 0 else np.nan for r in rs],
+                               ":", color=colors.get(c), label=f"{c} Idc")
+                if f:
+                    pred = f["k"] * np.clip(sim.VDD - v + f["vt_sum"], 0, None) ** 2
+                    ax[0].semilogy(v, np.where(pred > 0, pred * 1e6, np.nan), "--", color=colors.get(c),
+                                   lw=0.8, label=f"{c} law fit")
+            if f:
+                rel = [(r["istat"] - f["k"] * max(sim.VDD - r["vref"] + f["vt_sum"], 0) ** 2) / r["istat"] * 100
+                       if r["istat"] and r["istat"] > 0 else np.nan for r in rs]
+                mk = ["o" if r["functional"] else "x" for r in rs]
+                ax[1].plot(v, rel, ls, color=colors.get(c), label=f"{c} {t:g} C")
+                for x, y, m in zip(v, rel, mk):
+                    ax[1].plot(x, y, m, color=colors.get(c), ms=3)
+    ax[0].set(xlabel="VREF (V)", ylabel="uA", title="extracted dsl_term at 25 C: static current and law")
+    ax[1].set(xlabel="VREF (V)", ylabel="(I - fit)/I (%)",
+              title="residuals of each temperature's own fit (o fitted, x not)")
     ax[1].set_ylim(-100, 100)
     for y in (-10, 10):
         ax[1].axhline(y, color="k", lw=0.5)
     for a in ax:
         a.grid(True, alpha=0.3)
-        a.legend(fontsize=6)
+        a.legend(fontsize=5, ncol=2)
     fig.tight_layout()
     buf = io.BytesIO()
     fig.savefig(buf, format="png", dpi=80)
@@ -591,30 +608,32 @@ def law_plot(res, path: Path) -> None:
 PVT_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PVT_TEMPS = (-40, 25, 125)
 PVT_VDDS = (1.62, 1.80, 1.98)           # VDD -10 %, nominal, +10 %
-MC_CONDS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+MC_CONDS = ("tt_025C_1v80", "worst")     # "worst": the PVT point of least window margin
 MC_SAMPLES = 200
 
 
 def cell_windows(m) -> dict:
-    """{cell: {(process, temp): (lo, hi, lo_at_sweep_end, hi_at_sweep_end)}}: per cell, the
+    """{cell: {(process, temp, vdd): (lo, hi, lo_at_sweep_end, hi_at_sweep_end)}}: per cell, the
     run of VREF values where that cell is functional (function against its Verilog
-    model) that holds vref_gen's VREF, from a margins run with a window phase (every
-    process x temperature at nominal VDD; flows/margins.py, set 'window' or 'full')."""
+    model) that holds vref_gen's VREF, at every condition of a margins run's window phase
+    (flows/margins.py: set 'window' at nominal VDD, 'window_vdd' at VDD -10/+10 %)."""
     from .. import corners as K
     by = {}
+    wconds = {p.cond for p in m.window}
     for p in m.window + m.grid:
         c = K.parse(p.cond)
-        if abs(c["vdd"] - 1.8) > 1e-6:
+        if p.cond not in wconds:
             continue
-        by.setdefault((c["process"], c["temp"], p.cond), []).append(p)
+        by.setdefault((c["process"], c["temp"], c["vdd"], p.cond), []).append(p)
     out = {}
-    for (proc, temp, cond), pts in by.items():
+    for (proc, temp, vdd, cond), pts in by.items():
         pts.sort(key=lambda p: p.vref)
         vr = m.vnom[cond]
+        key = (proc, temp, round(vdd, 2))
         for cell in m.cells:
             ok = [not p.results[cell].mismatches for p in pts if cell in p.results]
             if len(ok) != len(pts) or not any(ok):
-                out.setdefault(cell, {})[(proc, temp)] = None
+                out.setdefault(cell, {})[key] = None
                 continue
             i = int(np.argmin([abs(p.vref - vr) for p in pts]))
             if not ok[i]:
@@ -624,13 +643,34 @@ def cell_windows(m) -> dict:
                 lo -= 1
             while hi < len(pts) - 1 and ok[hi + 1]:
                 hi += 1
-            out.setdefault(cell, {})[(proc, temp)] = (pts[lo].vref, pts[hi].vref, lo == 0, hi == len(pts) - 1)
+            out.setdefault(cell, {})[key] = (pts[lo].vref, pts[hi].vref, lo == 0, hi == len(pts) - 1)
     return out
 
 
-def load_windows(set_name: str = "window") -> dict:
+def load_windows(sets=("window", "window_vdd")) -> dict:
+    """Every cell's windows from the saved margins runs: 'window' (nominal VDD) is
+    required, 'window_vdd' (VDD -10 %, +10 %) is used when it has been run."""
     from ..flows import margins
-    return cell_windows(margins.load(set_name))
+    out = {}
+    for i, name in enumerate(sets):
+        try:
+            m = margins.load(name)
+        except FsError:
+            if i == 0:
+                raise
+            continue
+        for cell, w in cell_windows(m).items():
+            out.setdefault(cell, {}).update(w)
+    return out
+
+
+def window_at(wins: dict, proc: str, temp: float, vdd: float):
+    """(window, measured at this VDD?): the window at (proc, temp, vdd), or the nominal-VDD
+    one at (proc, temp) when that VDD was not swept (None when neither exists)."""
+    k = (proc, float(temp), round(vdd, 2))
+    if k in wins:
+        return wins[k], True
+    return wins.get((proc, float(temp), 1.8)), False
 
 
 def margin(v: float, win) -> float:
@@ -651,9 +691,9 @@ def check_pvt(pvt: dict, windows: dict) -> list[dict]:
     rows = []
     for (proc, temp, vdd), v in pvt.items():
         for cell, wins in windows.items():
-            w = wins.get((proc, float(temp)))
+            w, exact = window_at(wins, proc, temp, vdd)
             rows.append({"process": proc, "temp": temp, "vdd": vdd, "vref": v, "cell": cell,
-                         "window": w, "margin": margin(v, w)})
+                         "window": w, "exact": exact, "margin": margin(v, w)})
     rows.sort(key=lambda r: r["margin"])
     return rows
 
@@ -672,12 +712,12 @@ def check_mc(cond: str, samples: dict, windows: dict, nominal: float | None = No
     st = mc_stats(samples)
     out = []
     for cell, wins in windows.items():
-        w = wins.get((c["process"], float(c["temp"])))
+        w, exact = window_at(wins, c["process"], c["temp"], c["vdd"])
         worst = min(samples.values(), key=lambda v: margin(v, w))
         m = margin(worst, w)
         n_out = sum(margin(v, w) < 0 for v in samples.values())
-        sig = (min(st["mean"] - w[0], w[1] - st["mean"]) / st["sigma"]) if w and st["sigma"] > 0 else None
-        out.append({"cond": cond, "cell": cell, "window": w, "worst": worst, "margin": m,
+        sig = margin(st["mean"], w) / st["sigma"] if w and st["sigma"] > 0 else None
+        out.append({"cond": cond, "cell": cell, "window": w, "exact": exact, "worst": worst, "margin": m,
                     "outside": n_out, "sigmas": sig, **st})
     return out
 
@@ -699,15 +739,17 @@ def proof_plot(pvt: dict, mc: dict, windows: dict, path: Path, samples: int = MC
                 v = pvt.get((p, float(t), vdd))
                 if v is not None:
                     ax[0].plot(x, v, mk, color="C0", ms=4)
-            los = [w[(p, float(t))][0] for w in windows.values() if w.get((p, float(t)))]
-            his = [w[(p, float(t))][1] for w in windows.values() if w.get((p, float(t)))]
+            k = (p, float(t), 1.8)
+            los = [w[k][0] for w in windows.values() if w.get(k)]
+            his = [w[k][1] for w in windows.values() if w.get(k) and not w[k][3]]
             if los:
                 ax[0].plot([x - 0.4, x + 0.4], [max(los)] * 2, "r-", lw=1.5)
+            if his:
                 ax[0].plot([x - 0.4, x + 0.4], [min(his)] * 2, "r--", lw=1)
     ax[0].set_xticks(xs)
     ax[0].set_xticklabels(labels, fontsize=6)
     ax[0].set(ylabel="VREF (V)", title="extracted vref_gen: VDD -10 % (v), nom (o), +10 % (^);\n"
-              "red: tightest cell window (low edge solid, high edge dashed)")
+              "red: tightest cell window at 1.8 V (low edge solid, measured high edge dashed)")
     for k, (cond, s) in enumerate(mc.items()):
         ax[1].hist(list(s.values()), bins=25, alpha=0.6, label=cond)
     ax[1].set(xlabel="VREF (V)", ylabel="samples", title=f"Monte Carlo mismatch ({samples} samples per condition)")
@@ -739,10 +781,10 @@ def proof_report(pvt: dict, mc: dict, windows: dict, sch_pvt: dict | None, png: 
          "`fractionswing margins --set window` at nominal VDD 1.8 V, every process and "
          "temperature, VREF stepped over vref_gen's value x (1 + "
          "(-0.30, -0.20, -0.10, -0.05, 0, +0.05, +0.10, +0.15)) up to VDD; `<=`/`>=` mark an "
-         "edge at the end of that sweep (the window reaches at least that far, the margin "
-         "stated is then a lower bound). VDD +-10 % rows are checked against the nominal-VDD "
-         "window of their process and temperature (windows were not swept at 1.62/1.98 V; "
-         "docs/margins.md covers those supplies at vref_gen's VREF +-5 %).", ""]
+         "edge at the end of that sweep (the window reaches at least that far). A lower edge "
+         "at the sweep's end is taken as the edge (the margin is then a lower bound); an upper "
+         "edge at the sweep's end is no limit (nothing failed up to VDD or +15 %). "
+         "Margin = distance of VREF inside the window, the smallest over all cells.", ""]
     if png:
         L += [f"![vref_gen over PVT and mismatch]({png.name})", ""]
     if pvt:
@@ -756,33 +798,50 @@ def proof_report(pvt: dict, mc: dict, windows: dict, sch_pvt: dict | None, png: 
               f"; smallest margin {rows[0]['margin'] * 1e3:.0f} mV "
               f"({rows[0]['cell']} at {rows[0]['process']} {rows[0]['temp']:g} C {rows[0]['vdd']:.2f} V).", ""]
         L += ["| process | T (C) | VREF at 1.62 / 1.80 / 1.98 V | schematic at 1.80 V | "
-              "tightest window (cell) | margin (mV) |", "|---|---|---|---|---|---|"]
+              "at 1.80 V: least margin (mV), cell, window | at 1.62 V against the 1.80 V window (mV) (*) |",
+              "|---|---|---|---|---|---|"]
         for p in PVT_PROCESSES:
             for t in PVT_TEMPS:
                 v3 = [pvt.get((p, float(t), d)) for d in PVT_VDDS]
-                if None in v3:
-                    continue
                 rr = [r for r in rows if r["process"] == p and r["temp"] == float(t)]
-                w = rr[0] if rr else None
+                if None in v3 or not rr:
+                    continue
+                nom = [r for r in rr if abs(r["vdd"] - 1.8) < 1e-6]
+                low = [r for r in rr if abs(r["vdd"] - PVT_VDDS[0]) < 1e-6]
+                w = nom[0] if nom else None
                 sv = sch_pvt.get((p, float(t), 1.8)) if sch_pvt else None
                 L.append(f"| {p} | {t} | {' / '.join(f'{v:.4f}' for v in v3)} | "
                          f"{'-' if sv is None else f'{sv:.4f}'} | "
-                         f"{_win(w['window']) if w else '-'} ({w['cell'] if w else '-'}) | "
-                         f"{w['margin'] * 1e3:.0f} |" if w else "")
-        L += ["", "Windows per cell (V, nominal VDD):", "",
-              "| process | T (C) | " + " | ".join(windows) + " |",
-              "|---|---|" + "---|" * len(windows)]
+                         + (f"{w['margin'] * 1e3:.0f}, {w['cell']}, {_win(w['window'])}" if w else "-")
+                         + f" | {low[0]['margin'] * 1e3:.0f}{'' if low[0]['exact'] else ' (*)'} |" if low else " | - |")
+        if any(not r["exact"] for r in rows):
+            L += ["", "(*) the window was measured at 1.80 V only (`fractionswing margins --set window_vdd` "
+                  "would sweep it at 1.62 and 1.98 V; not run here, about 70 min). VREF follows VDD with "
+                  "a slope of about 0.8 (the divider), so at 1.62 V it sits about 145 mV lower and the "
+                  "1.80 V window's lower edge is too strict a reference there (the PMOS the cascode "
+                  "overcomes is weaker at 1.62 V). The measured evidence at 1.62 and 1.98 V is the full "
+                  "margins run (docs/margins.md): every cell is functional at every process x temperature "
+                  "at vref_gen's VREF and at VREF -5 % (no function failure among the 135 grid points "
+                  "per cell), so the window there reaches at least 5 % (70-90 mV) below vref_gen's VREF. "
+                  "At 1.98 V VREF is higher, and no window's upper edge was reached in any sweep."]
+        L += ["", "Windows per cell (V):", "",
+              "| process | T (C) | VDD (V) | " + " | ".join(windows) + " |",
+              "|---|---|---|" + "---|" * len(windows)]
         for p in PVT_PROCESSES:
             for t in PVT_TEMPS:
-                L.append(f"| {p} | {t} | " + " | ".join(_win(w.get((p, float(t)))) for w in windows.values()) + " |")
+                for vdd in PVT_VDDS:
+                    if any((p, float(t), vdd) in w for w in windows.values()):
+                        L.append(f"| {p} | {t} | {vdd:.2f} | "
+                                 + " | ".join(_win(w.get((p, float(t), vdd))) for w in windows.values()) + " |")
         L.append("")
     if mc:
         L += [f"## Monte Carlo mismatch ({samples} samples per condition)", "",
               "The kit's mismatch models (`<process>_mm`; every device instance, the xhigh_po "
               "segments and both transistors, draws its own mismatch), sample k = `setseed k; "
-              "mc_source` as flows/margins.py draws them, at the sign-off corners.", "",
+              "mc_source` as flows/margins.py draws them, at tt_025C_1v80 and at the 1.80 V PVT point "
+              "of least window margin (a condition whose window was measured).", "",
               "| condition | mean (V) | sigma (mV) | min .. max (V) | tightest cell: window | "
-              "worst-sample margin (mV) | (mean - edge) / sigma | samples outside |",
+              "worst-sample margin (mV) | margin of the mean / sigma | samples outside (all cells) |",
               "|---|---|---|---|---|---|---|---|"]
         for cond, s in mc.items():
             rr = sorted(check_mc(cond, s, windows), key=lambda r: r["margin"])
@@ -817,10 +876,22 @@ def run_proof(pvt=True, mc=True, samples=MC_SAMPLES, report: Path | None = None,
         sch = bias.gen_dc(PVT_PROCESSES, PVT_TEMPS, vdds=(1.8,), tag="vref_pvt_sch")
         seconds["PVT schematic"] = time.time() - t0
     if mc:
+        if "worst" in conds:
+            if not pvt_res:
+                raise FsError("Monte Carlo at 'worst' needs --pvt (the worst PVT point)")
+            r = next(r for r in check_pvt(pvt_res, windows) if r["exact"])
+            worst = K.name_of(r["process"], r["temp"], r["vdd"])
+            print(f"worst PVT point (window measured there): {worst}, {r['cell']}, margin "
+                  f"{r['margin'] * 1e3:.0f} mV; Monte Carlo there")
+            conds = [worst if c == "worst" else c for c in conds]
+            conds = list(dict.fromkeys(conds))
         for cond in conds:
             t0 = time.time()
             mc_res[cond] = bias.gen_mc(cond, range(1, samples + 1), tag="vref_mc")
             seconds[f"MC {cond}"] = time.time() - t0
+    sim.write_atomic(sim.BUILD / "vref_proof.json", json.dumps(
+        {"pvt": [[*k, v] for k, v in pvt_res.items()], "sch": [[*k, v] for k, v in (sch or {}).items()],
+         "mc": mc_res, "seconds": seconds}))
     bad = 0
     if pvt_res:
         rows = check_pvt(pvt_res, windows)

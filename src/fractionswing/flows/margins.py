@@ -79,6 +79,7 @@ class SweepSet:
     mc: int                   # samples per MC point
     mc_worst: bool            # also MC at the worst grid point
     window: bool              # VREF window sweep at nominal VDD
+    window_vdds: bool = False  # the window sweep at every VDD of the set, not only nominal
 
 
 SETS = {
@@ -88,6 +89,9 @@ SETS = {
     # every cell's functional VREF window alone (nominal VDD, every process x temperature):
     # what design/vref.py checks vref_gen's PVT and Monte Carlo VREF against
     "window": SweepSet("window", K.PROCESSES, (-40, 25, 125), (0.0,), (0.0,), 0, False, True),
+    # the same at VDD -10 % and +10 % (about 70 min with 2 sessions on a shared machine)
+    "window_vdd": SweepSet("window_vdd", K.PROCESSES, (-40, 25, 125), (-0.10, 0.10), (0.0,), 0, False,
+                           True, True),
 }
 
 
@@ -190,7 +194,7 @@ def grid_session(cond: str, vnom: float, s: SweepSet) -> Session:
 def window_session(cond: str, vnom: float, s: SweepSet) -> Session | None:
     """The window's VREF values beyond the grid's, at a nominal-VDD condition."""
     c = K.parse(cond)
-    if not s.window or abs(c["vdd"] - VDD_NOM) > 1e-6:
+    if not s.window or (not s.window_vdds and abs(c["vdd"] - VDD_NOM) > 1e-6):
         return None
     pts = []
     for v in window_values(vnom, c["vdd"], skip=s.vref_steps):
