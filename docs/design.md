@@ -125,6 +125,52 @@ underestimates it (+30..100 % residuals at 1.75-1.80 V at tt/ss). The fitted thr
 0.13-0.17 V above the extracted one: the reduced high sits above VREF - Vtn(100 nA) because the
 cascode holds it at sub-threshold current, and Vtp is taken at |Vds| 1.8 V.
 
+### 3a. The law on the extracted load stage (`fractionswing vref --law`)
+
+`fractionswing vref --law --corner tt,ss,ff --temp=-40,25,125 --plot docs/img/vref_law.png`
+(design/vref.py, 354 s wall, 2 sessions): the extracted dsl_term (Magic R+C, build/pex) terminating a
+pair driven by the extracted ls_c2d_x1, dsl_term on its own supply; Istat = its supply current 4.9 ns
+after each input edge, mean of both states (as above), Idc at the DC operating point. Fit per
+temperature as a line of sqrt(Istat) against VREF over the points where the pair is split the right
+way by >= 0.1 V and VREF is inside the library's functional window at 25 C (margins set `window`:
+tt >= 1.283, ss >= 1.289, ff >= 1.277 V; 11 points, 1.30..1.80 V).
+
+![law on the extracted load stage](img/vref_law.png)
+
+| corner | T (C) | k (uA/V^2) | fitted Vtn+Vtp (V) | R^2 | devices: Vtn(casc, Vsb 0.5) + Vtp(load), 25 C | within 10 % |
+|---|---|---|---|---|---|---|
+| tt | -40 | 96 | -0.037 | 0.955 | | 1.40 V only |
+| tt | 25 | 111 | +0.028 | 0.991 | 0.666 - 0.835 = -0.168 | 1.30..1.50 V |
+| tt | 125 | 98 | +0.173 | 0.999 | | 1.30..1.80 V |
+| ss | -40 | 51 | -0.055 | 0.884 | | 1.40, 1.70 V |
+| ss | 25 | 76 | -0.010 | 0.966 | 0.696 - 0.908 = -0.213 | 1.35..1.45 V |
+| ss | 125 | 88 | +0.099 | 0.997 | | 1.30..1.60, 1.70..1.75 V |
+| ff | -40 | 151 | +0.017 | 0.996 | | 1.30..1.50 V |
+| ff | 25 | 132 | +0.115 | 0.999 | 0.637 - 0.737 = -0.099 | 1.30..1.75 V |
+| ff | 125 | 84 | +0.333 | 0.987 | | 1.30..1.80 V |
+
+Extracted against schematic (the chain above, 25 C): k 111 / 76 / 132 against 121 / 95 / 135
+uA/V^2, fitted threshold sum +0.028 / -0.010 / +0.115 against +0.031 / -0.012 / +0.164 V: the same
+law; the extracted stage draws 4-20 % less (the extracted PMOS fingers and the wiring R).
+
+**Why it holds where it holds.** The half-on load PMOS has its gate at the reduced-swing high, which the
+cascode holds near VREF - Vtn, so its overdrive is VDD - VREF + Vtn + Vtp (Vtp < 0): the law is that
+PMOS's square law. It holds while that overdrive is a few hundred mV: at 25 C from the window's lower
+edge up to 1.50 V (tt), 1.45 V (ss), 1.75 V (ff, whose |Vtp| is 0.1-0.17 V smaller). Above that the
+overdrive goes below ~0.1 V (tt at 1.60 V: 1.8 - 1.6 + 0.666 - 0.835 = 0.03 V), the PMOS runs
+sub-threshold and the current falls exponentially: the square law first over- then underestimates
+it (residuals -50 % at 1.60 V, +80..100 % at 1.80 V at tt/ss). Temperature moves the edge the same
+way: at 125 C |Vtp| is smaller, the PMOS stays in strong inversion up to 1.80 V (tt, ff: within 10 %
+over the whole window, R^2 0.999); at -40 C |Vtp| is larger and the law holds only around 1.40 V
+(ss R^2 0.88). Below the functional window it fails for another reason: the cascode no longer pulls
+the full-swing node down against the PMOS, the stage stops being half-on, and the current *falls*
+as VREF drops (peak at 1.20-1.25 V: tt 41, ss 32, ff 53 uA), opposite to the law.
+The fitted threshold sum sits 0.2 V above the devices' (tt +0.03 against -0.17 V): the reduced high is
+not VREF - Vtn(100 nA) but higher, because the cascode holds it at sub-threshold current (tt, VREF
+1.60 V: reduced high 0.924 V, VREF - 0.676), and Vtp is probed at |Vds| 1.8 V while the half-on
+PMOS sees less. Idc (DC) is 10-300x below Istat in the window: the reduced high keeps creeping up for
+microseconds after an edge, so the law describes the current between transitions, not a parked pair.
+
 ## 4. Bias cells (`spice/bias.spice`, `python -m fractionswing.design.bias`)
 
 **vref_gen** (`xschem/vref_gen.sch`, laid out as `cells/vref_gen.py`): R1 (VDD-VREF, xhigh_po 0.35 x
