@@ -315,12 +315,18 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--mc-corner", default=",".join(MC_CONDS),
                     help="conditions for --mc (kit-style names, or 'worst': the PVT point of least margin)")
     ap.add_argument("--report", default=None, help="--pvt/--mc report (Markdown; PNG beside it), e.g. docs/vref.md")
+    ap.add_argument("--render", action="store_true",
+                    help="with --report: write the --pvt/--mc report again from the last run's data")
     ap.add_argument("--law", action="store_true",
                     help="static-current law on the extracted load stage (dsl_term); --plot for the PNG")
     try:
         a = ap.parse_args(argv)
     except SystemExit as e:
         return int(e.code or 0)
+    if a.render:
+        if not a.report:
+            raise FsError("--render needs --report")
+        return render_proof(Path(a.report))
     if a.pvt or a.mc:
         if a.samples < 2:
             raise FsError("--samples must be at least 2")
@@ -748,8 +754,9 @@ def proof_plot(pvt: dict, mc: dict, windows: dict, path: Path, samples: int = MC
                 ax[0].plot([x - 0.4, x + 0.4], [min(his)] * 2, "r--", lw=1)
     ax[0].set_xticks(xs)
     ax[0].set_xticklabels(labels, fontsize=6)
-    ax[0].set(ylabel="VREF (V)", title="extracted vref_gen: VDD -10 % (v), nom (o), +10 % (^);\n"
-              "red: tightest cell window at 1.8 V (low edge solid, measured high edge dashed)")
+    ax[0].set(ylabel="VREF (V)", title="extracted vref_gen at VDD -10 % (v), 1.8 V (o), +10 % (^)\n"
+              "red: tightest cell window at 1.8 V (low edge)")
+    ax[0].title.set_fontsize(8)
     for k, (cond, s) in enumerate(mc.items()):
         ax[1].hist(list(s.values()), bins=25, alpha=0.6, label=cond)
     ax[1].set(xlabel="VREF (V)", ylabel="samples", title=f"Monte Carlo mismatch ({samples} samples per condition)")
@@ -791,12 +798,17 @@ def proof_report(pvt: dict, mc: dict, windows: dict, sch_pvt: dict | None, png: 
         rows = check_pvt(pvt, windows)
         bad = [r for r in rows if r["margin"] < 0]
         vs = list(pvt.values())
+        ex = [r for r in rows if r["exact"]]
+        ind = [r for r in rows if not r["exact"]]
         L += ["## Process x temperature x supply (45 points)", "",
-              f"VREF {min(vs):.4f} .. {max(vs):.4f} V over all points; "
-              + (f"**{len(bad)} (point, cell) pairs outside a window**" if bad else
-                 "every point inside every cell's window") +
-              f"; smallest margin {rows[0]['margin'] * 1e3:.0f} mV "
-              f"({rows[0]['cell']} at {rows[0]['process']} {rows[0]['temp']:g} C {rows[0]['vdd']:.2f} V).", ""]
+              f"VREF {min(vs):.4f} .. {max(vs):.4f} V over all points. "
+              + (f"**{len(bad)} (point, cell) pairs outside a window.** " if bad else
+                 "Every point inside every cell's window. ")
+              + (f"Smallest margin where the window was measured: {ex[0]['margin'] * 1e3:.0f} mV "
+                 f"({ex[0]['cell']} at {ex[0]['process']} {ex[0]['temp']:g} C {ex[0]['vdd']:.2f} V)" if ex else "")
+              + (f"; against the 1.80 V window at another VDD (*): {ind[0]['margin'] * 1e3:.0f} mV "
+                 f"({ind[0]['cell']} at {ind[0]['process']} {ind[0]['temp']:g} C {ind[0]['vdd']:.2f} V)." if ind else "."),
+              ""]
         L += ["| process | T (C) | VREF at 1.62 / 1.80 / 1.98 V | schematic at 1.80 V | "
               "at 1.80 V: least margin (mV), cell, window | at 1.62 V against the 1.80 V window (mV) (*) |",
               "|---|---|---|---|---|---|"]
@@ -921,3 +933,21 @@ def law_rows_text(c, d) -> str:
                  f"{fmt(r['idc'], 1e6, '{:.4f}'):>9} {fmt(a, 1, '{:.3f}'):>6} {fmt(b, 1, '{:.3f}'):>6} "
                  f"{'yes' if r['functional'] else 'no'}")
     return "\n".join(L)
+
+
+def render_proof(report: Path) -> int:
+    """docs/vref.md again from build/design/vref_proof.json (the last --pvt/--mc run)."""
+    f = sim.BUILD / "vref_proof.json"
+    if not f.is_file():
+        raise FsError(f"no saved proof run {f} (run `fractionswing vref --pvt --mc`)")
+    d = json.loads(f.read_text())
+    pvt = {(p, float(t), float(v)): x for p, t, v, x in d["pvt"]}
+    sch = {(p, float(t), float(v)): x for p, t, v, x in d["sch"]}
+    mc = {c: {int(k): v for k, v in s.items()} for c, s in d["mc"].items()}
+    samples = max((len(s) for s in mc.values()), default=MC_SAMPLES)
+    windows = load_windows()
+    png = report.with_suffix(".png")
+    proof_plot(pvt, mc, windows, png, samples)
+    sim.write_atomic(report, proof_report(pvt, mc, windows, sch, png, d["seconds"], samples))
+    print(f"wrote {report} and {png}")
+    return 0

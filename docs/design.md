@@ -151,7 +151,7 @@ tt >= 1.283, ss >= 1.289, ff >= 1.277 V; 11 points, 1.30..1.80 V).
 
 Extracted against schematic (the chain above, 25 C): k 111 / 76 / 132 against 121 / 95 / 135
 uA/V^2, fitted threshold sum +0.028 / -0.010 / +0.115 against +0.031 / -0.012 / +0.164 V: the same
-law; the extracted stage draws 4-20 % less (the extracted PMOS fingers and the wiring R).
+law, k 2-20 % lower on the extracted stage.
 
 **Why it holds where it holds.** The half-on load PMOS has its gate at the reduced-swing high, which the
 cascode holds near VREF - Vtn, so its overdrive is VDD - VREF + Vtn + Vtp (Vtp < 0): the law is that
@@ -168,7 +168,7 @@ as VREF drops (peak at 1.20-1.25 V: tt 41, ss 32, ff 53 uA), opposite to the law
 The fitted threshold sum sits 0.2 V above the devices' (tt +0.03 against -0.17 V): the reduced high is
 not VREF - Vtn(100 nA) but higher, because the cascode holds it at sub-threshold current (tt, VREF
 1.60 V: reduced high 0.924 V, VREF - 0.676), and Vtp is probed at |Vds| 1.8 V while the half-on
-PMOS sees less. Idc (DC) is 10-300x below Istat in the window: the reduced high keeps creeping up for
+PMOS sees less. Idc (DC) is 5-800x below Istat in the window: the reduced high keeps creeping up for
 microseconds after an edge, so the law describes the current between transitions, not a parked pair.
 
 ## 4. Bias cells (`spice/bias.spice`, `python -m fractionswing.design.bias`)
