@@ -185,17 +185,18 @@ that VREF barely moves with temperature; a first version at 0.2 uA (R1 219 um) t
 
 Every flow (sim, char, Liberty, datasheets, the design benches, the VREF sweep's operating
 point) takes VREF from one table, `src/fractionswing/vref.yaml`: vref_gen's DC output, unloaded,
-simulated at each condition's process, VDD and temperature. `tests/test_vref.py` re-simulates it
+simulated at each condition's process, VDD and temperature, on the extracted cell (Magic R+C of
+the laid-out vref_gen, section 4b; `--gen --schematic` for spice/bias.spice: 0.1-0.2 mV higher). `tests/test_vref.py` re-simulates it
 (0.2 mV) and fails if anything else in `src/` types a VREF value. Sign-off corners and the
 design points the schematic benches run at (1.8 V, 25 C):
 
 | condition | VREF (V) | VREF - VDD/2 (V) |
 |---|---|---|
-| tt_025C_1v80 | 1.6038 | 0.704 |
-| ss_100C_1v60 | 1.4396 | 0.640 |
-| ff_n40C_1v95 | 1.7274 | 0.752 |
-| ss_025C_1v80 (design point) | 1.6110 | 0.711 |
-| ff_025C_1v80 (design point) | 1.5968 | 0.697 |
+| tt_025C_1v80 | 1.6037 | 0.704 |
+| ss_100C_1v60 | 1.4395 | 0.640 |
+| ff_n40C_1v95 | 1.7272 | 0.752 |
+| ss_025C_1v80 (design point) | 1.6108 | 0.711 |
+| ff_025C_1v80 (design point) | 1.5966 | 0.697 |
 
 Until this table, the ss Liberty used 1.50 V (VDD/2 rule), `fractionswing sim` 1.60 V and ff
 1.675 V: the generator follows VDD with a slope of about 0.8 (its divider), not 0.5.
