@@ -4,6 +4,7 @@ fractionswing.design.bias). Bench: spice/bias.sp + spice/bias.spice."""
 from __future__ import annotations
 
 import hashlib
+import re
 import sys
 from pathlib import Path
 
@@ -134,8 +135,10 @@ def fingerprint(gen=None, netlist="extracted") -> str:
     cascode replica's sizes (rendered into the cell library), and for the extracted
     cell the sources that draw it."""
     g = {**GEN, **(gen or {})}
-    text = (sim.SPICE / "bias.spice").read_text() + repr(sorted(g.items())) + \
-        repr(sorted(sim.load_sizes()["casc_n"].items()))
+    m = re.search(r"^\.subckt vref_gen\b.*?^\.ends", (sim.SPICE / "bias.spice").read_text(), re.M | re.S)
+    if not m:
+        raise sim.FsError("spice/bias.spice has no vref_gen subckt")
+    text = m.group(0) + repr(sorted(g.items())) + repr(sorted(sim.load_sizes()["casc_n"].items()))
     if netlist == "extracted":
         pkg = Path(__file__).resolve().parents[1]
         text += "".join((pkg / f).read_text() for f in LAYOUT_SOURCES)
