@@ -27,8 +27,10 @@ def build(cell):
     from .flows import build as b
     b.build_many([cell], jobs=1)
     b.views(cell)
-    click.echo(f"{cell}: build/gds, build/mag, build/png, build/cdl, build/lef; "
-               f"Verilog model verilog/{cell}.v")
+    from . import ROOT
+    v = ROOT / "verilog" / f"{cell}.v"
+    click.echo(f"{cell}: build/gds, build/mag, build/png, build/cdl, build/lef"
+               + (f"; Verilog model verilog/{cell}.v" if v.is_file() else "; no Verilog model (bias cell)"))
 
 
 @cli.command()
@@ -128,6 +130,17 @@ def pathcheck(corner):
     from .flows import pathcheck as pc
     from . import corners as K
     sys.exit(pc.main([K.library(c) for c in corner.split(",") if c.strip()]))
+
+
+@cli.command()
+@click.option("--corner", default="tt,ss,ff", show_default=True, help="comma-separated corners (tt, ss, ff or full names)")
+@click.option("--wire", default="0,5", show_default=True, help="comma-separated wire capacitance per leg, fF")
+@click.option("--report", "report_path", default=None, help="write this Markdown page (and docs/img/compare_<corner>.png)")
+@click.argument("cells", nargs=-1)
+def compare(corner, wire, report_path, cells):
+    """Each DSL cell against its kit counterpart (and CVSL), all extracted R+C."""
+    from .flows import compare as c
+    sys.exit(c.main(list(cells), corner, wire, report_path))
 
 
 @cli.command()

@@ -16,6 +16,7 @@ rows where Istat still moved by >5 % over the last ns.
 from __future__ import annotations
 
 import argparse
+import json
 import math
 import time
 from pathlib import Path
@@ -305,21 +306,77 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--step", type=float, default=0.05)
     ap.add_argument("--plot", default=None, help="PNG path (default build/design/vref_sweep.png)")
     ap.add_argument("--damage", action="store_true", help="cut stage 2's cascode (self-test)")
+    ap.add_argument("--schematic", action="store_true",
+                    help="--gen: simulate the schematic vref_gen instead of the extracted cell")
+    ap.add_argument("--pvt", action="store_true",
+                    help="extracted vref_gen over tt/ss/ff/sf/fs x -40/25/125 C x VDD +-10 %%")
+    ap.add_argument("--mc", action="store_true", help="extracted vref_gen, Monte Carlo mismatch")
+    ap.add_argument("--samples", type=int, default=MC_SAMPLES, help="Monte Carlo samples per condition")
+    ap.add_argument("--mc-corner", default=",".join(MC_CONDS),
+                    help="conditions for --mc (kit-style names, or 'worst': the PVT point of least margin)")
+    ap.add_argument("--report", default=None, help="--pvt/--mc report (Markdown; PNG beside it), e.g. docs/vref.md")
+    ap.add_argument("--render", action="store_true",
+                    help="with --report: write the --pvt/--mc report again from the last run's data")
+    ap.add_argument("--law", action="store_true",
+                    help="static-current law on the extracted load stage (dsl_term); --plot for the PNG")
     try:
         a = ap.parse_args(argv)
     except SystemExit as e:
         return int(e.code or 0)
+    if a.render:
+        if not a.report:
+            raise FsError("--render needs --report")
+        return render_proof(Path(a.report))
+    if a.pvt or a.mc:
+        if a.samples < 2:
+            raise FsError("--samples must be at least 2")
+        from .. import corners as K
+        conds = [c.strip() for c in a.mc_corner.split(",") if c.strip()]
+        for c in conds:
+            if c != "worst":
+                K.parse(c)
+        from . import bias
+        bias.resolve("extracted")
+        return run_proof(a.pvt, a.mc, a.samples, Path(a.report) if a.report else None, conds=conds)
+    if a.law:
+        corners = [c.strip() for c in a.corner.split(",") if c.strip()]
+        temps = _floats(a.temp, "temperature")
+        vrefs = list(np.round(np.arange(a.vmin, a.vmax + a.step / 2, a.step), 4))
+        t0 = time.time()
+        vmin = {}
+        try:
+            wins = load_windows()
+            for c in corners:
+                los = [w[(c, 25.0, 1.8)][0] for w in wins.values() if w.get((c, 25.0, 1.8))]
+                if los:
+                    vmin[c] = max(los)
+            print("fit range from the library's functional window at 25 C (margins --set window): "
+                  + ", ".join(f"{c} >= {v:.3f} V" for c, v in vmin.items()))
+        except FsError as e:
+            print(f"no window run ({e}); fit over every point with a split pair")
+        res = law_extracted(corners, vrefs, temps, vmin=vmin)
+        for c, d in res.items():
+            print(law_rows_text(c, d))
+        print(law_table(res))
+        path = Path(a.plot) if a.plot else sim.BUILD / "vref_law.png"
+        law_plot(res, path)
+        print(f"plot: {path}\nwall time {time.time() - t0:.1f} s")
+        save = sim.BUILD / "law.json"
+        sim.write_atomic(save, json.dumps({c: {"rows": d["rows"], "vt": d["vt"]} for c, d in res.items()},
+                                          default=float))
+        print(f"data: {save}")
+        return 0 if all(d["fit"] for d in res.values()) else 1
     if a.gen:
         from . import bias
         from .. import corners as K
-        table = bias.write_table()
+        table = bias.write_table(netlist="schematic" if a.schematic else "extracted")
         for n, v in table.items():
             print(f"  {n}: VREF {v:.4f} V")
         print(f"wrote {K.TABLE}")
         if not a.sweep:
             return 0
     if not a.sweep:
-        raise FsError("nothing to do: pass --sweep or --gen")
+        raise FsError("nothing to do: pass --sweep, --gen, --pvt, --mc or --law")
     corners = [c.strip() for c in a.corner.split(",") if c.strip()]
     for c in corners:
         sim.check_corner(c)
@@ -358,3 +415,539 @@ def main(argv: list[str]) -> int:
     print(f"wall time {time.time() - t0:.1f} s")
     any_window = any(window(res[c]["rows"]) for c in corners)
     return 0 if any_window else 1
+
+
+# ======================================================================================
+# The static-power law on the EXTRACTED load stage (`fractionswing vref --law`)
+# ======================================================================================
+# dsl_term (build/pex, R+C) terminates a pair driven by an extracted ls_c2d_x1; dsl_term
+# has its own supply (VPWR+VPB), whose current is the load stage's static current:
+# "Istat" 4.9 ns after each input edge (mean of both states, as the sweep above) and
+# "Idc" at the DC operating point (input low). Fit I = k (VDD - Vref + Vt_sum)^2 as a
+# line of sqrt(I) against VREF over the points where the pair is split the right way
+# by >= MIN_DIFF in both states; Vtn (cascode at Vsb 0.5 V) and Vtp (load at |Vds| 1.8)
+# from the same constant-current probes as the sweep.
+
+LAW_BENCH = """* static-current law on the extracted load stage (dsl_term), $corner
+.lib $pdklib $corner
+.include $driver
+.include $term
+VDD vpwr 0 1.8
+VDT vdt 0 1.8
+VREF vref 0 1.6
+VIN in 0 PULSE(0 1.8 0.5n 20p 20p 5n 10n)
+XD in a an vref vpwr 0 vpwr 0 ls_c2d_x1
+XT a an vref vdt 0 vdt 0 dsl_term
+$extra
+.control
+foreach t $temps
+option temp=$$t
+foreach v $vrefs
+alter VREF dc = $$v
+tran 10p 10.4n
+meas tran i1 find i(VDT) at=5.4n
+meas tran i2 find i(VDT) at=10.4n
+meas tran i1e find i(VDT) at=4.4n
+meas tran i2e find i(VDT) at=9.4n
+let dd = v(a)-v(an)
+meas tran a1 find dd at=5.4n
+meas tran b1 find dd at=10.4n
+meas tran ah find v(a) at=5.4n
+echo "@@ kind=law temp=$$t vref=$$v i1=$$&i1 i2=$$&i2 i1e=$$&i1e i2e=$$&i2e a1=$$&a1 b1=$$&b1 ah=$$&ah"
+op
+echo "@@ kind=lawdc temp=$$t vref=$$v idc=$$&i(VDT)"
+end
+end
+$post
+.endc
+.end
+"""
+
+
+def law_deck(corner: str, vrefs, temps, term: Path, driver: Path, cells: Path, sizes: dict) -> str:
+    from string import Template
+    s = sizes
+    cw_ = float(s["casc_n"]["w"]) * int(s["casc_n"].get("nf", 1))
+    lw_ = float(s["load_p"]["w"]) * int(s["load_p"].get("nf", 1))
+    fit_temp = 25 if 25 in temps else temps[0]
+    post = (THRESH_POST.replace("$fit_temp", str(fit_temp))
+            .replace("@casc_w@", f"{cw_:g}").replace("@casc_l@", f"{s['casc_n']['l']:g}")
+            .replace("@load_w@", f"{lw_:g}").replace("@load_l@", f"{s['load_p']['l']:g}"))
+    extra = THRESH_EXTRA.replace("LOADMODEL", s["load_p"]["model"])
+    extra = extra.replace("{casc_w}", f"{s['casc_n']['w']:g}").replace("{casc_l}", f"{s['casc_n']['l']:g}") \
+        .replace("{casc_nf}", str(s["casc_n"].get("nf", 1))).replace("{load_w}", f"{s['load_p']['w']:g}") \
+        .replace("{load_l}", f"{s['load_p']['l']:g}").replace("{load_nf}", str(s["load_p"].get("nf", 1)))
+    return Template(LAW_BENCH).substitute(
+        corner=corner, pdklib=sim.pdk_lib(), driver=driver, term=term, cells=cells, extra=extra,
+        temps=" ".join(str(t) for t in temps), vrefs=" ".join(f"{v:.4g}" for v in vrefs), post=post)
+
+
+def law_rows(row: dict) -> dict:
+    out = {"temp": row["temp"], "vref": row["vref"]}
+    i = [_f(row, k) for k in ("i1", "i2", "i1e", "i2e")]
+    out["istat"] = -(i[0] + i[1]) / 2 if None not in i else None
+    out["settled"] = None not in i and abs((i[2] + i[3]) - (i[0] + i[1])) <= \
+        SETTLE_TOL * max(abs(i[0] + i[1]), 1e-12)
+    idc = _f(row, "idc")
+    out["idc"] = -idc if idc is not None else None
+    a, b = _f(row, "a1"), _f(row, "b1")
+    out["split"] = (a, b)
+    out["functional"] = a is not None and b is not None and a >= MIN_DIFF and b <= -MIN_DIFF \
+        and out["istat"] is not None and out["istat"] > 0
+    out["why"] = "ok" if out["functional"] else "pair-split"
+    out["red_hi"] = _f(row, "ah")
+    return out
+
+
+def law_extracted(corners=("tt", "ss", "ff"), vrefs=None, temps=(25,), damage=False, tag="law",
+                  vmin: dict | None = None) -> dict:
+    """{corner: {"rows", "vt", "fit"}} on the extracted dsl_term (and ls_c2d_x1).
+    damage: the load stage's netlist with its cascodes' gates tied to VGND (a stage that
+    cannot draw current: the fit must fail)."""
+    from ..flows import sim as fsim
+    vrefs = list(vrefs if vrefs is not None else np.round(np.arange(1.0, 1.8001, 0.05), 3))
+    wd = sim.BUILD / tag
+    sizes = sim.load_sizes()
+    cells = wd / "cells.spice"
+    sim.write_atomic(cells, sim.render_lib(sizes))
+    term = fsim.pex_netlist("dsl_term")
+    driver = fsim.pex_netlist("ls_c2d_x1")
+    if damage:
+        text = term.read_text()
+        lines = text.splitlines()
+        head = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt dsl_term"))
+        ports = lines[head].split()[2:]
+        # VREF port renamed to an internal node held at VGND: the cascodes never turn on
+        lines[head] = lines[head].replace(" VREF ", " VREF_UNUSED ")
+        lines.insert(head + 1, "Vdmg VREF 0 0")
+        assert "VREF" in ports
+        term = wd / "dsl_term_damaged.spice"
+        sim.write_atomic(term, "\n".join(lines) + "\n")
+    jobs = []
+    for c in corners:
+        sim.check_corner(c)
+        jobs.append((law_deck(c, vrefs, list(temps), term, driver, cells, sizes), wd, f"law_{c}"))
+    from . import bias
+    res = {}
+    for c, rows in zip(corners, bias.run_jobs(jobs)):
+        vt = next((r for r in rows if r.get("kind") == "vt"), {})
+        vtn = _f(vt, "vgn") - 0.5 if _f(vt, "vgn") is not None else None
+        vtp = _f(vt, "vgp") - 1.8 if _f(vt, "vgp") is not None else None
+        dc = {(r["temp"], r["vref"]): r["idc"] for r in rows if r.get("kind") == "lawdc"}
+        rs = [law_rows({**r, "idc": dc.get((r["temp"], r["vref"]))}) for r in rows if r.get("kind") == "law"]
+        lo = (vmin or {}).get(c)
+        if lo is not None:           # below the library's functional window: not a working stage
+            for r in rs:
+                if r["vref"] < lo - 1e-9 and r["functional"]:
+                    r["functional"], r["why"] = False, "below-window"
+        t0 = 25 if 25 in temps else temps[0]
+        vtd = {"vtn": vtn, "vtp": vtp, "temp": t0}
+        res[c] = {"rows": rs, "vt": vtd, "fit": fit_law(rs, t0, vt=vtd),
+                  "fits": {t: fit_law(rs, t, vt=vtd if t == t0 else None) for t in temps}}
+    return res
+
+
+def law_table(res) -> str:
+    L = ["| corner | T (C) | k (uA/V^2) | fitted Vtn+Vtp (V) | R^2 | devices at 25 C: Vtn(casc, Vsb 0.5) + "
+         "Vtp(load) | within 10 % | points |", "|---|---|---|---|---|---|---|---|"]
+    for c, d in res.items():
+        vt = d["vt"]
+        for t, f in d["fits"].items():
+            if not f:
+                L.append(f"| {c} | {t:g} | - | - | - | - | no fit (fewer than 3 functional points) | 0 |")
+                continue
+            dev = (f"{vt['vtn']:.3f} {vt['vtp']:+.3f} = {vt['vtn'] + vt['vtp']:+.3f}"
+                   if t == vt["temp"] and vt["vtn"] is not None and vt["vtp"] is not None else "")
+            L.append(f"| {c} | {t:g} | {f['k'] * 1e6:.0f} | {f['vt_sum']:+.3f} | {f['r2']:.4f} | {dev} | "
+                     + (", ".join("%.2f..%.2f V" % h for h in f["holds"]) or "nowhere") + f" | {f['n']} |")
+    return "\n".join(L)
+
+
+def law_plot(res, path: Path) -> None:
+    import io
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(1, 2, figsize=(10, 3.8))
+    colors = {"tt": "C0", "ss": "C3", "ff": "C2"}
+    styles = {-40: ":", 25: "-", 125: "--"}
+    for c, d in res.items():
+        for t, f in d["fits"].items():
+            rs = [r for r in d["rows"] if r["temp"] == t]
+            v = np.array([r["vref"] for r in rs])
+            ls = styles.get(int(t), "-.")
+            if int(t) == 25:
+                ax[0].semilogy(v, [r["istat"] * 1e6 if r["istat"] and r["istat"] > 0 else np.nan for r in rs],
+                               "-", color=colors.get(c), label=f"{c} Istat")
+                ax[0].semilogy(v, [r["idc"] * 1e6 if r["idc"] and r["idc"] > 0 else np.nan for r in rs],
+                               ":", color=colors.get(c), label=f"{c} Idc")
+                if f:
+                    pred = f["k"] * np.clip(sim.VDD - v + f["vt_sum"], 0, None) ** 2
+                    ax[0].semilogy(v, np.where(pred > 0, pred * 1e6, np.nan), "--", color=colors.get(c),
+                                   lw=0.8, label=f"{c} law fit")
+            if f:
+                rel = [(r["istat"] - f["k"] * max(sim.VDD - r["vref"] + f["vt_sum"], 0) ** 2) / r["istat"] * 100
+                       if r["istat"] and r["istat"] > 0 else np.nan for r in rs]
+                mk = ["o" if r["functional"] else "x" for r in rs]
+                ax[1].plot(v, rel, ls, color=colors.get(c), label=f"{c} {t:g} C")
+                for x, y, m in zip(v, rel, mk):
+                    ax[1].plot(x, y, m, color=colors.get(c), ms=3)
+    ax[0].set(xlabel="VREF (V)", ylabel="uA", title="extracted dsl_term at 25 C: static current and law")
+    ax[1].set(xlabel="VREF (V)", ylabel="(I - fit)/I (%)",
+              title="residuals of each temperature's own fit (o fitted, x not)")
+    ax[1].set_ylim(-100, 100)
+    for y in (-10, 10):
+        ax[1].axhline(y, color="k", lw=0.5)
+    for a in ax:
+        a.grid(True, alpha=0.3)
+        a.legend(fontsize=5, ncol=2)
+    fig.tight_layout()
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=80)
+    plt.close(fig)
+    sim.write_atomic(path, buf.getvalue())
+
+
+# ======================================================================================
+# vref_gen proof on the extracted cell (`fractionswing vref --pvt --mc`)
+# ======================================================================================
+PVT_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PVT_TEMPS = (-40, 25, 125)
+PVT_VDDS = (1.62, 1.80, 1.98)           # VDD -10 %, nominal, +10 %
+MC_CONDS = ("tt_025C_1v80", "worst")     # "worst": the PVT point of least window margin
+MC_SAMPLES = 200
+
+
+def cell_windows(m) -> dict:
+    """{cell: {(process, temp, vdd): (lo, hi, lo_at_sweep_end, hi_at_sweep_end)}}: per cell, the
+    run of VREF values where that cell is functional (function against its Verilog
+    model) that holds vref_gen's VREF, at every condition of a margins run's window phase
+    (flows/margins.py: set 'window' at nominal VDD, 'window_vdd' at VDD -10/+10 %)."""
+    from .. import corners as K
+    by = {}
+    wconds = {p.cond for p in m.window}
+    for p in m.window + m.grid:
+        c = K.parse(p.cond)
+        if p.cond not in wconds:
+            continue
+        by.setdefault((c["process"], c["temp"], c["vdd"], p.cond), []).append(p)
+    out = {}
+    for (proc, temp, vdd, cond), pts in by.items():
+        pts.sort(key=lambda p: p.vref)
+        vr = m.vnom[cond]
+        key = (proc, temp, round(vdd, 2))
+        for cell in m.cells:
+            ok = [not p.results[cell].mismatches for p in pts if cell in p.results]
+            if len(ok) != len(pts) or not any(ok):
+                out.setdefault(cell, {})[key] = None
+                continue
+            i = int(np.argmin([abs(p.vref - vr) for p in pts]))
+            if not ok[i]:
+                i = min((j for j in range(len(pts)) if ok[j]), key=lambda j: abs(pts[j].vref - vr))
+            lo = hi = i
+            while lo > 0 and ok[lo - 1]:
+                lo -= 1
+            while hi < len(pts) - 1 and ok[hi + 1]:
+                hi += 1
+            out.setdefault(cell, {})[key] = (pts[lo].vref, pts[hi].vref, lo == 0, hi == len(pts) - 1)
+    return out
+
+
+def load_windows(sets=("window", "window_vdd")) -> dict:
+    """Every cell's windows from the saved margins runs: 'window' (nominal VDD) is
+    required, 'window_vdd' (VDD -10 %, +10 %) is used when it has been run."""
+    from ..flows import margins
+    out = {}
+    for i, name in enumerate(sets):
+        try:
+            m = margins.load(name)
+        except FsError:
+            if i == 0:
+                raise
+            continue
+        for cell, w in cell_windows(m).items():
+            out.setdefault(cell, {}).update(w)
+    return out
+
+
+def window_at(wins: dict, proc: str, temp: float, vdd: float):
+    """(window, measured at this VDD?): the window at (proc, temp, vdd), or the nominal-VDD
+    one at (proc, temp) when that VDD was not swept (None when neither exists)."""
+    k = (proc, float(temp), round(vdd, 2))
+    if k in wins:
+        return wins[k], True
+    return wins.get((proc, float(temp), 1.8)), False
+
+
+def margin(v: float, win) -> float:
+    """Distance (V) of v inside a window (lo, hi, lo_at_end, hi_at_end): negative outside.
+    A lower edge at the end of the sweep counts as that value (the true edge is lower: the
+    margin is then a lower bound). An upper edge at the end of the sweep is no limit: the
+    cell still worked at the highest VREF swept (VDD or vref_gen's +15 %), and above the
+    window nothing fails, the stage only slows (docs/design.md section 3)."""
+    if win is None:
+        return float("-inf")
+    lo, hi, _lo_end, hi_end = win
+    return v - lo if hi_end else min(v - lo, hi - v)
+
+
+def check_pvt(pvt: dict, windows: dict) -> list[dict]:
+    """Every (process, temp, vdd) VREF against every cell's window at (process, temp).
+    Rows sorted worst first."""
+    rows = []
+    for (proc, temp, vdd), v in pvt.items():
+        for cell, wins in windows.items():
+            w, exact = window_at(wins, proc, temp, vdd)
+            rows.append({"process": proc, "temp": temp, "vdd": vdd, "vref": v, "cell": cell,
+                         "window": w, "exact": exact, "margin": margin(v, w)})
+    rows.sort(key=lambda r: r["margin"])
+    return rows
+
+
+def mc_stats(samples: dict) -> dict:
+    v = np.array(list(samples.values()))
+    return {"n": len(v), "mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0,
+            "min": float(v.min()), "max": float(v.max())}
+
+
+def check_mc(cond: str, samples: dict, windows: dict, nominal: float | None = None) -> list[dict]:
+    """Monte Carlo samples at a condition against every cell's window there (nominal-VDD
+    windows at the condition's process and temperature)."""
+    from .. import corners as K
+    c = K.parse(cond)
+    st = mc_stats(samples)
+    out = []
+    for cell, wins in windows.items():
+        w, exact = window_at(wins, c["process"], c["temp"], c["vdd"])
+        worst = min(samples.values(), key=lambda v: margin(v, w))
+        m = margin(worst, w)
+        n_out = sum(margin(v, w) < 0 for v in samples.values())
+        sig = margin(st["mean"], w) / st["sigma"] if w and st["sigma"] > 0 else None
+        out.append({"cond": cond, "cell": cell, "window": w, "exact": exact, "worst": worst, "margin": m,
+                    "outside": n_out, "sigmas": sig, **st})
+    return out
+
+
+def proof_plot(pvt: dict, mc: dict, windows: dict, path: Path, samples: int = MC_SAMPLES) -> None:
+    import io
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(1, 2, figsize=(11, 3.8))
+    procs = list(PVT_PROCESSES)
+    xs, labels = [], []
+    for i, p in enumerate(procs):
+        for j, t in enumerate(PVT_TEMPS):
+            x = i * 4 + j
+            xs.append(x)
+            labels.append(f"{p}\n{t}")
+            for vdd, mk in zip(PVT_VDDS, ("v", "o", "^")):
+                v = pvt.get((p, float(t), vdd))
+                if v is not None:
+                    ax[0].plot(x, v, mk, color="C0", ms=4)
+            k = (p, float(t), 1.8)
+            los = [w[k][0] for w in windows.values() if w.get(k)]
+            his = [w[k][1] for w in windows.values() if w.get(k) and not w[k][3]]
+            if los:
+                ax[0].plot([x - 0.4, x + 0.4], [max(los)] * 2, "r-", lw=1.5)
+            if his:
+                ax[0].plot([x - 0.4, x + 0.4], [min(his)] * 2, "r--", lw=1)
+    ax[0].set_xticks(xs)
+    ax[0].set_xticklabels(labels, fontsize=6)
+    ax[0].set(ylabel="VREF (V)", title="extracted vref_gen at VDD -10 % (v), 1.8 V (o), +10 % (^)\n"
+              "red: tightest cell window at 1.8 V (low edge)")
+    ax[0].title.set_fontsize(8)
+    for k, (cond, s) in enumerate(mc.items()):
+        ax[1].hist(list(s.values()), bins=25, alpha=0.6, label=cond)
+    ax[1].set(xlabel="VREF (V)", ylabel="samples", title=f"Monte Carlo mismatch ({samples} samples per condition)")
+    ax[1].legend(fontsize=7)
+    for a in ax:
+        a.grid(True, alpha=0.3)
+    fig.tight_layout()
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=80)
+    plt.close(fig)
+    sim.write_atomic(path, buf.getvalue())
+
+
+def _win(w):
+    if w is None:
+        return "none"
+    return f"{'<=' if w[2] else ''}{w[0]:.3f}..{'>=' if w[3] else ''}{w[1]:.3f}"
+
+
+def proof_report(pvt: dict, mc: dict, windows: dict, sch_pvt: dict | None, png: Path | None,
+                 seconds: dict, samples: int = MC_SAMPLES) -> str:
+    L = ["# vref_gen: VREF over process, temperature, supply and mismatch",
+         "",
+         "Written by `fractionswing vref --pvt --mc --report docs/vref.md` (design/vref.py). "
+         "Netlist: the **extracted** vref_gen (`fractionswing pex vref_gen`, Magic R+C, "
+         "build/pex/vref_gen.spice), unloaded, DC operating point (the cells it feeds take only "
+         "gate current). Windows: each cell's functional VREF window (function against its "
+         "Verilog model in the sign-off bench of flows/sim.py, extracted cells) from "
+         "`fractionswing margins --set window` at nominal VDD 1.8 V, every process and "
+         "temperature, VREF stepped over vref_gen's value x (1 + "
+         "(-0.30, -0.20, -0.10, -0.05, 0, +0.05, +0.10, +0.15)) up to VDD; `<=`/`>=` mark an "
+         "edge at the end of that sweep (the window reaches at least that far). A lower edge "
+         "at the sweep's end is taken as the edge (the margin is then a lower bound); an upper "
+         "edge at the sweep's end is no limit (nothing failed up to VDD or +15 %). "
+         "Margin = distance of VREF inside the window, the smallest over all cells.", ""]
+    if png:
+        L += [f"![vref_gen over PVT and mismatch]({png.name})", ""]
+    if pvt:
+        rows = check_pvt(pvt, windows)
+        bad = [r for r in rows if r["margin"] < 0]
+        vs = list(pvt.values())
+        ex = [r for r in rows if r["exact"]]
+        ind = [r for r in rows if not r["exact"]]
+        L += ["## Process x temperature x supply (45 points)", "",
+              f"VREF {min(vs):.4f} .. {max(vs):.4f} V over all points. "
+              + (f"**{len(bad)} (point, cell) pairs outside a window.** " if bad else
+                 "Every point inside every cell's window. ")
+              + (f"Smallest margin where the window was measured: {ex[0]['margin'] * 1e3:.0f} mV "
+                 f"({ex[0]['cell']} at {ex[0]['process']} {ex[0]['temp']:g} C {ex[0]['vdd']:.2f} V)" if ex else "")
+              + (f"; against the 1.80 V window at another VDD (*): {ind[0]['margin'] * 1e3:.0f} mV "
+                 f"({ind[0]['cell']} at {ind[0]['process']} {ind[0]['temp']:g} C {ind[0]['vdd']:.2f} V)." if ind else "."),
+              ""]
+        L += ["| process | T (C) | VREF at 1.62 / 1.80 / 1.98 V | schematic at 1.80 V | "
+              "at 1.80 V: least margin (mV), cell, window | at 1.62 V against the 1.80 V window (mV) (*) |",
+              "|---|---|---|---|---|---|"]
+        for p in PVT_PROCESSES:
+            for t in PVT_TEMPS:
+                v3 = [pvt.get((p, float(t), d)) for d in PVT_VDDS]
+                rr = [r for r in rows if r["process"] == p and r["temp"] == float(t)]
+                if None in v3 or not rr:
+                    continue
+                nom = [r for r in rr if abs(r["vdd"] - 1.8) < 1e-6]
+                low = [r for r in rr if abs(r["vdd"] - PVT_VDDS[0]) < 1e-6]
+                w = nom[0] if nom else None
+                sv = sch_pvt.get((p, float(t), 1.8)) if sch_pvt else None
+                L.append(f"| {p} | {t} | {' / '.join(f'{v:.4f}' for v in v3)} | "
+                         f"{'-' if sv is None else f'{sv:.4f}'} | "
+                         + (f"{w['margin'] * 1e3:.0f}, {w['cell']}, {_win(w['window'])}" if w else "-")
+                         + f" | {low[0]['margin'] * 1e3:.0f}{'' if low[0]['exact'] else ' (*)'} |" if low else " | - |")
+        if any(not r["exact"] for r in rows):
+            L += ["", "(*) the window was measured at 1.80 V only (`fractionswing margins --set window_vdd` "
+                  "would sweep it at 1.62 and 1.98 V; not run here, about 70 min). VREF follows VDD with "
+                  "a slope of about 0.8 (the divider), so at 1.62 V it sits about 145 mV lower and the "
+                  "1.80 V window's lower edge is too strict a reference there (the PMOS the cascode "
+                  "overcomes is weaker at 1.62 V). The measured evidence at 1.62 and 1.98 V is the full "
+                  "margins run (docs/margins.md): every cell is functional at every process x temperature "
+                  "at vref_gen's VREF and at VREF -5 % (no function failure among the 135 grid points "
+                  "per cell), so the window there reaches at least 5 % (70-90 mV) below vref_gen's VREF. "
+                  "At 1.98 V VREF is higher, and no window's upper edge was reached in any sweep."]
+        L += ["", "Windows per cell (V):", "",
+              "| process | T (C) | VDD (V) | " + " | ".join(windows) + " |",
+              "|---|---|---|" + "---|" * len(windows)]
+        for p in PVT_PROCESSES:
+            for t in PVT_TEMPS:
+                for vdd in PVT_VDDS:
+                    if any((p, float(t), vdd) in w for w in windows.values()):
+                        L.append(f"| {p} | {t} | {vdd:.2f} | "
+                                 + " | ".join(_win(w.get((p, float(t), vdd))) for w in windows.values()) + " |")
+        L.append("")
+    if mc:
+        L += [f"## Monte Carlo mismatch ({samples} samples per condition)", "",
+              "The kit's mismatch models (`<process>_mm`; every device instance, the xhigh_po "
+              "segments and both transistors, draws its own mismatch), sample k = `setseed k; "
+              "mc_source` as flows/margins.py draws them, at tt_025C_1v80 and at the 1.80 V PVT point "
+              "of least window margin (a condition whose window was measured).", "",
+              "| condition | mean (V) | sigma (mV) | min .. max (V) | tightest cell: window | "
+              "worst-sample margin (mV) | margin of the mean / sigma | samples outside (all cells) |",
+              "|---|---|---|---|---|---|---|---|"]
+        for cond, s in mc.items():
+            rr = sorted(check_mc(cond, s, windows), key=lambda r: r["margin"])
+            r = rr[0]
+            sg = "-" if r["sigmas"] is None else f"{r['sigmas']:.0f}"
+            L.append(f"| {cond} | {r['mean']:.4f} | {r['sigma'] * 1e3:.2f} | {r['min']:.4f} .. {r['max']:.4f} | "
+                     f"{r['cell']}: {_win(r['window'])} | {r['margin'] * 1e3:.0f} | "
+                     f"{sg} | "
+                     f"{sum(x['outside'] for x in rr)} |")
+        L.append("")
+    L += ["## Run time", "", ", ".join(f"{k} {v:.0f} s" for k, v in seconds.items()) +
+          f" ({bias_jobs()} ngspice sessions at once).", ""]
+    return "\n".join(L)
+
+
+def bias_jobs() -> int:
+    from . import bias
+    return bias.JOBS
+
+
+def run_proof(pvt=True, mc=True, samples=MC_SAMPLES, report: Path | None = None,
+              windows: dict | None = None, conds=MC_CONDS) -> int:
+    from . import bias
+    from .. import corners as K
+    windows = windows if windows is not None else load_windows()
+    seconds, pvt_res, sch, mc_res = {}, {}, None, {}
+    if pvt:
+        t0 = time.time()
+        pvt_res = bias.gen_dc(PVT_PROCESSES, PVT_TEMPS, vdds=PVT_VDDS, netlist=bias.PEX, tag="vref_pvt")
+        seconds["PVT extracted"] = time.time() - t0
+        t0 = time.time()
+        sch = bias.gen_dc(PVT_PROCESSES, PVT_TEMPS, vdds=(1.8,), tag="vref_pvt_sch")
+        seconds["PVT schematic"] = time.time() - t0
+    if mc:
+        if "worst" in conds:
+            if not pvt_res:
+                raise FsError("Monte Carlo at 'worst' needs --pvt (the worst PVT point)")
+            r = next(r for r in check_pvt(pvt_res, windows) if r["exact"])
+            worst = K.name_of(r["process"], r["temp"], r["vdd"])
+            print(f"worst PVT point (window measured there): {worst}, {r['cell']}, margin "
+                  f"{r['margin'] * 1e3:.0f} mV; Monte Carlo there")
+            conds = [worst if c == "worst" else c for c in conds]
+            conds = list(dict.fromkeys(conds))
+        for cond in conds:
+            t0 = time.time()
+            mc_res[cond] = bias.gen_mc(cond, range(1, samples + 1), tag="vref_mc")
+            seconds[f"MC {cond}"] = time.time() - t0
+    sim.write_atomic(sim.BUILD / "vref_proof.json", json.dumps(
+        {"pvt": [[*k, v] for k, v in pvt_res.items()], "sch": [[*k, v] for k, v in (sch or {}).items()],
+         "mc": mc_res, "seconds": seconds}))
+    bad = 0
+    if pvt_res:
+        rows = check_pvt(pvt_res, windows)
+        bad += sum(r["margin"] < 0 for r in rows)
+        print(f"PVT: VREF {min(pvt_res.values()):.4f}..{max(pvt_res.values()):.4f} V; smallest margin "
+              f"{rows[0]['margin'] * 1e3:.0f} mV ({rows[0]['cell']} {rows[0]['process']} {rows[0]['temp']:g} C "
+              f"{rows[0]['vdd']:.2f} V)")
+    for cond, s in mc_res.items():
+        rr = sorted(check_mc(cond, s, windows), key=lambda r: r["margin"])
+        bad += sum(r["outside"] for r in rr)
+        print(f"MC {cond}: mean {rr[0]['mean']:.4f} V sigma {rr[0]['sigma'] * 1e3:.2f} mV worst margin "
+              f"{rr[0]['margin'] * 1e3:.0f} mV ({rr[0]['cell']}), {sum(r['outside'] for r in rr)} outside")
+    if report:
+        report = Path(report)
+        png = report.with_suffix(".png")
+        proof_plot(pvt_res, mc_res, windows, png, samples)
+        sim.write_atomic(report, proof_report(pvt_res, mc_res, windows, sch, png, seconds, samples))
+        print(f"wrote {report} and {png}")
+    return 1 if bad else 0
+
+
+def law_rows_text(c, d) -> str:
+    L = [f"corner {c} (extracted dsl_term): T VREF Istat(uA) Idc(uA) split+ split- functional"]
+    for r in d["rows"]:
+        a, b = r["split"]
+        L.append(f"  {r['temp']:5.0f} {r['vref']:5.2f} {fmt(r['istat'], 1e6, '{:.3f}'):>8} "
+                 f"{fmt(r['idc'], 1e6, '{:.4f}'):>9} {fmt(a, 1, '{:.3f}'):>6} {fmt(b, 1, '{:.3f}'):>6} "
+                 f"{'yes' if r['functional'] else 'no'}")
+    return "\n".join(L)
+
+
+def render_proof(report: Path) -> int:
+    """docs/vref.md again from build/design/vref_proof.json (the last --pvt/--mc run)."""
+    f = sim.BUILD / "vref_proof.json"
+    if not f.is_file():
+        raise FsError(f"no saved proof run {f} (run `fractionswing vref --pvt --mc`)")
+    d = json.loads(f.read_text())
+    pvt = {(p, float(t), float(v)): x for p, t, v, x in d["pvt"]}
+    sch = {(p, float(t), float(v)): x for p, t, v, x in d["sch"]}
+    mc = {c: {int(k): v for k, v in s.items()} for c, s in d["mc"].items()}
+    samples = max((len(s) for s in mc.values()), default=MC_SAMPLES)
+    windows = load_windows()
+    png = report.with_suffix(".png")
+    proof_plot(pvt, mc, windows, png, samples)
+    sim.write_atomic(report, proof_report(pvt, mc, windows, sch, png, d["seconds"], samples))
+    print(f"wrote {report} and {png}")
+    return 0
