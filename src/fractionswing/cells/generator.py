@@ -30,6 +30,7 @@ No coordinate appears in a cell module; every number lives in tech/dense.py.
 from __future__ import annotations
 
 import hashlib
+import heapq
 import itertools
 import json
 import os
@@ -46,7 +47,11 @@ from ..tech.sky130 import CELL_H, SITE_W
 from .canvas import Canvas, Device
 
 RAILS = ("VGND", "VPWR")
-PLAN_CAP = 200000        # candidates enumerated per width
+WIDTH_TRIES = 8          # widths tried beyond the narrowest the rows allow
+ROW_CAP = 20000          # row variants x offsets tried per width (stage 1 of plans())
+PLACE_CAP = 400          # row placements with pads kept per width
+PAD_BEAM = 20            # partial pad choices kept per pad key (stage 2)
+PAD_KEEP = 5             # full plans kept per row placement
 ROUTE_CAP = 300          # of which the best-scored are routed
 
 
@@ -190,9 +195,10 @@ class Gate:
     model: str
     d: str
     s: str
+    spread: bool = False   # on a column of its own even when L fits the 0.46 pitch
 
 
-def chain(devs, order, kind, flips=None, breaks=None):
+def chain(devs, order, kind, flips=None, breaks=None, spread=False):
     """Islands of a row: lists alternating source/drain nets and Gates (the fingers
     between two source/drain columns). A device is turned round (flips[i]) as asked,
     and again when that lets it share a source/drain with its left neighbour."""
@@ -223,15 +229,18 @@ def chain(devs, order, kind, flips=None, breaks=None):
             body = [seq[0]]
             islands.append(body)
         for nxt in seq[1:]:
-            body.append(Gate(name, g, sz["l"], sz["w"], sz["model"], body[-1], nxt))
+            body.append(Gate(name, g, sz["l"], sz["w"], sz["model"], body[-1], nxt,
+                             spread and kind == "n"))
             body.append(nxt)
     return islands
 
 
 def gate_step(g):
     """Columns a gate spans: 1 (0.46 um pitch) when its L fits between two contacted
-    columns, else 2 (the gate sits on a column of its own)."""
-    return 1 if g.l <= D.L_HALF_PITCH_MAX else 2
+    columns, else 2 (the gate sits on a column of its own). A spread NMOS row puts
+    every gate on a column of its own: pads in one band sit two columns apart, so a
+    row of many gates needs that room anyway."""
+    return 1 if g.l <= D.L_HALF_PITCH_MAX and not g.spread else 2
 
 
 def row_cols(islands, kind):
@@ -260,6 +269,19 @@ def island_spans(islands, kind):
         out.append((first, c))
         c += 2
     return out
+
+
+def pads_fit(gates):
+    """Whether an NMOS row's gates can all have their pads in their own band,
+    PAD_MIN_COLS apart (greedy left to right over the gates' column choices)."""
+    last = None
+    for c2, _ in sorted(gates, key=lambda x: x[0]):
+        opts = [c2 // 2] if c2 % 2 == 0 else [(c2 - 1) // 2, (c2 + 1) // 2]
+        ok = [k for k in opts if last is None or k - last >= D.PAD_MIN_COLS]
+        if not ok:
+            return False
+        last = ok[0]
+    return True
 
 
 def pads_apart(pads):
@@ -310,14 +332,20 @@ class Generator:
             # PMOS: a diffusion may also break between two devices, leaving a column
             # where a net rises through the row on li1
             nb = max(0, len(order) - 1) if r == "p" else 0
+            # NMOS: dense (short gates on the 0.46 pitch) or spread (one gate per
+            # column pair, for rows whose pads would not fit their band)
+            spreads = (False, True) if r != "p" else (False,)
             vs, seen = [], set()
-            for rev, f, br in itertools.product((0, 1), flips,
-                                                itertools.product((0, 1), repeat=nb)):
-                isl = chain(self.devs, order[::-1] if rev else order, kind, f, br)
-                key = repr(isl)
+            for sp, rev, f, br in itertools.product(spreads, (0, 1), flips,
+                                                    itertools.product((0, 1), repeat=nb)):
+                isl = chain(self.devs, order[::-1] if rev else order, kind, f, br, sp)
+                key = repr([[x if isinstance(x, str) else (x.dev, x.net, x.d, x.s, gate_step(x))
+                             for x in i] for i in isl])
                 if key in seen:
                     continue
                 seen.add(key)
+                if kind == "n" and isl and not pads_fit(row_cols(isl, kind)[1]):
+                    continue
                 vs.append((row_cols(isl, kind), island_spans(isl, kind)) if isl
                           else (([], [], 0), []))
             self.variants[r] = vs
@@ -361,21 +389,102 @@ class Generator:
                 nets[(r, g.dev) if r == "p" else (r, i)] = g.net
         return nets
 
+    def row_score(self, offd):
+        """score() before pads are chosen: each gate counted at its own column."""
+        cols = {}
+        for r in ("lo", "p", "hi"):
+            o = offd[r]
+            for c, net in self.rows[r][0]:
+                if net not in RAILS:
+                    cols.setdefault(net, []).append(c + o)
+            for c2, g in self.rows[r][1]:
+                cols.setdefault(g.net, []).append(c2 // 2 + o)
+        return sum(max(v) - min(v) for n, v in cols.items() if n != "VREF")
+
     def plans(self):
-        combos = list(itertools.product(*(range(len(self.variants[r])) for r in ("lo", "p", "hi"))))
-        need = min(max(self.variants[r][i][0][2] for r, i in zip(("lo", "p", "hi"), c))
+        """Candidates, best first, width by width. Two stages keep the search
+        polynomial for cells of many devices: (1) every row variant and row offset,
+        scored with each gate at its own column (row_score), taken best first (at
+        most ROW_CAP of them); (2) for each, the pads chosen by a beam search over pad
+        keys (PAD_BEAM partial choices kept per key, scored by score(); a pad, its
+        poly bar and its gate fingers clear every other key's in the band), PAD_KEEP
+        full plans kept, until PLACE_CAP row placements have pads.
+        The ROUTE_CAP best of all are routed."""
+        rows = ("lo", "p", "hi")
+        combos = list(itertools.product(*(range(len(self.variants[r])) for r in rows)))
+        need = min(max(self.variants[r][i][0][2] for r, i in zip(rows, c))
                    for c in combos) + 2
-        for width in range(need, need + 8):
-            cands = []
+        for width in range(need, need + WIDTH_TRIES):
+            stage = []
             for c in combos:
-                self.use(dict(zip(("lo", "p", "hi"), c)))
-                for plan in self._plans(width):
+                self.use(dict(zip(rows, c)))
+                lens = {r: self.rows[r][2] for r in rows}
+                if any(lens[r] > width - 2 for r in rows):
+                    continue
+                ranges = [range(1, width - 1 - lens[r] + 1) if lens[r] else [0] for r in rows]
+                for off in itertools.product(*ranges):
+                    offd = dict(zip(rows, off))
+                    stage.append((self.row_score(offd), len(stage), c, offd))
+            cands, placed = [], 0
+            stage.sort(key=lambda x: x[:2])
+            for _, _, c, offd in stage[:ROW_CAP]:
+                self.use(dict(zip(rows, c)))
+                got = list(self._pad_beam(width, offd))
+                for plan in got:
                     cands.append((self.score(plan), len(cands), plan))
-                    if len(cands) >= PLAN_CAP:
-                        break
+                placed += bool(got)
+                if placed >= PLACE_CAP:
+                    break
             cands.sort(key=lambda x: x[:2])
             for *_, plan in cands[:ROUTE_CAP]:
                 yield plan
+
+    def _pad_beam(self, width, offd):
+        popts = self.pad_options(offd)
+        nets = self.pad_gate_nets()
+        fingers = {}                    # pad key -> x of the gates it feeds
+        for r in ("lo", "hi", "p"):
+            for i, (c2, g) in enumerate(self.rows[r][1]):
+                key = (r, g.dev) if r == "p" else (r, i)
+                fingers.setdefault(key, []).append(cx(0) + (c2 + 2 * offd[r]) * SITE_W // 2)
+        hl = {key: max(g.l for c2, g in self.rows[key[0]][1]) // 2 for key in fingers}
+
+        def span(key, k):
+            """Poly x-extent of a pad key in its band: pad, gate fingers, poly bar."""
+            xs = fingers[key]
+            return (min(cx(k) - D.PAD_POLY_HW, min(xs) - hl[key]),
+                    max(cx(k) + D.PAD_POLY_HW, max(xs) + hl[key]))
+
+        # a PMOS source/drain strip of a signal leaves the row up or down: a pad of
+        # another net on its column closes that side, and one side must stay open
+        pstrip = {c + offd["p"]: n for c, n in self.rows["p"][0] if n not in RAILS}
+
+        def strip_closed(pads):
+            for k, n in pstrip.items():
+                if all(any(pk == k and pb == b and nets[key] != n for key, (pk, pb) in pads.items())
+                       for b in ("lo", "hi")):
+                    return True
+            return False
+
+        beam = [{}]
+        for key in sorted(popts, key=lambda k: len(popts[k])):
+            nxt = []
+            for part in beam:
+                for k, b in popts[key]:
+                    if any(bb == b and abs(kk - k) < D.PAD_MIN_COLS for kk, bb in part.values()):
+                        continue
+                    x0, x1 = span(key, k)
+                    if any(bb == b and nets[kk2] != nets[key] and
+                           max(x0 - sp[1], sp[0] - x1) < D.SPACE["poly"]
+                           for kk2, (kk, bb) in part.items() for sp in [span(kk2, kk)]):
+                        continue
+                    pads = {**part, key: (k, b)}
+                    if k in pstrip and strip_closed(pads):
+                        continue
+                    nxt.append((self.score(Plan(width, offd, pads)), len(nxt), pads))
+            beam = [pads for *_, pads in heapq.nsmallest(PAD_BEAM, nxt, key=lambda x: x[:2])]
+        for pads in beam[:PAD_KEEP]:
+            yield Plan(width, offd, pads, dict(self.var))
 
     def score(self, plan):
         """Sum over nets of the column span of their terminals (a short net is an
@@ -402,20 +511,6 @@ class Generator:
                         at.setdefault((b, c + plan.off["p"]), set()).add(net)
         crowded = sum(len(v) - 1 for v in at.values())
         return sum(max(v) - min(v) for n, v in cols.items() if n != "VREF") + 4 * crowded
-
-    def _plans(self, width):
-        lens = {r: self.rows[r][2] for r in self.rows}
-        if True:
-            ranges = {r: range(1, width - 1 - lens[r] + 1) if lens[r] else [0] for r in lens}
-            for off in itertools.product(*(ranges[r] for r in ("lo", "p", "hi"))):
-                offd = dict(zip(("lo", "p", "hi"), off))
-                popts = self.pad_options(offd)
-                nets = self.pad_gate_nets()
-                keys = sorted(popts)
-                for pads in itertools.product(*(popts[k] for k in keys)):
-                    if not pads_apart([(b, k, nets[key]) for key, (k, b) in zip(keys, pads)]):
-                        continue
-                    yield Plan(width, offd, dict(zip(keys, pads)), dict(self.var))
 
     # ---- base layout of a plan -----------------------------------------------------
     def base(self, plan):
@@ -495,6 +590,11 @@ class Generator:
             sides = {"lo", "hi"}
             if k in pad_at:
                 sides.discard(pad_at[k][0])
+            for b in ("lo", "hi"):              # a pad of another net on the column
+                if any(pb == b and pk == k and pn != net for pb, pk, pn in pads):
+                    sides.discard(b)
+            if not sides and net not in RAILS:
+                return None
             if net == "VPWR":
                 side = "lo" if "lo" in sides else "hi"
                 if side == "lo":
