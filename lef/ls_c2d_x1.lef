@@ -14,11 +14,15 @@ MACRO ls_c2d_x1
     ANTENNAGATEAREA 0.297000 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.115 1.235 1.785 ;
-        RECT 1.150 1.300 2.070 1.470 ;
-        RECT 1.985 1.115 2.155 1.785 ;
+        RECT 0.605 1.115 0.775 1.785 ;
       LAYER met1 ;
-        RECT 1.005 1.120 1.295 1.710 ;
+        RECT 0.545 1.120 0.835 1.710 ;
+        RECT 0.545 1.700 0.835 1.870 ;
+        RECT 0.545 1.860 2.675 2.120 ;
+        RECT 1.465 1.120 1.755 1.710 ;
+        RECT 1.465 1.700 1.755 1.870 ;
+        RECT 2.385 1.120 2.675 1.710 ;
+        RECT 2.385 1.700 2.675 1.870 ;
     END
   END A
   PIN VGND
@@ -55,7 +59,7 @@ MACRO ls_c2d_x1
     PORT
       LAYER met1 ;
         RECT 0.000 2.480 3.220 2.960 ;
-        RECT 1.465 2.260 1.755 2.850 ;
+        RECT 1.465 2.590 1.755 3.180 ;
     END
   END VPWR
   PIN VREF
@@ -69,43 +73,46 @@ MACRO ls_c2d_x1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.312700 ;
+    ANTENNADIFFAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 4.495 0.775 5.025 ;
-        RECT 0.605 4.510 0.775 5.180 ;
+        RECT 2.445 4.495 2.615 5.025 ;
+        RECT 2.445 4.510 2.615 5.180 ;
       LAYER met1 ;
-        RECT 0.545 4.465 0.835 5.055 ;
+        RECT 2.385 4.465 2.675 5.055 ;
     END
   END X
   PIN X_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.312700 ;
+    ANTENNADIFFAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.260 0.775 0.930 ;
-        RECT 0.605 0.415 0.775 0.945 ;
+        RECT 1.065 0.260 1.235 0.930 ;
+        RECT 1.065 0.415 1.235 0.945 ;
       LAYER met1 ;
-        RECT 0.545 0.385 0.835 0.975 ;
+        RECT 1.005 0.385 1.295 0.975 ;
     END
   END X_N
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 3.220 0.085 ;
         RECT 0.000 5.355 3.220 5.525 ;
-        RECT 1.065 3.655 1.235 4.325 ;
-        RECT 1.150 3.970 2.530 4.140 ;
-        RECT 1.525 0.000 1.695 0.270 ;
-        RECT 1.525 0.260 1.695 0.930 ;
-        RECT 1.525 2.290 1.695 2.395 ;
+        RECT 0.605 0.000 0.775 0.270 ;
+        RECT 0.605 0.260 0.775 0.930 ;
+        RECT 1.525 1.115 1.695 1.785 ;
         RECT 1.525 2.385 1.695 3.055 ;
-        RECT 1.525 4.510 1.695 5.180 ;
-        RECT 1.525 5.170 1.695 5.440 ;
+        RECT 1.525 3.045 1.695 3.150 ;
+        RECT 1.985 0.260 2.155 0.930 ;
+        RECT 1.985 0.920 2.155 2.395 ;
+        RECT 1.985 2.385 2.155 3.055 ;
+        RECT 1.985 3.045 2.155 3.665 ;
+        RECT 1.985 3.655 2.155 4.325 ;
+        RECT 1.985 4.510 2.155 5.180 ;
+        RECT 1.985 5.170 2.155 5.440 ;
+        RECT 2.445 0.000 2.615 0.270 ;
         RECT 2.445 0.260 2.615 0.930 ;
-        RECT 2.445 0.920 2.615 2.395 ;
-        RECT 2.445 2.385 2.615 3.055 ;
-        RECT 2.445 3.045 2.615 4.325 ;
+        RECT 2.445 1.115 2.615 1.785 ;
   END
 END ls_c2d_x1
 END LIBRARY

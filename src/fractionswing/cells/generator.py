@@ -590,10 +590,11 @@ class Generator:
             sides = {"lo", "hi"}
             if k in pad_at:
                 sides.discard(pad_at[k][0])
-            for b in ("lo", "hi"):              # a pad of another net on the column
-                if any(pb == b and pk == k and pn != net for pb, pk, pn in pads):
+            for b in ("lo", "hi"):              # a pad of another net on a signal's column
+                if net not in RAILS and any(pb == b and pk == k and pn != net
+                                            for pb, pk, pn in pads):
                     sides.discard(b)
-            if not sides and net not in RAILS:
+            if not sides:
                 return None
             if net == "VPWR":
                 side = "lo" if "lo" in sides else "hi"
