@@ -27,8 +27,10 @@ def build(cell):
     from .flows import build as b
     b.build_many([cell], jobs=1)
     b.views(cell)
-    click.echo(f"{cell}: build/gds, build/mag, build/png, build/cdl, build/lef; "
-               f"Verilog model verilog/{cell}.v")
+    from . import ROOT
+    v = ROOT / "verilog" / f"{cell}.v"
+    click.echo(f"{cell}: build/gds, build/mag, build/png, build/cdl, build/lef"
+               + (f"; Verilog model verilog/{cell}.v" if v.is_file() else "; no Verilog model (bias cell)"))
 
 
 @cli.command()
@@ -38,6 +40,15 @@ def drc(jobs, cells):
     """Magic and KLayout DRC of each cell between taps and of abutment arrays."""
     from .flows import drc as d
     sys.exit(d.main(list(cells), jobs))
+
+
+@cli.command()
+@click.option("-o", "--outdir", default=None, help="output folder (default: verilog/)")
+@click.argument("cells", nargs=-1)
+def verilog(outdir, cells):
+    """Verilog models verilog/<cell>.v from each cell's description (PINS, FUNCTION)."""
+    from .flows import verilog as v
+    sys.exit(v.main(list(cells), outdir))
 
 
 @cli.command()
@@ -93,7 +104,8 @@ def margins(set_name, report, jobs, render, cells):
 
 @cli.command()
 @click.option("--corner", required=True,
-              help="tt_025C_1v80, ss_100C_1v60 or ff_n40C_1v95 (comma list with --outdir)")
+              help="a sign-off corner (tt_025C_1v80 ...; tt, ss, ff), a comma list or "
+                   "'all' (several need --outdir)")
 @click.option("--data", "data_file", default=None,
               help="render from this characterization JSON (no simulation)")
 @click.option("-o", "--outdir", default=None, help="write <outdir>/<p>/*.lib and *.char.json")
@@ -101,8 +113,12 @@ def margins(set_name, report, jobs, render, cells):
 def liberty(corner, data_file, outdir, fresh):
     """Liberty of a corner to stdout (progress on stderr); characterizes if needed."""
     from .flows import liberty as lb
-    sys.exit(lb.main([c.strip() for c in corner.split(",") if c.strip()], data_file, outdir,
-                     fresh))
+    from . import corners as K
+    names = [c.strip() for c in corner.split(",") if c.strip()]
+    if names == ["all"]:                 # every sign-off corner
+        names = list(K.CORNERS)
+    sys.exit(lb.main([K.library(c) if c in K.ALIASES else c for c in names], data_file,
+                     outdir, fresh))
 
 
 @cli.command()
@@ -114,6 +130,17 @@ def pathcheck(corner):
     from .flows import pathcheck as pc
     from . import corners as K
     sys.exit(pc.main([K.library(c) for c in corner.split(",") if c.strip()]))
+
+
+@cli.command()
+@click.option("--corner", default="tt,ss,ff", show_default=True, help="comma-separated corners (tt, ss, ff or full names)")
+@click.option("--wire", default="0,5", show_default=True, help="comma-separated wire capacitance per leg, fF")
+@click.option("--report", "report_path", default=None, help="write this Markdown page (and docs/img/compare_<corner>.png)")
+@click.argument("cells", nargs=-1)
+def compare(corner, wire, report_path, cells):
+    """Each DSL cell against its kit counterpart (and CVSL), all extracted R+C."""
+    from .flows import compare as c
+    sys.exit(c.main(list(cells), corner, wire, report_path))
 
 
 @cli.command()

@@ -25,10 +25,15 @@ Modelling choices written into the Liberty comments:
     shortly after an edge (char.EDGES).
   * internal_power: once per pair event, on the true output pin related to the true
     input pin only (X_N and the complement inputs carry none: no double count); it is
-    the whole event's energy (the cell's own supplies and its receiving load stage's)
-    minus the switching energy STA adds for the two legs (event_energy).
+    the whole event's energy: the cell's own supplies less its toggled input's load
+    stage (eself: that stage's energy is its driver's eterm), plus its receiving load
+    stage's (eterm), minus the switching energy STA adds for the two legs (event_energy).
+    Energies are drawn until char.W_EVENT (0.5 ns) after the input's 50 % point, less
+    that time at the static power below.
   * leakage_power: the static power of a cell whose pairs toggle (leakage_nW): each
-    load stage at its level 5 ns after an edge, the rest of the cell at DC.
+    load stage at its mean power char.W_EVENT..char.W_STATIC (0.5..5 ns) after an edge,
+    the rest of the cell at DC. With the energies above this is exact, for one stage,
+    at one edge every 0.5 ns (1 GHz) and every 5 ns (100 MHz).
 """
 from __future__ import annotations
 
@@ -37,6 +42,7 @@ import sys
 from pathlib import Path
 
 from .. import ROOT
+from ..cells import registry
 from ..errors import FsError
 from .. import corners as K
 from . import char
@@ -135,15 +141,16 @@ REF_WIRE = 0.005     # pF per leg: the wire at which a stage's static level is r
 
 def stage_static_nW(data: dict) -> float:
     """Static power (nW) of one load stage of a toggling pair: the receiving dsl_term of
-    dsl_buf_x1's bench, driven by the real buffer, char.T_LEVEL..+0.5 ns after each edge
-    of the toggling history (iterm), mean of both states and of every input slew, at the
+    dsl_buf_x1's bench, driven by the real buffer, mean power char.W_EVENT..W_STATIC
+    after each edge of the toggling history (pterm), mean of both edges and of every
+    input slew, at the
     characterized wire nearest REF_WIRE (the level grows with the wire: the high leg
     creeps up more slowly)."""
     arc = data["cells"]["dsl_buf_x1"]["arcs"][0]
     wires = data["index"]["wire"]
     j = min(range(len(wires)), key=lambda k: abs(wires[k] - REF_WIRE))
-    v = [row[j] for k in ("iterm_r", "iterm_f") for row in arc[k]]
-    return sum(v) / len(v) * data["vdd"] * 1e3
+    v = [row[j] for k in ("pterm_r", "pterm_f") for row in arc[k]]
+    return sum(v) / len(v)
 
 
 def leakage_nW(cell: str, data: dict) -> dict[str, float]:
@@ -159,8 +166,17 @@ def leakage_nW(cell: str, data: dict) -> dict[str, float]:
     return {l["when"]: round(k * st + l["power_nW"] - k * dc_stage, 4) for l in cd["leak"]}
 
 
+POWER_KEYS = ("eself_r", "eself_f", "pterm_r", "pterm_f")   # since issue 13 item 4
+
+
 def render(data: dict) -> str:
     """The Liberty text of one corner's characterization data."""
+    for cell, cd in data["cells"].items():
+        for a in cd["arcs"]:
+            if any(k not in a for k in POWER_KEYS):
+                raise FsError(f"{data['corner']}: characterization data of {cell} has no "
+                              f"{'/'.join(POWER_KEYS)} (made before the issue-13 power model): "
+                              "characterize again")
     corner = data["corner"]
     cc = char.check_corner(corner)
     vdd, vref, temp = data["vdd"], data["vref"], data["temp"]
@@ -198,15 +214,18 @@ def render(data: dict) -> str:
           "   CMOS output (ls_d2c_x1 X): index_2 = total load capacitance in pF.",
           "   POWER: internal_power (pJ per event, on the true output related to the true input",
           "   only) holds the energy of the whole pair event:",
-          "   the cell's own VPWR+VREF plus its receiving load stage's (which pulls the rising",
-          "   leg up) minus what STA adds as switching power on the two legs (C_total*VDD^2 per",
-          "   event, 1/2 C VDD^2 per leg toggle), so it can be negative at large loads; dsl_term",
-          "   carries none (its event energy is its driver's). leakage_power of a DSL cell is its",
-          "   static power WHILE ITS PAIRS TOGGLE: each load stage draws what one stage draws",
-          f"   {char.T_LEVEL:g} ns after an edge with {REF_WIRE * 1e3:g} fF of wire per leg ({stage_static_nW(data):.2f} nW here;",
-          "   it decays towards the DC level over microseconds of idling), plus the cell's CMOS",
-          "   leakage at DC. Event energy:",
-          f"   the {char.HALF:g} ns after an edge above the level settled to at their end. */",
+          "   the cell's own VPWR+VREF less its toggled input's load stage (measured alone under",
+          "   the same ideal ramps: that stage's energy is in its driver's event), plus its",
+          "   receiving load stage's (which pulls the rising leg up), minus what STA adds as",
+          "   switching power on the two legs (C_total*VDD^2 per event, 1/2 C VDD^2 per leg",
+          "   toggle), so it can be negative at large loads; dsl_term carries none (its event",
+          "   energy is its driver's). leakage_power of a DSL cell is its static power WHILE ITS",
+          "   PAIRS TOGGLE: each load stage draws what one stage draws on average",
+          f"   {char.W_EVENT:g}..{char.W_STATIC:g} ns after an edge with {REF_WIRE * 1e3:g} fF of wire per leg ({stage_static_nW(data):.2f} nW here;",
+          "   it decays towards the DC level over microseconds of idling, so a pair held constant",
+          "   is overestimated), plus the cell's CMOS leakage at DC. Event energy: drawn until",
+          f"   {char.W_EVENT:g} ns after the input's 50 % point, less that time at the static power: energy",
+          f"   plus static then add up to what a pair toggling every {char.W_EVENT:g} ns and every {char.W_STATIC:g} ns draws. */",
           f'library ("{name}") {{']
     I = "  "
     o += [f'{I}technology ("cmos");', f'{I}delay_model : "table_lookup";',
@@ -225,7 +244,13 @@ def render(data: dict) -> str:
           f"{I}default_input_pin_cap : 0.000000;", f"{I}default_output_pin_cap : 0.000000;",
           f"{I}default_inout_pin_cap : 0.000000;", f"{I}default_cell_leakage_power : 0.000000;",
           f"{I}default_leakage_power_density : 0.000000;", f"{I}default_fanout_load : 1.000000;"]
-    for n, v in (("VPWR", vdd), ("VGND", 0.0), ("VPB", vdd), ("VNB", 0.0), ("VREF", vref)):
+    level = {"power": vdd, "nwell": vdd, "ground": 0.0, "pwell": 0.0, "bias": vref}
+    vmap = {"VPWR": vdd, "VGND": 0.0, "VPB": vdd, "VNB": 0.0, "VREF": vref}
+    for cell in sorted(data["cells"]):
+        for n, d in registry.get(cell).PINS.items():
+            if d in level and n not in vmap:
+                vmap[n] = level[d]          # e.g. vref_sw's VREF_IN at VREF
+    for n, v in vmap.items():
         o.append(f'{I}voltage_map ("{n}", {v:.6f});')
     o += [f'{I}operating_conditions ("{corner}") {{', f"{I}  process : 1.000000;",
           f"{I}  voltage : {vdd:.6f};", f"{I}  temperature : {temp:.6f};",
@@ -249,12 +274,24 @@ def event_energy(a: dict, e: str, ax: list[float], data: dict) -> list[list[floa
     """internal_power table (pJ) of input edge `e` of char arc `a`: the cell's own energy;
     for a DSL output also its receiving load stage's (eterm) minus the switching energy
     STA adds for the two legs at that load (C_total * VDD^2 per event)."""
-    en = a[f"energy_{e}"]
+    en, es = a[f"energy_{e}"], a[f"eself_{e}"]
+    own = [[en[i][j] - es[i][j] for j in range(len(ax))] for i in range(len(en))]
     if a["out_kind"] != "dsl":
-        return en
+        return own
     v2 = data["vdd"] ** 2
     et = a[f"eterm_{e}"]
-    return [[en[i][j] + et[i][j] - ax[j] * v2 for j in range(len(ax))] for i in range(len(en))]
+    return [[own[i][j] + et[i][j] - ax[j] * v2 for j in range(len(ax))] for i in range(len(en))]
+
+
+PG_TYPES = {"power": ("primary_power", None), "ground": ("primary_ground", None),
+            "bias": ("primary_power", None), "nwell": ("nwell", "device_layer"),
+            "pwell": ("pwell", "device_layer")}
+
+
+def pg_pins(cell: str) -> list[tuple[str, str, str | None]]:
+    """(name, pg_type, physical_connection) of the cell's supply pins, from its PINS (a
+    VREF that a cell drives, as vref_sw does, is a signal pin, not a pg_pin)."""
+    return [(n, *PG_TYPES[d]) for n, d in registry.get(cell).PINS.items() if d in PG_TYPES]
 
 
 def _cell(cell: str, cd: dict, data: dict) -> list[str]:
@@ -266,9 +303,7 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
     for when, v in leak.items():
         o += [f"{J}leakage_power () {{", f"{K}value : {_f(v)};",
               f'{K}when : "{when}";', f"{J}}}"]
-    for n, t, extra in (("VPWR", "primary_power", None), ("VGND", "primary_ground", None),
-                        ("VREF", "primary_power", None), ("VPB", "nwell", "device_layer"),
-                        ("VNB", "pwell", "device_layer")):
+    for n, t, extra in pg_pins(cell):
         o += [f'{J}pg_pin ("{n}") {{', f'{K}pg_type : "{t}";', f'{K}voltage_name : "{n}";']
         if extra:
             o.append(f'{K}physical_connection : "{extra}";')
@@ -298,7 +333,8 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
             L = K + "  "
             for pin, ikind in spec["inputs"]:
                 for rleg, pr in _legs(ikind, pin):
-                    for a in (a for a in arcs if a["pin"] == pin):
+                    mine = [a for a in arcs if a["pin"] == pin and a["out"] == out]
+                    for a in mine:
                         s = a["sense"]
                         er = "r" if s * po > 0 else "f"
                         ef = "f" if er == "r" else "r"
@@ -306,7 +342,7 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
                         o += [f"{K}timing () {{", f'{L}related_pin : "{rleg}";',
                               f'{L}timing_sense : "{sense}";',
                               f'{L}timing_type : "combinational";']
-                        if a["side"]:
+                        if a["side"] and len(mine) > 1:    # a condition only among several
                             o.append(f'{L}when : "{_when(a["side"])}";')
                             o.append(f'{L}sdf_cond : "{_when(a["side"])}";')
                         o += _table("cell_rise", tmpl, a[f"delay_{er}"], L)
@@ -314,8 +350,7 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
                         o += _table("cell_fall", tmpl, a[f"delay_{ef}"], L)
                         o += _table("fall_transition", tmpl, a[f"slew_{ef}"], L)
                         o.append(f"{K}}}")
-                    if po > 0 and pr > 0:
-                        mine = [a for a in arcs if a["pin"] == pin]
+                    if po > 0 and pr > 0 and mine:
                         rise = _avg([event_energy(a, "r" if a["sense"] > 0 else "f", ax, data)
                                      for a in mine])
                         fall = _avg([event_energy(a, "f" if a["sense"] > 0 else "r", ax, data)
@@ -336,7 +371,8 @@ def current_hashes(cells) -> dict:
 
 
 def staleness(data: dict) -> list[str]:
-    """Why `data` no longer describes today's cells: VREF or extracted netlists changed."""
+    """Why `data` no longer describes today's cells: VREF or extracted netlists changed,
+    cells added or removed."""
     why = []
     vref, src = K.vref(data["corner"]), K.source(data["corner"])
     if data.get("vref") != vref:
@@ -345,10 +381,44 @@ def staleness(data: dict) -> list[str]:
     changed = sorted(c for c in now if data.get("netlists", {}).get(c) != now[c])
     if changed:
         why.append(f"extracted netlists changed: {', '.join(changed)}")
+    have = set(data.get("cells", {}))
+    if have != set(char.CELLS):
+        why.append("cells differ: " + ", ".join(
+            [f"+{c}" for c in sorted(set(char.CELLS) - have)] +
+            [f"-{c}" for c in sorted(have - set(char.CELLS))]))
     return why
 
 
+def stale_cells(data: dict | None) -> list[str]:
+    """The cells of `data` that must be characterized again: all of them when VREF, the
+    axes or a helper cell (driver, receiver, level chain) changed; else those whose
+    extracted netlist changed or that are missing."""
+    every = list(char.CELLS)
+    if data is None or data.get("vref") != K.vref(data["corner"]):
+        return every
+    if data.get("index") != {"slew": char.SLEWS, "wire": char.WIRE, "cload": char.CLOAD}:
+        return every
+    now = current_hashes(every)
+    old = data.get("netlists", {})
+    if any(old.get(h) != now[h] for h in char.HELPERS):
+        return every
+    return [c for c in every if old.get(c) != now[c] or c not in data.get("cells", {})]
+
+
+def _cached(corner: str) -> dict | None:
+    """The newest characterization of `corner` on disk: build/char/, else the committed
+    lib/ data (a clean clone starts from what the repo holds)."""
+    for f in (char.CHAR_DIR / f"{corner}.json", data_path(corner)):
+        if f.is_file():
+            d = char.load(f)
+            if d.get("corner") == corner:
+                return d
+    return None
+
+
 def get_data(corners, data_file=None, fresh=False, log=None) -> dict[str, dict]:
+    """Characterization data of `corners`, re-simulating only the cells that changed
+    (one session per corner and cell; fresh: every cell)."""
     log = log or (lambda s: print(s, file=sys.stderr, flush=True))
     if data_file:
         if len(corners) != 1:
@@ -357,22 +427,40 @@ def get_data(corners, data_file=None, fresh=False, log=None) -> dict[str, dict]:
         if d.get("corner") != corners[0]:
             raise FsError(f"{data_file} holds corner {d.get('corner')!r}, not {corners[0]}")
         return {corners[0]: d}
-    out, todo = {}, []
+    out, todo, base = {}, {}, {}
     for c in corners:
-        f = char.CHAR_DIR / f"{c}.json"
-        if not fresh and f.is_file():
-            d = char.load(f)
-            if not staleness(d) and sorted(d.get("cells", {})) == sorted(char.CELLS):
-                log(f"liberty: {c}: cached characterization {f}")
-                out[c] = d
-                continue
-        todo.append(c)
+        d = None if fresh else _cached(c)
+        stale = stale_cells(d)
+        if not stale:
+            log(f"liberty: {c}: characterization current")
+            out[c] = _trim(d)
+            continue
+        log(f"liberty: {c}: characterizing {len(stale)} of {len(char.CELLS)} cell(s): "
+            f"{', '.join(stale)}")
+        todo[c] = stale
+        if d is not None and len(stale) < len(char.CELLS):
+            b = _trim(d)
+            b["cells"] = {k: v for k, v in b["cells"].items() if k not in stale}
+            b["netlists"] = {k: v for k, v in b["netlists"].items() if k not in stale}
+            base[c] = b
     if todo:
-        res = char.run(todo, log=log)
+        res = char.run(list(todo), log=log, todo=todo)
         for c, d in res.items():
+            if c in base:
+                d = char.merge([base[c], d])
+            d = _trim(d)
             char.save(d, char.CHAR_DIR / f"{c}.json")
             out[c] = d
     return out
+
+
+def _trim(d: dict) -> dict:
+    """Only the registered cells (a removed cell's data and netlist hash dropped)."""
+    d = dict(d)
+    d["cells"] = {c: v for c, v in d["cells"].items() if c in char.CELLS}
+    keep = set(char.CELLS) | set(char.HELPERS)
+    d["netlists"] = {c: h for c, h in d["netlists"].items() if c in keep}
+    return d
 
 
 def main(corners: list[str], data_file=None, outdir=None, fresh=False) -> int:

@@ -36,17 +36,22 @@ Library views and flows:
     fractionswing liberty --corner tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 -o lib   # all three
     fractionswing datasheet                            # docs/cells/<cell>.md
     fractionswing vref --sweep [--corner tt,ss,ff]     # VREF window and static-current law
-    fractionswing vref --gen                           # re-simulate vref_gen: src/fractionswing/vref.yaml
+    fractionswing vref --gen                           # re-simulate the extracted vref_gen: src/fractionswing/vref.yaml
+    fractionswing vref --pvt --mc --report docs/vref.md   # extracted vref_gen over PVT and mismatch vs every cell's window
+    fractionswing vref --law --corner tt,ss,ff         # static-current law on the extracted load stage (dsl_term)
     fractionswing margins [--set full|ci] [CELL...]    # issue-14 margins (make margins: docs/margins.md)
     fractionswing unmet                                # the unmet list (docs/unmet.md)
     fractionswing pathcheck --corner tt,ss             # STA vs SPICE on a DSL path (= make pathcheck)
+    fractionswing compare [--corner tt,ss,ff] [--wire 0,5] [CELL...]   # vs kit cells, extracted (make compare: docs/compare.md)
     make libcheck-all                                  # Liberty spot checks at every corner
     fractionswing cells [-j N]                         # all cells, progress per cell
     make block                                         # the routed demonstrator block/slice
     make bench                                         # timings (bench/*.py print figures)
     make release                                       # refuses while docs/unmet.md holds a row
 
-Corners are the kit's: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (tt, ss, ff for short).
+Corners are the kit's: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (tt, ss, ff for short),
+the other ends of the kit's temperature range tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95,
+and ss_125C_1v60, ff_125C_1v95 beyond it (`--corner all` in `fractionswing liberty`).
 VREF at each corner is one fact, in one place: what the library's VREF generator (vref_gen)
 delivers at that corner's process, VDD and temperature, simulated into
 `src/fractionswing/vref.yaml` and read through `src/fractionswing/corners.py` by every flow
@@ -65,9 +70,37 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 | dsl_term | load stage alone (terminates a pair) | A A_N |
 | ls_c2d_x1 | CMOS A -> DSL pair, X = A | A -> X X_N |
 | ls_d2c_x1 | DSL pair -> CMOS, X = A | A A_N -> X |
+| ls_c2d_x2 | CMOS A -> DSL pair, two pull-downs per leg | A -> X X_N |
+| ls_d2c_x2, ls_d2c_x4 | DSL pair -> CMOS, X = A, 2x / 4x driver | A A_N -> X |
+| iso_d2c_lo_x1 | DSL pair -> CMOS, X = A & ~SLEEP (clamp 0 while asleep) | A A_N SLEEP -> X |
+| iso_d2c_hi_x1 | DSL pair -> CMOS, X = A \| SLEEP (clamp 1 while asleep) | A A_N SLEEP -> X |
+| vref_sw | VREF switch: VREF = VREF_IN while SLEEP = 0, VGND while SLEEP = 1 | SLEEP VREF_IN -> VREF |
+| vref_gen | makes VREF from VPWR (bias cell, 163 sites; docs/vref.md) | -> VREF |
 
-All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB. Device sizes live
+All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB (vref_gen only VREF,
+VPWR, VGND: no nwell, its own tap ties the pwell to VGND); vref_sw cuts
+the track (left part VREF_IN, right part VREF, see docs/design.md section 8). Device sizes live
 once in `src/fractionswing/cells/sizes.yaml`.
+
+## Adding a cell
+
+A cell is described once, in `src/fractionswing/cells/<cell>.py`, and listed in
+`registry.CELL_MODULES`:
+
+    FUNCTION = "SUM = A ^ B ^ CIN; COUT = (A & B) | (A & CIN) | (B & CIN)"
+    DESCRIPTION = "one sentence for the datasheet and the Verilog header"
+    PINS = {"A": "input", "A_N": "input", ..., "VREF": "bias", "VPWR": "power", ...}
+    DEVICES = {"MPA": ("p", "qa", "A_N", "VPWR", "load_p"), ...}   # kind, d, g, s, size key
+    ROWS = {"lo": [...], "p": [...], "hi": [...]}                  # device order per row
+
+FUNCTION uses Verilog operators (~ & ^ |) over input pins; a pin P with a pin P_N is a
+pair. From this `cells/describe.py` derives pin kinds, the Liberty functions of both
+legs and the characterization benches (every output-toggling single-input transition);
+`fractionswing verilog` writes `verilog/<cell>.v`. Draw the schematic by hand in
+`xschem/<cell>.sch` (the LVS reference), write its vectors in
+`tests/cases/sim/<cell>.vec`, then `make views` regenerates LEF, CDL, Verilog, the
+Liberty of every corner (characterizing only the cells whose extracted netlist
+changed, one ngspice session per corner and cell, all cores) and the datasheets.
 
 ## How a cell is drawn
 
@@ -161,6 +194,10 @@ numpy, pyyaml and matplotlib.
   leakage_power the static power of a pair that toggles (each load stage 5 ns after an
   edge), see the Liberty header. The raw characterization (`lib/*/*.char.json`) is
   committed so the Liberty's exact regeneration is checked without re-simulating.
+  Characterization runs one ngspice session per corner and cell (FS_JOBS at once,
+  default all cores) and re-simulates only cells whose extracted netlist changed (all
+  of them when VREF or a helper cell of the benches changed: ls_c2d_x1, dsl_buf_x1,
+  dsl_term).
 - Block (`flows/block.py`, `block/slice/`): our own OpenROAD Tcl builds unithd rows
   with our SITE as additional rows, places the kit's taps and fill, draws VPWR/VGND
   followpins from the unithd rows only, strings VREF as a met3 stripe per
