@@ -121,12 +121,13 @@ def test_pending_cell_schematic_matches_its_module(pending):
     schematic (committed CDL) and its module's DEVICES must at least agree."""
     assert pending not in registry.names()
     got, want = _cdl_devices(pending), _module_devices(pending)
-    # the schematic names its parallel-PMOS device MPXB, the module MPB: nets decide
     assert got == want, (got, want)
 
 
 def test_damage_pending_check_sees_a_wrong_gate():
     cell = registry.PENDING[0]
     got = _cdl_devices(cell)
-    bad = [(m, ds, "SLEEP" if g == "sb" else g, w, l) for m, ds, g, w, l in got]
+    assert got == _module_devices(cell)
+    m, ds, g, w, l = got[0]
+    bad = [(m, ds, "VGND" if g != "VGND" else "VPWR", w, l)] + got[1:]      # one gate moved
     assert sorted(bad, key=repr) != _module_devices(cell)

@@ -5,9 +5,7 @@ its series sb NMOS off, so X stays clamped at 1 whatever the pair does, the 0/0 
 of a sleeping island included.
 
 Described as its transistor netlist (xschem/iso_d2c_hi_x1.sch) and a device order per
-row; cells/generator.py places and routes it on the dense template. Not yet in
-registry.CELL_MODULES (registry.PENDING): the generator's search ran 40 minutes
-without finding a routed placement."""
+row; cells/generator.py places and routes it on the dense template."""
 from .dsl_netlists import load_stage
 
 FUNCTION = "X = A | SLEEP"
