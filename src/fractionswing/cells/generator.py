@@ -922,10 +922,29 @@ def landings(g, plan, base, routes, mod):
                 s = Shapes()
                 mcon2(s, k, D.LANDING_MCON, half, net)
                 li_col(s, k, D.LANDING_MCON, D.LANDING_MCON + D.T.MCON_PITCH + D.T.MCON, half, net)
-                if not conflicts(s.items, placed):
+                if not conflicts(s.items, placed) and not _cuts_too_close(s.items, placed):
                     out.append(s)
                     placed += s.items
     return out
+
+
+MCON_SPACE = 190            # ct.2 / mcon.2, between any two mcons (one net or not)
+
+
+def _cuts_too_close(new, old):
+    """True when an mcon of `new` sits closer than MCON_SPACE to an mcon of `old` that
+    it does not coincide with (conflicts() checks other nets only; a landing's mcons
+    beside a junction's mcons of the same net are a ct.2 error too)."""
+    cuts = [r for la, r, _ in old if la == "mcon"]
+    for la, r, _ in new:
+        if la != "mcon":
+            continue
+        for q in cuts:
+            if q == r:
+                continue
+            if max(r[0] - q[2], q[0] - r[2], r[1] - q[3], q[1] - r[3]) < MCON_SPACE:
+                return True
+    return False
 
 
 PLANS = Path(__file__).with_name("plans")
