@@ -268,11 +268,12 @@ def test_cli_exit_codes():
 
 
 def test_damage_iso_without_clamp(runs):
-    """Only vectors with SLEEP = 1 can go wrong, and they do, awake and asleep."""
+    """Only vectors with SLEEP = 1 can go wrong, and they do (with X left floating the
+    awake pass may or may not keep the right value; the asleep one cannot)."""
     r = runs["damage"]["dmg_noclamp"]
     vecs, asleep = sim.sleep_vectors(ISO, sim.read_vectors(ISO))
     k = sim.cell_io(ISO).inputs.index("SLEEP")
     bad = {i for i, *_ in r.mismatches}
     assert bad, r.line()
     assert all(vecs[i][k] == 1 for i in bad), r.line()
-    assert any(asleep[i] for i in bad) and any(not asleep[i] for i in bad), r.line()
+    assert any(asleep[i] for i in bad), r.line()
