@@ -268,12 +268,14 @@ def test_cli_exit_codes():
 
 
 def test_damage_iso_without_clamp(runs):
-    """Only vectors with SLEEP = 1 can go wrong, and they do (with X left floating the
-    awake pass may or may not keep the right value; the asleep one cannot)."""
+    """Only vectors with SLEEP = 1 can go wrong, and in the awake pass (pair still live,
+    A = 1) they do. Asleep the switched-off load stage lifts qa_n and MNQ pulls X to 0
+    anyway, so the lo clamp's own NMOS is what holds X while the island is still live
+    (ISO before SLEEP, wake-up, the invalid cycle)."""
     r = runs["damage"]["dmg_noclamp"]
     vecs, asleep = sim.sleep_vectors(ISO, sim.read_vectors(ISO))
     k = sim.cell_io(ISO).inputs.index("SLEEP")
     bad = {i for i, *_ in r.mismatches}
     assert bad, r.line()
     assert all(vecs[i][k] == 1 for i in bad), r.line()
-    assert any(asleep[i] for i in bad), r.line()
+    assert any(not asleep[i] for i in bad), r.line()
