@@ -10,10 +10,6 @@ from ..errors import FsError
 CELL_MODULES = ["dsl_buf_x1", "dsl_xor2_x1", "dsl_term", "ls_c2d_x1", "ls_d2c_x1",
                 "ls_c2d_x2", "ls_d2c_x2", "ls_d2c_x4", "iso_d2c_lo_x1", "iso_d2c_hi_x1",
                 "vref_sw"]
-# Described but not yet listed (their schematic, module, CDL, Verilog and vectors are
-# committed): the dense generator's search has not found a placement for them yet
-# (issue 12 report). List them here once it does.
-PENDING = []
 # Bias cells: laid out and signed off like the others (build, DRC, LVS, PEX, LEF, audit)
 # but without a logic function, so the logic flows (sim, char, Liberty, Verilog) skip them.
 SUPPORT_MODULES = ["vref_gen"]
