@@ -24,7 +24,8 @@ def test_tech_lef_is_regenerated_exactly():
 def test_lef_ports_lie_on_the_layout(name):
     text = (lef.LEF_DIR / f"{name}.lef").read_text()
     ports = lef.parse_ports(text)
-    assert any(k[1] == "VREF" for k in ports) and len(ports) >= 5
+    # every pin of a bias cell (3: VREF VPWR VGND); at least 5 of a logic cell's
+    assert any(k[1] == "VREF" for k in ports) and len(ports) >= min(5, len(registry.get(name).PINS))
     assert lef.check(name, text) == []
 
 
