@@ -386,5 +386,7 @@ tests do the same.
 ## Not done yet
 
 - Post-layout (extracted) versions of every table.
-- VREF generator mismatch (no Monte Carlo) and supply (1.62-1.98 V) sensitivity.
+- VREF generator: PVT (1.62-1.98 V) and 200-sample Monte Carlo on the extracted cell are in
+  docs/vref.md; the cells' VREF windows were swept at 1.80 V only (`fractionswing margins --set
+  window_vdd` would sweep them at 1.62/1.98 V).
 - Isolation/clamp cells for the sleep state (section 4 shows they are needed).
