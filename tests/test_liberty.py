@@ -22,7 +22,7 @@ CORNERS = list(char.CORNERS)
 # the kit Liberty read beside ours in the STA test: the same corner, or (125 C, which the
 # kit does not characterize) the kit's hottest at that process and VDD
 KIT = {c: c for c in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "tt_100C_1v80",
-                       "ss_n40C_1v60", "ff_100C_1v95")}
+                       "ss_n40C_1v60", "ff_100C_1v95")}     # K.CORNERS and K.EXTRA
 KIT.update({"ss_125C_1v60": "ss_100C_1v60", "ff_125C_1v95": "ff_100C_1v95"})
 # the spot point: off the grid, near the grid point (0.1 ns, 5 fF) so that point weighs
 # about half of the bilinear value (the damage test halves it)

@@ -104,8 +104,8 @@ def margins(set_name, report, jobs, render, cells):
 
 @cli.command()
 @click.option("--corner", required=True,
-              help="a sign-off corner (tt_025C_1v80 ...; tt, ss, ff), a comma list or "
-                   "'all' (several need --outdir)")
+              help="a sign-off corner (tt_025C_1v80 ...; tt, ss, ff), a comma list, 'all' "
+                   "(sign-off) or 'extra' (corners.EXTRA); several need --outdir")
 @click.option("--data", "data_file", default=None,
               help="render from this characterization JSON (no simulation)")
 @click.option("-o", "--outdir", default=None, help="write <outdir>/<p>/*.lib and *.char.json")
@@ -117,6 +117,8 @@ def liberty(corner, data_file, outdir, fresh):
     names = [c.strip() for c in corner.split(",") if c.strip()]
     if names == ["all"]:                 # every sign-off corner
         names = list(K.CORNERS)
+    elif names == ["extra"]:             # the corners characterized on request
+        names = list(K.EXTRA)
     sys.exit(lb.main([K.library(c) if c in K.ALIASES else c for c in names], data_file,
                      outdir, fresh))
 

@@ -18,9 +18,12 @@ import yaml
 
 from .errors import FsError
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95",        # the kit's first three
-           "tt_100C_1v80", "ss_n40C_1v60", "ff_100C_1v95",        # the kit's other ends
-           "ss_125C_1v60", "ff_125C_1v95")                        # beyond: automotive hot
+# sign-off corners: committed Liberty, checked by CI
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+# the kit's other temperature ends and two beyond them: VREF in the table and
+# `fractionswing liberty --corner` characterizes them on request; not yet committed
+# (about 8 core-minutes per cell and corner: docs/unmet.md)
+EXTRA = ("tt_100C_1v80", "ss_n40C_1v60", "ff_100C_1v95", "ss_125C_1v60", "ff_125C_1v95")
 ALIASES = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
 DESIGN_POINTS = {"tt": "tt_025C_1v80", "ss": "ss_025C_1v80", "ff": "ff_025C_1v80"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -56,7 +59,7 @@ def library(corner: str) -> str:
 
 def conditions() -> list[str]:
     """Every condition the table holds: sign-off corners, then design points."""
-    return list(CORNERS) + [d for d in DESIGN_POINTS.values() if d not in CORNERS]
+    return list(CORNERS) + list(EXTRA) + [d for d in DESIGN_POINTS.values() if d not in CORNERS]
 
 
 def load_table(path: Path = TABLE) -> dict:

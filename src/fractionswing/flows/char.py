@@ -99,9 +99,13 @@ HELPERS = ("ls_c2d_x1", "dsl_term", "dsl_buf_x1")
 
 
 def check_corner(corner: str) -> dict:
-    if corner not in CORNERS:
-        raise FsError(f"unknown corner '{corner}' (choose from {', '.join(CORNERS)})")
-    return CORNERS[corner]
+    """A sign-off corner, or one of corners.EXTRA (characterized on request)."""
+    if corner in CORNERS:
+        return CORNERS[corner]
+    if corner in K.EXTRA:
+        return K.parse(corner)
+    raise FsError(f"unknown corner '{corner}' (choose from "
+                  f"{', '.join(list(CORNERS) + list(K.EXTRA))})")
 
 
 def check_cells(cells) -> list[str]:

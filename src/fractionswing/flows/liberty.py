@@ -476,7 +476,7 @@ def main(corners: list[str], data_file=None, outdir=None, fresh=False) -> int:
         if outdir is None:
             sys.stdout.write(text)
         else:
-            p = Path(outdir) / char.CORNERS[c]["process"] / f"fractionswing__{c}.lib"
+            p = Path(outdir) / char.check_corner(c)["process"] / f"fractionswing__{c}.lib"
             char.write_atomic(p, text)
             char.save(data[c], p.with_suffix(".char.json"))
             print(f"liberty: wrote {p} and {p.with_suffix('.char.json').name}",
