@@ -37,7 +37,7 @@ kit nfet each (every pair of a sleeping island ends at 0/0); on the wake edge VR
 the pair come back together. `func` checks the clamp in both passes and the output
 after every wake; `swing` and `rails` skip asleep vectors and instead require both legs
 below the low band's top there (the 0/0 pair really was applied).
-A CMOS output named VREF (vref_sw) reads 1 within VREF_TOL of the deck's VREF, 0 below
+A CMOS output named VREF (vref_sw) reads 1 within SWITCHED_TOL of the deck's VREF, 0 below
 CMOS_LO * VDD.
 Delays (reported, not checked): from the crossing of the last changed input of the cell
 (differential pair crossing, or VDD/2 for a CMOS input) to the output crossing.
@@ -92,7 +92,7 @@ LOAD = "dsl_term"      # receives DSL output pairs
 SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "VREF": "vref",
           "VREF_IN": "vref"}
 SLEEP = "SLEEP"        # the input that puts an island to sleep
-VREF_TOL = 0.02        # a switched VREF output within 2 % of VREF reads 1
+SWITCHED_TOL = 0.02    # a switched bias output within 2 % of its source reads 1
 
 
 # ---------------------------------------------------------------- corners, cells
@@ -551,7 +551,7 @@ def analyse(deck: Deck, data: Path | None = None, label: str | None = None) -> l
                         lv.setdefault(net, {"low": [], "high": []})["high" if net == hi_leg else "low"].append(v)
                 elif p == "VREF":
                     v = at(kind[1], samples[i])
-                    got = 1 if abs(v - deck.vref) < VREF_TOL * deck.vref else \
+                    got = 1 if abs(v - deck.vref) < SWITCHED_TOL * deck.vref else \
                         0 if v < CMOS_LO * vdd else "x"
                 else:
                     v = at(kind[1], samples[i])
