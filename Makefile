@@ -26,8 +26,9 @@ cells: $(STAMP) tools
 drc: cells
 	$(BIN)/fractionswing drc -j $(JOBS)
 
+# every design folder block/<design>/ (or one: make block DESIGN=slice)
 block: cells
-	$(BIN)/fractionswing block
+	$(BIN)/fractionswing block --picture docs/img $(DESIGN)
 
 test: cells
 	$(BIN)/pytest -q

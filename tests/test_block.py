@@ -1,45 +1,116 @@
-"""The routed demonstrator block: DRC, LVS and gate-level function, and damage
-tests proving the block's own checks (reference netlist, gate-level check) can fail."""
+"""The routed block flow on block/slice: DRC, LVS with power ports, antennas, one
+driver per net, STA with parasitics at three corners, exhaustive gate-level
+function, transistor-level delay beside STA, DSL pair legs, picture; and damage
+tests proving each check can fail."""
 import re
 import shutil
 
 import pytest
 
+from fractionswing.errors import FsError
 from fractionswing.flows import block, lvs
+
+D = "slice"
+OUT = block.OUTROOT / D
 
 
 @pytest.fixture(scope="session")
 def routed():
-    return block.run_all(log=lambda m: None)
+    return block.run_all(D, log=lambda m: None)
 
 
 def test_block_is_routed_clean(routed):
     r = routed["openroad"]
-    assert r["router_violations"] == 0 and r["area"] and r["slack"] is not None
+    assert r["router_violations"] == 0 and r["area"] > 0
     assert routed["magic"][0] == 0, routed["magic"][1][:5]
     assert routed["klayout"][0] == 0, routed["klayout"][1][:5]
+    assert r["antenna"] == 0
+    assert routed["ok"]
 
 
-def test_block_lvs_matches(routed):
+def test_block_lvs_matches_with_power_ports(routed):
     assert routed["lvs"].ok, routed["lvs"].final
+    lay = (OUT / f"{D}_lay.spice").read_text()
+    ports = block.pex.subckt_ports(lay, D)
+    assert "VPWR" in ports and "VGND" in ports
+    ref = (OUT / f"{D}_ref.spice").read_text()
+    assert {"VPWR", "VGND"} <= set(block.pex.subckt_ports(ref, D))
+    # both are block pins in the DEF
+    text = (OUT / f"{D}.def").read_text()
+    assert re.search(r"^\s*- VPWR \+ NET VPWR .*\+ USE POWER", text, re.M)
+    assert re.search(r"^\s*- VGND \+ NET VGND .*\+ USE GROUND", text, re.M)
 
 
-def test_block_gate_level_function(routed):
+def test_block_gate_level_function_exhaustive(routed):
     verdict, n = routed["sim"]
-    assert verdict == "PASS" and int(n) > 100
+    assert verdict == "PASS" and int(n) == 128
 
 
 def test_vref_is_its_own_net_with_a_pin(routed):
-    text = (block.OUT / "slice.def").read_text()
+    text = (OUT / f"{D}.def").read_text()
     assert re.search(r"^\s*- VREF \+ NET VREF .*\+ USE POWER", text, re.M)
     vref = text[text.index("- VREF ( PIN VREF )"):]
     vref = vref[:vref.index(";")]
     assert "met3" in vref and "met4" in vref and "met1" not in vref
 
 
+def test_sta_with_parasitics_three_corners(routed):
+    s = routed["sta"]
+    assert list(s) == list(block.STA_CORNERS)
+    for c, v in s.items():
+        assert v["wns"] is not None and v["spice_path"] > 0, c
+    # slower at ss than tt than ff
+    assert s["ss_100C_1v60"]["spice_path"] > s["tt_025C_1v80"]["spice_path"] \
+        > s["ff_n40C_1v95"]["spice_path"]
+    assert "*D_NET" in (OUT / f"{D}.spef").read_text()
+    assert "read_spef" in (block.BLOCKS / "sta.tcl").read_text()
+
+
+def test_sta_refuses_to_run_without_parasitics(routed, tmp_path):
+    shutil.copy(OUT / f"{D}.odb", tmp_path)
+    with pytest.raises(FsError, match="no parasitics"):
+        block.sta(block.load(D), tmp_path)
+
+
+def test_spice_delay_beside_sta(routed):
+    s = routed["spice"]
+    assert s["rise_ns"] > 0 and s["fall_ns"] > 0
+    assert abs(s["error"]) <= block.SPICE_TOL, s
+
+
+def test_spice_tolerance_is_enforced(routed):
+    bad = dict(routed, spice=dict(routed["spice"], error=block.SPICE_TOL * 1.5))
+    assert not block.ok(bad)
+    assert not block.ok(dict(routed, openroad=dict(routed["openroad"], antenna=1)))
+
+
+def test_pair_legs_are_reported(routed):
+    pairs = {p["net"]: p for p in routed["pairs"]}
+    assert set(pairs) == {"pa", "pb", "pc", "pa2", "px"}
+    for p in pairs.values():
+        assert p["true_um"] > 0 and p["comp_um"] > 0
+        assert p["mismatch_um"] == pytest.approx(abs(p["true_um"] - p["comp_um"]))
+    assert "mismatch" in (OUT / "report.md").read_text()
+
+
+def test_pair_length_reads_the_def():
+    text = ("UNITS DISTANCE MICRONS 1000 ;\nNETS 2 ;\n"
+            "- p ( u1 X ) ( u2 A ) + ROUTED met1 ( 0 0 ) ( 3000 * ) ( * 2000 ) ;\n"
+            "- p_n ( u1 X_N ) ( u2 A_N ) + ROUTED met2 ( 0 0 ) ( 0 1000 )\n"
+            "  NEW met1 ( 0 1000 ) ( 500 1000 ) ;\nEND NETS\n")
+    insts = [("u1", "ls_c2d_x1", {"A": "a", "X": "p", "X_N": "p_n"})]
+    (p,) = block.pair_lengths(insts, text)
+    assert (p["true_um"], p["comp_um"], p["mismatch_um"]) == (5.0, 1.5, 3.5)
+
+
+def test_picture_is_small(routed):
+    png = OUT / f"{D}.png"
+    assert png.read_bytes()[:4] == b"\x89PNG" and png.stat().st_size < 200_000
+
+
 def test_damaged_reference_is_caught(routed, tmp_path):
     """Two inputs of the XOR instance swapped in the reference netlist."""
-    ref = (block.OUT / "slice_ref.spice").read_text()
+    ref = (OUT / f"{D}_ref.spice").read_text()
     line = next(l for l in ref.splitlines() if l.startswith("Xuxor "))
     n = line.split()
     # ports A A_N B B_N ...: swap the A and B legs
@@ -47,21 +118,105 @@ def test_damaged_reference_is_caught(routed, tmp_path):
     n[2], n[4] = n[4], n[2]
     bad = tmp_path / "ref.spice"
     bad.write_text(ref.replace(line, " ".join(n)))
-    res = lvs.compare(block.OUT / "slice_lay.spice", bad, "slice")
-    assert not res.ok
+    assert not lvs.compare(OUT / f"{D}_lay.spice", bad, D).ok
 
 
-def test_damaged_model_is_caught_by_gate_level_check(routed, tmp_path, monkeypatch):
+def test_damaged_model_is_caught_by_gate_level_check(routed, tmp_path):
     """An XOR model turned into XNOR must make the block's gate-level check fail."""
-    src = block.ROOT / "verilog" / "dsl_xor2_x1.v"
     vdir = tmp_path / "verilog"
     shutil.copytree(block.ROOT / "verilog", vdir)
-    (vdir / "dsl_xor2_x1.v").write_text(src.read_text().replace("A ^ B", "~(A ^ B)"))
-    monkeypatch.setattr(block, "ROOT", tmp_path)
-    (tmp_path / "tests" / "cases").mkdir(parents=True)
-    shutil.copy(block.SRC.parents[1] / "tests/cases/slice_tb.v", tmp_path / "tests/cases")
-    _, (verdict, n) = block.simulate(block.OUT / "slice.v")
+    src = (vdir / "dsl_xor2_x1.v").read_text()
+    assert "A ^ B" in src
+    (vdir / "dsl_xor2_x1.v").write_text(src.replace("A ^ B", "~(A ^ B)"))
+    _, (verdict, _) = block.simulate(D, OUT / f"{D}.v", block.load(D)["testbench"],
+                                     tmp_path, vdir)
     assert verdict == "FAIL"
+
+
+def test_antenna_check_counts_without_repair(routed, tmp_path, monkeypatch):
+    """The same block routed without diodes: check_antennas must find the violation."""
+    monkeypatch.setenv("FS_ANTENNA_REPAIR", "0")
+    shutil.copy(OUT / f"{D}_in.v", tmp_path)
+    r = block.openroad(block.load(D), tmp_path)
+    assert r["diodes"] == 0 and r["antenna"] > 0
+
+
+# ---- one driver per net -------------------------------------------------------
+KIT = {"sky130_fd_sc_hd__dfxtp_1": ["Q"], "sky130_fd_sc_hd__inv_1": ["Y"]}
+
+
+def test_slice_has_one_driver_per_net():
+    d = block.load(D)
+    assert block.driver_errors(block.port_bits(d), block.instances(d)) == []
+
+
+def test_two_drivers_on_a_net_are_caught():
+    ports = {"a": "input", "y": "output"}
+    good = [("i1", "sky130_fd_sc_hd__inv_1", {"A": "a", "Y": "y"})]
+    assert block.driver_errors(ports, good, KIT) == []
+    tied = good + [("i2", "sky130_fd_sc_hd__inv_1", {"A": "a", "Y": "y"})]
+    (e,) = block.driver_errors(ports, tied, KIT)
+    assert "y has 2 drivers" in e
+    # a DSL leg tied to another cell's output, and a cell driving a top input
+    dsl = [("u1", "ls_c2d_x1", {"A": "a", "X": "p", "X_N": "p_n"}),
+           ("u2", "ls_c2d_x1", {"A": "a", "X": "p", "X_N": "q_n"}),
+           ("u3", "ls_d2c_x1", {"A": "p", "A_N": "p_n", "X": "a"})]
+    errs = block.driver_errors(ports, dsl, KIT)
+    assert any("net p has 2" in e for e in errs) and any("net a has 2" in e for e in errs)
+    assert any("y has no driver" in e for e in errs)
+
+
+def test_damaged_design_is_refused(tmp_path):
+    """design.yaml with two outputs tied: the flow stops before routing."""
+    folder = tmp_path / D
+    shutil.copytree(block.BLOCKS / D, folder)
+    y = folder / "design.yaml"
+    y.write_text(y.read_text().replace("{A: b_q, X: pb}", "{A: b_q, X: pa}"))
+    d = block.load(D, folder)
+    (folder / f"{D}.v").write_text(block.netlist(d))
+    with pytest.raises(FsError, match="net pa has 2 drivers"):
+        block.check_netlist(d)
+
+
+# ---- the description -------------------------------------------------------------
+def test_committed_netlist_is_the_generated_one(tmp_path):
+    d = block.load(D)
+    assert block.check_netlist(d) == (block.BLOCKS / D / f"{D}.v").read_text()
+    folder = tmp_path / D
+    shutil.copytree(block.BLOCKS / D, folder)
+    v = folder / f"{D}.v"
+    v.write_text(v.read_text().replace(".D(a)", ".D(b)"))
+    with pytest.raises(FsError, match="differs from what design.yaml generates"):
+        block.check_netlist(block.load(D, folder))
+
+
+def test_description_loops_and_pairs():
+    d = {"top": "t", "inputs": ["a[1:0]"], "outputs": ["y[1:0]"], "instances": [
+        {"for": ["i", 0, 1], "instances": [
+            ["c{i}", "ls_c2d_x1", {"A": "a[{i}]", "X": "p[{i}]"}],
+            ["d{i}", "ls_d2c_x1", {"A": "p[{i}]", "X": "y[{1 - i}]"}]]}]}
+    insts = block.instances(d)
+    assert insts[0] == ("c0", "ls_c2d_x1", {"A": "a[0]", "X": "p[0]", "X_N": "p_n[0]"})
+    assert insts[3] == ("d1", "ls_d2c_x1", {"A": "p[1]", "A_N": "p_n[1]", "X": "y[0]"})
+    v = block.netlist(d)
+    assert "input [1:0] a;" in v and "output [1:0] y;" in v
+    assert block.driver_errors(block.port_bits(d), insts, KIT) == []
+
+
+def test_bad_descriptions_get_clear_errors(tmp_path):
+    with pytest.raises(FsError, match="no design 'nosuch'"):
+        block.load("nosuch")
+    with pytest.raises(FsError, match="unconnected"):
+        block.instances({"instances": [["u", "ls_c2d_x1", {"A": "a"}]]})
+    with pytest.raises(FsError, match="has no pin"):
+        block.instances({"instances": [["u", "ls_c2d_x1", {"A": "a", "X": "p", "Q": "q"}]]})
+    folder = tmp_path / D
+    shutil.copytree(block.BLOCKS / D, folder)
+    y = folder / "design.yaml"
+    y.write_text(y.read_text().replace("floorplan: {die: [60.72, 65.28], margin: [5.52, 5.44]}",
+                                       "floorplan: {utilization: 2}"))
+    with pytest.raises(FsError, match="floorplan"):
+        block.load(D, folder)
 
 
 def test_router_violation_count_reads_the_report(tmp_path):
@@ -71,5 +226,5 @@ def test_router_violation_count_reads_the_report(tmp_path):
     rpt.write_text("violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n"
                    "violation type: Metal Spacing\n\tsrcs: net3\n")
     assert block.router_violations(rpt) == 2
-    with pytest.raises(Exception):
+    with pytest.raises(FsError):
         block.router_violations(tmp_path / "none.rpt")

@@ -140,11 +140,16 @@ def datasheet(outdir, cells):
 
 
 @cli.command()
-@click.option("--lib", default=None, help="Liberty for our cells (default: lib/tt if present)")
-def block(lib):
-    """Place, route and check the demonstrator block (block/slice)."""
+@click.option("--lib-dir", default=None,
+              help="folder with our Liberty as <p>/fractionswing__<corner>.lib (default: lib/)")
+@click.option("--netlist", "netlist_only", is_flag=True,
+              help="only regenerate block/<design>/<design>.v from its design.yaml")
+@click.option("--picture", default=None, help="copy each routed picture here as block_<design>.png")
+@click.argument("design", required=False)
+def block(lib_dir, netlist_only, picture, design):
+    """Place, route and check a block/<design>/ folder (default: every design)."""
     from .flows import block as b
-    sys.exit(b.main(lib))
+    sys.exit(b.main(design, lib_dir, netlist_only, picture))
 
 
 @cli.command()

@@ -1,30 +1,51 @@
-"""`make block`: the demonstrator block block/slice/ from netlist to checked GDS.
+"""`make block [DESIGN=x]`: a design folder block/<design>/ from description to checked GDS.
 
-Steps (each timed): OpenROAD (our flow.tcl: floorplan with our SITE beside unithd
-rows, taps, PDN, placement, VREF stripes, routing, fill, STA), merge to GDS with
-KLayout (ORFS's def2stream.py, with a .lyt written at run time under build/block),
-Magic and KLayout DRC of the merged GDS, netgen LVS of the extracted block against
-the routed netlist (the kit's SPICE netlists for kit cells, our CDL from the hand-drawn schematics),
-and a gate-level simulation of the routed netlist with the kit's and our Verilog
-models. Everything it writes is under build/block/.
+A design folder holds design.yaml (ports, floorplan, instances, testbench, the pins
+STA and ngspice look at; see block/slice/design.yaml) and its SDC. Nothing here names a
+design. Steps, each timed, everything written under build/block/<design>/:
+
+  netlist   <design>.v generated from design.yaml (`netlist()`); the committed
+            block/<design>/<design>.v must equal it; one-driver-per-net check
+  openroad  block/flow.tcl: floorplan (our SITE beside unithd rows), taps, PDN with
+            VPWR/VGND block pins on met4, placement, VREF stripes, global route,
+            antenna repair (kit diodes), detailed route, check_antennas, fill,
+            OpenRCX SPEF (the platform's rcx_patterns.rules, as ORFS does)
+  sta       block/sta.tcl: the routed database + SPEF at tt/ss/ff with the kit's and
+            our Liberty
+  merge     GDS with KLayout (ORFS's def2stream.py), every routed net labelled (a
+            text on its metal's label purpose: a net name for Magic, not a port)
+  drc       Magic and KLayout DRC of the merged GDS
+  lvs       netgen: Magic's extraction against the routed netlist (kit SPICE for kit
+            cells, our CDL for ours), VPWR and VGND ports on both sides
+  sim       exhaustive gate-level simulation (the design's testbench, iverilog)
+  pairs     routed length of each DSL pair's legs (X vs X_N) from the DEF
+  spice     ngspice on Magic's R+C extraction of the block: the design's spice path
+            (clock edge to a probed net) rising and falling, beside STA's arrival
+  picture   build/block/<design>/<design>.png (copied to docs/img/ by `--picture`)
 """
 from __future__ import annotations
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from .. import BUILD, ROOT
+import yaml
+
+from .. import BUILD, ROOT, corners
 from ..cells import registry
 from ..errors import FsError
 from . import cdl, drc, lvs, pex
 
-DESIGN = "slice"
-SRC = ROOT / "block" / DESIGN
-OUT = BUILD / "block"
+BLOCKS = ROOT / "block"
+OUTROOT = BUILD / "block"
+DIODE = "sky130_fd_sc_hd__diode_2"
+STA_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+GLOBAL = ("VPWR", "VGND", "VPB", "VNB", "VREF")
+SPICE_TOL = 0.15
 
 
 def pdk():
@@ -38,29 +59,214 @@ def platform():
     return Path(fh) / "platforms" / "sky130hd"
 
 
-def run(cmd, log, env=None, cwd=OUT, timeout=1800):
+def run(cmd, log, env=None, cwd=None, timeout=1800):
     with open(log, "w") as f:
         r = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, env=env,
                            timeout=timeout)
     if r.returncode != 0:
         tail = Path(log).read_text().strip().splitlines()[-3:]
-        raise FsError(f"{cmd[0]} failed (see {log}): {' | '.join(tail)}")
+        raise FsError(f"{Path(cmd[0]).name} failed (see {log}): {' | '.join(tail)}")
     return Path(log).read_text()
 
 
-def openroad(lib=None):
-    (OUT / "route_drc.rpt").unlink(missing_ok=True)
-    env = dict(os.environ, FS_ROOT=str(ROOT), FS_OUT=str(OUT),
-               FS_CELLS=" ".join(registry.names()), FS_LIB=str(lib or ""))
-    log = run([pex.tool("openroad"), "-no_init", "-exit", str(SRC / "flow.tcl")],
-              OUT / "openroad.log", env=env)
+# ---- the design description -------------------------------------------------------
+def designs() -> list[str]:
+    return sorted(p.parent.name for p in BLOCKS.glob("*/design.yaml"))
+
+
+def load(design: str, folder: Path | None = None) -> dict:
+    """block/<design>/design.yaml, checked; paths made absolute."""
+    folder = Path(folder or BLOCKS / design)
+    f = folder / "design.yaml"
+    if not f.is_file():
+        raise FsError(f"no design '{design}': {f} missing (designs: {', '.join(designs()) or '-'})")
+    try:
+        d = yaml.safe_load(f.read_text())
+    except yaml.YAMLError as e:
+        raise FsError(f"{f}: not YAML: {str(e).splitlines()[0]}") from None
+    need = ("top", "inputs", "outputs", "floorplan", "sdc", "testbench", "instances")
+    miss = [k for k in need if not isinstance(d, dict) or k not in d]
+    if miss:
+        raise FsError(f"{f}: missing {', '.join(miss)}")
+    if d["top"] != design:
+        raise FsError(f"{f}: top '{d['top']}' is not the folder name '{design}'")
+    fp = d["floorplan"]
+    if "die" in fp:
+        d["fp_env"] = f"die {fp['die'][0]} {fp['die'][1]} {fp['margin'][0]} {fp['margin'][1]}"
+    elif "utilization" in fp and 0 < float(fp["utilization"]) < 1:
+        m = fp.get("margin", [5.52, 5.44])
+        d["fp_env"] = f"util {fp['utilization']} 0 {m[0]} {m[1]}"
+    else:
+        raise FsError(f"{f}: floorplan needs die: [W, H] and margin, or utilization in (0, 1)")
+    d["sdc"] = folder / d["sdc"]
+    d["testbench"] = ROOT / d["testbench"]
+    for k in ("sdc", "testbench"):
+        if not d[k].is_file():
+            raise FsError(f"{f}: {k} {d[k]} not found")
+    d.setdefault("through", [])
+    d["folder"] = folder
+    return d
+
+
+def _subst(s: str, env: dict) -> str:
+    """{expr} in a name with the loop variables: n{i}, c{i+1}."""
+    def one(m):
+        try:
+            return str(eval(m.group(1), {"__builtins__": {}}, env))  # noqa: S307 (own file)
+        except Exception as e:
+            raise FsError(f"cannot substitute {{{m.group(1)}}} in '{s}': {e}") from None
+    return re.sub(r"\{([^{}]+)\}", one, str(s))
+
+
+def _expand(items, env) -> list:
+    out = []
+    for it in items:
+        if isinstance(it, dict) and "for" in it:
+            var, a, b = it["for"]
+            for k in range(int(_subst(a, env)), int(_subst(b, env)) + 1):
+                out += _expand(it["instances"], dict(env, **{var: k}))
+        elif isinstance(it, list) and len(it) == 3 and isinstance(it[2], dict):
+            out.append((_subst(it[0], env), str(it[1]),
+                        {str(p): _subst(n, env) for p, n in it[2].items()}))
+        else:
+            raise FsError(f"bad instance entry {it!r} (want [name, cell, {{pin: net}}] or "
+                          "{for: [var, first, last], instances: [...]})")
+    return out
+
+
+def _bus(port: str):
+    m = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", port)
+    return (m.group(1), int(m.group(2)), int(m.group(3))) if m else (port, None, None)
+
+
+def port_bits(d) -> dict:
+    """{bit: 'input'|'output'} of every top port (buses as name[k])."""
+    out = {}
+    for kind in ("inputs", "outputs"):
+        for p in d[kind]:
+            n, hi, lo = _bus(p)
+            bits = [n] if hi is None else [f"{n}[{k}]" for k in range(min(hi, lo), max(hi, lo) + 1)]
+            for b in bits:
+                out[b] = kind[:-1]
+    return out
+
+
+def instances(d) -> list:
+    """(name, cell, {pin: net}) with DSL complements filled in (P: n -> P_N: n_n)."""
+    out = []
+    for name, cell, conns in _expand(d["instances"], {}):
+        if cell in registry.names():
+            pins = registry.get(cell).PINS
+            for p in list(conns):
+                if p not in pins:
+                    raise FsError(f"{name}: {cell} has no pin {p}")
+                if f"{p}_N" in pins and f"{p}_N" not in conns:
+                    n = conns[p]
+                    m = re.fullmatch(r"(\w+)(\[\d+\])", n)
+                    conns[f"{p}_N"] = f"{m.group(1)}_n{m.group(2)}" if m else f"{n}_n"
+            sig = [p for p, k in pins.items() if k in ("input", "output")]
+            miss = [p for p in sig if p not in conns]
+            if miss:
+                raise FsError(f"{name}: {cell} pins {', '.join(miss)} unconnected")
+            conns = {p: conns[p] for p in pins if p in conns}
+        out.append((name, cell, conns))
+    names = [n for n, _, _ in out]
+    dup = sorted({n for n in names if names.count(n) > 1})
+    if dup:
+        raise FsError(f"instance names used twice: {', '.join(dup)}")
+    return out
+
+
+def netlist(d) -> str:
+    """The structural Verilog of a design description."""
+    insts = instances(d)
+    bits = port_bits(d)
+    nets = []
+    for _, _, conns in insts:
+        for n in conns.values():
+            base = n.split("[")[0]
+            if n not in bits and base not in [_bus(p)[0] for p in d["inputs"] + d["outputs"]] \
+                    and n not in nets:
+                nets.append(n)
+    heads = [_bus(p)[0] for p in d["inputs"] + d["outputs"]]
+    o = [f"// {d['top']}: {d.get('description', '')}",
+         f"// GENERATED from block/{d['top']}/design.yaml by `fractionswing block --netlist "
+         f"{d['top']}`: do not edit.", f"module {d['top']} ({', '.join(heads)});"]
+    for kind in ("inputs", "outputs"):
+        for p in d[kind]:
+            n, hi, lo = _bus(p)
+            o.append(f"  {kind[:-1]} {'' if hi is None else f'[{hi}:{lo}] '}{n};")
+    for i in range(0, len(nets), 8):
+        o.append(f"  wire {', '.join(nets[i:i + 8])};")
+    o.append("")
+    for name, cell, conns in insts:
+        o.append(f"  {cell} {name} ({', '.join(f'.{p}({n})' for p, n in conns.items())});")
+    o.append("endmodule")
+    return "\n".join(o) + "\n"
+
+
+# ---- one driver per net -------------------------------------------------------------
+def kit_outputs() -> dict:
+    """{kit cell: [output pins]} from the kit's tt Liberty."""
+    text = (platform() / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
+    out = {}
+    for m in re.finditer(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', text, re.M):
+        out[m.group(1)] = m.start()
+    starts = sorted(out.items(), key=lambda x: x[1])
+    res = {}
+    for (cell, a), nxt in zip(starts, starts[1:] + [("", len(text))]):
+        body = text[a:nxt[1]]
+        res[cell] = re.findall(r'pin\s*\(\s*"?(\w+)"?\s*\)\s*\{[^{}]*?direction\s*:\s*"?output',
+                               body, re.S)
+    return res
+
+
+def driver_errors(ports: dict, insts: list, kit: dict | None = None) -> list[str]:
+    """Every net must have exactly one driver (a cell output or a top input); a
+    top output or a read net with none is an error too."""
+    kit = kit if kit is not None else kit_outputs()
+    drivers = {b: ["input port"] for b, k in ports.items() if k == "input"}
+    readers = {b: ["output port"] for b, k in ports.items() if k == "output"}
+    for name, cell, conns in insts:
+        if cell in registry.names():
+            outs = [p for p, k in registry.get(cell).PINS.items() if k == "output"]
+        elif cell in kit:
+            outs = kit[cell]
+        else:
+            raise FsError(f"{name}: unknown cell {cell}")
+        for p, n in conns.items():
+            if n in GLOBAL:
+                continue
+            (drivers if p in outs else readers).setdefault(n, []).append(f"{name}/{p}")
+    errs = [f"net {n} has {len(v)} drivers: {', '.join(v)}" for n, v in drivers.items() if len(v) > 1]
+    errs += [f"net {n} has no driver (read by {', '.join(v)})" for n, v in readers.items()
+             if n not in drivers]
+    return errs
+
+
+# ---- OpenROAD -----------------------------------------------------------------------
+def _env(d, out, lib=None):
+    return dict(os.environ, FS_ROOT=str(ROOT), FS_OUT=str(out), FS_TOP=d["top"],
+                FS_NETLIST=str(out / f"{d['top']}_in.v"), FS_SDC=str(d["sdc"]),
+                FS_FLOORPLAN=d["fp_env"], FS_CELLS=" ".join(registry.names()),
+                FS_LIB=str(lib or ""), FS_DIODE=DIODE, FS_THROUGH=" ".join(d["through"]),
+                FS_SPICE_FROM=d.get("spice", {}).get("from", ""),
+                FS_SPICE_TO=d.get("spice", {}).get("to", ""))
+
+
+def openroad(d, out, lib=None):
+    (out / "route_drc.rpt").unlink(missing_ok=True)
+    log = run([pex.tool("openroad"), "-no_init", "-exit", str(BLOCKS / "flow.tcl")],
+              out / "openroad.log", env=_env(d, out, lib), cwd=out)
     steps = re.findall(r"^STEP (\w+) (\d+)$", log, re.M)
     times = {a: (int(tb) - int(ta)) / 1000 for (a, ta), (_, tb) in zip(steps, steps[1:])}
-    slack = re.findall(r"^worst slack max ([-\d.]+)", log, re.M)
     area = re.findall(r"^Design area ([\d.]+) um\^2 (\d+)% utilization", log, re.M)
-    return {"steps": times, "slack": float(slack[-1]) if slack else None,
-            "area": float(area[-1][0]) if area else None,
-            "router_violations": router_violations(OUT / "route_drc.rpt")}
+    ant = re.findall(r"^ANTENNA violations (\d+)", log, re.M)
+    diodes = len(re.findall(rf"^\s*-\s+\S+\s+{DIODE}\b", (out / f"{d['top']}.def").read_text(), re.M))
+    return {"steps": times, "area": float(area[-1][0]) if area else None,
+            "util": int(area[-1][1]) if area else None,
+            "antenna": int(ant[-1]) if ant else None, "diodes": diodes,
+            "router_violations": router_violations(out / "route_drc.rpt")}
 
 
 def router_violations(report: Path) -> int:
@@ -71,7 +277,40 @@ def router_violations(report: Path) -> int:
     return len(re.findall(r"^\s*violation type:", report.read_text(), re.M))
 
 
-def lyt():
+def sta_corners(lib_dir: Path | None = None) -> list:
+    """(corner, kit Liberty, our Liberty or '-') for tt, ss, ff."""
+    lib_dir = Path(lib_dir or ROOT / "lib")
+    out = []
+    for c in STA_CORNERS:
+        kit = pdk() / f"libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{c}.lib"
+        ours = lib_dir / c.split("_")[0] / f"fractionswing__{c}.lib"
+        if not kit.is_file():
+            raise FsError(f"{kit} not found")
+        out.append((c, kit, ours if ours.is_file() else "-"))
+    return out
+
+
+def sta(d, out, lib_dir=None):
+    cs = sta_corners(lib_dir)
+    spef = out / f"{d['top']}.spef"
+    if not spef.is_file() or "*D_NET" not in spef.read_text():
+        raise FsError(f"{spef} missing or empty: no parasitics for STA")
+    env = dict(_env(d, out), FS_CORNERS=" ".join(f"{c} {k} {o}" for c, k, o in cs))
+    log = run([pex.tool("openroad"), "-no_init", "-exit", str(BLOCKS / "sta.tcl")],
+              out / "sta.log", env=env, cwd=out)
+    if re.search(r"^\[?(ERROR|Error)", log, re.M):
+        raise FsError(f"STA reported an error (see {out / 'sta.log'})")
+    res = {}
+    for c, _, ours in cs:
+        wns = re.search(rf"^WNS {c} ([-\d.]+)", log, re.M)
+        sp = re.findall(rf"^SPICEPATH {c} ([-\d.]+)", log, re.M)
+        res[c] = {"wns": float(wns.group(1)) if wns else None,
+                  "spice_path": max(map(float, sp)) if sp else None, "ours": ours != "-"}
+    return res
+
+
+# ---- GDS ----------------------------------------------------------------------------
+def lyt(out):
     """The platform's KLayout technology with our LEFs listed, written under build/."""
     fh = platform()
     text = (fh / "sky130hd.lyt").read_text()
@@ -79,28 +318,81 @@ def lyt():
             ROOT / "lef/fractionswing_tech.lef"] + [ROOT / f"lef/{c}.lef" for c in registry.names()]
     text = text.replace("<lef-files>merged.lef</lef-files>",
                         "".join(f"<lef-files>{p}</lef-files>" for p in lefs))
-    out = OUT / "klayout.lyt"
-    out.write_text(text)
+    f = out / "klayout.lyt"
+    f.write_text(text)
+    return f
+
+
+LAYERS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+
+def routed_segments(def_text: str) -> dict:
+    """{net: [(layer, x1, y1, x2, y2) in DEF units]} of the NETS section's wires."""
+    sec = def_text[def_text.index("\nNETS "):]
+    sec = sec[:sec.index("END NETS")]
+    out = {}
+    for blk in sec.split(";"):
+        m = re.search(r"^\s*-\s+(\S+)", blk, re.M)
+        if not m:
+            continue
+        net = m.group(1).replace("\\", "")
+        segs = []
+        for w in re.finditer(r"(?:ROUTED|NEW)\s+(\w+)\s+((?:\(\s*[-\d*]+\s+[-\d*]+(?:\s+[-\d]+)?\s*\)\s*)+)",
+                             blk):
+            layer = w.group(1)
+            pts, last = [], None
+            for x, y in re.findall(r"\(\s*([-\d*]+)\s+([-\d*]+)", w.group(2)):
+                px = last[0] if x == "*" else int(x)
+                py = last[1] if y == "*" else int(y)
+                last = (px, py)
+                pts.append(last)
+            for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
+                segs.append((layer, x1, y1, x2, y2))
+        out[net] = segs
     return out
 
 
-def merge():
+def label_script(gds, out_gds, labels):
+    lines = ["import pya", "ly = pya.Layout()", f"ly.read({str(gds)!r})",
+             "top = ly.top_cell()"]
+    for (ln, dt), x, y, name in labels:
+        lines.append(f"top.shapes(ly.layer({ln}, {dt})).insert(pya.Text({name!r}, "
+                     f"pya.Trans({x}, {y})))")
+    lines.append(f"ly.write({str(out_gds)!r})")
+    return "\n".join(lines) + "\n"
+
+
+def merge(d, out):
+    top = d["top"]
     gds = [platform() / "gds/sky130_fd_sc_hd.gds"] + \
           [BUILD / "gds" / f"{c}.gds" for c in registry.names()]
-    out = OUT / f"{DESIGN}.gds"
-    tmp = OUT / f"{DESIGN}.tmp.gds"
-    run([pex.tool("klayout"), "-zz", "-rd", f"design_name={DESIGN}",
-         "-rd", f"in_def={OUT / (DESIGN + '.def')}", "-rd", f"in_files={' '.join(map(str, gds))}",
-         "-rd", "seal_file=", "-rd", f"out_file={tmp}", "-rd", f"tech_file={lyt()}",
+    raw = out / f"{top}.nolabel.gds"
+    run([pex.tool("klayout"), "-zz", "-rd", f"design_name={top}",
+         "-rd", f"in_def={out / (top + '.def')}", "-rd", f"in_files={' '.join(map(str, gds))}",
+         "-rd", "seal_file=", "-rd", f"out_file={raw}", "-rd", f"tech_file={lyt(out)}",
          "-rd", "layer_map=", "-r", str(Path(os.environ['FLOW_HOME']) / "util/def2stream.py")],
-        OUT / "merge.log")
-    os.replace(tmp, out)
-    return out
+        out / "merge.log", cwd=out)
+    # a net-name label on one wire of every routed signal net: Magic then names the
+    # net (probes, readable LVS), the text purpose is a label, not a port
+    ports = set(port_bits(d))
+    labels = []
+    for net, segs in routed_segments((out / f"{top}.def").read_text()).items():
+        segs = [s for s in segs if s[0] in LAYERS and (s[1], s[2]) != (s[3], s[4])]
+        if not segs or net in ports or net in GLOBAL:
+            continue
+        ly, x1, y1, x2, y2 = segs[0]
+        labels.append((LAYERS[ly], (x1 + x2) // 2, (y1 + y2) // 2, net))
+    s = out / "labels.py"
+    tmp = out / f"{top}.tmp.gds"
+    s.write_text(label_script(raw, tmp, labels))
+    run([pex.tool("klayout"), "-zz", "-r", str(s)], out / "labels.log", cwd=out)
+    os.replace(tmp, out / f"{top}.gds")
+    return out / f"{top}.gds"
 
 
-# ---- netlists ------------------------------------------------------------------
+# ---- LVS ----------------------------------------------------------------------------
 INST = re.compile(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\);", re.M | re.S)
-CONN = re.compile(r"\.(\w+)\(([^()]*)\)")
+CONN = re.compile(r"\.(\w+)\(([^()]*(?:\[\d+\])?)\)")
 
 
 def parse_verilog(text):
@@ -112,7 +404,8 @@ def parse_verilog(text):
     for cell, name, conns in INST.findall(body):
         if cell in ("input", "output", "inout", "wire"):
             continue
-        insts.append((cell, name.lstrip("\\"), dict(CONN.findall(conns))))
+        insts.append((cell, name.lstrip("\\"), {p: n.strip().lstrip("\\") for p, n in
+                                                CONN.findall(conns)}))
     return ports, insts
 
 
@@ -123,18 +416,21 @@ def subckt_ports(text):
     return out
 
 
-def reference(vlog: Path) -> Path:
+def reference(top: str, vlog: Path, out: Path) -> Path:
     """The routed netlist as SPICE: kit cells from the kit's netlist, ours from the
     hand-drawn schematics, instances with no connections (fill) left out."""
     ports, insts = parse_verilog(vlog.read_text())
+    for p in ("VPWR", "VGND"):
+        if p not in ports:
+            raise FsError(f"{vlog.name}: {p} is not a port of {top}")
     # The kit's SPICE netlist, not its CDL: the CDL names devices nfet_01v8, which
     # sky130A_setup.tcl does not equate with the sky130_fd_pr__ names Magic extracts.
     kit = (pdk() / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
     ours = "\n".join(cdl.netlist(cdl.schematic(c)) for c in registry.names())
     defs = subckt_ports(kit)
     defs.update(subckt_ports(ours))
-    lines = [f"* {DESIGN}: routed netlist, kit SPICE + fractionswing CDL", ours, kit,
-             f".subckt {DESIGN} {' '.join(ports)}"]
+    lines = [f"* {top}: routed netlist, kit SPICE + fractionswing CDL", ours, kit,
+             f".subckt {top} {' '.join(ports)}"]
     for cell, name, conns in insts:
         if not conns:
             continue
@@ -146,80 +442,259 @@ def reference(vlog: Path) -> Path:
             raise FsError(f"{name} ({cell}) leaves {missing} unconnected")
         lines.append(f"X{name} {' '.join(nets)} {cell}")
     lines.append(".ends")
-    out = OUT / f"{DESIGN}_ref.spice"
-    out.write_text("\n".join(lines) + "\n")
-    return out
+    f = out / f"{top}_ref.spice"
+    f.write_text("\n".join(lines) + "\n")
+    return f
 
 
-def block_lvs(gds: Path, ref: Path):
-    lay = OUT / f"{DESIGN}_lay.spice"
-    lay.write_text(pex.magic_extract(gds, DESIGN, "lvs"))
-    return lvs.compare(lay, ref, DESIGN)
+def block_lvs(top, gds: Path, ref: Path, out: Path):
+    lay = out / f"{top}_lay.spice"
+    text = pex.magic_extract(gds, top, "lvs")
+    have = pex.subckt_ports(text, top)
+    for p in ("VPWR", "VGND"):
+        if p not in have:
+            raise FsError(f"Magic's extraction of {top} has no port {p} (ports: {' '.join(have)})")
+    lay.write_text(text)
+    return lvs.compare(lay, ref, top)
 
 
-def simulate(vlog: Path):
-    """Gate-level simulation: the routed netlist with the kit's and our models
-    (tests/cases/slice_tb.v drives vectors and compares with a behavioural model)."""
+# ---- gate level ---------------------------------------------------------------------
+def simulate(top: str, vlog: Path, tb: Path, out: Path, verilog_dir: Path | None = None):
+    """Gate-level simulation: the routed netlist with the kit's and our models;
+    the testbench prints `SIM PASS|FAIL <n> vectors`."""
     kit = pdk() / "libs.ref/sky130_fd_sc_hd/verilog"
-    ours = [ROOT / "verilog" / f"{c}.v" for c in registry.names()]
-    tb = ROOT / "tests/cases/slice_tb.v"
-    exe = OUT / "slice_tb.vvp"
+    vd = Path(verilog_dir or ROOT / "verilog")
+    ours = [vd / f"{c}.v" for c in registry.names()]
+    exe = out / f"{top}_tb.vvp"
     run([pex.tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
          "-o", str(exe), "-I", str(kit), str(kit / "primitives.v"),
-         str(kit / "sky130_fd_sc_hd.v"), *map(str, ours), str(vlog), str(tb)], OUT / "iverilog.log")
-    log = run([pex.tool("vvp"), "-n", str(exe)], OUT / "vvp.log")
+         str(kit / "sky130_fd_sc_hd.v"), *map(str, ours), str(vlog), str(tb)],
+        out / "iverilog.log", cwd=out)
+    log = run([pex.tool("vvp"), "-n", str(exe)], out / "vvp.log", cwd=out)
     ok = re.findall(r"^SIM (PASS|FAIL) (\d+) vectors", log, re.M)
     return log, (ok[-1] if ok else ("FAIL", "0"))
 
 
-def default_lib():
-    lib = ROOT / "lib/tt/fractionswing__tt_025C_1v80.lib"
-    return lib if lib.exists() else None
+# ---- DSL pair legs ------------------------------------------------------------------
+def pair_lengths(insts, def_text: str) -> list[dict]:
+    """Routed wire length (um, segments on any metal, vias not counted) of both legs
+    of every DSL pair: nets on a P and P_N pin of one of our cells."""
+    pairs = []
+    for _, cell, conns in insts:
+        if cell not in registry.names():
+            continue
+        for p, n in conns.items():
+            if f"{p}_N" in conns and (n, conns[f"{p}_N"]) not in pairs:
+                pairs.append((n, conns[f"{p}_N"]))
+    segs = routed_segments(def_text)
+    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", def_text).group(1))
+
+    def length(net):
+        return sum(abs(x2 - x1) + abs(y2 - y1) for _, x1, y1, x2, y2 in segs.get(net, [])) / units
+    out = []
+    for t, c in pairs:
+        lt, lc = length(t), length(c)
+        out.append({"net": t, "true_um": lt, "comp_um": lc, "mismatch_um": abs(lt - lc)})
+    return out
 
 
-def run_all(lib=None, log=print):
-    """Every step; returns what each one found."""
-    OUT.mkdir(parents=True, exist_ok=True)
-    lib = lib or default_lib()
-    t, res = {}, {}
-    t0 = time.monotonic()
-    res["openroad"] = r = openroad(lib)
-    t["openroad"] = time.monotonic() - t0
+# ---- transistor level ---------------------------------------------------------------
+def spice_bench(d, ext: Path, sub_ports: list, corner: str, probe: str) -> str:
+    """Held inputs, a clock, `toggle` flipped 0->1 then 1->0 between edges: the delay
+    from the clock port's rising edge to `probe` crossing VDD/2, rising and falling."""
+    sp = d["spice"]
+    c = corners.parse(corner)
+    vdd, vref, T = c["vdd"], corners.vref(corner), float(sp["period_ns"])
+    ins = [b for b, k in port_bits(d).items() if k == "input"]
+    lines = [f"* {d['top']}: extracted block, {corner}",
+             f".lib {pdk()}/libs.tech/combined/sky130.lib.spice {c['process']}",
+             f".include {ext}", f".temp {c['temp']}", ".option noinit",
+             f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", f"VREF VREF 0 {vref:.4f}"]
+    # edges at T/2 + k T; toggle rises at 1.25 T (captured at 1.5 T), falls at
+    # 2.25 T (captured at 2.5 T)
+    tr = 0.1
+    for p in ins:
+        if p == sp["clock"]:
+            lines.append(f"V{p} {p} 0 PULSE(0 {vdd} {T / 2}n {tr}n {tr}n {T / 2 - tr}n {T}n)")
+        elif p == sp["toggle"]:
+            lines.append(f"V{p} {p} 0 PWL(0 0 {1.25 * T}n 0 {1.25 * T + tr}n {vdd} "
+                         f"{2.25 * T}n {vdd} {2.25 * T + tr}n 0)")
+        else:
+            lines.append(f"V{p} {p} 0 {vdd * int(sp['hold'].get(p, 0))}")
+    # the extracted subckt's ports are the block's pin names: connected by name
+    lines.append(f"Xb {' '.join(sub_ports)} {d['top']}")
+    h = vdd / 2
+    lines += [f".tran 10p {3 * T}n",
+              ".control", "run",
+              f"meas tran dr trig v({sp['clock']}) val={h} rise=2 targ v(xb.{probe}) val={h} rise=1",
+              f"meas tran df trig v({sp['clock']}) val={h} rise=3 targ v(xb.{probe}) val={h} fall=1",
+              'echo "DELAY $&dr $&df"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spice_path(d, gds: Path, out: Path, sta_res: dict, corner="tt_025C_1v80"):
+    """Magic's R+C extraction of the block, simulated; beside STA's arrival."""
+    sp = d["spice"]
+    top = d["top"]
+    probe = next(n for name, cell, conns in instances(d) for p, n in conns.items()
+                 if f"{name}/{p}" == sp["to"])
+    ext = out / f"{top}_rc.spice"
+    text = pex.magic_extract(gds, top, "rc")
+    ext.write_text(text)
+    ports = pex.subckt_ports(text, top)
+    bench = out / f"{top}_spice.cir"
+    bench.write_text(spice_bench(d, ext, ports, corner, probe))
+    log = run([pex.tool("ngspice"), "-b", str(bench)], out / "ngspice.log", cwd=out, timeout=1800)
+    m = re.search(r"^DELAY ([-\d.eE+]+) ([-\d.eE+]+)", log, re.M)
+    if not m:
+        raise FsError(f"ngspice measured no delay (see {out / 'ngspice.log'})")
+    rise, fall = float(m.group(1)) * 1e9, float(m.group(2)) * 1e9
+    st = sta_res[corner]["spice_path"]
+    worst = max(rise, fall)
+    return {"corner": corner, "rise_ns": rise, "fall_ns": fall, "spice_ns": worst,
+            "sta_ns": st, "error": (st - worst) / worst if st else None, "probe": probe}
+
+
+# ---- picture ------------------------------------------------------------------------
+def picture(gds: Path, png: Path, width=480):
+    from .datasheet import SHOT
+    lyp = pdk() / "libs.tech/klayout/tech/sky130A.lyp"
+    s = png.parent / "shot.py"
+    s.write_text(SHOT)
+    tmp = png.parent / f".{png.name}"
+    run([pex.tool("klayout"), "-zz", "-r", str(s), "-rd", f"gds={gds}", "-rd", f"lyp={lyp}",
+         "-rd", f"out={tmp}", "-rd", f"w={width}", "-rd", f"h={width}"],
+        png.parent / "picture.log", cwd=png.parent)
+    os.replace(tmp, png)
+    return png
+
+
+# ---- the whole flow -----------------------------------------------------------------
+def check_netlist(d) -> str:
+    """The generated netlist; the committed copy must equal it; drivers checked."""
+    text = netlist(d)
+    committed = d["folder"] / f"{d['top']}.v"
+    if not committed.is_file() or committed.read_text() != text:
+        raise FsError(f"{committed} differs from what design.yaml generates "
+                      f"(run `fractionswing block --netlist {d['top']}`)")
+    errs = driver_errors(port_bits(d), instances(d))
+    if errs:
+        raise FsError(f"{d['top']}: {'; '.join(errs[:5])}")
+    return text
+
+
+def run_all(design: str, lib_dir=None, log=print, spice=True):
+    """Every step of one design; returns what each one found."""
+    d = load(design)
+    top = d["top"]
+    out = OUTROOT / top
+    out.mkdir(parents=True, exist_ok=True)
+    t, res = {}, {"design": top}
+
+    def timed(name, fn, *a, **k):
+        t0 = time.monotonic()
+        r = fn(*a, **k)
+        t[name] = time.monotonic() - t0
+        return r
+    (out / f"{top}_in.v").write_text(timed("netlist", check_netlist, d))
+    ours = sta_corners(lib_dir)[0][2]
+    res["openroad"] = r = timed("openroad", openroad, d, out, None if ours == "-" else ours)
     for k, v in r["steps"].items():
         log(f"  openroad {k:10s} {v:6.2f} s")
-    t0 = time.monotonic()
-    gds = merge()
-    t["merge"] = time.monotonic() - t0
-    log(f"merge     {t['merge']:6.2f} s  {gds}")
-    t0 = time.monotonic()
-    (OUT / "drc").mkdir(exist_ok=True)
-    res["magic"] = drc.magic_drc(gds, DESIGN, OUT / "drc")
-    res["klayout"] = drc.klayout_drc(gds, DESIGN, OUT / "drc")
-    t["drc"] = time.monotonic() - t0
-    log(f"drc       {t['drc']:6.2f} s  magic {res['magic'][0]}, klayout {res['klayout'][0]}")
+    log(f"openroad  {t['openroad']:6.2f} s  area {r['area']} um^2 ({r['util']} %), router "
+        f"violations {r['router_violations']}, antenna violations {r['antenna']}, "
+        f"{r['diodes']} diode(s)")
+    res["sta"] = timed("sta", sta, d, out, lib_dir)
+    for c, v in res["sta"].items():
+        log(f"sta       {c}: worst slack {v['wns']} ns, spice path {v['spice_path']} ns"
+            f"{'' if v['ours'] else ' (no Liberty for our cells)'}")
+    gds = timed("merge", merge, d, out)
+    (out / "drc").mkdir(exist_ok=True)
+    res["magic"] = timed("magic_drc", drc.magic_drc, gds, top, out / "drc")
+    res["klayout"] = timed("klayout_drc", drc.klayout_drc, gds, top, out / "drc")
+    log(f"drc       magic {res['magic'][0]}, klayout {res['klayout'][0]}")
     for item in (res["magic"][1] + res["klayout"][1])[:20]:
         log(f"  {item}")
-    t0 = time.monotonic()
-    res["lvs"] = block_lvs(gds, reference(OUT / f"{DESIGN}_pwr.v"))
-    t["lvs"] = time.monotonic() - t0
-    lv = res["lvs"]
-    log(f"lvs       {t['lvs']:6.2f} s  {'match' if lv.ok else 'FAIL: ' + lv.reason} ({lv.final})")
-    t0 = time.monotonic()
-    res["sim"] = simulate(OUT / f"{DESIGN}.v")[1]
-    t["sim"] = time.monotonic() - t0
-    log(f"sim       {t['sim']:6.2f} s  {res['sim'][0]} ({res['sim'][1]} vectors)")
+    res["lvs"] = lv = timed("lvs", block_lvs, top, gds, reference(top, out / f"{top}_pwr.v", out), out)
+    log(f"lvs       {'match' if lv.ok else 'FAIL: ' + lv.reason} ({lv.final})")
+    res["sim"] = timed("sim", simulate, top, out / f"{top}.v", d["testbench"], out)[1]
+    log(f"sim       {res['sim'][0]} ({res['sim'][1]} vectors)")
+    res["pairs"] = pair_lengths(instances(d), (out / f"{top}.def").read_text())
+    for p in res["pairs"]:
+        log(f"pair      {p['net']:10s} {p['true_um']:7.2f} / {p['comp_um']:7.2f} um, "
+            f"mismatch {p['mismatch_um']:.2f} um")
+    res["picture"] = timed("picture", picture, gds, out / f"{top}.png")
+    if spice and "spice" in d:
+        res["spice"] = s = timed("spice", spice_path, d, gds, out, res["sta"])
+        log(f"spice     {s['corner']}: {d['spice']['from']} -> {s['probe']}: rise {s['rise_ns']:.3f} "
+            f"fall {s['fall_ns']:.3f} ns; STA {s['sta_ns']} ns ({100 * s['error']:+.1f} %)")
     res["seconds"] = t
-    res["ok"] = (res["magic"][0] == 0 and res["klayout"][0] == 0 and lv.ok
-                 and res["sim"][0] == "PASS" and r["router_violations"] == 0)
-    log(f"block {DESIGN}: area {r['area']} um^2, worst slack {r['slack']} ns "
-        f"({'our Liberty ' + str(lib) if lib else 'no Liberty for our cells'}), "
-        f"router violations {r['router_violations']}, total {sum(t.values()):.1f} s")
+    res["ok"] = ok(res)
+    log(f"block {top}: {'PASS' if res['ok'] else 'FAIL'}, "
+        + ", ".join(f"{k} {v:.1f} s" for k, v in t.items()) + f", total {sum(t.values()):.1f} s")
+    write_report(d, res, out / "report.md")
     return res
 
 
-def main(lib=None) -> int:
-    return 0 if run_all(lib, log=lambda m: print(m, flush=True))["ok"] else 1
+def ok(res) -> bool:
+    r = res["openroad"]
+    good = (res["magic"][0] == 0 and res["klayout"][0] == 0 and res["lvs"].ok
+            and res["sim"][0] == "PASS" and r["router_violations"] == 0 and r["antenna"] == 0
+            and all(v["wns"] is not None for v in res["sta"].values()))
+    if "spice" in res:
+        e = res["spice"]["error"]
+        good = good and e is not None and abs(e) <= SPICE_TOL
+    return good
+
+
+def write_report(d, res, path):
+    r = res["openroad"]
+    o = [f"# block {d['top']}", "", f"{d.get('description', '')}", "",
+         f"- area {r['area']} um^2, utilization {r['util']} %, {r['diodes']} antenna diode(s)",
+         f"- DRC: Magic {res['magic'][0]}, KLayout {res['klayout'][0]}; router {r['router_violations']}; "
+         f"antenna {r['antenna']}",
+         f"- LVS: {res['lvs'].final}", f"- gate level: {res['sim'][0]} {res['sim'][1]} vectors", "",
+         "| corner | worst slack (ns) | spice path arrival (ns) |", "|---|---|---|"]
+    o += [f"| {c} | {v['wns']} | {v['spice_path']} |" for c, v in res["sta"].items()]
+    o += ["", "| DSL net | X leg (um) | X_N leg (um) | mismatch (um) |", "|---|---|---|---|"]
+    o += [f"| {p['net']} | {p['true_um']:.2f} | {p['comp_um']:.2f} | {p['mismatch_um']:.2f} |"
+          for p in res["pairs"]]
+    if "spice" in res:
+        s = res["spice"]
+        o += ["", f"ngspice ({s['corner']}, Magic R+C extraction): rise {s['rise_ns']:.3f} ns, fall "
+              f"{s['fall_ns']:.3f} ns; STA {s['sta_ns']} ns; STA vs SPICE {100 * s['error']:+.1f} %"]
+    path.write_text("\n".join(o) + "\n")
+
+
+def write_netlist(design: str) -> Path:
+    d = load(design)
+    f = d["folder"] / f"{d['top']}.v"
+    tmp = f.with_suffix(".v.tmp")
+    tmp.write_text(netlist(d))
+    os.replace(tmp, f)
+    return f
+
+
+def main(design=None, lib_dir=None, netlist_only=False, picture_to=None) -> int:
+    names = [design] if design else designs()
+    if not names:
+        raise FsError(f"no design folders (block/<design>/design.yaml) under {BLOCKS}")
+    if netlist_only:
+        for n in names:
+            print(f"block: wrote {write_netlist(n)}")
+        return 0
+    bad = []
+    for n in names:
+        res = run_all(n, lib_dir, log=lambda m: print(m, flush=True))
+        if picture_to:
+            Path(picture_to).mkdir(parents=True, exist_ok=True)
+            shutil.copy(OUTROOT / n / f"{n}.png", Path(picture_to) / f"block_{n}.png")
+        if not res["ok"]:
+            bad.append(n)
+    if bad:
+        print(f"block: FAIL {' '.join(bad)}", file=sys.stderr)
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else None))
+    sys.exit(main(*sys.argv[1:2]))

@@ -1,8 +1,12 @@
-# fractionswing demonstrator block: our own OpenROAD flow (floorplan with our
-# double-height SITE beside unithd rows, taps, PDN, place, VREF straps, route).
-# Inputs come from the environment: FS_ROOT (repo), FS_OUT (build folder).
+# fractionswing blocks: our own OpenROAD flow for any design folder block/<design>/
+# (floorplan with our double-height SITE beside unithd rows, taps, PDN with VPWR/VGND
+# block pins, place, VREF straps, route with antenna repair, fill, OpenRCX SPEF).
+# Inputs come from the environment (block.py sets them from block/<design>/design.yaml):
+# FS_ROOT (repo), FS_OUT (build folder), FS_TOP (top module), FS_NETLIST, FS_SDC,
+# FS_FLOORPLAN ("die W H MX MY" or "util U MX MY", um), FS_CELLS, FS_LIB, FS_DIODE.
 set root $::env(FS_ROOT)
 set out $::env(FS_OUT)
+set top $::env(FS_TOP)
 set fh $::env(FLOW_HOME)/platforms/sky130hd
 proc step {name} { puts "STEP $name [clock milliseconds]" }
 
@@ -13,13 +17,20 @@ read_lef $root/lef/fractionswing_tech.lef
 foreach c $::env(FS_CELLS) { read_lef $root/lef/$c.lef }
 read_liberty $fh/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 if {[info exists ::env(FS_LIB)] && $::env(FS_LIB) ne ""} { read_liberty $::env(FS_LIB) }
-read_verilog $root/block/slice/slice.v
-link_design slice
-read_sdc $root/block/slice/slice.sdc
+read_verilog $::env(FS_NETLIST)
+link_design $top
+read_sdc $::env(FS_SDC)
 
 step floorplan
-initialize_floorplan -die_area {0 0 60.72 65.28} -core_area {5.52 5.44 55.2 59.84} \
-    -site unithd -additional_sites fs_dsl
+lassign $::env(FS_FLOORPLAN) kind a b mx my
+if {$kind eq "die"} {
+  initialize_floorplan -die_area [list 0 0 $a $b] \
+      -core_area [list $mx $my [expr {$a - $mx}] [expr {$b - $my}]] \
+      -site unithd -additional_sites fs_dsl
+} else {
+  initialize_floorplan -utilization [expr {100.0 * $a}] -aspect_ratio 1 \
+      -core_space [list $my $my $mx $mx] -site unithd -additional_sites fs_dsl
+}
 source $fh/make_tracks.tcl
 place_pins -hor_layers met3 -ver_layers met2
 tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
@@ -32,7 +43,8 @@ add_global_connection -net VGND -pin_pattern {^VNB$}
 add_global_connection -net VREF -pin_pattern {^VREF$} -power
 global_connect
 set_voltage_domain -name CORE -power VPWR -ground VGND
-define_pdn_grid -name grid -voltage_domains CORE
+# -pins: the met4 stripes are the block's VPWR and VGND pins (ports, not internal nodes)
+define_pdn_grid -name grid -voltage_domains CORE -pins met4
 add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch 5.44 -offset 0 -followpins
 add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57
 add_pdn_connect -grid grid -layers {met1 met4}
@@ -105,17 +117,33 @@ $bp setPlacementStatus FIRM
 step route
 set_routing_layers -signal met1-met4
 global_route
+# antennas: diodes where the global route predicts a violation, then after detailed
+# routing the check that counts (check_antennas); repaired again while any remain
+# (FS_ANTENNA_REPAIR=0 leaves them: the tests' proof that check_antennas counts)
+set repair [expr {![info exists ::env(FS_ANTENNA_REPAIR)] || $::env(FS_ANTENNA_REPAIR)}]
+if {$repair} { repair_antennas $::env(FS_DIODE) -iterations 3 }
 detailed_route -output_drc $out/route_drc.rpt -verbose 0
+set ant [check_antennas -report_file $out/antenna.rpt]
+for {set k 0} {$repair && $ant > 0 && $k < 3} {incr k} {
+  repair_antennas $::env(FS_DIODE) -iterations 3
+  detailed_route -output_drc $out/route_drc.rpt -verbose 0
+  set ant [check_antennas -report_file $out/antenna.rpt]
+}
+puts "ANTENNA violations $ant"
 step fill
 filler_placement {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
 check_placement
-write_def $out/slice.def
-write_verilog -include_pwr_gnd $out/slice_pwr.v
-write_verilog $out/slice.v
+# the diodes repair_antennas added (and the fill) get their power pins too
+global_connect
+write_def $out/$top.def
+write_verilog -include_pwr_gnd $out/${top}_pwr.v
+write_verilog $out/$top.v
+write_db $out/$top.odb
+step rcx
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+write_spef $out/$top.spef
 step sta
-report_checks -path_delay max -format full_clock_expanded
-# the DSL path itself: flip-flop -> ls_c2d -> dsl_buf -> dsl_xor2 -> ls_d2c -> flip-flop
-report_checks -path_delay max -through [get_pins uxor/X] -fields {slew cap} -digits 3
 report_worst_slack -max
 report_design_area
 step done
