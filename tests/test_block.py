@@ -133,11 +133,20 @@ def test_damaged_model_is_caught_by_gate_level_check(routed, tmp_path):
     assert verdict == "FAIL"
 
 
-def test_antenna_check_counts_without_repair(routed, tmp_path, monkeypatch):
-    """The same block routed without diodes: check_antennas must find the violation."""
+def test_antenna_check_counts(routed, tmp_path, monkeypatch):
+    """The same block, no diodes, our cells' LEF gate areas cut to 0.001 um^2 (every
+    wire then over the ratio): check_antennas must count violations."""
+    d = block.load(D)
+    root = tmp_path / "root"
+    shutil.copytree(block.ROOT / "lef", root / "lef")
+    for f in (root / "lef").glob("*.lef"):
+        f.write_text(re.sub(r"ANTENNAGATEAREA [\d.]+ ;", "ANTENNAGATEAREA 0.001 ;", f.read_text()))
+    out = tmp_path / "out"
+    out.mkdir()
+    shutil.copy(OUT / f"{D}_in.v", out)
     monkeypatch.setenv("FS_ANTENNA_REPAIR", "0")
-    shutil.copy(OUT / f"{D}_in.v", tmp_path)
-    r = block.openroad(block.load(D), tmp_path)
+    monkeypatch.setattr(block, "ROOT", root)
+    r = block.openroad(d, out)
     assert r["diodes"] == 0 and r["antenna"] > 0
 
 
