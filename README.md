@@ -42,7 +42,7 @@ Library views and flows:
     fractionswing pathcheck --corner tt,ss             # STA vs SPICE on a DSL path (= make pathcheck)
     make libcheck-all                                  # Liberty spot checks at every corner
     fractionswing cells [-j N]                         # all cells, progress per cell
-    make block                                         # the routed demonstrator block/slice
+    make block [DESIGN=slice]                          # route + check every block/<design>/ (fractionswing block [DESIGN])
     make bench                                         # timings (bench/*.py print figures)
     make release                                       # refuses while docs/unmet.md holds a row
 
@@ -175,14 +175,42 @@ numpy, pyyaml and matplotlib.
   default all cores) and re-simulates only cells whose extracted netlist changed (all
   of them when VREF or a helper cell of the benches changed: ls_c2d_x1, dsl_buf_x1,
   dsl_term).
-- Block (`flows/block.py`, `block/slice/`): our own OpenROAD Tcl builds unithd rows
-  with our SITE as additional rows, places the kit's taps and fill, draws VPWR/VGND
-  followpins from the unithd rows only, strings VREF as a met3 stripe per
-  double-height row with two via2 into each cell and a met4 trunk to the block's
-  VREF pin, routes, merges the GDS with ORFS's def2stream.py, and checks it: Magic
-  and KLayout DRC, netgen LVS (the kit's SPICE netlists for kit cells: the kit's CDL
-  names devices `nfet_01v8`, which the setup does not equate with Magic's names) and
-  a gate-level simulation.
+- Block (`flows/block.py`, `block/flow.tcl`, `block/sta.tcl`): any design folder
+  `block/<design>/` with a `design.yaml` (ports, floorplan as die size or utilization,
+  SDC, testbench, instances as `[name, cell, {pin: net}]` with `for` loops; a DSL pin
+  `X: n` also connects `X_N` to `n_n`) is routed and checked; `make block` does every
+  folder, `make block DESIGN=slice` one. The Verilog netlist is generated from the
+  description (`fractionswing block --netlist <design>` writes the committed
+  `block/<design>/<design>.v`; the flow fails if the two differ) and every net must have
+  exactly one driver (a cell output or a top input; two outputs tied, or a read net with
+  none, stop the flow). Our OpenROAD Tcl builds unithd rows with our SITE as additional
+  rows, places the kit's taps and fill, draws VPWR/VGND followpins from the unithd rows
+  only with the met4 stripes as the block's VPWR/VGND pins, strings VREF as a met3
+  stripe per double-height row with two via2 into each cell and a met4 trunk to the
+  block's VREF pin, routes (global route, `repair_antennas` with the kit's diode_2,
+  detailed route, `check_antennas` must be 0), extracts OpenRCX parasitics with the
+  platform's `rcx_patterns.rules` and runs STA on them at tt/ss/ff (kit Liberty + ours).
+  The GDS is merged with ORFS's def2stream.py and every routed net gets a name label (text
+  purpose: a name, not a port). Checks: Magic and KLayout DRC 0, netgen LVS with VPWR and
+  VGND as ports (the kit's SPICE netlists for kit cells: the kit's CDL names devices
+  `nfet_01v8`, which the setup does not equate with Magic's names; our CDL for ours), an
+  exhaustive gate-level simulation against a behavioural model (slice: every ordered pair
+  of the 8 input vectors), ngspice on Magic's R+C extraction of the whole block for the
+  design's `spice` path (slice: clock -> ra -> ls_c2d -> dsl_buf -> dsl_xor2 -> ls_d2c ->
+  ry/D, rising and falling) within 15 % of STA's arrival at tt, and each DSL pair's routed
+  leg lengths (X vs X_N) from the DEF. Results: `build/block/<design>/report.md`; the
+  picture `docs/img/block_<design>.png`. The test (tests/test_block.py) runs the slice in
+  about 3 minutes with a damage test per check.
+
+  ![routed slice](docs/img/block_slice.png)
+
+  slice (measured with the Liberty in lib/ as committed, which predates the current
+  layouts, so STA figures are indicative until the lead re-characterizes): 309 um^2 of
+  cells on a 60.7 x 65.3 um die (11 %), 2 antenna diodes; worst slack at 10 ns: tt
+  8.66, ss 8.26, ff 8.78 ns; clock -> ry/D: STA 0.920 ns, ngspice of the extracted block
+  1.012 ns rising / 0.819 ns falling (STA -9.1 % of the slower); pair legs X / X_N (um):
+  pa 9.62/5.86, pb 5.94/1.84, pc 3.10/8.44, pa2 13.04/6.72, px 9.24/17.58 (the legs are
+  routed independently: up to 8.3 um apart).
 
 ## Layout of the repository
 
@@ -194,7 +222,7 @@ numpy, pyyaml and matplotlib.
     xschem/                     hand-drawn schematics (the LVS reference)
     verilog/ lef/ lib/ cdl/     committed views; docs/cells/ datasheets
     spice/                      benches; docs/design.md the circuit design
-    block/slice/                demonstrator netlist, SDC, OpenROAD flow
+    block/                      flow.tcl, sta.tcl; block/<design>/: design.yaml, generated netlist, SDC
     tests/                      pytest (tests/cases: inputs we wrote; tests/fixtures: taken)
     bench/                      benchmarks that print timings
     build/                      everything generated (never committed)
