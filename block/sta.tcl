@@ -20,11 +20,27 @@ foreach c $names {
     report_checks -path_delay max -corner $c -through [get_pins $p] -fields {slew cap} -digits 3
   }
   if {$::env(FS_SPICE_FROM) ne ""} {
-    set ps [find_timing_paths -path_delay max -corner $c -from [get_pins $::env(FS_SPICE_FROM)] \
-              -to [get_pins $::env(FS_SPICE_TO)]]
+    # the design's spice path: its delay from FS_SPICE_FROM to FS_SPICE_TO, minus the
+    # start's arrival when it is a point of the path (an input port: its input delay);
+    # a register's clock pin is not a point (paths start at its Q): the ideal clock
+    # edge is at 0
+    set ends {}
+    foreach {k v} [list from $::env(FS_SPICE_FROM) to $::env(FS_SPICE_TO)] {
+      lappend ends [expr {[string first / $v] >= 0 ? [get_pins $v] : [get_ports $v]}]
+    }
+    set ps [find_timing_paths -path_delay max -corner $c -from [lindex $ends 0] \
+              -through [lindex $ends 1]]
     foreach p $ps {
       set pts [get_property $p points]
-      puts "SPICEPATH $c [format %.4f [get_property [lindex $pts end] arrival]]"
+      set p0 [lindex $pts 0]
+      set t0 [expr {[get_full_name [get_property $p0 pin]] eq $::env(FS_SPICE_FROM) ?
+                    [get_property $p0 arrival] : 0.0}]
+      foreach pt $pts {
+        if {[get_full_name [get_property $pt pin]] eq $::env(FS_SPICE_TO)} {
+          set d [expr {[get_property $pt arrival] - $t0}]
+          puts "SPICEPATH $c [format %.4f $d]"
+        }
+      }
     }
   }
   set w [lindex [find_timing_paths -path_delay max -corner $c] 0]

@@ -209,7 +209,31 @@ def test_description_loops_and_pairs():
     assert insts[3] == ("d1", "ls_d2c_x1", {"A": "p[1]", "A_N": "p_n[1]", "X": "y[0]"})
     v = block.netlist(d)
     assert "input [1:0] a;" in v and "output [1:0] y;" in v
+    assert "wire [1:0] p;" in v and "wire [1:0] p_n;" in v
     assert block.driver_errors(block.port_bits(d), insts, KIT) == []
+
+
+def test_bus_ports_are_read_bit_by_bit():
+    text = ("module t (a, y, b);\n input a;\n output y;\n input [1:0] b;\n inout VPWR;\n"
+            " sky130_fd_sc_hd__inv_1 i1 (.A(b[1]), .Y(y));\nendmodule\n")
+    ports, insts = block.parse_verilog(text)
+    assert ports == ["a", "y", "b[0]", "b[1]", "VPWR"]
+    assert insts == [("sky130_fd_sc_hd__inv_1", "i1", {"A": "b[1]", "Y": "y"})]
+
+
+def test_spice_bench_without_a_clock(tmp_path):
+    """A combinational path: the delay counted from the toggled port; a probe on a
+    top port is read outside the block."""
+    d = {"top": "t", "inputs": ["a", "b[1:0]"], "outputs": ["y"],
+         "spice": {"from": "a", "to": "u/X", "toggle": "a", "hold": {"b[1]": 1},
+                   "period_ns": 3}}
+    b = block.spice_bench(d, tmp_path / "x.spice", ["a", "b[0]", "b[1]", "y", "VPWR", "VGND",
+                                                   "VREF"], "tt_025C_1v80", "y")
+    assert "trig v(a) val=0.9 rise=1 targ v(y)" in b and "trig v(a) val=0.9 fall=1" in b
+    assert "Vb_1_ b[1] 0 1.8" in b and "Xb a b[0] b[1] y VPWR VGND VREF t" in b
+    d["spice"]["hold"] = {"c": 1}
+    with pytest.raises(FsError, match="not input ports"):
+        block.spice_bench(d, tmp_path / "x.spice", [], "tt_025C_1v80", "y")
 
 
 def test_bad_descriptions_get_clear_errors(tmp_path):

@@ -104,6 +104,10 @@ def load(design: str, folder: Path | None = None) -> dict:
         if not d[k].is_file():
             raise FsError(f"{f}: {k} {d[k]} not found")
     d.setdefault("through", [])
+    sp = d.get("spice")
+    if not isinstance(sp, dict) or not all(k in sp for k in ("from", "to", "toggle", "period_ns")):
+        raise FsError(f"{f}: spice needs from, to, toggle and period_ns (the path ngspice "
+                      "measures on the extracted block beside STA)")
     d["folder"] = folder
     return d
 
@@ -196,8 +200,23 @@ def netlist(d) -> str:
         for p in d[kind]:
             n, hi, lo = _bus(p)
             o.append(f"  {kind[:-1]} {'' if hi is None else f'[{hi}:{lo}] '}{n};")
-    for i in range(0, len(nets), 8):
-        o.append(f"  wire {', '.join(nets[i:i + 8])};")
+    # internal nets: n[k] gathered into a vector wire [hi:lo] n
+    vec, scalars = {}, []
+    for n in nets:
+        m = re.fullmatch(r"(\w+)\[(\d+)\]", n)
+        if m:
+            vec.setdefault(m.group(1), []).append(int(m.group(2)))
+        elif re.fullmatch(r"\w+", n):
+            scalars.append(n)
+        else:
+            raise FsError(f"{d['top']}: net name '{n}' is neither a name nor name[k]")
+    both = sorted(set(vec) & set(scalars))
+    if both:
+        raise FsError(f"{d['top']}: {', '.join(both)} used both as a net and as a vector")
+    for n, ks in vec.items():
+        o.append(f"  wire [{max(ks)}:{min(ks)}] {n};")
+    for i in range(0, len(scalars), 8):
+        o.append(f"  wire {', '.join(scalars[i:i + 8])};")
     o.append("")
     for name, cell, conns in insts:
         o.append(f"  {cell} {name} ({', '.join(f'.{p}({n})' for p, n in conns.items())});")
@@ -398,8 +417,17 @@ CONN = re.compile(r"\.(\w+)\(([^()]*(?:\[\d+\])?)\)")
 def parse_verilog(text):
     """Ports and instances of OpenROAD's flat write_verilog output."""
     m = re.search(r"module\s+(\w+)\s*\((.*?)\);", text, re.S)
-    ports = [p.strip() for p in m.group(2).split(",")]
     body = text[m.end():text.index("endmodule")]
+    # ports bit by bit (a bus `input [1:0] b;` is b[0] b[1], as Magic names its pins)
+    ports = []
+    for rng, names in re.findall(r"^\s*(?:input|output|inout)\s*(\[\d+:\d+\])?\s*([^;]+);",
+                                 body, re.M):
+        for n in (x.strip().lstrip("\\") for x in names.split(",")):
+            if rng:
+                hi, lo = map(int, rng[1:-1].split(":"))
+                ports += [f"{n}[{k}]" for k in range(min(hi, lo), max(hi, lo) + 1)]
+            else:
+                ports.append(n)
     insts = []
     for cell, name, conns in INST.findall(body):
         if cell in ("input", "output", "inout", "wire"):
@@ -500,35 +528,49 @@ def pair_lengths(insts, def_text: str) -> list[dict]:
 
 # ---- transistor level ---------------------------------------------------------------
 def spice_bench(d, ext: Path, sub_ports: list, corner: str, probe: str) -> str:
-    """Held inputs, a clock, `toggle` flipped 0->1 then 1->0 between edges: the delay
-    from the clock port's rising edge to `probe` crossing VDD/2, rising and falling."""
+    """Held inputs, `toggle` flipped 0->1 then 1->0; with a `clock`, between its edges
+    (captured at the 2nd and 3rd rising edge, the delay counted from those edges),
+    without one the delay counted from the toggle itself: to `probe` crossing VDD/2
+    (either way: an inverting path is measured as well)."""
     sp = d["spice"]
     c = corners.parse(corner)
     vdd, vref, T = c["vdd"], corners.vref(corner), float(sp["period_ns"])
     ins = [b for b, k in port_bits(d).items() if k == "input"]
+    unknown = [p for p in list(sp.get("hold", {})) + [sp["toggle"]] + [sp.get("clock")]
+               if p is not None and p not in ins]
+    if unknown:
+        raise FsError(f"{d['top']}: spice names {', '.join(map(str, unknown))}, not input ports")
     lines = [f"* {d['top']}: extracted block, {corner}",
              f".lib {pdk()}/libs.tech/combined/sky130.lib.spice {c['process']}",
              f".include {ext}", f".temp {c['temp']}", ".option noinit",
              f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", f"VREF VREF 0 {vref:.4f}"]
-    # edges at T/2 + k T; toggle rises at 1.25 T (captured at 1.5 T), falls at
-    # 2.25 T (captured at 2.5 T)
     tr = 0.1
+    clk = sp.get("clock")
+    # with a clock: edges at T/2 + k T, toggle rises at 1.25 T and falls at 2.25 T;
+    # without: toggle rises at T and falls at 2 T
+    t1, t2 = (1.25 * T, 2.25 * T) if clk else (T, 2 * T)
     for p in ins:
-        if p == sp["clock"]:
-            lines.append(f"V{p} {p} 0 PULSE(0 {vdd} {T / 2}n {tr}n {tr}n {T / 2 - tr}n {T}n)")
+        name = "V" + re.sub(r"\W", "_", p)
+        if p == clk:
+            lines.append(f"{name} {p} 0 PULSE(0 {vdd} {T / 2}n {tr}n {tr}n {T / 2 - tr}n {T}n)")
         elif p == sp["toggle"]:
-            lines.append(f"V{p} {p} 0 PWL(0 0 {1.25 * T}n 0 {1.25 * T + tr}n {vdd} "
-                         f"{2.25 * T}n {vdd} {2.25 * T + tr}n 0)")
+            lines.append(f"{name} {p} 0 PWL(0 0 {t1}n 0 {t1 + tr}n {vdd} {t2}n {vdd} {t2 + tr}n 0)")
         else:
-            lines.append(f"V{p} {p} 0 {vdd * int(sp['hold'].get(p, 0))}")
+            lines.append(f"{name} {p} 0 {vdd * int(sp.get('hold', {}).get(p, 0))}")
     # the extracted subckt's ports are the block's pin names: connected by name
     lines.append(f"Xb {' '.join(sub_ports)} {d['top']}")
     h = vdd / 2
-    lines += [f".tran 10p {3 * T}n",
-              ".control", "run",
-              f"meas tran dr trig v({sp['clock']}) val={h} rise=2 targ v(xb.{probe}) val={h} rise=1",
-              f"meas tran df trig v({sp['clock']}) val={h} rise=3 targ v(xb.{probe}) val={h} fall=1",
-              'echo "DELAY $&dr $&df"', ".endc", ".end"]
+    if clk:
+        trig = [f"v({clk}) val={h} rise=2", f"v({clk}) val={h} rise=3"]
+        starts = [1.5 * T, 2.5 * T]
+    else:
+        trig = [f"v({sp['toggle']}) val={h} rise=1", f"v({sp['toggle']}) val={h} fall=1"]
+        starts = [t1, t2]
+    lines += [f".tran 10p {3 * T}n", ".control", "run"]
+    node = probe if probe in port_bits(d) else f"xb.{probe}"   # a port, or inside the block
+    for k, (tg, s0) in enumerate(zip(trig, starts)):
+        lines.append(f"meas tran d{k} trig {tg} targ v({node}) val={h} td={s0}n cross=1")
+    lines += ['echo "DELAY $&d0 $&d1"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -536,8 +578,8 @@ def spice_path(d, gds: Path, out: Path, sta_res: dict, corner="tt_025C_1v80"):
     """Magic's R+C extraction of the block, simulated; beside STA's arrival."""
     sp = d["spice"]
     top = d["top"]
-    probe = next(n for name, cell, conns in instances(d) for p, n in conns.items()
-                 if f"{name}/{p}" == sp["to"])
+    probe = next((n for name, cell, conns in instances(d) for p, n in conns.items()
+                  if f"{name}/{p}" == sp["to"]), sp["to"])
     ext = out / f"{top}_rc.spice"
     text = pex.magic_extract(gds, top, "rc")
     ext.write_text(text)
@@ -583,9 +625,9 @@ def check_netlist(d) -> str:
     return text
 
 
-def run_all(design: str, lib_dir=None, log=print, spice=True):
-    """Every step of one design; returns what each one found."""
-    d = load(design)
+def run_all(design: str, lib_dir=None, log=print, spice=True, folder=None):
+    """Every step of one design (block/<design>/ or `folder`); returns what each found."""
+    d = load(design, folder)
     top = d["top"]
     out = OUTROOT / top
     out.mkdir(parents=True, exist_ok=True)
@@ -624,10 +666,10 @@ def run_all(design: str, lib_dir=None, log=print, spice=True):
         log(f"pair      {p['net']:10s} {p['true_um']:7.2f} / {p['comp_um']:7.2f} um, "
             f"mismatch {p['mismatch_um']:.2f} um")
     res["picture"] = timed("picture", picture, gds, out / f"{top}.png")
-    if spice and "spice" in d:
+    if spice:
         res["spice"] = s = timed("spice", spice_path, d, gds, out, res["sta"])
-        log(f"spice     {s['corner']}: {d['spice']['from']} -> {s['probe']}: rise {s['rise_ns']:.3f} "
-            f"fall {s['fall_ns']:.3f} ns; STA {s['sta_ns']} ns ({100 * s['error']:+.1f} %)")
+        log(f"spice     {s['corner']}: {d['spice']['from']} -> {s['probe']}: {d['spice']['toggle']} rising "
+            f"{s['rise_ns']:.3f}, falling {s['fall_ns']:.3f} ns; STA {s['sta_ns']} ns ({100 * s['error']:+.1f} %)")
     res["seconds"] = t
     res["ok"] = ok(res)
     log(f"block {top}: {'PASS' if res['ok'] else 'FAIL'}, "
@@ -661,8 +703,9 @@ def write_report(d, res, path):
           for p in res["pairs"]]
     if "spice" in res:
         s = res["spice"]
-        o += ["", f"ngspice ({s['corner']}, Magic R+C extraction): rise {s['rise_ns']:.3f} ns, fall "
-              f"{s['fall_ns']:.3f} ns; STA {s['sta_ns']} ns; STA vs SPICE {100 * s['error']:+.1f} %"]
+        o += ["", f"ngspice ({s['corner']}, Magic R+C extraction), {d['spice']['from']} -> "
+              f"{d['spice']['to']}: {s['rise_ns']:.3f} ns after {d['spice']['toggle']} rises, "
+              f"{s['fall_ns']:.3f} ns after it falls; STA {s['sta_ns']} ns; STA vs SPICE {100 * s['error']:+.1f} %"]
     path.write_text("\n".join(o) + "\n")
 
 
