@@ -228,6 +228,15 @@ def chain(devs, order, kind, flips=None, breaks=None):
     return islands
 
 
+def _layout_key(islands):
+    """What a row variant draws: its nets and sizes, not which device sits where. Two
+    orders of like NMOS (four parallel ones of one size) draw the same row, so only one
+    of them is kept. PMOS fingers keep their device: its fingers share one pad."""
+    return repr([[x if isinstance(x, str) else (x.net, x.l, x.w, x.model, x.d, x.s,
+                                                 x.dev if "pfet" in x.model else "")
+                  for x in isl] for isl in islands])
+
+
 def gate_step(g):
     """Columns a gate spans: 1 (0.46 um pitch) when its L fits between two contacted
     columns, else 2 (the gate sits on a column of its own)."""
@@ -314,7 +323,7 @@ class Generator:
             for rev, f, br in itertools.product((0, 1), flips,
                                                 itertools.product((0, 1), repeat=nb)):
                 isl = chain(self.devs, order[::-1] if rev else order, kind, f, br)
-                key = repr(isl)
+                key = _layout_key(isl)
                 if key in seen:
                     continue
                 seen.add(key)
@@ -433,7 +442,33 @@ class Generator:
             s.add("li1", 0, yc - 85, W * SITE_W, yc + 85, "VGND")
             s.add("met1", 0, yc - 240, W * SITE_W, yc + 240, "VGND")
         s.add("met1", 0, CELL_H // 2 - 240, W * SITE_W, CELL_H // 2 + 240, "VPWR")
-        s.add("met2", 0, D.VREF_TRACK[0], W * SITE_W, D.VREF_TRACK[1], "VREF")
+        split = getattr(self.mod, "VREF_SPLIT", None)
+        if split:
+            # the VREF track cut in two (a switch between them): the left part carries
+            # split[0], the right part split[1]; each lower-row source/drain of those
+            # nets drops onto its part through two mcons and two vias
+            cols = {n: [c + plan.off["lo"] for c, x in self.rows["lo"][0] if x == n]
+                    for n in split}
+            if not all(cols.values()) or max(cols[split[0]]) >= min(cols[split[1]]):
+                return None
+            xm = (cx(max(cols[split[0]])) + cx(min(cols[split[1]]))) // 2
+            half_gap = D.SPACE["met2"] // 2
+            s.add("met2", 0, D.VREF_TRACK[0], xm - half_gap, D.VREF_TRACK[1], split[0])
+            s.add("met2", xm + half_gap, D.VREF_TRACK[0], W * SITE_W, D.VREF_TRACK[1], split[1])
+            self.vref_cut = xm
+            s.tag = "lo"                # drawn with the lower row
+            for n, ks in cols.items():
+                for k in ks:            # the N junction's li1 and mcons, down to the vias
+                    li_col(s, k, D.n_strip(D.N_W[0])[1] - 10, D.NJ_LI_TOP, "lo", n)
+                    mcon2(s, k, D.NJ_MCON, "lo", n)
+                    via2x(s, k, D.VREF_VIA_Y, "lo", n)
+                    m1_col(s, k, D.VREF_VIA_Y, D.NJ_MCON + 10, "lo", n, hw=130)
+                    # met2 on up into a trunk junction's via pair, should the net take one
+                    # (two met2 pads of one net 50 nm apart are a met2.2 notch)
+                    s.add("met2", cx(k) - 130, D.VREF_VIA_Y, cx(k) + 130, D.VIA_Y - 60, n)
+            s.tag = "frame"
+        else:
+            s.add("met2", 0, D.VREF_TRACK[0], W * SITE_W, D.VREF_TRACK[1], "VREF")
         for half in ("lo", "hi"):
             sds, gates, _ = self.rows[half]
             o = plan.off[half]
@@ -772,8 +807,8 @@ def landings(g, plan, base, routes, mod):
     placed = list(base.items) + [it for r in routes for it in r.items]
     out = []
     for net, kind in mod.PINS.items():
-        if kind != "output":
-            continue
+        if kind != "output" or net in getattr(mod, "VREF_SPLIT", ()):
+            continue                    # a VREF part's pin is its met2 track
         for half in ("lo", "hi"):
             for c, n in g.rows[half][0]:
                 if n != net:
@@ -855,12 +890,19 @@ def generate(name, mod, sizes):
     for r in ("lo", "p", "hi"):
         for col, net in g.rows[r][0]:
             c.sd_cols.setdefault((r, net), []).append(col + plan.off[r])
-    # VREF pin across the width, as every cell
-    c.rect("met2", 0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])
-    c.pins.append(("VREF", "met2", (0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])))
+    # VREF pin across the width, as every cell (or its two parts, VREF_SPLIT)
+    split = getattr(mod, "VREF_SPLIT", None)
+    if split:
+        hg = D.SPACE["met2"] // 2
+        for net, (x0, x1) in zip(split, ((0, g.vref_cut - hg), (g.vref_cut + hg, c.width))):
+            c.rect("met2", x0, D.VREF_TRACK[0], x1, D.VREF_TRACK[1])
+            c.pins.append((net, "met2", (x0, D.VREF_TRACK[0], x1, D.VREF_TRACK[1])))
+    else:
+        c.rect("met2", 0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])
+        c.pins.append(("VREF", "met2", (0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])))
     # signal pins on li1: a source/drain strip of the net, else one of its pads
     for net, kind in mod.PINS.items():
-        if kind not in ("input", "output"):
+        if kind not in ("input", "output") or (split and net in split):
             continue
         rect = _pin_rect(base, net)
         if rect is None:
