@@ -598,8 +598,28 @@ def spice_path(d, gds: Path, out: Path, sta_res: dict, corner="tt_025C_1v80"):
 
 
 # ---- picture ------------------------------------------------------------------------
+# the routing visible: poly, diffusion, li1, met1-met4 and cell outlines only (the
+# kit's fill and taps would otherwise cover the picture)
+SHOT = """import pya
+lv = pya.LayoutView()
+lv.load_layout(gds, True)
+lv.load_layer_props(lyp)
+lv.max_hier()
+keep = {(68, 20), (69, 20), (70, 20), (71, 20), (65, 20), (66, 20), (67, 20), (235, 4)}
+it = lv.begin_layers()
+while not it.at_end():
+    p = it.current()
+    p.visible = (p.source_layer, p.source_datatype) in keep
+    lv.set_layer_properties(it, p)
+    it.next()
+lv.set_config("background-color", "#ffffff")
+lv.set_config("grid-visible", "false")
+lv.zoom_fit()
+lv.save_image(out, int(w), int(h))
+"""
+
+
 def picture(gds: Path, png: Path, width=480):
-    from .datasheet import SHOT
     lyp = pdk() / "libs.tech/klayout/tech/sky130A.lyp"
     s = png.parent / "shot.py"
     s.write_text(SHOT)
