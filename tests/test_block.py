@@ -90,6 +90,7 @@ def test_pair_legs_are_reported(routed):
     for p in pairs.values():
         assert p["true_um"] > 0 and p["comp_um"] > 0
         assert p["mismatch_um"] == pytest.approx(abs(p["true_um"] - p["comp_um"]))
+        assert p["true_fF"] > 0 and p["comp_fF"] > 0
     assert "mismatch" in (OUT / "report.md").read_text()
 
 
@@ -101,6 +102,10 @@ def test_pair_length_reads_the_def():
     insts = [("u1", "ls_c2d_x1", {"A": "a", "X": "p", "X_N": "p_n"})]
     (p,) = block.pair_lengths(insts, text)
     assert (p["true_um"], p["comp_um"], p["mismatch_um"]) == (5.0, 1.5, 3.5)
+    spef = ("*C_UNIT 1 PF\n*NAME_MAP\n*1 p\n*2 p_n\n*D_NET *1 0.0012\n*CONN\n*END\n"
+            "*D_NET *2 0.0004\n*END\n")
+    (p,) = block.pair_lengths(insts, text, spef)
+    assert p["true_fF"] == pytest.approx(1.2) and p["comp_fF"] == pytest.approx(0.4)
 
 
 def test_picture_is_small(routed):
@@ -128,8 +133,9 @@ def test_damaged_model_is_caught_by_gate_level_check(routed, tmp_path):
     src = (vdir / "dsl_xor2_x1.v").read_text()
     assert "A ^ B" in src
     (vdir / "dsl_xor2_x1.v").write_text(src.replace("A ^ B", "~(A ^ B)"))
-    _, (verdict, _) = block.simulate(D, OUT / f"{D}.v", block.load(D)["testbench"],
-                                     tmp_path, vdir)
+    d = block.load(D)
+    _, (verdict, _) = block.simulate(D, OUT / f"{D}.v", d["testbench"], tmp_path, d["cells"],
+                                     vdir)
     assert verdict == "FAIL"
 
 

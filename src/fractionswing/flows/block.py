@@ -109,6 +109,7 @@ def load(design: str, folder: Path | None = None) -> dict:
         raise FsError(f"{f}: spice needs from, to, toggle and period_ns (the path ngspice "
                       "measures on the extracted block beside STA)")
     d["folder"] = folder
+    d["cells"] = used_cells(d)
     return d
 
 
@@ -179,6 +180,18 @@ def instances(d) -> list:
     if dup:
         raise FsError(f"instance names used twice: {', '.join(dup)}")
     return out
+
+
+def used_cells(d) -> list[str]:
+    """Our cells the design instantiates (only their views are read), each with its
+    committed LEF, CDL source and Verilog model."""
+    cells = sorted({c for _, c, _ in instances(d) if c in registry.names()})
+    for c in cells:
+        for f in (ROOT / "lef" / f"{c}.lef", ROOT / "verilog" / f"{c}.v"):
+            if not f.is_file():
+                raise FsError(f"{d['top']} uses {c}, but {f.relative_to(ROOT)} is missing "
+                              "(make views)")
+    return cells
 
 
 def netlist(d) -> str:
@@ -267,7 +280,7 @@ def driver_errors(ports: dict, insts: list, kit: dict | None = None) -> list[str
 def _env(d, out, lib=None):
     return dict(os.environ, FS_ROOT=str(ROOT), FS_OUT=str(out), FS_TOP=d["top"],
                 FS_NETLIST=str(out / f"{d['top']}_in.v"), FS_SDC=str(d["sdc"]),
-                FS_FLOORPLAN=d["fp_env"], FS_CELLS=" ".join(registry.names()),
+                FS_FLOORPLAN=d["fp_env"], FS_CELLS=" ".join(d["cells"]),
                 FS_LIB=str(lib or ""), FS_DIODE=DIODE, FS_THROUGH=" ".join(d["through"]),
                 FS_SPICE_FROM=d.get("spice", {}).get("from", ""),
                 FS_SPICE_TO=d.get("spice", {}).get("to", ""))
@@ -329,12 +342,12 @@ def sta(d, out, lib_dir=None):
 
 
 # ---- GDS ----------------------------------------------------------------------------
-def lyt(out):
+def lyt(out, cells):
     """The platform's KLayout technology with our LEFs listed, written under build/."""
     fh = platform()
     text = (fh / "sky130hd.lyt").read_text()
     lefs = [fh / "lef/sky130_fd_sc_hd.tlef", fh / "lef/sky130_fd_sc_hd_merged.lef",
-            ROOT / "lef/fractionswing_tech.lef"] + [ROOT / f"lef/{c}.lef" for c in registry.names()]
+            ROOT / "lef/fractionswing_tech.lef"] + [ROOT / f"lef/{c}.lef" for c in cells]
     text = text.replace("<lef-files>merged.lef</lef-files>",
                         "".join(f"<lef-files>{p}</lef-files>" for p in lefs))
     f = out / "klayout.lyt"
@@ -384,11 +397,14 @@ def label_script(gds, out_gds, labels):
 def merge(d, out):
     top = d["top"]
     gds = [platform() / "gds/sky130_fd_sc_hd.gds"] + \
-          [BUILD / "gds" / f"{c}.gds" for c in registry.names()]
+          [BUILD / "gds" / f"{c}.gds" for c in d["cells"]]
+    miss = [g for g in gds if not g.is_file()]
+    if miss:
+        raise FsError(f"{miss[0]} not built (make cells)")
     raw = out / f"{top}.nolabel.gds"
     run([pex.tool("klayout"), "-zz", "-rd", f"design_name={top}",
          "-rd", f"in_def={out / (top + '.def')}", "-rd", f"in_files={' '.join(map(str, gds))}",
-         "-rd", "seal_file=", "-rd", f"out_file={raw}", "-rd", f"tech_file={lyt(out)}",
+         "-rd", "seal_file=", "-rd", f"out_file={raw}", "-rd", f"tech_file={lyt(out, d['cells'])}",
          "-rd", "layer_map=", "-r", str(Path(os.environ['FLOW_HOME']) / "util/def2stream.py")],
         out / "merge.log", cwd=out)
     # a net-name label on one wire of every routed signal net: Magic then names the
@@ -444,7 +460,7 @@ def subckt_ports(text):
     return out
 
 
-def reference(top: str, vlog: Path, out: Path) -> Path:
+def reference(top: str, vlog: Path, out: Path, cells: list) -> Path:
     """The routed netlist as SPICE: kit cells from the kit's netlist, ours from the
     hand-drawn schematics, instances with no connections (fill) left out."""
     ports, insts = parse_verilog(vlog.read_text())
@@ -454,7 +470,7 @@ def reference(top: str, vlog: Path, out: Path) -> Path:
     # The kit's SPICE netlist, not its CDL: the CDL names devices nfet_01v8, which
     # sky130A_setup.tcl does not equate with the sky130_fd_pr__ names Magic extracts.
     kit = (pdk() / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
-    ours = "\n".join(cdl.netlist(cdl.schematic(c)) for c in registry.names())
+    ours = "\n".join(cdl.netlist(cdl.schematic(c)) for c in cells)
     defs = subckt_ports(kit)
     defs.update(subckt_ports(ours))
     lines = [f"* {top}: routed netlist, kit SPICE + fractionswing CDL", ours, kit,
@@ -487,12 +503,13 @@ def block_lvs(top, gds: Path, ref: Path, out: Path):
 
 
 # ---- gate level ---------------------------------------------------------------------
-def simulate(top: str, vlog: Path, tb: Path, out: Path, verilog_dir: Path | None = None):
+def simulate(top: str, vlog: Path, tb: Path, out: Path, cells: list,
+             verilog_dir: Path | None = None):
     """Gate-level simulation: the routed netlist with the kit's and our models;
     the testbench prints `SIM PASS|FAIL <n> vectors`."""
     kit = pdk() / "libs.ref/sky130_fd_sc_hd/verilog"
     vd = Path(verilog_dir or ROOT / "verilog")
-    ours = [vd / f"{c}.v" for c in registry.names()]
+    ours = [vd / f"{c}.v" for c in cells]
     exe = out / f"{top}_tb.vvp"
     run([pex.tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
          "-o", str(exe), "-I", str(kit), str(kit / "primitives.v"),
@@ -504,9 +521,21 @@ def simulate(top: str, vlog: Path, tb: Path, out: Path, verilog_dir: Path | None
 
 
 # ---- DSL pair legs ------------------------------------------------------------------
-def pair_lengths(insts, def_text: str) -> list[dict]:
+def spef_caps(text: str) -> dict:
+    """{net: its *D_NET total in fF} of an OpenRCX SPEF: the wire's capacitance, ground
+    and coupling."""
+    unit = re.search(r"^\*C_UNIT\s+([\d.]+)\s+(\w+)", text, re.M)
+    scale = float(unit.group(1)) * {"PF": 1e3, "FF": 1.0}[unit.group(2).upper()]
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)$", text, re.M))
+    return {names.get(n, n).replace("\\", ""): float(c) * scale
+            for n, c in re.findall(r"^\*D_NET\s+(\S+)\s+([\d.eE+-]+)", text, re.M)}
+
+
+def pair_lengths(insts, def_text: str, spef_text: str | None = None) -> list[dict]:
     """Routed wire length (um, segments on any metal, vias not counted) of both legs
-    of every DSL pair: nets on a P and P_N pin of one of our cells."""
+    of every DSL pair: nets on a P and P_N pin of one of our cells; with the SPEF,
+    each leg's wire capacitance too (what the mismatch costs: the driver sees
+    unequal loads, so the legs switch at different times)."""
     pairs = []
     for _, cell, conns in insts:
         if cell not in registry.names():
@@ -519,10 +548,14 @@ def pair_lengths(insts, def_text: str) -> list[dict]:
 
     def length(net):
         return sum(abs(x2 - x1) + abs(y2 - y1) for _, x1, y1, x2, y2 in segs.get(net, [])) / units
+    caps = spef_caps(spef_text) if spef_text else {}
     out = []
     for t, c in pairs:
         lt, lc = length(t), length(c)
-        out.append({"net": t, "true_um": lt, "comp_um": lc, "mismatch_um": abs(lt - lc)})
+        row = {"net": t, "true_um": lt, "comp_um": lc, "mismatch_um": abs(lt - lc)}
+        if caps:
+            row.update(true_fF=caps[t], comp_fF=caps[c])
+        out.append(row)
     return out
 
 
@@ -677,14 +710,16 @@ def run_all(design: str, lib_dir=None, log=print, spice=True, folder=None):
     log(f"drc       magic {res['magic'][0]}, klayout {res['klayout'][0]}")
     for item in (res["magic"][1] + res["klayout"][1])[:20]:
         log(f"  {item}")
-    res["lvs"] = lv = timed("lvs", block_lvs, top, gds, reference(top, out / f"{top}_pwr.v", out), out)
+    res["lvs"] = lv = timed("lvs", block_lvs, top, gds, reference(top, out / f"{top}_pwr.v", out, d["cells"]), out)
     log(f"lvs       {'match' if lv.ok else 'FAIL: ' + lv.reason} ({lv.final})")
-    res["sim"] = timed("sim", simulate, top, out / f"{top}.v", d["testbench"], out)[1]
+    res["sim"] = timed("sim", simulate, top, out / f"{top}.v", d["testbench"], out,
+                       d["cells"])[1]
     log(f"sim       {res['sim'][0]} ({res['sim'][1]} vectors)")
-    res["pairs"] = pair_lengths(instances(d), (out / f"{top}.def").read_text())
+    res["pairs"] = pair_lengths(instances(d), (out / f"{top}.def").read_text(),
+                                (out / f"{top}.spef").read_text())
     for p in res["pairs"]:
         log(f"pair      {p['net']:10s} {p['true_um']:7.2f} / {p['comp_um']:7.2f} um, "
-            f"mismatch {p['mismatch_um']:.2f} um")
+            f"mismatch {p['mismatch_um']:.2f} um; {p['true_fF']:.2f} / {p['comp_fF']:.2f} fF")
     res["picture"] = timed("picture", picture, gds, out / f"{top}.png")
     if spice:
         res["spice"] = s = timed("spice", spice_path, d, gds, out, res["sta"])
@@ -718,9 +753,10 @@ def write_report(d, res, path):
          f"- LVS: {res['lvs'].final}", f"- gate level: {res['sim'][0]} {res['sim'][1]} vectors", "",
          "| corner | worst slack (ns) | spice path arrival (ns) |", "|---|---|---|"]
     o += [f"| {c} | {v['wns']} | {v['spice_path']} |" for c, v in res["sta"].items()]
-    o += ["", "| DSL net | X leg (um) | X_N leg (um) | mismatch (um) |", "|---|---|---|---|"]
-    o += [f"| {p['net']} | {p['true_um']:.2f} | {p['comp_um']:.2f} | {p['mismatch_um']:.2f} |"
-          for p in res["pairs"]]
+    o += ["", "| DSL net | X leg (um) | X_N leg (um) | mismatch (um) | X leg (fF) | X_N leg (fF) |",
+          "|---|---|---|---|---|---|"]
+    o += [f"| {p['net']} | {p['true_um']:.2f} | {p['comp_um']:.2f} | {p['mismatch_um']:.2f} | "
+          f"{p['true_fF']:.2f} | {p['comp_fF']:.2f} |" for p in res["pairs"]]
     if "spice" in res:
         s = res["spice"]
         o += ["", f"ngspice ({s['corner']}, Magic R+C extraction), {d['spice']['from']} -> "

@@ -205,8 +205,9 @@ numpy, pyyaml and matplotlib.
   of the 8 input vectors), ngspice on Magic's R+C extraction of the whole block for the
   design's `spice` path (slice: clock -> ra -> ls_c2d -> dsl_buf -> dsl_xor2 -> ls_d2c ->
   ry/D, rising and falling) within 15 % of STA's arrival at tt, and each DSL pair's routed
-  leg lengths (X vs X_N) from the DEF. Results: `build/block/<design>/report.md`; the
-  picture `docs/img/block_<design>.png`. The test (tests/test_block.py) runs the slice in
+  leg lengths (X vs X_N) from the DEF with each leg's wire capacitance from the SPEF. Results: `build/block/<design>/report.md`; the
+  picture `docs/img/block_<design>.png` (routing layers only). Only our cells the design
+  instantiates are read (their LEF, GDS, CDL and Verilog model). The test (tests/test_block.py) runs the slice in
   about 3 minutes with a damage test per check.
 
   ![routed slice](docs/img/block_slice.png)
@@ -217,7 +218,8 @@ numpy, pyyaml and matplotlib.
   8.66, ss 8.26, ff 8.78 ns; clock -> ry/D: STA 0.920 ns, ngspice of the extracted block
   1.012 ns rising / 0.819 ns falling (STA -9.1 % of the slower); pair legs X / X_N (um):
   pa 9.62/5.86, pb 5.94/1.84, pc 3.10/8.44, pa2 13.04/6.72, px 9.24/17.58 (the legs are
-  routed independently: up to 8.3 um apart).
+  routed independently: up to 8.3 um apart), their wire capacitance from the SPEF (fF)
+  pa 1.07/0.79, pb 0.85/0.23, pc 0.46/1.35, pa2 1.70/0.93, px 1.59/2.45.
 
 ## Layout of the repository
 
