@@ -139,6 +139,8 @@ write_def $out/$top.def
 write_verilog -include_pwr_gnd $out/${top}_pwr.v
 write_verilog $out/$top.v
 write_db $out/$top.odb
+# the block's abstract: its signal pins, VREF and the VPWR/VGND stripes as power pins
+write_abstract_lef $out/$top.lef
 step rcx
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules

@@ -72,6 +72,40 @@ def test_sta_refuses_to_run_without_parasitics(routed, tmp_path):
         block.sta(block.load(D), tmp_path)
 
 
+def test_sta_catches_a_missed_period(routed, tmp_path):
+    """The same block at 0.3 ns: negative slack, and the block fails."""
+    d = block.load(D)
+    sdc = tmp_path / "fast.sdc"
+    sdc.write_text(d["sdc"].read_text().replace("-period 10.0", "-period 0.3"))
+    d["sdc"] = sdc
+    s = block.sta(d, OUT)
+    assert all(v["wns"] < 0 for v in s.values())
+    assert not block.ok(dict(routed, sta=s))
+
+
+def test_block_lef_has_power_pins(routed):
+    lef = (OUT / f"{D}.lef").read_text()
+    for pin, use in (("VPWR", "POWER"), ("VGND", "GROUND")):
+        body = lef[lef.index(f"PIN {pin}"):lef.index(f"END {pin}")]
+        assert f"USE {use}" in body and "met4" in body
+    assert "PIN clk" in lef and "PIN y" in lef
+
+
+def test_damaged_layout_is_caught_by_block_drc(routed, tmp_path):
+    """Two met1 bars 0.05 um apart added to the routed block's top cell."""
+    bad = tmp_path / f"{D}.gds"
+    s = tmp_path / "damage.py"
+    s.write_text("import pya\nly = pya.Layout()\n"
+                 f"ly.read({str(OUT / f'{D}.gds')!r})\n"
+                 "top = ly.top_cell()\nm1 = ly.layer(68, 20)\n"
+                 "top.shapes(m1).insert(pya.DBox(1.0, 1.0, 3.0, 1.5))\n"
+                 "top.shapes(m1).insert(pya.DBox(1.0, 1.55, 3.0, 2.05))\n"
+                 f"ly.write({str(bad)!r})\n")
+    block.run([block.pex.tool("klayout"), "-zz", "-r", str(s)], tmp_path / "damage.log")
+    assert block.drc.magic_drc(bad, D, tmp_path)[0] > 0
+    assert block.drc.klayout_drc(bad, D, tmp_path)[0] > 0
+
+
 def test_spice_delay_beside_sta(routed):
     s = routed["spice"]
     assert s["rise_ns"] > 0 and s["fall_ns"] > 0

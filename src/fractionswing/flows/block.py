@@ -737,7 +737,7 @@ def ok(res) -> bool:
     r = res["openroad"]
     good = (res["magic"][0] == 0 and res["klayout"][0] == 0 and res["lvs"].ok
             and res["sim"][0] == "PASS" and r["router_violations"] == 0 and r["antenna"] == 0
-            and all(v["wns"] is not None for v in res["sta"].values()))
+            and all(v["wns"] is not None and v["wns"] >= 0 for v in res["sta"].values()))
     if "spice" in res:
         e = res["spice"]["error"]
         good = good and e is not None and abs(e) <= SPICE_TOL

@@ -196,7 +196,8 @@ numpy, pyyaml and matplotlib.
   stripe per double-height row with two via2 into each cell and a met4 trunk to the
   block's VREF pin, routes (global route, `repair_antennas` with the kit's diode_2,
   detailed route, `check_antennas` must be 0), extracts OpenRCX parasitics with the
-  platform's `rcx_patterns.rules` and runs STA on them at tt/ss/ff (kit Liberty + ours).
+  platform's `rcx_patterns.rules` and runs STA on them at tt/ss/ff (kit Liberty + ours;
+  the slack must be >= 0 at each), and writes the block's abstract LEF (VPWR/VGND pins).
   The GDS is merged with ORFS's def2stream.py and every routed net gets a name label (text
   purpose: a name, not a port). Checks: Magic and KLayout DRC 0, netgen LVS with VPWR and
   VGND as ports (the kit's SPICE netlists for kit cells: the kit's CDL names devices
