@@ -9,9 +9,10 @@ design. Steps, each timed, everything written under build/block/<design>/:
   openroad  block/flow.tcl: floorplan (our SITE beside unithd rows), taps, PDN with
             VPWR/VGND block pins on met4, placement, VREF stripes, global route,
             antenna repair (kit diodes), detailed route, check_antennas, fill,
-            OpenRCX SPEF (the platform's rcx_patterns.rules, as ORFS does)
+            OpenRCX SPEF (the platform's rcx_patterns.rules, as ORFS does), the
+            block's abstract LEF
   sta       block/sta.tcl: the routed database + SPEF at tt/ss/ff with the kit's and
-            our Liberty
+            our Liberty; worst slack >= 0 at each
   merge     GDS with KLayout (ORFS's def2stream.py), every routed net labelled (a
             text on its metal's label purpose: a net name for Magic, not a port)
   drc       Magic and KLayout DRC of the merged GDS
