@@ -24,7 +24,10 @@ def test_tech_lef_is_regenerated_exactly():
 def test_lef_ports_lie_on_the_layout(name):
     text = (lef.LEF_DIR / f"{name}.lef").read_text()
     ports = lef.parse_ports(text)
-    assert any(k[1] == "VREF" for k in ports) and len(ports) >= 5
+    # every pin of the cell's description with a shape (wells: VPB/VNB, only where the
+    # cell has them drawn as pins) is a port
+    need = {p for p, d in registry.get(name).PINS.items() if d not in ("nwell", "pwell")}
+    assert need <= {k[1] for k in ports}, (need, ports.keys())
     assert lef.check(name, text) == []
 
 
