@@ -9,12 +9,12 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 |---|---|---|---|---|
 | dsl_xor2_x1 area | <= 26 um^2 | 52.6 um^2 | lef/dsl_xor2_x1.lef | 10 |
 | dsl_buf_x1 area | <= 13 um^2 | 27.5 um^2 | lef/dsl_buf_x1.lef | 10 |
-| xor2 worst delay vs sky130_fd_sc_hd__xor2_1 (tt, 5 fF/leg, extracted) | <= 0.45x | 0.61x | issue 10 table (design/compare.py bench) | 10 |
-| buf worst delay vs sky130_fd_sc_hd__buf_1 (tt, 5 fF/leg, extracted) | <= 0.6x | 0.79x | issue 10 table | 10 |
-| buf worst delay vs buf_1 with no wire | <= 1.0x | 1.07x | issue 10 table | 10 |
+| xor2 worst delay vs sky130_fd_sc_hd__xor2_1 (tt, 5 fF/leg, extracted) | <= 0.45x | 0.62x (193 vs 312 ps) | `make compare` (docs/compare.md) | 10 |
+| buf worst delay vs sky130_fd_sc_hd__buf_1 (tt, 5 fF/leg, extracted) | <= 0.6x | 0.84x (141 vs 168 ps) | `make compare` (docs/compare.md) | 10 |
+| buf worst delay vs buf_1 with no wire | <= 1.0x | 1.06x at tt (105 vs 99 ps), 1.09x ss, 1.03x ff | `make compare` (docs/compare.md) | 10 |
 | extraction penalty, xor2 worst delay extracted / schematic | <= 1.35 | 1.83 | issue 10 table | 10 |
-| xor2 energy/op, both inputs toggling at 1 GHz, vs xor2_1 | <= 1.5x | 3.7x | issue 10 table | 10 |
-| xor2 static current 5 ns after an edge | <= 3 uA | 7.5-9.9 uA | issue 10 table | 10 |
+| xor2 energy/op at 1 GHz vs xor2_1 | <= 1.5x | 3.6x with one input per op in turn (issue 10's pattern), 14.4x with both inputs at once (160 vs 11 fJ: the kit's output does not toggle) | `make compare` (docs/compare.md) | 10 |
+| xor2 static current 5 ns after an edge | <= 3 uA | 10.3 uA worst (tt, 5 fF/leg); 0.11 uA at DC | `make compare` (docs/compare.md) | 10 |
 | Liberty-based power on a toggling DSL path vs SPICE (100 MHz, 1 GHz), with no wire | within 20 % | 0 fF/leg at 100 MHz: tt +30.5 % (STA vs SPICE 92.7 uW), ss +30.2 % (61.0 uW): the held input pair of xor2 is charged the after-edge static of a toggling pair, which Liberty leakage cannot tell from an idle one; 1 GHz +8.2 / +9.2 %, and 5 fF/leg within 10 % at both frequencies (issue 13 row met) | `make pathcheck` (flows/pathcheck.py), docs/design.md section 8 | 13 |
 | Liberty corners | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95, 125 C corners | first three only (characterization with both histories took 45 min per 3 corners on the shared machine; not run for the others) | lib/ | 13 |
 | margins: dsl_buf_x1 rails over the issue-14 grid (full set) | every point passes (rails) | 3/135 grid points fail; nearest nominal fs_125C_1v80 VREF-5% (1.525 V); worst fs_125C_1v98 VREF-5% (1.663 V) (swing margin -79 mV); plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low internal node stays below 0.2 VDD, or move VREF up there | docs/margins.md | 14 |
