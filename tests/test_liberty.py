@@ -22,7 +22,7 @@ CORNERS = list(char.CORNERS)
 # the kit Liberty read beside ours in the STA test: the same corner, or (125 C, which the
 # kit does not characterize) the kit's hottest at that process and VDD
 KIT = {c: c for c in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "tt_100C_1v80",
-                       "ss_n40C_1v60", "ff_100C_1v95")}
+                       "ss_n40C_1v60", "ff_100C_1v95")}     # K.CORNERS and K.EXTRA
 KIT.update({"ss_125C_1v60": "ss_100C_1v60", "ff_125C_1v95": "ff_100C_1v95"})
 # the spot point: off the grid, near the grid point (0.1 ns, 5 fF) so that point weighs
 # about half of the bilinear value (the damage test halves it)
@@ -126,8 +126,10 @@ def test_sta_reads_and_times(corner, tmp_path):
     for u, cell in cells.items():
         assert pw[u][2] == pytest.approx(leak[cell], rel=1e-3), (u, pw[u], leak[cell])
     assert pw["u1"][2] > 0, pw["u1"]
+    # internal power was read and used; its sign is not fixed: it is the event energy
+    # less the C_total*VDD^2 STA adds as switching (the legs swing VSW < VDD)
     for u in ("u1", "u3", "u4", "u5"):
-        assert pw[u][0] > 0, (u, pw[u])
+        assert pw[u][0] != 0, (u, pw[u])
 
 
 def leakages(text: str) -> dict:
@@ -204,8 +206,9 @@ def test_leakage_is_the_load_stages(corner, design_idle):
 
 
 def test_liberty_leakage_is_the_after_edge_static():
-    """Liberty leakage of dsl_term = one load stage's power 5 ns after an edge, which is
-    far above its DC level (the reason it is written, issue 13 item 4)."""
+    """Liberty leakage of dsl_term = one load stage's mean power 0.5..5 ns after an edge
+    (char.W_EVENT..W_STATIC), far above its DC level (the reason it is written, issue 13
+    item 4)."""
     for corner in CORNERS:
         d = char.load(liberty.data_path(corner))
         lk = leakages(committed(corner).read_text())

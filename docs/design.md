@@ -376,6 +376,142 @@ Run time: the committed run's 2512 s wall (margins.md) includes 713 s for which 
 paused while tests ran: about 30 min at 3 sessions on a shared 8-core machine. The
 reduced set `ci` took 114 s on 2 sessions (bench/bench_margins.py ci 2).
 
+## 8. Liberty power model (issue 13, item 4)
+
+Measured by `make pathcheck` (flows/pathcheck.py): ls_c2d -> buf -> buf -> xor2 (B from
+a second ls_c2d, b held at 0) -> ls_d2c, all extracted, `in` a square wave, SPICE power of
+the six cells (each on supplies of its own) against OpenSTA report_power with activity 2
+per clock period. Figures below: characterization on a small grid (slews 0.05/0.1/0.2/0.4
+ns, wires 0/5/10 fF, CMOS loads 2/5/10 fF; tt_025C_1v80 and ss_100C_1v60, today's
+layouts), the same data rendered with the old and the new model.
+
+| corner | wire/leg | freq | SPICE (uW) | old model STA | new model STA |
+|---|---|---|---|---|---|
+| tt | 0 fF | 100 MHz | 92.7 | 129.7 (+39.8 %) | 121.0 (+30.5 %) |
+| tt | 0 fF | 1 GHz | 432.7 | 821.4 (+89.8 %) | 468.3 (+8.2 %) |
+| tt | 5 fF | 100 MHz | 116.4 | 150.0 (+28.9 %) | 127.9 (+9.9 %) |
+| tt | 5 fF | 1 GHz | 519.4 | 1024.7 (+97.3 %) | 537.2 (+3.4 %) |
+| ss | 0 fF | 100 MHz | 61.0 | 86.3 (+41.3 %) | 79.5 (+30.2 %) |
+| ss | 0 fF | 1 GHz | 290.2 | 589.8 (+103.2 %) | 316.8 (+9.2 %) |
+| ss | 5 fF | 100 MHz | 76.8 | 100.3 (+30.6 %) | 81.8 (+6.5 %) |
+| ss | 5 fF | 1 GHz | 328.2 | 674.1 (+105.4 %) | 323.1 (-1.6 %) |
+
+Where the old excess came from (tt, 5 fF; per stage at slew 0.1 ns):
+
+- **(b) the energy window, the main term.** After an edge the receiving load stage draws
+  a slow tail (the high leg creeps up, the opposite load PMOS turns off slowly). The old
+  event energy integrated 6 ns above the level at their end: eterm 80.1 fJ. A pair
+  toggling every 0.5 ns (1 GHz) never draws most of that tail. The static level 5 ns
+  after an edge (10.5 uW) is below the mean a stage draws between edges (16.4 uW at
+  0.5..5 ns). New: p(t) after an edge is split so that E(T) = event + static * T holds at
+  T = 0.5 ns and T = 5 ns (the half periods at 1 GHz and 100 MHz): static = mean power
+  0.5..5 ns after the input's 50 % point (leakage), event = energy up to 0.5 ns less
+  0.5 ns of that static (eterm 47.2 fJ). On the path: -294 uW at 1 GHz and -29 uW at
+  100 MHz from the energies, +30 uW at both from the static.
+- **(a) double counting, the second term.** A DSL cell's own energy (ideal input ramps)
+  holds its input load stage switching against the ideal source: 12.4 fJ of the buffer's
+  17.5 fJ, rising steeply with the input slew (8 fJ at 0.05 ns, 40 fJ at 0.4 ns). In a
+  path that stage is driven by the real tree, and its energy is already in the driver's
+  eterm. Char now simulates a dsl_term alone under the same ramps (two extra benches
+  per session: eself) and the Liberty takes it out of every DSL-input cell's energy:
+  -223 uW at 1 GHz, -22 uW at 100 MHz on the path.
+- **(c) switching power on DSL legs: no net error.** STA adds 1/2 C VDD^2 per leg toggle
+  (C = receiver pin caps + wire, the load axis); internal_power subtracts C_total VDD^2
+  per event at the same C, so the two cancel and the real leg energy (about C VDD VSW,
+  drawn by the receiver's load stage) is what eterm measured. Input-pin internal_power
+  was not needed: OpenSTA reads it (Power::findInputInternalPower), but placing eterm on
+  the driver's output event already puts the energy where STA multiplies it by the
+  right activity.
+
+What is still off:
+
+- **an idle pair is charged as toggling.** leakage_power gives every load stage of a
+  cell the after-edge static power (16.5 uW at tt, 10.6 uW at ss), which a pair held
+  constant only draws for microseconds after its last edge; it then decays to the DC
+  level (0.1 uW). The path's B pair (b = 0) is such a pair: +16.5 uW at tt is +18 % of the
+  0 fF, 100 MHz figure. Liberty cannot make leakage depend on activity (OpenSTA weights
+  leakage `when` groups by duty, not by toggle rate), so this stays a stated limit.
+- **the static depends on the leg capacitance** (tt: 12.1 / 16.4 / 20.0 uW per stage at
+  0 / 5 / 10 fF of wire: the high leg rises more slowly and keeps the opposite load PMOS
+  on); leakage is read at 5 fF (liberty.REF_WIRE), so 0 fF wire is overestimated by
+  about 4.3 uW per toggling stage at tt. Reading it at 0 fF would happen to pass both
+  wires here only by cancelling the idle-pair error, so it was left at 5 fF.
+- hence 0 fF at 100 MHz is +30 % at tt and ss; 5 fF (issue 13's row) and 1 GHz at both
+  wires are within 10 %. tests/test_sta_path.py asserts the 5 fF rows and prints 0 fF.
+
+Cost: the two load-stage-alone benches add 3 % (dsl_buf_x1) to 7 % (dsl_xor2_x1) to a
+session (measured side by side, tt, 4 points); the extra measurements cost no simulation.
+The old-window figures are still stored (energy_half, eterm_half) so that the damage test
+can render the old model from the same data.
+
+## 9. Support cells and the sleep island (issue 12)
+
+Cells (all generated by cells/generator.py from their netlist; sizes from sizes.yaml):
+
+| cell | sites | devices | what | sim delay tt / ss / ff (extracted) |
+|---|---|---|---|---|
+| ls_c2d_x2 | 8 | 6 | ls_c2d_x1 with two pull-downs per leg | 106 / 152 / 80 ps |
+| ls_d2c_x2 | 12 | 8 (10 fingers) | load stage + inverter, PMOS 2 x 0.80, 2 NMOS | 231 / 363 / 160 ps |
+| ls_d2c_x4 | - | 10 | PMOS 2 x (2 x 0.80), 4 NMOS | not generated (see below) |
+| iso_d2c_lo_x1 | 14 | 8 | load stage + NOR2(qa_n, SLEEP): X = A & ~SLEEP | 319 / 476 / 233 ps |
+| iso_d2c_hi_x1 | - | 10 | load stage + SLEEP inverter + NAND2(qa_n, ~SLEEP): X = A \| SLEEP | not generated |
+| vref_sw | 8 | 5 | transmission gate VREF_IN -> VREF + clamp to VGND | SLEEP -> VREF 119 / 165 / 90 ps |
+
+**Isolation cells.** A NOR2 (lo) or NAND2 with an inverted SLEEP (hi) behind the load
+stage: with SLEEP = 1 the clamping transistor holds X and the series one on the other
+side is off, so X is held with no DC path whatever qa_n is, including the mid-level
+qa/qa_n of a load stage whose pair sits at 0/0 with VREF still live. `fractionswing sim`
+runs the iso vectors twice in one transient (flows/sim.py): awake (the pair follows A while
+SLEEP = 1) and asleep (the DUT's VREF at 0 V and both legs pulled to 0/0 by kit nfets while
+SLEEP = 1, released on the wake edge); iso_d2c_lo_x1 passes at tt, ss and ff, asleep legs
+both at 0 V; the damage (the SLEEP NMOS removed) fails exactly the SLEEP = 1 vectors.
+
+**vref_sw and the VREF track.** VREF only reaches gates (no DC load), so the switch is small:
+pfet pass (gate SLEEP) + nfet pass (gate ~SLEEP, L 0.30 so its gate sits on a column of its
+own and both its source/drains reach the channel) + nfet clamp, the design study's sizes.
+The cell cuts the VREF met2 track (`VREF_SPLIT = ("VREF_IN", "VREF")`): the left part is
+VREF_IN, the right part VREF, 0.14 um apart; each part is joined to its lower-row
+source/drain by two mcons and two vias. The rails audit checks each part from its own edge
+and that the cut is real (tests/test_sleep_cells.py, with damage). In a row, the cells on
+the VREF_IN side of a vref_sw share vref_gen's VREF, the cells on its VREF side the island's
+(a mirrored vref_sw swaps the sides). How a block wires it: the island's rows get their own
+VREF net (met3 stripe per row, as block/slice/flow.tcl does for VREF, joined by an island
+met4 trunk), fed by one vref_sw whose VREF_IN part alone takes a via2 stack to the global
+VREF trunk; the flow's two via2 per cell must then land only on the part of the net of that
+row (on a vref_sw: on VREF_IN for the global stripe, on VREF for the island's) - flow.tcl
+today drops them on columns 1 and 2 of every cell and does not know about the cut yet.
+Timing: the cells that read the island (iso) take SLEEP (ISO below) 2 ns before the
+island's SLEEP and release it one cycle after wake-up.
+
+**Sleep-island bench** (bench/bench_sleep.py, every cell R+C extracted, vref_gen at
+schematic level): ls_c2d_x1 -> dsl_buf_x1 -> dsl_buf_x1 -> pair s2 read by iso_d2c_lo_x1
+and a plain ls_d2c_x1, all on the island's VREF from vref_sw; island and iso supplies
+measured apart from vref_gen's and vref_sw's. ISO rises at 20 ns, SLEEP at 22 ns, A
+toggles while asleep, SLEEP falls at 60 ns, ISO at 70 ns.
+
+| corner | island DC awake | asleep (DC) | factor DC | 4.4 ns after an edge | asleep (37 ns) | factor | vref_sw asleep | pair valid after wake | VREF 1 / 10 / 29 ns after wake (DC) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.213 uA | 0.22-0.41 nA | 520-980 | 21.5 uA | 1.55 nA | 13900 | 86 pA | 1.08 ns | 1.404 / 1.479 / 1.540 V (1.604) |
+| ss_100C_1v60 | 0.097 uA | 1.5-2.8 nA | 34-64 | 14.1 uA | 3.80 nA | 3700 | 727 pA | 1.66 ns | 1.195 / 1.326 / 1.381 V (1.440) |
+| ff_n40C_1v95 | 0.981 uA | 0.06-0.10 nA | 10000-15900 | 44.8 uA | 1.06 nA | 42400 | 20 pA | 0.74 ns | 1.515 / 1.594 / 1.660 V (1.727) |
+
+(ranges: A = 0 and A = 1.) Findings:
+- Asleep, VREF sits at 0 V, every pair of the island at 0/0 V (0.000/0.000 at DC and after
+  37 ns), and iso_d2c_lo_x1's X stays within 1 mV of VGND over the whole ISO window (sleep,
+  A toggling asleep, wake-up and the invalid cycle) at every corner; after ISO falls X
+  follows A at each of five samples.
+- The island's current drops by 34x (ss, 100 C, DC level) to 15900x (ff, -40 C): the
+  awake DC level of a load stage is sub-threshold (section 4), so the DC factor is small
+  where leakage is high; against the current of a toggling island (4.4 ns after an edge)
+  the factor is 3700-42000.
+- Wake-up: the island's pairs are valid 0.7-1.7 ns after SLEEP falls: the charge the island
+  took from vref_gen's decap puts VREF 0.2 V low at once (1.40 V at tt after 1 ns), which is
+  inside the functional window (from about 1.28 V at tt, section 7); VREF then recovers
+  through vref_gen's high-resistance divider (still 64 mV low 29 ns later at tt). So: release
+  ISO at least one cycle (2 ns) after SLEEP falls, and expect a slower first cycles until
+  VREF is back: a wake-up time in the tens of ns for full speed, set by vref_gen's output
+  resistance and the island's VREF capacitance (more decap or a stronger vref_gen helps).
+
 ## Schematics
 
 `xschem/dsl_load.sch`, `dsl_tree_buf.sch`, `dsl_tree_xor2.sch`, `vref_gen.sch`, `vref_sw.sch`
@@ -389,4 +525,4 @@ tests do the same.
 - VREF generator: PVT (1.62-1.98 V) and 200-sample Monte Carlo on the extracted cell are in
   docs/vref.md; the cells' VREF windows were swept at 1.80 V only (`fractionswing margins --set
   window_vdd` would sweep them at 1.62/1.98 V).
-- Isolation/clamp cells for the sleep state (section 4 shows they are needed).
+- iso_d2c_hi_x1 and ls_d2c_x4 laid out (section 9: the generator's search does not find them yet).
