@@ -94,3 +94,33 @@ def test_width_outside_template_is_refused():
     sz["tree_n"] = {**sz["tree_n"], "w": 420}
     with pytest.raises(FsError, match="W 420"):
         G.Generator("bad", _mod(), sz)
+
+
+def _gates(steps):
+    """Gates of one island at the given column steps (1: 0.46 pitch, 2: own column)."""
+    out, c2 = [], 0
+    for st in steps:
+        out.append((c2 + st, None))
+        c2 += 2 * st
+    return out
+
+
+def test_pads_fit_their_band():
+    """Two dense gates fit (pads on the outer columns), three do not; spread gates do."""
+    assert G.pads_fit(_gates([1, 1]))
+    assert not G.pads_fit(_gates([1, 1, 1]))
+    assert G.pads_fit(_gates([2, 2, 2, 2, 2, 2]))
+
+
+def test_a_long_nmos_row_is_offered_spread():
+    """Six series-shared NMOS in one diffusion: dense, the row cannot hold its pads and
+    the search skips it; spread (every gate on a column of its own), it is offered."""
+    devs = {f"M{i}": ("n", f"n{i}", f"g{i}", f"n{i + 1}", "tree_n") for i in range(6)}
+    g = G.Generator("t", _mod(PINS={}, DEVICES=devs, ROWS={"hi": list(devs)}), registry.sizes())
+    one = [i for i, v in enumerate(g.variants["hi"]) if len(v[1]) == 1]   # one island
+    dense = [i for i in one if ("hi", i) not in g.spread]
+    spread = [i for i in one if ("hi", i) in g.spread]
+    assert dense and all(("hi", i) in g.unfit for i in dense)
+    assert spread and all(("hi", i) not in g.unfit for i in spread)
+    for i in spread:
+        assert all(G.gate_step(x) == 2 for _, x in g.variants["hi"][i][0][1])
