@@ -118,9 +118,8 @@ def test_a_long_nmos_row_is_offered_spread():
     devs = {f"M{i}": ("n", f"n{i}", f"g{i}", f"n{i + 1}", "tree_n") for i in range(6)}
     g = G.Generator("t", _mod(PINS={}, DEVICES=devs, ROWS={"hi": list(devs)}), registry.sizes())
     one = [i for i, v in enumerate(g.variants["hi"]) if len(v[1]) == 1]   # one island
-    dense = [i for i in one if ("hi", i) not in g.spread]
-    spread = [i for i in one if ("hi", i) in g.spread]
+    steps = {i: {G.gate_step(x) for _, x in g.variants["hi"][i][0][1]} for i in one}
+    dense = [i for i in one if steps[i] == {1}]
+    spread = [i for i in one if steps[i] == {2}]
     assert dense and all(("hi", i) in g.unfit for i in dense)
     assert spread and all(("hi", i) not in g.unfit for i in spread)
-    for i in spread:
-        assert all(G.gate_step(x) == 2 for _, x in g.variants["hi"][i][0][1])

@@ -30,10 +30,11 @@ No coordinate appears in a cell module; every number lives in tech/dense.py.
 from __future__ import annotations
 
 import hashlib
+import heapq
 import itertools
 import json
 import os
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -46,7 +47,11 @@ from ..tech.sky130 import CELL_H, SITE_W
 from .canvas import Canvas, Device
 
 RAILS = ("VGND", "VPWR")
-PLAN_CAP = 200000        # candidates enumerated per width
+WIDTH_TRIES = 8          # widths tried beyond the narrowest the rows allow
+ROW_CAP = 20000          # row variants x offsets tried per width (stage 1 of plans())
+PLACE_CAP = 400          # row placements with pads kept per width
+PAD_BEAM = 20            # partial pad choices kept per pad key (stage 2)
+PAD_KEEP = 5             # full plans kept per row placement
 ROUTE_CAP = 300          # of which the best-scored are routed
 
 
@@ -327,7 +332,6 @@ class Generator:
             raise FsError(f"{name}: ROWS must place every device once")
         self.variants = {}
         self.unfit = set()
-        self.spread = set()
         for r in ("lo", "p", "hi"):
             order = mod.ROWS.get(r, [])
             kind = "n" if r != "p" else "p"
@@ -353,9 +357,6 @@ class Generator:
                 # NMOS pads cannot fit its band is only skipped by the search
                 if kind == "n" and isl and not pads_fit(row_cols(isl, kind)[1]):
                     self.unfit.add((r, len(vs)))
-                if sp and any(gate_step(x) != gate_step(replace(x, spread=False))
-                              for i in isl for x in i[1::2]):
-                    self.spread.add((r, len(vs)))
                 vs.append((row_cols(isl, kind), island_spans(isl, kind)) if isl
                           else (([], [], 0), []))
             self.variants[r] = vs
@@ -399,28 +400,104 @@ class Generator:
                 nets[(r, g.dev) if r == "p" else (r, i)] = g.net
         return nets
 
+    def row_score(self, offd):
+        """score() before pads are chosen: each gate counted at its own column."""
+        cols = {}
+        for r in ("lo", "p", "hi"):
+            o = offd[r]
+            for c, net in self.rows[r][0]:
+                if net not in RAILS:
+                    cols.setdefault(net, []).append(c + o)
+            for c2, g in self.rows[r][1]:
+                cols.setdefault(g.net, []).append(c2 // 2 + o)
+        return sum(max(v) - min(v) for n, v in cols.items() if n != "VREF")
+
     def plans(self):
-        combos = list(itertools.product(*(range(len(self.variants[r])) for r in ("lo", "p", "hi"))))
-        need = min(max(self.variants[r][i][0][2] for r, i in zip(("lo", "p", "hi"), c))
+        """Candidates, best first, width by width. Two stages keep the search
+        polynomial for cells of many devices: (1) every row variant and row offset,
+        scored with each gate at its own column (row_score), taken best first (at
+        most ROW_CAP of them); (2) for each, the pads chosen by a beam search over pad
+        keys (PAD_BEAM partial choices kept per key, scored by score(); a pad, its
+        poly bar and its gate fingers clear every other key's in the band), PAD_KEEP
+        full plans kept, until PLACE_CAP row placements have pads.
+        The ROUTE_CAP best of all are routed."""
+        rows = ("lo", "p", "hi")
+        combos = list(itertools.product(*(range(len(self.variants[r])) for r in rows)))
+        need = min(max(self.variants[r][i][0][2] for r, i in zip(rows, c))
                    for c in combos) + 2
-        for width in range(need, need + 8):
-            # first the dense rows alone (as before spread rows existed), then the
-            # combinations with a spread NMOS row, at the same width
-            for spread in (False, True):
-                cands = []
-                for c in combos:
-                    if any((r, i) in self.unfit for r, i in zip(("lo", "p", "hi"), c)):
+        for width in range(need, need + WIDTH_TRIES):
+            stage = []
+            for c in combos:
+                if any((r, i) in self.unfit for r, i in zip(rows, c)):
+                    continue
+                self.use(dict(zip(rows, c)))
+                lens = {r: self.rows[r][2] for r in rows}
+                if any(lens[r] > width - 2 for r in rows):
+                    continue
+                ranges = [range(1, width - 1 - lens[r] + 1) if lens[r] else [0] for r in rows]
+                for off in itertools.product(*ranges):
+                    offd = dict(zip(rows, off))
+                    stage.append((self.row_score(offd), len(stage), c, offd))
+            cands, placed = [], 0
+            stage.sort(key=lambda x: x[:2])
+            for _, _, c, offd in stage[:ROW_CAP]:
+                self.use(dict(zip(rows, c)))
+                got = list(self._pad_beam(width, offd))
+                for plan in got:
+                    cands.append((self.score(plan), len(cands), plan))
+                placed += bool(got)
+                if placed >= PLACE_CAP:
+                    break
+            cands.sort(key=lambda x: x[:2])
+            for *_, plan in cands[:ROUTE_CAP]:
+                yield plan
+
+    def _pad_beam(self, width, offd):
+        popts = self.pad_options(offd)
+        nets = self.pad_gate_nets()
+        fingers = {}                    # pad key -> x of the gates it feeds
+        for r in ("lo", "hi", "p"):
+            for i, (c2, g) in enumerate(self.rows[r][1]):
+                key = (r, g.dev) if r == "p" else (r, i)
+                fingers.setdefault(key, []).append(cx(0) + (c2 + 2 * offd[r]) * SITE_W // 2)
+        hl = {key: max(g.l for c2, g in self.rows[key[0]][1]) // 2 for key in fingers}
+
+        def span(key, k):
+            """Poly x-extent of a pad key in its band: pad, gate fingers, poly bar."""
+            xs = fingers[key]
+            return (min(cx(k) - D.PAD_POLY_HW, min(xs) - hl[key]),
+                    max(cx(k) + D.PAD_POLY_HW, max(xs) + hl[key]))
+
+        # a PMOS source/drain strip of a signal leaves the row up or down: a pad of
+        # another net on its column closes that side, and one side must stay open
+        pstrip = {c + offd["p"]: n for c, n in self.rows["p"][0] if n not in RAILS}
+
+        def strip_closed(pads):
+            for k, n in pstrip.items():
+                if all(any(pk == k and pb == b and nets[key] != n for key, (pk, pb) in pads.items())
+                       for b in ("lo", "hi")):
+                    return True
+            return False
+
+        beam = [{}]
+        for key in sorted(popts, key=lambda k: len(popts[k])):
+            nxt = []
+            for part in beam:
+                for k, b in popts[key]:
+                    if any(bb == b and abs(kk - k) < D.PAD_MIN_COLS for kk, bb in part.values()):
                         continue
-                    if any((r, i) in self.spread for r, i in zip(("lo", "p", "hi"), c)) != spread:
+                    x0, x1 = span(key, k)
+                    if any(bb == b and nets[kk2] != nets[key] and
+                           max(x0 - sp[1], sp[0] - x1) < D.SPACE["poly"]
+                           for kk2, (kk, bb) in part.items() for sp in [span(kk2, kk)]):
                         continue
-                    self.use(dict(zip(("lo", "p", "hi"), c)))
-                    for plan in self._plans(width):
-                        cands.append((self.score(plan), len(cands), plan))
-                        if len(cands) >= PLAN_CAP:
-                            break
-                cands.sort(key=lambda x: x[:2])
-                for *_, plan in cands[:ROUTE_CAP]:
-                    yield plan
+                    pads = {**part, key: (k, b)}
+                    if k in pstrip and strip_closed(pads):
+                        continue
+                    nxt.append((self.score(Plan(width, offd, pads)), len(nxt), pads))
+            beam = [pads for *_, pads in heapq.nsmallest(PAD_BEAM, nxt, key=lambda x: x[:2])]
+        for pads in beam[:PAD_KEEP]:
+            yield Plan(width, offd, pads, dict(self.var))
 
     def score(self, plan):
         """Sum over nets of the column span of their terminals (a short net is an
@@ -447,20 +524,6 @@ class Generator:
                         at.setdefault((b, c + plan.off["p"]), set()).add(net)
         crowded = sum(len(v) - 1 for v in at.values())
         return sum(max(v) - min(v) for n, v in cols.items() if n != "VREF") + 4 * crowded
-
-    def _plans(self, width):
-        lens = {r: self.rows[r][2] for r in self.rows}
-        if True:
-            ranges = {r: range(1, width - 1 - lens[r] + 1) if lens[r] else [0] for r in lens}
-            for off in itertools.product(*(ranges[r] for r in ("lo", "p", "hi"))):
-                offd = dict(zip(("lo", "p", "hi"), off))
-                popts = self.pad_options(offd)
-                nets = self.pad_gate_nets()
-                keys = sorted(popts)
-                for pads in itertools.product(*(popts[k] for k in keys)):
-                    if not pads_apart([(b, k, nets[key]) for key, (k, b) in zip(keys, pads)]):
-                        continue
-                    yield Plan(width, offd, dict(zip(keys, pads)), dict(self.var))
 
     # ---- base layout of a plan -----------------------------------------------------
     def base(self, plan):
@@ -566,6 +629,12 @@ class Generator:
             sides = {"lo", "hi"}
             if k in pad_at:
                 sides.discard(pad_at[k][0])
+            # a pad of another net on a signal's column closes that side too (unless
+            # that would close both: then the router finds out)
+            shut = {b for b in sides if net not in RAILS and any(
+                pb == b and pk == k and pn != net for pb, pk, pn in pads)}
+            if sides - shut:
+                sides -= shut
             if net == "VPWR":
                 side = "lo" if "lo" in sides else "hi"
                 if side == "lo":

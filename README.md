@@ -126,10 +126,13 @@ the module) and drawn by `cells/generator.py` on the dense template `tech/dense.
 gates on the 0.46 um site pitch (the fingers of one device join a single two-contact pad
 on one of its own columns through a poly bar), NMOS gates of L <= 0.175 um likewise,
 longer ones (the 0.30 um cascodes) on a column of their own; neighbours of one net share
-their source/drain. The generator tries row offsets, device turns, diffusion breaks and pad columns/bands
-(narrowest cell first, candidates ordered by a crowding score); at each width, when no
-dense placement routes, it also tries "spread" NMOS rows (every gate on a column of its
-own) for rows whose pads would not fit their band 0.92 um apart. The router joins
+their source/drain. An NMOS row may also be "spread" (every gate on a column of its own) when its
+pads would not fit its band 0.92 um apart. The search, width by width from the narrowest
+the rows allow: (1) every row variant (order reversed, devices turned, PMOS diffusion
+breaks, dense or spread) at every row offset, scored by the column spans of its nets;
+(2) for the best of those, the pad columns and bands by a beam search that keeps pads,
+poly bars and gate fingers of different nets apart and leaves every signal's PMOS
+source/drain one open side; (3) the best-scored plans are routed. The router joins
 every net by name in the two channels: li1 along a column where a net's terminals line up,
 else a trunk (met1 track, or one of the met2 trunks) assigned first-fit with a two-cut
 junction per column, and an li1 riser beside the PMOS diffusion for a net in both channels.
