@@ -119,20 +119,19 @@ beside it: every source, drain, gate and via stack has two cuts (`fractionswing 
 The cost is area: dsl_xor2_x1 is 21 sites (52.6 um^2). Implants and wells match the kit at
 the cell edge so our cells abut each other and kit cells (taps, fill).
 
-Two generators coexist. dsl_buf_x1, dsl_term, ls_c2d_x1, ls_d2c_x1 (and the newer cells
-that give DEVICES) are described as
+Two generators coexist. dsl_buf_x1, dsl_term, ls_c2d_x1 and ls_d2c_x1 are described as
 their transistor netlist and a device order per row (`DEVICES`, `ROWS`; no coordinate in
 the module) and drawn by `cells/generator.py` on the dense template `tech/dense.py`: PMOS
 gates on the 0.46 um site pitch (the fingers of one device join a single two-contact pad
 on one of its own columns through a poly bar), NMOS gates of L <= 0.175 um likewise,
 longer ones (the 0.30 um cascodes) on a column of their own; neighbours of one net share
-their source/drain. An NMOS row may also be "spread" (every gate on a column of its own) when its
-pads would not fit its band 0.92 um apart. The search, width by width from the narrowest
-the rows allow: (1) every row variant (order reversed, devices turned, PMOS diffusion
-breaks, dense or spread) at every row offset, scored by the column spans of its nets;
-(2) for the best of those, the pad columns and bands by a beam search that keeps pads,
-poly bars and gate fingers of different nets apart and leaves every signal's PMOS
-source/drain one open side; (3) the best-scored plans are routed. The router joins
+their source/drain. An NMOS row may also be "spread" (every gate on a column of its own)
+when its pads would not fit its band 0.92 um apart. The search, width by width from the
+narrowest the rows allow: (1) every row variant (order reversed, devices turned, PMOS
+diffusion breaks, dense or spread) at every row offset, scored by the column spans of
+its nets; (2) for the best of those, the pad columns and bands by a beam search that
+keeps pads, poly bars and gate fingers of different nets apart and leaves every signal's
+PMOS source/drain one open side; (3) the best-scored plans are routed. The router joins
 every net by name in the two channels: li1 along a column where a net's terminals line up,
 else a trunk (met1 track, or one of the met2 trunks) assigned first-fit with a two-cut
 junction per column, and an li1 riser beside the PMOS diffusion for a net in both channels.
@@ -144,8 +143,8 @@ What the generator cannot do yet: NMOS fingers other than 0.59 um and NMOS nf > 
 several devices instead); PMOS nf > 2 or L > 0.175 um; more than three device rows; a
 second VREF row (VREF gates must sit in the lower row). It does not yet route
 dsl_xor2_x1: with four 0.30 um cascodes in the lower row (15 columns) and six tree gates
-in the upper band, the two pad bands are full, the placements it scores best put the
-loads' pads on their own drain strips, and the lower channel (three trunks) overflows.
+in the upper band, the two pad bands are full and the best-scored placements leave the
+loads' pads on their own drain strips, so the lower channel (three trunks) overflows.
 dsl_xor2_x1 is still drawn column by column (`canvas.py`, 21 sites).
 
 laygo2 0.6.9's own GDS writer has wrong units, so designs are written by walking the
