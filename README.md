@@ -136,7 +136,8 @@ every net by name in the two channels: li1 along a column where a net's terminal
 else a trunk (met1 track, or one of the met2 trunks) assigned first-fit with a two-cut
 junction per column, and an li1 riser beside the PMOS diffusion for a net in both channels.
 No met2 crosses the VPWR rail (a block's power grid drops its via stacks there). The plan
-found is remembered in build/plans.
+found is committed in cells/plans (keyed by the cell's description, its sizes and
+GENERATOR_EPOCH), so a clean clone draws every cell without searching.
 
 What the generator cannot do yet: NMOS fingers other than 0.59 um and NMOS nf > 1 (list
 several devices instead); PMOS nf > 2 or L > 0.175 um; more than three device rows; a
