@@ -713,11 +713,30 @@ def run(corners, cells=None, slews=None, wires=None, cloads=None, workroot: Path
             r["index"] = info["index"]
             r["seconds"] = round(time.monotonic() - t0, 1)
             results.setdefault(c, []).append(r)
+            if split:       # kept, so an interrupted run resumes from what it finished
+                save(r, f.parent / "result.json")
             log(f"char: [{k}/{n}] {c} {cell}: {len(info['benches'])} bench(es), "
                 f"VREF {info['vref']} V, {r['seconds']} s")
     if errors:
         raise FsError("; ".join(errors))
     return {c: merge(parts) for c, parts in results.items()}
+
+
+def finished(corner: str, cell: str, index: dict, workroot: Path | None = None) -> dict | None:
+    """The result a split session of an earlier (perhaps interrupted) run left for
+    `cell` at `corner`, if it still describes today's netlists, VREF and axes."""
+    f = Path(workroot or CHAR_DIR / "work") / corner / cell / "result.json"
+    if not f.is_file():
+        return None
+    try:
+        r = load(f)
+    except FsError:
+        return None
+    nets = netlists([cell])
+    if r.get("vref") != K.vref(corner) or r.get("index") != index or \
+            r.get("netlists") != {c: sha(p) for c, p in nets.items()} or cell not in r.get("cells", {}):
+        return None
+    return r
 
 
 def save(res: dict, path: Path) -> Path:

@@ -431,6 +431,22 @@ def get_data(corners, data_file=None, fresh=False, log=None) -> dict[str, dict]:
     for c in corners:
         d = None if fresh else _cached(c)
         stale = stale_cells(d)
+        index = {"slew": char.SLEWS, "wire": char.WIRE, "cload": char.CLOAD}
+        done = [r for r in (char.finished(c, cell, index) for cell in stale) if r]
+        if done:                 # sessions an interrupted run finished: merged, not re-run
+            log(f"liberty: {c}: {len(done)} cell(s) from an earlier run's finished sessions")
+            keep = {} if d is None or len(stale) == len(char.CELLS) else _trim(d)
+            if keep:
+                gone = set(stale)
+                keep["cells"] = {k: v for k, v in keep["cells"].items() if k not in gone}
+                keep["netlists"] = {k: v for k, v in keep["netlists"].items() if k not in gone}
+            d = char.merge(([keep] if keep else []) + done)
+            stale = [x for x in stale if x not in d["cells"]]
+            if not stale:
+                d = _trim(d)
+                char.save(d, char.CHAR_DIR / f"{c}.json")
+                out[c] = d
+                continue
         if not stale:
             log(f"liberty: {c}: characterization current")
             out[c] = _trim(d)
