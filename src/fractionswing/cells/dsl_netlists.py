@@ -11,3 +11,13 @@ def load_stage(a, a_n, q, q_n, tag="A"):
         f"MC{tag}": ("n", q, "VREF", a, "casc_n"),
         f"MC{tag}N": ("n", q_n, "VREF", a_n, "casc_n"),
     }
+
+
+def cvsl_load(x, x_n, tag="X"):
+    """The load of a CVSL output pair: two cross-coupled PMOS from VPWR, each gated by
+    the other leg, so the leg that the tree does not pull down is held at VPWR.
+    Devices as (kind, drain, gate, source, size key)."""
+    return {
+        f"MP{tag}": ("p", x, x_n, "VPWR", "cvsl_p"),
+        f"MP{tag}N": ("p", x_n, x, "VPWR", "cvsl_p"),
+    }

@@ -8,6 +8,11 @@ import yaml
 from ..errors import FsError
 
 CELL_MODULES = ["dsl_buf_x1", "dsl_xor2_x1", "dsl_term", "ls_c2d_x1", "ls_d2c_x1"]
+# Described (module, schematic, vectors, Verilog) but not yet placed by the generator:
+# known to get() and the schematic/netlist flows, left out of names() (every flow that
+# builds or signs off all cells) until their layout passes. Issue 11.
+DESCRIBED_MODULES = ["dsl_and2_x1", "dsl_mux2_x1", "dsl_xor3_x1", "dsl_maj3_x1", "dsl_fa_x1",
+                     "dsl_ao21_x1", "dsl_and3_x1", "dsl_ao22_x1", "cvsl_xor3_x1", "cvsl_fa_x1"]
 SIZES_FILE = Path(__file__).with_name("sizes.yaml")
 
 
@@ -15,9 +20,14 @@ def names():
     return list(CELL_MODULES)
 
 
+def described():
+    """Every cell with a module: the signed-off ones and those awaiting layout."""
+    return list(CELL_MODULES) + [n for n in DESCRIBED_MODULES if n not in CELL_MODULES]
+
+
 def get(name):
-    if name not in CELL_MODULES:
-        raise FsError(f"unknown cell '{name}'; known cells: {', '.join(CELL_MODULES)}")
+    if name not in CELL_MODULES and name not in DESCRIBED_MODULES:
+        raise FsError(f"unknown cell '{name}'; known cells: {', '.join(described())}")
     return import_module(f"{__package__}.{name}")
 
 

@@ -1,0 +1,37 @@
+"""dsl_mux2_x1: load stages on A0, A1, S and a shared differential NMOS tree;
+X = S ? A1 : A0.
+
+Tree (open drain; a leg is pulled low when its value is 0), depth 2 everywhere:
+  bottom, S:  MBS (m1 to VGND, gate qs), MBSN (m0 to VGND, gate qs_n);
+  top, data:  MTA1 X_N-m1 qa1, MTA1N X-m1 qa1_n, MTA0 X_N-m0 qa0, MTA0N X-m0 qa0_n.
+S at the bottom: a select normally settles before the data, and one S pair steers both
+data pairs, so the data inputs (the usual late arrivals) sit next to the outputs and
+switch them without an inner node to discharge. Six tree devices, the fewest a
+differential mux needs.
+Described as its transistor netlist (the hand-drawn xschem/dsl_mux2_x1.sch) and a device
+order per row; cells/generator.py places and routes it on the dense template.
+"""
+from .dsl_netlists import load_stage
+
+FUNCTION = "X = (S & A1) | (~S & A0)"
+DESCRIPTION = ("DSL MUX2: load stages on A0/A0_N, A1/A1_N and S/S_N and a differential "
+               "NMOS tree with open-drain outputs X/X_N.")
+PINS = {"A0": "input", "A0_N": "input", "A1": "input", "A1_N": "input", "S": "input",
+        "S_N": "input", "X": "output", "X_N": "output", "VREF": "bias", "VPWR": "power",
+        "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
+
+# name: (kind, drain, gate, source, size key in sizes.yaml)
+DEVICES = {
+    **load_stage("A0", "A0_N", "qa0", "qa0_n", "A0"),
+    **load_stage("A1", "A1_N", "qa1", "qa1_n", "A1"),
+    **load_stage("S", "S_N", "qs", "qs_n", "S"),
+    "MBS": ("n", "m1", "qs", "VGND", "tree_n"),
+    "MBSN": ("n", "m0", "qs_n", "VGND", "tree_n"),
+    "MTA1": ("n", "X_N", "qa1", "m1", "tree_n"),
+    "MTA1N": ("n", "X", "qa1_n", "m1", "tree_n"),
+    "MTA0": ("n", "X_N", "qa0", "m0", "tree_n"),
+    "MTA0N": ("n", "X", "qa0_n", "m0", "tree_n"),
+}
+ROWS = {"lo": ["MCA0", "MCA0N", "MCA1", "MCA1N", "MCS", "MCSN"],
+        "p": ["MPA0", "MPA0N", "MPA1", "MPA1N", "MPS", "MPSN"],
+        "hi": ["MTA1", "MBS", "MTA1N", "MTA0", "MBSN", "MTA0N"]}
