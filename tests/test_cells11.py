@@ -72,3 +72,96 @@ def test_rows_place_every_device(name):
     mod = registry.get(name)
     placed = [d for r in mod.ROWS.values() for d in r]
     assert sorted(placed) == sorted(mod.DEVICES)
+
+
+# ---- schematic (the independent LVS reference) against the module's netlist
+
+def module_spice(cell, mod=None):
+    """The module's DEVICES as a SPICE subckt (what the generator draws), in the CDL's
+    conventions: W is the total width, bodies on VNB/VPB."""
+    mod = mod or registry.get(cell)
+    sz = registry.sizes()
+    lines = [f".subckt {cell} {' '.join(mod.PINS)}"]
+    for name, (kind, d, g, s, key) in mod.DEVICES.items():
+        z = sz[key]
+        body = "VNB" if kind == "n" else "VPB"
+        lines.append(f"X{name} {d} {g} {s} {body} {z['model']} L={z['l'] / 1000:g} "
+                     f"W={z['w'] * z['nf'] / 1000:g} nf={z['nf']} m=1")
+    return "\n".join(lines + [".ends", ""])
+
+
+def cdl_devices(text):
+    out = {}
+    for line in text.splitlines():
+        t = line.split()
+        if t and t[0].startswith("X"):
+            props = dict(p.split("=") for p in t[6:])
+            out[t[0][1:]] = (t[1], t[2], t[3], t[4], t[5], float(props["W"]),
+                             float(props["L"]), int(props["nf"]))
+    return out
+
+
+@pytest.mark.parametrize("name", CELLS11)
+def test_committed_cdl_has_the_module_devices(name):
+    """cdl/<cell>.cdl (xschem's netlist of the hand-drawn schematic) holds the module's
+    devices, nets and sizes, device by device."""
+    from fractionswing import ROOT
+    have = cdl_devices((ROOT / "cdl" / f"{name}.cdl").read_text())
+    assert have == cdl_devices(module_spice(name))
+
+
+def test_cdl_compare_catches_swapped_legs():
+    from fractionswing import ROOT
+    text = (ROOT / "cdl" / "dsl_mux2_x1.cdl").read_text()
+    bad = text.replace(" qs ", " @@ ").replace(" qs_n ", " qs ").replace(" @@ ", " qs_n ")
+    assert cdl_devices(bad) != cdl_devices(module_spice("dsl_mux2_x1"))
+
+
+@pytest.fixture(scope="module")
+def mux2_sch_lvs(tmp_path_factory):
+    """netgen: the module's netlist against the hand-drawn dsl_mux2_x1 schematic, and
+    against a copy with the S and S_N legs swapped (issue 11 damage, schematic side)."""
+    from fractionswing.flows import cdl, lvs
+    d = tmp_path_factory.mktemp("mux2")
+    lay = d / "module.spice"
+    lay.write_text(module_spice("dsl_mux2_x1"))
+    sch = cdl.schematic("dsl_mux2_x1").read_text()
+    bad = sch.replace("lab=S}", "lab=@@}").replace("lab=S_N}", "lab=S}").replace("lab=@@}", "lab=S_N}")
+    assert bad != sch
+    out = {}
+    for tag, text in (("good", sch), ("swap", bad)):
+        f = d / tag / "dsl_mux2_x1.sch"
+        f.parent.mkdir()
+        f.write_text(text)
+        net = d / f"{tag}.spice"
+        net.write_text(cdl.netlist(f))
+        out[tag] = lvs.compare(lay, net, "dsl_mux2_x1")
+    return out
+
+
+def test_mux2_schematic_matches_module(mux2_sch_lvs):
+    assert mux2_sch_lvs["good"].ok, mux2_sch_lvs["good"].final
+
+
+def test_damage_mux2_select_legs_swapped_in_schematic_fails(mux2_sch_lvs):
+    """netgen finds the nets do not match (reported as matching locally, not globally:
+    the swap keeps every device's neighbourhood and only the pins tell the legs apart)."""
+    r = mux2_sch_lvs["swap"]
+    assert not r.ok and r.reason in ("topology", "swapped"), r.final
+
+
+@pytest.mark.parametrize("name", CELLS11)
+def test_vectors_and_verilog_model(name):
+    """tests/cases/sim/<cell>.vec has every combination (read_vectors refuses less) and
+    every single-input transition; Icarus on verilog/<cell>.v gives FUNCTION on them."""
+    from fractionswing.flows import sim
+    vecs = sim.read_vectors(name)
+    n = len(vecs[0])
+    flips = {(a, b) for a, b in zip(vecs, vecs[1:]) if sum(x != y for x, y in zip(a, b)) == 1}
+    assert len(flips) == n * 2 ** n
+    sp = describe.spec(name)
+    ins = [p for p, _ in sp["inputs"]]
+    got = sim.expected(name, vecs)
+    for v, e in zip(vecs, got):
+        st = dict(zip(ins, v))
+        assert e == {o: describe.evaluate(sp["expr"][o], st) for o, _ in sp["outputs"]}

@@ -16,6 +16,7 @@ from pathlib import Path
 
 from .. import BUILD, ROOT
 from ..errors import FsError
+from ..cells import registry
 from . import arrays
 from .pex import ports, scratch, subckt_ports, tool, write_atomic
 
@@ -70,8 +71,9 @@ def check_ports(text: str, cell: str, top: str | None = None) -> None:
 
 
 def write(cell: str, path=None) -> Path:
-    """Netlist xschem/<cell>.sch to `path` (default build/cdl/<cell>.cdl)."""
-    arrays.resolve_cells([cell])
+    """Netlist xschem/<cell>.sch to `path` (default build/cdl/<cell>.cdl). Needs the
+    cell's module (its PINS), not its layout: a described cell not yet placed has a CDL."""
+    registry.get(cell)
     text = netlist(schematic(cell), cell)
     check_ports(text, cell)
     # xschem names the schematic by absolute path; keep the view the same on any checkout
@@ -83,7 +85,7 @@ CDL_DIR = ROOT / "cdl"          # the committed view (`fractionswing cdl`)
 
 
 def main(cells: list[str], outdir=None) -> int:
-    for c in arrays.resolve_cells(cells):
+    for c in (cells or arrays.resolve_cells(cells)):
         dest = Path(outdir) / f"{c}.cdl" if outdir else None
         print(f"cdl: {c} -> {write(c, dest)}", flush=True)
     return 0

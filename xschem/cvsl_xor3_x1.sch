@@ -1,0 +1,82 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cvsl_xor3_x1: CVSL XOR3 (comparison cell), X = A ^ B ^ C.
+The tree of dsl_xor3_x1 gated by the full-swing pairs themselves, under the
+cross-coupled PMOS MPX (X, gate X_N) and MPXN (X_N, gate X). No VREF.
+Pins in PINS order: A A_N B B_N C C_N X X_N VPWR VGND VPB VNB.} -400 -700 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=A}
+C {ipin.sym} -400 -260 0 0 {name=p2 lab=A_N}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=B}
+C {ipin.sym} -400 -180 0 0 {name=p4 lab=B_N}
+C {ipin.sym} -400 -140 0 0 {name=p5 lab=C}
+C {ipin.sym} -400 -100 0 0 {name=p6 lab=C_N}
+C {opin.sym} -400 -60 0 0 {name=p7 lab=X}
+C {opin.sym} -400 -20 0 0 {name=p8 lab=X_N}
+C {iopin.sym} -400 20 0 0 {name=p9 lab=VPWR}
+C {iopin.sym} -400 60 0 0 {name=p10 lab=VGND}
+C {iopin.sym} -400 100 0 0 {name=p11 lab=VPB}
+C {iopin.sym} -400 140 0 0 {name=p12 lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -300 0 0 {name=MPX W=0.59 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=X_N}
+C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=X}
+C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -300 0 0 {name=MPXN W=0.59 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 320 -330 0 1 {name=l5 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=X}
+C {lab_pin.sym} 320 -270 0 1 {name=l7 sig_type=std_logic lab=X_N}
+C {lab_pin.sym} 320 -300 0 1 {name=l8 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MBC W=0.59 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 1 {name=l9 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 580 -300 0 0 {name=l10 sig_type=std_logic lab=C}
+C {lab_pin.sym} 620 -270 0 1 {name=l11 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 620 -300 0 1 {name=l12 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MBCN W=0.59 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 1 {name=l13 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 880 -300 0 0 {name=l14 sig_type=std_logic lab=C_N}
+C {lab_pin.sym} 920 -270 0 1 {name=l15 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 920 -300 0 1 {name=l16 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MMB1 W=0.59 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 1 {name=l17 sig_type=std_logic lab=v}
+C {lab_pin.sym} 1180 -300 0 0 {name=l18 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1220 -270 0 1 {name=l19 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1220 -300 0 1 {name=l20 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=MMBN1 W=0.59 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -330 0 1 {name=l21 sig_type=std_logic lab=u}
+C {lab_pin.sym} 1480 -300 0 0 {name=l22 sig_type=std_logic lab=B_N}
+C {lab_pin.sym} 1520 -270 0 1 {name=l23 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1520 -300 0 1 {name=l24 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MMB0 W=0.59 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l25 sig_type=std_logic lab=u}
+C {lab_pin.sym} -20 0 0 0 {name=l26 sig_type=std_logic lab=B}
+C {lab_pin.sym} 20 30 0 1 {name=l27 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 20 0 0 1 {name=l28 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MMBN0 W=0.59 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l29 sig_type=std_logic lab=v}
+C {lab_pin.sym} 280 0 0 0 {name=l30 sig_type=std_logic lab=B_N}
+C {lab_pin.sym} 320 30 0 1 {name=l31 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 320 0 0 1 {name=l32 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MTAV W=0.59 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l33 sig_type=std_logic lab=X_N}
+C {lab_pin.sym} 580 0 0 0 {name=l34 sig_type=std_logic lab=A}
+C {lab_pin.sym} 620 30 0 1 {name=l35 sig_type=std_logic lab=v}
+C {lab_pin.sym} 620 0 0 1 {name=l36 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MTANU W=0.59 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l37 sig_type=std_logic lab=X_N}
+C {lab_pin.sym} 880 0 0 0 {name=l38 sig_type=std_logic lab=A_N}
+C {lab_pin.sym} 920 30 0 1 {name=l39 sig_type=std_logic lab=u}
+C {lab_pin.sym} 920 0 0 1 {name=l40 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MTAU W=0.59 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l41 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1180 0 0 0 {name=l42 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1220 30 0 1 {name=l43 sig_type=std_logic lab=u}
+C {lab_pin.sym} 1220 0 0 1 {name=l44 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MTANV W=0.59 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l45 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1480 0 0 0 {name=l46 sig_type=std_logic lab=A_N}
+C {lab_pin.sym} 1520 30 0 1 {name=l47 sig_type=std_logic lab=v}
+C {lab_pin.sym} 1520 0 0 1 {name=l48 sig_type=std_logic lab=VNB}
