@@ -165,3 +165,35 @@ def test_vectors_and_verilog_model(name):
     for v, e in zip(vecs, got):
         st = dict(zip(ins, v))
         assert e == {o: describe.evaluate(sp["expr"][o], st) for o, _ in sp["outputs"]}
+
+
+@pytest.fixture(scope="module")
+def fa_cut_lvs(tmp_path_factory):
+    """netgen: dsl_fa_x1's module netlist, whole and with the cascode node of the CIN
+    load stage cut (the cascode MCCIN's drain no longer on qcin), against the
+    hand-drawn schematic. The layout-side cut waits for the cell's layout."""
+    import types
+    from fractionswing.flows import cdl, lvs
+    d = tmp_path_factory.mktemp("fa")
+    sch = d / "sch.spice"
+    sch.write_text(cdl.netlist(cdl.schematic("dsl_fa_x1")))
+    mod = registry.get("dsl_fa_x1")
+    cut = types.SimpleNamespace(PINS=mod.PINS, DEVICES=dict(mod.DEVICES))
+    k, dn, g, s, key = cut.DEVICES["MCCIN"]
+    assert dn == "qcin" and key == "casc_n"
+    cut.DEVICES["MCCIN"] = (k, "qcin_cut", g, s, key)
+    out = {}
+    for tag, m in (("good", mod), ("cut", cut)):
+        f = d / f"{tag}.spice"
+        f.write_text(module_spice("dsl_fa_x1", m))
+        out[tag] = lvs.compare(f, sch, "dsl_fa_x1")
+    return out
+
+
+def test_fa_schematic_matches_module(fa_cut_lvs):
+    assert fa_cut_lvs["good"].ok, fa_cut_lvs["good"].final
+
+
+def test_damage_fa_cascode_node_cut_fails_lvs(fa_cut_lvs):
+    r = fa_cut_lvs["cut"]
+    assert not r.ok and r.reason == "topology", (r.reason, r.final)

@@ -283,11 +283,13 @@ class Bench:
 
 
 def bands_for(cell: str) -> tuple[dict, str]:
-    src = BANDS_DESIGN if BANDS_DESIGN.is_file() else BANDS_OWN
-    data = yaml.safe_load(src.read_text()) or {}
-    if cell not in data:
-        raise FsError(f"{src}: no swing bands for {cell}")
-    return data[cell], str(src.relative_to(ROOT))
+    """The design's measured bands (swing.yaml) for the cells it measures; a cell it
+    does not yet measure (issue-11 cells) takes this flow's stated bands."""
+    for src in (BANDS_DESIGN, BANDS_OWN):
+        data = (yaml.safe_load(src.read_text()) or {}) if src.is_file() else {}
+        if cell in data:
+            return data[cell], str(src.relative_to(ROOT))
+    raise FsError(f"no swing bands for {cell} in {BANDS_DESIGN.name} or {BANDS_OWN.name}")
 
 
 def pwl(bits, vdd) -> str:
