@@ -7,7 +7,7 @@ import yaml
 
 from ..errors import FsError
 
-CELL_MODULES = ["dsl_buf_x1", "dsl_xor2_x1", "dsl_term", "ls_c2d_x1", "ls_d2c_x1"]
+CELL_MODULES = ["dsl_buf_x1", "dsl_xor2_x1", "dsl_term", "ls_c2d_x1", "ls_d2c_x1", "dsl_and2_x1"]
 # Described (module, schematic, vectors, Verilog) but not yet placed by the generator:
 # known to get() and the schematic/netlist flows, left out of names() (every flow that
 # builds or signs off all cells) until their layout passes. Issue 11.
