@@ -235,6 +235,15 @@ def chain(devs, order, kind, flips=None, breaks=None, spread=False):
     return islands
 
 
+def _layout_key(islands):
+    """What a row variant draws: its nets and sizes, not which device sits where. Two
+    orders of like NMOS (four parallel ones of one size) draw the same row, so only one
+    of them is kept. PMOS fingers keep their device: its fingers share one pad."""
+    return repr([[x if isinstance(x, str) else (x.net, x.l, x.w, x.model, x.d, x.s,
+                                                 x.dev if "pfet" in x.model else "")
+                  for x in isl] for isl in islands])
+
+
 def gate_step(g):
     """Columns a gate spans: 1 (0.46 um pitch) when its L fits between two contacted
     columns, else 2 (the gate sits on a column of its own). A spread NMOS row puts
@@ -322,6 +331,7 @@ class Generator:
         if sorted(placed) != sorted(self.devs):
             raise FsError(f"{name}: ROWS must place every device once")
         self.variants = {}
+        self.unfit = set()
         for r in ("lo", "p", "hi"):
             order = mod.ROWS.get(r, [])
             kind = "n" if r != "p" else "p"
@@ -339,13 +349,14 @@ class Generator:
             for sp, rev, f, br in itertools.product(spreads, (0, 1), flips,
                                                     itertools.product((0, 1), repeat=nb)):
                 isl = chain(self.devs, order[::-1] if rev else order, kind, f, br, sp)
-                key = repr([[x if isinstance(x, str) else (x.dev, x.net, x.d, x.s, gate_step(x))
-                             for x in i] for i in isl])
+                key = _layout_key(isl) + repr([gate_step(x) for i in isl for x in i[1::2]])
                 if key in seen:
                     continue
                 seen.add(key)
+                # a variant keeps its index (plans name variants by index); one whose
+                # NMOS pads cannot fit its band is only skipped by the search
                 if kind == "n" and isl and not pads_fit(row_cols(isl, kind)[1]):
-                    continue
+                    self.unfit.add((r, len(vs)))
                 vs.append((row_cols(isl, kind), island_spans(isl, kind)) if isl
                           else (([], [], 0), []))
             self.variants[r] = vs
@@ -417,6 +428,8 @@ class Generator:
         for width in range(need, need + WIDTH_TRIES):
             stage = []
             for c in combos:
+                if any((r, i) in self.unfit for r, i in zip(rows, c)):
+                    continue
                 self.use(dict(zip(rows, c)))
                 lens = {r: self.rows[r][2] for r in rows}
                 if any(lens[r] > width - 2 for r in rows):
@@ -528,7 +541,33 @@ class Generator:
             s.add("li1", 0, yc - 85, W * SITE_W, yc + 85, "VGND")
             s.add("met1", 0, yc - 240, W * SITE_W, yc + 240, "VGND")
         s.add("met1", 0, CELL_H // 2 - 240, W * SITE_W, CELL_H // 2 + 240, "VPWR")
-        s.add("met2", 0, D.VREF_TRACK[0], W * SITE_W, D.VREF_TRACK[1], "VREF")
+        split = getattr(self.mod, "VREF_SPLIT", None)
+        if split:
+            # the VREF track cut in two (a switch between them): the left part carries
+            # split[0], the right part split[1]; each lower-row source/drain of those
+            # nets drops onto its part through two mcons and two vias
+            cols = {n: [c + plan.off["lo"] for c, x in self.rows["lo"][0] if x == n]
+                    for n in split}
+            if not all(cols.values()) or max(cols[split[0]]) >= min(cols[split[1]]):
+                return None
+            xm = (cx(max(cols[split[0]])) + cx(min(cols[split[1]]))) // 2
+            half_gap = D.SPACE["met2"] // 2
+            s.add("met2", 0, D.VREF_TRACK[0], xm - half_gap, D.VREF_TRACK[1], split[0])
+            s.add("met2", xm + half_gap, D.VREF_TRACK[0], W * SITE_W, D.VREF_TRACK[1], split[1])
+            self.vref_cut = xm
+            s.tag = "lo"                # drawn with the lower row
+            for n, ks in cols.items():
+                for k in ks:            # the N junction's li1 and mcons, down to the vias
+                    li_col(s, k, D.n_strip(D.N_W[0])[1] - 10, D.NJ_LI_TOP, "lo", n)
+                    mcon2(s, k, D.NJ_MCON, "lo", n)
+                    via2x(s, k, D.VREF_VIA_Y, "lo", n)
+                    m1_col(s, k, D.VREF_VIA_Y, D.NJ_MCON + 10, "lo", n, hw=130)
+                    # met2 on up into a trunk junction's via pair, should the net take one
+                    # (two met2 pads of one net 50 nm apart are a met2.2 notch)
+                    s.add("met2", cx(k) - 130, D.VREF_VIA_Y, cx(k) + 130, D.VIA_Y - 60, n)
+            s.tag = "frame"
+        else:
+            s.add("met2", 0, D.VREF_TRACK[0], W * SITE_W, D.VREF_TRACK[1], "VREF")
         for half in ("lo", "hi"):
             sds, gates, _ = self.rows[half]
             o = plan.off[half]
@@ -590,12 +629,12 @@ class Generator:
             sides = {"lo", "hi"}
             if k in pad_at:
                 sides.discard(pad_at[k][0])
-            for b in ("lo", "hi"):              # a pad of another net on a signal's column
-                if net not in RAILS and any(pb == b and pk == k and pn != net
-                                            for pb, pk, pn in pads):
-                    sides.discard(b)
-            if not sides:
-                return None
+            # a pad of another net on a signal's column closes that side too (unless
+            # that would close both: then the router finds out)
+            shut = {b for b in sides if net not in RAILS and any(
+                pb == b and pk == k and pn != net for pb, pk, pn in pads)}
+            if sides - shut:
+                sides -= shut
             if net == "VPWR":
                 side = "lo" if "lo" in sides else "hi"
                 if side == "lo":
@@ -873,8 +912,8 @@ def landings(g, plan, base, routes, mod):
     placed = list(base.items) + [it for r in routes for it in r.items]
     out = []
     for net, kind in mod.PINS.items():
-        if kind != "output":
-            continue
+        if kind != "output" or net in getattr(mod, "VREF_SPLIT", ()):
+            continue                    # a VREF part's pin is its met2 track
         for half in ("lo", "hi"):
             for c, n in g.rows[half][0]:
                 if n != net:
@@ -889,19 +928,28 @@ def landings(g, plan, base, routes, mod):
     return out
 
 
+PLANS = Path(__file__).with_name("plans")
+# Bump when a generator or template change must search every cell again; otherwise a
+# remembered plan is placed and routed by today's code (and searched again only if that
+# fails), so generator work for new cells leaves the existing cells' layouts alone.
+GENERATOR_EPOCH = 1
+
+
 def _cache_file(name, mod, sizes):
-    """build/plans/<cell>.json, keyed by everything the search depends on: the cell's
-    description, the sizes and the generator and template sources."""
-    from .. import BUILD
-    src = Path(__file__).read_text() + Path(D.__file__).read_text()
+    """cells/plans/<cell>.json, keyed by what the search depends on: the cell's
+    description, the sizes and GENERATOR_EPOCH. Committed: the plan is the cell's
+    placement decision (a search can take minutes per cell), so a clean clone draws
+    every cell without searching."""
+    used = {d[4] for d in mod.DEVICES.values()}       # only the sizes this cell draws
     key = repr((sorted(mod.DEVICES.items()), sorted(mod.ROWS.items()), sorted(
-        (k, sorted(v.items()) if isinstance(v, dict) else v) for k, v in sizes.items()), src))
-    return BUILD / "plans" / f"{name}.json", hashlib.sha256(key.encode()).hexdigest()
+        (k, sorted(v.items()) if isinstance(v, dict) else v) for k, v in sizes.items()
+        if k in used), getattr(mod, "VREF_SPLIT", None), GENERATOR_EPOCH))
+    return PLANS / f"{name}.json", hashlib.sha256(key.encode()).hexdigest()
 
 
 def generate(name, mod, sizes):
     """The cell as a Canvas (what every flow reads), built through a laygo2 Design.
-    The search's result (a Plan) is remembered in build/plans; a remembered plan is
+    The search's result (a Plan) is remembered in cells/plans; a remembered plan is
     placed and routed again like any candidate, and the search runs when it fails."""
     g = Generator(name, mod, sizes)
     path, key = _cache_file(name, mod, sizes)
@@ -956,12 +1004,19 @@ def generate(name, mod, sizes):
     for r in ("lo", "p", "hi"):
         for col, net in g.rows[r][0]:
             c.sd_cols.setdefault((r, net), []).append(col + plan.off[r])
-    # VREF pin across the width, as every cell
-    c.rect("met2", 0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])
-    c.pins.append(("VREF", "met2", (0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])))
+    # VREF pin across the width, as every cell (or its two parts, VREF_SPLIT)
+    split = getattr(mod, "VREF_SPLIT", None)
+    if split:
+        hg = D.SPACE["met2"] // 2
+        for net, (x0, x1) in zip(split, ((0, g.vref_cut - hg), (g.vref_cut + hg, c.width))):
+            c.rect("met2", x0, D.VREF_TRACK[0], x1, D.VREF_TRACK[1])
+            c.pins.append((net, "met2", (x0, D.VREF_TRACK[0], x1, D.VREF_TRACK[1])))
+    else:
+        c.rect("met2", 0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])
+        c.pins.append(("VREF", "met2", (0, D.VREF_TRACK[0], c.width, D.VREF_TRACK[1])))
     # signal pins on li1: a source/drain strip of the net, else one of its pads
     for net, kind in mod.PINS.items():
-        if kind not in ("input", "output"):
+        if kind not in ("input", "output") or (split and net in split):
             continue
         rect = _pin_rect(base, net)
         if rect is None:

@@ -7,12 +7,17 @@ import yaml
 
 from ..errors import FsError
 
-CELL_MODULES = ["dsl_buf_x1", "dsl_xor2_x1", "dsl_term", "ls_c2d_x1", "ls_d2c_x1", "dsl_and2_x1"]
+CELL_MODULES = ["dsl_buf_x1", "dsl_xor2_x1", "dsl_term", "ls_c2d_x1", "ls_d2c_x1",
+                "ls_c2d_x2", "ls_d2c_x2", "ls_d2c_x4", "iso_d2c_lo_x1", "iso_d2c_hi_x1",
+                "vref_sw", "dsl_and2_x1"]
+# Bias cells: laid out and signed off like the others (build, DRC, LVS, PEX, LEF, audit)
+# but without a logic function, so the logic flows (sim, char, Liberty, Verilog) skip them.
+SUPPORT_MODULES = ["vref_gen"]
 # Described (module, schematic, vectors, Verilog) but not yet placed by the generator:
 # known to get() and the schematic/netlist flows, left out of names() (every flow that
 # builds or signs off all cells) until their layout passes. Issue 11.
-DESCRIBED_MODULES = ["dsl_and2_x1", "dsl_mux2_x1", "dsl_xor3_x1", "dsl_maj3_x1", "dsl_fa_x1",
-                     "dsl_ao21_x1", "dsl_and3_x1", "dsl_ao22_x1", "cvsl_xor3_x1", "cvsl_fa_x1"]
+DESCRIBED_MODULES = ["dsl_mux2_x1", "dsl_xor3_x1", "dsl_maj3_x1", "dsl_fa_x1", "dsl_ao21_x1",
+                     "dsl_and3_x1", "dsl_ao22_x1", "cvsl_xor3_x1", "cvsl_fa_x1"]
 SIZES_FILE = Path(__file__).with_name("sizes.yaml")
 
 
@@ -20,13 +25,18 @@ def names():
     return list(CELL_MODULES)
 
 
+def layout_names():
+    """Every cell with a layout: the logic cells and the bias cells."""
+    return list(CELL_MODULES) + list(SUPPORT_MODULES)
+
+
 def described():
-    """Every cell with a module: the signed-off ones and those awaiting layout."""
-    return list(CELL_MODULES) + [n for n in DESCRIBED_MODULES if n not in CELL_MODULES]
+    """Every cell with a module: those with a layout and those awaiting one."""
+    return layout_names() + [n for n in DESCRIBED_MODULES if n not in layout_names()]
 
 
 def get(name):
-    if name not in CELL_MODULES and name not in DESCRIBED_MODULES:
+    if name not in described():
         raise FsError(f"unknown cell '{name}'; known cells: {', '.join(described())}")
     return import_module(f"{__package__}.{name}")
 

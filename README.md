@@ -36,10 +36,13 @@ Library views and flows:
     fractionswing liberty --corner tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 -o lib   # all three
     fractionswing datasheet                            # docs/cells/<cell>.md
     fractionswing vref --sweep [--corner tt,ss,ff]     # VREF window and static-current law
-    fractionswing vref --gen                           # re-simulate vref_gen: src/fractionswing/vref.yaml
+    fractionswing vref --gen                           # re-simulate the extracted vref_gen: src/fractionswing/vref.yaml
+    fractionswing vref --pvt --mc --report docs/vref.md   # extracted vref_gen over PVT and mismatch vs every cell's window
+    fractionswing vref --law --corner tt,ss,ff         # static-current law on the extracted load stage (dsl_term)
     fractionswing margins [--set full|ci] [CELL...]    # issue-14 margins (make margins: docs/margins.md)
     fractionswing unmet                                # the unmet list (docs/unmet.md)
     fractionswing pathcheck --corner tt,ss             # STA vs SPICE on a DSL path (= make pathcheck)
+    fractionswing compare [--corner tt,ss,ff] [--wire 0,5] [CELL...]   # vs kit cells, extracted (make compare: docs/compare.md)
     make libcheck-all                                  # Liberty spot checks at every corner
     fractionswing cells [-j N]                         # all cells, progress per cell
     make block                                         # the routed demonstrator block/slice
@@ -67,8 +70,16 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 | dsl_term | load stage alone (terminates a pair) | A A_N |
 | ls_c2d_x1 | CMOS A -> DSL pair, X = A | A -> X X_N |
 | ls_d2c_x1 | DSL pair -> CMOS, X = A | A A_N -> X |
+| ls_c2d_x2 | CMOS A -> DSL pair, two pull-downs per leg | A -> X X_N |
+| ls_d2c_x2, ls_d2c_x4 | DSL pair -> CMOS, X = A, 2x / 4x driver | A A_N -> X |
+| iso_d2c_lo_x1 | DSL pair -> CMOS, X = A & ~SLEEP (clamp 0 while asleep) | A A_N SLEEP -> X |
+| iso_d2c_hi_x1 | DSL pair -> CMOS, X = A \| SLEEP (clamp 1 while asleep) | A A_N SLEEP -> X |
+| vref_sw | VREF switch: VREF = VREF_IN while SLEEP = 0, VGND while SLEEP = 1 | SLEEP VREF_IN -> VREF |
+| vref_gen | makes VREF from VPWR (bias cell, 163 sites; docs/vref.md) | -> VREF |
 
-All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB. Device sizes live
+All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB (vref_gen only VREF,
+VPWR, VGND: no nwell, its own tap ties the pwell to VGND); vref_sw cuts
+the track (left part VREF_IN, right part VREF, see docs/design.md section 8). Device sizes live
 once in `src/fractionswing/cells/sizes.yaml`.
 
 ## Adding a cell

@@ -125,11 +125,58 @@ underestimates it (+30..100 % residuals at 1.75-1.80 V at tt/ss). The fitted thr
 0.13-0.17 V above the extracted one: the reduced high sits above VREF - Vtn(100 nA) because the
 cascode holds it at sub-threshold current, and Vtp is taken at |Vds| 1.8 V.
 
+### 3a. The law on the extracted load stage (`fractionswing vref --law`)
+
+`fractionswing vref --law --corner tt,ss,ff --temp=-40,25,125 --plot docs/img/vref_law.png`
+(design/vref.py, 354 s wall, 2 sessions): the extracted dsl_term (Magic R+C, build/pex) terminating a
+pair driven by the extracted ls_c2d_x1, dsl_term on its own supply; Istat = its supply current 4.9 ns
+after each input edge, mean of both states (as above), Idc at the DC operating point. Fit per
+temperature as a line of sqrt(Istat) against VREF over the points where the pair is split the right
+way by >= 0.1 V and VREF is inside the library's functional window at 25 C (margins set `window`:
+tt >= 1.283, ss >= 1.289, ff >= 1.277 V; 11 points, 1.30..1.80 V).
+
+![law on the extracted load stage](img/vref_law.png)
+
+| corner | T (C) | k (uA/V^2) | fitted Vtn+Vtp (V) | R^2 | devices: Vtn(casc, Vsb 0.5) + Vtp(load), 25 C | within 10 % |
+|---|---|---|---|---|---|---|
+| tt | -40 | 96 | -0.037 | 0.955 | | 1.40 V only |
+| tt | 25 | 111 | +0.028 | 0.991 | 0.666 - 0.835 = -0.168 | 1.30..1.50 V |
+| tt | 125 | 98 | +0.173 | 0.999 | | 1.30..1.80 V |
+| ss | -40 | 51 | -0.055 | 0.884 | | 1.40, 1.70 V |
+| ss | 25 | 76 | -0.010 | 0.966 | 0.696 - 0.908 = -0.213 | 1.35..1.45 V |
+| ss | 125 | 88 | +0.099 | 0.997 | | 1.30..1.60, 1.70..1.75 V |
+| ff | -40 | 151 | +0.017 | 0.996 | | 1.30..1.50 V |
+| ff | 25 | 132 | +0.115 | 0.999 | 0.637 - 0.737 = -0.099 | 1.30..1.75 V |
+| ff | 125 | 84 | +0.333 | 0.987 | | 1.30..1.80 V |
+
+Extracted against schematic (the chain above, 25 C): k 111 / 76 / 132 against 121 / 95 / 135
+uA/V^2, fitted threshold sum +0.028 / -0.010 / +0.115 against +0.031 / -0.012 / +0.164 V: the same
+law, k 2-20 % lower on the extracted stage.
+
+**Why it holds where it holds.** The half-on load PMOS has its gate at the reduced-swing high, which the
+cascode holds near VREF - Vtn, so its overdrive is VDD - VREF + Vtn + Vtp (Vtp < 0): the law is that
+PMOS's square law. It holds while that overdrive is a few hundred mV: at 25 C from the window's lower
+edge up to 1.50 V (tt), 1.45 V (ss), 1.75 V (ff, whose |Vtp| is 0.1-0.17 V smaller). Above that the
+overdrive goes below ~0.1 V (tt at 1.60 V: 1.8 - 1.6 + 0.666 - 0.835 = 0.03 V), the PMOS runs
+sub-threshold and the current falls exponentially: the square law first over- then underestimates
+it (residuals -50 % at 1.60 V, +80..100 % at 1.80 V at tt/ss). Temperature moves the edge the same
+way: at 125 C |Vtp| is smaller, the PMOS stays in strong inversion up to 1.80 V (tt, ff: within 10 %
+over the whole window, R^2 0.999); at -40 C |Vtp| is larger and the law holds only around 1.40 V
+(ss R^2 0.88). Below the functional window it fails for another reason: the cascode no longer pulls
+the full-swing node down against the PMOS, the stage stops being half-on, and the current *falls*
+as VREF drops (peak at 1.20-1.25 V: tt 41, ss 32, ff 53 uA), opposite to the law.
+The fitted threshold sum sits 0.2 V above the devices' (tt +0.03 against -0.17 V): the reduced high is
+not VREF - Vtn(100 nA) but higher, because the cascode holds it at sub-threshold current (tt, VREF
+1.60 V: reduced high 0.924 V, VREF - 0.676), and Vtp is probed at |Vds| 1.8 V while the half-on
+PMOS sees less. Idc (DC) is 5-800x below Istat in the window: the reduced high keeps creeping up for
+microseconds after an edge, so the law describes the current between transitions, not a parked pair.
+
 ## 4. Bias cells (`spice/bias.spice`, `python -m fractionswing.design.bias`)
 
-**vref_gen** (`xschem/vref_gen.sch`): R1 (VDD-VREF, xhigh_po 0.35 x 20 um, about 114 kohm) feeds a
-diode-connected replica of the cascode (0.59/0.30) whose source sits on a divider node M (RA 0.35 x
-300 um, RB 0.35 x 60 um); 200 fF MiM decap on VREF. The paper's Fig. 17 idea (resistors plus one
+**vref_gen** (`xschem/vref_gen.sch`, laid out as `cells/vref_gen.py`): R1 (VDD-VREF, xhigh_po 0.35 x
+20 um, about 114 kohm) feeds a diode-connected replica of the cascode (0.59/0.30) whose source sits on
+a divider node M (RA 0.35 x 300 um, RB 0.35 x 60 um); an NMOS gate capacitor (nfet_01v8 6 x 4 um, about
+200 fF in inversion at VREF) decouples VREF. The paper's Fig. 17 idea (resistors plus one
 MOS threshold). The replica runs at ~1 uA, close enough to its zero-temperature-coefficient point
 that VREF barely moves with temperature; a first version at 0.2 uA (R1 219 um) tracked Vtn
 (tt 1.61 / 1.57 / 1.52 V at -40 / 25 / 125 C) and fell to 1.50 V at ff/125 C, on the window edge.
@@ -138,17 +185,18 @@ that VREF barely moves with temperature; a first version at 0.2 uA (R1 219 um) t
 
 Every flow (sim, char, Liberty, datasheets, the design benches, the VREF sweep's operating
 point) takes VREF from one table, `src/fractionswing/vref.yaml`: vref_gen's DC output, unloaded,
-simulated at each condition's process, VDD and temperature. `tests/test_vref.py` re-simulates it
+simulated at each condition's process, VDD and temperature, on the extracted cell (Magic R+C of
+the laid-out vref_gen, section 4b; `--gen --schematic` for spice/bias.spice: 0.1-0.2 mV higher). `tests/test_vref.py` re-simulates it
 (0.2 mV) and fails if anything else in `src/` types a VREF value. Sign-off corners and the
 design points the schematic benches run at (1.8 V, 25 C):
 
 | condition | VREF (V) | VREF - VDD/2 (V) |
 |---|---|---|
-| tt_025C_1v80 | 1.6038 | 0.704 |
-| ss_100C_1v60 | 1.4396 | 0.640 |
-| ff_n40C_1v95 | 1.7274 | 0.752 |
-| ss_025C_1v80 (design point) | 1.6110 | 0.711 |
-| ff_025C_1v80 (design point) | 1.5968 | 0.697 |
+| tt_025C_1v80 | 1.6037 | 0.704 |
+| ss_100C_1v60 | 1.4395 | 0.640 |
+| ff_n40C_1v95 | 1.7272 | 0.752 |
+| ss_025C_1v80 (design point) | 1.6108 | 0.711 |
+| ff_025C_1v80 (design point) | 1.5966 | 0.697 |
 
 Until this table, the ss Liberty used 1.50 V (VDD/2 rule), `fractionswing sim` 1.60 V and ff
 1.675 V: the generator follows VDD with a slope of about 0.8 (its divider), not 0.5.
@@ -170,6 +218,43 @@ one nf=2 load (w 1.6) draws 1.24x the two nf=1 fingers that Magic extracts, at V
 law I = k (VDD - Vref + Vtn + Vtp)^2 at work: the ss corner at VREF 1.44 V draws 2.5x what it drew
 at 1.50 V. `tests/test_liberty.py` bounds every receiver's DC leakage by these figures.
 
+### 4b. vref_gen laid out (`cells/vref_gen.py`, `tech/passives.py`)
+
+163 sites, 74.98 x 5.44 um; VGND rails outside, VPWR in the middle, VREF on the library's met2 VREF
+track (y 0.535..0.845) across the whole width, so the cells it feeds abut it on either side.
+Nothing above met2 is drawn: met3 and met4 stay free over the whole cell (no OBS needed).
+
+- **Resistors: sky130_fd_pr__res_xhigh_po_0p35.** The highest sheet resistance of the kit (about 2
+  kohm/sq) keeps the 2.2 Mohm of R1 + RA + RB to 380 um of 0.35 um strip; high_po (300 ohm/sq) would
+  need 6.7x the length, diffusion or well resistors have worse temperature and voltage coefficients.
+  0.35 um is the narrowest width the models cover. The chain VREF -R1- VPWR -RA- M -RB- VGND is one
+  snake of horizontal segments on 7 rows (0.6 um pitch), each segment a complete device (a 0.19 x 2.0
+  um licon slot per head, poly.res marker between the slots, urpm/psdm/npc over the block): R1 one
+  segment of 20 um, RA five of 60 um, RB one of 60 um. Segments of one resistor are equal because
+  netgen merges equal series devices into one of the summed length (unequal ones it reports as a
+  different series network), so LVS compares against the schematic's single RA of 300 um.
+  Extracted, each segment brings its own contact heads: VREF moves by 0.1 mV (tt: schematic 1.6038,
+  extracted 1.6037 V).
+- **Decoupling: an NMOS gate capacitor, not the MiM.** VREF (1.44-1.73 V) always holds the gate in
+  inversion, where nfet_01v8 gives about 8 fF/um2 against the MiM's 2 fF/um2: 24 um2 (6 x 4 um, one
+  finger, source/drain bands run into both VGND rails) instead of 100 um2. A 10 x 10 um MiM does not
+  fit a 5.44 um cell, and any MiM needs met3 (bottom plate, with capm.11's 0.5 um to other met3) and
+  met4 (the top plate's via3) over its whole area: a router could not cross the cell on met3/met4.
+- **No nwell, own substrate tap.** vref_gen has no PMOS, so it draws no nwell (a neighbour's nwell
+  edge stays 0.19 um into it, as the kit's); a p+ tap ties its pwell to VGND, so the cell has no
+  VPB/VNB pins (as the kit's tap cells) and its diffusions are within latch-up distance of its own
+  tap. A placer must not cut it with a tap column (it is wider than the 14 um tap pitch): place it
+  before tap insertion, or fixed.
+- Sign-off: Magic and KLayout DRC clean between kit taps and in every abutment with every cell
+  (55 layouts), kit XOR clean, audit clean, netgen LVS unique match with no property error (resistor
+  lengths, W/L), PEX, LEF.
+
+**An island of N cells.** The generator draws 1.8 uA from VPWR whatever N is (the cells take only
+gate current from VREF). N sets the dynamic dip: 4 / 40 / 116 mV for 1 / 16 / 128 stages switching
+the same way at once on one generator with 200 fF (table below). With the window margins of
+docs/vref.md, one generator per 16-32 simultaneously switching stages, or about 200 fF more per
+further 16 stages, keeps the dip within tens of mV.
+
 **vref_sw** (`xschem/vref_sw.sch`): SLEEP=1 opens a pass gate (pfet + nfet) between the generator
 and the cells' VREF and clamps VREF to VGND with an nfet.
 
@@ -187,7 +272,7 @@ from 12 to 32 ns ("awake" load current read 4.9 ns after an edge).
   least 0.08 V margin (ff/125 C: window from 1.50 V). No Monte Carlo yet.
 - There is no static droop (the VREF load is gates only). The dip is dynamic, when N stages switch
   the same way at once (the A/A_N coupling does not fully cancel): 40 mV for 16 stages, 0.1 V for
-  128 with one 200 fF MiM; for wide buses add decap or one generator per ~16-32 stages.
+  128 with one 200 fF decap; for wide buses add decap or one generator per ~16-32 stages.
 - Asleep, every cascode is off and the load stages draw 0.02-97 nA instead of 0.5-82 uA. Node
   states: both full-swing nodes go to VDD (the PMOS pull them up, nothing pulls down), so every
   tree pulls both of its outputs low: **all reduced-swing pairs sit at 0 / 0 V (an illegal DSL
@@ -228,7 +313,8 @@ highest low level (two series tree devices).
 
 ## 6. First comparison: DSL vs CVSL vs kit
 
-`python -m fractionswing.design.compare tt docs/img/compare_tt.png`. Input A toggles, other inputs
+Schematic level, a record: the bench that produced it (design/compare.py) was replaced by the
+extracted comparison `fractionswing compare` (docs/compare.md, which also holds the plots). Input A toggles, other inputs
 static (XOR: X = A; FA with B=1, C=0: S = !A, CO = A); every output drives one like-cell input plus
 5 fF (per rail for pairs). Kit cells are the kit netlists read at run time, with the same diffusion
 area/perimeter our devices get. CVSL uses the same trees with cross-coupled pfet_01v8 0.59/0.30
@@ -236,8 +322,6 @@ loads (the fastest of svt/hvt 0.59 x L 0.15..0.50; the DSL load would win the ra
 stop CVSL). Energy/op: supply energy over whole ops at toggle rate f. "Static": supply current
 9.9 ns after an edge; only the toggling input's load stage draws it (a stage idle since t = 0 is at
 its DC level).
-
-![comparison](img/compare_tt.png)
 
 | cell | tt delay rise/fall (ps) | ss | ff | tt static (uA) | tt E/op 100 MHz / 1 GHz (fJ) |
 |---|---|---|---|---|---|
@@ -291,6 +375,74 @@ misses the rails check. These are rows of docs/unmet.md (issue 14), not loosened
 Run time: the committed run's 2512 s wall (margins.md) includes 713 s for which it was
 paused while tests ran: about 30 min at 3 sessions on a shared 8-core machine. The
 reduced set `ci` took 114 s on 2 sessions (bench/bench_margins.py ci 2).
+
+## 8. Liberty power model (issue 13, item 4)
+
+Measured by `make pathcheck` (flows/pathcheck.py): ls_c2d -> buf -> buf -> xor2 (B from
+a second ls_c2d, b held at 0) -> ls_d2c, all extracted, `in` a square wave, SPICE power of
+the six cells (each on supplies of its own) against OpenSTA report_power with activity 2
+per clock period. Figures below: characterization on a small grid (slews 0.05/0.1/0.2/0.4
+ns, wires 0/5/10 fF, CMOS loads 2/5/10 fF; tt_025C_1v80 and ss_100C_1v60, today's
+layouts), the same data rendered with the old and the new model.
+
+| corner | wire/leg | freq | SPICE (uW) | old model STA | new model STA |
+|---|---|---|---|---|---|
+| tt | 0 fF | 100 MHz | 92.7 | 129.7 (+39.8 %) | 121.0 (+30.5 %) |
+| tt | 0 fF | 1 GHz | 432.7 | 821.4 (+89.8 %) | 468.3 (+8.2 %) |
+| tt | 5 fF | 100 MHz | 116.4 | 150.0 (+28.9 %) | 127.9 (+9.9 %) |
+| tt | 5 fF | 1 GHz | 519.4 | 1024.7 (+97.3 %) | 537.2 (+3.4 %) |
+| ss | 0 fF | 100 MHz | 61.0 | 86.3 (+41.3 %) | 79.5 (+30.2 %) |
+| ss | 0 fF | 1 GHz | 290.2 | 589.8 (+103.2 %) | 316.8 (+9.2 %) |
+| ss | 5 fF | 100 MHz | 76.8 | 100.3 (+30.6 %) | 81.8 (+6.5 %) |
+| ss | 5 fF | 1 GHz | 328.2 | 674.1 (+105.4 %) | 323.1 (-1.6 %) |
+
+Where the old excess came from (tt, 5 fF; per stage at slew 0.1 ns):
+
+- **(b) the energy window, the main term.** After an edge the receiving load stage draws
+  a slow tail (the high leg creeps up, the opposite load PMOS turns off slowly). The old
+  event energy integrated 6 ns above the level at their end: eterm 80.1 fJ. A pair
+  toggling every 0.5 ns (1 GHz) never draws most of that tail. The static level 5 ns
+  after an edge (10.5 uW) is below the mean a stage draws between edges (16.4 uW at
+  0.5..5 ns). New: p(t) after an edge is split so that E(T) = event + static * T holds at
+  T = 0.5 ns and T = 5 ns (the half periods at 1 GHz and 100 MHz): static = mean power
+  0.5..5 ns after the input's 50 % point (leakage), event = energy up to 0.5 ns less
+  0.5 ns of that static (eterm 47.2 fJ). On the path: -294 uW at 1 GHz and -29 uW at
+  100 MHz from the energies, +30 uW at both from the static.
+- **(a) double counting, the second term.** A DSL cell's own energy (ideal input ramps)
+  holds its input load stage switching against the ideal source: 12.4 fJ of the buffer's
+  17.5 fJ, rising steeply with the input slew (8 fJ at 0.05 ns, 40 fJ at 0.4 ns). In a
+  path that stage is driven by the real tree, and its energy is already in the driver's
+  eterm. Char now simulates a dsl_term alone under the same ramps (two extra benches
+  per session: eself) and the Liberty takes it out of every DSL-input cell's energy:
+  -223 uW at 1 GHz, -22 uW at 100 MHz on the path.
+- **(c) switching power on DSL legs: no net error.** STA adds 1/2 C VDD^2 per leg toggle
+  (C = receiver pin caps + wire, the load axis); internal_power subtracts C_total VDD^2
+  per event at the same C, so the two cancel and the real leg energy (about C VDD VSW,
+  drawn by the receiver's load stage) is what eterm measured. Input-pin internal_power
+  was not needed: OpenSTA reads it (Power::findInputInternalPower), but placing eterm on
+  the driver's output event already puts the energy where STA multiplies it by the
+  right activity.
+
+What is still off:
+
+- **an idle pair is charged as toggling.** leakage_power gives every load stage of a
+  cell the after-edge static power (16.5 uW at tt, 10.6 uW at ss), which a pair held
+  constant only draws for microseconds after its last edge; it then decays to the DC
+  level (0.1 uW). The path's B pair (b = 0) is such a pair: +16.5 uW at tt is +18 % of the
+  0 fF, 100 MHz figure. Liberty cannot make leakage depend on activity (OpenSTA weights
+  leakage `when` groups by duty, not by toggle rate), so this stays a stated limit.
+- **the static depends on the leg capacitance** (tt: 12.1 / 16.4 / 20.0 uW per stage at
+  0 / 5 / 10 fF of wire: the high leg rises more slowly and keeps the opposite load PMOS
+  on); leakage is read at 5 fF (liberty.REF_WIRE), so 0 fF wire is overestimated by
+  about 4.3 uW per toggling stage at tt. Reading it at 0 fF would happen to pass both
+  wires here only by cancelling the idle-pair error, so it was left at 5 fF.
+- hence 0 fF at 100 MHz is +30 % at tt and ss; 5 fF (issue 13's row) and 1 GHz at both
+  wires are within 10 %. tests/test_sta_path.py asserts the 5 fF rows and prints 0 fF.
+
+Cost: the two load-stage-alone benches add 3 % (dsl_buf_x1) to 7 % (dsl_xor2_x1) to a
+session (measured side by side, tt, 4 points); the extra measurements cost no simulation.
+The old-window figures are still stored (energy_half, eterm_half) so that the damage test
+can render the old model from the same data.
 
 ## Schematics
 
