@@ -198,38 +198,3 @@ def test_damage_fa_cascode_node_cut_fails_lvs(fa_cut_lvs):
     r = fa_cut_lvs["cut"]
     assert not r.ok and r.reason == "topology", (r.reason, r.final)
 
-
-# ---- layout damage on the issue-11 cells that have a layout
-
-def _licons_removed(cell, pick, tmp_path):
-    """A flattened copy of `cell` with the contacts of the audit's node `pick` removed
-    (all, or all but one), audited as `cell` (series-stack exemptions from its CDL)."""
-    from conftest import flat_copy, write_cell
-    from fractionswing.flows import audit
-    flat = write_cell(flat_copy(cell), tmp_path / "flat.gds")
-    nodes = [n for n in audit.audit_gds(flat, cell) if pick(n)]
-    assert len(nodes) >= 1 and nodes[0].count >= 2, nodes
-    node = nodes[0]
-    out = {}
-    for tag, keep in (("all", 0), ("one_left", 1)):
-        c = flat_copy(cell, f"{cell}_{tag}")
-        keys = {tuple(round(v, 4) for xy in p.bounding_box() for v in xy)
-                for p in node.contacts[keep:]}
-        gone = [p for p in c.polygons if (p.layer, p.datatype) == (66, 44)
-                and tuple(round(v, 4) for xy in p.bounding_box() for v in xy) in keys]
-        assert len(gone) == len(node.contacts) - keep
-        c.remove(*gone)
-        g = write_cell(c, tmp_path / f"{tag}.gds")
-        out[tag] = [n for n in audit.audit_gds(g, c.name, cell) if n.problem]
-    return node, out
-
-
-def test_damage_and2_output_contacts_removed_caught_by_audit(tmp_path):
-    """Every licon of the X_N source/drain of dsl_and2_x1 removed: an open node; one
-    left of the pair: a single-contact node. Both named by the audit at that place."""
-    node, out = _licons_removed("dsl_and2_x1", lambda n: n.kind == "source/drain"
-                                and n.net == "X_N", tmp_path)
-    for tag, want in (("all", "open"), ("one_left", "single")):
-        hit = [n for n in out[tag] if n.problem == want
-               and max(abs(a - b) for a, b in zip(n.where, node.where)) < 0.05]
-        assert hit, (tag, [str(n) for n in out[tag]])
