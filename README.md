@@ -79,7 +79,7 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 
 All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB (vref_gen only VREF,
 VPWR, VGND: no nwell, its own tap ties the pwell to VGND); vref_sw cuts
-the track (left part VREF_IN, right part VREF, see docs/design.md section 8). Device sizes live
+the track (left part VREF_IN, right part VREF, see docs/design.md section 9). Device sizes live
 once in `src/fractionswing/cells/sizes.yaml`.
 
 ## Adding a cell
