@@ -141,4 +141,6 @@ def spec(cell: str) -> dict:
 
 
 def all_specs() -> dict[str, dict]:
-    return {c: spec(c) for c in registry.names()}
+    """Every laid-out cell: the logic cells and the bias cells (vref_gen: no logic pin,
+    characterized for its static power only)."""
+    return {c: spec(c) for c in registry.layout_names()}

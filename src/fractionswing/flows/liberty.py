@@ -290,8 +290,16 @@ PG_TYPES = {"power": ("primary_power", None), "ground": ("primary_ground", None)
 
 def pg_pins(cell: str) -> list[tuple[str, str, str | None]]:
     """(name, pg_type, physical_connection) of the cell's supply pins, from its PINS (a
-    VREF that a cell drives, as vref_sw does, is a signal pin, not a pg_pin)."""
-    return [(n, *PG_TYPES[d]) for n, d in registry.get(cell).PINS.items() if d in PG_TYPES]
+    VREF that a cell drives, as vref_sw or vref_gen do, is a signal pin, not a pg_pin)."""
+    return [(n, *PG_TYPES[d]) for n, d in registry.get(cell).PINS.items()
+            if d in PG_TYPES and (n, d) not in generated(cell)]
+
+
+def generated(cell: str) -> list[tuple[str, str]]:
+    """Bias pins a bias cell drives (vref_gen's VREF): written as analog outputs."""
+    if cell in registry.SUPPORT_MODULES:
+        return [(n, d) for n, d in registry.get(cell).PINS.items() if d == "bias"]
+    return []
 
 
 def _cell(cell: str, cd: dict, data: dict) -> list[str]:
@@ -317,6 +325,11 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
                   f"{K}rise_capacitance : {_f(cap)};", f"{K}fall_capacitance : {_f(cap)};",
                   f'{K}related_power_pin : "VPWR";', f'{K}related_ground_pin : "VGND";',
                   f"{J}}}"]
+    for n, _ in generated(cell):        # an analog output: no function, no timing
+        o += [f'{J}pin ("{n}") {{', f'{K}direction : "output";',
+              f'{K}related_power_pin : "VPWR";', f'{K}related_ground_pin : "VGND";', f"{J}}}"]
+    if cell in registry.SUPPORT_MODULES:     # never picked by synthesis: placed by hand
+        o[1:1] = [f"{J}dont_use : true;", f"{J}dont_touch : true;"]
     arcs = cd["arcs"]
     for out, okind in spec["outputs"]:
         tmpl = f"fs_del_{okind}_7x7"

@@ -38,13 +38,15 @@ def render(cell: str) -> str:
     o += ["`timescale 1ns/1ps", "`default_nettype none", f"module {cell} (", "`ifdef USE_POWER_PINS"]
     supplies = [p for p in POWER if p in pins] + \
                [p for p, d in pins.items() if d in ("bias", "power", "ground") and p not in POWER]
-    o += [f"    inout  wire {p}," for p in supplies]
-    o.append("`endif")
     ports = []
     for direction, kind in (("input", "input "), ("output", "output")):
         for p, d in pins.items():
             if d == direction:
                 ports.append(f"    {kind} wire {p}")
+    # the last supply ends the list when the cell has no logic port (vref_gen)
+    o += [f"    inout  wire {p}{',' if ports or k < len(supplies) - 1 else ''}"
+          for k, p in enumerate(supplies)]
+    o.append("`endif")
     o.append(",\n".join(ports))
     o.append(");")
     width = max([len(p) for p in sp["function"]] + [1])
@@ -58,7 +60,7 @@ def render(cell: str) -> str:
 
 def main(cells: list[str], outdir: str | None = None) -> int:
     from .pex import write_atomic
-    cells = cells or registry.names()
+    cells = cells or registry.layout_names()
     for c in cells:
         registry.get(c)
     out = Path(outdir) if outdir else VERILOG
