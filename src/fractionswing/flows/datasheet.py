@@ -96,8 +96,10 @@ def render(cell: str, data: dict[str, dict]) -> str:
     o += ["## Function", ""]
     if fn:
         o += [f"- `{p} = {f}`" for p, f in fn.items()]
-    else:
+    elif spec["inputs"]:
         o.append("- none (load stage only)")
+    else:
+        o.append("- none (bias cell: no logic pin)")
     o += ["", "## Size", "",
           f"{w:.3f} um x {liberty.HEIGHT:.2f} um = {w * liberty.HEIGHT:.2f} um^2 "
           f"({round(w / 0.46)} sites of `fs_dsl` 0.46 x 5.44; from `lef/{cell}.lef`)", "",
@@ -115,17 +117,24 @@ def render(cell: str, data: dict[str, dict]) -> str:
         for leg in ([pin] if kind == "cmos" else [pin, pin + "_N"]):
             o.append(f"| {leg} | output | {kind.upper()}{' open drain' if kind == 'dsl' else ''} | "
                      + " | ".join("-" for _ in corners) + " |")
-    o += ["| VREF | bias | cascode gates | " + " | ".join("-" for _ in corners) + " |",
-          "| VPWR, VGND, VPB, VNB | power | rails, wells | " + " | ".join("-" for _ in corners) + " |",
+    what = {"bias": "bias (VREF level)", "power": "power rail", "ground": "ground rail",
+            "nwell": "n-well", "pwell": "p-well", "output": "output (analog)"}
+    for pin, d in registry.get(cell).PINS.items():
+        if d in what and not any(pin in (q, q + "_N") for q, _ in spec["outputs"]):
+            label = ("output: the VREF this cell makes" if (pin, d) in liberty.generated(cell)
+                     else what[d])
+            o.append(f"| {pin} | {d} | {label} | " + " | ".join("-" for _ in corners) + " |")
+    o += [
           "", "Input capacitance: AC at 100 MHz, mean of both logic states of the pair "
           "(inputs held at the DSL levels by ideal sources).", ""]
     o += ["## Swing", "", "DSL pairs: " + swing_text(data), "",
           "VREF per corner: " + "; ".join(f"{c}: {data[c]['vref']:.3f} V ({data[c]['vref_source']})"
                                           for c in corners), ""]
     if spec["benches"]:
-        okind = spec["outputs"][0][1]
-        load = (f"{REF_WIRE * 1000:g} fF of wire per leg on top of one receiving dsl_term"
-                if okind == "dsl" else f"{REF_CLOAD * 1000:g} fF")
+        kinds = {k for _, k in spec["outputs"]}
+        load = " / ".join(([f"{REF_WIRE * 1000:g} fF of wire per leg on top of one receiving "
+                            "dsl_term (DSL outputs)"] if kinds - {"cmos"} else []) +
+                          ([f"{REF_CLOAD * 1000:g} fF (CMOS outputs)"] if "cmos" in kinds else []))
         o += ["## Delay and energy", "",
               f"At input transition {REF_SLEW:g} ns and load {load} (bilinear in the "
               "Liberty tables). DSL pins timed at the differential crossing; rise/fall name the "
@@ -137,8 +146,9 @@ def render(cell: str, data: dict[str, dict]) -> str:
               "|---|---|---|---|---|---|---|---|---|"]
         for a0 in data[corners[0]]["cells"][cell]["arcs"]:
             for c in corners:
-                a = next(x for x in data[c]["cells"][cell]["arcs"]
-                         if x["pin"] == a0["pin"] and x["side"] == a0["side"])
+                a = next(x for x in data[c]["cells"][cell]["arcs"] if x["pin"] == a0["pin"]
+                         and x["side"] == a0["side"] and x["out"] == a0["out"])
+                okind = a["out_kind"]
                 er = "r" if a["sense"] > 0 else "f"
                 ef = "f" if er == "r" else "r"
                 v = [_at(a[f"{k}_{e}"], data[c], okind) for k in ("delay", "slew", "energy")
