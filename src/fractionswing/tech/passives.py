@@ -228,6 +228,7 @@ def draw_moscap(c, x0: int, w: int, l: int):
     lx = x0 + (w - span) // 2
     lx -= lx % 5
     for ya, yb, rail in ((CAP_DIFF_Y0, g0, 0), (g1, dy1, CELL_H)):
+        c.sd.append(("VGND", x0 + w // 2, ya, yb))     # both bands run into VGND rails
         lc = (ya + yb) // 2 - LICON // 2
         lc -= lc % 5
         for i in range(n):
@@ -285,6 +286,12 @@ def bias_frame(c):
         for k in range(c.ncols):
             xc = T.col_x(k)
             c.rect("mcon", xc - 85, yc - 85, xc + 85, yc + 85)
+    # full-width nsdm bands 0.19 um either side of both VGND edges: whatever sits in the
+    # row above or below (its own band reaches 0.19 um across the edge), the implants
+    # there overlap over the whole width, as two logic cells' bands do; partial-width
+    # pieces across the edge met a flipped neighbour's 0.19 um apart (nsdm.1/nsdm.2)
+    for yc in (0, h):
+        c.rect("nsdm", 0, yc - NSDM_EXT, w, yc + NSDM_EXT)
     c.rect("areaid.sc", 0, 0, w, h)
     c.rect("prBoundary", 0, 0, w, h)
     c.pins.append(("VGND", "met1", (0, -T.RAIL_M1_HW, w, T.RAIL_M1_HW)))
