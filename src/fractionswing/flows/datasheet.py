@@ -55,19 +55,28 @@ def corner_data() -> dict[str, dict]:
     return out
 
 
-def swing_text(data: dict) -> str:
-    if SWING.is_file():
-        try:
-            s = yaml.safe_load(SWING.read_text())
-        except yaml.YAMLError as e:
-            raise FsError(f"cannot read {SWING}: {e}") from None
-        return f"stated in `src/fractionswing/design/swing.yaml`: `{yaml.safe_dump(s, default_flow_style=True).strip()}`"
+def swing_text(cell: str, data: dict) -> str:
+    """The cell's own stated swing bands (the ones `fractionswing sim` checks it
+    against, a SWING_AS cell's where it shares them), one line per DSL pin."""
+    if cell in registry.names():
+        from . import sim
+        bands, src = sim.bands_for(cell)
+        if not bands:
+            return "no DSL pin."
+        alias = getattr(registry.get(cell), "SWING_AS", None)
+        head = f"stated in `{src}`" + (f" (as {alias}: same load stage and driver)"
+                                       if alias and alias != cell else "") + ", in V:"
+        rows = [f"{pin} high {b['high'][0]:.3f}..{b['high'][1]:.3f}, low "
+                f"{b['low'][0]:.3f}..{b['low'][1]:.3f}" for pin, b in bands.items()]
+        return head + " " + "; ".join(rows) + "."
+    if not char.CELLS[cell]["inputs"] and not char.CELLS[cell]["outputs"]:
+        return "no DSL pin."
     parts = []
     for c, d in data.items():
         lv = d["levels"]
         parts.append(f"{c}: {lv['vlo']:.3f} .. {lv['vhi']:.3f} V")
-    return ("no `design/swing.yaml` yet; levels measured by the characterization (a real "
-            "ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): " + "; ".join(parts))
+    return ("levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> "
+            "dsl_term chain, 5 ns after an edge): " + "; ".join(parts))
 
 
 def _at(tab, d, kind):
@@ -127,7 +136,7 @@ def render(cell: str, data: dict[str, dict]) -> str:
     o += [
           "", "Input capacitance: AC at 100 MHz, mean of both logic states of the pair "
           "(inputs held at the DSL levels by ideal sources).", ""]
-    o += ["## Swing", "", "DSL pairs: " + swing_text(data), "",
+    o += ["## Swing", "", "DSL pairs: " + swing_text(cell, data), "",
           "VREF per corner: " + "; ".join(f"{c}: {data[c]['vref']:.3f} V ({data[c]['vref_source']})"
                                           for c in corners), ""]
     if spec["benches"]:
