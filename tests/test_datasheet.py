@@ -29,24 +29,32 @@ def test_datasheet_regenerates_exactly(name, data):
         f"{md} differs from its regeneration: run `fractionswing datasheet {cell}`"
 
 
-def table_delay(md_text: str, corner: str) -> tuple[float, float] | None:
-    m = re.search(rf"^\| A -> X \(\+\) \| [^|]+ \| {corner} \| ([0-9.]+) \| ([0-9.]+) \|",
-                  md_text, re.M)
+def first_arc(cell: str) -> dict:
+    return liberty.char.load(liberty.data_path("tt_025C_1v80"))["cells"][cell]["arcs"][0]
+
+
+def table_delay(md_text: str, corner: str, cell: str = "dsl_buf_x1") -> tuple[float, float] | None:
+    a = first_arc(cell)
+    head = re.escape(f"| {a['pin']} -> {a['out']} ({'+' if a['sense'] > 0 else '-'}) |")
+    m = re.search(rf"^{head} [^|]+ \| {corner} \| ([0-9.]+) \| ([0-9.]+) \|", md_text, re.M)
     return (float(m.group(1)), float(m.group(2))) if m else None
 
 
 def liberty_delay(cell: str, corner: str) -> tuple[float, float]:
+    """The datasheet's first row from the committed Liberty text: the first arc, its
+    output's rise and fall as the datasheet names them (rise/fall of the output)."""
     text = liberty.lib_path(corner).read_text()
     tabs = liberty.parse_tables(text)
-    when = {"dsl_xor2_x1": "!B"}.get(cell)
+    a = first_arc(cell)
+    when = liberty._when(a["side"]) if a["side"] else None
     # the datasheet's load is REF_WIRE per leg on one receiving dsl_term; the Liberty's
     # DSL load axis is the total: dsl_term's pin capacitance (as the Liberty states it) + wire
     term = libcheck.cells(text)["dsl_term"].caps
     rx = (term["A"] + term["A_N"]) / 2
+    y = rx + datasheet.REF_WIRE if a["out_kind"] != "cmos" else datasheet.REF_CLOAD
     out = []
     for name in ("cell_rise", "cell_fall"):
-        i1, i2, v = tabs[(cell, "X", "A", when, name)]
-        y = rx + datasheet.REF_WIRE if cell != "ls_d2c_x1" else datasheet.REF_CLOAD
+        i1, i2, v = tabs[(cell, a["out"], a["pin"], when, name)]
         out.append(1000 * liberty.bilinear(i1, i2, v, datasheet.REF_SLEW, y))
     return tuple(out)
 
@@ -54,7 +62,7 @@ def liberty_delay(cell: str, corner: str) -> tuple[float, float]:
 def delay_mismatch(md_text: str, cell: str) -> list[str]:
     bad = []
     for corner in char.CORNERS:
-        got = table_delay(md_text, corner)
+        got = table_delay(md_text, corner, cell)
         want = liberty_delay(cell, corner)
         if got is None or any(abs(g - w) > 0.051 for g, w in zip(got, want)):
             bad.append(f"{cell} {corner}: datasheet {got} ps, Liberty {want}")

@@ -295,7 +295,10 @@ def test_liberty_content(corner):
         m = re.search(rf'cell \("{cell}"\) \{{\s*area : ([0-9.]+);', text)
         assert m and abs(float(m.group(1)) - liberty.lef_width(cell) * 5.44) < 1e-4
         body = text[m.end():].split('\n  cell (')[0]
-        for pg in ("VPWR", "VGND", "VREF", "VPB", "VNB"):
+        # every supply pin the cell describes (vref_sw drives VREF: a signal pin there)
+        pgs = [n for n, _, _ in liberty.pg_pins(cell)]
+        assert {"VPWR", "VGND"} <= set(pgs), (cell, pgs)
+        for pg in pgs:
             assert f'pg_pin ("{pg}")' in body, (cell, pg)
     tabs = liberty.parse_tables(text)
     senses = dict(re.findall(r'related_pin : "(\w+)";\s*timing_sense : "(\w+)"', text))

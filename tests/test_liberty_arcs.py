@@ -38,6 +38,16 @@ def committed(corner) -> str:
     return p.read_text()
 
 
+def timing_groups() -> int:
+    """Timing groups the description asks for: every arc (bench, output) from each
+    input leg to each output leg (buf 4, xor2 16, c2d 2, d2c 2 ...)."""
+    n = 0
+    for sp in char.CELLS.values():
+        legs = {p: (1 if k == "cmos" else 2) for p, k in sp["inputs"] + sp["outputs"]}
+        n += sum(legs[pin] * legs[o] for pin, _, senses in sp["benches"] for o in senses)
+    return n
+
+
 def data(corner) -> dict:
     return char.load(liberty.data_path(corner))
 
@@ -92,7 +102,7 @@ def test_evaluate_liberty_syntax():
 def test_timing_senses_follow_functions(corner):
     text = committed(corner)
     n = sum(len(c.arcs) for c in libcheck.cells(text).values())
-    assert n == 24, n          # buf 4, xor 16, c2d 2, d2c 2
+    assert n == timing_groups(), n
     errs = libcheck.sense_errors(text)
     assert not errs, "\n".join(errs)
 
@@ -185,7 +195,8 @@ def test_damage_a_n_leg_untimed():
             break
         i += 1
     bad = text[:start] + body[:t0] + body[i + 1:]
-    assert 'related_pin : "A_N"' not in bad[start:]
+    own = bad[start:].split('\n  cell (')[0]          # ls_d2c_x1's own group only
+    assert 'related_pin : "A_N"' not in own
     errs = libcheck.leg_errors(bad)
     assert errs == ["ls_d2c_x1: no timing group from A_N to X"], errs
 
@@ -198,7 +209,7 @@ def test_idle_pair_resimulated_within_accuracy(spot, corner):
     idle and after-edge histories)."""
     errs, rows = libcheck.spot_errors(committed(corner), spot[corner], SPOT_SLEW, SPOT_WIRE,
                                       SPOT_CLOAD, hist="dc")
-    assert len(rows) == 4 * 24, len(rows)
+    assert len(rows) == 4 * timing_groups(), len(rows)
     worst = max(rows, key=lambda r: abs(r["dev"]))
     print(f"\n{corner}: idle-pair worst deviation {worst['dev']:+.2%} ({worst['cell']} "
           f"{worst['arc']} {worst['table']})")

@@ -141,6 +141,5 @@ def spec(cell: str) -> dict:
 
 
 def all_specs() -> dict[str, dict]:
-    """Every laid-out cell: the logic cells and the bias cells (vref_gen: no logic pin,
-    characterized for its static power only)."""
-    return {c: spec(c) for c in registry.layout_names()}
+    """The logic cells (the bias cell vref_gen has no Liberty view yet: docs/unmet.md)."""
+    return {c: spec(c) for c in registry.names()}

@@ -80,9 +80,17 @@ def swing_text(cell: str, data: dict) -> str:
 
 
 def _at(tab, d, kind):
+    """A table read as the Liberty states it: a DSL output's load axis is the total
+    capacitance per leg (receiver pin capacitance + wire), so REF_WIRE sits at
+    dsl_term's pin capacitance + REF_WIRE on that axis."""
     i1 = d["index"]["slew"]
-    i2 = d["index"]["wire" if kind == "dsl" else "cload"]
-    return liberty.bilinear(i1, i2, tab, REF_SLEW, REF_WIRE if kind == "dsl" else REF_CLOAD)
+    if kind == "cmos":
+        return liberty.bilinear(i1, d["index"]["cload"], tab, REF_SLEW, REF_CLOAD)
+    # dsl_term's pin capacitance as the Liberty writes it (each leg rounded), so the
+    # datasheet reads the very point STA would
+    legs = d["cells"]["dsl_term"]["cap"]
+    rx = sum(float(liberty._f(sum(c.values()) / len(c))) for c in legs.values()) / len(legs)
+    return liberty.bilinear(i1, liberty.dsl_axis(d), tab, REF_SLEW, rx + REF_WIRE)
 
 
 def _z(x: float) -> str:

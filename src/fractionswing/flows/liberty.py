@@ -355,7 +355,7 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
                         o += [f"{K}timing () {{", f'{L}related_pin : "{rleg}";',
                               f'{L}timing_sense : "{sense}";',
                               f'{L}timing_type : "combinational";']
-                        if a["side"] and len(mine) > 1:    # a condition only among several
+                        if a["side"]:
                             o.append(f'{L}when : "{_when(a["side"])}";')
                             o.append(f'{L}sdf_cond : "{_when(a["side"])}";')
                         o += _table("cell_rise", tmpl, a[f"delay_{er}"], L)

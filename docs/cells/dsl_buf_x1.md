@@ -43,7 +43,7 @@ At input transition 0.1 ns and load 5 fF of wire per leg on top of one receiving
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 130.8 | 139.2 | 208.1 | 209.5 | 17.48 | 17.56 |
+| A -> X (+) | - | tt_025C_1v80 | 130.8 | 139.3 | 208.1 | 209.5 | 17.48 | 17.56 |
 | A -> X (+) | - | ss_100C_1v60 | 206.4 | 216.5 | 345.3 | 346.7 | 11.85 | 11.83 |
 | A -> X (+) | - | ff_n40C_1v95 | 90.1 | 96.6 | 136.9 | 137.9 | 24.75 | 24.99 |
 
