@@ -99,6 +99,10 @@ foreach inst [$block getInsts] {
   set flipped [expr {[$inst getOrient] in {MX R180}}]
   set yc [expr {$flipped ? $oy + 5440 - 690 : $oy + 690}]
   lappend ys $yc
+  # the vias below are drawn where the cell is now: nothing may move it afterwards
+  # (repair_antennas legalizes around its diodes and once left a cell 0.92 um from
+  # its VREF vias: met2.2 in the routed block)
+  $inst setPlacementStatus FIRM
   foreach k {1 2} { odb::dbSBox_create $sw $v2 [expr {$ox + 230 + 460 * $k}] $yc STRIPE }
 }
 set ys [lsort -integer -unique $ys]
