@@ -45,7 +45,10 @@ def test_routes_keep_their_spacing(name):
     """Every routed shape clears every other net's shapes by the layer's spacing."""
     mod = registry.get(name)
     g = G.Generator(name, mod, registry.sizes())
-    plan = registry.draw(name).plan
+    _routes_clear(g, registry.draw(name).plan)
+
+
+def _routes_clear(g, plan):
     s, terms, _, _ = g.base(plan)
     routes = g.route(plan, s, terms)
     assert routes is not None
@@ -123,3 +126,70 @@ def test_a_long_nmos_row_is_offered_spread():
     spread = [i for i in one if steps[i] == {2}]
     assert dense and all(("hi", i) in g.unfit for i in dense)
     assert spread and all(("hi", i) not in g.unfit for i in spread)
+
+
+# ---- block mode (BLOCKS: load stages and trees side by side) -------------------------
+
+BLOCKED = [n for n in registry.described()
+           if getattr(registry.get(n), "BLOCKS", None) and G._cache_file(
+               n, registry.get(n), registry.sizes())[0].is_file()]
+
+
+def test_some_cells_are_placed_in_blocks():
+    assert "dsl_and2_x1" in BLOCKED
+
+
+@pytest.mark.parametrize("name", BLOCKED)
+def test_block_cell_draws_from_its_committed_plan(name, monkeypatch):
+    """The committed plan places and routes with no search, every device as described,
+    each block's devices within its own columns, routes at their spacing."""
+    def no_search(self):
+        raise AssertionError("searched: the committed plan did not route")
+        yield
+    monkeypatch.setattr(G.Generator, "block_plans", no_search)
+    mod, sz = registry.get(name), registry.sizes()
+    c = G.generate(name, mod, sz)
+    assert len(c.devices) == sum(sz[key]["nf"] for *_, key in mod.DEVICES.values())
+    for x in c.devices:
+        kind, d, g, s, key = mod.DEVICES[x.name]
+        assert (x.kind, x.g, {x.d, x.s}) == (kind, g, {d, s})
+    g = G.Generator(name, mod, sz)
+    g.base(c.plan)
+    x0 = 0
+    for (w, _, _), blk in zip(c.plan.blocks, mod.BLOCKS):
+        mine = {d for r in blk.values() for d in r}
+        for r in ("lo", "p", "hi"):
+            cols = [c2 / 2 for c2, gt in g.rows[r][1] if gt.dev in mine]
+            assert all(x0 < k < x0 + w - 1 for k in cols), (name, r, cols, x0, w)
+        x0 += w - 1
+    assert x0 + 1 == c.plan.width
+    _routes_clear(g, c.plan)
+
+
+def test_blocks_must_place_every_device():
+    devs = {"M1": ("n", "X", "A", "VGND", "tree_n"), "M2": ("n", "Y", "A", "VGND", "tree_n")}
+    mod = _mod(DEVICES=devs, ROWS={"hi": ["M1", "M2"]}, BLOCKS=[{"hi": ["M1"]}])
+    with pytest.raises(FsError, match="every device"):
+        G.Generator("bad", mod, registry.sizes())
+
+
+def test_block_search_keeps_pads_off_signal_columns():
+    """A pad of another net on an NMOS source/drain column would leave that
+    source/drain no way into its channel: with the block search's `forbid`, no pad of
+    the and2 tree lands there; without it, the dense tree row puts pads there."""
+    name = "dsl_and2_x1"
+    g = G.Generator(name, registry.get(name), registry.sizes())
+    sub = g.subs[1]                             # the tree block
+    seen = {True: 0, False: 0}
+    for i in range(len(sub.variants["hi"])):
+        sub.use({"lo": 0, "p": 0, "hi": i})
+        o = {"lo": 0, "p": 0, "hi": 1}
+        w = sub.rows["hi"][2] + 2
+        forbid = {(r, k + o[r]): n for r in ("lo", "hi") for k, n in sub.rows[r][0]
+                  if n not in G.RAILS}
+        nets = sub.pad_gate_nets()
+        for use in (True, False):
+            for p in sub._pad_beam(w, o, forbid if use else None):
+                seen[use] += sum(forbid.get((b, k), nets[key]) != nets[key]
+                                 for key, (k, b) in p.pads.items())
+    assert seen[True] == 0 and seen[False] > 0

@@ -31,6 +31,9 @@ DEVICES = {
     "MTAN": ("n", "X", "qa_n", "VGND", "tree_n"),
     "MTBN": ("n", "X", "qb_n", "VGND", "tree_n"),
 }
-ROWS = {"lo": ["MCA", "MCAN", "MCB", "MCBN"],
-        "p": ["MPA", "MPAN", "MPB", "MPBN"],
-        "hi": ["MTA", "MBB", "MTAN", "MTBN"]}
+# placed as blocks side by side (cells/generator.py, block mode): each load stage with
+# its cascodes and loads in columns of its own, the tree between them
+BLOCKS = [{"lo": ["MCA", "MCAN"], "p": ["MPA", "MPAN"]},
+          {"hi": ["MTA", "MBB", "MTAN", "MTBN"]},
+          {"lo": ["MCB", "MCBN"], "p": ["MPB", "MPBN"]}]
+ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}

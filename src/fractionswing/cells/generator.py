@@ -35,6 +35,7 @@ import itertools
 import json
 import os
 from dataclasses import dataclass
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +54,10 @@ PLACE_CAP = 400          # row placements with pads kept per width
 PAD_BEAM = 20            # partial pad choices kept per pad key (stage 2)
 PAD_KEEP = 5             # full plans kept per row placement
 ROUTE_CAP = 300          # of which the best-scored are routed
+BLOCK_WIDTHS = 3         # block mode: widths tried per block variant from its narrowest
+BLOCK_KEEP = 6           # row variants kept per block
+BLOCK_OFFS = 2           # local placements (width, offsets) kept per variant
+BLOCK_WIDTH_COST = 2     # score per column of block width
 
 
 # ---------------------------------------------------------------------------------------
@@ -310,6 +315,7 @@ class Plan:
     off: dict
     pads: dict        # PMOS device -> (column, band)
     var: dict = None  # row variant (device turns) per row
+    blocks: list = None   # block mode: per block [width, variant per row, offset per row]
 
 
 class Generator:
@@ -361,6 +367,16 @@ class Generator:
                           else (([], [], 0), []))
             self.variants[r] = vs
         self.use({r: 0 for r in ("lo", "p", "hi")})
+        self.subs = None
+        if getattr(mod, "BLOCKS", None):
+            self.subs = []
+            for b in mod.BLOCKS:
+                names = [d for r in b.values() for d in r]
+                sub = SimpleNamespace(DEVICES={d: mod.DEVICES[d] for d in names},
+                                      ROWS={r: list(b.get(r, [])) for r in ("lo", "p", "hi")})
+                self.subs.append(Generator(f"{name}[{len(self.subs)}]", sub, sizes))
+            if sorted(d for b in mod.BLOCKS for r in b.values() for d in r) != sorted(self.devs):
+                raise FsError(f"{name}: BLOCKS must place every device once")
         for _, g in self.rows["p"][1]:
             if g.l > D.L_HALF_PITCH_MAX:
                 raise FsError(f"{name}: PMOS L {g.l} too long for the 0.46 um gate pitch")
@@ -438,21 +454,27 @@ class Generator:
                 for off in itertools.product(*ranges):
                     offd = dict(zip(rows, off))
                     stage.append((self.row_score(offd), len(stage), c, offd))
-            cands, placed = [], 0
             stage.sort(key=lambda x: x[:2])
-            for _, _, c, offd in stage[:ROW_CAP]:
-                self.use(dict(zip(rows, c)))
-                got = list(self._pad_beam(width, offd))
-                for plan in got:
-                    cands.append((self.score(plan), len(cands), plan))
-                placed += bool(got)
-                if placed >= PLACE_CAP:
-                    break
-            cands.sort(key=lambda x: x[:2])
-            for *_, plan in cands[:ROUTE_CAP]:
-                yield plan
+            yield from self._ranked(
+                (self.use(dict(zip(rows, c))) or width, offd, None, None)
+                for _, _, c, offd in stage[:ROW_CAP])
 
-    def _pad_beam(self, width, offd):
+    def _ranked(self, entries):
+        """Pads for each (width, offsets, forbidden pad columns, plan wrapper) in turn
+        (each entry installs its rows as it is drawn) until PLACE_CAP placements have
+        pads; the ROUTE_CAP best-scored plans, best first."""
+        cands, placed = [], 0
+        for width, offd, forbid, wrap in entries:
+            got = [wrap(p) if wrap else p for p in self._pad_beam(width, offd, forbid)]
+            for plan in got:
+                cands.append((self.score(plan), len(cands), plan))
+            placed += bool(got)
+            if placed >= PLACE_CAP:
+                break
+        cands.sort(key=lambda x: x[:2])
+        return [plan for *_, plan in cands[:ROUTE_CAP]]
+
+    def _pad_beam(self, width, offd, forbid=None):
         popts = self.pad_options(offd)
         nets = self.pad_gate_nets()
         fingers = {}                    # pad key -> x of the gates it feeds
@@ -484,6 +506,8 @@ class Generator:
             nxt = []
             for part in beam:
                 for k, b in popts[key]:
+                    if forbid and forbid.get((b, k), nets[key]) != nets[key]:
+                        continue
                     if any(bb == b and abs(kk - k) < D.PAD_MIN_COLS for kk, bb in part.values()):
                         continue
                     x0, x1 = span(key, k)
@@ -527,7 +551,9 @@ class Generator:
 
     # ---- base layout of a plan -----------------------------------------------------
     def base(self, plan):
-        if plan.var is not None:
+        if plan.blocks is not None:
+            self.install(plan.blocks)
+        elif plan.var is not None:
             self.use(plan.var)
         s = Shapes()
         s.sd = []           # source/drain strips (net, xc, y0, y1), read by the audit
@@ -868,9 +894,91 @@ class Generator:
             return chosen
         return None
 
+    # ---- block mode ----------------------------------------------------------------
+    def block_cands(self, sub):
+        """Local placements of one block: (score, width, variant per row, offset per
+        row), best first; each block is a cell of its own width whose edge columns
+        hold no device (neighbouring blocks share that column)."""
+        rows = ("lo", "p", "hi")
+        combos = list(itertools.product(*(range(len(sub.variants[r])) for r in rows)))
+        out = []
+        for c in combos:
+            if any((r, i) in sub.unfit for r, i in zip(rows, c)):
+                continue
+            sub.use(dict(zip(rows, c)))
+            lens = {r: sub.rows[r][2] for r in rows}
+            need = max(lens.values()) + 2
+            for width in range(need, need + BLOCK_WIDTHS):
+                ranges = [range(1, width - 1 - lens[r] + 1) if sub.rows[r][0] else [0]
+                          for r in rows]
+                for off in itertools.product(*ranges):
+                    offd = dict(zip(rows, off))
+                    out.append((sub.row_score(offd) + BLOCK_WIDTH_COST * width, len(out),
+                                width, c, offd))
+        out.sort(key=lambda x: x[:2])
+        # the best BLOCK_OFFS of each row variant, for the BLOCK_KEEP best variants
+        # (a placement whose pads find no columns on their own is dropped)
+        per = {}
+        for _, _, w, c, o in out:
+            if len(per.get(c, [])) < BLOCK_OFFS and (c in per or len(per) < BLOCK_KEEP):
+                sub.use(dict(zip(rows, c)))
+                forbid = {(r, k + o[r]): n for r in ("lo", "hi") for k, n in sub.rows[r][0]
+                          if n not in RAILS}
+                if next(sub._pad_beam(w, o, forbid), None) is None:
+                    continue
+                per.setdefault(c, []).append((w, c, o))
+        return [x for v in per.values() for x in v]
+
+    def install(self, blocks):
+        """Rows of the whole cell from its blocks placed side by side (offsets 0)."""
+        rows = ("lo", "p", "hi")
+        merged = {r: ([], [], 0) for r in rows}
+        isl = {r: [] for r in rows}
+        x = 0
+        for sub, (w, c, offd) in zip(self.subs, blocks):
+            sub.use(dict(zip(rows, c)))
+            for r in rows:
+                o = offd[r] + x
+                sds, gates, n = merged[r]
+                sds.extend((k + o, net) for k, net in sub.rows[r][0])
+                gates.extend((c2 + 2 * o, g) for c2, g in sub.rows[r][1])
+                isl[r].extend((a + o, b + o) for a, b in sub.islands[r])
+                if sub.rows[r][0]:
+                    n = max(k for k, _ in sds)
+                merged[r] = (sds, gates, n)
+            x += w - 1
+        self.rows, self.islands = merged, isl
+        return x + 1
+
+    def block_plans(self):
+        """Candidates in block mode: each block's BLOCK_KEEP best local placements,
+        combined (blocks in module order), scored on the whole cell, pads by the
+        same beam search, best first."""
+        rows = ("lo", "p", "hi")
+        per = [self.block_cands(sub) for sub in self.subs]
+        stage = []
+        for combo in itertools.product(*per):
+            width = self.install(list(combo))
+            offd = {r: 0 for r in rows}
+            stage.append((self.row_score(offd), len(stage), width, combo))
+        stage.sort(key=lambda x: x[:2])
+
+        def entries():
+            for _, _, width, combo in stage:
+                self.install(list(combo))
+                # a pad of another net on a signal's NMOS source/drain column would
+                # leave that source/drain no way into the channel
+                forbid = {(r, k): n for r in ("lo", "hi") for k, n in self.rows[r][0]
+                          if n not in RAILS}
+                yield width, {r: 0 for r in rows}, forbid, \
+                    lambda p, combo=combo: Plan(p.width, p.off, p.pads, None,
+                                                [list(b) for b in combo])
+        yield from self._ranked(entries())
+
     def run(self, first=None):
         tried = 0
-        for plan in itertools.chain([first] if first else [], self.plans()):
+        search = self.block_plans() if self.subs else self.plans()
+        for plan in itertools.chain([first] if first else [], search):
             b = self.base(plan)
             if b is None:
                 continue
@@ -962,7 +1070,8 @@ def _cache_file(name, mod, sizes):
     used = {d[4] for d in mod.DEVICES.values()}       # only the sizes this cell draws
     key = repr((sorted(mod.DEVICES.items()), sorted(mod.ROWS.items()), sorted(
         (k, sorted(v.items()) if isinstance(v, dict) else v) for k, v in sizes.items()
-        if k in used), getattr(mod, "VREF_SPLIT", None), GENERATOR_EPOCH))
+        if k in used), getattr(mod, "VREF_SPLIT", None), GENERATOR_EPOCH)
+        + ((mod.BLOCKS,) if getattr(mod, "BLOCKS", None) else ()))
     return PLANS / f"{name}.json", hashlib.sha256(key.encode()).hexdigest()
 
 
@@ -980,7 +1089,9 @@ def generate(name, mod, sizes):
                 p = got["plan"]
                 first = Plan(p["width"], p["off"], {tuple(k.split("|", 1)) if not k.split("|")[1].isdigit()
                                                     else (k.split("|")[0], int(k.split("|")[1])): tuple(v)
-                                                    for k, v in p["pads"].items()}, p["var"])
+                                                    for k, v in p["pads"].items()}, p["var"],
+                             [[b[0], tuple(b[1]), b[2]] for b in p["blocks"]]
+                             if p.get("blocks") else None)
         except (ValueError, KeyError):
             first = None
     plan, base, routes, devices, pislands = g.run(first)
@@ -990,7 +1101,8 @@ def generate(name, mod, sizes):
         tmp = path.with_suffix(f".{os.getpid()}.tmp")
         tmp.write_text(json.dumps({"key": key, "plan": {
             "width": plan.width, "off": plan.off, "var": plan.var,
-            "pads": {f"{a}|{b}": list(v) for (a, b), v in plan.pads.items()}}}))
+            "pads": {f"{a}|{b}": list(v) for (a, b), v in plan.pads.items()},
+            **({"blocks": plan.blocks} if plan.blocks else {})}}))
         os.replace(tmp, path)
     design = database.Design(name=name, libname="fractionswing")
     pg = column_grid()
