@@ -25,6 +25,17 @@ Sizes (W, L, nf, model) come from sizes.yaml. The generator
      spacing is dropped and the next one is tried;
   4. hands the flattened Design to the Canvas the flows already read.
 
+Block mode (a module with BLOCKS, a list of ROWS-like dicts; ROWS is then their union):
+each block is placed on its own like a small cell (block_cands: its row variants and
+offsets, pads that fit without sitting on another net's NMOS source/drain column), and
+the blocks are put side by side in module order, sharing their empty edge columns; a
+block whose rows the blocks before it leave free may start over them (a tree's upper-row
+devices over a load stage), up to BLOCK_SHIFT columns right of the first free column.
+A beam over the blocks (BLOCK_BEAM partial cells whose pads fit) gives the placements;
+pads and routing are those of step 2-3 on the whole cell. A load stage kept in its own
+columns puts only its own nets in its lower channel, so the channel carries local nets
+plus the few that cross blocks (the q nets into the tree).
+
 No coordinate appears in a cell module; every number lives in tech/dense.py.
 """
 from __future__ import annotations
@@ -58,6 +69,9 @@ BLOCK_WIDTHS = 3         # block mode: widths tried per block variant from its n
 BLOCK_KEEP = 6           # row variants kept per block
 BLOCK_OFFS = 2           # local placements (width, offsets) kept per variant
 BLOCK_WIDTH_COST = 2     # score per column of block width
+BLOCK_STACK = True       # a block may start over others whose rows it leaves free
+BLOCK_SHIFT = 16         # columns a block may start right of the first free one
+BLOCK_BEAM = 100         # partial cells (with pads that fit) kept while blocks are placed
 
 
 # ---------------------------------------------------------------------------------------
@@ -930,12 +944,18 @@ class Generator:
         return [x for v in per.values() for x in v]
 
     def install(self, blocks):
-        """Rows of the whole cell from its blocks placed side by side (offsets 0)."""
+        """Rows of the whole cell from its blocks (offsets 0). A block [width, variant
+        per row, offset per row] sits right of the one before it (sharing its empty
+        edge column); one with a fourth item x starts at column x (block_plans stacks
+        a block over others whose rows it leaves free). Returns the cell's width."""
         rows = ("lo", "p", "hi")
         merged = {r: ([], [], 0) for r in rows}
         isl = {r: [] for r in rows}
-        x = 0
-        for sub, (w, c, offd) in zip(self.subs, blocks):
+        x, right = 0, 0
+        for sub, (w, c, offd, *at) in zip(self.subs, blocks):
+            if at:
+                x = at[0]
+            right = max(right, x + w - 1)
             sub.use(dict(zip(rows, c)))
             for r in rows:
                 o = offd[r] + x
@@ -948,29 +968,52 @@ class Generator:
                 merged[r] = (sds, gates, n)
             x += w - 1
         self.rows, self.islands = merged, isl
-        return x + 1
+        return right + 1
+
+    def _forbid(self):
+        """Pad columns closed to other nets: a pad of another net on a signal's NMOS
+        source/drain column would leave that source/drain no way into the channel."""
+        return {(r, k): n for r in ("lo", "hi") for k, n in self.rows[r][0]
+                if n not in RAILS}
 
     def block_plans(self):
-        """Candidates in block mode: each block's BLOCK_KEEP best local placements,
-        combined (blocks in module order), scored on the whole cell, pads by the
-        same beam search, best first."""
+        """Candidates in block mode: blocks placed in module order, each at the first
+        column its rows leave free (a block of upper-row devices only stacks over
+        load stages, whose upper rows are empty) or up to BLOCK_SHIFT columns further
+        right (the width counts in the score); each block's local placements (block_cands)
+        tried there, the BLOCK_BEAM best partial cells kept (scored on the whole
+        cell so far, width included); pads by the same beam search, best first."""
         rows = ("lo", "p", "hi")
-        per = [self.block_cands(sub) for sub in self.subs]
-        stage = []
-        for combo in itertools.product(*per):
-            width = self.install(list(combo))
-            offd = {r: 0 for r in rows}
-            stage.append((self.row_score(offd), len(stage), width, combo))
-        stage.sort(key=lambda x: x[:2])
+        zero = {r: 0 for r in rows}
+        beam = [((), dict(zero))]
+        for sub in self.subs:
+            used = [r for r in rows if sub.mod.ROWS.get(r)]
+            local = self.block_cands(sub)
+            nxt = []
+            for part, fr in beam:
+                start = max(fr[r] for r in (used if BLOCK_STACK else rows))
+                for w, c, o in local:
+                    for x in range(start, start + BLOCK_SHIFT + 1):
+                        combo = part + ([w, c, o, x],)
+                        width = self.install(list(combo))
+                        f2 = dict(fr)
+                        f2.update({r: x + w - 1 for r in used})
+                        nxt.append((self.row_score(zero) + BLOCK_WIDTH_COST * width,
+                                    len(nxt), width, combo, f2))
+            nxt.sort(key=lambda x: x[:2])
+            beam = []
+            for _, _, width, combo, f2 in nxt:      # kept only if its pads fit
+                self.install(list(combo))
+                if next(self._pad_beam(width, zero, self._forbid()), None) is not None:
+                    beam.append((combo, f2))
+                    if len(beam) >= BLOCK_BEAM:
+                        break
+        stage = [(0, i, self.install(list(combo)), combo) for i, (combo, _) in enumerate(beam)]
 
         def entries():
             for _, _, width, combo in stage:
                 self.install(list(combo))
-                # a pad of another net on a signal's NMOS source/drain column would
-                # leave that source/drain no way into the channel
-                forbid = {(r, k): n for r in ("lo", "hi") for k, n in self.rows[r][0]
-                          if n not in RAILS}
-                yield width, {r: 0 for r in rows}, forbid, \
+                yield width, {r: 0 for r in rows}, self._forbid(), \
                     lambda p, combo=combo: Plan(p.width, p.off, p.pads, None,
                                                 [list(b) for b in combo])
         yield from self._ranked(entries())
