@@ -35,6 +35,14 @@ DEVICES = {
     "MTA0": ("n", "X_N", "qa0", "m0", "tree_n"),
     "MTA0N": ("n", "X", "qa0_n", "m0", "tree_n"),
 }
-ROWS = {"lo": ["MCA0", "MCA0N", "MCA1", "MCA1N", "MCS", "MCSN"],
-        "p": ["MPA0", "MPA0N", "MPA1", "MPA1N", "MPS", "MPSN"],
-        "hi": ["MTA1", "MBS", "MTA1N", "MTA0", "MBSN", "MTA0N"]}
+# placed as blocks side by side (cells/generator.py, block mode): each load stage with
+# its cascodes and loads in columns of its own; the tree's S pair in the lower row under
+# the tree block (qs/qs_n stay in the lower channel from the S stage beside it), the data
+# devices in the upper row. Routed and LVS-clean at 35 sites, but too wide to sign off:
+# two such cells abutted between taps leave diffusion beyond the latch-up distance
+# (LU.2 in the abutment arrays); a narrower placement is still to be found
+BLOCKS = [{"lo": ["MCA0", "MCA0N"], "p": ["MPA0", "MPA0N"]},
+          {"lo": ["MCS", "MCSN"], "p": ["MPS", "MPSN"]},
+          {"lo": ["MBS", "MBSN"], "hi": ["MTA1N", "MTA1", "MTA0", "MTA0N"]},
+          {"lo": ["MCA1", "MCA1N"], "p": ["MPA1", "MPA1N"]}]
+ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}
