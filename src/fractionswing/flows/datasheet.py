@@ -55,19 +55,28 @@ def corner_data() -> dict[str, dict]:
     return out
 
 
-def swing_text(data: dict) -> str:
-    if SWING.is_file():
-        try:
-            s = yaml.safe_load(SWING.read_text())
-        except yaml.YAMLError as e:
-            raise FsError(f"cannot read {SWING}: {e}") from None
-        return f"stated in `src/fractionswing/design/swing.yaml`: `{yaml.safe_dump(s, default_flow_style=True).strip()}`"
+def swing_text(cell: str, data: dict) -> str:
+    """The cell's own stated swing bands (the ones `fractionswing sim` checks it
+    against, a SWING_AS cell's where it shares them), one line per DSL pin."""
+    if cell in registry.names():
+        from . import sim
+        bands, src = sim.bands_for(cell)
+        if not bands:
+            return "no DSL pin."
+        alias = getattr(registry.get(cell), "SWING_AS", None)
+        head = f"stated in `{src}`" + (f" (as {alias}: same load stage and driver)"
+                                       if alias and alias != cell else "") + ", in V:"
+        rows = [f"{pin} high {b['high'][0]:.3f}..{b['high'][1]:.3f}, low "
+                f"{b['low'][0]:.3f}..{b['low'][1]:.3f}" for pin, b in bands.items()]
+        return head + " " + "; ".join(rows) + "."
+    if not char.CELLS[cell]["inputs"] and not char.CELLS[cell]["outputs"]:
+        return "no DSL pin."
     parts = []
     for c, d in data.items():
         lv = d["levels"]
         parts.append(f"{c}: {lv['vlo']:.3f} .. {lv['vhi']:.3f} V")
-    return ("no `design/swing.yaml` yet; levels measured by the characterization (a real "
-            "ls_c2d_x1 -> dsl_buf_x1 -> dsl_term chain, 5 ns after an edge): " + "; ".join(parts))
+    return ("levels measured by the characterization (a real ls_c2d_x1 -> dsl_buf_x1 -> "
+            "dsl_term chain, 5 ns after an edge): " + "; ".join(parts))
 
 
 def _at(tab, d, kind):
@@ -96,8 +105,10 @@ def render(cell: str, data: dict[str, dict]) -> str:
     o += ["## Function", ""]
     if fn:
         o += [f"- `{p} = {f}`" for p, f in fn.items()]
-    else:
+    elif spec["inputs"]:
         o.append("- none (load stage only)")
+    else:
+        o.append("- none (bias cell: no logic pin)")
     o += ["", "## Size", "",
           f"{w:.3f} um x {liberty.HEIGHT:.2f} um = {w * liberty.HEIGHT:.2f} um^2 "
           f"({round(w / 0.46)} sites of `fs_dsl` 0.46 x 5.44; from `lef/{cell}.lef`)", "",
@@ -115,17 +126,24 @@ def render(cell: str, data: dict[str, dict]) -> str:
         for leg in ([pin] if kind == "cmos" else [pin, pin + "_N"]):
             o.append(f"| {leg} | output | {kind.upper()}{' open drain' if kind == 'dsl' else ''} | "
                      + " | ".join("-" for _ in corners) + " |")
-    o += ["| VREF | bias | cascode gates | " + " | ".join("-" for _ in corners) + " |",
-          "| VPWR, VGND, VPB, VNB | power | rails, wells | " + " | ".join("-" for _ in corners) + " |",
+    what = {"bias": "bias (VREF level)", "power": "power rail", "ground": "ground rail",
+            "nwell": "n-well", "pwell": "p-well", "output": "output (analog)"}
+    for pin, d in registry.get(cell).PINS.items():
+        if d in what and not any(pin in (q, q + "_N") for q, _ in spec["outputs"]):
+            label = ("output: the VREF this cell makes" if (pin, d) in liberty.generated(cell)
+                     else what[d])
+            o.append(f"| {pin} | {d} | {label} | " + " | ".join("-" for _ in corners) + " |")
+    o += [
           "", "Input capacitance: AC at 100 MHz, mean of both logic states of the pair "
           "(inputs held at the DSL levels by ideal sources).", ""]
-    o += ["## Swing", "", "DSL pairs: " + swing_text(data), "",
+    o += ["## Swing", "", "DSL pairs: " + swing_text(cell, data), "",
           "VREF per corner: " + "; ".join(f"{c}: {data[c]['vref']:.3f} V ({data[c]['vref_source']})"
                                           for c in corners), ""]
     if spec["benches"]:
-        okind = spec["outputs"][0][1]
-        load = (f"{REF_WIRE * 1000:g} fF of wire per leg on top of one receiving dsl_term"
-                if okind == "dsl" else f"{REF_CLOAD * 1000:g} fF")
+        kinds = {k for _, k in spec["outputs"]}
+        load = " / ".join(([f"{REF_WIRE * 1000:g} fF of wire per leg on top of one receiving "
+                            "dsl_term (DSL outputs)"] if kinds - {"cmos"} else []) +
+                          ([f"{REF_CLOAD * 1000:g} fF (CMOS outputs)"] if "cmos" in kinds else []))
         o += ["## Delay and energy", "",
               f"At input transition {REF_SLEW:g} ns and load {load} (bilinear in the "
               "Liberty tables). DSL pins timed at the differential crossing; rise/fall name the "
@@ -137,8 +155,9 @@ def render(cell: str, data: dict[str, dict]) -> str:
               "|---|---|---|---|---|---|---|---|---|"]
         for a0 in data[corners[0]]["cells"][cell]["arcs"]:
             for c in corners:
-                a = next(x for x in data[c]["cells"][cell]["arcs"]
-                         if x["pin"] == a0["pin"] and x["side"] == a0["side"])
+                a = next(x for x in data[c]["cells"][cell]["arcs"] if x["pin"] == a0["pin"]
+                         and x["side"] == a0["side"] and x["out"] == a0["out"])
+                okind = a["out_kind"]
                 er = "r" if a["sense"] > 0 else "f"
                 ef = "f" if er == "r" else "r"
                 v = [_at(a[f"{k}_{e}"], data[c], okind) for k in ("delay", "slew", "energy")
