@@ -25,6 +25,17 @@ Sizes (W, L, nf, model) come from sizes.yaml. The generator
      spacing is dropped and the next one is tried;
   4. hands the flattened Design to the Canvas the flows already read.
 
+Block mode (a module with BLOCKS, a list of ROWS-like dicts; ROWS is then their union):
+each block is placed on its own like a small cell (block_cands: its row variants and
+offsets, pads that fit without sitting on another net's NMOS source/drain column), and
+the blocks are put side by side in module order, sharing their empty edge columns; a
+block whose rows the blocks before it leave free may start over them (a tree's upper-row
+devices over a load stage), up to BLOCK_SHIFT columns right of the first free column.
+A beam over the blocks (BLOCK_BEAM partial cells whose pads fit) gives the placements;
+pads and routing are those of step 2-3 on the whole cell. A load stage kept in its own
+columns puts only its own nets in its lower channel, so the channel carries local nets
+plus the few that cross blocks (the q nets into the tree).
+
 No coordinate appears in a cell module; every number lives in tech/dense.py.
 """
 from __future__ import annotations
@@ -35,6 +46,7 @@ import itertools
 import json
 import os
 from dataclasses import dataclass
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +65,13 @@ PLACE_CAP = 400          # row placements with pads kept per width
 PAD_BEAM = 20            # partial pad choices kept per pad key (stage 2)
 PAD_KEEP = 5             # full plans kept per row placement
 ROUTE_CAP = 300          # of which the best-scored are routed
+BLOCK_WIDTHS = 3         # block mode: widths tried per block variant from its narrowest
+BLOCK_KEEP = 6           # row variants kept per block
+BLOCK_OFFS = 2           # local placements (width, offsets) kept per variant
+BLOCK_WIDTH_COST = 2     # score per column of block width
+BLOCK_STACK = True       # a block may start over others whose rows it leaves free
+BLOCK_SHIFT = 16         # columns a block may start right of the first free one
+BLOCK_BEAM = 100         # partial cells (with pads that fit) kept while blocks are placed
 
 
 # ---------------------------------------------------------------------------------------
@@ -310,6 +329,7 @@ class Plan:
     off: dict
     pads: dict        # PMOS device -> (column, band)
     var: dict = None  # row variant (device turns) per row
+    blocks: list = None   # block mode: per block [width, variant per row, offset per row]
 
 
 class Generator:
@@ -361,6 +381,16 @@ class Generator:
                           else (([], [], 0), []))
             self.variants[r] = vs
         self.use({r: 0 for r in ("lo", "p", "hi")})
+        self.subs = None
+        if getattr(mod, "BLOCKS", None):
+            self.subs = []
+            for b in mod.BLOCKS:
+                names = [d for r in b.values() for d in r]
+                sub = SimpleNamespace(DEVICES={d: mod.DEVICES[d] for d in names},
+                                      ROWS={r: list(b.get(r, [])) for r in ("lo", "p", "hi")})
+                self.subs.append(Generator(f"{name}[{len(self.subs)}]", sub, sizes))
+            if sorted(d for b in mod.BLOCKS for r in b.values() for d in r) != sorted(self.devs):
+                raise FsError(f"{name}: BLOCKS must place every device once")
         for _, g in self.rows["p"][1]:
             if g.l > D.L_HALF_PITCH_MAX:
                 raise FsError(f"{name}: PMOS L {g.l} too long for the 0.46 um gate pitch")
@@ -438,21 +468,27 @@ class Generator:
                 for off in itertools.product(*ranges):
                     offd = dict(zip(rows, off))
                     stage.append((self.row_score(offd), len(stage), c, offd))
-            cands, placed = [], 0
             stage.sort(key=lambda x: x[:2])
-            for _, _, c, offd in stage[:ROW_CAP]:
-                self.use(dict(zip(rows, c)))
-                got = list(self._pad_beam(width, offd))
-                for plan in got:
-                    cands.append((self.score(plan), len(cands), plan))
-                placed += bool(got)
-                if placed >= PLACE_CAP:
-                    break
-            cands.sort(key=lambda x: x[:2])
-            for *_, plan in cands[:ROUTE_CAP]:
-                yield plan
+            yield from self._ranked(
+                (self.use(dict(zip(rows, c))) or width, offd, None, None)
+                for _, _, c, offd in stage[:ROW_CAP])
 
-    def _pad_beam(self, width, offd):
+    def _ranked(self, entries):
+        """Pads for each (width, offsets, forbidden pad columns, plan wrapper) in turn
+        (each entry installs its rows as it is drawn) until PLACE_CAP placements have
+        pads; the ROUTE_CAP best-scored plans, best first."""
+        cands, placed = [], 0
+        for width, offd, forbid, wrap in entries:
+            got = [wrap(p) if wrap else p for p in self._pad_beam(width, offd, forbid)]
+            for plan in got:
+                cands.append((self.score(plan), len(cands), plan))
+            placed += bool(got)
+            if placed >= PLACE_CAP:
+                break
+        cands.sort(key=lambda x: x[:2])
+        return [plan for *_, plan in cands[:ROUTE_CAP]]
+
+    def _pad_beam(self, width, offd, forbid=None):
         popts = self.pad_options(offd)
         nets = self.pad_gate_nets()
         fingers = {}                    # pad key -> x of the gates it feeds
@@ -484,6 +520,8 @@ class Generator:
             nxt = []
             for part in beam:
                 for k, b in popts[key]:
+                    if forbid and forbid.get((b, k), nets[key]) != nets[key]:
+                        continue
                     if any(bb == b and abs(kk - k) < D.PAD_MIN_COLS for kk, bb in part.values()):
                         continue
                     x0, x1 = span(key, k)
@@ -527,7 +565,9 @@ class Generator:
 
     # ---- base layout of a plan -----------------------------------------------------
     def base(self, plan):
-        if plan.var is not None:
+        if plan.blocks is not None:
+            self.install(plan.blocks)
+        elif plan.var is not None:
             self.use(plan.var)
         s = Shapes()
         s.sd = []           # source/drain strips (net, xc, y0, y1), read by the audit
@@ -868,9 +908,120 @@ class Generator:
             return chosen
         return None
 
+    # ---- block mode ----------------------------------------------------------------
+    def block_cands(self, sub):
+        """Local placements of one block: (score, width, variant per row, offset per
+        row), best first; each block is a cell of its own width whose edge columns
+        hold no device (neighbouring blocks share that column)."""
+        rows = ("lo", "p", "hi")
+        combos = list(itertools.product(*(range(len(sub.variants[r])) for r in rows)))
+        out = []
+        for c in combos:
+            if any((r, i) in sub.unfit for r, i in zip(rows, c)):
+                continue
+            sub.use(dict(zip(rows, c)))
+            lens = {r: sub.rows[r][2] for r in rows}
+            need = max(lens.values()) + 2
+            for width in range(need, need + BLOCK_WIDTHS):
+                ranges = [range(1, width - 1 - lens[r] + 1) if sub.rows[r][0] else [0]
+                          for r in rows]
+                for off in itertools.product(*ranges):
+                    offd = dict(zip(rows, off))
+                    out.append((sub.row_score(offd) + BLOCK_WIDTH_COST * width, len(out),
+                                width, c, offd))
+        out.sort(key=lambda x: x[:2])
+        # the best BLOCK_OFFS of each row variant, for the BLOCK_KEEP best variants
+        # (a placement whose pads find no columns on their own is dropped)
+        per = {}
+        for _, _, w, c, o in out:
+            if len(per.get(c, [])) < BLOCK_OFFS and (c in per or len(per) < BLOCK_KEEP):
+                sub.use(dict(zip(rows, c)))
+                forbid = {(r, k + o[r]): n for r in ("lo", "hi") for k, n in sub.rows[r][0]
+                          if n not in RAILS}
+                if next(sub._pad_beam(w, o, forbid), None) is None:
+                    continue
+                per.setdefault(c, []).append((w, c, o))
+        return [x for v in per.values() for x in v]
+
+    def install(self, blocks):
+        """Rows of the whole cell from its blocks (offsets 0). A block [width, variant
+        per row, offset per row] sits right of the one before it (sharing its empty
+        edge column); one with a fourth item x starts at column x (block_plans stacks
+        a block over others whose rows it leaves free). Returns the cell's width."""
+        rows = ("lo", "p", "hi")
+        merged = {r: ([], [], 0) for r in rows}
+        isl = {r: [] for r in rows}
+        x, right = 0, 0
+        for sub, (w, c, offd, *at) in zip(self.subs, blocks):
+            if at:
+                x = at[0]
+            right = max(right, x + w - 1)
+            sub.use(dict(zip(rows, c)))
+            for r in rows:
+                o = offd[r] + x
+                sds, gates, n = merged[r]
+                sds.extend((k + o, net) for k, net in sub.rows[r][0])
+                gates.extend((c2 + 2 * o, g) for c2, g in sub.rows[r][1])
+                isl[r].extend((a + o, b + o) for a, b in sub.islands[r])
+                if sub.rows[r][0]:
+                    n = max(k for k, _ in sds)
+                merged[r] = (sds, gates, n)
+            x += w - 1
+        self.rows, self.islands = merged, isl
+        return right + 1
+
+    def _forbid(self):
+        """Pad columns closed to other nets: a pad of another net on a signal's NMOS
+        source/drain column would leave that source/drain no way into the channel."""
+        return {(r, k): n for r in ("lo", "hi") for k, n in self.rows[r][0]
+                if n not in RAILS}
+
+    def block_plans(self):
+        """Candidates in block mode: blocks placed in module order, each at the first
+        column its rows leave free (a block of upper-row devices only stacks over
+        load stages, whose upper rows are empty) or up to BLOCK_SHIFT columns further
+        right (the width counts in the score); each block's local placements (block_cands)
+        tried there, the BLOCK_BEAM best partial cells kept (scored on the whole
+        cell so far, width included); pads by the same beam search, best first."""
+        rows = ("lo", "p", "hi")
+        zero = {r: 0 for r in rows}
+        beam = [((), dict(zero))]
+        for sub in self.subs:
+            used = [r for r in rows if sub.mod.ROWS.get(r)]
+            local = self.block_cands(sub)
+            nxt = []
+            for part, fr in beam:
+                start = max(fr[r] for r in (used if BLOCK_STACK else rows))
+                for w, c, o in local:
+                    for x in range(start, start + BLOCK_SHIFT + 1):
+                        combo = part + ([w, c, o, x],)
+                        width = self.install(list(combo))
+                        f2 = dict(fr)
+                        f2.update({r: x + w - 1 for r in used})
+                        nxt.append((self.row_score(zero) + BLOCK_WIDTH_COST * width,
+                                    len(nxt), width, combo, f2))
+            nxt.sort(key=lambda x: x[:2])
+            beam = []
+            for _, _, width, combo, f2 in nxt:      # kept only if its pads fit
+                self.install(list(combo))
+                if next(self._pad_beam(width, zero, self._forbid()), None) is not None:
+                    beam.append((combo, f2))
+                    if len(beam) >= BLOCK_BEAM:
+                        break
+        stage = [(0, i, self.install(list(combo)), combo) for i, (combo, _) in enumerate(beam)]
+
+        def entries():
+            for _, _, width, combo in stage:
+                self.install(list(combo))
+                yield width, {r: 0 for r in rows}, self._forbid(), \
+                    lambda p, combo=combo: Plan(p.width, p.off, p.pads, None,
+                                                [list(b) for b in combo])
+        yield from self._ranked(entries())
+
     def run(self, first=None):
         tried = 0
-        for plan in itertools.chain([first] if first else [], self.plans()):
+        search = self.block_plans() if self.subs else self.plans()
+        for plan in itertools.chain([first] if first else [], search):
             b = self.base(plan)
             if b is None:
                 continue
@@ -962,7 +1113,8 @@ def _cache_file(name, mod, sizes):
     used = {d[4] for d in mod.DEVICES.values()}       # only the sizes this cell draws
     key = repr((sorted(mod.DEVICES.items()), sorted(mod.ROWS.items()), sorted(
         (k, sorted(v.items()) if isinstance(v, dict) else v) for k, v in sizes.items()
-        if k in used), getattr(mod, "VREF_SPLIT", None), GENERATOR_EPOCH))
+        if k in used), getattr(mod, "VREF_SPLIT", None), GENERATOR_EPOCH)
+        + ((mod.BLOCKS,) if getattr(mod, "BLOCKS", None) else ()))
     return PLANS / f"{name}.json", hashlib.sha256(key.encode()).hexdigest()
 
 
@@ -980,7 +1132,9 @@ def generate(name, mod, sizes):
                 p = got["plan"]
                 first = Plan(p["width"], p["off"], {tuple(k.split("|", 1)) if not k.split("|")[1].isdigit()
                                                     else (k.split("|")[0], int(k.split("|")[1])): tuple(v)
-                                                    for k, v in p["pads"].items()}, p["var"])
+                                                    for k, v in p["pads"].items()}, p["var"],
+                             [[b[0], tuple(b[1]), b[2]] for b in p["blocks"]]
+                             if p.get("blocks") else None)
         except (ValueError, KeyError):
             first = None
     plan, base, routes, devices, pislands = g.run(first)
@@ -990,7 +1144,8 @@ def generate(name, mod, sizes):
         tmp = path.with_suffix(f".{os.getpid()}.tmp")
         tmp.write_text(json.dumps({"key": key, "plan": {
             "width": plan.width, "off": plan.off, "var": plan.var,
-            "pads": {f"{a}|{b}": list(v) for (a, b), v in plan.pads.items()}}}))
+            "pads": {f"{a}|{b}": list(v) for (a, b), v in plan.pads.items()},
+            **({"blocks": plan.blocks} if plan.blocks else {})}}))
         os.replace(tmp, path)
     design = database.Design(name=name, libname="fractionswing")
     pg = column_grid()
