@@ -155,16 +155,23 @@ def test_unlisted_names_a_failure_without_a_row():
 
 @pytest.mark.parametrize("kind", ["casc", "load"])
 def test_damage_fails_where_physics_says(ci, kind):
-    """The damaged copy loses its function at fs 125 C, VREF -5 %, VDD +10 % (the good
-    cell keeps it there), and only at fs 125 C: never at sf, never cold."""
+    """The damaged copy fails the sign-off at fs 125 C, VREF -5 %, VDD +10 % while the
+    good cell keeps its function there; it fails at every point the good cell fails and
+    at more; and it loses its function (if anywhere) only at fs 125 C: never at sf,
+    never cold. (With the dsl_buf_x1 the staged search placed, the doubled cascode L
+    shows there as the weak leg's internal node far above the rails limit and the low
+    leg above its band, no longer as a wrong output.)"""
     m = ci["m"]
     lab = f"dmg_{kind}"
-    func = [p for p in m.grid if p.results[lab].mismatches]
     worst = next(p for p in m.grid if p.cond == "fs_125C_1v98" and p.step == -0.05)
-    assert worst.results[lab].mismatches, worst.results[lab].line()
+    assert not worst.results[lab].ok, worst.results[lab].line()
     assert not worst.results[DMG_CELL].mismatches, worst.results[DMG_CELL].line()
+    bad = {p.label for p in m.grid if not p.results[lab].ok}
+    good = {p.label for p in m.grid if not p.results[DMG_CELL].ok}
+    assert good < bad, (sorted(good), sorted(bad))
+    func = [p for p in m.grid if p.results[lab].mismatches]
     where = {(K.parse(p.cond)["process"], K.parse(p.cond)["temp"]) for p in func}
-    assert where == {("fs", 125.0)}, [p.label for p in func]
+    assert where <= {("fs", 125.0)}, [p.label for p in func]
 
 
 def test_swing_margin_is_signed():
