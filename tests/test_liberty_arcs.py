@@ -150,7 +150,7 @@ def test_spot_every_arc_every_corner(spot, corner):
     assert sorted(res["cells"]) == sorted(char.CELLS)
     errs, rows = _check(committed(corner), res)
     timing = [r for r in rows if r["table"] != "static"]
-    assert len(timing) == 4 * 24, len(timing)     # four tables of every timing group
+    assert len(timing) == 4 * timing_groups(), len(timing)     # four tables of every timing group
     worst = max(timing, key=lambda r: abs(r["dev"]))
     print(f"\n{corner}: worst timing deviation {worst['dev']:+.2%} "
           f"({worst['cell']} {worst['arc']} {worst['table']}), worst static "

@@ -515,14 +515,23 @@ def _side_values(side: dict, inputs: list[str]) -> dict:
 def leg_errors(text: str) -> list[str]:
     """Every input leg that can start a transition (each input pin the output functions
     depend on: A and A_N of a DSL pair alike) must have timing groups to every output
-    pin, covering each legal state of the other inputs (the groups' `when`)."""
+    pin, covering each legal state of the other inputs in which toggling that pair
+    toggles the output (the groups' `when`)."""
     errs = []
     for name, c in cells(text).items():
         for out in sorted(c.functions):
             for leg in c.inputs:
                 groups = [a for a in c.arcs if a.pin == out and a.related == leg]
-                need = [v for v in legal(c.inputs)
-                        if derive_sense(c, out, leg, None) != "none"]
+                if derive_sense(c, out, leg, None) == "none":
+                    continue
+                # the states in which this leg's pair can start an output transition
+                # (elsewhere another input holds the output: iso's SLEEP, an AND's 0)
+                base = pairs(c.inputs)[leg]
+                need = []
+                for v in legal(c.inputs):
+                    w = {p: (1 - b if pairs(c.inputs)[p] == base else b) for p, b in v.items()}
+                    if evaluate(c.functions[out], v) != evaluate(c.functions[out], w):
+                        need.append(v)
                 if not need:
                     continue
                 if not groups:
