@@ -80,7 +80,14 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB (vref_gen only VREF,
 VPWR, VGND: no nwell, its own tap ties the pwell to VGND); vref_sw cuts
 the track (left part VREF_IN, right part VREF, see docs/design.md section 9). Device sizes live
-once in `src/fractionswing/cells/sizes.yaml`.
+once in `src/fractionswing/cells/sizes.yaml`. Liberty (tt, ss, ff) and datasheets cover
+every cell above but vref_gen (docs/unmet.md).
+
+Described but not yet in the library (`registry.DESCRIBED_MODULES`: module, hand-drawn
+schematic, CDL, Verilog, vectors; the dense generator does not yet route a load stage
+plus a differential tree in one cell, issue 11): dsl_and2_x1 (placed in block mode, 27
+sites, checked but not characterized), dsl_mux2_x1, dsl_xor3_x1, dsl_maj3_x1,
+dsl_fa_x1, dsl_ao21_x1, dsl_and3_x1, dsl_ao22_x1, cvsl_xor3_x1, cvsl_fa_x1.
 
 ## Adding a cell
 
