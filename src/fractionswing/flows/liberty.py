@@ -448,12 +448,8 @@ def get_data(corners, data_file=None, fresh=False, log=None) -> dict[str, dict]:
         done = [r for r in (char.finished(c, cell, index) for cell in stale) if r]
         if done:                 # sessions an interrupted run finished: merged, not re-run
             log(f"liberty: {c}: {len(done)} cell(s) from an earlier run's finished sessions")
-            keep = {} if d is None or len(stale) == len(char.CELLS) else _trim(d)
-            if keep:
-                gone = set(stale)
-                keep["cells"] = {k: v for k, v in keep["cells"].items() if k not in gone}
-                keep["netlists"] = {k: v for k, v in keep["netlists"].items() if k not in gone}
-            d = char.merge(([keep] if keep else []) + done)
+            keep = [] if d is None or len(stale) == len(char.CELLS) else [_without(d, stale)]
+            d = char.merge(keep + done)
             stale = [x for x in stale if x not in d["cells"]]
             if not stale:
                 d = _trim(d)
@@ -468,10 +464,7 @@ def get_data(corners, data_file=None, fresh=False, log=None) -> dict[str, dict]:
             f"{', '.join(stale)}")
         todo[c] = stale
         if d is not None and len(stale) < len(char.CELLS):
-            b = _trim(d)
-            b["cells"] = {k: v for k, v in b["cells"].items() if k not in stale}
-            b["netlists"] = {k: v for k, v in b["netlists"].items() if k not in stale}
-            base[c] = b
+            base[c] = _without(d, stale)
     if todo:
         res = char.run(list(todo), log=log, todo=todo)
         for c, d in res.items():
@@ -481,6 +474,15 @@ def get_data(corners, data_file=None, fresh=False, log=None) -> dict[str, dict]:
             char.save(d, char.CHAR_DIR / f"{c}.json")
             out[c] = d
     return out
+
+
+def _without(d: dict, cells) -> dict:
+    """`d` trimmed to the registered cells, less `cells` (about to be characterized
+    again) and their netlist fingerprints."""
+    b = _trim(d)
+    b["cells"] = {k: v for k, v in b["cells"].items() if k not in cells}
+    b["netlists"] = {k: v for k, v in b["netlists"].items() if k not in cells}
+    return b
 
 
 def _trim(d: dict) -> dict:
