@@ -79,6 +79,12 @@ step vref
 set block [ord::get_db_block]
 set tech [ord::get_db_tech]
 set vref [$block findNet VREF]
+# a kit-only design (no cell of ours on our SITE) has no VREF: nothing to string
+set ours 0
+foreach inst [$block getInsts] {
+  if {[[[$inst getMaster] getSite] getName] eq "fs_dsl"} { incr ours }
+}
+if {$ours > 0} {
 $vref setSpecial
 $vref setSigType POWER
 set sw [odb::dbSWire_create $vref ROUTED]
@@ -117,6 +123,7 @@ $bt setSigType POWER
 set bp [odb::dbBPin_create $bt]
 odb::dbBox_create $bp $m4 [expr {$trunk_x - 400}] 0 [expr {$trunk_x + 400}] 800
 $bp setPlacementStatus FIRM
+}
 
 step route
 set_routing_layers -signal met1-met4

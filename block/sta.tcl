@@ -43,6 +43,25 @@ foreach c $names {
       }
     }
   }
+  # FS_PATHS "from to ...": the worst delay from a top input to a top output (arrival at
+  # the output minus the input's arrival: the SDC's input delay taken out)
+  foreach {a b} $::env(FS_PATHS) {
+    set ps [find_timing_paths -path_delay max -corner $c -from [get_ports $a] -to [get_ports $b]]
+    foreach p $ps {
+      set pts [get_property $p points]
+      set d [expr {[get_property [lindex $pts end] arrival] - [get_property [lindex $pts 0] arrival]}]
+      puts "PORTPATH $c $a $b [format %.4f $d]"
+    }
+  }
+  # power with every input toggling FS_ACTIVITY times per clock period (the SDC's clock)
+  set_power_activity -input -activity $::env(FS_ACTIVITY) -duty 0.5
+  # FS_QUIET: inputs held (SLEEP: one add after another, awake)
+  foreach q $::env(FS_QUIET) {
+    set_power_activity -input_ports [get_ports $q] -activity 0 -duty 0
+  }
+  puts "POWER $c"
+  report_power -corner $c -digits 6
+  puts "END POWER $c"
   set w [lindex [find_timing_paths -path_delay max -corner $c] 0]
   puts "WNS $c [format %.4f [get_property $w slack]]"
 }

@@ -85,8 +85,10 @@ def load(design: str, folder: Path | None = None) -> dict:
         d = yaml.safe_load(f.read_text())
     except yaml.YAMLError as e:
         raise FsError(f"{f}: not YAML: {str(e).splitlines()[0]}") from None
-    need = ("top", "inputs", "outputs", "floorplan", "sdc", "testbench", "instances")
+    need = ("top", "inputs", "outputs", "floorplan", "sdc", "testbench")
     miss = [k for k in need if not isinstance(d, dict) or k not in d]
+    if isinstance(d, dict) and ("instances" in d) == ("synth" in d):
+        miss.append("instances (or synth: {rtl: file}, one of the two)")
     if miss:
         raise FsError(f"{f}: missing {', '.join(miss)}")
     if d["top"] != design:
@@ -109,6 +111,12 @@ def load(design: str, folder: Path | None = None) -> dict:
     if not isinstance(sp, dict) or not all(k in sp for k in ("from", "to", "toggle", "period_ns")):
         raise FsError(f"{f}: spice needs from, to, toggle and period_ns (the path ngspice "
                       "measures on the extracted block beside STA)")
+    if "synth" in d:
+        rtl = folder / str(d["synth"].get("rtl", ""))
+        if not rtl.is_file():
+            raise FsError(f"{f}: synth rtl {rtl} not found")
+        d["synth"] = dict(d["synth"], rtl=rtl)
+    d.setdefault("paths", [])
     d["folder"] = folder
     d["cells"] = used_cells(d)
     return d
@@ -158,10 +166,15 @@ def port_bits(d) -> dict:
 
 
 def instances(d) -> list:
-    """(name, cell, {pin: net}) with DSL complements filled in (P: n -> P_N: n_n)."""
+    """(name, cell, {pin: net}) with DSL complements filled in (P: n -> P_N: n_n);
+    of a synthesized design, its netlist's instances once synthesized."""
+    if "synth" in d:
+        if "netlist_text" not in d:
+            return []
+        return [(name, cell, conns) for cell, name, conns in parse_verilog(d["netlist_text"])[1]]
     out = []
     for name, cell, conns in _expand(d["instances"], {}):
-        if cell in registry.names():
+        if cell in registry.described():
             pins = registry.get(cell).PINS
             for p in list(conns):
                 if p not in pins:
@@ -183,11 +196,26 @@ def instances(d) -> list:
     return out
 
 
+def our_cells(d) -> list[str]:
+    """Our cells the design instantiates (laid out or only described)."""
+    if "synth" in d:
+        return []
+    return sorted({c for _, c, _ in instances(d) if c in registry.described()})
+
+
+def waiting_for(d) -> list[str]:
+    """Our cells the design uses that have no layout yet (registry.DESCRIBED_MODULES
+    not yet in layout_names()): the block cannot be routed until they land."""
+    return [c for c in our_cells(d) if c not in registry.layout_names()]
+
+
 def used_cells(d) -> list[str]:
     """Our cells the design instantiates (only their views are read), each with its
     committed LEF, CDL source and Verilog model."""
-    cells = sorted({c for _, c, _ in instances(d) if c in registry.names()})
+    cells = our_cells(d)
     for c in cells:
+        if c not in registry.layout_names():
+            continue
         for f in (ROOT / "lef" / f"{c}.lef", ROOT / "verilog" / f"{c}.v"):
             if not f.is_file():
                 raise FsError(f"{d['top']} uses {c}, but {f.relative_to(ROOT)} is missing "
@@ -261,8 +289,11 @@ def driver_errors(ports: dict, insts: list, kit: dict | None = None) -> list[str
     drivers = {b: ["input port"] for b, k in ports.items() if k == "input"}
     readers = {b: ["output port"] for b, k in ports.items() if k == "output"}
     for name, cell, conns in insts:
-        if cell in registry.names():
-            outs = [p for p, k in registry.get(cell).PINS.items() if k == "output"]
+        if cell in registry.described():
+            pins = registry.get(cell).PINS
+            # a bias cell (vref_gen) drives its bias pin; every other cell reads it
+            outs = [p for p, k in pins.items()
+                    if k == "output" or (k == "bias" and cell in registry.SUPPORT_MODULES)]
         elif cell in kit:
             outs = kit[cell]
         else:
@@ -284,7 +315,10 @@ def _env(d, out, lib=None):
                 FS_FLOORPLAN=d["fp_env"], FS_CELLS=" ".join(d["cells"]),
                 FS_LIB=str(lib or ""), FS_DIODE=DIODE, FS_THROUGH=" ".join(d["through"]),
                 FS_SPICE_FROM=d.get("spice", {}).get("from", ""),
-                FS_SPICE_TO=d.get("spice", {}).get("to", ""))
+                FS_SPICE_TO=d.get("spice", {}).get("to", ""),
+                FS_PATHS=" ".join(f"{a} {b}" for a, b in d.get("paths", [])),
+                FS_ACTIVITY=str(d.get("activity", 0.5)),
+                FS_QUIET=" ".join(d.get("quiet", [])))
 
 
 def openroad(d, out, lib=None):
@@ -338,8 +372,42 @@ def sta(d, out, lib_dir=None):
         wns = re.search(rf"^WNS {c} ([-\d.]+)", log, re.M)
         sp = re.findall(rf"^SPICEPATH {c} ([-\d.]+)", log, re.M)
         res[c] = {"wns": float(wns.group(1)) if wns else None,
-                  "spice_path": max(map(float, sp)) if sp else None, "ours": ours != "-"}
+                  "spice_path": max(map(float, sp)) if sp else None, "ours": ours != "-",
+                  "paths": port_paths(log, c), "power": power_total(log, c)}
     return res
+
+
+def port_paths(log: str, corner: str) -> dict:
+    """{(from, to): worst delay in ns} of the design's `paths` from sta.tcl's log."""
+    out = {}
+    for a, b, v in re.findall(rf"^PORTPATH {corner} (\S+) (\S+) ([-\d.]+)", log, re.M):
+        out[(a, b)] = max(out.get((a, b), 0.0), float(v))
+    return out
+
+
+def power_total(log: str, corner: str) -> dict | None:
+    """OpenSTA report_power's Total row (W): internal, switching, leakage, total."""
+    m = re.search(rf"^POWER {corner}\n(.*?)^END POWER {corner}", log, re.M | re.S)
+    if not m:
+        return None
+    row = re.search(r"^Total\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)",
+                    m.group(1), re.M)
+    if not row:
+        return None
+    return dict(zip(("internal", "switching", "leakage", "total"), map(float, row.groups())))
+
+
+def energy_fj(power: dict, d) -> float:
+    """Energy per operation: total power x the SDC's clock period (one operation per
+    period, the inputs toggling `activity` times per period)."""
+    return power["total"] * clock_period(d["sdc"]) * 1e-9 * 1e15
+
+
+def clock_period(sdc: Path) -> float:
+    m = re.search(r"create_clock\b.*-period\s+([\d.]+)", sdc.read_text())
+    if not m:
+        raise FsError(f"{sdc}: no create_clock -period")
+    return float(m.group(1))
 
 
 # ---- GDS ----------------------------------------------------------------------------
@@ -504,6 +572,34 @@ def block_lvs(top, gds: Path, ref: Path, out: Path):
 
 
 # ---- gate level ---------------------------------------------------------------------
+def logic_only(text: str) -> str:
+    """The netlist as the logic models see it: an explicit connection of one of our
+    cells' bias or supply pins (vref_gen's VREF, vref_sw's VREF_IN) is left out (the
+    models have those pins only with USE_POWER_PINS; LVS checks them)."""
+    def strip(m):
+        cell = m.group(1)
+        if cell not in registry.described():
+            return m.group(0)
+        pins = registry.get(cell).PINS
+        body = re.sub(r",?\s*\.(\w+)\(([^()]*)\)",
+                      lambda c: "" if pins.get(c.group(1)) not in ("input", "output") else c.group(0),
+                      m.group(3))
+        return f"{cell} {m.group(2)} ({body.lstrip(', ')});"
+    return re.sub(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\);", lambda m: "  " + strip(m), text,
+                  flags=re.M | re.S)
+
+
+def gate_level(design: str, verilog_dir: Path | None = None):
+    """The exhaustive gate-level check of a design's generated netlist with the cells'
+    Verilog models, before any routing (it runs for designs that cannot be routed yet)."""
+    d = load(design)
+    out = OUTROOT / d["top"] / "gate"
+    out.mkdir(parents=True, exist_ok=True)
+    v = out / f"{d['top']}.v"
+    v.write_text(check_netlist(d, out))
+    return simulate(d["top"], v, d["testbench"], out, our_cells(d) or d["cells"], verilog_dir)
+
+
 def simulate(top: str, vlog: Path, tb: Path, out: Path, cells: list,
              verilog_dir: Path | None = None):
     """Gate-level simulation: the routed netlist with the kit's and our models;
@@ -512,8 +608,13 @@ def simulate(top: str, vlog: Path, tb: Path, out: Path, cells: list,
     vd = Path(verilog_dir or ROOT / "verilog")
     ours = [vd / f"{c}.v" for c in cells]
     exe = out / f"{top}_tb.vvp"
+    text = Path(vlog).read_text()
+    logic = logic_only(text)
+    if logic != text:
+        vlog = out / f"{top}_logic.v"
+        vlog.write_text(logic)
     run([pex.tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
-         "-o", str(exe), "-I", str(kit), str(kit / "primitives.v"),
+         "-o", str(exe), "-I", str(kit), "-I", str(Path(tb).parent), str(kit / "primitives.v"),
          str(kit / "sky130_fd_sc_hd.v"), *map(str, ours), str(vlog), str(tb)],
         out / "iverilog.log", cwd=out)
     log = run([pex.tool("vvp"), "-n", str(exe)], out / "vvp.log", cwd=out)
@@ -539,7 +640,7 @@ def pair_lengths(insts, def_text: str, spef_text: str | None = None) -> list[dic
     unequal loads, so the legs switch at different times)."""
     pairs = []
     for _, cell, conns in insts:
-        if cell not in registry.names():
+        if cell not in registry.described() or getattr(registry.get(cell), "PAIRS", "") == "cvsl":
             continue
         for p, n in conns.items():
             if f"{p}_N" in conns and (n, conns[f"{p}_N"]) not in pairs:
@@ -666,23 +767,70 @@ def picture(gds: Path, png: Path, width=480):
 
 
 # ---- the whole flow -----------------------------------------------------------------
-def check_netlist(d) -> str:
-    """The generated netlist; the committed copy must equal it; drivers checked."""
-    text = netlist(d)
-    committed = d["folder"] / f"{d['top']}.v"
-    if not committed.is_file() or committed.read_text() != text:
-        raise FsError(f"{committed} differs from what design.yaml generates "
-                      f"(run `fractionswing block --netlist {d['top']}`)")
+YOSYS = """read_liberty -lib {lib}
+read_verilog -sv {rtl}
+hierarchy -check -top {top}
+synth -flatten -top {top}
+opt_clean -purge
+abc -liberty {lib} -dont_use {dont_use} -D {delay_ps}
+opt_clean -purge
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+setundef -zero
+check -assert
+stat -liberty {lib}
+write_verilog -noattr -noexpr -nohex -nodec {out}
+"""
+
+
+def synthesize(d, out: Path) -> str:
+    """A kit-only design: its RTL through Yosys onto the kit's sky130_fd_sc_hd cells
+    (the platform's tt Liberty; the platform's dont-use cells left out)."""
+    lib = platform() / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    cfg = (platform() / "config.mk").read_text()
+    m = re.search(r"DONT_USE_CELLS \+= \\\n((?:.*\\\n)*.*\n)", cfg)
+    dont = " ".join(m.group(1).replace("\\", " ").split()) if m else ""
+    v = out / f"{d['top']}_synth.v"
+    tmp = out / f".{d['top']}_synth.v"
+    script = out / "synth.ys"
+    script.write_text(YOSYS.format(rtl=d["synth"]["rtl"], top=d["top"], lib=lib,
+                                   dont_use=" -dont_use ".join(dont.split()) or "none",
+                                   delay_ps=int(d["synth"].get("delay_ps", 500)), out=tmp))
+    run([pex.tool("yosys"), "-q", "-l", str(out / "yosys.log"), "-s", str(script)],
+        out / "yosys.out", cwd=out)
+    os.replace(tmp, v)
+    return v.read_text()
+
+
+def check_netlist(d, out: Path | None = None) -> str:
+    """The generated netlist (or the synthesized one); the committed copy must equal
+    the generated one; drivers checked."""
+    if "synth" in d:
+        text = d["netlist_text"] = synthesize(d, out or OUTROOT / d["top"])
+    else:
+        text = netlist(d)
+        committed = d["folder"] / f"{d['top']}.v"
+        if not committed.is_file() or committed.read_text() != text:
+            raise FsError(f"{committed} differs from what design.yaml generates "
+                          f"(run `fractionswing block --netlist {d['top']}`)")
     errs = driver_errors(port_bits(d), instances(d))
     if errs:
         raise FsError(f"{d['top']}: {'; '.join(errs[:5])}")
     return text
 
 
+def refuse_unplaced(d):
+    """A design with cells that have no layout yet cannot be routed: one line naming them."""
+    wait = waiting_for(d)
+    if wait:
+        raise FsError(f"{d['top']} cannot be routed: no layout yet for {', '.join(wait)} "
+                      "(registry.DESCRIBED_MODULES; issue 11)")
+
+
 def run_all(design: str, lib_dir=None, log=print, spice=True, folder=None):
     """Every step of one design (block/<design>/ or `folder`); returns what each found."""
     d = load(design, folder)
     top = d["top"]
+    refuse_unplaced(d)
     out = OUTROOT / top
     out.mkdir(parents=True, exist_ok=True)
     t, res = {}, {"design": top}
@@ -692,7 +840,7 @@ def run_all(design: str, lib_dir=None, log=print, spice=True, folder=None):
         r = fn(*a, **k)
         t[name] = time.monotonic() - t0
         return r
-    (out / f"{top}_in.v").write_text(timed("netlist", check_netlist, d))
+    (out / f"{top}_in.v").write_text(timed("netlist", check_netlist, d, out))
     ours = sta_corners(lib_dir)[0][2]
     res["openroad"] = r = timed("openroad", openroad, d, out, None if ours == "-" else ours)
     for k, v in r["steps"].items():
@@ -704,6 +852,12 @@ def run_all(design: str, lib_dir=None, log=print, spice=True, folder=None):
     for c, v in res["sta"].items():
         log(f"sta       {c}: worst slack {v['wns']} ns, spice path {v['spice_path']} ns"
             f"{'' if v['ours'] else ' (no Liberty for our cells)'}")
+        for (a, b), dl in v["paths"].items():
+            log(f"  path    {a} -> {b}: {dl:.4f} ns")
+        if v["power"]:
+            log(f"  power   {1e6 * v['power']['total']:.3f} uW (leakage "
+                f"{1e6 * v['power']['leakage']:.4f} uW) at activity {d.get('activity', 0.5)}: "
+                f"{energy_fj(v['power'], d):.1f} fJ per add")
     gds = timed("merge", merge, d, out)
     (out / "drc").mkdir(exist_ok=True)
     res["magic"] = timed("magic_drc", drc.magic_drc, gds, top, out / "drc")
@@ -754,6 +908,19 @@ def write_report(d, res, path):
          f"- LVS: {res['lvs'].final}", f"- gate level: {res['sim'][0]} {res['sim'][1]} vectors", "",
          "| corner | worst slack (ns) | spice path arrival (ns) |", "|---|---|---|"]
     o += [f"| {c} | {v['wns']} | {v['spice_path']} |" for c, v in res["sta"].items()]
+    if d.get("paths"):
+        o += ["", "| corner | " + " | ".join(f"{a} -> {b} (ns)" for a, b in d["paths"]) +
+              " | power (uW) | leakage (uW) | energy per operation (fJ) |",
+              "|---|" + "---|" * (len(d["paths"]) + 3)]
+        for c, v in res["sta"].items():
+            pw = v["power"] or {}
+            o.append(f"| {c} | " + " | ".join(f"{v['paths'].get(tuple(x), float('nan')):.3f}"
+                                             for x in d["paths"]) +
+                     (f" | {1e6 * pw['total']:.2f} | {1e6 * pw['leakage']:.4f} | "
+                      f"{energy_fj(pw, d):.1f} |" if pw else " | - | - | - |"))
+        o += ["", f"Power: OpenSTA report_power with OpenRCX parasitics, every input but "
+              f"{', '.join(d.get('quiet', [])) or 'none'} toggling {d.get('activity', 0.5)} times "
+              f"per {clock_period(d['sdc'])} ns clock period; energy = total power x period."]
     o += ["", "| DSL net | X leg (um) | X_N leg (um) | mismatch (um) | X leg (fF) | X_N leg (fF) |",
           "|---|---|---|---|---|---|"]
     o += [f"| {p['net']} | {p['true_um']:.2f} | {p['comp_um']:.2f} | {p['mismatch_um']:.2f} | "
@@ -775,12 +942,33 @@ def write_netlist(design: str) -> Path:
     return f
 
 
+def default_set(names) -> tuple[list, list]:
+    """`make block` without DESIGN: every design whose cells all have a layout; the
+    others are named in one line each (they join once registry lists their cells as
+    laid out)."""
+    ready, notes = [], []
+    for n in names:
+        wait = waiting_for(load(n))
+        if wait:
+            notes.append(f"block: {n} not in the default set: no layout yet for {', '.join(wait)}")
+        else:
+            ready.append(n)
+    return ready, notes
+
+
 def main(design=None, lib_dir=None, netlist_only=False, picture_to=None) -> int:
     names = [design] if design else designs()
     if not names:
         raise FsError(f"no design folders (block/<design>/design.yaml) under {BLOCKS}")
+    if not design:
+        names, notes = default_set(names)
+        for m in notes:
+            print(m, flush=True)
     if netlist_only:
         for n in names:
+            if "synth" in load(n):
+                print(f"block: {n} is synthesized (its netlist is written by the flow)")
+                continue
             print(f"block: wrote {write_netlist(n)}")
         return 0
     bad = []

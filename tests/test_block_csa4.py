@@ -1,0 +1,193 @@
+"""Issue 15: the csa4 description (generated, every first-release cell, one driver per
+net, terminated pairs), its exhaustive gate-level check, the refusal to route it while
+cells lack a layout, and the kit-only comparison block csa4_kit routed and timed; with
+damage tests proving each check can fail."""
+import importlib.util
+import re
+import shutil
+
+import pytest
+
+from fractionswing.cells import registry
+from fractionswing.errors import FsError
+from fractionswing.flows import block
+
+D, K = "csa4", "csa4_kit"
+FIRST_RELEASE = registry.CELL_MODULES + registry.SUPPORT_MODULES + registry.DESCRIBED_MODULES
+
+
+def make_design():
+    spec = importlib.util.spec_from_file_location("make_design", block.BLOCKS / D / "make_design.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def unused_cells(insts) -> list[str]:
+    used = {c for _, c, _ in insts}
+    return [c for c in FIRST_RELEASE if c not in used]
+
+
+# ---- the description ---------------------------------------------------------------
+def test_design_is_the_generated_one(tmp_path):
+    md = make_design()
+    d = md.terminate(md.description())
+    assert (block.BLOCKS / D / "design.yaml").read_text() == md.render(d)
+    assert block.check_netlist(block.load(D)) == (block.BLOCKS / D / f"{D}.v").read_text()
+    # damage: an edited design.yaml is no longer what the script writes
+    shutil.copytree(block.BLOCKS / D, tmp_path / D)
+    y = tmp_path / D / "design.yaml"
+    y.write_text(y.read_text().replace('"usel3", dsl_ao22_x1', '"usel3", dsl_and2_x1'))
+    assert y.read_text() != md.render(d)
+
+
+def test_every_first_release_cell_is_used():
+    assert len(FIRST_RELEASE) == len(set(FIRST_RELEASE)) == 22
+    insts = block.instances(block.load(D))
+    assert unused_cells(insts) == []
+    # damage: without its one dsl_buf_x1 (and one of its iso_d2c_hi_x1) the check names them
+    cut = [i for i in insts if i[1] != "dsl_buf_x1" and i[0] != "uso1" and i[0] != "uso3"]
+    assert unused_cells(cut) == ["dsl_buf_x1", "iso_d2c_hi_x1"]
+
+
+def test_one_driver_per_net_and_vref_inside():
+    d = block.load(D)
+    assert block.driver_errors(block.port_bits(d), block.instances(d)) == []
+    assert "VREF" not in block.port_bits(d)
+    conns = {n: c for n, _, c in block.instances(d)}
+    assert conns["ugen"] == {"VREF": "vref_in"}
+    assert conns["usw"]["VREF_IN"] == "vref_in" and conns["usw"]["SLEEP"] == "SLEEP"
+    # damage: vref_gen left out, vref_in has no driver
+    insts = [i for i in block.instances(d) if i[0] != "ugen"]
+    assert any("vref_in has no driver" in e for e in block.driver_errors(block.port_bits(d), insts))
+
+
+def test_every_dsl_pair_has_a_load_stage():
+    md = make_design()
+    raw = block.instances(md.description())
+    assert md.unterminated(raw) == [("c1[3]", "c1_n[3]")]     # chain 1's carry out
+    d = block.load(D)
+    insts = block.instances(d)
+    assert md.unterminated(insts) == []
+    assert [n for n, c, _ in insts if c == "dsl_term"] == ["uterm_c13"]
+
+
+def test_gate_level_exhaustive_with_sleep():
+    _, (verdict, n) = block.gate_level(D)
+    assert (verdict, int(n)) == ("PASS", 1024)
+
+
+def test_gate_level_catches_a_damaged_model(tmp_path):
+    """The mux model with its select inverted: csa4's gate-level check must fail."""
+    vdir = tmp_path / "verilog"
+    shutil.copytree(block.ROOT / "verilog", vdir)
+    f = vdir / "dsl_mux2_x1.v"
+    src = f.read_text()
+    assert "( S & A1 ) | ( ~ S & A0 )" in src
+    f.write_text(src.replace("( S & A1 ) | ( ~ S & A0 )", "( ~ S & A1 ) | ( S & A0 )"))
+    _, (verdict, _) = block.gate_level(D, vdir)
+    assert verdict == "FAIL"
+
+
+def test_gate_level_catches_a_damaged_netlist(tmp_path):
+    """The a0 | b0 carry with its output legs not swapped (an AND where an OR belongs)."""
+    d = block.load(D)
+    v = tmp_path / "bad.v"
+    text = (block.BLOCKS / D / f"{D}.v").read_text()
+    good = ".X(c1_n[0]), .X_N(c1[0])"
+    assert good in text
+    v.write_text(text.replace(good, ".X(c1[0]), .X_N(c1_n[0])"))
+    _, (verdict, _) = block.simulate(D, v, d["testbench"], tmp_path, block.our_cells(d))
+    assert verdict == "FAIL"
+
+
+def test_logic_only_drops_bias_pins():
+    text = ("  vref_gen ugen (.VREF(vref_in));\n  vref_sw usw (.SLEEP(SLEEP), .VREF(VREF), "
+            ".VREF_IN(vref_in));\n  sky130_fd_sc_hd__inv_1 i (.A(a), .Y(y));\n")
+    out = block.logic_only(text)
+    assert "vref_gen ugen ();" in out and "vref_sw usw (.SLEEP(SLEEP), .VREF(VREF));" in out
+    assert "sky130_fd_sc_hd__inv_1 i (.A(a), .Y(y));" in out
+
+
+# ---- until the issue-11 cells have a layout ------------------------------------------
+def test_csa4_is_refused_or_routable_by_the_registry():
+    d = block.load(D)
+    wait = [c for c in registry.DESCRIBED_MODULES if c not in registry.layout_names()]
+    assert block.waiting_for(d) == sorted(wait)
+    ready, notes = block.default_set(block.designs())
+    assert {"slice", K} <= set(ready)
+    if wait:
+        assert D not in ready and len(notes) == 1 and all(c in notes[0] for c in wait)
+        with pytest.raises(FsError, match=r"csa4 cannot be routed: no layout yet for cvsl_fa_x1") as e:
+            block.run_all(D, log=lambda m: None)
+        assert "\n" not in str(e.value)
+        assert not (block.OUTROOT / D / "openroad.log").exists()
+    else:
+        assert D in ready and notes == []
+
+
+def test_refusal_names_the_cells():
+    d = {"top": "t", "instances": [["u", "dsl_fa_x1", {"A": "a", "B": "b", "CIN": "c",
+                                                        "SUM": "s", "COUT": "o"}]]}
+    if "dsl_fa_x1" in registry.layout_names():
+        assert block.waiting_for(d) == []
+    else:
+        with pytest.raises(FsError, match="no layout yet for dsl_fa_x1"):
+            block.refuse_unplaced(d)
+    assert block.waiting_for({"top": "t", "instances": [["u", "dsl_buf_x1", {"A": "a", "X": "x"}]]}) == []
+
+
+# ---- the kit-only comparison ----------------------------------------------------------
+@pytest.fixture(scope="module")
+def kit():
+    return block.run_all(K, log=lambda m: None)
+
+
+def test_kit_block_routed_and_checked(kit):
+    r = kit["openroad"]
+    assert kit["ok"], block.OUTROOT / K / "report.md"
+    assert r["router_violations"] == 0 and r["antenna"] == 0
+    assert kit["magic"][0] == 0 and kit["klayout"][0] == 0 and kit["lvs"].ok
+    assert kit["sim"] == ("PASS", "1024")
+    v = (block.OUTROOT / K / f"{K}_in.v").read_text()
+    assert "sky130_fd_sc_hd__" in v and not re.search(r"\b(dsl|ls|iso|vref|cvsl)_\w+ ", v)
+    # no VREF stripe, via or pin (the global connection leaves an empty net only)
+    text = (block.OUTROOT / K / f"{K}.def").read_text()
+    assert "PIN VREF" not in text and not re.search(r"^\s*- VREF .*(ROUTED|met3)", text, re.M)
+
+
+def test_kit_block_delay_and_energy(kit):
+    s = kit["sta"]
+    for c in block.STA_CORNERS:
+        assert set(s[c]["paths"]) == {("A[0]", "CO"), ("A[0]", "S[3]"), ("CI", "CO"), ("CI", "S[3]")}
+        assert all(x > 0 for x in s[c]["paths"].values())
+        assert s[c]["power"]["total"] > s[c]["power"]["leakage"] > 0
+    tt, ss = s["tt_025C_1v80"], s["ss_100C_1v60"]
+    assert ss["paths"][("A[0]", "CO")] > tt["paths"][("A[0]", "CO")]
+    assert tt["spice_path"] == pytest.approx(tt["paths"][("A[0]", "CO")], abs=1e-3)
+    assert abs(kit["spice"]["error"]) <= block.SPICE_TOL
+    rep = (block.OUTROOT / K / "report.md").read_text()
+    assert "energy per operation" in rep and "A[0] -> CO" in rep
+
+
+def test_kit_synthesis_is_refused_when_broken(tmp_path):
+    """An RTL that does not parse stops the flow with Yosys named."""
+    folder = tmp_path / K
+    shutil.copytree(block.BLOCKS / K, folder)
+    rtl = folder / "csa4_kit_rtl.v"
+    rtl.write_text(rtl.read_text().replace("endmodule", ""))
+    d = block.load(K, folder)
+    with pytest.raises(FsError, match="yosys failed"):
+        block.check_netlist(d, tmp_path)
+
+
+def test_power_and_paths_are_read_from_the_log():
+    log = ("PORTPATH tt A[0] CO 1.2000\nPORTPATH tt A[0] CO 0.9000\nPOWER tt\n"
+           "Group Internal Switching Leakage Total\n"
+           "Total                1.0e-05 2.0e-05 1.0e-10 3.0e-05 100.0%\nEND POWER tt\n")
+    assert block.port_paths(log, "tt") == {("A[0]", "CO"): 1.2}
+    assert block.power_total(log, "tt")["total"] == pytest.approx(3e-5)
+    assert block.power_total(log, "ss") is None
+    assert block.power_total(log.replace("Total       ", "Tot"), "tt") is None
+    d = {"sdc": block.BLOCKS / K / "csa4_kit.sdc"}
+    assert block.energy_fj({"total": 3e-5}, d) == pytest.approx(300.0)
