@@ -33,6 +33,38 @@ if {$kind eq "die"} {
 }
 source $fh/make_tracks.tcl
 place_pins -hor_layers met3 -ver_layers met2
+# A design that makes its VREF (vref_gen -> vref_sw, issue 15): the two are placed first
+# and fixed, abutting at the left of the lowest double-height row (vref_gen's VREF track
+# then joins vref_sw's VREF_IN part in drawn met2: the net vref_in needs no routing), so
+# the taps go around them (vref_gen, 163 sites, ties its own pwell and is wider than the
+# taps' spacing).
+set block [ord::get_db_block]
+set gens {}
+set sws {}
+foreach inst [$block getInsts] {
+  set mn [[$inst getMaster] getName]
+  if {$mn eq "vref_gen"} { lappend gens $inst }
+  if {$mn eq "vref_sw"} { lappend sws $inst }
+}
+if {[llength $gens] > 1 || [llength $sws] > 1 || [llength $gens] != [llength $sws]} {
+  error "FS: a design with its own VREF has one vref_gen and one vref_sw (found [llength $gens] and [llength $sws])"
+}
+if {[llength $gens] == 1} {
+  set low {}
+  foreach r [$block getRows] {
+    if {[[$r getSite] getName] ne "fs_dsl"} { continue }
+    if {$low eq "" || [lindex [$r getOrigin] 1] < [lindex [$low getOrigin] 1]} { set low $r }
+  }
+  lassign [$low getOrigin] rx ry
+  set g [lindex $gens 0]
+  set sw [lindex $sws 0]
+  $g setOrient [$low getOrient]
+  $g setLocation $rx $ry
+  $g setPlacementStatus FIRM
+  $sw setOrient [$low getOrient]
+  $sw setLocation [expr {$rx + [[$g getMaster] getWidth]}] $ry
+  $sw setPlacementStatus FIRM
+}
 tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
 
 step pdn
@@ -74,8 +106,11 @@ foreach r $saved { odb::dbRow_create $block {*}$r }
 
 step vref
 # VREF is a net of its own: a met3 stripe along each double-height row at the
-# height of the cells' VREF met2 track, two via2 into every cell on it, one met4
-# trunk joining the stripes, and a block pin on that trunk.
+# height of the cells' VREF met2 track, two via2 into every cell on it (into the
+# part of the track that is VREF: on a vref_sw its right part), one met4 trunk joining
+# the stripes, and a block pin on that trunk, unless the design makes VREF itself
+# (vref_gen -> vref_sw: then vref_gen's net, joined by abutment, is special too and
+# takes no via, and the block has no VREF pin).
 set block [ord::get_db_block]
 set tech [ord::get_db_tech]
 set vref [$block findNet VREF]
@@ -87,6 +122,18 @@ foreach inst [$block getInsts] {
 if {$ours > 0} {
 $vref setSpecial
 $vref setSigType POWER
+set inside [expr {[llength $gens] == 1}]
+if {$inside} {
+  set vin [[[lindex $gens 0] findITerm VREF] getNet]
+  if {$vin eq "NULL" || $vin eq $vref} {
+    error "FS: vref_gen's VREF must be on a net of its own (vref_sw's VREF_IN), not VREF"
+  }
+  if {[[[lindex $sws 0] findITerm VREF_IN] getNet] ne $vin} {
+    error "FS: vref_sw's VREF_IN is not on vref_gen's net [$vin getName]"
+  }
+  $vin setSpecial
+  $vin setSigType POWER
+}
 set sw [odb::dbSWire_create $vref ROUTED]
 set m3 [$tech findLayer met3]
 set m4 [$tech findLayer met4]
@@ -104,25 +151,46 @@ foreach inst [$block getInsts] {
   set oy [$box yMin]
   set flipped [expr {[$inst getOrient] in {MX R180}}]
   set yc [expr {$flipped ? $oy + 5440 - 690 : $oy + 690}]
+  set it [$inst findITerm VREF]
+  if {$it eq "NULL" || [$it getNet] ne $vref} { continue }
+  # the VREF pin's part of the met2 track (0.31 um high at 0.535 um in the cell)
+  set tx0 ""
+  foreach mp [[$it getMTerm] getMPins] {
+    foreach g [$mp getGeometry] {
+      if {[[$g getTechLayer] getName] eq "met2" && [$g yMin] == 535 && [$g yMax] == 845} {
+        set tx0 [$g xMin]
+        set tx1 [$g xMax]
+      }
+    }
+  }
+  if {$tx0 eq ""} { error "FS: [$inst getName]: no VREF track on met2" }
+  set cols {}
+  for {set x 230} {$x + 300 <= $tx1 && [llength $cols] < 2} {incr x 460} {
+    if {$x - 300 >= $tx0} { lappend cols $x }
+  }
+  if {[llength $cols] == 0} { error "FS: [$inst getName]: no column for a VREF via" }
   lappend ys $yc
   # the vias below are drawn where the cell is now: nothing may move it afterwards
   # (repair_antennas legalizes around its diodes and once left a cell 0.92 um from
   # its VREF vias: met2.2 in the routed block)
   $inst setPlacementStatus FIRM
-  foreach k {1 2} { odb::dbSBox_create $sw $v2 [expr {$ox + 230 + 460 * $k}] $yc STRIPE }
+  foreach x $cols { odb::dbSBox_create $sw $v2 [expr {$ox + $x}] $yc STRIPE }
 }
 set ys [lsort -integer -unique $ys]
 foreach yc $ys {
   odb::dbSBox_create $sw $m3 [$core xMin] [expr {$yc - 200}] [$core xMax] [expr {$yc + 200}] STRIPE
   odb::dbSBox_create $sw $v3 $trunk_x $yc STRIPE
 }
-odb::dbSBox_create $sw $m4 [expr {$trunk_x - 400}] 0 [expr {$trunk_x + 400}] [expr {[lindex $ys end] + 400}] STRIPE
+set y0 [expr {$inside ? [lindex $ys 0] - 400 : 0}]
+odb::dbSBox_create $sw $m4 [expr {$trunk_x - 400}] $y0 [expr {$trunk_x + 400}] [expr {[lindex $ys end] + 400}] STRIPE
+if {!$inside} {
 set bt [odb::dbBTerm_create $vref VREF]
 $bt setIoType INOUT
 $bt setSigType POWER
 set bp [odb::dbBPin_create $bt]
 odb::dbBox_create $bp $m4 [expr {$trunk_x - 400}] 0 [expr {$trunk_x + 400}] 800
 $bp setPlacementStatus FIRM
+}
 }
 
 step route

@@ -191,3 +191,57 @@ def test_power_and_paths_are_read_from_the_log():
     assert block.power_total(log.replace("Total       ", "Tot"), "tt") is None
     d = {"sdc": block.BLOCKS / K / "csa4_kit.sdc"}
     assert block.energy_fj({"total": 3e-5}, d) == pytest.approx(300.0)
+
+
+# ---- a block that makes its own VREF (csa4's scheme, on laid-out cells) -----------------
+V = "vref_island"
+VF = block.ROOT / "tests/cases" / V
+
+
+@pytest.fixture(scope="module")
+def island():
+    return block.run_all(V, folder=VF, spice=False, log=lambda m: None)
+
+
+def test_vref_made_inside_routes_clean(island):
+    assert island["ok"], block.OUTROOT / V / "report.md"
+    assert island["magic"][0] == 0 and island["klayout"][0] == 0 and island["lvs"].ok
+    assert island["sim"] == ("PASS", "32")
+    text = (block.OUTROOT / V / f"{V}.def").read_text()
+    assert "PIN VREF" not in text          # VREF is made inside: no block pin
+    place = {m.group(1): (int(m.group(2)), int(m.group(3))) for m in
+             re.finditer(r"^\s*- (ugen|usw) \S+ \+ \w+ \( (\d+) (\d+) \)", text, re.M)}
+    gx, sx = place["ugen"][0], place["usw"][0]
+    gen_w = 74980
+    assert sx == gx + gen_w and place["ugen"][1] == place["usw"][1]    # abutting
+    spec = text[text.index("\nSPECIALNETS"):text.index("END SPECIALNETS")]
+    vref = spec[spec.index("- VREF "):]
+    vref = vref[:vref.index(";")]
+    # the via2 in vref_gen's row (its VREF track at 0.69 um, the row unflipped)
+    yc = place["ugen"][1] + 690
+    vias = [int(x) for x, y in re.findall(r"\( (\d+) (\d+) \) M2M3_PR_R", vref) if int(y) == yc]
+    # none over vref_gen, and on vref_sw only over its VREF part (x 2.14..3.68 um)
+    assert not [x for x in vias if gx <= x < gx + gen_w]
+    on_sw = [x - sx for x in vias if sx <= x < sx + 3680]
+    assert on_sw and all(2140 < x < 3680 for x in on_sw)
+    assert re.search(r"^\s*- vref_in \+ USE POWER ;", spec, re.M)   # joined by abutment
+
+
+@pytest.mark.parametrize("edit, msg", [
+    ("[ugen, vref_gen, {VREF: vref_in}]", "vref_gen's VREF must be on a net of its own"),
+    ("[usw, vref_sw, {SLEEP: SLEEP, VREF_IN: vref_in, VREF: VREF}]", "one vref_gen and one vref_sw"),
+])
+def test_vref_inside_damage_is_refused(tmp_path, edit, msg):
+    """vref_gen on the island's VREF, or vref_sw left out: the flow stops."""
+    folder = tmp_path / V
+    shutil.copytree(VF, folder)
+    y = folder / "design.yaml"
+    new = "[ugen, vref_gen, {VREF: VREF}]" if "ugen" in edit else \
+        "[usw2, dsl_term, {A: pa}]"
+    y.write_text(y.read_text().replace(edit, new))
+    d = block.load(V, folder)
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / f"{V}_in.v").write_text(block.netlist(d))
+    with pytest.raises(FsError, match=msg):
+        block.openroad(d, out)

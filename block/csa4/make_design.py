@@ -109,9 +109,11 @@ def description() -> dict:
                        "asleep; SC = CVSL check of S[1:0]",
         "inputs": ["A[3:0]", "B[3:0]", "CI", "SLEEP"],
         "outputs": ["S[3:0]", "CO", "SC[1:0]"],
-        # the same die as the kit-only comparison (block/csa4_kit) until placed: the
-        # first routing sets it from the cells' area
-        "floorplan": {"utilization": 0.3, "margin": [5.52, 5.44]},
+        # a die, not a utilization: vref_gen (74.98 um) sets the core's least width; the
+        # issue-11 cells' areas are not known until they are placed (estimate: ~40 DSL
+        # cells of ~25 sites plus vref_gen, ~3000 um^2, ~25 % of this core); revisit with
+        # their LEFs
+        "floorplan": {"die": [119.6, 119.68], "margin": [5.52, 5.44]},
         "sdc": "csa4.sdc",
         "testbench": "tests/cases/csa4_tb.v",
         "paths": [["A[0]", "CO"], ["A[0]", "S[3]"], ["CI", "CO"], ["CI", "S[3]"]],

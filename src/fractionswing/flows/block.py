@@ -857,7 +857,7 @@ def run_all(design: str, lib_dir=None, log=print, spice=True, folder=None):
         if v["power"]:
             log(f"  power   {1e6 * v['power']['total']:.3f} uW (leakage "
                 f"{1e6 * v['power']['leakage']:.4f} uW) at activity {d.get('activity', 0.5)}: "
-                f"{energy_fj(v['power'], d):.1f} fJ per add")
+                f"{energy_fj(v['power'], d):.1f} fJ per operation")
     gds = timed("merge", merge, d, out)
     (out / "drc").mkdir(exist_ok=True)
     res["magic"] = timed("magic_drc", drc.magic_drc, gds, top, out / "drc")
