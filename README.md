@@ -45,7 +45,7 @@ Library views and flows:
     fractionswing compare [--corner tt,ss,ff] [--wire 0,5] [CELL...]   # vs kit cells, extracted (make compare: docs/compare.md)
     make libcheck-all                                  # Liberty spot checks at every corner
     fractionswing cells [-j N]                         # all cells, progress per cell
-    make block [DESIGN=slice]                          # route + check every block/<design>/ (fractionswing block [DESIGN])
+    make block [DESIGN=slice]                          # route + check every routable block/<design>/ (fractionswing block [DESIGN])
     make bench                                         # timings (bench/*.py print figures)
     make release                                       # refuses while docs/unmet.md holds a row
 
@@ -209,19 +209,28 @@ numpy, pyyaml and matplotlib.
 - Block (`flows/block.py`, `block/flow.tcl`, `block/sta.tcl`): any design folder
   `block/<design>/` with a `design.yaml` (ports, floorplan as die size or utilization,
   SDC, testbench, instances as `[name, cell, {pin: net}]` with `for` loops; a DSL pin
-  `X: n` also connects `X_N` to `n_n`) is routed and checked; `make block` does every
-  folder, `make block DESIGN=slice` one. The Verilog netlist is generated from the
+  `X: n` also connects `X_N` to `n_n`; or `synth: {rtl: file}` for a kit-only design
+  that Yosys maps onto the kit's cells at every run) is routed and checked; `make block`
+  does every folder whose cells all have a layout (the others are named in one line
+  each), `make block DESIGN=slice` one (a design whose cells lack a layout stops with a
+  one-line error naming them). The Verilog netlist is generated from the
   description (`fractionswing block --netlist <design>` writes the committed
   `block/<design>/<design>.v`; the flow fails if the two differ) and every net must have
   exactly one driver (a cell output or a top input; two outputs tied, or a read net with
   none, stop the flow). Our OpenROAD Tcl builds unithd rows with our SITE as additional
   rows, places the kit's taps and fill, draws VPWR/VGND followpins from the unithd rows
   only with the met4 stripes as the block's VPWR/VGND pins, strings VREF as a met3
-  stripe per double-height row with two via2 into each cell and a met4 trunk to the
-  block's VREF pin, routes (global route, `repair_antennas` with the kit's diode_2,
+  stripe per double-height row with two via2 into each cell (on the VREF part of its
+  met2 track) and a met4 trunk to the block's VREF pin, or, in a design that makes its
+  VREF (vref_gen -> vref_sw, csa4), places vref_gen and vref_sw first, abutting and
+  fixed (vref_gen's track joins vref_sw's VREF_IN in drawn metal; the taps go around
+  them), puts no via on vref_gen and only on vref_sw's VREF part, and leaves out the
+  VREF pin, routes (global route, `repair_antennas` with the kit's diode_2,
   detailed route, `check_antennas` must be 0), extracts OpenRCX parasitics with the
   platform's `rcx_patterns.rules` and runs STA on them at tt/ss/ff (kit Liberty + ours;
-  the slack must be >= 0 at each), and writes the block's abstract LEF (VPWR/VGND pins).
+  the slack must be >= 0 at each; a design's `paths` are reported port to port, and
+  `report_power` with every input toggling `activity` times per clock period, `quiet`
+  inputs held, gives the energy per operation = total power x period), and writes the block's abstract LEF (VPWR/VGND pins).
   The GDS is merged with ORFS's def2stream.py and every routed net gets a name label (text
   purpose: a name, not a port). Checks: Magic and KLayout DRC 0, netgen LVS with VPWR and
   VGND as ports (the kit's SPICE netlists for kit cells: the kit's CDL names devices
@@ -238,13 +247,43 @@ numpy, pyyaml and matplotlib.
   ![routed slice](docs/img/block_slice.png)
 
   slice (measured with the Liberty in lib/ as committed, which predates the current
-  layouts, so STA figures are indicative until the lead re-characterizes): 309 um^2 of
-  cells on a 60.7 x 65.3 um die (11 %), 2 antenna diodes; worst slack at 10 ns: tt
-  8.66, ss 8.26, ff 8.78 ns; clock -> ry/D: STA 0.920 ns, ngspice of the extracted block
-  1.012 ns rising / 0.819 ns falling (STA -9.1 % of the slower); pair legs X / X_N (um):
-  pa 9.62/5.86, pb 5.94/1.84, pc 3.10/8.44, pa2 13.04/6.72, px 9.24/17.58 (the legs are
-  routed independently: up to 8.3 um apart), their wire capacitance from the SPEF (fF)
-  pa 1.07/0.79, pb 0.85/0.23, pc 0.46/1.35, pa2 1.70/0.93, px 1.59/2.45.
+  layouts, so STA figures are indicative until the lead re-characterizes; re-measured for
+  issue 15 with the cells as built now): 309 um^2 of cells on a 60.7 x 65.3 um die
+  (11 %), 2 antenna diodes; worst slack at 10 ns: tt 8.65, ss 8.21, ff 8.77 ns; clock ->
+  ry/D: STA 0.945 ns, ngspice of the extracted block 1.029 ns rising / 0.826 ns falling
+  (STA -8.2 % of the slower); pair legs X / X_N (um): pa 5.36/7.56, pb 7.78/2.30, pc
+  4.94/8.90, pa2 11.54/5.80, px 9.70/10.34 (the legs are routed independently: up to
+  5.7 um apart), their wire capacitance from the SPEF (fF) pa 0.63/0.94, pb 1.08/0.28,
+  pc 0.76/1.49, pa2 1.52/0.78, px 1.53/1.49.
+
+  csa4 (issue 15), the demonstrator: a 4-bit DSL carry-select adder {CO, S} = A + B + CI
+  with SLEEP, whose `design.yaml` is written by `block/csa4/make_design.py` from a short
+  description (ls_c2d inputs; ripple chains for carry 0 and 1 of dsl_fa_x1, with
+  dsl_xor3_x1 + dsl_maj3_x1 on chain 0's last bit; dsl_mux2_x1 / dsl_ao22_x1 selection on
+  CI, CO = G | CI & P with dsl_ao21_x1 and the group propagate from dsl_xor2_x1,
+  dsl_and3_x1, dsl_and2_x1; iso_d2c_lo/hi outputs, S = 1010 and CO = 0 asleep; vref_gen ->
+  vref_sw on SLEEP; a dsl_term added by rule on each DSL pair no load stage reads; a CVSL
+  side path SC[1:0] checking S[1:0] through ls_d2c_x1/x2/x4, kit inverters, cvsl_fa_x1
+  and cvsl_xor3_x1): 48 instances, all 22 first-release cells
+  (tests/test_block_csa4.py checks the list against the registry). Its exhaustive
+  gate-level check (tests/cases/csa4_tb.v: 512 vectors, each awake and asleep, 1024
+  checks, VREF = ~SLEEP) passes on the cells' Verilog models. It is not routed yet: ten
+  of its cells (registry.DESCRIBED_MODULES) have no layout, so `make block` leaves it
+  out and `make block DESIGN=csa4` stops naming them; the VREF-inside scheme it needs is
+  routed and signed off on tests/cases/vref_island (vref_gen, vref_sw, ls_c2d, dsl_buf,
+  iso: DRC 0/0, LVS match).
+
+  csa4_kit, the comparison: the same adder (block/csa4_kit/csa4_kit_rtl.v, no SC) from
+  kit cells only, Yosys (abc -D 300 on the tt Liberty) then the same flow: 26 cells,
+  150.1 um^2 of logic (191.0 um^2 with taps), DRC 0/0, LVS match, 1024 vectors pass.
+  OpenRCX STA, port to port (tt / ss / ff, ns): A[0] -> CO 1.020 / 2.031 / 0.596,
+  A[0] -> S[3] 1.063 / 2.133 / 0.657, CI -> CO 1.038 / 2.045 / 0.600, CI -> S[3]
+  1.081 / 2.146 / 0.661; ngspice of the extracted block, A[0] -> CO at tt: 1.086 ns
+  rising / 1.182 ns falling (STA -13.7 %). Energy per add (report_power, every input but
+  SLEEP toggling 0.5 per 10 ns): tt 374 fJ (37.4 uW, leakage 49 pW), ss 301 fJ, ff 425 fJ.
+  `tests/test_block_csa4.py` routes csa4_kit and vref_island (about 2 minutes).
+
+  ![routed csa4_kit](docs/img/block_csa4_kit.png)
 
 ## Layout of the repository
 
