@@ -140,7 +140,9 @@ def test_refusal_names_the_cells():
 # ---- the kit-only comparison ----------------------------------------------------------
 @pytest.fixture(scope="module")
 def kit():
-    return block.run_all(K, log=lambda m: None)
+    # without its ngspice run (35 s; `make block` does it): CI's transistor-level run
+    # is vref_island's, with the sleep/wake cycle
+    return block.run_all(K, log=lambda m: None, spice=False)
 
 
 def test_kit_block_routed_and_checked(kit):
@@ -165,7 +167,6 @@ def test_kit_block_delay_and_energy(kit):
     tt, ss = s["tt_025C_1v80"], s["ss_100C_1v60"]
     assert ss["paths"][("A[0]", "CO")] > tt["paths"][("A[0]", "CO")]
     assert tt["spice_path"] == pytest.approx(tt["paths"][("A[0]", "CO")], abs=1e-3)
-    assert abs(kit["spice"]["error"]) <= block.SPICE_TOL
     rep = (block.OUTROOT / K / "report.md").read_text()
     assert "energy per operation" in rep and "A[0] -> CO" in rep
 
@@ -200,7 +201,7 @@ VF = block.ROOT / "tests/cases" / V
 
 @pytest.fixture(scope="module")
 def island():
-    return block.run_all(V, folder=VF, spice=False, log=lambda m: None)
+    return block.run_all(V, folder=VF, log=lambda m: None)
 
 
 def test_vref_made_inside_routes_clean(island):
@@ -225,6 +226,40 @@ def test_vref_made_inside_routes_clean(island):
     on_sw = [x - sx for x in vias if sx <= x < sx + 3680]
     assert on_sw and all(2140 < x < 3680 for x in on_sw)
     assert re.search(r"^\s*- vref_in \+ USE POWER ;", spec, re.M)   # joined by abutment
+
+
+def test_vref_island_sleeps_and_wakes_in_spice(island):
+    """Extracted block, vref_gen included: y clamped to 0 asleep, valid again after wake."""
+    s = island["spice"]
+    assert abs(s["error"]) <= block.SPICE_TOL
+    z = s["sleep"]
+    assert z["ok"] and abs(z["level_V"]) < 0.18 and 0 < z["wake_ns"] < 6
+    assert "sleep/wake" in (block.OUTROOT / V / "report.md").read_text()
+
+
+def test_sleep_bench_and_its_verdict(tmp_path):
+    d = {"top": "t", "inputs": ["a", "SLEEP"], "outputs": ["y"],
+         "spice": {"from": "a", "to": "u/X", "toggle": "a", "period_ns": 4,
+                   "sleep": {"pin": "SLEEP", "asleep": 0}}}
+    b = block.spice_bench(d, tmp_path / "x.spice", ["a", "SLEEP", "y"], "tt_025C_1v80", "y")
+    assert "VSLEEP SLEEP 0 PWL(0 0 12.0n 0 12.1n 1.8 18.0n 1.8 18.1n 0)" in b
+    assert "Va a 0 PWL(0 0 4.0n 0 4.1n 1.8 8.0n 1.8 8.1n 0 10.0n 0 10.1n 1.8)" in b
+    assert ".tran 10p 24.0n 0 50p" in b
+    assert "trig v(SLEEP) val=0.9 fall=1 targ v(y) val=0.9 td=18.0n" in b
+    good = block.sleep_result("SLEEP 1.2e-08 2.7e-09\n", {"asleep": 0}, 1.8)
+    assert good["ok"] and good["wake_ns"] == pytest.approx(2.7)
+    # damage: not clamped, never wakes, or the wrong clamp stated
+    assert not block.sleep_result("SLEEP 0.9 2.7e-09\n", {"asleep": 0}, 1.8)["ok"]
+    assert not block.sleep_result("SLEEP 1.2e-08 failed\n", {"asleep": 0}, 1.8)["ok"]
+    assert not block.sleep_result("SLEEP 1.2e-08 2.7e-09\n", {"asleep": 1}, 1.8)["ok"]
+    d["spice"]["sleep"]["pin"] = "NAP"
+    with pytest.raises(FsError, match="sleep pin NAP"):
+        block.spice_bench(d, tmp_path / "x.spice", [], "tt_025C_1v80", "y")
+
+
+def test_block_fails_when_sleep_fails(island):
+    bad = dict(island, spice=dict(island["spice"], sleep=dict(island["spice"]["sleep"], ok=False)))
+    assert island["ok"] and not block.ok(bad)
 
 
 @pytest.mark.parametrize("edit, msg", [

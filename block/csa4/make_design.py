@@ -119,7 +119,10 @@ def description() -> dict:
         "paths": [["A[0]", "CO"], ["A[0]", "S[3]"], ["CI", "CO"], ["CI", "S[3]"]],
         "activity": 0.5,
         "quiet": ["SLEEP"],
+        # the carry ripple A[0] -> CO (B = 1111), then a sleep/wake cycle with A[0] = 1:
+        # CO clamped to 0 asleep, and its delay after the wake edge
         "spice": {"period_ns": 4, "from": "A[0]", "to": "usoco/X", "toggle": "A[0]",
+                  "sleep": {"pin": "SLEEP", "asleep": 0},
                   "hold": {"B[0]": 1, "B[1]": 1, "B[2]": 1, "B[3]": 1}},
         "instances": body,
     }

@@ -684,9 +684,23 @@ def spice_bench(d, ext: Path, sub_ports: list, corner: str, probe: str) -> str:
     # with a clock: edges at T/2 + k T, toggle rises at 1.25 T and falls at 2.25 T;
     # without: toggle rises at T and falls at 2 T
     t1, t2 = (1.25 * T, 2.25 * T) if clk else (T, 2 * T)
+    # a sleep/wake cycle after the two edges (spice: sleep: {pin, asleep}): the toggled
+    # input rises again at 2.5 T and stays, the sleep pin is high from 3 T to 4.5 T; the
+    # probe's level asleep (at 4.4 T) and its delay after the wake edge are measured
+    slp = sp.get("sleep")
+    if slp and clk:
+        raise FsError(f"{d['top']}: spice sleep is for a design without a clock")
+    if slp and slp.get("pin") not in ins:
+        raise FsError(f"{d['top']}: spice sleep pin {slp.get('pin')} is not an input port")
     for p in ins:
         name = "V" + re.sub(r"\W", "_", p)
-        if p == clk:
+        if slp and p == slp["pin"]:
+            lines.append(f"{name} {p} 0 PWL(0 0 {3 * T}n 0 {3 * T + tr}n {vdd} {4.5 * T}n {vdd} "
+                         f"{4.5 * T + tr}n 0)")
+        elif slp and p == sp["toggle"]:
+            lines.append(f"{name} {p} 0 PWL(0 0 {t1}n 0 {t1 + tr}n {vdd} {t2}n {vdd} {t2 + tr}n 0 "
+                         f"{2.5 * T}n 0 {2.5 * T + tr}n {vdd})")
+        elif p == clk:
             lines.append(f"{name} {p} 0 PULSE(0 {vdd} {T / 2}n {tr}n {tr}n {T / 2 - tr}n {T}n)")
         elif p == sp["toggle"]:
             lines.append(f"{name} {p} 0 PWL(0 0 {t1}n 0 {t1 + tr}n {vdd} {t2}n {vdd} {t2 + tr}n 0)")
@@ -701,11 +715,21 @@ def spice_bench(d, ext: Path, sub_ports: list, corner: str, probe: str) -> str:
     else:
         trig = [f"v({sp['toggle']}) val={h} rise=1", f"v({sp['toggle']}) val={h} fall=1"]
         starts = [t1, t2]
-    lines += [f".tran 10p {3 * T}n", ".control", "run"]
+    # with a sleep cycle the window is twice as long over an extracted vref_gen (24k lines):
+    # the internal step may grow to 50 ps (vref_island: 19 s instead of 73 s; its delays
+    # 0.519/0.338 ns against 0.517/0.336 ns at the default 10 ps bound, wake 2.739 vs 2.745 ns)
+    lines += [f".tran 10p {6 * T}n 0 50p" if slp else f".tran 10p {3 * T}n", ".control", "run"]
     node = probe if probe in port_bits(d) else f"xb.{probe}"   # a port, or inside the block
     for k, (tg, s0) in enumerate(zip(trig, starts)):
         lines.append(f"meas tran d{k} trig {tg} targ v({node}) val={h} td={s0}n cross=1")
-    lines += ['echo "DELAY $&d0 $&d1"', ".endc", ".end"]
+    lines.append('echo "DELAY $&d0 $&d1"')
+    if slp:
+        pin = slp["pin"]
+        lines += [f"meas tran lvl find v({node}) at={4.4 * T}n",
+                  f"meas tran wake trig v({pin}) val={h} fall=1 targ v({node}) val={h} "
+                  f"td={4.5 * T}n cross=1",
+                  'echo "SLEEP $&lvl $&wake"']
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -728,8 +752,24 @@ def spice_path(d, gds: Path, out: Path, sta_res: dict, corner="tt_025C_1v80"):
     rise, fall = float(m.group(1)) * 1e9, float(m.group(2)) * 1e9
     st = sta_res[corner]["spice_path"]
     worst = max(rise, fall)
-    return {"corner": corner, "rise_ns": rise, "fall_ns": fall, "spice_ns": worst,
-            "sta_ns": st, "error": (st - worst) / worst if st else None, "probe": probe}
+    res = {"corner": corner, "rise_ns": rise, "fall_ns": fall, "spice_ns": worst,
+           "sta_ns": st, "error": (st - worst) / worst if st else None, "probe": probe}
+    if sp.get("sleep"):
+        res["sleep"] = sleep_result(log, sp["sleep"], corners.parse(corner)["vdd"])
+    return res
+
+
+def sleep_result(log: str, slp: dict, vdd: float) -> dict:
+    """The probe's level asleep against the clamp the design states (`asleep`: 0 or 1,
+    within 10 % of VDD) and its delay after the wake edge (ngspice prints `failed` for
+    a crossing that never comes)."""
+    m = re.search(r"^SLEEP (\S+) (\S+)", log, re.M)
+    num = re.compile(r"[-+]?\d[\d.]*(?:[eE][-+]?\d+)?$")
+    lvl = float(m.group(1)) if m and num.match(m.group(1)) else None
+    wake = float(m.group(2)) * 1e9 if m and num.match(m.group(2)) else None
+    want = float(slp.get("asleep", 0)) * vdd
+    return {"level_V": lvl, "wake_ns": wake,
+            "ok": lvl is not None and abs(lvl - want) <= 0.1 * vdd and wake is not None and wake > 0}
 
 
 # ---- picture ------------------------------------------------------------------------
@@ -880,6 +920,10 @@ def run_all(design: str, lib_dir=None, log=print, spice=True, folder=None):
         res["spice"] = s = timed("spice", spice_path, d, gds, out, res["sta"])
         log(f"spice     {s['corner']}: {d['spice']['from']} -> {s['probe']}: {d['spice']['toggle']} rising "
             f"{s['rise_ns']:.3f}, falling {s['fall_ns']:.3f} ns; STA {s['sta_ns']} ns ({100 * s['error']:+.1f} %)")
+        if "sleep" in s:
+            z = s["sleep"]
+            log(f"spice     sleep: {s['probe']} at {z['level_V']} V asleep, {z['wake_ns']} ns after "
+                f"the wake edge ({'ok' if z['ok'] else 'FAIL'})")
     res["seconds"] = t
     res["ok"] = ok(res)
     log(f"block {top}: {'PASS' if res['ok'] else 'FAIL'}, "
@@ -896,6 +940,8 @@ def ok(res) -> bool:
     if "spice" in res:
         e = res["spice"]["error"]
         good = good and e is not None and abs(e) <= SPICE_TOL
+        if "sleep" in res["spice"]:
+            good = good and res["spice"]["sleep"]["ok"]
     return good
 
 
@@ -930,6 +976,11 @@ def write_report(d, res, path):
         o += ["", f"ngspice ({s['corner']}, Magic R+C extraction), {d['spice']['from']} -> "
               f"{d['spice']['to']}: {s['rise_ns']:.3f} ns after {d['spice']['toggle']} rises, "
               f"{s['fall_ns']:.3f} ns after it falls; STA {s['sta_ns']} ns; STA vs SPICE {100 * s['error']:+.1f} %"]
+        if "sleep" in s:
+            z = s["sleep"]
+            o += ["", f"sleep/wake ({d['spice']['sleep']['pin']} high 3T..4.5T, {d['spice']['toggle']} "
+                  f"high): {s['probe']} at {z['level_V']} V asleep (clamp {d['spice']['sleep'].get('asleep', 0)}), "
+                  f"{z['wake_ns']} ns after the wake edge: {'ok' if z['ok'] else 'FAIL'}"]
     path.write_text("\n".join(o) + "\n")
 
 

@@ -10,7 +10,9 @@ outputs: [y]
 floorplan: {die: [100.28, 65.28], margin: [5.52, 5.44]}
 sdc: vref_island.sdc
 testbench: tests/cases/vref_island/vref_island_tb.v
-spice: {period_ns: 4, from: a, to: uo/X, toggle: a}
+# ngspice of the extracted block (vref_gen included): a -> y, then a sleep/wake cycle
+# with a high: y clamped to 0 asleep, and its delay after the wake edge
+spice: {period_ns: 4, from: a, to: uo/X, toggle: a, sleep: {pin: SLEEP, asleep: 0}}
 instances:
   - [ugen, vref_gen, {VREF: vref_in}]
   - [usw, vref_sw, {SLEEP: SLEEP, VREF_IN: vref_in, VREF: VREF}]

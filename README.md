@@ -238,7 +238,9 @@ numpy, pyyaml and matplotlib.
   exhaustive gate-level simulation against a behavioural model (slice: every ordered pair
   of the 8 input vectors), ngspice on Magic's R+C extraction of the whole block for the
   design's `spice` path (slice: clock -> ra -> ls_c2d -> dsl_buf -> dsl_xor2 -> ls_d2c ->
-  ry/D, rising and falling) within 15 % of STA's arrival at tt, and each DSL pair's routed
+  ry/D, rising and falling) within 15 % of STA's arrival at tt (with `spice: sleep:` also a
+  sleep/wake cycle: the probe at its stated clamp while asleep and its delay after the
+  wake edge), and each DSL pair's routed
   leg lengths (X vs X_N) from the DEF with each leg's wire capacitance from the SPEF. Results: `build/block/<design>/report.md`; the
   picture `docs/img/block_<design>.png` (routing layers only). Only our cells the design
   instantiates are read (their LEF, GDS, CDL and Verilog model). The test (tests/test_block.py) runs the slice in
@@ -271,7 +273,10 @@ numpy, pyyaml and matplotlib.
   of its cells (registry.DESCRIBED_MODULES) have no layout, so `make block` leaves it
   out and `make block DESIGN=csa4` stops naming them; the VREF-inside scheme it needs is
   routed and signed off on tests/cases/vref_island (vref_gen, vref_sw, ls_c2d, dsl_buf,
-  iso: DRC 0/0, LVS match).
+  iso: DRC 0/0, LVS match; ngspice of the extracted block with vref_gen: a -> y 0.519 /
+  0.338 ns vs STA 0.591 ns (+14.0 %), y at 0.8 uV asleep, valid 2.74 ns after the wake
+  edge). csa4's bench is the carry ripple A[0] -> CO (B = 1111) and then a sleep/wake
+  cycle with A[0] = 1 (CO clamped to 0, then back to 1).
 
   csa4_kit, the comparison: the same adder (block/csa4_kit/csa4_kit_rtl.v, no SC) from
   kit cells only, Yosys (abc -D 300 on the tt Liberty) then the same flow: 26 cells,
