@@ -1011,7 +1011,7 @@ def main(design=None, lib_dir=None, netlist_only=False, picture_to=None) -> int:
     names = [design] if design else designs()
     if not names:
         raise FsError(f"no design folders (block/<design>/design.yaml) under {BLOCKS}")
-    if not design:
+    if not design and not netlist_only:
         names, notes = default_set(names)
         for m in notes:
             print(m, flush=True)
