@@ -89,13 +89,14 @@ def test_cells_functional_and_swing_file():
     rows = S.measure(("tt",), (25,), tag="test_swing")
     assert S.check(rows) == []
     lv = S.levels(rows)
-    committed = __import__("yaml").safe_load(S.YAML.read_text())
-    assert set(committed) == set(S.CELLS) and S.overlaps(committed) == []
-    for cell, nets in lv.items():          # tt/25 C must lie inside the committed ranges
-        for net, d in nets.items():
-            for k in ("low", "high"):
-                lo, hi = committed[cell][net][k]
-                assert lo - 1e-3 <= d[k][0] and d[k][1] <= hi + 1e-3, (cell, net, k, d[k], (lo, hi))
+    committed = __import__("yaml").safe_load(S.YAML.read_text())["cells"]
+    assert set(committed) == set(S.CELLS) | set(S.DESCRIBED) and S.overlaps(committed) == []
+    for cell, roles in lv.items():         # tt/25 C must lie inside the committed ranges
+        for rl, legs in roles.items():
+            for leg, d in legs.items():
+                for k in ("low", "high"):
+                    lo, hi = committed[cell][rl][leg][k]
+                    assert lo - 1e-3 <= d[k][0] and d[k][1] <= hi + 1e-3, (cell, rl, leg, k, d[k], (lo, hi))
 
 
 def test_cells_damaged_xor_input_cut():
@@ -106,8 +107,8 @@ def test_cells_damaged_xor_input_cut():
 
 
 def test_swing_overlap_damage():
-    assert S.overlaps({"c": {"A": {"low": [0.0, 0.05], "high": [0.8, 0.9]}}}) == []
-    assert S.overlaps({"c": {"A": {"low": [0.0, 0.75], "high": [0.8, 0.9]}}})
+    assert S.overlaps({"c": {"dsl_in": {"true": {"low": [0.0, 0.05], "high": [0.8, 0.9]}}}}) == []
+    assert S.overlaps({"c": {"dsl_in": {"true": {"low": [0.0, 0.75], "high": [0.8, 0.9]}}}})
 
 
 # ---- hand-drawn schematics vs simulated SPICE ----

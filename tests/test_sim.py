@@ -19,6 +19,11 @@ from fractionswing.flows import sim
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 XOR = "dsl_xor2_x1"
 ISO = "iso_d2c_lo_x1"
+MUX = "dsl_mux2_x1"
+CVSL = "cvsl_xor3_x1"
+# issue-11 cells with a layout today (block mode): built, extracted and simulated here
+# like the library's cells, although registry.names() does not list them yet
+ISSUE11_LAID_OUT = ["dsl_and2_x1", "dsl_mux2_x1"]
 
 
 # ---------------------------------------------------------------- damaged copies
@@ -157,14 +162,46 @@ def damaged_verilog(d: Path) -> Path:
 
 # ---------------------------------------------------------------- the run
 
+def _built(cell: str) -> str:
+    """A described cell's GDS, drawn when missing (make cells builds the library only)."""
+    from fractionswing.flows import arrays, build
+    if not arrays.cell_gds(cell).is_file():
+        build.build_one(cell)
+    return cell
+
+
+def narrow_bands(d: Path, cell: str, role: str, leg: str, high) -> Path:
+    """A copy of swing.yaml whose `cell` (or its SWING_AS) `role` `leg` high band is
+    `high` (None: the role's band removed)."""
+    import yaml
+    data = yaml.safe_load(sim.BANDS_DESIGN.read_text())
+    entry = data["cells"][cell]
+    if high is None:
+        del entry[role]
+    else:
+        entry[role][leg]["high"] = list(high)
+    out = d / f"bands_{cell}_{role}_{leg}.yaml"
+    out.write_text(yaml.safe_dump(data))
+    return out
+
+
 @pytest.fixture(scope="session")
 def runs(tmp_path_factory):
     d = tmp_path_factory.mktemp("sim")
-    good = [sim.make_bench(c) for c in registry.names()]
+    good = [sim.make_bench(c) for c in registry.names() + [_built(c) for c in ISSUE11_LAID_OUT]]
     dmg = [sim.make_bench(XOR, netlist=damaged_netlist(d, n), label=f"dmg_{n}")
            for n in NETLIST_DAMAGE]
     dmg.append(sim.make_bench(XOR, verilog=damaged_verilog(d), label="dmg_verilog"))
     dmg.append(sim.make_bench(ISO, netlist=iso_without_clamp(d), label="dmg_noclamp"))
+    # the output role's band of the mux (looked up by role, not by pin name) narrowed
+    # below what its X leg reaches: a swing failure naming the role
+    dmg.append(sim.make_bench(MUX, label="dmg_narrow_out",
+                              bands=narrow_bands(d, MUX, "dsl_out", "true", [0.45, 0.60])))
+    # a CVSL cell on its schematic: full-swing pairs from ideal sources, no load stage;
+    # good, then with the CVSL true-leg high band above any level it can reach
+    dmg.append(sim.make_bench(CVSL, netlist=sim.ROOT / "cdl" / f"{CVSL}.cdl", label="cvsl_sch"))
+    dmg.append(sim.make_bench(CVSL, netlist=sim.ROOT / "cdl" / f"{CVSL}.cdl", label="dmg_cvsl_band",
+                              bands=narrow_bands(d, CVSL, "cvsl", "true", [1.90, 2.00])))
     with ThreadPoolExecutor(2) as ex:
         fg = ex.submit(sim.run_corners, good, CORNERS, d / "good")
         fd = ex.submit(sim.run_corners, dmg, ["tt_025C_1v80"], d / "damage")
@@ -179,7 +216,7 @@ def runs(tmp_path_factory):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("name", registry.names())
+@pytest.mark.parametrize("name", registry.names() + ISSUE11_LAID_OUT)
 def test_cell_functional_and_swing(runs, name, corner):
     r = runs["good"][(name, corner)]
     assert not r.mismatches, r.line()
@@ -279,3 +316,69 @@ def test_damage_iso_without_clamp(runs):
     assert bad, r.line()
     assert all(vecs[i][k] == 1 for i in bad), r.line()
     assert any(not asleep[i] for i in bad), r.line()
+
+
+# ---------------------------------------------------------------- bands by role
+
+def test_roles_come_from_the_description():
+    """Every issue-11 cell's pairs get a band role from describe.spec, never from a pin
+    name: mux2's A0/A1/S are DSL inputs, the full adder's SUM and COUT DSL outputs, the
+    CVSL cells' pairs CVSL; no issue-11 module borrows another cell's bands."""
+    roles = sim.net_roles(MUX)
+    assert {n: r for n, r in roles.items()} == {
+        "A0": ("dsl_in", "true"), "A0_N": ("dsl_in", "comp"), "A1": ("dsl_in", "true"),
+        "A1_N": ("dsl_in", "comp"), "S": ("dsl_in", "true"), "S_N": ("dsl_in", "comp"),
+        "X": ("dsl_out", "true"), "X_N": ("dsl_out", "comp")}
+    fa = sim.net_roles("dsl_fa_x1")
+    assert fa["SUM"] == fa["COUT"] == ("dsl_out", "true") and fa["CIN_N"] == ("dsl_in", "comp")
+    assert set(sim.net_roles("cvsl_fa_x1").values()) == {("cvsl", "true"), ("cvsl", "comp")}
+    assert sim.net_roles("ls_d2c_x1")["X"] == ("cmos_out", "true")
+    for cell in registry.DESCRIBED_MODULES:
+        assert not hasattr(registry.get(cell), "SWING_AS"), cell
+        bands, src = sim.bands_for(cell)
+        pairs = [n for n, (r, _) in sim.net_roles(cell).items() if r != "cmos_out"]
+        assert sorted(bands) == sorted(pairs), cell
+        # a band of its own, measured (design/swing.py), in the committed table
+        assert src.endswith("swing.yaml")
+    # the CVSL pairs are full swing, the DSL ones are not
+    cv, _ = sim.bands_for(CVSL)
+    dl, _ = sim.bands_for(MUX)
+    assert cv["X"]["high"][0] > 1.5 > dl["X"]["high"][1]
+    # the reasoned table (sim_bands.yaml) answers for every cell by role too
+    for cell in registry.DESCRIBED_MODULES + registry.names():
+        b, _ = sim.bands_for(cell, sim.BANDS_OWN)
+        assert sorted(b) == sorted(n for n, (r, _) in sim.net_roles(cell).items() if r != "cmos_out")
+
+
+def test_damage_missing_role_band_is_a_clear_error(tmp_path):
+    """A table whose output role's band is missing, or keyed by pin name (the old
+    schema), stops with one clear message naming cell, role, leg and net."""
+    p = narrow_bands(tmp_path, MUX, "dsl_out", "true", None)
+    with pytest.raises(FsError, match=r"no valid dsl_out true-leg low band for dsl_mux2_x1 net X"):
+        sim.bands_for(MUX, p)
+    old = tmp_path / "by_pin.yaml"
+    old.write_text("dsl_mux2_x1:\n  A0: {low: [0, 0.1], high: [0.7, 1.0]}\n")
+    with pytest.raises(FsError, match="neither 'cells' nor 'roles'"):
+        sim.bands_for(MUX, old)
+    unknown = tmp_path / "no_cell.yaml"
+    unknown.write_text("cells: {dsl_buf_x1: {}}\n")
+    with pytest.raises(FsError, match="no swing bands for dsl_mux2_x1"):
+        sim.bands_for(MUX, unknown)
+
+
+def test_damage_narrow_output_band_fails_swing(runs):
+    r = runs["damage"]["dmg_narrow_out"]
+    assert not r.mismatches and not r.rail_fail, r.line()
+    assert r.swing_fail and all(f.startswith("X high") and "dsl_out true-leg band" in f
+                                for f in r.swing_fail), r.line()
+
+
+def test_cvsl_pairs_full_swing(runs):
+    r = runs["damage"]["cvsl_sch"]
+    assert r.ok, r.line()
+    assert set(r.levels) == {"A", "A_N", "B", "B_N", "C", "C_N", "X", "X_N"}
+    assert r.levels["X"]["high"][0] > 0.95 * sim.CORNERS["tt_025C_1v80"][2]
+    assert not r.internal                       # no load stage on a CVSL pair
+    d = runs["damage"]["dmg_cvsl_band"]
+    assert not d.mismatches and d.swing_fail, d.line()
+    assert all("cvsl true-leg band" in f for f in d.swing_fail), d.line()

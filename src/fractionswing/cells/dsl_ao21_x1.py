@@ -16,9 +16,6 @@ DESCRIPTION = ("DSL AO21: load stages on A1/A1_N, A2/A2_N and B1/B1_N and an NMO
 PINS = {"A1": "input", "A1_N": "input", "A2": "input", "A2_N": "input", "B1": "input",
         "B1_N": "input", "X": "output", "X_N": "output", "VREF": "bias", "VPWR": "power",
         "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
-# every pair here is a DSL pair as on dsl_xor2_x1 (inputs held by one load stage, outputs
-# pulled by a tree into one receiving load stage): its measured swing bands apply
-SWING_AS = "dsl_xor2_x1"
 
 # name: (kind, drain, gate, source, size key in sizes.yaml)
 DEVICES = {

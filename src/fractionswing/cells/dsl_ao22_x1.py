@@ -18,9 +18,6 @@ DESCRIPTION = ("DSL AO22: load stages on A1, A2, B1 and B2 (each with its _N leg
 PINS = {"A1": "input", "A1_N": "input", "A2": "input", "A2_N": "input", "B1": "input",
         "B1_N": "input", "B2": "input", "B2_N": "input", "X": "output", "X_N": "output",
         "VREF": "bias", "VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
-# every pair here is a DSL pair as on dsl_xor2_x1 (inputs held by one load stage, outputs
-# pulled by a tree into one receiving load stage): its measured swing bands apply
-SWING_AS = "dsl_xor2_x1"
 
 # name: (kind, drain, gate, source, size key in sizes.yaml)
 DEVICES = {

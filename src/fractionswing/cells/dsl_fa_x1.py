@@ -25,9 +25,6 @@ PINS = {"A": "input", "A_N": "input", "B": "input", "B_N": "input", "CIN": "inpu
         "CIN_N": "input", "COUT": "output", "COUT_N": "output", "SUM": "output",
         "SUM_N": "output", "VREF": "bias", "VPWR": "power", "VGND": "ground",
         "VPB": "nwell", "VNB": "pwell"}
-# every pair here is a DSL pair as on dsl_xor2_x1 (inputs held by one load stage, outputs
-# pulled by a tree into one receiving load stage): its measured swing bands apply
-SWING_AS = "dsl_xor2_x1"
 
 # name: (kind, drain, gate, source, size key in sizes.yaml)
 DEVICES = {

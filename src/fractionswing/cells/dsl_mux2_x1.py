@@ -19,9 +19,6 @@ DESCRIPTION = ("DSL MUX2: load stages on A0/A0_N, A1/A1_N and S/S_N and a differ
 PINS = {"A0": "input", "A0_N": "input", "A1": "input", "A1_N": "input", "S": "input",
         "S_N": "input", "X": "output", "X_N": "output", "VREF": "bias", "VPWR": "power",
         "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
-# every pair here is a DSL pair as on dsl_xor2_x1 (inputs held by one load stage, outputs
-# pulled by a tree into one receiving load stage): its measured swing bands apply
-SWING_AS = "dsl_xor2_x1"
 
 # name: (kind, drain, gate, source, size key in sizes.yaml)
 DEVICES = {

@@ -115,8 +115,36 @@ def check(rows) -> list[str]:
     return errs
 
 
+def _roles(cell: str) -> dict:
+    from ..flows import sim as fsim
+    return fsim.net_roles(cell)
+
+
 def levels(rows) -> dict:
-    """cell -> {net: {low: [min, max], high: [min, max]}} over all corners/temps/states."""
+    """cell -> {role: {leg: {low: [min, max], high: [min, max]}}} over all corners,
+    temperatures and states; a net's role (dsl_in, dsl_out, cvsl, cmos_out) and leg
+    (true, comp) come from the cell's description (flows/sim.net_roles)."""
+    acc = _acc(rows)
+    res = {}
+    for cell, pins in CELLS.items():
+        roles, d = _roles(cell), {}
+        for pin, pair in pins.items():
+            for suf in ("", "_N"):
+                rl, leg = roles[pin + suf]
+                # an input pair is held at whatever level its driver gives: the band
+                # covers every driver in the library (ls_c2d_x1 and the DSL trees)
+                srcs = DRIVERS if rl == "dsl_in" else [pair]
+                slot = d.setdefault(rl, {}).setdefault(leg, {"low": [], "high": []})
+                for k in ("low", "high"):
+                    slot[k] += [v for q in srcs for v in acc[q + suf.lower()][k]]
+        if cell == "ls_d2c_x1":
+            rl, leg = roles["X"]
+            d.setdefault(rl, {})[leg] = {k: list(acc["out"][k]) for k in ("low", "high")}
+        res[cell] = _bands(d)
+    return res
+
+
+def _acc(rows) -> dict:
     acc = {}
     for r in rows:
         p, q = STATES[int(r["k"])]
@@ -125,21 +153,115 @@ def levels(rows) -> dict:
             for rail, val in ((pair, v), (pair + "_n", 1 - v)):
                 acc.setdefault(rail, {"low": [], "high": []})["high" if val else "low"].append(r[rail])
         acc.setdefault("out", {"low": [], "high": []})["high" if LOGIC["x"](p, q) else "low"].append(r["out"])
+    return acc
+
+
+def _bands(d: dict) -> dict:
+    return {rl: {leg: {k: band(v[k]) for k in ("low", "high")} for leg, v in legs.items()}
+            for rl, legs in d.items()}
+
+
+# ---- cells the family bench above does not hold (issue 11): each alone, from its
+# hand-drawn schematic (cdl/<cell>.cdl), in the bench of flows/sim.py: every DSL input
+# pair made by ls_c2d_x1 (cdl), every DSL output pair into a dsl_term (cdl) + wire, a
+# CVSL pair from an ideal full-swing source and its complement into CMOS_C per leg; the
+# cell's vectors (tests/cases/sim); levels SAMPLE after every vector edge.
+DESCRIBED = ("dsl_and2_x1", "dsl_mux2_x1", "dsl_and3_x1", "dsl_ao21_x1", "dsl_ao22_x1",
+             "dsl_maj3_x1", "dsl_xor3_x1", "dsl_fa_x1", "cvsl_xor3_x1", "cvsl_fa_x1")
+
+
+def conditions(corners=sim.CORNERS, temps=TEMPS, signoff=K.CORNERS) -> list[tuple[str, float]]:
+    """(kit-style condition, VREF): every design point (process at 1.8 V over `temps`,
+    VREF as the family bench gives it) and every sign-off corner (vref.yaml)."""
+    out = []
+    for c in corners:
+        for t in temps:
+            ts = f"n{-int(t):02d}" if t < 0 else f"{int(t):03d}"
+            out.append((f"{c}_{ts}C_1v80", sim.op_vref(c)))
+    out += [(n, K.vref(n)) for n in signoff]
+    return out
+
+
+def measure_described(cells=DESCRIBED, conds=None, tag="swing_described", cdl=None) -> dict:
+    """{cell: {net: [(condition, {low: [min, max], high: [min, max]})]}} plus
+    functional errors in '_errors', one ngspice session per condition."""
+    from concurrent.futures import ThreadPoolExecutor
+    from ..flows import sim as fsim
+    cdl = Path(cdl or fsim.ROOT / "cdl")
+    benches = [fsim.make_bench(c, netlist=cdl / f"{c}.cdl") for c in cells]
+    drv = fsim.read_netlist(cdl / f"{fsim.DRIVER}.cdl", fsim.DRIVER)
+    ld = fsim.read_netlist(cdl / f"{fsim.LOAD}.cdl", fsim.LOAD)
+    conds = conds or conditions()
+    decks = []
+    for name, vref in conds:
+        w = sim.BUILD / tag / name
+        w.mkdir(parents=True, exist_ok=True)
+        decks.append(fsim.Deck(name, benches, drv, ld, w, vref=vref))
+
+    def one(d):
+        fsim.run_deck(d)
+        return fsim.analyse(d, bands=False)
+
+    out, errs = {}, []
+    with ThreadPoolExecutor(max_workers=min(len(decks), sim.MAX_SESSIONS)) as ex:
+        for d, res in zip(decks, ex.map(one, decks)):
+            for r in res:
+                if r.mismatches:
+                    i, o, w, g = r.mismatches[0]
+                    errs.append(f"{r.cell} {d.corner}: vector {i} {o}={g} want {w}")
+                for net, lv in r.levels.items():
+                    out.setdefault(r.cell, {}).setdefault(net, []).append((d.corner, lv))
+    out["_errors"] = errs
+    return out
+
+
+def described_levels(meas: dict, family: dict) -> dict:
+    """cell -> {role: {leg: band}} of the described cells. A DSL input pair is the
+    family's statement (dsl_in of dsl_xor2_x1: every library driver into the one load
+    stage all cells share), not widened by what this bench sees; every other role is
+    its envelope over the cell's nets and conditions."""
     res = {}
-    for cell, pins in CELLS.items():
-        d = {}
-        for pin, pair in pins.items():
-            for suf in ("", "_N"):
-                # an input pair is held at whatever level its driver gives: the band
-                # covers every driver in the library (ls_c2d_x1 and the DSL trees)
-                srcs = [pair] if pin == "X" else DRIVERS
-                d[pin + suf] = {k: band([v for q in srcs for v in acc[q + suf.lower()][k]])
-                                for k in ("low", "high")}
-        if cell == "ls_d2c_x1":
-            a = acc["out"]
-            d["X"] = {k: band(a[k]) for k in ("low", "high")}
-        res[cell] = d
+    lib_in = family["dsl_xor2_x1"]["dsl_in"]
+    for cell, nets in meas.items():
+        if cell.startswith("_"):
+            continue
+        roles, d = _roles(cell), {}
+        for net, obs in nets.items():
+            rl, leg = roles[net]
+            if rl == "dsl_in":
+                continue
+            slot = d.setdefault(rl, {}).setdefault(leg, {"low": [], "high": []})
+            for _, lv in obs:
+                for k, v in lv.items():
+                    slot[k] += list(v)
+        out = _bands(d)
+        if any(r == "dsl_in" for r, _ in roles.values()):
+            out = {"dsl_in": {leg: {k: list(v) for k, v in b.items()} for leg, b in lib_in.items()},
+                   **out}
+        res[cell] = out
     return res
+
+
+def input_excess(meas: dict, family: dict) -> list[str]:
+    """Input legs of the described cells' bench outside the family's dsl_in band (the
+    bench holds a leg high for several vectors; printed, not stated)."""
+    lib_in, out = family["dsl_xor2_x1"]["dsl_in"], []
+    for cell, nets in meas.items():
+        if cell.startswith("_"):
+            continue
+        roles = _roles(cell)
+        for net, obs in nets.items():
+            rl, leg = roles[net]
+            if rl != "dsl_in":
+                continue
+            for cond, lv in obs:
+                for k in ("low", "high"):
+                    lo, hi = lib_in[leg][k]
+                    mn, mx = lv[k]
+                    if mn < lo or mx > hi:
+                        out.append(f"{cell} {net} {k} {mn:.3f}..{mx:.3f} V at {cond} "
+                                   f"outside dsl_in {leg} [{lo}, {hi}]")
+    return out
 
 
 def band(values):
@@ -149,33 +271,69 @@ def band(values):
 
 
 def overlaps(lv: dict, margin: float = MIN_DIFF) -> list[str]:
-    """Nets whose worst high is not above their worst low by `margin`."""
-    return [f"{cell}.{net}: high min {d['high'][0]} - low max {d['low'][1]} < {margin}"
-            for cell, nets in lv.items() for net, d in nets.items()
-            if d["high"][0] - d["low"][1] < margin]
+    """Role bands whose worst high is not above their worst low by `margin`."""
+    return [f"{cell}.{rl}.{leg}: high min {d['high'][0]} - low max {d['low'][1]} < {margin}"
+            for cell, roles in lv.items() for rl, legs in roles.items()
+            for leg, d in legs.items() if d["high"][0] - d["low"][1] < margin]
+
+
+HEAD = """\
+# Reduced-swing levels (V) by the role of each pin pair (from the cell's description:
+# dsl_in a DSL input pair held by the cell's own load stage, dsl_out a DSL output pair
+# held by the receiving load stage, cvsl a full-swing CVSL pair, cmos_out a CMOS output)
+# and leg (true P, comp P_N): [min, max] over tt/ss/ff x -40/25/125 C at 1.8 V and the
+# sign-off corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95),
+# VREF = vref_gen at each (vref.yaml), DC and 4.9 ns after each input edge, each pair
+# driven by one tree and loaded by one load stage + 5 fF per rail. The top of a high
+# range is the idle (DC) level: the high rail creeps up through the sub-threshold
+# cascode for microseconds after an edge (about VREF - 0.3 V at DC).
+# Family cells (spice/cells.sp; at the sign-off corners also R+C extracted): {family}.
+# Described cells (issue 11; each alone on its schematic cdl/<cell>.cdl in the bench of
+# flows/sim.py over its vectors, read 4.9 ns after every vector edge; their dsl_in is the
+# family's, the same load stage on every library driver): {described}.
+# Written by `python -m fractionswing.design.swing [--described]`; sign-off checks against it.
+"""
+
+
+def write(cells: dict) -> None:
+    fam = [c for c in cells if c in CELLS]
+    des = [c for c in cells if c not in CELLS]
+    head = HEAD.format(family=", ".join(fam) or "none", described=", ".join(des) or "none")
+    sim.write_atomic(YAML, head + yaml.safe_dump({"cells": cells}, sort_keys=False,
+                                                 default_flow_style=None))
 
 
 def main(argv=None) -> int:
-    # the schematic cells everywhere, and the extracted cells at the sign-off corners:
-    # the statement holds for the cells as laid out, not only as drawn
-    rows = measure(signoff=K.CORNERS)
-    rows += measure((), signoff=K.CORNERS, tag="swing_pex", lib_text=extracted_lib())
-    errs = check(rows)
-    if errs:
-        raise FsError(f"cells not functional: {errs[0]} (+{len(errs) - 1} more)")
-    lv = levels(rows)
+    """Everything, or with --described only the described cells (the family cells' bands
+    kept as last measured)."""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv and argv != ["--described"]:
+        raise FsError(f"usage: python -m fractionswing.design.swing [--described] (got {' '.join(argv)})")
+    if argv:
+        committed = (yaml.safe_load(YAML.read_text()) or {}).get("cells") or {}
+        lv = {c: committed[c] for c in CELLS if c in committed}
+        if set(lv) != set(CELLS):
+            raise FsError(f"{YAML} lacks family cells {sorted(set(CELLS) - set(lv))}: run it without --described")
+    else:
+        # the schematic cells everywhere, and the extracted cells at the sign-off corners:
+        # the statement holds for the cells as laid out, not only as drawn
+        rows = measure(signoff=K.CORNERS)
+        rows += measure((), signoff=K.CORNERS, tag="swing_pex", lib_text=extracted_lib())
+        errs = check(rows)
+        if errs:
+            raise FsError(f"cells not functional: {errs[0]} (+{len(errs) - 1} more)")
+        lv = levels(rows)
+    meas = measure_described()
+    if meas["_errors"]:
+        e = meas["_errors"]
+        raise FsError(f"described cells not functional: {e[0]} (+{len(e) - 1} more)")
+    lv.update(described_levels(meas, lv))
+    for line in input_excess(meas, lv):
+        print(f"# note: {line}")
     bad = overlaps(lv)
     if bad:
         raise FsError(f"swing too small: {bad[0]}")
-    head = ("# Reduced-swing levels (V) per cell pin, [min, max] over tt/ss/ff x -40/25/125 C at\n"
-            "# 1.8 V and the sign-off corners (" + ", ".join(K.CORNERS) + "; there also the\n"
-            "# R+C extracted cells),\n"
-            "# VREF = vref_gen at each (vref.yaml), DC and 4.9 ns after each input edge, each pair\n"
-            "# driven by one tree and loaded by one load stage + 5 fF per rail. The top of a high\n"
-            "# range is the idle (DC) level: the high rail creeps up through the sub-threshold\n"
-            "# cascode for microseconds after an edge (about VREF - 0.3 V at DC).\n"
-            "# Written by `python -m fractionswing.design.swing`; sign-off checks against it.\n")
-    sim.write_atomic(YAML, head + yaml.safe_dump(lv, sort_keys=False, default_flow_style=None))
+    write(lv)
     print(open(YAML).read())
     return 0
 

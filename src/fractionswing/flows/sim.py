@@ -118,16 +118,51 @@ def parse_corners(spec) -> list[str]:
 @dataclass
 class CellIO:
     inputs: list        # logical input names
-    in_pair: dict       # name -> bool (DSL pair)
+    in_pair: dict       # name -> bool (a pair: P and P_N)
     outputs: list
     out_pair: dict
+    kind: dict = field(default_factory=dict)    # logical pin -> dsl | cvsl | cmos
 
 
 def cell_io(cell: str) -> CellIO:
-    pins = registry.get(cell).PINS
-    ins = [p for p, d in pins.items() if d == "input" and not p.endswith("_N")]
-    outs = [p for p, d in pins.items() if d == "output" and not p.endswith("_N")]
-    return CellIO(ins, {p: f"{p}_N" in pins for p in ins}, outs, {p: f"{p}_N" in pins for p in outs})
+    """Logic pins of a cell and their kinds, from its description (cells/describe.py)."""
+    from ..cells import describe
+    sp = describe.spec(cell)
+    ins, outs = [p for p, _ in sp["inputs"]], [p for p, _ in sp["outputs"]]
+    kind = dict(sp["inputs"] + sp["outputs"])
+    return CellIO(ins, {p: kind[p] != "cmos" for p in ins}, outs,
+                  {p: kind[p] != "cmos" for p in outs}, kind)
+
+
+# Swing bands are looked up by a net's role, derived from the cell's description (never
+# from its pin names): a DSL input pair (held by the cell's own load stage), a DSL
+# output pair (held by the receiving load stage), a CVSL pair (full swing, in or out),
+# a CMOS output. Each pair has a true leg (P) and a complement leg (P_N).
+ROLES = ("dsl_in", "dsl_out", "cvsl", "cmos_out")
+
+
+def role(kind: str, direction: str) -> str | None:
+    """Band role of a logic pin of `kind` (dsl, cvsl, cmos) and direction (input/output);
+    None for a CMOS input (a source, no band)."""
+    if kind == "cvsl":
+        return "cvsl"
+    if kind == "dsl":
+        return "dsl_in" if direction == "input" else "dsl_out"
+    return "cmos_out" if direction == "output" else None
+
+
+def net_roles(cell: str) -> dict:
+    """{net: (role, leg)} for every leg of every logic pin that has a band role."""
+    io, out = cell_io(cell), {}
+    for pins, direction in ((io.inputs, "input"), (io.outputs, "output")):
+        for p in pins:
+            r = role(io.kind[p], direction)
+            if r is None:
+                continue
+            out[p] = (r, "true")
+            if io.kind[p] != "cmos":
+                out[f"{p}_N"] = (r, "comp")
+    return out
 
 
 def read_vectors(cell: str, path: Path | None = None) -> list[tuple[int, ...]]:
@@ -294,6 +329,7 @@ class Bench:
     expect: list = field(default_factory=list)
     nl: Netlist | None = None
     asleep: list = field(default_factory=list)    # per vector: island asleep (2nd pass)
+    bands: Path | None = None     # band table (default swing.yaml, else sim_bands.yaml)
 
 
 def sleep_vectors(cell: str, vecs: list) -> tuple[list, list]:
@@ -311,20 +347,42 @@ def sleeps(cell: str) -> bool:
     return SLEEP in io.inputs and any(io.in_pair.values()) and pins.get("VREF") == "bias"
 
 
-def bands_for(cell: str) -> tuple[dict, str]:
-    src = BANDS_DESIGN if BANDS_DESIGN.is_file() else BANDS_OWN
+def bands_for(cell: str, path: Path | None = None) -> tuple[dict, str]:
+    """({net: {low: [min, max], high: [min, max]}}, source) for every DSL/CVSL leg of a
+    cell, looked up by the net's role and leg (net_roles). swing.yaml (measured) holds
+    `cells: {cell: {role: {true|comp: band}}}`; a cell the swing bench does not measure
+    may name one it does in SWING_AS (same load stage, same driver). sim_bands.yaml
+    (reasoned, used only while swing.yaml does not exist) holds `roles: {role: {leg:
+    band}}` for every cell alike."""
+    src = Path(path) if path else (BANDS_DESIGN if BANDS_DESIGN.is_file() else BANDS_OWN)
+    try:
+        rel = str(src.relative_to(ROOT))
+    except ValueError:
+        rel = str(src)
     data = yaml.safe_load(src.read_text()) or {}
-    # a cell whose DSL pins carry another cell's levels (same load stage, same driver)
-    # says so in its module (SWING_AS); its extracted levels are still checked here
-    alias = getattr(registry.get(cell), "SWING_AS", None) if cell in registry.names() else None
-    if cell not in data and alias in data:
-        return data[alias], str(src.relative_to(ROOT))
-    io = cell_io(cell)
-    if cell not in data and not any(io.in_pair.values()) and not any(io.out_pair.values()):
-        return {}, str(src.relative_to(ROOT))          # no DSL pin: no band to check
-    if cell not in data:
-        raise FsError(f"{src}: no swing bands for {cell}")
-    return data[cell], str(src.relative_to(ROOT))
+    roles = {n: rl for n, rl in net_roles(cell).items() if rl[0] != "cmos_out"}
+    if not roles:
+        return {}, rel                                  # no pair: no band to check
+    if "cells" in data:
+        alias = getattr(registry.get(cell), "SWING_AS", None)
+        key = cell if cell in data["cells"] else alias
+        if key not in data["cells"]:
+            raise FsError(f"{rel}: no swing bands for {cell} (run `python -m "
+                          f"fractionswing.design.swing` to measure it)")
+        table, where = data["cells"][key], f"{rel} cells.{key}"
+    elif "roles" in data:
+        table, where = data["roles"], f"{rel} roles"
+    else:
+        raise FsError(f"{rel}: neither 'cells' nor 'roles' at the top")
+    out = {}
+    for net, (r, leg) in roles.items():
+        band = (table.get(r) or {}).get(leg) or {}
+        for k in ("low", "high"):
+            v = band.get(k)
+            if not (isinstance(v, list) and len(v) == 2 and v[0] <= v[1]):
+                raise FsError(f"{where}: no valid {r} {leg}-leg {k} band for {cell} net {net}")
+        out[net] = band
+    return out, rel
 
 
 def pwl(bits, vdd) -> str:
@@ -406,7 +464,13 @@ class Deck:
             for k, p in enumerate(io.inputs):
                 src = f"{n}_{p}_src"
                 L.append(f"V{n}_{p} {src} 0 PWL({pwl([v[k] for v in b.vectors], self.vdd)})")
-                if io.in_pair[p]:
+                if io.kind[p] == "cvsl":
+                    # a full-swing pair: the source and its ideal complement
+                    t, c = src, f"{n}_{p}_n"
+                    L.append(f"V{n}_{p}_n {c} 0 PWL({pwl([1 - v[k] for v in b.vectors], self.vdd)})")
+                    conn[p], conn[f"{p}_N"] = t, c
+                    m["inputs"][p] = ("pair", self.probe(t), self.probe(c))
+                elif io.in_pair[p]:
                     t, c = f"{n}_{p}", f"{n}_{p}_n"
                     L.append(instance(f"X{n}_drv_{p}", self.driver, {"A": src, "X": t, "X_N": c}))
                     L += [f"C{n}_{p}t {t} 0 {WIRE_C}", f"C{n}_{p}c {c} 0 {WIRE_C}"]
@@ -422,7 +486,13 @@ class Deck:
                     conn[p] = src
                     m["inputs"][p] = ("cmos", self.probe(src))
             for p in io.outputs:
-                if io.out_pair[p]:
+                if io.kind[p] == "cvsl":
+                    # a full-swing pair drives gates only: CMOS_C per leg, no load stage
+                    t, c = f"{n}_{p}", f"{n}_{p}_n"
+                    L += [f"C{n}_{p}t {t} 0 {CMOS_C}", f"C{n}_{p}c {c} 0 {CMOS_C}"]
+                    conn[p], conn[f"{p}_N"] = t, c
+                    m["outputs"][p] = ("pair", self.probe(t), self.probe(c))
+                elif io.out_pair[p]:
                     t, c = f"{n}_{p}", f"{n}_{p}_n"
                     L.append(instance(f"X{n}_load_{p}", self.load, {"A": t, "A_N": c}))
                     L += [f"C{n}_{p}t {t} 0 {WIRE_C}", f"C{n}_{p}c {c} 0 {WIRE_C}"]
@@ -494,9 +564,11 @@ class Result:
                 + ("  | " + "; ".join(fails) if fails else ""))
 
 
-def analyse(deck: Deck, data: Path | None = None, label: str | None = None) -> list[Result]:
+def analyse(deck: Deck, data: Path | None = None, label: str | None = None,
+            bands: bool = True) -> list[Result]:
     """Results of every bench of a deck, from its waveforms (`data`, default the deck's
-    one run); `label` names the condition in the results (default the corner)."""
+    one run); `label` names the condition in the results (default the corner).
+    bands=False only measures the levels (the swing bench, design/swing.py)."""
     arr = np.loadtxt(data or deck.data, skiprows=1, ndmin=2)
     t = arr[:, 0]
     vdd = deck.vdd
@@ -504,7 +576,7 @@ def analyse(deck: Deck, data: Path | None = None, label: str | None = None) -> l
     for m in deck.meta:
         b = m["bench"]
         io = cell_io(b.cell)
-        bands, bsrc = bands_for(b.cell)
+        bands_, bsrc = bands_for(b.cell, b.bands) if bands else ({}, "")
         r = Result(b.label, b.cell, label or deck.corner, bands_src=bsrc)
         samples = [i * PERIOD + SAMPLE for i in range(len(b.vectors))]
         at = lambda col, ts: np.interp(ts, t, arr[:, col])
@@ -516,10 +588,11 @@ def analyse(deck: Deck, data: Path | None = None, label: str | None = None) -> l
             if kind[0] != "pair":
                 continue
             vt, vc = at(kind[1], samples), at(kind[2], samples)
-            qt, qc = (at(c, samples) for c in m["internal"][p])
+            held = p in m["internal"]          # a DSL pair: the cell's load stage
+            qt, qc = (at(c, samples) for c in m["internal"][p]) if held else (vt, vt)
             for i, vec in enumerate(b.vectors):
                 if b.asleep and b.asleep[i]:
-                    top = bands.get(p, {}).get("low", [0, MIN_DIFF])[1]
+                    top = bands_.get(p, {}).get("low", [0, MIN_DIFF])[1]
                     if max(vt[i], vc[i]) > top:
                         r.swing_fail.append(f"vector {i} (asleep): pair {p} at {vt[i]:.3f}/"
                                             f"{vc[i]:.3f} V, not 0/0 (want both < {top} V)")
@@ -529,7 +602,7 @@ def analyse(deck: Deck, data: Path | None = None, label: str | None = None) -> l
                 for net, v in vals.items():
                     lv.setdefault(net, {"low": [], "high": []})["high" if net == hi_leg else "low"].append(v)
                 # q follows its leg: near VGND when the leg is low, near VPWR when high
-                for q, leg in ((qt[i], p), (qc[i], f"{p}_N")):
+                for q, leg in ((qt[i], p), (qc[i], f"{p}_N")) if held else ():
                     want_hi = leg == hi_leg
                     r.internal.setdefault(leg, {"low": [], "high": []})[
                         "high" if want_hi else "low"].append(float(q))
@@ -560,15 +633,19 @@ def analyse(deck: Deck, data: Path | None = None, label: str | None = None) -> l
                     r.mismatches.append((i, p, want, got))
         for net, d in lv.items():
             r.levels[net] = {k: [float(min(v)), float(max(v))] for k, v in d.items() if v}
-            if net not in bands:
+            if not bands:
+                continue
+            if net not in bands_:
                 raise FsError(f"{bsrc}: no band for {b.cell} net {net}")
             for k in ("low", "high"):
                 if k not in r.levels[net]:
                     continue
-                lo, hi = bands[net][k]
+                lo, hi = bands_[net][k]
                 mn, mx = r.levels[net][k]
                 if mn < lo or mx > hi:
-                    r.swing_fail.append(f"{net} {k} {mn:.3f}..{mx:.3f} V outside [{lo}, {hi}]")
+                    rl, leg = net_roles(b.cell)[net]
+                    r.swing_fail.append(f"{net} {k} {mn:.3f}..{mx:.3f} V outside [{lo}, {hi}] "
+                                        f"({rl} {leg}-leg band, {bsrc})")
         # delays
         delays = []
         for i in range(1, len(b.vectors)):
@@ -613,9 +690,10 @@ def pex_netlist(cell: str) -> Path:
 
 
 def make_bench(cell: str, netlist: Path | None = None, verilog: Path | None = None,
-               label: str | None = None, vectors: Path | None = None) -> Bench:
+               label: str | None = None, vectors: Path | None = None,
+               bands: Path | None = None) -> Bench:
     registry.get(cell)                                   # unknown cell -> FsError
-    b = Bench(label or cell, cell, Path(netlist or pex_netlist(cell)), verilog)
+    b = Bench(label or cell, cell, Path(netlist or pex_netlist(cell)), verilog, bands=bands)
     b.vectors, b.asleep = sleep_vectors(cell, read_vectors(cell, vectors))
     b.expect = expected(cell, b.vectors, verilog)
     b.nl = read_netlist(b.netlist, cell)
