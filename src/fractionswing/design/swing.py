@@ -2,9 +2,13 @@
 at the sign-off corners (their own VDD and temperature), checked for logic, written to
 src/fractionswing/design/swing.yaml (python -m fractionswing.design.swing). Bench:
 spice/cells.sp, one ngspice session per condition, VREF = what vref_gen delivers there
-(corners.py, vref.yaml)."""
+(corners.py, vref.yaml). The issue-11 cells, which the family bench does not hold, are
+measured each on its schematic in the bench of flows/sim.py (measure_described; `--described`
+re-measures only them, FS_SWING_REUSE=1 reads the waveforms of an identical earlier deck).
+Bands are keyed by role and leg (flows/sim.net_roles, from each cell's description)."""
 from __future__ import annotations
 import math
+import os
 import re
 
 import sys
@@ -178,13 +182,15 @@ def conditions(corners=sim.CORNERS, temps=TEMPS, signoff=K.CORNERS) -> list[tupl
         for t in temps:
             ts = f"n{-int(t):02d}" if t < 0 else f"{int(t):03d}"
             out.append((f"{c}_{ts}C_1v80", sim.op_vref(c)))
-    out += [(n, K.vref(n)) for n in signoff]
+    out += [(n, K.vref(n)) for n in signoff if n not in dict(out)]
     return out
 
 
-def measure_described(cells=DESCRIBED, conds=None, tag="swing_described", cdl=None) -> dict:
+def measure_described(cells=DESCRIBED, conds=None, tag="swing_described", cdl=None,
+                      reuse=False) -> dict:
     """{cell: {net: [(condition, {low: [min, max], high: [min, max]})]}} plus
-    functional errors in '_errors', one ngspice session per condition."""
+    functional errors in '_errors', one ngspice session per condition. reuse: read the
+    waveforms a previous session of the very same deck text left, instead of running."""
     from concurrent.futures import ThreadPoolExecutor
     from ..flows import sim as fsim
     cdl = Path(cdl or fsim.ROOT / "cdl")
@@ -199,7 +205,10 @@ def measure_described(cells=DESCRIBED, conds=None, tag="swing_described", cdl=No
         decks.append(fsim.Deck(name, benches, drv, ld, w, vref=vref))
 
     def one(d):
-        fsim.run_deck(d)
+        text = d.text()
+        deck = d.work / "sim.sp"
+        if not (reuse and deck.is_file() and deck.read_text() == text and d.data.is_file()):
+            fsim.run_deck(d, text)
         return fsim.analyse(d, bands=False)
 
     out, errs = {}, []
@@ -323,7 +332,7 @@ def main(argv=None) -> int:
         if errs:
             raise FsError(f"cells not functional: {errs[0]} (+{len(errs) - 1} more)")
         lv = levels(rows)
-    meas = measure_described()
+    meas = measure_described(reuse=os.environ.get("FS_SWING_REUSE") == "1")
     if meas["_errors"]:
         e = meas["_errors"]
         raise FsError(f"described cells not functional: {e[0]} (+{len(e) - 1} more)")

@@ -9,6 +9,8 @@ Bench of one cell (all nets named b<i>_...):
     each leg; a CMOS input (ls_c2d_x1 under test) takes the source directly;
   * every DSL output pair is loaded by a real, extracted dsl_term plus WIRE_C per leg;
     a CMOS output (ls_d2c_x1) by CMOS_C;
+  * a CVSL pair (a cell with PAIRS = "cvsl": full swing, no load stage) is driven by the
+    ideal source and its ideal complement, and loaded by CMOS_C per leg;
   * the vectors (tests/cases/sim/<cell>.vec, every input combination, each transition
     between combinations at least once for two-input cells) change every PERIOD; each is
     read SAMPLE after the CMOS source edge starts.
@@ -21,7 +23,9 @@ Checks, per cell and corner:
   swing  every DSL net of the cell (inputs as held by the cell's own load stage, outputs
          as held by the receiving dsl_term) sits in its band at every SAMPLE: the high leg
          in `high`, the low leg in `low` (src/fractionswing/design/swing.yaml if present,
-         else src/fractionswing/flows/sim_bands.yaml).
+         else src/fractionswing/flows/sim_bands.yaml). A net's band is found by its role
+         and leg (net_roles, from cells/describe.py: dsl_in, dsl_out, cvsl; true P or
+         comp P_N), never by its pin name.
   rails  each load stage on a DSL input rebuilds the full-swing internal pair: the
          cascode drain (found in the extracted netlist as the far side of the one NMOS
          channel on that leg) is within RAIL_HI * VDD of VPWR when its leg is high and
