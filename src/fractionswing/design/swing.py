@@ -193,10 +193,14 @@ def measure_described(cells=DESCRIBED, conds=None, tag="swing_described", cdl=No
     waveforms a previous session of the very same deck text left, instead of running."""
     from concurrent.futures import ThreadPoolExecutor
     from ..flows import sim as fsim
-    cdl = Path(cdl or fsim.ROOT / "cdl")
-    benches = [fsim.make_bench(c, netlist=cdl / f"{c}.cdl") for c in cells]
-    drv = fsim.read_netlist(cdl / f"{fsim.DRIVER}.cdl", fsim.DRIVER)
-    ld = fsim.read_netlist(cdl / f"{fsim.LOAD}.cdl", fsim.LOAD)
+    if cdl == "pex":        # the R+C extracted cells (build/pex), driver and load too
+        net = fsim.pex_netlist
+    else:
+        d0 = Path(cdl or fsim.ROOT / "cdl")
+        net = lambda c: d0 / f"{c}.cdl"        # noqa: E731
+    benches = [fsim.make_bench(c, netlist=net(c)) for c in cells]
+    drv = fsim.read_netlist(net(fsim.DRIVER), fsim.DRIVER)
+    ld = fsim.read_netlist(net(fsim.LOAD), fsim.LOAD)
     conds = conds or conditions()
     decks = []
     for name, vref in conds:
@@ -304,9 +308,13 @@ HEAD = """\
 """
 
 
+LAID_OUT: list = []       # described cells measured also as extracted (set by main)
+
+
 def write(cells: dict) -> None:
     fam = [c for c in cells if c in CELLS]
-    des = [c for c in cells if c not in CELLS]
+    des = [c + (" (also R+C extracted at the sign-off corners)" if c in LAID_OUT else "")
+           for c in cells if c not in CELLS]
     head = HEAD.format(family=", ".join(fam) or "none", described=", ".join(des) or "none")
     sim.write_atomic(YAML, head + yaml.safe_dump({"cells": cells}, sort_keys=False,
                                                  default_flow_style=None))
@@ -332,7 +340,21 @@ def main(argv=None) -> int:
         if errs:
             raise FsError(f"cells not functional: {errs[0]} (+{len(errs) - 1} more)")
         lv = levels(rows)
-    meas = measure_described(reuse=os.environ.get("FS_SWING_REUSE") == "1")
+    reuse = os.environ.get("FS_SWING_REUSE") == "1"
+    meas = measure_described(reuse=reuse)
+    # a described cell that has a layout (built GDS) is also measured R+C extracted at
+    # the sign-off corners, as the family cells are: the statement holds as laid out
+    from ..flows import arrays
+    laid = [c for c in DESCRIBED if arrays.cell_gds(c).is_file()]
+    if laid:
+        ext = measure_described(laid, [(n, K.vref(n)) for n in K.CORNERS],
+                                tag="swing_described_pex", cdl="pex", reuse=reuse)
+        meas["_errors"] += ext.pop("_errors")
+        for c, nets in ext.items():
+            for n, obs in nets.items():
+                meas[c][n] += [(f"{cond} R+C", lv) for cond, lv in obs]
+    global LAID_OUT
+    LAID_OUT = laid
     if meas["_errors"]:
         e = meas["_errors"]
         raise FsError(f"described cells not functional: {e[0]} (+{len(e) - 1} more)")
