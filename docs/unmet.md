@@ -28,5 +28,5 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | margins: ls_d2c_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 55/135 grid points fail, 200 MC samples; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 mc1166 (1.808 V) (swing margin -228 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
 | first-release cell count | 22 cells | 12 laid out and signed off (dsl_buf_x1, dsl_xor2_x1, dsl_term, ls_c2d_x1, ls_d2c_x1, ls_c2d_x2, ls_d2c_x2, ls_d2c_x4, iso_d2c_lo_x1, iso_d2c_hi_x1, vref_sw, vref_gen); the ten issue-11 cells are described (schematic, module, CDL, Verilog, vectors) but the dense generator does not route a load stage plus a differential tree (registry.DESCRIBED_MODULES) | src/fractionswing/cells/registry.py | 11 |
 | 4-bit carry-select adder block routed and signed off | done | only block/slice (7 cells) | issue 15 | 15 |
-| `fractionswing sim` at every sign-off corner | every cell passes | ff_n40C_1v95: dsl_xor2_x1's A true leg high 1.003 / 1.027 / 1.041 V when held 1 / 2 / 3 vectors (5 / 10 / 15 ns), swing.yaml's dsl_in true-leg top 1.033 V; issue-11 cells: dsl_and2_x1 B 0.995..1.034 V, dsl_mux2_x1 A0 1.007..1.070 V (also A1, S). Cause: the high leg is the cascode's source; it reaches VREF - Vtn (about 1.00 V here) within 1-2 ns, then the cascode in subthreshold keeps charging it, about +20-25 mV per doubling of hold time, toward the idle DC level (1.250 V, where the cascode current meets the off driver's leakage). The family bench (spice/cells.sp) holds a true leg high for at most 10 ns (ls_c2d-driven c: 1.021 V R+C, 1.029 V schematic) but measures the comp legs idle from DC (top 1.287 V): one physics, two hold lengths. Not the driver: the extracted ls_c2d_x1 gives lower levels than the schematic (0.995 vs 1.005 V after 5 ns), and re-running the bench with today's extracted cells leaves both tops unchanged (1.033 / 1.287 V; the high minimums move up to 2 mV lower, not committed). A true-leg top at the DC level would exceed sim_bands.yaml's reasoned 1.05 V (which the comp legs at DC, 1.25-1.29 V, already do): a target decision (restate the high band by hold time, or bound the creep: VREF, cascode, leg load), not a re-measurement | `fractionswing sim --corner ff`; `python -m fractionswing.design.swing` | 10 |
+| `fractionswing sim` at every sign-off corner | every cell passes | ff_n40C_1v95: dsl_xor2_x1's A true leg high 1.003 / 1.027 / 1.041 V when held 1 / 2 / 3 vectors (5 / 10 / 15 ns), swing.yaml's dsl_in true-leg top 1.033 V; issue-11 cells: dsl_and2_x1 B 0.995..1.034 V, dsl_mux2_x1 A0 1.007..1.070, A1 1.007..1.060, S 1.002..1.075 V (these also above the reasoned 1.05 V); all DSL outputs and tt, ss pass. Cause: the high leg is the cascode's source; it reaches VREF - Vtn (about 1.00 V here) within 1-2 ns, then the cascode in subthreshold keeps charging it, about +20-25 mV per doubling of hold time, toward the idle DC level (1.250 V, where the cascode current meets the off driver's leakage). The family bench (spice/cells.sp) holds a true leg high for at most 10 ns (ls_c2d-driven c: 1.021 V R+C, 1.029 V schematic) but measures the comp legs idle from DC (top 1.287 V): one physics, two hold lengths. Not the driver: the extracted ls_c2d_x1 gives lower levels than the schematic (0.995 vs 1.005 V after 5 ns), and re-running the bench with today's extracted cells leaves both tops unchanged (1.033 / 1.287 V; the high minimums move up to 2 mV lower, not committed). A true-leg top at the DC level would exceed sim_bands.yaml's reasoned 1.05 V (which the comp legs at DC, 1.25-1.29 V, already do): a target decision (restate the high band by hold time, or bound the creep: VREF, cascode, leg load), not a re-measurement | `fractionswing sim --corner ff`; `python -m fractionswing.design.swing` | 10 |
 | Liberty, Verilog and datasheet of every cell | every cell | vref_gen has LEF, CDL, GDS and a Verilog shell but no Liberty cell or datasheet (its VREF is an analog output the Liberty checks do not model yet) | lib/, docs/cells/ | 12 |
