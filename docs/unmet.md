@@ -31,5 +31,5 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | csa4 critical path A[0]/CI -> CO/S[3] vs the kit-only adder (tt, STA with OpenRCX) | <= 0.5x | not measured (csa4 not routed, its issue-11 cells have neither layout nor Liberty); the kit-only csa4_kit: A[0] -> CO 1.020 ns, A[0] -> S[3] 1.063 ns, CI -> CO 1.038 ns, CI -> S[3] 1.081 ns | `make block DESIGN=csa4_kit` (build/block/csa4_kit/report.md) | 15 |
 | csa4 critical path, extracted ngspice vs STA (tt) | within 15 % | not measured (csa4 not routed); the kit-only csa4_kit's A[0] -> CO: ngspice 1.182 ns vs STA 1.020 ns (-13.7 %); the sleep/wake part of the bench measured on tests/cases/vref_island only (wake 2.74 ns at tt) | `make block DESIGN=csa4_kit` | 15 |
 | csa4 area and energy per add beside the kit-only adder | reported | not measured for csa4; csa4_kit: 150.1 um^2 of logic (191.0 um^2 with taps), 374 fJ per add at tt (report_power, inputs toggling 0.5 per 10 ns) | `make block DESIGN=csa4_kit` | 15 |
-| `fractionswing sim` at every sign-off corner | every cell passes | 10 of 11 cells at ff_n40C_1v95: dsl_xor2_x1's A pair high leg 1.003..1.041 V above swing.yaml's 1.033 V (an envelope measured with the previous ls_c2d_x1 driver; sim_bands.yaml's reasoned limit is 1.05 V); tt and ss pass | `fractionswing sim --corner ff` | 10 |
+| `fractionswing sim` at every sign-off corner | every cell passes | ff_n40C_1v95: dsl_xor2_x1's A true leg high 1.003 / 1.027 / 1.041 V when held 1 / 2 / 3 vectors (5 / 10 / 15 ns), swing.yaml's dsl_in true-leg top 1.033 V; issue-11 cells: dsl_and2_x1 B 0.995..1.034 V, dsl_mux2_x1 A0 1.007..1.070, A1 1.007..1.060, S 1.002..1.075 V (these also above the reasoned 1.05 V); all DSL outputs and tt, ss pass. Cause: the high leg is the cascode's source; it reaches VREF - Vtn (about 1.00 V here) within 1-2 ns, then the cascode in subthreshold keeps charging it, about +20-25 mV per doubling of hold time, toward the idle DC level (1.250 V, where the cascode current meets the off driver's leakage). The family bench (spice/cells.sp) holds a true leg high for at most 10 ns (ls_c2d-driven c: 1.021 V R+C, 1.029 V schematic) but measures the comp legs idle from DC (top 1.287 V): one physics, two hold lengths. Not the driver: the extracted ls_c2d_x1 gives lower levels than the schematic (0.995 vs 1.005 V after 5 ns), and re-running the bench with today's extracted cells leaves both tops unchanged (1.033 / 1.287 V; the high minimums move up to 2 mV lower, not committed). A true-leg top at the DC level would exceed sim_bands.yaml's reasoned 1.05 V (which the comp legs at DC, 1.25-1.29 V, already do): a target decision (restate the high band by hold time, or bound the creep: VREF, cascode, leg load), not a re-measurement | `fractionswing sim --corner ff`; `python -m fractionswing.design.swing` | 10 |
 | Liberty, Verilog and datasheet of every cell | every cell | vref_gen has LEF, CDL, GDS and a Verilog shell but no Liberty cell or datasheet (its VREF is an analog output the Liberty checks do not model yet) | lib/, docs/cells/ | 12 |
