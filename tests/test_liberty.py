@@ -16,9 +16,13 @@ from pathlib import Path
 
 import pytest
 
-from fractionswing.flows import char, liberty
+from fractionswing.flows import char, libcheck, liberty
 
 CORNERS = list(char.CORNERS)
+# every committed corner: the sign-off ones and corners.EXTRA (the kit's other temperature
+# ends and 125 C). Each is read by OpenSTA, regenerated exactly, current and complete;
+# the per-arc re-simulation of EXTRA is `make libcheck-all` only (keeps CI lean)
+ALL = CORNERS
 # the kit Liberty read beside ours in the STA test: the same corner, or (125 C, which the
 # kit does not characterize) the kit's hottest at that process and VDD
 KIT = {c: c for c in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "tt_100C_1v80",
@@ -42,6 +46,7 @@ VERILOG = """module fs_path (in, b, out, outn);
   ls_d2c_x1 u5 (.A(z), .A_N(z_n), .X(out));
   dsl_term u6 (.A(z), .A_N(z_n));
   sky130_fd_sc_hd__buf_1 k3 (.A(out), .X(outn));
+  vref_gen u7 ();
 endmodule
 """
 
@@ -92,12 +97,12 @@ def our_warnings(out: str, lib: Path) -> list[str]:
     """Warnings or errors OpenSTA printed about our Liberty (or about our cells)."""
     bad = []
     for ln in out.splitlines():
-        if BAD.search(ln) and (lib.name in ln or re.search(r"dsl_|ls_c2d|ls_d2c|fs_path", ln)):
+        if BAD.search(ln) and (lib.name in ln or re.search(r"dsl_|ls_c2d|ls_d2c|vref_|fs_path", ln)):
             bad.append(ln)
     return bad
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", ALL)
 def test_sta_reads_and_times(corner, tmp_path):
     lib = committed(corner)
     out = run_sta(lib, corner, tmp_path)
@@ -118,11 +123,14 @@ def test_sta_reads_and_times(corner, tmp_path):
     # power: leakage of every DSL receiver, internal power of switching cells
     pw = {m.group(5): [float(m.group(k)) for k in (1, 2, 3)] for m in re.finditer(
         r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(u\d)$", out, re.M)}
-    assert set(pw) == {f"u{k}" for k in range(1, 7)}, out[-2000:]
+    assert set(pw) == {f"u{k}" for k in range(1, 8)}, out[-2000:]
     # each DSL receiver's leakage is its load stages' static current as characterized
     # (cell_leakage_power, nW), and STA adds exactly that
     leak = leakages(lib.read_text())
-    cells = {"u3": "dsl_buf_x1", "u4": "dsl_xor2_x1", "u5": "ls_d2c_x1", "u6": "dsl_term"}
+    # the bias cell (u7, vref_gen): its static power, and nothing else
+    cells = {"u3": "dsl_buf_x1", "u4": "dsl_xor2_x1", "u5": "ls_d2c_x1", "u6": "dsl_term",
+             "u7": "vref_gen"}
+    assert pw["u7"][:2] == [0.0, 0.0], pw["u7"]
     for u, cell in cells.items():
         assert pw[u][2] == pytest.approx(leak[cell], rel=1e-3), (u, pw[u], leak[cell])
     assert pw["u1"][2] > 0, pw["u1"]
@@ -184,7 +192,13 @@ def leak_errors(leak: dict, corner: str, idle: float, band: bool = True) -> list
                     f"load stage ({idle * 1e9:.2f} nW)")
     for cell, d in char.CELLS.items():
         stages = sum(1 for _, kind in d["inputs"] if kind == "dsl")
-        if stages:
+        if d["bias"]:
+            # a bias cell (by its description) has no load stage and no logic: its leakage
+            # is its own static power, held to its data by libcheck.made_errors and to a
+            # re-simulation by the spot checks; here only that it draws some
+            if not leak[cell] > 0:
+                errs.append(f"{corner} {cell}: bias cell with leakage {leak[cell]} W")
+        elif stages:
             r = leak[cell] / (stages * stage)
             if abs(r - 1) > STAGE_TOL:
                 errs.append(f"{corner} {cell}: leakage {leak[cell] * 1e9:.2f} nW is {r:.2f}x its "
@@ -238,6 +252,53 @@ def test_leakage_bound_damage(design_idle):
     assert any("dsl_xor2_x1" in e for e in errs), errs
 
 
+@pytest.mark.parametrize("corner", ALL)
+def test_bias_cells_as_described(corner):
+    """Bias cells (describe: spec["bias"]) in the Liberty: the bias they make is an output
+    pg_pin, no signal pin or arc, dont_use; their static bench made vref.yaml's VREF and
+    its leakage is VDD * I(VPWR), which the Liberty states."""
+    assert any(s["bias"] for s in char.CELLS.values())      # vref_gen is characterized
+    text = committed(corner).read_text()
+    assert libcheck.bias_errors(text) == []
+    d = char.load(liberty.data_path(corner))
+    assert libcheck.made_errors(d) == []
+    lk = leakages(text)
+    for cell, s in char.CELLS.items():
+        if s["bias"]:
+            l = d["cells"][cell]["leak"][0]
+            assert lk[cell] == pytest.approx(l["i_vpwr_uA"] * 1e-6 * d["vdd"], rel=1e-4), cell
+
+
+def test_bias_check_catches_damage():
+    """Damage: VREF of vref_gen written as a primary_power input, as a signal output pin
+    (the earlier attempt), dont_use dropped; a logic cell sourcing VREF; the made level
+    off vref.yaml; the VREF source's current left in its static power."""
+    text = committed("tt_025C_1v80").read_text()
+    gen = text.index('cell ("vref_gen")')
+    head, body = text[:gen], text[gen:]
+    bad = head + body.replace('      direction : "output";\n', "", 1)
+    assert any("vref_gen: pg_pins with direction output []" in e
+               for e in libcheck.bias_errors(bad)), libcheck.bias_errors(bad)
+    bad = head + body.replace('    dont_use : true;\n', "", 1)
+    assert libcheck.bias_errors(bad) == ["vref_gen: bias cell without dont_use : true"]
+    pin = ('    pin ("VREF") {\n      direction : "output";\n      related_power_pin : "VPWR";\n'
+           '      related_ground_pin : "VGND";\n    }\n')
+    bad = head + body.replace('    pg_pin ("VPWR")', pin + '    pg_pin ("VPWR")', 1)
+    assert any("vref_gen: a bias cell with signal pins" in e for e in libcheck.bias_errors(bad))
+    assert libcheck.function_errors(bad) == ["vref_gen: output VREF has no function"]
+    sw = text.index('cell ("vref_sw")')
+    bad = text[:sw] + text[sw:].replace('pg_type : "primary_ground";',
+                                        'pg_type : "primary_ground";\n      direction : "output";', 1)
+    assert any(e.startswith("vref_sw: pg_pins with direction output") for e in
+               libcheck.bias_errors(bad)), libcheck.bias_errors(bad)
+    d = char.load(liberty.data_path("tt_025C_1v80"))
+    d["cells"]["vref_gen"]["leak"][0]["v_made"]["VREF"] += 0.002
+    assert any("makes VREF" in e for e in libcheck.made_errors(d))
+    d = char.load(liberty.data_path("tt_025C_1v80"))
+    d["cells"]["vref_gen"]["leak"][0]["power_nW"] *= 1.01
+    assert any("is not VDD * I(VPWR)" in e for e in libcheck.made_errors(d))
+
+
 def test_sta_warning_check_catches_damage(tmp_path):
     """Damage: a Liberty copy with a table template OpenSTA cannot read."""
     lib = committed("tt_025C_1v80")
@@ -250,7 +311,7 @@ def test_sta_warning_check_catches_damage(tmp_path):
     assert our_warnings(out, bad)
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", ALL)
 def test_liberty_regenerates_exactly(corner):
     lib = committed(corner)
     data = char.load(liberty.data_path(corner))
@@ -266,7 +327,7 @@ def test_regeneration_check_catches_damage():
     assert liberty.render(data) != committed(corner).read_text()
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", ALL)
 def test_liberty_is_current(corner):
     """The committed data was characterized with today's VREF and extracted netlists."""
     why = liberty.staleness(char.load(liberty.data_path(corner)))
@@ -281,11 +342,11 @@ def test_currency_check_catches_damage():
     assert any("dsl_buf_x1" in w for w in why) and any("VREF -1.0" in w for w in why), why
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", ALL)
 def test_liberty_content(corner):
     """Header, units, pg pins, areas from the LEF, functions, arcs of each leg."""
     text = committed(corner).read_text()
-    cc = char.CORNERS[corner]
+    cc = char.check_corner(corner)
     assert f"nom_voltage : {cc['vdd']:.6f};" in text
     assert f"nom_temperature : {cc['temp']:.6f};" in text
     assert f'operating_conditions ("{corner}")' in text

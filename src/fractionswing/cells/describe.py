@@ -136,10 +136,14 @@ def spec(cell: str) -> dict:
                     senses[out] = +1 if hi else -1
             if senses:
                 benches.append((pin, side, senses))
+    # a bias cell (registry.SUPPORT_MODULES) makes its bias pins (vref_gen's VREF); every
+    # other cell receives them
+    bias = [p for p, d in pins.items() if d == "bias"] if cell in registry.SUPPORT_MODULES else []
     return {"inputs": ins, "outputs": outs, "function": function, "expr": expr,
-            "benches": benches, "pairs": pair_kind}
+            "benches": benches, "pairs": pair_kind, "bias": bias}
 
 
 def all_specs() -> dict[str, dict]:
-    """The logic cells (the bias cell vref_gen has no Liberty view yet: docs/unmet.md)."""
-    return {c: spec(c) for c in registry.names()}
+    """Every laid-out cell: the logic cells and the bias cells (spec["bias"]: the bias
+    pins a bias cell makes; it has no logic pin, so no arc, only its static power)."""
+    return {c: spec(c) for c in registry.layout_names()}

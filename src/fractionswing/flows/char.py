@@ -47,6 +47,10 @@ Static. Leakage/static current: DC operating point with every DSL input driven b
   output loaded by a dsl_term; current of the cell's own VPWR (incl. VPB) and VREF.
   Also reported per state: 'istat', the power 5.5 ns after an edge in the timing
   bench (inputs held at VLO/VHI), which is what a pair switching every few ns sees.
+Bias cells (describe: spec["bias"], registry.SUPPORT_MODULES; vref_gen): no logic pin, so
+  no timing or cap bench; one static bench with the bias pins it makes on a node of their
+  own (unloaded: the cells it feeds take gate current only), its VPWR current and the
+  level it makes (leak[0]["v_made"]) at DC. Its static power is VDD * I(VPWR).
 Input capacitance: AC (100 MHz) at the DC point with all inputs held at VLO/VHI by
   ideal sources, -Im(I)/(2 pi f) of the one leg excited, for both logic states.
 """
@@ -267,8 +271,11 @@ def deck_static(cells, cc, vref) -> tuple[str, list[dict]]:
                         "A": f"{b}_{p}c", "X": f"{b}_{p}", "X_N": f"{b}_{p}n", "VREF": "vr",
                         "VPWR": "vd", "VGND": "0", "VPB": "vd", "VNB": "0"}))
             _outputs(cd, b, conn, L, "term", "vd", "1f")
+            for p in cd["bias"]:        # a bias cell's own VREF: its node, unloaded
+                conn[p] = f"{b}_{p}o"
             L.append(inst(f"{b}u", cell, conn))
-            meta.append({"kind": "leak", "b": b, "cell": cell, "state": st})
+            meta.append({"kind": "leak", "b": b, "cell": cell, "state": st,
+                         "made": list(cd["bias"])})
         # cap benches: one excited leg per bench
         for pin, kind in cd["inputs"]:
             legs = [pin] if kind == "cmos" else [pin, pin + "_N"]
@@ -312,7 +319,11 @@ def control_static(meta, cc, vref) -> str:
             b = m["b"]
             C.append(f"let {b}_ip = -i(V{b}p)")
             C.append(f"let {b}_ir = -i(V{b}r)")
-            C.append(f'echo "@@ kind=leak b={b} ivpwr=$&{b}_ip ivref=$&{b}_ir"')
+            made = ""
+            for p in m.get("made", []):         # the bias a bias cell makes, at DC
+                C.append(f"let {b}_o{p} = v({b}_{p}o)")
+                made += f" o_{p}=$&{b}_o{p}"
+            C.append(f'echo "@@ kind=leak b={b} ivpwr=$&{b}_ip ivref=$&{b}_ir{made}"')
     C.append(f"ac lin 1 {F_AC:g} {F_AC:g}")
     for m in meta:
         if m["kind"] == "cap":
@@ -532,6 +543,9 @@ def collect(out: str, info: dict) -> dict:
             c["leak"].append({"when": _state_name(m["state"]), "state": m["state"],
                               "i_vpwr_uA": round(ip * 1e6, 5), "i_vref_uA": round(ir * 1e6, 6),
                               "power_nW": round((ip * vdd + ir * vref) * 1e9, 4)})
+            if m.get("made"):       # a bias cell: the level it makes (VREF unloaded)
+                c["leak"][-1]["v_made"] = {p: round(_num(r, f"o_{p}", m["b"]), 5)
+                                           for p in m["made"]}
         else:
             cap = -_num(r, "c", m["b"]) * 1e12     # pF (current into the source is -I)
             c["cap"].setdefault(m["pin"], {})[str(m["state"])] = round(cap, 7)

@@ -31,6 +31,7 @@ REF_SLEW = 0.1      # ns
 REF_WIRE = 0.005    # pF per leg on top of one dsl_term (DSL outputs)
 REF_CLOAD = 0.005   # pF (CMOS output)
 IMG_W, IMG_H = 400, 430
+IMG_MAX, IMG_MIN_H = 1000, 120      # pixels: the widest picture, the least height
 
 SHOT = """import pya
 lv = pya.LayoutView()
@@ -138,9 +139,13 @@ def render(cell: str, data: dict[str, dict]) -> str:
             "nwell": "n-well", "pwell": "p-well", "output": "output (analog)"}
     for pin, d in registry.get(cell).PINS.items():
         if d in what and not any(pin in (q, q + "_N") for q, _ in spec["outputs"]):
-            label = ("output: the VREF this cell makes" if (pin, d) in liberty.generated(cell)
+            label = (f"output: the {pin} this cell makes" if pin in spec["bias"]
                      else what[d])
             o.append(f"| {pin} | {d} | {label} | " + " | ".join("-" for _ in corners) + " |")
+    if spec["bias"]:
+        o.append("")
+        o += bias_section(cell, data)
+        return "\n".join(o)
     o += [
           "", "Input capacitance: AC at 100 MHz, mean of both logic states of the pair "
           "(inputs held at the DSL levels by ideal sources).", ""]
@@ -197,6 +202,44 @@ def render(cell: str, data: dict[str, dict]) -> str:
     return "\n".join(o)
 
 
+def bias_section(cell: str, data: dict[str, dict]) -> list[str]:
+    """What a bias cell makes and draws: at every corner the library names (sign-off and
+    corners.EXTRA), the level in src/fractionswing/vref.yaml (the library's one VREF
+    source, read through corners.py) and, where a committed characterization of the
+    corner exists, the level its static bench measured and its static power (the
+    Liberty's leakage_power)."""
+    from .. import corners as K
+    spec = char.CELLS[cell]
+    rows = []
+    for c in list(K.CORNERS) + list(K.EXTRA):
+        d = data.get(c)
+        if d is None and liberty.data_path(c).is_file():
+            d = char.load(liberty.data_path(c))
+        cc = K.parse(c)
+        made = ip = pw = "-"
+        if d is not None and cell in d["cells"]:
+            l = d["cells"][cell]["leak"][0]
+            made = ", ".join(f"{v:.4f}" for v in l["v_made"].values())
+            ip, pw = f"{l['i_vpwr_uA']:.3f}", f"{l['power_nW'] / 1000:.3f}"
+        rows.append(f"| {c} | {cc['vdd']:.2f} | {cc['temp']:g} | {K.vref(c):.4f} | {made} | "
+                    f"{ip} | {pw} |")
+    pins = ", ".join(spec["bias"])
+    return ["## What it makes", "",
+            f"{pins}, unloaded, at the DC operating point (the cells it feeds take gate current "
+            "only). `vref.yaml` is the library's one VREF table (`fractionswing vref --gen`, "
+            "the extracted cell), which every flow reads at each corner; the characterization "
+            "measures the same cell again in its static bench. Process, temperature, supply and "
+            "mismatch spread against every cell's VREF window: [docs/vref.md](../vref.md).", "",
+            f"| corner | VDD (V) | T (C) | {pins} vref.yaml (V) | {pins} characterized (V) | "
+            "I(VPWR) (uA) | static power (uW) |",
+            "|---|---|---|---|---|---|---|", *rows, "",
+            "## Liberty", "",
+            f"No logic pin and no timing arc; `dont_use`, `dont_touch` (placed by hand). {pins} "
+            "is a `pg_pin` of `pg_type` internal_power, `direction` output (the same net is a "
+            "supply `pg_pin` of every cell it feeds); `leakage_power` is the static power above, "
+            "VDD * I(VPWR) (no current flows out of the unloaded pin).", ""]
+
+
 def picture(cell: str, out: Path) -> Path:
     from . import arrays
     kl = shutil.which("klayout")
@@ -209,6 +252,9 @@ def picture(cell: str, out: Path) -> Path:
     if not lyp.is_file():
         raise FsError(f"{lyp} not found")
     w = max(120, int(IMG_H * liberty.lef_width(cell) / liberty.HEIGHT * 0.95))
+    h = IMG_H
+    if w > IMG_MAX:         # a very wide cell (vref_gen, 163 sites): full width, less height
+        w, h = IMG_MAX, max(IMG_MIN_H, int(IMG_MAX * liberty.HEIGHT / liberty.lef_width(cell) / 0.95))
     out.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix="fs_ds_") as td:
         s = Path(td) / "shot.py"
@@ -216,7 +262,7 @@ def picture(cell: str, out: Path) -> Path:
         tmp = out.parent / f".{cell}.{os.getpid()}.png"   # same folder: atomic rename
         try:
             r = subprocess.run([kl, "-zz", "-r", str(s), "-rd", f"gds={gds}", "-rd", f"lyp={lyp}",
-                                "-rd", f"out={tmp}", "-rd", f"w={w}", "-rd", f"h={IMG_H}"],
+                                "-rd", f"out={tmp}", "-rd", f"w={w}", "-rd", f"h={h}"],
                                capture_output=True, text=True, timeout=120)
             if r.returncode != 0 or not tmp.is_file():
                 raise FsError(f"klayout failed drawing {cell}: {(r.stderr or r.stdout)[-200:]}")

@@ -231,6 +231,9 @@ class LibCell:
     caps: dict = field(default_factory=dict)      # input pin -> capacitance (pF)
     leakage: float | None = None                  # cell_leakage_power (nW)
     leak_when: dict = field(default_factory=dict)  # when -> leakage_power value (nW)
+    pg: dict = field(default_factory=dict)         # pg_pin -> its attributes
+    attrs: dict = field(default_factory=dict)      # the cell's own attributes
+    pins: list = field(default_factory=list)       # every signal pin (input or output)
 
 
 def _floats(s) -> list[float]:
@@ -268,9 +271,12 @@ def cells(text: str) -> dict[str, LibCell]:
                                     t.attrs.get("timing_sense"), t.attrs.get("when"), tabs))
             else:
                 raise FsError(f"Liberty: {name} pin {p.args[0]} has direction {d!r}")
-        lw = {g.attrs.get("when"): float(g.attrs["value"]) for g in c.sub("leakage_power")}
+        # a leakage_power without `when` is the cell's one state (a cell with no input): ""
+        lw = {g.attrs.get("when", ""): float(g.attrs["value"]) for g in c.sub("leakage_power")}
         lk = c.attrs.get("cell_leakage_power")
-        out[name] = LibCell(name, ins, funcs, arcs, caps, float(lk) if lk else None, lw)
+        pg = {g.args[0]: dict(g.attrs) for g in c.sub("pg_pin")}
+        out[name] = LibCell(name, ins, funcs, arcs, caps, float(lk) if lk else None, lw, pg,
+                            dict(c.attrs), [p.args[0] for p in c.sub("pin")])
     return out
 
 
@@ -542,4 +548,71 @@ def leg_errors(text: str) -> list[str]:
                         at = " ".join(f"{p}={b}" for p, b in v.items())
                         errs.append(f"{name}: {leg} -> {out} not timed at {at}")
                         break
+    return errs
+
+
+# ---------------------------------------------------------------- bias cells
+def bias_errors(text: str, specs: dict | None = None) -> list[str]:
+    """Bias cells as their description says (describe: spec["bias"], the bias pins a
+    cell of registry.SUPPORT_MODULES makes): each made pin is a pg_pin of pg_type
+    internal_power with direction output, the cell has no signal pin and no timing arc,
+    is dont_use and dont_touch, and states a leakage (its static power). No other cell
+    sources a pg_pin, and every cell the description knows is in the Liberty."""
+    if specs is None:
+        from .char import CELLS as specs
+    errs = []
+    libc = cells(text)
+    for name in specs:
+        if name not in libc:
+            errs.append(f"{name}: no cell in the Liberty")
+    for name, c in libc.items():
+        if name not in specs:
+            errs.append(f"{name}: in the Liberty but not described")
+            continue
+        made = list(specs[name].get("bias", []))
+        out_pg = sorted(p for p, a in c.pg.items() if a.get("direction") == "output")
+        if out_pg != sorted(made):
+            errs.append(f"{name}: pg_pins with direction output {out_pg}, the description "
+                        f"makes {sorted(made)}")
+        if not made:
+            continue
+        for p in made:
+            if c.pg.get(p, {}).get("pg_type") != "internal_power":
+                errs.append(f"{name}: {p} is not a pg_pin of pg_type internal_power")
+        if c.pins or c.arcs:
+            errs.append(f"{name}: a bias cell with signal pins {c.pins} "
+                        f"or {len(c.arcs)} timing arc(s)")
+        for a in ("dont_use", "dont_touch"):
+            if c.attrs.get(a) != "true":
+                errs.append(f"{name}: bias cell without {a} : true")
+        if c.leakage is None or c.leakage <= 0 or not c.leak_when:
+            errs.append(f"{name}: bias cell without its static power as leakage")
+    return errs
+
+
+def made_errors(data: dict, tol: float = 0.001) -> list[str]:
+    """The level each bias cell made in the characterization's static bench against the
+    library's one VREF table (corners.vref at the data's corner) within `tol` V, and its
+    static power = VDD * I(VPWR) (nothing flows out of the unloaded bias pin)."""
+    from .. import corners as K
+    from .char import CELLS
+    errs = []
+    for name, cd in data["cells"].items():
+        made = CELLS[name]["bias"]
+        if not made:
+            continue
+        l = cd["leak"]
+        if len(l) != 1:
+            errs.append(f"{name}: {len(l)} static states (a bias cell has one)")
+            continue
+        l = l[0]
+        for p in made:
+            v = l.get("v_made", {}).get(p)
+            want = K.vref(data["corner"])
+            if v is None or abs(v - want) > tol:
+                errs.append(f"{name} {data['corner']}: makes {p} = {v} V, vref.yaml says {want} V")
+        pw = l["i_vpwr_uA"] * data["vdd"] * 1e3
+        if abs(l["i_vref_uA"]) > 1e-5 or abs(l["power_nW"] - pw) > 1e-3 * max(pw, 1e-9):
+            errs.append(f"{name} {data['corner']}: static power {l['power_nW']} nW is not "
+                        f"VDD * I(VPWR) = {pw:.4f} nW (I out of {made}: {l['i_vref_uA']} uA)")
     return errs

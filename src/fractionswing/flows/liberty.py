@@ -30,6 +30,8 @@ Modelling choices written into the Liberty comments:
     stage's (eterm), minus the switching energy STA adds for the two legs (event_energy).
     Energies are drawn until char.W_EVENT (0.5 ns) after the input's 50 % point, less
     that time at the static power below.
+  * a bias cell (describe: spec["bias"], vref_gen): no arc; the bias it makes is an
+    output pg_pin (internal_power); leakage_power is its static power at DC.
   * leakage_power: the static power of a cell whose pairs toggle (leakage_nW): each
     load stage at its mean power char.W_EVENT..char.W_STATIC (0.5..5 ns) after an edge,
     the rest of the cell at DC. With the energies above this is exact, for one stage,
@@ -225,7 +227,15 @@ def render(data: dict) -> str:
           "   it decays towards the DC level over microseconds of idling, so a pair held constant",
           "   is overestimated), plus the cell's CMOS leakage at DC. Event energy: drawn until",
           f"   {char.W_EVENT:g} ns after the input's 50 % point, less that time at the static power: energy",
-          f"   plus static then add up to what a pair toggling every {char.W_EVENT:g} ns and every {char.W_STATIC:g} ns draws. */",
+          f"   plus static then add up to what a pair toggling every {char.W_EVENT:g} ns and every {char.W_STATIC:g} ns draws.",
+          "   BIAS CELLS (no logic pin, dont_use, placed by hand): no timing arc; the bias they make",
+          "   is a pg_pin of pg_type internal_power, direction output (the same net is a pg_pin of",
+          "   every cell it feeds); leakage_power is the cell's static power VDD * I(VPWR) at DC",
+          "   with that pin unloaded (the cells it feeds draw gate current only). Made here:",
+          *[f"   {c}: " + ", ".join(f"{p} {v:.4f} V" for p, v in bias_made(data, c).items())
+            + f" ({_f(leakage_nW(c, data)[''] / 1000)} uW)"
+            for c in sorted(data["cells"]) if char.CELLS[c]["bias"]],
+          "   */",
           f'library ("{name}") {{']
     I = "  "
     o += [f'{I}technology ("cmos");', f'{I}delay_model : "table_lookup";',
@@ -290,16 +300,22 @@ PG_TYPES = {"power": ("primary_power", None), "ground": ("primary_ground", None)
 
 def pg_pins(cell: str) -> list[tuple[str, str, str | None]]:
     """(name, pg_type, physical_connection) of the cell's supply pins, from its PINS (a
-    VREF that a cell drives, as vref_sw or vref_gen do, is a signal pin, not a pg_pin)."""
-    return [(n, *PG_TYPES[d]) for n, d in registry.get(cell).PINS.items()
-            if d in PG_TYPES and (n, d) not in generated(cell)]
+    VREF that a logic cell drives, as vref_sw does, is a signal pin, not a pg_pin). The
+    bias a bias cell makes (vref_gen's VREF, describe: spec["bias"]) is a supply it
+    sources: pg_type internal_power, written with direction output (made_pg)."""
+    made = char.CELLS[cell]["bias"] if cell in char.CELLS else []
+    return [(n, *(("internal_power", None) if n in made else PG_TYPES[d]))
+            for n, d in registry.get(cell).PINS.items() if d in PG_TYPES]
 
 
-def generated(cell: str) -> list[tuple[str, str]]:
-    """Bias pins a bias cell drives (vref_gen's VREF): written as analog outputs."""
-    if cell in registry.SUPPORT_MODULES:
-        return [(n, d) for n, d in registry.get(cell).PINS.items() if d == "bias"]
-    return []
+def made_pg(cell: str) -> list[str]:
+    """The pg_pins a bias cell sources (direction output): its spec's bias pins."""
+    return list(char.CELLS[cell]["bias"])
+
+
+def bias_made(data: dict, cell: str) -> dict[str, float]:
+    """{pin: V} a bias cell makes at the data's corner (unloaded, DC)."""
+    return data["cells"][cell]["leak"][0]["v_made"]
 
 
 def _cell(cell: str, cd: dict, data: dict) -> list[str]:
@@ -308,11 +324,17 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
     leak = leakage_nW(cell, data)
     o = [f'{I}cell ("{cell}") {{', f"{J}area : {area(cell):.6f};",
          f"{J}cell_leakage_power : {_f(sum(leak.values()) / len(leak))};"]
+    if spec["bias"]:         # a bias cell: placed by hand, never picked by synthesis
+        o += [f"{J}dont_use : true;", f"{J}dont_touch : true;"]
     for when, v in leak.items():
-        o += [f"{J}leakage_power () {{", f"{K}value : {_f(v)};",
-              f'{K}when : "{when}";', f"{J}}}"]
+        o += [f"{J}leakage_power () {{", f"{K}value : {_f(v)};"]
+        if when:            # a cell with no logic input has one state: no condition
+            o.append(f'{K}when : "{when}";')
+        o.append(f"{J}}}")
     for n, t, extra in pg_pins(cell):
         o += [f'{J}pg_pin ("{n}") {{', f'{K}pg_type : "{t}";', f'{K}voltage_name : "{n}";']
+        if n in made_pg(cell):
+            o.append(f'{K}direction : "output";')
         if extra:
             o.append(f'{K}physical_connection : "{extra}";')
         o.append(f"{J}}}")
@@ -325,11 +347,6 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
                   f"{K}rise_capacitance : {_f(cap)};", f"{K}fall_capacitance : {_f(cap)};",
                   f'{K}related_power_pin : "VPWR";', f'{K}related_ground_pin : "VGND";',
                   f"{J}}}"]
-    for n, _ in generated(cell):        # an analog output: no function, no timing
-        o += [f'{J}pin ("{n}") {{', f'{K}direction : "output";',
-              f'{K}related_power_pin : "VPWR";', f'{K}related_ground_pin : "VGND";', f"{J}}}"]
-    if cell in registry.SUPPORT_MODULES:     # never picked by synthesis: placed by hand
-        o[1:1] = [f"{J}dont_use : true;", f"{J}dont_touch : true;"]
     arcs = cd["arcs"]
     for out, okind in spec["outputs"]:
         tmpl = f"fs_del_{okind}_7x7"

@@ -81,7 +81,8 @@ All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB (vref_gen 
 VPWR, VGND: no nwell, its own tap ties the pwell to VGND); vref_sw cuts
 the track (left part VREF_IN, right part VREF, see docs/design.md section 9). Device sizes live
 once in `src/fractionswing/cells/sizes.yaml`. Liberty (tt, ss, ff) and datasheets cover
-every cell above but vref_gen (docs/unmet.md).
+every cell above; vref_gen is a bias cell there: no logic pin and no arc, its VREF an
+output `pg_pin` (internal_power), dont_use, its static power as leakage.
 
 Described but not yet in the library (`registry.DESCRIBED_MODULES`: module, hand-drawn
 schematic, CDL, Verilog, vectors; the dense generator does not yet route a load stage

@@ -29,4 +29,3 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | first-release cell count | 22 cells | 12 laid out and signed off (dsl_buf_x1, dsl_xor2_x1, dsl_term, ls_c2d_x1, ls_d2c_x1, ls_c2d_x2, ls_d2c_x2, ls_d2c_x4, iso_d2c_lo_x1, iso_d2c_hi_x1, vref_sw, vref_gen); the ten issue-11 cells are described (schematic, module, CDL, Verilog, vectors) but the dense generator does not route a load stage plus a differential tree (registry.DESCRIBED_MODULES) | src/fractionswing/cells/registry.py | 11 |
 | 4-bit carry-select adder block routed and signed off | done | only block/slice (7 cells) | issue 15 | 15 |
 | `fractionswing sim` at every sign-off corner | every cell passes | 10 of 11 cells at ff_n40C_1v95: dsl_xor2_x1's A pair high leg 1.003..1.041 V above swing.yaml's 1.033 V (an envelope measured with the previous ls_c2d_x1 driver; sim_bands.yaml's reasoned limit is 1.05 V); tt and ss pass | `fractionswing sim --corner ff` | 10 |
-| Liberty, Verilog and datasheet of every cell | every cell | vref_gen has LEF, CDL, GDS and a Verilog shell but no Liberty cell or datasheet (its VREF is an analog output the Liberty checks do not model yet) | lib/, docs/cells/ | 12 |
