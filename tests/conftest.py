@@ -110,7 +110,8 @@ def drc_runs(tmp_path_factory, cells):
 # One off-grid point of every arc re-simulated at the spot corners, one ngspice session per
 # corner, at most 3 at a time, shared by tests/test_liberty.py and test_liberty_arcs.py.
 # CI (2 cores) runs the kit's first three corners; `make libcheck-all` sets
-# FS_SPOT_CORNERS=all and runs the same tests at every sign-off corner.
+# FS_SPOT_CORNERS=all and runs the same tests at every committed corner (sign-off and
+# liberty.EXTRA_DONE).
 SPOT_POINT = (0.13, 0.0065, 0.0065)     # slew ns, DSL wire pF, CMOS load pF: off the grid
 CI_SPOT_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
@@ -121,7 +122,8 @@ def spot_corners() -> list[str]:
     if not v:
         return list(CI_SPOT_CORNERS)
     if v == "all":
-        return list(char.CORNERS)
+        from fractionswing.flows import liberty
+        return liberty.committed_corners()
     cs = [c.strip() for c in v.split(",") if c.strip()]
     for c in cs:
         char.check_corner(c)

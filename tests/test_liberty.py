@@ -19,10 +19,10 @@ import pytest
 from fractionswing.flows import char, libcheck, liberty
 
 CORNERS = list(char.CORNERS)
-# every committed corner: the sign-off ones and corners.EXTRA (the kit's other temperature
-# ends and 125 C). Each is read by OpenSTA, regenerated exactly, current and complete;
+# every committed corner: the sign-off ones and those of corners.EXTRA (the kit's other
+# temperature ends and 125 C) in liberty.EXTRA_DONE. Each is read by OpenSTA, regenerated exactly, current and complete;
 # the per-arc re-simulation of EXTRA is `make libcheck-all` only (keeps CI lean)
-ALL = CORNERS
+ALL = liberty.committed_corners()
 # the kit Liberty read beside ours in the STA test: the same corner, or (125 C, which the
 # kit does not characterize) the kit's hottest at that process and VDD
 KIT = {c: c for c in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "tt_100C_1v80",
@@ -309,6 +309,40 @@ def test_sta_warning_check_catches_damage(tmp_path):
     bad.write_text(text)
     out = run_sta(bad, "tt_025C_1v80", tmp_path)
     assert our_warnings(out, bad)
+
+
+def extra_errors(unmet: str, have=None) -> list[str]:
+    """Every corner of corners.EXTRA has a committed Liberty (and char data) exactly when
+    liberty.EXTRA_DONE names it; each one without is named in docs/unmet.md's row
+    "Liberty corners"."""
+    have = have if have is not None else {c: liberty.lib_path(c).is_file() and
+                                          liberty.data_path(c).is_file() for c in char.K.EXTRA}
+    row = next((l for l in unmet.splitlines() if l.startswith("| Liberty corners |")), "")
+    errs = []
+    for c in char.K.EXTRA:
+        if have[c] != (c in liberty.EXTRA_DONE):
+            errs.append(f"{c}: Liberty committed {have[c]}, liberty.EXTRA_DONE says "
+                        f"{c in liberty.EXTRA_DONE}")
+        if c not in liberty.EXTRA_DONE and c not in row.split("|")[3]:
+            errs.append(f"{c}: no Liberty and not in docs/unmet.md's 'Liberty corners' measured")
+    return errs
+
+
+def test_extra_corners_committed_or_unmet():
+    from fractionswing import ROOT
+    assert extra_errors((ROOT / "docs" / "unmet.md").read_text()) == []
+
+
+def test_extra_corners_check_catches_damage():
+    from fractionswing import ROOT
+    unmet = (ROOT / "docs" / "unmet.md").read_text()
+    have = {c: c in liberty.EXTRA_DONE for c in char.K.EXTRA}
+    assert extra_errors(unmet, have) == []
+    gone = liberty.EXTRA_DONE[0]
+    assert extra_errors(unmet, {**have, gone: False})      # a committed corner removed
+    missing = [c for c in char.K.EXTRA if c not in liberty.EXTRA_DONE]
+    if missing:     # an uncommitted corner dropped from the unmet row
+        assert extra_errors(unmet.replace(missing[0], "x"), have)
 
 
 @pytest.mark.parametrize("corner", ALL)

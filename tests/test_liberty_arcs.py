@@ -26,10 +26,10 @@ from fractionswing.flows import char, libcheck, liberty
 from conftest import spot_corners
 
 CORNERS = list(char.CORNERS)
-# every committed corner (sign-off and corners.EXTRA): functions, senses and legs are
+# every committed corner (sign-off and liberty.EXTRA_DONE): functions, senses and legs are
 # checked at each; the spot re-simulation runs at conftest.spot_corners() (CI: the three
 # sign-off corners; `make libcheck-all`: every corner)
-ALL = CORNERS
+ALL = liberty.committed_corners()
 # off the table grid, between grid points (the grid is char.SLEWS x char.WIRE/CLOAD)
 SPOT_SLEW, SPOT_WIRE, SPOT_CLOAD = 0.13, 0.0065, 0.0065
 XOR = "dsl_xor2_x1"

@@ -50,8 +50,16 @@ from .. import corners as K
 from . import char
 
 LIB = ROOT / "lib"
+# corners.EXTRA whose Liberty is committed beside the sign-off corners (checked like them
+# by tests/test_liberty*.py); the others are rows of docs/unmet.md ("Liberty corners")
+EXTRA_DONE = ("tt_100C_1v80", "ss_n40C_1v60")
 LEF = ROOT / "lef"
 HEIGHT = 5.44
+
+
+def committed_corners() -> list[str]:
+    """Every corner with a committed Liberty: the sign-off corners and EXTRA_DONE."""
+    return list(char.CORNERS) + [c for c in K.EXTRA if c in EXTRA_DONE]
 
 
 def lib_path(corner: str) -> Path:

@@ -51,7 +51,9 @@ Library views and flows:
 
 Corners are the kit's: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (tt, ss, ff for short),
 the other ends of the kit's temperature range tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95,
-and ss_125C_1v60, ff_125C_1v95 beyond it (`--corner all` in `fractionswing liberty`).
+and ss_125C_1v60, ff_125C_1v95 beyond it (`--corner all` in `fractionswing liberty`,
+`--corner extra` the five beyond the sign-off three). Liberty is committed at the
+sign-off corners and at tt_100C_1v80 and ss_n40C_1v60 (`lib/<p>/`; the other three: docs/unmet.md).
 VREF at each corner is one fact, in one place: what the library's VREF generator (vref_gen)
 delivers at that corner's process, VDD and temperature, simulated into
 `src/fractionswing/vref.yaml` and read through `src/fractionswing/corners.py` by every flow
@@ -174,7 +176,9 @@ numpy, pyyaml and matplotlib.
   `timing_sense` derived from function and `when`, timing groups from every input
   leg (A and A_N alike), and a spot point of every arc (plus caps and leakage)
   re-simulated at the data's VREF within 10 %, also from the idle (DC) pair alone.
-  CI re-simulates tt, ss, ff; `make libcheck-all` every sign-off corner.
+  CI re-simulates tt, ss, ff; `make libcheck-all` every committed corner (sign-off and
+  liberty.EXTRA_DONE). Every committed corner is read by OpenSTA, regenerated and checked
+  against Verilog in CI.
 - STA vs SPICE (`flows/pathcheck.py`, tests/test_sta_path.py): OpenSTA on the
   committed Liberty against ngspice of the same extracted path ls_c2d -> buf -> buf
   -> xor2 -> ls_d2c, 0 and 5 fF per leg, tt and ss, within 10 % on rise and fall;
