@@ -16,7 +16,8 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | xor2 energy/op at 1 GHz vs xor2_1 | <= 1.5x | 3.6x with one input per op in turn (issue 10's pattern), 14.4x with both inputs at once (160 vs 11 fJ: the kit's output does not toggle) | `make compare` (docs/compare.md) | 10 |
 | xor2 static current 5 ns after an edge | <= 3 uA | 10.3 uA worst (tt, 5 fF/leg); 0.11 uA at DC | `make compare` (docs/compare.md) | 10 |
 | Liberty-based power on a toggling DSL path vs SPICE (100 MHz, 1 GHz), with no wire | within 20 % | 0 fF/leg at 100 MHz: tt +30.5 % (STA vs SPICE 92.7 uW), ss +30.2 % (61.0 uW): the held input pair of xor2 is charged the after-edge static of a toggling pair, which Liberty leakage cannot tell from an idle one; 1 GHz +8.2 / +9.2 %, and 5 fF/leg within 10 % at both frequencies (issue 13 row met) | `make pathcheck` (flows/pathcheck.py), docs/design.md section 8 | 13 |
-| Liberty corners | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95, ss_125C_1v60, ff_125C_1v95 | the three sign-off corners committed for the eleven logic cells; the five of corners.EXTRA have VREF in vref.yaml and `fractionswing liberty --corner extra -o lib` characterizes them (about 1 core-minute per cell and corner on an idle machine, 3.5 for dsl_xor2_x1), not run this session | lib/, src/fractionswing/corners.py | 13 |
+| Liberty corners | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95, ss_125C_1v60, ff_125C_1v95 | six of eight committed (the three sign-off corners and tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95; all twelve cells, liberty.EXTRA_DONE), each read by OpenSTA without a warning, regenerated exactly, functions against Verilog, spot-checked by `make libcheck-all`; ss_125C_1v60, ff_125C_1v95 not committed this session: on a shared machine (load 20-30 on 8 cores, 5 sessions at once) a session took 4-15 min (dsl_xor2_x1 7-43 min) instead of about 1 (3.5); `fractionswing liberty --corner extra -o lib` characterizes them (finished sessions in build/char/work are resumed) | lib/, src/fractionswing/flows/liberty.py (EXTRA_DONE) | 13 |
+| Liberty leakage of a load stage at ss_n40C_1v60 vs its spot re-simulation (`make libcheck-all`) | within 10 % (libcheck.ACCURACY) | +17.3 % on every cell with a DSL input (dsl_term 1339.0 nW in the Liberty, 1141.4 nW re-simulated at slew 0.13 ns, 6.5 fF per leg); every timing table there within 2.6 % (idle pair 3.0 %), the other four committed corners' static values within 5.2 %. The after-edge static power of a load stage at ss -40 C grows 3.5x with the input slew (888..2602 nW at 5 fF, 0.02..1.2 ns) and with the wire; liberty.stage_static_nW takes the mean over all slews at 5 fF, which the spot's 0.13 ns edge does not see (the data agree with the re-simulation at its point: ~1150 nW interpolated). Plan: state the leakage at a reference slew (or per-slew energy) and re-render every corner, which moves the sign-off power figures (pathcheck) too | `make libcheck-all` (tests/test_liberty_arcs.py::test_spot_every_arc_every_corner[ss_n40C_1v60]) | 13 |
 | margins: dsl_buf_x1 rails over the issue-14 grid (full set) | every point passes (rails) | 3/135 grid points fail; nearest nominal fs_125C_1v80 VREF-5% (1.525 V); worst fs_125C_1v98 VREF-5% (1.663 V) (swing margin -79 mV); plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low internal node stays below 0.2 VDD, or move VREF up there | docs/margins.md | 14 |
 | margins: dsl_buf_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 69/135 grid points fail, 201 MC samples; nearest nominal tt_025C_1v80 mc13 (1.604 V); worst sf_125C_1v98 mc1021 (1.808 V) (swing margin -243 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
 | margins: dsl_term rails over the issue-14 grid (full set) | every point passes (rails) | 3/135 grid points fail; nearest nominal fs_125C_1v80 VREF-5% (1.525 V); worst fs_125C_1v62 VREF-5% (1.386 V) (swing margin -21 mV); plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low internal node stays below 0.2 VDD, or move VREF up there | docs/margins.md | 14 |
@@ -32,4 +33,3 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | csa4 critical path, extracted ngspice vs STA (tt) | within 15 % | not measured (csa4 not routed); the kit-only csa4_kit's A[0] -> CO: ngspice 1.182 ns vs STA 1.020 ns (-13.7 %); the sleep/wake part of the bench measured on tests/cases/vref_island only (wake 2.74 ns at tt) | `make block DESIGN=csa4_kit` | 15 |
 | csa4 area and energy per add beside the kit-only adder | reported | not measured for csa4; csa4_kit: 150.1 um^2 of logic (191.0 um^2 with taps), 374 fJ per add at tt (report_power, inputs toggling 0.5 per 10 ns) | `make block DESIGN=csa4_kit` | 15 |
 | `fractionswing sim` at every sign-off corner | every cell passes | ff_n40C_1v95: dsl_xor2_x1's A true leg high 1.003 / 1.027 / 1.041 V when held 1 / 2 / 3 vectors (5 / 10 / 15 ns), swing.yaml's dsl_in true-leg top 1.033 V; issue-11 cells: dsl_and2_x1 B 0.995..1.034 V, dsl_mux2_x1 A0 1.007..1.070, A1 1.007..1.060, S 1.002..1.075 V (these also above the reasoned 1.05 V); all DSL outputs and tt, ss pass. Cause: the high leg is the cascode's source; it reaches VREF - Vtn (about 1.00 V here) within 1-2 ns, then the cascode in subthreshold keeps charging it, about +20-25 mV per doubling of hold time, toward the idle DC level (1.250 V, where the cascode current meets the off driver's leakage). The family bench (spice/cells.sp) holds a true leg high for at most 10 ns (ls_c2d-driven c: 1.021 V R+C, 1.029 V schematic) but measures the comp legs idle from DC (top 1.287 V): one physics, two hold lengths. Not the driver: the extracted ls_c2d_x1 gives lower levels than the schematic (0.995 vs 1.005 V after 5 ns), and re-running the bench with today's extracted cells leaves both tops unchanged (1.033 / 1.287 V; the high minimums move up to 2 mV lower, not committed). A true-leg top at the DC level would exceed sim_bands.yaml's reasoned 1.05 V (which the comp legs at DC, 1.25-1.29 V, already do): a target decision (restate the high band by hold time, or bound the creep: VREF, cascode, leg load), not a re-measurement | `fractionswing sim --corner ff`; `python -m fractionswing.design.swing` | 10 |
-| Liberty, Verilog and datasheet of every cell | every cell | vref_gen has LEF, CDL, GDS and a Verilog shell but no Liberty cell or datasheet (its VREF is an analog output the Liberty checks do not model yet) | lib/, docs/cells/ | 12 |
