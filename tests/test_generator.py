@@ -156,7 +156,14 @@ def test_block_cell_draws_from_its_committed_plan(name, monkeypatch):
     g = G.Generator(name, mod, sz)
     g.base(c.plan)
     x0 = 0
-    for (w, _, _), blk in zip(c.plan.blocks, mod.BLOCKS):
+    blocks = iter(mod.BLOCKS)
+    for w, what, _, *at in c.plan.blocks:
+        if at:
+            x0 = at[0]
+        if what == G.TAP:               # a tap column: no device of the cell
+            x0 += w - 1
+            continue
+        blk = next(blocks)
         mine = {d for r in blk.values() for d in r}
         for r in ("lo", "p", "hi"):
             cols = [c2 / 2 for c2, gt in g.rows[r][1] if gt.dev in mine]

@@ -16,9 +16,11 @@ from .dsl_netlists import load_stage
 FUNCTION = "X = (S & A1) | (~S & A0)"
 DESCRIPTION = ("DSL MUX2: load stages on A0/A0_N, A1/A1_N and S/S_N and a differential "
                "NMOS tree with open-drain outputs X/X_N.")
+# no VPB/VNB: the cell is wide enough to carry its own tap columns (generator block
+# mode), which tie the nwell to VPWR and the pwell to VGND, as the kit's tap cell
 PINS = {"A0": "input", "A0_N": "input", "A1": "input", "A1_N": "input", "S": "input",
         "S_N": "input", "X": "output", "X_N": "output", "VREF": "bias", "VPWR": "power",
-        "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
+        "VGND": "ground"}
 # every pair here is a DSL pair as on dsl_xor2_x1 (inputs held by one load stage, outputs
 # pulled by a tree into one receiving load stage): its measured swing bands apply
 SWING_AS = "dsl_xor2_x1"

@@ -72,6 +72,8 @@ BLOCK_WIDTH_COST = 2     # score per column of block width
 BLOCK_STACK = True       # a block may start over others whose rows it leaves free
 BLOCK_SHIFT = 16         # columns a block may start right of the first free one
 BLOCK_BEAM = 100         # partial cells (with pads that fit) kept while blocks are placed
+TAP = "tap"              # block mode: a tap column's place in a plan's block list
+TAP_MAX = 3              # tap columns tried per cell (one more each time the reach fails)
 
 
 # ---------------------------------------------------------------------------------------
@@ -200,6 +202,45 @@ def sd_contacts(s, k, dy0, w, net):
     y0, y1 = ls[0] - 80, ls[-1] + D.LICON + 80
     s.add("li1", cx(k) - 85, y0, cx(k) + 85, y1, net)
     return y0, y1
+
+
+def draw_tap(s, k):
+    """A well-tap column on column k (block mode, tech/dense.py): a p-tap into each
+    outer VGND rail's li1 (two licons side by side), an n-tap through the PMOS row into
+    the VPWR rail (four licons, li1, two mcons and a met1 tab). Implants: Canvas.frame."""
+    x = cx(k)
+    for half in ("lo", "hi"):
+        s.add("tap", x - D.PTAP_HW, *yy(half, *D.PTAP_Y)[:1], x + D.PTAP_HW,
+              yy(half, *D.PTAP_Y)[1], "VGND")
+        for dx in (-D.PTAP_HW, D.PTAP_HW - D.LICON):
+            y0, y1 = yy(half, D.PTAP_LICON_Y, D.PTAP_LICON_Y + D.LICON)
+            s.add("licon1", x + dx, y0, x + dx + D.LICON, y1, "VGND")
+        y0, y1 = yy(half, 0, D.PTAP_LI_TOP)
+        s.add("li1", x - D.PTAP_HW, y0, x + D.PTAP_HW, y1, "VGND")
+    s.add("tap", x - D.NTAP_HW, D.NTAP_Y[0], x + D.NTAP_HW, D.NTAP_Y[1], "VPWR")
+    for half in ("lo", "hi"):
+        for lb in D.NTAP_LICON_Y:
+            y0, y1 = yy(half, lb, lb + D.LICON)
+            s.add("licon1", x - 85, y0, x + 85, y1, "VPWR")
+    s.add("li1", x - 85, D.NTAP_LI[0], x + 85, D.NTAP_LI[1], "VPWR")
+    mcon2(s, k, D.TAB_MCON, "lo", "VPWR")
+
+
+def diff_spans(islands):
+    """x extents (nm) of every diffusion island of the installed rows."""
+    return [(cx(a) - D.SD_HW, cx(b) + D.SD_HW) for r in ("lo", "p", "hi") for a, b in islands[r]]
+
+
+def taps_reach(islands, width, tapcols):
+    """Whether the cell passes latch-up wherever it sits (tech/dense.py TAP_REACH):
+    with no tap of its own, every diffusion within TAP_REACH of both cell edges; with
+    tap columns, every diffusion within TAP_REACH of one of them."""
+    spans = diff_spans(islands)
+    if not tapcols:
+        W = width * SITE_W
+        return all(a >= W - D.TAP_REACH and b <= D.TAP_REACH for a, b in spans)
+    return all(any(max(abs(a - cx(t)), abs(b - cx(t))) <= D.TAP_REACH for t in tapcols)
+               for a, b in spans)
 
 
 # ---------------------------------------------------------------------------------------
@@ -382,6 +423,8 @@ class Generator:
             self.variants[r] = vs
         self.use({r: 0 for r in ("lo", "p", "hi")})
         self.subs = None
+        self.tap_at = ()        # block mode: tap columns before these block indices
+        self.tapcols = []
         if getattr(mod, "BLOCKS", None):
             self.subs = []
             for b in mod.BLOCKS:
@@ -570,6 +613,10 @@ class Generator:
         elif plan.var is not None:
             self.use(plan.var)
         s = Shapes()
+        s.tag = "tap"
+        for k in (self.tapcols if plan.blocks is not None else ()):
+            draw_tap(s, k)
+        s.tag = "frame"
         s.sd = []           # source/drain strips (net, xc, y0, y1), read by the audit
         terms = []          # (net, half, col, kind) kind N/G/P; P carries allowed sides
         devices = []
@@ -952,10 +999,17 @@ class Generator:
         merged = {r: ([], [], 0) for r in rows}
         isl = {r: [] for r in rows}
         x, right = 0, 0
-        for sub, (w, c, offd, *at) in zip(self.subs, blocks):
+        subs = iter(self.subs)
+        self.tapcols = []
+        for w, c, offd, *at in blocks:
             if at:
                 x = at[0]
             right = max(right, x + w - 1)
+            if c == TAP:                # a tap column: no device, its middle column
+                self.tapcols.append(x + 1)
+                x += w - 1
+                continue
+            sub = next(subs)
             sub.use(dict(zip(rows, c)))
             for r in rows:
                 o = offd[r] + x
@@ -986,9 +1040,15 @@ class Generator:
         rows = ("lo", "p", "hi")
         zero = {r: 0 for r in rows}
         beam = [((), dict(zero))]
-        for sub in self.subs:
-            used = [r for r in rows if sub.mod.ROWS.get(r)]
-            local = self.block_cands(sub)
+        seq = list(self.subs)
+        for i in sorted(self.tap_at, reverse=True):
+            seq.insert(i, TAP)
+        for sub in seq:
+            if sub == TAP:              # a tap column spans every row
+                used, local = list(rows), [(D.TAP_COLS, TAP, dict(zero))]
+            else:
+                used = [r for r in rows if sub.mod.ROWS.get(r)]
+                local = self.block_cands(sub)
             nxt = []
             for part, fr in beam:
                 start = max(fr[r] for r in (used if BLOCK_STACK else rows))
@@ -1009,6 +1069,10 @@ class Generator:
                     if len(beam) >= BLOCK_BEAM:
                         break
         stage = [(0, i, self.install(list(combo)), combo) for i, (combo, _) in enumerate(beam)]
+        # latch-up: only placements whose diffusions its taps (or the neighbours') reach
+        if self.tap_at:
+            stage = [x for x in stage if self.install(list(x[3])) and
+                     taps_reach(self.islands, x[2], self.tapcols)]
 
         def entries():
             for _, _, width, combo in stage:
@@ -1118,6 +1182,102 @@ def _cache_file(name, mod, sizes):
     return PLANS / f"{name}.json", hashlib.sha256(key.encode()).hexdigest()
 
 
+def _tap_sites(g, n):
+    """Where n tap columns may go between g's blocks, most even first (by the blocks'
+    device counts, a stand-in for their widths)."""
+    nb = len(g.subs)
+    size = [len(sub.devs) for sub in g.subs]
+    total = sum(size)
+
+    def unevenness(at):
+        cuts = [sum(size[:i]) for i in at]
+        parts = [b - a for a, b in zip([0] + cuts, cuts + [total])]
+        return max(parts) - min(parts)
+    return sorted(itertools.combinations(range(1, nb), n), key=lambda a: (unevenness(a), a))
+
+
+def block_spans(blocks):
+    """(first column, width) of each entry of a block-mode plan, as install() puts them."""
+    out, x = [], 0
+    for w, _, _, *at in blocks:
+        if at:
+            x = at[0]
+        out.append((x, w))
+        x += w - 1
+    return out
+
+
+def with_taps(plan, at):
+    """The plan with a tap column opened before each block index in `at` (where no
+    block spans the boundary): blocks and pads right of it move TAP_COLS - 1 columns
+    right. None where a block spans a boundary."""
+    spans = block_spans(plan.blocks)
+    blocks = [list(b[:3]) + [x] for b, (x, _) in zip(plan.blocks, spans)]
+    pads = dict(plan.pads)
+    width = plan.width
+    zero = {r: 0 for r in ("lo", "p", "hi")}
+    for i in sorted(at, reverse=True):
+        cut = max(b[3] + b[0] - 1 for b in blocks[:i])
+        if any(b[3] < cut for b in blocks[i:]):
+            return None
+        d = D.TAP_COLS - 1
+        for b in blocks[i:]:
+            b[3] += d
+        pads = {k: ((c + d, band) if c > cut else (c, band)) for k, (c, band) in pads.items()}
+        blocks.insert(i, [D.TAP_COLS, TAP, dict(zero), cut])
+        width += d
+    return Plan(width, plan.off, pads, None, blocks)
+
+
+def _try(g, plan):
+    """Place and route one plan (no search): run()'s result or None."""
+    b = g.base(plan)
+    if b is None:
+        return None
+    s, terms, devices, pislands = b
+    if conflicts(s.items, s.items):
+        return None
+    routes = g.route(plan, s, terms)
+    return None if routes is None else (plan, s, routes, devices, pislands)
+
+
+def _run_taps(g, first):
+    """g.run(first); in block mode, a plan whose diffusions the taps beside the cell
+    would not reach gets tap columns of its own: opened between its blocks (1, 2 ...
+    TAP_MAX of them, the placements that reach first, then the most even), else
+    searched again with the tap columns placed among the blocks."""
+    got = g.run(first)
+    if not g.subs:
+        return got
+    plan = got[0]
+    g.install(plan.blocks)
+    if taps_reach(g.islands, plan.width, g.tapcols):
+        return got
+    nb = len(g.subs)
+    for n in range(1, TAP_MAX + 1):
+        cands = []
+        for at in itertools.combinations(range(1, nb), n):
+            p = with_taps(plan, at)
+            if p is None:
+                continue
+            g.install(p.blocks)
+            if taps_reach(g.islands, p.width, g.tapcols):
+                cands.append((p.width, at, p))
+        for _, _, p in sorted(cands, key=lambda x: x[:2]):
+            r = _try(g, p)
+            if r is not None:
+                return r
+    err = None
+    for n in range(1, TAP_MAX + 1):
+        for at in _tap_sites(g, n):
+            g.tap_at = at
+            try:
+                return g.run()
+            except FsError as e:
+                err = e
+    raise err
+
+
 def generate(name, mod, sizes):
     """The cell as a Canvas (what every flow reads), built through a laygo2 Design.
     The search's result (a Plan) is remembered in cells/plans; a remembered plan is
@@ -1133,11 +1293,12 @@ def generate(name, mod, sizes):
                 first = Plan(p["width"], p["off"], {tuple(k.split("|", 1)) if not k.split("|")[1].isdigit()
                                                     else (k.split("|")[0], int(k.split("|")[1])): tuple(v)
                                                     for k, v in p["pads"].items()}, p["var"],
-                             [[b[0], tuple(b[1]), b[2]] for b in p["blocks"]]
+                             [[b[0], TAP if b[1] == TAP else tuple(b[1]), b[2], *b[3:]]
+                              for b in p["blocks"]]
                              if p.get("blocks") else None)
         except (ValueError, KeyError):
             first = None
-    plan, base, routes, devices, pislands = g.run(first)
+    plan, base, routes, devices, pislands = _run_taps(g, first)
     routes = routes + landings(g, plan, base, routes, mod)
     if plan != first:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -1156,13 +1317,25 @@ def generate(name, mod, sizes):
         mine = [it for it, t in zip(base.items, base.tags) if t == rname]
         if mine:
             design.place(_vinst(f"{rname}_row", mine, off * SITE_W), pg, mn=[off, 0])
+    for j, ((layer, (x0, y0, x1, y1), net), t) in enumerate(zip(base.items, base.tags)):
+        if t == "tap":                  # the cell's own tap columns
+            design.append(physical.Rect(xy=np.array([[x0, y0], [x1, y1]]),
+                                        layer=[layer, "drawing"], netname=net, name=f"T{j}"))
     for i, r in enumerate(routes):
         for j, (layer, (x0, y0, x1, y1), net) in enumerate(r.items):
             design.append(physical.Rect(xy=np.array([[x0, y0], [x1, y1]]),
                                         layer=[layer, "drawing"], netname=net,
                                         name=f"R{i}_{j}"))
     c = Canvas(name, plan.width)
-    c.frame()
+    taps = g.tapcols if plan.blocks is not None else []
+    body = {"VPB", "VNB"} & set(mod.PINS)
+    if taps and body:
+        raise FsError(f"{name}: its own tap columns tie the wells to VPWR/VGND: "
+                      f"drop {', '.join(sorted(body))} from PINS and the schematic "
+                      f"(bodies on VPWR/VGND, as the kit's tap cell)")
+    if not taps and body != {"VPB", "VNB"}:
+        raise FsError(f"{name}: no tap column of its own: its wells need VPB and VNB pins")
+    c.frame(taps=[cx(k) for k in taps])
     for vi in design.virtual_instances.values():
         for e in vi.native_elements.values():
             (x0, y0), (x1, y1) = e.xy + vi.xy

@@ -9,7 +9,7 @@ from ..errors import FsError
 
 CELL_MODULES = ["dsl_buf_x1", "dsl_xor2_x1", "dsl_term", "ls_c2d_x1", "ls_d2c_x1",
                 "ls_c2d_x2", "ls_d2c_x2", "ls_d2c_x4", "iso_d2c_lo_x1", "iso_d2c_hi_x1",
-                "vref_sw"]
+                "vref_sw", "dsl_and2_x1", "dsl_mux2_x1"]
 # Bias cells: laid out and signed off like the others (build, DRC, LVS, PEX, LEF, audit)
 # but without a logic function, so the logic flows (sim, char, Liberty, Verilog) skip them.
 SUPPORT_MODULES = ["vref_gen"]

@@ -80,6 +80,33 @@ VREF_TRACK = (535, 845)
 VREF_VIA_Y = 470
 VREF_M1_Y0 = T.N_LANDING_M1[0]
 
+# ---- well taps (block mode, cells too wide to rely on the taps beside them) ------------
+# A tap column is a block of three columns (its two edge columns shared with the blocks
+# beside it, which hold no device there): p-taps into both outer VGND rails, an n-tap
+# into the VPWR rail, implants swapped over TAP_SDM_HW either side of the column, drawn
+# as the kit's tap cell sets them (psdm 0.38 below the PMOS band's psdm, nsdm 0.38 above
+# the NMOS band's nsdm). Two licons side by side on each p-tap, two stacked on the n-tap.
+from .sky130 import RULE as _RULE
+TAP_COLS = 3
+# LU.2/LU.3 distance less the margin the abutment arrays keep (flows/arrays.MAX_RUN / 2:
+# any point within 12 um of a tap): a cell needs no tap of its own when every diffusion
+# lies within TAP_REACH of both its edges (two copies abutted between taps then pass), a
+# tapped cell has every diffusion within TAP_REACH of one of its own tap columns.
+TAP_REACH = _RULE["lu.tap_dist"] - 3000
+PTAP_Y = (320, 730)               # licons 440..610: tap 0.12 beyond them (licon.7)
+PTAP_LICON_Y = 440
+PTAP_HW = 255                     # two licons side by side, 0.17 apart
+PTAP_LI_TOP = 690                 # li1 0.08 beyond the licons (li.5)
+PTAP_PSDM = (190, 975)            # as the kit's tap: 0.38 below the PMOS band's psdm
+NTAP_Y = (1525, CELL_H - 1525)    # one n-tap through the PMOS row, across VPWR
+NTAP_HW = 85
+NTAP_LICON_Y = (1645, 2110)       # licon.7: 0.12 beyond them at the tap's ends
+NTAP_LI = (1565, CELL_H - 1565)
+NTAP_NSDM = (1395, CELL_H - 1395)  # 0.38 above the NMOS band's nsdm (1015)
+TAP_SDM_HW = 460                  # implants swapped over two columns' width
+PSDM_CUT = (T.PSDM[0], T.PSDM[1])  # the PMOS band's psdm, cut over the tap column
+NSDM_CUT = (190, T.NSDM_TOP)     # the NMOS band's nsdm above the rail's (kit: -0.19..0.19)
+
 # ---- checks the router applies between nets (nm, same layer) ---------------------
 SPACE = {"li1": 170, "met1": 140, "met2": 140, "poly": 210}
 

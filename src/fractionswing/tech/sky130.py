@@ -36,6 +36,11 @@ RULE = {
     "via.size": 150, "via.space": 170, "m1.via_encl": 55, "m1.via_encl_1d": 85,
     "m2.via_encl": 55, "m2.via_encl_1d": 85, "m2.width": 140, "m2.space": 140,
     "nwell.diff_encl": 180, "nwell.ndiff_space": 340, "sdm.diff_encl": 125,
+    # latch-up: every n-diffusion within this distance of a p-tap (LU.2), every
+    # p-diffusion of an n-tap (LU.3). Magic's sky130A.tech (full style): "N-diff distance
+    # to P-tap must be < 15.0um (LU.2)", "P-diff distance to N-tap must be < 15.0um
+    # (LU.3)" (tests/test_generator_taps.py reads the value back from the kit's tech file)
+    "lu.tap_dist": 15000,
 }
 
 # The hd placement and track grids (tracks.info of sky130_fd_sc_hd).
