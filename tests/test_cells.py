@@ -24,7 +24,9 @@ def test_frame(name):
     c = registry.draw(name)
     assert c.width % SITE_W == 0
     mod = registry.get(name)
-    assert mod.DESCRIPTION and set(mod.PINS) >= {"VPWR", "VGND", "VPB", "VNB", "VREF"}
+    assert mod.DESCRIPTION and set(mod.PINS) >= {"VPWR", "VGND", "VREF"}
+    # body pins, unless the cell's own tap columns tie its wells to VPWR/VGND
+    assert {"VPB", "VNB"} <= set(mod.PINS) or ("tap" in c.rects and not {"VPB", "VNB"} & set(mod.PINS))
     # VGND on both outer met1 rails, VPWR on the middle one, each 0.48 wide
     assert sorted((r[1], r[3]) for r in pins(c, "VGND")) == [(-240, 240), (CELL_H - 240, CELL_H + 240)]
     assert [(r[1], r[3]) for r in pins(c, "VPWR")] == [(CELL_H // 2 - 240, CELL_H // 2 + 240)]

@@ -78,13 +78,16 @@ def test_rows_place_every_device(name):
 
 def module_spice(cell, mod=None):
     """The module's DEVICES as a SPICE subckt (what the generator draws), in the CDL's
-    conventions: W is the total width, bodies on VNB/VPB."""
+    conventions: W is the total width, bodies on VNB/VPB (on VGND/VPWR in a cell with
+    its own tap columns, which has no VPB/VNB pins)."""
     mod = mod or registry.get(cell)
     sz = registry.sizes()
     lines = [f".subckt {cell} {' '.join(mod.PINS)}"]
     for name, (kind, d, g, s, key) in mod.DEVICES.items():
         z = sz[key]
         body = "VNB" if kind == "n" else "VPB"
+        if body not in mod.PINS:
+            body = {"VNB": "VGND", "VPB": "VPWR"}[body]
         lines.append(f"X{name} {d} {g} {s} {body} {z['model']} L={z['l'] / 1000:g} "
                      f"W={z['w'] * z['nf'] / 1000:g} nf={z['nf']} m=1")
     return "\n".join(lines + [".ends", ""])
