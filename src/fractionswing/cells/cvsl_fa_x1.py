@@ -46,7 +46,17 @@ DEVICES = {
     "MKA2N": ("n", "COUT", "A_N", "cnn", "tree_n"),
     "MKB2N": ("n", "cnn", "B_N", "VGND", "tree_n"),
 }
-ROWS = {"lo": ["MSB1", "MSA", "MSBN1", "MSB0", "MSAN", "MSBN0", "MKB2", "MKA2", "MKC",
-               "MKA", "MKB"],
-        "p": ["MPS", "MPSN", "MPK", "MPKN"],
-        "hi": ["MSCV", "MSCNU", "MSCU", "MSCNV", "MKBN", "MKAN", "MKCN", "MKA2N", "MKB2N"]}
+# placed as blocks (cells/generator.py, block mode): the sum tree (A and B devices in
+# the lower row, CIN in the upper) beside its loads, then the carry tree's two legs
+# (one per row) on either side of theirs; tap columns where the cell needs its own
+# NOT YET ROUTED: these blocks are not yet searched to the end (the other 3-input cells' did
+# not route); see
+# docs/unmet.md "first-release cell count"
+BLOCK_STACK = False      # blocks side by side
+BLOCKS = [{"lo": ["MSB1", "MSA", "MSBN1", "MSB0", "MSAN", "MSBN0"],
+           "hi": ["MSCV", "MSCNU", "MSCU", "MSCNV"]},
+          {"p": ["MPS", "MPSN"]},
+          {"lo": ["MKB2", "MKA2", "MKC", "MKA", "MKB"]},
+          {"p": ["MPK", "MPKN"]},
+          {"hi": ["MKBN", "MKAN", "MKCN", "MKA2N", "MKB2N"]}]
+ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}

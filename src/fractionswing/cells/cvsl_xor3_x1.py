@@ -32,6 +32,13 @@ DEVICES = {
     "MTAU": ("n", "X", "A", "u", "tree_n"),
     "MTANV": ("n", "X", "A_N", "v", "tree_n"),
 }
-ROWS = {"lo": ["MMB1", "MBC", "MMBN1", "MMB0", "MBCN", "MMBN0"],
-        "p": ["MPX", "MPXN"],
-        "hi": ["MTAV", "MTANU", "MTAU", "MTANV"]}
+# placed as blocks (cells/generator.py, block mode): the tree in two halves (the C
+# and B devices in the lower row, A in the upper) on either side of the cross-coupled
+# loads; tap columns where the cell needs its own
+# NOT YET ROUTED: no placement of these blocks routes (stacked or side by side); see
+# docs/unmet.md "first-release cell count"
+BLOCK_STACK = False      # blocks side by side
+BLOCKS = [{"lo": ["MMB1", "MBC", "MMBN1"], "hi": ["MTAV", "MTANU"]},
+          {"p": ["MPX", "MPXN"]},
+          {"lo": ["MMB0", "MBCN", "MMBN0"], "hi": ["MTAU", "MTANV"]}]
+ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}

@@ -33,6 +33,14 @@ DEVICES = {
     "MTBN": ("n", "X", "qb_n", "VGND", "tree_n"),
     "MTCN": ("n", "X", "qc_n", "VGND", "tree_n"),
 }
-ROWS = {"lo": ["MCA", "MCAN", "MCB", "MCBN", "MCC", "MCCN"],
-        "p": ["MPA", "MPAN", "MPB", "MPBN", "MPC", "MPCN"],
-        "hi": ["MTA", "MMB", "MBC", "MTAN", "MTBN", "MTCN"]}
+# placed as blocks (cells/generator.py, block mode): each load stage with its cascodes
+# and loads in columns of its own, the tree in the upper row;
+# tap columns where the cell needs its own
+# NOT YET ROUTED: no placement of these blocks routes (stacked or side by side); see
+# docs/unmet.md "first-release cell count"
+BLOCK_STACK = False      # blocks side by side
+BLOCKS = [{"lo": ["MCA", "MCAN"], "p": ["MPA", "MPAN"]},
+          {"lo": ["MCB", "MCBN"], "p": ["MPB", "MPBN"]},
+          {"hi": ["MTA", "MMB", "MBC", "MTAN", "MTBN", "MTCN"]},
+          {"lo": ["MCC", "MCCN"], "p": ["MPC", "MPCN"]}]
+ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}

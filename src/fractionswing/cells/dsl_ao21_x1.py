@@ -32,6 +32,14 @@ DEVICES = {
     "MBA1N": ("n", "m", "qa1_n", "VGND", "tree_n"),
     "MBA2N": ("n", "m", "qa2_n", "VGND", "tree_n"),
 }
-ROWS = {"lo": ["MCA1", "MCA1N", "MCA2", "MCA2N", "MCB1", "MCB1N"],
-        "p": ["MPA1", "MPA1N", "MPA2", "MPA2N", "MPB1", "MPB1N"],
-        "hi": ["MBA2", "MTA1", "MTB1", "MBA1N", "MTB1N", "MBA2N"]}
+# placed as blocks (cells/generator.py, block mode): each load stage with its cascodes
+# and loads in columns of its own, the tree in the upper row;
+# tap columns where the cell needs its own
+# NOT YET ROUTED: no placement of these blocks routes (stacked or side by side); see
+# docs/unmet.md "first-release cell count"
+BLOCK_STACK = False      # blocks side by side
+BLOCKS = [{"lo": ["MCA1", "MCA1N"], "p": ["MPA1", "MPA1N"]},
+          {"lo": ["MCA2", "MCA2N"], "p": ["MPA2", "MPA2N"]},
+          {"hi": ["MBA2", "MTA1", "MTB1", "MBA1N", "MTB1N", "MBA2N"]},
+          {"lo": ["MCB1", "MCB1N"], "p": ["MPB1", "MPB1N"]}]
+ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}

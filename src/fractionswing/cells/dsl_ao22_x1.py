@@ -37,6 +37,17 @@ DEVICES = {
     "MBB1N": ("n", "m", "qb1_n", "VGND", "tree_n"),
     "MBB2N": ("n", "m", "qb2_n", "VGND", "tree_n"),
 }
-ROWS = {"lo": ["MCA1", "MCA1N", "MCA2", "MCA2N", "MCB1", "MCB1N", "MCB2", "MCB2N"],
-        "p": ["MPA1", "MPA1N", "MPA2", "MPA2N", "MPB1", "MPB1N", "MPB2", "MPB2N"],
-        "hi": ["MBA2", "MTA1", "MTB1", "MBB2", "MBB1N", "MTA1N", "MTA2N", "MBB2N"]}
+# placed as blocks (cells/generator.py, block mode): each load stage with its cascodes
+# and loads in columns of its own, the tree in the upper row in two halves, one per
+# output leg; tap columns where the cell needs its own
+# NOT YET ROUTED: these blocks are not yet searched to the end (the other 3-input cells' did
+# not route); see
+# docs/unmet.md "first-release cell count"
+BLOCK_STACK = False      # blocks side by side
+BLOCKS = [{"lo": ["MCA1", "MCA1N"], "p": ["MPA1", "MPA1N"]},
+          {"lo": ["MCA2", "MCA2N"], "p": ["MPA2", "MPA2N"]},
+          {"hi": ["MBA2", "MTA1", "MTB1", "MBB2"]},
+          {"lo": ["MCB1", "MCB1N"], "p": ["MPB1", "MPB1N"]},
+          {"hi": ["MBB1N", "MTA1N", "MTA2N", "MBB2N"]},
+          {"lo": ["MCB2", "MCB2N"], "p": ["MPB2", "MPB2N"]}]
+ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}

@@ -57,8 +57,19 @@ DEVICES = {
     "MKA2N": ("n", "COUT", "qa_n", "cnn", "tree_n"),
     "MKB2N": ("n", "cnn", "qb_n", "VGND", "tree_n"),
 }
-ROWS = {"lo": ["MCA", "MCAN", "MCB", "MCBN", "MCCIN", "MCCINN"],
-        "p": ["MPA", "MPAN", "MPB", "MPBN", "MPCIN", "MPCINN"],
-        "hi": ["MSCV", "MSB1", "MSA", "MSBN1", "MSCNU", "MSCU", "MSB0", "MSAN", "MSBN0",
-               "MSCNV", "MKB2", "MKA2", "MKC", "MKA", "MKB", "MKBN", "MKAN", "MKCN",
-               "MKA2N", "MKB2N"]}
+# placed as blocks (cells/generator.py, block mode): each load stage with its cascodes
+# and loads in columns of its own; the sum tree (its A pair in the lower row) and the
+# carry tree in two halves, one per output leg, in the upper row; tap columns where
+# the cell needs its own
+# NOT YET ROUTED: these blocks are not yet searched to the end (the other 3-input cells' did
+# not route); see
+# docs/unmet.md "first-release cell count"
+BLOCK_STACK = False      # blocks side by side
+BLOCKS = [{"lo": ["MCA", "MCAN"], "p": ["MPA", "MPAN"]},
+          {"lo": ["MSA", "MSAN"], "hi": ["MSCV", "MSB1", "MSBN1", "MSCNU", "MSCU", "MSB0",
+                                         "MSBN0", "MSCNV"]},
+          {"lo": ["MCB", "MCBN"], "p": ["MPB", "MPBN"]},
+          {"hi": ["MKB2", "MKA2", "MKC", "MKA", "MKB"]},
+          {"lo": ["MCCIN", "MCCINN"], "p": ["MPCIN", "MPCINN"]},
+          {"hi": ["MKBN", "MKAN", "MKCN", "MKA2N", "MKB2N"]}]
+ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}

@@ -39,7 +39,15 @@ DEVICES = {
     "MTAN": ("n", "X", "qa_n", "nn", "tree_n"),
     "MBB2N": ("n", "nn", "qb_n", "VGND", "tree_n"),
 }
-ROWS = {"lo": ["MCA", "MCAN", "MCB", "MCBN", "MCC", "MCCN"],
-        "p": ["MPA", "MPAN", "MPB", "MPBN", "MPC", "MPCN"],
-        "hi": ["MBB2", "MTA", "MTC", "MBA", "MBB", "MBBN", "MBAN", "MTCN", "MTAN",
-               "MBB2N"]}
+# placed as blocks (cells/generator.py, block mode): each load stage with its cascodes
+# and loads in columns of its own, the tree in the upper row in two halves, one per
+# output leg; tap columns where the cell needs its own
+# NOT YET ROUTED: no placement of these blocks routes (stacked or side by side); see
+# docs/unmet.md "first-release cell count"
+BLOCK_STACK = False      # blocks side by side
+BLOCKS = [{"lo": ["MCA", "MCAN"], "p": ["MPA", "MPAN"]},
+          {"lo": ["MCB", "MCBN"], "p": ["MPB", "MPBN"]},
+          {"hi": ["MBB2", "MTA", "MTC", "MBA", "MBB"]},
+          {"lo": ["MCC", "MCCN"], "p": ["MPC", "MPCN"]},
+          {"hi": ["MBBN", "MBAN", "MTCN", "MTAN", "MBB2N"]}]
+ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}

@@ -41,7 +41,16 @@ DEVICES = {
     "MTAU": ("n", "X", "qa", "u", "tree_n"),
     "MTANV": ("n", "X", "qa_n", "v", "tree_n"),
 }
-ROWS = {"lo": ["MCA", "MCAN", "MCB", "MCBN", "MCC", "MCCN"],
-        "p": ["MPA", "MPAN", "MPB", "MPBN", "MPC", "MPCN"],
-        "hi": ["MTAV", "MMB1", "MBC", "MMBN1", "MTANU", "MTAU", "MMB0", "MBCN",
-               "MMBN0", "MTANV"]}
+# placed as blocks (cells/generator.py, block mode): each load stage with its cascodes
+# and loads in columns of its own; the tree's C pair in the lower row under the tree
+# (qc/qc_n stay in the lower channel), its B and A devices in the upper row; tap
+# columns where the cell needs its own
+# NOT YET ROUTED: no placement of these blocks routes (stacked or side by side); see
+# docs/unmet.md "first-release cell count"
+BLOCK_STACK = False      # blocks side by side
+BLOCKS = [{"lo": ["MCA", "MCAN"], "p": ["MPA", "MPAN"]},
+          {"lo": ["MCB", "MCBN"], "p": ["MPB", "MPBN"]},
+          {"lo": ["MBC", "MBCN"], "hi": ["MTAV", "MMB1", "MMBN1", "MTANU", "MTAU", "MMB0",
+                                         "MMBN0", "MTANV"]},
+          {"lo": ["MCC", "MCCN"], "p": ["MPC", "MPCN"]}]
+ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}

@@ -423,6 +423,10 @@ class Generator:
             self.variants[r] = vs
         self.use({r: 0 for r in ("lo", "p", "hi")})
         self.subs = None
+        # block mode: whether a block may start over earlier ones whose rows it leaves
+        # free (a cell module may say BLOCK_STACK = False: its blocks side by side, each
+        # channel carrying its own block's nets, when stacking congests the channels)
+        self.stack = getattr(mod, "BLOCK_STACK", BLOCK_STACK)
         self.tap_at = ()        # block mode: tap columns before these block indices
         self.tapcols = []
         if getattr(mod, "BLOCKS", None):
@@ -1047,11 +1051,11 @@ class Generator:
             if sub == TAP:              # a tap column spans every row
                 used, local = list(rows), [(D.TAP_COLS, TAP, dict(zero))]
             else:
-                used = [r for r in rows if sub.mod.ROWS.get(r)]
+                used = [r for r in rows if sub.mod.ROWS.get(r)] if self.stack else list(rows)
                 local = self.block_cands(sub)
             nxt = []
             for part, fr in beam:
-                start = max(fr[r] for r in (used if BLOCK_STACK else rows))
+                start = max(fr[r] for r in (used if self.stack else rows))
                 for w, c, o in local:
                     for x in range(start, start + BLOCK_SHIFT + 1):
                         combo = part + ([w, c, o, x],)
