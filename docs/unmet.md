@@ -26,7 +26,7 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | margins: ls_c2d_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 71/135 grid points fail, 200 MC samples; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 mc1144 (1.808 V) (swing margin -235 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
 | margins: ls_d2c_x1 rails over the issue-14 grid (full set) | every point passes (rails) | 3/135 grid points fail; nearest nominal fs_125C_1v80 VREF-5% (1.525 V); worst fs_125C_1v62 VREF-5% (1.386 V) (swing margin -21 mV); plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low internal node stays below 0.2 VDD, or move VREF up there | docs/margins.md | 14 |
 | margins: ls_d2c_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 55/135 grid points fail, 200 MC samples; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 mc1166 (1.808 V) (swing margin -228 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
-| first-release cell count | 22 cells | 14 laid out and signed off by DRC (Magic+KLayout, between taps and in all 173 abutment arrays), audit, kit XOR, LVS and PEX (dsl_buf_x1, dsl_xor2_x1, dsl_term, ls_c2d_x1, ls_d2c_x1, ls_c2d_x2, ls_d2c_x2, ls_d2c_x4, iso_d2c_lo_x1, iso_d2c_hi_x1, vref_sw, vref_gen, dsl_and2_x1 27 sites, dsl_mux2_x1 37 sites with its own tap column); dsl_and2_x1 and dsl_mux2_x1 have no Liberty or datasheet yet and dsl_mux2_x1 no sim (swing bands by pin name); the eight other issue-11 cells are described (schematic, module, BLOCKS, CDL, Verilog, vectors) but no block placement routes (the router's channels overflow: 300 placements each tried for dsl_and3_x1 with blocks stacked and side by side, dsl_ao21_x1, dsl_maj3_x1 and dsl_xor3_x1 side by side, 100 for cvsl_xor3_x1 stacked; dsl_ao22_x1, dsl_fa_x1 and cvsl_fa_x1 not searched to the end) | src/fractionswing/cells/registry.py | 11 |
+| first-release cell count | 22 cells | 14 laid out and signed off by DRC (Magic+KLayout, between taps and in all 173 abutment arrays), audit, kit XOR, LVS and PEX (dsl_buf_x1, dsl_xor2_x1, dsl_term, ls_c2d_x1, ls_d2c_x1, ls_c2d_x2, ls_d2c_x2, ls_d2c_x4, iso_d2c_lo_x1, iso_d2c_hi_x1, vref_sw, vref_gen, dsl_and2_x1 27 sites, dsl_mux2_x1 37 sites with its own tap column); dsl_and2_x1 and dsl_mux2_x1 have no Liberty or datasheet yet and dsl_mux2_x1 no sim (swing bands by pin name); the eight other issue-11 cells are described (schematic, module, BLOCKS, CDL, Verilog, vectors) but no block placement routes (the router's channels overflow: 300 placements each tried for dsl_and3_x1 with blocks stacked and side by side and with its tree split over both rows or into one piece per input beside each load stage, dsl_ao21_x1 (also one tree piece per input), dsl_maj3_x1 and dsl_xor3_x1 side by side, 100 for cvsl_xor3_x1 stacked; dsl_ao22_x1, dsl_fa_x1 and cvsl_fa_x1 not searched to the end) | src/fractionswing/cells/registry.py | 11 |
 | 4-bit carry-select adder block routed and signed off | done | only block/slice (7 cells) | issue 15 | 15 |
 | `fractionswing sim` at every sign-off corner | every cell passes | 10 of 11 cells at ff_n40C_1v95: dsl_xor2_x1's A pair high leg 1.003..1.041 V above swing.yaml's 1.033 V (an envelope measured with the previous ls_c2d_x1 driver; sim_bands.yaml's reasoned limit is 1.05 V); tt and ss pass | `fractionswing sim --corner ff` | 10 |
 | Liberty, Verilog and datasheet of every cell | every cell | vref_gen has LEF, CDL, GDS and a Verilog shell but no Liberty cell or datasheet (its VREF is an analog output the Liberty checks do not model yet) | lib/, docs/cells/ | 12 |
