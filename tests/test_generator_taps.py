@@ -70,8 +70,7 @@ def test_abutted_tapped_cells_pass_latchup_and_fail_without_taps(tmp_path, monke
     good = build.write_gds(G.generate(TAPPED, mod, sz), tmp_path / "good" / f"{TAPPED}.gds")
     good = tmp_path / "good" / f"{TAPPED}.gds"
     monkeypatch.setattr(G, "draw_tap", lambda s, k: None)
-    orig = G.Canvas.frame
-    monkeypatch.setattr(G.Canvas, "frame", lambda self, taps=(): orig(self))
+    monkeypatch.setattr(G, "_tap_frame", lambda c, taps: None)
     build.write_gds(G.generate(TAPPED, mod, sz), tmp_path / "bad" / f"{TAPPED}.gds")
     bad = tmp_path / "bad" / f"{TAPPED}.gds"
     for gds, want in ((good, False), (bad, True)):

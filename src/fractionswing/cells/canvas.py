@@ -58,9 +58,7 @@ class Canvas:
         return T.col_x(k)
 
     # ---- template --------------------------------------------------------
-    def frame(self, taps=()):
-        """Rails, well, implant bands, boundary and rail pins. taps: x centres of the
-        cell's own tap columns (generator block mode), where the bands are swapped."""
+    def frame(self):
         w, h = self.width, CELL_H
         for yc in (0, h // 2, h):
             self.rect("met1", 0, yc - T.RAIL_M1_HW, w, yc + T.RAIL_M1_HW)
@@ -71,46 +69,16 @@ class Canvas:
                 xc = T.col_x(k)
                 self.rect("mcon", xc - 85, yc - 85, xc + 85, yc + 85)
         self.rect("nwell", -T.NWELL_X_EXT, T.NWELL[0], w + T.NWELL_X_EXT, T.NWELL[1])
-        if not taps:
-            self.rect("nsdm", 0, -190, w, T.NSDM_TOP)
-            self.rect("nsdm", 0, CELL_H - T.NSDM_TOP, w, CELL_H + 190)
-            self.rect("psdm", 0, T.PSDM[0], w, T.PSDM[1])
-        else:
-            self._tap_implants(taps)
+        self.rect("nsdm", 0, -190, w, T.NSDM_TOP)
+        self.rect("nsdm", 0, CELL_H - T.NSDM_TOP, w, CELL_H + 190)
+        self.rect("psdm", 0, T.PSDM[0], w, T.PSDM[1])
         self.rect("areaid.sc", 0, 0, w, h)
         self.rect("prBoundary", 0, 0, w, h)
         self.pins.append(("VGND", "met1", (0, -T.RAIL_M1_HW, w, T.RAIL_M1_HW)))
         self.pins.append(("VGND", "met1", (0, h - T.RAIL_M1_HW, w, h + T.RAIL_M1_HW)))
         self.pins.append(("VPWR", "met1", (0, h // 2 - T.RAIL_M1_HW, w, h // 2 + T.RAIL_M1_HW)))
-        if not taps:                    # own taps tie the wells to VPWR/VGND: no VPB/VNB
-            self.pins.append(("VPB", "nwell", (0, T.NWELL[0], w, T.NWELL[1])))
-            self.pins.append(("VNB", "pwell", (0, 0, w, T.NSDM_TOP)))
-
-    def _tap_implants(self, taps):
-        """The implant bands with the tap columns' swapped in: over TAP_SDM_HW either
-        side of each tap, psdm on the p-taps and nsdm on the n-tap (tech/dense.py)."""
-        from ..tech import dense as D
-        w = self.width
-        cuts = sorted((xc - D.TAP_SDM_HW, xc + D.TAP_SDM_HW) for xc in taps)
-
-        def pieces():
-            x = 0
-            for a, b in cuts:
-                if a > x:
-                    yield x, a
-                x = max(x, b)
-            if x < w:
-                yield x, w
-        self.rect("nsdm", 0, -190, w, D.NSDM_CUT[0])
-        self.rect("nsdm", 0, T.mirror(D.NSDM_CUT[0]), w, CELL_H + 190)
-        for a, b in pieces():
-            self.rect("nsdm", a, D.NSDM_CUT[0], b, D.NSDM_CUT[1])
-            self.rect("nsdm", a, T.mirror(D.NSDM_CUT[1]), b, T.mirror(D.NSDM_CUT[0]))
-            self.rect("psdm", a, D.PSDM_CUT[0], b, D.PSDM_CUT[1])
-        for a, b in cuts:
-            self.rect("psdm", a, D.PTAP_PSDM[0], b, D.PTAP_PSDM[1])
-            self.rect("psdm", a, T.mirror(D.PTAP_PSDM[1]), b, T.mirror(D.PTAP_PSDM[0]))
-            self.rect("nsdm", a, D.NTAP_NSDM[0], b, D.NTAP_NSDM[1])
+        self.pins.append(("VPB", "nwell", (0, T.NWELL[0], w, T.NWELL[1])))
+        self.pins.append(("VNB", "pwell", (0, 0, w, T.NSDM_TOP)))
 
     # ---- devices -----------------------------------------------------------
     def _licons(self, y0, w):

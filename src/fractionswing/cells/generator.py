@@ -1282,6 +1282,38 @@ def _run_taps(g, first):
     raise err
 
 
+def _tap_frame(c, taps):
+    """The frame of a cell with its own tap columns (x centres `taps`): the implant
+    bands with the tap columns' swapped in (over TAP_SDM_HW either side of each tap,
+    psdm on the p-taps and nsdm on the n-tap, as tech/dense.py sets them), and no
+    VPB/VNB pins (the taps tie the wells to VPWR/VGND)."""
+    w = c.width
+    drop = {("nsdm", (0, -190, w, D.T.NSDM_TOP)),
+            ("nsdm", (0, CELL_H - D.T.NSDM_TOP, w, CELL_H + 190)),
+            ("psdm", (0, D.T.PSDM[0], w, D.T.PSDM[1]))}
+    for layer in ("nsdm", "psdm"):
+        c.rects[layer] = [r for r in c.rects.get(layer, []) if (layer, r) not in drop]
+    c.pins[:] = [p for p in c.pins if p[0] not in ("VPB", "VNB")]
+    cuts = sorted((xc - D.TAP_SDM_HW, xc + D.TAP_SDM_HW) for xc in taps)
+    pieces, x = [], 0
+    for a, b in cuts:
+        if a > x:
+            pieces.append((x, a))
+        x = max(x, b)
+    if x < w:
+        pieces.append((x, w))
+    c.rect("nsdm", 0, -190, w, D.NSDM_CUT[0])
+    c.rect("nsdm", 0, D.mirror(D.NSDM_CUT[0]), w, CELL_H + 190)
+    for a, b in pieces:
+        c.rect("nsdm", a, D.NSDM_CUT[0], b, D.NSDM_CUT[1])
+        c.rect("nsdm", a, D.mirror(D.NSDM_CUT[1]), b, D.mirror(D.NSDM_CUT[0]))
+        c.rect("psdm", a, D.PSDM_CUT[0], b, D.PSDM_CUT[1])
+    for a, b in cuts:
+        c.rect("psdm", a, D.PTAP_PSDM[0], b, D.PTAP_PSDM[1])
+        c.rect("psdm", a, D.mirror(D.PTAP_PSDM[1]), b, D.mirror(D.PTAP_PSDM[0]))
+        c.rect("nsdm", a, D.NTAP_NSDM[0], b, D.NTAP_NSDM[1])
+
+
 def generate(name, mod, sizes):
     """The cell as a Canvas (what every flow reads), built through a laygo2 Design.
     The search's result (a Plan) is remembered in cells/plans; a remembered plan is
@@ -1339,7 +1371,9 @@ def generate(name, mod, sizes):
                       f"(bodies on VPWR/VGND, as the kit's tap cell)")
     if not taps and body != {"VPB", "VNB"}:
         raise FsError(f"{name}: no tap column of its own: its wells need VPB and VNB pins")
-    c.frame(taps=[cx(k) for k in taps])
+    c.frame()
+    if taps:
+        _tap_frame(c, [cx(k) for k in taps])
     for vi in design.virtual_instances.values():
         for e in vi.native_elements.values():
             (x0, y0), (x1, y1) = e.xy + vi.xy
