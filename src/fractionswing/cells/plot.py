@@ -14,7 +14,9 @@ STYLE = [  # drawing order, colour, alpha
 
 def plot(canvas, path, dpi=110):
     w, h = canvas.width / 1000, 5.44
-    fig, ax = plt.subplots(figsize=(max(4, w * 1.2), h * 1.2))
+    fw = max(4, w * 1.2)
+    fig, ax = plt.subplots(figsize=(fw, h * 1.2))
+    dpi = min(dpi, 1000 / fw)        # wide cells: a smaller scale, the picture stays <= 1000 px
     for layer, color, alpha in STYLE:
         for x0, y0, x1, y1 in canvas.rects.get(layer, []):
             ax.add_patch(Rectangle((x0 / 1000, y0 / 1000), (x1 - x0) / 1000, (y1 - y0) / 1000,

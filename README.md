@@ -78,19 +78,24 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 | iso_d2c_lo_x1 | DSL pair -> CMOS, X = A & ~SLEEP (clamp 0 while asleep) | A A_N SLEEP -> X |
 | iso_d2c_hi_x1 | DSL pair -> CMOS, X = A \| SLEEP (clamp 1 while asleep) | A A_N SLEEP -> X |
 | vref_sw | VREF switch: VREF = VREF_IN while SLEEP = 0, VGND while SLEEP = 1 | SLEEP VREF_IN -> VREF |
+| dsl_and2_x1 | X = A & B (27 sites) | A A_N B B_N -> X X_N |
+| dsl_mux2_x1 | X = S ? A1 : A0 (37 sites, own tap column) | A0 A0_N A1 A1_N S S_N -> X X_N |
 | vref_gen | makes VREF from VPWR (bias cell, 163 sites; docs/vref.md) | -> VREF |
 
 All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB (vref_gen only VREF,
-VPWR, VGND: no nwell, its own tap ties the pwell to VGND); vref_sw cuts
+VPWR, VGND: no nwell, its own tap ties the pwell to VGND; dsl_mux2_x1 likewise has no
+VPB/VNB: a cell whose diffusion would lie beyond LU.2's 15 um (less a 3 um margin) from
+the taps beside it gets tap columns of its own from the generator, which tie its wells to
+VPWR/VGND as the kit's tap cell does); vref_sw cuts
 the track (left part VREF_IN, right part VREF, see docs/design.md section 9). Device sizes live
-once in `src/fractionswing/cells/sizes.yaml`. Liberty (tt, ss, ff) and datasheets cover
+once in `src/fractionswing/cells/sizes.yaml`. Liberty (tt, ss, ff and the committed extra corners, `liberty.EXTRA_DONE`) and datasheets cover
 every cell above; vref_gen is a bias cell there: no logic pin and no arc, its VREF an
 output `pg_pin` (internal_power), dont_use, its static power as leakage.
 
 Described but not yet in the library (`registry.DESCRIBED_MODULES`: module, hand-drawn
 schematic, CDL, Verilog, vectors; the dense generator does not yet route a load stage
-plus a differential tree in one cell, issue 11): dsl_and2_x1 (placed in block mode, 27
-sites, checked but not characterized), dsl_mux2_x1, dsl_xor3_x1, dsl_maj3_x1,
+plus a three-input tree with its three load stages: every placement searched leaves
+some nets without a channel route, issue 11): dsl_xor3_x1, dsl_maj3_x1,
 dsl_fa_x1, dsl_ao21_x1, dsl_and3_x1, dsl_ao22_x1, cvsl_xor3_x1, cvsl_fa_x1.
 
 ## Adding a cell
