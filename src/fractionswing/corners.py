@@ -21,8 +21,9 @@ from .errors import FsError
 # sign-off corners: committed Liberty, checked by CI
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 # the kit's other temperature ends and two beyond them: VREF in the table and
-# `fractionswing liberty --corner` characterizes them on request; not yet committed
-# (about 8 core-minutes per cell and corner: docs/unmet.md)
+# `fractionswing liberty --corner extra` characterizes them; those committed are listed
+# in liberty.EXTRA_DONE (their tables are checked like the sign-off ones, their arcs
+# re-simulated by `make libcheck-all`)
 EXTRA = ("tt_100C_1v80", "ss_n40C_1v60", "ff_100C_1v95", "ss_125C_1v60", "ff_125C_1v95")
 ALIASES = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
 DESIGN_POINTS = {"tt": "tt_025C_1v80", "ss": "ss_025C_1v80", "ff": "ff_025C_1v80"}
