@@ -52,7 +52,7 @@ from . import char
 LIB = ROOT / "lib"
 # corners.EXTRA whose Liberty is committed beside the sign-off corners (checked like them
 # by tests/test_liberty*.py); the others are rows of docs/unmet.md ("Liberty corners")
-EXTRA_DONE = ("tt_100C_1v80", "ss_n40C_1v60", "ff_100C_1v95", "ss_125C_1v60")
+EXTRA_DONE = ("tt_100C_1v80", "ss_n40C_1v60", "ff_100C_1v95", "ss_125C_1v60", "ff_125C_1v95")
 LEF = ROOT / "lef"
 HEIGHT = 5.44
 
