@@ -21,8 +21,7 @@ XOR = "dsl_xor2_x1"
 ISO = "iso_d2c_lo_x1"
 MUX = "dsl_mux2_x1"
 CVSL = "cvsl_xor3_x1"
-# issue-11 cells with a layout today (block mode): built, extracted and simulated here
-# like the library's cells, although registry.names() does not list them yet
+# issue-11 cells with a layout (block mode): registered, so simulated as every library cell
 ISSUE11_LAID_OUT = ["dsl_and2_x1", "dsl_mux2_x1"]
 
 
@@ -162,14 +161,6 @@ def damaged_verilog(d: Path) -> Path:
 
 # ---------------------------------------------------------------- the run
 
-def _built(cell: str) -> str:
-    """A described cell's GDS, drawn when missing (make cells builds the library only)."""
-    from fractionswing.flows import arrays, build
-    if not arrays.cell_gds(cell).is_file():
-        build.build_one(cell)
-    return cell
-
-
 def narrow_bands(d: Path, cell: str, role: str, leg: str, high) -> Path:
     """A copy of swing.yaml whose `cell` (or its SWING_AS) `role` `leg` high band is
     `high` (None: the role's band removed)."""
@@ -188,7 +179,7 @@ def narrow_bands(d: Path, cell: str, role: str, leg: str, high) -> Path:
 @pytest.fixture(scope="session")
 def runs(tmp_path_factory):
     d = tmp_path_factory.mktemp("sim")
-    good = [sim.make_bench(c) for c in registry.names() + [_built(c) for c in ISSUE11_LAID_OUT]]
+    good = [sim.make_bench(c) for c in registry.names()]
     dmg = [sim.make_bench(XOR, netlist=damaged_netlist(d, n), label=f"dmg_{n}")
            for n in NETLIST_DAMAGE]
     dmg.append(sim.make_bench(XOR, verilog=damaged_verilog(d), label="dmg_verilog"))
@@ -215,8 +206,12 @@ def runs(tmp_path_factory):
             "damage": {r.label: r for r in dres["tt_025C_1v80"]}}
 
 
+def test_issue11_layouts_are_simulated():
+    assert set(ISSUE11_LAID_OUT) <= set(registry.names())
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("name", registry.names() + ISSUE11_LAID_OUT)
+@pytest.mark.parametrize("name", registry.names())
 def test_cell_functional_and_swing(runs, name, corner):
     r = runs["good"][(name, corner)]
     assert not r.mismatches, r.line()
