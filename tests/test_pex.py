@@ -111,3 +111,20 @@ def test_damage_resistor_length(tmp_path):
 def test_unknown_cell(cells):
     with pytest.raises(FsError, match="unknown cell"):
         pex.main(["no_such_cell"])
+
+
+def test_rc_extraction_is_repeatable():
+    """The same GDS extracts to the same netlist fingerprint every time (char.sha, which
+    the Liberty's currency check compares): with address randomization, half of the
+    runs of dsl_and2_x1 differed in one capacitance's last digit (pex.no_aslr)."""
+    import hashlib
+    from fractionswing.flows import arrays
+    gds = arrays.cell_gds("dsl_and2_x1")
+    with ThreadPoolExecutor(2) as ex:
+        texts = list(ex.map(lambda _: pex.magic_extract(gds, "dsl_and2_x1", "rc"), range(6)))
+    prints = set()
+    for t in texts:
+        lines = sorted(" ".join([x[0][0]] + sorted(x[1:3]) + x[3:]) for x in
+                       (ln.split() for ln in t.splitlines()) if x and x[0][0] in "Cc")
+        prints.add(hashlib.sha256("\n".join(lines).encode()).hexdigest())
+    assert len(prints) == 1, f"{len(prints)} different R+C netlists from 6 extractions"

@@ -97,6 +97,26 @@ def _script(gds: Path, top: str, mode: str, out: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+_NO_ASLR = None
+
+
+def no_aslr() -> list[str]:
+    """`setarch -R` where the host allows it: with address randomization on, Magic's R+C
+    extraction of the same GDS differs from run to run in the last digit of a few
+    capacitances (dsl_and2_x1: 1.41758 / 1.41759 fF, half of 8 runs), which moves the
+    netlist fingerprint the Liberty's currency check compares (char.sha); without it,
+    8 of 8 runs agree. Hosts whose seccomp refuses the personality run Magic plainly."""
+    global _NO_ASLR
+    if _NO_ASLR is None:
+        try:
+            ok = subprocess.run(["setarch", "-R", "true"], capture_output=True,
+                                timeout=30).returncode == 0
+        except (OSError, subprocess.TimeoutExpired):
+            ok = False
+        _NO_ASLR = ["setarch", "-R"] if ok else []
+    return list(_NO_ASLR)
+
+
 def magic_extract(gds, top: str, mode: str = "lvs") -> str:
     """Extract `top` from `gds` in a scratch folder; returns the SPICE text as Magic
     wrote it (its own port order)."""
@@ -108,8 +128,8 @@ def magic_extract(gds, top: str, mode: str = "lvs") -> str:
     with scratch(f"fs_ext_{top}_") as d:
         (Path(d) / "x.tcl").write_text(_script(gds, top, mode, "out.spice"))
         try:
-            r = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile",
-                                str(magicrc()), "x.tcl"], cwd=d, capture_output=True,
+            r = subprocess.run(no_aslr() + [tool("magic"), "-dnull", "-noconsole", "-rcfile",
+                                            str(magicrc()), "x.tcl"], cwd=d, capture_output=True,
                                text=True, timeout=TIMEOUT)
         except subprocess.TimeoutExpired:
             raise FsError(f"magic extraction of {top} timed out after {TIMEOUT} s")
