@@ -16,8 +16,9 @@ SUPPORT_MODULES = ["vref_gen"]
 # Described (module, schematic, vectors, Verilog) but not yet placed by the generator:
 # known to get() and the schematic/netlist flows, left out of names() (every flow that
 # builds or signs off all cells) until their layout passes. Issue 11.
-DESCRIBED_MODULES = ["dsl_and2_x1", "dsl_mux2_x1", "dsl_xor3_x1", "dsl_maj3_x1", "dsl_fa_x1",
-                     "dsl_ao21_x1", "dsl_and3_x1", "dsl_ao22_x1", "cvsl_xor3_x1", "cvsl_fa_x1"]
+# A cell leaves this list when it joins CELL_MODULES (dsl_and2_x1, dsl_mux2_x1 did).
+DESCRIBED_MODULES = ["dsl_xor3_x1", "dsl_maj3_x1", "dsl_fa_x1", "dsl_ao21_x1", "dsl_and3_x1",
+                     "dsl_ao22_x1", "cvsl_xor3_x1", "cvsl_fa_x1"]
 SIZES_FILE = Path(__file__).with_name("sizes.yaml")
 
 
