@@ -26,7 +26,7 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | margins: ls_c2d_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 71/135 grid points fail, 200 MC samples; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 mc1144 (1.808 V) (swing margin -235 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
 | margins: ls_d2c_x1 rails over the issue-14 grid (full set) | every point passes (rails) | 3/135 grid points fail; nearest nominal fs_125C_1v80 VREF-5% (1.525 V); worst fs_125C_1v62 VREF-5% (1.386 V) (swing margin -21 mV); plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low internal node stays below 0.2 VDD, or move VREF up there | docs/margins.md | 14 |
 | margins: ls_d2c_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 55/135 grid points fail, 200 MC samples; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 mc1166 (1.808 V) (swing margin -228 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
-| first-release cell count | 22 cells | 14 laid out and signed off by DRC (Magic+KLayout, between taps and in all 173 abutment arrays), audit, kit XOR, LVS and PEX (dsl_buf_x1, dsl_xor2_x1, dsl_term, ls_c2d_x1, ls_d2c_x1, ls_c2d_x2, ls_d2c_x2, ls_d2c_x4, iso_d2c_lo_x1, iso_d2c_hi_x1, vref_sw, vref_gen, dsl_and2_x1 27 sites, dsl_mux2_x1 37 sites with its own tap column); dsl_and2_x1 and dsl_mux2_x1 have Liberty at all eight committed corners and datasheets (characterized in session 20: mux2 460-620 s per corner on one core) and pass sim at tt/ss (ff: the `fractionswing sim` row below); the eight other issue-11 cells are described (schematic, module, BLOCKS, CDL, Verilog, vectors) but no block placement routes (the router's channels overflow: 300 placements each tried for dsl_and3_x1 with blocks stacked and side by side and with its tree split over both rows or into one piece per input beside each load stage, dsl_ao21_x1 (also one tree piece per input), dsl_maj3_x1 and dsl_xor3_x1 side by side, 100 for cvsl_xor3_x1 stacked; dsl_ao22_x1, dsl_fa_x1 and cvsl_fa_x1 not searched to the end); session 20: Generator.route() hits its 1500-step budget on all 270 placements of dsl_and3_x1 with one tree piece over each load stage (the q nets' ~155 riser/trunk options each exhaust it), so 'no placement routes' means none found within that budget, not none exists; no pair of nets is exclusive there (arc consistency keeps every net), and a forward-checking router (fewest options first, routes kept within 3 columns of their tightest) found none in 10 placements at 1500 choices each, nor in 27 min on the mux2-like order A | C | tree (qc devices below) | B (not committed) | src/fractionswing/cells/registry.py | 11 |
+| first-release cell count | 22 cells | 14 laid out and signed off by DRC (Magic+KLayout, between taps and in all 173 abutment arrays), audit, kit XOR, LVS and PEX (dsl_buf_x1, dsl_xor2_x1, dsl_term, ls_c2d_x1, ls_d2c_x1, ls_c2d_x2, ls_d2c_x2, ls_d2c_x4, iso_d2c_lo_x1, iso_d2c_hi_x1, vref_sw, vref_gen, dsl_and2_x1 27 sites, dsl_mux2_x1 37 sites with its own tap column); dsl_and2_x1 and dsl_mux2_x1 have Liberty at all eight committed corners and datasheets (characterized in session 20: mux2 460-620 s per corner on one core) and pass sim at tt/ss (ff: the `fractionswing sim` row below); the eight other issue-11 cells are described (schematic, module, BLOCKS, CDL, Verilog, vectors) but no block placement routes (the router's channels overflow: 300 placements each tried for dsl_and3_x1 with blocks stacked and side by side and with its tree split over both rows or into one piece per input beside each load stage, dsl_ao21_x1 (also one tree piece per input), dsl_maj3_x1 and dsl_xor3_x1 side by side, 100 for cvsl_xor3_x1 stacked; dsl_ao22_x1, dsl_fa_x1 and cvsl_fa_x1 not searched to the end); session 20: Generator.route() hits its 1500-step budget on all 270 placements of dsl_and3_x1 with one tree piece over each load stage (the q nets' ~155 riser/trunk options each exhaust it), so 'no placement routes' means none found within that budget, not none exists; no pair of nets is exclusive there (arc consistency keeps every net), and a forward-checking router (fewest options first, routes kept within 3 columns of their tightest) found none in 10 placements at 1500 choices each, nor in 27 min on the mux2-like order A, C, tree (qc devices below), B (not committed) | src/fractionswing/cells/registry.py | 11 |
 | 4-bit carry-select adder block routed and signed off | done | block/csa4 described (design.yaml generated by block/csa4/make_design.py: 48 instances, all 22 first-release cells) and its exhaustive gate-level check passes (1024 = 512 vectors x awake/asleep, Verilog models); not routed: 10 of its cells have no layout (dsl_and2_x1, dsl_mux2_x1, dsl_xor3_x1, dsl_maj3_x1, dsl_fa_x1, dsl_ao21_x1, dsl_and3_x1, dsl_ao22_x1, cvsl_xor3_x1, cvsl_fa_x1), so no DRC/LVS/STA/ngspice of it; `make block DESIGN=csa4` refuses naming them; the VREF-inside scheme routes clean on tests/cases/vref_island | `make block DESIGN=csa4`, tests/test_block_csa4.py | 15 |
 | csa4 critical path A[0]/CI -> CO/S[3] vs the kit-only adder (tt, STA with OpenRCX) | <= 0.5x | not measured (csa4 not routed, its issue-11 cells have neither layout nor Liberty); the kit-only csa4_kit: A[0] -> CO 1.020 ns, A[0] -> S[3] 1.063 ns, CI -> CO 1.038 ns, CI -> S[3] 1.081 ns | `make block DESIGN=csa4_kit` (build/block/csa4_kit/report.md) | 15 |
 | csa4 critical path, extracted ngspice vs STA (tt) | within 15 % | not measured (csa4 not routed); the kit-only csa4_kit's A[0] -> CO: ngspice 1.182 ns vs STA 1.020 ns (-13.7 %); the sleep/wake part of the bench measured on tests/cases/vref_island only (wake 2.74 ns at tt) | `make block DESIGN=csa4_kit` | 15 |
