@@ -68,6 +68,8 @@ KIT = "sky130_fd_sc_hd__"
 COMPARE = {
     "dsl_buf_x1": (KIT + "buf_1", None),
     "dsl_xor2_x1": (KIT + "xor2_1", None),
+    "dsl_and2_x1": (KIT + "and2_1", None),
+    "dsl_mux2_x1": (KIT + "mux2_1", None),
     "dsl_xor3_x1": (KIT + "xor3_1", "cvsl_xor3_x1"),
     "dsl_fa_x1": (KIT + "fa_1", "cvsl_fa_x1"),
 }

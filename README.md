@@ -201,6 +201,10 @@ numpy, pyyaml and matplotlib.
   3 at once. CI runs the reduced set `ci` (tests/test_margins.py: sf/fs at -40/125 C,
   1.62/1.98 V, three VREFs, 8 samples, plus cells damaged by a doubled cascode L or a 3x
   load). Failing points are listed in `docs/unmet.md` (rows "margins: <cell> <check>").
+- Extraction (`flows/pex.py`): Magic R+C and C-only, run under `setarch -R` where the
+  host allows it (with address randomization Magic's R+C netlist of the same GDS varied
+  in a capacitance's last digit from run to run, which the Liberty's netlist
+  fingerprints would read as a changed cell; tests/test_pex.py checks six runs agree).
 - Liberty (`flows/char.py`, `flows/liberty.py`): NLDM 7x7 tables on the extracted
   netlists; true and complement pins are pins of their own (OpenSTA ignores
   `complementary_pin`); a DSL output's load axis is the total capacitance per leg as

@@ -11,12 +11,18 @@ Both sides are extracted by the same Magic R+C flow (kit cells from the kit GDS 
 
 ## Reading
 
-- **dsl_buf_x1 vs buf_1, tt, 0 fF**: X worst 105 ps (A rise) vs 99 ps (A rise): 1.06x, **slower**; mean 1.05x; fastest edges 100 vs 96 ps (1.04x); energy/op 4.5x the kit at 1 GHz and 10.4x at 100 MHz (61 / 138 fJ vs 14 / 13 fJ; output toggling in that op: X); one input per op in turn: 4.6x at 1 GHz, 10.3x at 100 MHz; static 4.64 uA 5 ns after an edge, 0.057 uA at DC (kit 0.000 / 0.000 uA); area 27.53 vs 3.75 um^2 (7.3x).
-- **dsl_buf_x1 vs buf_1, tt, 5 fF**: X worst 141 ps (A rise) vs 168 ps (A rise): 0.84x, faster; mean 0.88x; fastest edges 128 vs 138 ps (0.93x); energy/op 3.7x the kit at 1 GHz and 8.5x at 100 MHz (78 / 180 fJ vs 21 / 21 fJ; output toggling in that op: X); one input per op in turn: 3.6x at 1 GHz, 8.5x at 100 MHz; static 6.00 uA 5 ns after an edge, 0.057 uA at DC (kit 0.000 / 0.000 uA); area 27.53 vs 3.75 um^2 (7.3x).
+- **dsl_buf_x1 vs buf_1, tt, 0 fF**: X worst 106 ps (A rise) vs 99 ps (A rise): 1.06x, **slower**; mean 1.05x; fastest edges 100 vs 96 ps (1.04x); energy/op 4.6x the kit at 1 GHz and 10.3x at 100 MHz (61 / 138 fJ vs 13 / 13 fJ; output toggling in that op: X); one input per op in turn: 4.6x at 1 GHz, 10.3x at 100 MHz; static 4.65 uA 5 ns after an edge, 0.057 uA at DC (kit 0.000 / 0.000 uA); area 27.53 vs 3.75 um^2 (7.3x).
+- **dsl_buf_x1 vs buf_1, tt, 5 fF**: X worst 142 ps (A rise) vs 168 ps (A rise): 0.84x, faster; mean 0.88x; fastest edges 128 vs 138 ps (0.93x); energy/op 3.7x the kit at 1 GHz and 8.5x at 100 MHz (78 / 181 fJ vs 21 / 21 fJ; output toggling in that op: X); one input per op in turn: 3.6x at 1 GHz, 8.5x at 100 MHz; static 6.00 uA 5 ns after an edge, 0.057 uA at DC (kit 0.000 / 0.000 uA); area 27.53 vs 3.75 um^2 (7.3x).
 - **dsl_buf_x1, every corner and wire**: worst-delay ratio to the kit from 0.81x (ff, 5 fF) to 1.09x (ss, 0 fF, X); **slower than the kit** there.
-- **dsl_xor2_x1 vs xor2_1, tt, 0 fF**: X worst 157 ps (B fall (A=1)) vs 213 ps (B rise (A=0)): 0.74x, faster; mean 0.82x; fastest edges 118 vs 95 ps (1.25x); energy/op 11.7x the kit at 1 GHz and 24.7x at 100 MHz (128 / 288 fJ vs 11 / 12 fJ; outputs toggling in that op: none); one input per op in turn: 3.9x at 1 GHz, 9.5x at 100 MHz; static 8.07 uA 5 ns after an edge, 0.114 uA at DC (kit 0.013 / 0.000 uA); area 52.55 vs 8.76 um^2 (6.0x).
-- **dsl_xor2_x1 vs xor2_1, tt, 5 fF**: X worst 193 ps (B fall (A=1)) vs 312 ps (A rise (B=0)): 0.62x, faster; mean 0.74x; fastest edges 156 vs 147 ps (1.06x); energy/op 14.4x the kit at 1 GHz and 34.1x at 100 MHz (160 / 370 fJ vs 11 / 11 fJ; outputs toggling in that op: none); one input per op in turn: 3.6x at 1 GHz, 8.8x at 100 MHz; static 10.31 uA 5 ns after an edge, 0.114 uA at DC (kit 0.013 / 0.000 uA); area 52.55 vs 8.76 um^2 (6.0x).
+- **dsl_xor2_x1 vs xor2_1, tt, 0 fF**: X worst 157 ps (B fall (A=1)) vs 213 ps (B rise (A=0)): 0.74x, faster; mean 0.82x; fastest edges 118 vs 95 ps (1.25x); energy/op 12.1x the kit at 1 GHz and 27.4x at 100 MHz (128 / 289 fJ vs 11 / 11 fJ; outputs toggling in that op: none); one input per op in turn: 3.9x at 1 GHz, 9.6x at 100 MHz; static 8.08 uA 5 ns after an edge, 0.114 uA at DC (kit 0.013 / 0.000 uA); area 52.55 vs 8.76 um^2 (6.0x).
+- **dsl_xor2_x1 vs xor2_1, tt, 5 fF**: X worst 193 ps (B fall (A=1)) vs 312 ps (A rise (B=0)): 0.62x, faster; mean 0.74x; fastest edges 156 vs 147 ps (1.06x); energy/op 14.4x the kit at 1 GHz and 33.5x at 100 MHz (160 / 371 fJ vs 11 / 11 fJ; outputs toggling in that op: none); one input per op in turn: 3.6x at 1 GHz, 8.8x at 100 MHz; static 10.32 uA 5 ns after an edge, 0.114 uA at DC (kit 0.013 / 0.000 uA); area 52.55 vs 8.76 um^2 (6.0x).
 - **dsl_xor2_x1, every corner and wire**: worst-delay ratio to the kit from 0.56x (ff, 5 fF) to 0.78x (ss, 0 fF, X).
+- **dsl_and2_x1 vs and2_1, tt, 0 fF**: X worst 162 ps (A rise (B=1)) vs 152 ps (B fall (A=1)): 1.06x, **slower**; mean 1.07x; fastest edges 124 vs 119 ps (1.04x); energy/op 10.7x the kit at 1 GHz and 24.4x at 100 MHz (147 / 334 fJ vs 14 / 14 fJ; output toggling in that op: X); one input per op in turn: 13.8x at 1 GHz, 34.4x at 100 MHz; static 9.03 uA 5 ns after an edge, 0.114 uA at DC (kit 0.003 / 0.000 uA); area 67.56 vs 6.26 um^2 (10.8x).
+- **dsl_and2_x1 vs and2_1, tt, 5 fF**: X worst 214 ps (A rise (B=1)) vs 196 ps (B fall (A=1)): 1.09x, **slower**; mean 0.95x; fastest edges 150 vs 180 ps (0.83x); energy/op 8.3x the kit at 1 GHz and 19.2x at 100 MHz (177 / 409 fJ vs 21 / 21 fJ; output toggling in that op: X); one input per op in turn: 10.6x at 1 GHz, 26.2x at 100 MHz; static 11.09 uA 5 ns after an edge, 0.114 uA at DC (kit 0.003 / 0.000 uA); area 67.56 vs 6.26 um^2 (10.8x).
+- **dsl_and2_x1, every corner and wire**: worst-delay ratio to the kit from 1.04x (ss, 0 fF) to 1.09x (tt, 5 fF, X); **slower than the kit** there.
+- **dsl_mux2_x1 vs mux2_1, tt, 0 fF**: X worst 183 ps (A0 fall (A1=0,S=0)) vs 343 ps (S rise (A0=1,A1=0)): 0.54x, faster; mean 0.71x; fastest edges 148 vs 140 ps (1.06x); energy/op 9.9x the kit at 1 GHz and 21.5x at 100 MHz (202 / 439 fJ vs 20 / 20 fJ; output toggling in that op: X); one input per op in turn: 13.5x at 1 GHz, 33.5x at 100 MHz; static 10.58 uA 5 ns after an edge, 0.172 uA at DC (kit 0.004 / 0.000 uA); area 92.59 vs 11.26 um^2 (8.2x).
+- **dsl_mux2_x1 vs mux2_1, tt, 5 fF**: X worst 221 ps (A0 fall (A1=0,S=0)) vs 395 ps (S rise (A0=1,A1=0)): 0.56x, faster; mean 0.69x; fastest edges 184 vs 210 ps (0.87x); energy/op 8.7x the kit at 1 GHz and 19.7x at 100 MHz (249 / 563 fJ vs 29 / 29 fJ; output toggling in that op: X); one input per op in turn: 12.3x at 1 GHz, 31.4x at 100 MHz; static 14.01 uA 5 ns after an edge, 0.172 uA at DC (kit 0.004 / 0.000 uA); area 92.59 vs 11.26 um^2 (8.2x).
+- **dsl_mux2_x1, every corner and wire**: worst-delay ratio to the kit from 0.47x (ss, 0 fF) to 0.62x (ff, 5 fF, X).
 
 Every figure comes from this run; the lines above are generated from the same numbers as the tables below, so they are re-stated whenever `make compare` runs again.
 
@@ -24,8 +30,8 @@ Every figure comes from this run; the lines above are generated from the same nu
 
 | cell | output | corner | wire fF | DSL worst ps | kit worst ps | DSL / kit | CVSL worst ps | DSL / CVSL |
 |---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | X | tt_025C_1v80 | 0 | 105 | 99 | 1.06 | — | — |
-| dsl_buf_x1 | X | tt_025C_1v80 | 5 | 141 | 168 | 0.84 | — | — |
+| dsl_buf_x1 | X | tt_025C_1v80 | 0 | 106 | 99 | 1.06 | — | — |
+| dsl_buf_x1 | X | tt_025C_1v80 | 5 | 142 | 168 | 0.84 | — | — |
 | dsl_buf_x1 | X | ss_100C_1v60 | 0 | 165 | 151 | 1.09 | — | — |
 | dsl_buf_x1 | X | ss_100C_1v60 | 5 | 221 | 256 | 0.86 | — | — |
 | dsl_buf_x1 | X | ff_n40C_1v95 | 0 | 76 | 73 | 1.03 | — | — |
@@ -36,6 +42,18 @@ Every figure comes from this run; the lines above are generated from the same nu
 | dsl_xor2_x1 | X | ss_100C_1v60 | 5 | 303 | 463 | 0.65 | — | — |
 | dsl_xor2_x1 | X | ff_n40C_1v95 | 0 | 109 | 162 | 0.67 | — | — |
 | dsl_xor2_x1 | X | ff_n40C_1v95 | 5 | 134 | 241 | 0.56 | — | — |
+| dsl_and2_x1 | X | tt_025C_1v80 | 0 | 162 | 152 | 1.06 | — | — |
+| dsl_and2_x1 | X | tt_025C_1v80 | 5 | 214 | 196 | 1.09 | — | — |
+| dsl_and2_x1 | X | ss_100C_1v60 | 0 | 259 | 250 | 1.04 | — | — |
+| dsl_and2_x1 | X | ss_100C_1v60 | 5 | 347 | 319 | 1.09 | — | — |
+| dsl_and2_x1 | X | ff_n40C_1v95 | 0 | 113 | 106 | 1.07 | — | — |
+| dsl_and2_x1 | X | ff_n40C_1v95 | 5 | 148 | 137 | 1.07 | — | — |
+| dsl_mux2_x1 | X | tt_025C_1v80 | 0 | 183 | 343 | 0.54 | — | — |
+| dsl_mux2_x1 | X | tt_025C_1v80 | 5 | 221 | 395 | 0.56 | — | — |
+| dsl_mux2_x1 | X | ss_100C_1v60 | 0 | 283 | 596 | 0.47 | — | — |
+| dsl_mux2_x1 | X | ss_100C_1v60 | 5 | 348 | 687 | 0.51 | — | — |
+| dsl_mux2_x1 | X | ff_n40C_1v95 | 0 | 133 | 225 | 0.59 | — | — |
+| dsl_mux2_x1 | X | ff_n40C_1v95 | 5 | 161 | 260 | 0.62 | — | — |
 
 Targets (issues 10 and 11; tt, 5 fF per leg):
 
@@ -44,12 +62,14 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 | dsl_buf_x1 | worst delay / kit | 0.844 | <= 0.6 | **no** |
 | dsl_buf_x1 | area um^2 | 27.5 | <= 13 | **no** |
 | dsl_buf_x1 | worst delay / kit, no wire | 1.06 | <= 1 | **no** |
-| dsl_xor2_x1 | worst delay / kit | 0.619 | <= 0.45 | **no** |
+| dsl_xor2_x1 | worst delay / kit | 0.618 | <= 0.45 | **no** |
 | dsl_xor2_x1 | E/op 1 GHz / kit, every input at every op | 14.4 | <= 1.5 | **no** |
-| dsl_xor2_x1 | E/op 1 GHz / kit, one input per op in turn (the pattern of issue 10's table) | 3.56 | <= 1.5 | **no** |
+| dsl_xor2_x1 | E/op 1 GHz / kit, one input per op in turn (the pattern of issue 10's table) | 3.55 | <= 1.5 | **no** |
 | dsl_xor2_x1 | area um^2 | 52.6 | <= 26 | **no** |
 | dsl_xor2_x1 | static 5 ns after an edge, worst, uA | 10.3 | <= 3 | **no** |
 | dsl_xor2_x1 | worst delay / kit, no wire | 0.739 | <= 1 | yes |
+| dsl_and2_x1 | worst delay / kit, no wire | 1.06 | <= 1 | **no** |
+| dsl_mux2_x1 | worst delay / kit, no wire | 0.536 | <= 1 | yes |
 
 ## tt_025C_1v80 (VREF 1.604 V)
 
@@ -59,27 +79,43 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 
 | cell | output | wire fF | side | part | worst | mean | best | worst / kit | mean / kit | worst edge |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | X | 0 | dsl | dsl_buf_x1 | 105 | 103 | 100 | 1.06 | 1.05 | A rise |
+| dsl_buf_x1 | X | 0 | dsl | dsl_buf_x1 | 106 | 103 | 100 | 1.06 | 1.05 | A rise |
 | dsl_buf_x1 | X | 0 | kit | sky130_fd_sc_hd__buf_1 | 99 | 98 | 96 | 1.00 | 1.00 | A rise |
-| dsl_buf_x1 | X | 5 | dsl | dsl_buf_x1 | 141 | 135 | 128 | 0.84 | 0.88 | A rise |
+| dsl_buf_x1 | X | 5 | dsl | dsl_buf_x1 | 142 | 135 | 128 | 0.84 | 0.88 | A rise |
 | dsl_buf_x1 | X | 5 | kit | sky130_fd_sc_hd__buf_1 | 168 | 153 | 138 | 1.00 | 1.00 | A rise |
 | dsl_xor2_x1 | X | 0 | dsl | dsl_xor2_x1 | 157 | 139 | 118 | 0.74 | 0.82 | B fall (A=1) |
 | dsl_xor2_x1 | X | 0 | kit | sky130_fd_sc_hd__xor2_1 | 213 | 169 | 95 | 1.00 | 1.00 | B rise (A=0) |
 | dsl_xor2_x1 | X | 5 | dsl | dsl_xor2_x1 | 193 | 177 | 156 | 0.62 | 0.74 | B fall (A=1) |
 | dsl_xor2_x1 | X | 5 | kit | sky130_fd_sc_hd__xor2_1 | 312 | 241 | 147 | 1.00 | 1.00 | A rise (B=0) |
+| dsl_and2_x1 | X | 0 | dsl | dsl_and2_x1 | 162 | 142 | 124 | 1.06 | 1.07 | A rise (B=1) |
+| dsl_and2_x1 | X | 0 | kit | sky130_fd_sc_hd__and2_1 | 152 | 133 | 119 | 1.00 | 1.00 | B fall (A=1) |
+| dsl_and2_x1 | X | 5 | dsl | dsl_and2_x1 | 214 | 178 | 150 | 1.09 | 0.95 | A rise (B=1) |
+| dsl_and2_x1 | X | 5 | kit | sky130_fd_sc_hd__and2_1 | 196 | 187 | 180 | 1.00 | 1.00 | B fall (A=1) |
+| dsl_mux2_x1 | X | 0 | dsl | dsl_mux2_x1 | 183 | 164 | 148 | 0.54 | 0.71 | A0 fall (A1=0,S=0) |
+| dsl_mux2_x1 | X | 0 | kit | sky130_fd_sc_hd__mux2_1 | 343 | 230 | 140 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
+| dsl_mux2_x1 | X | 5 | dsl | dsl_mux2_x1 | 221 | 201 | 184 | 0.56 | 0.69 | A0 fall (A1=0,S=0) |
+| dsl_mux2_x1 | X | 5 | kit | sky130_fd_sc_hd__mux2_1 | 395 | 290 | 210 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
 
 ### Energy, static current, area
 
 | cell | wire fF | side | part | E/op 100 MHz fJ | E/op 1 GHz fJ | uW/MHz | E/op in turn 100 MHz fJ | E/op in turn 1 GHz fJ | I DC worst uA | I 5 ns worst uA | I 5 ns mean uA | area um^2 | E 1 GHz / kit | area / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 138.1 | 61.2 | 0.0527 | 138.4 | 60.9 | 0.057 | 4.645 | 4.434 | 27.53 | 4.52 | 7.33 |
-| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 13.2 | 13.5 | 0.0136 | 13.4 | 13.3 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 180.4 | 77.6 | 0.0661 | 180.5 | 77.3 | 0.057 | 5.999 | 5.853 | 27.53 | 3.66 | 7.33 |
-| dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 21.2 | 21.2 | 0.0212 | 21.3 | 21.3 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 288.0 | 128.2 | 0.1104 | 195.0 | 79.0 | 0.114 | 8.073 | 6.865 | 52.55 | 11.70 | 6.00 |
-| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 11.7 | 11.0 | 0.0109 | 20.5 | 20.4 | 0.000 | 0.013 | 0.006 | 8.76 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 370.3 | 160.3 | 0.1370 | 251.3 | 100.2 | 0.114 | 10.307 | 8.908 | 52.55 | 14.43 | 6.00 |
-| dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 10.9 | 11.1 | 0.0111 | 28.4 | 28.2 | 0.000 | 0.013 | 0.006 | 8.76 | 1.00 | 1.00 |
+| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 138.5 | 61.3 | 0.0527 | 138.7 | 61.1 | 0.057 | 4.649 | 4.438 | 27.53 | 4.56 | 7.33 |
+| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 13.4 | 13.4 | 0.0134 | 13.5 | 13.4 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 180.5 | 77.6 | 0.0661 | 180.5 | 77.5 | 0.057 | 6.005 | 5.858 | 27.53 | 3.65 | 7.33 |
+| dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 21.3 | 21.2 | 0.0212 | 21.1 | 21.2 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 288.8 | 128.3 | 0.1105 | 195.2 | 79.0 | 0.114 | 8.080 | 6.871 | 52.55 | 12.06 | 6.00 |
+| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 10.5 | 10.6 | 0.0107 | 20.3 | 20.1 | 0.000 | 0.013 | 0.006 | 8.76 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 370.5 | 160.3 | 0.1369 | 251.3 | 100.2 | 0.114 | 10.317 | 8.916 | 52.55 | 14.43 | 6.00 |
+| dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 11.1 | 11.1 | 0.0111 | 28.4 | 28.2 | 0.000 | 0.013 | 0.006 | 8.76 | 1.00 | 1.00 |
+| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 333.8 | 147.2 | 0.1265 | 227.6 | 92.2 | 0.114 | 9.034 | 8.652 | 67.56 | 10.72 | 10.80 |
+| dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 13.7 | 13.7 | 0.0137 | 6.6 | 6.7 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
+| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 408.6 | 176.7 | 0.1510 | 278.2 | 111.8 | 0.114 | 11.087 | 10.635 | 67.56 | 8.32 | 10.80 |
+| dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 21.3 | 21.2 | 0.0212 | 10.6 | 10.6 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 439.4 | 201.9 | 0.1756 | 233.0 | 93.1 | 0.172 | 10.579 | 8.604 | 92.59 | 9.85 | 8.22 |
+| dsl_mux2_x1 | 0 | kit | sky130_fd_sc_hd__mux2_1 | 20.4 | 20.5 | 0.0205 | 6.9 | 6.9 | 0.000 | 0.004 | 0.002 | 11.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 563.0 | 249.1 | 0.2142 | 301.1 | 117.8 | 0.172 | 14.015 | 11.382 | 92.59 | 8.71 | 8.22 |
+| dsl_mux2_x1 | 5 | kit | sky130_fd_sc_hd__mux2_1 | 28.6 | 28.6 | 0.0286 | 9.6 | 9.6 | 0.000 | 0.004 | 0.002 | 11.26 | 1.00 | 1.00 |
 
 ## ss_100C_1v60 (VREF 1.440 V)
 
@@ -97,19 +133,35 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 | dsl_xor2_x1 | X | 0 | kit | sky130_fd_sc_hd__xor2_1 | 321 | 256 | 154 | 1.00 | 1.00 | B rise (A=0) |
 | dsl_xor2_x1 | X | 5 | dsl | dsl_xor2_x1 | 303 | 275 | 236 | 0.65 | 0.75 | B fall (A=1) |
 | dsl_xor2_x1 | X | 5 | kit | sky130_fd_sc_hd__xor2_1 | 463 | 365 | 239 | 1.00 | 1.00 | A rise (B=0) |
+| dsl_and2_x1 | X | 0 | dsl | dsl_and2_x1 | 259 | 222 | 188 | 1.04 | 1.01 | A rise (B=1) |
+| dsl_and2_x1 | X | 0 | kit | sky130_fd_sc_hd__and2_1 | 250 | 219 | 197 | 1.00 | 1.00 | B fall (A=1) |
+| dsl_and2_x1 | X | 5 | dsl | dsl_and2_x1 | 347 | 278 | 226 | 1.09 | 0.91 | A rise (B=1) |
+| dsl_and2_x1 | X | 5 | kit | sky130_fd_sc_hd__and2_1 | 319 | 304 | 294 | 1.00 | 1.00 | B fall (A=1) |
+| dsl_mux2_x1 | X | 0 | dsl | dsl_mux2_x1 | 283 | 256 | 231 | 0.47 | 0.65 | A0 fall (A1=0,S=0) |
+| dsl_mux2_x1 | X | 0 | kit | sky130_fd_sc_hd__mux2_1 | 596 | 395 | 234 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
+| dsl_mux2_x1 | X | 5 | dsl | dsl_mux2_x1 | 348 | 312 | 283 | 0.51 | 0.64 | A0 rise (A1=0,S=0) |
+| dsl_mux2_x1 | X | 5 | kit | sky130_fd_sc_hd__mux2_1 | 687 | 490 | 343 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
 
 ### Energy, static current, area
 
 | cell | wire fF | side | part | E/op 100 MHz fJ | E/op 1 GHz fJ | uW/MHz | E/op in turn 100 MHz fJ | E/op in turn 1 GHz fJ | I DC worst uA | I 5 ns worst uA | I 5 ns mean uA | area um^2 | E 1 GHz / kit | area / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 86.6 | 42.7 | 0.0379 | 86.6 | 42.7 | 0.026 | 2.878 | 2.736 | 27.53 | 4.05 | 7.33 |
-| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 10.5 | 10.6 | 0.0106 | 10.5 | 10.6 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 114.1 | 53.1 | 0.0463 | 114.1 | 53.1 | 0.026 | 3.843 | 3.740 | 27.53 | 3.14 | 7.33 |
+| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 86.6 | 42.7 | 0.0378 | 86.6 | 42.6 | 0.026 | 2.881 | 2.738 | 27.53 | 4.05 | 7.33 |
+| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 10.5 | 10.5 | 0.0105 | 10.5 | 10.5 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 114.1 | 53.0 | 0.0463 | 114.1 | 53.0 | 0.026 | 3.846 | 3.743 | 27.53 | 3.14 | 7.33 |
 | dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 16.9 | 16.9 | 0.0169 | 16.9 | 16.9 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 181.3 | 89.5 | 0.0793 | 117.0 | 54.4 | 0.052 | 4.871 | 4.176 | 52.55 | 10.10 | 6.00 |
-| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 9.1 | 8.9 | 0.0088 | 16.4 | 16.2 | 0.000 | 0.016 | 0.007 | 8.76 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 235.0 | 109.8 | 0.0959 | 152.9 | 68.7 | 0.052 | 6.448 | 5.601 | 52.55 | 12.82 | 6.00 |
-| dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 8.6 | 8.6 | 0.0086 | 22.7 | 21.8 | 0.000 | 0.016 | 0.008 | 8.76 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 181.3 | 89.4 | 0.0792 | 117.0 | 54.3 | 0.052 | 4.875 | 4.180 | 52.55 | 9.90 | 6.00 |
+| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 9.1 | 9.0 | 0.0090 | 16.4 | 16.2 | 0.000 | 0.016 | 0.007 | 8.76 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 235.1 | 109.7 | 0.0957 | 152.9 | 68.6 | 0.052 | 6.453 | 5.606 | 52.55 | 12.70 | 6.00 |
+| dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 8.7 | 8.6 | 0.0086 | 22.7 | 21.8 | 0.000 | 0.016 | 0.008 | 8.76 | 1.00 | 1.00 |
+| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 211.1 | 101.4 | 0.0892 | 137.6 | 63.3 | 0.052 | 5.603 | 5.339 | 67.56 | 9.51 | 10.80 |
+| dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 10.7 | 10.7 | 0.0107 | 5.2 | 5.2 | 0.000 | 0.004 | 0.001 | 6.26 | 1.00 | 1.00 |
+| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 260.7 | 119.7 | 0.1040 | 170.4 | 76.6 | 0.052 | 7.061 | 6.741 | 67.56 | 7.02 | 10.80 |
+| dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 17.0 | 17.0 | 0.0171 | 8.5 | 8.5 | 0.000 | 0.004 | 0.001 | 6.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 277.7 | 141.2 | 0.1261 | 136.5 | 63.2 | 0.078 | 6.335 | 5.154 | 92.59 | 8.81 | 8.22 |
+| dsl_mux2_x1 | 0 | kit | sky130_fd_sc_hd__mux2_1 | 16.3 | 16.0 | 0.0160 | 5.5 | 5.5 | 0.000 | 0.005 | 0.003 | 11.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 358.5 | 170.9 | 0.1500 | 179.3 | 79.8 | 0.078 | 8.700 | 7.039 | 92.59 | 7.64 | 8.22 |
+| dsl_mux2_x1 | 5 | kit | sky130_fd_sc_hd__mux2_1 | 22.6 | 22.4 | 0.0223 | 7.6 | 7.6 | 0.000 | 0.005 | 0.003 | 11.26 | 1.00 | 1.00 |
 
 ## ff_n40C_1v95 (VREF 1.727 V)
 
@@ -123,21 +175,37 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 | dsl_buf_x1 | X | 0 | kit | sky130_fd_sc_hd__buf_1 | 73 | 72 | 71 | 1.00 | 1.00 | A rise |
 | dsl_buf_x1 | X | 5 | dsl | dsl_buf_x1 | 101 | 98 | 94 | 0.81 | 0.87 | A rise |
 | dsl_buf_x1 | X | 5 | kit | sky130_fd_sc_hd__buf_1 | 124 | 112 | 100 | 1.00 | 1.00 | A rise |
-| dsl_xor2_x1 | X | 0 | dsl | dsl_xor2_x1 | 109 | 97 | 85 | 0.67 | 0.76 | B fall (A=1) |
+| dsl_xor2_x1 | X | 0 | dsl | dsl_xor2_x1 | 109 | 98 | 85 | 0.67 | 0.76 | B fall (A=1) |
 | dsl_xor2_x1 | X | 0 | kit | sky130_fd_sc_hd__xor2_1 | 162 | 129 | 64 | 1.00 | 1.00 | B rise (A=0) |
-| dsl_xor2_x1 | X | 5 | dsl | dsl_xor2_x1 | 134 | 125 | 113 | 0.56 | 0.68 | B fall (A=1) |
+| dsl_xor2_x1 | X | 5 | dsl | dsl_xor2_x1 | 134 | 125 | 113 | 0.56 | 0.68 | B fall (A=0) |
 | dsl_xor2_x1 | X | 5 | kit | sky130_fd_sc_hd__xor2_1 | 241 | 183 | 100 | 1.00 | 1.00 | A rise (B=0) |
+| dsl_and2_x1 | X | 0 | dsl | dsl_and2_x1 | 113 | 102 | 90 | 1.07 | 1.08 | A rise (B=1) |
+| dsl_and2_x1 | X | 0 | kit | sky130_fd_sc_hd__and2_1 | 106 | 94 | 85 | 1.00 | 1.00 | B fall (A=1) |
+| dsl_and2_x1 | X | 5 | dsl | dsl_and2_x1 | 148 | 127 | 110 | 1.07 | 0.95 | A rise (B=1) |
+| dsl_and2_x1 | X | 5 | kit | sky130_fd_sc_hd__and2_1 | 137 | 134 | 126 | 1.00 | 1.00 | A rise (B=1) |
+| dsl_mux2_x1 | X | 0 | dsl | dsl_mux2_x1 | 133 | 116 | 106 | 0.59 | 0.74 | A0 fall (A1=0,S=0) |
+| dsl_mux2_x1 | X | 0 | kit | sky130_fd_sc_hd__mux2_1 | 225 | 156 | 99 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
+| dsl_mux2_x1 | X | 5 | dsl | dsl_mux2_x1 | 161 | 143 | 132 | 0.62 | 0.71 | A0 fall (A1=0,S=0) |
+| dsl_mux2_x1 | X | 5 | kit | sky130_fd_sc_hd__mux2_1 | 260 | 201 | 154 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
 
 ### Energy, static current, area
 
 | cell | wire fF | side | part | E/op 100 MHz fJ | E/op 1 GHz fJ | uW/MHz | E/op in turn 100 MHz fJ | E/op in turn 1 GHz fJ | I DC worst uA | I 5 ns worst uA | I 5 ns mean uA | area um^2 | E 1 GHz / kit | area / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 266.5 | 85.5 | 0.0654 | 266.8 | 85.6 | 0.260 | 10.245 | 9.876 | 27.53 | 5.41 | 7.33 |
-| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 15.7 | 15.8 | 0.0158 | 15.7 | 15.5 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 333.2 | 107.8 | 0.0828 | 333.2 | 107.7 | 0.260 | 12.491 | 12.252 | 27.53 | 4.32 | 7.33 |
-| dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 24.9 | 24.9 | 0.0250 | 24.7 | 25.0 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 550.5 | 178.4 | 0.1371 | 409.5 | 119.9 | 0.520 | 18.414 | 15.639 | 52.55 | 13.33 | 6.00 |
-| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 12.9 | 13.4 | 0.0134 | 23.6 | 23.4 | 0.000 | 0.010 | 0.005 | 8.76 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 678.8 | 222.0 | 0.1713 | 504.9 | 148.8 | 0.520 | 22.204 | 19.168 | 52.55 | 17.38 | 6.00 |
-| dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 12.8 | 12.8 | 0.0128 | 33.0 | 32.9 | 0.000 | 0.010 | 0.005 | 8.76 | 1.00 | 1.00 |
+| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 267.0 | 85.7 | 0.0655 | 267.7 | 86.1 | 0.261 | 10.262 | 9.892 | 27.53 | 5.42 | 7.33 |
+| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 15.8 | 15.8 | 0.0158 | 15.4 | 15.3 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 333.7 | 107.9 | 0.0828 | 334.1 | 108.0 | 0.261 | 12.511 | 12.271 | 27.53 | 4.35 | 7.33 |
+| dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 24.7 | 24.8 | 0.0248 | 24.4 | 24.7 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 551.7 | 178.8 | 0.1373 | 410.7 | 120.5 | 0.521 | 18.447 | 15.667 | 52.55 | 13.26 | 6.00 |
+| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 12.9 | 13.5 | 0.0135 | 23.5 | 23.4 | 0.000 | 0.010 | 0.005 | 8.76 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 679.9 | 222.2 | 0.1713 | 506.0 | 149.2 | 0.521 | 22.241 | 19.200 | 52.55 | 17.46 | 6.00 |
+| dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 12.8 | 12.7 | 0.0127 | 33.0 | 32.8 | 0.000 | 0.010 | 0.005 | 8.76 | 1.00 | 1.00 |
+| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 623.3 | 204.3 | 0.1577 | 467.8 | 138.4 | 0.521 | 19.999 | 19.302 | 67.56 | 13.32 | 10.80 |
+| dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 15.5 | 15.3 | 0.0153 | 7.7 | 7.6 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
+| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 736.7 | 244.4 | 0.1897 | 549.9 | 164.5 | 0.521 | 23.433 | 22.648 | 67.56 | 9.76 | 10.80 |
+| dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 24.9 | 25.0 | 0.0251 | 12.2 | 12.1 | 0.000 | 0.002 | 0.000 | 6.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 832.8 | 279.5 | 0.2180 | 513.5 | 148.4 | 0.782 | 24.756 | 20.249 | 92.59 | 11.77 | 8.22 |
+| dsl_mux2_x1 | 0 | kit | sky130_fd_sc_hd__mux2_1 | 23.8 | 23.7 | 0.0237 | 8.1 | 8.0 | 0.000 | 0.003 | 0.002 | 11.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 1028.0 | 344.0 | 0.2680 | 634.8 | 182.7 | 0.782 | 30.825 | 25.304 | 92.59 | 10.33 | 8.22 |
+| dsl_mux2_x1 | 5 | kit | sky130_fd_sc_hd__mux2_1 | 33.3 | 33.3 | 0.0333 | 11.1 | 11.2 | 0.000 | 0.003 | 0.002 | 11.26 | 1.00 | 1.00 |
 
