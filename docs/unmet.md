@@ -10,8 +10,8 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | dsl_xor2_x1 area | <= 26 um^2 | 52.6 um^2 | lef/dsl_xor2_x1.lef | 10 |
 | dsl_buf_x1 area | <= 13 um^2 | 27.5 um^2 | lef/dsl_buf_x1.lef | 10 |
 | xor2 worst delay vs sky130_fd_sc_hd__xor2_1 (tt, 5 fF/leg, extracted) | <= 0.45x | 0.62x (193 vs 312 ps) | `make compare` (docs/compare.md) | 10 |
-| buf worst delay vs sky130_fd_sc_hd__buf_1 (tt, 5 fF/leg, extracted) | <= 0.6x | 0.84x (141 vs 168 ps) | `make compare` (docs/compare.md) | 10 |
-| buf worst delay vs buf_1 with no wire | <= 1.0x | 1.06x at tt (105 vs 99 ps), 1.09x ss, 1.03x ff | `make compare` (docs/compare.md) | 10 |
+| buf worst delay vs sky130_fd_sc_hd__buf_1 (tt, 5 fF/leg, extracted) | <= 0.6x | 0.84x (142 vs 168 ps; 141 in the run before) | `make compare` (docs/compare.md) | 10 |
+| buf worst delay vs buf_1 with no wire | <= 1.0x | 1.06x at tt (106 vs 99 ps; 105 in the run before), 1.09x ss, 1.03x ff | `make compare` (docs/compare.md) | 10 |
 | dsl_and2_x1 worst delay vs sky130_fd_sc_hd__and2_1 with no wire (issue 10: no cell slower than its kit counterpart with no wire) | <= 1.0x | 1.06x at tt (162 vs 152 ps), 1.04x ss, 1.07x ff; also slower with 5 fF/leg: 1.09x tt (214 vs 196 ps), 1.09x ss, 1.07x ff. The worst edge is A rise (B=1): A sits on top of the X_N series pair, so X_N falls through two devices; dsl_mux2_x1 is 0.47-0.62x mux2_1 everywhere | `make compare` (docs/compare.md) | 10 |
 | extraction penalty, xor2 worst delay extracted / schematic | <= 1.35 | 1.83 | issue 10 table | 10 |
 | xor2 energy/op at 1 GHz vs xor2_1 | <= 1.5x | 3.6x with one input per op in turn (issue 10's pattern), 14.4x with both inputs at once (160 vs 11 fJ: the kit's output does not toggle) | `make compare` (docs/compare.md) | 10 |
