@@ -113,18 +113,17 @@ def test_unknown_cell(cells):
         pex.main(["no_such_cell"])
 
 
-def test_rc_extraction_is_repeatable():
+def test_rc_extraction_is_repeatable(tmp_path):
     """The same GDS extracts to the same netlist fingerprint every time (char.sha, which
     the Liberty's currency check compares): with address randomization, half of the
     runs of dsl_and2_x1 differed in one capacitance's last digit (pex.no_aslr)."""
-    import hashlib
-    from fractionswing.flows import arrays
+    from fractionswing.flows import arrays, char
     gds = arrays.cell_gds("dsl_and2_x1")
     with ThreadPoolExecutor(2) as ex:
         texts = list(ex.map(lambda _: pex.magic_extract(gds, "dsl_and2_x1", "rc"), range(6)))
     prints = set()
-    for t in texts:
-        lines = sorted(" ".join([x[0][0]] + sorted(x[1:3]) + x[3:]) for x in
-                       (ln.split() for ln in t.splitlines()) if x and x[0][0] in "Cc")
-        prints.add(hashlib.sha256("\n".join(lines).encode()).hexdigest())
+    for i, t in enumerate(texts):
+        f = tmp_path / f"run{i}.spice"
+        f.write_text(t)
+        prints.add(char.sha(f))
     assert len(prints) == 1, f"{len(prints)} different R+C netlists from 6 extractions"

@@ -1086,16 +1086,21 @@ class Generator:
                                                 [list(b) for b in combo])
         yield from self._ranked(entries())
 
+    def placed(self, plan):
+        """base(plan) when its shapes keep their spacing among themselves, else None."""
+        b = self.base(plan)
+        if b is None or conflicts(b[0].items, b[0].items):
+            return None
+        return b
+
     def run(self, first=None):
         tried = 0
         search = self.block_plans() if self.subs else self.plans()
         for plan in itertools.chain([first] if first else [], search):
-            b = self.base(plan)
+            b = self.placed(plan)
             if b is None:
                 continue
             s, terms, devices, pislands = b
-            if conflicts(s.items, s.items):
-                continue
             tried += 1
             routes = self.route(plan, s, terms)
             if routes is not None:
@@ -1235,12 +1240,10 @@ def with_taps(plan, at):
 
 def _try(g, plan):
     """Place and route one plan (no search): run()'s result or None."""
-    b = g.base(plan)
+    b = g.placed(plan)
     if b is None:
         return None
     s, terms, devices, pislands = b
-    if conflicts(s.items, s.items):
-        return None
     routes = g.route(plan, s, terms)
     return None if routes is None else (plan, s, routes, devices, pislands)
 

@@ -170,8 +170,17 @@ def _bands(d: dict) -> dict:
 # pair made by ls_c2d_x1 (cdl), every DSL output pair into a dsl_term (cdl) + wire, a
 # CVSL pair from an ideal full-swing source and its complement into CMOS_C per leg; the
 # cell's vectors (tests/cases/sim); levels SAMPLE after every vector edge.
-DESCRIBED = ("dsl_and2_x1", "dsl_mux2_x1", "dsl_and3_x1", "dsl_ao21_x1", "dsl_ao22_x1",
-             "dsl_maj3_x1", "dsl_xor3_x1", "dsl_fa_x1", "cvsl_xor3_x1", "cvsl_fa_x1")
+def _described() -> tuple:
+    """Every described cell with a DSL or CVSL pair that neither the family bench holds
+    nor names a family cell's levels (SWING_AS), bias cells aside: the issue-11 cells."""
+    from ..cells import registry
+    return tuple(c for c in registry.described()
+                 if c not in CELLS and c not in registry.SUPPORT_MODULES
+                 and not getattr(registry.get(c), "SWING_AS", None)
+                 and any(r in ("dsl_in", "dsl_out", "cvsl") for r, _ in _roles(c).values()))
+
+
+DESCRIBED = _described()
 
 
 def conditions(corners=sim.CORNERS, temps=TEMPS, signoff=K.CORNERS) -> list[tuple[str, float]]:
@@ -308,12 +317,10 @@ HEAD = """\
 """
 
 
-LAID_OUT: list = []       # described cells measured also as extracted (set by main)
-
-
-def write(cells: dict) -> None:
+def write(cells: dict, laid=()) -> None:
+    """swing.yaml; `laid`: described cells measured also R+C extracted."""
     fam = [c for c in cells if c in CELLS]
-    des = [c + (" (also R+C extracted at the sign-off corners)" if c in LAID_OUT else "")
+    des = [c + (" (also R+C extracted at the sign-off corners)" if c in laid else "")
            for c in cells if c not in CELLS]
     head = HEAD.format(family=", ".join(fam) or "none", described=", ".join(des) or "none")
     sim.write_atomic(YAML, head + yaml.safe_dump({"cells": cells}, sort_keys=False,
@@ -344,8 +351,8 @@ def main(argv=None) -> int:
     meas = measure_described(reuse=reuse)
     # a described cell that has a layout (built GDS) is also measured R+C extracted at
     # the sign-off corners, as the family cells are: the statement holds as laid out
-    from ..flows import arrays
-    laid = [c for c in DESCRIBED if arrays.cell_gds(c).is_file()]
+    from ..cells import registry
+    laid = [c for c in DESCRIBED if c in registry.layout_names()]
     if laid:
         ext = measure_described(laid, [(n, K.vref(n)) for n in K.CORNERS],
                                 tag="swing_described_pex", cdl="pex", reuse=reuse)
@@ -353,8 +360,6 @@ def main(argv=None) -> int:
         for c, nets in ext.items():
             for n, obs in nets.items():
                 meas[c][n] += [(f"{cond} R+C", lv) for cond, lv in obs]
-    global LAID_OUT
-    LAID_OUT = laid
     if meas["_errors"]:
         e = meas["_errors"]
         raise FsError(f"described cells not functional: {e[0]} (+{len(e) - 1} more)")
@@ -364,7 +369,7 @@ def main(argv=None) -> int:
     bad = overlaps(lv)
     if bad:
         raise FsError(f"swing too small: {bad[0]}")
-    write(lv)
+    write(lv, laid)
     print(open(YAML).read())
     return 0
 

@@ -310,15 +310,10 @@ def pg_pins(cell: str) -> list[tuple[str, str, str | None]]:
     """(name, pg_type, physical_connection) of the cell's supply pins, from its PINS (a
     VREF that a logic cell drives, as vref_sw does, is a signal pin, not a pg_pin). The
     bias a bias cell makes (vref_gen's VREF, describe: spec["bias"]) is a supply it
-    sources: pg_type internal_power, written with direction output (made_pg)."""
+    sources: pg_type internal_power, written with direction output (_cell)."""
     made = char.CELLS[cell]["bias"] if cell in char.CELLS else []
     return [(n, *(("internal_power", None) if n in made else PG_TYPES[d]))
             for n, d in registry.get(cell).PINS.items() if d in PG_TYPES]
-
-
-def made_pg(cell: str) -> list[str]:
-    """The pg_pins a bias cell sources (direction output): its spec's bias pins."""
-    return list(char.CELLS[cell]["bias"])
 
 
 def bias_made(data: dict, cell: str) -> dict[str, float]:
@@ -341,7 +336,7 @@ def _cell(cell: str, cd: dict, data: dict) -> list[str]:
         o.append(f"{J}}}")
     for n, t, extra in pg_pins(cell):
         o += [f'{J}pg_pin ("{n}") {{', f'{K}pg_type : "{t}";', f'{K}voltage_name : "{n}";']
-        if n in made_pg(cell):
+        if n in spec["bias"]:           # the supply a bias cell sources
             o.append(f'{K}direction : "output";')
         if extra:
             o.append(f'{K}physical_connection : "{extra}";')
