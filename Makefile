@@ -34,7 +34,7 @@ test: cells
 	$(BIN)/pytest -q
 
 # every generated library view, after a layout, size or VREF change: LEF, CDL, Verilog,
-# Liberty at every sign-off corner (only the cells whose extracted netlist changed are
+# Liberty at every sign-off corner (only the cells whose layout or extraction deck changed are
 # characterized again), datasheets
 views: cells
 	$(BIN)/fractionswing lef

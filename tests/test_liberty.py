@@ -363,14 +363,14 @@ def test_regeneration_check_catches_damage():
 
 @pytest.mark.parametrize("corner", ALL)
 def test_liberty_is_current(corner):
-    """The committed data was characterized with today's VREF and extracted netlists."""
+    """The committed data was characterized with today's VREF, layouts and extraction deck."""
     why = liberty.staleness(char.load(liberty.data_path(corner)))
     assert not why, f"{corner}: " + "; ".join(why) + " (regenerate the Liberty)"
 
 
 def test_currency_check_catches_damage():
     data = char.load(liberty.data_path("tt_025C_1v80"))
-    data["netlists"]["dsl_buf_x1"] = "0" * 16
+    data["sources"]["dsl_buf_x1"] = "0" * 16
     data["vref"] = -1.0
     why = liberty.staleness(data)
     assert any("dsl_buf_x1" in w for w in why) and any("VREF -1.0" in w for w in why), why
@@ -489,3 +489,22 @@ def test_spot_check_catches_halved_delay(spot):
     assert bad != text
     errs = spot_errors(bad, spot)
     assert any("dsl_buf_x1" in e and "cell_rise" in e for e in errs), errs
+
+
+def test_layout_fingerprint_sees_one_moved_shape_and_not_the_path(tmp_path):
+    """pex.source_sha, which the currency check compares: the same GDS copied elsewhere
+    (CI clones to another folder) keeps it; one rectangle moved by 5 nm changes it."""
+    import shutil
+    import gdstk
+    from fractionswing.flows import arrays, pex
+    cell = "dsl_buf_x1"
+    ref = pex.source_sha(cell)
+    copy = tmp_path / "elsewhere" / f"{cell}.gds"
+    copy.parent.mkdir()
+    shutil.copy(arrays.cell_gds(cell), copy)
+    assert pex.source_sha(cell, copy) == ref
+    lib = gdstk.read_gds(str(copy))
+    top = next(c for c in lib.top_level() if c.name == cell)
+    top.polygons[0].translate(0.005, 0)
+    lib.write_gds(str(copy))
+    assert pex.source_sha(cell, copy) != ref

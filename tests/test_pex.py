@@ -114,9 +114,9 @@ def test_unknown_cell(cells):
 
 
 def test_rc_extraction_is_repeatable(tmp_path):
-    """The same GDS extracts to the same netlist fingerprint every time (char.sha, which
-    the Liberty's currency check compares): with address randomization, half of the
-    runs of dsl_and2_x1 differed in one capacitance's last digit (pex.no_aslr)."""
+    """The same GDS extracts to the same netlist fingerprint every time on one host
+    (char.sha): with address randomization, half of the runs of dsl_and2_x1 differed
+    in one capacitance's last digit (pex.no_aslr)."""
     from fractionswing.flows import arrays, char
     gds = arrays.cell_gds("dsl_and2_x1")
     with ThreadPoolExecutor(2) as ex:

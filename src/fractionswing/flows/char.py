@@ -468,6 +468,13 @@ def parse_rows(out: str) -> list[dict]:
     return pr(out)
 
 
+def sources(nets: dict) -> dict[str, str]:
+    """What each netlist of `nets` was extracted from, fingerprinted (pex.source_sha):
+    the key a characterization is current by."""
+    from . import pex
+    return {c: pex.source_sha(c) for c in nets}
+
+
 def build_session(corner: str, cells, points, workdir: Path,
                   vref: float | None = None) -> tuple[Path, dict]:
     """vref: simulate at this VREF instead of corners.vref(corner) (a spot re-simulation
@@ -494,7 +501,7 @@ def build_session(corner: str, cells, points, workdir: Path,
     write_atomic(f, deck)
     info = {"corner": corner, **cc, "vref": vref, "vref_source": vsrc, "meta": meta,
             "benches": benches, "points": points,
-            "netlists": {c: sha(p) for c, p in nets.items()}}
+            "sources": sources(nets)}
     return f, info
 
 
@@ -531,7 +538,7 @@ def collect(out: str, info: dict) -> dict:
         raise FsError(f"{info['corner']}: DSL swing {vhi - vlo:.3f} V (VLO {vlo:.3f}, VHI {vhi:.3f}) "
                       f"is not a working pair at VREF {vref} V")
     res = {k: info[k] for k in ("corner", "process", "temp", "vdd", "vref", "vref_source",
-                                "netlists")}
+                                "sources")}
     res["levels"] = {"vlo": round(vlo, 5), "vhi": round(vhi, 5)}
     cells = {}
     byb = {r["b"]: r for r in rows if "b" in r and r.get("kind") in ("leak", "cap")}
@@ -653,8 +660,8 @@ def merge(parts: list[dict]) -> dict:
     The DSL levels every session measures on the same helper chain must agree."""
     if not parts:
         raise FsError("nothing to merge")
-    out = {k: v for k, v in parts[0].items() if k not in ("cells", "netlists", "seconds")}
-    out["cells"], out["netlists"], out["seconds"] = {}, {}, 0.0
+    out = {k: v for k, v in parts[0].items() if k not in ("cells", "sources", "seconds")}
+    out["cells"], out["sources"], out["seconds"] = {}, {}, 0.0
     for r in parts:
         for k in ("corner", "vref", "index"):
             if r.get(k) != out.get(k):
@@ -664,9 +671,9 @@ def merge(parts: list[dict]) -> dict:
             if abs(r["levels"][k] - out["levels"][k]) > 1e-3:
                 raise FsError(f"{r['corner']}: DSL level {k} differs between sessions "
                               f"({r['levels'][k]} vs {out['levels'][k]} V)")
-        for c, h in r["netlists"].items():
-            if out["netlists"].setdefault(c, h) != h:
-                raise FsError(f"{r['corner']}: {c} was characterized from two netlists")
+        for c, h in r["sources"].items():
+            if out["sources"].setdefault(c, h) != h:
+                raise FsError(f"{r['corner']}: {c} was characterized from two layouts")
         out["cells"].update(r["cells"])
         out["seconds"] = round(out["seconds"] + r.get("seconds", 0.0), 1)
     return out
@@ -738,7 +745,7 @@ def run(corners, cells=None, slews=None, wires=None, cloads=None, workroot: Path
 
 def finished(corner: str, cell: str, index: dict, workroot: Path | None = None) -> dict | None:
     """The result a split session of an earlier (perhaps interrupted) run left for
-    `cell` at `corner`, if it still describes today's netlists, VREF and axes."""
+    `cell` at `corner`, if it still describes today's layouts, VREF and axes."""
     f = Path(workroot or CHAR_DIR / "work") / corner / cell / "result.json"
     if not f.is_file():
         return None
@@ -748,7 +755,7 @@ def finished(corner: str, cell: str, index: dict, workroot: Path | None = None) 
         return None
     nets = netlists([cell])
     if r.get("vref") != K.vref(corner) or r.get("index") != index or \
-            r.get("netlists") != {c: sha(p) for c, p in nets.items()} or cell not in r.get("cells", {}):
+            r.get("sources") != sources(nets) or cell not in r.get("cells", {}):
         return None
     return r
 

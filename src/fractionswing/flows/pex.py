@@ -25,6 +25,7 @@ resistor network's sub-nodes): do not probe them by name across layout changes.
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import shutil
@@ -103,9 +104,10 @@ _NO_ASLR = None
 def no_aslr() -> list[str]:
     """`setarch -R` where the host allows it: with address randomization on, Magic's R+C
     extraction of the same GDS differs from run to run in the last digit of a few
-    capacitances (dsl_and2_x1: 1.41758 / 1.41759 fF, half of 8 runs), which moves the
-    netlist fingerprint the Liberty's currency check compares (char.sha); without it,
-    8 of 8 runs agree. Hosts whose seccomp refuses the personality run Magic plainly."""
+    capacitances (dsl_and2_x1: 1.41758 / 1.41759 fF, half of 8 runs); without it, 8 of
+    8 runs agree on one host (another host may still print the other digit, so the
+    Liberty's currency check compares layouts, source_sha, not netlists). Hosts whose
+    seccomp refuses the personality run Magic plainly."""
     global _NO_ASLR
     if _NO_ASLR is None:
         try:
@@ -115,6 +117,49 @@ def no_aslr() -> list[str]:
             ok = False
         _NO_ASLR = ["setarch", "-R"] if ok else []
     return list(_NO_ASLR)
+
+
+_DECK = None
+
+
+def deck_sha() -> str:
+    """Fingerprint of the extraction itself: the R+C script, Magic's version and the
+    kit's Magic set-up (magicrc, tech files)."""
+    global _DECK
+    if _DECK is None:
+        h = hashlib.sha256(_script(Path("GDS"), "TOP", "rc", "OUT").encode())
+        v = subprocess.run([tool("magic"), "--version"], capture_output=True, text=True)
+        h.update(v.stdout.strip().encode())
+        rc = magicrc()
+        for f in [rc] + sorted(rc.parent.glob("*.tech")):
+            h.update(f.name.encode() + f.read_bytes())
+        _DECK = h.hexdigest()
+    return _DECK
+
+
+def source_sha(cell: str, gds: Path | None = None) -> str:
+    """Fingerprint of what `cell`'s R+C netlist is made from: its flattened geometry
+    (every polygon and label, in database units, sorted) and the extraction deck.
+    The Liberty's currency check compares this, not the netlist: Magic prints the
+    same layout's capacitances differently in the last digit from host to host
+    (dsl_and2_x1: 1.41758 / 1.41759 fF), a layout is the same everywhere."""
+    import gdstk
+    g = Path(gds or arrays.cell_gds(cell))
+    if not g.is_file():
+        raise FsError(f"{g} not built (run `fractionswing build {cell}`)")
+    lib = gdstk.read_gds(str(g))
+    tops = [c for c in lib.top_level() if c.name == cell]
+    if not tops:
+        raise FsError(f"{g}: no cell {cell}")
+    unit = lib.precision / lib.unit          # user units per database unit
+    q = lambda x: round(x / unit)
+    rows = [f"P {p.layer}/{p.datatype} " + " ".join(f"{q(x)},{q(y)}" for x, y in p.points)
+            for p in tops[0].get_polygons()]
+    rows += [f"L {l.layer}/{l.texttype} {l.text} {q(l.origin[0])},{q(l.origin[1])}"
+             for l in tops[0].get_labels()]
+    h = hashlib.sha256(deck_sha().encode())
+    h.update("\n".join(sorted(rows)).encode())
+    return h.hexdigest()[:16]
 
 
 def magic_extract(gds, top: str, mode: str = "lvs") -> str:

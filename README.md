@@ -114,8 +114,8 @@ legs and the characterization benches (every output-toggling single-input transi
 `fractionswing verilog` writes `verilog/<cell>.v`. Draw the schematic by hand in
 `xschem/<cell>.sch` (the LVS reference), write its vectors in
 `tests/cases/sim/<cell>.vec`, then `make views` regenerates LEF, CDL, Verilog, the
-Liberty of every corner (characterizing only the cells whose extracted netlist
-changed, one ngspice session per corner and cell, all cores) and the datasheets.
+Liberty of every corner (characterizing only the cells whose layout or extraction
+deck changed, one ngspice session per corner and cell, all cores) and the datasheets.
 
 ## How a cell is drawn
 
@@ -203,8 +203,9 @@ numpy, pyyaml and matplotlib.
   load). Failing points are listed in `docs/unmet.md` (rows "margins: <cell> <check>").
 - Extraction (`flows/pex.py`): Magic R+C and C-only, run under `setarch -R` where the
   host allows it (with address randomization Magic's R+C netlist of the same GDS varied
-  in a capacitance's last digit from run to run, which the Liberty's netlist
-  fingerprints would read as a changed cell; tests/test_pex.py checks six runs agree).
+  in a capacitance's last digit from run to run; tests/test_pex.py checks six runs
+  agree). Another host may still print the other digit, so the Liberty records and
+  checks each cell's layout and extraction deck (`pex.source_sha`), not its netlist.
 - Liberty (`flows/char.py`, `flows/liberty.py`): NLDM 7x7 tables on the extracted
   netlists; true and complement pins are pins of their own (OpenSTA ignores
   `complementary_pin`); a DSL output's load axis is the total capacitance per leg as
