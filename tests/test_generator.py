@@ -48,14 +48,63 @@ def test_routes_keep_their_spacing(name):
     _routes_clear(g, registry.draw(name).plan)
 
 
-def _routes_clear(g, plan):
+def _routes_clear(g, plan, **kw):
+    """Routes the plan (with its committed routing, if the exact search made it) and
+    checks every route against the base and the routes before it; returns them."""
     s, terms, _, _ = g.base(plan)
-    routes = g.route(plan, s, terms)
+    _, given = G.remembered(g.name, g.mod, registry.sizes())
+    routes = g.route(plan, s, terms, given=given, **kw)
     assert routes is not None
     items = list(s.items)
     for r in routes:
         assert not G.conflicts(r.items, items)
         items += r.items
+    return routes
+
+
+def _and2():
+    name = "dsl_and2_x1"
+    g = G.Generator(name, registry.get(name), registry.sizes())
+    return g, G.remembered(name, g.mod, registry.sizes())[0]
+
+
+def test_exact_router_routes_a_cell_alone():
+    """With no depth-first budget the exact search (CP-SAT) routes dsl_and2_x1's plan on
+    its own: one route per net, every route at its spacing."""
+    g, plan = _and2()
+    s, terms, _, _ = g.base(plan)
+    routes = g.route(plan, s, terms, budget=0)
+    assert routes is not None and g.choice is not None
+    assert len(routes) == len({n for n, *_ in terms}) == len(g.choice)
+    items = list(s.items)
+    for r in routes:
+        assert not G.conflicts(r.items, items)
+        items += r.items
+
+
+def test_exact_router_says_when_nothing_routes(monkeypatch):
+    """Damage: with the met1 track T1 as the only trunk, dsl_and2_x1 cannot route; the
+    exact search says so (None) instead of returning crossing wires."""
+    monkeypatch.setattr(D, "TRUNKS", {"T1": D.TRUNKS["T1"]})
+    g, plan = _and2()
+    s, terms, _, _ = g.base(plan)
+    assert g.route(plan, s, terms, budget=0) is None
+
+
+def test_exact_router_needs_its_clash_constraints(monkeypatch):
+    """Damage: without the pairwise clashes (generator.clashes) the model is satisfied
+    by routes that come too close, and the spacing check sees it."""
+    monkeypatch.setattr(G, "clashes", lambda parts: (list(parts), set()))
+    g, plan = _and2()
+    s, terms, _, _ = g.base(plan)
+    routes = g.route(plan, s, terms, budget=0)
+    assert routes is not None
+    items = list(s.items)
+    hit = False
+    for r in routes:
+        hit |= G.conflicts(r.items, items)
+        items += r.items
+    assert hit
 
 
 def test_conflict_check_catches_a_spacing_cut():

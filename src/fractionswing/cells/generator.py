@@ -22,7 +22,10 @@ Sizes (W, L, nf, model) come from sizes.yaml. The generator
      diffusion. Route shapes are laygo2 Rects whose x come from the laygo2 li1
      routing grid (column -> track) and whose y are the template's track levels.
      A candidate whose wires come closer to another net than li1/met1/met2/poly
-     spacing is dropped and the next one is tried;
+     spacing is dropped and the next one is tried. The nets' choices are searched
+     depth first within a budget; where that runs out, an exact search (CP-SAT,
+     route_exact) finds a routing whenever one exists among the candidates, and its
+     pick is remembered with the plan;
   4. hands the flattened Design to the Canvas the flows already read.
 
 Block mode (a module with BLOCKS, a list of ROWS-like dicts; ROWS is then their union):
@@ -45,6 +48,8 @@ import heapq
 import itertools
 import json
 import os
+import sys
+import time
 from dataclasses import dataclass
 from types import SimpleNamespace
 from pathlib import Path
@@ -427,6 +432,8 @@ class Generator:
         # free (a cell module may say BLOCK_STACK = False: its blocks side by side, each
         # channel carrying its own block's nets, when stacking congests the channels)
         self.stack = getattr(mod, "BLOCK_STACK", BLOCK_STACK)
+        self.remembered = None  # (plan, option index per net) from cells/plans
+        self.choice = None      # the last route(): option index per net (exact search)
         self.tap_at = ()        # block mode: tap columns before these block indices
         self.tapcols = []
         if getattr(mod, "BLOCKS", None):
@@ -867,8 +874,18 @@ class Generator:
         s.add(layer, cx(k0) - hw, a, cx(k1) + hw, b, net)
         return s
 
-    def net_options(self, net, terms, plan):
-        """Every way to route `net`: Shapes, cheapest first."""
+    def net_options(self, net, terms, plan, parts=None):
+        """Every way to route `net`: Shapes, cheapest first. An option is the union of
+        parts (a riser, one column's li1 and junction, a trunk span), each drawn once
+        and kept in `parts` (key -> Shapes); option.parts names its parts."""
+        parts = {} if parts is None else parts
+
+        def part(key, draw):
+            key = (net,) + key
+            if key not in parts:
+                parts[key] = draw()
+            return key
+
         fixed = [(h, k, kd) for n, h, k, kd in terms if n == net and h != "p"]
         strips = [(k, kd) for n, h, k, kd in terms if n == net and h == "p"]
         chans = {h for h, _, _ in fixed}
@@ -878,72 +895,88 @@ class Generator:
             strip_choices.append([(k, sub) for sub in subsets])
         W = plan.width
         pcols = set(self.pstrips)
-        lo_p, hi_p = (min(pcols), max(pcols)) if pcols else (None, None)
         ways = []
         for scs in itertools.product(*strip_choices) if strip_choices else [()]:
             sc = tuple((k, x) for k, sub in scs for x in sub)
             ch = set(chans) | {x for _, x in sc}
             through = any(len(sub) == 2 for _, sub in scs)
-            bridges = [None]
+            risers = [None]
             if ch == {"lo", "hi"} and not through:
                 # li1 risers beside the PMOS diffusion, off the edge columns (a kit
                 # tap's li1 VPWR rail abuts there). No met2 across the VPWR rail: a
                 # block's power grid drops its via stacks onto the rails.
-                bridges = [("R", r) for r in range(1, W - 1) if r not in pcols]
-            for br in bridges:
+                risers = [r for r in range(1, W - 1) if r not in pcols]
+            for r in risers:
                 per = {}
                 for h, k, kd in fixed:
                     per.setdefault(h, {}).setdefault(k, set()).add(kd)
                 for k, x in sc:
                     per.setdefault(x, {}).setdefault(k, set()).add("P")
-                if br is not None:
+                if r is not None:
                     for x in ("lo", "hi"):
-                        per.setdefault(x, {}).setdefault(br[1], set()).add(br[0])
+                        per.setdefault(x, {}).setdefault(r, set()).add("R")
                 chs = sorted(per)
-                choices = []
-                for h in chs:
-                    if len(per[h]) > 1 or (br and br[0] == "M"):
-                        opts = [t for t in D.TRUNKS if h in D.TRUNK_CHANNELS[t]]
-                        if br and br[0] == "M":
-                            opts = [t for t in opts if D.TRUNKS[t][0] == "met2"]
-                        choices.append(opts)
-                    else:
-                        choices.append([None])
+                choices = [[t for t in D.TRUNKS if h in D.TRUNK_CHANNELS[t]]
+                           if len(per[h]) > 1 else [None] for h in chs]
                 for trunks in itertools.product(*choices):
-                    s = Shapes()
-                    cost = 0
-                    if br is not None and br[0] == "R":
-                        li_col(s, br[1], D.PJ_MCON, D.mirror(D.PJ_MCON), "lo", net)
+                    keys, cost = [], 0
+                    if r is not None:
+                        keys.append(part(("R", r), lambda r=r: _riser(r, net)))
                         cost += 3
-                    if br is not None and br[0] == "M":
-                        ylo = D.TRUNKS[trunks[chs.index("lo")]][1][0]
-                        yhi = D.mirror(D.TRUNKS[trunks[chs.index("hi")]][1][0])
-                        s.add("met2", cx(br[1]) - 130, ylo, cx(br[1]) + 130, yhi, net)
-                        cost += 4
                     for h, t in zip(chs, trunks):
                         cols = sorted(per[h])
                         for k in cols:
-                            s.extend(self.column_shapes(net, h, k, per[h][k], t))
+                            kd = "".join(sorted(per[h][k]))
+                            keys.append(part(("col", h, k, kd, t), lambda h=h, k=k, kd=kd, t=t:
+                                             self.column_shapes(net, h, k, set(kd), t)))
                         if t:
-                            s.extend(self.trunk_shapes(net, h, cols[0], cols[-1], t))
+                            keys.append(part(("trunk", h, cols[0], cols[-1], t),
+                                             lambda h=h, a=cols[0], b=cols[-1], t=t:
+                                             self.trunk_shapes(net, h, a, b, t)))
                             cost += cols[-1] - cols[0] + D.TRUNK_COST[t]
-                    ways.append((cost, len(ways), s))
+                    ways.append((cost, len(ways), keys))
         ways.sort(key=lambda x: x[:2])
-        return [w for *_, w in ways]
+        out = []
+        for cost, _, keys in ways:
+            s = Shapes()
+            for k in keys:
+                s.extend(parts[k])
+            s.parts, s.cost = keys, cost
+            out.append(s)
+        return out
 
-    def route(self, plan, base, terms, budget=1500):
+    def route(self, plan, base, terms, budget=1500, given=None):
+        """One route (Shapes) per net, or None. A depth-first search over the nets'
+        options first (the layouts it found stay as they are); where its budget runs
+        out, the exact search (route_exact), which finds a routing whenever one exists
+        among the options or shows there is none. given: option index per net (a plan's
+        remembered routing), used when it still holds. Sets self.choice (net -> index)."""
         nets = sorted({n for n, *_ in terms})
-        opts = {n: self.net_options(n, terms, plan) for n in nets}
+        parts = {}
+        opts = {n: self.net_options(n, terms, plan, parts) for n in nets}
+        if given is None and self.remembered and self.remembered[0] == plan:
+            given = self.remembered[1]
         if any(not o for o in opts.values()):
             return None
-        nets.sort(key=lambda n: len(opts[n]))
+        if given is not None and set(given) == set(nets) and \
+                all(0 <= given[n] < len(opts[n]) for n in nets):
+            got = [opts[n][given[n]] for n in sorted(nets, key=lambda n: len(opts[n]))]
+            items = list(base.items)
+            for s in got:
+                if conflicts(s.items, items):
+                    break
+                items += s.items
+            else:
+                self.choice = dict(given)
+                return got
+        order = sorted(nets, key=lambda n: len(opts[n]))
         chosen = []
         steps = [0]
 
         def dfs(i, placed):
-            if i == len(nets):
+            if i == len(order):
                 return True
-            for s in opts[nets[i]]:
+            for s in opts[order[i]]:
                 steps[0] += 1
                 if steps[0] > budget:
                     return False
@@ -956,8 +989,13 @@ class Generator:
             return False
 
         if dfs(0, (list(base.items), _arrays(base.items))):
+            self.choice = None          # the search finds it again
             return chosen
-        return None
+        pick = route_exact(base, opts, parts)
+        if pick is None:
+            return None
+        self.choice = pick
+        return [opts[n][pick[n]] for n in order]
 
     # ---- block mode ----------------------------------------------------------------
     def block_cands(self, sub):
@@ -1096,6 +1134,7 @@ class Generator:
     def run(self, first=None):
         tried = 0
         search = self.block_plans() if self.subs else self.plans()
+        t0 = time.time()
         for plan in itertools.chain([first] if first else [], search):
             b = self.placed(plan)
             if b is None:
@@ -1103,10 +1142,89 @@ class Generator:
             s, terms, devices, pislands = b
             tried += 1
             routes = self.route(plan, s, terms)
+            if plan is not first:       # a search: show its progress
+                print(f"{self.name}: placement {tried} ({plan.width} columns) "
+                      f"{'routes' if routes else 'does not route'} "
+                      f"[{time.time() - t0:.0f} s]", file=sys.stderr, flush=True)
             if routes is not None:
                 return plan, s, routes, devices, pislands
         raise FsError(f"{self.name}: no placement routes on the dense template "
                       f"({tried} placements tried)")
+
+
+def _riser(k, net):
+    """An li1 riser on column k beside the PMOS diffusion, from one channel's P junction
+    level to the other's."""
+    s = Shapes()
+    li_col(s, k, D.PJ_MCON, D.mirror(D.PJ_MCON), "lo", net)
+    return s
+
+
+ROUTE_SECONDS = 120      # the exact search's limit per placement (a placement it cannot
+                         # settle in that time counts as unrouted)
+
+
+def clashes(parts):
+    """Pairs (i, j), i < j, of the parts (key -> Shapes, key[0] its net) of different
+    nets that come closer on one layer than its spacing: conflicts() for every pair at
+    once, by a sweep over the boxes sorted by x."""
+    keys = list(parts)
+    out = set()
+    for layer, sp in D.SPACE.items():
+        rows = [(r, i, key[0]) for i, key in enumerate(keys)
+                for la, r, _ in parts[key].items if la == layer]
+        if not rows:
+            continue
+        rows.sort(key=lambda x: x[0][0])
+        b = np.array([r for r, _, _ in rows])
+        owner = np.array([i for _, i, _ in rows])
+        net = np.unique(np.array([n for _, _, n in rows], dtype=object).astype(str),
+                        return_inverse=True)[1]
+        ends = np.searchsorted(b[:, 0], b[:, 2] + sp, side="left")
+        for i in range(len(b)):
+            if ends[i] <= i + 1:
+                continue
+            c = b[i + 1:ends[i]]
+            dx = np.maximum(b[i, 0] - c[:, 2], c[:, 0] - b[i, 2])
+            dy = np.maximum(b[i, 1] - c[:, 3], c[:, 1] - b[i, 3])
+            for j in owner[i + 1:ends[i]][(dx < sp) & (dy < sp) & (net[i + 1:ends[i]] != net[i])]:
+                out.add((min(owner[i], j), max(owner[i], j)))
+    return keys, out
+
+
+def route_exact(base, opts, parts, seconds=ROUTE_SECONDS):
+    """Option index per net such that no two chosen routes (nor a route and `base`)
+    come too close, the cheapest such (options are listed cheapest first), or None when
+    there is none. A CP-SAT model (OR-Tools): a variable per option and per part, one
+    option per net, an option uses its parts, two clashing parts of different nets
+    exclude each other."""
+    from ortools.sat.python import cp_model
+    old = _arrays(base.items)
+    bad = {k for k, p in parts.items() if conflicts(p.items, old)}
+    ok = {n: [i for i, o in enumerate(v) if not bad.intersection(o.parts)] for n, v in opts.items()}
+    if any(not v for v in ok.values()):
+        return None
+    used = {k: parts[k] for n, v in ok.items() for i in v for k in opts[n][i].parts}
+    keys, pairs = clashes(used)
+    m = cp_model.CpModel()
+    pv = {k: m.NewBoolVar("") for k in keys}
+    ov = {}
+    for n, idx in ok.items():
+        ov[n] = {i: m.NewBoolVar("") for i in idx}
+        m.AddExactlyOne(ov[n].values())
+        for i, v in ov[n].items():
+            for k in opts[n][i].parts:
+                m.AddImplication(v, pv[k])
+    for a, b in pairs:
+        m.AddBoolOr([pv[keys[a]].Not(), pv[keys[b]].Not()])
+    m.Minimize(sum(opts[n][i].cost * v for n in ov for i, v in ov[n].items()))
+    sv = cp_model.CpSolver()
+    sv.parameters.max_time_in_seconds = seconds
+    sv.parameters.num_workers = os.cpu_count() or 1
+    st = sv.Solve(m)
+    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return None
+    return {n: next(i for i, v in ov[n].items() if sv.Value(v)) for n in ov}
 
 
 # ---------------------------------------------------------------------------------------
@@ -1317,35 +1435,49 @@ def _tap_frame(c, taps):
         c.rect("nsdm", a, D.NTAP_NSDM[0], b, D.NTAP_NSDM[1])
 
 
+def remembered(name, mod, sizes):
+    """The committed plan of a cell (cells/plans/<cell>.json) if its key is today's,
+    and the option index per net its routing took when the exact search routed it
+    (else None: the depth-first search finds it again): (plan, routes), or (None, None)."""
+    path, key = _cache_file(name, mod, sizes)
+    if not path.is_file():
+        return None, None
+    try:
+        got = json.loads(path.read_text())
+        if got.get("key") != key:
+            return None, None
+        p = got["plan"]
+        pads = {}
+        for k, v in p["pads"].items():
+            a, b = k.split("|", 1)
+            pads[(a, int(b)) if b.isdigit() else (a, b)] = tuple(v)
+        blocks = [[b[0], TAP if b[1] == TAP else tuple(b[1]), b[2], *b[3:]]
+                  for b in p["blocks"]] if p.get("blocks") else None
+        return Plan(p["width"], p["off"], pads, p["var"], blocks), got.get("routes")
+    except (ValueError, KeyError):
+        return None, None
+
+
 def generate(name, mod, sizes):
     """The cell as a Canvas (what every flow reads), built through a laygo2 Design.
     The search's result (a Plan) is remembered in cells/plans; a remembered plan is
     placed and routed again like any candidate, and the search runs when it fails."""
     g = Generator(name, mod, sizes)
     path, key = _cache_file(name, mod, sizes)
-    first = None
-    if path.is_file():
-        try:
-            got = json.loads(path.read_text())
-            if got.get("key") == key:
-                p = got["plan"]
-                first = Plan(p["width"], p["off"], {tuple(k.split("|", 1)) if not k.split("|")[1].isdigit()
-                                                    else (k.split("|")[0], int(k.split("|")[1])): tuple(v)
-                                                    for k, v in p["pads"].items()}, p["var"],
-                             [[b[0], TAP if b[1] == TAP else tuple(b[1]), b[2], *b[3:]]
-                              for b in p["blocks"]]
-                             if p.get("blocks") else None)
-        except (ValueError, KeyError):
-            first = None
+    first, given = remembered(name, mod, sizes)
+    if first is not None and given:
+        g.remembered = (first, given)
     plan, base, routes, devices, pislands = _run_taps(g, first)
     routes = routes + landings(g, plan, base, routes, mod)
-    if plan != first:
+    choice = g.choice           # the exact search's pick, remembered with the plan
+    if plan != first or (choice and (g.remembered or (None, None))[1] != choice):
         path.parent.mkdir(parents=True, exist_ok=True)
         tmp = path.with_suffix(f".{os.getpid()}.tmp")
         tmp.write_text(json.dumps({"key": key, "plan": {
             "width": plan.width, "off": plan.off, "var": plan.var,
             "pads": {f"{a}|{b}": list(v) for (a, b), v in plan.pads.items()},
-            **({"blocks": plan.blocks} if plan.blocks else {})}}))
+            **({"blocks": plan.blocks} if plan.blocks else {})},
+            **({"routes": dict(sorted(choice.items()))} if choice else {})}))
         os.replace(tmp, path)
     design = database.Design(name=name, libname="fractionswing")
     pg = column_grid()

@@ -150,9 +150,15 @@ PMOS source/drain one open side; (3) the best-scored plans are routed. The route
 every net by name in the two channels: li1 along a column where a net's terminals line up,
 else a trunk (met1 track, or one of the met2 trunks) assigned first-fit with a two-cut
 junction per column, and an li1 riser beside the PMOS diffusion for a net in both channels.
+The nets' choices are searched depth first within a budget, then, where that runs out,
+exactly: a CP-SAT model (OR-Tools, `ortools` in requirements.txt) with one option per
+net and every pair of parts of different nets that would come too close excluded, which
+finds a routing whenever the candidates hold one and otherwise says there is none (the
+three-input cells were out of the depth-first budget's reach).
 No met2 crosses the VPWR rail (a block's power grid drops its via stacks there). The plan
-found is committed in cells/plans (keyed by the cell's description, its sizes and
-GENERATOR_EPOCH), so a clean clone draws every cell without searching.
+found (and the exact search's pick) is committed in cells/plans (keyed by the cell's
+description, its sizes and GENERATOR_EPOCH), so a clean clone draws every cell without
+searching.
 
 What the generator cannot do yet: NMOS fingers other than 0.59 um and NMOS nf > 1 (list
 several devices instead); PMOS nf > 2 or L > 0.175 um; more than three device rows; a
