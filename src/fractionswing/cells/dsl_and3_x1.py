@@ -16,7 +16,7 @@ DESCRIPTION = ("DSL AND3: load stages on A/A_N, B/B_N and C/C_N and an NMOS tree
                "open-drain outputs X/X_N.")
 PINS = {"A": "input", "A_N": "input", "B": "input", "B_N": "input", "C": "input",
         "C_N": "input", "X": "output", "X_N": "output", "VREF": "bias", "VPWR": "power",
-        "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
+        "VGND": "ground"}
 
 # name: (kind, drain, gate, source, size key in sizes.yaml)
 DEVICES = {
@@ -31,10 +31,8 @@ DEVICES = {
     "MTCN": ("n", "X", "qc_n", "VGND", "tree_n"),
 }
 # placed as blocks (cells/generator.py, block mode): each load stage with its cascodes
-# and loads in columns of its own, the tree in the upper row;
-# tap columns where the cell needs its own
-# NOT YET ROUTED: no placement of these blocks routes (stacked or side by side); see
-# docs/unmet.md "first-release cell count"
+# and loads in columns of its own, the tree in the upper row; one tap column of its own
+# (41 sites), so the wells are tied inside (no VPB/VNB)
 BLOCK_STACK = False      # blocks side by side
 BLOCKS = [{"lo": ["MCA", "MCAN"], "p": ["MPA", "MPAN"]},
           {"lo": ["MCB", "MCBN"], "p": ["MPB", "MPBN"]},

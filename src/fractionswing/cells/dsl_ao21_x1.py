@@ -15,7 +15,7 @@ DESCRIPTION = ("DSL AO21: load stages on A1/A1_N, A2/A2_N and B1/B1_N and an NMO
                "with open-drain outputs X/X_N.")
 PINS = {"A1": "input", "A1_N": "input", "A2": "input", "A2_N": "input", "B1": "input",
         "B1_N": "input", "X": "output", "X_N": "output", "VREF": "bias", "VPWR": "power",
-        "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
+        "VGND": "ground"}
 
 # name: (kind, drain, gate, source, size key in sizes.yaml)
 DEVICES = {
@@ -30,10 +30,8 @@ DEVICES = {
     "MBA2N": ("n", "m", "qa2_n", "VGND", "tree_n"),
 }
 # placed as blocks (cells/generator.py, block mode): each load stage with its cascodes
-# and loads in columns of its own, the tree in the upper row;
-# tap columns where the cell needs its own
-# NOT YET ROUTED: no placement of these blocks routes (stacked or side by side); see
-# docs/unmet.md "first-release cell count"
+# and loads in columns of its own, the tree in the upper row; one tap column of its own
+# (43 sites), so the wells are tied inside (no VPB/VNB)
 BLOCK_STACK = False      # blocks side by side
 BLOCKS = [{"lo": ["MCA1", "MCA1N"], "p": ["MPA1", "MPA1N"]},
           {"lo": ["MCA2", "MCA2N"], "p": ["MPA2", "MPA2N"]},
