@@ -10,8 +10,6 @@ module dsl_ao22_x1 (
 `ifdef USE_POWER_PINS
     inout  wire VPWR,
     inout  wire VGND,
-    inout  wire VPB,
-    inout  wire VNB,
     inout  wire VREF,
 `endif
     input  wire A1,

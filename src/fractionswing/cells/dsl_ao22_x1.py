@@ -17,7 +17,7 @@ DESCRIPTION = ("DSL AO22: load stages on A1, A2, B1 and B2 (each with its _N leg
                "NMOS tree with open-drain outputs X/X_N.")
 PINS = {"A1": "input", "A1_N": "input", "A2": "input", "A2_N": "input", "B1": "input",
         "B1_N": "input", "B2": "input", "B2_N": "input", "X": "output", "X_N": "output",
-        "VREF": "bias", "VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
+        "VREF": "bias", "VPWR": "power", "VGND": "ground"}
 
 # name: (kind, drain, gate, source, size key in sizes.yaml)
 DEVICES = {
@@ -34,17 +34,17 @@ DEVICES = {
     "MBB1N": ("n", "m", "qb1_n", "VGND", "tree_n"),
     "MBB2N": ("n", "m", "qb2_n", "VGND", "tree_n"),
 }
-# placed as blocks (cells/generator.py, block mode): each load stage with its cascodes
-# and loads in columns of its own, the tree in the upper row in two halves, one per
-# output leg; tap columns where the cell needs its own
-# NOT YET ROUTED: these blocks are not yet searched to the end (the other 3-input cells' did
-# not route); see
-# docs/unmet.md "first-release cell count"
+# placed as blocks (cells/generator.py, block mode), each half of the tree between the
+# two load stages that drive it: A1 stage, the A devices (upper row: MTA1, MBA2 of X_N
+# and MTA1N, MTA2N of X), A2 stage, B1 stage, the B devices, B2 stage; X_N and m are the
+# only nets between the halves (one half per output leg, between the stages, did not
+# route); two tap columns of its own (59 sites), so the wells are tied inside (no
+# VPB/VNB)
 BLOCK_STACK = False      # blocks side by side
 BLOCKS = [{"lo": ["MCA1", "MCA1N"], "p": ["MPA1", "MPA1N"]},
+          {"hi": ["MTA1", "MBA2", "MTA1N", "MTA2N"]},
           {"lo": ["MCA2", "MCA2N"], "p": ["MPA2", "MPA2N"]},
-          {"hi": ["MBA2", "MTA1", "MTB1", "MBB2"]},
           {"lo": ["MCB1", "MCB1N"], "p": ["MPB1", "MPB1N"]},
-          {"hi": ["MBB1N", "MTA1N", "MTA2N", "MBB2N"]},
+          {"hi": ["MTB1", "MBB2", "MBB1N", "MBB2N"]},
           {"lo": ["MCB2", "MCB2N"], "p": ["MPB2", "MPB2N"]}]
 ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}

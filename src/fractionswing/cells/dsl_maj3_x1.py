@@ -18,7 +18,7 @@ DESCRIPTION = ("DSL MAJ3: load stages on A/A_N, B/B_N and C/C_N and an NMOS tree
                "open-drain outputs X/X_N.")
 PINS = {"A": "input", "A_N": "input", "B": "input", "B_N": "input", "C": "input",
         "C_N": "input", "X": "output", "X_N": "output", "VREF": "bias", "VPWR": "power",
-        "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
+        "VGND": "ground"}
 
 # name: (kind, drain, gate, source, size key in sizes.yaml)
 DEVICES = {
@@ -38,13 +38,14 @@ DEVICES = {
 }
 # placed as blocks (cells/generator.py, block mode): each load stage with its cascodes
 # and loads in columns of its own, the tree in the upper row in two halves, one per
-# output leg; tap columns where the cell needs its own
-# NOT YET ROUTED: no placement of these blocks routes (stacked or side by side); see
-# docs/unmet.md "first-release cell count"
+# output leg, each between two load stages (A, X_N half, B, X half, C): a half takes
+# all three q nets of one polarity, so every q net reaches a half beside its stage or
+# one stage further (stages first, then the two halves, did not route in 29 placements);
+# two tap columns of its own (53 sites), so the wells are tied inside (no VPB/VNB)
 BLOCK_STACK = False      # blocks side by side
 BLOCKS = [{"lo": ["MCA", "MCAN"], "p": ["MPA", "MPAN"]},
-          {"lo": ["MCB", "MCBN"], "p": ["MPB", "MPBN"]},
           {"hi": ["MBB2", "MTA", "MTC", "MBA", "MBB"]},
-          {"lo": ["MCC", "MCCN"], "p": ["MPC", "MPCN"]},
-          {"hi": ["MBBN", "MBAN", "MTCN", "MTAN", "MBB2N"]}]
+          {"lo": ["MCB", "MCBN"], "p": ["MPB", "MPBN"]},
+          {"hi": ["MBBN", "MBAN", "MTCN", "MTAN", "MBB2N"]},
+          {"lo": ["MCC", "MCCN"], "p": ["MPC", "MPCN"]}]
 ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}

@@ -20,7 +20,7 @@ DESCRIPTION = ("DSL XOR3: load stages on A/A_N, B/B_N and C/C_N and a differenti
                "tree with open-drain outputs X/X_N.")
 PINS = {"A": "input", "A_N": "input", "B": "input", "B_N": "input", "C": "input",
         "C_N": "input", "X": "output", "X_N": "output", "VREF": "bias", "VPWR": "power",
-        "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
+        "VGND": "ground"}
 
 # name: (kind, drain, gate, source, size key in sizes.yaml)
 DEVICES = {
@@ -38,16 +38,17 @@ DEVICES = {
     "MTAU": ("n", "X", "qa", "u", "tree_n"),
     "MTANV": ("n", "X", "qa_n", "v", "tree_n"),
 }
-# placed as blocks (cells/generator.py, block mode): each load stage with its cascodes
-# and loads in columns of its own; the tree's C pair in the lower row under the tree
-# (qc/qc_n stay in the lower channel), its B and A devices in the upper row; tap
-# columns where the cell needs its own
-# NOT YET ROUTED: no placement of these blocks routes (stacked or side by side); see
-# docs/unmet.md "first-release cell count"
+# placed as blocks (cells/generator.py, block mode), each tree level beside the load
+# stage that drives it: A stage, A level (upper row), B level (upper row), B stage,
+# C level (lower row, qc/qc_n from the C stage beside it), C stage; u/v and n0/n1 are
+# the only nets between levels (the tree in one block between the stages did not route
+# in 85 placements: every q net crossed it); two tap columns of its own (55 sites), so
+# the wells are tied inside (no VPB/VNB)
 BLOCK_STACK = False      # blocks side by side
 BLOCKS = [{"lo": ["MCA", "MCAN"], "p": ["MPA", "MPAN"]},
+          {"hi": ["MTAV", "MTANU", "MTAU", "MTANV"]},
+          {"hi": ["MMB1", "MMBN1", "MMB0", "MMBN0"]},
           {"lo": ["MCB", "MCBN"], "p": ["MPB", "MPBN"]},
-          {"lo": ["MBC", "MBCN"], "hi": ["MTAV", "MMB1", "MMBN1", "MTANU", "MTAU", "MMB0",
-                                         "MMBN0", "MTANV"]},
+          {"lo": ["MBC", "MBCN"]},
           {"lo": ["MCC", "MCCN"], "p": ["MPC", "MPCN"]}]
 ROWS = {r: [d for b in BLOCKS for d in b.get(r, [])] for r in ("lo", "p", "hi")}

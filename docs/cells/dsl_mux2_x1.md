@@ -35,7 +35,7 @@ Input capacitance: AC at 100 MHz, mean of both logic states of the pair (inputs 
 
 ## Swing
 
-DSL pairs: stated in `src/fractionswing/design/swing.yaml`, in V: A0 high 0.751..1.033, low 0.000..0.121; A0_N high 0.752..1.287, low 0.000..0.121; A1 high 0.751..1.033, low 0.000..0.121; A1_N high 0.752..1.287, low 0.000..0.121; S high 0.751..1.033, low 0.000..0.121; S_N high 0.752..1.287, low 0.000..0.121; X high 0.758..1.055, low 0.000..0.109; X_N high 0.770..1.295, low 0.000..0.109.
+DSL pairs: stated in `src/fractionswing/design/swing.yaml`, in V: A0 high 0.751..1.033, low 0.000..0.121; A0_N high 0.752..1.287, low 0.000..0.121; A1 high 0.751..1.033, low 0.000..0.121; A1_N high 0.752..1.287, low 0.000..0.121; S high 0.751..1.033, low 0.000..0.121; S_N high 0.752..1.287, low 0.000..0.121; X high 0.759..1.055, low 0.000..0.109; X_N high 0.770..1.295, low 0.000..0.109.
 
 VREF per corner: tt_025C_1v80: 1.604 V (vref_gen at tt_025C_1v80, DC (vref.yaml)); ss_100C_1v60: 1.440 V (vref_gen at ss_100C_1v60, DC (vref.yaml)); ff_n40C_1v95: 1.727 V (vref_gen at ff_n40C_1v95, DC (vref.yaml))
 
