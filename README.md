@@ -81,11 +81,13 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 | dsl_mux2_x1 | X = S ? A1 : A0 (37 sites, own tap column) | A0 A0_N A1 A1_N S S_N -> X X_N |
 | dsl_and3_x1 | X = A & B & C (41 sites, own tap column) | A A_N B B_N C C_N -> X X_N |
 | dsl_ao21_x1 | X = A1 & A2 \| B1 (43 sites, own tap column) | A1 A1_N A2 A2_N B1 B1_N -> X X_N |
+| dsl_maj3_x1 | X = A&B \| B&C \| C&A (53 sites, two tap columns) | A A_N B B_N C C_N -> X X_N |
+| dsl_xor3_x1 | X = A ^ B ^ C (55 sites, two tap columns) | A A_N B B_N C C_N -> X X_N |
 | vref_gen | makes VREF from VPWR (bias cell, 163 sites; docs/vref.md) | -> VREF |
 
 All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB (vref_gen only VREF,
-VPWR, VGND: no nwell, its own tap ties the pwell to VGND; dsl_mux2_x1, dsl_and3_x1 and
-dsl_ao21_x1 likewise have no VPB/VNB: a cell whose diffusion would lie beyond LU.2's 15 um (less a 3 um margin) from
+VPWR, VGND: no nwell, its own tap ties the pwell to VGND; dsl_mux2_x1 and the issue-11 cells
+after it likewise have no VPB/VNB: a cell whose diffusion would lie beyond LU.2's 15 um (less a 3 um margin) from
 the taps beside it gets tap columns of its own from the generator, which tie its wells to
 VPWR/VGND as the kit's tap cell does); vref_sw cuts
 the track (left part VREF_IN, right part VREF, see docs/design.md section 9). Device sizes live

@@ -35,7 +35,7 @@ Input capacitance: AC at 100 MHz, mean of both logic states of the pair (inputs 
 
 ## Swing
 
-DSL pairs: stated in `src/fractionswing/design/swing.yaml`, in V: A1 high 0.751..1.033, low 0.000..0.121; A1_N high 0.752..1.287, low 0.000..0.121; A2 high 0.751..1.033, low 0.000..0.121; A2_N high 0.752..1.287, low 0.000..0.121; B1 high 0.751..1.033, low 0.000..0.121; B1_N high 0.752..1.287, low 0.000..0.121; X high 0.808..1.117, low 0.000..0.108; X_N high 0.808..1.308, low 0.000..0.108.
+DSL pairs: stated in `src/fractionswing/design/swing.yaml`, in V: A1 high 0.751..1.033, low 0.000..0.121; A1_N high 0.752..1.287, low 0.000..0.121; A2 high 0.751..1.033, low 0.000..0.121; A2_N high 0.752..1.287, low 0.000..0.121; B1 high 0.751..1.033, low 0.000..0.121; B1_N high 0.752..1.287, low 0.000..0.121; X high 0.768..1.117, low 0.000..0.108; X_N high 0.776..1.308, low 0.000..0.108.
 
 VREF per corner: tt_025C_1v80: 1.604 V (vref_gen at tt_025C_1v80, DC (vref.yaml)); ss_100C_1v60: 1.440 V (vref_gen at ss_100C_1v60, DC (vref.yaml)); ff_n40C_1v95: 1.727 V (vref_gen at ff_n40C_1v95, DC (vref.yaml))
 
