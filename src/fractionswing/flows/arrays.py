@@ -35,8 +35,11 @@ TAP_W = 0.46
 # Longest run of cells between two taps: the deck's latch-up rule (LU.2/LU.3) wants
 # every diffusion within 15 um of a tap, so keep any point within 12 um of one.
 MAX_RUN = 24.0
-# Row length per abutment layout, so that the layouts can be checked in parallel.
-MAX_ROW = 120.0
+# Row length per abutment layout: the layouts are checked in parallel, and each KLayout
+# run pays ~4 s of deck loading whatever its size (Magic's time grows with the row), so
+# 480 um rows put the 19 cells' abutments in 77 layouts instead of 357, for about half
+# the CPU time (1478 vs 2856 core-s, from fs_abut0 at each length).
+MAX_ROW = 480.0
 EPS = 1e-6
 
 
