@@ -35,3 +35,4 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | `fractionswing sim` at every sign-off corner | every cell passes | ff_n40C_1v95: dsl_xor2_x1's A true leg high 1.003 / 1.027 / 1.041 V when held 1 / 2 / 3 vectors (5 / 10 / 15 ns), swing.yaml's dsl_in true-leg top 1.033 V; issue-11 cells: dsl_and2_x1 B 0.995..1.034 V, dsl_mux2_x1 A0 1.007..1.070, A1 1.007..1.060, S 1.002..1.075 V, dsl_and3_x1 A 0.993..1.077, B 1.007..1.063, C 0.995..1.079 V, dsl_ao21_x1 A1 0.993..1.073, A2 1.007..1.064, B1 0.992..1.081 V, dsl_maj3_x1 A 0.992..1.062, B 1.008..1.064, C 0.996..1.066 V, dsl_xor3_x1 A 0.993..1.058, B 0.996..1.056, C 1.002..1.072 V (these also above the reasoned 1.05 V); all DSL outputs and tt, ss pass. Cause: the high leg is the cascode's source; it reaches VREF - Vtn (about 1.00 V here) within 1-2 ns, then the cascode in subthreshold keeps charging it, about +20-25 mV per doubling of hold time, toward the idle DC level (1.250 V, where the cascode current meets the off driver's leakage). The family bench (spice/cells.sp) holds a true leg high for at most 10 ns (ls_c2d-driven c: 1.021 V R+C, 1.029 V schematic) but measures the comp legs idle from DC (top 1.287 V): one physics, two hold lengths. Not the driver: the extracted ls_c2d_x1 gives lower levels than the schematic (0.995 vs 1.005 V after 5 ns), and re-running the bench with today's extracted cells leaves both tops unchanged (1.033 / 1.287 V; the high minimums move up to 2 mV lower, not committed). A true-leg top at the DC level would exceed sim_bands.yaml's reasoned 1.05 V (which the comp legs at DC, 1.25-1.29 V, already do): a target decision (restate the high band by hold time, or bound the creep: VREF, cascode, leg load), not a re-measurement | `fractionswing sim --corner ff`; `python -m fractionswing.design.swing` | 10 |
 | xor3 worst delay vs sky130_fd_sc_hd__xor3_1 (tt, 5 fF/leg, extracted) | <= 0.35x (and <= 0.5x cvsl_xor3_x1; energy per op at 1 GHz <= 1.0x kit) | 0.62x (306 vs 494 ps; 262 vs 420 ps with no wire); against cvsl_xor3_x1 and energy not measured (cvsl_xor3_x1 not laid out; session 21 ran the tt delay benches only, 620 s) | `fractionswing compare --corner tt dsl_xor3_x1` | 11 |
 | dsl_fa_x1 vs sky130_fd_sc_hd__fa_1 (tt, 5 fF/leg, extracted) | SUM worst delay <= 0.35x, <= 0.5x cvsl_fa_x1, energy per op at 1 GHz <= 1.0x, area <= 2x (20.0 um^2) | not measured: dsl_fa_x1 has no layout yet (first-release cell count row) | `fractionswing compare` | 11 |
+| `bash .ci/run` on 2 cores with every cell | < 30 min (issue 11 budget; the mission wants < 60) | over 40 min: a clean clone under `taskset -c 0,1` with 18 laid-out cells was at 60 % of its tests after 40 min (session 21, not finished when the note was written); the last CI run on record, 14 cells, took 1424 s. The abutment DRC was halved (77 layouts of 480 um instead of 357 of 120 um); the Liberty spot re-simulation (one ngspice session per corner with every cell, about 4 GB each) is the next cost to cut | `bash .ci/run` | 11 |
