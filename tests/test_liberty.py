@@ -9,6 +9,7 @@ OpenSTA reads every Liberty and times a path through all five cells.
 """
 from __future__ import annotations
 
+import json
 import re
 import shutil
 import subprocess
@@ -32,6 +33,8 @@ KIT.update({"ss_125C_1v60": "ss_100C_1v60", "ff_125C_1v95": "ff_100C_1v95"})
 # about half of the bilinear value (the damage test halves it)
 SPOT_SLEW, SPOT_WIRE, SPOT_CLOAD = 0.13, 0.0065, 0.0065
 TOL = 0.10
+# a committed file over 1 MiB is flagged as generated output (shared/hooks/before-stop)
+DATA_MAX = 1 << 20
 
 VERILOG = """module fs_path (in, b, out, outn);
   input in, b;
@@ -359,6 +362,29 @@ def test_regeneration_check_catches_damage():
     arc = data["cells"]["dsl_buf_x1"]["arcs"][0]
     arc["delay_r"][3][3] *= 1.01
     assert liberty.render(data) != committed(corner).read_text()
+
+
+def data_file_errors(text: str) -> list[str]:
+    """The committed data is as char.save writes it and small enough to commit."""
+    errs = []
+    if text != char.dumps(json.loads(text)):
+        errs.append("not in char.save's format (one line per cell)")
+    if len(text.encode()) > DATA_MAX:
+        errs.append(f"{len(text.encode())} bytes, over {DATA_MAX}")
+    return errs
+
+
+@pytest.mark.parametrize("corner", ALL)
+def test_data_file_small_and_canonical(corner):
+    errs = data_file_errors(liberty.data_path(corner).read_text())
+    assert not errs, f"{corner}: " + "; ".join(errs)
+
+
+def test_data_file_check_catches_damage():
+    """The indented form the data had before is over the limit and not canonical."""
+    data = char.load(liberty.data_path("tt_025C_1v80"))
+    errs = data_file_errors(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    assert len(errs) == 2, errs
 
 
 @pytest.mark.parametrize("corner", ALL)

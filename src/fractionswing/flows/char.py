@@ -760,8 +760,21 @@ def finished(corner: str, cell: str, index: dict, workroot: Path | None = None) 
     return r
 
 
+def dumps(res: dict) -> str:
+    """JSON with one line per cell: a diff names the cells that changed, and a corner's
+    data stays under 1 MiB (indent=1 took 1.4 MiB per corner with 18 cells)."""
+    def one(v):
+        return json.dumps(v, sort_keys=True, separators=(",", ":"))
+    rest = {k: v for k, v in res.items() if k != "cells"}
+    lines = [f"{json.dumps(k)}:{one(v)}" for k, v in sorted(rest.items())]
+    if "cells" in res:
+        body = ",\n".join(f"{json.dumps(n)}:{one(c)}" for n, c in sorted(res["cells"].items()))
+        lines.insert(0, '"cells":{\n' + body + "\n}")
+    return "{\n" + ",\n".join(lines) + "\n}\n"
+
+
 def save(res: dict, path: Path) -> Path:
-    return write_atomic(path, json.dumps(res, indent=1, sort_keys=True) + "\n")
+    return write_atomic(path, dumps(res))
 
 
 def load(path: Path) -> dict:
