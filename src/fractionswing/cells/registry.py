@@ -10,15 +10,17 @@ from ..errors import FsError
 CELL_MODULES = ["dsl_buf_x1", "dsl_xor2_x1", "dsl_term", "ls_c2d_x1", "ls_d2c_x1",
                 "ls_c2d_x2", "ls_d2c_x2", "ls_d2c_x4", "iso_d2c_lo_x1", "iso_d2c_hi_x1",
                 "vref_sw", "dsl_and2_x1", "dsl_mux2_x1", "dsl_and3_x1",
-                "dsl_ao21_x1", "dsl_maj3_x1", "dsl_xor3_x1"]
+                "dsl_ao21_x1", "dsl_maj3_x1"]
 # Bias cells: laid out and signed off like the others (build, DRC, LVS, PEX, LEF, audit)
 # but without a logic function, so the logic flows (sim, char, Liberty, Verilog) skip them.
 SUPPORT_MODULES = ["vref_gen"]
 # Described (module, schematic, vectors, Verilog) but not yet placed by the generator:
 # known to get() and the schematic/netlist flows, left out of names() (every flow that
 # builds or signs off all cells) until their layout passes. Issue 11.
-# A cell leaves this list when it joins CELL_MODULES (dsl_and2_x1, dsl_mux2_x1 did).
-DESCRIBED_MODULES = ["dsl_ao22_x1", "dsl_fa_x1", "cvsl_xor3_x1", "cvsl_fa_x1"]
+# A cell leaves this list when it joins CELL_MODULES (dsl_and2_x1, dsl_mux2_x1 did), and
+# returns to it when its layout fails a library check: dsl_xor3_x1 routes and signs off,
+# but its A arcs' Liberty fails the idle-pair accuracy at ss (issue 13; docs/unmet.md).
+DESCRIBED_MODULES = ["dsl_xor3_x1", "dsl_ao22_x1", "dsl_fa_x1", "cvsl_xor3_x1", "cvsl_fa_x1"]
 SIZES_FILE = Path(__file__).with_name("sizes.yaml")
 
 

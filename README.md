@@ -82,7 +82,6 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 | dsl_and3_x1 | X = A & B & C (41 sites, own tap column) | A A_N B B_N C C_N -> X X_N |
 | dsl_ao21_x1 | X = A1 & A2 \| B1 (43 sites, own tap column) | A1 A1_N A2 A2_N B1 B1_N -> X X_N |
 | dsl_maj3_x1 | X = A&B \| B&C \| C&A (53 sites, two tap columns) | A A_N B B_N C C_N -> X X_N |
-| dsl_xor3_x1 | X = A ^ B ^ C (55 sites, two tap columns) | A A_N B B_N C C_N -> X X_N |
 | vref_gen | makes VREF from VPWR (bias cell, 163 sites; docs/vref.md) | -> VREF |
 
 All also have VREF (met2 track across the cell), VPWR, VGND, VPB, VNB (vref_gen only VREF,
@@ -96,10 +95,13 @@ every cell above; vref_gen is a bias cell there: no logic pin and no arc, its VR
 output `pg_pin` (internal_power), dont_use, its static power as leakage.
 
 Described but not yet in the library (`registry.DESCRIBED_MODULES`: module, hand-drawn
-schematic, CDL, Verilog, vectors; the dense generator does not yet route a load stage
-plus a three-input tree with its three load stages: every placement searched leaves
-some nets without a channel route, issue 11): dsl_xor3_x1, dsl_maj3_x1,
-dsl_fa_x1, dsl_ao21_x1, dsl_and3_x1, dsl_ao22_x1, cvsl_xor3_x1, cvsl_fa_x1.
+schematic, CDL, Verilog, vectors; issue 11): dsl_xor3_x1, dsl_ao22_x1, dsl_fa_x1,
+cvsl_xor3_x1, cvsl_fa_x1. dsl_xor3_x1 and dsl_ao22_x1 are placed and routed (plans in
+`cells/plans`) and clean in DRC, LVS and audit, but fail a library check: xor3's A arcs
+switch 11.6 % faster from an idle pair than shortly after an edge at ss (the Liberty's
+idle-pair accuracy, issue 13), ao22's A2_N leg idles 1 mV above the family's input band.
+dsl_fa_x1 and the two CVSL cells have no routed placement yet. `docs/unmet.md` has the
+figures.
 
 ## Adding a cell
 
