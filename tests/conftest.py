@@ -139,16 +139,17 @@ def spot_runs(tmp_path_factory):
     res = {}
     t0 = time.monotonic()
     root = tmp_path_factory.mktemp("spot_all")
+    # one ngspice session per corner and cell, as many at once as there are cores: one
+    # session per corner holding every cell built its circuits superlinearly (3.7 GB and
+    # about 12 CPU-min per corner with 17 cells; per cell 1274 CPU-s for all three corners)
+    vref = {c: char.load(liberty.data_path(c))["vref"] for c in corners}
     try:
-        for k in range(0, len(corners), 3):
-            batch = corners[k:k + 3]
-            vref = {c: char.load(liberty.data_path(c))["vref"] for c in batch}
-            res.update(char.run(batch, slews=[SPOT_POINT[0]], wires=[SPOT_POINT[1]],
-                                cloads=[SPOT_POINT[2]], workroot=root, log=lambda s: None,
-                                vref=vref, split=False))
+        res.update(char.run(corners, slews=[SPOT_POINT[0]], wires=[SPOT_POINT[1]],
+                            cloads=[SPOT_POINT[2]], workroot=root, log=lambda s: None,
+                            vref=vref, split=True))
     except FsError as e:
         pytest.fail(f"spot re-simulation failed: {e}")
-    print(f"\nspot re-simulation, {len(corners)} corners (3 at a time): "
-          f"{time.monotonic() - t0:.1f} s wall; per session "
+    print(f"\nspot re-simulation, {len(corners)} corners, one session per corner and cell: "
+          f"{time.monotonic() - t0:.1f} s wall; CPU per corner "
           + ", ".join(f"{c} {r['seconds']} s" for c, r in res.items()))
     return {"point": SPOT_POINT, "res": res, "corners": corners}

@@ -2,9 +2,10 @@
 
 Cost: no full characterization is re-run. Regeneration is checked by rendering the
 Liberty again from the committed characterization data (lib/*/*.char.json) and the LEF;
-the physics is checked by ONE ngspice session at tt that re-simulates one arc per cell
-on the extracted netlists at an input slew and load that are NOT on the table grid
-(about a minute on two cores), compared with the Liberty's bilinear interpolation.
+the physics is checked by re-simulating every arc of every cell on the extracted netlists
+at an input slew and load that are NOT on the table grid (tests/conftest.py spot_runs: one
+ngspice session per corner and cell; 183 s on 8 cores, about 1300 CPU-s for the three
+sign-off corners), compared with the Liberty's bilinear interpolation.
 OpenSTA reads every Liberty and times a path through all five cells.
 """
 from __future__ import annotations
