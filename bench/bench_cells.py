@@ -7,6 +7,7 @@ import time
 
 from fractionswing.cells import registry
 from fractionswing.flows import build
+from fractionswing import cores
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -21,4 +22,4 @@ for name in registry.names():
 t0 = time.perf_counter()
 subprocess.run([os.path.join(os.path.dirname(sys.executable), "fractionswing"), "cells"],
                check=True, cwd=ROOT, stdout=subprocess.DEVNULL)
-print(f"fractionswing cells (all, {os.cpu_count()} cores): {time.perf_counter() - t0:.2f} s wall")
+print(f"fractionswing cells (all, {cores()} cores): {time.perf_counter() - t0:.2f} s wall")

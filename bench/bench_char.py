@@ -16,6 +16,7 @@ from pathlib import Path
 
 from fractionswing.errors import FsError
 from fractionswing.flows import char
+from fractionswing import cores
 
 
 def main(argv) -> int:
@@ -26,7 +27,7 @@ def main(argv) -> int:
     quiet = lambda s: None  # noqa: E731
     npts = len(char.SLEWS) * len(char.WIRE)
     print(f"grid {len(char.SLEWS)}x{len(char.WIRE)} = {npts} points per arc bench; "
-          f"{os.cpu_count()} cores")
+          f"{cores()} cores")
     try:
         with tempfile.TemporaryDirectory(prefix="bench_char_") as td:
             t0 = time.monotonic()

@@ -7,11 +7,12 @@ import time
 from pathlib import Path
 
 from fractionswing.flows import arrays, drc
+from fractionswing import cores
 
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args()
     cells = arrays.resolve_cells(a.cells)

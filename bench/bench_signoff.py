@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from fractionswing.flows import arrays, lvs, pex
+from fractionswing import cores
 
 
 def one(cell, outdir):
@@ -19,7 +20,7 @@ def one(cell, outdir):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args()
     cells = arrays.resolve_cells(a.cells)

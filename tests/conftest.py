@@ -9,6 +9,7 @@ import gdstk
 import pytest
 
 from fractionswing.flows import arrays
+from fractionswing import cores
 
 NO_CELLS = "<no cells built: run `make cells`>"
 
@@ -100,7 +101,7 @@ def drc_runs(tmp_path_factory, cells):
     tg, tt = arrays.between_taps("fs_damage", d / "fs_damage__taps.gds", gds=g)
     damage = drc.Job("DAMAGE", tg, tt)
     damage.box = box
-    drc.run_jobs(jobs + [damage], os.cpu_count() or 2)
+    drc.run_jobs(jobs + [damage], cores())
     out = {j.name: j for j in jobs}
     out["DAMAGE"] = damage
     return out

@@ -17,6 +17,7 @@ from fractionswing.flows import audit, cdl, lvs
 from fractionswing.tech import template as T
 
 from conftest import flat_copy, write_cell
+from fractionswing import cores
 
 XOR = "dsl_xor2_x1"
 BUF = "dsl_buf_x1"
@@ -132,7 +133,7 @@ def lvs_runs(tmp_path_factory, cells):
             return lvs.lvs(**job)
         except FsError as e:
             return e
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as ex:
+    with ThreadPoolExecutor(max_workers=cores()) as ex:
         results = dict(zip(jobs, ex.map(run, jobs.values())))
     results["_drain_where"] = node.where
     return results

@@ -11,19 +11,20 @@ import pytest
 
 from fractionswing.errors import FsError
 from fractionswing.flows import cdl, pex
+from fractionswing import cores
 
 
 @pytest.fixture(scope="session")
 def pex_dir(tmp_path_factory, cells):
     """Every cell extracted once (R+C and C only), in parallel, under a temp dir."""
     d = tmp_path_factory.mktemp("pex")
-    assert pex.main(cells, os.cpu_count() or 2, outdir=d) == 0
+    assert pex.main(cells, cores(), outdir=d) == 0
     return d
 
 
 @pytest.fixture(scope="session")
 def schematic_devices(cells):
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as ex:
+    with ThreadPoolExecutor(max_workers=cores()) as ex:
         nets = dict(zip(cells, ex.map(lambda c: cdl.netlist(cdl.schematic(c)), cells)))
     return {c: pex.devices(t) for c, t in nets.items()}
 

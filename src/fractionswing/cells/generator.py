@@ -57,6 +57,7 @@ from pathlib import Path
 import numpy as np
 from laygo2.object import database, grid, physical
 
+from .. import cores
 from ..errors import FsError
 from ..tech import dense as D
 from ..tech import laygo2_tech
@@ -1220,7 +1221,7 @@ def route_exact(base, opts, parts, seconds=ROUTE_SECONDS):
     m.Minimize(sum(opts[n][i].cost * v for n in ov for i, v in ov[n].items()))
     sv = cp_model.CpSolver()
     sv.parameters.max_time_in_seconds = seconds
-    sv.parameters.num_workers = os.cpu_count() or 1
+    sv.parameters.num_workers = cores()
     st = sv.Solve(m)
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return None

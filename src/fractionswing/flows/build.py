@@ -12,7 +12,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 
 import gdstk
 
-from .. import BUILD
+from .. import BUILD, cores
 from ..errors import FsError
 from ..cells import registry, plot
 from ..tech import laygo2_tech
@@ -96,7 +96,7 @@ def build_many(names=None, jobs=None):
         registry.get(n)                      # unknown names fail before any work
     need("magic")
     BUILD.mkdir(exist_ok=True)
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     t0 = time.time()
     with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
         futs = {ex.submit(build_one, n): n for n in names}

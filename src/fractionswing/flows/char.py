@@ -67,7 +67,7 @@ import time
 from pathlib import Path
 
 
-from .. import BUILD
+from .. import BUILD, cores
 from .. import corners as K
 from ..cells import describe, registry
 from ..errors import FsError
@@ -650,7 +650,7 @@ def collect(out: str, info: dict) -> dict:
 def jobs_default() -> int:
     """Parallel ngspice sessions: FS_JOBS, else every core."""
     try:
-        return max(1, int(os.environ.get("FS_JOBS") or os.cpu_count() or 1))
+        return max(1, int(os.environ.get("FS_JOBS") or cores()))
     except ValueError:
         raise FsError(f"FS_JOBS must be a whole number, not {os.environ['FS_JOBS']!r}") from None
 

@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import BUILD
+from .. import BUILD, cores
 from ..errors import FsError
 from . import arrays
 
@@ -174,7 +174,7 @@ def describe(job: Job, limit: int = 20) -> list[str]:
 
 def main(cells: list[str], jobs: int = 0, outdir: Path | None = None) -> int:
     cells = arrays.resolve_cells(cells)
-    workers = jobs or os.cpu_count() or 1
+    workers = jobs or cores()
     outdir = Path(outdir or BUILD / "drc")
     outdir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()

@@ -30,7 +30,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import BUILD
+from .. import BUILD, cores
 from ..errors import FsError
 from . import arrays, cdl, pex
 
@@ -146,7 +146,7 @@ def main(cells: list[str], jobs: int = 0, outdir: Path | None = None) -> int:
     for t in ("magic", "xschem", "netgen"):
         pex.tool(t)
     outdir = Path(outdir or BUILD / "lvs")
-    workers = jobs or os.cpu_count() or 1
+    workers = jobs or cores()
     print(f"lvs: {len(cells)} cell(s), {workers} job(s)", flush=True)
     t0 = time.monotonic()
     bad = []

@@ -35,7 +35,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from .. import BUILD
+from .. import BUILD, cores
 from ..errors import FsError
 from . import arrays
 
@@ -335,7 +335,7 @@ def main(cells: list[str], jobs: int = 0, outdir: Path | None = None) -> int:
     cells = arrays.resolve_cells(cells)
     tool("magic")
     outdir = Path(outdir or BUILD)
-    workers = jobs or os.cpu_count() or 1
+    workers = jobs or cores()
     print(f"pex: {len(cells)} cell(s), {workers} job(s) -> {outdir}/pex, {outdir}/pexc",
           flush=True)
     t0 = time.monotonic()
