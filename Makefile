@@ -34,13 +34,14 @@ test: cells
 	$(BIN)/pytest -q
 
 # every generated library view, after a layout, size or VREF change: LEF, CDL, Verilog,
-# Liberty at every sign-off corner (only the cells whose layout or extraction deck changed are
-# characterized again), datasheets
+# Liberty at every sign-off corner and corners.EXTRA (only the cells whose layout or extraction deck
+# changed are characterized again), datasheets
 views: cells
 	$(BIN)/fractionswing lef
 	$(BIN)/fractionswing cdl
 	$(BIN)/fractionswing verilog
 	$(BIN)/fractionswing liberty --corner all -o lib
+	$(BIN)/fractionswing liberty --corner extra -o lib
 	$(BIN)/fractionswing datasheet
 
 # issue 14: every cell over process x temperature x VDD x VREF and mismatch (the full

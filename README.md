@@ -51,8 +51,8 @@ Library views and flows:
 
 Corners are the kit's: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (tt, ss, ff for short),
 the other ends of the kit's temperature range tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95,
-and ss_125C_1v60, ff_125C_1v95 beyond it (`--corner all` in `fractionswing liberty`,
-`--corner extra` the five beyond the sign-off three). Liberty is committed at the
+and ss_125C_1v60, ff_125C_1v95 beyond it (in `fractionswing liberty`, `--corner all` is the
+sign-off three, `--corner extra` the five beyond them; `make views` writes both). Liberty is committed at the
 sign-off corners and at all five of corners.EXTRA (`lib/<p>/`, liberty.EXTRA_DONE).
 VREF at each corner is one fact, in one place: what the library's VREF generator (vref_gen)
 delivers at that corner's process, VDD and temperature, simulated into
