@@ -70,6 +70,9 @@ COMPARE = {
     "dsl_xor2_x1": (KIT + "xor2_1", None),
     "dsl_and2_x1": (KIT + "and2_1", None),
     "dsl_mux2_x1": (KIT + "mux2_1", None),
+    "dsl_and3_x1": (KIT + "and3_1", None),
+    "dsl_ao21_x1": (KIT + "a21o_1", None),
+    "dsl_maj3_x1": (KIT + "maj3_1", None),
     "dsl_xor3_x1": (KIT + "xor3_1", "cvsl_xor3_x1"),
     "dsl_fa_x1": (KIT + "fa_1", "cvsl_fa_x1"),
 }

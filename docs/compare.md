@@ -11,18 +11,27 @@ Both sides are extracted by the same Magic R+C flow (kit cells from the kit GDS 
 
 ## Reading
 
-- **dsl_buf_x1 vs buf_1, tt, 0 fF**: X worst 106 ps (A rise) vs 99 ps (A rise): 1.06x, **slower**; mean 1.05x; fastest edges 100 vs 96 ps (1.04x); energy/op 4.6x the kit at 1 GHz and 10.3x at 100 MHz (61 / 138 fJ vs 13 / 13 fJ; output toggling in that op: X); one input per op in turn: 4.6x at 1 GHz, 10.3x at 100 MHz; static 4.65 uA 5 ns after an edge, 0.057 uA at DC (kit 0.000 / 0.000 uA); area 27.53 vs 3.75 um^2 (7.3x).
-- **dsl_buf_x1 vs buf_1, tt, 5 fF**: X worst 142 ps (A rise) vs 168 ps (A rise): 0.84x, faster; mean 0.88x; fastest edges 128 vs 138 ps (0.93x); energy/op 3.7x the kit at 1 GHz and 8.5x at 100 MHz (78 / 181 fJ vs 21 / 21 fJ; output toggling in that op: X); one input per op in turn: 3.6x at 1 GHz, 8.5x at 100 MHz; static 6.00 uA 5 ns after an edge, 0.057 uA at DC (kit 0.000 / 0.000 uA); area 27.53 vs 3.75 um^2 (7.3x).
+- **dsl_buf_x1 vs buf_1, tt, 0 fF**: X worst 106 ps (A rise) vs 99 ps (A rise): 1.06x, **slower**; mean 1.05x; fastest edges 100 vs 96 ps (1.04x); energy/op 4.5x the kit at 1 GHz and 10.4x at 100 MHz (61 / 139 fJ vs 13 / 13 fJ; output toggling in that op: X); one input per op in turn: 4.6x at 1 GHz, 10.3x at 100 MHz; static 4.65 uA 5 ns after an edge, 0.057 uA at DC (kit 0.000 / 0.000 uA); area 27.53 vs 3.75 um^2 (7.3x).
+- **dsl_buf_x1 vs buf_1, tt, 5 fF**: X worst 142 ps (A rise) vs 168 ps (A rise): 0.84x, faster; mean 0.88x; fastest edges 128 vs 138 ps (0.93x); energy/op 3.6x the kit at 1 GHz and 8.5x at 100 MHz (78 / 181 fJ vs 21 / 21 fJ; output toggling in that op: X); one input per op in turn: 3.6x at 1 GHz, 8.5x at 100 MHz; static 6.00 uA 5 ns after an edge, 0.057 uA at DC (kit 0.000 / 0.000 uA); area 27.53 vs 3.75 um^2 (7.3x).
 - **dsl_buf_x1, every corner and wire**: worst-delay ratio to the kit from 0.81x (ff, 5 fF) to 1.09x (ss, 0 fF, X); **slower than the kit** there.
-- **dsl_xor2_x1 vs xor2_1, tt, 0 fF**: X worst 157 ps (B fall (A=1)) vs 213 ps (B rise (A=0)): 0.74x, faster; mean 0.82x; fastest edges 118 vs 95 ps (1.25x); energy/op 12.1x the kit at 1 GHz and 27.4x at 100 MHz (128 / 289 fJ vs 11 / 11 fJ; outputs toggling in that op: none); one input per op in turn: 3.9x at 1 GHz, 9.6x at 100 MHz; static 8.08 uA 5 ns after an edge, 0.114 uA at DC (kit 0.013 / 0.000 uA); area 52.55 vs 8.76 um^2 (6.0x).
-- **dsl_xor2_x1 vs xor2_1, tt, 5 fF**: X worst 193 ps (B fall (A=1)) vs 312 ps (A rise (B=0)): 0.62x, faster; mean 0.74x; fastest edges 156 vs 147 ps (1.06x); energy/op 14.4x the kit at 1 GHz and 33.5x at 100 MHz (160 / 371 fJ vs 11 / 11 fJ; outputs toggling in that op: none); one input per op in turn: 3.6x at 1 GHz, 8.8x at 100 MHz; static 10.32 uA 5 ns after an edge, 0.114 uA at DC (kit 0.013 / 0.000 uA); area 52.55 vs 8.76 um^2 (6.0x).
+- **dsl_xor2_x1 vs xor2_1, tt, 0 fF**: X worst 157 ps (B fall (A=1)) vs 213 ps (B rise (A=0)): 0.74x, faster; mean 0.82x; fastest edges 118 vs 95 ps (1.25x); energy/op 12.0x the kit at 1 GHz and 27.2x at 100 MHz (128 / 289 fJ vs 11 / 11 fJ; outputs toggling in that op: none); one input per op in turn: 3.9x at 1 GHz, 9.6x at 100 MHz; static 8.08 uA 5 ns after an edge, 0.114 uA at DC (kit 0.013 / 0.000 uA); area 52.55 vs 8.76 um^2 (6.0x).
+- **dsl_xor2_x1 vs xor2_1, tt, 5 fF**: X worst 193 ps (B fall (A=1)) vs 312 ps (A rise (B=0)): 0.62x, faster; mean 0.74x; fastest edges 156 vs 147 ps (1.06x); energy/op 14.5x the kit at 1 GHz and 33.5x at 100 MHz (160 / 371 fJ vs 11 / 11 fJ; outputs toggling in that op: none); one input per op in turn: 3.6x at 1 GHz, 8.8x at 100 MHz; static 10.32 uA 5 ns after an edge, 0.114 uA at DC (kit 0.013 / 0.000 uA); area 52.55 vs 8.76 um^2 (6.0x).
 - **dsl_xor2_x1, every corner and wire**: worst-delay ratio to the kit from 0.56x (ff, 5 fF) to 0.78x (ss, 0 fF, X).
-- **dsl_and2_x1 vs and2_1, tt, 0 fF**: X worst 162 ps (A rise (B=1)) vs 152 ps (B fall (A=1)): 1.06x, **slower**; mean 1.07x; fastest edges 124 vs 119 ps (1.04x); energy/op 10.7x the kit at 1 GHz and 24.4x at 100 MHz (147 / 334 fJ vs 14 / 14 fJ; output toggling in that op: X); one input per op in turn: 13.8x at 1 GHz, 34.4x at 100 MHz; static 9.03 uA 5 ns after an edge, 0.114 uA at DC (kit 0.003 / 0.000 uA); area 67.56 vs 6.26 um^2 (10.8x).
+- **dsl_and2_x1 vs and2_1, tt, 0 fF**: X worst 162 ps (A rise (B=1)) vs 152 ps (B fall (A=1)): 1.06x, **slower**; mean 1.07x; fastest edges 124 vs 119 ps (1.04x); energy/op 10.7x the kit at 1 GHz and 24.4x at 100 MHz (147 / 334 fJ vs 14 / 14 fJ; output toggling in that op: X); one input per op in turn: 13.8x at 1 GHz, 34.3x at 100 MHz; static 9.03 uA 5 ns after an edge, 0.114 uA at DC (kit 0.003 / 0.000 uA); area 67.56 vs 6.26 um^2 (10.8x).
 - **dsl_and2_x1 vs and2_1, tt, 5 fF**: X worst 214 ps (A rise (B=1)) vs 196 ps (B fall (A=1)): 1.09x, **slower**; mean 0.95x; fastest edges 150 vs 180 ps (0.83x); energy/op 8.3x the kit at 1 GHz and 19.2x at 100 MHz (177 / 409 fJ vs 21 / 21 fJ; output toggling in that op: X); one input per op in turn: 10.6x at 1 GHz, 26.2x at 100 MHz; static 11.09 uA 5 ns after an edge, 0.114 uA at DC (kit 0.003 / 0.000 uA); area 67.56 vs 6.26 um^2 (10.8x).
 - **dsl_and2_x1, every corner and wire**: worst-delay ratio to the kit from 1.04x (ss, 0 fF) to 1.09x (tt, 5 fF, X); **slower than the kit** there.
-- **dsl_mux2_x1 vs mux2_1, tt, 0 fF**: X worst 183 ps (A0 fall (A1=0,S=0)) vs 343 ps (S rise (A0=1,A1=0)): 0.54x, faster; mean 0.71x; fastest edges 148 vs 140 ps (1.06x); energy/op 9.9x the kit at 1 GHz and 21.5x at 100 MHz (202 / 439 fJ vs 20 / 20 fJ; output toggling in that op: X); one input per op in turn: 13.5x at 1 GHz, 33.5x at 100 MHz; static 10.58 uA 5 ns after an edge, 0.172 uA at DC (kit 0.004 / 0.000 uA); area 92.59 vs 11.26 um^2 (8.2x).
+- **dsl_mux2_x1 vs mux2_1, tt, 0 fF**: X worst 183 ps (A0 fall (A1=0,S=0)) vs 343 ps (S rise (A0=1,A1=0)): 0.54x, faster; mean 0.71x; fastest edges 148 vs 140 ps (1.06x); energy/op 9.9x the kit at 1 GHz and 21.6x at 100 MHz (202 / 440 fJ vs 20 / 20 fJ; output toggling in that op: X); one input per op in turn: 13.5x at 1 GHz, 33.6x at 100 MHz; static 10.58 uA 5 ns after an edge, 0.172 uA at DC (kit 0.004 / 0.000 uA); area 92.59 vs 11.26 um^2 (8.2x).
 - **dsl_mux2_x1 vs mux2_1, tt, 5 fF**: X worst 221 ps (A0 fall (A1=0,S=0)) vs 395 ps (S rise (A0=1,A1=0)): 0.56x, faster; mean 0.69x; fastest edges 184 vs 210 ps (0.87x); energy/op 8.7x the kit at 1 GHz and 19.7x at 100 MHz (249 / 563 fJ vs 29 / 29 fJ; output toggling in that op: X); one input per op in turn: 12.3x at 1 GHz, 31.4x at 100 MHz; static 14.01 uA 5 ns after an edge, 0.172 uA at DC (kit 0.004 / 0.000 uA); area 92.59 vs 11.26 um^2 (8.2x).
 - **dsl_mux2_x1, every corner and wire**: worst-delay ratio to the kit from 0.47x (ss, 0 fF) to 0.62x (ff, 5 fF, X).
+- **dsl_and3_x1 vs and3_1, tt, 0 fF**: X worst 213 ps (A rise (B=1,C=1)) vs 178 ps (C fall (A=1,B=1)): 1.20x, **slower**; mean 1.15x; fastest edges 143 vs 147 ps (0.97x); energy/op 15.4x the kit at 1 GHz and 33.6x at 100 MHz (222 / 487 fJ vs 14 / 14 fJ; output toggling in that op: X); one input per op in turn: 22.8x at 1 GHz, 56.7x at 100 MHz; static 10.75 uA 5 ns after an edge, 0.172 uA at DC (kit 0.007 / 0.000 uA); area 102.60 vs 6.26 um^2 (16.4x).
+- **dsl_and3_x1 vs and3_1, tt, 5 fF**: X worst 265 ps (A rise (B=1,C=1)) vs 228 ps (B rise (A=1,C=1)): 1.16x, **slower**; mean 1.02x; fastest edges 171 vs 192 ps (0.89x); energy/op 12.2x the kit at 1 GHz and 27.6x at 100 MHz (267 / 603 fJ vs 22 / 22 fJ; output toggling in that op: X); one input per op in turn: 17.7x at 1 GHz, 44.9x at 100 MHz; static 13.50 uA 5 ns after an edge, 0.172 uA at DC (kit 0.007 / 0.000 uA); area 102.60 vs 6.26 um^2 (16.4x).
+- **dsl_and3_x1, every corner and wire**: worst-delay ratio to the kit from 1.10x (ss, 5 fF) to 1.20x (ff, 0 fF, X); **slower than the kit** there.
+- **dsl_ao21_x1 vs a21o_1, tt, 0 fF**: X worst 195 ps (A2 fall (A1=1,B1=0)) vs 186 ps (A2 fall (A1=1,B1=0)): 1.05x, **slower**; mean 1.20x; fastest edges 128 vs 100 ps (1.28x); energy/op 13.1x the kit at 1 GHz and 29.1x at 100 MHz (221 / 486 fJ vs 17 / 17 fJ; output toggling in that op: X); one input per op in turn: 17.0x at 1 GHz, 41.7x at 100 MHz; static 12.43 uA 5 ns after an edge, 0.172 uA at DC (kit 0.012 / 0.000 uA); area 107.60 vs 7.51 um^2 (14.3x).
+- **dsl_ao21_x1 vs a21o_1, tt, 5 fF**: X worst 234 ps (A2 fall (A1=1,B1=0)) vs 228 ps (A2 fall (A1=1,B1=0)): 1.03x, **slower**; mean 1.07x; fastest edges 156 vs 155 ps (1.00x); energy/op 11.0x the kit at 1 GHz and 25.0x at 100 MHz (266 / 602 fJ vs 24 / 24 fJ; output toggling in that op: X); one input per op in turn: 14.6x at 1 GHz, 36.5x at 100 MHz; static 15.39 uA 5 ns after an edge, 0.172 uA at DC (kit 0.012 / 0.000 uA); area 107.60 vs 7.51 um^2 (14.3x).
+- **dsl_ao21_x1, every corner and wire**: worst-delay ratio to the kit from 0.97x (ff, 5 fF) to 1.07x (ss, 0 fF, X); **slower than the kit** there.
+- **dsl_maj3_x1 vs maj3_1, tt, 0 fF**: X worst 213 ps (A fall (B=0,C=1)) vs 400 ps (C fall (A=0,B=1)): 0.53x, faster; mean 0.72x; fastest edges 176 vs 178 ps (0.99x); energy/op 11.2x the kit at 1 GHz and 24.6x at 100 MHz (223 / 490 fJ vs 20 / 20 fJ; output toggling in that op: X); one input per op in turn: 15.5x at 1 GHz, 38.4x at 100 MHz; static 12.59 uA 5 ns after an edge, 0.172 uA at DC (kit 0.008 / 0.000 uA); area 132.63 vs 10.01 um^2 (13.2x).
+- **dsl_maj3_x1 vs maj3_1, tt, 5 fF**: X worst 254 ps (A fall (B=0,C=1)) vs 451 ps (C fall (A=0,B=1)): 0.56x, faster; mean 0.71x; fastest edges 216 vs 242 ps (0.89x); energy/op 9.8x the kit at 1 GHz and 22.1x at 100 MHz (268 / 605 fJ vs 27 / 27 fJ; output toggling in that op: X); one input per op in turn: 13.4x at 1 GHz, 34.0x at 100 MHz; static 15.50 uA 5 ns after an edge, 0.172 uA at DC (kit 0.007 / 0.000 uA); area 132.63 vs 10.01 um^2 (13.2x).
+- **dsl_maj3_x1, every corner and wire**: worst-delay ratio to the kit from 0.48x (ss, 0 fF) to 0.59x (ff, 5 fF, X).
 
 Every figure comes from this run; the lines above are generated from the same numbers as the tables below, so they are re-stated whenever `make compare` runs again.
 
@@ -54,6 +63,24 @@ Every figure comes from this run; the lines above are generated from the same nu
 | dsl_mux2_x1 | X | ss_100C_1v60 | 5 | 348 | 687 | 0.51 | — | — |
 | dsl_mux2_x1 | X | ff_n40C_1v95 | 0 | 133 | 225 | 0.59 | — | — |
 | dsl_mux2_x1 | X | ff_n40C_1v95 | 5 | 161 | 260 | 0.62 | — | — |
+| dsl_and3_x1 | X | tt_025C_1v80 | 0 | 213 | 178 | 1.20 | — | — |
+| dsl_and3_x1 | X | tt_025C_1v80 | 5 | 265 | 228 | 1.16 | — | — |
+| dsl_and3_x1 | X | ss_100C_1v60 | 0 | 338 | 291 | 1.16 | — | — |
+| dsl_and3_x1 | X | ss_100C_1v60 | 5 | 423 | 384 | 1.10 | — | — |
+| dsl_and3_x1 | X | ff_n40C_1v95 | 0 | 149 | 124 | 1.20 | — | — |
+| dsl_and3_x1 | X | ff_n40C_1v95 | 5 | 184 | 164 | 1.12 | — | — |
+| dsl_ao21_x1 | X | tt_025C_1v80 | 0 | 195 | 186 | 1.05 | — | — |
+| dsl_ao21_x1 | X | tt_025C_1v80 | 5 | 234 | 228 | 1.03 | — | — |
+| dsl_ao21_x1 | X | ss_100C_1v60 | 0 | 302 | 283 | 1.07 | — | — |
+| dsl_ao21_x1 | X | ss_100C_1v60 | 5 | 361 | 347 | 1.04 | — | — |
+| dsl_ao21_x1 | X | ff_n40C_1v95 | 0 | 138 | 141 | 0.98 | — | — |
+| dsl_ao21_x1 | X | ff_n40C_1v95 | 5 | 167 | 171 | 0.97 | — | — |
+| dsl_maj3_x1 | X | tt_025C_1v80 | 0 | 213 | 400 | 0.53 | — | — |
+| dsl_maj3_x1 | X | tt_025C_1v80 | 5 | 254 | 451 | 0.56 | — | — |
+| dsl_maj3_x1 | X | ss_100C_1v60 | 0 | 331 | 685 | 0.48 | — | — |
+| dsl_maj3_x1 | X | ss_100C_1v60 | 5 | 393 | 765 | 0.51 | — | — |
+| dsl_maj3_x1 | X | ff_n40C_1v95 | 0 | 151 | 269 | 0.56 | — | — |
+| dsl_maj3_x1 | X | ff_n40C_1v95 | 5 | 181 | 305 | 0.59 | — | — |
 
 Targets (issues 10 and 11; tt, 5 fF per leg):
 
@@ -63,13 +90,16 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 | dsl_buf_x1 | area um^2 | 27.5 | <= 13 | **no** |
 | dsl_buf_x1 | worst delay / kit, no wire | 1.06 | <= 1 | **no** |
 | dsl_xor2_x1 | worst delay / kit | 0.618 | <= 0.45 | **no** |
-| dsl_xor2_x1 | E/op 1 GHz / kit, every input at every op | 14.4 | <= 1.5 | **no** |
+| dsl_xor2_x1 | E/op 1 GHz / kit, every input at every op | 14.5 | <= 1.5 | **no** |
 | dsl_xor2_x1 | E/op 1 GHz / kit, one input per op in turn (the pattern of issue 10's table) | 3.55 | <= 1.5 | **no** |
 | dsl_xor2_x1 | area um^2 | 52.6 | <= 26 | **no** |
 | dsl_xor2_x1 | static 5 ns after an edge, worst, uA | 10.3 | <= 3 | **no** |
 | dsl_xor2_x1 | worst delay / kit, no wire | 0.739 | <= 1 | yes |
 | dsl_and2_x1 | worst delay / kit, no wire | 1.06 | <= 1 | **no** |
 | dsl_mux2_x1 | worst delay / kit, no wire | 0.536 | <= 1 | yes |
+| dsl_and3_x1 | worst delay / kit, no wire | 1.2 | <= 1 | **no** |
+| dsl_ao21_x1 | worst delay / kit, no wire | 1.05 | <= 1 | **no** |
+| dsl_maj3_x1 | worst delay / kit, no wire | 0.532 | <= 1 | yes |
 
 ## tt_025C_1v80 (VREF 1.604 V)
 
@@ -95,27 +125,51 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 | dsl_mux2_x1 | X | 0 | kit | sky130_fd_sc_hd__mux2_1 | 343 | 230 | 140 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
 | dsl_mux2_x1 | X | 5 | dsl | dsl_mux2_x1 | 221 | 201 | 184 | 0.56 | 0.69 | A0 fall (A1=0,S=0) |
 | dsl_mux2_x1 | X | 5 | kit | sky130_fd_sc_hd__mux2_1 | 395 | 290 | 210 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
+| dsl_and3_x1 | X | 0 | dsl | dsl_and3_x1 | 213 | 183 | 143 | 1.20 | 1.15 | A rise (B=1,C=1) |
+| dsl_and3_x1 | X | 0 | kit | sky130_fd_sc_hd__and3_1 | 178 | 159 | 147 | 1.00 | 1.00 | C fall (A=1,B=1) |
+| dsl_and3_x1 | X | 5 | dsl | dsl_and3_x1 | 265 | 223 | 171 | 1.16 | 1.02 | A rise (B=1,C=1) |
+| dsl_and3_x1 | X | 5 | kit | sky130_fd_sc_hd__and3_1 | 228 | 218 | 192 | 1.00 | 1.00 | B rise (A=1,C=1) |
+| dsl_ao21_x1 | X | 0 | dsl | dsl_ao21_x1 | 195 | 161 | 128 | 1.05 | 1.20 | A2 fall (A1=1,B1=0) |
+| dsl_ao21_x1 | X | 0 | kit | sky130_fd_sc_hd__a21o_1 | 186 | 134 | 100 | 1.00 | 1.00 | A2 fall (A1=1,B1=0) |
+| dsl_ao21_x1 | X | 5 | dsl | dsl_ao21_x1 | 234 | 198 | 156 | 1.03 | 1.07 | A2 fall (A1=1,B1=0) |
+| dsl_ao21_x1 | X | 5 | kit | sky130_fd_sc_hd__a21o_1 | 228 | 185 | 155 | 1.00 | 1.00 | A2 fall (A1=1,B1=0) |
+| dsl_maj3_x1 | X | 0 | dsl | dsl_maj3_x1 | 213 | 191 | 176 | 0.53 | 0.72 | A fall (B=0,C=1) |
+| dsl_maj3_x1 | X | 0 | kit | sky130_fd_sc_hd__maj3_1 | 400 | 267 | 178 | 1.00 | 1.00 | C fall (A=0,B=1) |
+| dsl_maj3_x1 | X | 5 | dsl | dsl_maj3_x1 | 254 | 231 | 216 | 0.56 | 0.71 | A fall (B=0,C=1) |
+| dsl_maj3_x1 | X | 5 | kit | sky130_fd_sc_hd__maj3_1 | 451 | 327 | 242 | 1.00 | 1.00 | C fall (A=0,B=1) |
 
 ### Energy, static current, area
 
 | cell | wire fF | side | part | E/op 100 MHz fJ | E/op 1 GHz fJ | uW/MHz | E/op in turn 100 MHz fJ | E/op in turn 1 GHz fJ | I DC worst uA | I 5 ns worst uA | I 5 ns mean uA | area um^2 | E 1 GHz / kit | area / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 138.5 | 61.3 | 0.0527 | 138.7 | 61.1 | 0.057 | 4.649 | 4.438 | 27.53 | 4.56 | 7.33 |
-| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 13.4 | 13.4 | 0.0134 | 13.5 | 13.4 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 180.5 | 77.6 | 0.0661 | 180.5 | 77.5 | 0.057 | 6.005 | 5.858 | 27.53 | 3.65 | 7.33 |
-| dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 21.3 | 21.2 | 0.0212 | 21.1 | 21.2 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 288.8 | 128.3 | 0.1105 | 195.2 | 79.0 | 0.114 | 8.080 | 6.871 | 52.55 | 12.06 | 6.00 |
-| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 10.5 | 10.6 | 0.0107 | 20.3 | 20.1 | 0.000 | 0.013 | 0.006 | 8.76 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 370.5 | 160.3 | 0.1369 | 251.3 | 100.2 | 0.114 | 10.317 | 8.916 | 52.55 | 14.43 | 6.00 |
+| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 138.6 | 61.2 | 0.0526 | 138.8 | 61.2 | 0.057 | 4.649 | 4.438 | 27.53 | 4.55 | 7.33 |
+| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 13.4 | 13.5 | 0.0135 | 13.5 | 13.3 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 180.6 | 77.6 | 0.0662 | 180.6 | 77.5 | 0.057 | 6.005 | 5.858 | 27.53 | 3.64 | 7.33 |
+| dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 21.2 | 21.3 | 0.0213 | 21.2 | 21.2 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 289.1 | 128.3 | 0.1104 | 195.3 | 79.1 | 0.114 | 8.080 | 6.871 | 52.55 | 12.02 | 6.00 |
+| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 10.6 | 10.7 | 0.0107 | 20.3 | 20.2 | 0.000 | 0.013 | 0.006 | 8.76 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 370.8 | 160.4 | 0.1370 | 251.4 | 100.2 | 0.114 | 10.317 | 8.916 | 52.55 | 14.48 | 6.00 |
 | dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 11.1 | 11.1 | 0.0111 | 28.4 | 28.2 | 0.000 | 0.013 | 0.006 | 8.76 | 1.00 | 1.00 |
-| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 333.8 | 147.2 | 0.1265 | 227.6 | 92.2 | 0.114 | 9.034 | 8.652 | 67.56 | 10.72 | 10.80 |
-| dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 13.7 | 13.7 | 0.0137 | 6.6 | 6.7 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
-| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 408.6 | 176.7 | 0.1510 | 278.2 | 111.8 | 0.114 | 11.087 | 10.635 | 67.56 | 8.32 | 10.80 |
-| dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 21.3 | 21.2 | 0.0212 | 10.6 | 10.6 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
-| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 439.4 | 201.9 | 0.1756 | 233.0 | 93.1 | 0.172 | 10.579 | 8.604 | 92.59 | 9.85 | 8.22 |
+| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 334.1 | 147.2 | 0.1265 | 227.8 | 92.2 | 0.114 | 9.034 | 8.652 | 67.56 | 10.69 | 10.80 |
+| dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 13.7 | 13.8 | 0.0138 | 6.6 | 6.7 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
+| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 408.9 | 176.9 | 0.1511 | 278.2 | 111.8 | 0.114 | 11.087 | 10.635 | 67.56 | 8.28 | 10.80 |
+| dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 21.2 | 21.4 | 0.0214 | 10.6 | 10.5 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 439.8 | 202.0 | 0.1755 | 233.0 | 93.2 | 0.172 | 10.579 | 8.604 | 92.59 | 9.86 | 8.22 |
 | dsl_mux2_x1 | 0 | kit | sky130_fd_sc_hd__mux2_1 | 20.4 | 20.5 | 0.0205 | 6.9 | 6.9 | 0.000 | 0.004 | 0.002 | 11.26 | 1.00 | 1.00 |
-| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 563.0 | 249.1 | 0.2142 | 301.1 | 117.8 | 0.172 | 14.015 | 11.382 | 92.59 | 8.71 | 8.22 |
+| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 563.4 | 249.3 | 0.2144 | 301.1 | 117.8 | 0.172 | 14.015 | 11.382 | 92.59 | 8.71 | 8.22 |
 | dsl_mux2_x1 | 5 | kit | sky130_fd_sc_hd__mux2_1 | 28.6 | 28.6 | 0.0286 | 9.6 | 9.6 | 0.000 | 0.004 | 0.002 | 11.26 | 1.00 | 1.00 |
+| dsl_and3_x1 | 0 | dsl | dsl_and3_x1 | 486.9 | 222.4 | 0.1931 | 257.6 | 103.4 | 0.172 | 10.751 | 9.892 | 102.60 | 15.39 | 16.40 |
+| dsl_and3_x1 | 0 | kit | sky130_fd_sc_hd__and3_1 | 14.5 | 14.5 | 0.0144 | 4.5 | 4.5 | 0.000 | 0.007 | 0.001 | 6.26 | 1.00 | 1.00 |
+| dsl_and3_x1 | 5 | dsl | dsl_and3_x1 | 602.7 | 267.2 | 0.2300 | 321.3 | 126.8 | 0.172 | 13.501 | 12.672 | 102.60 | 12.17 | 16.40 |
+| dsl_and3_x1 | 5 | kit | sky130_fd_sc_hd__and3_1 | 21.9 | 22.0 | 0.0220 | 7.2 | 7.2 | 0.000 | 0.007 | 0.001 | 6.26 | 1.00 | 1.00 |
+| dsl_ao21_x1 | 0 | dsl | dsl_ao21_x1 | 486.1 | 221.1 | 0.1917 | 259.3 | 104.0 | 0.172 | 12.434 | 10.571 | 107.60 | 13.10 | 14.33 |
+| dsl_ao21_x1 | 0 | kit | sky130_fd_sc_hd__a21o_1 | 16.7 | 16.9 | 0.0169 | 6.2 | 6.1 | 0.000 | 0.012 | 0.003 | 7.51 | 1.00 | 1.00 |
+| dsl_ao21_x1 | 5 | dsl | dsl_ao21_x1 | 602.0 | 266.1 | 0.2287 | 322.4 | 127.2 | 0.172 | 15.385 | 13.379 | 107.60 | 11.02 | 14.33 |
+| dsl_ao21_x1 | 5 | kit | sky130_fd_sc_hd__a21o_1 | 24.1 | 24.1 | 0.0241 | 8.8 | 8.7 | 0.000 | 0.012 | 0.003 | 7.51 | 1.00 | 1.00 |
+| dsl_maj3_x1 | 0 | dsl | dsl_maj3_x1 | 489.7 | 223.1 | 0.1935 | 260.8 | 104.8 | 0.172 | 12.592 | 10.444 | 132.63 | 11.19 | 13.25 |
+| dsl_maj3_x1 | 0 | kit | sky130_fd_sc_hd__maj3_1 | 19.9 | 19.9 | 0.0199 | 6.8 | 6.8 | 0.000 | 0.008 | 0.004 | 10.01 | 1.00 | 1.00 |
+| dsl_maj3_x1 | 5 | dsl | dsl_maj3_x1 | 605.0 | 268.0 | 0.2306 | 323.9 | 128.1 | 0.172 | 15.502 | 13.111 | 132.63 | 9.79 | 13.25 |
+| dsl_maj3_x1 | 5 | kit | sky130_fd_sc_hd__maj3_1 | 27.4 | 27.4 | 0.0274 | 9.5 | 9.6 | 0.000 | 0.007 | 0.003 | 10.01 | 1.00 | 1.00 |
 
 ## ss_100C_1v60 (VREF 1.440 V)
 
@@ -141,6 +195,18 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 | dsl_mux2_x1 | X | 0 | kit | sky130_fd_sc_hd__mux2_1 | 596 | 395 | 234 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
 | dsl_mux2_x1 | X | 5 | dsl | dsl_mux2_x1 | 348 | 312 | 283 | 0.51 | 0.64 | A0 rise (A1=0,S=0) |
 | dsl_mux2_x1 | X | 5 | kit | sky130_fd_sc_hd__mux2_1 | 687 | 490 | 343 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
+| dsl_and3_x1 | X | 0 | dsl | dsl_and3_x1 | 338 | 284 | 214 | 1.16 | 1.06 | A rise (B=1,C=1) |
+| dsl_and3_x1 | X | 0 | kit | sky130_fd_sc_hd__and3_1 | 291 | 268 | 243 | 1.00 | 1.00 | C fall (A=1,B=1) |
+| dsl_and3_x1 | X | 5 | dsl | dsl_and3_x1 | 423 | 346 | 254 | 1.10 | 0.96 | A rise (B=1,C=1) |
+| dsl_and3_x1 | X | 5 | kit | sky130_fd_sc_hd__and3_1 | 384 | 359 | 315 | 1.00 | 1.00 | C rise (A=1,B=1) |
+| dsl_ao21_x1 | X | 0 | dsl | dsl_ao21_x1 | 302 | 250 | 194 | 1.07 | 1.21 | A1 fall (A2=1,B1=0) |
+| dsl_ao21_x1 | X | 0 | kit | sky130_fd_sc_hd__a21o_1 | 283 | 206 | 151 | 1.00 | 1.00 | A2 fall (A1=1,B1=0) |
+| dsl_ao21_x1 | X | 5 | dsl | dsl_ao21_x1 | 361 | 304 | 234 | 1.04 | 1.07 | A1 fall (A2=1,B1=0) |
+| dsl_ao21_x1 | X | 5 | kit | sky130_fd_sc_hd__a21o_1 | 347 | 283 | 239 | 1.00 | 1.00 | A2 fall (A1=1,B1=0) |
+| dsl_maj3_x1 | X | 0 | dsl | dsl_maj3_x1 | 331 | 297 | 273 | 0.48 | 0.65 | A fall (B=0,C=1) |
+| dsl_maj3_x1 | X | 0 | kit | sky130_fd_sc_hd__maj3_1 | 685 | 454 | 293 | 1.00 | 1.00 | C fall (A=0,B=1) |
+| dsl_maj3_x1 | X | 5 | dsl | dsl_maj3_x1 | 393 | 358 | 333 | 0.51 | 0.65 | A rise (B=0,C=1) |
+| dsl_maj3_x1 | X | 5 | kit | sky130_fd_sc_hd__maj3_1 | 765 | 549 | 398 | 1.00 | 1.00 | C fall (A=0,B=1) |
 
 ### Energy, static current, area
 
@@ -154,7 +220,7 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 | dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 9.1 | 9.0 | 0.0090 | 16.4 | 16.2 | 0.000 | 0.016 | 0.007 | 8.76 | 1.00 | 1.00 |
 | dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 235.1 | 109.7 | 0.0957 | 152.9 | 68.6 | 0.052 | 6.453 | 5.606 | 52.55 | 12.70 | 6.00 |
 | dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 8.7 | 8.6 | 0.0086 | 22.7 | 21.8 | 0.000 | 0.016 | 0.008 | 8.76 | 1.00 | 1.00 |
-| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 211.1 | 101.4 | 0.0892 | 137.6 | 63.3 | 0.052 | 5.603 | 5.339 | 67.56 | 9.51 | 10.80 |
+| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 211.2 | 101.4 | 0.0892 | 137.6 | 63.3 | 0.052 | 5.603 | 5.339 | 67.56 | 9.51 | 10.80 |
 | dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 10.7 | 10.7 | 0.0107 | 5.2 | 5.2 | 0.000 | 0.004 | 0.001 | 6.26 | 1.00 | 1.00 |
 | dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 260.7 | 119.7 | 0.1040 | 170.4 | 76.6 | 0.052 | 7.061 | 6.741 | 67.56 | 7.02 | 10.80 |
 | dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 17.0 | 17.0 | 0.0171 | 8.5 | 8.5 | 0.000 | 0.004 | 0.001 | 6.26 | 1.00 | 1.00 |
@@ -162,6 +228,18 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 | dsl_mux2_x1 | 0 | kit | sky130_fd_sc_hd__mux2_1 | 16.3 | 16.0 | 0.0160 | 5.5 | 5.5 | 0.000 | 0.005 | 0.003 | 11.26 | 1.00 | 1.00 |
 | dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 358.5 | 170.9 | 0.1500 | 179.3 | 79.8 | 0.078 | 8.700 | 7.039 | 92.59 | 7.64 | 8.22 |
 | dsl_mux2_x1 | 5 | kit | sky130_fd_sc_hd__mux2_1 | 22.6 | 22.4 | 0.0223 | 7.6 | 7.6 | 0.000 | 0.005 | 0.003 | 11.26 | 1.00 | 1.00 |
+| dsl_and3_x1 | 0 | dsl | dsl_and3_x1 | 309.4 | 154.5 | 0.1373 | 152.6 | 70.4 | 0.078 | 6.547 | 5.998 | 102.60 | 13.70 | 16.40 |
+| dsl_and3_x1 | 0 | kit | sky130_fd_sc_hd__and3_1 | 11.3 | 11.3 | 0.0113 | 3.6 | 3.6 | 0.000 | 0.009 | 0.002 | 6.26 | 1.00 | 1.00 |
+| dsl_and3_x1 | 5 | dsl | dsl_and3_x1 | 385.6 | 182.1 | 0.1594 | 192.8 | 86.1 | 0.078 | 8.437 | 7.878 | 102.60 | 10.37 | 16.40 |
+| dsl_and3_x1 | 5 | kit | sky130_fd_sc_hd__and3_1 | 17.5 | 17.6 | 0.0176 | 5.8 | 5.7 | 0.000 | 0.009 | 0.002 | 6.26 | 1.00 | 1.00 |
+| dsl_ao21_x1 | 0 | dsl | dsl_ao21_x1 | 308.7 | 153.7 | 0.1364 | 153.6 | 70.8 | 0.078 | 7.578 | 6.445 | 107.60 | 11.99 | 14.33 |
+| dsl_ao21_x1 | 0 | kit | sky130_fd_sc_hd__a21o_1 | 12.9 | 12.8 | 0.0128 | 5.0 | 4.9 | 0.000 | 0.015 | 0.004 | 7.51 | 1.00 | 1.00 |
+| dsl_ao21_x1 | 5 | dsl | dsl_ao21_x1 | 385.0 | 181.3 | 0.1587 | 193.5 | 86.5 | 0.078 | 9.660 | 8.364 | 107.60 | 9.49 | 14.33 |
+| dsl_ao21_x1 | 5 | kit | sky130_fd_sc_hd__a21o_1 | 19.1 | 19.1 | 0.0191 | 7.1 | 7.0 | 0.000 | 0.015 | 0.004 | 7.51 | 1.00 | 1.00 |
+| dsl_maj3_x1 | 0 | dsl | dsl_maj3_x1 | 310.9 | 154.9 | 0.1376 | 154.5 | 71.4 | 0.078 | 7.675 | 6.339 | 132.63 | 10.02 | 13.25 |
+| dsl_maj3_x1 | 0 | kit | sky130_fd_sc_hd__maj3_1 | 15.5 | 15.5 | 0.0154 | 5.4 | 5.4 | 0.000 | 0.010 | 0.004 | 10.01 | 1.00 | 1.00 |
+| dsl_maj3_x1 | 5 | dsl | dsl_maj3_x1 | 387.0 | 182.6 | 0.1599 | 194.5 | 87.2 | 0.078 | 9.733 | 8.179 | 132.63 | 8.42 | 13.25 |
+| dsl_maj3_x1 | 5 | kit | sky130_fd_sc_hd__maj3_1 | 21.7 | 21.7 | 0.0217 | 7.5 | 7.5 | 0.000 | 0.009 | 0.004 | 10.01 | 1.00 | 1.00 |
 
 ## ff_n40C_1v95 (VREF 1.727 V)
 
@@ -187,25 +265,49 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 | dsl_mux2_x1 | X | 0 | kit | sky130_fd_sc_hd__mux2_1 | 225 | 156 | 99 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
 | dsl_mux2_x1 | X | 5 | dsl | dsl_mux2_x1 | 161 | 143 | 132 | 0.62 | 0.71 | A0 fall (A1=0,S=0) |
 | dsl_mux2_x1 | X | 5 | kit | sky130_fd_sc_hd__mux2_1 | 260 | 201 | 154 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
+| dsl_and3_x1 | X | 0 | dsl | dsl_and3_x1 | 149 | 130 | 105 | 1.20 | 1.18 | A rise (B=1,C=1) |
+| dsl_and3_x1 | X | 0 | kit | sky130_fd_sc_hd__and3_1 | 124 | 110 | 103 | 1.00 | 1.00 | C fall (A=1,B=1) |
+| dsl_and3_x1 | X | 5 | dsl | dsl_and3_x1 | 184 | 158 | 127 | 1.12 | 1.02 | A rise (B=1,C=1) |
+| dsl_and3_x1 | X | 5 | kit | sky130_fd_sc_hd__and3_1 | 164 | 154 | 134 | 1.00 | 1.00 | B rise (A=1,C=1) |
+| dsl_ao21_x1 | X | 0 | dsl | dsl_ao21_x1 | 138 | 116 | 94 | 0.98 | 1.15 | A2 fall (A1=1,B1=0) |
+| dsl_ao21_x1 | X | 0 | kit | sky130_fd_sc_hd__a21o_1 | 141 | 100 | 76 | 1.00 | 1.00 | A2 fall (A1=1,B1=0) |
+| dsl_ao21_x1 | X | 5 | dsl | dsl_ao21_x1 | 167 | 142 | 115 | 0.97 | 1.02 | A2 fall (A1=1,B1=0) |
+| dsl_ao21_x1 | X | 5 | kit | sky130_fd_sc_hd__a21o_1 | 171 | 139 | 115 | 1.00 | 1.00 | A2 fall (A1=1,B1=0) |
+| dsl_maj3_x1 | X | 0 | dsl | dsl_maj3_x1 | 151 | 135 | 125 | 0.56 | 0.74 | A fall (B=0,C=1) |
+| dsl_maj3_x1 | X | 0 | kit | sky130_fd_sc_hd__maj3_1 | 269 | 183 | 126 | 1.00 | 1.00 | C fall (A=0,B=1) |
+| dsl_maj3_x1 | X | 5 | dsl | dsl_maj3_x1 | 181 | 164 | 153 | 0.59 | 0.72 | A fall (B=0,C=1) |
+| dsl_maj3_x1 | X | 5 | kit | sky130_fd_sc_hd__maj3_1 | 305 | 228 | 177 | 1.00 | 1.00 | C fall (A=0,B=1) |
 
 ### Energy, static current, area
 
 | cell | wire fF | side | part | E/op 100 MHz fJ | E/op 1 GHz fJ | uW/MHz | E/op in turn 100 MHz fJ | E/op in turn 1 GHz fJ | I DC worst uA | I 5 ns worst uA | I 5 ns mean uA | area um^2 | E 1 GHz / kit | area / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 267.0 | 85.7 | 0.0655 | 267.7 | 86.1 | 0.261 | 10.262 | 9.892 | 27.53 | 5.42 | 7.33 |
-| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 15.8 | 15.8 | 0.0158 | 15.4 | 15.3 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 333.7 | 107.9 | 0.0828 | 334.1 | 108.0 | 0.261 | 12.511 | 12.271 | 27.53 | 4.35 | 7.33 |
-| dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 24.7 | 24.8 | 0.0248 | 24.4 | 24.7 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 551.7 | 178.8 | 0.1373 | 410.7 | 120.5 | 0.521 | 18.447 | 15.667 | 52.55 | 13.26 | 6.00 |
-| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 12.9 | 13.5 | 0.0135 | 23.5 | 23.4 | 0.000 | 0.010 | 0.005 | 8.76 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 679.9 | 222.2 | 0.1713 | 506.0 | 149.2 | 0.521 | 22.241 | 19.200 | 52.55 | 17.46 | 6.00 |
-| dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 12.8 | 12.7 | 0.0127 | 33.0 | 32.8 | 0.000 | 0.010 | 0.005 | 8.76 | 1.00 | 1.00 |
-| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 623.3 | 204.3 | 0.1577 | 467.8 | 138.4 | 0.521 | 19.999 | 19.302 | 67.56 | 13.32 | 10.80 |
-| dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 15.5 | 15.3 | 0.0153 | 7.7 | 7.6 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
-| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 736.7 | 244.4 | 0.1897 | 549.9 | 164.5 | 0.521 | 23.433 | 22.648 | 67.56 | 9.76 | 10.80 |
-| dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 24.9 | 25.0 | 0.0251 | 12.2 | 12.1 | 0.000 | 0.002 | 0.000 | 6.26 | 1.00 | 1.00 |
-| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 832.8 | 279.5 | 0.2180 | 513.5 | 148.4 | 0.782 | 24.756 | 20.249 | 92.59 | 11.77 | 8.22 |
-| dsl_mux2_x1 | 0 | kit | sky130_fd_sc_hd__mux2_1 | 23.8 | 23.7 | 0.0237 | 8.1 | 8.0 | 0.000 | 0.003 | 0.002 | 11.26 | 1.00 | 1.00 |
-| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 1028.0 | 344.0 | 0.2680 | 634.8 | 182.7 | 0.782 | 30.825 | 25.304 | 92.59 | 10.33 | 8.22 |
-| dsl_mux2_x1 | 5 | kit | sky130_fd_sc_hd__mux2_1 | 33.3 | 33.3 | 0.0333 | 11.1 | 11.2 | 0.000 | 0.003 | 0.002 | 11.26 | 1.00 | 1.00 |
+| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 267.8 | 86.3 | 0.0662 | 267.7 | 86.1 | 0.261 | 10.262 | 9.892 | 27.53 | 5.55 | 7.33 |
+| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 15.6 | 15.5 | 0.0155 | 15.4 | 15.2 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 334.1 | 108.3 | 0.0832 | 334.1 | 108.0 | 0.261 | 12.511 | 12.271 | 27.53 | 4.37 | 7.33 |
+| dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 24.7 | 24.8 | 0.0248 | 24.4 | 24.8 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 553.0 | 180.1 | 0.1386 | 410.8 | 120.5 | 0.521 | 18.447 | 15.667 | 52.55 | 13.55 | 6.00 |
+| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 12.9 | 13.3 | 0.0133 | 23.5 | 23.4 | 0.000 | 0.010 | 0.005 | 8.76 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 680.6 | 222.8 | 0.1720 | 506.0 | 149.2 | 0.521 | 22.241 | 19.200 | 52.55 | 17.44 | 6.00 |
+| dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 12.8 | 12.8 | 0.0128 | 32.9 | 32.8 | 0.000 | 0.010 | 0.005 | 8.76 | 1.00 | 1.00 |
+| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 624.1 | 205.2 | 0.1586 | 467.9 | 138.4 | 0.521 | 19.999 | 19.302 | 67.56 | 13.48 | 10.80 |
+| dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 15.4 | 15.2 | 0.0152 | 7.8 | 7.7 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
+| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 737.1 | 244.9 | 0.1902 | 550.0 | 164.5 | 0.521 | 23.433 | 22.648 | 67.56 | 9.90 | 10.80 |
+| dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 24.7 | 24.7 | 0.0247 | 12.2 | 12.1 | 0.000 | 0.002 | 0.000 | 6.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 834.5 | 281.3 | 0.2198 | 513.6 | 148.5 | 0.782 | 24.756 | 20.249 | 92.59 | 11.95 | 8.22 |
+| dsl_mux2_x1 | 0 | kit | sky130_fd_sc_hd__mux2_1 | 23.6 | 23.5 | 0.0235 | 8.1 | 8.0 | 0.000 | 0.003 | 0.002 | 11.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 1029.0 | 345.0 | 0.2689 | 634.9 | 182.8 | 0.782 | 30.825 | 25.304 | 92.59 | 10.41 | 8.22 |
+| dsl_mux2_x1 | 5 | kit | sky130_fd_sc_hd__mux2_1 | 33.2 | 33.1 | 0.0331 | 11.2 | 11.2 | 0.000 | 0.003 | 0.002 | 11.26 | 1.00 | 1.00 |
+| dsl_and3_x1 | 0 | dsl | dsl_and3_x1 | 907.1 | 307.8 | 0.2412 | 554.4 | 162.1 | 0.782 | 24.702 | 22.903 | 102.60 | 19.38 | 16.40 |
+| dsl_and3_x1 | 0 | kit | sky130_fd_sc_hd__and3_1 | 16.2 | 15.9 | 0.0158 | 5.2 | 5.2 | 0.000 | 0.006 | 0.001 | 6.26 | 1.00 | 1.00 |
+| dsl_and3_x1 | 5 | dsl | dsl_and3_x1 | 1085.5 | 368.1 | 0.2884 | 666.5 | 194.4 | 0.782 | 29.583 | 28.014 | 102.60 | 14.34 | 16.40 |
+| dsl_and3_x1 | 5 | kit | sky130_fd_sc_hd__and3_1 | 25.7 | 25.7 | 0.0257 | 8.2 | 8.3 | 0.000 | 0.006 | 0.001 | 6.26 | 1.00 | 1.00 |
+| dsl_ao21_x1 | 0 | dsl | dsl_ao21_x1 | 906.3 | 305.9 | 0.2392 | 556.5 | 162.8 | 0.782 | 28.133 | 24.176 | 107.60 | 16.10 | 14.33 |
+| dsl_ao21_x1 | 0 | kit | sky130_fd_sc_hd__a21o_1 | 19.2 | 19.0 | 0.0190 | 7.1 | 7.0 | 0.000 | 0.009 | 0.003 | 7.51 | 1.00 | 1.00 |
+| dsl_ao21_x1 | 5 | dsl | dsl_ao21_x1 | 1084.7 | 366.4 | 0.2866 | 667.8 | 194.9 | 0.782 | 33.149 | 29.229 | 107.60 | 13.16 | 14.33 |
+| dsl_ao21_x1 | 5 | kit | sky130_fd_sc_hd__a21o_1 | 27.9 | 27.8 | 0.0278 | 10.1 | 10.1 | 0.000 | 0.009 | 0.003 | 7.51 | 1.00 | 1.00 |
+| dsl_maj3_x1 | 0 | dsl | dsl_maj3_x1 | 911.4 | 308.3 | 0.2413 | 561.4 | 164.1 | 0.782 | 28.440 | 23.986 | 132.63 | 13.88 | 13.25 |
+| dsl_maj3_x1 | 0 | kit | sky130_fd_sc_hd__maj3_1 | 22.5 | 22.2 | 0.0222 | 8.0 | 7.9 | 0.000 | 0.006 | 0.003 | 10.01 | 1.00 | 1.00 |
+| dsl_maj3_x1 | 5 | dsl | dsl_maj3_x1 | 1088.5 | 368.6 | 0.2886 | 671.1 | 196.0 | 0.782 | 33.372 | 28.696 | 132.63 | 11.71 | 13.25 |
+| dsl_maj3_x1 | 5 | kit | sky130_fd_sc_hd__maj3_1 | 31.6 | 31.5 | 0.0315 | 11.1 | 11.1 | 0.000 | 0.005 | 0.002 | 10.01 | 1.00 | 1.00 |
 
