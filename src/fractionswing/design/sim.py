@@ -148,8 +148,16 @@ def start(deck: str, workdir: Path, name: str) -> tuple[subprocess.Popen, Path]:
     f = workdir / f"{name}.sp"
     write_atomic(f, deck)
     p = subprocess.Popen(["ngspice", "-b", f.name], cwd=workdir, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True)
+                         stderr=subprocess.STDOUT, text=True, env=env())
     return p, f
+
+
+def env() -> dict:
+    """ngspice's environment: one OpenMP thread per session (OMP_NUM_THREADS unless set).
+    Sessions run side by side, one per corner; each took as many device-load threads as
+    the cores it may use, so on 2 cores two sessions ran four threads."""
+    import os
+    return {**os.environ, "OMP_NUM_THREADS": os.environ.get("OMP_NUM_THREADS", "1")}
 
 
 def finish(p: subprocess.Popen, f: Path) -> list[dict]:

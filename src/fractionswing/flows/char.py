@@ -510,11 +510,9 @@ def start(f: Path) -> subprocess.Popen:
         raise FsError("ngspice not found on PATH")
     # output to a file, not a pipe: sessions read one after another must not block
     log = open(f.with_suffix(".log"), "w")
-    # sessions run side by side, one per core: ngspice's OpenMP device threads would
-    # only fight over the same cores
-    env = {**os.environ, "OMP_NUM_THREADS": os.environ.get("OMP_NUM_THREADS", "1")}
+    from ..design.sim import env      # one OpenMP thread: sessions run one per core
     p = subprocess.Popen(["ngspice", "-b", f.name], cwd=f.parent, stdout=log,
-                         stderr=subprocess.STDOUT, text=True, env=env)
+                         stderr=subprocess.STDOUT, text=True, env=env())
     log.close()
     return p
 
