@@ -29,10 +29,20 @@ def gates_high(mod, state):
     on = set()
     for p, v in state.items():
         on.add(p if v else f"{p}_N")
-    for name, (kind, d, g, s, key) in mod.DEVICES.items():
-        if key == "casc_n" and s in on:
-            on.add(d)            # cascode from the high leg: its drain q is held high
-    return on
+    # a load stage on an internal pair (dsl_fa_x1's P/P_N): the leg its tree does not
+    # pull low is high, so the stage's q follows the tree's value
+    legs = {s for kind, d, g, s, key in mod.DEVICES.values()
+            if key == "casc_n" and s.removesuffix("_N") not in state}
+    while True:
+        for name, (kind, d, g, s, key) in mod.DEVICES.items():
+            if key == "casc_n" and s in on:
+                on.add(d)        # cascode from the high leg: its drain q is held high
+        low = pulled_low(mod.DEVICES, on)
+        high = {s for s in legs if s not in low and s not in on and
+                (s.removesuffix("_N") if s.endswith("_N") else f"{s}_N") in low}
+        if not high:
+            return on
+        on |= high
 
 
 def switch_errors(cell, mod=None):
