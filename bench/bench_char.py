@@ -8,7 +8,6 @@ temporary folder (build/char is not touched). Prints wall times; non-zero exit o
 """
 from __future__ import annotations
 
-import os
 import sys
 import tempfile
 import time

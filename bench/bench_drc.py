@@ -1,7 +1,6 @@
 """Wall time of the DRC runs, per layout and per deck, and of the whole parallel run.
 Prints figures only; it asserts no speed. Usage: python bench/bench_drc.py [-j N] [CELL...]"""
 import argparse
-import os
 import tempfile
 import time
 from pathlib import Path

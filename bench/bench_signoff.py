@@ -2,7 +2,6 @@
 parasitic extraction (R+C, C only), and of the whole parallel run. Prints figures
 only; it asserts no speed. Usage: python bench/bench_signoff.py [-j N] [CELL...]"""
 import argparse
-import os
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor

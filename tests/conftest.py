@@ -140,9 +140,9 @@ def spot_runs(tmp_path_factory):
     res = {}
     t0 = time.monotonic()
     root = tmp_path_factory.mktemp("spot_all")
-    # one ngspice session per corner and cell, as many at once as there are cores: one
-    # session per corner holding every cell built its circuits superlinearly (3.7 GB and
-    # about 12 CPU-min per corner with 17 cells; per cell 1274 CPU-s for all three corners)
+    # one ngspice session per corner and cell, as many at once as there are cores: a
+    # session per corner holding every cell grew faster than its cells (17 cells: about
+    # 12 CPU-min and 3.7 GB per corner; one per cell: 1294 CPU-s for the three corners)
     vref = {c: char.load(liberty.data_path(c))["vref"] for c in corners}
     try:
         res.update(char.run(corners, slews=[SPOT_POINT[0]], wires=[SPOT_POINT[1]],

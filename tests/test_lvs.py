@@ -4,7 +4,6 @@ asserts which check caught it (netgen's topology, pin or property verdict, or th
 contact audit). All LVS runs, real and damaged, happen once, in parallel."""
 from __future__ import annotations
 
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

@@ -3,7 +3,6 @@ schematic's transistors (model, W, L) and nonzero parasitic caps (and resistors 
 the R+C view); each check has a damage test on a copy of a netlist."""
 from __future__ import annotations
 
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 

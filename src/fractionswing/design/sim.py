@@ -156,7 +156,6 @@ def env() -> dict:
     """ngspice's environment: one OpenMP thread per session (OMP_NUM_THREADS unless set).
     Sessions run side by side, one per corner; each took as many device-load threads as
     the cores it may use, so on 2 cores two sessions ran four threads."""
-    import os
     return {**os.environ, "OMP_NUM_THREADS": os.environ.get("OMP_NUM_THREADS", "1")}
 
 

@@ -22,7 +22,6 @@ full report), each atomically; cells run in parallel.
 """
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 import time
