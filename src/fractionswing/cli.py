@@ -9,6 +9,8 @@ from .errors import FsError
 @click.group()
 def cli():
     """Double-height DSL standard cells for SKY130."""
+    from .tech.sky130 import check_pdk
+    check_pdk()             # every command, before any flow reads the kit
 
 
 @cli.command()

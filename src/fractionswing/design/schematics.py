@@ -4,7 +4,6 @@ batch and compare device by device (model, terminals with S/D symmetric, W, L, n
 python -m fractionswing.design.schematics prints the verdict per schematic."""
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -12,6 +11,7 @@ import sys
 from collections import Counter
 
 from ..errors import FsError
+from ..tech.sky130 import kit
 from . import sim
 
 XSCHEM = sim.ROOT / "xschem"
@@ -23,7 +23,7 @@ PAIRS = {"dsl_load": "dsl_load", "dsl_tree_buf": "dsl_tree_buf", "dsl_tree_xor2"
 def netlist(name: str, outdir) -> str:
     if not shutil.which("xschem"):
         raise FsError("xschem not found on PATH")
-    rc = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/xschem/xschemrc")
+    rc = str(kit() / "libs.tech" / "xschem" / "xschemrc")
     outdir.mkdir(parents=True, exist_ok=True)
     p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", rc, "--tcl",
                         "set top_is_subckt 1; set lvs_netlist 1", "-o", str(outdir),

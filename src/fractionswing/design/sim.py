@@ -17,6 +17,7 @@ from string import Template
 import yaml
 
 from ..errors import FsError
+from ..tech.sky130 import kit, KIT
 
 ROOT = Path(__file__).resolve().parents[3]
 SPICE = ROOT / "spice"
@@ -32,12 +33,9 @@ MAX_FINGER = {"n": 0.65, "p": 0.80}  # layout limits (um)
 
 
 def pdk_lib() -> str:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FsError("PDK_ROOT is not set")
-    lib = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    lib = kit() / "libs.tech" / "combined" / "sky130.lib.spice"
     if not lib.is_file():
-        raise FsError(f"sky130A model library not found: {lib}")
+        raise FsError(f"{KIT} model library not found: {lib}")
     return str(lib)
 
 

@@ -25,6 +25,7 @@ import gdstk
 
 from .. import BUILD
 from ..errors import FsError
+from ..tech.sky130 import kit
 
 HEIGHT = 5.44
 HALF = 2.72
@@ -44,16 +45,14 @@ EPS = 1e-6
 
 
 def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FsError("PDK_ROOT is not set")
-    return Path(root)
+    """$PDK_ROOT, once the kit under it is the one the library is drawn for."""
+    return kit().parent
 
 
 def kit_gds(lib: str = "sky130_fd_sc_hd") -> Path:
     """Path of a kit standard-cell GDS (hd lives in libs.ref, hdll may sit beside it)."""
     root = pdk_root()
-    for p in (root / "sky130A" / "libs.ref" / lib / "gds" / f"{lib}.gds",
+    for p in (kit() / "libs.ref" / lib / "gds" / f"{lib}.gds",
               root / lib / "gds" / f"{lib}.gds"):
         if p.is_file():
             return p

@@ -39,6 +39,7 @@ import yaml
 from .. import BUILD, ROOT, corners
 from ..cells import registry
 from ..errors import FsError
+from ..tech.sky130 import kit
 from . import cdl, drc, lvs, pex
 
 BLOCKS = ROOT / "block"
@@ -50,7 +51,7 @@ SPICE_TOL = 0.15
 
 
 def pdk():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    return kit()
 
 
 def platform():

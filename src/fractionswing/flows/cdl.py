@@ -16,6 +16,7 @@ from pathlib import Path
 
 from .. import BUILD, ROOT
 from ..errors import FsError
+from ..tech.sky130 import kit
 from ..cells import registry
 from . import arrays
 from .pex import ports, scratch, subckt_ports, tool, write_atomic
@@ -29,7 +30,7 @@ def schematic(cell: str) -> Path:
 
 
 def xschemrc() -> Path:
-    rc = arrays.pdk_root() / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    rc = kit() / "libs.tech" / "xschem" / "xschemrc"
     if not rc.is_file():
         raise FsError(f"{rc} not found")
     return rc

@@ -61,6 +61,7 @@ from .. import BUILD
 from .. import corners as K
 from ..cells import describe, registry
 from ..errors import FsError
+from ..tech.sky130 import kit
 from .sim import crossing
 
 KIT = "sky130_fd_sc_hd__"
@@ -140,8 +141,7 @@ def evaluate(func: dict, inputs: list, bits) -> dict:
 
 
 def kit_spice_ports(name: str) -> list[str]:
-    from . import arrays
-    p = arrays.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    p = kit() / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not p.is_file():
         raise FsError(f"kit SPICE netlist not found: {p}")
     m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", p.read_text(), re.M)
@@ -151,8 +151,7 @@ def kit_spice_ports(name: str) -> list[str]:
 
 
 def kit_area(name: str) -> float:
-    from . import arrays
-    p = arrays.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+    p = kit() / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
     m = re.search(rf"^MACRO {re.escape(name)}\s*$.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)",
                   p.read_text() if p.is_file() else "", re.M | re.S)
     if not m:

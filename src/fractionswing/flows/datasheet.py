@@ -21,6 +21,7 @@ import yaml
 
 from .. import ROOT
 from ..errors import FsError
+from ..tech.sky130 import kit, KIT
 from ..cells import registry
 from . import char, liberty
 
@@ -248,7 +249,7 @@ def picture(cell: str, out: Path) -> Path:
     gds = arrays.cell_gds(cell)
     if not gds.is_file():
         raise FsError(f"{gds} not built (run `fractionswing build {cell}`)")
-    lyp = arrays.pdk_root() / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    lyp = kit() / "libs.tech" / "klayout" / "tech" / f"{KIT}.lyp"
     if not lyp.is_file():
         raise FsError(f"{lyp} not found")
     w = max(120, int(IMG_H * liberty.lef_width(cell) / liberty.HEIGHT * 0.95))

@@ -21,6 +21,7 @@ from pathlib import Path
 
 from .. import BUILD, cores
 from ..errors import FsError
+from ..tech.sky130 import kit
 from . import arrays
 
 SCRIPTS = Path(__file__).resolve().parent / "scripts"
@@ -28,7 +29,7 @@ TIMEOUT = 3600
 
 
 def _pdk() -> Path:
-    return arrays.pdk_root() / "sky130A"
+    return kit()
 
 
 def _tool(name: str) -> str:

@@ -37,6 +37,7 @@ from pathlib import Path
 
 from .. import BUILD, cores
 from ..errors import FsError
+from ..tech.sky130 import kit
 from . import arrays
 
 TIMEOUT = 600
@@ -44,7 +45,7 @@ MODES = ("lvs", "c", "rc")
 
 
 def magicrc() -> Path:
-    rc = arrays.pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    rc = kit() / "libs.tech" / "magic" / "sky130A.magicrc"
     if not rc.is_file():
         raise FsError(f"{rc} not found")
     return rc

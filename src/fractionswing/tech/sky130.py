@@ -4,6 +4,34 @@ design rules we build against, and the double-height template's fixed geometry.
 All lengths are integer nanometres so that every coordinate lands on the 5 nm
 manufacturing grid exactly.
 """
+import os
+from pathlib import Path
+
+# The one kit this library is drawn for: every flow finds the kit's files under
+# $PDK_ROOT/KIT through kit(), and a PDK variable naming another kit is refused.
+KIT = "sky130A"
+
+
+def check_pdk() -> None:
+    """Refuse a PDK variable that names a kit other than KIT (unset is fine)."""
+    from ..errors import FsError
+    pdk = os.environ.get("PDK", "").strip()
+    if pdk and pdk != KIT:
+        raise FsError(f"PDK={pdk}: this library is drawn for {KIT} only")
+
+
+def kit() -> Path:
+    """$PDK_ROOT/sky130A, after refusing a PDK variable that names another kit."""
+    from ..errors import FsError
+    check_pdk()
+    root = os.environ.get("PDK_ROOT", "").strip()
+    if not root:
+        raise FsError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise FsError(f"{KIT} not found under PDK_ROOT ({path})")
+    return path
+
 
 # (layer, datatype) as in $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp
 LAYERS = {
