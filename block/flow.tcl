@@ -198,12 +198,10 @@ set_routing_layers -signal met1-met4
 global_route
 # antennas: diodes where the global route predicts a violation, then after detailed
 # routing the check that counts (check_antennas); repaired again while any remain
-# (FS_ANTENNA_REPAIR=0 leaves them: the tests' proof that check_antennas counts)
-set repair [expr {![info exists ::env(FS_ANTENNA_REPAIR)] || $::env(FS_ANTENNA_REPAIR)}]
-if {$repair} { repair_antennas $::env(FS_DIODE) -iterations 3 }
+repair_antennas $::env(FS_DIODE) -iterations 3
 detailed_route -output_drc $out/route_drc.rpt -verbose 0
 set ant [check_antennas -report_file $out/antenna.rpt]
-for {set k 0} {$repair && $ant > 0 && $k < 3} {incr k} {
+for {set k 0} {$ant > 0 && $k < 3} {incr k} {
   repair_antennas $::env(FS_DIODE) -iterations 3
   detailed_route -output_drc $out/route_drc.rpt -verbose 0
   set ant [check_antennas -report_file $out/antenna.rpt]

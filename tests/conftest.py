@@ -154,3 +154,49 @@ def spot_runs(tmp_path_factory):
           f"{time.monotonic() - t0:.1f} s wall; CPU per corner "
           + ", ".join(f"{c} {r['seconds']} s" for c, r in res.items()))
     return {"point": SPOT_POINT, "res": res, "corners": corners}
+
+
+# ---------------------------------------------------------------- planted faults
+# A planted fault is a patch file in tests/cases/faults/ that a test applies to a COPY of
+# the product (never a flag, cell or variable in it). Its first line says that it is a
+# deliberate test fault and what it breaks; `git apply` ignores text before the diff.
+FAULTS = Path(__file__).parent / "cases" / "faults"
+FAULT_HEAD = "Deliberate test fault:"
+
+
+def fault_patch(name: str) -> Path:
+    """tests/cases/faults/<name>.patch, checked to open with the fault line."""
+    p = FAULTS / f"{name}.patch"
+    if not p.is_file():
+        pytest.fail(f"no fault patch {p}")
+    first = p.read_text().splitlines()[0] if p.read_text() else ""
+    if not first.startswith(FAULT_HEAD):
+        pytest.fail(f"{p.name}: first line must start with '{FAULT_HEAD}'")
+    return p
+
+
+def apply_fault(name: str, root: Path) -> Path:
+    """Apply fault `name` to the copy under `root` (paths in the patch are relative to
+    the repository's root, a/ b/ prefixes). A patch that does not apply fails the test."""
+    import subprocess
+    root = Path(root)
+    p = fault_patch(name)
+    # GIT_CEILING_DIRECTORIES: never let git find a repository above the copy
+    env = {**os.environ, "GIT_CEILING_DIRECTORIES": str(root.parent)}
+    r = subprocess.run(["git", "apply", "-p1", str(p)], cwd=root, capture_output=True,
+                       text=True, env=env)
+    if r.returncode != 0:
+        pytest.fail(f"fault {name} does not apply under {root}: {r.stderr.strip()}")
+    return root
+
+
+def fault_copy(name: str, files: list[str], dest: Path) -> Path:
+    """Copy `files` (paths relative to the repository root) under `dest`, then apply
+    fault `name` there. Returns `dest`."""
+    import shutil
+    from fractionswing import ROOT
+    dest = Path(dest)
+    for f in files:
+        (dest / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / f, dest / f)
+    return apply_fault(name, dest)

@@ -10,6 +10,8 @@ import pytest
 from fractionswing.errors import FsError
 from fractionswing.flows import block, lvs
 
+from conftest import fault_copy
+
 D = "slice"
 OUT = block.OUTROOT / D
 
@@ -174,18 +176,20 @@ def test_damaged_model_is_caught_by_gate_level_check(routed, tmp_path):
 
 
 def test_antenna_check_counts(routed, tmp_path, monkeypatch):
-    """The same block, no diodes, our cells' LEF gate areas cut to 0.001 um^2 (every
-    wire then over the ratio): check_antennas must count violations."""
+    """The same block, routed by a copy of flow.tcl with no antenna repair (fault
+    block_no_antenna_repair), our cells' LEF gate areas cut to 0.001 um^2 (every wire
+    then over the ratio): check_antennas must count violations."""
     d = block.load(D)
     root = tmp_path / "root"
     shutil.copytree(block.ROOT / "lef", root / "lef")
     for f in (root / "lef").glob("*.lef"):
         f.write_text(re.sub(r"ANTENNAGATEAREA [\d.]+ ;", "ANTENNAGATEAREA 0.001 ;", f.read_text()))
+    fault_copy("block_no_antenna_repair", ["block/flow.tcl"], root)
     out = tmp_path / "out"
     out.mkdir()
     shutil.copy(OUT / f"{D}_in.v", out)
-    monkeypatch.setenv("FS_ANTENNA_REPAIR", "0")
     monkeypatch.setattr(block, "ROOT", root)
+    monkeypatch.setattr(block, "BLOCKS", root / "block")
     r = block.openroad(d, out)
     assert r["diodes"] == 0 and r["antenna"] > 0
 
