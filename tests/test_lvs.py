@@ -1,10 +1,15 @@
 """LVS of every cell against its hand-drawn schematic, and damage tests: each damage
 is made on a copy (a flattened GDS copy or a schematic copy in a temp dir) and each
-asserts which check caught it (netgen's topology, pin or property verdict, or the
-contact audit). All LVS runs, real and damaged, happen once, in parallel."""
+asserts which check caught it (netgen's topology, pin or property verdict, the
+schematic's port order, or the contact audit). All LVS runs, real and damaged, happen
+once, in parallel. The schematic faults at the end are planted patches
+(tests/cases/faults/lvs_*.patch) applied to a copy of xschem/<cell>.sch."""
 from __future__ import annotations
 
 import re
+import shutil
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,7 +20,7 @@ from fractionswing.errors import FsError
 from fractionswing.flows import audit, cdl, lvs
 from fractionswing.tech import template as T
 
-from conftest import flat_copy, write_cell
+from conftest import fault_copy, fault_patch, flat_copy, write_cell
 from fractionswing import cores
 
 XOR = "dsl_xor2_x1"
@@ -250,3 +255,128 @@ def test_damaged_cdl_differs_from_the_schematic(tmp_path):
     fresh = cdl.write("dsl_buf_x1", tmp_path / "x.cdl").read_text()
     damaged = (cdl.CDL_DIR / "dsl_buf_x1.cdl").read_text().replace("W=0.59", "W=0.60", 1)
     assert damaged != (cdl.CDL_DIR / "dsl_buf_x1.cdl").read_text() and damaged != fresh
+
+
+# ---------------------------------------------------------------- planted schematic faults
+MUX = "dsl_mux2_x1"
+# name: (cell, fault patch or None for a plain copy)
+SCH_FAULTS = {"xor2_copy": (XOR, None), "xor2_port_swap": (XOR, "lvs_xor2_port_swap"),
+              "mux2_copy": (MUX, None), "mux2_port_swap": (MUX, "lvs_mux2_port_swap"),
+              "w_past": (XOR, "lvs_xor2_w_past"), "w_inside": (XOR, "lvs_xor2_w_inside"),
+              "l_past": (XOR, "lvs_xor2_l_past"), "l_inside": (XOR, "lvs_xor2_l_inside")}
+# the two ports each swap exchanges in the .subckt line
+SWAPS = {"xor2_port_swap": ("A", "A_N"), "mux2_port_swap": ("A0", "A1")}
+
+
+def _sch_path(cell):
+    return f"xschem/{cell}.sch"
+
+
+@pytest.fixture(scope="module")
+def sch_fault_runs(tmp_path_factory):
+    """{name: Result or FsError}: LVS of each cell's real layout against a copy of its
+    schematic, plain or with a fault patch applied, in parallel."""
+    d = tmp_path_factory.mktemp("lvs_faults")
+    jobs = {}
+    for name, (cell, patch) in SCH_FAULTS.items():
+        root = d / name
+        if patch:
+            fault_copy(patch, [_sch_path(cell)], root)
+        else:
+            (root / "xschem").mkdir(parents=True)
+            shutil.copy2(cdl.schematic(cell), root / _sch_path(cell))
+        jobs[name] = dict(cell=cell, sch=root / _sch_path(cell))
+
+    def run(job):
+        try:
+            return lvs.lvs(**job)
+        except FsError as e:
+            return e
+    with ThreadPoolExecutor(max_workers=cores()) as ex:
+        return dict(zip(jobs, ex.map(run, jobs.values())))
+
+
+def _schematic_only(name):
+    """The fault patch changes the cell's schematic and nothing else."""
+    cell, patch = SCH_FAULTS[name]
+    changed = re.findall(r"^\+\+\+ b/(\S+)", fault_patch(patch).read_text(), re.M)
+    assert changed == [_sch_path(cell)], f"{patch} changes {changed}"
+
+
+@pytest.mark.parametrize("name", ["xor2_copy", "mux2_copy"])
+def test_schematic_copy_matches(name, sch_fault_runs):
+    """The unpatched copy, the control for the faults below: same path, same flow."""
+    r = _result(sch_fault_runs, name)
+    assert r.ok and not r.port_errors, lvs.short_report(r)
+
+
+@pytest.mark.parametrize("name", sorted(SWAPS))
+def test_ports_swapped_in_schematic_fail_lvs(name, sch_fault_runs):
+    """Two ports exchanged in the schematic's .subckt line: netgen pairs pins by name
+    and matches uniquely, so only LVS's port-order check against PINS catches it.
+    The patch changes only xschem/<cell>.sch (checked here): the layout, and so its
+    DRC, is untouched, and the fault fails LVS alone."""
+    _schematic_only(name)
+    cell = SCH_FAULTS[name][0]
+    r = _result(sch_fault_runs, name)
+    want = list(registry.get(cell).PINS)
+    a, b = SWAPS[name]
+    have = [b if p == a else a if p == b else p for p in want]
+    assert r.final == lvs.MATCH and not r.property_errors, lvs.short_report(r)
+    assert not r.ok and r.reason == "ports", lvs.short_report(r)
+    assert len(r.port_errors) == 1, r.port_errors
+    line = r.port_errors[0]
+    assert line.startswith(f"{cell}:") and " ".join(have) in line and " ".join(want) in line
+    rpt = lvs.short_report(r)
+    assert "verdict   FAIL (ports)" in rpt and f"ports     {line}" in rpt
+
+
+def _sizes(patch, key):
+    """(old, new, netgen's delta 2|a-b|/(a+b)) of the device value `key` a patch changes."""
+    text = fault_patch(patch).read_text()
+    old, new = (float(re.search(rf"^{s}C .* {key}=([\d.]+) ", text, re.M).group(1))
+                for s in ("-", r"\+"))
+    return old, new, 2 * abs(new - old) / (new + old)
+
+
+@pytest.mark.parametrize("key,name,fails", [("W", "w_past", True), ("W", "w_inside", False),
+                                            ("L", "l_past", True), ("L", "l_inside", False)])
+def test_device_size_at_the_netgen_tolerance(key, name, fails, sch_fault_runs):
+    """MT1's W (0.59) or L (0.15) changed in a schematic copy, just past and just inside
+    the kit's 1 % tolerance (sky130A_setup.tcl: tolerance {w 0.01} {l 0.01}, delta =
+    2|a-b|/(a+b)): past is a property error, inside matches. The patch changes only
+    xschem/dsl_xor2_x1.sch (checked here): the layout, and so its DRC, is untouched,
+    and the fault past the tolerance fails LVS alone."""
+    _schematic_only(name)
+    old, new, delta = _sizes(SCH_FAULTS[name][1], key)
+    assert (delta > 0.01) == fails and 0.009 < delta < 0.011, (old, new, delta)
+    r = _result(sch_fault_runs, name)
+    if not fails:
+        assert r.ok, lvs.short_report(r)
+        return
+    assert not r.ok and r.reason == "property", lvs.short_report(r)
+    assert any(p.startswith(f"{key.lower()} circuit1: {old:g} ") and f"circuit2: {new:g} " in p
+               for p in r.property_errors), r.property_errors
+
+
+def _fractionswing(*args, cwd):
+    exe = Path(sys.executable).with_name("fractionswing")
+    assert exe.is_file(), f"{exe} not installed"
+    return subprocess.run([str(exe), *args], cwd=cwd, capture_output=True, text=True,
+                          timeout=600)
+
+
+def test_cli_lvs_readme_line(tmp_path):
+    """README's `fractionswing lvs dsl_xor2_x1` through the installed command (it writes
+    build/lvs/dsl_xor2_x1.rpt, as that command does)."""
+    r = _fractionswing("lvs", XOR, cwd=tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert re.search(rf"^ok   {XOR}: {re.escape(lvs.MATCH)} \(", r.stdout, re.M), r.stdout
+    assert "lvs: 1/1 match" in r.stdout, r.stdout
+
+
+def test_cli_lvs_unknown_cell_is_one_line_exit_2(tmp_path):
+    r = _fractionswing("lvs", "nokit_cell", cwd=tmp_path)
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert r.stdout == "" and len(r.stderr.strip().splitlines()) == 1, r.stderr
+    assert r.stderr.startswith("error: unknown cell nokit_cell"), r.stderr

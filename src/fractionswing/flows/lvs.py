@@ -5,8 +5,15 @@ Per cell, in a scratch folder under build/: Magic extracts the layout
 xschem/<cell>.sch (cdl.py), and netgen compares the two with the kit's
 sky130A_setup.tcl. Netgen always exits 0, so the verdict is read from its report:
 
-  pass  the last "Final result:" is "Circuits match uniquely." and the report
-        has no property error (a wrong W or L still "matches uniquely").
+  pass  the last "Final result:" is "Circuits match uniquely.", the report
+        has no property error (a wrong W or L still "matches uniquely"), and the
+        schematic's .subckt lists its ports in the cell's PINS order.
+
+Netgen pairs top-level pins by name, so a schematic whose .subckt line has two ports
+swapped still matches; but the CDL view is instantiated by position, so lvs() checks
+the order itself (cdl.check_ports). The layout's port order is Magic's (a GDS holds
+none; the extracted views are put in PINS order by pex.reorder_ports), so only its
+port names count, and netgen's pin matching checks those.
 
 Anything else fails, and `Result.reason` says which check caught it:
   "topology"  "Netlists do not match" (devices or nets differ; netgen may then
@@ -16,6 +23,8 @@ Anything else fails, and `Result.reason` says which check caught it:
               true and complement legs exchanged), told apart by the port names
   "pins"      the graphs match but ports land on other nets ("failed pin matching")
   "property"  matched with property errors (W, L, nf, m)
+  "ports"     netgen matched, but the schematic's ports are not in PINS order
+              (`Result.port_errors` names the cell and both orders)
   "other"     any other final result (or none)
 Writes build/lvs/<cell>.rpt (short verdict) and build/lvs/<cell>.netgen.out (netgen's
 full report), each atomically; cells run in parallel.
@@ -41,15 +50,16 @@ MATCH = "Circuits match uniquely."
 class Result:
     cell: str
     final: str = ""                 # text after the last "Final result:"
-    reason: str = "other"           # match | topology | swapped | pins | property | other
+    reason: str = "other"           # match | topology | swapped | pins | property | ports | other
     property_errors: list = field(default_factory=list)
+    port_errors: list = field(default_factory=list)   # schematic port order vs PINS
     counts: dict = field(default_factory=dict)   # {"layout": (dev, nets), "schematic": ...}
     report: str = ""                # netgen's full report
     seconds: dict = field(default_factory=dict)
 
     @property
     def ok(self) -> bool:
-        return self.reason == "match"
+        return self.reason == "match" and not self.port_errors
 
 
 def setup_file() -> Path:
@@ -105,10 +115,22 @@ def compare(lay: Path, sch: Path, top: str, sch_top: str | None = None) -> Resul
         return parse(rep.read_text(), top)
 
 
+def port_order(text: str, cell: str, top: str | None = None) -> list[str]:
+    """[] if subckt `top` (default `cell`) of netlist `text` lists its ports in the
+    cell's PINS order, else one line naming the cell and both orders. A check that
+    cannot run (no such subckt, unknown cell) is a failure line too."""
+    try:
+        cdl.check_ports(text, cell, top)
+    except FsError as e:
+        return [str(e)]
+    return []
+
+
 def lvs(cell: str, gds: Path | None = None, sch: Path | None = None,
         top: str | None = None) -> Result:
-    """LVS of one cell. A damaged copy: `gds` holding cell `top`, and/or a schematic
-    copy `sch` (its subckt named after its file stem); the result is named `cell`."""
+    """LVS of one cell, or of a changed copy of it: `gds` holding cell `top`, and/or
+    a schematic copy `sch` (its subckt named after its file stem); the result is named
+    `cell`, and the schematic's port order is checked against `cell`'s PINS."""
     top = top or cell
     t = {}
     with pex.scratch(f"fs_lvs_{top}_") as d:
@@ -119,12 +141,16 @@ def lvs(cell: str, gds: Path | None = None, sch: Path | None = None,
         t0 = time.monotonic()
         sch = Path(sch or cdl.schematic(cell))
         schnet = Path(d) / "schematic.spice"
-        schnet.write_text(cdl.netlist(sch))
+        text = cdl.netlist(sch)
+        schnet.write_text(text)
         t["netlist"] = time.monotonic() - t0
         t0 = time.monotonic()
         res = compare(lay, schnet, top, sch.stem)
         t["netgen"] = time.monotonic() - t0
     res.cell, res.seconds = cell, t
+    res.port_errors = port_order(text, cell, sch.stem)
+    if res.port_errors and res.reason == "match":
+        res.reason = "ports"
     return res
 
 
@@ -136,6 +162,7 @@ def short_report(r: Result) -> str:
         if side in r.counts:
             lines.append(f"{side:<10}{r.counts[side][0]} devices, {r.counts[side][1]} nets")
     lines += [f"property  {p}" for p in r.property_errors]
+    lines += [f"ports     {p}" for p in r.port_errors]
     lines.append("seconds   " + ", ".join(f"{k} {v:.2f}" for k, v in r.seconds.items()))
     return "\n".join(lines) + "\n"
 
@@ -167,7 +194,7 @@ def main(cells: list[str], jobs: int = 0, outdir: Path | None = None) -> int:
                 bad.append(c)
             print(f"{'ok  ' if r.ok else 'FAIL'} {c}: {r.final or 'no final result'}"
                   + ("" if r.ok else f" [{r.reason}]")
-                  + "".join(f"\n  {p}" for p in r.property_errors[:10])
+                  + "".join(f"\n  {p}" for p in r.port_errors + r.property_errors[:10])
                   + f" ({sum(r.seconds.values()):.1f} s)", flush=True)
     print(f"lvs: {len(cells) - len(bad)}/{len(cells)} match, {time.monotonic() - t0:.1f} s"
           + (f"; failing: {', '.join(sorted(bad))}" if bad else ""), flush=True)
