@@ -26,9 +26,11 @@ cells: $(STAMP) tools
 drc: cells
 	$(BIN)/fractionswing drc -j $(JOBS)
 
-# every design folder block/<design>/ (or one: make block DESIGN=slice)
+# every design folder block/<design>/ (or one: make block DESIGN=slice); the routed
+# pictures go to PICTURES (the README's, docs/img, unless a test points it elsewhere)
+PICTURES ?= docs/img
 block: cells
-	$(BIN)/fractionswing block --picture docs/img $(DESIGN)
+	$(BIN)/fractionswing block --picture $(PICTURES) $(DESIGN)
 
 test: cells
 	$(BIN)/pytest -q

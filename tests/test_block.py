@@ -4,6 +4,9 @@ function, transistor-level delay beside STA, DSL pair legs, picture; and damage
 tests proving each check can fail."""
 import re
 import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -16,9 +19,50 @@ D = "slice"
 OUT = block.OUTROOT / D
 
 
+# The README's `make block DESIGN=slice` runs this command line (its recipe, checked
+# below), with the picture sent to a scratch folder instead of docs/img; every test here
+# reads what that one run found (block.result), so the slice is routed once.
+def block_cmd(pictures) -> list[str]:
+    return [str(Path(sys.executable).with_name("fractionswing")), "block", "--picture",
+            str(pictures), D]
+
+
 @pytest.fixture(scope="session")
-def routed():
-    return block.run_all(D, log=lambda m: None)
+def routed_cli(tmp_path_factory):
+    pics = tmp_path_factory.mktemp("block_pictures")
+    (OUT / block.RESULT).unlink(missing_ok=True)
+    r = subprocess.run(block_cmd(pics), capture_output=True, text=True)
+    return r, pics
+
+
+@pytest.fixture(scope="session")
+def routed(routed_cli):
+    return block.result(D)
+
+
+def test_make_block_slice_as_printed(routed_cli):
+    """`make block DESIGN=slice`: the recipe is the command line the fixture ran; that
+    run exits 0, prints each step and the PASS line, and leaves the picture it names."""
+    recipe = subprocess.run(["make", "-n", "-s", "block", "DESIGN=slice", "PICTURES=PICS"],
+                            cwd=block.ROOT, capture_output=True, text=True).stdout.splitlines()
+    exe, *args = recipe[-1].split()
+    assert exe.endswith("/fractionswing") and args == ["block", "--picture", "PICS", D], recipe
+    r, pics = routed_cli
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    for step in ("openroad ", "sta ", "drc       magic 0, klayout 0", "lvs       match",
+                 "sim       PASS", "pair ", "spice "):
+        assert any(ln.startswith(step) for ln in r.stdout.splitlines()), step
+    assert re.search(rf"^block {D}: PASS, .* total [\d.]+ s$", r.stdout, re.M), r.stdout[-1500:]
+    png = pics / f"block_{D}.png"
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert (OUT / "report.md").read_text().startswith(f"# block {D}")
+
+
+def test_routed_result_missing_is_an_error(tmp_path, monkeypatch):
+    """A test reading a run that never happened fails with one line, never a pass."""
+    monkeypatch.setattr(block, "OUTROOT", tmp_path)
+    with pytest.raises(FsError, match="no routed result"):
+        block.result(D)
 
 
 def test_block_is_routed_clean(routed):

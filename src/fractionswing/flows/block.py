@@ -27,6 +27,7 @@ design. Steps, each timed, everything written under build/block/<design>/:
 from __future__ import annotations
 
 import os
+import pickle
 import re
 import shutil
 import subprocess
@@ -47,6 +48,7 @@ OUTROOT = BUILD / "block"
 DIODE = "sky130_fd_sc_hd__diode_2"
 STA_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 GLOBAL = ("VPWR", "VGND", "VPB", "VNB", "VREF")
+RESULT = "result.pickle"
 SPICE_TOL = 0.15
 
 
@@ -930,7 +932,20 @@ def run_all(design: str, lib_dir=None, log=print, spice=True, folder=None):
     log(f"block {top}: {'PASS' if res['ok'] else 'FAIL'}, "
         + ", ".join(f"{k} {v:.1f} s" for k, v in t.items()) + f", total {sum(t.values()):.1f} s")
     write_report(d, res, out / "report.md")
+    # every figure of the run, for a reader in another process (the tests read the
+    # slice that `make block DESIGN=slice` routed instead of routing it again)
+    from ..design.sim import write_atomic
+    write_atomic(out / RESULT, pickle.dumps(res))
     return res
+
+
+def result(design: str) -> dict:
+    """What the last run_all of `design` found (build/block/<top>/result.pickle)."""
+    d = load(design)
+    f = OUTROOT / d["top"] / RESULT
+    if not f.is_file():
+        raise FsError(f"{design}: no routed result {f} (run `make block DESIGN={design}`)")
+    return pickle.loads(f.read_bytes())
 
 
 def ok(res) -> bool:
