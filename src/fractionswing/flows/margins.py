@@ -596,7 +596,7 @@ def unlisted(bad: dict, rows: list[dict]) -> list[tuple]:
 
 PLANS = {
     "swing": "plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level "
-             "follows VREF - Vtn by design: restate them per VDD/VREF (a target change for the lead) or "
+             "follows VREF - Vtn by design: restate them per VDD/VREF (a change of the stated target: issue 30) or "
              "hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high",
     "rails": "plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low "
              "internal node stays below 0.2 VDD, or move VREF up there",

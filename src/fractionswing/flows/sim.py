@@ -325,7 +325,7 @@ def expected(cell: str, vectors, verilog: Path | None = None, workdir: Path | No
 
 @dataclass
 class Bench:
-    label: str                    # name printed (cell name, or a damage label)
+    label: str                    # name printed (cell name, or a copy's own label)
     cell: str                     # cell kind (pins, vectors, bands)
     netlist: Path                 # extracted netlist of the cell under test
     verilog: Path | None = None   # model giving the expected outputs

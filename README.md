@@ -231,7 +231,7 @@ numpy, pyyaml and matplotlib.
   committed so the Liberty's exact regeneration is checked without re-simulating.
   Characterization runs one ngspice session per corner and cell (FS_JOBS at once,
   default all cores) and re-simulates only cells whose extracted netlist changed (all
-  of them when VREF or a helper cell of the benches changed: ls_c2d_x1, dsl_buf_x1,
+  of them when VREF or a support cell of the benches changed: ls_c2d_x1, dsl_buf_x1,
   dsl_term).
 - Block (`flows/block.py`, `block/flow.tcl`, `block/sta.tcl`): any design folder
   `block/<design>/` with a `design.yaml` (ports, floorplan as die size or utilization,
@@ -275,9 +275,8 @@ numpy, pyyaml and matplotlib.
 
   ![routed slice](docs/img/block_slice.png)
 
-  slice (measured with the Liberty in lib/ as committed, which predates the current
-  layouts, so STA figures are indicative until the lead re-characterizes; re-measured for
-  issue 15 with the cells as built now): 309 um^2 of cells on a 60.7 x 65.3 um die
+  slice (measured for issue 15 with the cells as built then; its STA figures used the
+  Liberty then committed, which predated those layouts): 309 um^2 of cells on a 60.7 x 65.3 um die
   (11 %), 2 antenna diodes; worst slack at 10 ns: tt 8.65, ss 8.21, ff 8.77 ns; clock ->
   ry/D: STA 0.945 ns, ngspice of the extracted block 1.029 ns rising / 0.826 ns falling
   (STA -8.2 % of the slower); pair legs X / X_N (um): pa 5.36/7.56, pb 7.78/2.30, pc

@@ -469,7 +469,7 @@ vectors, awake and asleep.
 
 The sim bench loads a CMOS output with 5 fF only, where ls_d2c_x4 is slower than x2 (its
 inverter's input loads the same load stage twice as much); the x2/x4 drives pay off on
-large loads, which the Liberty tables (lead, characterization) will show.
+large loads, as the Liberty tables of both show.
 
 **vref_sw and the VREF track.** VREF only reaches gates (no DC load), so the switch is small:
 pfet pass (gate SLEEP) + nfet pass (gate ~SLEEP, L 0.30 so its gate sits on a column of its
