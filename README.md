@@ -182,7 +182,8 @@ numpy, pyyaml and matplotlib.
 
 - LVS (`flows/lvs.py`): Magic `ext2spice lvs` against the xschem netlist of the
   hand-drawn schematic, netgen with the kit's `sky130A_setup.tcl`; a pass is a unique
-  match with no property errors.
+  match with no property errors and the schematic's ports in the cell's PINS order (netgen
+  pairs top-level pins by name, so flows/lvs.py checks the order itself).
 - Audit (`flows/audit.py`, `flows/rails.py`): contacts per node; an uncontacted
   source/drain between channels passes only if `cdl/<cell>.cdl` makes its net a
   series-stack inner net held wholly there. VPWR/VGND met1 and VREF met2 must join
