@@ -43,3 +43,4 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | next release: dsl_mux4_x1 (4:1 multiplexer on DSL pairs) | laid out, signed off and in the library (LEF, Liberty at every committed corner, datasheet), no slower than sky130_fd_sc_hd__mux4_1 | not built: no module, schematic or layout. What exists: dsl_mux2_x1 (37 sites, own tap column) in the library | src/fractionswing/cells/registry.py | 31 |
 | next release: x2 drives of the DSL logic cells (dsl_buf_x2, dsl_xor2_x2 and the other first-release logic cells) | each laid out, signed off and in the library | not built: every DSL logic cell exists at x1 only. What exists: x2/x4 drives of the level shifters (ls_c2d_x2, ls_d2c_x2, ls_d2c_x4); the tree sizing leaves two tree fingers for an x2 drive (the design notes, section 2, Sizing) | src/fractionswing/cells/registry.py | 31 |
 | next release: a 4:2 compressor cell (or block) on DSL pairs | laid out, signed off and in the library, measured against two sky130_fd_sc_hd__fa_1 | not built: no module, schematic or layout. What exists: dsl_xor3_x1 and dsl_maj3_x1 trees (xor3 out of the library, its row above), dsl_fa_x1 described without a layout | src/fractionswing/cells/registry.py | 31 |
+| `make libcheck-all` smoke test on its smallest input in `make test` (issue 31: every README command) | the Liberty spot re-simulation at every committed corner run by `make test` | recipe and corner list only (tests/test_commands.py::test_libcheck_all_recipe: FS_SPOT_CORNERS=all resolves to the 8 committed corners); CI re-simulates tt, ss and ff, and the five other corners (about 430 CPU-s each) are run only by `make libcheck-all` itself, which fails today on the ss_n40C_1v60 leakage row above | tests/test_commands.py | 31 |
