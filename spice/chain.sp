@@ -12,7 +12,7 @@ VREF vref 0 1.3
 VIN in 0 PULSE(0 1.8 0.5n 50p 50p 4.95n 10n)
 XD in x0 x0n vpwr 0 vpwr 0 ls_c2d_x1
 XS1 x0 x0n x1 x1n vref vpwr 0 vpwr 0 $stage
-XS2 x1 x1n x2 x2n vref vpwr 0 vpwr 0 $stage2
+XS2 x1 x1n x2 x2n vref vpwr 0 vpwr 0 $stage
 XS3 x2 x2n x3 x3n vref vpwr 0 vpwr 0 $stage
 XS4 x3 x3n x4 x4n vref vmon 0 vmon 0 $stage
 XS5 x4 x4n x5 x5n vref vpwr 0 vpwr 0 $stage

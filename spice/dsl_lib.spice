@@ -22,14 +22,6 @@ XP1 AI   AI_N VPWR VPB {load_model} w={load_w} l={load_l} nf={load_nf} ad={load_
 XP2 AI_N AI   VPWR VPB {load_model} w={load_w} l={load_l} nf={load_nf} ad={load_ad} as={load_as} pd={load_pd} ps={load_ps}
 .ends
 
-* ---- damaged load stage for tests: cascode drain of the A side cut from AI ----
-.subckt dsl_load_cut A A_N AI AI_N VREF VPWR VGND VPB VNB
-XC1 AIcut VREF A  VNB sky130_fd_pr__nfet_01v8 w={casc_w} l={casc_l} nf={casc_nf} ad={casc_ad} as={casc_as} pd={casc_pd} ps={casc_ps}
-XC2 AI_N VREF A_N VNB sky130_fd_pr__nfet_01v8 w={casc_w} l={casc_l} nf={casc_nf} ad={casc_ad} as={casc_as} pd={casc_pd} ps={casc_ps}
-XP1 AI   A_N VPWR VPB {load_model} w={load_w} l={load_l} nf={load_nf} ad={load_ad} as={load_as} pd={load_pd} ps={load_ps}
-XP2 AI_N A   VPWR VPB {load_model} w={load_w} l={load_l} nf={load_nf} ad={load_ad} as={load_as} pd={load_pd} ps={load_ps}
-.ends
-
 * ---- NMOS trees: gates on full-swing pairs, open drains X/X_N ----
 .subckt tn d g s b
 XM d g s b sky130_fd_pr__nfet_01v8 w={tree_w} l={tree_l} nf={tree_nf} ad={tree_ad} as={tree_as} pd={tree_pd} ps={tree_ps}
@@ -89,11 +81,6 @@ XT AI AI_N X X_N VGND VNB dsl_tree_buf
 
 .subckt dsl_buf_fx A A_N X X_N VREF VPWR VGND VPB VNB
 XL A A_N AI AI_N VREF VPWR VGND VPB VNB dsl_load_fx
-XT AI AI_N X X_N VGND VNB dsl_tree_buf
-.ends
-
-.subckt dsl_buf_cut A A_N X X_N VREF VPWR VGND VPB VNB
-XL A A_N AI AI_N VREF VPWR VGND VPB VNB dsl_load_cut
 XT AI AI_N X X_N VGND VNB dsl_tree_buf
 .ends
 

@@ -3,6 +3,7 @@ import math
 
 import pytest
 
+from conftest import fault_copy
 from fractionswing.design import sim, vref as V
 from fractionswing.errors import FsError
 
@@ -15,8 +16,14 @@ def sweep():
 
 
 @pytest.fixture(scope="module")
-def damaged():
-    return V.sweep(("tt",), VREFS, (25,), damage=True, tag="test_damaged")
+def damaged(tmp_path_factory):
+    """The sweep on a copy of spice/ with fault vref_chain_stage2_cascode_cut: stage 2 of
+    the chain is a buffer whose load stage has one cascode drain cut."""
+    root = fault_copy("vref_chain_stage2_cascode_cut", ["spice/dsl_lib.spice", "spice/chain.sp"],
+                      tmp_path_factory.mktemp("fault_chain"))
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(sim, "SPICE", root / "spice")     # library and bench read from the copy
+        return V.sweep(("tt",), VREFS, (25,), tag="test_damaged")
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -34,6 +41,9 @@ def test_damaged_chain_not_functional(damaged):
     rows = damaged["tt"]["rows"]
     assert rows and not any(r["functional"] for r in rows), V.table("tt", rows)
     assert V.window(rows) is None
+    # the chain breaks where the fault sits: pair x0 still splits, pair x1 (the one the cut
+    # load stage of stage 2 terminates) does not
+    assert all(r["why"].startswith("stage1-logic") for r in rows), V.table("tt", rows)
 
 
 def test_law_fit_reports_constants(sweep):

@@ -1,6 +1,9 @@
-"""One VREF per corner: what vref_gen delivers there (vref.yaml), re-simulated here;
-every flow reads it from corners.py and nowhere else states a VREF value."""
+"""One VREF per corner: what vref_gen delivers there (vref.yaml), re-simulated here by
+`fractionswing vref --gen` (the installed command, written to a temporary file); every
+flow reads it from corners.py and nowhere else states a VREF value."""
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -26,14 +29,48 @@ def recorded_netlist() -> str:
     return yaml.safe_load(K.TABLE.read_text())["generator"].get("netlist", "schematic")
 
 
+EXE = Path(sys.executable).with_name("fractionswing")
+
+
 @pytest.fixture(scope="module")
-def simulated():
-    return bias.vref_table(tag="test_vref_table", netlist=recorded_netlist())
+def generated(tmp_path_factory):
+    """`fractionswing vref --gen -o <tmp>` on the netlist the committed table records."""
+    out = tmp_path_factory.mktemp("vref_gen") / "vref.yaml"
+    before = K.TABLE.read_bytes()
+    cmd = [str(EXE), "vref", "--gen", "-o", str(out)]
+    if recorded_netlist() == "schematic":
+        cmd.append("--schematic")
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    return {"run": r, "out": out, "before": before}
+
+
+@pytest.fixture(scope="module")
+def simulated(generated):
+    r = generated["run"]
+    if r.returncode != 0:
+        pytest.fail(f"vref --gen exited {r.returncode}: {r.stderr.strip()}")
+    return K.load_table(generated["out"])
 
 
 def test_table_is_what_vref_gen_delivers(simulated):
     assert set(simulated) == set(K.conditions())
     assert diffs(K.load_table(), simulated) == []
+
+
+def test_gen_writes_only_its_output(generated, simulated):
+    """--gen prints every condition's VREF, writes -o and leaves the committed table alone;
+    the file it writes records the same generator (parameters, netlist, fingerprint)."""
+    assert K.TABLE.read_bytes() == generated["before"]
+    lines = generated["run"].stdout.splitlines()
+    assert lines[-1] == f"wrote {generated['out']}"
+    printed = {}
+    for line in lines[:-1]:
+        m = re.fullmatch(r"  (\w+): VREF (\d\.\d{4}) V", line)
+        assert m, f"unexpected line {line!r}"
+        printed[m.group(1)] = float(m.group(2))
+    assert printed == simulated
+    mine = yaml.safe_load(generated["out"].read_text())
+    assert mine["generator"] == yaml.safe_load(K.TABLE.read_text())["generator"]
 
 
 def test_table_damage_detected():

@@ -5,6 +5,8 @@ damage test that makes it fail."""
 from __future__ import annotations
 
 import copy
+import importlib.util
+from pathlib import Path
 
 import pytest
 
@@ -14,7 +16,9 @@ from fractionswing.errors import FsError
 from fractionswing.flows import build, lvs
 from fractionswing.tech import passives as P
 
-from conftest import require
+from conftest import fault_copy, require
+
+V_SRC = "src/fractionswing/design/vref.py"
 
 
 def test_pack_equal_segments_sum_to_each_resistor():
@@ -117,10 +121,27 @@ def test_law_on_extracted_load_stage():
     assert all(r["functional"] for r in res["tt"]["rows"])
 
 
-def test_law_damage_stage_without_cascode_bias_has_no_fit():
+def _module_copy(path: Path, name: str):
+    """A patched copy of a fractionswing.design module, loaded beside the real one."""
+    spec = importlib.util.spec_from_file_location(f"fractionswing.design.{name}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_law_damage_stage_without_cascode_bias_has_no_fit(tmp_path):
+    """Fault vref_law_term_unbiased on a copy of design/vref.py: the law bench ties the
+    extracted dsl_term's VREF pin to VGND (the cascodes never turn on)."""
     require("dsl_term")
-    res = V.law_extracted(("tt",), [1.3, 1.4, 1.5, 1.6], damage=True, tag="test_law_dmg")
+    root = fault_copy("vref_law_term_unbiased", [V_SRC], tmp_path)
+    fv = _module_copy(root / V_SRC, "vref_fault")
+    assert fv.LAW_BENCH != V.LAW_BENCH
+    res = fv.law_extracted(("tt",), [1.3, 1.4, 1.5, 1.6], tag="test_law_dmg")
     assert res["tt"]["fit"] is None
+    rows = res["tt"]["rows"]
+    # no current drawn and the pair not split at any VREF
+    assert len(rows) == 4 and not any(r["functional"] for r in rows), fv.law_rows_text("tt", res["tt"])
+    assert all(r["istat"] < 0.1e-6 for r in rows), fv.law_rows_text("tt", res["tt"])
 
 
 def test_window_upper_edge_only_when_measured():

@@ -67,7 +67,7 @@ echo "@@ kind=vt temp=$fit_temp vgn=$&vgn vgp=$&vgp"
 """
 
 
-def build_deck(corner: str, sizes: dict, vrefs, temps, stage="dsl_buf_x1", damage=False,
+def build_deck(corner: str, sizes: dict, vrefs, temps, stage="dsl_buf_x1",
                cw="5f", fit_temp=25, overrides=None, cells_path: Path | None = None) -> str:
     sim.check_corner(corner)
     s = {k: dict(v) if isinstance(v, dict) else v for k, v in sizes.items()}
@@ -82,7 +82,7 @@ def build_deck(corner: str, sizes: dict, vrefs, temps, stage="dsl_buf_x1", damag
     term = "dsl_term"
     return sim.render(
         "chain.sp", pdklib=sim.pdk_lib(), corner=corner, cells=str(cells_path),
-        stage=stage, stage2=("dsl_buf_cut" if damage else stage), term=term, cw=cw,
+        stage=stage, term=term, cw=cw,
         extra=THRESH_EXTRA.replace("LOADMODEL", s["load_p"]["model"]),
         temps=" ".join(str(t) for t in temps),
         vrefs=" ".join(f"{v:.4g}" for v in vrefs),
@@ -140,7 +140,7 @@ def analyse(row: dict) -> dict:
     return out
 
 
-def sweep(corners, vrefs, temps=(25,), sizes=None, damage=False, stage="dsl_buf_x1",
+def sweep(corners, vrefs, temps=(25,), sizes=None, stage="dsl_buf_x1",
           overrides=None, cw="5f", tag="sweep") -> dict:
     """{corner: {"rows": [...], "vt": {...}}} for every corner, one session each."""
     sizes = sizes or sim.load_sizes()
@@ -148,7 +148,7 @@ def sweep(corners, vrefs, temps=(25,), sizes=None, damage=False, stage="dsl_buf_
     wd = sim.BUILD / tag
     cells = wd / "cells.spice"
     sim.write_atomic(cells, sim.render_lib(sizes, overrides))
-    jobs = [(build_deck(c, sizes, vrefs, temps, stage=stage, damage=damage, cw=cw,
+    jobs = [(build_deck(c, sizes, vrefs, temps, stage=stage, cw=cw,
                         fit_temp=fit_temp, overrides=overrides, cells_path=cells), wd, f"chain_{c}")
             for c in corners]
     res = {}
@@ -278,7 +278,8 @@ def plot(res, path: Path, fits) -> None:
     ax[1, 1].axhline(-10, color="k", lw=0.5)
     for a in ax.flat:
         a.grid(True, alpha=0.3)
-        a.legend(fontsize=6)
+        if a.get_legend_handles_labels()[0]:     # no fit: the residual panel stays empty
+            a.legend(fontsize=6)
     fig.tight_layout()
     import io
     buf = io.BytesIO()
@@ -289,23 +290,55 @@ def plot(res, path: Path, fits) -> None:
 
 def _floats(text, what):
     try:
-        return [float(x) for x in text.split(",") if x.strip()]
+        vals = [float(x) for x in text.split(",") if x.strip()]
     except ValueError:
         raise FsError(f"bad {what} list '{text}'") from None
+    if not vals:
+        raise FsError(f"empty {what} list '{text}'")
+    return vals
+
+
+def _names(text, what) -> list[str]:
+    vals = [c.strip() for c in text.split(",") if c.strip()]
+    if not vals:
+        raise FsError(f"empty {what} list '{text}'")
+    return vals
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise FsError(f"vref: {message}")       # one line, exit 2 (cli.py), no usage block
+
+
+def _grid(a) -> tuple[list[str], list[float], list[float]]:
+    """--corner, --temp and --from/--to/--step of --sweep and --law, checked."""
+    corners = _names(a.corner, "corner")
+    for c in corners:
+        sim.check_corner(c)
+    temps = _floats(a.temp, "temperature")
+    if any(t < -55 or t > 150 for t in temps):
+        raise FsError(f"temperatures must be within -55..150 C: '{a.temp}'")
+    if not (0 < a.vmin <= a.vmax <= sim.VDD + 1e-9) or a.step <= 0:
+        raise FsError("VREF range must satisfy 0 < from <= to <= 1.8 V with step > 0")
+    vrefs = list(np.round(np.arange(a.vmin, a.vmax + a.step / 2, a.step), 4))
+    return corners, temps, vrefs
 
 
 def main(argv: list[str]) -> int:
-    ap = argparse.ArgumentParser(prog="fractionswing vref", description=__doc__.split("\n")[0])
+    from .. import corners as K
+    ap = _Parser(prog="fractionswing vref", description=__doc__.split("\n")[0])
     ap.add_argument("--sweep", action="store_true", help="run the VREF sweep")
     ap.add_argument("--gen", action="store_true",
-                    help="simulate vref_gen at every corner and rewrite src/fractionswing/vref.yaml")
+                    help="simulate vref_gen at every corner and write the VREF table (--out)")
+    ap.add_argument("-o", "--out", default=str(K.TABLE),
+                    help="--gen: the table to write (default src/fractionswing/vref.yaml)")
     ap.add_argument("--corner", default="tt,ss,ff", help="comma list of tt,ss,ff")
     ap.add_argument("--temp", default="25", help="comma list of temperatures (C), e.g. --temp=-40,25,125")
     ap.add_argument("--from", dest="vmin", type=float, default=0.9)
     ap.add_argument("--to", dest="vmax", type=float, default=1.8)
     ap.add_argument("--step", type=float, default=0.05)
-    ap.add_argument("--plot", default=None, help="PNG path (default build/design/vref_sweep.png)")
-    ap.add_argument("--damage", action="store_true", help="cut stage 2's cascode (self-test)")
+    ap.add_argument("--plot", default=None,
+                    help="PNG path (default build/design/vref_sweep.png, --law: build/design/vref_law.png)")
     ap.add_argument("--schematic", action="store_true",
                     help="--gen: simulate the schematic vref_gen instead of the extracted cell")
     ap.add_argument("--pvt", action="store_true",
@@ -319,33 +352,39 @@ def main(argv: list[str]) -> int:
                     help="with --report: write the --pvt/--mc report again from the last run's data")
     ap.add_argument("--law", action="store_true",
                     help="static-current law on the extracted load stage (dsl_term); --plot for the PNG")
+    ap.add_argument("--windows", default=None,
+                    help="--pvt/--mc/--render/--law: folder of the saved margins runs that give every "
+                         "cell's VREF window (margins_window.pkl, margins_window_vdd.pkl; default build/margins)")
+    ap.add_argument("--data", default=None,
+                    help="the run's saved data (default build/design/vref_proof.json for --pvt/--mc "
+                         "and --render, build/design/law.json for --law)")
     try:
         a = ap.parse_args(argv)
-    except SystemExit as e:
+    except SystemExit as e:          # --help
         return int(e.code or 0)
+    windows = Path(a.windows) if a.windows else None
     if a.render:
         if not a.report:
             raise FsError("--render needs --report")
-        return render_proof(Path(a.report))
+        return render_proof(Path(a.report), data=Path(a.data) if a.data else PROOF_DATA, folder=windows)
     if a.pvt or a.mc:
         if a.samples < 2:
             raise FsError("--samples must be at least 2")
-        from .. import corners as K
-        conds = [c.strip() for c in a.mc_corner.split(",") if c.strip()]
+        conds = _names(a.mc_corner, "--mc-corner")
         for c in conds:
             if c != "worst":
                 K.parse(c)
+        wins = load_windows(folder=windows)
         from . import bias
         bias.resolve("extracted")
-        return run_proof(a.pvt, a.mc, a.samples, Path(a.report) if a.report else None, conds=conds)
+        return run_proof(a.pvt, a.mc, a.samples, Path(a.report) if a.report else None,
+                         windows=wins, conds=conds, data=Path(a.data) if a.data else PROOF_DATA)
     if a.law:
-        corners = [c.strip() for c in a.corner.split(",") if c.strip()]
-        temps = _floats(a.temp, "temperature")
-        vrefs = list(np.round(np.arange(a.vmin, a.vmax + a.step / 2, a.step), 4))
+        corners, temps, vrefs = _grid(a)
         t0 = time.time()
         vmin = {}
         try:
-            wins = load_windows()
+            wins = load_windows(folder=windows)
             for c in corners:
                 los = [w[(c, 25.0, 1.8)][0] for w in wins.values() if w.get((c, 25.0, 1.8))]
                 if los:
@@ -361,33 +400,25 @@ def main(argv: list[str]) -> int:
         path = Path(a.plot) if a.plot else sim.BUILD / "vref_law.png"
         law_plot(res, path)
         print(f"plot: {path}\nwall time {time.time() - t0:.1f} s")
-        save = sim.BUILD / "law.json"
+        save = Path(a.data) if a.data else sim.BUILD / "law.json"
         sim.write_atomic(save, json.dumps({c: {"rows": d["rows"], "vt": d["vt"]} for c, d in res.items()},
                                           default=float))
         print(f"data: {save}")
         return 0 if all(d["fit"] for d in res.values()) else 1
+    if not (a.gen or a.sweep):
+        raise FsError("nothing to do: pass --sweep, --gen, --pvt, --mc or --law")
+    if a.sweep:                      # checked before --gen spends its simulation
+        corners, temps, vrefs = _grid(a)
     if a.gen:
         from . import bias
-        from .. import corners as K
-        table = bias.write_table(netlist="schematic" if a.schematic else "extracted")
-        for n, v in table.items():
+        vals = bias.write_table(Path(a.out), netlist="schematic" if a.schematic else "extracted")
+        for n, v in vals.items():
             print(f"  {n}: VREF {v:.4f} V")
-        print(f"wrote {K.TABLE}")
+        print(f"wrote {a.out}")
         if not a.sweep:
             return 0
-    if not a.sweep:
-        raise FsError("nothing to do: pass --sweep, --gen, --pvt, --mc or --law")
-    corners = [c.strip() for c in a.corner.split(",") if c.strip()]
-    for c in corners:
-        sim.check_corner(c)
-    temps = _floats(a.temp, "temperature")
-    if not temps or any(t < -55 or t > 150 for t in temps):
-        raise FsError(f"temperatures must be within -55..150 C: '{a.temp}'")
-    if not (0 < a.vmin <= a.vmax <= sim.VDD + 1e-9) or a.step <= 0:
-        raise FsError("VREF range must satisfy 0 < from <= to <= 1.8 V with step > 0")
-    vrefs = list(np.round(np.arange(a.vmin, a.vmax + a.step / 2, a.step), 4))
     t0 = time.time()
-    res = sweep(corners, vrefs, temps, damage=a.damage)
+    res = sweep(corners, vrefs, temps)
     fits = {}
     for c in corners:
         rows = res[c]["rows"]
@@ -499,11 +530,9 @@ def law_rows(row: dict) -> dict:
     return out
 
 
-def law_extracted(corners=("tt", "ss", "ff"), vrefs=None, temps=(25,), damage=False, tag="law",
+def law_extracted(corners=("tt", "ss", "ff"), vrefs=None, temps=(25,), tag="law",
                   vmin: dict | None = None) -> dict:
-    """{corner: {"rows", "vt", "fit"}} on the extracted dsl_term (and ls_c2d_x1).
-    damage: the load stage's netlist with its cascodes' gates tied to VGND (a stage that
-    cannot draw current: the fit must fail)."""
+    """{corner: {"rows", "vt", "fit"}} on the extracted dsl_term (and ls_c2d_x1)."""
     from ..flows import sim as fsim
     vrefs = list(vrefs if vrefs is not None else np.round(np.arange(1.0, 1.8001, 0.05), 3))
     wd = sim.BUILD / tag
@@ -512,17 +541,6 @@ def law_extracted(corners=("tt", "ss", "ff"), vrefs=None, temps=(25,), damage=Fa
     sim.write_atomic(cells, sim.render_lib(sizes))
     term = fsim.pex_netlist("dsl_term")
     driver = fsim.pex_netlist("ls_c2d_x1")
-    if damage:
-        text = term.read_text()
-        lines = text.splitlines()
-        head = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt dsl_term"))
-        ports = lines[head].split()[2:]
-        # VREF port renamed to an internal node held at VGND: the cascodes never turn on
-        lines[head] = lines[head].replace(" VREF ", " VREF_UNUSED ")
-        lines.insert(head + 1, "Vdmg VREF 0 0")
-        assert "VREF" in ports
-        term = wd / "dsl_term_damaged.spice"
-        sim.write_atomic(term, "\n".join(lines) + "\n")
     jobs = []
     for c in corners:
         sim.check_corner(c)
@@ -600,7 +618,8 @@ def law_plot(res, path: Path) -> None:
         ax[1].axhline(y, color="k", lw=0.5)
     for a in ax:
         a.grid(True, alpha=0.3)
-        a.legend(fontsize=5, ncol=2)
+        if a.get_legend_handles_labels()[0]:
+            a.legend(fontsize=5, ncol=2)
     fig.tight_layout()
     buf = io.BytesIO()
     fig.savefig(buf, format="png", dpi=80)
@@ -616,6 +635,7 @@ PVT_TEMPS = (-40, 25, 125)
 PVT_VDDS = (1.62, 1.80, 1.98)           # VDD -10 %, nominal, +10 %
 MC_CONDS = ("tt_025C_1v80", "worst")     # "worst": the PVT point of least window margin
 MC_SAMPLES = 200
+PROOF_DATA = sim.BUILD / "vref_proof.json"   # the last --pvt/--mc run, read by --render
 
 
 def cell_windows(m) -> dict:
@@ -653,14 +673,22 @@ def cell_windows(m) -> dict:
     return out
 
 
-def load_windows(sets=("window", "window_vdd")) -> dict:
-    """Every cell's windows from the saved margins runs: 'window' (nominal VDD) is
-    required, 'window_vdd' (VDD -10 %, +10 %) is used when it has been run."""
+def load_windows(sets=("window", "window_vdd"), folder: Path | None = None) -> dict:
+    """Every cell's windows from the saved margins runs (in `folder`, default
+    build/margins): 'window' (nominal VDD) is required, 'window_vdd' (VDD -10 %, +10 %)
+    is used when it has been run."""
+    import pickle
     from ..flows import margins
     out = {}
     for i, name in enumerate(sets):
         try:
-            m = margins.load(name)
+            if folder is None:
+                m = margins.load(name)
+            else:                    # margins.load reads build/margins only
+                f = Path(folder) / f"margins_{name}.pkl"
+                if not f.is_file():
+                    raise FsError(f"no saved margins run {f}")
+                m = pickle.loads(f.read_bytes())
         except FsError:
             if i == 0:
                 raise
@@ -760,7 +788,8 @@ def proof_plot(pvt: dict, mc: dict, windows: dict, path: Path, samples: int = MC
     for k, (cond, s) in enumerate(mc.items()):
         ax[1].hist(list(s.values()), bins=25, alpha=0.6, label=cond)
     ax[1].set(xlabel="VREF (V)", ylabel="samples", title=f"Monte Carlo mismatch ({samples} samples per condition)")
-    ax[1].legend(fontsize=7)
+    if mc:
+        ax[1].legend(fontsize=7)
     for a in ax:
         a.grid(True, alpha=0.3)
     fig.tight_layout()
@@ -875,7 +904,7 @@ def bias_jobs() -> int:
 
 
 def run_proof(pvt=True, mc=True, samples=MC_SAMPLES, report: Path | None = None,
-              windows: dict | None = None, conds=MC_CONDS) -> int:
+              windows: dict | None = None, conds=MC_CONDS, data: Path | None = None) -> int:
     from . import bias
     from .. import corners as K
     windows = windows if windows is not None else load_windows()
@@ -901,7 +930,7 @@ def run_proof(pvt=True, mc=True, samples=MC_SAMPLES, report: Path | None = None,
             t0 = time.time()
             mc_res[cond] = bias.gen_mc(cond, range(1, samples + 1), tag="vref_mc")
             seconds[f"MC {cond}"] = time.time() - t0
-    sim.write_atomic(sim.BUILD / "vref_proof.json", json.dumps(
+    sim.write_atomic(data or PROOF_DATA, json.dumps(
         {"pvt": [[*k, v] for k, v in pvt_res.items()], "sch": [[*k, v] for k, v in (sch or {}).items()],
          "mc": mc_res, "seconds": seconds}))
     bad = 0
@@ -935,9 +964,10 @@ def law_rows_text(c, d) -> str:
     return "\n".join(L)
 
 
-def render_proof(report: Path) -> int:
-    """docs/vref.md again from build/design/vref_proof.json (the last --pvt/--mc run)."""
-    f = sim.BUILD / "vref_proof.json"
+def render_proof(report: Path, data: Path | None = None, folder: Path | None = None) -> int:
+    """docs/vref.md again from the saved data of the last --pvt/--mc run (`data`,
+    default build/design/vref_proof.json), windows from `folder` as load_windows()."""
+    f = data or PROOF_DATA
     if not f.is_file():
         raise FsError(f"no saved proof run {f} (run `fractionswing vref --pvt --mc`)")
     d = json.loads(f.read_text())
@@ -945,7 +975,7 @@ def render_proof(report: Path) -> int:
     sch = {(p, float(t), float(v)): x for p, t, v, x in d["sch"]}
     mc = {c: {int(k): v for k, v in s.items()} for c, s in d["mc"].items()}
     samples = max((len(s) for s in mc.values()), default=MC_SAMPLES)
-    windows = load_windows()
+    windows = load_windows(folder=folder)
     png = report.with_suffix(".png")
     proof_plot(pvt, mc, windows, png, samples)
     sim.write_atomic(report, proof_report(pvt, mc, windows, sch, png, d["seconds"], samples))
