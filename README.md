@@ -36,10 +36,11 @@ Library views and flows:
     fractionswing liberty --corner tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 -o lib   # all three
     fractionswing datasheet                            # docs/cells/<cell>.md
     fractionswing vref --sweep [--corner tt,ss,ff]     # VREF window and static-current law
-    fractionswing vref --gen                           # re-simulate the extracted vref_gen: src/fractionswing/vref.yaml
-    fractionswing vref --pvt --mc --report docs/vref.md   # extracted vref_gen over PVT and mismatch vs every cell's window
+    fractionswing vref --gen                           # re-simulate the extracted vref_gen: src/fractionswing/vref.yaml (-o FILE: elsewhere)
+    fractionswing vref --pvt --mc --report docs/vref.md   # extracted vref_gen over PVT and mismatch vs every cell's
+                                                       # window (after `fractionswing margins --set window`)
     fractionswing vref --law --corner tt,ss,ff         # static-current law on the extracted load stage (dsl_term)
-    fractionswing margins [--set full|ci] [CELL...]    # issue-14 margins (make margins: docs/margins.md)
+    fractionswing margins [--set full|ci|window] [CELL...]    # issue-14 margins (make margins: docs/margins.md)
     fractionswing unmet                                # the unmet list (docs/unmet.md)
     fractionswing pathcheck --corner tt,ss             # STA vs SPICE on a DSL path (= make pathcheck)
     fractionswing compare [--corner tt,ss,ff] [--wire 0,5] [CELL...]   # vs kit cells, extracted (make compare: docs/compare.md)
