@@ -64,8 +64,30 @@ pathcheck: cells
 compare: cells
 	$(BIN)/fractionswing compare --corner tt,ss,ff --wire 0,5 --report docs/compare.md
 
+# every bench/bench_*.py on its full input (hours of CPU). Variables narrow the benches
+# that take them: CELLS and CORNERS (comma lists; corners tt, ss, ff), DESIGN (block
+# design), MARGINS_SET (margins set). The smallest run (tests/test_bench.py):
+#   make bench CELLS=dsl_buf_x1 CORNERS=tt DESIGN=slice MARGINS_SET=ci JOBS=2
+# Bad input stops at once (exit 2); a bench that fails otherwise is named at the end,
+# after the others have printed their figures.
+comma := ,
+BENCH_CELLS  = $(subst $(comma), ,$(CELLS))
+BENCH_CORNER = $(if $(CORNERS),--corner $(CORNERS))
+bench_block.py   = $(DESIGN)
+bench_cells.py   = $(BENCH_CELLS)
+bench_char.py    = $(BENCH_CORNER) $(BENCH_CELLS)
+bench_compare.py = $(BENCH_CORNER) $(BENCH_CELLS)
+bench_drc.py     = -j $(JOBS) $(BENCH_CELLS)
+bench_margins.py = $(MARGINS_SET) $(if $(CELLS),--cells $(CELLS))
+bench_signoff.py = -j $(JOBS) $(BENCH_CELLS)
+bench_sim.py     = $(BENCH_CORNER) $(BENCH_CELLS)
+bench_sleep.py   = $(BENCH_CORNER)
+bench_vref.py    = $(BENCH_CORNER)
+run_bench = echo "== $1"; $(BIN)/python $1 $($(notdir $1)); r=$$?; [ $$r = 2 ] && exit 2; \
+	[ $$r = 0 ] || failed="$$failed $1";
 bench: cells
-	@for b in bench/bench_*.py; do echo "== $$b"; $(BIN)/python $$b || exit 1; done
+	@failed=; $(foreach b,$(sort $(wildcard bench/bench_*.py)),$(call run_bench,$b)) \
+	[ -z "$$failed" ] || { echo "bench: failed:$$failed" >&2; exit 1; }
 
 unmet: $(STAMP)
 	@$(BIN)/fractionswing unmet

@@ -1,49 +1,56 @@
-"""Characterization time (flows/char.py, full 7x7 grid): per corner, the one ngspice
-session with every cell (what `fractionswing liberty` runs; corners in parallel), then
-per cell, each cell alone in its own session at one corner (default tt). Work goes to a
-temporary folder (build/char is not touched). Prints wall times; non-zero exit on failure.
+"""Characterization time (flows/char.py, full 7x7 grid), run as `fractionswing liberty`
+runs it: one ngspice session per cell and corner, FS_JOBS (default every core) at once.
+Prints the wall time, each corner's sessions summed and each cell's session per corner.
+Default: every characterized cell at the sign-off corners. Work goes to a temporary
+folder (build/char is not touched). Non-zero exit on failure.
 
-    .venv/bin/python bench/bench_char.py [CORNERS] [PER_CELL_CORNER]
-    e.g. bench/bench_char.py tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 tt_025C_1v80
+    .venv/bin/python bench/bench_char.py [--corner LIST] [CELL...]
+    e.g. bench/bench_char.py --corner tt dsl_buf_x1
 """
 from __future__ import annotations
 
-import sys
 import tempfile
 import time
 from pathlib import Path
 
+from common import Parser, names, run_cli
+from fractionswing import corners as K
 from fractionswing.errors import FsError
 from fractionswing.flows import char
-from fractionswing import cores
 
 
 def main(argv) -> int:
-    corners = (argv[0].split(",") if argv else list(char.CORNERS))
-    one = argv[1] if len(argv) > 1 else "tt_025C_1v80"
-    for c in corners + [one]:
+    ap = Parser(prog="bench_char.py")
+    ap.add_argument("--corner", default=",".join(char.CORNERS),
+                    help="sign-off corners (tt, ss, ff or full names) or corners.EXTRA")
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    corners = [K.ALIASES.get(c, c) for c in names(a.corner)]
+    for c in corners:
         char.check_corner(c)
+    cells = char.check_cells(a.cells)
     quiet = lambda s: None  # noqa: E731
-    npts = len(char.SLEWS) * len(char.WIRE)
-    print(f"grid {len(char.SLEWS)}x{len(char.WIRE)} = {npts} points per arc bench; "
-          f"{cores()} cores")
-    try:
-        with tempfile.TemporaryDirectory(prefix="bench_char_") as td:
-            t0 = time.monotonic()
-            res = char.run(corners, workroot=Path(td) / "all", log=quiet)
-            print(f"all {len(char.CELLS)} cells, {len(corners)} corner(s) in parallel: "
-                  f"{time.monotonic() - t0:.1f} s wall")
-            for c in corners:
-                print(f"  {c:<13} one session: {res[c]['seconds']:7.1f} s")
-            print(f"{'cell':<14}{'benches':>8}{one:>16}   (s, one session each)")
-            for cell in char.CELLS:
-                r = char.run([one], cells=[cell], workroot=Path(td) / cell, log=quiet)
-                print(f"{cell:<14}{len(char.CELLS[cell]['benches']):>8}{r[one]['seconds']:16.1f}")
-    except FsError as e:
-        print(f"error: {e}")
-        return 1
+    print(f"grid {len(char.SLEWS)}x{len(char.WIRE)} = {len(char.SLEWS) * len(char.WIRE)} points "
+          f"per arc bench; {char.jobs_default()} sessions at once")
+    with tempfile.TemporaryDirectory(prefix="bench_char_") as td:
+        t0 = time.monotonic()
+        try:
+            res = char.run(corners, cells=cells, workroot=Path(td), log=quiet)
+        except FsError as e:             # a session failed (not bad input): exit 1
+            print(f"char failed: {e}")
+            return 1
+        print(f"all {len(cells)} cell(s), {len(corners)} corner(s), one session per cell and "
+              f"corner: {time.monotonic() - t0:.1f} s wall")
+        for c in corners:
+            print(f"  {c:<13} sessions summed: {res[c]['seconds']:7.1f} s")
+        print(f"{'cell':<14}{'benches':>8}" + "".join(f"{c:>15}" for c in corners)
+              + "   (s, one session each)")
+        for cell in cells:
+            secs = [char.load(Path(td) / c / cell / "result.json")["seconds"] for c in corners]
+            print(f"{cell:<14}{len(char.CELLS[cell]['benches']):>8}"
+                  + "".join(f"{s:15.1f}" for s in secs))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    run_cli(main)

@@ -1,21 +1,29 @@
 """Comparison bench time (`fractionswing compare`): per corner, the one ngspice session
 with every compared cell, both wires and every side, split by analysis (start-up +
 edge run, each energy run, DC points), plus the netlist stage (Magic extraction of
-the kit cells when not cached). Default: tt, every cell in COMPARE that exists.
-Usage: python bench/bench_compare.py [corners] [cells...]. Non-zero exit on bench errors."""
+the kit cells when not cached). Default: tt, every cell in COMPARE that exists. Work
+goes to a temporary folder. Non-zero exit on bench errors.
+
+    .venv/bin/python bench/bench_compare.py [--corner LIST] [CELL...]
+    e.g. bench/bench_compare.py --corner tt,ss dsl_buf_x1
+"""
 from __future__ import annotations
 
-import sys
 import tempfile
 import time
 from pathlib import Path
 
+from common import Parser, names, run_cli
 from fractionswing.flows import compare as C
 
 
 def main(argv) -> int:
-    corners = [C.K.library(c) for c in (argv[0] if argv else "tt").split(",") if c.strip()]
-    ready, missing = C.resolve(argv[1:])
+    ap = Parser(prog="bench_compare.py")
+    ap.add_argument("--corner", default="tt", help="sign-off corners: tt, ss, ff or full names")
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    corners = [C.K.library(c) for c in names(a.corner)]
+    ready, missing = C.resolve(a.cells)
     for m in missing:
         print(m)
     stages = {}
@@ -38,4 +46,4 @@ def main(argv) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    run_cli(main)

@@ -1,19 +1,19 @@
 """Wall time of the DRC runs, per layout and per deck, and of the whole parallel run.
 Prints figures only; it asserts no speed. Usage: python bench/bench_drc.py [-j N] [CELL...]"""
-import argparse
 import tempfile
 import time
 from pathlib import Path
 
+from common import Parser, count, run_cli
 from fractionswing.flows import arrays, drc
 from fractionswing import cores
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("-j", "--jobs", type=int, default=cores())
+def main(argv) -> int:
+    ap = Parser(prog="bench_drc.py")
+    ap.add_argument("-j", "--jobs", type=count, default=cores())
     ap.add_argument("cells", nargs="*")
-    a = ap.parse_args()
+    a = ap.parse_args(argv)
     cells = arrays.resolve_cells(a.cells)
     with tempfile.TemporaryDirectory(prefix="fs_bench_drc_") as d:
         t = time.monotonic()
@@ -31,7 +31,8 @@ def main():
     cpu = sum(sum(j.seconds.values()) for j in jobs)
     print(f"layouts built in {t_build:.1f} s; {len(jobs)} layouts, {2 * len(jobs)} tool runs: "
           f"{wall:.1f} s wall with {a.jobs} jobs ({cpu:.1f} s summed)")
+    return 0
 
 
 if __name__ == "__main__":
-    arrays.run_cli(lambda _: main() or 0)
+    run_cli(main)

@@ -1,21 +1,30 @@
 """Run time of `fractionswing margins` (flows/margins.py): the named set (default `full`,
-what `make margins` runs; `ci` is the reduced set the tests run), every registered cell,
-JOBS ngspice sessions at once (argument 2, default 2: a CI machine has 2 cores).
-Prints wall time, the time of each kind of session and the pass count; no pass/fail."""
+what `make margins` runs; `ci` is the reduced set the tests run), every registered cell
+(or --cells), JOBS ngspice sessions at once (default 2: a CI machine has 2 cores).
+Prints wall time, the time of each kind of session and the pass count; no pass/fail.
+Sessions run in a temporary folder.
+
+    .venv/bin/python bench/bench_margins.py [SET] [JOBS] [--cells LIST]
+    e.g. bench/bench_margins.py ci 2 --cells dsl_buf_x1
+"""
 from __future__ import annotations
 
-import sys
 import tempfile
 from pathlib import Path
 
+from common import Parser, count, names, run_cli
 from fractionswing.flows import margins as M
 
 
 def main(argv) -> int:
-    name = argv[0] if argv else "full"
-    jobs = int(argv[1]) if len(argv) > 1 else 2
+    ap = Parser(prog="bench_margins.py")
+    ap.add_argument("set", nargs="?", default="full")
+    ap.add_argument("jobs", nargs="?", type=count, default=2)
+    ap.add_argument("--cells", type=names, default=None, help="comma list (default: every cell)")
+    a = ap.parse_args(argv)
+    name, jobs = a.set, a.jobs
     with tempfile.TemporaryDirectory(prefix="bench_margins_") as td:
-        m = M.run(None, name, work=Path(td), jobs=jobs)
+        m = M.run(a.cells, name, work=Path(td), jobs=jobs)
     sess = m.seconds["sessions"]
     kinds = {}
     for k, v in sess.items():
@@ -35,4 +44,4 @@ def main(argv) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    run_cli(main)

@@ -1,12 +1,12 @@
 """Wall time of sign-off per cell: LVS (Magic extraction, xschem netlist, netgen) and
 parasitic extraction (R+C, C only), and of the whole parallel run. Prints figures
 only; it asserts no speed. Usage: python bench/bench_signoff.py [-j N] [CELL...]"""
-import argparse
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from common import Parser, count, run_cli
 from fractionswing.flows import arrays, lvs, pex
 from fractionswing import cores
 
@@ -17,11 +17,11 @@ def one(cell, outdir):
     return cell, r, t
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("-j", "--jobs", type=int, default=cores())
+def main(argv) -> int:
+    ap = Parser(prog="bench_signoff.py")
+    ap.add_argument("-j", "--jobs", type=count, default=cores())
     ap.add_argument("cells", nargs="*")
-    a = ap.parse_args()
+    a = ap.parse_args(argv)
     cells = arrays.resolve_cells(a.cells)
     with tempfile.TemporaryDirectory(prefix="fs_bench_signoff_") as d:
         t = time.monotonic()
@@ -37,7 +37,8 @@ def main():
         print(f"{c:<14}{'ok' if r.ok else 'FAIL':>6}{s['extract']:11.2f}{s['netlist']:10.2f}"
               f"{s['netgen']:10.2f}{tp['pex']:11.2f}{tp['pexc']:9.2f}")
     print(f"{len(cells)} cells: {wall:.1f} s wall with {a.jobs} jobs ({total:.1f} s summed)")
+    return 0
 
 
 if __name__ == "__main__":
-    arrays.run_cli(lambda _: main() or 0)
+    run_cli(main)

@@ -1,28 +1,39 @@
 """Sign-off simulation time (`fractionswing sim`): per corner, the one ngspice session
 with every cell (what `fractionswing sim` runs), then per cell, each cell alone in its own
 session (corners in parallel each time). Netlists: build/pex (made by flows/pex.py if
-missing). Prints wall times; non-zero exit if any run fails its checks."""
+missing). Default: every cell at tt, ss, ff. Work goes to a temporary folder. Prints
+wall times; non-zero exit if any run fails its checks.
+
+    .venv/bin/python bench/bench_sim.py [--corner LIST] [CELL...]
+    e.g. bench/bench_sim.py --corner tt dsl_buf_x1
+"""
 from __future__ import annotations
 
-import sys
 import tempfile
 import time
 from pathlib import Path
 
+from common import Parser, run_cli
 from fractionswing.cells import registry
 from fractionswing.flows import sim
 
 
 def main(argv) -> int:
-    corners = sim.parse_corners(argv[0] if argv else "tt,ss,ff")
-    cells = registry.names()
+    ap = Parser(prog="bench_sim.py")
+    ap.add_argument("--corner", default="tt,ss,ff", help="tt, ss, ff or full names")
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    corners = sim.parse_corners(a.corner)
+    cells = a.cells or registry.names()
+    for c in cells:
+        registry.get(c)
     benches = {c: sim.make_bench(c) for c in cells}
     bad = 0
     with tempfile.TemporaryDirectory(prefix="bench_sim_") as td:
         t0 = time.monotonic()
         res = sim.run_corners(list(benches.values()), corners, Path(td) / "all")
         wall = time.monotonic() - t0
-        print(f"all {len(cells)} cells, {len(corners)} corners in parallel: {wall:.1f} s wall")
+        print(f"all {len(cells)} cell(s), {len(corners)} corner(s) in parallel: {wall:.1f} s wall")
         for c in corners:
             print(f"  {c:<13} one session: {res['_time'][c]:6.1f} s")
             bad += sum(not r.ok for r in res[c])
@@ -37,4 +48,4 @@ def main(argv) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    run_cli(main)

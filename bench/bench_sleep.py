@@ -1,13 +1,14 @@
 """Benchmark (issue 12): a sleep island on extracted cells. Prints the figures that
 docs/design.md section "Sleep island" quotes.
 
-    .venv/bin/python bench/bench_sleep.py [--corner tt,ss,ff]
+    .venv/bin/python bench/bench_sleep.py [--corner LIST]     (default tt,ss,ff)
 
 Island: ls_c2d_x1 -> dsl_buf_x1 -> dsl_buf_x1 (pair s2, 2 fF per leg), every cell on the
 island supply VISL and on VREF = vref_sw's output; vref_sw (supply VAON) takes VREF_IN
 from vref_gen (schematic, spice/bias.spice, on its own supply VGEN). The island's pair
 s2 is read by iso_d2c_lo_x1 and iso_d2c_hi_x1 (supply VISO, VREF from the island, 5 fF
-on X). All cells R+C extracted (build/pex, flows/pex.py).
+on X). All cells R+C extracted (build/pex, flows/pex.py). ngspice runs in a temporary
+folder.
 
 Two control signals, as a power controller drives them: ISO (the iso cells' SLEEP)
 rises 2 ns before the island's SLEEP and falls W_ISO after the island wakes, so the
@@ -23,11 +24,12 @@ clamp covers sleep, wake-up and the invalid cycle.
 """
 from __future__ import annotations
 
-import argparse
 import re
-import sys
+import tempfile
 import time
+from pathlib import Path
 
+from common import Parser, names, run_cli
 from fractionswing import corners as K
 from fractionswing.design import sim as dsim
 from fractionswing.design.bias import GEN
@@ -136,12 +138,11 @@ def deck(corner: str, nets: dict, kind: str) -> str:
     return "\n".join(L) + "\n"
 
 
-def run(corner: str) -> dict:
+def run(corner: str, wd: Path) -> dict:
     corner = K.library(corner)
     from fractionswing.flows import arrays
     cells = CELLS + ((HI,) if arrays.cell_gds(HI).is_file() else ())
     nets = {c: fsim.pex_netlist(c) for c in cells}
-    wd = dsim.BUILD / "sleep" / corner
     dc = dsim.run(deck(corner, nets, "dc"), wd, "dc")          # one session at a time
     tr = dsim.run(deck(corner, nets, "tran"), wd, "tran")
     return {"corner": corner, "vdd": K.parse(corner)["vdd"], "dc": dc, "tran": tr, "hi": HI in nets}
@@ -188,16 +189,18 @@ def report(r: dict) -> list[str]:
     return out
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default="tt,ss,ff")
+def main(argv) -> int:
+    ap = Parser(prog="bench_sleep.py", description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt,ss,ff", help="tt, ss, ff or full names")
     a = ap.parse_args(argv)
-    for c in a.corner.split(","):
-        t0 = time.monotonic()
-        r = run(c)
-        print("\n".join(report(r)) + f"\n({time.monotonic() - t0:.1f} s)", flush=True)
+    corners = [K.library(c) for c in names(a.corner)]
+    with tempfile.TemporaryDirectory(prefix="bench_sleep_") as td:
+        for c in corners:
+            t0 = time.monotonic()
+            r = run(c, Path(td) / c)
+            print("\n".join(report(r)) + f"\n({time.monotonic() - t0:.1f} s)", flush=True)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    run_cli(main)
