@@ -46,7 +46,7 @@ SMOKE = {
     "make libcheck-all": "test_commands.py::test_libcheck_all_recipe",
     "fractionswing cells": "test_commands.py::test_cells_one_cell",
     "make block": "test_block.py::test_make_block_slice_as_printed",
-    "make bench": "test_bench.py::test_make_bench_smallest_input",
+    "make bench": "test_bench.py::test_make_bench_smallest_input_exits_0",
     "make release": "test_unmet.py::test_make_release_refuses_and_ci_prints_the_list",
 }
 

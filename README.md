@@ -47,7 +47,8 @@ Library views and flows:
     make libcheck-all                                  # Liberty spot checks at every corner
     fractionswing cells [-j N]                         # all cells, progress per cell
     make block [DESIGN=slice]                          # route + check every routable block/<design>/ (fractionswing block [DESIGN])
-    make bench                                         # timings (bench/*.py print figures)
+    make bench                                         # timings (bench/*.py print figures); narrower:
+                                                       # CELLS=dsl_buf_x1 CORNERS=tt DESIGN=slice MARGINS_SET=ci
     make release                                       # refuses while docs/unmet.md holds a row
 
 Corners are the kit's: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (tt, ss, ff for short),
