@@ -1,11 +1,16 @@
 """The template's promises for every cell, checked on the drawn shapes."""
+import json
+import os
+import re
 import subprocess
 import sys
+import time
+from pathlib import Path
 
 import gdstk
 import pytest
 
-from fractionswing import BUILD
+from fractionswing import BUILD, ROOT, unmet
 from fractionswing.cells import registry
 from fractionswing.cells.canvas import Canvas
 from fractionswing.errors import FsError
@@ -99,3 +104,121 @@ def test_unknown_cell_is_one_line_error():
     assert r.returncode != 0
     lines = r.stderr.strip().splitlines()
     assert len(lines) == 1 and "no_such_cell" in lines[0] and "dsl_buf_x1" in lines[0]
+
+
+# ---- `fractionswing build` / `cells` as the README promises (issue 31) ------------------
+
+EXE = str(Path(sys.executable).with_name("fractionswing"))
+CHEAP = "ls_c2d_x1"         # the cheapest generated cell whose first placements do not route
+PROGRESS = re.compile(r"^(\S+): placement (\d+) of (\d+) \((\d+) columns\) (routes|does not route) \[\d+ s\]$")
+
+
+def fs(*args, env=None, cwd=None):
+    return subprocess.run([EXE, *args], capture_output=True, text=True, cwd=cwd,
+                          env={**os.environ, **(env or {})})
+
+
+def test_cli_build_readme_line(tmp_path):
+    """README: `fractionswing build dsl_xor2_x1` writes GDS, .mag, PNG, CDL and LEF under
+    build/ (each new and non-empty) and nothing into the committed tree."""
+    views = [BUILD / d / f"dsl_xor2_x1.{x}" for d, x in
+             (("gds", "gds"), ("mag", "mag"), ("png", "png"), ("cdl", "cdl"), ("lef", "lef"))]
+    tree = [ROOT / "lef" / "dsl_xor2_x1.lef", ROOT / "cdl" / "dsl_xor2_x1.cdl",
+            ROOT / "verilog" / "dsl_xor2_x1.v"]
+    before = {p: p.stat().st_mtime_ns for p in tree}
+    t0 = time.time()
+    r = fs("build", "dsl_xor2_x1", cwd=tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert r.stdout.splitlines()[-1] == ("dsl_xor2_x1: build/gds, build/mag, build/png, build/cdl, "
+                                         "build/lef; Verilog model verilog/dsl_xor2_x1.v"), r.stdout
+    for p in views:
+        assert p.is_file() and p.stat().st_size > 0 and p.stat().st_mtime >= t0 - 1, p
+    assert {p: p.stat().st_mtime_ns for p in tree} == before
+    assert not any(tmp_path.iterdir())
+
+
+def _unmet_row(name):
+    word = re.compile(rf"(?<!\w){name}(?!\w)")
+    return next(r for r in unmet.rows() if word.search(r["figure"]) or word.search(r["measured"]))
+
+
+@pytest.mark.parametrize("cmd", [["build"], ["cells", "-j", "1"]])
+def test_described_cell_without_plan_refused_at_once(cmd, tmp_path):
+    """dsl_fa_x1 is described but has no committed plan: one line naming its docs/unmet.md
+    row, exit 2, no search (no progress line; its first placement alone routes for
+    minutes)."""
+    row = _unmet_row("dsl_fa_x1")
+    gds = BUILD / "gds" / "dsl_fa_x1.gds"
+    t0 = time.monotonic()
+    r = fs(*cmd, "dsl_fa_x1", cwd=tmp_path)
+    took = time.monotonic() - t0
+    lines = r.stderr.splitlines()
+    assert r.returncode == 2 and not r.stdout, r.stdout + r.stderr
+    assert len(lines) == 1 and lines[0].startswith("error: dsl_fa_x1: cannot be drawn yet"), lines
+    assert f'docs/unmet.md row "{row["figure"]}" (issue {row["issue"]})' in lines[0]
+    assert not gds.exists() and took < 60, took
+
+
+def test_undrawn_names_the_row_or_its_absence(tmp_path, monkeypatch):
+    """The refusal's two sides: a described cell with a committed plan (dsl_xor3_x1) is
+    drawn; hide the plans and it is refused like dsl_fa_x1; with no unmet row naming
+    the cell, the refusal says that instead."""
+    from fractionswing.cells import generator as G
+    from fractionswing.flows import build
+    assert "dsl_xor3_x1" in registry.DESCRIBED_MODULES
+    assert build.undrawn("dsl_xor3_x1") is None
+    assert build.undrawn("dsl_buf_x1") is None          # in the library: searched, never refused
+    monkeypatch.setattr(G, "PLANS", tmp_path)
+    assert build.undrawn("dsl_buf_x1") is None
+    with pytest.raises(FsError, match=r'dsl_xor3_x1: cannot be drawn yet .*docs/unmet.md row "'):
+        build.undrawn("dsl_xor3_x1")
+    rows = unmet.rows()
+    monkeypatch.setattr(unmet, "rows", lambda *a: [r for r in rows if "dsl_xor3_x1" not in
+                                                    r["figure"] + r["measured"]])
+    with pytest.raises(FsError, match="no row of docs/unmet.md names it"):
+        build.undrawn("dsl_xor3_x1")
+
+
+def test_placements_must_be_a_count(tmp_path):
+    for bad in ("0", "ten"):
+        r = fs("build", "--placements", bad, CHEAP, cwd=tmp_path)
+        assert r.returncode == 2 and r.stderr.splitlines() == [
+            f"error: --placements takes a whole number of placements >= 1, not '{bad}'"], r.stderr
+
+
+def _search(tmp_path, n):
+    """`fractionswing build --placements n CHEAP` with its committed plan hidden: FS_PLANS
+    names an empty folder (the search writes the plan it finds there)."""
+    plans = tmp_path / "plans"
+    plans.mkdir(exist_ok=True)
+    r = fs("build", "--placements", str(n), CHEAP, env={"FS_PLANS": str(plans)}, cwd=tmp_path)
+    lines = r.stderr.splitlines()
+    got = [PROGRESS.match(ln) for ln in lines]
+    return r, lines, got, plans
+
+
+def test_search_without_plan_stops_at_its_count(tmp_path):
+    """Too small a count: progress `placement k of 3` for k = 1..3, none routes, then one
+    error line naming the cell and the count, exit 2, nothing written."""
+    gds = BUILD / "gds" / f"{CHEAP}.gds"
+    t = gds.stat().st_mtime_ns
+    r, lines, got, plans = _search(tmp_path, 3)
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert [(m[1], int(m[2]), int(m[3]), m[5]) for m in got[:-1]] == \
+        [(CHEAP, k, 3, "does not route") for k in (1, 2, 3)], lines
+    assert got[-1] is None and re.fullmatch(
+        rf"error: {CHEAP}: no routed plan in 3 placements \(.+\)", lines[-1]), lines
+    assert not any(plans.iterdir()) and gds.stat().st_mtime_ns == t
+
+
+def test_search_without_plan_routes_with_enough(tmp_path):
+    """A sufficient count: the search routes at placement K <= 200 (every one before it
+    reported unrouted, counted 1..K) and finds the committed plan again, so build/ gets
+    the same layout."""
+    r, lines, got, plans = _search(tmp_path, 200)
+    assert r.returncode == 0, r.stdout + r.stderr[-2000:]
+    assert all(got) and [int(m[2]) for m in got] == list(range(1, len(got) + 1)), lines[-5:]
+    assert {m[3] for m in got} == {"200"} and got[-1][5] == "routes"
+    assert all(m[5] == "does not route" for m in got[:-1])
+    committed = json.loads((Path(registry.__file__).with_name("plans") / f"{CHEAP}.json").read_text())
+    assert json.loads((plans / f"{CHEAP}.json").read_text()) == committed

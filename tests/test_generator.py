@@ -249,3 +249,24 @@ def test_block_search_keeps_pads_off_signal_columns():
                 seen[use] += sum(forbid.get((b, k), nets[key]) != nets[key]
                                  for key, (k, b) in p.pads.items())
     assert seen[True] == 0 and seen[False] > 0
+
+
+# ---- the exact router's work is a count (issue 31) -------------------------------------
+
+def _and2_exact(limit):
+    g, plan = _and2()
+    s, terms, _, _ = g.base(plan)
+    nets = sorted({n for n, *_ in terms})
+    parts = {}
+    opts = {n: g.net_options(n, terms, plan, parts) for n in nets}
+    return G.route_exact(s, opts, parts, limit=limit)
+
+
+def test_exact_router_is_bounded_by_conflicts_and_repeats():
+    """One seeded CP-SAT worker with a conflict limit: dsl_and2_x1's plan finds its first
+    routing after 45 conflicts, so within 100 it routes, to the same pick every time;
+    within 10 it does not (the placement counts as unrouted: None), whatever the
+    machine's speed. (test_exact_router_routes_a_cell_alone: within ROUTE_CONFLICTS.)"""
+    pick = _and2_exact(100)
+    assert pick is not None and _and2_exact(100) == pick
+    assert _and2_exact(10) is None

@@ -15,19 +15,28 @@ def cli():
 
 @cli.command()
 @click.option("-j", "--jobs", default=0, help="parallel jobs (default: all cores)")
+@click.option("--placements", default=None, metavar="N",
+              help="route at most N placements for a cell with no committed plan (in cells/plans, "
+                   "or the folder FS_PLANS names; default: PLACEMENTS in cells/generator.py); "
+                   "a described cell without one is searched only when N is given")
 @click.argument("cells", nargs=-1)
-def cells(jobs, cells):
+def cells(jobs, placements, cells):
     """Build every cell (or CELLS): GDS, then .mag through Magic."""
     from .flows import build
-    build.build_many(cells or None, jobs=jobs or None)
+    build.build_many(cells or None, jobs=jobs or None,
+                     placements=build.placement_count(placements))
 
 
 @cli.command()
+@click.option("--placements", default=None, metavar="N",
+              help="route at most N placements for a cell with no committed plan (in cells/plans, "
+                   "or the folder FS_PLANS names; default: PLACEMENTS in cells/generator.py); "
+                   "a described cell without one is searched only when N is given")
 @click.argument("cell")
-def build(cell):
+def build(placements, cell):
     """Build one cell's views under build/: GDS, .mag, PNG, CDL, LEF."""
     from .flows import build as b
-    b.build_many([cell], jobs=1)
+    b.build_many([cell], jobs=1, placements=b.placement_count(placements))
     b.views(cell)
     from . import ROOT
     v = ROOT / "verilog" / f"{cell}.v"

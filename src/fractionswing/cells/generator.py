@@ -24,8 +24,9 @@ Sizes (W, L, nf, model) come from sizes.yaml. The generator
      A candidate whose wires come closer to another net than li1/met1/met2/poly
      spacing is dropped and the next one is tried. The nets' choices are searched
      depth first within a budget; where that runs out, an exact search (CP-SAT,
-     route_exact) finds a routing whenever one exists among the candidates, and its
-     pick is remembered with the plan;
+     route_exact) finds a routing whenever one exists among the candidates (within
+     ROUTE_CONFLICTS conflicts of one seeded CP-SAT worker), and its pick is
+     remembered with the plan;
   4. hands the flattened Design to the Canvas the flows already read.
 
 Block mode (a module with BLOCKS, a list of ROWS-like dicts; ROWS is then their union):
@@ -57,7 +58,6 @@ from pathlib import Path
 import numpy as np
 from laygo2.object import database, grid, physical
 
-from .. import cores
 from ..errors import FsError
 from ..tech import dense as D
 from ..tech import laygo2_tech
@@ -80,6 +80,12 @@ BLOCK_SHIFT = 16         # columns a block may start right of the first free one
 BLOCK_BEAM = 100         # partial cells (with pads that fit) kept while blocks are placed
 TAP = "tap"              # block mode: a tap column's place in a plan's block list
 TAP_MAX = 3              # tap columns tried per cell (one more each time the reach fails)
+# Placements routed at most by the search of a cell no committed plan draws (`--placements
+# N` of build and cells). Searched from an empty plans folder (issue 31), the small cells
+# route at placement 153-770 (iso_d2c_lo_x1 the most; 0.02-0.11 s each), the block cells
+# maj3, and3, ao21 at 2, 44, 44 (10-30 s each): 1000 covers both with room, and bounds a
+# search that cannot route (dsl_fa_x1: about 3 minutes a placement) where none was.
+PLACEMENTS = 1000
 
 
 # ---------------------------------------------------------------------------------------
@@ -437,6 +443,7 @@ class Generator:
         self.choice = None      # the last route(): option index per net (exact search)
         self.tap_at = ()        # block mode: tap columns before these block indices
         self.tapcols = []
+        self.limit, self.tried, self.t0 = PLACEMENTS, 0, time.time()  # the search's count
         if getattr(mod, "BLOCKS", None):
             self.subs = []
             for b in mod.BLOCKS:
@@ -1132,25 +1139,37 @@ class Generator:
             return None
         return b
 
+    def attempt(self, plan, s, terms):
+        """route() of one placement the search found, counted against self.limit (every
+        run() and tap variant of the cell shares the count), with its progress line."""
+        if self.tried >= self.limit:
+            raise self.spent()
+        self.tried += 1
+        routes = self.route(plan, s, terms)
+        print(f"{self.name}: placement {self.tried} of {self.limit} ({plan.width} columns) "
+              f"{'routes' if routes else 'does not route'} [{time.time() - self.t0:.0f} s]",
+              file=sys.stderr, flush=True)
+        return routes
+
+    def spent(self):
+        return FsError(f"{self.name}: no routed plan in {self.tried} placements "
+                       f"(the limit; --placements N searches further)")
+
     def run(self, first=None):
-        tried = 0
+        if self.tried >= self.limit:
+            raise self.spent()
         search = self.block_plans() if self.subs else self.plans()
-        t0 = time.time()
         for plan in itertools.chain([first] if first else [], search):
             b = self.placed(plan)
             if b is None:
                 continue
             s, terms, devices, pislands = b
-            tried += 1
-            routes = self.route(plan, s, terms)
-            if plan is not first:       # a search: show its progress
-                print(f"{self.name}: placement {tried} ({plan.width} columns) "
-                      f"{'routes' if routes else 'does not route'} "
-                      f"[{time.time() - t0:.0f} s]", file=sys.stderr, flush=True)
+            # the remembered plan is drawn, not searched: not counted
+            routes = self.route(plan, s, terms) if plan is first else self.attempt(plan, s, terms)
             if routes is not None:
                 return plan, s, routes, devices, pislands
-        raise FsError(f"{self.name}: no placement routes on the dense template "
-                      f"({tried} placements tried)")
+        raise FsError(f"{self.name}: no routed plan in {self.tried} placements "
+                      f"(every placement the search offers; limit {self.limit})")
 
 
 def _riser(k, net):
@@ -1161,8 +1180,11 @@ def _riser(k, net):
     return s
 
 
-ROUTE_SECONDS = 120      # the exact search's limit per placement (a placement it cannot
-                         # settle in that time counts as unrouted)
+ROUTE_CONFLICTS = 20000  # the exact search's limit per placement, in CP-SAT conflicts (a
+                         # placement it cannot settle within them counts as unrouted): the
+                         # committed plans find a routing within 4904, unroutable and3 and
+                         # fa placements are proved so within 7543
+ROUTE_SEED = 1           # one worker, one seed: the same placement gives the same answer
 
 
 def clashes(parts):
@@ -1193,7 +1215,7 @@ def clashes(parts):
     return keys, out
 
 
-def route_exact(base, opts, parts, seconds=ROUTE_SECONDS):
+def route_exact(base, opts, parts, limit=ROUTE_CONFLICTS):
     """Option index per net such that no two chosen routes (nor a route and `base`)
     come too close, the cheapest such (options are listed cheapest first), or None when
     there is none. A CP-SAT model (OR-Tools): a variable per option and per part, one
@@ -1220,8 +1242,9 @@ def route_exact(base, opts, parts, seconds=ROUTE_SECONDS):
         m.AddBoolOr([pv[keys[a]].Not(), pv[keys[b]].Not()])
     m.Minimize(sum(opts[n][i].cost * v for n in ov for i, v in ov[n].items()))
     sv = cp_model.CpSolver()
-    sv.parameters.max_time_in_seconds = seconds
-    sv.parameters.num_workers = cores()
+    sv.parameters.max_number_of_conflicts = limit
+    sv.parameters.num_workers = 1
+    sv.parameters.random_seed = ROUTE_SEED
     st = sv.Solve(m)
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return None
@@ -1290,7 +1313,9 @@ def _cuts_too_close(new, old):
     return False
 
 
-PLANS = Path(__file__).with_name("plans")
+# Where committed plans live: cells/plans, or the folder FS_PLANS names (a search's new
+# plan is written there too, so an empty FS_PLANS folder searches every cell afresh).
+PLANS = Path(os.environ.get("FS_PLANS") or Path(__file__).with_name("plans"))
 # Bump when a generator or template change must search every cell again; otherwise a
 # remembered plan is placed and routed by today's code (and searched again only if that
 # fails), so generator work for new cells leaves the existing cells' layouts alone.
@@ -1363,7 +1388,7 @@ def _try(g, plan):
     if b is None:
         return None
     s, terms, devices, pislands = b
-    routes = g.route(plan, s, terms)
+    routes = g.attempt(plan, s, terms)
     return None if routes is None else (plan, s, routes, devices, pislands)
 
 
@@ -1459,11 +1484,13 @@ def remembered(name, mod, sizes):
         return None, None
 
 
-def generate(name, mod, sizes):
+def generate(name, mod, sizes, placements=None):
     """The cell as a Canvas (what every flow reads), built through a laygo2 Design.
     The search's result (a Plan) is remembered in cells/plans; a remembered plan is
-    placed and routed again like any candidate, and the search runs when it fails."""
+    placed and routed again like any candidate, and the search runs when it fails,
+    routing at most `placements` (default PLACEMENTS) placements."""
     g = Generator(name, mod, sizes)
+    g.limit = PLACEMENTS if placements is None else placements
     path, key = _cache_file(name, mod, sizes)
     first, given = remembered(name, mod, sizes)
     if first is not None and given:

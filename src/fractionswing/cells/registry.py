@@ -57,11 +57,13 @@ def sizes():
     return out
 
 
-def draw(name):
+def draw(name, placements=None):
+    """The cell's Canvas; a generated cell with no committed plan is searched, routing
+    at most `placements` placements (generator.PLACEMENTS when None)."""
     mod = get(name)
     if hasattr(mod, "DEVICES"):          # described as a netlist: the dense generator
         from .generator import generate
-        c = generate(name, mod, sizes())
+        c = generate(name, mod, sizes(), placements)
     else:                                # drawn column by column (canvas.py)
         c = mod.draw(sizes())
     c.finish()

@@ -3,6 +3,7 @@
 Each view is written under a temporary name and renamed, so an interrupted build
 never leaves a file that looks finished."""
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -12,7 +13,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 
 import gdstk
 
-from .. import BUILD, cores
+from .. import BUILD, ROOT, cores
 from ..errors import FsError
 from ..cells import registry, plot
 from ..tech import laygo2_tech
@@ -68,9 +69,9 @@ def write_mag(name, gds, magdir):
         os.replace(out, magdir / f"{name}.mag")
 
 
-def build_one(name):
+def build_one(name, placements=None):
     t0 = time.time()
-    canvas = registry.draw(name)
+    canvas = registry.draw(name, placements)
     gds = BUILD / "gds" / f"{name}.gds"
     write_gds(canvas, gds)
     png = BUILD / "png" / f"{name}.png"
@@ -90,16 +91,54 @@ def views(name):
     lef.write(BUILD / "lef" / f"{name}.lef", lef.macro(name))
 
 
-def build_many(names=None, jobs=None):
+def placement_count(text):
+    """`--placements N`: a whole number of placements, at least 1 (None: not given)."""
+    if text is None:
+        return None
+    if not re.fullmatch(r"\d+", str(text).strip()) or int(text) < 1:
+        raise FsError(f"--placements takes a whole number of placements >= 1, not {text!r}")
+    return int(text)
+
+
+def undrawn(name):
+    """Refuse a described cell (registry.DESCRIBED_MODULES) with no committed plan: its
+    search is known not to route, and docs/unmet.md says why (the first row naming the
+    cell in its figure or measured field; a cell with no such row is an error too)."""
+    mod = registry.get(name)
+    if name not in registry.DESCRIBED_MODULES or not hasattr(mod, "DEVICES"):
+        return
+    from ..cells import generator
+    if generator.remembered(name, mod, registry.sizes())[0] is not None:
+        return
+    from .. import unmet
+    word = re.compile(rf"(?<!\w){re.escape(name)}(?!\w)")
+    row = next((r for r in unmet.rows() if word.search(r["figure"]) or word.search(r["measured"])),
+               None)
+    plans = generator.PLANS
+    plans = plans.relative_to(ROOT) if plans.is_relative_to(ROOT) else plans
+    where = f"described, no committed plan in {plans}"
+    if row is None:
+        raise FsError(f"{name}: cannot be drawn yet ({where}) and no row of docs/unmet.md "
+                      f"names it (add one); --placements N searches it anyway")
+    raise FsError(f"{name}: cannot be drawn yet ({where}): docs/unmet.md row "
+                  f"\"{row['figure']}\" (issue {row['issue']}); --placements N searches it anyway")
+
+
+def build_many(names=None, jobs=None, placements=None):
+    """Build the cells; a generated cell with no committed plan is searched over at most
+    `placements` placements (generator.PLACEMENTS when None), except a described cell,
+    which is refused (undrawn) unless `placements` is given."""
     names = list(names) if names else registry.layout_names()
     for n in names:
         registry.get(n)                      # unknown names fail before any work
+        if placements is None:
+            undrawn(n)
     need("magic")
     BUILD.mkdir(exist_ok=True)
     jobs = jobs or cores()
     t0 = time.time()
     with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
-        futs = {ex.submit(build_one, n): n for n in names}
+        futs = {ex.submit(build_one, n, placements): n for n in names}
         for i, fut in enumerate(as_completed(futs), 1):
             name, tgen, tmag = fut.result()
             print(f"[{i}/{len(names)}] {name}: gds {tgen:.2f} s, mag {tmag:.2f} s", flush=True)
