@@ -109,8 +109,11 @@ def test_unknown_cell_is_one_line_error():
 # ---- `fractionswing build` / `cells` as the README promises (issue 31) ------------------
 
 EXE = str(Path(sys.executable).with_name("fractionswing"))
-CHEAP = "ls_c2d_x1"         # the cheapest generated cell whose first placements do not route
-PROGRESS = re.compile(r"^(\S+): placement (\d+) of (\d+) \((\d+) columns\) (routes|does not route) \[\d+ s\]$")
+# searched afresh, ls_c2d_x1 routes at placement 153 (about 6 s) and finds its committed
+# plan again, so build/ keeps its layout (vref_sw routes sooner but on another plan)
+CHEAP = "ls_c2d_x1"
+PROGRESS = re.compile(r"^(\S+): placement (\d+) of (\d+) \((\d+) columns\) "
+                      r"(routes|does not route) \[\d+ s\]$")
 
 
 def fs(*args, env=None, cwd=None):
@@ -220,5 +223,5 @@ def test_search_without_plan_routes_with_enough(tmp_path):
     assert all(got) and [int(m[2]) for m in got] == list(range(1, len(got) + 1)), lines[-5:]
     assert {m[3] for m in got} == {"200"} and got[-1][5] == "routes"
     assert all(m[5] == "does not route" for m in got[:-1])
-    committed = json.loads((Path(registry.__file__).with_name("plans") / f"{CHEAP}.json").read_text())
-    assert json.loads((plans / f"{CHEAP}.json").read_text()) == committed
+    committed = Path(registry.__file__).with_name("plans") / f"{CHEAP}.json"
+    assert json.loads((plans / f"{CHEAP}.json").read_text()) == json.loads(committed.read_text())

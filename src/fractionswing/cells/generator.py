@@ -1152,8 +1152,8 @@ class Generator:
         return routes
 
     def spent(self):
-        return FsError(f"{self.name}: no routed plan in {self.tried} placements "
-                       f"(the limit; --placements N searches further)")
+        return FsError(f"{self.name}: no routed plan in {self.tried} placement"
+                       f"{'s' * (self.tried != 1)} (the limit; --placements N searches further)")
 
     def run(self, first=None):
         if self.tried >= self.limit:
@@ -1168,8 +1168,8 @@ class Generator:
             routes = self.route(plan, s, terms) if plan is first else self.attempt(plan, s, terms)
             if routes is not None:
                 return plan, s, routes, devices, pislands
-        raise FsError(f"{self.name}: no routed plan in {self.tried} placements "
-                      f"(every placement the search offers; limit {self.limit})")
+        raise FsError(f"{self.name}: no routed plan in {self.tried} placement"
+                      f"{'s' * (self.tried != 1)} (every one the search offers; limit {self.limit})")
 
 
 def _riser(k, net):
