@@ -160,13 +160,21 @@ else a trunk (met1 track, or one of the met2 trunks) assigned first-fit with a t
 junction per column, and an li1 riser beside the PMOS diffusion for a net in both channels.
 The nets' choices are searched depth first within a budget, then, where that runs out,
 exactly: a CP-SAT model (OR-Tools, `ortools` in requirements.txt) with one option per
-net and every pair of parts of different nets that would come too close excluded, which
-finds a routing whenever the candidates hold one and otherwise says there is none (the
-three-input cells were out of the depth-first budget's reach).
+net and every pair of parts of different nets that would come too close excluded, solved
+on one worker with a fixed seed and at most `ROUTE_CONFLICTS` (20000) conflicts per
+placement: within that count it finds a routing or proves there is none, past it the
+placement counts as not routing (the three-input cells were out of the depth-first
+budget's reach; the committed plans route within 4904 conflicts).
 No met2 crosses the VPWR rail (a block's power grid drops its via stacks there). The plan
 found (and the exact search's pick) is committed in cells/plans (keyed by the cell's
-description, its sizes and GENERATOR_EPOCH), so a clean clone draws every cell without
-searching.
+description, its sizes and GENERATOR_EPOCH; `FS_PLANS` names another folder), so a clean
+clone draws every cell without searching. A cell with no committed plan is searched over
+at most `--placements N` placements (`fractionswing build` and `cells`; default
+`generator.PLACEMENTS`, 1000: the small cells searched afresh route at placement 153-770),
+each printed as "placement k of N"; if none routes, one line names the cell and the count
+and the command exits 2. A described cell with no plan (dsl_fa_x1, cvsl_xor3_x1,
+cvsl_fa_x1) is refused at once with the docs/unmet.md row it belongs to, unless
+`--placements N` asks for the search anyway.
 
 What the generator cannot do yet: NMOS fingers other than 0.59 um and NMOS nf > 1 (list
 several devices instead); PMOS nf > 2 or L > 0.175 um; more than three device rows; a
