@@ -44,14 +44,9 @@ MAX_ROW = 480.0
 EPS = 1e-6
 
 
-def pdk_root() -> Path:
-    """$PDK_ROOT, once the kit under it is the one the library is drawn for."""
-    return kit().parent
-
-
 def kit_gds(lib: str = "sky130_fd_sc_hd") -> Path:
     """Path of a kit standard-cell GDS (hd lives in libs.ref, hdll may sit beside it)."""
-    root = pdk_root()
+    root = kit().parent
     for p in (kit() / "libs.ref" / lib / "gds" / f"{lib}.gds",
               root / lib / "gds" / f"{lib}.gds"):
         if p.is_file():

@@ -6,7 +6,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -15,11 +14,11 @@ import gdstk
 
 from .. import BUILD, ROOT, cores
 from ..errors import FsError
+from ..tech.sky130 import KIT, kit
 from ..cells import registry, plot
 from ..tech import laygo2_tech
 from ..tech.sky130 import PIN_LAYERS, LABEL_LAYERS
 
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
 
 
 def need(tool):
@@ -61,7 +60,7 @@ def write_mag(name, gds, magdir):
         script = os.path.join(tmp, "mag.tcl")
         with open(script, "w") as f:
             f.write(f"gds read {gds}\nload {name}\nsave {tmp}/{name}.mag\nquit -noprompt\n")
-        r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script],
+        r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit() / "libs.tech" / "magic" / f"{KIT}.magicrc"), script],
                            cwd=tmp, capture_output=True, text=True, timeout=300)
         out = os.path.join(tmp, f"{name}.mag")
         if r.returncode != 0 or not os.path.exists(out):

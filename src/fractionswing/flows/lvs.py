@@ -40,6 +40,7 @@ from pathlib import Path
 
 from .. import BUILD, cores
 from ..errors import FsError
+from ..tech.sky130 import KIT, kit
 from . import arrays, cdl, pex
 
 TIMEOUT = 600
@@ -63,7 +64,7 @@ class Result:
 
 
 def setup_file() -> Path:
-    p = arrays.pdk_root() / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    p = kit() / "libs.tech" / "netgen" / f"{KIT}_setup.tcl"
     if not p.is_file():
         raise FsError(f"{p} not found")
     return p
