@@ -34,7 +34,10 @@ PY_LITTER = ("__pycache__/", ".egg-info/", ".pytest_cache/")
 
 
 def env(tmp: Path | None = None) -> dict:
-    e = {**os.environ, "PATH": f"{BIN}{os.pathsep}{os.environ.get('PATH', '')}", "FS_JOBS": "2"}
+    # `make test` runs this under make: the outer make's level and flags must not reach
+    # the make started here (it would print make[1] and share the outer jobserver)
+    e = {k: v for k, v in os.environ.items() if k not in ("MAKELEVEL", "MAKEFLAGS", "MFLAGS")}
+    e.update(PATH=f"{BIN}{os.pathsep}{os.environ.get('PATH', '')}", FS_JOBS="2")
     if tmp is not None:
         e["TMPDIR"] = str(tmp)
     return e
@@ -260,7 +263,7 @@ def test_benches_write_only_in_build_and_temporary_folders(smoke):
 def one_error_line(r, word: str, make: bool = False) -> None:
     lines = r.stderr.splitlines()
     if make:                                  # make's own closing line is make's
-        lines = [x for x in lines if not x.startswith("make: ***")]
+        lines = [x for x in lines if not re.match(r"make(\[\d+\])?: \*\*\*", x)]
     assert r.returncode == 2, (r.returncode, r.stdout[-1000:], r.stderr[-1000:])
     assert len(lines) == 1 and lines[0].startswith("error: ") and word in lines[0], r.stderr
 
