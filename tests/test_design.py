@@ -1,5 +1,6 @@
 """Circuit-design checks (ngspice at schematic level). Each check has a damage test."""
 import math
+import re
 
 import pytest
 
@@ -154,3 +155,19 @@ def test_vref_gen_damage():
     # RB 5x shorter (a divider mistake) pulls VREF below the window at tt
     v = BI.gen_dc(("tt",), (25,), gen={"rb_l": 12}, tag="vref_gen_damaged")
     assert v[("tt", 25.0)] < EDGE[("tt", 25)] + 0.1
+
+
+NUM_THREADS_DECK = "* num_threads\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho threads=$num_threads\n.endc\n.end\n"
+
+
+def test_ngspice_runs_one_thread_per_session(tmp_path):
+    """Every session starts with sim.env(): ngspice reads num_threads = 1 from the start-up
+    file there. Without it (an empty HOME) ngspice keeps its own default, not 1."""
+    import os
+    import subprocess
+    p, f = sim.start(NUM_THREADS_DECK, tmp_path, "threads")
+    out = p.communicate()[0]
+    assert re.search(r"^threads=1$", out, re.M), out
+    bare = subprocess.run(["ngspice", "-b", f.name], cwd=tmp_path, capture_output=True, text=True,
+                          env={**os.environ, "HOME": str(tmp_path)}).stdout
+    assert not re.search(r"^threads=1$", bare, re.M), bare

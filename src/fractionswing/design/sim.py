@@ -150,11 +150,21 @@ def start(deck: str, workdir: Path, name: str) -> tuple[subprocess.Popen, Path]:
     return p, f
 
 
+# ngspice 45 evaluates devices on `num_threads` OpenMP threads, 2 unless a start-up file
+# says otherwise, and sets that count itself (OMP_NUM_THREADS is overridden): a session
+# kept a second thread busy (vref_island's bench: 41.9 s user for 29.3 s wall; with one
+# thread 25.8 s user, 26.2 s wall, the same results). Our pools run one session per core.
+SPICEINIT = "* written by fractionswing (design/sim.py): one thread per ngspice session\nset num_threads=1\n"
+
+
 def env() -> dict:
-    """ngspice's environment: one OpenMP thread per session (OMP_NUM_THREADS unless set).
-    Sessions run side by side, one per corner; each took as many device-load threads as
-    the cores it may use, so on 2 cores two sessions ran four threads."""
-    return {**os.environ, "OMP_NUM_THREADS": os.environ.get("OMP_NUM_THREADS", "1")}
+    """ngspice's environment: HOME is a folder whose .spiceinit holds SPICEINIT, so
+    every session runs one thread (ngspice reads $HOME/.spiceinit at start)."""
+    home = BUILD / "ngspice_home"
+    init = home / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        write_atomic(init, SPICEINIT)
+    return {**os.environ, "HOME": str(home)}
 
 
 def finish(p: subprocess.Popen, f: Path) -> list[dict]:

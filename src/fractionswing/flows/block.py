@@ -748,7 +748,9 @@ def spice_path(d, gds: Path, out: Path, sta_res: dict, corner="tt_025C_1v80"):
     ports = pex.subckt_ports(text, top)
     bench = out / f"{top}_spice.cir"
     bench.write_text(spice_bench(d, ext, ports, corner, probe))
-    log = run([pex.tool("ngspice"), "-b", str(bench)], out / "ngspice.log", cwd=out, timeout=1800)
+    from ..design.sim import env      # one thread per ngspice session
+    log = run([pex.tool("ngspice"), "-b", str(bench)], out / "ngspice.log", cwd=out, timeout=1800,
+              env=env())
     m = re.search(r"^DELAY ([-\d.eE+]+) ([-\d.eE+]+)", log, re.M)
     if not m:
         raise FsError(f"ngspice measured no delay (see {out / 'ngspice.log'})")

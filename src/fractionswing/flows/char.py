@@ -510,7 +510,7 @@ def start(f: Path) -> subprocess.Popen:
         raise FsError("ngspice not found on PATH")
     # output to a file, not a pipe: sessions read one after another must not block
     log = open(f.with_suffix(".log"), "w")
-    from ..design.sim import env      # one OpenMP thread: sessions run one per core
+    from ..design.sim import env      # one thread: sessions run one per core
     p = subprocess.Popen(["ngspice", "-b", f.name], cwd=f.parent, stdout=log,
                          stderr=subprocess.STDOUT, text=True, env=env())
     log.close()
