@@ -856,15 +856,19 @@ def proof_report(pvt: dict, mc: dict, windows: dict, sch_pvt: dict | None, png: 
                          + (f"{w['margin'] * 1e3:.0f}, {w['cell']}, {_win(w['window'])}" if w else "-")
                          + f" | {low[0]['margin'] * 1e3:.0f}{'' if low[0]['exact'] else ' (*)'} |" if low else " | - |")
         if any(not r["exact"] for r in rows):
+            # how far VREF follows VDD, from this run's points (1.62 V against 1.80 V)
+            lo, nom = PVT_VDDS[0], 1.8
+            drops = [pvt[(pp, tt, nom)] - pvt[(pp, tt, vd)] for (pp, tt, vd) in pvt
+                     if abs(vd - lo) < 1e-6 and (pp, tt, nom) in pvt]
+            slope = [d / (nom - lo) for d in drops] or [float("nan")]
+            drops = drops or [float("nan")]
             L += ["", "(*) the window was measured at 1.80 V only (`fractionswing margins --set window_vdd` "
-                  "would sweep it at 1.62 and 1.98 V; not run here, about 70 min). VREF follows VDD with "
-                  "a slope of about 0.8 (the divider), so at 1.62 V it sits about 145 mV lower and the "
-                  "1.80 V window's lower edge is too strict a reference there (the PMOS the cascode "
-                  "overcomes is weaker at 1.62 V). The measured evidence at 1.62 and 1.98 V is the full "
-                  "margins run (docs/margins.md): every cell is functional at every process x temperature "
-                  "at vref_gen's VREF and at VREF -5 % (no function failure among the 135 grid points "
-                  "per cell), so the window there reaches at least 5 % (70-90 mV) below vref_gen's VREF. "
-                  "At 1.98 V VREF is higher, and no window's upper edge was reached in any sweep."]
+                  "would sweep it at 1.62 and 1.98 V; not run here). VREF follows VDD: at "
+                  f"{lo:.2f} V it sits {min(drops) * 1e3:.0f}..{max(drops) * 1e3:.0f} mV lower than at "
+                  f"1.80 V in this run (slope {min(slope):.2f}..{max(slope):.2f}), so the 1.80 V "
+                  "window's lower edge is too strict a reference there (the PMOS the cascode "
+                  "overcomes is weaker at the lower supply). The measured function at 1.62 and 1.98 V "
+                  "is the full margins run's (`make margins`, docs/margins.md)."]
         L += ["", "Windows per cell (V):", "",
               "| process | T (C) | VDD (V) | " + " | ".join(windows) + " |",
               "|---|---|---|" + "---|" * len(windows)]

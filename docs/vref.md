@@ -26,7 +26,7 @@ VREF 1.4320 .. 1.7725 V over all points. Every point inside every cell's window.
 | fs | 25 | 1.4722 / 1.6177 / 1.7625 | 1.6178 | 162, dsl_buf_x1, 1.456..>=1.780 | 16 (*) |
 | fs | 125 | 1.4592 / 1.6050 / 1.7503 | 1.6052 | 160, dsl_buf_x1, 1.445..>=1.766 | 14 (*) |
 
-(*) the window was measured at 1.80 V only (`fractionswing margins --set window_vdd` would sweep it at 1.62 and 1.98 V; not run here, about 70 min). VREF follows VDD with a slope of about 0.8 (the divider), so at 1.62 V it sits about 145 mV lower and the 1.80 V window's lower edge is too strict a reference there (the PMOS the cascode overcomes is weaker at 1.62 V). The measured evidence at 1.62 and 1.98 V is the full margins run (docs/margins.md): every cell is functional at every process x temperature at vref_gen's VREF and at VREF -5 % (no function failure among the 135 grid points per cell), so the window there reaches at least 5 % (70-90 mV) below vref_gen's VREF. At 1.98 V VREF is higher, and no window's upper edge was reached in any sweep.
+(*) the window was measured at 1.80 V only (`fractionswing margins --set window_vdd` would sweep it at 1.62 and 1.98 V; not run here). VREF follows VDD: at 1.62 V it sits 145..146 mV lower than at 1.80 V in this run (slope 0.80..0.81), so the 1.80 V window's lower edge is too strict a reference there (the PMOS the cascode overcomes is weaker at the lower supply). The measured function at 1.62 and 1.98 V is the full margins run's (`make margins`, docs/margins.md).
 
 Windows per cell (V):
 
