@@ -270,9 +270,10 @@ def test_compare_one_cell_one_corner(tmp_path):
 
 def test_libcheck_all_recipe():
     """`make libcheck-all` runs the Liberty spot tests with FS_SPOT_CORNERS=all, which
-    the spot fixture resolves to every committed corner. Recipe and corner list only:
-    the whole run (every committed corner re-simulated) is not part of `make test`
-    (docs/unmet.md says so)."""
+    the spot fixture resolves to every committed corner. Checked here: the recipe and that
+    corner list; the same two test files and spot fixture run in `make test` at tt, ss
+    and ff (conftest.CI_SPOT_CORNERS). The five other committed corners (about 430 CPU-s
+    each) are re-simulated only by `make libcheck-all` itself."""
     r = subprocess.run(["make", "-n", "-s", "libcheck-all"], cwd=ROOT, capture_output=True,
                        text=True)
     last = r.stdout.strip().splitlines()[-1].split()
