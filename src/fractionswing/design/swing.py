@@ -199,7 +199,7 @@ def measure_described(cells=DESCRIBED, conds=None, tag="swing_described", cdl=No
                       reuse=False) -> dict:
     """{cell: {net: [(condition, {low: [min, max], high: [min, max]})]}} plus
     functional errors in '_errors', one ngspice session per condition. reuse: read the
-    waveforms a previous session of the very same deck text left, instead of running."""
+    waveforms an earlier ngspice run of the very same deck text left, instead of running."""
     from concurrent.futures import ThreadPoolExecutor
     from ..flows import sim as fsim
     if cdl == "pex":        # the R+C extracted cells (build/pex), driver and load too

@@ -742,7 +742,7 @@ def run(corners, cells=None, slews=None, wires=None, cloads=None, workroot: Path
 
 
 def finished(corner: str, cell: str, index: dict, workroot: Path | None = None) -> dict | None:
-    """The result a split session of an earlier (perhaps interrupted) run left for
+    """The result that one ngspice run per cell of an earlier (perhaps interrupted) job left for
     `cell` at `corner`, if it still describes today's layouts, VREF and axes."""
     f = Path(workroot or CHAR_DIR / "work") / corner / cell / "result.json"
     if not f.is_file():
