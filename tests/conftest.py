@@ -13,6 +13,9 @@ from fractionswing import cores
 
 NO_CELLS = "<no cells built: run `make cells`>"
 
+# wall and CPU of every test by flow, written to build/test-times.md (tests/timing.py)
+pytest_plugins = ["timing"]
+
 
 def pytest_generate_tests(metafunc):
     if "cell" in metafunc.fixturenames:

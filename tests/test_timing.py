@@ -1,0 +1,52 @@
+"""The time table `make test` writes (tests/timing.py, issue 21): every test file is
+given a flow, and the table adds each test's wall and CPU to its own flow."""
+from pathlib import Path
+
+import pytest
+
+import timing
+
+TESTS = Path(__file__).parent
+
+
+def test_times_cover_every_file():
+    files = sorted(p.stem for p in TESTS.glob("test_*.py"))
+    missing = [f for f in files if f not in timing.FLOW_OF]
+    assert not missing, f"test files with no flow in tests/timing.py FLOWS: {missing}"
+    gone = [m for m in timing.FLOW_OF if m not in files]
+    assert not gone, f"FLOWS names test files that do not exist: {gone}"
+
+
+def _timer(rows, tmp_path):
+    class Cfg:
+        rootpath = TESTS.parent
+        invocation_params = type("P", (), {"args": ("-q",)})()
+
+        def getoption(self, name):
+            return str(tmp_path / "times")
+    t = timing.Timer(Cfg())
+    t.rows = rows
+    return t
+
+
+def test_table_adds_each_test_to_its_flow(tmp_path):
+    # unequal figures, so that a swapped column or a flow mixed up shows
+    rows = {"tests/test_drc.py::a": {"setup": 30.0, "call": 1.0, "cpu_setup": 50.0, "cpu_call": 2.0},
+            "tests/test_drc.py::b": {"call": 4.0, "cpu_call": 3.0},
+            "tests/test_sim.py::c": {"call": 7.0, "teardown": 0.5, "cpu_call": 11.0}}
+    t = _timer(rows, tmp_path)
+    md, tsv = t.table()
+    drc = next(l for l in md.splitlines() if l.startswith("| DRC |"))
+    sim = next(l for l in md.splitlines() if l.startswith("| sim |"))
+    assert [c.strip() for c in drc.split("|")[2:6]] == ["2", "35", "30", "55"], drc
+    assert [c.strip() for c in sim.split("|")[2:6]] == ["1", "8", "0", "11"], sim
+    # the slowest test is listed first, flows are ordered by wall
+    assert md.index("| DRC |") < md.index("| sim |")
+    slow = [l for l in md.splitlines() if l.startswith("| tests/")]
+    assert slow[0].startswith("| tests/test_drc.py::a ") and slow[-1].startswith("| tests/test_drc.py::b ")
+    assert len(tsv.splitlines()) == 4
+
+
+def test_unknown_file_counts_as_other():
+    assert timing.flow_of("tests/test_new_flow.py::x") == "other"
+    assert timing.flow_of("tests/test_drc.py::test_x[dsl_buf_x1]") == "DRC"
