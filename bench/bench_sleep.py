@@ -71,7 +71,7 @@ def a_at(t):
 def deck(corner: str, nets: dict, kind: str) -> str:
     c = K.parse(corner)
     vdd = c["vdd"]
-    L = [f"* sleep island {kind} {corner}", f".lib {dsim.pdk_lib()} {c['process']}",
+    L = [f"* sleep island {kind} {corner}", dsim.models(c["process"]),
          f".temp {c['temp']}", ".option method=gear"] + params() + [vref_gen_text()]
     L += [f".include {p}" for p in nets.values()]
     L += [f"VGEN vgen 0 {vdd}", f"VAON vaon 0 {vdd}", f"VISL visl 0 {vdd}", f"VISO viso 0 {vdd}",

@@ -1,6 +1,6 @@
 * Bias-cell bench: vref_gen across corner/temperature, VREF droop with N load stages
 * switching together, and vref_sw sleep (static current stops; node states; wake-up).
-.lib $pdklib $corner
+$models
 .include $cells
 .include $bias
 .param r1_l=$r1_l ra_l=$ra_l rb_l=$rb_l cd_w=$cd_w cd_l=$cd_l sw_w=0.59 sw_nf=1

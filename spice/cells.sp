@@ -4,7 +4,7 @@
 *   in2 -> ls_c2d XC2 -> (c) ------------------------+-> dsl_xor2_x1 XX -> (x) -> ls_d2c_x1 XD -> out
 *   in1 -> ls_c2d XC3 -> (t) -> dsl_term XT
 * Levels are read at DC (t=0) and 4.9 ns after each input edge (all four input states).
-.lib $pdklib $corner
+$models
 .include $cells
 VDD vpwr 0 $vdd
 VREF vref 0 $vref

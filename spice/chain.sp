@@ -3,7 +3,7 @@
 * Measured stage: S4 (its own supply Vmon = static current of one load stage).
 * Static current: DC operating point (t=0, A=0); also read in the transient at t1 = 4.9 ns after the input rises (A=1) and
 * t2 = 4.9 ns after it falls (A=0); settling is checked 1 ns earlier.
-.lib $pdklib $corner
+$models
 .include $cells
 .param vdd=1.8
 VDD vpwr 0 {vdd}

@@ -22,7 +22,7 @@ from fractionswing import BUILD
 from fractionswing import corners as K
 from fractionswing.cells import describe, registry
 from fractionswing.errors import FsError
-from fractionswing.design.sim import pdk_lib
+from fractionswing.design.sim import models
 from fractionswing.flows import compare as C
 
 CELL = "dsl_buf_x1"
@@ -96,7 +96,7 @@ def test_kit_buf_matches_plain_simulation(results):
     vdd = K.parse(TT)["vdd"]
     t1 = 10e-9
     deck = f"""* plain kit chain: source -> buf_1 -> buf_1 -> buf_1 (DUT) -> buf_1
-.lib {pdk_lib()} tt
+{models('tt')}
 .temp 25
 .option method=gear
 .include {kit}

@@ -22,7 +22,7 @@ FLOWS = {
     "DRC": ("test_drc", "test_rails", "test_generator_taps"),
     "LVS": ("test_lvs", "test_audit", "test_audit_nets", "test_cells11"),
     "PEX": ("test_pex",),
-    "sim": ("test_sim", "test_design", "test_sleep_cells"),
+    "sim": ("test_sim", "test_design", "test_sleep_cells", "test_models"),
     "Liberty spot": ("test_liberty", "test_liberty_arcs", "test_sta_path", "test_datasheet"),
     "margins": ("test_margins",),
     "block": ("test_block", "test_block_csa4"),

@@ -34,7 +34,7 @@ def run(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="bias"):
     wd = sim.BUILD / tag
     cells = wd / "cells.spice"
     sim.write_atomic(cells, sim.render_lib(sizes))
-    jobs = [(sim.render("bias.sp", pdklib=sim.pdk_lib(), corner=sim.check_corner(c), cells=str(cells),
+    jobs = [(sim.render("bias.sp", models=sim.models(sim.check_corner(c)), cells=str(cells),
                         bias=str(sim.SPICE / "bias.spice"), temps=" ".join(map(str, temps)),
                         droop=droop_lines(), twake_v=f"{sim.op_vref(c) - 0.05:.3f}", **g), wd, f"bias_{c}")
             for c in corners]
@@ -83,7 +83,7 @@ def gen_dc(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="vref_gen_dc", vdds=N
         if c not in K.PROCESSES:
             raise sim.FsError(f"unknown process '{c}' (choose from {', '.join(K.PROCESSES)})")
         deck = "\n".join([
-            "* vref_gen alone, DC", f".lib {sim.pdk_lib()} {c}", f".include {cells}",
+            "* vref_gen alone, DC", sim.models(c), f".include {cells}",
             *netlist_lines(netlist, gen),
             f"VDD vpwr 0 {vdds[0]}", "XG g vpwr 0 vref_gen", ".control",
             f"foreach v {' '.join(map(str, vdds))}", "alter VDD dc = $v",
@@ -111,7 +111,7 @@ def gen_mc(cond: str, seeds, netlist=PEX, gen=None, tag="vref_gen_mc", chunk=50)
     for k in range(0, len(seeds), chunk):
         part = seeds[k:k + chunk]
         deck = "\n".join([
-            f"* vref_gen alone, DC, mismatch at {cond}", f".lib {sim.pdk_lib()} {c['process']}_mm",
+            f"* vref_gen alone, DC, mismatch at {cond}", sim.models(f"{c['process']}_mm"),
             f".include {cells}", *netlist_lines(netlist, gen),
             f"VDD vpwr 0 {c['vdd']}", "XG g vpwr 0 vref_gen", f".option temp={c['temp']}",
             ".control", f"foreach s {' '.join(map(str, part))}", "setseed $s", "mc_source",
@@ -194,7 +194,7 @@ def idle(names=None, tag="idle") -> dict:
         c = K.parse(n)
         vdd, vr = c["vdd"], K.vref(n)
         deck = "\n".join([
-            f"* one idle load stage at {n}", f".lib {sim.pdk_lib()} {c['process']}", f".include {cells}",
+            f"* one idle load stage at {n}", sim.models(c["process"]), f".include {cells}",
             f".option temp={c['temp']}",
             f"VDD vpwr 0 {vdd}", f"Vmon vmon 0 {vdd}", f"VREF vref 0 {vr}", f"Vrm vrm 0 {vr}",
             "VIN in 0 0",

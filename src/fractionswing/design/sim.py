@@ -17,7 +17,6 @@ from string import Template
 import yaml
 
 from ..errors import FsError
-from ..tech.sky130 import kit, KIT
 
 ROOT = Path(__file__).resolve().parents[3]
 SPICE = ROOT / "spice"
@@ -32,11 +31,11 @@ CVSL_LOAD = {"model": "sky130_fd_pr__pfet_01v8", "w": 0.59, "l": 0.30}
 MAX_FINGER = {"n": 0.65, "p": 0.80}  # layout limits (um)
 
 
-def pdk_lib() -> str:
-    lib = kit() / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.is_file():
-        raise FsError(f"{KIT} model library not found: {lib}")
-    return str(lib)
+def models(section: str) -> str:
+    """The SPICE lines that load the kit's models of one section of its library (`tt`,
+    `ss_mm`, ...): tech/sky130.models, a fraction of `.lib`'s start-up time."""
+    from ..tech.sky130 import models as m
+    return m(section)
 
 
 def op_vref(corner: str) -> float:

@@ -48,7 +48,7 @@ def deck(corner, sizes, cells_path, temps=TEMPS, cw="5f", vdd=sim.VDD, vref=None
         for n in NODES:
             meas.append(f"meas tran m{k}_{n} find v({n}) at={t}n")
         meas.append(f'echo "@@ temp=$tc k={k} ' + " ".join(f"{n}=$&m{k}_{n}" for n in NODES) + '"')
-    return sim.render("cells.sp", pdklib=sim.pdk_lib(), corner=sim.check_corner(corner),
+    return sim.render("cells.sp", models=sim.models(sim.check_corner(corner)), corner=sim.check_corner(corner),
                       cells=str(cells_path), vdd=f"{vdd:.4g}",
                       vref=f"{(sim.op_vref(corner) if vref is None else vref):.4g}",
                       temps=" ".join(str(t) for t in temps), cw=cw, meas="\n".join(meas))

@@ -81,7 +81,7 @@ def build_deck(corner: str, sizes: dict, vrefs, temps, stage="dsl_buf_x1",
             .replace("@load_w@", f"{lw_:g}").replace("@load_l@", f"{s['load_p']['l']:g}"))
     term = "dsl_term"
     return sim.render(
-        "chain.sp", pdklib=sim.pdk_lib(), corner=corner, cells=str(cells_path),
+        "chain.sp", models=sim.models(corner), corner=corner, cells=str(cells_path),
         stage=stage, term=term, cw=cw,
         extra=THRESH_EXTRA.replace("LOADMODEL", s["load_p"]["model"]),
         temps=" ".join(str(t) for t in temps),
@@ -460,7 +460,7 @@ def main(argv: list[str]) -> int:
 # from the same constant-current probes as the sweep.
 
 LAW_BENCH = """* static-current law on the extracted load stage (dsl_term), $corner
-.lib $pdklib $corner
+$models
 .include $driver
 .include $term
 VDD vpwr 0 1.8
@@ -509,7 +509,7 @@ def law_deck(corner: str, vrefs, temps, term: Path, driver: Path, cells: Path, s
         .replace("{casc_nf}", str(s["casc_n"].get("nf", 1))).replace("{load_w}", f"{s['load_p']['w']:g}") \
         .replace("{load_l}", f"{s['load_p']['l']:g}").replace("{load_nf}", str(s["load_p"].get("nf", 1)))
     return Template(LAW_BENCH).substitute(
-        corner=corner, pdklib=sim.pdk_lib(), driver=driver, term=term, cells=cells, extra=extra,
+        corner=corner, models=sim.models(corner), driver=driver, term=term, cells=cells, extra=extra,
         temps=" ".join(str(t) for t in temps), vrefs=" ".join(f"{v:.4g}" for v in vrefs), post=post)
 
 

@@ -40,7 +40,7 @@ import yaml
 from .. import BUILD, ROOT, corners
 from ..cells import registry
 from ..errors import FsError
-from ..tech.sky130 import kit
+from ..tech.sky130 import kit, models
 from . import cdl, drc, lvs, pex
 
 BLOCKS = ROOT / "block"
@@ -679,7 +679,7 @@ def spice_bench(d, ext: Path, sub_ports: list, corner: str, probe: str) -> str:
     if unknown:
         raise FsError(f"{d['top']}: spice names {', '.join(map(str, unknown))}, not input ports")
     lines = [f"* {d['top']}: extracted block, {corner}",
-             f".lib {pdk()}/libs.tech/combined/sky130.lib.spice {c['process']}",
+             models(c["process"]),
              f".include {ext}", f".temp {c['temp']}", ".option noinit",
              f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", f"VREF VREF 0 {vref:.4f}"]
     tr = 0.1

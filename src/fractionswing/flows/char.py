@@ -128,9 +128,9 @@ def write_atomic(path: Path, text: str) -> Path:
     return wa(path, text)
 
 
-def pdk_lib() -> str:
-    from ..design.sim import pdk_lib as pl
-    return pl()
+def models(section: str) -> str:
+    from ..design.sim import models as pl
+    return pl(section)
 
 
 def ports(cell: str) -> list[str]:
@@ -235,7 +235,7 @@ def deck_static(cells, cc, vref) -> tuple[str, list[dict]]:
     """Level chain, leakage benches (real ls_c2d drivers) and AC cap benches."""
     vdd = cc["vdd"]
     L = [f"* fractionswing char: levels, leakage, input caps",
-         f".lib {pdk_lib()} {cc['process']}", "__INCLUDES__",
+         models(cc["process"]), "__INCLUDES__",
          f".temp {_n(cc['temp'])}",
          f".param vlo=0.1 vhi=0.7 vmid={{(vlo+vhi)/2}}",
          f"Vvp vp 0 {_n(vdd)}", f"Vvr vr 0 {_n(vref)}",
@@ -367,7 +367,7 @@ def timing_benches(cells) -> list[dict]:
 
 def deck_timing(benches, cc, vref) -> str:
     vdd = cc["vdd"]
-    L = [f"* fractionswing char: timing", f".lib {pdk_lib()} {cc['process']}", "__INCLUDES__",
+    L = [f"* fractionswing char: timing", models(cc["process"]), "__INCLUDES__",
          f".temp {_n(cc['temp'])}",
          ".param vlo=0.1 vhi=0.7 tr=0.1n cw=0 cl=1f",
          f"Vvl vl 0 {_n(vdd)}", f"Vvr vr 0 {_n(vref)}"]

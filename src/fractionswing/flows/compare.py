@@ -354,7 +354,7 @@ class Deck:
         return self.probe(t), (self.probe(c) if c else None)
 
     def text(self) -> str:
-        from ..design.sim import pdk_lib, render
+        from ..design.sim import models, render
         L = [f"Vvpwr vpwr 0 {self.vdd}", f"Vvref vref 0 {self.vref:.4f}"]
         parts = {}
         for b in self.benches:
@@ -406,7 +406,7 @@ class Deck:
             col["e_ivref"] = self.current(f"i(V{n}_vref)") if "VREF" in d.ports else None
             L.append(_inst(f"X{n}_dut", d, conn, sup))
             self.cols.append(col)
-        return render("compare.sp", pdklib=pdk_lib(), lib=self.proc, temp=f"{self.temp:g}",
+        return render("compare.sp", models=models(self.proc), temp=f"{self.temp:g}",
                       corner=self.corner,
                       includes="\n".join(f".include {p.resolve()}" for p in dict.fromkeys(parts.values())),
                       body="\n".join(L), control=self.control())

@@ -18,7 +18,7 @@ PORT ORDER CONTRACT (what the simulation flow may rely on)
   one; a cell whose extraction lacks a PINS port (or has an extra one) is an error,
   never a silently shorter subckt. Devices are sky130_fd_pr__nfet_01v8/pfet_01v8
   subcircuit instances (X...), as in the kit's own extracted netlists: include
-  the kit's models (.lib .../sky130.lib.spice tt) before using them.
+  the kit's models (tech/sky130.models("tt")) before using them.
 
 Internal nodes keep Magic's names (a_<x>_<y>#, and <net>.n<k>/<net>.t<k> for the
 resistor network's sub-nodes): do not probe them by name across layout changes.

@@ -443,8 +443,8 @@ class Deck:
         return len(self.probes)        # column (0 = time)
 
     def text(self) -> str:
-        from ..design.sim import pdk_lib
-        L = [f"* fractionswing sim {self.corner}", f".lib {pdk_lib()} {self.lib}",
+        from ..design.sim import models
+        L = [f"* fractionswing sim {self.corner}", models(self.lib),
              f".temp {self.temp}", ".option method=gear"]
         subs, seen = {}, set()
         for nl in [self.driver, self.load] + [b.nl for b in self.benches]:

@@ -4,6 +4,7 @@ design rules we build against, and the double-height template's fixed geometry.
 All lengths are integer nanometres so that every coordinate lands on the 5 nm
 manufacturing grid exactly.
 """
+import functools
 import os
 from pathlib import Path
 
@@ -33,6 +34,53 @@ def kit() -> Path:
     return path
 
 
+def model_library() -> Path:
+    """The kit's combined ngspice model library (sections tt, ss, ..., tt_mm, ..., mc)."""
+    from ..errors import FsError
+    lib = kit() / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not lib.is_file():
+        raise FsError(f"{KIT} model library not found: {lib}")
+    return lib
+
+
+def models(section: str) -> str:
+    """SPICE lines that load one section of model_library() (`tt`, `ss_mm`, ...): the
+    section's own lines, its includes made absolute. ngspice's `.lib FILE SECTION`
+    reads every section's files of that library, about 5 s per ngspice start with
+    sky130A's 23 sections; these lines load the same models (the same results to the
+    last digit, tests/test_models.py) in well under a second."""
+    return _models(str(model_library()), section)
+
+
+@functools.lru_cache(maxsize=None)
+def _models(lib: str, section: str) -> str:
+    import re
+    from ..errors import FsError
+    base = Path(lib).parent
+    out, inside = [f"* {KIT} models, section {section} of {lib}"], False
+    for line in Path(lib).read_text().splitlines():
+        t = line.split()
+        if t[:1] == [".lib"] and t[1:] == [section]:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if t[:1] == [".endl"]:
+            return "\n".join(out)
+        if not t or line.startswith("*"):
+            continue
+        m = re.fullmatch(r"\.include\s+\"?([^\"\s]+)\"?\s*", line, re.I)
+        if m:
+            f = base / m.group(1)
+            if not f.is_file():
+                raise FsError(f"{lib}, section {section}: {f} not found")
+            out.append(f".include {f}")
+        elif t[0].lower() == ".param":
+            out.append(line)
+        else:
+            raise FsError(f"{lib}, section {section}: cannot read line {line!r}")
+    raise FsError(f"no section '{section}' in {lib}" if not inside
+                  else f"{lib}: section {section} has no .endl")
 # (layer, datatype) as in $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
