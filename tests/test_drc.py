@@ -2,6 +2,7 @@
 abutment arrays, and both catch a spacing cut below the rule."""
 import pytest
 
+from conftest import flat_copy, met1_spacing_damage, write_cell
 from fractionswing.errors import FsError
 from fractionswing.flows import drc
 
@@ -65,3 +66,73 @@ def test_main_nonzero_on_damage(drc_runs, tmp_path, monkeypatch, capsys):
     assert drc.main(["fs_damage"], 2, tmp_path / "out") != 0
     out = capsys.readouterr().out
     assert "FAIL fs_damage" in out and "met1.2" in out and "m1.2" in out
+
+
+# ---------------------------------------------------------------- the KLayout batch
+# run_jobs checks every layout in one KLayout run (drc.klayout_batch) and gives each
+# error back to the layout(s) it lies in.
+
+def test_batch_gives_the_damage_to_its_layout_alone(drc_runs):
+    dmg = drc_runs["DAMAGE"]
+    others = [j for n, j in drc_runs.items() if n != "DAMAGE"]
+    assert others and all(j.klayout == (0, []) for j in others), \
+        [j.name for j in others if j.klayout != (0, [])]
+    # the error is the cut's: in the damaged cell, between the square and the rail
+    x0, y0, x1, y1 = dmg.box
+    pts = [p for r, c, v in dmg.klayout[1] if r == "m1.2" for p in drc._points(v)]
+    assert pts and all(x0 - 0.15 <= x <= x1 + 0.15 and y0 - 0.15 <= y <= y1 + 0.15 for x, y in pts), \
+        (dmg.box, dmg.klayout)
+
+
+def test_batch_keeps_two_cells_of_one_name_apart(tmp_path):
+    """Two layouts whose cell has the same name but not the same shapes: the batch keeps
+    both, and the damaged one's error goes to it alone, whichever comes first."""
+    from fractionswing.flows import arrays
+    jobs = []
+    for name, damaged_first in (("fs_same_a", False), ("fs_same_b", True)):
+        for dmg in ((True, False) if damaged_first else (False, True)):
+            c = flat_copy("dsl_term", name)
+            if dmg:
+                met1_spacing_damage(c)
+            d = tmp_path / f"{name}_{int(dmg)}"
+            g = write_cell(c, d / f"{name}.gds")
+            tg, tt = arrays.between_taps(name, d / f"{name}__taps.gds", gds=g)
+            jobs.append(drc.Job(f"{name}_{'bad' if dmg else 'good'}", tg, tt))
+    drc.klayout_batch(jobs, tmp_path)
+    got = {j.name: {r for r, _, _ in j.klayout[1]} for j in jobs}
+    assert got == {"fs_same_a_good": set(), "fs_same_a_bad": {"m1.2"},
+                   "fs_same_b_bad": {"m1.2"}, "fs_same_b_good": set()}, got
+
+
+def _fake_batch(monkeypatch, tmp_path, item):
+    from fractionswing.flows import arrays
+    jobs = [drc.Job(c, *arrays.between_taps(c, tmp_path / f"{c}__taps.gds"))
+            for c in ("dsl_buf_x1", "dsl_term")]
+    monkeypatch.setattr(drc, "klayout_drc", lambda *a, **k: (1, [item]))
+    drc.klayout_batch(jobs, tmp_path)
+    return jobs
+
+
+def test_batch_attribution_by_cell_and_by_place(monkeypatch, tmp_path):
+    jobs = _fake_batch(monkeypatch, tmp_path, ("x.1", "dsl_term__taps", "v", ["v"]))
+    assert [j.klayout[0] for j in jobs] == [0, 1]
+    # an error in the top cell goes to the layout under it: the second one sits higher
+    y = drc.arrays.HEIGHT + drc.BATCH_GAP + 1.0
+    jobs = _fake_batch(monkeypatch, tmp_path, ("x.1", "fs_drc_batch", "v", [f"box: (1,{y};2,{y + 1})"]))
+    assert [j.klayout[0] for j in jobs] == [0, 1]
+    jobs = _fake_batch(monkeypatch, tmp_path, ("x.1", "fs_drc_batch", "v", ["box: (1,1;2,2)"]))
+    assert [j.klayout[0] for j in jobs] == [1, 0]
+
+
+@pytest.mark.parametrize("item,why", [
+    (("x.1", "no_such_cell", "v", ["v"]), "lies in none"),
+    (("x.1", "fs_drc_batch", "v", ["no coordinates"]), "no coordinates"),
+    (("x.1", "fs_drc_batch", "v", ["box: (1,-30;2,-29)"]), "lies in none")])
+def test_batch_error_it_cannot_place_fails(monkeypatch, tmp_path, item, why):
+    with pytest.raises(FsError, match=why):
+        _fake_batch(monkeypatch, tmp_path, item)
+
+
+def test_batch_of_a_missing_layout_fails(tmp_path):
+    with pytest.raises(FsError, match="not found"):
+        drc.klayout_batch([drc.Job("x", tmp_path / "absent.gds", "x")], tmp_path)

@@ -6,6 +6,11 @@ klayout_drc KLayout with the kit deck sky130A_mr.drc, FEOL, BEOL and off-grid on
 `fractionswing drc` (main) checks each cell between kit tap cells and the abutment
 arrays (see arrays.py), all runs in parallel, and fails on any error of either deck.
 Nothing is waived: every error the decks report counts.
+
+KLayout pays about 4 s of deck start-up per run whatever the layout's size, so run_jobs
+checks every layout in ONE KLayout run (klayout_batch): the layouts side by side,
+BATCH_GAP apart, in one top cell, each error given back to the layout(s) it lies in.
+Magic's time grows with the layout, so Magic still runs once per layout, in parallel.
 """
 from __future__ import annotations
 
@@ -85,9 +90,11 @@ def _magic_total(s: str) -> int:
     return sum(nums[1::2]) if len(nums) > 1 else (nums[0] if nums else 0)
 
 
-def klayout_drc(gds, top: str, workdir: Path | None = None, threads: int = 1):
+def klayout_drc(gds, top: str, workdir: Path | None = None, threads: int = 1,
+                with_values: bool = False):
     """KLayout DRC with the kit deck, FEOL+BEOL+offgrid. Returns (count, items),
-    items = [(rule, cell, first value text)]."""
+    items = [(rule, cell, first value text)] (with_values: a fourth member, every
+    value text)."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise FsError(f"{gds} not found")
@@ -105,9 +112,117 @@ def klayout_drc(gds, top: str, workdir: Path | None = None, threads: int = 1):
     items = []
     for it in root.iter("item"):
         vals = [v.text or "" for v in it.iter("value")]
-        items.append(((it.findtext("category") or "?").strip("'"),
-                      it.findtext("cell") or "", vals[0] if vals else ""))
+        row = ((it.findtext("category") or "?").strip("'"), it.findtext("cell") or "",
+               vals[0] if vals else "")
+        items.append(row + (vals,) if with_values else row)
     return len(items), items
+
+
+# Room between the layouts of one KLayout batch: far beyond the reach of every rule of the
+# deck (the widest spacing, dnwell.2, is 6.3 um), so no rule sees two layouts at once.
+BATCH_GAP = 50.0
+
+
+def _fingerprint(c) -> tuple:
+    """A cell's own content (shapes, labels, placements by cell name), to tell two cells
+    of one name apart when layouts from several files share a batch."""
+    polys = sorted((p.layer, p.datatype, tuple(map(tuple, p.points.round(4).tolist())))
+                   for p in c.get_polygons(depth=0))
+    labels = sorted((lb.layer, lb.texttype, lb.text, tuple(round(v, 4) for v in lb.origin))
+                    for lb in c.labels)
+    refs = sorted((r.cell.name if hasattr(r.cell, "name") else str(r.cell),
+                   tuple(round(v, 4) for v in r.origin), round(r.rotation, 6),
+                   r.magnification, r.x_reflection, repr(r.repetition)) for r in c.references)
+    return polys, labels, refs
+
+
+def batch_layout(jobs, out: Path, top: str = "fs_drc_batch"):
+    """Every job's layout placed side by side in one top cell, written to `out`.
+    Returns (gds, top, owners, boxes): owners {cell name: {job index}} says which layouts
+    hold each cell; boxes[k] is job k's box in the top cell (um)."""
+    import gdstk
+    lib = gdstk.Library("fs_drc_batch", unit=1e-6, precision=1e-9)
+    kept: dict[str, tuple] = {}            # name -> fingerprint of the cell kept
+    owners: dict[str, set[int]] = {}
+    boxes = []
+    batch = gdstk.Cell(top)
+    y = 0.0
+    for k, job in enumerate(jobs):
+        if not Path(job.gds).is_file():
+            raise FsError(f"{job.gds} not found")
+        src = gdstk.read_gds(str(job.gds))
+        by = {c.name: c for c in src.cells}
+        if job.top not in by:
+            raise FsError(f"{job.gds}: no top cell {job.top}")
+        t = by[job.top]
+        # children before parents: a renamed child changes its parents' fingerprints
+        order, seen = [], set()
+
+        def visit(c):
+            if c.name in seen:
+                return
+            seen.add(c.name)
+            for r in c.references:
+                if hasattr(r.cell, "name"):
+                    visit(r.cell)
+            order.append(c)
+        visit(t)
+        for c in order:
+            fp = _fingerprint(c)
+            if c.name in kept and kept[c.name] != fp:
+                c.name = f"{c.name}__j{k}"   # same name, other content: its own cell
+            if c.name not in kept:
+                kept[c.name] = fp
+                lib.add(c)
+            owners.setdefault(c.name, set()).add(k)
+        bb = t.bounding_box()
+        if bb is None:
+            raise FsError(f"{job.gds}: {job.top} is empty")
+        (x0, y0), (x1, y1) = bb
+        batch.add(gdstk.Reference(t, (-x0, y - y0)))
+        boxes.append((0.0, y, x1 - x0, y + y1 - y0))
+        y += (y1 - y0) + BATCH_GAP
+    if top in kept:
+        raise FsError(f"a layout already holds a cell named {top}")
+    lib.add(batch)
+    arrays.write_atomic(lib, out)
+    return Path(out), top, owners, boxes
+
+
+def _points(value: str) -> list[tuple[float, float]]:
+    """The coordinates in a report value ('edge-pair: (x,y;x,y)/(x,y;x,y)', 'polygon:
+    (x,y;...)', 'box: (x,y;x,y)', 'edge: ...')."""
+    import re
+    return [(float(a), float(b)) for a, b in
+            re.findall(r"(-?\d+(?:\.\d*)?(?:e-?\d+)?),(-?\d+(?:\.\d*)?(?:e-?\d+)?)", value)]
+
+
+def klayout_batch(jobs, workdir: Path | None = None, threads: int = 1) -> None:
+    """KLayout DRC of every job in one run; sets each job's .klayout to (count, items) of
+    the errors in its own layout. An error inside a cell counts for every layout that
+    holds the cell; one in the batch's top cell goes to the layout whose box it lies
+    in. An error that cannot be given to a layout fails the whole batch."""
+    if not jobs:
+        return
+    with tempfile.TemporaryDirectory(prefix="fs_klayout_batch_", dir=workdir) as d:
+        gds, top, owners, boxes = batch_layout(jobs, Path(d) / "batch.gds")
+        _, items = klayout_drc(gds, top, Path(d), threads, with_values=True)
+    got: list[list] = [[] for _ in jobs]
+    for rule, cell, val, values in items:
+        if cell == top:
+            pts = [p for v in values for p in _points(v)]
+            if not pts:
+                raise FsError(f"klayout batch: {rule} in the top cell has no coordinates: {values}")
+            hit = {k for k, (x0, y0, x1, y1) in enumerate(boxes)
+                   if any(x0 - 1 <= x <= x1 + 1 and y0 - 1 <= y <= y1 + 1 for x, y in pts)}
+        else:
+            hit = owners.get(cell, set())
+        if not hit:
+            raise FsError(f"klayout batch: {rule} in {cell} lies in none of the layouts")
+        for k in hit:
+            got[k].append((rule, cell, val))
+    for job, its in zip(jobs, got):
+        job.klayout = (len(its), its)
 
 
 @dataclass
@@ -137,28 +252,38 @@ def layouts(cells: list[str], outdir: Path) -> list[Job]:
 
 
 def run_jobs(jobs: list[Job], workers: int, on_done=None) -> list[Job]:
-    """Run Magic and KLayout on every job, up to `workers` tool processes at once."""
-    def one(job, tool):
+    """Run Magic on every job and KLayout on all of them in one batch, up to `workers`
+    tool processes at once. job.seconds: Magic's time for the job, and the batch's
+    whole KLayout time (shared by all jobs)."""
+    def magic(job):
         t = time.monotonic()
         try:
-            if tool == "magic":
-                job.magic = magic_drc(job.gds, job.top)
-            else:
-                job.klayout = klayout_drc(job.gds, job.top)
+            job.magic = magic_drc(job.gds, job.top)
         except FsError as e:
-            job.error += f"{tool}: {e}; "
-        job.seconds[tool] = time.monotonic() - t
-        return job
+            job.error += f"magic: {e}; "
+        job.seconds["magic"] = time.monotonic() - t
+        return [job]
+
+    def klayout():
+        t = time.monotonic()
+        try:
+            klayout_batch(jobs)
+        except FsError as e:
+            for j in jobs:
+                j.error += f"klayout: {e}; "
+        for j in jobs:
+            j.seconds["klayout"] = time.monotonic() - t
+        return jobs
 
     pending = {id(j): 2 for j in jobs}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
-        # KLayout first: it is the slower of the two
-        futs = [ex.submit(one, j, tool) for tool in ("klayout", "magic") for j in jobs]
+        # the KLayout batch first: it is the longest single run
+        futs = [ex.submit(klayout)] + [ex.submit(magic, j) for j in jobs]
         for f in as_completed(futs):
-            j = f.result()
-            pending[id(j)] -= 1
-            if pending[id(j)] == 0 and on_done:
-                on_done(j)
+            for j in f.result():
+                pending[id(j)] -= 1
+                if pending[id(j)] == 0 and on_done:
+                    on_done(j)
     return jobs
 
 
@@ -191,12 +316,14 @@ def main(cells: list[str], jobs: int = 0, outdir: Path | None = None) -> int:
         m = j.magic[0] if j.magic else "?"
         k = j.klayout[0] if j.klayout else "?"
         print(f"{status} {j.name}: magic {m}, klayout {k} "
-              f"({max(j.seconds.values()):.1f} s)", flush=True)
+              f"(magic {j.seconds.get('magic', 0):.1f} s)", flush=True)
         if not j.ok:
             print("\n".join(describe(j)), flush=True)
 
     run_jobs(todo, workers, done)
     bad = [j for j in todo if not j.ok]
+    print(f"drc: KLayout, one run over the {len(todo)} layouts: "
+          f"{todo[0].seconds.get('klayout', 0):.1f} s", flush=True)
     print(f"drc: {len(todo) - len(bad)}/{len(todo)} layouts clean, "
           f"{time.monotonic() - t0:.1f} s" + (f"; failing: {', '.join(j.name for j in bad)}"
                                               if bad else ""), flush=True)
