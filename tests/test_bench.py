@@ -197,10 +197,33 @@ def fig_vref(t):
     pos(*lines[0][3:])
 
 
+FLOWS = ("drc", "lvs", "pex", "sim", "spot", "margins")
+
+
+def fig_flows(t):
+    """The table head, the one cell's row (every flow's CPU-s finite and above zero, the
+    total their sum), the summary line and the columns line, and nothing else."""
+    lines = t.strip("\n").splitlines()
+    head = [i for i, x in enumerate(lines) if x.split() == ["cell", *FLOWS, "total"]]
+    assert len(head) == 1, t
+    rest = lines[head[0] + 1:]
+    assert len(rest) == 3, f"want one row, the summary and the columns line after the head:\n{t}"
+    row = rest[0].split()
+    assert row[0] == CELL and len(row) == len(FLOWS) + 2, rest[0]
+    assert all(re.fullmatch(r"\d+\.\d", x) for x in row[1:]), f"not a figure in {rest[0]!r}"
+    figs = pos(*row[1:])
+    # each figure is rounded to 0.1 s, the total from the unrounded ones
+    assert abs(sum(figs[:-1]) - figs[-1]) <= 0.05 * (len(FLOWS) + 1), rest[0]
+    wall, total = pos(*grab(rest[1], r"^1 cell\(s\): (\d+\.\d) s wall, (\d+\.\d) CPU-s$"))
+    assert abs(total - figs[-1]) <= 0.1, (rest[0], rest[1])
+    assert rest[2].startswith("columns (CPU-s, each flow alone): drc ") and \
+        f"sim {FULL};" in rest[2] and f"spot {FULL};" in rest[2] and rest[2].endswith(f"margins set {SET}"), rest[2]
+
+
 FIGURES = {"bench_block.py": fig_block, "bench_cells.py": fig_cells, "bench_char.py": fig_char,
            "bench_compare.py": fig_compare, "bench_drc.py": fig_drc, "bench_margins.py": fig_margins,
            "bench_signoff.py": fig_signoff, "bench_sim.py": fig_sim, "bench_sleep.py": fig_sleep,
-           "bench_vref.py": fig_vref}
+           "bench_vref.py": fig_vref, "bench_flows.py": fig_flows}
 
 
 def sections(stdout: str) -> dict[str, str]:
@@ -283,7 +306,8 @@ BAD = [("bench_block.py", ["nokit"]), ("bench_cells.py", ["nokit_cell"]),
        ("bench_margins.py", [SET, "--cells", "nokit_cell"]), ("bench_signoff.py", ["nokit_cell"]),
        ("bench_sim.py", ["nokit_cell"]), ("bench_sim.py", ["--corner", "nokit"]),
        ("bench_sleep.py", ["--corner", "nokit"]), ("bench_vref.py", ["--corner", "nokit"]),
-       ("bench_vref.py", ["--nokit"])]
+       ("bench_vref.py", ["--nokit"]), ("bench_flows.py", ["nokit_cell"]),
+       ("bench_flows.py", ["--corner", "nokit"])]
 
 
 @pytest.mark.parametrize("bench,args", BAD, ids=[f"{b}-{'-'.join(a)}" for b, a in BAD])
@@ -328,6 +352,31 @@ def test_figure_parsers_reject_a_changed_line():
                 "dsl_term          ok       0.55      0.13      0.03       0.58     0.56\n"):
         with pytest.raises(AssertionError):
             fig_signoff(head + row + tail)
+
+
+def test_flows_figure_parser_rejects_a_changed_line():
+    head = "cell                  drc      lvs      pex      sim     spot  margins    total\n"
+    row = f"{CELL:<16}     21.3      1.6      2.3      9.8     31.0    290.4    356.4\n"
+    tail = ("1 cell(s): 380.2 s wall, 356.4 CPU-s\n"
+            f"columns (CPU-s, each flow alone): drc Magic+KLayout between taps and abutted; "
+            f"lvs extract+xschem+netgen; pex R+C and C; sim {FULL}; spot {FULL}; margins set {SET}\n")
+    fig_flows(head + row + tail)
+    for bad in (head + row.replace("290.4", "nan") + tail,
+                head + row.replace("  1.6", "  0.0") + tail,
+                head + row.replace("  9.8", "FAIL") + tail,
+                head + row.replace("  9.8", "   -") + tail,
+                head + row.replace("356.4", "999.9") + tail,
+                head + row.replace(CELL, "dsl_term  ") + tail,
+                head + row + row + tail,
+                head.replace("spot", "spt ") + row + tail,
+                head + row + tail.replace("1 cell(s)", "2 cell(s)"),
+                head + row + tail.replace("356.4 CPU-s", "35.4 CPU-s"),
+                head + row + tail.replace("356.4 CPU-s", "3x6.4 CPU-s"),
+                head + row + tail.replace(f"sim {FULL}", "sim tt_025C_1v80,ss_100C_1v60"),
+                head + row + tail + "FAIL dsl_term drc: magic 1, klayout 0 error(s)\n",
+                head + row + tail.splitlines(keepends=True)[0], row + tail, ""):
+        with pytest.raises(AssertionError):
+            fig_flows(bad)
 
 
 def test_tree_check_sees_a_file_written_outside_build(tmp_path):
