@@ -4,7 +4,7 @@ import pytest
 
 from conftest import flat_copy, met1_spacing_damage, write_cell
 from fractionswing.errors import FsError
-from fractionswing.flows import drc
+from fractionswing.flows import arrays, drc
 
 pytestmark = pytest.mark.slow
 
@@ -136,3 +136,68 @@ def test_batch_error_it_cannot_place_fails(monkeypatch, tmp_path, item, why):
 def test_batch_of_a_missing_layout_fails(tmp_path):
     with pytest.raises(FsError, match="not found"):
         drc.klayout_batch([drc.Job("x", tmp_path / "absent.gds", "x")], tmp_path)
+
+
+# ---------------------------------------------------------------- abutment joints
+# The abutment layouts put each side of every cell against each side of every cell
+# (itself included) once: arrays.joint_trails.
+
+def _all_joints(n):
+    return {arrays.joint(u, v) for u in [(i, m) for i in range(n) for m in (False, True)]
+            for v in [(i, m) for i in range(n) for m in (False, True)]}
+
+
+@pytest.mark.parametrize("n", [1, 2, 5, 17])
+def test_joint_trails_place_every_joint_once(n):
+    trails = arrays.joint_trails(n)
+    got = [arrays.joint(a, b) for t in trails for a, b in zip(t, t[1:])]
+    assert len(got) == len(set(got)) == 2 * n * (2 * n + 1) // 2
+    assert set(got) == _all_joints(n)
+
+
+def test_joint_is_the_two_sides_that_meet():
+    a, b = (0, False), (1, False)
+    mirror = lambda u: (u[0], not u[1])                      # noqa: E731
+    assert arrays.joint(a, b) == ((0, "R"), (1, "L"))
+    assert arrays.joint(mirror(b), mirror(a)) == arrays.joint(a, b)    # the pair mirrored
+    assert arrays.joint(b, a) == ((0, "L"), (1, "R")) != arrays.joint(a, b)
+    assert arrays.joint(a, mirror(b)) == ((0, "R"), (1, "R"))
+    assert arrays.joint(mirror(a), a) == ((0, "L"), (0, "L"))
+
+
+def _row_joints(gds, top, names):
+    """The joints of the first row of an abutment layout, read back from its GDS."""
+    import math
+    import gdstk
+    lib = gdstk.read_gds(str(gds))
+    row = next(c for c in lib.cells if c.name == f"{top}_row0")
+    refs = sorted((r for r in row.references if r.origin[1] == 0), key=lambda r: r.origin[0])
+    out, prev = set(), None
+    for r in refs:
+        name = r.cell.name
+        if name == arrays.TAP:
+            prev = None
+            continue
+        mirrored = bool(r.x_reflection) and abs(r.rotation - math.pi) < 1e-9
+        node = (names.index(name), mirrored)
+        if prev is not None:
+            out.add(arrays.joint(prev, node))
+        prev = node
+    return out
+
+
+def test_abutment_layouts_hold_every_joint(cells, tmp_path):
+    outs = arrays.abutment(cells, tmp_path)
+    got = set().union(*(_row_joints(g, t, cells) for g, t in outs))
+    missing = _all_joints(len(cells)) - got
+    assert not missing, [((cells[a[0]], a[1]), (cells[b[0]], b[1])) for a, b in sorted(missing)][:10]
+
+
+def test_joint_check_sees_a_missing_joint(cells, tmp_path, monkeypatch):
+    """Damage: trails that leave out one joint give layouts the check above rejects."""
+    real = arrays.joint_trails
+    monkeypatch.setattr(arrays, "joint_trails", lambda n: [t[:-1] if k == 0 else t
+                                                            for k, t in enumerate(real(n))])
+    outs = arrays.abutment(cells[:3], tmp_path)
+    got = set().union(*(_row_joints(g, t, cells[:3]) for g, t in outs))
+    assert len(_all_joints(3) - got) == 1

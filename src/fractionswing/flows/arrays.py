@@ -7,8 +7,9 @@ layout is written under build/ (or a temp dir) only.
 Layouts:
   * between_taps(cell): the cell with a sky130_fd_sc_hd__tapvpwrvgnd_1 on each
     side, one per half (the upper tap flipped MX, like the upper half of a cell).
-  * abutment(cells): every cell beside itself and beside every other cell, each
-    also mirrored about Y (MY), in a double-height row; a second row, flipped MX,
+  * abutment(cells): each side (left, right) of every cell against each side of
+    every cell, itself included, once (joint_trails: a cell placed as drawn or
+    mirrored about Y, MY), in double-height rows; a second row, flipped MX,
     is stacked on it sharing the VGND rail at y=5.44; taps at every row end and
     between runs so every diffusion stays within latch-up distance of a tap.
 """
@@ -195,24 +196,69 @@ def between_taps(cell: str, out: Path, gds: Path | None = None) -> tuple[Path, s
     return write_atomic(lib, out), top_name
 
 
-def pair_sequence(n: int) -> list[tuple[int, bool]]:
-    """A sequence of (cell index, mirrored) in which every ordered pair of oriented
-    cells (including a cell beside itself) appears adjacent at least once: an
-    Eulerian circuit of the complete directed graph with loops on 2n nodes."""
-    nodes = [(i, m) for i in range(n) for m in (False, True)]
-    k = len(nodes)
-    nxt = [0] * k        # next unused out-edge of each node (Hierholzer)
-    stack, path = [0], []
-    while stack:
-        v = stack[-1]
-        if nxt[v] < k:
-            u = nxt[v]
-            nxt[v] += 1
-            stack.append(u)
-        else:
-            path.append(stack.pop())
-    path.reverse()
-    return [nodes[v] for v in path]
+def joint(u: tuple[int, bool], v: tuple[int, bool]) -> tuple:
+    """The two cell sides that meet when v is placed right of u ((cell index, mirrored)):
+    u's right edge (its own left one if mirrored) against v's left edge (its own right
+    one if mirrored), as an unordered pair. u|v and the pair mirrored as a whole,
+    mirror(v)|mirror(u), meet at the same two sides."""
+    a = (u[0], "L" if u[1] else "R")
+    b = (v[0], "R" if v[1] else "L")
+    return tuple(sorted((a, b)))
+
+
+def joint_trails(n: int) -> list[list[tuple[int, bool]]]:
+    """Trails of (cell index, mirrored) in which every joint of two sides of the n cells
+    (a cell beside itself included) is adjacent exactly once: 2n(2n+1)/2 joints. A pair
+    and the same pair mirrored as a whole meet at the same two sides, and no rule of
+    either deck changes under a mirror, so one of the two is built (placing every
+    ordered pair of oriented cells built both: (2n)^2 joints, 1156 for 17 cells)."""
+    sides = [(i, s) for i in range(n) for s in "LR"]
+    free: dict[tuple, list[tuple]] = {h: [] for h in sides}     # side -> joints at it
+    for k, a in enumerate(sides):
+        for b in sides[k:]:
+            j = (a, b)
+            free[a].append(j)
+            if b != a:
+                free[b].append(j)
+    used: set[tuple] = set()
+
+    def other(h):
+        return (h[0], "R" if h[1] == "L" else "L")
+
+    def left(cell_side):      # the node that shows this side on its left
+        return (cell_side[0], cell_side[1] == "R")
+
+    def take(h):
+        """An unused joint at side h (prefer one whose far cell still has joints to
+        leave by), or None."""
+        best = None
+        for j in free[h]:
+            if j in used:
+                continue
+            far = j[1] if j[0] == h else j[0]
+            if j[0] == j[1]:
+                far = h
+            rest = sum(1 for x in free[other(far)] if x not in used and x != j)
+            if best is None or rest > best[0]:
+                best = (rest, j, far)
+        return best
+    trails = []
+    while len(used) < sum(1 for _ in {j for js in free.values() for j in js}):
+        start = next(h for h in sides if any(j not in used for j in free[h]))
+        # the first cell shows `start` on its right
+        node = (start[0], start[1] == "L")
+        trail = [node]
+        while True:
+            h = (node[0], "L" if node[1] else "R")           # the side facing right
+            t = take(h)
+            if t is None:
+                break
+            _, j, far = t
+            used.add(j)
+            node = left(far)
+            trail.append(node)
+        trails.append(trail)
+    return trails
 
 
 def _runs(seq, widths):
@@ -242,7 +288,7 @@ def abutment(cells: list[str], outdir: Path, gds: dict[str, Path] | None = None,
     gds = gds or {}
     loaded = [load_cell(gds.get(c, cell_gds(c)), c) for c in cells]
     widths = [ld.width for ld in loaded]
-    runs = _runs(pair_sequence(len(cells)), widths)
+    runs = [r for t in joint_trails(len(cells)) for r in _runs(t, widths)]
     # group runs into layouts of bounded row length
     groups, cur, w = [], [], 0.0
     for r in runs:
