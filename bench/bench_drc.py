@@ -1,5 +1,6 @@
-"""Wall time of the DRC runs, per layout and per deck, and of the whole parallel run.
-Prints figures only; it asserts no speed. Usage: python bench/bench_drc.py [-j N] [CELL...]"""
+"""Wall time of the DRC runs: Magic per layout, the one KLayout run over every layout
+(drc.klayout_batch), and the whole parallel run. Prints figures only; it asserts no
+speed. Usage: python bench/bench_drc.py [-j N] [CELL...]"""
 import tempfile
 import time
 from pathlib import Path
@@ -22,14 +23,15 @@ def main(argv) -> int:
         t = time.monotonic()
         drc.run_jobs(jobs, a.jobs)
         wall = time.monotonic() - t
-    print(f"{'layout':<24}{'magic s':>9}{'klayout s':>11}{'magic err':>11}{'klayout err':>13}")
+    print(f"{'layout':<24}{'magic s':>9}{'magic err':>11}{'klayout err':>13}")
     for j in jobs:
         m = j.magic[0] if j.magic else "?"
         k = j.klayout[0] if j.klayout else "?"
-        print(f"{j.name:<24}{j.seconds.get('magic', 0):9.1f}{j.seconds.get('klayout', 0):11.1f}"
-              f"{m!s:>11}{k!s:>13}")
-    cpu = sum(sum(j.seconds.values()) for j in jobs)
-    print(f"layouts built in {t_build:.1f} s; {len(jobs)} layouts, {2 * len(jobs)} tool runs: "
+        print(f"{j.name:<24}{j.seconds.get('magic', 0):9.1f}{m!s:>11}{k!s:>13}")
+    kl = jobs[0].seconds.get("klayout", 0) if jobs else 0
+    print(f"klayout: one run over {len(jobs)} layouts: {kl:.1f} s")
+    cpu = sum(j.seconds.get("magic", 0) for j in jobs) + kl
+    print(f"layouts built in {t_build:.1f} s; {len(jobs)} layouts, {len(jobs) + 1} tool runs: "
           f"{wall:.1f} s wall with {a.jobs} jobs ({cpu:.1f} s summed)")
     return 0
 

@@ -141,17 +141,20 @@ def fig_compare(t):
 
 
 def fig_drc(t):
-    rows = re.findall(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$", t.split("klayout err", 1)[-1], re.M)
+    rows = re.findall(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$", t.split("klayout err", 1)[-1], re.M)
     assert rows and rows[0][0] == CELL, t
-    for name, ms, ks, me, ke in rows:
-        pos(ms, ks)
+    for name, ms, me, ke in rows:
+        pos(ms)
         assert me.isdigit() and ke.isdigit(), f"{name}: a DRC tool did not report ({me}, {ke})"
+    n_k, ks = grab(t, r"^klayout: one run over (\d+) layouts: (\S+) s$")
+    pos(ks)
+    assert int(n_k) == len(rows), t
     built, n, runs, wall, jobs, summed = grab(
         t, r"^layouts built in (\S+) s; (\d+) layouts, (\d+) tool runs: (\S+) s wall with (\d+) "
            r"jobs \((\S+) s summed\)$")
     nonneg(built)
     pos(wall, summed)
-    assert int(n) == len(rows) and int(runs) == 2 * len(rows) and jobs == "2", t
+    assert int(n) == len(rows) and int(runs) == len(rows) + 1 and jobs == "2", t
 
 
 def fig_margins(t):
@@ -391,3 +394,19 @@ def test_tree_check_sees_a_file_written_outside_build(tmp_path):
     (tmp_path / "cell.gds").write_text("ignored by git, still in the tree\n")
     (tmp_path / "notes.md").write_text("untracked\n")
     assert {x[3:] for x in tree_state(tmp_path) - before} == {"cell.gds", "notes.md"}
+
+
+def test_drc_figure_parser_rejects_a_changed_line():
+    good = ("layout                    magic s  magic err  klayout err\n"
+            f"{CELL}                    1.1          0            0\n"
+            "fs_abut0                      1.5          0            0\n"
+            "klayout: one run over 2 layouts: 4.7 s\n"
+            "layouts built in 0.1 s; 2 layouts, 3 tool runs: 4.7 s wall with 2 jobs (7.3 s summed)\n")
+    fig_drc(good)
+    for bad in (good.replace("one run over 2", "one run over 3"),       # a layout not in the batch
+                good.replace("0            0\nfs", "?            0\nfs"),  # Magic did not report
+                good.replace("4.7 s\nlayouts", "0.0 s\nlayouts"),        # KLayout took no time
+                good.replace("3 tool runs", "4 tool runs"),
+                good.replace("klayout: one run over 2 layouts: 4.7 s\n", "")):
+        with pytest.raises(AssertionError):
+            fig_drc(bad)
