@@ -33,11 +33,12 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import yaml
 
-from .. import BUILD, ROOT, corners
+from .. import BUILD, ROOT, cores, corners
 from ..cells import registry
 from ..errors import FsError
 from ..tech.sky130 import kit, models
@@ -736,8 +737,8 @@ def spice_bench(d, ext: Path, sub_ports: list, corner: str, probe: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def spice_path(d, gds: Path, out: Path, sta_res: dict, corner="tt_025C_1v80"):
-    """Magic's R+C extraction of the block, simulated; beside STA's arrival."""
+def spice_path(d, gds: Path, out: Path, corner="tt_025C_1v80"):
+    """Magic's R+C extraction of the block, simulated (beside_sta adds STA's arrival)."""
     sp = d["spice"]
     top = d["top"]
     probe = next((n for name, cell, conns in instances(d) for p, n in conns.items()
@@ -755,13 +756,18 @@ def spice_path(d, gds: Path, out: Path, sta_res: dict, corner="tt_025C_1v80"):
     if not m:
         raise FsError(f"ngspice measured no delay (see {out / 'ngspice.log'})")
     rise, fall = float(m.group(1)) * 1e9, float(m.group(2)) * 1e9
-    st = sta_res[corner]["spice_path"]
-    worst = max(rise, fall)
-    res = {"corner": corner, "rise_ns": rise, "fall_ns": fall, "spice_ns": worst,
-           "sta_ns": st, "error": (st - worst) / worst if st else None, "probe": probe}
+    res = {"corner": corner, "rise_ns": rise, "fall_ns": fall, "spice_ns": max(rise, fall),
+           "probe": probe}
     if sp.get("sleep"):
         res["sleep"] = sleep_result(log, sp["sleep"], corners.parse(corner)["vdd"])
     return res
+
+
+def beside_sta(res: dict, sta_res: dict) -> dict:
+    """spice_path's result with STA's arrival at its corner and STA's error against it."""
+    st = sta_res[res["corner"]]["spice_path"]
+    worst = res["spice_ns"]
+    return {**res, "sta_ns": st, "error": (st - worst) / worst if st else None}
 
 
 def sleep_result(log: str, slp: dict, vdd: float) -> dict:
@@ -893,7 +899,23 @@ def run_all(design: str, lib_dir=None, log=print, spice=True, folder=None):
     log(f"openroad  {t['openroad']:6.2f} s  area {r['area']} um^2 ({r['util']} %), router "
         f"violations {r['router_violations']}, antenna violations {r['antenna']}, "
         f"{r['diodes']} diode(s)")
-    res["sta"] = timed("sta", sta, d, out, lib_dir)
+    gds = timed("merge", merge, d, out)
+    (out / "drc").mkdir(exist_ok=True)
+    # the checks of the routed layout need only the merged GDS, the DEF and the SPEF, not
+    # one another: side by side on the cores this process may use, logged in order below
+    ref = reference(top, out / f"{top}_pwr.v", out, d["cells"])
+    steps = {"sta": (sta, d, out, lib_dir),
+             "magic_drc": (drc.magic_drc, gds, top, out / "drc"),
+             "klayout_drc": (drc.klayout_drc, gds, top, out / "drc"),
+             "lvs": (block_lvs, top, gds, ref, out),
+             "sim": (simulate, top, out / f"{top}.v", d["testbench"], out, d["cells"]),
+             "picture": (picture, gds, out / f"{top}.png")}
+    if spice:
+        steps["spice"] = (spice_path, d, gds, out)
+    with ThreadPoolExecutor(max_workers=cores()) as ex:
+        futs = {k: ex.submit(timed, k, *v) for k, v in steps.items()}
+    got = {k: f.result() for k, f in futs.items()}       # the first failure, in step order
+    res["sta"] = got["sta"]
     for c, v in res["sta"].items():
         log(f"sta       {c}: worst slack {v['wns']} ns, spice path {v['spice_path']} ns"
             f"{'' if v['ours'] else ' (no Liberty for our cells)'}")
@@ -903,33 +925,29 @@ def run_all(design: str, lib_dir=None, log=print, spice=True, folder=None):
             log(f"  power   {1e6 * v['power']['total']:.3f} uW (leakage "
                 f"{1e6 * v['power']['leakage']:.4f} uW) at activity {d.get('activity', 0.5)}: "
                 f"{energy_fj(v['power'], d):.1f} fJ per operation")
-    gds = timed("merge", merge, d, out)
-    (out / "drc").mkdir(exist_ok=True)
-    res["magic"] = timed("magic_drc", drc.magic_drc, gds, top, out / "drc")
-    res["klayout"] = timed("klayout_drc", drc.klayout_drc, gds, top, out / "drc")
+    res["magic"], res["klayout"] = got["magic_drc"], got["klayout_drc"]
     log(f"drc       magic {res['magic'][0]}, klayout {res['klayout'][0]}")
     for item in (res["magic"][1] + res["klayout"][1])[:20]:
         log(f"  {item}")
-    res["lvs"] = lv = timed("lvs", block_lvs, top, gds, reference(top, out / f"{top}_pwr.v", out, d["cells"]), out)
+    res["lvs"] = lv = got["lvs"]
     log(f"lvs       {'match' if lv.ok else 'FAIL: ' + lv.reason} ({lv.final})")
-    res["sim"] = timed("sim", simulate, top, out / f"{top}.v", d["testbench"], out,
-                       d["cells"])[1]
+    res["sim"] = got["sim"][1]
     log(f"sim       {res['sim'][0]} ({res['sim'][1]} vectors)")
     res["pairs"] = pair_lengths(instances(d), (out / f"{top}.def").read_text(),
                                 (out / f"{top}.spef").read_text())
     for p in res["pairs"]:
         log(f"pair      {p['net']:10s} {p['true_um']:7.2f} / {p['comp_um']:7.2f} um, "
             f"mismatch {p['mismatch_um']:.2f} um; {p['true_fF']:.2f} / {p['comp_fF']:.2f} fF")
-    res["picture"] = timed("picture", picture, gds, out / f"{top}.png")
+    res["picture"] = got["picture"]
     if spice:
-        res["spice"] = s = timed("spice", spice_path, d, gds, out, res["sta"])
+        res["spice"] = s = beside_sta(got["spice"], res["sta"])
         log(f"spice     {s['corner']}: {d['spice']['from']} -> {s['probe']}: {d['spice']['toggle']} rising "
             f"{s['rise_ns']:.3f}, falling {s['fall_ns']:.3f} ns; STA {s['sta_ns']} ns ({100 * s['error']:+.1f} %)")
         if "sleep" in s:
             z = s["sleep"]
             log(f"spice     sleep: {s['probe']} at {z['level_V']} V asleep, {z['wake_ns']} ns after "
                 f"the wake edge ({'ok' if z['ok'] else 'FAIL'})")
-    res["seconds"] = t
+    res["seconds"] = t = {k: t[k] for k in ("netlist", "openroad", "merge", *steps) if k in t}
     res["ok"] = ok(res)
     log(f"block {top}: {'PASS' if res['ok'] else 'FAIL'}, "
         + ", ".join(f"{k} {v:.1f} s" for k, v in t.items()) + f", total {sum(t.values()):.1f} s")
