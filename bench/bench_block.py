@@ -9,7 +9,7 @@ layout); or the DESIGNs named. Routed into a temporary folder: build/block/ keep
 import tempfile
 from pathlib import Path
 
-from common import Parser, run_cli
+from common import Parser, check_input, run_bench
 from fractionswing.flows import block
 
 
@@ -19,8 +19,9 @@ def main(argv) -> int:
     a = ap.parse_args(argv)
     if a.designs:
         names = a.designs
-        for n in names:                       # unknown or unroutable: one line, exit 2
-            block.refuse_unplaced(block.load(n))
+        with check_input():                   # unknown or unroutable: one line, exit 2
+            for n in names:
+                block.refuse_unplaced(block.load(n))
     else:
         names, notes = block.default_set(block.designs())
         for m in notes:
@@ -37,4 +38,4 @@ def main(argv) -> int:
 
 
 if __name__ == "__main__":
-    run_cli(main)
+    run_bench(main)

@@ -2,7 +2,7 @@
 runs it: one ngspice session per cell and corner, FS_JOBS (default every core) at once.
 Prints the wall time, each corner's sessions summed and each cell's session per corner.
 Default: every characterized cell at the sign-off corners. Work goes to a temporary
-folder (build/char is not touched). Non-zero exit on failure.
+folder (build/char is not touched). A failed session: one line `error: ...`, exit 1.
 
     .venv/bin/python bench/bench_char.py [--corner LIST] [CELL...]
     e.g. bench/bench_char.py --corner tt dsl_buf_x1
@@ -13,9 +13,8 @@ import tempfile
 import time
 from pathlib import Path
 
-from common import Parser, names, run_cli
+from common import Parser, check_input, names, run_bench
 from fractionswing import corners as K
-from fractionswing.errors import FsError
 from fractionswing.flows import char
 
 
@@ -25,20 +24,17 @@ def main(argv) -> int:
                     help="sign-off corners (tt, ss, ff or full names) or corners.EXTRA")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    corners = [K.ALIASES.get(c, c) for c in names(a.corner)]
-    for c in corners:
-        char.check_corner(c)
-    cells = char.check_cells(a.cells)
+    with check_input():
+        corners = [K.ALIASES.get(c, c) for c in names(a.corner)]
+        for c in corners:
+            char.check_corner(c)
+        cells = char.check_cells(a.cells)
     quiet = lambda s: None  # noqa: E731
     print(f"grid {len(char.SLEWS)}x{len(char.WIRE)} = {len(char.SLEWS) * len(char.WIRE)} points "
           f"per arc bench; {char.jobs_default()} sessions at once")
     with tempfile.TemporaryDirectory(prefix="bench_char_") as td:
         t0 = time.monotonic()
-        try:
-            res = char.run(corners, cells=cells, workroot=Path(td), log=quiet)
-        except FsError as e:             # a session failed (not bad input): exit 1
-            print(f"char failed: {e}")
-            return 1
+        res = char.run(corners, cells=cells, workroot=Path(td), log=quiet)
         print(f"all {len(cells)} cell(s), {len(corners)} corner(s), one session per cell and "
               f"corner: {time.monotonic() - t0:.1f} s wall")
         for c in corners:
@@ -53,4 +49,4 @@ def main(argv) -> int:
 
 
 if __name__ == "__main__":
-    run_cli(main)
+    run_bench(main)

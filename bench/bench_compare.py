@@ -2,7 +2,7 @@
 with every compared cell, both wires and every side, split by analysis (start-up +
 edge run, each energy run, DC points), plus the netlist stage (Magic extraction of
 the kit cells when not cached). Default: tt, every cell in COMPARE that exists. Work
-goes to a temporary folder. Non-zero exit on bench errors.
+goes to a temporary folder. Exit 1 on bench errors or a failed run.
 
     .venv/bin/python bench/bench_compare.py [--corner LIST] [CELL...]
     e.g. bench/bench_compare.py --corner tt,ss dsl_buf_x1
@@ -13,7 +13,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from common import Parser, names, run_cli
+from common import Parser, check_input, names, run_bench
 from fractionswing.flows import compare as C
 
 
@@ -22,8 +22,9 @@ def main(argv) -> int:
     ap.add_argument("--corner", default="tt", help="sign-off corners: tt, ss, ff or full names")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    corners = [C.K.library(c) for c in names(a.corner)]
-    ready, missing = C.resolve(a.cells)
+    with check_input():
+        corners = [C.K.library(c) for c in names(a.corner)]
+        ready, missing = C.resolve(a.cells)
     for m in missing:
         print(m)
     stages = {}
@@ -46,4 +47,4 @@ def main(argv) -> int:
 
 
 if __name__ == "__main__":
-    run_cli(main)
+    run_bench(main)

@@ -1,11 +1,12 @@
 """Wall time of the DRC runs: Magic per layout, the one KLayout run over every layout
 (drc.klayout_batch), and the whole parallel run. Prints figures only; it asserts no
-speed. Usage: python bench/bench_drc.py [-j N] [CELL...]"""
+speed; a tool that did not report (missing, failed) is a FAIL line and exit 1.
+Usage: python bench/bench_drc.py [-j N] [CELL...]"""
 import tempfile
 import time
 from pathlib import Path
 
-from common import Parser, count, run_cli
+from common import Parser, check_input, count, run_bench
 from fractionswing.flows import arrays, drc
 from fractionswing import cores
 
@@ -15,7 +16,8 @@ def main(argv) -> int:
     ap.add_argument("-j", "--jobs", type=count, default=cores())
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    cells = arrays.resolve_cells(a.cells)
+    with check_input():
+        cells = arrays.resolve_cells(a.cells)
     with tempfile.TemporaryDirectory(prefix="fs_bench_drc_") as d:
         t = time.monotonic()
         jobs = drc.layouts(cells, Path(d))
@@ -33,8 +35,11 @@ def main(argv) -> int:
     cpu = sum(j.seconds.get("magic", 0) for j in jobs) + kl
     print(f"layouts built in {t_build:.1f} s; {len(jobs)} layouts, {len(jobs) + 1} tool runs: "
           f"{wall:.1f} s wall with {a.jobs} jobs ({cpu:.1f} s summed)")
-    return 0
+    failed = [j for j in jobs if j.error or j.magic is None or j.klayout is None]
+    for j in failed:
+        print(f"FAIL {j.name}: {' '.join(j.error.split()).rstrip(';') or 'no DRC count'}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    run_cli(main)
+    run_bench(main)

@@ -43,7 +43,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from common import Parser, run_cli
+from common import Parser, check_input, run_bench
 from fractionswing.cells import registry
 from fractionswing.errors import FsError
 from fractionswing.flows import arrays, char, drc, liberty, lvs, pex, sim
@@ -131,9 +131,10 @@ def main(argv) -> int:
     ap.add_argument("--corner", default=None, help="tt, ss, ff or full names (sim and spot)")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    sim_c = sim.parse_corners(a.corner or SIM_CORNERS)
-    spot_c = sim.parse_corners(a.corner or CI_SPOT_CORNERS)
-    cells = arrays.resolve_cells(a.cells)
+    with check_input():
+        sim_c = sim.parse_corners(a.corner or SIM_CORNERS)
+        spot_c = sim.parse_corners(a.corner or CI_SPOT_CORNERS)
+        cells = arrays.resolve_cells(a.cells)
     simulated = set(registry.names())
     rows, failed, total = [], [], 0.0
     t_all = time.monotonic()
@@ -179,4 +180,4 @@ def main(argv) -> int:
 
 
 if __name__ == "__main__":
-    run_cli(main)
+    run_bench(main)

@@ -12,7 +12,8 @@ from __future__ import annotations
 import tempfile
 from pathlib import Path
 
-from common import Parser, count, names, run_cli
+from common import Parser, check_input, count, names, run_bench
+from fractionswing.cells import registry
 from fractionswing.flows import margins as M
 
 
@@ -23,6 +24,10 @@ def main(argv) -> int:
     ap.add_argument("--cells", type=names, default=None, help="comma list (default: every cell)")
     a = ap.parse_args(argv)
     name, jobs = a.set, a.jobs
+    with check_input():                      # M.run checks them too, after tools start
+        M.get_set(name)
+        for c in a.cells or []:
+            registry.get(c)
     with tempfile.TemporaryDirectory(prefix="bench_margins_") as td:
         m = M.run(a.cells, name, work=Path(td), jobs=jobs)
     sess = m.seconds["sessions"]
@@ -35,13 +40,14 @@ def main(argv) -> int:
     print(f"margins set {name}: {len(m.cells)} cells, {len(m.grid)} grid points, "
           f"{len(m.window)} window runs, {sum(len(v[1]) for v in m.mc.values())} MC samples; "
           f"{jobs} sessions at once")
-    print(f"  wall {m.seconds['total']:.0f} s (vref_gen table {m.seconds['vref_gen']:.0f} s, "
-          f"ngspice {m.seconds['ngspice']:.0f} s)")
+    # tenths: the vref_gen table of a small set takes well under a second
+    print(f"  wall {m.seconds['total']:.1f} s (vref_gen table {m.seconds['vref_gen']:.1f} s, "
+          f"ngspice {m.seconds['ngspice']:.1f} s)")
     for k, v in kinds.items():
-        print(f"  {k:<8} sessions: {len(v):3d}, {sum(v):7.0f} s summed, longest {max(v):5.0f} s")
+        print(f"  {k:<8} sessions: {len(v):3d}, {sum(v):7.1f} s summed, longest {max(v):5.1f} s")
     print(f"  grid: {ok}/{n} cell-points pass")
     return 0
 
 
 if __name__ == "__main__":
-    run_cli(main)
+    run_bench(main)

@@ -13,7 +13,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from common import Parser, run_cli
+from common import Parser, check_input, run_bench
 from fractionswing.cells import registry
 from fractionswing.flows import sim
 
@@ -23,10 +23,11 @@ def main(argv) -> int:
     ap.add_argument("--corner", default="tt,ss,ff", help="tt, ss, ff or full names")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    corners = sim.parse_corners(a.corner)
-    cells = a.cells or registry.names()
-    for c in cells:
-        registry.get(c)
+    with check_input():
+        corners = sim.parse_corners(a.corner)
+        cells = a.cells or registry.names()
+        for c in cells:
+            registry.get(c)
     benches = {c: sim.make_bench(c) for c in cells}
     bad = 0
     with tempfile.TemporaryDirectory(prefix="bench_sim_") as td:
@@ -48,4 +49,4 @@ def main(argv) -> int:
 
 
 if __name__ == "__main__":
-    run_cli(main)
+    run_bench(main)

@@ -29,7 +29,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from common import Parser, names, run_cli
+from common import Parser, check_input, names, run_bench
 from fractionswing import corners as K
 from fractionswing.design import sim as dsim
 from fractionswing.design.bias import GEN
@@ -193,7 +193,8 @@ def main(argv) -> int:
     ap = Parser(prog="bench_sleep.py", description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt,ss,ff", help="tt, ss, ff or full names")
     a = ap.parse_args(argv)
-    corners = [K.library(c) for c in names(a.corner)]
+    with check_input():
+        corners = [K.library(c) for c in names(a.corner)]
     with tempfile.TemporaryDirectory(prefix="bench_sleep_") as td:
         for c in corners:
             t0 = time.monotonic()
@@ -203,4 +204,4 @@ def main(argv) -> int:
 
 
 if __name__ == "__main__":
-    run_cli(main)
+    run_bench(main)

@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from common import Parser, names, run_cli
+from common import Parser, check_input, names, run_bench
 from fractionswing.design import sim
 from fractionswing.design import vref as V
 
@@ -22,7 +22,8 @@ def main(argv) -> int:
     a = ap.parse_args(argv)
     runs = RUNS
     if a.corner:
-        runs = ((tuple(sim.check_corner(c) for c in names(a.corner)), (25,)),)
+        with check_input():
+            runs = ((tuple(sim.check_corner(c) for c in names(a.corner)), (25,)),)
     vrefs = list(np.round(np.arange(0.9, 1.801, 0.05), 3))
     for corners, temps in runs:
         t0 = time.time()
@@ -35,4 +36,4 @@ def main(argv) -> int:
 
 
 if __name__ == "__main__":
-    run_cli(main)
+    run_bench(main)

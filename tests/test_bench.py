@@ -3,7 +3,9 @@ whole path (issue 31): one cell, one corner, the slice, the margins set `ci`. Ru
 exit 0, every bench's figures parsed (times finite and positive), the narrowing honoured,
 nothing written outside build/ and temporary folders. Bad input stops `make bench` with
 one line `error: ...` and exit 2, and every bench refuses an unknown cell, corner, design
-or set the same way.
+or set the same way. A run that fails after its input was accepted (a tool not on PATH,
+a child that refuses the kit) exits 1 with one `error: ...` line or its FAIL lines, and
+`make bench` runs on past it and names it at the end.
 
 The run is `make -s -o cells bench ...`: `make test` has just built the cells (test:
 cells), and building all of them again would double the run and rewrite build/ under
@@ -18,6 +20,9 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+
+import importlib.util
+import shutil
 
 import pytest
 
@@ -323,6 +328,143 @@ def test_bench_refuses_bad_input_with_one_line(bench, args):
 
 def test_every_bench_has_a_bad_input_case():
     assert sorted({b for b, _ in BAD}) == BENCHES
+
+
+# ---------------------------------------------------------------- a run that fails: exit 1
+
+def path_without(tools, tmp: Path) -> str:
+    """env()'s PATH with `tools` taken out: each folder holding one of them is replaced
+    by a folder of links to everything else in it (the tools share /usr/local/bin with
+    the rest of what the benches start)."""
+    dirs = []
+    for i, d in enumerate(env()["PATH"].split(os.pathsep)):
+        p = Path(d)
+        if not (p.is_dir() and any((p / t).exists() for t in tools)):
+            dirs.append(d)
+            continue
+        shim = tmp / f"path{i}"
+        shim.mkdir()
+        for f in p.iterdir():
+            if f.name not in tools:
+                (shim / f.name).symlink_to(f)
+        dirs.append(str(shim))
+    path = os.pathsep.join(dirs)
+    assert not [t for t in tools if shutil.which(t, path=path)], path
+    return path
+
+
+# (bench, arguments, tools taken off PATH, extra environment): good input, and a run
+# that fails at its first tool start. Magic goes too where a netlist may be refreshed
+# first (an extraction would make the case slow, not different). bench_cells starts no
+# EDA tool: its `fractionswing cells` child refuses the kit `nokit` at once.
+RUN_FAIL = [("bench_block.py", [DESIGN], ("openroad",), {}),
+            ("bench_cells.py", [CELL], (), {"PDK": "nokit"}),
+            ("bench_char.py", ["--corner", CORNER, CELL], ("magic", "ngspice"), {}),
+            ("bench_compare.py", ["--corner", CORNER, CELL], ("magic", "ngspice"), {}),
+            ("bench_drc.py", ["-j", "2", CELL], ("magic", "klayout"), {}),
+            ("bench_flows.py", ["--corner", CORNER, CELL], ("magic", "klayout", "netgen", "ngspice"), {}),
+            ("bench_margins.py", [SET, "2", "--cells", CELL], ("magic", "ngspice"), {}),
+            ("bench_signoff.py", ["-j", "2", CELL], ("magic", "netgen"), {}),
+            ("bench_sim.py", ["--corner", CORNER, CELL], ("magic", "ngspice"), {}),
+            ("bench_sleep.py", ["--corner", CORNER], ("magic", "ngspice"), {}),
+            ("bench_vref.py", ["--corner", CORNER], ("ngspice",), {})]
+# benches that report a failed flow or layout in their own FAIL lines, not `error:`
+FAIL_LINES = ("bench_drc.py", "bench_flows.py")
+
+
+def failure_named(line: str, tools) -> bool:
+    if not tools:
+        return "nokit" in line
+    return re.search(rf"\b({'|'.join(tools)})'? not found on PATH", line) is not None
+
+
+@pytest.mark.parametrize("bench,args,tools,extra", RUN_FAIL, ids=[b for b, *_ in RUN_FAIL])
+def test_bench_run_failure_exits_1(tmp_path, bench, args, tools, extra):
+    e = env(tmp_path)
+    e.update(extra)
+    if tools:
+        e["PATH"] = path_without(tools, tmp_path)
+    r = subprocess.run([str(BIN / "python"), f"bench/{bench}", *args], cwd=ROOT, env=e,
+                       capture_output=True, text=True)
+    report = (r.returncode, r.stdout[-1500:], r.stderr[-1500:])
+    assert r.returncode == 1, report
+    errors = [x for x in r.stderr.splitlines() if x.startswith("error: ")]
+    fails = [x for x in r.stdout.splitlines() if x.startswith("FAIL ")]
+    assert "Traceback" not in r.stderr, report
+    if bench in FAIL_LINES:
+        assert fails and not errors, report
+        assert all(failure_named(x, tools) for x in fails), report
+    else:
+        assert len(errors) == 1 and r.stderr.splitlines()[-1] == errors[0] and not fails, report
+        assert failure_named(errors[0], tools), report
+
+
+def test_every_bench_has_a_run_failure_case():
+    assert sorted(b for b, *_ in RUN_FAIL) == BENCHES
+
+
+def test_make_bench_runs_past_a_failed_run_and_names_it(tmp_path):
+    """No tool on PATH and the kit refused: every bench fails at once with exit 1, so
+    make runs every one of them and names them all at the end (make's own exit: 2)."""
+    e = env(tmp_path)
+    e.update(PATH=path_without(("magic", "klayout", "ngspice", "openroad", "netgen"), tmp_path),
+             PDK="nokit")
+    r = subprocess.run(["make", "-s", "-o", "cells", "bench", *SMOKE], cwd=ROOT, env=e,
+                       capture_output=True, text=True)
+    report = (r.returncode, r.stdout[-2000:], r.stderr[-2000:])
+    assert r.returncode == 2 and list(sections(r.stdout)) == BENCHES, report
+    last = [x for x in r.stderr.splitlines() if not re.match(r"make(\[\d+\])?: \*\*\*", x)][-1]
+    assert last == "bench: failed: " + " ".join(f"bench/{b}" for b in BENCHES), report
+
+
+def load_common():
+    spec = importlib.util.spec_from_file_location("bench_common", ROOT / "bench" / "common.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_bench_runner_tells_bad_input_from_a_failed_run(monkeypatch, capsys):
+    from fractionswing.errors import FsError
+    c = load_common()
+    monkeypatch.setattr(sys, "argv", ["bench_x.py"])
+
+    def code(fn):
+        with pytest.raises(SystemExit) as e:
+            c.run_bench(fn)
+        return e.value.code
+
+    def raises(exc):
+        def main(argv):
+            raise exc
+        return main
+
+    def named(argv):
+        with c.check_input():
+            raise FsError("unknown cell 'nokit_cell'")
+
+    def flow(argv):
+        with c.check_input():
+            pass
+        raise FsError("ngspice not found on PATH")
+
+    def parser(argv):
+        c.Parser(prog="bench_x.py").parse_args(["--nokit"])
+
+    assert code(lambda argv: 0) == 0 and code(lambda argv: 1) == 1
+    for fn in (named, parser, raises(c.BadInput("empty list ','"))):
+        assert code(fn) == 2
+    for fn in (flow, raises(FsError("magic failed")), raises(FileNotFoundError("ngspice")),
+               raises(subprocess.TimeoutExpired("ngspice", 1))):
+        assert code(fn) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 7 and all(x.startswith("error: ") for x in lines), lines
+    assert lines[0] == "error: unknown cell 'nokit_cell'" and lines[3] == "error: ngspice not found on PATH"
+    for bad in ("0", "x"):
+        with pytest.raises(c.BadInput):
+            c.count(bad)
+    with pytest.raises(c.BadInput):
+        c.names(" , ")
 
 
 # ---------------------------------------------------------------- the checks themselves
