@@ -14,9 +14,11 @@ function at fs 125 C, VREF -5 % (seen first at VDD +10 %), and nowhere else: not
 (slow tree NMOS), not cold; the good cells keep their function at every point. The full set is `make margins` (docs/margins.md)."""
 from __future__ import annotations
 
+import io
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -213,3 +215,33 @@ def test_bad_set_and_cell_are_errors():
     exe = Path(sys.executable).with_name("fractionswing")
     r = subprocess.run([str(exe), "margins", "--set", "ci", "no_such_cell"], capture_output=True, text=True)
     assert r.returncode == 2 and r.stderr.strip().count("\n") == 0 and "unknown cell" in r.stderr
+
+
+def test_runs_at_once_use_their_own_folders(monkeypatch, tmp_path):
+    """Two margins runs at once (a one-point set: tt 25 C 1.80 V at vref_gen's VREF, no
+    window, no Monte Carlo; dsl_buf_x1 alone): each ran its sessions and its vref_gen
+    table in a folder of its own under build/margins (here a temporary one), gone when
+    the run ended; both results are whole and the same. With `keep` the folder stays;
+    a caller's folder holds the run in <work>/<set>."""
+    monkeypatch.setitem(M.SETS, "one", M.SweepSet("one", ("tt",), (25,), (0.0,), (0.0,), 0, False, False))
+    monkeypatch.setattr(M, "WORK", tmp_path / "margins")
+    bench = sim.make_bench("dsl_buf_x1")
+
+    def one(**kw):
+        return M.run(set_name="one", benches=[bench], jobs=1, out=io.StringIO(), **kw)
+    with ThreadPoolExecutor(2) as ex:
+        a, b = ex.map(lambda _: one(), range(2))
+    assert a.work != b.work and a.work.parent == b.work.parent == M.WORK, (a.work, b.work)
+    assert a.work.name.startswith("one_") and not a.work.exists() and not b.work.exists()
+    assert list(M.WORK.iterdir()) == []
+    for m in (a, b):
+        assert [p.cond for p in m.grid] == ["tt_025C_1v80"] and list(m.vnom) == ["tt_025C_1v80"]
+        r = m.grid[0].results["dsl_buf_x1"]
+        assert r.delay is not None and set(r.levels) == {"A", "A_N", "X", "X_N"}, r.line()
+    ra, rb = a.grid[0].results["dsl_buf_x1"], b.grid[0].results["dsl_buf_x1"]
+    assert a.vnom == b.vnom and (ra.levels, ra.delay) == (rb.levels, rb.delay)
+    kept = one(keep=True)
+    assert kept.work.is_dir() and (kept.work / "vref_gen" / "gen_tt.log").is_file()
+    assert [p.name for p in kept.work.iterdir() if p.name.startswith("tt_025C_1v80")] == ["tt_025C_1v80.0"]
+    mine = one(work=tmp_path / "mine")
+    assert mine.work == tmp_path / "mine" / "one" and (mine.work / "vref_gen" / "gen_tt.log").is_file()

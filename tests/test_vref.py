@@ -4,6 +4,7 @@ flow reads it from corners.py and nowhere else states a VREF value."""
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -137,3 +138,43 @@ def test_corner_without_vref(tmp_path):
         K.vref("sf_125C_1v60")
     with pytest.raises(FsError, match="cannot read the VREF table"):
         K.vref("tt_025C_1v80", path=tmp_path / "none.yaml")
+
+
+def test_runs_at_once_use_their_own_folders(monkeypatch, tmp_path):
+    """`vref --gen`'s simulation (bias.vref_table, here one condition) twice at once: each
+    run works in a folder of its own under build/design (here a temporary root), both
+    results are whole and the same, and neither folder is left behind. A folder the
+    caller gives is used and kept; a run that fails keeps its folder when its error names
+    a file there (ngspice's deck), and only then."""
+    root = tmp_path / "design"
+    monkeypatch.setattr(sim, "BUILD", root)
+    used, seen = [], []
+    start = sim.start
+
+    def spy(deck, workdir, name):
+        p = start(deck, workdir, name)
+        used.append(Path(workdir))
+        seen.append({d for d in root.iterdir() if d.name.startswith("test_own_")})
+        return p
+    monkeypatch.setattr(sim, "start", spy)
+    cond = "tt_025C_1v80"
+    with ThreadPoolExecutor(2) as ex:
+        got = list(ex.map(lambda _: bias.vref_table([cond], tag="test_own"), range(2)))
+    assert len(used) == 2 and used[0] != used[1] and {p.parent for p in used} == {root}, used
+    assert any(s == set(used) for s in seen), seen          # both folders there at once
+    assert got[0] == got[1] and set(got[0]) == {cond} and 0.9 < got[0][cond] < 1.8
+    assert sorted(p.name for p in root.iterdir()) == ["ngspice_home"]
+    # the caller's folder: used as given, kept
+    mine = tmp_path / "mine"
+    assert bias.vref_table([cond], tag="test_own", work=mine) == got[0]
+    assert used[-1] == mine and {"cells.spice", "gen_tt.sp", "gen_tt.log"} <= {p.name for p in mine.iterdir()}
+    # a failed run (a netlist ngspice refuses) keeps the deck its error names
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt vref_gen VREF VPWR VGND\nX1 VREF VGND nokit_device\n.ends\n")
+    with pytest.raises(FsError, match="ngspice failed on ") as e:
+        bias.gen_dc(("tt",), (25,), vdds=(1.8,), netlist=str(bad), tag="test_own")
+    deck = Path(str(e.value).split("ngspice failed on ")[1].split(" (rc=")[0])
+    assert deck.is_file() and deck.parent.parent == root and deck.parent.name.startswith("test_own_")
+    with pytest.raises(FsError, match="no extracted vref_gen netlist"):
+        bias.gen_dc(("tt",), (25,), vdds=(1.8,), netlist=str(tmp_path / "none.spice"), tag="test_own")
+    assert sorted(p.name for p in root.iterdir()) == sorted(["ngspice_home", deck.parent.name])

@@ -28,17 +28,19 @@ def droop_lines(ns=(1, 16, 128)) -> str:
     return "\n".join(out)
 
 
-def run(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="bias"):
+def run(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="bias", work: Path | None = None):
+    """Like every simulation here, in a folder of this run's own (sim.run_dir: a fresh
+    build/design/<tag>_XXXXXXXX removed at the end, or the caller's `work`)."""
     g = {**GEN, **(gen or {})}
     sizes = sim.load_sizes()
-    wd = sim.BUILD / tag
-    cells = wd / "cells.spice"
-    sim.write_atomic(cells, sim.render_lib(sizes))
-    jobs = [(sim.render("bias.sp", models=sim.models(sim.check_corner(c)), cells=str(cells),
-                        bias=str(sim.SPICE / "bias.spice"), temps=" ".join(map(str, temps)),
-                        droop=droop_lines(), twake_v=f"{sim.op_vref(c) - 0.05:.3f}", **g), wd, f"bias_{c}")
-            for c in corners]
-    return {c: rows for c, rows in zip(corners, sim.run_many(jobs))}
+    with sim.run_dir(tag, work) as wd:
+        cells = wd / "cells.spice"
+        sim.write_atomic(cells, sim.render_lib(sizes))
+        jobs = [(sim.render("bias.sp", models=sim.models(sim.check_corner(c)), cells=str(cells),
+                            bias=str(sim.SPICE / "bias.spice"), temps=" ".join(map(str, temps)),
+                            droop=droop_lines(), twake_v=f"{sim.op_vref(c) - 0.05:.3f}", **g), wd,
+                 f"bias_{c}") for c in corners]
+        return {c: rows for c, rows in zip(corners, sim.run_many(jobs))}
 
 
 PEX = sim.ROOT / "build" / "pex" / "vref_gen.spice"     # extracted R+C (fractionswing pex vref_gen)
@@ -69,56 +71,59 @@ def netlist_lines(netlist="schematic", gen=None) -> list[str]:
 
 
 def gen_dc(corners=sim.CORNERS, temps=TEMPS, gen=None, tag="vref_gen_dc", vdds=None,
-           netlist="schematic") -> dict:
+           netlist="schematic", work: Path | None = None) -> dict:
     """{(process, temp, vdd): VREF} of an unloaded vref_gen at its DC operating point
     ((process, temp) at the nominal 1.8 V when no vdds are given). One session per
     process; `netlist` as netlist_lines()."""
     nominal = vdds is None
     vdds = (sim.VDD,) if nominal else tuple(vdds)
-    wd = sim.BUILD / tag
-    cells = wd / "cells.spice"
-    sim.write_atomic(cells, sim.render_lib(sim.load_sizes()))
-    jobs = []
     for c in corners:
         if c not in K.PROCESSES:
             raise sim.FsError(f"unknown process '{c}' (choose from {', '.join(K.PROCESSES)})")
-        deck = "\n".join([
-            "* vref_gen alone, DC", sim.models(c), f".include {cells}",
-            *netlist_lines(netlist, gen),
-            f"VDD vpwr 0 {vdds[0]}", "XG g vpwr 0 vref_gen", ".control",
-            f"foreach v {' '.join(map(str, vdds))}", "alter VDD dc = $v",
-            f"foreach t {' '.join(map(str, temps))}",
-            "option temp=$t", "op", 'echo "@@ vdd=$v temp=$t v=$&v(g)"', "end", "end", ".endc", ".end"])
-        jobs.append((deck, wd, f"gen_{c}"))
-    out = {(c, r["temp"], round(r["vdd"], 3)): r["v"] for c, rows in zip(corners, run_jobs(jobs))
-           for r in rows}
+    with sim.run_dir(tag, work) as wd:
+        cells = wd / "cells.spice"
+        sim.write_atomic(cells, sim.render_lib(sim.load_sizes()))
+        jobs = []
+        for c in corners:
+            deck = "\n".join([
+                "* vref_gen alone, DC", sim.models(c), f".include {cells}",
+                *netlist_lines(netlist, gen),
+                f"VDD vpwr 0 {vdds[0]}", "XG g vpwr 0 vref_gen", ".control",
+                f"foreach v {' '.join(map(str, vdds))}", "alter VDD dc = $v",
+                f"foreach t {' '.join(map(str, temps))}",
+                "option temp=$t", "op", 'echo "@@ vdd=$v temp=$t v=$&v(g)"', "end", "end", ".endc", ".end"])
+            jobs.append((deck, wd, f"gen_{c}"))
+        got = run_jobs(jobs)
+    out = {(c, r["temp"], round(r["vdd"], 3)): r["v"] for c, rows in zip(corners, got) for r in rows}
     if nominal:
         return {(c, t): v for (c, t, _), v in out.items()}
     return out
 
 
-def gen_mc(cond: str, seeds, netlist=PEX, gen=None, tag="vref_gen_mc", chunk=50) -> dict:
+def gen_mc(cond: str, seeds, netlist=PEX, gen=None, tag="vref_gen_mc", chunk=50,
+           work: Path | None = None) -> dict:
     """{seed: VREF} of an unloaded vref_gen at condition `cond` (kit-style name) with
     the kit's mismatch models (`<process>_mm`: every device instance, resistors too,
     draws its own mismatch). Sample k is `setseed k; mc_source` (reproducible), as
     flows/margins.py draws them; `chunk` samples per ngspice session."""
     c = K.parse(cond)
-    wd = sim.BUILD / tag
-    cells = wd / "cells.spice"
-    sim.write_atomic(cells, sim.render_lib(sim.load_sizes()))
     seeds = list(seeds)
-    jobs = []
-    for k in range(0, len(seeds), chunk):
-        part = seeds[k:k + chunk]
-        deck = "\n".join([
-            f"* vref_gen alone, DC, mismatch at {cond}", sim.models(f"{c['process']}_mm"),
-            f".include {cells}", *netlist_lines(netlist, gen),
-            f"VDD vpwr 0 {c['vdd']}", "XG g vpwr 0 vref_gen", f".option temp={c['temp']}",
-            ".control", f"foreach s {' '.join(map(str, part))}", "setseed $s", "mc_source",
-            f"option temp={c['temp']}", "op", 'echo "@@ seed=$s v=$&v(g)"', "end", ".endc", ".end"])
-        jobs.append((deck, wd, f"mc_{cond}_{k // chunk}"))
+    with sim.run_dir(tag, work) as wd:
+        cells = wd / "cells.spice"
+        sim.write_atomic(cells, sim.render_lib(sim.load_sizes()))
+        jobs = []
+        for k in range(0, len(seeds), chunk):
+            part = seeds[k:k + chunk]
+            deck = "\n".join([
+                f"* vref_gen alone, DC, mismatch at {cond}", sim.models(f"{c['process']}_mm"),
+                f".include {cells}", *netlist_lines(netlist, gen),
+                f"VDD vpwr 0 {c['vdd']}", "XG g vpwr 0 vref_gen", f".option temp={c['temp']}",
+                ".control", f"foreach s {' '.join(map(str, part))}", "setseed $s", "mc_source",
+                f"option temp={c['temp']}", "op", 'echo "@@ seed=$s v=$&v(g)"', "end", ".endc", ".end"])
+            jobs.append((deck, wd, f"mc_{cond}_{k // chunk}"))
+        got = run_jobs(jobs)
     out = {}
-    for rows in run_jobs(jobs):
+    for rows in got:
         for r in rows:
             out[int(r["seed"])] = r["v"]
     missing = [s for s in seeds if s not in out]
@@ -156,19 +161,21 @@ def resolve(netlist: str):
     return netlist
 
 
-def vref_table(names=None, gen=None, tag="vref_table", netlist="schematic") -> dict:
+def vref_table(names=None, gen=None, tag="vref_table", netlist="schematic",
+               work: Path | None = None) -> dict:
     """{condition: VREF} for every condition of corners.conditions() (or `names`)."""
     names = list(names or K.conditions())
     conds = {n: K.parse(n) for n in names}
     procs = sorted({c["process"] for c in conds.values()}, key=K.PROCESSES.index)
     temps = sorted({c["temp"] for c in conds.values()})
     vdds = sorted({c["vdd"] for c in conds.values()})
-    got = gen_dc(procs, temps, gen=gen, tag=tag, vdds=vdds, netlist=resolve(netlist))
+    got = gen_dc(procs, temps, gen=gen, tag=tag, vdds=vdds, netlist=resolve(netlist), work=work)
     return {n: round(got[(c["process"], c["temp"], round(c["vdd"], 3))], 4) for n, c in conds.items()}
 
 
-def write_table(path: Path = K.TABLE, netlist="extracted") -> dict:
-    table = vref_table(netlist=netlist)
+def write_table(path: Path = K.TABLE, netlist="extracted", work: Path | None = None) -> dict:
+    """The table at `path` (the run's result); the simulation in its own folder (vref_table)."""
+    table = vref_table(netlist=netlist, work=work)
     text = ("# VREF (V) that vref_gen delivers, unloaded, at DC, at each corner's process, VDD and\n"
             "# temperature (netlist: the extracted cell, build/pex/vref_gen.spice, or the\n"
             "# schematic). Written by `fractionswing vref --gen`; corners.py reads it; tests\n"
@@ -180,32 +187,33 @@ def write_table(path: Path = K.TABLE, netlist="extracted") -> dict:
     return table
 
 
-def idle(names=None, tag="idle") -> dict:
+def idle(names=None, tag="idle", work: Path | None = None) -> dict:
     """{corner: W} DC power of ONE idle load stage (schematic level) at each sign-off
     corner, at that corner's VDD, temperature and VREF (vref.yaml): VDD * I(VPWR) +
     VREF * I(VREF) of a dsl_buf_x1 driven by ls_c2d_x1 into a dsl_term, mean of both
     input states. The design's own figure for what a receiver leaks."""
     names = list(names or K.CORNERS)
-    wd = sim.BUILD / tag
-    cells = wd / "cells.spice"
-    sim.write_atomic(cells, sim.render_lib(sim.load_sizes()))
-    jobs = []
-    for n in names:
-        c = K.parse(n)
-        vdd, vr = c["vdd"], K.vref(n)
-        deck = "\n".join([
-            f"* one idle load stage at {n}", sim.models(c["process"]), f".include {cells}",
-            f".option temp={c['temp']}",
-            f"VDD vpwr 0 {vdd}", f"Vmon vmon 0 {vdd}", f"VREF vref 0 {vr}", f"Vrm vrm 0 {vr}",
-            "VIN in 0 0",
-            "XD in a an vpwr 0 vpwr 0 ls_c2d_x1",
-            "XB a an b bn vrm vmon 0 vmon 0 dsl_buf_x1",
-            "XT b bn vref vpwr 0 vpwr 0 dsl_term",
-            ".control", f"foreach v 0 {vdd}", "alter VIN dc = $v", "op",
-            'echo "@@ vin=$v ip=$&i(Vmon) ir=$&i(Vrm)"', "end", ".endc", ".end"])
-        jobs.append((deck, wd, f"idle_{n}"))
+    with sim.run_dir(tag, work) as wd:
+        cells = wd / "cells.spice"
+        sim.write_atomic(cells, sim.render_lib(sim.load_sizes()))
+        jobs = []
+        for n in names:
+            c = K.parse(n)
+            vdd, vr = c["vdd"], K.vref(n)
+            deck = "\n".join([
+                f"* one idle load stage at {n}", sim.models(c["process"]), f".include {cells}",
+                f".option temp={c['temp']}",
+                f"VDD vpwr 0 {vdd}", f"Vmon vmon 0 {vdd}", f"VREF vref 0 {vr}", f"Vrm vrm 0 {vr}",
+                "VIN in 0 0",
+                "XD in a an vpwr 0 vpwr 0 ls_c2d_x1",
+                "XB a an b bn vrm vmon 0 vmon 0 dsl_buf_x1",
+                "XT b bn vref vpwr 0 vpwr 0 dsl_term",
+                ".control", f"foreach v 0 {vdd}", "alter VIN dc = $v", "op",
+                'echo "@@ vin=$v ip=$&i(Vmon) ir=$&i(Vrm)"', "end", ".endc", ".end"])
+            jobs.append((deck, wd, f"idle_{n}"))
+        got = sim.run_many(jobs)
     out = {}
-    for n, rows in zip(names, sim.run_many(jobs)):
+    for n, rows in zip(names, got):
         c = K.parse(n)
         p = [-(r["ip"] * c["vdd"] + r["ir"] * K.vref(n)) for r in rows]
         out[n] = sum(p) / len(p)

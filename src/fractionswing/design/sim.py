@@ -11,6 +11,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+from contextlib import contextmanager
 from pathlib import Path
 from string import Template
 
@@ -116,6 +117,31 @@ def write_atomic(path: Path, data: str | bytes) -> None:
     with os.fdopen(fd, "wb") as f:
         f.write(data.encode() if isinstance(data, str) else data)
     os.replace(tmp, path)
+
+
+@contextmanager
+def run_dir(tag: str, work: Path | None = None, keep: bool = False, root: Path | None = None):
+    """This run's own scratch folder, so that two runs at once never share one: `work`
+    when the caller gives it (the caller's: made if missing, never removed), else a fresh
+    `<root>/<tag>_XXXXXXXX` (root: build/design), removed at the end. Kept when `keep` is
+    set, and when the run fails with an error that names a file in it (ngspice's deck or
+    log): the folder is what that error points to."""
+    if work is not None:
+        work = Path(work)
+        work.mkdir(parents=True, exist_ok=True)
+        yield work
+        return
+    root = Path(root or BUILD)
+    root.mkdir(parents=True, exist_ok=True)
+    d = Path(tempfile.mkdtemp(prefix=f"{tag}_", dir=root))
+    try:
+        yield d
+    except BaseException as e:
+        if not keep and str(d) not in str(e):
+            shutil.rmtree(d, ignore_errors=True)
+        raise
+    if not keep:
+        shutil.rmtree(d, ignore_errors=True)
 
 
 _ROW = re.compile(r"^@@\s*(.*)$")

@@ -141,18 +141,21 @@ def analyse(row: dict) -> dict:
 
 
 def sweep(corners, vrefs, temps=(25,), sizes=None, stage="dsl_buf_x1",
-          overrides=None, cw="5f", tag="sweep") -> dict:
-    """{corner: {"rows": [...], "vt": {...}}} for every corner, one session each."""
+          overrides=None, cw="5f", tag="sweep", work: Path | None = None) -> dict:
+    """{corner: {"rows": [...], "vt": {...}}} for every corner, one session each, in a
+    folder of this run's own (sim.run_dir: build/design/<tag>_XXXXXXXX, removed at the
+    end, or the caller's `work`)."""
     sizes = sizes or sim.load_sizes()
     fit_temp = 25 if 25 in temps else temps[0]
-    wd = sim.BUILD / tag
-    cells = wd / "cells.spice"
-    sim.write_atomic(cells, sim.render_lib(sizes, overrides))
-    jobs = [(build_deck(c, sizes, vrefs, temps, stage=stage, cw=cw,
-                        fit_temp=fit_temp, overrides=overrides, cells_path=cells), wd, f"chain_{c}")
-            for c in corners]
+    with sim.run_dir(tag, work) as wd:
+        cells = wd / "cells.spice"
+        sim.write_atomic(cells, sim.render_lib(sizes, overrides))
+        jobs = [(build_deck(c, sizes, vrefs, temps, stage=stage, cw=cw,
+                            fit_temp=fit_temp, overrides=overrides, cells_path=cells), wd, f"chain_{c}")
+                for c in corners]
+        got = sim.run_many(jobs)
     res = {}
-    for c, rows in zip(corners, sim.run_many(jobs)):
+    for c, rows in zip(corners, got):
         vt = next((r for r in rows if r.get("kind") == "vt"), {})
         vtn = _f(vt, "vgn") - 0.5 if _f(vt, "vgn") is not None else None
         vtp = _f(vt, "vgp") - 1.8 if _f(vt, "vgp") is not None else None
@@ -531,23 +534,25 @@ def law_rows(row: dict) -> dict:
 
 
 def law_extracted(corners=("tt", "ss", "ff"), vrefs=None, temps=(25,), tag="law",
-                  vmin: dict | None = None) -> dict:
-    """{corner: {"rows", "vt", "fit"}} on the extracted dsl_term (and ls_c2d_x1)."""
+                  vmin: dict | None = None, work: Path | None = None) -> dict:
+    """{corner: {"rows", "vt", "fit"}} on the extracted dsl_term (and ls_c2d_x1), in a
+    folder of this run's own (as sweep)."""
     from ..flows import sim as fsim
+    from . import bias
     vrefs = list(vrefs if vrefs is not None else np.round(np.arange(1.0, 1.8001, 0.05), 3))
-    wd = sim.BUILD / tag
-    sizes = sim.load_sizes()
-    cells = wd / "cells.spice"
-    sim.write_atomic(cells, sim.render_lib(sizes))
-    term = fsim.pex_netlist("dsl_term")
-    driver = fsim.pex_netlist("ls_c2d_x1")
-    jobs = []
     for c in corners:
         sim.check_corner(c)
-        jobs.append((law_deck(c, vrefs, list(temps), term, driver, cells, sizes), wd, f"law_{c}"))
-    from . import bias
+    sizes = sim.load_sizes()
+    term = fsim.pex_netlist("dsl_term")
+    driver = fsim.pex_netlist("ls_c2d_x1")
+    with sim.run_dir(tag, work) as wd:
+        cells = wd / "cells.spice"
+        sim.write_atomic(cells, sim.render_lib(sizes))
+        jobs = [(law_deck(c, vrefs, list(temps), term, driver, cells, sizes), wd, f"law_{c}")
+                for c in corners]
+        got = bias.run_jobs(jobs)
     res = {}
-    for c, rows in zip(corners, bias.run_jobs(jobs)):
+    for c, rows in zip(corners, got):
         vt = next((r for r in rows if r.get("kind") == "vt"), {})
         vtn = _f(vt, "vgn") - 0.5 if _f(vt, "vgn") is not None else None
         vtp = _f(vt, "vgp") - 1.8 if _f(vt, "vgp") is not None else None

@@ -58,7 +58,8 @@ from ..cells import registry
 from ..errors import FsError
 from . import sim
 
-WORK = BUILD / "margins"
+WORK = BUILD / "margins"        # the saved runs and default reports; each run's sessions in a
+                                # folder of its own below it (run())
 REPORT = ROOT / "docs" / "margins.md"
 VDD_NOM = 1.8
 JOBS = 3                      # ngspice sessions at once (the machine is shared)
@@ -283,6 +284,7 @@ class Margins:
     seconds: dict = field(default_factory=dict)
     done: list = field(default_factory=list)     # phases complete
     phases: list = field(default_factory=list)   # phases started
+    work: Path | None = None                     # where the sessions ran (see run())
 
     def worst_point(self) -> Point:
         def key(p: Point):
@@ -291,13 +293,19 @@ class Margins:
         return min(self.grid, key=key)
 
 
-def run(cells=None, set_name: str = "full", work: Path = WORK, jobs: int = JOBS,
+def run(cells=None, set_name: str = "full", work: Path | None = None, jobs: int = JOBS,
         benches=None, driver: Path | None = None, load: Path | None = None,
-        out=sys.stdout, on_phase=lambda m: None) -> Margins:
+        out=sys.stdout, on_phase=lambda m: None, keep: bool = False) -> Margins:
     """Run a set over `cells` (every registered cell by default) or given benches
     (flows/sim.make_bench; labels name the results). Phases: grid, window, MC at tt,
     MC at the worst grid point; `on_phase(m)` after each but the last (m.done names
-    the phases complete)."""
+    the phases complete).
+
+    Sessions and the vref_gen table run in a folder of this run's own (m.work), so that
+    two runs at once never share one: `<work>/<set>` when the caller gives `work` (the
+    caller's, kept), else a fresh build/margins/<set>_XXXXXXXX removed at the end (kept
+    with `keep`, or when the run fails with an error naming a deck or log there)."""
+    from ..design import sim as dsim
     s = get_set(set_name)
     t_all = time.monotonic()
     if benches is None:
@@ -308,12 +316,17 @@ def run(cells=None, set_name: str = "full", work: Path = WORK, jobs: int = JOBS,
     labels = [b.label for b in benches]
     drv = sim.read_netlist(driver or sim.pex_netlist(sim.DRIVER), sim.DRIVER)
     ld = sim.read_netlist(load or sim.pex_netlist(sim.LOAD), sim.LOAD)
+    with dsim.run_dir(s.name, work / s.name if work is not None else None, keep, root=WORK) as wd:
+        return _run(s, benches, labels, drv, ld, wd, jobs, out, on_phase, t_all)
+
+
+def _run(s: SweepSet, benches, labels, drv, ld, wd: Path, jobs, out, on_phase, t_all) -> Margins:
     conds = conditions(s)
     extra = ["tt_025C_1v80"] if s.mc else []
     from ..design import bias
     t0 = time.monotonic()
-    vnom = bias.vref_table(list(dict.fromkeys(conds + extra)), tag="margins_vref")
-    m = Margins(s, labels, vnom)
+    vnom = bias.vref_table(list(dict.fromkeys(conds + extra)), work=wd / "vref_gen")
+    m = Margins(s, labels, vnom, work=wd)
     m.seconds["vref_gen"] = time.monotonic() - t0
     print(f"margins ({s.name}): {len(labels)} cells, {len(conds)} conditions x "
           f"{len(s.vref_steps)} VREF, VREF from vref_gen ({m.seconds['vref_gen']:.1f} s)", file=out)
@@ -339,7 +352,7 @@ def run(cells=None, set_name: str = "full", work: Path = WORK, jobs: int = JOBS,
         phases.append(name)
         done[0] = 0
         t1 = time.monotonic()
-        run_sessions(sessions, benches, drv, ld, work / s.name, jobs, progress)
+        run_sessions(sessions, benches, drv, ld, wd, jobs, progress)
         allss.extend(sessions)
         m.seconds[name] = m.seconds.get(name, 0.0) + time.monotonic() - t1
         print(f"{name}: {m.seconds[name]:.0f} s", file=out, flush=True)
