@@ -18,7 +18,6 @@ from pathlib import Path
 
 import pytest
 
-from fractionswing import BUILD
 from fractionswing import corners as K
 from fractionswing.cells import describe, registry
 from fractionswing.errors import FsError
@@ -28,10 +27,15 @@ from fractionswing.flows import compare as C
 CELL = "dsl_buf_x1"
 WIRE = 5e-15
 TT = "tt_025C_1v80"
-WORK = BUILD / "test_compare"
 
 
-def damaged(kind: str) -> Path:
+@pytest.fixture(scope="module")
+def work(tmp_path_factory) -> Path:
+    """This module's run folder (never shared with another run)."""
+    return tmp_path_factory.mktemp("compare")
+
+
+def damaged(kind: str, work: Path) -> Path:
     """A copy of the extracted DUT netlist, damaged, under its own subckt name."""
     src = C.our_netlist(CELL).read_text()
     name = f"{CELL}_{kind}"
@@ -57,21 +61,21 @@ def damaged(kind: str) -> Path:
             lines.append(ln)
         assert cut >= 1
         text = "\n".join(lines) + "\n"
-    p = WORK / f"{name}.spice"
+    p = work / f"{name}.spice"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(text)
     return p
 
 
 @pytest.fixture(scope="module")
-def results():
+def results(work):
     extra = []
     for kind in ("swapped", "no_pulldown"):
-        for b in C.benches_for(CELL, [WIRE], dut_path=damaged(kind)):
+        for b in C.benches_for(CELL, [WIRE], dut_path=damaged(kind, work)):
             if b.side == "dsl":
                 b.label = f"{CELL}/damage_{kind}"
                 extra.append(b)
-    res = C.run([CELL], [TT], [WIRE], work=WORK, extra=extra)[TT]
+    res = C.run([CELL], [TT], [WIRE], work=work, extra=extra)[TT]
     return {r["label"]: r for r in res}
 
 
@@ -87,7 +91,7 @@ def test_dsl_buf_plausible(results):
     assert d["area"] == pytest.approx(C.our_area(CELL))
 
 
-def test_kit_buf_matches_plain_simulation(results):
+def test_kit_buf_matches_plain_simulation(results, work):
     k = results[f"{CELL}/kit/5f"]
     assert k["errors"] == []
     rise = [d for d, lab in k["delays"]["X"] if lab == "A rise"]
@@ -116,9 +120,8 @@ quit
 .endc
 .end
 """
-    WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / "plain.sp").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=WORK, capture_output=True, text=True).stdout
+    (work / "plain.sp").write_text(deck)
+    out = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=work, capture_output=True, text=True).stdout
     m = re.search(r"@@ tpd=([0-9.eE+-]+)", out)
     assert m, out[-500:]
     plain = float(m.group(1))
@@ -174,7 +177,7 @@ def test_missing_cell_reported(monkeypatch, capsys):
     assert "dsl_nand9_x1: missing" in capsys.readouterr().out
 
 
-def test_cvsl_bench_wiring():
+def test_cvsl_bench_wiring(tmp_path):
     """The CVSL side (no CVSL cell is built yet): its DUT pair is driven by buf_1 (true)
     and inv_1 (complement) from one buf_1, the like cell's unused pair is held at 0
     (P = VGND, P_N = VPWR), no dsl_term, no VREF source. Damage: the kit wiring differs."""
@@ -189,7 +192,7 @@ def test_cvsl_bench_wiring():
         (C.KIT_INV, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])]}
     b = C.Bench("cvsl_x/cvsl/5f", "dsl_xor2_x1", "cvsl", cv, cv, 5e-15)
     b.vecs, b.events = C.sequence(cv.inputs, cv.func)
-    text = C.Deck("tt", [b], support, WORK / "cvsl_deck").text()
+    text = C.Deck("tt", [b], support, tmp_path / "cvsl_deck").text()
     lines = text.splitlines()
     assert any(l.startswith("Xb0_A_b2 ") and l.split()[-2] == "b0_A" and l.endswith(C.KIT_BUF) for l in lines)
     assert any(l.startswith("Xb0_A_i2 ") and l.split()[-2] == "b0_A_n" and l.endswith(C.KIT_INV) for l in lines)
@@ -202,4 +205,4 @@ def test_cvsl_bench_wiring():
     # damage: the same DUT as a kit part gets the kit's driver (no inverter leg)
     b.dut = b.like = C.Part(**{**cv.__dict__, "family": "kit", "pair": False,
                                "ports": [q for q in cv.ports if not q.endswith("_N")]})
-    assert "Xb0_A_i2" not in C.Deck("tt", [b], support, WORK / "cvsl_deck").text()
+    assert "Xb0_A_i2" not in C.Deck("tt", [b], support, tmp_path / "cvsl_deck").text()

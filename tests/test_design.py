@@ -171,3 +171,103 @@ def test_ngspice_runs_one_thread_per_session(tmp_path):
     bare = subprocess.run(["ngspice", "-b", f.name], cwd=tmp_path, capture_output=True, text=True,
                           env={**os.environ, "HOME": str(tmp_path)}).stdout
     assert not re.search(r"^threads=1$", bare, re.M), bare
+
+
+# ---- one run folder per run (issue 21) ----
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+
+def _spy_starts(monkeypatch, root, prefix):
+    """Record every ngspice session's folder, and the run folders under `root` at its start."""
+    used, seen, start = [], [], sim.start
+
+    def spy(deck, workdir, name):
+        p = start(deck, workdir, name)
+        used.append(Path(workdir))
+        seen.append({d for d in root.iterdir() if d.name.startswith(prefix)})
+        return p
+    monkeypatch.setattr(sim, "start", spy)
+    return used, seen
+
+
+def _two_at_once(root, used, seen, run, folder=lambda w: w):
+    """Two runs at once: each ran its sessions in a run folder of its own (`folder` of a
+    session's folder), both there at once, none left; the two results."""
+    used.clear()
+    seen.clear()
+    with ThreadPoolExecutor(2) as ex:
+        a, b = ex.map(lambda _: run(), range(2))
+    runs = [folder(w) for w in used]
+    assert len(runs) == 2 and runs[0] != runs[1] and {p.parent for p in runs} == {root}, used
+    assert all(p.name.startswith("test_own_") for p in runs), runs
+    assert any(s == set(runs) for s in seen), seen          # both folders there at once
+    assert sorted(p.name for p in root.iterdir()) == ["ngspice_home"]
+    return a, b
+
+
+def test_swing_runs_at_once_use_their_own_folders(monkeypatch, tmp_path):
+    """The family bench (measure, tt 25 C) twice at once: each run works in a folder of
+    its own under build/design (here a temporary root), both results are whole and the
+    same, and neither folder is left behind."""
+    root = tmp_path / "design"
+    monkeypatch.setattr(sim, "BUILD", root)
+    used, seen = _spy_starts(monkeypatch, root, "test_own_")
+    a, b = _two_at_once(root, used, seen, lambda: S.measure(("tt",), (25,), tag="test_own"))
+    assert a == b and len(a) == len(S.TIMES) and S.check(a) == [] and {r["corner"] for r in a} == {"tt"}
+
+
+def test_swing_described_runs_at_once_use_their_own_folders(monkeypatch, tmp_path):
+    """The described cells' bench (measure_described, dsl_and2_x1 at tt 25 C on its
+    schematic) twice at once: each run works in a folder of its own under build/design
+    (here a temporary root; a session in <folder>/<condition>), both results are whole and
+    the same, no folder is left. A folder the caller gives is used and kept, and reuse
+    reads the waveforms left there (and needs that folder)."""
+    from fractionswing.flows import sim as fsim
+    root = tmp_path / "design"
+    monkeypatch.setattr(sim, "BUILD", root)
+    used, seen = _spy_starts(monkeypatch, root, "test_own_")
+    cond = [("tt_025C_1v80", sim.op_vref("tt"))]
+
+    def des(**kw):
+        return S.measure_described(("dsl_and2_x1",), cond, tag="test_own", **kw)
+    d, e = _two_at_once(root, used, seen, des, lambda w: w.parent)
+    assert d == e and d["_errors"] == [] and set(d) == {"dsl_and2_x1", "_errors"}
+    nets = d["dsl_and2_x1"]
+    assert set(nets) == set(fsim.net_roles("dsl_and2_x1")), nets
+    assert all([c for c, _ in obs] == ["tt_025C_1v80"] and set(obs[0][1]) == {"low", "high"}
+               for obs in nets.values()), nets
+    # the caller's folder: used as given, kept; reuse reads it instead of running again
+    kept = tmp_path / "kept"
+    assert des(work=kept) == d and used[-1] == kept / "tt_025C_1v80"
+    assert {"sim.sp", "sim.log", "waves.txt"} <= {p.name for p in (kept / "tt_025C_1v80").iterdir()}
+    n = len(used)
+    assert des(work=kept, reuse=True) == d and len(used) == n
+    with pytest.raises(FsError, match="reuse reads an earlier run's waveforms"):
+        des(reuse=True)
+    assert sorted(p.name for p in root.iterdir()) == ["ngspice_home"]
+
+
+def test_schematic_checks_at_once_use_their_own_folders(monkeypatch, tmp_path):
+    """Two schematic checks at once: each netlists in a folder of its own under
+    build/design (here a temporary root), both verdicts whole, no folder left; a folder
+    the caller gives holds the netlist afterwards."""
+    root = tmp_path / "design"
+    monkeypatch.setattr(sim, "BUILD", root)
+    used, netlist = [], X.netlist
+
+    def spy(name, outdir):
+        text = netlist(name, outdir)
+        used.append((Path(outdir), (Path(outdir) / f"{name}.spice").is_file()))
+        return text
+    monkeypatch.setattr(X, "netlist", spy)
+    lib = sim.render_lib(sim.load_sizes()) + "\n" + (sim.SPICE / "bias.spice").read_text()
+    cut = lib.replace("XC2 AI_N VREF A_N VNB", "XC2 AI_N VREF A_X VNB", 1)
+    with ThreadPoolExecutor(2) as ex:
+        good, bad = ex.map(lambda t: X.check("dsl_load", t), (lib, cut))
+    assert good == [] and bad, (good, bad)
+    assert len(used) == 2 and used[0][0] != used[1][0] and all(ok for _, ok in used), used
+    assert {p.parent for p, _ in used} == {root} and all(p.name.startswith("xschem_") for p, _ in used)
+    assert list(root.iterdir()) == []
+    mine = tmp_path / "mine"
+    assert X.check("dsl_load", work=mine) == [] and (mine / "dsl_load.spice").is_file()

@@ -377,3 +377,43 @@ def test_cvsl_pairs_full_swing(runs):
     d = runs["damage"]["dmg_cvsl_band"]
     assert not d.mismatches and d.swing_fail, d.line()
     assert all("cvsl true-leg band" in f for f in d.swing_fail), d.line()
+
+
+# ---------------------------------------------------------------- one run folder per run
+
+def test_runs_at_once_use_their_own_folders(monkeypatch, tmp_path):
+    """`fractionswing sim`'s run (run_corners, dsl_buf_x1 at tt) twice at once: each run
+    works in a folder of its own under build/sim (here a temporary one), both there at
+    once and gone when the runs end; both results are whole and the same. With `keep`
+    the folder stays; a folder the caller gives is used and kept."""
+    from fractionswing.design import sim as dsim
+    root = tmp_path / "sim"
+    monkeypatch.setattr(sim, "WORK", root)
+    used, seen, start = [], [], dsim.start
+
+    def spy(deck, workdir, name):
+        p = start(deck, workdir, name)
+        used.append(Path(workdir))
+        seen.append(set(root.iterdir()))
+        return p
+    monkeypatch.setattr(dsim, "start", spy)
+    tt = "tt_025C_1v80"
+
+    def one(**kw):
+        return sim.run_corners([sim.make_bench("dsl_buf_x1")], ["tt"], **kw)
+    with ThreadPoolExecutor(2) as ex:
+        a, b = ex.map(lambda _: one(), range(2))
+    runs = [a["_work"], b["_work"]]
+    assert runs[0] != runs[1] and {p.parent for p in runs} == {root}, runs
+    assert all(p.name.startswith("run_") for p in runs) and sorted(used) == sorted(p / tt for p in runs)
+    assert any(s == set(runs) for s in seen), seen              # both folders there at once
+    assert list(root.iterdir()) == []
+    for res in (a, b):
+        assert list(res) == [tt, "_time", "_vref", "_work"] and len(res[tt]) == 1
+        r = res[tt][0]
+        assert r.ok and set(r.levels) == {"A", "A_N", "X", "X_N"} and r.delay is not None, r.line()
+    assert a[tt][0].line() == b[tt][0].line() and a[tt][0].levels == b[tt][0].levels
+    kept = one(keep=True)["_work"]
+    assert kept.parent == root and {"sim.sp", "sim.log", "waves.txt"} <= {p.name for p in (kept / tt).iterdir()}
+    mine = one(work=tmp_path / "mine")["_work"]
+    assert mine == tmp_path / "mine" and (mine / tt / "waves.txt").is_file()

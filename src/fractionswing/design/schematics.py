@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 from collections import Counter
+from pathlib import Path
 
 from ..errors import FsError
 from ..tech.sky130 import kit
@@ -77,14 +78,18 @@ def devices(text: str, subckt: str, env: dict, expand=None) -> Counter:
     return out
 
 
-def check(name: str, lib_text: str | None = None) -> list[str]:
+def check(name: str, lib_text: str | None = None, work: Path | None = None) -> list[str]:
+    """xschem netlists in a folder of this check's own (sim.run_dir: a fresh
+    build/design/xschem_XXXXXXXX removed at the end, or the caller's `work`)."""
     sizes = sim.load_sizes()
     lib = lib_text or (sim.render_lib(sizes) + "\n" + (sim.SPICE / "bias.spice").read_text())
     from .bias import GEN
     env = {**_params(lib), **{k: str(v) for k, v in GEN.items()}, "sw_w": "0.59", "sw_nf": "1"}
     t = sizes["tree_n"]
     expand = {"tn": (t["model"], t["w"] * t.get("nf", 1), t["l"], t.get("nf", 1))}
-    got = devices(netlist(name, sim.BUILD / "xschem"), name, env)
+    with sim.run_dir("xschem", work) as wd:
+        text = netlist(name, wd)
+    got = devices(text, name, env)
     want = devices(lib, PAIRS[name], env, expand)
     if "cap_mim" in str(want):   # MiM cap: W/L not compared by _val on l only; fine
         pass

@@ -4,8 +4,11 @@ src/fractionswing/design/swing.yaml (python -m fractionswing.design.swing). Benc
 spice/cells.sp, one ngspice session per condition, VREF = what vref_gen delivers there
 (corners.py, vref.yaml). The issue-11 cells, which the family bench does not hold, are
 measured each on its schematic in the bench of flows/sim.py (measure_described; `--described`
-re-measures only them, FS_SWING_REUSE=1 reads the waveforms of an identical earlier deck).
-Bands are keyed by role and leg (flows/sim.net_roles, from each cell's description)."""
+re-measures only them). Every measurement runs in a folder of its own (sim.run_dir: a fresh
+build/design/<tag>_XXXXXXXX, removed at the end), except with FS_SWING_REUSE=1: the described
+cells then run in the kept build/design/swing_described[_pex] and read the waveforms an
+identical earlier deck left there. Bands are keyed by role and leg (flows/sim.net_roles,
+from each cell's description)."""
 from __future__ import annotations
 import math
 import os
@@ -55,23 +58,25 @@ def deck(corner, sizes, cells_path, temps=TEMPS, cw="5f", vdd=sim.VDD, vref=None
 
 
 def measure(corners=sim.CORNERS, temps=TEMPS, sizes=None, tag="swing", lib_text=None,
-            signoff=()):
+            signoff=(), work: Path | None = None):
     """Rows {corner, temp, vdd, k, node voltages...}: every design point (process at
     1.8 V over `temps`) and every sign-off corner in `signoff` (its own VDD, temperature
-    and VREF); one concurrent session each."""
+    and VREF); one concurrent session each, in a folder of this run's own (sim.run_dir:
+    a fresh build/design/<tag>_XXXXXXXX removed at the end, or the caller's `work`)."""
     sizes = sizes or sim.load_sizes()
-    wd = sim.BUILD / tag
-    cells = wd / "cells.spice"
-    sim.write_atomic(cells, lib_text or sim.render_lib(sizes))
-    jobs = [(deck(c, sizes, cells, temps), wd, f"cells_{c}") for c in corners]
-    conds = [(c, sim.VDD) for c in corners]
-    for n in signoff:
-        p = K.parse(n)
-        jobs.append((deck(p["process"], sizes, cells, (p["temp"],), vdd=p["vdd"], vref=K.vref(n)),
-                     wd, f"cells_{n}"))
-        conds.append((n, p["vdd"]))
+    with sim.run_dir(tag, work) as wd:
+        cells = wd / "cells.spice"
+        sim.write_atomic(cells, lib_text or sim.render_lib(sizes))
+        jobs = [(deck(c, sizes, cells, temps), wd, f"cells_{c}") for c in corners]
+        conds = [(c, sim.VDD) for c in corners]
+        for n in signoff:
+            p = K.parse(n)
+            jobs.append((deck(p["process"], sizes, cells, (p["temp"],), vdd=p["vdd"], vref=K.vref(n)),
+                         wd, f"cells_{n}"))
+            conds.append((n, p["vdd"]))
+        got = sim.run_many(jobs)
     out = []
-    for (c, vdd), rows in zip(conds, sim.run_many(jobs)):
+    for (c, vdd), rows in zip(conds, got):
         for r in rows:
             r["corner"], r["vdd"] = c, vdd
             out.append(r)
@@ -196,11 +201,16 @@ def conditions(corners=sim.CORNERS, temps=TEMPS, signoff=K.CORNERS) -> list[tupl
 
 
 def measure_described(cells=DESCRIBED, conds=None, tag="swing_described", cdl=None,
-                      reuse=False) -> dict:
+                      reuse=False, work: Path | None = None) -> dict:
     """{cell: {net: [(condition, {low: [min, max], high: [min, max]})]}} plus
-    functional errors in '_errors', one ngspice session per condition. reuse: read the
-    waveforms an earlier ngspice run of the very same deck text left, instead of running."""
-    from concurrent.futures import ThreadPoolExecutor
+    functional errors in '_errors', one ngspice session per condition, each in
+    <folder>/<condition>; the folder is this run's own (sim.run_dir: a fresh
+    build/design/<tag>_XXXXXXXX removed at the end, or the caller's `work`, kept).
+    reuse: read the waveforms an earlier ngspice run of the very same deck text left in
+    `work` instead of running (the deck names its folder, so only a kept `work` can
+    hold one)."""
+    if reuse and work is None:
+        raise FsError("measure_described: reuse reads an earlier run's waveforms: give its folder (work=)")
     from ..flows import sim as fsim
     if cdl == "pex":        # the R+C extracted cells (build/pex), driver and load too
         net = fsim.pex_netlist
@@ -211,9 +221,16 @@ def measure_described(cells=DESCRIBED, conds=None, tag="swing_described", cdl=No
     drv = fsim.read_netlist(net(fsim.DRIVER), fsim.DRIVER)
     ld = fsim.read_netlist(net(fsim.LOAD), fsim.LOAD)
     conds = conds or conditions()
+    with sim.run_dir(tag, work) as wd:
+        return _described(benches, drv, ld, conds, wd, reuse)
+
+
+def _described(benches, drv, ld, conds, wd: Path, reuse: bool) -> dict:
+    from concurrent.futures import ThreadPoolExecutor
+    from ..flows import sim as fsim
     decks = []
     for name, vref in conds:
-        w = sim.BUILD / tag / name
+        w = wd / name
         w.mkdir(parents=True, exist_ok=True)
         decks.append(fsim.Deck(name, benches, drv, ld, w, vref=vref))
 
@@ -347,15 +364,18 @@ def main(argv=None) -> int:
         if errs:
             raise FsError(f"cells not functional: {errs[0]} (+{len(errs) - 1} more)")
         lv = levels(rows)
+    # reuse reads an earlier run's waveforms: both runs work in the same kept folder
     reuse = os.environ.get("FS_SWING_REUSE") == "1"
-    meas = measure_described(reuse=reuse)
+    kept = (lambda tag: sim.BUILD / tag) if reuse else (lambda tag: None)
+    meas = measure_described(reuse=reuse, work=kept("swing_described"))
     # a described cell that has a layout (built GDS) is also measured R+C extracted at
     # the sign-off corners, as the family cells are: the statement holds as laid out
     from ..cells import registry
     laid = [c for c in DESCRIBED if c in registry.layout_names()]
     if laid:
         ext = measure_described(laid, [(n, K.vref(n)) for n in K.CORNERS],
-                                tag="swing_described_pex", cdl="pex", reuse=reuse)
+                                tag="swing_described_pex", cdl="pex", reuse=reuse,
+                                work=kept("swing_described_pex"))
         meas["_errors"] += ext.pop("_errors")
         for c, nets in ext.items():
             for n, obs in nets.items():

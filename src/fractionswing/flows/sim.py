@@ -73,7 +73,7 @@ VERILOG = ROOT / "verilog"
 VECTORS = ROOT / "tests" / "cases" / "sim"
 BANDS_DESIGN = ROOT / "src" / "fractionswing" / "design" / "swing.yaml"
 BANDS_OWN = Path(__file__).with_name("sim_bands.yaml")
-WORK = BUILD / "sim"
+WORK = BUILD / "sim"            # each run's sessions in a folder of its own below it (run_corners)
 
 # kit corner name -> (model section, temperature C, VDD V)
 # sign-off corners and their VREF: one definition (corners.py)
@@ -717,16 +717,30 @@ def run_deck(d: Deck, text: str | None = None) -> None:
         os.replace(d.partial_of(tag), d.data_of(tag))
 
 
-def run_corners(benches: list[Bench], corners: list[str], work: Path = WORK,
-                driver: Path | None = None, load: Path | None = None) -> dict:
-    """One ngspice session per corner, all in parallel. {corner: [Result]}, plus
-    timings in {'_time': {corner: s}}."""
+def run_corners(benches: list[Bench], corners: list[str], work: Path | None = None,
+                driver: Path | None = None, load: Path | None = None, keep: bool = False) -> dict:
+    """One ngspice session per corner, all in parallel, each in <folder>/<corner>.
+    {corner: [Result]}, plus timings in {'_time': {corner: s}} and the folder in '_work'.
+
+    The folder is this run's own, so that two runs at once never share one: `work` when
+    the caller gives it (the caller's, kept), else a fresh build/sim/run_XXXXXXXX removed
+    at the end (kept with `keep`, or when the run fails with an error naming its deck,
+    log or waveforms there)."""
+    from ..design import sim as dsim
     corners = parse_corners(corners)
     drv = read_netlist(driver or pex_netlist(DRIVER), DRIVER)
     ld = read_netlist(load or pex_netlist(LOAD), LOAD)
+    with dsim.run_dir("run", work, keep, root=WORK) as wd:
+        res = _run_corners(benches, corners, drv, ld, wd)
+    res["_work"] = wd
+    return res
+
+
+def _run_corners(benches: list[Bench], corners: list[str], drv: Netlist, ld: Netlist,
+                 work: Path) -> dict:
     decks, jobs = {}, []
     for c in corners:
-        w = Path(work) / c
+        w = work / c
         w.mkdir(parents=True, exist_ok=True)
         d = Deck(c, benches, drv, ld, w)
         decks[c] = d
