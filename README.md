@@ -15,7 +15,9 @@ the middle one), widths are whole multiples of our SITE `fs_dsl` 0.46 x 5.44.
     make test      # DRC (Magic + KLayout), audit, kit comparison, design benches
 
 Both stop with a one-line error naming a missing tool (magic, netgen, klayout, ngspice,
-xschem, openroad) or a missing `$PDK_ROOT/sky130A`. Python 3.11 (`python3.11`) is used for
+xschem, openroad) or a missing `$PDK_ROOT/sky130A`. `make test` ends with where its time
+went, wall and CPU seconds by flow (build/test-times.md; every test in build/test-times.tsv;
+a run on two cores is kept in docs/test-times.md). Python 3.11 (`python3.11`) is used for
 the venv; packages are pinned in `requirements.txt`.
 
 ## Ten minutes with one cell
