@@ -45,4 +45,3 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | next release: a 4:2 compressor cell (or block) on DSL pairs | laid out, signed off and in the library, measured against two sky130_fd_sc_hd__fa_1 | not built: no module, schematic or layout. What exists: dsl_xor3_x1 and dsl_maj3_x1 trees (xor3 out of the library, its row above), dsl_fa_x1 described without a layout | src/fractionswing/cells/registry.py | 31 |
 | one run folder per run (developers' guide) | no two runs of a flow share a scratch folder | fixed scratch folders: margins.run writes its VREF table to build/design/margins_vref (shared by `make margins`, tests/test_margins.py and bench_margins), and `fractionswing vref` works in build/design/{sweep,law,vref_pvt,vref_pvt_sch,vref_mc,vref_table} (a test and a user run at once share them; `--gen` would need a tag in design/bias.write_table) | src/fractionswing/flows/margins.py, src/fractionswing/design/vref.py | 21 |
 | planted faults as patch files (issue 31 item 4) | every fault of a static source is a tests/cases/faults patch | the damage switches of the product are patches now (block_no_antenna_repair, vref_chain_stage2_cascode_cut, vref_law_term_unbiased, six lvs_* patches); older faults still edit copies with code inside the tests: the schematic faults of tests/test_lvs.py (swap_ab_sch, swap_a_sch, wrong_w) and the S/S_N swap of tests/test_cells11.py (static xschem sources, could be patches); faults on generated files (GDS copies, extracted netlists, LEF copies) stay code, a patch cannot name their content | tests/ | 24 |
-| bench exit codes (developers' guide: bad input exit 2) | bad input exit 2, a failed run exit 1 | benches that call run_cli (bench_sleep, bench_drc, bench_signoff) exit 2 on an ngspice or tool failure too (both raise FsError); only bench_char returns 1 | bench/common.py | 21 |
