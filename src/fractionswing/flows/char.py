@@ -708,6 +708,9 @@ def run(corners, cells=None, slews=None, wires=None, cloads=None, workroot: Path
             f, info = build_session(c, group, points, workroot / c / cell, (vref or {}).get(c))
             info["index"] = {"slew": list(slews), "wire": list(wires), "cload": list(cloads)}
             queue.append((c, cell, f, info))
+    # the sessions with the most benches first, so that the last ones to finish are short
+    # and no core waits long for them at the end (the order changes no result)
+    queue.sort(key=lambda q: -len(q[3]["benches"]))
     n = len(queue)
     log(f"char: {n} session(s) (corner x cell), {len(points)} point(s) each, {jobs} at once")
     running, results, errors, k = [], {}, [], 0
