@@ -24,8 +24,8 @@ Corners: without --corner, sim at tests/test_sim.py's CORNERS (tt, ss) and spot 
 tests/conftest.py's CI_SPOT_CORNERS (tt, ss, ff); --corner LIST sets both to LIST
 (tt, ss, ff or full names). sim and margins run on registered cells only (vref_gen has
 neither, as in the tests): '-' there.
-Not per cell, so left out: the planted-fault runs of each flow (damaged copies), block
-routing, the kit buffer's comparison and the other whole-library tests.
+Not per cell, so left out: the tests' runs on altered copies of a cell, block routing,
+the kit buffer's comparison and the other whole-library tests.
 
 Every flow works in one temporary folder (only build/pex may be refreshed, by sim when a
 netlist is older than its GDS). A flow that fails prints FAIL in its column and a line
