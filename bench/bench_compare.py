@@ -1,17 +1,16 @@
 """Comparison bench time (`fractionswing compare`): per corner, the one ngspice session
 with every compared cell, both wires and every side, split by analysis (start-up +
-edge run, each energy run, DC points), plus the netlist stage (Magic extraction of
-the kit cells when not cached). Default: tt, every cell in COMPARE that exists. Work
-goes to a temporary folder. Exit 1 on bench errors or a failed run.
+edge run, each energy run, DC points); the wall time also holds the netlist stage
+(Magic extraction of the kit cells, in every run). Default: tt, every cell in COMPARE
+that exists. Work goes to the run's own folder (flows/compare.run), removed at the end
+unless the run fails naming a file in it. Exit 1 on bench errors or a failed run.
 
     .venv/bin/python bench/bench_compare.py [--corner LIST] [CELL...]
     e.g. bench/bench_compare.py --corner tt,ss dsl_buf_x1
 """
 from __future__ import annotations
 
-import tempfile
 import time
-from pathlib import Path
 
 from common import Parser, check_input, names, run_bench
 from fractionswing.flows import compare as C
@@ -28,11 +27,9 @@ def main(argv) -> int:
     for m in missing:
         print(m)
     stages = {}
-    with tempfile.TemporaryDirectory(prefix="bench_compare_") as td:
-        t0 = time.monotonic()
-        res = C.run(ready, corners, [0.0, 5e-15], work=Path(td), log=lambda *a, **k: None,
-                    stages=stages)
-        wall = time.monotonic() - t0
+    t0 = time.monotonic()
+    res = C.run(ready, corners, [0.0, 5e-15], log=lambda *a, **k: None, stages=stages)
+    wall = time.monotonic() - t0
     bad = sum(len(r["errors"]) for c in corners for r in res[c])
     n = len(res[corners[0]])
     print(f"{len(ready)} cell(s) ({', '.join(ready)}), {n} benches, {len(corners)} corner(s), "

@@ -206,3 +206,78 @@ def test_cvsl_bench_wiring(tmp_path):
     b.dut = b.like = C.Part(**{**cv.__dict__, "family": "kit", "pair": False,
                                "ports": [q for q in cv.ports if not q.endswith("_N")]})
     assert "Xb0_A_i2" not in C.Deck("tt", [b], support, tmp_path / "cvsl_deck").text()
+
+
+# ---------------------------------------------------------------- one run folder per run
+
+def test_runs_at_once_use_their_own_folders(monkeypatch, tmp_path):
+    """Two compare runs at once (the second started while the first is in its session;
+    sessions faked, kit cells extracted by Magic once and the text reused): each run's
+    kit netlists and session folder are its own, under build/compare (here a temporary
+    root), both there at once, none left when the runs end. Every kit netlist and one-cell
+    GDS reaches its name whole, renamed from a temporary name in the same folder. A folder
+    the caller gives is used and kept, `keep` keeps, a failure naming a file in the
+    folder keeps it, another failure does not."""
+    import os
+    from fractionswing.flows import pex
+    root = tmp_path / "compare"
+    monkeypatch.setattr(C, "WORK", root)
+    texts, extract = {}, pex.magic_extract
+
+    def once(gds, top, mode="lvs"):
+        if top not in texts:
+            texts[top] = extract(gds, top, mode)
+        return texts[top]
+    monkeypatch.setattr(pex, "magic_extract", once)
+    renames, replace = [], os.replace
+
+    def spy(src, dst):
+        renames.append((Path(src), Path(dst), Path(dst).exists(), Path(src).read_bytes()))
+        replace(src, dst)
+    monkeypatch.setattr(os, "replace", spy)
+    sessions, seen, fail = [], [], {}
+
+    def session(corner, benches, support, work, stages=None):
+        sessions.append((Path(work), [p.path for p in support.values()] + [b.dut.path for b in benches]))
+        seen.append(set(root.iterdir()))
+        if len(sessions) == 1:
+            one()                                   # a second run while this one is in its session
+        if fail:
+            raise FsError(fail["msg"].format(work=work))
+        return []
+    monkeypatch.setattr(C, "run_session", session)
+
+    def one(**kw):
+        assert C.run([CELL], [TT], [WIRE], log=lambda *a, **k: None, **kw) == {TT: []}
+        return sessions[-1][0]
+    one()
+    a, b = sessions[0][0], sessions[1][0]
+    assert a != b and {a.parent, b.parent} == {root} and a.name.startswith("run_"), (a, b)
+    assert seen[1] == {a, b}                        # both folders there at once
+    assert list(root.iterdir()) == []
+    kits = [C.KIT_BUF, C.KIT_INV]
+    for work, paths in sessions:
+        assert {p for p in paths if p.name.startswith(C.KIT)} == {work / "kit" / f"{k}.spice" for k in kits}
+    # every kit file written whole: one rename per run from a temporary name beside it,
+    # the temporary file already whole, nothing at the name before
+    for k in kits:
+        for ext in (".spice", ".gds"):
+            got = [r for r in renames if r[1].name == k + ext]
+            assert sorted(r[1] for r in got) == sorted(w / "kit" / (k + ext) for w in (a, b)), got
+            for src, dst, existed, data in got:
+                assert src.parent == dst.parent and src.name != dst.name and not existed
+                whole = data.rstrip().endswith(b".ends") if ext == ".spice" else data.endswith(b"\x00\x04\x04\x00")
+                assert whole, (dst, data[-40:])             # .ends / GDS ENDLIB record
+    # kept: asked for, or a failure naming a file in the folder; the caller's folder
+    kept = one(keep=True)
+    assert kept.parent == root and (kept / "kit" / f"{C.KIT_BUF}.spice").is_file()
+    mine = one(work=tmp_path / "mine")
+    assert mine == tmp_path / "mine" and (mine / "kit" / f"{C.KIT_INV}.spice").is_file()
+    fail["msg"] = "ngspice failed on {work}/tt/compare.sp (rc=1): no results"
+    with pytest.raises(FsError, match="ngspice failed on"):
+        one()
+    named = sessions[-1][0]
+    fail["msg"] = "ngspice not found on PATH"
+    with pytest.raises(FsError, match="not found on PATH"):
+        one()
+    assert sorted(root.iterdir()) == sorted([kept, named]) and len(texts) == 2

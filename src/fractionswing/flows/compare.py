@@ -8,7 +8,10 @@ A cell of the map that the registry does not hold yet is reported as missing and
 
 Netlists: our cells from build/pex/<cell>.spice (flows/pex.py, re-extracted when older
 than the GDS); kit cells extracted by the same Magic R+C script from a one-cell copy of
-the kit GDS under $PDK_ROOT, at run time, into build/compare/kit/ (never committed).
+the kit GDS under $PDK_ROOT, at run time, into the run's own folder (kit_netlist).
+
+Each run works in a folder of its own (run): build/compare/run_XXXXXXXX, removed at the
+end, or the caller's. The results alone leave it: the page and figures `--report` names.
 
 Bench of one side (all nets of bench i are named b<i>_...), the same for every side:
   * every input is driven as a library user would drive it, from an ideal CMOS source
@@ -47,9 +50,12 @@ Area: SIZE of the cell's LEF (ours: flows/lef.py on the current build; kit: the 
 """
 from __future__ import annotations
 
+import atexit
+import contextlib
 import itertools
 import math
 import re
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -86,7 +92,7 @@ TARGETS = {
 }
 DRIVER, REPEATER, TERM = "ls_c2d_x1", "dsl_buf_x1", "dsl_term"
 KIT_BUF, KIT_INV = KIT + "buf_1", KIT + "inv_1"
-WORK = BUILD / "compare"
+WORK = BUILD / "compare"        # each run's folder below it (run), never a shared one
 
 T0 = 1e-9              # first edge
 PERIOD = 6e-9          # one vector per PERIOD in the edge run
@@ -167,21 +173,44 @@ def our_area(name: str) -> float:
     return float(m.group(1)) * float(m.group(2))
 
 
-def kit_netlist(name: str, work: Path = WORK) -> Path:
+def kit_netlist(name: str, work: Path | None = None) -> Path:
     """The kit cell extracted (R+C) by flows/pex.py's Magic script from a one-cell copy
-    of the kit GDS; ports in the kit SPICE order. Cached in build/compare/kit/."""
+    of the kit GDS; ports in the kit SPICE order. In <work>/kit/, work being a run's own
+    folder (without one: this process's own, process_folder), once per folder, each file
+    written whole (a temporary name in the same folder, then a rename).
+
+    Not a cache that runs share: the same kit GDS, script and Magic give the same netlist
+    but not the same file (the order of its coupling capacitors follows Magic's
+    environment: its size, and with address randomization every run), and a file kept
+    by cell name would outlive a change of the kit or the script."""
     import gdstk
     from . import arrays, pex
-    out = Path(work) / "kit" / f"{name}.spice"
+    out = Path(work or process_folder()) / "kit" / f"{name}.spice"
     if out.is_file():
         return out
     cell = arrays.kit_cell(name)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     for c in [cell] + list(cell.dependencies(True)):
         lib.add(c)
-    gds = arrays.write_atomic(lib, Path(work) / "kit" / f"{name}.gds")
+    gds = arrays.write_atomic(lib, out.with_suffix(".gds"))
     text = pex.magic_extract(gds, name, "rc")
     return pex.write_atomic(out, pex.reorder_ports(text, name, kit_spice_ports(name)))
+
+
+_OWN: dict = {}
+_OWN_LOCK = threading.Lock()
+
+
+def process_folder() -> Path:
+    """The folder of a caller that runs no compare run (a test's plain deck): one per
+    process, below WORK, removed when the process exits."""
+    from ..design import sim as dsim
+    with _OWN_LOCK:
+        if "dir" not in _OWN:
+            stack = contextlib.ExitStack()
+            _OWN["dir"] = stack.enter_context(dsim.run_dir("kit", root=WORK))
+            atexit.register(stack.close)
+        return _OWN["dir"]
 
 
 def subckt_of(path: Path) -> tuple[str, list]:
@@ -197,16 +226,18 @@ def our_netlist(name: str) -> Path:
     return pex_netlist(name)
 
 
-def make_part(name: str, func_of: str | None = None, path: Path | None = None) -> Part:
+def make_part(name: str, func_of: str | None = None, path: Path | None = None,
+              work: Path | None = None) -> Part:
     """A part from its netlist. Function, inputs and outputs come from the cell module
-    of `func_of` (the DSL cell it is compared with) or of `name` itself."""
+    of `func_of` (the DSL cell it is compared with) or of `name` itself; a kit cell is
+    extracted into the run folder `work` (kit_netlist)."""
     fam = family(name)
     sp = describe.spec(func_of or name)
     inputs = [p for p, _ in sp["inputs"]]
     outputs = [p for p, _ in sp["outputs"]]
     func = sp["expr"]
     if fam == "kit":
-        path = Path(path or kit_netlist(name))
+        path = Path(path or kit_netlist(name, work))
         area = kit_area(name)
     else:
         if name != (func_of or name):                       # CVSL: its own module, same function
@@ -566,11 +597,12 @@ def summarize(r: dict) -> dict:
 
 # ---------------------------------------------------------------- running
 
-def support_parts() -> dict:
-    """The driver, repeater and terminator cells of the benches (netlists only)."""
+def support_parts(work: Path | None = None) -> dict:
+    """The driver, repeater and terminator cells of the benches (netlists only; kit
+    cells extracted into the run folder `work`)."""
     out = {}
     for n in (DRIVER, REPEATER, TERM, KIT_BUF, KIT_INV):
-        p = kit_netlist(n) if family(n) == "kit" else our_netlist(n)
+        p = kit_netlist(n, work) if family(n) == "kit" else our_netlist(n)
         sub, ports = subckt_of(p)
         out[n] = Part(n, family(n), p, sub, ports, [], [], False, {}, 0.0)
     return out
@@ -630,11 +662,12 @@ def resolve(cells: list[str]) -> tuple[list[str], list[str]]:
     return ready, missing
 
 
-def benches_for(cell: str, wires: list[float], dut_path: Path | None = None) -> list[Bench]:
+def benches_for(cell: str, wires: list[float], dut_path: Path | None = None,
+                work: Path | None = None) -> list[Bench]:
     kit, cvsl = COMPARE[cell]
     parts = [("dsl", make_part(cell))]
     dut_override = make_part(cell, path=dut_path) if dut_path else None
-    parts.append(("kit", make_part(kit, func_of=cell)))
+    parts.append(("kit", make_part(kit, func_of=cell, work=work)))
     if cvsl and cvsl in registry.names():
         parts.append(("cvsl", make_part(cvsl, func_of=cell)))
     out = []
@@ -648,16 +681,28 @@ def benches_for(cell: str, wires: list[float], dut_path: Path | None = None) -> 
     return out
 
 
-def run(cells: list[str], corners: list[str], wires: list[float], work: Path = WORK,
-        extra: list[Bench] | None = None, log=print, stages: dict | None = None) -> dict:
+def run(cells: list[str], corners: list[str], wires: list[float], work: Path | None = None,
+        extra: list[Bench] | None = None, log=print, stages: dict | None = None,
+        keep: bool = False) -> dict:
     """{corner: [result]} for every bench of `cells` (plus `extra` benches); `stages`
-    receives {corner: {analysis: seconds}}."""
-    stages = {} if stages is None else stages
-    support = support_parts()
+    receives {corner: {analysis: seconds}}.
+
+    Kit netlists and sessions go in this run's own folder, so that two runs at once never
+    share one (design/sim.run_dir): `work` when the caller gives it (used and kept), else
+    a fresh build/compare/run_XXXXXXXX removed at the end (kept with `keep`, or when the
+    run fails with an error naming a file in it)."""
+    from ..design import sim as dsim
+    with dsim.run_dir("run", work, keep, root=WORK) as wd:
+        return _run(cells, corners, wires, wd, extra, log, {} if stages is None else stages)
+
+
+def _run(cells: list[str], corners: list[str], wires: list[float], work: Path,
+         extra: list[Bench] | None, log, stages: dict) -> dict:
+    support = support_parts(work)
     benches = []
     for n, c in enumerate(cells, 1):
         t0 = time.monotonic()
-        bs = benches_for(c, wires)
+        bs = benches_for(c, wires, work=work)
         benches += bs
         log(f"[{n}/{len(cells)}] {c}: netlists ready ({', '.join(sorted({b.dut.name for b in bs}))}) "
             f"{time.monotonic() - t0:.1f} s", flush=True)
