@@ -8,13 +8,15 @@ from pathlib import Path
 import gdstk
 import pytest
 
+import background
 from fractionswing.flows import arrays
 from fractionswing import cores
 
 NO_CELLS = "<no cells built: run `make cells`>"
 
-# wall and CPU of every test by flow, written to build/test-times.md (tests/timing.py)
-pytest_plugins = ["timing"]
+# wall and CPU of every test by flow, written to build/test-times.md (tests/timing.py);
+# the longest session fixtures computed beside the tests (tests/background.py)
+pytest_plugins = ["timing", "background"]
 
 
 def pytest_generate_tests(metafunc):
@@ -28,8 +30,7 @@ def cell(request):
     return request.param
 
 
-@pytest.fixture(scope="session")
-def cells():
+def built_cells() -> list[str]:
     names = arrays.cell_names()
     if not names:
         pytest.fail(NO_CELLS)
@@ -37,6 +38,11 @@ def cells():
     if missing:
         pytest.fail(f"cells not built: {', '.join(missing)} (run `make cells`)")
     return names
+
+
+@pytest.fixture(scope="session")
+def cells():
+    return built_cells()
 
 
 def require(cell: str) -> Path:
@@ -91,12 +97,12 @@ def met1_spacing_damage(c: gdstk.Cell, gap: float = 0.10) -> tuple:
     pytest.fail(f"no free place for a met1 spacing damage in {c.name}")
 
 
-@pytest.fixture(scope="session")
-def drc_runs(tmp_path_factory, cells):
+@background.job("drc_runs")
+def _drc_runs(d: Path):
     """Every DRC layout, checked once by both decks, all runs in parallel:
     {name: Job}; 'DAMAGE' is a copy of the first cell with a met1 spacing cut."""
     from fractionswing.flows import drc
-    d = tmp_path_factory.mktemp("drc")
+    cells = built_cells()
     jobs = drc.layouts(cells, d)
     dmg = flat_copy(cells[0], "fs_damage")
     box = met1_spacing_damage(dmg)
@@ -108,6 +114,11 @@ def drc_runs(tmp_path_factory, cells):
     out = {j.name: j for j in jobs}
     out["DAMAGE"] = damage
     return out
+
+
+@pytest.fixture(scope="session")
+def drc_runs(request, cells):
+    return background.result(request, "drc_runs")
 
 
 # ---------------------------------------------------------------- Liberty spot re-simulation
@@ -134,15 +145,14 @@ def spot_corners() -> list[str]:
     return cs
 
 
-@pytest.fixture(scope="session")
-def spot_runs(tmp_path_factory):
+@background.job("spot_runs")
+def _spot_runs(root: Path):
     import time
     from fractionswing.errors import FsError
     from fractionswing.flows import char, liberty
     corners = spot_corners()
     res = {}
     t0 = time.monotonic()
-    root = tmp_path_factory.mktemp("spot_all")
     # one ngspice session per corner and cell, as many at once as there are cores: a
     # session per corner holding every cell grew faster than its cells (17 cells: about
     # 12 CPU-min and 3.7 GB per corner; one per cell: 1294 CPU-s for the three corners)
@@ -157,6 +167,11 @@ def spot_runs(tmp_path_factory):
           f"{time.monotonic() - t0:.1f} s wall; CPU per corner "
           + ", ".join(f"{c} {r['seconds']} s" for c, r in res.items()))
     return {"point": SPOT_POINT, "res": res, "corners": corners}
+
+
+@pytest.fixture(scope="session")
+def spot_runs(request):
+    return background.result(request, "spot_runs")
 
 
 # ---------------------------------------------------------------- planted faults

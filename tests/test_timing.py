@@ -21,6 +21,7 @@ def _timer(rows, tmp_path):
     class Cfg:
         rootpath = TESTS.parent
         invocation_params = type("P", (), {"args": ("-q",)})()
+        pluginmanager = type("M", (), {"get_plugin": staticmethod(lambda name: None)})()
 
         def getoption(self, name):
             return str(tmp_path / "times")
@@ -50,3 +51,22 @@ def test_table_adds_each_test_to_its_flow(tmp_path):
 def test_unknown_file_counts_as_other():
     assert timing.flow_of("tests/test_new_flow.py::x") == "other"
     assert timing.flow_of("tests/test_drc.py::test_x[dsl_buf_x1]") == "DRC"
+
+
+def test_committed_report_names_its_run():
+    """docs/test-times.md: a table that `make test` wrote on two cores, naming the command
+    and a commit of this repository, with a row for every flow."""
+    import re
+    import subprocess
+    text = (TESTS.parent / "docs" / "test-times.md").read_text()
+    m = re.search(r"^Made by `pytest[^`]*` \(what `make test` runs\) at commit ([0-9a-f]{7,40})"
+                  r".*?on (\d+) cores", text, re.M | re.S)
+    assert m, "no 'Made by ... at commit ... on N cores' line"
+    assert m.group(2) == "2", "the committed table is a two-core run's"
+    r = subprocess.run(["git", "cat-file", "-e", f"{m.group(1)}^{{commit}}"], cwd=TESTS.parent,
+                       capture_output=True)
+    assert r.returncode == 0, f"commit {m.group(1)} is not in this repository"
+    assert re.search(r"^`bash \.ci/run` .* under `taskset -c 0,1`", text, re.M), \
+        "the CI command and its pinning are not named"
+    rows = {ln.split("|")[1].strip() for ln in text.splitlines() if re.match(r"^\| [^-t|]", ln)}
+    assert set(timing.FLOWS) - {"repository"} <= rows, set(timing.FLOWS) - rows

@@ -3,9 +3,9 @@ flow, written at the end of every pytest run to build/test-times.md (a short tab
 build/test-times.tsv (every test, as `pytest --durations=0` would list them, with CPU).
 
 CPU is this process's own (user + system) plus that of every child it has waited for
-(ngspice, Magic, Netgen, KLayout, OpenROAD and the process pools). A session fixture's
-cost lands on the first test that asks for it, in its setup phase; the table keeps setup
-apart so that shared work shows as such."""
+(ngspice, Magic, Netgen, KLayout, OpenROAD, the process pools and the background jobs of
+tests/background.py). A session fixture's cost lands on the first test that asks for it,
+in its setup phase; the table keeps setup apart so that shared work shows as such."""
 from __future__ import annotations
 
 import os
@@ -30,7 +30,7 @@ FLOWS = {
     "VREF": ("test_vref", "test_vref_cli", "test_vref_gen"),
     "build": ("test_cells", "test_generator", "test_describe", "test_lef"),
     "commands": ("test_commands", "test_bench"),
-    "repository": ("test_faults", "test_tools", "test_unmet", "test_timing"),
+    "repository": ("test_faults", "test_tools", "test_unmet", "test_timing", "test_background"),
 }
 FLOW_OF = {m: f for f, ms in FLOWS.items() for m in ms}
 DEFAULT = "build/test-times"
@@ -121,6 +121,13 @@ class Timer:
               "|---|---:|---:|---:|---:|---:|"]
         for f, (n, w, s, c) in sorted(flows.items(), key=lambda kv: -kv[1][1]):
             md.append(f"| {f} | {n} | {w:.0f} | {s:.0f} | {c:.0f} | {100 * w / max(wall, 1e-9):.0f} % |")
+        bg = self.config.pluginmanager.get_plugin("fs_background")
+        if bg is not None and bg.stats:
+            md += ["", "Session fixtures computed beside the tests (tests/background.py), each "
+                   "in its own process from the end of collection; the setup of the first test "
+                   "that reads one holds what was left of its wall time and all its CPU:", "",
+                   "| fixture | its wall s | its CPU s |", "|---|---:|---:|"]
+            md += [f"| {n} | {w:.0f} | {c:.0f} |" for n, (w, c) in sorted(bg.stats.items())]
         md += ["", "Slowest tests (wall, setup included):", "",
                "| test | flow | wall s | CPU s |", "|---|---|---:|---:|"]
         rows = []
