@@ -238,8 +238,13 @@ def test_unmet_prints_every_row():
 
 def test_pathcheck_one_corner():
     """STA vs SPICE on the DSL path at tt: every delay row within its limit; the one
-    failing row is the no-wire 100 MHz power row that docs/unmet.md lists."""
+    failing row is the no-wire 100 MHz power row that docs/unmet.md lists. The run works
+    in a folder of its own under build/pathcheck and leaves nothing there."""
+    from fractionswing import BUILD
+    work = BUILD / "pathcheck"
+    before = set(work.iterdir()) if work.is_dir() else set()
     r = run("pathcheck", "--corner", "tt")
+    assert (set(work.iterdir()) if work.is_dir() else set()) == before, "a work folder was left"
     delays = re.findall(r"^tt_025C_1v80 W=(\d)fF (\w+) +([rf]) +STA +([\d.]+) SPICE +([\d.]+) ps",
                         r.stdout, re.M)
     assert len(delays) == 8, r.stdout[-2000:]

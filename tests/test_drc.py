@@ -201,3 +201,36 @@ def test_joint_check_sees_a_missing_joint(cells, tmp_path, monkeypatch):
     outs = arrays.abutment(cells[:3], tmp_path)
     got = set().union(*(_row_joints(g, t, cells[:3]) for g, t in outs))
     assert len(_all_joints(3) - got) == 1
+
+
+def test_runs_at_once_use_their_own_folders(drc_runs, tmp_path, monkeypatch, capsys):
+    """`fractionswing drc` without a folder: each run writes its layouts in a folder of
+    its own under build/drc; a clean run leaves nothing, a failing one keeps its folder
+    and names it."""
+    import re
+    import shutil
+    import threading
+    from fractionswing import BUILD
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    shutil.copy(drc_runs["DAMAGE"].gds.parent / "fs_damage.gds", gds / "fs_damage.gds")
+    shutil.copy(arrays.cell_gds("dsl_term"), gds / "dsl_term.gds")
+    monkeypatch.setattr(arrays, "gds_dir", lambda: gds)
+    monkeypatch.setattr(arrays, "cell_names", lambda: ["fs_damage", "dsl_term"])
+    before = set((BUILD / "drc").glob("run_*"))
+    rc = {}
+    ts = [threading.Thread(target=lambda c=c: rc.__setitem__(c, drc.main([c], 1)))
+          for c in ("fs_damage", "dsl_term")]
+    for t in ts:
+        t.start()
+    for t in ts:
+        t.join()
+    assert rc == {"fs_damage": 1, "dsl_term": 0}, rc
+    kept = set((BUILD / "drc").glob("run_*")) - before
+    named = re.findall(r"^drc: the layouts are kept in (\S+)$", capsys.readouterr().out, re.M)
+    try:
+        assert len(kept) == 1 and [str(k) for k in kept] == named, (kept, named)
+        assert (next(iter(kept)) / "fs_damage__taps.gds").is_file()
+    finally:
+        for k in kept:
+            shutil.rmtree(k, ignore_errors=True)

@@ -299,10 +299,26 @@ def describe(job: Job, limit: int = 20) -> list[str]:
 
 
 def main(cells: list[str], jobs: int = 0, outdir: Path | None = None) -> int:
+    """outdir: where the checked layouts are written (kept); by default a folder of this
+    run's own under build/drc, kept only when a layout fails (its errors point into it)."""
+    from ..design.sim import run_dir
     cells = arrays.resolve_cells(cells)
+    try:
+        with run_dir("run", work=outdir, root=BUILD / "drc") as d:
+            if _main(cells, jobs, d):
+                print(f"drc: the layouts are kept in {d}", flush=True)
+                raise _Failed(str(d))       # run_dir keeps a folder its error names
+            return 0
+    except _Failed:
+        return 1
+
+
+class _Failed(Exception):
+    """Some layout failed; the message names the run's folder."""
+
+
+def _main(cells: list[str], jobs: int, outdir: Path) -> int:
     workers = jobs or cores()
-    outdir = Path(outdir or BUILD / "drc")
-    outdir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
     todo = layouts(cells, outdir)
     print(f"drc: {len(cells)} cell(s) between taps, {len(todo) - len(cells)} abutment "

@@ -170,7 +170,11 @@ def spice(corners, workroot: Path | None = None, log=None, parts=("timing", "pow
     one ngspice session per corner, in parallel."""
     if not shutil.which("ngspice"):
         raise FsError("ngspice not found on PATH")
-    workroot = Path(workroot or BUILD / "pathcheck")
+    if workroot is None:
+        from ..design.sim import run_dir
+        with run_dir("spice", root=BUILD / "pathcheck") as work:
+            return spice(corners, work, log, parts)
+    workroot = Path(workroot)
     log = log or (lambda s: print(s, file=sys.stderr, flush=True))
     queue = []
     for c in corners:
@@ -332,12 +336,18 @@ def compare(lib: Path, corner: str, sp: dict, workdir: Path) -> tuple[list[str],
 
 
 def main(corners, libdir: Path | None = None) -> int:
+    from ..design.sim import run_dir
+    with run_dir("run", root=BUILD / "pathcheck") as work:      # this run's own folder
+        return _main(corners, libdir, work)
+
+
+def _main(corners, libdir: Path | None, work: Path) -> int:
     from . import liberty
-    sp = spice(corners)
+    sp = spice(corners, workroot=work)
     bad = 0
     for c in corners:
         lib = liberty.lib_path(c) if libdir is None else Path(libdir) / char.CORNERS[c]["process"] / f"fractionswing__{c}.lib"
-        errs, rows = compare(lib, c, sp[c], BUILD / "pathcheck" / c / "sta")
+        errs, rows = compare(lib, c, sp[c], work / c / "sta")
         for r in rows:
             unit = 1e6 if r["seg"] == "power" else 1e3
             print(f"{c} W={r['wire'] * 1e3:g}fF {r['seg']:5s} {r['edge']:8s} "
