@@ -80,3 +80,11 @@ def test_garbled_library_is_an_error(tmp_path):
         sky130._models(_fake(tmp_path, ".lib tt\n.include m.spice\n"), "tt")
     ok = sky130._models(_fake(tmp_path, ".lib tt\n.param a=1\n.include \"m.spice\"\n.endl tt\n"), "tt")
     assert ok.splitlines()[1:] == [".param a=1", f".include {tmp_path / 'm.spice'}"]
+
+
+def test_the_comparison_sees_another_section(tmp_path):
+    """Damage: the same deck on another section's lines prints other figures, so the
+    comparison above would catch lines that loaded the wrong corner."""
+    a = _run(tmp_path, "tt", sky130.models("tt"))
+    b = _run(tmp_path, "ff", sky130.models("ff"))
+    assert a != b, (a, b)
