@@ -53,20 +53,47 @@ def test_unknown_file_counts_as_other():
     assert timing.flow_of("tests/test_drc.py::test_x[dsl_buf_x1]") == "DRC"
 
 
+def report_problems(text: str) -> list[str]:
+    """What docs/test-times.md lacks: a 'Made by ... at commit ... on 2 cores' line naming
+    a commit of this repository, the CI command with its pinning, a row for every flow."""
+    import re
+    import subprocess
+    m = re.search(r"^Made by `pytest[^`]*` \(what `make test` runs\) at commit ([0-9a-f]{7,40})"
+                  r".*?on (\d+) cores", text, re.M | re.S)
+    if not m:
+        return ["no 'Made by ... at commit ... on N cores' line"]
+    bad = []
+    if m.group(2) != "2":
+        bad.append("the committed table is not a two-core run's")
+    r = subprocess.run(["git", "cat-file", "-e", f"{m.group(1)}^{{commit}}"], cwd=TESTS.parent,
+                       capture_output=True)
+    if r.returncode != 0:
+        bad.append(f"commit {m.group(1)} is not in this repository")
+    if not re.search(r"`bash \.ci/run` on a clean\s+clone of [0-9a-f]{7,40} under\s+`taskset -c 0,1`",
+                     text):
+        bad.append("the CI command, its commit and its pinning are not named")
+    rows = {ln.split("|")[1].strip() for ln in text.splitlines() if re.match(r"^\| [^-t|]", ln)}
+    missing = set(timing.FLOWS) - rows
+    if missing:
+        bad.append(f"no row for {sorted(missing)}")
+    return bad
+
+
 def test_committed_report_names_its_run():
     """docs/test-times.md: a table that `make test` wrote on two cores, naming the command
     and a commit of this repository, with a row for every flow."""
-    import re
-    import subprocess
     text = (TESTS.parent / "docs" / "test-times.md").read_text()
-    m = re.search(r"^Made by `pytest[^`]*` \(what `make test` runs\) at commit ([0-9a-f]{7,40})"
-                  r".*?on (\d+) cores", text, re.M | re.S)
-    assert m, "no 'Made by ... at commit ... on N cores' line"
-    assert m.group(2) == "2", "the committed table is a two-core run's"
-    r = subprocess.run(["git", "cat-file", "-e", f"{m.group(1)}^{{commit}}"], cwd=TESTS.parent,
-                       capture_output=True)
-    assert r.returncode == 0, f"commit {m.group(1)} is not in this repository"
-    assert re.search(r"^`bash \.ci/run` .* under `taskset -c 0,1`", text, re.M), \
-        "the CI command and its pinning are not named"
-    rows = {ln.split("|")[1].strip() for ln in text.splitlines() if re.match(r"^\| [^-t|]", ln)}
-    assert set(timing.FLOWS) - {"repository"} <= rows, set(timing.FLOWS) - rows
+    assert report_problems(text) == []
+
+
+def test_report_check_sees_what_is_missing():
+    text = (TESTS.parent / "docs" / "test-times.md").read_text()
+    import re
+    sha = re.search(r"at commit ([0-9a-f]{7,40})", text).group(1)
+    for garbled, why in ((text.replace("on 2 cores", "on 6 cores"), "two-core"),
+                         (text.replace(f"at commit {sha}", "at commit 0000000"), "not in this"),
+                         (text.replace("`taskset -c 0,1`", "`taskset -c 0-5`"), "pinning"),
+                         (re.sub(r"^\| margins \|.*$", "", text, flags=re.M), "margins"),
+                         ("", "Made by")):
+        got = report_problems(garbled)
+        assert any(why in g for g in got), (why, got)
