@@ -71,7 +71,7 @@ def damaged(kind: str, work: Path) -> Path:
 def results(work):
     extra = []
     for kind in ("swapped", "no_pulldown"):
-        for b in C.benches_for(CELL, [WIRE], dut_path=damaged(kind, work)):
+        for b in C.benches_for(CELL, [WIRE], dut_path=damaged(kind, work), work=work):
             if b.side == "dsl":
                 b.label = f"{CELL}/damage_{kind}"
                 extra.append(b)
@@ -96,7 +96,7 @@ def test_kit_buf_matches_plain_simulation(results, work):
     assert k["errors"] == []
     rise = [d for d, lab in k["delays"]["X"] if lab == "A rise"]
     assert len(rise) == 1
-    kit = C.kit_netlist(C.KIT_BUF)
+    kit = C.kit_netlist(C.KIT_BUF, work)
     vdd = K.parse(TT)["vdd"]
     t1 = 10e-9
     deck = f"""* plain kit chain: source -> buf_1 -> buf_1 -> buf_1 (DUT) -> buf_1

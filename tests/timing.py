@@ -87,9 +87,11 @@ class Timer:
         wall, cpu = time.monotonic() - self.t0, _cpu() - self.c0
         flows: dict[str, list] = {}
         lines = ["test\tflow\toutcome\twall_s\tsetup_s\tcpu_s"]
+        rows = []                                     # (wall, CPU, test), every test
         for nid, r in self.rows.items():
             w = r.get("setup", 0) + r.get("call", 0) + r.get("teardown", 0)
             c = r.get("cpu_setup", 0) + r.get("cpu_call", 0) + r.get("cpu_teardown", 0)
+            rows.append((w, c, nid))
             f = flow_of(nid)
             lines.append(f"{nid}\t{f}\t{self.outcome.get(nid, '?')}\t{w:.2f}\t"
                          f"{r.get('setup', 0):.2f}\t{c:.2f}")
@@ -130,11 +132,6 @@ class Timer:
             md += [f"| {n} | {w:.0f} | {c:.0f} |" for n, (w, c) in sorted(bg.stats.items())]
         md += ["", "Slowest tests (wall, setup included):", "",
                "| test | flow | wall s | CPU s |", "|---|---|---:|---:|"]
-        rows = []
-        for nid, r in self.rows.items():
-            w = r.get("setup", 0) + r.get("call", 0) + r.get("teardown", 0)
-            c = r.get("cpu_setup", 0) + r.get("cpu_call", 0) + r.get("cpu_teardown", 0)
-            rows.append((w, c, nid))
         for w, c, nid in sorted(rows, reverse=True)[:25]:
             md.append(f"| {nid} | {flow_of(nid)} | {w:.1f} | {c:.1f} |")
         return "\n".join(md) + "\n", "\n".join(lines) + "\n"

@@ -18,6 +18,7 @@ from string import Template
 import yaml
 
 from ..errors import FsError
+from ..tech.sky130 import models  # noqa: F401  (every deck's model lines)
 
 ROOT = Path(__file__).resolve().parents[3]
 SPICE = ROOT / "spice"
@@ -30,13 +31,6 @@ CLASSES = {"tree_n": "tree", "casc_n": "casc", "load_p": "load", "drv_n": "drv_n
 # CVSL reference loads (comparison only, not a library device): best delay of svt/hvt 0.59 x L 0.15..0.50
 CVSL_LOAD = {"model": "sky130_fd_pr__pfet_01v8", "w": 0.59, "l": 0.30}
 MAX_FINGER = {"n": 0.65, "p": 0.80}  # layout limits (um)
-
-
-def models(section: str) -> str:
-    """The SPICE lines that load the kit's models of one section of its library (`tt`,
-    `ss_mm`, ...): tech/sky130.models, a fraction of `.lib`'s start-up time."""
-    from ..tech.sky130 import models as m
-    return m(section)
 
 
 def op_vref(corner: str) -> float:

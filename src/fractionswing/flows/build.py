@@ -14,7 +14,7 @@ import gdstk
 
 from .. import BUILD, ROOT, cores
 from ..errors import FsError
-from ..tech.sky130 import KIT, kit
+from ..tech.sky130 import magicrc
 from ..cells import registry, plot
 from ..tech import laygo2_tech
 from ..tech.sky130 import PIN_LAYERS, LABEL_LAYERS
@@ -60,7 +60,7 @@ def write_mag(name, gds, magdir):
         script = os.path.join(tmp, "mag.tcl")
         with open(script, "w") as f:
             f.write(f"gds read {gds}\nload {name}\nsave {tmp}/{name}.mag\nquit -noprompt\n")
-        r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit() / "libs.tech" / "magic" / f"{KIT}.magicrc"), script],
+        r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), script],
                            cwd=tmp, capture_output=True, text=True, timeout=300)
         out = os.path.join(tmp, f"{name}.mag")
         if r.returncode != 0 or not os.path.exists(out):

@@ -71,6 +71,7 @@ from .. import BUILD, cores
 from .. import corners as K
 from ..cells import describe, registry
 from ..errors import FsError
+from ..tech.sky130 import models
 
 # ---------------------------------------------------------------- corners, grids
 # sign-off corners and their VREF: one definition (corners.py)
@@ -126,11 +127,6 @@ def check_cells(cells) -> list[str]:
 def write_atomic(path: Path, text: str) -> Path:
     from .pex import write_atomic as wa
     return wa(path, text)
-
-
-def models(section: str) -> str:
-    from ..design.sim import models as pl
-    return pl(section)
 
 
 def ports(cell: str) -> list[str]:

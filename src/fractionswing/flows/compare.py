@@ -50,12 +50,9 @@ Area: SIZE of the cell's LEF (ours: flows/lef.py on the current build; kit: the 
 """
 from __future__ import annotations
 
-import atexit
-import contextlib
 import itertools
 import math
 import re
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -173,11 +170,11 @@ def our_area(name: str) -> float:
     return float(m.group(1)) * float(m.group(2))
 
 
-def kit_netlist(name: str, work: Path | None = None) -> Path:
+def kit_netlist(name: str, work: Path) -> Path:
     """The kit cell extracted (R+C) by flows/pex.py's Magic script from a one-cell copy
     of the kit GDS; ports in the kit SPICE order. In <work>/kit/, work being a run's own
-    folder (without one: this process's own, process_folder), once per folder, each file
-    written whole (a temporary name in the same folder, then a rename).
+    folder, once per folder, each file written whole (a temporary name in the same
+    folder, then a rename).
 
     Not a cache that runs share: the same kit GDS, script and Magic give the same netlist
     but not the same file (the order of its coupling capacitors follows Magic's
@@ -185,7 +182,7 @@ def kit_netlist(name: str, work: Path | None = None) -> Path:
     by cell name would outlive a change of the kit or the script."""
     import gdstk
     from . import arrays, pex
-    out = Path(work or process_folder()) / "kit" / f"{name}.spice"
+    out = Path(work) / "kit" / f"{name}.spice"
     if out.is_file():
         return out
     cell = arrays.kit_cell(name)
@@ -195,22 +192,6 @@ def kit_netlist(name: str, work: Path | None = None) -> Path:
     gds = arrays.write_atomic(lib, out.with_suffix(".gds"))
     text = pex.magic_extract(gds, name, "rc")
     return pex.write_atomic(out, pex.reorder_ports(text, name, kit_spice_ports(name)))
-
-
-_OWN: dict = {}
-_OWN_LOCK = threading.Lock()
-
-
-def process_folder() -> Path:
-    """The folder of a caller that runs no compare run (a test's plain deck): one per
-    process, below WORK, removed when the process exits."""
-    from ..design import sim as dsim
-    with _OWN_LOCK:
-        if "dir" not in _OWN:
-            stack = contextlib.ExitStack()
-            _OWN["dir"] = stack.enter_context(dsim.run_dir("kit", root=WORK))
-            atexit.register(stack.close)
-        return _OWN["dir"]
 
 
 def subckt_of(path: Path) -> tuple[str, list]:

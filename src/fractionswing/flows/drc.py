@@ -26,15 +26,11 @@ from pathlib import Path
 
 from .. import BUILD, cores
 from ..errors import FsError
-from ..tech.sky130 import kit
+from ..tech.sky130 import kit_file, magicrc
 from . import arrays
 
 SCRIPTS = Path(__file__).resolve().parent / "scripts"
 TIMEOUT = 3600
-
-
-def _pdk() -> Path:
-    return kit()
 
 
 def _tool(name: str) -> str:
@@ -59,7 +55,7 @@ def magic_drc(gds, top: str, workdir: Path | None = None):
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise FsError(f"{gds} not found")
-    rc = _pdk() / "libs.tech" / "magic" / "sky130A.magicrc"
+    rc = magicrc()
     with tempfile.TemporaryDirectory(prefix="fs_magic_", dir=workdir) as d:
         out = Path(d) / "drc.txt"
         env = dict(os.environ, FS_GDS=str(gds), FS_TOP=top, FS_OUT=str(out))
@@ -98,7 +94,7 @@ def klayout_drc(gds, top: str, workdir: Path | None = None, threads: int = 1,
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise FsError(f"{gds} not found")
-    deck = _pdk() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    deck = kit_file("libs.tech/klayout/drc/sky130A_mr.drc")
     with tempfile.TemporaryDirectory(prefix="fs_klayout_", dir=workdir) as d:
         rep = Path(d) / "drc.lyrdb"
         r = _run([_tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={gds}",

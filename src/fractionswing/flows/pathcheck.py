@@ -34,6 +34,7 @@ from pathlib import Path
 from .. import BUILD
 from .. import corners as K
 from ..errors import FsError
+from ..tech.sky130 import models
 from . import char
 
 SLEW = 0.1          # ns, 20..80 % input transition of `in`
@@ -105,7 +106,7 @@ def deck(corner: str, part: str, wires=WIRES, freqs=FREQS, power_wires=WIRES) ->
     vdd, vref = cc["vdd"], K.vref(corner)
     nets = char.netlists(list(char.CELLS))
     tr = SLEW / char.SLEW_FRAC
-    L = [f"* fractionswing pathcheck {corner} {part}", char.models(cc["process"])]
+    L = [f"* fractionswing pathcheck {corner} {part}", models(cc["process"])]
     L += [f".include {p}" for p in nets.values()]
     L.append(f".temp {_n(cc['temp'])}")
     up = (f"pwl(0 0 {T1}n 0 {_n(T1 + tr)}n {_n(vdd)} {T2}n {_n(vdd)} {_n(T2 + tr)}n 0 "

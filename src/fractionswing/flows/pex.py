@@ -37,18 +37,11 @@ from pathlib import Path
 
 from .. import BUILD, cores
 from ..errors import FsError
-from ..tech.sky130 import kit
+from ..tech.sky130 import magicrc
 from . import arrays
 
 TIMEOUT = 600
 MODES = ("lvs", "c", "rc")
-
-
-def magicrc() -> Path:
-    rc = kit() / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rc.is_file():
-        raise FsError(f"{rc} not found")
-    return rc
 
 
 def tool(name: str) -> str:

@@ -34,13 +34,23 @@ def kit() -> Path:
     return path
 
 
+def kit_file(rel: str) -> Path:
+    """A file of the kit (path relative to $PDK_ROOT/sky130A); a missing one is an error."""
+    from ..errors import FsError
+    f = kit() / rel
+    if not f.is_file():
+        raise FsError(f"{KIT} file not found: {f}")
+    return f
+
+
 def model_library() -> Path:
     """The kit's combined ngspice model library (sections tt, ss, ..., tt_mm, ..., mc)."""
-    from ..errors import FsError
-    lib = kit() / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.is_file():
-        raise FsError(f"{KIT} model library not found: {lib}")
-    return lib
+    return kit_file("libs.tech/combined/sky130.lib.spice")
+
+
+def magicrc() -> Path:
+    """The kit's Magic start-up file (tech file and set-up), for every Magic run."""
+    return kit_file(f"libs.tech/magic/{KIT}.magicrc")
 
 
 def models(section: str) -> str:
