@@ -61,7 +61,10 @@ def draw(name, placements=None):
     """The cell's Canvas; a generated cell with no committed plan is searched, routing
     at most `placements` placements (generator.PLACEMENTS when None)."""
     mod = get(name)
-    if hasattr(mod, "DEVICES"):          # described as a netlist: the dense generator
+    if hasattr(mod, "PLAN"):             # a netlist and its hand-written stacked plan
+        from .stacked import render
+        c = render(name, mod, sizes())
+    elif hasattr(mod, "DEVICES"):        # described as a netlist: the dense generator
         from .generator import generate
         c = generate(name, mod, sizes(), placements)
     else:                                # drawn column by column (canvas.py)
