@@ -281,3 +281,28 @@ def test_runs_at_once_use_their_own_folders(monkeypatch, tmp_path):
     with pytest.raises(FsError, match="not found on PATH"):
         one()
     assert sorted(root.iterdir()) == sorted([kept, named]) and len(texts) == 2
+
+
+@pytest.mark.parametrize("order", [(150e-12, 120e-12), (120e-12, 150e-12)])
+def test_earlier_sets_today_beside_before(order):
+    """The before/after table of a redrawn cell takes each side's worst output (both
+    orders of two unequal outputs) beside EARLIER's figures, corner by corner."""
+    a, b = order
+    fake = lambda side, x, y: {"cell": CELL, "side": side, "wire": 0.0,
+                               "summary": {"X": {"worst": x}, "X_N": {"worst": y}}}
+    res = {TT: [fake("dsl", a, b), fake("kit", 100e-12, 90e-12)]}
+    L = C.earlier(res, [CELL], [0.0])
+    before = C.EARLIER[CELL][1][(TT, 0)]
+    assert f"| {TT} | 0 | {before[0]} | {before[1]} | {before[0] / before[1]:.2f} | 150 | 100 | 1.50 |" in L
+    assert C.earlier(res, ["dsl_xor2_x1"], [0.0]) == []
+
+
+def test_extraction_penalty_bench(results):
+    """The DUT from its schematic (same bench, extracted driver and load) is faster than
+    the extracted DUT; the report states their ratio."""
+    d, s = results[f"{CELL}/dsl/5f"], results[f"{CELL}/schematic/5f"]
+    assert s["errors"] == [] and s["side"] == "schematic"
+    dw, sw = C.worst_of(d), C.worst_of(s)
+    assert 1.0 < dw / sw < 3.0, (dw, sw)
+    res = {TT: [d, s]}
+    assert f"| {TT} | 5 | {C.ps(sw)} | {C.ps(dw)} | {dw / sw:.2f} |" in C.penalty(res, [CELL], [WIRE])

@@ -11,11 +11,13 @@ from fractionswing.cells import registry
 from fractionswing.errors import FsError
 from fractionswing.tech import dense as D
 
-DENSE = [n for n in registry.names() if hasattr(registry.get(n), "DEVICES")]
+# the cells the search draws (a netlist and rows; the planned ones: tests/test_stacked.py)
+DENSE = [n for n in registry.names() if hasattr(registry.get(n), "DEVICES")
+         and not hasattr(registry.get(n), "PLAN")]
 
 
 def test_some_cells_are_generated():
-    assert "dsl_buf_x1" in DENSE
+    assert "ls_c2d_x1" in DENSE
 
 
 @pytest.mark.parametrize("name", DENSE)

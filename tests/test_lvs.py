@@ -26,9 +26,9 @@ from fractionswing import cores
 XOR = "dsl_xor2_x1"
 BUF = "dsl_buf_x1"
 LI1_LABEL = (67, 5)
-# the cascode drain qa of the buffer's load stage: its source/drain column in the lower
-# NMOS row, as the generator placed it
-QA_COL = T.col_x(registry.draw(BUF).sd_cols[("lo", "qa")][0]) / 1000.0
+# the cascode drain qa of the buffer's load stage: its source/drain in the lower NMOS row,
+# as the plan placed it
+QA_COL = min((y0, x) for net, x, y0, _ in registry.draw(BUF).sd if net == "qa")[1] / 1000.0
 QA_Y = (T.N_DIFF_Y0 + 590 / 2) / 1000.0
 
 
@@ -63,12 +63,12 @@ def _cascode_drain(cell, gds):
 
 
 def _cascode_link(c):
-    """The li1 that leaves the cascode drain strip upward (to the PMOS drain above or to
-    the junction of qa's trunk): qa's only way out of the lower row."""
+    """The li1 that leaves the cascode drain strip upward (to the PMOS drain above): qa's
+    only way out of the lower row."""
     hits = []
     for p in c.get_polygons(layer=67, datatype=20):
         (x0, y0), (x1, y1) = p.bounding_box()
-        if abs((x0 + x1) / 2 - QA_COL) < 1e-3 and y0 < 1.0 < y1 < T.P_CENTER / 1000:
+        if abs((x0 + x1) / 2 - QA_COL) < 1e-3 and y0 < 1.0 < y1 <= T.P_CENTER / 1000 + 0.1:
             hits.append(p)
     assert len(hits) == 1, f"cascode-to-PMOS li1 link not found uniquely: {len(hits)}"
     return hits

@@ -28,7 +28,7 @@ FLOWS = {
     "block": ("test_block", "test_block_csa4"),
     "compare": ("test_compare", "test_kitxor"),
     "VREF": ("test_vref", "test_vref_cli", "test_vref_gen"),
-    "build": ("test_cells", "test_generator", "test_describe", "test_lef"),
+    "build": ("test_cells", "test_generator", "test_stacked", "test_describe", "test_lef"),
     "commands": ("test_commands", "test_bench"),
     "repository": ("test_faults", "test_tools", "test_unmet", "test_timing", "test_background"),
 }

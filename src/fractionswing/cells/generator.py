@@ -1,5 +1,7 @@
-"""Netlist-driven generator on the dense template (tech/dense.py).
+"""Netlist-driven generator on the dense template (tech/dense.py): the search.
 
+A cell module with a PLAN (stacked rows, issue 22) is rendered from its hand-written plan
+by cells/stacked.py instead; the cells below are those still described by rows alone.
 A cell module describes its circuit, not its geometry:
 
     DEVICES = {"MPA": ("p", "qa", "A_N", "VPWR", "load_p"), ...}   # kind, d, g, s, size key

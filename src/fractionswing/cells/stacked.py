@@ -72,6 +72,12 @@ class Plan:
     def err(self, msg):
         raise FsError(f"{self.name}: {msg}")
 
+    def x(self, k):
+        """nm of quarter site k; a plan speaks in whole grid units only."""
+        if not isinstance(k, int) or isinstance(k, bool):
+            self.err(f"x {k!r} is not a whole number of quarter sites")
+        return S.qx(k)
+
     def add(self, layer, x0, y0, x1, y1, net, kind="wire"):
         x0, x1 = sorted((int(x0), int(x1)))
         y0, y1 = sorted((int(y0), int(y1)))
@@ -107,7 +113,7 @@ class Plan:
             if w != S.N_DIFF[1] - S.N_DIFF[0]:
                 self.err(f"NMOS width {w} nm: the stacked rows hold 590 only")
             dy0, dy1 = S.N_DIFF if row == "lo" else (S.mirror(S.N_DIFF[1]), S.mirror(S.N_DIFF[0]))
-        xs = [S.qx(x) for x, _ in sds]
+        xs = [self.x(x) for x, _ in sds]
         if xs != sorted(xs) or len(set(xs)) != len(xs):
             self.err(f"{row} island {devs}: sources/drains not left to right")
         xa, xb = xs[0] - S.SD_HW, xs[-1] + S.SD_HW
@@ -165,7 +171,7 @@ class Plan:
         try:
             if what == "pad":
                 _, net, x, level, how = item
-                self.pad(net, S.qx(x), level_y(level), how)
+                self.pad(net, self.x(x), level_y(level), how)
             elif what == "gate":
                 _, dev, level = item
                 self.gate_to(dev, level_y(level))
@@ -174,7 +180,7 @@ class Plan:
                 self.path(what, net, pts)
             elif what in ("mcon", "via"):
                 _, net, x, level, how = item
-                self.cuts(what, net, S.qx(x), level_y(level), how)
+                self.cuts(what, net, self.x(x), level_y(level), how)
             else:
                 self.err(f"unknown plan item {item!r}")
         except (TypeError, ValueError) as e:
@@ -221,7 +227,7 @@ class Plan:
     def path(self, layer, net, pts):
         hw = {"li1": S.LI_HW, "met1": S.M1_HW, "met2": S.M2_HW, "poly": S.POLY_W // 2}[layer]
         kind = "pad" if layer == "poly" else "wire"
-        xy = [(S.qx(x), level_y(lv)) for x, lv in pts]
+        xy = [(self.x(x), level_y(lv)) for x, lv in pts]
         if len(xy) < 2:
             self.err(f"{layer} path of {net}: two points at least")
         for (x0, y0), (x1, y1) in zip(xy, xy[1:]):
@@ -318,10 +324,11 @@ class Plan:
                 if dx < S.POLY_DIFF and dy < S.POLY_DIFF:
                     errs.append(f"poly of {n} {r} within {S.POLY_DIFF} nm of diffusion {d}")
         for c, n in self.pad_licons:
-            for d in diffs:
+            for row, d in self.diffs:
+                lim = S.PAD_LICON_PDIFF if row == "p" else S.PAD_LICON_DIFF
                 dx, dy = _gap(c, d)
-                if dx < S.PAD_LICON_DIFF and dy < S.PAD_LICON_DIFF:
-                    errs.append(f"pad licon of {n} {c} within {S.PAD_LICON_DIFF} nm of diffusion {d}")
+                if dx < lim and dy < lim:
+                    errs.append(f"pad licon of {n} {c} within {lim} nm of diffusion {d}")
         for la, r, n, k in self.items:
             e = S.EDGE.get(la)
             if e is not None and k != "track" and (r[0] < e or r[2] > self.width - e):

@@ -87,6 +87,17 @@ TARGETS = {
     "dsl_fa_x1": {"delay_kit_SUM": 0.35, "delay_cvsl": 0.5, "energy_1g_kit": 1.0, "area_kit": 2.0},
     "dsl_xor3_x1": {"delay_kit": 0.35, "delay_cvsl": 0.5, "energy_1g_kit": 1.0},
 }
+# A cell's worst delays before a redraw (DSL ps, kit ps per corner and wire fF), kept to
+# set beside today's run in the report: dsl_buf_x1 at 11 sites (the search's plan), as
+# `make compare` measured it at d17db93, before the stacked rows of issue 22.
+EARLIER = {"dsl_buf_x1": ("11 sites (search plan), `make compare` at d17db93", {
+    ("tt_025C_1v80", 0): (106, 99), ("tt_025C_1v80", 5): (142, 168),
+    ("ss_100C_1v60", 0): (165, 151), ("ss_100C_1v60", 5): (221, 256),
+    ("ff_n40C_1v95", 0): (76, 73), ("ff_n40C_1v95", 5): (101, 124)})}
+# Cells whose extraction penalty the report states (issue 22): the same bench once more
+# with the DUT netlisted from its hand-drawn schematic (xschem, no layout parasitics; its
+# driver and load stay extracted): extracted / schematic worst delay.
+PENALTY = ("dsl_buf_x1",)
 DRIVER, REPEATER, TERM = "ls_c2d_x1", "dsl_buf_x1", "dsl_term"
 KIT_BUF, KIT_INV = KIT + "buf_1", KIT + "inv_1"
 WORK = BUILD / "compare"        # each run's folder below it (run), never a shared one
@@ -301,7 +312,7 @@ def check_events(cell: str, events: list) -> None:
 class Bench:
     label: str            # e.g. "dsl_xor2_x1/dsl/5f"
     cell: str             # the DSL cell of the comparison
-    side: str             # dsl | kit | cvsl
+    side: str             # dsl | kit | cvsl | schematic (the DSL DUT from its schematic)
     dut: Part
     like: Part            # the receiving like cell (normally the DUT's own netlist)
     wire: float           # F per leg
@@ -662,6 +673,18 @@ def benches_for(cell: str, wires: list[float], dut_path: Path | None = None,
     return out
 
 
+def schematic_benches(cell: str, wires: list[float], work: Path) -> list[Bench]:
+    """The DSL benches of `cell` with its DUT netlisted from xschem/<cell>.sch."""
+    from ..design import schematics
+    schematics.netlist(cell, work / "schematic")
+    out = []
+    for b in benches_for(cell, wires, dut_path=work / "schematic" / f"{cell}.spice", work=work):
+        if b.side == "dsl":
+            b.side, b.label = "schematic", b.label.replace("/dsl/", "/schematic/")
+            out.append(b)
+    return out
+
+
 def run(cells: list[str], corners: list[str], wires: list[float], work: Path | None = None,
         extra: list[Bench] | None = None, log=print, stages: dict | None = None,
         keep: bool = False) -> dict:
@@ -684,6 +707,8 @@ def _run(cells: list[str], corners: list[str], wires: list[float], work: Path,
     for n, c in enumerate(cells, 1):
         t0 = time.monotonic()
         bs = benches_for(c, wires, work=work)
+        if c in PENALTY:
+            bs += schematic_benches(c, wires, work)
         benches += bs
         log(f"[{n}/{len(cells)}] {c}: netlists ready ({', '.join(sorted({b.dut.name for b in bs}))}) "
             f"{time.monotonic() - t0:.1f} s", flush=True)
@@ -765,6 +790,8 @@ def report(res: dict, cells: list[str], missing: list[str], wires: list[float]) 
     L += ["## Reading", ""] + reading(res, cells, wires)
     L += ["## Headline (worst delay and ratios)", ""]
     L += headline(res, cells, wires)
+    L += earlier(res, cells, wires)
+    L += penalty(res, cells, wires)
     for c in corners:
         v = K.vref(K.library(c))
         L += [f"## {c} (VREF {v:.3f} V)", "", f"![comparison {c}](img/compare_{short(c)}.png)", "",
@@ -903,6 +930,55 @@ def headline(res: dict, cells: list[str], wires: list[float]) -> list[str]:
     return L + [""]
 
 
+def worst_of(r) -> float | None:
+    """The worst delay over a result's outputs."""
+    return max(s["worst"] for s in r["summary"].values()) if r and r["summary"] else None
+
+
+def penalty(res: dict, cells: list[str], wires: list[float]) -> list[str]:
+    """Extraction penalty (PENALTY cells): the extracted DUT's worst delay over the same
+    bench's with the DUT from its schematic."""
+    L = []
+    for cell in cells:
+        rows = []
+        for c in res:
+            rs = [r for r in res[c] if r["cell"] == cell]
+            for w in wires:
+                d, s = worst_of(pick(rs, "dsl", w)), worst_of(pick(rs, "schematic", w))
+                if d and s:
+                    rows.append(f"| {c} | {w * 1e15:g} | {ps(s)} | {ps(d)} | {d / s:.2f} |")
+        if rows:
+            L += [f"### {cell}: extraction penalty (worst delay, extracted DUT / DUT from its "
+                  "schematic, same bench)", "",
+                  "| corner | wire fF | schematic ps | extracted ps | extracted / schematic |",
+                  "|---|---|---|---|---|"] + rows + [""]
+    return L
+
+
+def earlier(res: dict, cells: list[str], wires: list[float]) -> list[str]:
+    """Today's worst delays beside EARLIER's (a cell before its redraw), where both exist."""
+    L = []
+    for cell in cells:
+        if cell not in EARLIER:
+            continue
+        what, before = EARLIER[cell]
+        L += [f"### {cell} before and after its redraw (before: {what})", "",
+              "| corner | wire fF | before ps | kit ps | before / kit | now ps | kit ps | now / kit |",
+              "|---|---|---|---|---|---|---|---|"]
+        for c in res:
+            rs = [r for r in res[c] if r["cell"] == cell]
+            for w in wires:
+                b = before.get((c, round(w * 1e15)))
+                d, k = pick(rs, "dsl", w), pick(rs, "kit", w)
+                if b is None or not d or not k:
+                    continue
+                dw, kw = worst_of(d), worst_of(k)
+                L.append(f"| {c} | {w * 1e15:g} | {b[0]} | {b[1]} | {b[0] / b[1]:.2f} | {ps(dw)} | "
+                         f"{ps(kw)} | {ratio(dw, kw)} |")
+        L.append("")
+    return L
+
+
 def targets(cell, d, k, v, nowire):
     t = TARGETS.get(cell, {})
     out = []
@@ -947,7 +1023,7 @@ def plot(res_c: list[dict], cells: list[str], corner: str, path: Path) -> None:
             if r["cell"] == cell:
                 for o, s in r["summary"].items():
                     rows.append((f"{r['part'].replace(KIT, 'kit ')} {o} {r['wire'] * 1e15:g}f", r, s))
-    col = {"dsl": "C0", "kit": "C2", "cvsl": "C1"}
+    col = {"dsl": "C0", "kit": "C2", "cvsl": "C1", "schematic": "C7"}
     fig, ax = plt.subplots(1, 3, figsize=(12, 0.9 + 0.28 * max(len(rows), 4)))
     names = [n for n, _, _ in rows]
     y = np.arange(len(rows))

@@ -115,7 +115,8 @@ RULE = {
     "diff.space": 270, "diff.overhang_gate": 250,
     "licon.size": 170, "licon.space": 170, "licon.diff_encl": 40, "licon.diff_encl_1d": 60,
     "licon.poly_encl": 50, "licon.poly_encl_1d": 80, "licon.gate_space": 55,
-    "licon.poly_to_diff": 190, "npc.licon_encl": 100, "npc.diff_licon_space": 90,
+    "licon.poly_to_diff": 190, "licon.poly_to_pdiff": 235,   # licon.9 + psdm.5a (Magic)
+    "npc.licon_encl": 100, "npc.diff_licon_space": 90,
     "li.width": 170, "li.space": 170, "li.licon_encl_1d": 80,
     "mcon.size": 170, "mcon.space": 190, "m1.mcon_encl": 30, "m1.mcon_encl_1d": 60,
     "m1.width": 140, "m1.space": 140,

@@ -74,9 +74,10 @@ POLY_W = 150
 SPACE = {k: v + MARGIN for k, v in D.SPACE.items()}      # li1, met1, met2, poly
 POLY_DIFF = RULE["poly.diff_space"] + MARGIN             # poly that is no gate, to diffusion
 PAD_LICON_DIFF = RULE["licon.poly_to_diff"] + MARGIN     # licon.14
+PAD_LICON_PDIFF = RULE["licon.poly_to_pdiff"] + MARGIN   # the same to P diffusion
 DIFF_SPACE = RULE["diff.space"]
 # Half the spacing kept from the cell's left and right edges, so that any neighbour abuts.
-EDGE = {"li1": 90, "met1": 75, "met2": 75, "poly": 110, "diff": 135}
+EDGE = {"li1": 90, "met1": 75, "met2": 75, "poly": 110, "diff": 135, "npc": 135}
 LICON_POLY_ENCL = RULE["licon.poly_encl"]                # 0.05 beyond the licons
 LICON_POLY_ENCL_1D = RULE["licon.poly_encl_1d"]          # 0.08 on one pair of sides
 LI_ENCL_1D = RULE["li.licon_encl_1d"]

@@ -71,11 +71,11 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 
 | cell | function | pins |
 |---|---|---|
-| dsl_buf_x1 | X = A | A A_N -> X X_N |
+| dsl_buf_x1 | X = A (7 sites) | A A_N -> X X_N |
 | dsl_xor2_x1 | X = A ^ B | A A_N B B_N -> X X_N |
-| dsl_term | load stage alone (terminates a pair) | A A_N |
+| dsl_term | load stage alone (terminates a pair; 6 sites) | A A_N |
 | ls_c2d_x1 | CMOS A -> DSL pair, X = A | A -> X X_N |
-| ls_d2c_x1 | DSL pair -> CMOS, X = A | A A_N -> X |
+| ls_d2c_x1 | DSL pair -> CMOS, X = A (8 sites) | A A_N -> X |
 | ls_c2d_x2 | CMOS A -> DSL pair, two pull-downs per leg | A -> X X_N |
 | ls_d2c_x2, ls_d2c_x4 | DSL pair -> CMOS, X = A, 2x / 4x driver | A A_N -> X |
 | iso_d2c_lo_x1 | DSL pair -> CMOS, X = A & ~SLEEP (clamp 0 while asleep) | A A_N SLEEP -> X |
@@ -116,7 +116,8 @@ A cell is described once, in `src/fractionswing/cells/<cell>.py`, and listed in
     DESCRIPTION = "one sentence for the datasheet and the Verilog header"
     PINS = {"A": "input", "A_N": "input", ..., "VREF": "bias", "VPWR": "power", ...}
     DEVICES = {"MPA": ("p", "qa", "A_N", "VPWR", "load_p"), ...}   # kind, d, g, s, size key
-    ROWS = {"lo": [...], "p": [...], "hi": [...]}                  # device order per row
+    PLAN = {"sites": 7, "rows": {...}, "wires": [...]}             # stacked rows, grid units
+    # or, for the search: ROWS = {"lo": [...], "p": [...], "hi": [...]}   # device order per row
 
 FUNCTION uses Verilog operators (~ & ^ |) over input pins; a pin P with a pin P_N is a
 pair. From this `cells/describe.py` derives pin kinds, the Liberty functions of both
@@ -144,8 +145,22 @@ beside it: every source, drain, gate and via stack has two cuts (`fractionswing 
 The cost is area: dsl_xor2_x1 is 21 sites (52.6 um^2). Implants and wells match the kit at
 the cell edge so our cells abut each other and kit cells (taps, fill).
 
-Two generators coexist. dsl_buf_x1, dsl_term, ls_c2d_x1 and ls_d2c_x1 are described as
-their transistor netlist and a device order per row (`DEVICES`, `ROWS`; no coordinate in
+Three ways of drawing coexist. **Stacked rows** (issue 22; dsl_term 6 sites, dsl_buf_x1 7,
+ls_d2c_x1 8): the module gives its netlist and a plan written by hand in grid units
+(`PLAN`: x in quarter sites on a laygo2 grid, y as named levels of `tech/stacked.py`, no
+nm), which `cells/stacked.py` renders and checks (devices against `DEVICES` and sizes, the
+contacted pitch of each gate, every spacing to another net 5 nm over its rule, notches,
+poly and pad licons to diffusion, room at the cell's edges). Cascodes sit next to the
+bottom VGND rail, one PMOS band across VPWR, trees next to the top rail in the same
+columns; a gate sits on the contacted pitch of its length and reaches a two-licon pad in
+the channel beside its row. The load stage (`dsl_netlists.load_stage_plan`, six sites) puts
+A's cascode at the bottom and A_N's at the top, so each input reaches the load fingers it
+gates in its own channel and the inputs never cross; VREF climbs to the upper cascode on
+met2. The cells drawn this way have no search behind them and no file in cells/plans.
+
+The search: ls_c2d_x1, ls_c2d_x2, ls_d2c_x2, ls_d2c_x4, the iso and vref_sw cells and the
+issue-11 cells are described as their transistor netlist and a device order per row
+(`DEVICES`, `ROWS`; no coordinate in
 the module) and drawn by `cells/generator.py` on the dense template `tech/dense.py`: PMOS
 gates on the 0.46 um site pitch (the fingers of one device join a single two-contact pad
 on one of its own columns through a poly bar), NMOS gates of L <= 0.175 um likewise,
