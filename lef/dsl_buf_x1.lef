@@ -5,40 +5,31 @@ MACRO dsl_buf_x1
   CLASS CORE ;
   FOREIGN dsl_buf_x1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.060 BY 5.440 ;
+  SIZE 3.220 BY 5.440 ;
   SYMMETRY X Y ;
   SITE fs_dsl ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.240000 ;
-    ANTENNADIFFAREA 0.268450 ;
+    ANTENNADIFFAREA 0.200600 ;
     PORT
       LAYER li1 ;
         RECT 1.525 0.260 1.695 0.930 ;
-        RECT 1.525 0.920 1.695 1.500 ;
-      LAYER met1 ;
-        RECT 1.465 0.940 1.755 1.530 ;
-        RECT 1.465 1.470 1.755 1.870 ;
-        RECT 1.465 1.860 2.215 2.120 ;
-        RECT 1.925 1.120 2.215 1.710 ;
-        RECT 1.925 1.700 2.215 1.870 ;
+        RECT 1.525 0.510 1.695 2.080 ;
+        RECT 1.620 1.910 2.290 2.080 ;
     END
   END A
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.240000 ;
-    ANTENNADIFFAREA 0.268450 ;
+    ANTENNADIFFAREA 0.200600 ;
     PORT
       LAYER li1 ;
-        RECT 3.365 0.260 3.535 0.930 ;
-        RECT 3.365 0.920 3.535 1.500 ;
-      LAYER met1 ;
-        RECT 3.305 0.940 3.595 1.530 ;
-        RECT 3.305 1.470 3.595 1.870 ;
-        RECT 3.305 1.860 4.055 2.120 ;
-        RECT 3.765 1.670 4.055 2.260 ;
+        RECT 0.470 3.360 1.140 3.530 ;
+        RECT 1.065 3.360 1.235 4.930 ;
+        RECT 1.065 4.510 1.235 5.180 ;
     END
   END A_N
   PIN VGND
@@ -47,8 +38,8 @@ MACRO dsl_buf_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.060 0.240 ;
-        RECT 0.000 5.200 5.060 5.680 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+        RECT 0.000 5.200 3.220 5.680 ;
     END
   END VGND
   PIN VNB
@@ -56,8 +47,8 @@ MACRO dsl_buf_x1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.060 1.015 ;
-        RECT 0.000 4.425 5.060 5.440 ;
+        RECT 0.000 0.000 3.220 1.015 ;
+        RECT 0.000 4.425 3.220 5.440 ;
     END
   END VNB
   PIN VPB
@@ -65,7 +56,7 @@ MACRO dsl_buf_x1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 5.250 4.135 ;
+        RECT -0.190 1.305 3.410 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -74,10 +65,10 @@ MACRO dsl_buf_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 5.060 2.960 ;
-        RECT 1.465 2.260 1.755 2.850 ;
-        RECT 2.385 2.260 2.675 2.850 ;
-        RECT 3.305 2.260 3.595 2.850 ;
+        RECT 0.000 2.480 3.220 2.960 ;
+        RECT 0.315 2.425 0.605 3.015 ;
+        RECT 1.235 2.425 1.525 3.015 ;
+        RECT 2.155 2.425 2.445 3.015 ;
     END
   END VPWR
   PIN VREF
@@ -85,9 +76,11 @@ MACRO dsl_buf_x1
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 0.535 5.060 0.845 ;
-        RECT 1.020 0.385 1.280 1.025 ;
-        RECT 2.860 0.385 3.120 1.025 ;
+        RECT 0.000 0.535 3.220 0.845 ;
+        RECT 1.135 0.780 1.395 1.420 ;
+        RECT 1.250 0.560 1.510 4.470 ;
+        RECT 1.250 4.210 1.625 4.470 ;
+        RECT 1.365 4.020 1.625 4.660 ;
     END
   END VREF
   PIN X
@@ -96,10 +89,8 @@ MACRO dsl_buf_x1
     ANTENNADIFFAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 2.445 4.495 2.615 5.025 ;
-        RECT 2.445 4.510 2.615 5.180 ;
-      LAYER met1 ;
-        RECT 2.385 4.465 2.675 5.055 ;
+        RECT 2.790 4.510 2.960 5.180 ;
+        RECT 2.790 4.760 3.075 4.930 ;
     END
   END X
   PIN X_N
@@ -108,76 +99,45 @@ MACRO dsl_buf_x1
     ANTENNADIFFAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 4.495 1.235 5.025 ;
-        RECT 1.065 4.510 1.235 5.180 ;
-      LAYER met1 ;
-        RECT 1.005 4.465 1.295 5.055 ;
+        RECT 2.790 0.260 2.960 0.930 ;
+        RECT 2.790 0.510 3.075 0.680 ;
     END
   END X_N
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 5.060 0.085 ;
-        RECT 0.000 5.355 5.060 5.525 ;
-        RECT 0.605 0.260 0.775 0.930 ;
-        RECT 0.605 0.920 0.775 1.710 ;
-        RECT 0.605 1.700 0.775 3.740 ;
-        RECT 0.605 3.655 0.775 4.325 ;
-        RECT 0.605 3.665 0.775 3.730 ;
-        RECT 0.605 4.510 0.775 5.180 ;
-        RECT 0.605 5.170 0.775 5.440 ;
-        RECT 1.065 1.115 1.235 1.785 ;
-        RECT 1.525 2.290 1.695 2.395 ;
-        RECT 1.525 2.385 1.695 3.055 ;
-        RECT 1.985 1.115 2.155 1.785 ;
-        RECT 1.985 2.385 2.155 3.055 ;
-        RECT 1.985 3.045 2.155 3.665 ;
-        RECT 1.985 3.655 2.155 4.325 ;
-        RECT 1.985 4.510 2.155 5.180 ;
-        RECT 1.985 5.170 2.155 5.440 ;
-        RECT 2.445 0.260 2.615 0.930 ;
-        RECT 2.445 0.920 2.615 1.500 ;
-        RECT 2.445 2.290 2.615 2.395 ;
-        RECT 2.445 2.385 2.615 3.055 ;
-        RECT 2.905 1.115 3.075 1.785 ;
-        RECT 2.905 2.385 3.075 3.055 ;
-        RECT 2.905 3.045 3.075 3.740 ;
-        RECT 3.365 2.290 3.535 2.395 ;
-        RECT 3.365 2.385 3.535 3.055 ;
-        RECT 3.365 3.655 3.535 4.325 ;
-        RECT 3.825 1.700 3.995 3.740 ;
-        RECT 4.285 1.150 4.455 1.710 ;
-        RECT 4.285 1.700 4.455 3.740 ;
-        RECT 4.285 3.730 4.455 4.290 ;
+        RECT 0.000 -0.085 3.220 0.085 ;
+        RECT 0.000 5.355 3.220 5.525 ;
+        RECT 0.375 2.385 0.545 3.055 ;
+        RECT 0.655 1.850 1.185 2.020 ;
+        RECT 0.835 0.260 1.005 0.930 ;
+        RECT 0.835 0.510 1.005 2.805 ;
+        RECT 0.835 2.385 1.005 3.055 ;
+        RECT 1.180 1.005 1.350 1.675 ;
+        RECT 1.180 1.075 1.350 1.605 ;
+        RECT 1.295 2.385 1.465 3.055 ;
+        RECT 1.410 3.765 1.580 4.435 ;
+        RECT 1.410 3.835 1.580 4.365 ;
+        RECT 1.755 2.385 1.925 3.055 ;
+        RECT 1.755 2.635 1.925 4.930 ;
+        RECT 1.755 3.915 2.730 4.085 ;
+        RECT 1.755 4.510 1.925 5.180 ;
+        RECT 2.215 2.385 2.385 3.055 ;
+        RECT 2.330 0.000 2.500 0.930 ;
+        RECT 2.330 0.260 2.500 0.930 ;
+        RECT 2.330 4.510 2.500 5.180 ;
+        RECT 2.330 4.510 2.500 5.440 ;
+        RECT 2.560 1.105 2.730 1.775 ;
+        RECT 2.560 1.175 2.730 1.705 ;
+        RECT 2.560 3.665 2.730 4.335 ;
       LAYER met1 ;
-        RECT 0.545 3.320 3.135 3.580 ;
-        RECT 0.545 3.570 0.835 3.740 ;
-        RECT 0.545 3.730 0.835 4.320 ;
-        RECT 1.005 0.385 1.295 1.710 ;
-        RECT 1.005 1.120 1.295 1.710 ;
-        RECT 1.020 0.385 1.280 1.025 ;
-        RECT 1.925 3.730 2.215 4.320 ;
-        RECT 1.940 3.725 2.200 4.365 ;
-        RECT 2.385 0.940 2.675 1.530 ;
-        RECT 2.400 1.075 2.660 1.715 ;
-        RECT 2.845 0.385 3.135 1.710 ;
-        RECT 2.845 1.120 3.135 1.710 ;
-        RECT 2.845 3.180 3.135 3.770 ;
-        RECT 2.860 0.385 3.120 1.025 ;
-        RECT 3.305 3.320 4.055 3.580 ;
-        RECT 3.305 3.570 3.595 3.740 ;
-        RECT 3.305 3.730 3.595 4.320 ;
-        RECT 3.765 3.180 4.055 3.770 ;
-        RECT 4.225 1.120 4.515 1.710 ;
-        RECT 4.225 3.730 4.515 4.320 ;
-        RECT 4.240 1.075 4.500 1.715 ;
-        RECT 4.240 3.725 4.500 4.365 ;
-      LAYER met2 ;
-        RECT 1.940 3.725 2.200 4.365 ;
-        RECT 1.940 3.960 4.500 4.150 ;
-        RECT 2.400 1.075 2.660 1.715 ;
-        RECT 2.400 1.290 4.500 1.480 ;
-        RECT 4.240 1.075 4.500 1.715 ;
-        RECT 4.240 3.725 4.500 4.365 ;
+        RECT 0.625 1.790 1.215 2.080 ;
+        RECT 0.775 1.790 2.790 2.080 ;
+        RECT 1.120 1.045 1.410 1.635 ;
+        RECT 1.135 0.780 1.395 1.420 ;
+        RECT 1.350 3.805 1.640 4.395 ;
+        RECT 1.365 4.020 1.625 4.660 ;
+        RECT 2.500 1.145 2.790 1.735 ;
+        RECT 2.500 1.295 2.790 2.080 ;
   END
 END dsl_buf_x1
 END LIBRARY

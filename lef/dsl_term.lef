@@ -5,36 +5,31 @@ MACRO dsl_term
   CLASS CORE ;
   FOREIGN dsl_term ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.140 BY 5.440 ;
+  SIZE 2.760 BY 5.440 ;
   SYMMETRY X Y ;
   SITE fs_dsl ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.240000 ;
-    ANTENNADIFFAREA 0.268450 ;
+    ANTENNADIFFAREA 0.200600 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.260 0.775 0.930 ;
-        RECT 0.605 0.920 0.775 1.710 ;
-        RECT 0.605 1.700 0.775 3.740 ;
-      LAYER met1 ;
-        RECT 0.545 3.180 0.835 3.770 ;
-        RECT 0.545 3.320 2.675 3.580 ;
-        RECT 2.385 3.570 2.675 3.740 ;
-        RECT 2.385 3.730 2.675 4.320 ;
+        RECT 1.525 0.260 1.695 0.930 ;
+        RECT 1.525 0.510 1.695 2.080 ;
+        RECT 1.620 1.910 2.290 2.080 ;
     END
   END A
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.240000 ;
+    ANTENNADIFFAREA 0.200600 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 3.655 1.695 4.325 ;
-      LAYER met1 ;
-        RECT 1.465 3.730 1.755 4.320 ;
-        RECT 1.480 3.725 1.740 4.365 ;
+        RECT 0.470 3.360 1.140 3.530 ;
+        RECT 1.065 3.360 1.235 4.930 ;
+        RECT 1.065 4.510 1.235 5.180 ;
     END
   END A_N
   PIN VGND
@@ -43,8 +38,8 @@ MACRO dsl_term
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 4.140 0.240 ;
-        RECT 0.000 5.200 4.140 5.680 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+        RECT 0.000 5.200 2.760 5.680 ;
     END
   END VGND
   PIN VNB
@@ -52,8 +47,8 @@ MACRO dsl_term
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 4.140 1.015 ;
-        RECT 0.000 4.425 4.140 5.440 ;
+        RECT 0.000 0.000 2.760 1.015 ;
+        RECT 0.000 4.425 2.760 5.440 ;
     END
   END VNB
   PIN VPB
@@ -61,7 +56,7 @@ MACRO dsl_term
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 4.330 4.135 ;
+        RECT -0.190 1.305 2.950 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -70,10 +65,10 @@ MACRO dsl_term
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 4.140 2.960 ;
-        RECT 1.005 2.260 1.295 2.850 ;
-        RECT 1.925 2.260 2.215 2.850 ;
-        RECT 2.845 2.260 3.135 2.850 ;
+        RECT 0.000 2.480 2.760 2.960 ;
+        RECT 0.315 2.425 0.605 3.015 ;
+        RECT 1.235 2.425 1.525 3.015 ;
+        RECT 2.155 2.425 2.445 3.015 ;
     END
   END VPWR
   PIN VREF
@@ -81,47 +76,35 @@ MACRO dsl_term
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 0.535 4.140 0.845 ;
-        RECT 1.020 0.385 1.280 1.025 ;
-        RECT 2.860 0.385 3.120 1.025 ;
+        RECT 0.000 0.535 2.760 0.845 ;
+        RECT 1.135 0.780 1.395 1.420 ;
+        RECT 1.250 0.560 1.510 4.470 ;
+        RECT 1.250 4.210 1.625 4.470 ;
+        RECT 1.365 4.020 1.625 4.660 ;
     END
   END VREF
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 4.140 0.085 ;
-        RECT 0.000 5.355 4.140 5.525 ;
-        RECT 1.065 1.115 1.235 1.785 ;
-        RECT 1.065 2.290 1.235 2.395 ;
-        RECT 1.065 2.385 1.235 3.055 ;
-        RECT 1.525 0.260 1.695 0.930 ;
-        RECT 1.525 0.920 1.695 2.395 ;
-        RECT 1.525 2.385 1.695 3.055 ;
-        RECT 1.985 2.290 2.155 2.395 ;
-        RECT 1.985 2.385 2.155 3.055 ;
-        RECT 2.445 0.260 2.615 0.930 ;
-        RECT 2.445 0.920 2.615 2.395 ;
-        RECT 2.445 2.385 2.615 3.055 ;
-        RECT 2.445 3.655 2.615 4.325 ;
-        RECT 2.905 1.115 3.075 1.785 ;
-        RECT 2.905 2.290 3.075 2.395 ;
-        RECT 2.905 2.385 3.075 3.055 ;
-        RECT 3.365 0.260 3.535 0.930 ;
-        RECT 3.365 0.920 3.535 1.710 ;
-        RECT 3.365 1.700 3.535 3.740 ;
-        RECT 3.365 3.730 3.535 4.290 ;
+        RECT 0.000 -0.085 2.760 0.085 ;
+        RECT 0.000 5.355 2.760 5.525 ;
+        RECT 0.375 2.385 0.545 3.055 ;
+        RECT 0.835 0.260 1.005 0.930 ;
+        RECT 0.835 0.510 1.005 2.805 ;
+        RECT 0.835 2.385 1.005 3.055 ;
+        RECT 1.180 1.005 1.350 1.675 ;
+        RECT 1.180 1.075 1.350 1.605 ;
+        RECT 1.295 2.385 1.465 3.055 ;
+        RECT 1.410 3.765 1.580 4.435 ;
+        RECT 1.410 3.835 1.580 4.365 ;
+        RECT 1.755 2.385 1.925 3.055 ;
+        RECT 1.755 2.635 1.925 4.930 ;
+        RECT 1.755 4.510 1.925 5.180 ;
+        RECT 2.215 2.385 2.385 3.055 ;
       LAYER met1 ;
-        RECT 1.005 0.385 1.295 1.710 ;
-        RECT 1.005 1.120 1.295 1.710 ;
-        RECT 1.020 0.385 1.280 1.025 ;
-        RECT 2.845 0.385 3.135 1.710 ;
-        RECT 2.845 1.120 3.135 1.710 ;
-        RECT 2.860 0.385 3.120 1.025 ;
-        RECT 3.305 3.730 3.595 4.320 ;
-        RECT 3.320 3.725 3.580 4.365 ;
-      LAYER met2 ;
-        RECT 1.480 3.725 1.740 4.365 ;
-        RECT 1.480 3.960 3.580 4.150 ;
-        RECT 3.320 3.725 3.580 4.365 ;
+        RECT 1.120 1.045 1.410 1.635 ;
+        RECT 1.135 0.780 1.395 1.420 ;
+        RECT 1.350 3.805 1.640 4.395 ;
+        RECT 1.365 4.020 1.625 4.660 ;
   END
 END dsl_term
 END LIBRARY

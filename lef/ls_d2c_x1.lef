@@ -5,36 +5,33 @@ MACRO ls_d2c_x1
   CLASS CORE ;
   FOREIGN ls_d2c_x1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.060 BY 5.440 ;
+  SIZE 3.680 BY 5.440 ;
   SYMMETRY X Y ;
   SITE fs_dsl ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.240000 ;
-    ANTENNADIFFAREA 0.268450 ;
+    ANTENNADIFFAREA 0.200600 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.260 0.775 0.930 ;
-        RECT 0.605 0.920 0.775 1.710 ;
-        RECT 0.605 1.700 0.775 3.740 ;
-      LAYER met1 ;
-        RECT 0.545 3.180 0.835 3.770 ;
-        RECT 0.545 3.320 3.135 3.580 ;
-        RECT 2.845 3.570 3.135 3.740 ;
-        RECT 2.845 3.730 3.135 4.320 ;
+        RECT 1.410 0.260 1.580 0.930 ;
+        RECT 1.410 0.510 1.580 2.080 ;
+        RECT 1.410 0.510 1.695 0.680 ;
+        RECT 1.505 1.910 2.175 2.080 ;
     END
   END A
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.240000 ;
+    ANTENNADIFFAREA 0.200600 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 3.655 1.695 4.325 ;
-      LAYER met1 ;
-        RECT 1.465 3.730 1.755 4.320 ;
-        RECT 1.480 3.725 1.740 4.365 ;
+        RECT 0.355 3.360 1.025 3.530 ;
+        RECT 0.950 3.360 1.120 4.930 ;
+        RECT 0.950 4.510 1.120 5.180 ;
+        RECT 0.950 4.760 1.235 4.930 ;
     END
   END A_N
   PIN VGND
@@ -43,8 +40,8 @@ MACRO ls_d2c_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.060 0.240 ;
-        RECT 0.000 5.200 5.060 5.680 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+        RECT 0.000 5.200 3.680 5.680 ;
     END
   END VGND
   PIN VNB
@@ -52,8 +49,8 @@ MACRO ls_d2c_x1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.060 1.015 ;
-        RECT 0.000 4.425 5.060 5.440 ;
+        RECT 0.000 0.000 3.680 1.015 ;
+        RECT 0.000 4.425 3.680 5.440 ;
     END
   END VNB
   PIN VPB
@@ -61,7 +58,7 @@ MACRO ls_d2c_x1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 5.250 4.135 ;
+        RECT -0.190 1.305 3.870 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -70,11 +67,11 @@ MACRO ls_d2c_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 5.060 2.960 ;
-        RECT 1.005 2.260 1.295 2.850 ;
-        RECT 1.925 2.260 2.215 2.850 ;
-        RECT 2.845 2.260 3.135 2.850 ;
-        RECT 3.765 2.590 4.055 3.180 ;
+        RECT 0.000 2.480 3.680 2.960 ;
+        RECT 0.200 2.425 0.490 3.015 ;
+        RECT 1.120 2.425 1.410 3.015 ;
+        RECT 2.040 2.425 2.330 3.015 ;
+        RECT 2.730 2.425 3.020 3.015 ;
     END
   END VPWR
   PIN VREF
@@ -82,9 +79,11 @@ MACRO ls_d2c_x1
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 0.535 5.060 0.845 ;
-        RECT 1.020 0.385 1.280 1.025 ;
-        RECT 2.860 0.385 3.120 1.025 ;
+        RECT 0.000 0.535 3.680 0.845 ;
+        RECT 1.020 0.780 1.280 1.420 ;
+        RECT 1.135 0.560 1.395 4.470 ;
+        RECT 1.135 4.210 1.510 4.470 ;
+        RECT 1.250 4.020 1.510 4.660 ;
     END
   END VREF
   PIN X
@@ -93,74 +92,39 @@ MACRO ls_d2c_x1
     ANTENNADIFFAREA 0.417000 ;
     PORT
       LAYER li1 ;
-        RECT 4.285 2.385 4.455 3.055 ;
-        RECT 4.285 3.045 4.455 4.520 ;
-        RECT 4.285 4.495 4.455 5.025 ;
-        RECT 4.285 4.510 4.455 5.180 ;
-      LAYER met1 ;
-        RECT 4.225 4.465 4.515 5.055 ;
+        RECT 3.250 2.385 3.420 3.055 ;
+        RECT 3.250 2.635 3.420 4.930 ;
+        RECT 3.250 4.510 3.420 5.180 ;
+        RECT 3.250 4.760 3.535 4.930 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 5.060 0.085 ;
-        RECT 0.000 5.355 5.060 5.525 ;
-        RECT 1.065 1.115 1.235 1.785 ;
-        RECT 1.065 2.290 1.235 2.395 ;
-        RECT 1.065 2.385 1.235 3.055 ;
-        RECT 1.525 0.260 1.695 0.930 ;
-        RECT 1.525 0.920 1.695 2.395 ;
-        RECT 1.525 2.385 1.695 3.055 ;
-        RECT 1.985 2.290 2.155 2.395 ;
-        RECT 1.985 2.385 2.155 3.055 ;
-        RECT 2.445 0.260 2.615 0.930 ;
-        RECT 2.445 0.920 2.615 1.500 ;
-        RECT 2.445 0.920 2.615 2.395 ;
-        RECT 2.445 2.385 2.615 3.055 ;
-        RECT 2.445 3.045 2.615 4.290 ;
-        RECT 2.905 1.115 3.075 1.785 ;
-        RECT 2.905 2.290 3.075 2.395 ;
-        RECT 2.905 2.385 3.075 3.055 ;
-        RECT 2.905 3.655 3.075 4.325 ;
-        RECT 3.365 0.260 3.535 0.930 ;
-        RECT 3.365 0.920 3.535 1.710 ;
-        RECT 3.365 1.700 3.535 3.740 ;
-        RECT 3.365 3.730 3.535 4.290 ;
-        RECT 3.825 1.115 3.995 1.785 ;
-        RECT 3.825 2.385 3.995 3.055 ;
-        RECT 3.825 3.045 3.995 3.150 ;
-        RECT 3.825 3.655 3.995 4.325 ;
-        RECT 3.825 4.510 3.995 5.180 ;
-        RECT 3.825 5.170 3.995 5.440 ;
+        RECT 0.000 -0.085 3.680 0.085 ;
+        RECT 0.000 5.355 3.680 5.525 ;
+        RECT 0.260 2.385 0.430 3.055 ;
+        RECT 0.720 0.260 0.890 0.930 ;
+        RECT 0.720 0.510 0.890 2.805 ;
+        RECT 0.720 2.385 0.890 3.055 ;
+        RECT 1.065 1.005 1.235 1.675 ;
+        RECT 1.065 1.075 1.235 1.605 ;
+        RECT 1.180 2.385 1.350 3.055 ;
+        RECT 1.295 3.765 1.465 4.435 ;
+        RECT 1.295 3.835 1.465 4.365 ;
+        RECT 1.640 2.385 1.810 3.055 ;
+        RECT 1.640 2.635 1.810 4.930 ;
+        RECT 1.640 3.915 3.075 4.085 ;
+        RECT 1.640 4.510 1.810 5.180 ;
+        RECT 2.100 2.385 2.270 3.055 ;
+        RECT 2.790 2.385 2.960 3.055 ;
+        RECT 2.790 4.510 2.960 5.180 ;
+        RECT 2.790 4.510 2.960 5.440 ;
+        RECT 2.905 3.665 3.075 4.335 ;
       LAYER met1 ;
-        RECT 1.005 0.385 1.295 1.710 ;
-        RECT 1.005 1.120 1.295 1.710 ;
-        RECT 1.020 0.385 1.280 1.025 ;
-        RECT 2.385 0.940 2.675 1.530 ;
-        RECT 2.385 1.470 2.675 1.870 ;
-        RECT 2.385 1.860 4.055 2.120 ;
-        RECT 2.385 3.730 2.675 4.320 ;
-        RECT 2.400 3.725 2.660 4.365 ;
-        RECT 2.845 0.385 3.135 1.710 ;
-        RECT 2.845 1.120 3.135 1.710 ;
-        RECT 2.860 0.385 3.120 1.025 ;
-        RECT 3.305 3.730 3.595 4.320 ;
-        RECT 3.320 3.725 3.580 4.365 ;
-        RECT 3.765 1.120 4.055 1.710 ;
-        RECT 3.765 1.700 4.055 1.870 ;
-        RECT 3.765 3.730 4.055 4.320 ;
-        RECT 3.780 3.725 4.040 4.365 ;
-      LAYER met2 ;
-        RECT 1.480 3.350 1.740 3.735 ;
-        RECT 1.480 3.350 3.580 3.540 ;
-        RECT 1.480 3.725 1.740 4.365 ;
-        RECT 2.400 3.725 2.660 4.365 ;
-        RECT 2.400 4.355 2.660 4.655 ;
-        RECT 2.400 4.515 4.040 4.655 ;
-        RECT 3.320 3.350 3.580 3.735 ;
-        RECT 3.320 3.725 3.580 4.365 ;
-        RECT 3.780 3.725 4.040 4.365 ;
-        RECT 3.780 4.355 4.040 4.655 ;
+        RECT 1.005 1.045 1.295 1.635 ;
+        RECT 1.020 0.780 1.280 1.420 ;
+        RECT 1.235 3.805 1.525 4.395 ;
+        RECT 1.250 4.020 1.510 4.660 ;
   END
 END ls_d2c_x1
 END LIBRARY
