@@ -125,15 +125,16 @@ class Plan:
         ls = S.licons(dy0, w)
         for (_, net), x in zip(sds, xs):
             for lb in ls:
-                self.add("licon1", x - 85, lb, x + 85, lb + S.LICON, net, "cut")
+                self.add("licon1", x - S.LICON // 2, lb, x + S.LICON // 2, lb + S.LICON, net, "cut")
             sy0, sy1 = ls[0] - S.LI_ENCL_1D, ls[-1] + S.LICON + S.LI_ENCL_1D
             self.add("li1", x - S.LI_HW, sy0, x + S.LI_HW, sy1, net, "strip")
             self.sd.append((net, x, dy0, dy1))
             if net == "VPWR" and row == "p":
-                yc = S.P_LEVEL
-                for b in (yc - S.MCON_PITCH // 2 - S.MCON // 2, yc + S.MCON_PITCH // 2 - S.MCON // 2):
-                    self.add("mcon", x - 85, b, x + 85, b + S.MCON, net, "cut")
-                self.add("met1", x - S.M1_HW, yc - 295, x + S.M1_HW, yc + 295, net)
+                yc, h = S.P_LEVEL, S.MCON_PITCH // 2 + S.MCON // 2
+                for b in (yc - h, yc + h - S.MCON):          # two mcons into the rail
+                    self.add("mcon", x - S.MCON // 2, b, x + S.MCON // 2, b + S.MCON, net, "cut")
+                self.add("met1", x - S.M1_HW, yc - h - S.M1_MCON[0], x + S.M1_HW,
+                         yc + h + S.M1_MCON[0], net)
             elif net == "VGND" and row != "p":
                 y0, y1 = (0, sy1) if row == "lo" else (sy0, CELL_H)
                 self.add("li1", x - S.LI_HW, y0, x + S.LI_HW, y1, net)
@@ -191,19 +192,20 @@ class Plan:
         if how not in ("v", "h"):
             self.err(f"pad of {net}: 'v' or 'h', not {how!r}")
         h = S.LICON_PITCH // 2 + S.LICON // 2        # 255: centre to a licon's far edge
+        c = S.LICON // 2
         if how == "v":
-            cuts = [(x - 85, yc - h, x + 85, yc - h + S.LICON), (x - 85, yc + h - S.LICON, x + 85, yc + h)]
-            poly = (x - 85 - S.LICON_POLY_ENCL_1D, yc - h - S.LICON_POLY_ENCL,
-                    x + 85 + S.LICON_POLY_ENCL_1D, yc + h + S.LICON_POLY_ENCL)
-            li = (x - 85, yc - h - S.LI_ENCL_1D, x + 85, yc + h + S.LI_ENCL_1D)
+            cuts = [(x - c, yc - h, x + c, yc - h + S.LICON), (x - c, yc + h - S.LICON, x + c, yc + h)]
+            poly = (x - c - S.LICON_POLY_ENCL_1D, yc - h - S.LICON_POLY_ENCL,
+                    x + c + S.LICON_POLY_ENCL_1D, yc + h + S.LICON_POLY_ENCL)
+            li = (x - c, yc - h - S.LI_ENCL_1D, x + c, yc + h + S.LI_ENCL_1D)
         else:
-            cuts = [(x - h, yc - 85, x - h + S.LICON, yc + 85), (x + h - S.LICON, yc - 85, x + h, yc + 85)]
-            poly = (x - h - S.LICON_POLY_ENCL, yc - 85 - S.LICON_POLY_ENCL_1D,
-                    x + h + S.LICON_POLY_ENCL, yc + 85 + S.LICON_POLY_ENCL_1D)
-            li = (x - h - S.LI_ENCL_1D, yc - 85, x + h + S.LI_ENCL_1D, yc + 85)
-        for c in cuts:
-            self.add("licon1", *c, net, "cut")
-            self.pad_licons.append((c, net))
+            cuts = [(x - h, yc - c, x - h + S.LICON, yc + c), (x + h - S.LICON, yc - c, x + h, yc + c)]
+            poly = (x - h - S.LICON_POLY_ENCL, yc - c - S.LICON_POLY_ENCL_1D,
+                    x + h + S.LICON_POLY_ENCL, yc + c + S.LICON_POLY_ENCL_1D)
+            li = (x - h - S.LI_ENCL_1D, yc - c, x + h + S.LI_ENCL_1D, yc + c)
+        for cut in cuts:
+            self.add("licon1", *cut, net, "cut")
+            self.pad_licons.append((cut, net))
         self.add("poly", *poly, net, "pad")
         self.add("li1", *li, net)
         xs = [c[0] for c in cuts] + [c[2] for c in cuts]
@@ -257,11 +259,13 @@ class Plan:
         if what == "mcon":
             # li1 covers the cuts; met1 0.03 beyond them, 0.06 on the pair's sides
             self.add("li1", x0, y0, x1, y1, net)
-            ex, ey = (60, 30) if how == "v" else (30, 60)
+            lo, hi = S.M1_MCON
+            ex, ey = (hi, lo) if how == "v" else (lo, hi)
             self.add("met1", x0 - ex, y0 - ey, x1 + ex, y1 + ey, net)
         else:
             # met1 and met2 0.055 beyond the vias, 0.085 along the pair
-            ex, ey = (55, 85) if how == "v" else (85, 55)
+            lo, hi = S.VIA_ENCL
+            ex, ey = (lo, hi) if how == "v" else (hi, lo)
             for la in ("met1", "met2"):
                 self.add(la, x0 - ex, y0 - ey, x1 + ex, y1 + ey, net)
 

@@ -81,5 +81,7 @@ EDGE = {"li1": 90, "met1": 75, "met2": 75, "poly": 110, "diff": 135, "npc": 135}
 LICON_POLY_ENCL = RULE["licon.poly_encl"]                # 0.05 beyond the licons
 LICON_POLY_ENCL_1D = RULE["licon.poly_encl_1d"]          # 0.08 on one pair of sides
 LI_ENCL_1D = RULE["li.licon_encl_1d"]
+M1_MCON = (RULE["m1.mcon_encl"], RULE["m1.mcon_encl_1d"])  # met1 beyond mcons: 0.03, 0.06 one way
+VIA_ENCL = (RULE["m1.via_encl"], RULE["m1.via_encl_1d"])   # met1 and met2 beyond vias (m2 alike)
 NPC_ENCL = RULE["npc.licon_encl"]
 NPC_SPACE = 270                   # npc.2: npc shapes closer than this are drawn as one
