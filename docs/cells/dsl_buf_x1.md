@@ -11,7 +11,7 @@ DSL buffer: one load stage on the reduced-swing pair A/A_N and an NMOS pair tree
 
 ## Size
 
-5.060 um x 5.44 um = 27.53 um^2 (11 sites of `fs_dsl` 0.46 x 5.44; from `lef/dsl_buf_x1.lef`)
+3.220 um x 5.44 um = 17.52 um^2 (7 sites of `fs_dsl` 0.46 x 5.44; from `lef/dsl_buf_x1.lef`)
 
 ![dsl_buf_x1 layout](img/dsl_buf_x1.png)
 
@@ -19,8 +19,8 @@ DSL buffer: one load stage on the reduced-swing pair A/A_N and an NMOS pair tree
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 6.94 | 7.04 | 6.83 |
-| A_N | input | DSL | 8.22 | 8.33 | 8.11 |
+| A | input | DSL | 5.84 | 5.92 | 5.77 |
+| A_N | input | DSL | 5.54 | 5.61 | 5.47 |
 | X | output | DSL open drain | - | - | - |
 | X_N | output | DSL open drain | - | - | - |
 | VREF | bias | bias (VREF level) | - | - | - |
@@ -43,9 +43,9 @@ At input transition 0.1 ns and load 5 fF of wire per leg on top of one receiving
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 130.8 | 139.3 | 208.1 | 209.5 | 17.48 | 17.56 |
-| A -> X (+) | - | ss_100C_1v60 | 206.4 | 216.5 | 345.3 | 346.7 | 11.85 | 11.83 |
-| A -> X (+) | - | ff_n40C_1v95 | 90.1 | 96.6 | 136.9 | 137.9 | 24.75 | 24.99 |
+| A -> X (+) | - | tt_025C_1v80 | 117.1 | 110.2 | 187.8 | 182.9 | 14.37 | 15.01 |
+| A -> X (+) | - | ss_100C_1v60 | 182.9 | 173.2 | 312.7 | 306.7 | 9.08 | 9.61 |
+| A -> X (+) | - | ff_n40C_1v95 | 81.7 | 76.6 | 125.4 | 121.2 | 21.62 | 22.29 |
 
 ## Static current
 
@@ -53,9 +53,9 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A | 0.057 | 0.000 | 0.103 | 4.55 |
-| tt_025C_1v80 | A | 0.057 | 0.000 | 0.103 | 4.55 |
-| ss_100C_1v60 | !A | 0.026 | 0.000 | 0.041 | 2.85 |
-| ss_100C_1v60 | A | 0.026 | 0.000 | 0.041 | 2.85 |
-| ff_n40C_1v95 | !A | 0.261 | 0.000 | 0.508 | 10.05 |
-| ff_n40C_1v95 | A | 0.261 | 0.000 | 0.508 | 10.05 |
+| tt_025C_1v80 | !A | 0.057 | 0.000 | 0.103 | 3.85 |
+| tt_025C_1v80 | A | 0.057 | 0.000 | 0.103 | 3.85 |
+| ss_100C_1v60 | !A | 0.025 | 0.000 | 0.040 | 2.36 |
+| ss_100C_1v60 | A | 0.025 | 0.000 | 0.040 | 2.36 |
+| ff_n40C_1v95 | !A | 0.261 | 0.000 | 0.508 | 8.83 |
+| ff_n40C_1v95 | A | 0.261 | 0.000 | 0.508 | 8.83 |

@@ -10,7 +10,7 @@ DSL terminator: one load stage on A/A_N with no logic, for an otherwise unread p
 
 ## Size
 
-4.140 um x 5.44 um = 22.52 um^2 (9 sites of `fs_dsl` 0.46 x 5.44; from `lef/dsl_term.lef`)
+2.760 um x 5.44 um = 15.01 um^2 (6 sites of `fs_dsl` 0.46 x 5.44; from `lef/dsl_term.lef`)
 
 ![dsl_term layout](img/dsl_term.png)
 
@@ -18,8 +18,8 @@ DSL terminator: one load stage on A/A_N with no logic, for an otherwise unread p
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 6.82 | 6.93 | 6.71 |
-| A_N | input | DSL | 6.76 | 6.87 | 6.65 |
+| A | input | DSL | 5.14 | 5.22 | 5.07 |
+| A_N | input | DSL | 5.11 | 5.19 | 5.03 |
 | VREF | bias | bias (VREF level) | - | - | - |
 | VPWR | power | power rail | - | - | - |
 | VGND | ground | ground rail | - | - | - |
@@ -42,7 +42,7 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 |---|---|---|---|---|---|
 | tt_025C_1v80 | !A | 0.057 | 0.000 | 0.103 | - |
 | tt_025C_1v80 | A | 0.057 | 0.000 | 0.103 | - |
-| ss_100C_1v60 | !A | 0.026 | 0.000 | 0.041 | - |
-| ss_100C_1v60 | A | 0.026 | 0.000 | 0.041 | - |
+| ss_100C_1v60 | !A | 0.025 | 0.000 | 0.040 | - |
+| ss_100C_1v60 | A | 0.025 | 0.000 | 0.040 | - |
 | ff_n40C_1v95 | !A | 0.261 | 0.000 | 0.508 | - |
 | ff_n40C_1v95 | A | 0.261 | 0.000 | 0.508 | - |

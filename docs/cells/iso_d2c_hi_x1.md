@@ -18,8 +18,8 @@ Isolation level shifter DSL to CMOS, clamp high: X = A while SLEEP = 0, X = 1 wh
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 7.56 | 7.67 | 7.46 |
-| A_N | input | DSL | 9.42 | 9.53 | 9.29 |
+| A | input | DSL | 7.54 | 7.64 | 7.44 |
+| A_N | input | DSL | 9.40 | 9.51 | 9.28 |
 | SLEEP | input | CMOS | 3.64 | 3.62 | 3.67 |
 | X | output | CMOS | - | - | - |
 | VREF | bias | bias (VREF level) | - | - | - |
@@ -42,12 +42,12 @@ At input transition 0.1 ns and load 5 fF (CMOS outputs) (bilinear in the Liberty
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | !SLEEP | tt_025C_1v80 | 175.1 | 111.4 | 89.3 | 67.7 | 22.91 | 20.29 |
-| A -> X (+) | !SLEEP | ss_100C_1v60 | 239.9 | 171.8 | 119.8 | 107.9 | 16.22 | 14.10 |
-| A -> X (+) | !SLEEP | ff_n40C_1v95 | 140.0 | 77.9 | 74.3 | 48.9 | 30.31 | 28.18 |
+| A -> X (+) | !SLEEP | tt_025C_1v80 | 174.8 | 111.6 | 89.1 | 67.7 | 22.67 | 19.97 |
+| A -> X (+) | !SLEEP | ss_100C_1v60 | 239.3 | 172.2 | 119.2 | 107.8 | 16.10 | 13.91 |
+| A -> X (+) | !SLEEP | ff_n40C_1v95 | 139.8 | 77.9 | 74.0 | 48.9 | 30.04 | 27.81 |
 | SLEEP -> X (+) | !A | tt_025C_1v80 | 139.9 | 156.4 | 92.4 | 65.5 | 9.48 | 18.35 |
 | SLEEP -> X (+) | !A | ss_100C_1v60 | 187.7 | 221.2 | 119.3 | 107.3 | 8.12 | 14.69 |
-| SLEEP -> X (+) | !A | ff_n40C_1v95 | 108.1 | 120.3 | 77.6 | 45.5 | 10.68 | 21.50 |
+| SLEEP -> X (+) | !A | ff_n40C_1v95 | 108.1 | 120.3 | 77.6 | 45.5 | 10.67 | 21.50 |
 
 ## Static current
 
@@ -55,15 +55,15 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A&!SLEEP | 0.058 | 0.000 | 0.104 | 4.56 |
-| tt_025C_1v80 | !A&SLEEP | 0.057 | 0.000 | 0.103 | 4.56 |
-| tt_025C_1v80 | A&!SLEEP | 0.057 | 0.000 | 0.103 | 4.56 |
-| tt_025C_1v80 | A&SLEEP | 0.057 | 0.000 | 0.103 | 4.56 |
-| ss_100C_1v60 | !A&!SLEEP | 0.028 | 0.000 | 0.045 | 2.88 |
-| ss_100C_1v60 | !A&SLEEP | 0.027 | 0.000 | 0.043 | 2.88 |
-| ss_100C_1v60 | A&!SLEEP | 0.026 | 0.000 | 0.041 | 2.88 |
-| ss_100C_1v60 | A&SLEEP | 0.027 | 0.000 | 0.043 | 2.88 |
-| ff_n40C_1v95 | !A&!SLEEP | 0.261 | 0.000 | 0.508 | 10.04 |
-| ff_n40C_1v95 | !A&SLEEP | 0.261 | 0.000 | 0.508 | 10.04 |
-| ff_n40C_1v95 | A&!SLEEP | 0.261 | 0.000 | 0.508 | 10.04 |
-| ff_n40C_1v95 | A&SLEEP | 0.261 | 0.000 | 0.508 | 10.04 |
+| tt_025C_1v80 | !A&!SLEEP | 0.058 | 0.000 | 0.104 | 3.86 |
+| tt_025C_1v80 | !A&SLEEP | 0.057 | 0.000 | 0.103 | 3.86 |
+| tt_025C_1v80 | A&!SLEEP | 0.057 | 0.000 | 0.103 | 3.86 |
+| tt_025C_1v80 | A&SLEEP | 0.057 | 0.000 | 0.103 | 3.86 |
+| ss_100C_1v60 | !A&!SLEEP | 0.028 | 0.000 | 0.045 | 2.38 |
+| ss_100C_1v60 | !A&SLEEP | 0.027 | 0.000 | 0.043 | 2.38 |
+| ss_100C_1v60 | A&!SLEEP | 0.026 | 0.000 | 0.041 | 2.38 |
+| ss_100C_1v60 | A&SLEEP | 0.027 | 0.000 | 0.043 | 2.38 |
+| ff_n40C_1v95 | !A&!SLEEP | 0.261 | 0.000 | 0.508 | 8.82 |
+| ff_n40C_1v95 | !A&SLEEP | 0.261 | 0.000 | 0.508 | 8.82 |
+| ff_n40C_1v95 | A&!SLEEP | 0.261 | 0.000 | 0.508 | 8.82 |
+| ff_n40C_1v95 | A&SLEEP | 0.261 | 0.000 | 0.508 | 8.82 |

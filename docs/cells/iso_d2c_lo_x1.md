@@ -18,8 +18,8 @@ Isolation level shifter DSL to CMOS, clamp low: X = A while SLEEP = 0, X = 0 whi
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 6.76 | 6.87 | 6.67 |
-| A_N | input | DSL | 8.87 | 8.98 | 8.75 |
+| A | input | DSL | 6.74 | 6.84 | 6.65 |
+| A_N | input | DSL | 8.85 | 8.95 | 8.74 |
 | SLEEP | input | CMOS | 4.17 | 4.14 | 4.21 |
 | X | output | CMOS | - | - | - |
 | VREF | bias | bias (VREF level) | - | - | - |
@@ -42,12 +42,12 @@ At input transition 0.1 ns and load 5 fF (CMOS outputs) (bilinear in the Liberty
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | !SLEEP | tt_025C_1v80 | 224.5 | 90.5 | 166.3 | 44.1 | 22.46 | 19.23 |
-| A -> X (+) | !SLEEP | ss_100C_1v60 | 305.5 | 134.1 | 222.1 | 64.3 | 13.92 | 13.12 |
-| A -> X (+) | !SLEEP | ff_n40C_1v95 | 179.1 | 64.1 | 135.2 | 35.6 | 30.73 | 27.28 |
-| SLEEP -> X (-) | A | tt_025C_1v80 | 170.6 | 72.5 | 165.4 | 49.7 | 12.24 | -0.76 |
-| SLEEP -> X (-) | A | ss_100C_1v60 | 221.9 | 97.4 | 220.2 | 65.9 | 9.06 | -0.43 |
-| SLEEP -> X (-) | A | ff_n40C_1v95 | 141.4 | 52.0 | 135.2 | 45.4 | 14.29 | -1.08 |
+| A -> X (+) | !SLEEP | tt_025C_1v80 | 224.0 | 90.6 | 165.9 | 44.0 | 22.22 | 18.90 |
+| A -> X (+) | !SLEEP | ss_100C_1v60 | 304.7 | 134.5 | 221.4 | 64.2 | 13.82 | 12.92 |
+| A -> X (+) | !SLEEP | ff_n40C_1v95 | 178.7 | 64.1 | 134.9 | 35.5 | 30.45 | 26.89 |
+| SLEEP -> X (-) | A | tt_025C_1v80 | 170.3 | 72.5 | 165.1 | 49.7 | 12.25 | -0.76 |
+| SLEEP -> X (-) | A | ss_100C_1v60 | 221.2 | 97.4 | 219.5 | 65.9 | 9.08 | -0.43 |
+| SLEEP -> X (-) | A | ff_n40C_1v95 | 141.1 | 52.0 | 134.9 | 45.4 | 14.30 | -1.08 |
 
 ## Static current
 
@@ -55,15 +55,15 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A&!SLEEP | 0.057 | 0.000 | 0.103 | 4.74 |
-| tt_025C_1v80 | !A&SLEEP | 0.057 | 0.000 | 0.103 | 4.74 |
-| tt_025C_1v80 | A&!SLEEP | 0.057 | 0.000 | 0.103 | 4.74 |
-| tt_025C_1v80 | A&SLEEP | 0.057 | 0.000 | 0.103 | 4.74 |
-| ss_100C_1v60 | !A&!SLEEP | 0.027 | 0.000 | 0.043 | 3.32 |
-| ss_100C_1v60 | !A&SLEEP | 0.026 | 0.000 | 0.042 | 3.32 |
-| ss_100C_1v60 | A&!SLEEP | 0.026 | 0.000 | 0.041 | 3.32 |
-| ss_100C_1v60 | A&SLEEP | 0.027 | 0.000 | 0.043 | 3.32 |
-| ff_n40C_1v95 | !A&!SLEEP | 0.261 | 0.000 | 0.508 | 10.12 |
-| ff_n40C_1v95 | !A&SLEEP | 0.261 | 0.000 | 0.508 | 10.12 |
-| ff_n40C_1v95 | A&!SLEEP | 0.261 | 0.000 | 0.508 | 10.12 |
-| ff_n40C_1v95 | A&SLEEP | 0.261 | 0.000 | 0.508 | 10.12 |
+| tt_025C_1v80 | !A&!SLEEP | 0.057 | 0.000 | 0.103 | 4.04 |
+| tt_025C_1v80 | !A&SLEEP | 0.057 | 0.000 | 0.103 | 4.04 |
+| tt_025C_1v80 | A&!SLEEP | 0.057 | 0.000 | 0.103 | 4.04 |
+| tt_025C_1v80 | A&SLEEP | 0.057 | 0.000 | 0.103 | 4.04 |
+| ss_100C_1v60 | !A&!SLEEP | 0.027 | 0.000 | 0.043 | 2.82 |
+| ss_100C_1v60 | !A&SLEEP | 0.026 | 0.000 | 0.042 | 2.82 |
+| ss_100C_1v60 | A&!SLEEP | 0.026 | 0.000 | 0.041 | 2.82 |
+| ss_100C_1v60 | A&SLEEP | 0.027 | 0.000 | 0.043 | 2.82 |
+| ff_n40C_1v95 | !A&!SLEEP | 0.261 | 0.000 | 0.508 | 8.90 |
+| ff_n40C_1v95 | !A&SLEEP | 0.261 | 0.000 | 0.508 | 8.90 |
+| ff_n40C_1v95 | A&!SLEEP | 0.261 | 0.000 | 0.508 | 8.90 |
+| ff_n40C_1v95 | A&SLEEP | 0.261 | 0.000 | 0.508 | 8.90 |

@@ -42,9 +42,9 @@ At input transition 0.1 ns and load 5 fF of wire per leg on top of one receiving
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 128.0 | 165.3 | 214.1 | 210.4 | -2.09 | 11.50 |
-| A -> X (+) | - | ss_100C_1v60 | 187.7 | 237.0 | 353.0 | 347.5 | -1.60 | 9.06 |
-| A -> X (+) | - | ff_n40C_1v95 | 90.4 | 123.2 | 142.9 | 137.0 | -2.52 | 13.79 |
+| A -> X (+) | - | tt_025C_1v80 | 115.6 | 152.2 | 189.7 | 185.3 | -2.09 | 11.50 |
+| A -> X (+) | - | ss_100C_1v60 | 168.4 | 217.2 | 315.4 | 312.2 | -1.59 | 9.07 |
+| A -> X (+) | - | ff_n40C_1v95 | 82.5 | 113.3 | 126.4 | 118.9 | -2.52 | 13.79 |
 
 ## Static current
 

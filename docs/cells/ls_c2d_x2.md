@@ -42,9 +42,9 @@ At input transition 0.1 ns and load 5 fF of wire per leg on top of one receiving
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 94.5 | 156.2 | 181.3 | 175.2 | -3.36 | 18.08 |
-| A -> X (+) | - | ss_100C_1v60 | 137.8 | 216.3 | 289.8 | 285.5 | -2.51 | 14.30 |
-| A -> X (+) | - | ff_n40C_1v95 | 66.5 | 120.5 | 121.9 | 116.4 | -3.96 | 21.42 |
+| A -> X (+) | - | tt_025C_1v80 | 87.1 | 148.2 | 163.0 | 156.4 | -3.36 | 18.08 |
+| A -> X (+) | - | ss_100C_1v60 | 126.2 | 203.6 | 263.3 | 258.3 | -2.51 | 14.31 |
+| A -> X (+) | - | ff_n40C_1v95 | 62.2 | 112.9 | 108.8 | 100.9 | -3.96 | 21.43 |
 
 ## Static current
 

@@ -10,7 +10,7 @@ Level shifter DSL to CMOS: a load stage on A/A_N and a static inverter give the 
 
 ## Size
 
-5.060 um x 5.44 um = 27.53 um^2 (11 sites of `fs_dsl` 0.46 x 5.44; from `lef/ls_d2c_x1.lef`)
+3.680 um x 5.44 um = 20.02 um^2 (8 sites of `fs_dsl` 0.46 x 5.44; from `lef/ls_d2c_x1.lef`)
 
 ![ls_d2c_x1 layout](img/ls_d2c_x1.png)
 
@@ -18,8 +18,8 @@ Level shifter DSL to CMOS: a load stage on A/A_N and a static inverter give the 
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 7.55 | 7.66 | 7.45 |
-| A_N | input | DSL | 9.18 | 9.29 | 9.06 |
+| A | input | DSL | 5.18 | 5.26 | 5.10 |
+| A_N | input | DSL | 6.19 | 6.26 | 6.11 |
 | X | output | CMOS | - | - | - |
 | VREF | bias | bias (VREF level) | - | - | - |
 | VPWR | power | power rail | - | - | - |
@@ -41,9 +41,9 @@ At input transition 0.1 ns and load 5 fF (CMOS outputs) (bilinear in the Liberty
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 166.5 | 87.9 | 83.6 | 42.9 | 21.11 | 19.47 |
-| A -> X (+) | - | ss_100C_1v60 | 226.6 | 130.3 | 112.3 | 61.8 | 14.76 | 13.42 |
-| A -> X (+) | - | ff_n40C_1v95 | 133.4 | 62.2 | 69.4 | 35.9 | 28.47 | 27.45 |
+| A -> X (+) | - | tt_025C_1v80 | 141.7 | 73.6 | 79.2 | 40.6 | 18.87 | 16.62 |
+| A -> X (+) | - | ss_100C_1v60 | 189.9 | 110.9 | 104.1 | 58.0 | 12.93 | 10.93 |
+| A -> X (+) | - | ff_n40C_1v95 | 115.0 | 52.3 | 65.6 | 33.8 | 26.26 | 24.49 |
 
 ## Static current
 
@@ -51,9 +51,9 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A | 0.057 | 0.000 | 0.103 | 4.56 |
-| tt_025C_1v80 | A | 0.057 | 0.000 | 0.103 | 4.56 |
-| ss_100C_1v60 | !A | 0.027 | 0.000 | 0.043 | 2.87 |
-| ss_100C_1v60 | A | 0.026 | 0.000 | 0.041 | 2.87 |
-| ff_n40C_1v95 | !A | 0.261 | 0.000 | 0.508 | 10.04 |
-| ff_n40C_1v95 | A | 0.261 | 0.000 | 0.508 | 10.04 |
+| tt_025C_1v80 | !A | 0.057 | 0.000 | 0.103 | 3.86 |
+| tt_025C_1v80 | A | 0.057 | 0.000 | 0.103 | 3.86 |
+| ss_100C_1v60 | !A | 0.026 | 0.000 | 0.042 | 2.38 |
+| ss_100C_1v60 | A | 0.025 | 0.000 | 0.040 | 2.38 |
+| ff_n40C_1v95 | !A | 0.261 | 0.000 | 0.508 | 8.83 |
+| ff_n40C_1v95 | A | 0.261 | 0.000 | 0.508 | 8.83 |

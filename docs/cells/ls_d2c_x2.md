@@ -18,8 +18,8 @@ Level shifter DSL to CMOS, double drive: a load stage on A/A_N and a static inve
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 7.55 | 7.66 | 7.45 |
-| A_N | input | DSL | 10.26 | 10.36 | 10.14 |
+| A | input | DSL | 7.53 | 7.63 | 7.43 |
+| A_N | input | DSL | 10.24 | 10.34 | 10.12 |
 | X | output | CMOS | - | - | - |
 | VREF | bias | bias (VREF level) | - | - | - |
 | VPWR | power | power rail | - | - | - |
@@ -41,9 +41,9 @@ At input transition 0.1 ns and load 5 fF (CMOS outputs) (bilinear in the Liberty
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 163.6 | 87.6 | 58.3 | 34.2 | 26.66 | 23.01 |
-| A -> X (+) | - | ss_100C_1v60 | 225.7 | 129.3 | 81.4 | 45.2 | 19.22 | 16.59 |
-| A -> X (+) | - | ff_n40C_1v95 | 129.6 | 61.7 | 47.6 | 30.2 | 34.81 | 31.57 |
+| A -> X (+) | - | tt_025C_1v80 | 163.4 | 87.8 | 58.0 | 34.2 | 26.46 | 22.70 |
+| A -> X (+) | - | ss_100C_1v60 | 225.2 | 129.6 | 81.0 | 45.1 | 19.12 | 16.40 |
+| A -> X (+) | - | ff_n40C_1v95 | 129.5 | 61.7 | 47.4 | 30.2 | 34.58 | 31.19 |
 
 ## Static current
 
@@ -51,9 +51,9 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A | 0.058 | 0.000 | 0.104 | 4.55 |
-| tt_025C_1v80 | A | 0.057 | 0.000 | 0.103 | 4.55 |
-| ss_100C_1v60 | !A | 0.028 | 0.000 | 0.045 | 2.85 |
-| ss_100C_1v60 | A | 0.026 | 0.000 | 0.041 | 2.85 |
-| ff_n40C_1v95 | !A | 0.261 | 0.000 | 0.508 | 10.04 |
-| ff_n40C_1v95 | A | 0.261 | 0.000 | 0.508 | 10.04 |
+| tt_025C_1v80 | !A | 0.058 | 0.000 | 0.104 | 3.85 |
+| tt_025C_1v80 | A | 0.057 | 0.000 | 0.103 | 3.85 |
+| ss_100C_1v60 | !A | 0.028 | 0.000 | 0.045 | 2.36 |
+| ss_100C_1v60 | A | 0.026 | 0.000 | 0.041 | 2.36 |
+| ff_n40C_1v95 | !A | 0.261 | 0.000 | 0.508 | 8.82 |
+| ff_n40C_1v95 | A | 0.261 | 0.000 | 0.508 | 8.82 |

@@ -18,8 +18,8 @@ Level shifter DSL to CMOS, quadruple drive: a load stage on A/A_N and a static i
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 6.65 | 6.76 | 6.54 |
-| A_N | input | DSL | 13.00 | 13.08 | 12.89 |
+| A | input | DSL | 6.63 | 6.74 | 6.52 |
+| A_N | input | DSL | 12.97 | 13.05 | 12.88 |
 | X | output | CMOS | - | - | - |
 | VREF | bias | bias (VREF level) | - | - | - |
 | VPWR | power | power rail | - | - | - |
@@ -41,9 +41,9 @@ At input transition 0.1 ns and load 5 fF (CMOS outputs) (bilinear in the Liberty
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | - | tt_025C_1v80 | 200.0 | 112.9 | 65.2 | 38.3 | 52.98 | 35.75 |
-| A -> X (+) | - | ss_100C_1v60 | 286.1 | 167.9 | 93.7 | 53.6 | 40.17 | 27.30 |
-| A -> X (+) | - | ff_n40C_1v95 | 153.4 | 81.5 | 51.8 | 33.1 | 64.62 | 45.58 |
+| A -> X (+) | - | tt_025C_1v80 | 199.8 | 113.1 | 65.0 | 38.2 | 52.86 | 35.45 |
+| A -> X (+) | - | ss_100C_1v60 | 285.4 | 168.2 | 93.3 | 53.7 | 40.16 | 27.12 |
+| A -> X (+) | - | ff_n40C_1v95 | 153.3 | 81.5 | 51.6 | 33.1 | 64.49 | 45.21 |
 
 ## Static current
 
@@ -51,9 +51,9 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 
 | corner | state | I(VPWR) DC (uA) | I(VREF) DC (nA) | power DC (uW) | I operating (uA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | !A | 0.058 | 0.000 | 0.104 | 4.55 |
-| tt_025C_1v80 | A | 0.057 | 0.000 | 0.103 | 4.55 |
-| ss_100C_1v60 | !A | 0.031 | 0.000 | 0.050 | 2.85 |
-| ss_100C_1v60 | A | 0.026 | 0.000 | 0.041 | 2.85 |
-| ff_n40C_1v95 | !A | 0.261 | 0.000 | 0.508 | 10.05 |
-| ff_n40C_1v95 | A | 0.261 | 0.000 | 0.508 | 10.05 |
+| tt_025C_1v80 | !A | 0.058 | 0.000 | 0.104 | 3.85 |
+| tt_025C_1v80 | A | 0.057 | 0.000 | 0.103 | 3.85 |
+| ss_100C_1v60 | !A | 0.031 | 0.000 | 0.050 | 2.36 |
+| ss_100C_1v60 | A | 0.026 | 0.000 | 0.041 | 2.36 |
+| ff_n40C_1v95 | !A | 0.261 | 0.000 | 0.508 | 8.82 |
+| ff_n40C_1v95 | A | 0.261 | 0.000 | 0.508 | 8.82 |
