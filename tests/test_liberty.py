@@ -111,8 +111,9 @@ def test_sta_reads_and_times(corner, tmp_path):
     lib = committed(corner)
     out = run_sta(lib, corner, tmp_path)
     assert not our_warnings(out, lib), "\n".join(our_warnings(out, lib))
-    # a full path from the CMOS input through every kind of cell, timed
-    for inst in ("u1/X_N", "u3/X_N", "u4/", "u5/X", "k3/X"):
+    # a full path from the CMOS input through every kind of cell, timed (through either
+    # leg of u1's pair: the worst edge decides which)
+    for inst in ("u1/X", "u3/X_N", "u4/", "u5/X", "k3/X"):
         assert inst in out, f"path does not go through {inst}:\n{out[-3000:]}"
     slack = re.findall(r"^\s*(-?[0-9.]+)\s+slack", out, re.M)
     assert len(slack) >= 2, out[-3000:]

@@ -13,6 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from fractionswing.cells import registry
@@ -104,9 +105,13 @@ def lvs_runs(tmp_path_factory, cells):
     c = flat_copy(XOR, "xor_swap_a")
     _swap_labels(c, "A", "A_N")
     jobs["swap_a_layout"] = dict(cell=XOR, gds=write_cell(c, d / "a.gds"), top=c.name)
-    # (b) the cascode node cut: li1 from cascode drain to PMOS drain removed
+    # (b) the cascode node cut: the li1 from cascode drain to PMOS drain opened just above
+    # the cascode's strip (its part from 1.0 um up stays: qa's other branches keep it)
     c = flat_copy(BUF, "buf_cut")
-    _remove(c, _cascode_link(c))
+    link = _cascode_link(c)
+    _remove(c, link)
+    (x0, y0), (x1, y1) = link[0].bounding_box()
+    c.add(gdstk.rectangle((x0, 1.0), (x1, y1), layer=67, datatype=20))
     jobs["cascode_cut"] = dict(cell=BUF, gds=write_cell(c, d / "b.gds"), top=c.name)
     # (c) every licon of the cascode drain removed; and one of its pair removed
     node = _cascode_drain(BUF, flat_write(BUF, d))
