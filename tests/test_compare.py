@@ -303,6 +303,8 @@ def test_extraction_penalty_bench(results):
     d, s = results[f"{CELL}/dsl/5f"], results[f"{CELL}/schematic/5f"]
     assert s["errors"] == [] and s["side"] == "schematic"
     dw, sw = C.worst_of(d), C.worst_of(s)
-    assert 1.0 < dw / sw < 3.0, (dw, sw)
+    # at least 2 % apart: a session simulating one netlist twice (one subckt name for
+    # both) gives the same delay to a few parts in 1e8
+    assert 1.02 < dw / sw < 3.0, (dw, sw)
     res = {TT: [d, s]}
     assert f"| {TT} | 5 | {C.ps(sw)} | {C.ps(dw)} | {dw / sw:.2f} |" in C.penalty(res, [CELL], [WIRE])

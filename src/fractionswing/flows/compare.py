@@ -674,11 +674,16 @@ def benches_for(cell: str, wires: list[float], dut_path: Path | None = None,
 
 
 def schematic_benches(cell: str, wires: list[float], work: Path) -> list[Bench]:
-    """The DSL benches of `cell` with its DUT netlisted from xschem/<cell>.sch."""
+    """The DSL benches of `cell` with its DUT netlisted from xschem/<cell>.sch, as subckt
+    <cell>_schematic (a session holds one subckt per name: the extracted one's stays)."""
     from ..design import schematics
-    schematics.netlist(cell, work / "schematic")
+    text = schematics.netlist(cell, work / "schematic")
+    text = re.sub(rf"^(\.subckt|\.ends)\s+{cell}\b", rf"\1 {cell}_schematic", text,
+                  flags=re.M | re.I)
+    path = work / "schematic" / f"{cell}_schematic.spice"
+    path.write_text(text)
     out = []
-    for b in benches_for(cell, wires, dut_path=work / "schematic" / f"{cell}.spice", work=work):
+    for b in benches_for(cell, wires, dut_path=path, work=work):
         if b.side == "dsl":
             b.side, b.label = "schematic", b.label.replace("/dsl/", "/schematic/")
             out.append(b)
