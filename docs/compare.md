@@ -11,26 +11,26 @@ Both sides are extracted by the same Magic R+C flow (kit cells from the kit GDS 
 
 ## Reading
 
-- **dsl_buf_x1 vs buf_1, tt, 0 fF**: X worst 106 ps (A rise) vs 99 ps (A rise): 1.06x, **slower**; mean 1.05x; fastest edges 100 vs 96 ps (1.04x); energy/op 4.5x the kit at 1 GHz and 10.4x at 100 MHz (61 / 139 fJ vs 13 / 13 fJ; output toggling in that op: X); one input per op in turn: 4.6x at 1 GHz, 10.3x at 100 MHz; static 4.65 uA 5 ns after an edge, 0.057 uA at DC (kit 0.000 / 0.000 uA); area 27.53 vs 3.75 um^2 (7.3x).
-- **dsl_buf_x1 vs buf_1, tt, 5 fF**: X worst 142 ps (A rise) vs 168 ps (A rise): 0.84x, faster; mean 0.88x; fastest edges 128 vs 138 ps (0.93x); energy/op 3.6x the kit at 1 GHz and 8.5x at 100 MHz (78 / 181 fJ vs 21 / 21 fJ; output toggling in that op: X); one input per op in turn: 3.6x at 1 GHz, 8.5x at 100 MHz; static 6.00 uA 5 ns after an edge, 0.057 uA at DC (kit 0.000 / 0.000 uA); area 27.53 vs 3.75 um^2 (7.3x).
-- **dsl_buf_x1, every corner and wire**: worst-delay ratio to the kit from 0.81x (ff, 5 fF) to 1.09x (ss, 0 fF, X); **slower than the kit** there.
-- **dsl_xor2_x1 vs xor2_1, tt, 0 fF**: X worst 157 ps (B fall (A=1)) vs 213 ps (B rise (A=0)): 0.74x, faster; mean 0.82x; fastest edges 118 vs 95 ps (1.25x); energy/op 12.0x the kit at 1 GHz and 27.2x at 100 MHz (128 / 289 fJ vs 11 / 11 fJ; outputs toggling in that op: none); one input per op in turn: 3.9x at 1 GHz, 9.6x at 100 MHz; static 8.08 uA 5 ns after an edge, 0.114 uA at DC (kit 0.013 / 0.000 uA); area 52.55 vs 8.76 um^2 (6.0x).
-- **dsl_xor2_x1 vs xor2_1, tt, 5 fF**: X worst 193 ps (B fall (A=1)) vs 312 ps (A rise (B=0)): 0.62x, faster; mean 0.74x; fastest edges 156 vs 147 ps (1.06x); energy/op 14.5x the kit at 1 GHz and 33.5x at 100 MHz (160 / 371 fJ vs 11 / 11 fJ; outputs toggling in that op: none); one input per op in turn: 3.6x at 1 GHz, 8.8x at 100 MHz; static 10.32 uA 5 ns after an edge, 0.114 uA at DC (kit 0.013 / 0.000 uA); area 52.55 vs 8.76 um^2 (6.0x).
-- **dsl_xor2_x1, every corner and wire**: worst-delay ratio to the kit from 0.56x (ff, 5 fF) to 0.78x (ss, 0 fF, X).
-- **dsl_and2_x1 vs and2_1, tt, 0 fF**: X worst 162 ps (A rise (B=1)) vs 152 ps (B fall (A=1)): 1.06x, **slower**; mean 1.07x; fastest edges 124 vs 119 ps (1.04x); energy/op 10.7x the kit at 1 GHz and 24.4x at 100 MHz (147 / 334 fJ vs 14 / 14 fJ; output toggling in that op: X); one input per op in turn: 13.8x at 1 GHz, 34.3x at 100 MHz; static 9.03 uA 5 ns after an edge, 0.114 uA at DC (kit 0.003 / 0.000 uA); area 67.56 vs 6.26 um^2 (10.8x).
-- **dsl_and2_x1 vs and2_1, tt, 5 fF**: X worst 214 ps (A rise (B=1)) vs 196 ps (B fall (A=1)): 1.09x, **slower**; mean 0.95x; fastest edges 150 vs 180 ps (0.83x); energy/op 8.3x the kit at 1 GHz and 19.2x at 100 MHz (177 / 409 fJ vs 21 / 21 fJ; output toggling in that op: X); one input per op in turn: 10.6x at 1 GHz, 26.2x at 100 MHz; static 11.09 uA 5 ns after an edge, 0.114 uA at DC (kit 0.003 / 0.000 uA); area 67.56 vs 6.26 um^2 (10.8x).
+- **dsl_buf_x1 vs buf_1, tt, 0 fF**: X worst 86 ps (A rise) vs 99 ps (A rise): 0.87x, faster; mean 0.82x; fastest edges 74 vs 96 ps (0.77x); energy/op 3.7x the kit at 1 GHz and 8.8x at 100 MHz (50 / 116 fJ vs 14 / 13 fJ; output toggling in that op: X); one input per op in turn: 3.7x at 1 GHz, 8.7x at 100 MHz; static 3.84 uA 5 ns after an edge, 0.057 uA at DC (kit 0.000 / 0.000 uA); area 17.52 vs 3.75 um^2 (4.7x).
+- **dsl_buf_x1 vs buf_1, tt, 5 fF**: X worst 124 ps (A rise) vs 168 ps (A rise): 0.74x, faster; mean 0.73x; fastest edges 101 vs 138 ps (0.73x); energy/op 3.2x the kit at 1 GHz and 7.6x at 100 MHz (68 / 163 fJ vs 21 / 21 fJ; output toggling in that op: X); one input per op in turn: 3.2x at 1 GHz, 7.6x at 100 MHz; static 5.44 uA 5 ns after an edge, 0.057 uA at DC (kit 0.000 / 0.000 uA); area 17.52 vs 3.75 um^2 (4.7x).
+- **dsl_buf_x1, every corner and wire**: worst-delay ratio to the kit from 0.71x (ff, 5 fF) to 0.88x (ss, 0 fF, X).
+- **dsl_xor2_x1 vs xor2_1, tt, 0 fF**: X worst 157 ps (B fall (A=1)) vs 213 ps (B rise (A=0)): 0.74x, faster; mean 0.82x; fastest edges 118 vs 95 ps (1.24x); energy/op 11.8x the kit at 1 GHz and 26.5x at 100 MHz (125 / 284 fJ vs 11 / 11 fJ; outputs toggling in that op: none); one input per op in turn: 3.8x at 1 GHz, 9.5x at 100 MHz; static 7.99 uA 5 ns after an edge, 0.114 uA at DC (kit 0.013 / 0.000 uA); area 52.55 vs 8.76 um^2 (6.0x).
+- **dsl_xor2_x1 vs xor2_1, tt, 5 fF**: X worst 193 ps (B fall (A=1)) vs 312 ps (A rise (B=0)): 0.62x, faster; mean 0.73x; fastest edges 156 vs 147 ps (1.06x); energy/op 14.7x the kit at 1 GHz and 34.5x at 100 MHz (158 / 367 fJ vs 11 / 11 fJ; outputs toggling in that op: none); one input per op in turn: 3.5x at 1 GHz, 8.7x at 100 MHz; static 10.25 uA 5 ns after an edge, 0.114 uA at DC (kit 0.013 / 0.000 uA); area 52.55 vs 8.76 um^2 (6.0x).
+- **dsl_xor2_x1, every corner and wire**: worst-delay ratio to the kit from 0.56x (ff, 5 fF) to 0.77x (ss, 0 fF, X).
+- **dsl_and2_x1 vs and2_1, tt, 0 fF**: X worst 162 ps (A rise (B=1)) vs 152 ps (B fall (A=1)): 1.06x, **slower**; mean 1.07x; fastest edges 124 vs 119 ps (1.04x); energy/op 10.8x the kit at 1 GHz and 24.5x at 100 MHz (144 / 331 fJ vs 13 / 14 fJ; output toggling in that op: X); one input per op in turn: 13.8x at 1 GHz, 34.4x at 100 MHz; static 8.96 uA 5 ns after an edge, 0.114 uA at DC (kit 0.003 / 0.000 uA); area 67.56 vs 6.26 um^2 (10.8x).
+- **dsl_and2_x1 vs and2_1, tt, 5 fF**: X worst 214 ps (A rise (B=1)) vs 196 ps (B fall (A=1)): 1.09x, **slower**; mean 0.95x; fastest edges 150 vs 180 ps (0.83x); energy/op 8.2x the kit at 1 GHz and 18.9x at 100 MHz (175 / 406 fJ vs 21 / 21 fJ; output toggling in that op: X); one input per op in turn: 10.4x at 1 GHz, 26.1x at 100 MHz; static 11.03 uA 5 ns after an edge, 0.114 uA at DC (kit 0.003 / 0.000 uA); area 67.56 vs 6.26 um^2 (10.8x).
 - **dsl_and2_x1, every corner and wire**: worst-delay ratio to the kit from 1.04x (ss, 0 fF) to 1.09x (tt, 5 fF, X); **slower than the kit** there.
-- **dsl_mux2_x1 vs mux2_1, tt, 0 fF**: X worst 183 ps (A0 fall (A1=0,S=0)) vs 343 ps (S rise (A0=1,A1=0)): 0.54x, faster; mean 0.71x; fastest edges 148 vs 140 ps (1.06x); energy/op 9.9x the kit at 1 GHz and 21.6x at 100 MHz (202 / 440 fJ vs 20 / 20 fJ; output toggling in that op: X); one input per op in turn: 13.5x at 1 GHz, 33.6x at 100 MHz; static 10.58 uA 5 ns after an edge, 0.172 uA at DC (kit 0.004 / 0.000 uA); area 92.59 vs 11.26 um^2 (8.2x).
-- **dsl_mux2_x1 vs mux2_1, tt, 5 fF**: X worst 221 ps (A0 fall (A1=0,S=0)) vs 395 ps (S rise (A0=1,A1=0)): 0.56x, faster; mean 0.69x; fastest edges 184 vs 210 ps (0.87x); energy/op 8.7x the kit at 1 GHz and 19.7x at 100 MHz (249 / 563 fJ vs 29 / 29 fJ; output toggling in that op: X); one input per op in turn: 12.3x at 1 GHz, 31.4x at 100 MHz; static 14.01 uA 5 ns after an edge, 0.172 uA at DC (kit 0.004 / 0.000 uA); area 92.59 vs 11.26 um^2 (8.2x).
+- **dsl_mux2_x1 vs mux2_1, tt, 0 fF**: X worst 183 ps (A0 fall (A1=0,S=0)) vs 343 ps (S rise (A0=1,A1=0)): 0.54x, faster; mean 0.71x; fastest edges 149 vs 140 ps (1.06x); energy/op 9.7x the kit at 1 GHz and 21.3x at 100 MHz (197 / 433 fJ vs 20 / 20 fJ; output toggling in that op: X); one input per op in turn: 13.3x at 1 GHz, 33.1x at 100 MHz; static 10.43 uA 5 ns after an edge, 0.172 uA at DC (kit 0.004 / 0.000 uA); area 92.59 vs 11.26 um^2 (8.2x).
+- **dsl_mux2_x1 vs mux2_1, tt, 5 fF**: X worst 221 ps (A0 fall (A1=0,S=0)) vs 395 ps (S rise (A0=1,A1=0)): 0.56x, faster; mean 0.69x; fastest edges 183 vs 210 ps (0.87x); energy/op 8.6x the kit at 1 GHz and 19.5x at 100 MHz (245 / 558 fJ vs 28 / 29 fJ; output toggling in that op: X); one input per op in turn: 12.1x at 1 GHz, 31.1x at 100 MHz; static 13.91 uA 5 ns after an edge, 0.172 uA at DC (kit 0.004 / 0.000 uA); area 92.59 vs 11.26 um^2 (8.2x).
 - **dsl_mux2_x1, every corner and wire**: worst-delay ratio to the kit from 0.47x (ss, 0 fF) to 0.62x (ff, 5 fF, X).
-- **dsl_and3_x1 vs and3_1, tt, 0 fF**: X worst 213 ps (A rise (B=1,C=1)) vs 178 ps (C fall (A=1,B=1)): 1.20x, **slower**; mean 1.15x; fastest edges 143 vs 147 ps (0.97x); energy/op 15.4x the kit at 1 GHz and 33.6x at 100 MHz (222 / 487 fJ vs 14 / 14 fJ; output toggling in that op: X); one input per op in turn: 22.8x at 1 GHz, 56.7x at 100 MHz; static 10.75 uA 5 ns after an edge, 0.172 uA at DC (kit 0.007 / 0.000 uA); area 102.60 vs 6.26 um^2 (16.4x).
-- **dsl_and3_x1 vs and3_1, tt, 5 fF**: X worst 265 ps (A rise (B=1,C=1)) vs 228 ps (B rise (A=1,C=1)): 1.16x, **slower**; mean 1.02x; fastest edges 171 vs 192 ps (0.89x); energy/op 12.2x the kit at 1 GHz and 27.6x at 100 MHz (267 / 603 fJ vs 22 / 22 fJ; output toggling in that op: X); one input per op in turn: 17.7x at 1 GHz, 44.9x at 100 MHz; static 13.50 uA 5 ns after an edge, 0.172 uA at DC (kit 0.007 / 0.000 uA); area 102.60 vs 6.26 um^2 (16.4x).
-- **dsl_and3_x1, every corner and wire**: worst-delay ratio to the kit from 1.10x (ss, 5 fF) to 1.20x (ff, 0 fF, X); **slower than the kit** there.
-- **dsl_ao21_x1 vs a21o_1, tt, 0 fF**: X worst 195 ps (A2 fall (A1=1,B1=0)) vs 186 ps (A2 fall (A1=1,B1=0)): 1.05x, **slower**; mean 1.20x; fastest edges 128 vs 100 ps (1.28x); energy/op 13.1x the kit at 1 GHz and 29.1x at 100 MHz (221 / 486 fJ vs 17 / 17 fJ; output toggling in that op: X); one input per op in turn: 17.0x at 1 GHz, 41.7x at 100 MHz; static 12.43 uA 5 ns after an edge, 0.172 uA at DC (kit 0.012 / 0.000 uA); area 107.60 vs 7.51 um^2 (14.3x).
-- **dsl_ao21_x1 vs a21o_1, tt, 5 fF**: X worst 234 ps (A2 fall (A1=1,B1=0)) vs 228 ps (A2 fall (A1=1,B1=0)): 1.03x, **slower**; mean 1.07x; fastest edges 156 vs 155 ps (1.00x); energy/op 11.0x the kit at 1 GHz and 25.0x at 100 MHz (266 / 602 fJ vs 24 / 24 fJ; output toggling in that op: X); one input per op in turn: 14.6x at 1 GHz, 36.5x at 100 MHz; static 15.39 uA 5 ns after an edge, 0.172 uA at DC (kit 0.012 / 0.000 uA); area 107.60 vs 7.51 um^2 (14.3x).
+- **dsl_and3_x1 vs and3_1, tt, 0 fF**: X worst 214 ps (A rise (B=1,C=1)) vs 178 ps (C fall (A=1,B=1)): 1.20x, **slower**; mean 1.15x; fastest edges 143 vs 147 ps (0.97x); energy/op 15.3x the kit at 1 GHz and 33.8x at 100 MHz (218 / 481 fJ vs 14 / 14 fJ; output toggling in that op: X); one input per op in turn: 22.6x at 1 GHz, 56.6x at 100 MHz; static 10.64 uA 5 ns after an edge, 0.172 uA at DC (kit 0.007 / 0.000 uA); area 102.60 vs 6.26 um^2 (16.4x).
+- **dsl_and3_x1 vs and3_1, tt, 5 fF**: X worst 266 ps (A rise (B=1,C=1)) vs 228 ps (B rise (A=1,C=1)): 1.17x, **slower**; mean 1.02x; fastest edges 171 vs 192 ps (0.89x); energy/op 12.1x the kit at 1 GHz and 27.2x at 100 MHz (264 / 598 fJ vs 22 / 22 fJ; output toggling in that op: X); one input per op in turn: 17.5x at 1 GHz, 44.4x at 100 MHz; static 13.42 uA 5 ns after an edge, 0.172 uA at DC (kit 0.007 / 0.000 uA); area 102.60 vs 6.26 um^2 (16.4x).
+- **dsl_and3_x1, every corner and wire**: worst-delay ratio to the kit from 1.10x (ss, 5 fF) to 1.21x (ff, 0 fF, X); **slower than the kit** there.
+- **dsl_ao21_x1 vs a21o_1, tt, 0 fF**: X worst 195 ps (A2 fall (A1=1,B1=0)) vs 186 ps (A2 fall (A1=1,B1=0)): 1.05x, **slower**; mean 1.20x; fastest edges 128 vs 100 ps (1.28x); energy/op 13.1x the kit at 1 GHz and 29.7x at 100 MHz (217 / 480 fJ vs 17 / 16 fJ; output toggling in that op: X); one input per op in turn: 16.6x at 1 GHz, 41.3x at 100 MHz; static 12.32 uA 5 ns after an edge, 0.172 uA at DC (kit 0.012 / 0.000 uA); area 107.60 vs 7.51 um^2 (14.3x).
+- **dsl_ao21_x1 vs a21o_1, tt, 5 fF**: X worst 234 ps (A1 fall (A2=1,B1=0)) vs 228 ps (A2 fall (A1=1,B1=0)): 1.03x, **slower**; mean 1.07x; fastest edges 156 vs 155 ps (1.00x); energy/op 10.9x the kit at 1 GHz and 24.6x at 100 MHz (262 / 597 fJ vs 24 / 24 fJ; output toggling in that op: X); one input per op in turn: 14.4x at 1 GHz, 36.2x at 100 MHz; static 15.29 uA 5 ns after an edge, 0.172 uA at DC (kit 0.012 / 0.000 uA); area 107.60 vs 7.51 um^2 (14.3x).
 - **dsl_ao21_x1, every corner and wire**: worst-delay ratio to the kit from 0.97x (ff, 5 fF) to 1.07x (ss, 0 fF, X); **slower than the kit** there.
-- **dsl_maj3_x1 vs maj3_1, tt, 0 fF**: X worst 213 ps (A fall (B=0,C=1)) vs 400 ps (C fall (A=0,B=1)): 0.53x, faster; mean 0.72x; fastest edges 176 vs 178 ps (0.99x); energy/op 11.2x the kit at 1 GHz and 24.6x at 100 MHz (223 / 490 fJ vs 20 / 20 fJ; output toggling in that op: X); one input per op in turn: 15.5x at 1 GHz, 38.4x at 100 MHz; static 12.59 uA 5 ns after an edge, 0.172 uA at DC (kit 0.008 / 0.000 uA); area 132.63 vs 10.01 um^2 (13.2x).
-- **dsl_maj3_x1 vs maj3_1, tt, 5 fF**: X worst 254 ps (A fall (B=0,C=1)) vs 451 ps (C fall (A=0,B=1)): 0.56x, faster; mean 0.71x; fastest edges 216 vs 242 ps (0.89x); energy/op 9.8x the kit at 1 GHz and 22.1x at 100 MHz (268 / 605 fJ vs 27 / 27 fJ; output toggling in that op: X); one input per op in turn: 13.4x at 1 GHz, 34.0x at 100 MHz; static 15.50 uA 5 ns after an edge, 0.172 uA at DC (kit 0.007 / 0.000 uA); area 132.63 vs 10.01 um^2 (13.2x).
+- **dsl_maj3_x1 vs maj3_1, tt, 0 fF**: X worst 213 ps (A fall (B=0,C=1)) vs 400 ps (C fall (A=0,B=1)): 0.53x, faster; mean 0.72x; fastest edges 176 vs 178 ps (0.99x); energy/op 11.4x the kit at 1 GHz and 25.0x at 100 MHz (219 / 483 fJ vs 19 / 19 fJ; output toggling in that op: X); one input per op in turn: 15.3x at 1 GHz, 38.2x at 100 MHz; static 12.48 uA 5 ns after an edge, 0.172 uA at DC (kit 0.008 / 0.000 uA); area 132.63 vs 10.01 um^2 (13.2x).
+- **dsl_maj3_x1 vs maj3_1, tt, 5 fF**: X worst 254 ps (A fall (B=0,C=1)) vs 451 ps (C fall (A=0,B=1)): 0.56x, faster; mean 0.71x; fastest edges 216 vs 242 ps (0.89x); energy/op 9.7x the kit at 1 GHz and 21.9x at 100 MHz (264 / 600 fJ vs 27 / 27 fJ; output toggling in that op: X); one input per op in turn: 13.3x at 1 GHz, 33.9x at 100 MHz; static 15.41 uA 5 ns after an edge, 0.172 uA at DC (kit 0.007 / 0.000 uA); area 132.63 vs 10.01 um^2 (13.2x).
 - **dsl_maj3_x1, every corner and wire**: worst-delay ratio to the kit from 0.48x (ss, 0 fF) to 0.59x (ff, 5 fF, X).
 
 Every figure comes from this run; the lines above are generated from the same numbers as the tables below, so they are re-stated whenever `make compare` runs again.
@@ -39,36 +39,36 @@ Every figure comes from this run; the lines above are generated from the same nu
 
 | cell | output | corner | wire fF | DSL worst ps | kit worst ps | DSL / kit | CVSL worst ps | DSL / CVSL |
 |---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | X | tt_025C_1v80 | 0 | 106 | 99 | 1.06 | — | — |
-| dsl_buf_x1 | X | tt_025C_1v80 | 5 | 142 | 168 | 0.84 | — | — |
-| dsl_buf_x1 | X | ss_100C_1v60 | 0 | 165 | 151 | 1.09 | — | — |
-| dsl_buf_x1 | X | ss_100C_1v60 | 5 | 221 | 256 | 0.86 | — | — |
-| dsl_buf_x1 | X | ff_n40C_1v95 | 0 | 76 | 73 | 1.03 | — | — |
-| dsl_buf_x1 | X | ff_n40C_1v95 | 5 | 101 | 124 | 0.81 | — | — |
+| dsl_buf_x1 | X | tt_025C_1v80 | 0 | 86 | 99 | 0.87 | — | — |
+| dsl_buf_x1 | X | tt_025C_1v80 | 5 | 124 | 168 | 0.74 | — | — |
+| dsl_buf_x1 | X | ss_100C_1v60 | 0 | 133 | 151 | 0.88 | — | — |
+| dsl_buf_x1 | X | ss_100C_1v60 | 5 | 191 | 256 | 0.75 | — | — |
+| dsl_buf_x1 | X | ff_n40C_1v95 | 0 | 62 | 73 | 0.84 | — | — |
+| dsl_buf_x1 | X | ff_n40C_1v95 | 5 | 89 | 124 | 0.71 | — | — |
 | dsl_xor2_x1 | X | tt_025C_1v80 | 0 | 157 | 213 | 0.74 | — | — |
 | dsl_xor2_x1 | X | tt_025C_1v80 | 5 | 193 | 312 | 0.62 | — | — |
-| dsl_xor2_x1 | X | ss_100C_1v60 | 0 | 249 | 321 | 0.78 | — | — |
-| dsl_xor2_x1 | X | ss_100C_1v60 | 5 | 303 | 463 | 0.65 | — | — |
+| dsl_xor2_x1 | X | ss_100C_1v60 | 0 | 249 | 321 | 0.77 | — | — |
+| dsl_xor2_x1 | X | ss_100C_1v60 | 5 | 302 | 463 | 0.65 | — | — |
 | dsl_xor2_x1 | X | ff_n40C_1v95 | 0 | 109 | 162 | 0.67 | — | — |
 | dsl_xor2_x1 | X | ff_n40C_1v95 | 5 | 134 | 241 | 0.56 | — | — |
 | dsl_and2_x1 | X | tt_025C_1v80 | 0 | 162 | 152 | 1.06 | — | — |
 | dsl_and2_x1 | X | tt_025C_1v80 | 5 | 214 | 196 | 1.09 | — | — |
-| dsl_and2_x1 | X | ss_100C_1v60 | 0 | 259 | 250 | 1.04 | — | — |
+| dsl_and2_x1 | X | ss_100C_1v60 | 0 | 260 | 250 | 1.04 | — | — |
 | dsl_and2_x1 | X | ss_100C_1v60 | 5 | 347 | 319 | 1.09 | — | — |
-| dsl_and2_x1 | X | ff_n40C_1v95 | 0 | 113 | 106 | 1.07 | — | — |
-| dsl_and2_x1 | X | ff_n40C_1v95 | 5 | 148 | 137 | 1.07 | — | — |
+| dsl_and2_x1 | X | ff_n40C_1v95 | 0 | 113 | 106 | 1.06 | — | — |
+| dsl_and2_x1 | X | ff_n40C_1v95 | 5 | 147 | 137 | 1.07 | — | — |
 | dsl_mux2_x1 | X | tt_025C_1v80 | 0 | 183 | 343 | 0.54 | — | — |
 | dsl_mux2_x1 | X | tt_025C_1v80 | 5 | 221 | 395 | 0.56 | — | — |
-| dsl_mux2_x1 | X | ss_100C_1v60 | 0 | 283 | 596 | 0.47 | — | — |
-| dsl_mux2_x1 | X | ss_100C_1v60 | 5 | 348 | 687 | 0.51 | — | — |
+| dsl_mux2_x1 | X | ss_100C_1v60 | 0 | 282 | 596 | 0.47 | — | — |
+| dsl_mux2_x1 | X | ss_100C_1v60 | 5 | 347 | 687 | 0.51 | — | — |
 | dsl_mux2_x1 | X | ff_n40C_1v95 | 0 | 133 | 225 | 0.59 | — | — |
 | dsl_mux2_x1 | X | ff_n40C_1v95 | 5 | 161 | 260 | 0.62 | — | — |
-| dsl_and3_x1 | X | tt_025C_1v80 | 0 | 213 | 178 | 1.20 | — | — |
-| dsl_and3_x1 | X | tt_025C_1v80 | 5 | 265 | 228 | 1.16 | — | — |
-| dsl_and3_x1 | X | ss_100C_1v60 | 0 | 338 | 291 | 1.16 | — | — |
-| dsl_and3_x1 | X | ss_100C_1v60 | 5 | 423 | 384 | 1.10 | — | — |
-| dsl_and3_x1 | X | ff_n40C_1v95 | 0 | 149 | 124 | 1.20 | — | — |
-| dsl_and3_x1 | X | ff_n40C_1v95 | 5 | 184 | 164 | 1.12 | — | — |
+| dsl_and3_x1 | X | tt_025C_1v80 | 0 | 214 | 178 | 1.20 | — | — |
+| dsl_and3_x1 | X | tt_025C_1v80 | 5 | 266 | 228 | 1.17 | — | — |
+| dsl_and3_x1 | X | ss_100C_1v60 | 0 | 339 | 291 | 1.17 | — | — |
+| dsl_and3_x1 | X | ss_100C_1v60 | 5 | 424 | 384 | 1.10 | — | — |
+| dsl_and3_x1 | X | ff_n40C_1v95 | 0 | 150 | 124 | 1.21 | — | — |
+| dsl_and3_x1 | X | ff_n40C_1v95 | 5 | 185 | 164 | 1.13 | — | — |
 | dsl_ao21_x1 | X | tt_025C_1v80 | 0 | 195 | 186 | 1.05 | — | — |
 | dsl_ao21_x1 | X | tt_025C_1v80 | 5 | 234 | 228 | 1.03 | — | — |
 | dsl_ao21_x1 | X | ss_100C_1v60 | 0 | 302 | 283 | 1.07 | — | — |
@@ -77,7 +77,7 @@ Every figure comes from this run; the lines above are generated from the same nu
 | dsl_ao21_x1 | X | ff_n40C_1v95 | 5 | 167 | 171 | 0.97 | — | — |
 | dsl_maj3_x1 | X | tt_025C_1v80 | 0 | 213 | 400 | 0.53 | — | — |
 | dsl_maj3_x1 | X | tt_025C_1v80 | 5 | 254 | 451 | 0.56 | — | — |
-| dsl_maj3_x1 | X | ss_100C_1v60 | 0 | 331 | 685 | 0.48 | — | — |
+| dsl_maj3_x1 | X | ss_100C_1v60 | 0 | 330 | 685 | 0.48 | — | — |
 | dsl_maj3_x1 | X | ss_100C_1v60 | 5 | 393 | 765 | 0.51 | — | — |
 | dsl_maj3_x1 | X | ff_n40C_1v95 | 0 | 151 | 269 | 0.56 | — | — |
 | dsl_maj3_x1 | X | ff_n40C_1v95 | 5 | 181 | 305 | 0.59 | — | — |
@@ -86,20 +86,42 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 
 | cell | figure | measured | target | met |
 |---|---|---|---|---|
-| dsl_buf_x1 | worst delay / kit | 0.844 | <= 0.6 | **no** |
-| dsl_buf_x1 | area um^2 | 27.5 | <= 13 | **no** |
-| dsl_buf_x1 | worst delay / kit, no wire | 1.06 | <= 1 | **no** |
-| dsl_xor2_x1 | worst delay / kit | 0.618 | <= 0.45 | **no** |
-| dsl_xor2_x1 | E/op 1 GHz / kit, every input at every op | 14.5 | <= 1.5 | **no** |
-| dsl_xor2_x1 | E/op 1 GHz / kit, one input per op in turn (the pattern of issue 10's table) | 3.55 | <= 1.5 | **no** |
+| dsl_buf_x1 | worst delay / kit | 0.737 | <= 0.6 | **no** |
+| dsl_buf_x1 | area um^2 | 17.5 | <= 13 | **no** |
+| dsl_buf_x1 | worst delay / kit, no wire | 0.865 | <= 1 | yes |
+| dsl_xor2_x1 | worst delay / kit | 0.619 | <= 0.45 | **no** |
+| dsl_xor2_x1 | E/op 1 GHz / kit, every input at every op | 14.7 | <= 1.5 | **no** |
+| dsl_xor2_x1 | E/op 1 GHz / kit, one input per op in turn (the pattern of issue 10's table) | 3.5 | <= 1.5 | **no** |
 | dsl_xor2_x1 | area um^2 | 52.6 | <= 26 | **no** |
-| dsl_xor2_x1 | static 5 ns after an edge, worst, uA | 10.3 | <= 3 | **no** |
-| dsl_xor2_x1 | worst delay / kit, no wire | 0.739 | <= 1 | yes |
+| dsl_xor2_x1 | static 5 ns after an edge, worst, uA | 10.2 | <= 3 | **no** |
+| dsl_xor2_x1 | worst delay / kit, no wire | 0.738 | <= 1 | yes |
 | dsl_and2_x1 | worst delay / kit, no wire | 1.06 | <= 1 | **no** |
-| dsl_mux2_x1 | worst delay / kit, no wire | 0.536 | <= 1 | yes |
+| dsl_mux2_x1 | worst delay / kit, no wire | 0.535 | <= 1 | yes |
 | dsl_and3_x1 | worst delay / kit, no wire | 1.2 | <= 1 | **no** |
 | dsl_ao21_x1 | worst delay / kit, no wire | 1.05 | <= 1 | **no** |
 | dsl_maj3_x1 | worst delay / kit, no wire | 0.532 | <= 1 | yes |
+
+### dsl_buf_x1 before and after its redraw (before: 11 sites (search plan), `make compare` at d17db93)
+
+| corner | wire fF | before ps | kit ps | before / kit | now ps | kit ps | now / kit |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0 | 106 | 99 | 1.07 | 86 | 99 | 0.87 |
+| tt_025C_1v80 | 5 | 142 | 168 | 0.85 | 124 | 168 | 0.74 |
+| ss_100C_1v60 | 0 | 165 | 151 | 1.09 | 133 | 151 | 0.88 |
+| ss_100C_1v60 | 5 | 221 | 256 | 0.86 | 191 | 256 | 0.75 |
+| ff_n40C_1v95 | 0 | 76 | 73 | 1.04 | 62 | 73 | 0.84 |
+| ff_n40C_1v95 | 5 | 101 | 124 | 0.81 | 89 | 124 | 0.71 |
+
+### dsl_buf_x1: extraction penalty (worst delay, extracted DUT / DUT from its schematic, same bench)
+
+| corner | wire fF | schematic ps | extracted ps | extracted / schematic |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0 | 62 | 86 | 1.38 |
+| tt_025C_1v80 | 5 | 96 | 124 | 1.29 |
+| ss_100C_1v60 | 0 | 97 | 133 | 1.37 |
+| ss_100C_1v60 | 5 | 151 | 191 | 1.27 |
+| ff_n40C_1v95 | 0 | 46 | 62 | 1.34 |
+| ff_n40C_1v95 | 5 | 71 | 89 | 1.26 |
 
 ## tt_025C_1v80 (VREF 1.604 V)
 
@@ -109,29 +131,29 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 
 | cell | output | wire fF | side | part | worst | mean | best | worst / kit | mean / kit | worst edge |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | X | 0 | dsl | dsl_buf_x1 | 106 | 103 | 100 | 1.06 | 1.05 | A rise |
+| dsl_buf_x1 | X | 0 | dsl | dsl_buf_x1 | 86 | 80 | 74 | 0.87 | 0.82 | A rise |
 | dsl_buf_x1 | X | 0 | kit | sky130_fd_sc_hd__buf_1 | 99 | 98 | 96 | 1.00 | 1.00 | A rise |
-| dsl_buf_x1 | X | 5 | dsl | dsl_buf_x1 | 142 | 135 | 128 | 0.84 | 0.88 | A rise |
+| dsl_buf_x1 | X | 5 | dsl | dsl_buf_x1 | 124 | 112 | 101 | 0.74 | 0.73 | A rise |
 | dsl_buf_x1 | X | 5 | kit | sky130_fd_sc_hd__buf_1 | 168 | 153 | 138 | 1.00 | 1.00 | A rise |
 | dsl_xor2_x1 | X | 0 | dsl | dsl_xor2_x1 | 157 | 139 | 118 | 0.74 | 0.82 | B fall (A=1) |
 | dsl_xor2_x1 | X | 0 | kit | sky130_fd_sc_hd__xor2_1 | 213 | 169 | 95 | 1.00 | 1.00 | B rise (A=0) |
-| dsl_xor2_x1 | X | 5 | dsl | dsl_xor2_x1 | 193 | 177 | 156 | 0.62 | 0.74 | B fall (A=1) |
+| dsl_xor2_x1 | X | 5 | dsl | dsl_xor2_x1 | 193 | 177 | 156 | 0.62 | 0.73 | B fall (A=1) |
 | dsl_xor2_x1 | X | 5 | kit | sky130_fd_sc_hd__xor2_1 | 312 | 241 | 147 | 1.00 | 1.00 | A rise (B=0) |
 | dsl_and2_x1 | X | 0 | dsl | dsl_and2_x1 | 162 | 142 | 124 | 1.06 | 1.07 | A rise (B=1) |
 | dsl_and2_x1 | X | 0 | kit | sky130_fd_sc_hd__and2_1 | 152 | 133 | 119 | 1.00 | 1.00 | B fall (A=1) |
 | dsl_and2_x1 | X | 5 | dsl | dsl_and2_x1 | 214 | 178 | 150 | 1.09 | 0.95 | A rise (B=1) |
 | dsl_and2_x1 | X | 5 | kit | sky130_fd_sc_hd__and2_1 | 196 | 187 | 180 | 1.00 | 1.00 | B fall (A=1) |
-| dsl_mux2_x1 | X | 0 | dsl | dsl_mux2_x1 | 183 | 164 | 148 | 0.54 | 0.71 | A0 fall (A1=0,S=0) |
+| dsl_mux2_x1 | X | 0 | dsl | dsl_mux2_x1 | 183 | 164 | 149 | 0.54 | 0.71 | A0 fall (A1=0,S=0) |
 | dsl_mux2_x1 | X | 0 | kit | sky130_fd_sc_hd__mux2_1 | 343 | 230 | 140 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
-| dsl_mux2_x1 | X | 5 | dsl | dsl_mux2_x1 | 221 | 201 | 184 | 0.56 | 0.69 | A0 fall (A1=0,S=0) |
+| dsl_mux2_x1 | X | 5 | dsl | dsl_mux2_x1 | 221 | 201 | 183 | 0.56 | 0.69 | A0 fall (A1=0,S=0) |
 | dsl_mux2_x1 | X | 5 | kit | sky130_fd_sc_hd__mux2_1 | 395 | 290 | 210 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
-| dsl_and3_x1 | X | 0 | dsl | dsl_and3_x1 | 213 | 183 | 143 | 1.20 | 1.15 | A rise (B=1,C=1) |
+| dsl_and3_x1 | X | 0 | dsl | dsl_and3_x1 | 214 | 183 | 143 | 1.20 | 1.15 | A rise (B=1,C=1) |
 | dsl_and3_x1 | X | 0 | kit | sky130_fd_sc_hd__and3_1 | 178 | 159 | 147 | 1.00 | 1.00 | C fall (A=1,B=1) |
-| dsl_and3_x1 | X | 5 | dsl | dsl_and3_x1 | 265 | 223 | 171 | 1.16 | 1.02 | A rise (B=1,C=1) |
+| dsl_and3_x1 | X | 5 | dsl | dsl_and3_x1 | 266 | 223 | 171 | 1.17 | 1.02 | A rise (B=1,C=1) |
 | dsl_and3_x1 | X | 5 | kit | sky130_fd_sc_hd__and3_1 | 228 | 218 | 192 | 1.00 | 1.00 | B rise (A=1,C=1) |
-| dsl_ao21_x1 | X | 0 | dsl | dsl_ao21_x1 | 195 | 161 | 128 | 1.05 | 1.20 | A2 fall (A1=1,B1=0) |
+| dsl_ao21_x1 | X | 0 | dsl | dsl_ao21_x1 | 195 | 162 | 128 | 1.05 | 1.20 | A2 fall (A1=1,B1=0) |
 | dsl_ao21_x1 | X | 0 | kit | sky130_fd_sc_hd__a21o_1 | 186 | 134 | 100 | 1.00 | 1.00 | A2 fall (A1=1,B1=0) |
-| dsl_ao21_x1 | X | 5 | dsl | dsl_ao21_x1 | 234 | 198 | 156 | 1.03 | 1.07 | A2 fall (A1=1,B1=0) |
+| dsl_ao21_x1 | X | 5 | dsl | dsl_ao21_x1 | 234 | 198 | 156 | 1.03 | 1.07 | A1 fall (A2=1,B1=0) |
 | dsl_ao21_x1 | X | 5 | kit | sky130_fd_sc_hd__a21o_1 | 228 | 185 | 155 | 1.00 | 1.00 | A2 fall (A1=1,B1=0) |
 | dsl_maj3_x1 | X | 0 | dsl | dsl_maj3_x1 | 213 | 191 | 176 | 0.53 | 0.72 | A fall (B=0,C=1) |
 | dsl_maj3_x1 | X | 0 | kit | sky130_fd_sc_hd__maj3_1 | 400 | 267 | 178 | 1.00 | 1.00 | C fall (A=0,B=1) |
@@ -142,34 +164,34 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 
 | cell | wire fF | side | part | E/op 100 MHz fJ | E/op 1 GHz fJ | uW/MHz | E/op in turn 100 MHz fJ | E/op in turn 1 GHz fJ | I DC worst uA | I 5 ns worst uA | I 5 ns mean uA | area um^2 | E 1 GHz / kit | area / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 138.6 | 61.2 | 0.0526 | 138.8 | 61.2 | 0.057 | 4.649 | 4.438 | 27.53 | 4.55 | 7.33 |
-| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 13.4 | 13.5 | 0.0135 | 13.5 | 13.3 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 180.6 | 77.6 | 0.0662 | 180.6 | 77.5 | 0.057 | 6.005 | 5.858 | 27.53 | 3.64 | 7.33 |
-| dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 21.2 | 21.3 | 0.0213 | 21.2 | 21.2 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 289.1 | 128.3 | 0.1104 | 195.3 | 79.1 | 0.114 | 8.080 | 6.871 | 52.55 | 12.02 | 6.00 |
-| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 10.6 | 10.7 | 0.0107 | 20.3 | 20.2 | 0.000 | 0.013 | 0.006 | 8.76 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 370.8 | 160.4 | 0.1370 | 251.4 | 100.2 | 0.114 | 10.317 | 8.916 | 52.55 | 14.48 | 6.00 |
-| dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 11.1 | 11.1 | 0.0111 | 28.4 | 28.2 | 0.000 | 0.013 | 0.006 | 8.76 | 1.00 | 1.00 |
-| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 334.1 | 147.2 | 0.1265 | 227.8 | 92.2 | 0.114 | 9.034 | 8.652 | 67.56 | 10.69 | 10.80 |
-| dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 13.7 | 13.8 | 0.0138 | 6.6 | 6.7 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
-| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 408.9 | 176.9 | 0.1511 | 278.2 | 111.8 | 0.114 | 11.087 | 10.635 | 67.56 | 8.28 | 10.80 |
-| dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 21.2 | 21.4 | 0.0214 | 10.6 | 10.5 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
-| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 439.8 | 202.0 | 0.1755 | 233.0 | 93.2 | 0.172 | 10.579 | 8.604 | 92.59 | 9.86 | 8.22 |
-| dsl_mux2_x1 | 0 | kit | sky130_fd_sc_hd__mux2_1 | 20.4 | 20.5 | 0.0205 | 6.9 | 6.9 | 0.000 | 0.004 | 0.002 | 11.26 | 1.00 | 1.00 |
-| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 563.4 | 249.3 | 0.2144 | 301.1 | 117.8 | 0.172 | 14.015 | 11.382 | 92.59 | 8.71 | 8.22 |
-| dsl_mux2_x1 | 5 | kit | sky130_fd_sc_hd__mux2_1 | 28.6 | 28.6 | 0.0286 | 9.6 | 9.6 | 0.000 | 0.004 | 0.002 | 11.26 | 1.00 | 1.00 |
-| dsl_and3_x1 | 0 | dsl | dsl_and3_x1 | 486.9 | 222.4 | 0.1931 | 257.6 | 103.4 | 0.172 | 10.751 | 9.892 | 102.60 | 15.39 | 16.40 |
-| dsl_and3_x1 | 0 | kit | sky130_fd_sc_hd__and3_1 | 14.5 | 14.5 | 0.0144 | 4.5 | 4.5 | 0.000 | 0.007 | 0.001 | 6.26 | 1.00 | 1.00 |
-| dsl_and3_x1 | 5 | dsl | dsl_and3_x1 | 602.7 | 267.2 | 0.2300 | 321.3 | 126.8 | 0.172 | 13.501 | 12.672 | 102.60 | 12.17 | 16.40 |
-| dsl_and3_x1 | 5 | kit | sky130_fd_sc_hd__and3_1 | 21.9 | 22.0 | 0.0220 | 7.2 | 7.2 | 0.000 | 0.007 | 0.001 | 6.26 | 1.00 | 1.00 |
-| dsl_ao21_x1 | 0 | dsl | dsl_ao21_x1 | 486.1 | 221.1 | 0.1917 | 259.3 | 104.0 | 0.172 | 12.434 | 10.571 | 107.60 | 13.10 | 14.33 |
-| dsl_ao21_x1 | 0 | kit | sky130_fd_sc_hd__a21o_1 | 16.7 | 16.9 | 0.0169 | 6.2 | 6.1 | 0.000 | 0.012 | 0.003 | 7.51 | 1.00 | 1.00 |
-| dsl_ao21_x1 | 5 | dsl | dsl_ao21_x1 | 602.0 | 266.1 | 0.2287 | 322.4 | 127.2 | 0.172 | 15.385 | 13.379 | 107.60 | 11.02 | 14.33 |
-| dsl_ao21_x1 | 5 | kit | sky130_fd_sc_hd__a21o_1 | 24.1 | 24.1 | 0.0241 | 8.8 | 8.7 | 0.000 | 0.012 | 0.003 | 7.51 | 1.00 | 1.00 |
-| dsl_maj3_x1 | 0 | dsl | dsl_maj3_x1 | 489.7 | 223.1 | 0.1935 | 260.8 | 104.8 | 0.172 | 12.592 | 10.444 | 132.63 | 11.19 | 13.25 |
-| dsl_maj3_x1 | 0 | kit | sky130_fd_sc_hd__maj3_1 | 19.9 | 19.9 | 0.0199 | 6.8 | 6.8 | 0.000 | 0.008 | 0.004 | 10.01 | 1.00 | 1.00 |
-| dsl_maj3_x1 | 5 | dsl | dsl_maj3_x1 | 605.0 | 268.0 | 0.2306 | 323.9 | 128.1 | 0.172 | 15.502 | 13.111 | 132.63 | 9.79 | 13.25 |
-| dsl_maj3_x1 | 5 | kit | sky130_fd_sc_hd__maj3_1 | 27.4 | 27.4 | 0.0274 | 9.5 | 9.6 | 0.000 | 0.007 | 0.003 | 10.01 | 1.00 | 1.00 |
+| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 116.3 | 50.0 | 0.0426 | 116.0 | 49.8 | 0.057 | 3.836 | 3.814 | 17.52 | 3.67 | 4.67 |
+| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 13.2 | 13.6 | 0.0136 | 13.4 | 13.5 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 163.4 | 68.2 | 0.0576 | 163.2 | 68.0 | 0.057 | 5.440 | 5.428 | 17.52 | 3.20 | 4.67 |
+| dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 21.4 | 21.3 | 0.0213 | 21.4 | 21.4 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 284.1 | 124.7 | 0.1070 | 192.1 | 77.1 | 0.114 | 7.986 | 6.785 | 52.55 | 11.84 | 6.00 |
+| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 10.7 | 10.5 | 0.0105 | 20.2 | 20.1 | 0.000 | 0.013 | 0.006 | 8.76 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 367.3 | 157.7 | 0.1344 | 249.3 | 98.8 | 0.114 | 10.248 | 8.854 | 52.55 | 14.70 | 6.00 |
+| dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 10.6 | 10.7 | 0.0107 | 28.5 | 28.2 | 0.000 | 0.013 | 0.006 | 8.76 | 1.00 | 1.00 |
+| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 330.5 | 144.3 | 0.1236 | 225.5 | 90.7 | 0.114 | 8.958 | 8.577 | 67.56 | 10.77 | 10.80 |
+| dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 13.5 | 13.4 | 0.0134 | 6.6 | 6.6 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
+| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 405.7 | 174.6 | 0.1489 | 276.4 | 110.6 | 0.114 | 11.027 | 10.577 | 67.56 | 8.23 | 10.80 |
+| dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 21.4 | 21.2 | 0.0212 | 10.6 | 10.6 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 432.7 | 196.9 | 0.1707 | 229.6 | 91.3 | 0.172 | 10.433 | 8.487 | 92.59 | 9.71 | 8.22 |
+| dsl_mux2_x1 | 0 | kit | sky130_fd_sc_hd__mux2_1 | 20.3 | 20.3 | 0.0203 | 6.9 | 6.9 | 0.000 | 0.004 | 0.002 | 11.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 558.1 | 245.4 | 0.2106 | 298.9 | 116.5 | 0.172 | 13.910 | 11.299 | 92.59 | 8.64 | 8.22 |
+| dsl_mux2_x1 | 5 | kit | sky130_fd_sc_hd__mux2_1 | 28.6 | 28.4 | 0.0284 | 9.6 | 9.6 | 0.000 | 0.004 | 0.002 | 11.26 | 1.00 | 1.00 |
+| dsl_and3_x1 | 0 | dsl | dsl_and3_x1 | 480.7 | 217.9 | 0.1886 | 254.8 | 101.9 | 0.172 | 10.645 | 9.780 | 102.60 | 15.33 | 16.40 |
+| dsl_and3_x1 | 0 | kit | sky130_fd_sc_hd__and3_1 | 14.2 | 14.2 | 0.0142 | 4.5 | 4.5 | 0.000 | 0.007 | 0.001 | 6.26 | 1.00 | 1.00 |
+| dsl_and3_x1 | 5 | dsl | dsl_and3_x1 | 597.8 | 263.6 | 0.2264 | 319.3 | 125.6 | 0.172 | 13.419 | 12.590 | 102.60 | 12.07 | 16.40 |
+| dsl_and3_x1 | 5 | kit | sky130_fd_sc_hd__and3_1 | 22.0 | 21.8 | 0.0218 | 7.2 | 7.2 | 0.000 | 0.007 | 0.001 | 6.26 | 1.00 | 1.00 |
+| dsl_ao21_x1 | 0 | dsl | dsl_ao21_x1 | 480.0 | 216.5 | 0.1872 | 256.5 | 102.4 | 0.172 | 12.317 | 10.457 | 107.60 | 13.06 | 14.33 |
+| dsl_ao21_x1 | 0 | kit | sky130_fd_sc_hd__a21o_1 | 16.1 | 16.6 | 0.0166 | 6.2 | 6.2 | 0.000 | 0.012 | 0.003 | 7.51 | 1.00 | 1.00 |
+| dsl_ao21_x1 | 5 | dsl | dsl_ao21_x1 | 597.1 | 262.4 | 0.2252 | 320.3 | 126.0 | 0.172 | 15.293 | 13.294 | 107.60 | 10.86 | 14.33 |
+| dsl_ao21_x1 | 5 | kit | sky130_fd_sc_hd__a21o_1 | 24.3 | 24.2 | 0.0241 | 8.8 | 8.8 | 0.000 | 0.012 | 0.003 | 7.51 | 1.00 | 1.00 |
+| dsl_maj3_x1 | 0 | dsl | dsl_maj3_x1 | 483.5 | 218.5 | 0.1891 | 258.0 | 103.3 | 0.172 | 12.476 | 10.337 | 132.63 | 11.42 | 13.25 |
+| dsl_maj3_x1 | 0 | kit | sky130_fd_sc_hd__maj3_1 | 19.4 | 19.1 | 0.0191 | 6.8 | 6.8 | 0.000 | 0.008 | 0.004 | 10.01 | 1.00 | 1.00 |
+| dsl_maj3_x1 | 5 | dsl | dsl_maj3_x1 | 600.0 | 264.4 | 0.2271 | 321.8 | 127.0 | 0.172 | 15.410 | 13.030 | 132.63 | 9.73 | 13.25 |
+| dsl_maj3_x1 | 5 | kit | sky130_fd_sc_hd__maj3_1 | 27.4 | 27.2 | 0.0272 | 9.5 | 9.5 | 0.000 | 0.007 | 0.003 | 10.01 | 1.00 | 1.00 |
 
 ## ss_100C_1v60 (VREF 1.440 V)
 
@@ -179,31 +201,31 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 
 | cell | output | wire fF | side | part | worst | mean | best | worst / kit | mean / kit | worst edge |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | X | 0 | dsl | dsl_buf_x1 | 165 | 159 | 153 | 1.09 | 1.06 | A rise |
+| dsl_buf_x1 | X | 0 | dsl | dsl_buf_x1 | 133 | 123 | 113 | 0.88 | 0.82 | A rise |
 | dsl_buf_x1 | X | 0 | kit | sky130_fd_sc_hd__buf_1 | 151 | 149 | 147 | 1.00 | 1.00 | A rise |
-| dsl_buf_x1 | X | 5 | dsl | dsl_buf_x1 | 221 | 208 | 194 | 0.86 | 0.89 | A rise |
+| dsl_buf_x1 | X | 5 | dsl | dsl_buf_x1 | 191 | 172 | 153 | 0.75 | 0.74 | A rise |
 | dsl_buf_x1 | X | 5 | kit | sky130_fd_sc_hd__buf_1 | 256 | 234 | 212 | 1.00 | 1.00 | A rise |
-| dsl_xor2_x1 | X | 0 | dsl | dsl_xor2_x1 | 249 | 217 | 180 | 0.78 | 0.85 | B fall (A=1) |
+| dsl_xor2_x1 | X | 0 | dsl | dsl_xor2_x1 | 249 | 217 | 180 | 0.77 | 0.85 | B fall (A=1) |
 | dsl_xor2_x1 | X | 0 | kit | sky130_fd_sc_hd__xor2_1 | 321 | 256 | 154 | 1.00 | 1.00 | B rise (A=0) |
-| dsl_xor2_x1 | X | 5 | dsl | dsl_xor2_x1 | 303 | 275 | 236 | 0.65 | 0.75 | B fall (A=1) |
+| dsl_xor2_x1 | X | 5 | dsl | dsl_xor2_x1 | 302 | 275 | 236 | 0.65 | 0.75 | B fall (A=1) |
 | dsl_xor2_x1 | X | 5 | kit | sky130_fd_sc_hd__xor2_1 | 463 | 365 | 239 | 1.00 | 1.00 | A rise (B=0) |
-| dsl_and2_x1 | X | 0 | dsl | dsl_and2_x1 | 259 | 222 | 188 | 1.04 | 1.01 | A rise (B=1) |
+| dsl_and2_x1 | X | 0 | dsl | dsl_and2_x1 | 260 | 222 | 188 | 1.04 | 1.01 | A rise (B=1) |
 | dsl_and2_x1 | X | 0 | kit | sky130_fd_sc_hd__and2_1 | 250 | 219 | 197 | 1.00 | 1.00 | B fall (A=1) |
 | dsl_and2_x1 | X | 5 | dsl | dsl_and2_x1 | 347 | 278 | 226 | 1.09 | 0.91 | A rise (B=1) |
 | dsl_and2_x1 | X | 5 | kit | sky130_fd_sc_hd__and2_1 | 319 | 304 | 294 | 1.00 | 1.00 | B fall (A=1) |
-| dsl_mux2_x1 | X | 0 | dsl | dsl_mux2_x1 | 283 | 256 | 231 | 0.47 | 0.65 | A0 fall (A1=0,S=0) |
+| dsl_mux2_x1 | X | 0 | dsl | dsl_mux2_x1 | 282 | 257 | 232 | 0.47 | 0.65 | A0 fall (A1=0,S=0) |
 | dsl_mux2_x1 | X | 0 | kit | sky130_fd_sc_hd__mux2_1 | 596 | 395 | 234 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
-| dsl_mux2_x1 | X | 5 | dsl | dsl_mux2_x1 | 348 | 312 | 283 | 0.51 | 0.64 | A0 rise (A1=0,S=0) |
+| dsl_mux2_x1 | X | 5 | dsl | dsl_mux2_x1 | 347 | 312 | 283 | 0.51 | 0.64 | A0 rise (A1=0,S=0) |
 | dsl_mux2_x1 | X | 5 | kit | sky130_fd_sc_hd__mux2_1 | 687 | 490 | 343 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
-| dsl_and3_x1 | X | 0 | dsl | dsl_and3_x1 | 338 | 284 | 214 | 1.16 | 1.06 | A rise (B=1,C=1) |
+| dsl_and3_x1 | X | 0 | dsl | dsl_and3_x1 | 339 | 285 | 214 | 1.17 | 1.06 | A rise (B=1,C=1) |
 | dsl_and3_x1 | X | 0 | kit | sky130_fd_sc_hd__and3_1 | 291 | 268 | 243 | 1.00 | 1.00 | C fall (A=1,B=1) |
-| dsl_and3_x1 | X | 5 | dsl | dsl_and3_x1 | 423 | 346 | 254 | 1.10 | 0.96 | A rise (B=1,C=1) |
+| dsl_and3_x1 | X | 5 | dsl | dsl_and3_x1 | 424 | 346 | 254 | 1.10 | 0.96 | A rise (B=1,C=1) |
 | dsl_and3_x1 | X | 5 | kit | sky130_fd_sc_hd__and3_1 | 384 | 359 | 315 | 1.00 | 1.00 | C rise (A=1,B=1) |
-| dsl_ao21_x1 | X | 0 | dsl | dsl_ao21_x1 | 302 | 250 | 194 | 1.07 | 1.21 | A1 fall (A2=1,B1=0) |
+| dsl_ao21_x1 | X | 0 | dsl | dsl_ao21_x1 | 302 | 250 | 195 | 1.07 | 1.21 | A1 fall (A2=1,B1=0) |
 | dsl_ao21_x1 | X | 0 | kit | sky130_fd_sc_hd__a21o_1 | 283 | 206 | 151 | 1.00 | 1.00 | A2 fall (A1=1,B1=0) |
 | dsl_ao21_x1 | X | 5 | dsl | dsl_ao21_x1 | 361 | 304 | 234 | 1.04 | 1.07 | A1 fall (A2=1,B1=0) |
 | dsl_ao21_x1 | X | 5 | kit | sky130_fd_sc_hd__a21o_1 | 347 | 283 | 239 | 1.00 | 1.00 | A2 fall (A1=1,B1=0) |
-| dsl_maj3_x1 | X | 0 | dsl | dsl_maj3_x1 | 331 | 297 | 273 | 0.48 | 0.65 | A fall (B=0,C=1) |
+| dsl_maj3_x1 | X | 0 | dsl | dsl_maj3_x1 | 330 | 297 | 273 | 0.48 | 0.65 | A fall (B=0,C=1) |
 | dsl_maj3_x1 | X | 0 | kit | sky130_fd_sc_hd__maj3_1 | 685 | 454 | 293 | 1.00 | 1.00 | C fall (A=0,B=1) |
 | dsl_maj3_x1 | X | 5 | dsl | dsl_maj3_x1 | 393 | 358 | 333 | 0.51 | 0.65 | A rise (B=0,C=1) |
 | dsl_maj3_x1 | X | 5 | kit | sky130_fd_sc_hd__maj3_1 | 765 | 549 | 398 | 1.00 | 1.00 | C fall (A=0,B=1) |
@@ -212,33 +234,33 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 
 | cell | wire fF | side | part | E/op 100 MHz fJ | E/op 1 GHz fJ | uW/MHz | E/op in turn 100 MHz fJ | E/op in turn 1 GHz fJ | I DC worst uA | I 5 ns worst uA | I 5 ns mean uA | area um^2 | E 1 GHz / kit | area / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 86.6 | 42.7 | 0.0378 | 86.6 | 42.6 | 0.026 | 2.881 | 2.738 | 27.53 | 4.05 | 7.33 |
-| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 10.5 | 10.5 | 0.0105 | 10.5 | 10.5 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 114.1 | 53.0 | 0.0463 | 114.1 | 53.0 | 0.026 | 3.846 | 3.743 | 27.53 | 3.14 | 7.33 |
+| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 72.0 | 35.2 | 0.0311 | 72.0 | 35.3 | 0.025 | 2.318 | 2.304 | 17.52 | 3.33 | 4.67 |
+| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 10.6 | 10.5 | 0.0105 | 10.6 | 10.5 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 102.2 | 46.8 | 0.0407 | 102.2 | 46.9 | 0.025 | 3.437 | 3.428 | 17.52 | 2.77 | 4.67 |
 | dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 16.9 | 16.9 | 0.0169 | 16.9 | 16.9 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 181.3 | 89.4 | 0.0792 | 117.0 | 54.3 | 0.052 | 4.875 | 4.180 | 52.55 | 9.90 | 6.00 |
+| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 178.6 | 87.5 | 0.0774 | 115.2 | 53.4 | 0.052 | 4.810 | 4.121 | 52.55 | 9.68 | 6.00 |
 | dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 9.1 | 9.0 | 0.0090 | 16.4 | 16.2 | 0.000 | 0.016 | 0.007 | 8.76 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 235.1 | 109.7 | 0.0957 | 152.9 | 68.6 | 0.052 | 6.453 | 5.606 | 52.55 | 12.70 | 6.00 |
+| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 233.0 | 108.2 | 0.0944 | 151.6 | 67.8 | 0.052 | 6.404 | 5.562 | 52.55 | 12.53 | 6.00 |
 | dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 8.7 | 8.6 | 0.0086 | 22.7 | 21.8 | 0.000 | 0.016 | 0.008 | 8.76 | 1.00 | 1.00 |
-| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 211.2 | 101.4 | 0.0892 | 137.6 | 63.3 | 0.052 | 5.603 | 5.339 | 67.56 | 9.51 | 10.80 |
+| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 208.9 | 99.8 | 0.0877 | 136.2 | 62.5 | 0.052 | 5.548 | 5.286 | 67.56 | 9.36 | 10.80 |
 | dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 10.7 | 10.7 | 0.0107 | 5.2 | 5.2 | 0.000 | 0.004 | 0.001 | 6.26 | 1.00 | 1.00 |
-| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 260.7 | 119.7 | 0.1040 | 170.4 | 76.6 | 0.052 | 7.061 | 6.741 | 67.56 | 7.02 | 10.80 |
+| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 258.8 | 118.4 | 0.1028 | 169.2 | 75.8 | 0.052 | 7.017 | 6.699 | 67.56 | 6.94 | 10.80 |
 | dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 17.0 | 17.0 | 0.0171 | 8.5 | 8.5 | 0.000 | 0.004 | 0.001 | 6.26 | 1.00 | 1.00 |
-| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 277.7 | 141.2 | 0.1261 | 136.5 | 63.2 | 0.078 | 6.335 | 5.154 | 92.59 | 8.81 | 8.22 |
+| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 273.7 | 138.6 | 0.1236 | 134.6 | 62.3 | 0.078 | 6.236 | 5.075 | 92.59 | 8.64 | 8.22 |
 | dsl_mux2_x1 | 0 | kit | sky130_fd_sc_hd__mux2_1 | 16.3 | 16.0 | 0.0160 | 5.5 | 5.5 | 0.000 | 0.005 | 0.003 | 11.26 | 1.00 | 1.00 |
-| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 358.5 | 170.9 | 0.1500 | 179.3 | 79.8 | 0.078 | 8.700 | 7.039 | 92.59 | 7.64 | 8.22 |
+| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 355.4 | 168.8 | 0.1480 | 177.8 | 79.0 | 0.078 | 8.626 | 6.981 | 92.59 | 7.55 | 8.22 |
 | dsl_mux2_x1 | 5 | kit | sky130_fd_sc_hd__mux2_1 | 22.6 | 22.4 | 0.0223 | 7.6 | 7.6 | 0.000 | 0.005 | 0.003 | 11.26 | 1.00 | 1.00 |
-| dsl_and3_x1 | 0 | dsl | dsl_and3_x1 | 309.4 | 154.5 | 0.1373 | 152.6 | 70.4 | 0.078 | 6.547 | 5.998 | 102.60 | 13.70 | 16.40 |
+| dsl_and3_x1 | 0 | dsl | dsl_and3_x1 | 305.8 | 152.1 | 0.1350 | 150.9 | 69.6 | 0.078 | 6.475 | 5.924 | 102.60 | 13.49 | 16.40 |
 | dsl_and3_x1 | 0 | kit | sky130_fd_sc_hd__and3_1 | 11.3 | 11.3 | 0.0113 | 3.6 | 3.6 | 0.000 | 0.009 | 0.002 | 6.26 | 1.00 | 1.00 |
-| dsl_and3_x1 | 5 | dsl | dsl_and3_x1 | 385.6 | 182.1 | 0.1594 | 192.8 | 86.1 | 0.078 | 8.437 | 7.878 | 102.60 | 10.37 | 16.40 |
+| dsl_and3_x1 | 5 | dsl | dsl_and3_x1 | 382.6 | 180.0 | 0.1575 | 191.5 | 85.4 | 0.078 | 8.380 | 7.821 | 102.60 | 10.25 | 16.40 |
 | dsl_and3_x1 | 5 | kit | sky130_fd_sc_hd__and3_1 | 17.5 | 17.6 | 0.0176 | 5.8 | 5.7 | 0.000 | 0.009 | 0.002 | 6.26 | 1.00 | 1.00 |
-| dsl_ao21_x1 | 0 | dsl | dsl_ao21_x1 | 308.7 | 153.7 | 0.1364 | 153.6 | 70.8 | 0.078 | 7.578 | 6.445 | 107.60 | 11.99 | 14.33 |
+| dsl_ao21_x1 | 0 | dsl | dsl_ao21_x1 | 305.1 | 151.2 | 0.1341 | 151.9 | 69.9 | 0.078 | 7.496 | 6.368 | 107.60 | 11.80 | 14.33 |
 | dsl_ao21_x1 | 0 | kit | sky130_fd_sc_hd__a21o_1 | 12.9 | 12.8 | 0.0128 | 5.0 | 4.9 | 0.000 | 0.015 | 0.004 | 7.51 | 1.00 | 1.00 |
-| dsl_ao21_x1 | 5 | dsl | dsl_ao21_x1 | 385.0 | 181.3 | 0.1587 | 193.5 | 86.5 | 0.078 | 9.660 | 8.364 | 107.60 | 9.49 | 14.33 |
+| dsl_ao21_x1 | 5 | dsl | dsl_ao21_x1 | 382.1 | 179.2 | 0.1567 | 192.2 | 85.8 | 0.078 | 9.593 | 8.305 | 107.60 | 9.38 | 14.33 |
 | dsl_ao21_x1 | 5 | kit | sky130_fd_sc_hd__a21o_1 | 19.1 | 19.1 | 0.0191 | 7.1 | 7.0 | 0.000 | 0.015 | 0.004 | 7.51 | 1.00 | 1.00 |
-| dsl_maj3_x1 | 0 | dsl | dsl_maj3_x1 | 310.9 | 154.9 | 0.1376 | 154.5 | 71.4 | 0.078 | 7.675 | 6.339 | 132.63 | 10.02 | 13.25 |
+| dsl_maj3_x1 | 0 | dsl | dsl_maj3_x1 | 307.4 | 152.6 | 0.1354 | 152.9 | 70.6 | 0.078 | 7.593 | 6.265 | 132.63 | 9.87 | 13.25 |
 | dsl_maj3_x1 | 0 | kit | sky130_fd_sc_hd__maj3_1 | 15.5 | 15.5 | 0.0154 | 5.4 | 5.4 | 0.000 | 0.010 | 0.004 | 10.01 | 1.00 | 1.00 |
-| dsl_maj3_x1 | 5 | dsl | dsl_maj3_x1 | 387.0 | 182.6 | 0.1599 | 194.5 | 87.2 | 0.078 | 9.733 | 8.179 | 132.63 | 8.42 | 13.25 |
+| dsl_maj3_x1 | 5 | dsl | dsl_maj3_x1 | 384.1 | 180.6 | 0.1580 | 193.2 | 86.5 | 0.078 | 9.666 | 8.121 | 132.63 | 8.33 | 13.25 |
 | dsl_maj3_x1 | 5 | kit | sky130_fd_sc_hd__maj3_1 | 21.7 | 21.7 | 0.0217 | 7.5 | 7.5 | 0.000 | 0.009 | 0.004 | 10.01 | 1.00 | 1.00 |
 
 ## ff_n40C_1v95 (VREF 1.727 V)
@@ -249,25 +271,25 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 
 | cell | output | wire fF | side | part | worst | mean | best | worst / kit | mean / kit | worst edge |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | X | 0 | dsl | dsl_buf_x1 | 76 | 74 | 73 | 1.03 | 1.03 | A rise |
+| dsl_buf_x1 | X | 0 | dsl | dsl_buf_x1 | 62 | 58 | 54 | 0.84 | 0.80 | A rise |
 | dsl_buf_x1 | X | 0 | kit | sky130_fd_sc_hd__buf_1 | 73 | 72 | 71 | 1.00 | 1.00 | A rise |
-| dsl_buf_x1 | X | 5 | dsl | dsl_buf_x1 | 101 | 98 | 94 | 0.81 | 0.87 | A rise |
+| dsl_buf_x1 | X | 5 | dsl | dsl_buf_x1 | 89 | 81 | 74 | 0.71 | 0.73 | A rise |
 | dsl_buf_x1 | X | 5 | kit | sky130_fd_sc_hd__buf_1 | 124 | 112 | 100 | 1.00 | 1.00 | A rise |
 | dsl_xor2_x1 | X | 0 | dsl | dsl_xor2_x1 | 109 | 98 | 85 | 0.67 | 0.76 | B fall (A=1) |
 | dsl_xor2_x1 | X | 0 | kit | sky130_fd_sc_hd__xor2_1 | 162 | 129 | 64 | 1.00 | 1.00 | B rise (A=0) |
 | dsl_xor2_x1 | X | 5 | dsl | dsl_xor2_x1 | 134 | 125 | 113 | 0.56 | 0.68 | B fall (A=0) |
 | dsl_xor2_x1 | X | 5 | kit | sky130_fd_sc_hd__xor2_1 | 241 | 183 | 100 | 1.00 | 1.00 | A rise (B=0) |
-| dsl_and2_x1 | X | 0 | dsl | dsl_and2_x1 | 113 | 102 | 90 | 1.07 | 1.08 | A rise (B=1) |
+| dsl_and2_x1 | X | 0 | dsl | dsl_and2_x1 | 113 | 101 | 90 | 1.06 | 1.08 | A rise (B=1) |
 | dsl_and2_x1 | X | 0 | kit | sky130_fd_sc_hd__and2_1 | 106 | 94 | 85 | 1.00 | 1.00 | B fall (A=1) |
-| dsl_and2_x1 | X | 5 | dsl | dsl_and2_x1 | 148 | 127 | 110 | 1.07 | 0.95 | A rise (B=1) |
+| dsl_and2_x1 | X | 5 | dsl | dsl_and2_x1 | 147 | 127 | 110 | 1.07 | 0.94 | A rise (B=1) |
 | dsl_and2_x1 | X | 5 | kit | sky130_fd_sc_hd__and2_1 | 137 | 134 | 126 | 1.00 | 1.00 | A rise (B=1) |
 | dsl_mux2_x1 | X | 0 | dsl | dsl_mux2_x1 | 133 | 116 | 106 | 0.59 | 0.74 | A0 fall (A1=0,S=0) |
 | dsl_mux2_x1 | X | 0 | kit | sky130_fd_sc_hd__mux2_1 | 225 | 156 | 99 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
 | dsl_mux2_x1 | X | 5 | dsl | dsl_mux2_x1 | 161 | 143 | 132 | 0.62 | 0.71 | A0 fall (A1=0,S=0) |
 | dsl_mux2_x1 | X | 5 | kit | sky130_fd_sc_hd__mux2_1 | 260 | 201 | 154 | 1.00 | 1.00 | S rise (A0=1,A1=0) |
-| dsl_and3_x1 | X | 0 | dsl | dsl_and3_x1 | 149 | 130 | 105 | 1.20 | 1.18 | A rise (B=1,C=1) |
+| dsl_and3_x1 | X | 0 | dsl | dsl_and3_x1 | 150 | 130 | 105 | 1.21 | 1.18 | A rise (B=1,C=1) |
 | dsl_and3_x1 | X | 0 | kit | sky130_fd_sc_hd__and3_1 | 124 | 110 | 103 | 1.00 | 1.00 | C fall (A=1,B=1) |
-| dsl_and3_x1 | X | 5 | dsl | dsl_and3_x1 | 184 | 158 | 127 | 1.12 | 1.02 | A rise (B=1,C=1) |
+| dsl_and3_x1 | X | 5 | dsl | dsl_and3_x1 | 185 | 158 | 127 | 1.13 | 1.02 | A rise (B=1,C=1) |
 | dsl_and3_x1 | X | 5 | kit | sky130_fd_sc_hd__and3_1 | 164 | 154 | 134 | 1.00 | 1.00 | B rise (A=1,C=1) |
 | dsl_ao21_x1 | X | 0 | dsl | dsl_ao21_x1 | 138 | 116 | 94 | 0.98 | 1.15 | A2 fall (A1=1,B1=0) |
 | dsl_ao21_x1 | X | 0 | kit | sky130_fd_sc_hd__a21o_1 | 141 | 100 | 76 | 1.00 | 1.00 | A2 fall (A1=1,B1=0) |
@@ -282,32 +304,32 @@ Targets (issues 10 and 11; tt, 5 fF per leg):
 
 | cell | wire fF | side | part | E/op 100 MHz fJ | E/op 1 GHz fJ | uW/MHz | E/op in turn 100 MHz fJ | E/op in turn 1 GHz fJ | I DC worst uA | I 5 ns worst uA | I 5 ns mean uA | area um^2 | E 1 GHz / kit | area / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 267.8 | 86.3 | 0.0662 | 267.7 | 86.1 | 0.261 | 10.262 | 9.892 | 27.53 | 5.55 | 7.33 |
-| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 15.6 | 15.5 | 0.0155 | 15.4 | 15.2 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 334.1 | 108.3 | 0.0832 | 334.1 | 108.0 | 0.261 | 12.511 | 12.271 | 27.53 | 4.37 | 7.33 |
-| dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 24.7 | 24.8 | 0.0248 | 24.4 | 24.8 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 553.0 | 180.1 | 0.1386 | 410.8 | 120.5 | 0.521 | 18.447 | 15.667 | 52.55 | 13.55 | 6.00 |
-| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 12.9 | 13.3 | 0.0133 | 23.5 | 23.4 | 0.000 | 0.010 | 0.005 | 8.76 | 1.00 | 1.00 |
-| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 680.6 | 222.8 | 0.1720 | 506.0 | 149.2 | 0.521 | 22.241 | 19.200 | 52.55 | 17.44 | 6.00 |
-| dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 12.8 | 12.8 | 0.0128 | 32.9 | 32.8 | 0.000 | 0.010 | 0.005 | 8.76 | 1.00 | 1.00 |
-| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 624.1 | 205.2 | 0.1586 | 467.9 | 138.4 | 0.521 | 19.999 | 19.302 | 67.56 | 13.48 | 10.80 |
-| dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 15.4 | 15.2 | 0.0152 | 7.8 | 7.7 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
-| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 737.1 | 244.9 | 0.1902 | 550.0 | 164.5 | 0.521 | 23.433 | 22.648 | 67.56 | 9.90 | 10.80 |
-| dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 24.7 | 24.7 | 0.0247 | 12.2 | 12.1 | 0.000 | 0.002 | 0.000 | 6.26 | 1.00 | 1.00 |
-| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 834.5 | 281.3 | 0.2198 | 513.6 | 148.5 | 0.782 | 24.756 | 20.249 | 92.59 | 11.95 | 8.22 |
-| dsl_mux2_x1 | 0 | kit | sky130_fd_sc_hd__mux2_1 | 23.6 | 23.5 | 0.0235 | 8.1 | 8.0 | 0.000 | 0.003 | 0.002 | 11.26 | 1.00 | 1.00 |
-| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 1029.0 | 345.0 | 0.2689 | 634.9 | 182.8 | 0.782 | 30.825 | 25.304 | 92.59 | 10.41 | 8.22 |
-| dsl_mux2_x1 | 5 | kit | sky130_fd_sc_hd__mux2_1 | 33.2 | 33.1 | 0.0331 | 11.2 | 11.2 | 0.000 | 0.003 | 0.002 | 11.26 | 1.00 | 1.00 |
-| dsl_and3_x1 | 0 | dsl | dsl_and3_x1 | 907.1 | 307.8 | 0.2412 | 554.4 | 162.1 | 0.782 | 24.702 | 22.903 | 102.60 | 19.38 | 16.40 |
-| dsl_and3_x1 | 0 | kit | sky130_fd_sc_hd__and3_1 | 16.2 | 15.9 | 0.0158 | 5.2 | 5.2 | 0.000 | 0.006 | 0.001 | 6.26 | 1.00 | 1.00 |
-| dsl_and3_x1 | 5 | dsl | dsl_and3_x1 | 1085.5 | 368.1 | 0.2884 | 666.5 | 194.4 | 0.782 | 29.583 | 28.014 | 102.60 | 14.34 | 16.40 |
-| dsl_and3_x1 | 5 | kit | sky130_fd_sc_hd__and3_1 | 25.7 | 25.7 | 0.0257 | 8.2 | 8.3 | 0.000 | 0.006 | 0.001 | 6.26 | 1.00 | 1.00 |
-| dsl_ao21_x1 | 0 | dsl | dsl_ao21_x1 | 906.3 | 305.9 | 0.2392 | 556.5 | 162.8 | 0.782 | 28.133 | 24.176 | 107.60 | 16.10 | 14.33 |
-| dsl_ao21_x1 | 0 | kit | sky130_fd_sc_hd__a21o_1 | 19.2 | 19.0 | 0.0190 | 7.1 | 7.0 | 0.000 | 0.009 | 0.003 | 7.51 | 1.00 | 1.00 |
-| dsl_ao21_x1 | 5 | dsl | dsl_ao21_x1 | 1084.7 | 366.4 | 0.2866 | 667.8 | 194.9 | 0.782 | 33.149 | 29.229 | 107.60 | 13.16 | 14.33 |
-| dsl_ao21_x1 | 5 | kit | sky130_fd_sc_hd__a21o_1 | 27.9 | 27.8 | 0.0278 | 10.1 | 10.1 | 0.000 | 0.009 | 0.003 | 7.51 | 1.00 | 1.00 |
-| dsl_maj3_x1 | 0 | dsl | dsl_maj3_x1 | 911.4 | 308.3 | 0.2413 | 561.4 | 164.1 | 0.782 | 28.440 | 23.986 | 132.63 | 13.88 | 13.25 |
-| dsl_maj3_x1 | 0 | kit | sky130_fd_sc_hd__maj3_1 | 22.5 | 22.2 | 0.0222 | 8.0 | 7.9 | 0.000 | 0.006 | 0.003 | 10.01 | 1.00 | 1.00 |
-| dsl_maj3_x1 | 5 | dsl | dsl_maj3_x1 | 1088.5 | 368.6 | 0.2886 | 671.1 | 196.0 | 0.782 | 33.372 | 28.696 | 132.63 | 11.71 | 13.25 |
-| dsl_maj3_x1 | 5 | kit | sky130_fd_sc_hd__maj3_1 | 31.6 | 31.5 | 0.0315 | 11.1 | 11.1 | 0.000 | 0.005 | 0.002 | 10.01 | 1.00 | 1.00 |
+| dsl_buf_x1 | 0 | dsl | dsl_buf_x1 | 233.5 | 72.4 | 0.0545 | 233.9 | 72.6 | 0.261 | 8.827 | 8.791 | 17.52 | 4.74 | 4.67 |
+| dsl_buf_x1 | 0 | kit | sky130_fd_sc_hd__buf_1 | 15.1 | 15.3 | 0.0153 | 15.3 | 15.3 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_buf_x1 | 5 | dsl | dsl_buf_x1 | 309.9 | 97.1 | 0.0735 | 310.1 | 97.2 | 0.261 | 11.588 | 11.575 | 17.52 | 3.93 | 4.67 |
+| dsl_buf_x1 | 5 | kit | sky130_fd_sc_hd__buf_1 | 24.6 | 24.7 | 0.0247 | 24.4 | 24.7 | 0.000 | 0.000 | 0.000 | 3.75 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 0 | dsl | dsl_xor2_x1 | 546.6 | 176.9 | 0.1358 | 406.5 | 119.0 | 0.521 | 18.283 | 15.509 | 52.55 | 13.75 | 6.00 |
+| dsl_xor2_x1 | 0 | kit | sky130_fd_sc_hd__xor2_1 | 12.7 | 12.9 | 0.0129 | 23.4 | 23.3 | 0.000 | 0.010 | 0.005 | 8.76 | 1.00 | 1.00 |
+| dsl_xor2_x1 | 5 | dsl | dsl_xor2_x1 | 675.9 | 220.4 | 0.1698 | 502.9 | 148.1 | 0.521 | 22.129 | 19.089 | 52.55 | 17.10 | 6.00 |
+| dsl_xor2_x1 | 5 | kit | sky130_fd_sc_hd__xor2_1 | 12.7 | 12.9 | 0.0129 | 33.0 | 32.9 | 0.000 | 0.010 | 0.005 | 8.76 | 1.00 | 1.00 |
+| dsl_and2_x1 | 0 | dsl | dsl_and2_x1 | 619.0 | 202.7 | 0.1565 | 464.5 | 137.2 | 0.521 | 19.860 | 19.167 | 67.56 | 12.95 | 10.80 |
+| dsl_and2_x1 | 0 | kit | sky130_fd_sc_hd__and2_1 | 15.3 | 15.7 | 0.0157 | 7.7 | 7.7 | 0.000 | 0.003 | 0.000 | 6.26 | 1.00 | 1.00 |
+| dsl_and2_x1 | 5 | dsl | dsl_and2_x1 | 733.0 | 242.7 | 0.1882 | 547.3 | 163.5 | 0.521 | 23.320 | 22.542 | 67.56 | 9.75 | 10.80 |
+| dsl_and2_x1 | 5 | kit | sky130_fd_sc_hd__and2_1 | 24.8 | 24.9 | 0.0249 | 12.3 | 12.2 | 0.000 | 0.002 | 0.000 | 6.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 0 | dsl | dsl_mux2_x1 | 825.2 | 276.9 | 0.2160 | 508.1 | 147.0 | 0.782 | 24.480 | 20.021 | 92.59 | 11.68 | 8.22 |
+| dsl_mux2_x1 | 0 | kit | sky130_fd_sc_hd__mux2_1 | 23.5 | 23.7 | 0.0237 | 8.1 | 8.0 | 0.000 | 0.003 | 0.002 | 11.26 | 1.00 | 1.00 |
+| dsl_mux2_x1 | 5 | dsl | dsl_mux2_x1 | 1022.0 | 341.3 | 0.2657 | 631.2 | 181.7 | 0.782 | 30.632 | 25.150 | 92.59 | 10.22 | 8.22 |
+| dsl_mux2_x1 | 5 | kit | sky130_fd_sc_hd__mux2_1 | 33.2 | 33.4 | 0.0334 | 11.2 | 11.2 | 0.000 | 0.003 | 0.002 | 11.26 | 1.00 | 1.00 |
+| dsl_and3_x1 | 0 | dsl | dsl_and3_x1 | 898.8 | 303.8 | 0.2377 | 549.7 | 160.8 | 0.782 | 24.494 | 22.680 | 102.60 | 18.57 | 16.40 |
+| dsl_and3_x1 | 0 | kit | sky130_fd_sc_hd__and3_1 | 16.3 | 16.4 | 0.0164 | 5.2 | 5.2 | 0.000 | 0.006 | 0.001 | 6.26 | 1.00 | 1.00 |
+| dsl_and3_x1 | 5 | dsl | dsl_and3_x1 | 1079.0 | 364.6 | 0.2852 | 663.1 | 193.3 | 0.782 | 29.422 | 27.855 | 102.60 | 14.21 | 16.40 |
+| dsl_and3_x1 | 5 | kit | sky130_fd_sc_hd__and3_1 | 25.8 | 25.7 | 0.0256 | 8.2 | 8.3 | 0.000 | 0.006 | 0.001 | 6.26 | 1.00 | 1.00 |
+| dsl_ao21_x1 | 0 | dsl | dsl_ao21_x1 | 898.0 | 302.1 | 0.2358 | 551.8 | 161.4 | 0.782 | 27.916 | 23.955 | 107.60 | 15.93 | 14.33 |
+| dsl_ao21_x1 | 0 | kit | sky130_fd_sc_hd__a21o_1 | 18.6 | 19.0 | 0.0190 | 7.1 | 7.1 | 0.000 | 0.009 | 0.003 | 7.51 | 1.00 | 1.00 |
+| dsl_ao21_x1 | 5 | dsl | dsl_ao21_x1 | 1078.2 | 362.9 | 0.2834 | 664.5 | 193.8 | 0.782 | 32.979 | 29.074 | 107.60 | 12.93 | 14.33 |
+| dsl_ao21_x1 | 5 | kit | sky130_fd_sc_hd__a21o_1 | 27.9 | 28.1 | 0.0281 | 10.1 | 10.0 | 0.000 | 0.009 | 0.003 | 7.51 | 1.00 | 1.00 |
+| dsl_maj3_x1 | 0 | dsl | dsl_maj3_x1 | 903.3 | 304.6 | 0.2380 | 556.7 | 162.7 | 0.782 | 28.226 | 23.783 | 132.63 | 13.35 | 13.25 |
+| dsl_maj3_x1 | 0 | kit | sky130_fd_sc_hd__maj3_1 | 22.3 | 22.8 | 0.0229 | 8.0 | 7.9 | 0.000 | 0.006 | 0.003 | 10.01 | 1.00 | 1.00 |
+| dsl_maj3_x1 | 5 | dsl | dsl_maj3_x1 | 1082.1 | 365.2 | 0.2856 | 667.7 | 194.9 | 0.782 | 33.203 | 28.548 | 132.63 | 11.47 | 13.25 |
+| dsl_maj3_x1 | 5 | kit | sky130_fd_sc_hd__maj3_1 | 31.8 | 31.8 | 0.0318 | 11.1 | 11.1 | 0.000 | 0.005 | 0.002 | 10.01 | 1.00 | 1.00 |
 
