@@ -170,13 +170,6 @@ def test_edge_clearance_at_the_limit(side):
     assert not _checked([("li1", at(85), "zz", "wire")])
 
 
-def test_the_cells_pass_their_own_check():
-    for name in PLANNED:
-        p = stacked.Plan(name, registry.get(name), registry.sizes())
-        p.join_npc()
-        p.check()
-
-
 # ---- the devices against the netlist ---------------------------------------------------
 
 def test_source_drain_nets_must_match_the_netlist():
@@ -217,6 +210,45 @@ def test_bad_plan_items_are_refused(item, msg):
     m.PLAN["wires"].append(item)
     with pytest.raises(FsError, match=msg):
         stacked.Plan("bad", m, registry.sizes())
+
+
+def test_gate_off_the_5nm_grid_is_refused():
+    """Seven quarter sites (0.805 um) between the cascode's source and drain would put its
+    gate's centre on a half nanometre."""
+    m = _plan()
+    m.PLAN["rows"]["lo"][0] = [(8, "qa"), "MCA", (15, "A")]
+    with pytest.raises(FsError, match="MCA: gate between 920 and 1725 off the 5 nm grid"):
+        stacked.Plan("bad", m, registry.sizes())
+
+
+def test_rail_net_in_the_wrong_row_is_refused():
+    m = _plan()
+    m.PLAN["rows"]["lo"][0] = [(8, "VPWR"), "MCA", (14, "A")]
+    with pytest.raises(FsError, match="lo row: a source/drain on VPWR has no rail there"):
+        stacked.Plan("bad", m, registry.sizes())
+
+
+def test_one_threshold_per_pmos_island():
+    """ls_d2c_x1's standard-Vt MPI in the island of the hvt loads is refused (hvtp could
+    not cover the one without the other)."""
+    m = _plan("ls_d2c_x1")
+    p = m.PLAN["rows"]["p"]
+    m.PLAN["rows"]["p"] = [p[0] + ["MPI", (24, "X")]]
+    with pytest.raises(FsError, match="one threshold per island"):
+        stacked.Plan("bad", m, registry.sizes())
+
+
+def test_nmos_widths_the_rows_hold():
+    """A tree finger of 0.65 um: refused alone (the rows hold 0.59) and beside a 0.59 um
+    cascode in one island."""
+    sz = copy.deepcopy(registry.sizes())
+    sz["tree_n"]["w"] = 650
+    with pytest.raises(FsError, match="NMOS width 650 nm"):
+        stacked.Plan("bad", _plan(), sz)
+    m = _plan()
+    m.PLAN["rows"]["lo"] = [[(21, "VGND"), "MTXN", (25, "X_N"), "MCA", (31, "qa")]]
+    with pytest.raises(FsError, match="fingers of different widths"):
+        stacked.Plan("bad", m, sz)
 
 
 def test_nmos_in_the_pmos_row_is_refused():

@@ -314,9 +314,9 @@ class Plan:
                         if not any(r[0] <= g[0] and r[1] <= g[1] and r[2] >= g[2] and r[3] >= g[3]
                                    for r, n, _ in shapes if n == na):
                             errs.append(f"{la} {na}: a notch between {a} and {b}")
-        diffs = [r for r, _, _ in by.get("diff", [])]
-        for i, (ra, a) in enumerate(self.diffs):
-            for rb, b in self.diffs[i + 1:]:
+        diffs = [d for _, d in self.diffs]
+        for i, (_, a) in enumerate(self.diffs):
+            for _, b in self.diffs[i + 1:]:
                 dx, dy = _gap(a, b)
                 if dx < S.DIFF_SPACE and dy < S.DIFF_SPACE:
                     errs.append(f"diffusions {a} and {b} closer than {S.DIFF_SPACE} nm")

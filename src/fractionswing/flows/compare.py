@@ -991,7 +991,7 @@ def targets(cell, d, k, v, nowire):
     def worst(r, o=None):
         if not r or not r["summary"]:
             return None
-        return r["summary"][o]["worst"] if o else max(s["worst"] for s in r["summary"].values())
+        return r["summary"][o]["worst"] if o else worst_of(r)
     for key, want in t.items():
         if key.startswith("delay_kit"):
             o = key.split("_")[2] if key.count("_") == 2 else None

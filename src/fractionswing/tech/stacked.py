@@ -15,6 +15,7 @@ from laygo2.object import grid
 
 from .sky130 import CELL_H, RULE, SITE_W
 from . import dense as D
+from . import template as T
 
 QX = SITE_W // 4                  # plan x unit: a quarter site, 115 nm
 QGRID = grid.OneDimGrid(name="fs_quarter_x", scope=[0, QX], elements=[0])
@@ -36,8 +37,7 @@ SD_HW = D.SD_HW                                  # diffusion beyond a source/dra
 ENDCAP = RULE["poly.endcap"]
 LICON = RULE["licon.size"]
 LICON_PITCH = D.LICON_PITCH
-MCON, MCON_PITCH = 170, 360
-VIA, VIA_PITCH = 150, 320
+MCON, MCON_PITCH, VIA, VIA_PITCH = T.MCON, T.MCON_PITCH, T.VIA, T.VIA_PITCH
 
 
 def contact_pitch(l):
@@ -58,9 +58,7 @@ LEVELS = {
     "cv": 1100,      # a via pair beside a c pad, clear of met1 across the channel
     "c": 1340,       # pad just beyond a gate of the NMOS row (licon.14 from its diffusion)
     "m": 1440,       # pad beyond the row clear of its source/drain strips by li1 spacing
-    "j": 1790,       # li1 or met1 across the channel between the pads and the PMOS row
-    "pv": 1825,      # V pad just under the PMOS row (licon.9 + psdm.5a from its diffusion)
-    "ph": 1995,      # H pad just under the PMOS row
+    "ph": 1995,      # H pad just under the PMOS row (licon.9 + psdm.5a from its diffusion)
     "k": 1935,       # cuts side by side or met1 across the channel above a c pad
 }
 P_LEVEL = D.P_CENTER
