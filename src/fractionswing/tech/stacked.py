@@ -60,6 +60,8 @@ LEVELS = {
     "m": 1440,       # pad beyond the row clear of its source/drain strips by li1 spacing
     "ph": 1995,      # H pad just under the PMOS row (licon.9 + psdm.5a from its diffusion)
     "k": 1935,       # cuts side by side or met1 across the channel above a c pad
+    "r": 2100,       # li1 along the channel under the PMOS row, clear of its strips and of m pads
+    "pb": 2165,      # poly bar joining PMOS fingers, poly.diff_space under their diffusion
 }
 P_LEVEL = D.P_CENTER
 VREF_TRACK = D.VREF_TRACK       # met2, across the cell: the VREF pin
