@@ -1,81 +1,111 @@
-"""dsl_xor2_x1: two DSL load stages (A at columns 1-9, B at 11-19) and a six-NMOS
-differential XOR tree; X = A ^ B.
+"""dsl_xor2_x1: load stages on A/A_N and B/B_N and a six-NMOS differential XOR tree
+with open-drain outputs; X = A ^ B.
 
-Upper NMOS row:
-  m1 | qa | X | qa_n | m2 | qa | X_N | qa_n | m1      (columns 1..9, top of the tree)
-  m1 | qb | VGND | qb_n | m2                         (columns 11..15, bottom)
-Gate signals: qa (column 3) on li1 to pad 2 and from there on met2 to pad 6; qa_n (column 7)
-on li1 to pad 8 and on the upper met1 track to pad 4; qb (13) on li1 to pad 12;
-qb_n (17) on met2 to pad 14. The tree's inner nodes: m1 (1, 9, 11) on met2 low over
-the NMOS row plus li1 from 9 to 11; m2 (5, 15) on met2 high over the NMOS row.
+Tree: the bottom pair MB1 (qb) / MB2 (qb_n) from VGND to m1 / m2; on m1, MT1 (qa) to X
+and MT2 (qa_n) to X_N; on m2, MT3 (qa) to X_N and MT4 (qa_n) to X.
+
+Described as its transistor netlist (xschem/dsl_xor2_x1.sch) and a stacked-row plan in
+grid units (cells/stacked.py renders and checks it), twelve sites wide:
+  lower row   the four cascodes, B's stage left and A's right, VREF's pad between them
+  PMOS band   one island per stage; every load reaches its pad in the lower channel
+  upper row   the whole tree in one island: m1 VGND m2 X m1 X_N m2
+All four inputs are in the lower channel, so the loads' drains are free upwards and the
+tree's gates take them straight from the band. In each stage the drains cross once: one
+cascode drain leaves on met1 from its own strip to a riser under its load. The cascode
+gates share one poly bar just over the row; its pad stands in the row between the
+stages, on the VREF track.
+m1 and m2 are strapped on met2 over the upper row at two heights; qa joins its second
+pad on met1 over qa_n's, which share li1 along the band.
 """
-from ..tech import template as T
-from .canvas import Canvas
-from .dsl_common import vref_track, load_stage, nmos_source_to_rail
-
 FUNCTION = "X = A ^ B"
 DESCRIPTION = ("DSL XOR2: load stages on A/A_N and B/B_N and a differential NMOS tree "
                "with open-drain outputs X/X_N.")
 PINS = {"A": "input", "A_N": "input", "B": "input", "B_N": "input", "X": "output",
         "X_N": "output", "VREF": "bias", "VPWR": "power", "VGND": "ground",
         "VPB": "nwell", "VNB": "pwell"}
-NCOLS = 21
-PADROW_VIA = 1165             # via pair on a pad's met1, 140 below the upper track
+
+# name: (kind, drain, gate, source, size key in sizes.yaml)
+DEVICES = {
+    "MPA": ("p", "qa", "A_N", "VPWR", "load_p"),
+    "MPAN": ("p", "qa_n", "A", "VPWR", "load_p"),
+    "MCA": ("n", "qa", "VREF", "A", "casc_n"),
+    "MCAN": ("n", "qa_n", "VREF", "A_N", "casc_n"),
+    "MPB": ("p", "qb", "B_N", "VPWR", "load_p"),
+    "MPBN": ("p", "qb_n", "B", "VPWR", "load_p"),
+    "MCB": ("n", "qb", "VREF", "B", "casc_n"),
+    "MCBN": ("n", "qb_n", "VREF", "B_N", "casc_n"),
+    "MT1": ("n", "X", "qa", "m1", "tree_n"),
+    "MT2": ("n", "X_N", "qa_n", "m1", "tree_n"),
+    "MT3": ("n", "X_N", "qa", "m2", "tree_n"),
+    "MT4": ("n", "X", "qa_n", "m2", "tree_n"),
+    "MB1": ("n", "m1", "qb", "VGND", "tree_n"),
+    "MB2": ("n", "m2", "qb_n", "VGND", "tree_n"),
+}
 
 
-def pad_via(c, k):
-    c.pad_m1(k, half="hi")
-    c.via2x(k, PADROW_VIA, half="hi")
+def _load_pad(net, dev, pad, fingers):
+    """A v pad under the band, its poly on a bar joining dev's fingers."""
+    return [("gate", dev, "lo:pb"), ("poly", net, [(min(pad, fingers[0]), "lo:pb"),
+                                                   (max(pad, fingers[1]), "lo:pb")]),
+            ("pad", net, pad, "lo:pv", "v")]
 
 
-def column_via(c, k):
-    """A gate signal rising on its li1 column: two mcons and two vias in the pad row."""
-    c.mcon2(k, T.PAD_MCON[0], half="hi")
-    c.via2x(k, PADROW_VIA, half="hi")
+def _strap(net, xs, level):
+    """Two cut pairs on each strip and a met2 strap over the upper row between them."""
+    out = []
+    for x in xs:
+        out += [("mcon", net, x, "hi:vref", "v"), ("via", net, x, f"hi:{level}", "h")]
+    return out + [("met2", net, [(xs[0], f"hi:{level}"), (xs[1], f"hi:{level}")])]
 
 
-def draw(sz):
-    c = Canvas("dsl_xor2_x1", NCOLS)
-    c.frame()
-    vref_track(c)
-    load_stage(c, 0, "A", "A_N", "qa", "qa_n", sz)
-    load_stage(c, 10, "B", "B_N", "qb", "qb_n", sz)
-    tree = sz["tree_n"]
-    t1 = c.island("n", 1, ["m1", "qa", "X", "qa_n", "m2", "qa", "X_N", "qa_n", "m1"], tree,
-                  half="hi", prefix="MT")
-    t2 = c.island("n", 11, ["m1", "qb", "VGND", "qb_n", "m2"], tree, half="hi", prefix="MB")
-    nmos_source_to_rail(c, 13, t2[13], "hi")
-
-    c.li_link(3, 2, 1300, 1470, half="hi")           # qa -> pad 2
-    c.li_link(7, 8, 1300, 1470, half="hi")           # qa_n -> pad 8
-    c.li_link(13, 12, 1300, 1470, half="hi")         # qb -> pad 12
-    pad_via(c, 2)                                    # qa -> pad 2 -> met2 -> pad 6
-    pad_via(c, 6)
-    c.m2_h(c.x(2), c.x(6), 1290, 1480, half="hi")
-    c.li_col(7, 1700, T.PAD_LI[1], half="hi")        # qa_n -> upper track -> pad 4
-    c.mcon2(7, 1700, half="hi")
-    c.m1_h(4, 7, *T.TRACK_M1, half="hi")
-    c.pad_m1(4, half="hi")
-    c.m1_col(4, T.PAD_M1[1] - 10, T.TRACK_M1[0] + 10, half="hi")
-    column_via(c, 17)                                # qb_n -> met2 -> pad 14
-    pad_via(c, 14)
-    c.m2_h(c.x(14), c.x(17), 1290, 1480, half="hi")
-
-    # m1: columns 1 and 9 on met2 low, 9 to 11 on li1
-    for k in (1, 9):
-        c.landing(k, half="hi")
-        c.via2h(k, 440, half="hi")
-    c.m2_h(c.x(1), c.x(9), 385, 525, half="hi")
-    c.li_link(9, 11, 480, 650, half="hi")
-    # m2: columns 5 and 15 on met2 high
-    c.landing(5, half="hi")
-    c.via2h(5, 720, half="hi", dx=-175)
-    c.landing(15, half="hi")
-    c.via2h(15, 720, half="hi", dx=175)
-    c.m2_h(c.x(5), c.x(15), 785, 925, half="hi")
-
-    for k in (3, 7):                                 # met1 on the outputs for pin access
-        c.landing(k, half="hi")
-    c.pin("X", "li1", 3, *t1[3])
-    c.pin("X_N", "li1", 7, *t1[7])
-    return c
+PLAN = {
+    "sites": 12,
+    "rows": {
+        "lo": [[(3, "B_N"), "MCBN", (9, "qb_n")], [(14, "qb"), "MCB", (20, "B")],
+               [(28, "A"), "MCA", (34, "qa")], [(39, "qa_n"), "MCAN", (45, "A_N")]],
+        "p": [[(5, "VPWR"), "MPB", (9, "qb"), "MPB", (13, "VPWR"), "MPBN", (17, "qb_n"), "MPBN",
+               (21, "VPWR")],
+              [(27, "VPWR"), "MPAN", (31, "qa_n"), "MPAN", (35, "VPWR"), "MPA", (39, "qa"), "MPA",
+               (43, "VPWR")]],
+        "hi": [[(6, "m1"), "MB1", (12, "VGND"), "MB2", (20, "m2"), "MT4", (26, "X"), "MT1",
+                (32, "m1"), "MT2", (38, "X_N"), "MT3", (44, "m2")]],
+    },
+    "wires": [
+        # VREF: one bar over the lower row joins the cascode gates; its pad stands in the
+        # row between the stages, on the track
+        ("gate", "MCBN", "lo:cv"), ("gate", "MCB", "lo:cv"), ("gate", "MCA", "lo:cv"),
+        ("gate", "MCAN", "lo:cv"), ("poly", "VREF", [(6, "lo:cv"), (42, "lo:cv")]),
+        ("pad", "VREF", 24, "lo:vp", "v"), ("mcon", "VREF", 24, "lo:vp", "v"),
+        ("via", "VREF", 24, "lo:vp", "v"),
+        # the loads' pads, each beside its own fingers
+        *_load_pad("B_N", "MPB", 4, (7, 11)), *_load_pad("B", "MPBN", 21, (15, 19)),
+        *_load_pad("A", "MPAN", 27, (29, 33)), *_load_pad("A_N", "MPA", 44, (37, 41)),
+        # inputs from the cascode sources to those pads
+        ("li1", "B_N", [(2, "lo:n"), (3, "lo:n"), (3, "lo:pv")]),
+        ("li1", "B", [(18, "lo:n"), (21, "lo:n"), (21, "lo:pv")]),
+        ("li1", "A", [(30, "lo:n"), (27, "lo:n"), (27, "lo:pv")]),
+        ("li1", "A_N", [(46, "lo:n"), (45, "lo:n"), (45, "lo:pv")]),
+        # the cascode drains to the load drains: one on li1, one on met1 from its strip
+        ("li1", "qb", [(14, "lo:n"), (14, "lo:c"), (9, "lo:c"), (9, "p")]),
+        ("mcon", "qb_n", 9, "lo:vref", "v"), ("met1", "qb_n", [(9, "lo:vref"), (9, "lo:m"), (17, "lo:m")]),
+        ("mcon", "qb_n", 17, "lo:m", "v"), ("li1", "qb_n", [(17, "lo:m"), (17, "p")]),
+        ("li1", "qa", [(34, "lo:n"), (34, "lo:c"), (39, "lo:c"), (39, "p")]),
+        ("mcon", "qa_n", 39, "lo:vref", "v"), ("met1", "qa_n", [(39, "lo:vref"), (39, "lo:m"), (31, "lo:m")]),
+        ("mcon", "qa_n", 31, "lo:m", "v"), ("li1", "qa_n", [(31, "lo:m"), (31, "p")]),
+        # the load drains up to the tree's gates
+        ("gate", "MB1", "hi:m"), ("pad", "qb", 9, "hi:m", "v"), ("li1", "qb", [(9, "p"), (9, "hi:m")]),
+        ("gate", "MB2", "hi:m"), ("pad", "qb_n", 16, "hi:m", "v"),
+        ("li1", "qb_n", [(17, "p"), (17, "hi:r"), (16, "hi:r"), (16, "hi:m")]),
+        ("gate", "MT4", "hi:m"), ("pad", "qa_n", 23, "hi:m", "v"),
+        ("gate", "MT2", "hi:m"), ("pad", "qa_n", 35, "hi:m", "v"),
+        ("li1", "qa_n", [(31, "p"), (31, "hi:r")]),
+        ("li1", "qa_n", [(23, "hi:m"), (23, "hi:r"), (35, "hi:r"), (35, "hi:m")]),
+        ("gate", "MT1", "hi:m"), ("pad", "qa", 29, "hi:m", "v"),
+        ("gate", "MT3", "hi:m"), ("pad", "qa", 41, "hi:m", "v"),
+        ("li1", "qa", [(39, "p"), (39, "hi:r"), (41, "hi:r"), (41, "hi:m")]),
+        ("mcon", "qa", 29, "hi:mp", "v"), ("mcon", "qa", 41, "hi:mp", "v"),
+        ("met1", "qa", [(29, "hi:mp"), (41, "hi:mp")]),
+        # the tree's inner nodes
+        *_strap("m1", (6, 32), "s1"), *_strap("m2", (20, 44), "s2"),
+    ],
+}

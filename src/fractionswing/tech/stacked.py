@@ -55,6 +55,7 @@ p_diff = D.p_diff
 LEVELS = {
     "n": 595,        # an NMOS source/drain strip's centre (li1 260..930)
     "vref": 690,     # the VREF met2 track's centre
+    "vp": 800,       # a pad in a gap of the NMOS row, on the VREF track, its poly up to cv
     "cv": 1100,      # a via pair beside a c pad, clear of met1 across the channel
     "c": 1340,       # pad just beyond a gate of the NMOS row (licon.14 from its diffusion)
     "m": 1440,       # pad beyond the row clear of its source/drain strips by li1 spacing
@@ -62,6 +63,10 @@ LEVELS = {
     "k": 1935,       # cuts side by side or met1 across the channel above a c pad
     "r": 2100,       # li1 along the channel under the PMOS row, clear of its strips and of m pads
     "pb": 2165,      # poly bar joining PMOS fingers, poly.diff_space under their diffusion
+    "pv": 1825,      # V pad under the PMOS row, its poly reaching a bar (licon.9 + psdm.5a)
+    "mp": 1510,      # two cuts stacked on an m pad (met1 clear of a strap over the NMOS row)
+    "s1": 535,       # met2 strap over the NMOS row, next to the rail (via pair side by side)
+    "s2": 940,       # met2 strap over the NMOS row, inner, m1.2/m2.2 from s1
 }
 P_LEVEL = D.P_CENTER
 VREF_TRACK = D.VREF_TRACK       # met2, across the cell: the VREF pin
