@@ -5,71 +5,59 @@ MACRO dsl_xor2_x1
   CLASS CORE ;
   FOREIGN dsl_xor2_x1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 9.660 BY 5.440 ;
+  SIZE 5.520 BY 5.440 ;
   SYMMETRY X Y ;
   SITE fs_dsl ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.240000 ;
-    ANTENNADIFFAREA 0.268450 ;
+    ANTENNADIFFAREA 0.200600 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.260 0.775 0.930 ;
-        RECT 0.605 0.415 0.775 0.945 ;
-      LAYER met1 ;
-        RECT 0.545 0.385 0.835 0.975 ;
-        RECT 0.545 0.385 0.835 2.120 ;
-        RECT 0.545 1.860 3.135 2.120 ;
-        RECT 2.845 1.120 3.135 1.710 ;
-        RECT 2.845 1.700 3.135 1.870 ;
+        RECT 3.020 0.510 3.190 1.910 ;
+        RECT 3.020 0.510 3.535 0.680 ;
+        RECT 3.020 1.490 3.190 2.160 ;
+        RECT 3.135 0.260 3.305 0.930 ;
     END
   END A
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.240000 ;
-    ANTENNADIFFAREA 0.268450 ;
+    ANTENNADIFFAREA 0.200600 ;
     PORT
       LAYER li1 ;
-        RECT 4.285 0.260 4.455 0.930 ;
-        RECT 4.285 0.415 4.455 0.945 ;
-      LAYER met1 ;
-        RECT 4.225 0.385 4.515 0.975 ;
-        RECT 4.225 0.385 4.515 1.710 ;
-        RECT 4.240 1.075 4.500 1.715 ;
+        RECT 4.975 1.490 5.145 2.160 ;
+        RECT 5.090 0.260 5.260 0.930 ;
+        RECT 5.090 0.510 5.260 1.910 ;
+        RECT 5.090 0.510 5.375 0.680 ;
     END
   END A_N
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.240000 ;
-    ANTENNADIFFAREA 0.268450 ;
+    ANTENNADIFFAREA 0.200600 ;
     PORT
       LAYER li1 ;
-        RECT 5.205 0.260 5.375 0.930 ;
-        RECT 5.205 0.415 5.375 0.945 ;
-      LAYER met1 ;
-        RECT 5.145 0.385 5.435 0.975 ;
-        RECT 5.145 0.385 5.435 2.120 ;
-        RECT 5.145 1.860 7.735 2.120 ;
-        RECT 7.445 1.120 7.735 1.710 ;
-        RECT 7.445 1.700 7.735 1.870 ;
+        RECT 1.985 0.510 2.500 0.680 ;
+        RECT 2.215 0.260 2.385 0.930 ;
+        RECT 2.330 0.510 2.500 1.910 ;
+        RECT 2.330 1.490 2.500 2.160 ;
     END
   END B
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.240000 ;
-    ANTENNADIFFAREA 0.268450 ;
+    ANTENNADIFFAREA 0.200600 ;
     PORT
       LAYER li1 ;
-        RECT 8.885 0.260 9.055 0.930 ;
-        RECT 8.885 0.415 9.055 0.945 ;
-      LAYER met1 ;
-        RECT 8.825 0.385 9.115 0.975 ;
-        RECT 8.825 0.385 9.115 1.710 ;
-        RECT 8.840 1.075 9.100 1.715 ;
+        RECT 0.145 0.510 0.430 0.680 ;
+        RECT 0.260 0.260 0.430 0.930 ;
+        RECT 0.260 0.510 0.430 1.910 ;
+        RECT 0.375 1.490 0.545 2.160 ;
     END
   END B_N
   PIN VGND
@@ -78,8 +66,8 @@ MACRO dsl_xor2_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 9.660 0.240 ;
-        RECT 0.000 5.200 9.660 5.680 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
+        RECT 0.000 5.200 5.520 5.680 ;
     END
   END VGND
   PIN VNB
@@ -87,8 +75,8 @@ MACRO dsl_xor2_x1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 9.660 1.015 ;
-        RECT 0.000 4.425 9.660 5.440 ;
+        RECT 0.000 0.000 5.520 1.015 ;
+        RECT 0.000 4.425 5.520 5.440 ;
     END
   END VNB
   PIN VPB
@@ -96,7 +84,7 @@ MACRO dsl_xor2_x1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 9.850 4.135 ;
+        RECT -0.190 1.305 5.710 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -105,13 +93,13 @@ MACRO dsl_xor2_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 9.660 2.960 ;
-        RECT 0.545 2.260 0.835 2.850 ;
-        RECT 2.385 2.260 2.675 2.850 ;
-        RECT 4.225 2.260 4.515 2.850 ;
-        RECT 5.145 2.260 5.435 2.850 ;
-        RECT 6.985 2.260 7.275 2.850 ;
-        RECT 8.825 2.260 9.115 2.850 ;
+        RECT 0.000 2.480 5.520 2.960 ;
+        RECT 0.430 2.425 0.720 3.015 ;
+        RECT 1.350 2.425 1.640 3.015 ;
+        RECT 2.270 2.425 2.560 3.015 ;
+        RECT 2.960 2.425 3.250 3.015 ;
+        RECT 3.880 2.425 4.170 3.015 ;
+        RECT 4.800 2.425 5.090 3.015 ;
     END
   END VPWR
   PIN VREF
@@ -119,155 +107,118 @@ MACRO dsl_xor2_x1
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 0.535 9.660 0.845 ;
-        RECT 1.020 0.385 1.280 1.025 ;
-        RECT 3.780 0.385 4.040 1.025 ;
-        RECT 5.620 0.385 5.880 1.025 ;
-        RECT 8.380 0.385 8.640 1.025 ;
+        RECT 0.000 0.535 5.520 0.845 ;
+        RECT 2.630 0.480 2.890 1.120 ;
     END
   END VREF
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.454300 ;
+    ANTENNADIFFAREA 0.318600 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 4.495 1.695 5.025 ;
-        RECT 1.525 4.510 1.695 5.180 ;
-      LAYER met1 ;
-        RECT 1.465 4.465 1.755 5.055 ;
+        RECT 2.905 4.510 3.075 5.180 ;
     END
   END X
   PIN X_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.454300 ;
+    ANTENNADIFFAREA 0.318600 ;
     PORT
       LAYER li1 ;
-        RECT 3.365 4.495 3.535 5.025 ;
-        RECT 3.365 4.510 3.535 5.180 ;
-      LAYER met1 ;
-        RECT 3.305 4.465 3.595 5.055 ;
+        RECT 4.285 4.510 4.455 5.180 ;
     END
   END X_N
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 9.660 0.085 ;
-        RECT 0.000 5.355 9.660 5.525 ;
-        RECT 0.605 2.290 0.775 2.395 ;
-        RECT 0.605 2.385 0.775 3.055 ;
-        RECT 0.605 4.495 0.775 5.025 ;
+        RECT 0.000 -0.085 5.520 0.085 ;
+        RECT 0.000 5.355 5.520 5.525 ;
+        RECT 0.490 2.385 0.660 3.055 ;
+        RECT 0.605 4.485 0.775 5.015 ;
         RECT 0.605 4.510 0.775 5.180 ;
-        RECT 1.065 1.115 1.235 1.785 ;
-        RECT 1.065 3.655 1.235 4.325 ;
-        RECT 1.150 3.970 1.610 4.140 ;
+        RECT 0.950 0.260 1.120 0.930 ;
+        RECT 0.950 0.425 1.120 0.955 ;
+        RECT 0.950 1.255 1.120 2.805 ;
+        RECT 0.950 1.255 1.695 1.425 ;
+        RECT 0.950 2.385 1.120 3.055 ;
+        RECT 0.950 2.635 1.120 4.085 ;
+        RECT 0.950 3.665 1.120 4.335 ;
+        RECT 1.295 4.510 1.465 5.180 ;
+        RECT 1.295 4.510 1.465 5.440 ;
+        RECT 1.410 2.385 1.580 3.055 ;
         RECT 1.525 0.260 1.695 0.930 ;
-        RECT 1.525 0.920 1.695 2.395 ;
-        RECT 1.525 2.385 1.695 3.055 ;
-        RECT 1.525 3.045 1.695 4.325 ;
-        RECT 1.985 1.115 2.155 1.785 ;
-        RECT 1.985 3.655 2.155 4.325 ;
-        RECT 2.445 2.290 2.615 2.395 ;
-        RECT 2.445 2.385 2.615 3.055 ;
-        RECT 2.445 4.495 2.615 5.025 ;
-        RECT 2.445 4.510 2.615 5.180 ;
-        RECT 2.905 1.115 3.075 1.785 ;
-        RECT 2.905 3.655 3.075 4.325 ;
-        RECT 3.365 0.260 3.535 0.930 ;
-        RECT 3.365 0.920 3.535 2.395 ;
-        RECT 3.365 2.385 3.535 3.055 ;
-        RECT 3.365 3.045 3.535 4.325 ;
-        RECT 3.365 3.655 3.535 3.740 ;
-        RECT 3.450 3.970 3.910 4.140 ;
-        RECT 3.825 1.115 3.995 1.785 ;
-        RECT 3.825 3.655 3.995 4.325 ;
-        RECT 4.285 2.290 4.455 2.395 ;
-        RECT 4.285 2.385 4.455 3.055 ;
-        RECT 4.285 4.495 4.455 5.025 ;
-        RECT 4.285 4.510 4.455 5.180 ;
-        RECT 4.370 4.790 5.290 4.960 ;
-        RECT 5.205 2.290 5.375 2.395 ;
-        RECT 5.205 2.385 5.375 3.055 ;
-        RECT 5.205 4.510 5.375 5.180 ;
-        RECT 5.665 1.115 5.835 1.785 ;
-        RECT 5.665 3.655 5.835 4.325 ;
-        RECT 5.750 3.970 6.210 4.140 ;
-        RECT 6.125 0.260 6.295 0.930 ;
-        RECT 6.125 0.920 6.295 2.395 ;
-        RECT 6.125 2.385 6.295 3.055 ;
-        RECT 6.125 3.045 6.295 4.325 ;
-        RECT 6.125 4.510 6.295 5.180 ;
-        RECT 6.125 5.170 6.295 5.440 ;
-        RECT 6.585 1.115 6.755 1.785 ;
-        RECT 6.585 3.655 6.755 4.325 ;
-        RECT 7.045 2.290 7.215 2.395 ;
-        RECT 7.045 2.385 7.215 3.055 ;
-        RECT 7.045 4.495 7.215 5.025 ;
-        RECT 7.045 4.510 7.215 5.180 ;
-        RECT 7.505 1.115 7.675 1.785 ;
-        RECT 7.965 0.260 8.135 0.930 ;
-        RECT 7.965 0.920 8.135 2.395 ;
-        RECT 7.965 2.385 8.135 3.055 ;
-        RECT 7.965 3.045 8.135 4.325 ;
-        RECT 8.425 1.115 8.595 1.785 ;
-        RECT 8.885 2.290 9.055 2.395 ;
-        RECT 8.885 2.385 9.055 3.055 ;
+        RECT 1.525 0.510 1.695 1.425 ;
+        RECT 1.755 3.255 1.925 4.085 ;
+        RECT 1.755 3.255 2.040 3.425 ;
+        RECT 1.755 3.665 1.925 4.335 ;
+        RECT 1.870 1.175 2.040 1.705 ;
+        RECT 1.870 1.355 2.040 2.805 ;
+        RECT 1.870 2.385 2.040 3.055 ;
+        RECT 1.870 2.635 2.040 3.425 ;
+        RECT 2.215 4.485 2.385 5.015 ;
+        RECT 2.215 4.510 2.385 5.180 ;
+        RECT 2.330 2.385 2.500 3.055 ;
+        RECT 2.560 3.255 2.730 4.085 ;
+        RECT 2.560 3.255 4.110 3.425 ;
+        RECT 2.560 3.665 2.730 4.335 ;
+        RECT 2.675 0.465 2.845 1.135 ;
+        RECT 2.675 0.535 2.845 1.065 ;
+        RECT 3.020 2.385 3.190 3.055 ;
+        RECT 3.250 3.665 3.420 4.195 ;
+        RECT 3.250 3.665 3.420 4.335 ;
+        RECT 3.480 1.175 3.650 1.705 ;
+        RECT 3.480 1.355 3.650 2.805 ;
+        RECT 3.480 2.385 3.650 3.055 ;
+        RECT 3.480 2.635 3.650 3.425 ;
+        RECT 3.595 4.485 3.765 5.015 ;
+        RECT 3.595 4.510 3.765 5.180 ;
+        RECT 3.825 0.260 3.995 0.930 ;
+        RECT 3.825 0.510 3.995 1.425 ;
+        RECT 3.825 1.255 4.570 1.425 ;
+        RECT 3.940 2.385 4.110 3.055 ;
+        RECT 3.940 3.255 4.110 4.085 ;
+        RECT 3.940 3.665 4.110 4.335 ;
+        RECT 4.400 0.260 4.570 0.930 ;
+        RECT 4.400 0.425 4.570 0.955 ;
+        RECT 4.400 1.255 4.570 2.805 ;
+        RECT 4.400 2.385 4.570 3.055 ;
+        RECT 4.400 2.635 4.570 3.425 ;
+        RECT 4.400 3.255 4.800 3.425 ;
+        RECT 4.630 3.255 4.800 4.085 ;
+        RECT 4.630 3.665 4.800 4.195 ;
+        RECT 4.630 3.665 4.800 4.335 ;
+        RECT 4.860 2.385 5.030 3.055 ;
+        RECT 4.975 4.485 5.145 5.015 ;
+        RECT 4.975 4.510 5.145 5.180 ;
       LAYER met1 ;
-        RECT 0.370 4.795 1.010 5.055 ;
-        RECT 0.545 4.465 0.835 5.055 ;
-        RECT 1.005 0.385 1.295 1.710 ;
-        RECT 1.005 1.120 1.295 1.710 ;
-        RECT 1.005 3.730 1.295 4.320 ;
-        RECT 1.020 0.385 1.280 1.025 ;
-        RECT 1.020 3.720 1.280 4.360 ;
-        RECT 1.925 1.120 2.215 1.710 ;
-        RECT 1.925 3.320 3.595 3.580 ;
-        RECT 1.925 3.570 2.215 3.740 ;
-        RECT 1.925 3.730 2.215 4.320 ;
-        RECT 1.940 1.075 2.200 1.715 ;
-        RECT 2.035 4.515 2.675 4.775 ;
-        RECT 2.385 4.465 2.675 5.055 ;
-        RECT 2.845 3.730 3.135 4.320 ;
-        RECT 2.860 3.720 3.120 4.360 ;
-        RECT 3.305 3.180 3.595 3.770 ;
-        RECT 3.765 0.385 4.055 1.710 ;
-        RECT 3.765 1.120 4.055 1.710 ;
-        RECT 3.780 0.385 4.040 1.025 ;
-        RECT 4.050 4.795 4.690 5.055 ;
-        RECT 4.225 4.465 4.515 5.055 ;
-        RECT 5.605 0.385 5.895 1.710 ;
-        RECT 5.605 1.120 5.895 1.710 ;
-        RECT 5.620 0.385 5.880 1.025 ;
-        RECT 6.525 1.120 6.815 1.710 ;
-        RECT 6.525 3.730 6.815 4.320 ;
-        RECT 6.540 1.075 6.800 1.715 ;
-        RECT 6.540 3.720 6.800 4.360 ;
-        RECT 6.985 4.465 7.275 5.055 ;
-        RECT 6.985 4.515 7.625 4.775 ;
-        RECT 7.905 3.730 8.195 4.320 ;
-        RECT 7.920 3.720 8.180 4.360 ;
-        RECT 8.365 0.385 8.655 1.710 ;
-        RECT 8.365 1.120 8.655 1.710 ;
-        RECT 8.380 0.385 8.640 1.025 ;
+        RECT 0.370 4.775 1.010 5.035 ;
+        RECT 0.545 4.455 0.835 5.045 ;
+        RECT 0.890 0.395 1.180 0.985 ;
+        RECT 0.890 0.545 1.180 1.585 ;
+        RECT 0.890 1.295 2.100 1.585 ;
+        RECT 1.810 1.145 2.100 1.735 ;
+        RECT 1.980 4.370 2.620 4.630 ;
+        RECT 2.155 4.455 2.445 5.045 ;
+        RECT 2.615 0.505 2.905 1.095 ;
+        RECT 2.630 0.480 2.890 1.120 ;
+        RECT 3.190 3.635 3.480 4.225 ;
+        RECT 3.190 3.785 4.860 4.075 ;
+        RECT 3.360 4.775 4.000 5.035 ;
+        RECT 3.420 1.145 3.710 1.735 ;
+        RECT 3.420 1.295 4.630 1.585 ;
+        RECT 3.535 4.455 3.825 5.045 ;
+        RECT 4.340 0.395 4.630 0.985 ;
+        RECT 4.340 0.545 4.630 1.585 ;
+        RECT 4.570 3.635 4.860 4.225 ;
+        RECT 4.740 4.370 5.380 4.630 ;
+        RECT 4.915 4.455 5.205 5.045 ;
       LAYER met2 ;
-        RECT 0.370 4.795 1.010 5.055 ;
-        RECT 0.690 4.915 4.370 5.055 ;
-        RECT 1.020 3.720 1.280 4.360 ;
-        RECT 1.150 3.960 2.990 4.150 ;
-        RECT 1.940 1.075 2.200 1.715 ;
-        RECT 2.035 4.515 2.675 4.775 ;
-        RECT 2.070 1.290 4.370 1.480 ;
-        RECT 2.530 4.515 7.130 4.655 ;
-        RECT 2.860 3.720 3.120 4.360 ;
-        RECT 4.050 4.795 4.690 5.055 ;
-        RECT 4.240 1.075 4.500 1.715 ;
-        RECT 6.540 1.075 6.800 1.715 ;
-        RECT 6.540 3.720 6.800 4.360 ;
-        RECT 6.670 1.290 8.970 1.480 ;
-        RECT 6.670 3.960 8.050 4.150 ;
-        RECT 6.985 4.515 7.625 4.775 ;
-        RECT 7.920 3.720 8.180 4.360 ;
-        RECT 8.840 1.075 9.100 1.715 ;
+        RECT 0.370 4.775 1.010 5.035 ;
+        RECT 0.560 4.775 3.810 5.035 ;
+        RECT 1.980 4.370 2.620 4.630 ;
+        RECT 2.170 4.370 5.190 4.630 ;
+        RECT 3.360 4.775 4.000 5.035 ;
+        RECT 4.740 4.370 5.380 4.630 ;
   END
 END dsl_xor2_x1
 END LIBRARY

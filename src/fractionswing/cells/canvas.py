@@ -135,15 +135,12 @@ class Canvas:
             prow = half if row == "n" else (pads[j] if pads else "lo")
             if row == "n":
                 py0, py1 = self.yy(half, T.N_DIFF_Y0 - 130, T.PAD_POLY[1])
-            elif prow == "strap":        # joined by poly_strap() to a padded finger
-                py0, py1 = T.P_STRAP[0], dy1 + 130
             elif prow == "lo":
                 py0, py1 = T.PAD_POLY[0], dy1 + 130
             else:
                 py0, py1 = dy0 - 130, T.mirror(T.PAD_POLY[0])
             self.rect("poly", xc - l // 2, py0, xc + l - l // 2, py1)
-            if prow != "strap":
-                self.gate_pad(prow, k, g)
+            self.gate_pad(prow, k, g)
             d, s = seq[2 * j], seq[2 * j + 2]
             self.devices.append(Device(f"{prefix}{len(self.devices)}", row, d, g, s, w, l, model))
         return strips
@@ -168,12 +165,6 @@ class Canvas:
         self.rect("li1", xc - 85, y0, xc + 85, y1)
         y0, y1 = self.yy(half, T.PAD_LICON[0] - 100, T.PAD_LICON[1] + T.LICON + 100)
         self.rect("npc", xc - 185, y0, xc + 185, y1)
-
-    def poly_strap(self, k0, k1):
-        """Join PMOS gate fingers at columns k0..k1 with poly in the lower channel
-        (one of them carries the pad): one two-contact pad serves both fingers."""
-        a, b = sorted((self.x(k0), self.x(k1)))
-        self.rect("poly", a - 75, T.P_STRAP[0], b + 75, T.P_STRAP[1])
 
     def finish(self):
         """hvtp over the PMOS rows of hvt islands, as a kit-like band with holes
@@ -216,17 +207,6 @@ class Canvas:
         self.rect("met1", xc - 130, y0, xc + 130, y1)
         self.rect("met2", xc - 130, y0, xc + 130, y1)
 
-    def via2h(self, k, yb, half="lo", dx=0):
-        """Two met1-met2 vias side by side at bottom yb; the pair is centred dx
-        right of the column (shift it away from a neighbour's metal)."""
-        xc = self.x(k) + dx
-        for xa in (xc - 235, xc + 85):
-            y0, y1 = self.yy(half, yb, yb + T.VIA)
-            self.rect("via", xa, y0, xa + T.VIA, y1)
-        y0, y1 = self.yy(half, yb - 55, yb + T.VIA + 55)
-        self.rect("met1", xc - 320, y0, xc + 320, y1)
-        self.rect("met2", xc - 320, y0, xc + 320, y1)
-
     def landing(self, k, half="lo"):
         """met1 landing on an NMOS source/drain strip (two mcons); the strip's li1
         is lengthened to cover the upper mcon."""
@@ -242,21 +222,10 @@ class Canvas:
         xc = self.x(k)
         self.rect("li1", xc - 85, *self.yy(half, y0, y1)[:1], xc + 85, self.yy(half, y0, y1)[1])
 
-    def li_link(self, k0, k1, y0, y1, half="lo"):
-        """Horizontal li1 between the centres of two columns."""
-        a, b = sorted((self.x(k0), self.x(k1)))
-        y0, y1 = self.yy(half, y0, y1)
-        self.rect("li1", a, y0, b, y1)
-
     def m1_col(self, k, y0, y1, half="lo", hw=145):
         xc = self.x(k)
         y0, y1 = self.yy(half, y0, y1)
         self.rect("met1", xc - hw, y0, xc + hw, y1)
-
-    def m1_h(self, k0, k1, y0, y1, half="lo"):
-        a, b = sorted((self.x(k0), self.x(k1)))
-        y0, y1 = self.yy(half, y0, y1)
-        self.rect("met1", a - 145, y0, b + 145, y1)
 
     def m2_h(self, x0, x1, y0, y1, half="lo"):
         y0, y1 = self.yy(half, y0, y1)

@@ -53,10 +53,6 @@ P_W_MAX = 1200
 TAB_M1_Y0 = 2260              # 140 above the channel track
 TAB_MCON = (2290, 2650)
 
-# Poly strap joining PMOS gate fingers, in the lower channel under the PMOS row:
-# 130 below a 0.8 um PMOS (poly.4 75), far above the pad row's poly.
-P_STRAP = (2040, 2190)
-
 # hvtp for pfet_01v8_hvt: the kit's band over the PMOS region; 180 beyond any hvt
 # gate (Magic grows pfethvt by 180 into hvtp) and 180 clear of standard-Vt islands.
 HVTP_Y = (1250, CELL_H - 1250)
