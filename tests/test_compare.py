@@ -94,7 +94,7 @@ def test_dsl_buf_plausible(results):
 def test_kit_buf_matches_plain_simulation(results, work):
     k = results[f"{CELL}/kit/5f"]
     assert k["errors"] == []
-    rise = [d for d, lab in k["delays"]["X"] if lab == "A rise"]
+    rise = [d for d, lab in k["delays"]["dc"]["X"] if lab == "A rise"]     # the plain deck's history
     assert len(rise) == 1
     kit = C.kit_netlist(C.KIT_BUF, work)
     vdd = K.parse(TT)["vdd"]

@@ -29,16 +29,30 @@ Bench of one side (all nets of bench i are named b<i>_...), the same for every s
     supply feeds the load stages that hold its INPUT pairs, a CMOS/CVSL cell's supply
     charges its OUTPUT: along a chain of like cells each scheme pays for every net once.
 
-One ngspice session per corner runs every bench (all cells, sides and wires) in three
+One ngspice session per corner runs every bench (all cells, sides and wires) in four
 kinds of analysis (input sources re-programmed with `alter`):
-  edges   a vector sequence that holds every single-input transition (each input, each
-          assignment of the others, rise and fall) for PERIOD each. Delay: from the DUT
-          input's crossing (pair: v(P) = v(P_N); CMOS: VDD/2) to each output's (same
-          rule) for every transition that toggles that output; worst and mean per output.
-          Every vector's outputs are read at SETTLE after the edge and must equal the
-          cell's FUNCTION (a pair needs |v(X) - v(X_N)| >= MIN_DIFF): a bench whose DUT
-          is broken or measured on the wrong leg fails. Static current: DUT supply current
-          STATIC_AFTER after each measured input crossing (worst and mean).
+  edges   history "edge": a vector walk that holds every single-input transition (each
+          input, each assignment of the others, rise and fall) for PERIOD each, after a
+          warm-up vector (the first input flipped), so that every timed arc (an Event: a
+          transition that toggles an output, at its first place in the walk) comes
+          PERIOD after another edge of the DUT's inputs, which the analysis finds in the
+          waveform. Delay: from the DUT input's crossing (pair: v(P) = v(P_N); CMOS:
+          VDD/2) to each output's (same rule). Every vector's outputs are read at SETTLE
+          after the edge and must equal the cell's FUNCTION (a pair needs
+          |v(X) - v(X_N)| >= MIN_DIFF): a bench whose DUT is broken or measured on the
+          wrong leg fails. Static current: DUT supply current STATIC_AFTER after each
+          timed input crossing (worst and mean).
+  from_dc history "dc": every arc once more as the first edge after the DC operating
+          point: one transient of T0 + PERIOD per arc (transient j times each bench's
+          arc j), its sources at the arc's starting vector until T0, so that the
+          transient's initial operating point is the idle state of that vector (no
+          `uic`: a DSL pair's high leg idles higher than it sits a few ns after an
+          edge). The outputs must read the FUNCTION of the starting vector at T0 and of
+          the final one at T0 + SETTLE.
+          Per arc the slower history counts: worst, mean and best per output are over
+          the arcs, each at its slower history (the worst is thus the worst of every arc
+          in both histories); each history's own worst is reported beside it. An arc
+          timed in one history only is a bench error and its output gets no figure.
   energy  every input toggles once per op (all at the same instant, a new input vector
           that is the complement of the last), ops at 100 MHz and 1 GHz; energy per op
           integrated over whole ops after two settling ops. "per MHz": the slope
@@ -266,8 +280,10 @@ class Event:
 
 def sequence(inputs: list, func: dict) -> tuple[list, list]:
     """Vectors holding every single-input transition (each input, each assignment of
-    the others, rise and fall) and the Events that toggle at least one output."""
-    vecs = [tuple(0 for _ in inputs)]
+    the others, rise and fall) and the Events that toggle at least one output. Vector 0
+    is a warm-up (all 0 but the first input) that no Event starts from: every Event
+    then follows another edge by PERIOD (history "edge"; check_walk)."""
+    vecs = [(1,) + tuple(0 for _ in inputs[1:]), tuple(0 for _ in inputs)]
     for i, p in enumerate(inputs):
         rest = [q for q in inputs if q != p]
         for others in itertools.product((0, 1), repeat=len(rest)):
@@ -277,7 +293,7 @@ def sequence(inputs: list, func: dict) -> tuple[list, list]:
                 if tuple(v) != vecs[-1]:
                     vecs.append(tuple(v))
     events, seen = [], set()
-    for k in range(1, len(vecs)):
+    for k in range(2, len(vecs)):
         a, b = vecs[k - 1], vecs[k]
         diff = [i for i in range(len(inputs)) if a[i] != b[i]]
         if len(diff) != 1:
@@ -293,6 +309,14 @@ def sequence(inputs: list, func: dict) -> tuple[list, list]:
             events.append(Event(k, inputs[i], bool(b[i]),
                                 {q: b[j] for j, q in enumerate(inputs) if j != i}, tog))
     return vecs, events
+
+
+def check_walk(vecs: list, events: list) -> None:
+    """History "edge": every Event's vector k comes PERIOD after an edge (vector k - 1
+    differs from k - 2), none starts from the walk's DC point (vector 0)."""
+    for e in events:
+        if e.k < 2 or vecs[e.k - 1] == vecs[e.k - 2]:
+            raise FsError(f"{e.label()} at vector {e.k} does not follow an edge in the walk")
 
 
 def check_events(cell: str, events: list) -> None:
@@ -454,6 +478,19 @@ class Deck:
         return pts
 
     @staticmethod
+    def dc_wave(b: Bench, k: int, j: int):
+        """Input k in transient j of history "dc": arc j's starting vector until T0, then
+        its final one; a bench with fewer arcs holds its vector 0."""
+        if j >= len(b.events):
+            return [(0.0, b.vecs[0][k]), (1.0, b.vecs[0][k])]
+        e = b.events[j]
+        a, z = b.vecs[e.k - 1][k], b.vecs[e.k][k]
+        return [(0.0, a), (T0, a), (T0 + EDGE, z)]
+
+    def dc_runs(self) -> int:
+        return max(len(b.events) for b in self.benches)
+
+    @staticmethod
     def toggle_wave(f: float, nops: int, mode: str, k: int, n: int):
         """Input k of n: toggles at every op ("all") or at ops k, k + n, ... ("turn")."""
         pts, v = [(0.0, 0)], 0
@@ -479,6 +516,11 @@ class Deck:
         C += self._alter(self.edge_wave)
         C += [f"tran {TSTEP:g} {self.edge_stop():.5g} 0 {TMAX:g}",
               f"wrdata {self.file('edges')} {vec}", "destroy all"]
+        for j in range(self.dc_runs()):
+            # a transient of its own: its initial operating point is the DC point
+            C += self._alter(lambda b, k, j=j: self.dc_wave(b, k, j))
+            C += [f"tran {TSTEP:g} {T0 + PERIOD:.5g} 0 {TMAX:g}",
+                  f"wrdata {self.file(f'from_dc_{j}')} {vec}", "destroy all"]
         cur = " ".join(self.currents)
         for tag, (f, mode) in ENERGY.items():
             nops = self.energy_ops(f, mode)
@@ -509,51 +551,87 @@ def read_data(path: Path) -> np.ndarray:
     return np.loadtxt(path, skiprows=1, ndmin=2)
 
 
+HIST = {"dc": "from DC", "edge": "after an edge"}     # history -> how the report says it
+
+
+class Waves:
+    """One data file of a deck: bench signals by column (pairs: true - complement,
+    level 0; CMOS: the net, level VDD/2)."""
+
+    def __init__(self, path: Path, vdd: float):
+        self.E, self.vdd = read_data(path), vdd
+        self.t = self.E[:, 0]
+
+    def sig(self, pc):
+        a, c = pc
+        return (self.E[:, a] - self.E[:, c], 0.0) if c else (self.E[:, a], self.vdd / 2)
+
+    def check(self, r: dict, col: dict, func: dict, inputs: list, vec, ts: float, what: str) -> None:
+        """The outputs at ts read the FUNCTION of vec, else an error into r."""
+        want = evaluate(func, inputs, vec)
+        for o, pc in col["out"].items():
+            y, _ = self.sig(pc)
+            v = float(np.interp(ts, self.t, y))
+            if pc[1]:
+                got = None if abs(v) < MIN_DIFF else int(v > 0)
+            else:
+                got = 1 if v > 0.8 * self.vdd else 0 if v < 0.2 * self.vdd else None
+            if got != want[o]:
+                r["errors"].append(f"{what}vector {dict(zip(inputs, vec))}: {o} reads "
+                                   f"{'?' if got is None else got} ({v:.3f} V), want {want[o]}")
+
+    def time_arc(self, r: dict, col: dict, ev: Event, tk: float, hist: str) -> float | None:
+        """Delays of an Event whose source edge is at tk into r["delays"][hist]; the
+        DUT input crossing time (None, and an error, if it never crosses)."""
+        yi, li = self.sig(col["in"][ev.pin])
+        tin = crossing(self.t, yi, tk, tk + PERIOD, li)
+        if tin is None:
+            r["errors"].append(f"{ev.label()}, {HIST[hist]}: DUT input {ev.pin} never crosses")
+            return None
+        for o in ev.toggles:
+            yo, lo = self.sig(col["out"][o])
+            tout = crossing(self.t, yo, tin, tk + PERIOD, lo)
+            if tout is None:
+                r["errors"].append(f"{ev.label()}, {HIST[hist]}: output {o} never crosses")
+                continue
+            r["delays"][hist][o].append((tout - tin, ev.label()))
+        return tin
+
+
 def analyse(deck: Deck, dc_rows: list[dict]) -> list[dict]:
-    E = read_data(deck.file("edges"))
-    t = E[:, 0]
+    W = Waves(deck.file("edges"), deck.vdd)
+    dcw = [Waves(deck.file(f"from_dc_{j}"), deck.vdd) for j in range(deck.dc_runs())]
     vdd, res = deck.vdd, []
     for i, (b, col) in enumerate(zip(deck.benches, deck.cols)):
-        def sig(pc):
-            a, c = pc
-            return (E[:, a] - E[:, c], 0.0) if c else (E[:, a], vdd / 2)
-
-        r = {"label": b.label, "cell": b.cell, "side": b.side, "part": b.dut.name,
-             "wire": b.wire, "errors": [], "delays": {o: [] for o in b.dut.outputs},
-             "static5": [], "area": b.dut.area}
-        # function at every vector
+        d = b.dut
+        r = {"label": b.label, "cell": b.cell, "side": b.side, "part": d.name,
+             "wire": b.wire, "errors": [], "outputs": list(d.outputs),
+             "delays": {h: {o: [] for o in d.outputs} for h in HIST},
+             "static5": [], "area": d.area}
+        # history "edge": the function at every vector of the walk, every arc timed
         for k, vec in enumerate(b.vecs):
-            ts = T0 + k * PERIOD + SETTLE
-            want = evaluate(b.dut.func, b.dut.inputs, vec)
-            for o, pc in col["out"].items():
-                y, lvl = sig(pc)
-                v = float(np.interp(ts, t, y))
-                if pc[1]:
-                    got = None if abs(v) < MIN_DIFF else int(v > 0)
-                else:
-                    got = 1 if v > 0.8 * vdd else 0 if v < 0.2 * vdd else None
-                if got != want[o]:
-                    r["errors"].append(f"vector {dict(zip(b.dut.inputs, vec))}: {o} reads "
-                                       f"{'?' if got is None else got} ({v:.3f} V), want {want[o]}")
-        iv = -E[:, col["ivdd"]] - (E[:, col["ivref"]] if col["ivref"] else 0.0)
+            W.check(r, col, d.func, d.inputs, vec, T0 + k * PERIOD + SETTLE, "")
+        iv = -W.E[:, col["ivdd"]] - (W.E[:, col["ivref"]] if col["ivref"] else 0.0)
         for ev in b.events:
             tk = T0 + ev.k * PERIOD
-            yi, li = sig(col["in"][ev.pin])
-            tin = crossing(t, yi, tk, tk + PERIOD, li)
-            if tin is None:
-                r["errors"].append(f"{ev.label()}: DUT input {ev.pin} never crosses")
-                continue
-            for o in ev.toggles:
-                yo, lo = sig(col["out"][o])
-                tout = crossing(t, yo, tin, tk + PERIOD, lo)
-                if tout is None:
-                    r["errors"].append(f"{ev.label()}: output {o} never crosses")
-                    continue
-                r["delays"][o].append((tout - tin, ev.label()))
-            r["static5"].append(float(np.interp(tin + STATIC_AFTER, t, iv)))
+            # the edge PERIOD before (check_walk): seen on the DUT input it moved
+            moved = [p for p, x, y in zip(d.inputs, b.vecs[ev.k - 2], b.vecs[ev.k - 1]) if x != y]
+            y0, l0 = W.sig(col["in"][moved[0]])
+            if crossing(W.t, y0, tk - PERIOD, tk, l0) is None:
+                r["errors"].append(f"{ev.label()}: no edge of DUT input {moved[0]} in the "
+                                   f"{PERIOD * 1e9:g} ns before it (history {HIST['edge']})")
+            tin = W.time_arc(r, col, ev, tk, "edge")
+            if tin is not None:
+                r["static5"].append(float(np.interp(tin + STATIC_AFTER, W.t, iv)))
+        # history "dc": arc j in transient j, from the starting vector's DC point
+        for j, ev in enumerate(b.events):
+            D, what = dcw[j], f"{HIST['dc']}, {ev.label()}: "
+            D.check(r, col, d.func, d.inputs, b.vecs[ev.k - 1], T0, what + "before the edge, ")
+            D.check(r, col, d.func, d.inputs, b.vecs[ev.k], T0 + SETTLE, what)
+            D.time_arc(r, col, ev, T0, "dc")
         # energy
         for tag, (f, mode) in ENERGY.items():
-            first, nwin = FIRST, window_ops(f, mode, len(b.dut.inputs))
+            first, nwin = FIRST, window_ops(f, mode, len(d.inputs))
             D = read_data(deck.file("energy_" + tag))
             td = D[:, 0]
             ivd = -D[:, col["e_ivdd"]]
@@ -570,14 +648,35 @@ def analyse(deck: Deck, dc_rows: list[dict]) -> list[dict]:
     return res
 
 
+def summarize_delays(delays: dict) -> tuple[dict, list[str]]:
+    """{output: summary} of {history: {output: [(delay, arc label)]}} and the errors.
+    Each arc counts at its slower history; worst, mean and best are over the arcs so
+    taken, and "hist" holds each history's own worst, mean and best. An output with an
+    arc that one history lacks (or with no arc at all) gets no summary, only an error."""
+    s, errs = {}, []
+    outs = list(dict.fromkeys(o for h in HIST for o in delays[h]))
+    for o in outs:
+        per = {h: {lab: x for x, lab in delays[h].get(o, [])} for h in HIST}
+        arcs = list(dict.fromkeys(lab for h in HIST for lab in per[h]))
+        lost = [f"{lab} has no delay {HIST[h]}" for lab in arcs for h in HIST if lab not in per[h]]
+        if lost or not arcs:
+            errs.append(f"{o}: " + ("; ".join(lost) if lost else "no arc timed") + f": no worst delay of {o}")
+            continue
+        both = [max((per[h][lab], lab, h) for h in HIST) for lab in arcs]
+        w, b = max(both), min(both)
+        s[o] = {"worst": w[0], "worst_edge": f"{w[1]}, {HIST[w[2]]}", "worst_hist": w[2],
+                "mean": sum(x for x, _, _ in both) / len(both),
+                "best": b[0], "best_edge": f"{b[1]}, {HIST[b[2]]}", "n": len(both), "hist": {}}
+        for h in HIST:
+            hw = max((x, lab) for lab, x in per[h].items())
+            s[o]["hist"][h] = {"worst": hw[0], "worst_edge": hw[1],
+                               "mean": sum(per[h].values()) / len(arcs), "best": min(per[h].values())}
+    return s, errs
+
+
 def summarize(r: dict) -> dict:
-    s = {}
-    for o, ds in r["delays"].items():
-        if ds:
-            w = max(ds)
-            s[o] = {"worst": w[0], "worst_edge": w[1], "mean": sum(d for d, _ in ds) / len(ds),
-                    "best": min(ds)[0], "best_edge": min(ds)[1], "n": len(ds)}
-    r["summary"] = s
+    r["summary"], errs = summarize_delays(r["delays"])
+    r["errors"] += errs
     f1, f2 = ENERGY["100M"][0], ENERGY["1G"][0]
     r["uw_per_mhz"] = (r["e_1G"] * f2 - r["e_100M"] * f1) / ((f2 - f1) / 1e6) * 1e6
     r["idc_max"] = max(r["idc"]) if r["idc"] else float("nan")
@@ -603,20 +702,23 @@ def support_parts(work: Path | None = None) -> dict:
 def run_session(corner: str, benches: list[Bench], support: dict, work: Path,
                 stages: dict | None = None) -> list[dict]:
     """One ngspice session; `stages` receives seconds per analysis (from the times its
-    output files were written: start-up and edges, each energy run, then the DC points)."""
+    output files were written: start-up and edges, the transients from DC together, each
+    energy run, then the DC points)."""
     from ..design import sim as dsim
     d = Deck(corner, benches, support, Path(work) / K.library(corner))
     d.work.mkdir(parents=True, exist_ok=True)
-    tags = ["edges"] + [f"energy_{t}" for t in ENERGY]
+    text = d.text()
+    tags = ["edges"] + [f"from_dc_{j}" for j in range(d.dc_runs())] + [f"energy_{t}" for t in ENERGY]
     for tag in tags:
         d.file(tag).unlink(missing_ok=True)
     t0 = time.time()
-    rows = dsim.run(d.text(), d.work, "compare")
+    rows = dsim.run(text, d.work, "compare")
     if stages is not None:
         last = t0
         for tag in tags:
             m = d.file(tag).stat().st_mtime if d.file(tag).is_file() else last
-            stages[tag], last = m - last, m
+            key = "from_dc" if tag.startswith("from_dc_") else tag
+            stages[key], last = stages.get(key, 0.0) + m - last, m
         stages["dc"] = time.time() - last
     dc = [r for r in rows if r.get("kind") == "dc"]
     for r in dc:
@@ -669,6 +771,7 @@ def benches_for(cell: str, wires: list[float], dut_path: Path | None = None,
             b = Bench(f"{cell}/{side}/{w * 1e15:g}f", cell, side, dut, p, w)
             b.vecs, b.events = sequence(p.inputs, p.func)
             check_events(cell, b.events)
+            check_walk(b.vecs, b.events)
             out.append(b)
     return out
 
@@ -755,11 +858,13 @@ def line(cell: str, rs: list[dict], corner: str) -> str:
     bits = []
     for w in sorted({r["wire"] for r in rs}):
         d, k = pick(rs, "dsl", w), pick(rs, "kit", w)
-        for o in (d or k)["delays"]:
-            dw = d["summary"].get(o, {}).get("worst") if d else None
+        for o in (d or k)["outputs"]:
+            ds = d["summary"].get(o) if d else None
+            dw = ds and ds["worst"]
             kw = k["summary"].get(o, {}).get("worst") if k else None
             rt = f" ({dw / kw:.2f}x)" if dw and kw else ""
-            bits.append(f"{o}@{w * 1e15:g}f worst {ps(dw)} vs kit {ps(kw)} ps{rt}")
+            hs = f" {HIST[ds['worst_hist']]}" if ds else ""
+            bits.append(f"{o}@{w * 1e15:g}f worst {ps(dw)}{hs} vs kit {ps(kw)} ps{rt}")
     errs = sum(len(r["errors"]) for r in rs)
     return f"  {corner} {cell}: " + "; ".join(bits) + (f"; {errs} ERROR(S)" if errs else "")
 
@@ -778,13 +883,19 @@ def report(res: dict, cells: list[str], missing: list[str], wires: list[float]) 
          "kit: buf_1 -> buf_1 -> DUT; CVSL: buf_1 -> buf_1 / inv_1 pair), each output into one like "
          "cell, the wire capacitance stated per leg. Delay: every single-input transition that "
          "toggles the output (each input, each assignment of the others, rise and fall), DUT input "
-         "crossing to output crossing (pairs: differential crossing; CMOS: VDD/2). **Worst is the "
-         "headline**; the mean is over the same transitions. Energy per op: the DUT's own VPWR + VREF "
+         "crossing to output crossing (pairs: differential crossing; CMOS: VDD/2), in two histories: "
+         "the first edge after the DC operating point (\"from DC\": a transient of its own that "
+         "starts idle at the transition's first input vector) and an edge 6 ns after another "
+         "(\"after an edge\": a walk through every transition). Each transition counts at its "
+         "slower history: **the worst over every transition in both histories is the headline**, "
+         "and the worst edge names its history; the mean and best are over the transitions so "
+         "taken. Each history's own worst is in its own table. Energy per op: the DUT's own VPWR + VREF "
          "with every input toggling once per op (all at once), ops at 100 MHz and 1 GHz (for an XOR2 "
          "the output then does not toggle: the kit pays only its internal nodes), and with one input "
          "toggling per op in turn (\"in turn\": every op toggles an XOR's output); "
          "uW/MHz is the dynamic slope (P(1 GHz) - P(100 MHz)) / 900 MHz. Static current: DUT "
-         "supply at DC (worst input state) and 5 ns after an input edge (worst edge). Area from LEF.",
+         "supply at DC (worst input state) and 5 ns after an input edge in the walk (worst edge). "
+         "Area from LEF.",
          ""]
     if missing:
         L += ["**Not compared yet:**", ""] + [f"- {m}" for m in missing] + [""]
@@ -795,6 +906,7 @@ def report(res: dict, cells: list[str], missing: list[str], wires: list[float]) 
     L += ["## Reading", ""] + reading(res, cells, wires)
     L += ["## Headline (worst delay and ratios)", ""]
     L += headline(res, cells, wires)
+    L += histories(res, cells, wires)
     L += earlier(res, cells, wires)
     L += penalty(res, cells, wires)
     for c in corners:
@@ -851,9 +963,12 @@ def reading(res: dict, cells: list[str], wires: list[float]) -> list[str]:
                     if not ks:
                         continue
                     verdict = "faster" if s["worst"] < ks["worst"] else "**slower**"
+                    sh, kh = s["hist"], ks["hist"]
                     parts.append(
                         f"{o} worst {ps(s['worst'])} ps ({s['worst_edge']}) vs {ps(ks['worst'])} ps "
-                        f"({ks['worst_edge']}): {s['worst'] / ks['worst']:.2f}x, {verdict}; mean "
+                        f"({ks['worst_edge']}): {s['worst'] / ks['worst']:.2f}x, {verdict}; worst "
+                        f"{HIST['dc']} / {HIST['edge']} {ps(sh['dc']['worst'])} / {ps(sh['edge']['worst'])} ps "
+                        f"(kit {ps(kh['dc']['worst'])} / {ps(kh['edge']['worst'])} ps); mean "
                         f"{s['mean'] / ks['mean']:.2f}x; fastest edges {ps(s['best'])} vs {ps(ks['best'])} ps "
                         f"({s['best'] / ks['best']:.2f}x)")
                 parts.append(
@@ -906,8 +1021,9 @@ def short(corner: str) -> str:
 
 def headline(res: dict, cells: list[str], wires: list[float]) -> list[str]:
     """Worst-delay ratios per corner and wire, then the issue targets (tt, 5 fF)."""
-    L = ["| cell | output | corner | wire fF | DSL worst ps | kit worst ps | DSL / kit | CVSL worst ps | DSL / CVSL |",
-         "|---|---|---|---|---|---|---|---|---|"]
+    L = ["| cell | output | corner | wire fF | DSL worst ps | DSL worst edge | kit worst ps | "
+         "kit worst edge | DSL / kit | CVSL worst ps | DSL / CVSL |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell in cells:
         for c in res:
             rs = [r for r in res[c] if r["cell"] == cell]
@@ -916,10 +1032,12 @@ def headline(res: dict, cells: list[str], wires: list[float]) -> list[str]:
                 if not d:
                     continue
                 for o, s in d["summary"].items():
-                    kw = k and k["summary"].get(o, {}).get("worst")
+                    ks = k and k["summary"].get(o)
+                    kw, ke = (ks["worst"], ks["worst_edge"]) if ks else (None, "—")
                     vw = v and v["summary"].get(o, {}).get("worst")
-                    L.append(f"| {cell} | {o} | {c} | {w * 1e15:g} | {ps(s['worst'])} | {ps(kw)} | "
-                             f"{ratio(s['worst'], kw)} | {ps(vw) if v else '—'} | {ratio(s['worst'], vw)} |")
+                    L.append(f"| {cell} | {o} | {c} | {w * 1e15:g} | {ps(s['worst'])} | {s['worst_edge']} | "
+                             f"{ps(kw)} | {ke} | {ratio(s['worst'], kw)} | {ps(vw) if v else '—'} | "
+                             f"{ratio(s['worst'], vw)} |")
     L += ["", "Targets (issues 10 and 11; tt, 5 fF per leg):", "",
           "| cell | figure | measured | target | met |", "|---|---|---|---|---|"]
     tt = next((c for c in res if c.startswith("tt")), None)
@@ -935,9 +1053,32 @@ def headline(res: dict, cells: list[str], wires: list[float]) -> list[str]:
     return L + [""]
 
 
+def histories(res: dict, cells: list[str], wires: list[float]) -> list[str]:
+    """Each history's own worst delay per output, every side, beside the other's."""
+    L = [f"## Worst delay in each history ({HIST['dc']}: the first edge after the DC point; "
+         f"{HIST['edge']}: 6 ns after another edge)", "",
+         f"| cell | output | corner | wire fF | side | {HIST['dc']} ps | worst edge {HIST['dc']} | "
+         f"{HIST['edge']} ps | worst edge {HIST['edge']} | {HIST['dc']} / {HIST['edge']} |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        for c in res:
+            rs = [r for r in res[c] if r["cell"] == cell]
+            for w in wires:
+                for side in ("dsl", "kit", "cvsl", "schematic"):
+                    r = pick(rs, side, w)
+                    for o, s in (r["summary"].items() if r else []):
+                        a, b = s["hist"]["dc"], s["hist"]["edge"]
+                        L.append(f"| {cell} | {o} | {c} | {w * 1e15:g} | {side} | {ps(a['worst'])} | "
+                                 f"{a['worst_edge']} | {ps(b['worst'])} | {b['worst_edge']} | "
+                                 f"{ratio(a['worst'], b['worst'])} |")
+    return L + [""]
+
+
 def worst_of(r) -> float | None:
-    """The worst delay over a result's outputs."""
-    return max(s["worst"] for s in r["summary"].values()) if r and r["summary"] else None
+    """The worst delay over a result's outputs; None when any output has no figure."""
+    if not r or not r["summary"] or set(r.get("outputs", r["summary"])) - set(r["summary"]):
+        return None
+    return max(s["worst"] for s in r["summary"].values())
 
 
 def penalty(res: dict, cells: list[str], wires: list[float]) -> list[str]:

@@ -45,7 +45,8 @@ Library views and flows:
     fractionswing margins [--set full|ci|window] [CELL...]    # issue-14 margins (make margins: docs/margins.md)
     fractionswing unmet                                # the unmet list (docs/unmet.md)
     fractionswing pathcheck --corner tt,ss             # STA vs SPICE on a DSL path (= make pathcheck)
-    fractionswing compare [--corner tt,ss,ff] [--wire 0,5] [CELL...]   # vs kit cells, extracted (make compare: docs/compare.md)
+    fractionswing compare [--corner tt,ss,ff] [--wire 0,5] [CELL...]   # vs kit cells, extracted, every arc from DC and
+                                                       # after an edge, the slower counts (make compare: docs/compare.md)
     make libcheck-all                                  # Liberty spot checks at every corner
     fractionswing cells [-j N]                         # all cells, progress per cell
     make block [DESIGN=slice]                          # route + check every routable block/<design>/ (fractionswing block [DESIGN])
