@@ -292,7 +292,7 @@ def test_earlier_sets_today_beside_before(order):
                                "summary": {"X": {"worst": x}, "X_N": {"worst": y}}}
     res = {TT: [fake("dsl", a, b), fake("kit", 100e-12, 90e-12)]}
     L = C.earlier(res, [CELL], [0.0])
-    before = C.EARLIER[CELL][1][(TT, 0)]
+    before = C.EARLIER[CELL]["delay"][(TT, 0)]
     assert f"| {TT} | 0 | {before[0]} | {before[1]} | {before[0] / before[1]:.2f} | 150 | 100 | 1.50 |" in L
     assert C.earlier(res, ["dsl_xor2_x1"], [0.0]) == []
 

@@ -94,24 +94,39 @@ COMPARE = {
     "dsl_xor3_x1": (KIT + "xor3_1", "cvsl_xor3_x1"),
     "dsl_fa_x1": (KIT + "fa_1", "cvsl_fa_x1"),
 }
-# targets of issues 10 and 11 (tt, 5 fF per leg): ratio DSL / reference unless stated
+# Targets of issues 10, 11 and 23, per cell: (figure, bound, issue). Ratio DSL / reference
+# unless stated, at tt with 5 fF per leg unless the figure names its corners and wires;
+# met at or below the bound, except the "faster than" figures (STRICT): below it. Every
+# cell also carries issue 10's "no slower than the kit with no wire" at tt (targets()).
 TARGETS = {
-    "dsl_xor2_x1": {"delay_kit": 0.45, "energy_1g_kit": 1.5, "area_um2": 26.0, "static_5ns_uA": 3.0},
-    "dsl_buf_x1": {"delay_kit": 0.6, "area_um2": 13.0},
-    "dsl_fa_x1": {"delay_kit_SUM": 0.35, "delay_cvsl": 0.5, "energy_1g_kit": 1.0, "area_kit": 2.0},
-    "dsl_xor3_x1": {"delay_kit": 0.35, "delay_cvsl": 0.5, "energy_1g_kit": 1.0},
+    "dsl_xor2_x1": [("delay_kit", 0.45, "10, 23"), ("delay_kit_every", 1.0, "23"),
+                    ("energy_1g_kit", 1.5, "10"), ("area_um2", 26.0, "10"), ("area_um2", 27.5, "23"),
+                    ("static_5ns_uA", 3.0, "10"), ("penalty", 1.35, "10, 23")],
+    "dsl_and2_x1": [("area_um2", 25.0, "23"), ("delay_kit_nowire_every", 1.0, "23")],
+    "dsl_buf_x1": [("delay_kit", 0.6, "10"), ("area_um2", 13.0, "10")],
+    "dsl_fa_x1": [("delay_kit_SUM", 0.35, "11"), ("delay_cvsl", 0.5, "11"),
+                  ("energy_1g_kit", 1.0, "11"), ("area_kit", 2.0, "11")],
+    "dsl_xor3_x1": [("delay_kit", 0.35, "11"), ("delay_cvsl", 0.5, "11"), ("energy_1g_kit", 1.0, "11")],
 }
-# A cell's worst delays before a redraw (DSL ps, kit ps per corner and wire fF), kept to
-# set beside today's run in the report: dsl_buf_x1 at 11 sites (the search's plan), as
-# `make compare` measured it at d17db93, before the stacked rows of issue 22.
-EARLIER = {"dsl_buf_x1": ("11 sites (search plan), `make compare` at d17db93", {
-    ("tt_025C_1v80", 0): (106, 99), ("tt_025C_1v80", 5): (142, 168),
-    ("ss_100C_1v60", 0): (165, 151), ("ss_100C_1v60", 5): (221, 256),
-    ("ff_n40C_1v95", 0): (76, 73), ("ff_n40C_1v95", 5): (101, 124)})}
-# Cells whose extraction penalty the report states (issue 22): the same bench once more
-# with the DUT netlisted from its hand-drawn schematic (xschem, no layout parasitics; its
-# driver and load stay extracted): extracted / schematic worst delay.
-PENALTY = ("dsl_buf_x1",)
+STRICT = {"delay_kit_every"}
+# A cell's figures before a redraw, kept to set beside today's run in the report: "delay"
+# (DSL ps, kit ps) per (corner, wire fF); "power" per (corner, wire fF): E/op at 1 GHz with
+# every input toggling ("e_1G") and one input per op in turn ("e_1G_turn"), DSL fJ and kit
+# fJ, and static current 5 ns after an edge, worst ("s5_max"), DSL uA and kit uA.
+# dsl_buf_x1 at 11 sites (the search's plan), as `make compare` measured it at d17db93,
+# before the stacked rows of issue 22 and before both histories were timed.
+EARLIER = {
+    "dsl_buf_x1": {
+        "what": "11 sites (search plan), `make compare` at d17db93 (each arc timed once, "
+                "at its first place in the walk)",
+        "delay": {("tt_025C_1v80", 0): (106, 99), ("tt_025C_1v80", 5): (142, 168),
+                  ("ss_100C_1v60", 0): (165, 151), ("ss_100C_1v60", 5): (221, 256),
+                  ("ff_n40C_1v95", 0): (76, 73), ("ff_n40C_1v95", 5): (101, 124)}},
+}
+# Cells whose extraction penalty the report states (issues 22 and 23): the same bench
+# once more with the DUT netlisted from its hand-drawn schematic (xschem, no layout
+# parasitics; its driver and load stay extracted): extracted / schematic worst delay.
+PENALTY = ("dsl_buf_x1", "dsl_xor2_x1", "dsl_and2_x1")
 DRIVER, REPEATER, TERM = "ls_c2d_x1", "dsl_buf_x1", "dsl_term"
 KIT_BUF, KIT_INV = KIT + "buf_1", KIT + "inv_1"
 WORK = BUILD / "compare"        # each run's folder below it (run), never a shared one
@@ -1020,7 +1035,7 @@ def short(corner: str) -> str:
 
 
 def headline(res: dict, cells: list[str], wires: list[float]) -> list[str]:
-    """Worst-delay ratios per corner and wire, then the issue targets (tt, 5 fF)."""
+    """Worst-delay ratios per corner and wire, then the issue targets."""
     L = ["| cell | output | corner | wire fF | DSL worst ps | DSL worst edge | kit worst ps | "
          "kit worst edge | DSL / kit | CVSL worst ps | DSL / CVSL |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -1038,18 +1053,14 @@ def headline(res: dict, cells: list[str], wires: list[float]) -> list[str]:
                     L.append(f"| {cell} | {o} | {c} | {w * 1e15:g} | {ps(s['worst'])} | {s['worst_edge']} | "
                              f"{ps(kw)} | {ke} | {ratio(s['worst'], kw)} | {ps(vw) if v else '—'} | "
                              f"{ratio(s['worst'], vw)} |")
-    L += ["", "Targets (issues 10 and 11; tt, 5 fF per leg):", "",
-          "| cell | figure | measured | target | met |", "|---|---|---|---|---|"]
-    tt = next((c for c in res if c.startswith("tt")), None)
+    L += ["", "Targets (issues 10, 11 and 23; tt with 5 fF per leg unless the figure names its "
+          "corners and wires; — where this run does not hold what the figure needs):", "",
+          "| cell | figure | measured | target | met | issue |", "|---|---|---|---|---|---|"]
     for cell in cells:
-        if tt is None or not any(abs(w - 5e-15) < 1e-18 for w in wires):
-            L.append(f"| {cell} | (targets need tt and 5 fF in the run) | | | |")
-            continue
-        rs = [r for r in res[tt] if r["cell"] == cell]
-        d, k, v = pick(rs, "dsl", 5e-15), pick(rs, "kit", 5e-15), pick(rs, "cvsl", 5e-15)
-        for fig, want, have in targets(cell, d, k, v, [pick(rs, s, 0.0) for s in ("dsl", "kit")]):
-            ok = "—" if have is None else ("yes" if have <= want else "**no**")
-            L.append(f"| {cell} | {fig} | {'—' if have is None else f'{have:.3g}'} | <= {want:g} | {ok} |")
+        for fig, op, want, have, issue in targets(res, cell):
+            ok = "—" if have is None else ("yes" if (have < want if op == "<" else have <= want) else "**no**")
+            L.append(f"| {cell} | {fig} | {'—' if have is None else f'{have:.3g}'} | {op} {want:g} | "
+                     f"{ok} | {issue} |")
     return L + [""]
 
 
@@ -1102,59 +1113,112 @@ def penalty(res: dict, cells: list[str], wires: list[float]) -> list[str]:
 
 
 def earlier(res: dict, cells: list[str], wires: list[float]) -> list[str]:
-    """Today's worst delays beside EARLIER's (a cell before its redraw), where both exist."""
+    """Today's figures beside EARLIER's (a cell before its redraw), where both exist:
+    worst delays, then energy per op at 1 GHz and static current 5 ns after an edge."""
     L = []
     for cell in cells:
         if cell not in EARLIER:
             continue
-        what, before = EARLIER[cell]
-        L += [f"### {cell} before and after its redraw (before: {what})", "",
+        e = EARLIER[cell]
+        L += [f"### {cell} before and after its redraw (before: {e['what']})", "",
               "| corner | wire fF | before ps | kit ps | before / kit | now ps | kit ps | now / kit |",
               "|---|---|---|---|---|---|---|---|"]
+        power = []
         for c in res:
             rs = [r for r in res[c] if r["cell"] == cell]
             for w in wires:
-                b = before.get((c, round(w * 1e15)))
+                b = e["delay"].get((c, round(w * 1e15)))
                 d, k = pick(rs, "dsl", w), pick(rs, "kit", w)
-                if b is None or not d or not k:
+                if not d or not k:
                     continue
-                dw, kw = worst_of(d), worst_of(k)
-                L.append(f"| {c} | {w * 1e15:g} | {b[0]} | {b[1]} | {b[0] / b[1]:.2f} | {ps(dw)} | "
-                         f"{ps(kw)} | {ratio(dw, kw)} |")
+                if b is not None:
+                    dw, kw = worst_of(d), worst_of(k)
+                    L.append(f"| {c} | {w * 1e15:g} | {b[0]} | {b[1]} | {b[0] / b[1]:.2f} | {ps(dw)} | "
+                             f"{ps(kw)} | {ratio(dw, kw)} |")
+                for key, (what, unit, scale) in EARLIER_POWER.items():
+                    bp = e.get("power", {}).get((c, round(w * 1e15)), {}).get(key)
+                    if bp is not None:
+                        now, kn = d[key] * scale, k[key] * scale
+                        power.append(f"| {c} | {w * 1e15:g} | {what} | {bp[0]:.3g} {unit} | "
+                                     f"{bp[1]:.3g} {unit} | {now:.3g} {unit} | {kn:.3g} {unit} | "
+                                     f"{ratio(bp[0], bp[1])} | {ratio(now, kn)} |")
         L.append("")
+        if power:
+            L += [f"{cell}, energy and static current before and after its redraw:", "",
+                  "| corner | wire fF | figure | before | kit | now | kit | before / kit | now / kit |",
+                  "|---|---|---|---|---|---|---|---|---|"] + power + [""]
     return L
 
 
-def targets(cell, d, k, v, nowire):
-    t = TARGETS.get(cell, {})
+# EARLIER's "power" figures: key -> (what, unit, scale from the result's SI value)
+EARLIER_POWER = {"e_1G": ("E/op 1 GHz, every input at every op", "fJ", 1e15),
+                 "e_1G_turn": ("E/op 1 GHz, one input per op in turn", "fJ", 1e15),
+                 "s5_max": ("static 5 ns after an edge, worst", "uA", 1e6)}
+SIGNOFF = ("tt", "ss", "ff")
+
+
+def greatest_ratio(res: dict, cell: str, corners, wires) -> tuple | None:
+    """(DSL / kit worst delay, corner, wire F) at its greatest over the corners (short
+    names) and wires (F); None unless the run holds a figure at every one of them."""
+    out = []
+    for c in corners:
+        full = K.library(c)
+        rs = [r for r in res.get(full, []) if r["cell"] == cell]
+        for w in wires:
+            a, b = worst_of(pick(rs, "dsl", w)), worst_of(pick(rs, "kit", w))
+            if not a or not b:
+                return None
+            out.append((a / b, c, w))
+    return max(out) if out else None
+
+
+def targets(res: dict, cell: str) -> list[tuple]:
+    """(figure, op, bound, measured or None, issue) for TARGETS[cell] and the no-wire
+    ratio at tt that issue 10 asks of every cell."""
+    tt = next((c for c in res if c == K.library("tt")), None)
+    rs = [r for r in res.get(tt, []) if r["cell"] == cell]
+    d, k, v = pick(rs, "dsl", 5e-15), pick(rs, "kit", 5e-15), pick(rs, "cvsl", 5e-15)
     out = []
 
     def worst(r, o=None):
-        if not r or not r["summary"]:
-            return None
-        return r["summary"][o]["worst"] if o else worst_of(r)
-    for key, want in t.items():
-        if key.startswith("delay_kit"):
+        if o is None:
+            return worst_of(r)
+        return r["summary"][o]["worst"] if r and o in r["summary"] else None
+
+    def div(a, b):
+        return a / b if a is not None and b else None
+    for key, want, issue in TARGETS.get(cell, []):
+        op = "<" if key in STRICT else "<="
+        if key in ("delay_kit_every", "delay_kit_nowire_every"):
+            ws = [0.0, 5e-15] if key == "delay_kit_every" else [0.0]
+            g = greatest_ratio(res, cell, SIGNOFF, ws)
+            where = f", greatest at {g[1]} {g[2] * 1e15:g} fF" if g else ""
+            what = "every corner and wire" if key == "delay_kit_every" else "no wire, tt, ss and ff"
+            out.append((f"worst delay / kit, {what}{where}", op, want, g and g[0], issue))
+        elif key.startswith("delay_kit"):
             o = key.split("_")[2] if key.count("_") == 2 else None
-            a, b = worst(d, o), worst(k, o)
-            out.append((f"worst delay / kit{' ' + o if o else ''}", want, a / b if a and b else None))
+            out.append((f"worst delay / kit{' ' + o if o else ''}", op, want, div(worst(d, o), worst(k, o)), issue))
         elif key == "delay_cvsl":
-            a, b = worst(d), worst(v)
-            out.append(("worst delay / CVSL", want, a / b if a and b else None))
+            out.append(("worst delay / CVSL", op, want, div(worst(d), worst(v)), issue))
+        elif key == "penalty":
+            s = pick(rs, "schematic", 5e-15)
+            out.append(("extraction penalty (extracted / schematic worst delay)", op, want,
+                        div(worst(d), worst(s)), issue))
         elif key == "energy_1g_kit":
-            out.append(("E/op 1 GHz / kit, every input at every op", want,
-                        d["e_1G"] / k["e_1G"] if d and k else None))
-            out.append(("E/op 1 GHz / kit, one input per op in turn (the pattern of issue 10's table)", want,
-                        d["e_1G_turn"] / k["e_1G_turn"] if d and k else None))
+            out.append(("E/op 1 GHz / kit, every input at every op", op, want,
+                        div(d and d["e_1G"], k and k["e_1G"]), issue))
+            out.append(("E/op 1 GHz / kit, one input per op in turn (the pattern of issue 10's table)", op,
+                        want, div(d and d["e_1G_turn"], k and k["e_1G_turn"]), issue))
         elif key == "area_um2":
-            out.append(("area um^2", want, d["area"] if d else None))
+            out.append(("area um^2", op, want, d["area"] if d else None, issue))
         elif key == "area_kit":
-            out.append(("area / kit", want, d["area"] / k["area"] if d and k else None))
+            out.append(("area / kit", op, want, div(d and d["area"], k and k["area"]), issue))
         elif key == "static_5ns_uA":
-            out.append(("static 5 ns after an edge, worst, uA", want, d["s5_max"] * 1e6 if d else None))
-    d0, k0 = nowire
-    a, b = worst(d0), worst(k0)
-    out.append(("worst delay / kit, no wire", 1.0, a / b if a and b else None))
+            out.append(("static 5 ns after an edge, worst, uA", op, want, d["s5_max"] * 1e6 if d else None, issue))
+        else:
+            raise FsError(f"{cell}: unknown target '{key}'")
+    out.append(("worst delay / kit, no wire", "<=", 1.0,
+                div(worst_of(pick(rs, "dsl", 0.0)), worst_of(pick(rs, "kit", 0.0))), "10"))
     return out
 
 
