@@ -121,7 +121,9 @@ quit
 .end
 """
     (work / "plain.sp").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=work, capture_output=True, text=True).stdout
+    from fractionswing.design import sim as dsim
+    out = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=work, capture_output=True, text=True,
+                         env=dsim.env()).stdout                  # one thread, as every session
     m = re.search(r"@@ tpd=([0-9.eE+-]+)", out)
     assert m, out[-500:]
     plain = float(m.group(1))
