@@ -7,7 +7,13 @@ sky130_fd_sc_hd__buf_1, plus two damaged DSL netlists in the same ngspice sessio
   * damage: the DUT's X/X_N ports swapped (the wrong leg measured as X) and the DUT's tree
     pull-down of X removed are both reported as errors, while the good benches are clean;
   * bad names: unknown cell/corner give a one-line error and exit 2; a mapped cell that
-    the registry lacks is reported as missing, without a crash.
+    the registry lacks is reported as missing, without a crash;
+  * both histories (issue 23): each arc counts at its slower history (unequal inputs in
+    both orders); an arc one history lacks, a missing transient file, a walk arc that
+    follows no edge are errors, never figures (waveforms written by the test, no
+    ngspice); the report names the history of the worst edge; transient j from DC times
+    the same as that transient alone in a fresh ngspice process (it starts from its DC
+    point, not from where transient j - 1 ended).
 """
 from __future__ import annotations
 
@@ -16,6 +22,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from fractionswing import corners as K
@@ -296,7 +303,7 @@ def test_earlier_sets_today_beside_before(order):
     L = C.earlier(res, [CELL], [0.0])
     before = C.EARLIER[CELL]["delay"][(TT, 0)]
     assert f"| {TT} | 0 | {before[0]} | {before[1]} | {before[0] / before[1]:.2f} | 150 | 100 | 1.50 |" in L
-    assert C.earlier(res, ["dsl_xor2_x1"], [0.0]) == []
+    assert "dsl_mux2_x1" not in C.EARLIER and C.earlier(res, ["dsl_mux2_x1"], [0.0]) == []
 
 
 def test_extraction_penalty_bench(results):
@@ -310,3 +317,222 @@ def test_extraction_penalty_bench(results):
     assert 1.02 < dw / sw < 3.0, (dw, sw)
     res = {TT: [d, s]}
     assert f"| {TT} | 5 | {C.ps(sw)} | {C.ps(dw)} | {dw / sw:.2f} |" in C.penalty(res, [CELL], [WIRE])
+
+
+# ---------------------------------------------------------------- both histories (issue 23)
+
+def arcs(**hists):
+    """{history: {"X": [(delay, arc)]}} from history=[(arc, ps), ...]."""
+    return {h: {"X": [(ps * 1e-12, lab) for lab, ps in v]} for h, v in hists.items()}
+
+
+@pytest.mark.parametrize("slow, fast", [("dc", "edge"), ("edge", "dc")])
+def test_slower_history_counts(slow, fast):
+    """Each arc at its slower history, the worst over them: A rise is slower in `slow`
+    (150 vs 120 ps), A fall in `fast` (130 vs 100 ps). Taking the faster history of an
+    arc, or the best arc for the worst, changes every figure checked here."""
+    s, errs = C.summarize_delays(arcs(**{slow: [("A rise", 150), ("A fall", 100)],
+                                         fast: [("A rise", 120), ("A fall", 130)]}))
+    assert errs == []
+    x = s["X"]
+    assert x["worst"] == pytest.approx(150e-12) and x["worst_hist"] == slow
+    assert x["worst_edge"] == f"A rise, {C.HIST[slow]}"
+    assert x["best"] == pytest.approx(130e-12) and x["best_edge"] == f"A fall, {C.HIST[fast]}"
+    assert x["mean"] == pytest.approx(140e-12) and x["n"] == 2
+    assert x["hist"][slow]["worst"] == pytest.approx(150e-12) and x["hist"][slow]["worst_edge"] == "A rise"
+    assert x["hist"][fast]["worst"] == pytest.approx(130e-12) and x["hist"][fast]["worst_edge"] == "A fall"
+    assert x["hist"][slow]["best"] == pytest.approx(100e-12)
+
+
+def test_missing_history_is_an_error():
+    """An arc that one history lacks (or an output with no arc at all) gives the output
+    no figure and an error; worst_of then gives none, and a target on it is not met."""
+    for hist in ("dc", "edge"):
+        other = "edge" if hist == "dc" else "dc"
+        d = arcs(**{hist: [("A rise", 150)], other: [("A rise", 120), ("A fall", 130)]})
+        s, errs = C.summarize_delays(d)
+        assert s == {} and len(errs) == 1 and f"A fall has no delay {C.HIST[hist]}" in errs[0]
+        r = {"outputs": ["X"], "summary": s}
+        assert C.worst_of(r) is None
+    s, errs = C.summarize_delays(arcs(dc=[], edge=[]))
+    assert s == {} and "no arc timed" in errs[0]
+    # one output with a figure, one without: no worst for the cell
+    assert C.worst_of({"outputs": ["X", "Y"], "summary": {"X": {"worst": 1e-10}}}) is None
+
+
+# a kit-like buffer (X = A, CMOS pins) on a deck whose waveforms are written here
+def synth_deck(tmp_path):
+    def part(name, ins, outs, ports):
+        return C.Part(name, "kit", Path(f"/nonexistent/{name}.spice"), name, ports, ins, outs, False,
+                      {o: "A" for o in outs}, 1.0)
+    sup = ["VGND", "VNB", "VPB", "VPWR"]
+    dut = part("bufx", ["A"], ["X"], ["A", "X"] + sup)
+    support = {C.KIT_BUF: part(C.KIT_BUF, [], [], ["A", "X"] + sup)}
+    b = C.Bench("bufx/kit/5f", "dsl_buf_x1", "kit", dut, dut, 5e-15)
+    b.vecs, b.events = C.sequence(dut.inputs, dut.func)
+    d = C.Deck("tt", [b], support, tmp_path)
+    d.text()
+    return d, b
+
+
+def ramp(t, t0, a, b):
+    return a + (b - a) * np.clip((t - t0) / 100e-12, 0, 1)
+
+
+def write_waves(d, b, dc_delay=(130e-12, 110e-12), warm=True, skip=()):
+    """edges.txt: X follows A by 100 ps; from_dc_j.txt: arc j, X after dc_delay[j] (None:
+    X never moves); energy files: 1 uA throughout. Columns as the deck probes them."""
+    vdd, t = d.vdd, np.arange(0, d.edge_stop(), 5e-12)
+    bits = [v[0] for v in b.vecs] if warm else [0] + [v[0] for v in b.vecs[1:]]
+
+    def wave(t, delay):
+        y = np.full_like(t, bits[0] * vdd)
+        for k in range(1, len(bits)):
+            y = np.where(t >= C.T0 + k * C.PERIOD + delay,
+                         ramp(t, C.T0 + k * C.PERIOD + delay, bits[k - 1] * vdd, bits[k] * vdd), y)
+        return y
+
+    def put(tag, cols):
+        if tag in skip:
+            return
+        np.savetxt(d.file(tag), np.column_stack(cols), header="time", comments="")
+    d.work.mkdir(parents=True, exist_ok=True)
+    put("edges", [t, wave(t, 0), wave(t, 100e-12), -np.ones_like(t) * 1e-6])
+    for j, ev in enumerate(b.events):
+        a, z = b.vecs[ev.k - 1][0] * vdd, b.vecs[ev.k][0] * vdd
+        tj = np.arange(0, C.T0 + C.PERIOD, 5e-12)
+        x = ramp(tj, C.T0 + dc_delay[j], a, z) if dc_delay[j] is not None else np.full_like(tj, a)
+        put(f"from_dc_{j}", [tj, ramp(tj, C.T0, a, z), x, -np.ones_like(tj) * 1e-6])
+    te = np.arange(0, 1e-6, 1e-9)
+    for tag in C.ENERGY:
+        put("energy_" + tag, [te, -np.ones_like(te) * 1e-6])
+
+
+def test_histories_read_from_their_files(tmp_path):
+    """The analysis times each arc in the walk and in its own transient from DC, and
+    reports the slower; the delays are the ones written into the files."""
+    d, b = synth_deck(tmp_path)
+    assert [e.label() for e in b.events] == ["A rise", "A fall"] and d.dc_runs() == 2
+    write_waves(d, b)
+    r = C.summarize(C.analyse(d, [])[0])
+    assert r["errors"] == []
+    x = r["summary"]["X"]
+    assert x["worst"] == pytest.approx(130e-12, abs=1e-13) and x["worst_edge"] == "A rise, from DC"
+    assert x["hist"]["edge"]["worst"] == pytest.approx(100e-12, abs=1e-13)
+    assert x["best"] == pytest.approx(110e-12, abs=1e-13)
+    assert r["static5"] == [pytest.approx(1e-6)] * 2
+
+
+def test_missing_dc_data_fails(tmp_path):
+    """An arc that never crosses from DC, a missing transient, a walk whose arc follows
+    no edge: each an error (or a failed run), never a figure."""
+    d, b = synth_deck(tmp_path / "stuck")
+    write_waves(d, b, dc_delay=(130e-12, None))
+    r = C.summarize(C.analyse(d, [])[0])
+    assert "A fall, from DC: output X never crosses" in r["errors"]
+    assert any(e.startswith("from DC, A fall: vector") for e in r["errors"])    # the function check
+    assert r["summary"] == {} and C.worst_of(r) is None
+    d, b = synth_deck(tmp_path / "missing")
+    write_waves(d, b, skip=("from_dc_1",))
+    with pytest.raises(FsError, match="from_dc_1.txt"):
+        C.analyse(d, [])
+    d, b = synth_deck(tmp_path / "cold")
+    write_waves(d, b, warm=False)                 # A stays low before the first timed rise
+    r = C.summarize(C.analyse(d, [])[0])
+    assert "A rise: no edge of DUT input A in the 6 ns before it (history after an edge)" in r["errors"]
+    assert not any(e.startswith("A fall: no edge") for e in r["errors"])
+    # a walk without the warm-up vector is refused before it is simulated
+    with pytest.raises(FsError, match="does not follow an edge"):
+        C.check_walk(b.vecs[1:], [C.Event(e.k - 1, e.pin, e.rise, e.others, e.toggles) for e in b.events])
+
+
+def fake_result(cell, side, wire, slow, fast, rise_ps, fall_ps, other_ps=(100, 90)):
+    """A result whose X has A rise / A fall at rise_ps / fall_ps in history `slow` and
+    other_ps in `fast`."""
+    s, errs = C.summarize_delays(arcs(**{slow: [("A rise", rise_ps), ("A fall", fall_ps)],
+                                         fast: [("A rise", other_ps[0]), ("A fall", other_ps[1])]}))
+    assert not errs
+    return {"cell": cell, "side": side, "wire": wire, "part": side, "outputs": ["X"], "summary": s,
+            "errors": [], "e_1G": 1e-14, "e_1G_turn": 1e-14, "area": 1.0, "s5_max": 1e-6}
+
+
+@pytest.mark.parametrize("slow, fast", [("dc", "edge"), ("edge", "dc")])
+def test_report_names_the_history(slow, fast):
+    """The headline, the per-corner line and the history table name the history of the
+    worst edge; the history table sets both histories' worst side by side."""
+    res = {TT: [fake_result(CELL, "dsl", WIRE, slow, fast, 150, 110),
+                fake_result(CELL, "kit", WIRE, slow, fast, 200, 190, (199, 189))]}
+    L = C.headline(res, [CELL], [WIRE])
+    assert f"| {CELL} | X | {TT} | 5 | 150 | A rise, {C.HIST[slow]} | 200 | A rise, {C.HIST[slow]} | 0.75 | — | — |" in L
+    assert f"X@5f worst 150 {C.HIST[slow]} vs kit 200 ps (0.75x)" in C.line(CELL, res[TT], TT)
+    H = C.histories(res, [CELL], [WIRE])
+    dc, edge = (150, 100) if slow == "dc" else (100, 150)
+    assert f"| {CELL} | X | {TT} | 5 | dsl | {dc} | A rise | {edge} | A rise | {dc / edge:.2f} |" in H
+
+
+@pytest.mark.parametrize("order", [(1.05, 0.9), (0.9, 1.05)])
+def test_every_corner_target_takes_the_greatest(order):
+    """Issue 23's "faster than the kit at every corner and wire": the greatest DSL / kit
+    ratio over tt, ss, ff and 0, 5 fF (here ss or ff, both orders), met only below 1;
+    a run without one of the corners states no figure."""
+    ss, ff = order
+    res = {}
+    for c, rt in (("tt", 0.7), ("ss", ss), ("ff", ff)):
+        res[K.library(c)] = [fake_result("dsl_xor2_x1", "dsl", w, "dc", "edge", rt * 200, 100) for w in (0.0, WIRE)] + \
+                            [fake_result("dsl_xor2_x1", "kit", w, "dc", "edge", 200, 100) for w in (0.0, WIRE)]
+    g = C.greatest_ratio(res, "dsl_xor2_x1", C.SIGNOFF, [0.0, WIRE])
+    assert g[0] == pytest.approx(1.05) and g[1] == ("ss" if ss > ff else "ff")
+    row = next(t for t in C.targets(res, "dsl_xor2_x1") if t[0].startswith("worst delay / kit, every corner"))
+    assert row[1:4] == ("<", 1.0, pytest.approx(1.05))
+    assert any("every corner and wire" in l and "| **no** | 23 |" in l for l in C.headline(res, ["dsl_xor2_x1"], [0.0, WIRE]))
+    # at exactly 1.0 the kit is not slower: "faster than" is not met
+    for r in res[K.library("ss")] + res[K.library("ff")]:
+        if r["side"] == "dsl":
+            r["summary"]["X"]["worst"] = 200e-12
+    assert any("every corner and wire" in l and "| 1 | < 1 | **no** |" in l for l in C.headline(res, ["dsl_xor2_x1"], [0.0, WIRE]))
+    del res[K.library("ff")]
+    assert C.greatest_ratio(res, "dsl_xor2_x1", C.SIGNOFF, [0.0, WIRE]) is None
+
+
+def test_earlier_sets_power_beside_today(monkeypatch):
+    """EARLIER's energy per op and static current come beside today's, with the kit's."""
+    monkeypatch.setitem(C.EARLIER, CELL, {"what": "a test layout", "delay": {},
+                                          "power": {(TT, 5): {"e_1G": (150.0, 10.0), "s5_max": (9.5, 0.01)}}})
+    r = fake_result(CELL, "dsl", WIRE, "dc", "edge", 150, 110)
+    k = fake_result(CELL, "kit", WIRE, "dc", "edge", 200, 190)
+    r.update(e_1G=100e-15, s5_max=4e-6)
+    k.update(e_1G=11e-15, s5_max=0.02e-6)
+    L = C.earlier({TT: [r, k]}, [CELL], [WIRE])
+    assert f"| {TT} | 5 | E/op 1 GHz, every input at every op | 150 fJ | 10 fJ | 100 fJ | 11 fJ | 15.00 | 9.09 |" in L
+    assert f"| {TT} | 5 | static 5 ns after an edge, worst | 9.5 uA | 0.01 uA | 4 uA | 0.02 uA | 950.00 | 200.00 |" in L
+
+
+def test_dc_history_starts_from_dc(results, work):
+    """Transient j of history "dc" starts from its own DC point, not from where transient
+    j - 1 ended: the DSL buffer's A fall (after the A rise's transient in the session)
+    times the same alone in a fresh ngspice process, and differs from its time after an
+    edge (so that a start from the previous end state would show)."""
+    from fractionswing.design import sim as dsim
+    from fractionswing.flows.sim import crossing
+    deck = (work / TT / "compare.sp").read_text()
+    head, ctl = deck.split("\n.control\n")
+    lines = ctl.splitlines()
+    i0 = next(i for i, l in enumerate(lines) if l.startswith("wrdata") and "from_dc_0.txt" in l)
+    i1 = next(i for i, l in enumerate(lines) if l.startswith("wrdata") and "from_dc_1.txt" in l)
+    first = next(i for i, l in enumerate(lines) if l.startswith("alter"))
+    alone = lines[:first] + [l for l in lines[i0 + 1:i1] if l != "destroy all"]
+    assert alone[-1].startswith("tran ")
+    fresh = work / "fresh"
+    alone.append(f"wrdata {fresh / 'alone.txt'} v(b0_A) v(b0_A_n) v(b0_X) v(b0_X_n)")
+    assert re.search(rf"^Xb0_dut .* {CELL}$", head, re.M)                 # b0: the extracted DSL DUT
+    dsim.run(head + "\n.control\n" + "\n".join(alone + ['echo "@@ kind=done"', "quit", ".endc", ".end"]) + "\n",
+             fresh, "alone")
+    E = np.loadtxt(fresh / "alone.txt", skiprows=1, ndmin=2)
+    t = E[:, 0]
+    tin = crossing(t, E[:, 1] - E[:, 2], C.T0, C.T0 + C.PERIOD)
+    tout = crossing(t, E[:, 3] - E[:, 4], tin, C.T0 + C.PERIOD)
+    d = results[f"{CELL}/dsl/5f"]["delays"]
+    dc = dict((lab, x) for x, lab in d["dc"]["X"])["A fall"]
+    edge = dict((lab, x) for x, lab in d["edge"]["X"])["A fall"]
+    assert tout - tin == pytest.approx(dc, abs=0.2e-12), (tout - tin, dc)
+    assert abs(dc / edge - 1) > 0.03, (dc, edge)
