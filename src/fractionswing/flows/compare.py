@@ -114,7 +114,10 @@ STRICT = {"delay_kit_every"}
 # every input toggling ("e_1G") and one input per op in turn ("e_1G_turn"), DSL fJ and kit
 # fJ, and static current 5 ns after an edge, worst ("s5_max"), DSL uA and kit uA.
 # dsl_buf_x1 at 11 sites (the search's plan), as `make compare` measured it at d17db93,
-# before the stacked rows of issue 22 and before both histories were timed.
+# before the stacked rows of issue 22 and before both histories were timed. dsl_xor2_x1
+# at 21 sites and dsl_and2_x1 at 27, before issue 23's redraw, on this bench (both
+# histories), by one `fractionswing compare --corner tt,ss,ff --wire 0,5 dsl_xor2_x1
+# dsl_and2_x1` at 0b40996 (979 s).
 EARLIER = {
     "dsl_buf_x1": {
         "what": "11 sites (search plan), `make compare` at d17db93 (each arc timed once, "
@@ -122,6 +125,20 @@ EARLIER = {
         "delay": {("tt_025C_1v80", 0): (106, 99), ("tt_025C_1v80", 5): (142, 168),
                   ("ss_100C_1v60", 0): (165, 151), ("ss_100C_1v60", 5): (221, 256),
                   ("ff_n40C_1v95", 0): (76, 73), ("ff_n40C_1v95", 5): (101, 124)}},
+    "dsl_xor2_x1": {
+        "what": "21 sites (canvas.py), `fractionswing compare` at 0b40996",
+        "delay": {("tt_025C_1v80", 0): (182, 213), ("tt_025C_1v80", 5): (231, 312),
+                  ("ss_100C_1v60", 0): (299, 321), ("ss_100C_1v60", 5): (380, 463),
+                  ("ff_n40C_1v95", 0): (123, 164), ("ff_n40C_1v95", 5): (156, 241)},
+        "power": {("tt_025C_1v80", 5): {"e_1G": (157.3, 10.7), "e_1G_turn": (98.6, 28.2),
+                                        "s5_max": (10.248, 0.013)}}},
+    "dsl_and2_x1": {
+        "what": "27 sites (search plan), `fractionswing compare` at 0b40996",
+        "delay": {("tt_025C_1v80", 0): (176, 152), ("tt_025C_1v80", 5): (225, 196),
+                  ("ss_100C_1v60", 0): (287, 250), ("ss_100C_1v60", 5): (369, 319),
+                  ("ff_n40C_1v95", 0): (121, 106), ("ff_n40C_1v95", 5): (154, 138)},
+        "power": {("tt_025C_1v80", 5): {"e_1G": (174.3, 21.3), "e_1G_turn": (110.5, 10.6),
+                                        "s5_max": (11.027, 0.003)}}},
 }
 # Cells whose extraction penalty the report states (issues 22 and 23): the same bench
 # once more with the DUT netlisted from its hand-drawn schematic (xschem, no layout
@@ -900,7 +917,7 @@ def report(res: dict, cells: list[str], missing: list[str], wires: list[float]) 
          "toggles the output (each input, each assignment of the others, rise and fall), DUT input "
          "crossing to output crossing (pairs: differential crossing; CMOS: VDD/2), in two histories: "
          "the first edge after the DC operating point (\"from DC\": a transient of its own that "
-         "starts idle at the transition's first input vector) and an edge 6 ns after another "
+         f"starts idle at the transition's first input vector) and an edge {PERIOD * 1e9:g} ns after another "
          "(\"after an edge\": a walk through every transition). Each transition counts at its "
          "slower history: **the worst over every transition in both histories is the headline**, "
          "and the worst edge names its history; the mean and best are over the transitions so "
@@ -1067,7 +1084,7 @@ def headline(res: dict, cells: list[str], wires: list[float]) -> list[str]:
 def histories(res: dict, cells: list[str], wires: list[float]) -> list[str]:
     """Each history's own worst delay per output, every side, beside the other's."""
     L = [f"## Worst delay in each history ({HIST['dc']}: the first edge after the DC point; "
-         f"{HIST['edge']}: 6 ns after another edge)", "",
+         f"{HIST['edge']}: {PERIOD * 1e9:g} ns after another edge)", "",
          f"| cell | output | corner | wire fF | side | {HIST['dc']} ps | worst edge {HIST['dc']} | "
          f"{HIST['edge']} ps | worst edge {HIST['edge']} | {HIST['dc']} / {HIST['edge']} |",
          "|---|---|---|---|---|---|---|---|---|---|"]
