@@ -271,3 +271,45 @@ def test_schematic_checks_at_once_use_their_own_folders(monkeypatch, tmp_path):
     assert list(root.iterdir()) == []
     mine = tmp_path / "mine"
     assert X.check("dsl_load", work=mine) == [] and (mine / "dsl_load.spice").is_file()
+
+
+# ---- sizing on the extracted cell (design/study.py --extracted, issue 23) --------------
+from fractionswing.design import study as ST  # noqa: E402
+
+_EXTRACTED = """* three devices as Magic writes them
+.subckt dsl_x A X VGND VPWR
+X0 a_1# VREF A VNB sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.8 as=0.2 ps=1.8 w=0.59 l=0.3
+X1 X qa m VNB sky130_fd_pr__nfet_01v8 ad=0.16 pd=1.1 as=0.16 ps=1.1 w=0.59 l=0.15
+X2 qa A_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.12 pd=1.1 as=0.12 ps=1.1 w=0.8 l=0.15
+.ends dsl_x
+"""
+
+
+def _params(text, dev):
+    line = next(ln for ln in text.splitlines() if ln.startswith(dev + " "))
+    return {k: float(v) for k, v in re.findall(r"\b(w|l|ad|as|pd|ps)=([\d.]+)", line)}
+
+
+def test_study_scales_only_the_named_device_class():
+    out = ST.scaled(_EXTRACTED, {"tree": 2.0}, "dsl_x", "dsl_x_tree")
+    assert ".subckt dsl_x_tree " in out and ".ends dsl_x_tree" in out
+    assert _params(out, "X1") == {"ad": 0.32, "pd": 1.1, "as": 0.32, "ps": 1.1, "w": 1.18, "l": 0.15}
+    assert _params(out, "X0") == _params(_EXTRACTED, "X0")          # the cascode as drawn
+    assert _params(out, "X2") == _params(_EXTRACTED, "X2")          # the load as drawn
+    load = ST.scaled(_EXTRACTED, {"load": 1.5}, "dsl_x", "dsl_x_load")
+    assert math.isclose(_params(load, "X2")["w"], 1.2) and _params(load, "X1")["w"] == 0.59
+
+
+def test_study_refuses_what_it_cannot_scale():
+    with pytest.raises(FsError, match="unknown device class"):
+        ST.scaled(_EXTRACTED, {"trees": 2.0}, "dsl_x", "v")
+    with pytest.raises(FsError, match="no device"):
+        ST.scaled(".subckt dsl_x A\n.ends dsl_x\n", {"tree": 2.0}, "dsl_x", "v")
+    with pytest.raises(FsError, match="not found once"):
+        ST.scaled(_EXTRACTED, {"tree": 2.0}, "dsl_y", "v")
+    with pytest.raises(FsError, match="no L"):
+        ST.device_class("X1 X qa m VNB sky130_fd_pr__nfet_01v8 w=0.59")
+    with pytest.raises(FsError, match="usage"):
+        ST.main(["--extracted"])
+    with pytest.raises(FsError, match="no comparison"):
+        ST.main(["--extracted", "dsl_term"])

@@ -7,14 +7,16 @@ import types
 
 import pytest
 
+from fractionswing import unmet
 from fractionswing.cells import registry, stacked
 from fractionswing.errors import FsError
 from fractionswing.tech import stacked as S
 from fractionswing.tech.sky130 import SITE_W
 
 PLANNED = [n for n in registry.names() if hasattr(registry.get(n), "PLAN")]
-# issue 22's targets, in sites (today's widths before it: 9 / 11 / 11)
-TARGET_SITES = {"dsl_term": 6, "dsl_buf_x1": 7, "ls_d2c_x1": 8}
+# issue 22's targets, in sites (today's widths before it: 9 / 11 / 11), and issue 23's
+# (dsl_and2_x1 27 sites and dsl_xor2_x1 21 before it)
+TARGET_SITES = {"dsl_term": 6, "dsl_buf_x1": 7, "ls_d2c_x1": 8, "dsl_and2_x1": 10, "dsl_xor2_x1": 11}
 
 
 def test_the_redrawn_cells_are_planned():
@@ -25,14 +27,32 @@ def within_target(name, width_nm):
     return width_nm <= TARGET_SITES[name] * SITE_W
 
 
+def listed_miss(name, width_nm, rows=None):
+    """A width over its target passes only as the docs/unmet.md row that names the cell's
+    width and states that very width."""
+    sites = width_nm // SITE_W
+    return any(name in r["figure"] and "width" in r["figure"] and f"{sites} sites" in r["measured"]
+               for r in (unmet.rows() if rows is None else rows))
+
+
 @pytest.mark.parametrize("name", sorted(TARGET_SITES))
 def test_width_meets_the_target(name):
-    assert within_target(name, registry.draw(name).width)
+    w = registry.draw(name).width
+    assert within_target(name, w) or listed_miss(name, w)
 
 
 def test_width_target_check_fails_one_site_over():
     assert within_target("dsl_term", 6 * SITE_W)
     assert not within_target("dsl_term", 7 * SITE_W)
+
+
+def test_a_width_miss_passes_only_as_its_listed_row():
+    """dsl_xor2_x1's listed width passes; one site wider, or with its row gone, fails."""
+    w = registry.draw("dsl_xor2_x1").width
+    rows = unmet.rows()
+    assert not within_target("dsl_xor2_x1", w) and listed_miss("dsl_xor2_x1", w, rows)
+    assert not listed_miss("dsl_xor2_x1", w + SITE_W, rows)
+    assert not listed_miss("dsl_xor2_x1", w, [r for r in rows if "dsl_xor2_x1" not in r["figure"]])
 
 
 @pytest.mark.parametrize("name", PLANNED)

@@ -44,8 +44,9 @@ DEVICES = {
 
 def _pmos_pad(net, dev, x, half, fingers):
     """A v pad at x beside dev's fingers, a stem to the bar and the bar across them."""
+    first, last = fingers
     return [("pad", net, x, f"{half}:c", "v"), ("poly", net, [(x, f"{half}:c"), (x, f"{half}:pb")]),
-            ("poly", net, [(fingers[0], f"{half}:pb"), (fingers[1], f"{half}:pb")]),
+            ("poly", net, [(first, f"{half}:pb"), (last, f"{half}:pb")]),
             ("gate", dev, f"{half}:pb")]
 
 

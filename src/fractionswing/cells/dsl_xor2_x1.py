@@ -45,8 +45,9 @@ DEVICES = {
 
 def _load_pad(net, dev, pad, fingers):
     """A v pad under the band, its poly on a bar joining dev's fingers."""
-    return [("gate", dev, "lo:pb"), ("poly", net, [(min(pad, fingers[0]), "lo:pb"),
-                                                   (max(pad, fingers[1]), "lo:pb")]),
+    first, last = fingers
+    return [("gate", dev, "lo:pb"),
+            ("poly", net, [(min(pad, first), "lo:pb"), (max(pad, last), "lo:pb")]),
             ("pad", net, pad, "lo:pv", "v")]
 
 
@@ -55,7 +56,8 @@ def _strap(net, xs, level):
     out = []
     for x in xs:
         out += [("mcon", net, x, "hi:vref", "v"), ("via", net, x, f"hi:{level}", "h")]
-    return out + [("met2", net, [(xs[0], f"hi:{level}"), (xs[1], f"hi:{level}")])]
+    a, b = xs
+    return out + [("met2", net, [(a, f"hi:{level}"), (b, f"hi:{level}")])]
 
 
 PLAN = {
