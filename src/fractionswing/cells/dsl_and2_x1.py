@@ -18,6 +18,8 @@ a stem to a pad beside its own fingers, so that a pad never sits under a drain: 
 rise through the lower channel, qa_n through the upper one, each on li1 along the band.
 qb_n crosses the upper channel on met1 to MTBN at the far end.
 """
+from .dsl_netlists import load_stage
+
 FUNCTION = "X = A & B"
 DESCRIPTION = ("DSL AND2: load stages on A/A_N and B/B_N and an NMOS tree with "
                "open-drain outputs X/X_N.")
@@ -27,14 +29,8 @@ PINS = {"A": "input", "A_N": "input", "B": "input", "B_N": "input", "X": "output
 
 # name: (kind, drain, gate, source, size key in sizes.yaml)
 DEVICES = {
-    "MPA": ("p", "qa", "A_N", "VPWR", "load_p"),
-    "MPAN": ("p", "qa_n", "A", "VPWR", "load_p"),
-    "MCA": ("n", "qa", "VREF", "A", "casc_n"),
-    "MCAN": ("n", "qa_n", "VREF", "A_N", "casc_n"),
-    "MPB": ("p", "qb", "B_N", "VPWR", "load_p"),
-    "MPBN": ("p", "qb_n", "B", "VPWR", "load_p"),
-    "MCB": ("n", "qb", "VREF", "B", "casc_n"),
-    "MCBN": ("n", "qb_n", "VREF", "B_N", "casc_n"),
+    **load_stage("A", "A_N", "qa", "qa_n", "A"),
+    **load_stage("B", "B_N", "qb", "qb_n", "B"),
     "MTA": ("n", "X_N", "qa", "m", "tree_n"),
     "MBB": ("n", "m", "qb", "VGND", "tree_n"),
     "MTAN": ("n", "X", "qa_n", "VGND", "tree_n"),

@@ -17,6 +17,8 @@ stages, on the VREF track.
 m1 and m2 are strapped on met2 over the upper row at two heights; qa joins its second
 pad on met1 over qa_n's, which share li1 along the band.
 """
+from .dsl_netlists import load_stage
+
 FUNCTION = "X = A ^ B"
 DESCRIPTION = ("DSL XOR2: load stages on A/A_N and B/B_N and a differential NMOS tree "
                "with open-drain outputs X/X_N.")
@@ -26,14 +28,8 @@ PINS = {"A": "input", "A_N": "input", "B": "input", "B_N": "input", "X": "output
 
 # name: (kind, drain, gate, source, size key in sizes.yaml)
 DEVICES = {
-    "MPA": ("p", "qa", "A_N", "VPWR", "load_p"),
-    "MPAN": ("p", "qa_n", "A", "VPWR", "load_p"),
-    "MCA": ("n", "qa", "VREF", "A", "casc_n"),
-    "MCAN": ("n", "qa_n", "VREF", "A_N", "casc_n"),
-    "MPB": ("p", "qb", "B_N", "VPWR", "load_p"),
-    "MPBN": ("p", "qb_n", "B", "VPWR", "load_p"),
-    "MCB": ("n", "qb", "VREF", "B", "casc_n"),
-    "MCBN": ("n", "qb_n", "VREF", "B_N", "casc_n"),
+    **load_stage("A", "A_N", "qa", "qa_n", "A"),
+    **load_stage("B", "B_N", "qb", "qb_n", "B"),
     "MT1": ("n", "X", "qa", "m1", "tree_n"),
     "MT2": ("n", "X_N", "qa_n", "m1", "tree_n"),
     "MT3": ("n", "X_N", "qa", "m2", "tree_n"),
