@@ -73,7 +73,7 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 | cell | function | pins |
 |---|---|---|
 | dsl_buf_x1 | X = A (7 sites) | A A_N -> X X_N |
-| dsl_xor2_x1 | X = A ^ B | A A_N B B_N -> X X_N |
+| dsl_xor2_x1 | X = A ^ B (12 sites) | A A_N B B_N -> X X_N |
 | dsl_term | load stage alone (terminates a pair; 6 sites) | A A_N |
 | ls_c2d_x1 | CMOS A -> DSL pair, X = A | A -> X X_N |
 | ls_d2c_x1 | DSL pair -> CMOS, X = A (8 sites) | A A_N -> X |
@@ -82,7 +82,7 @@ An unknown cell or corner, or a missing tool, stops with a one-line error and ex
 | iso_d2c_lo_x1 | DSL pair -> CMOS, X = A & ~SLEEP (clamp 0 while asleep) | A A_N SLEEP -> X |
 | iso_d2c_hi_x1 | DSL pair -> CMOS, X = A \| SLEEP (clamp 1 while asleep) | A A_N SLEEP -> X |
 | vref_sw | VREF switch: VREF = VREF_IN while SLEEP = 0, VGND while SLEEP = 1 | SLEEP VREF_IN -> VREF |
-| dsl_and2_x1 | X = A & B (27 sites) | A A_N B B_N -> X X_N |
+| dsl_and2_x1 | X = A & B (10 sites) | A A_N B B_N -> X X_N |
 | dsl_mux2_x1 | X = S ? A1 : A0 (37 sites, own tap column) | A0 A0_N A1 A1_N S S_N -> X X_N |
 | dsl_and3_x1 | X = A & B & C (41 sites, own tap column) | A A_N B B_N C C_N -> X X_N |
 | dsl_ao21_x1 | X = A1 & A2 \| B1 (43 sites, own tap column) | A1 A1_N A2 A2_N B1 B1_N -> X X_N |
@@ -135,19 +135,20 @@ deck changed, one ngspice session per corner and cell, all cores) and the datash
 double-height column template (`template.py`), and our laygo2 technology
 (`laygo2_tech.py`: placement grid on our SITE, li1/met1/met2 routing grids on the hd
 tracks, UserDefinedTemplates that draw nfet/pfet of any W, L and gate count).
-`src/fractionswing/cells/` knows circuits: one module per cell says what sits in which
-column and how nets are wired; `canvas.py` draws the devices, pads and contacts.
+`src/fractionswing/cells/` knows circuits: one module per cell says what sits where and
+how nets are wired; `canvas.py` collects the shapes, pins and devices of a drawn cell.
 
 The template is a row of columns on the hd li1 tracks (x = 0.23 + 0.46 k). Bottom to top:
 lower NMOS row, gate-pad row, channel (one met1 track), PMOS row centred under the VPWR
 rail, channel, pad row, upper NMOS row. A gate spans two columns of source/drain pitch,
 which leaves room for two stacked licons on every gate pad and for li1 column wires
 beside it: every source, drain, gate and via stack has two cuts (`fractionswing audit`).
-The cost is area: dsl_xor2_x1 is 21 sites (52.6 um^2). Implants and wells match the kit at
-the cell edge so our cells abut each other and kit cells (taps, fill).
+The cost is area: dsl_xor2_x1 drawn this way took 21 sites (52.6 um^2; it is 12 on the
+stacked rows below); only vref_gen is still drawn column by column. Implants and wells
+match the kit at the cell edge so our cells abut each other and kit cells (taps, fill).
 
 Three ways of drawing coexist. **Stacked rows** (issue 22; dsl_term 6 sites, dsl_buf_x1 7,
-ls_d2c_x1 8): the module gives its netlist and a plan written by hand in grid units
+ls_d2c_x1 8; issue 23: dsl_and2_x1 10, dsl_xor2_x1 12): the module gives its netlist and a plan written by hand in grid units
 (`PLAN`: x in quarter sites on a laygo2 grid, y as named levels of `tech/stacked.py`, no
 nm), which `cells/stacked.py` renders and checks (devices against `DEVICES` and sizes, the
 contacted pitch of each gate, every spacing to another net 5 nm over its rule, notches,
@@ -157,10 +158,17 @@ columns; a gate sits on the contacted pitch of its length and reaches a two-lico
 the channel beside its row. The load stage (`dsl_netlists.load_stage_plan`, six sites) puts
 A's cascode at the bottom and A_N's at the top, so each input reaches the load fingers it
 gates in its own channel and the inputs never cross; VREF climbs to the upper cascode on
-met2. The cells drawn this way have no search behind them and no file in cells/plans.
+met2. A load whose drain must leave through the channel of its own gate pad takes a poly
+bar under (over) the band and a pad beside its fingers (levels `pb`, `pv`), so the drain's
+column stays free: dsl_and2_x1 puts its cascodes two and two as the load stage does, the
+tree's series half in the lower row and its parallel half in the upper one;
+dsl_xor2_x1 puts all four cascodes in the lower row on one VREF poly bar (its pad in the
+row between the stages, on the track), every load pad in the lower channel, and the
+whole tree in one upper-row island whose inner nodes m1 and m2 are strapped on met2 over
+the row. The cells drawn this way have no search behind them and no file in cells/plans.
 
 The search: ls_c2d_x1, ls_c2d_x2, ls_d2c_x2, ls_d2c_x4, the iso and vref_sw cells and the
-issue-11 cells are described as their transistor netlist and a device order per row
+issue-11 cells but dsl_and2_x1 are described as their transistor netlist and a device order per row
 (`DEVICES`, `ROWS`; no coordinate in
 the module) and drawn by `cells/generator.py` on the dense template `tech/dense.py`: PMOS
 gates on the 0.46 um site pitch (the fingers of one device join a single two-contact pad
@@ -196,11 +204,9 @@ cvsl_fa_x1) is refused at once with the docs/unmet.md row it belongs to, unless
 
 What the generator cannot do yet: NMOS fingers other than 0.59 um and NMOS nf > 1 (list
 several devices instead); PMOS nf > 2 or L > 0.175 um; more than three device rows; a
-second VREF row (VREF gates must sit in the lower row). It does not yet route
-dsl_xor2_x1: with four 0.30 um cascodes in the lower row (15 columns) and six tree gates
-in the upper band, the two pad bands are full and the best-scored placements leave the
-loads' pads on their own drain strips, so the lower channel (three trunks) overflows.
-dsl_xor2_x1 is still drawn column by column (`canvas.py`, 21 sites).
+second VREF row (VREF gates must sit in the lower row). It never routed dsl_xor2_x1 (the
+two pad bands were full and the lower channel's three trunks overflowed); that cell is
+drawn on the stacked rows now.
 
 laygo2 0.6.9's own GDS writer has wrong units, so designs are written by walking the
 laygo2 Design with gdstk (flows/build.py). Only gdstk wheels are needed; laygo2 imports
