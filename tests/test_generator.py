@@ -2,14 +2,24 @@
 refuses, the spacing check it routes by, and the promises its cells keep."""
 import ast
 import inspect
+import shutil
 import types
+from pathlib import Path
 
 import pytest
 
+from cases import search_and2
 from fractionswing.cells import generator as G
 from fractionswing.cells import registry
 from fractionswing.errors import FsError
 from fractionswing.tech import dense as D
+
+# The searched cell of the exact-router and block tests: dsl_and2_x1's former block-search
+# description, kept as a test case (tests/cases/search_and2.py) with its plan as committed
+# then (tests/cases/plans/search_and2.json); the library's dsl_and2_x1 is drawn from a
+# stacked-row plan now and is no longer searched.
+AND2 = "search_and2"
+CASE_PLANS = Path(__file__).parent / "cases" / "plans"
 
 # the cells the search draws (a netlist and rows; the planned ones: tests/test_stacked.py)
 DENSE = [n for n in registry.names() if hasattr(registry.get(n), "DEVICES")
@@ -64,15 +74,27 @@ def _routes_clear(g, plan, **kw):
     return routes
 
 
+def _case_plans(monkeypatch, tmp_path):
+    """generator.PLANS on a copy of tests/cases/plans: the test case's plan is found
+    there, and a search that writes a plan writes it to the copy."""
+    shutil.copytree(CASE_PLANS, tmp_path / "plans")
+    monkeypatch.setattr(G, "PLANS", tmp_path / "plans")
+
+
 def _and2():
-    name = "dsl_and2_x1"
-    g = G.Generator(name, registry.get(name), registry.sizes())
-    return g, G.remembered(name, g.mod, registry.sizes())[0]
+    """The test case search_and2 and its committed plan (tests/cases/plans)."""
+    sz = registry.sizes()
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(G, "PLANS", CASE_PLANS)
+        plan = G.remembered(AND2, search_and2, sz)[0]
+    assert plan is not None, f"{CASE_PLANS / AND2}.json: missing, or its key is not today's"
+    return G.Generator(AND2, search_and2, sz), plan
 
 
 def test_exact_router_routes_a_cell_alone():
-    """With no depth-first budget the exact search (CP-SAT) routes dsl_and2_x1's plan on
-    its own: one route per net, every route at its spacing."""
+    """With no depth-first budget the exact search (CP-SAT) routes the plan of the test
+    case search_and2 (dsl_and2_x1's former search description) on its own: one route
+    per net, every route at its spacing."""
     g, plan = _and2()
     s, terms, _, _ = g.base(plan)
     routes = g.route(plan, s, terms, budget=0)
@@ -85,7 +107,7 @@ def test_exact_router_routes_a_cell_alone():
 
 
 def test_exact_router_says_when_nothing_routes(monkeypatch):
-    """Damage: with the met1 track T1 as the only trunk, dsl_and2_x1 cannot route; the
+    """Damage: with the met1 track T1 as the only trunk, search_and2 cannot route; the
     exact search says so (None) instead of returning crossing wires."""
     monkeypatch.setattr(D, "TRUNKS", {"T1": D.TRUNKS["T1"]})
     g, plan = _and2()
@@ -181,24 +203,35 @@ def test_a_long_nmos_row_is_offered_spread():
 
 # ---- block mode (BLOCKS: load stages and trees side by side) -------------------------
 
+def _case_plan_file():
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(G, "PLANS", CASE_PLANS)
+        return G._cache_file(AND2, search_and2, registry.sizes())[0]
+
+
+# the library's block cells with a committed plan, and the test case search_and2 with its
 BLOCKED = [n for n in registry.described()
            if getattr(registry.get(n), "BLOCKS", None) and G._cache_file(
-               n, registry.get(n), registry.sizes())[0].is_file()]
+               n, registry.get(n), registry.sizes())[0].is_file()] + (
+    [AND2] if _case_plan_file().is_file() else [])
 
 
 def test_some_cells_are_placed_in_blocks():
-    assert "dsl_and2_x1" in BLOCKED
+    assert "dsl_mux2_x1" in BLOCKED and AND2 in BLOCKED
 
 
 @pytest.mark.parametrize("name", BLOCKED)
-def test_block_cell_draws_from_its_committed_plan(name, monkeypatch):
+def test_block_cell_draws_from_its_committed_plan(name, monkeypatch, tmp_path):
     """The committed plan places and routes with no search, every device as described,
-    each block's devices within its own columns, routes at their spacing."""
+    each block's devices within its own columns, routes at their spacing (the test
+    case search_and2: its plan in tests/cases/plans)."""
     def no_search(self):
         raise AssertionError("searched: the committed plan did not route")
         yield
     monkeypatch.setattr(G.Generator, "block_plans", no_search)
-    mod, sz = registry.get(name), registry.sizes()
+    if name == AND2:
+        _case_plans(monkeypatch, tmp_path)
+    mod, sz = search_and2 if name == AND2 else registry.get(name), registry.sizes()
     c = G.generate(name, mod, sz)
     assert len(c.devices) == sum(sz[key]["nf"] for *_, key in mod.DEVICES.values())
     for x in c.devices:
@@ -234,9 +267,9 @@ def test_blocks_must_place_every_device():
 def test_block_search_keeps_pads_off_signal_columns():
     """A pad of another net on an NMOS source/drain column would leave that
     source/drain no way into its channel: with the block search's `forbid`, no pad of
-    the and2 tree lands there; without it, the dense tree row puts pads there."""
-    name = "dsl_and2_x1"
-    g = G.Generator(name, registry.get(name), registry.sizes())
+    the and2 tree (the test case search_and2) lands there; without it, the dense tree
+    row puts pads there."""
+    g = G.Generator(AND2, search_and2, registry.sizes())
     sub = g.subs[1]                             # the tree block
     seen = {True: 0, False: 0}
     for i in range(len(sub.variants["hi"])):
@@ -265,10 +298,11 @@ def _and2_exact(limit):
 
 
 def test_exact_router_is_bounded_by_conflicts_and_repeats():
-    """One seeded CP-SAT worker with a conflict limit: dsl_and2_x1's plan finds its first
-    routing after 45 conflicts, so within 100 it routes, to the same pick every time;
-    within 10 it does not (the placement counts as unrouted: None), whatever the
-    machine's speed. (test_exact_router_routes_a_cell_alone: within ROUTE_CONFLICTS.)"""
+    """One seeded CP-SAT worker with a conflict limit: the plan of the test case
+    search_and2 finds its first routing after 45 conflicts (it routes within 46, not
+    within 45), so within 100 it routes, to the same pick every time; within 10 it does
+    not (the placement counts as unrouted: None), whatever the machine's speed.
+    (test_exact_router_routes_a_cell_alone: within ROUTE_CONFLICTS.)"""
     pick = _and2_exact(100)
     assert pick is not None and _and2_exact(100) == pick
     assert _and2_exact(10) is None

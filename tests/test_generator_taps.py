@@ -4,10 +4,12 @@ were, and an abutment array of a tapped cell is clean in Magic's LU.2/LU.3 only 
 of its own taps (damage: the same cell drawn without them fails)."""
 import os
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
+from cases import search_and2
 from fractionswing.cells import generator as G
 from fractionswing.cells import registry
 from fractionswing.flows import arrays, build, drc
@@ -15,7 +17,9 @@ from fractionswing.tech import dense as D
 from fractionswing.tech.sky130 import RULE
 
 TAPPED = "dsl_mux2_x1"          # 16 um without taps: two abutted exceed the distance
-UNTAPPED = "dsl_and2_x1"        # narrow enough to rely on the taps beside it
+# narrow enough to rely on the taps beside it: the test case search_and2 (dsl_and2_x1's
+# former block-search description, 27 columns, its plan in tests/cases/plans)
+UNTAPPED = "search_and2"
 
 
 def test_latchup_distance_is_the_kits():
@@ -27,7 +31,7 @@ def test_latchup_distance_is_the_kits():
 
 
 def _plan(name):
-    mod, sz = registry.get(name), registry.sizes()
+    mod, sz = search_and2 if name == UNTAPPED else registry.get(name), registry.sizes()
     c = G.generate(name, mod, sz)
     g = G.Generator(name, mod, sz)
     g.base(c.plan)
@@ -48,7 +52,10 @@ def test_tapped_cell_has_its_taps_where_needed():
             assert min(a[2], b[2]) <= max(a[0], b[0]) or min(a[3], b[3]) <= max(a[1], b[1])
 
 
-def test_narrow_cell_gets_no_tap():
+def test_narrow_cell_gets_no_tap(monkeypatch, tmp_path):
+    # the test case's plan from a copy of tests/cases/plans (a search writes to the copy)
+    shutil.copytree(Path(__file__).parent / "cases" / "plans", tmp_path / "plans")
+    monkeypatch.setattr(G, "PLANS", tmp_path / "plans")
     c, g = _plan(UNTAPPED)
     assert g.tapcols == [] and "tap" not in c.rects
     assert G.taps_reach(g.islands, c.plan.width, [])
