@@ -11,7 +11,7 @@ DSL AND2: load stages on A/A_N and B/B_N and an NMOS tree with open-drain output
 
 ## Size
 
-12.420 um x 5.44 um = 67.56 um^2 (27 sites of `fs_dsl` 0.46 x 5.44; from `lef/dsl_and2_x1.lef`)
+4.600 um x 5.44 um = 25.02 um^2 (10 sites of `fs_dsl` 0.46 x 5.44; from `lef/dsl_and2_x1.lef`)
 
 ![dsl_and2_x1 layout](img/dsl_and2_x1.png)
 
@@ -19,10 +19,10 @@ DSL AND2: load stages on A/A_N and B/B_N and an NMOS tree with open-drain output
 
 | pin | direction | kind | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|---|
-| A | input | DSL | 10.52 | 10.62 | 10.42 |
-| A_N | input | DSL | 9.84 | 9.94 | 9.73 |
-| B | input | DSL | 9.93 | 10.03 | 9.84 |
-| B_N | input | DSL | 10.82 | 10.92 | 10.72 |
+| A | input | DSL | 5.82 | 5.89 | 5.74 |
+| A_N | input | DSL | 5.88 | 5.95 | 5.80 |
+| B | input | DSL | 5.64 | 5.72 | 5.57 |
+| B_N | input | DSL | 6.35 | 6.43 | 6.27 |
 | X | output | DSL open drain | - | - | - |
 | X_N | output | DSL open drain | - | - | - |
 | VREF | bias | bias (VREF level) | - | - | - |
@@ -45,12 +45,12 @@ At input transition 0.1 ns and load 5 fF of wire per leg on top of one receiving
 
 | arc | when | corner | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X (+) | B | tt_025C_1v80 | 161.6 | 130.3 | 268.5 | 187.6 | 16.56 | 18.16 |
-| A -> X (+) | B | ss_100C_1v60 | 262.7 | 202.6 | 464.8 | 315.8 | 11.13 | 12.39 |
-| A -> X (+) | B | ff_n40C_1v95 | 108.0 | 90.3 | 170.4 | 122.5 | 23.67 | 25.62 |
-| B -> X (+) | A | tt_025C_1v80 | 168.5 | 132.5 | 267.9 | 211.8 | 18.48 | 18.12 |
-| B -> X (+) | A | ss_100C_1v60 | 275.5 | 206.4 | 464.8 | 358.9 | 12.45 | 12.46 |
-| B -> X (+) | A | ff_n40C_1v95 | 111.7 | 92.4 | 169.7 | 137.2 | 26.07 | 25.57 |
+| A -> X (+) | B | tt_025C_1v80 | 152.0 | 115.6 | 266.1 | 184.5 | 14.18 | 15.56 |
+| A -> X (+) | B | ss_100C_1v60 | 248.5 | 181.8 | 456.1 | 309.9 | 8.87 | 10.05 |
+| A -> X (+) | B | ff_n40C_1v95 | 101.5 | 80.4 | 171.4 | 122.1 | 21.38 | 22.97 |
+| B -> X (+) | A | tt_025C_1v80 | 153.9 | 121.9 | 266.5 | 202.6 | 16.91 | 13.95 |
+| B -> X (+) | A | ss_100C_1v60 | 254.1 | 190.1 | 456.2 | 342.3 | 10.92 | 8.95 |
+| B -> X (+) | A | ff_n40C_1v95 | 102.4 | 84.2 | 171.7 | 131.6 | 24.51 | 21.01 |
 
 ## Static current
 
@@ -62,11 +62,11 @@ DC: operating point, DSL inputs driven by real ls_c2d_x1 cells (the high leg flo
 | tt_025C_1v80 | !A&B | 0.114 | 0.000 | 0.206 | 7.71 |
 | tt_025C_1v80 | A&!B | 0.114 | 0.000 | 0.206 | 7.71 |
 | tt_025C_1v80 | A&B | 0.114 | 0.000 | 0.206 | 7.71 |
-| ss_100C_1v60 | !A&!B | 0.052 | 0.000 | 0.083 | 4.71 |
-| ss_100C_1v60 | !A&B | 0.052 | 0.000 | 0.083 | 4.71 |
-| ss_100C_1v60 | A&!B | 0.052 | 0.000 | 0.083 | 4.71 |
-| ss_100C_1v60 | A&B | 0.052 | 0.000 | 0.083 | 4.71 |
-| ff_n40C_1v95 | !A&!B | 0.521 | 0.000 | 1.016 | 17.65 |
-| ff_n40C_1v95 | !A&B | 0.521 | 0.000 | 1.016 | 17.65 |
-| ff_n40C_1v95 | A&!B | 0.521 | 0.000 | 1.016 | 17.65 |
-| ff_n40C_1v95 | A&B | 0.521 | 0.000 | 1.016 | 17.65 |
+| ss_100C_1v60 | !A&!B | 0.050 | 0.000 | 0.080 | 4.71 |
+| ss_100C_1v60 | !A&B | 0.050 | 0.000 | 0.080 | 4.71 |
+| ss_100C_1v60 | A&!B | 0.050 | 0.000 | 0.080 | 4.71 |
+| ss_100C_1v60 | A&B | 0.050 | 0.000 | 0.080 | 4.71 |
+| ff_n40C_1v95 | !A&!B | 0.521 | 0.000 | 1.016 | 17.66 |
+| ff_n40C_1v95 | !A&B | 0.521 | 0.000 | 1.016 | 17.66 |
+| ff_n40C_1v95 | A&!B | 0.521 | 0.000 | 1.016 | 17.66 |
+| ff_n40C_1v95 | A&B | 0.521 | 0.000 | 1.016 | 17.66 |
