@@ -65,8 +65,8 @@ PLAN = {
                (21, "VPWR")],
               [(27, "VPWR"), "MPAN", (31, "qa_n"), "MPAN", (35, "VPWR"), "MPA", (39, "qa"), "MPA",
                (43, "VPWR")]],
-        "hi": [[(6, "m1"), "MB1", (12, "VGND"), "MB2", (20, "m2"), "MT4", (26, "X"), "MT1",
-                (32, "m1"), "MT2", (38, "X_N"), "MT3", (44, "m2")]],
+        "hi": [[(4, "m1"), "MB1", (10, "VGND"), "MB2", (16, "m2"), "MT4", (22, "X"), "MT1",
+                (30, "m1"), "MT2", (38, "X_N"), "MT3", (44, "m2")]],
     },
     "wires": [
         # VREF: one bar over the lower row joins the cascode gates; its pad stands in the
@@ -90,20 +90,23 @@ PLAN = {
         ("li1", "qa", [(34, "lo:n"), (34, "lo:c"), (39, "lo:c"), (39, "p")]),
         ("mcon", "qa_n", 39, "lo:vref", "v"), ("met1", "qa_n", [(39, "lo:vref"), (39, "lo:m"), (31, "lo:m")]),
         ("mcon", "qa_n", 31, "lo:m", "v"), ("li1", "qa_n", [(31, "lo:m"), (31, "p")]),
-        # the load drains up to the tree's gates
-        ("gate", "MB1", "hi:m"), ("pad", "qb", 9, "hi:m", "v"), ("li1", "qb", [(9, "p"), (9, "hi:m")]),
-        ("gate", "MB2", "hi:m"), ("pad", "qb_n", 16, "hi:m", "v"),
-        ("li1", "qb_n", [(17, "p"), (17, "hi:r"), (16, "hi:r"), (16, "hi:m")]),
-        ("gate", "MT4", "hi:m"), ("pad", "qa_n", 23, "hi:m", "v"),
-        ("gate", "MT2", "hi:m"), ("pad", "qa_n", 35, "hi:m", "v"),
+        # the load drains up to the tree's gates, each turning along the band to its pad
+        ("gate", "MB1", "hi:m"), ("pad", "qb", 7, "hi:m", "v"),
+        ("li1", "qb", [(9, "p"), (9, "hi:r"), (7, "hi:r"), (7, "hi:m")]),
+        ("gate", "MB2", "hi:m"), ("pad", "qb_n", 13, "hi:m", "v"),
+        ("li1", "qb_n", [(17, "p"), (17, "hi:r"), (13, "hi:r"), (13, "hi:m")]),
+        ("gate", "MT4", "hi:m"), ("pad", "qa_n", 20, "hi:m", "v"),
+        ("gate", "MT2", "hi:m"), ("pad", "qa_n", 34, "hi:m", "v"),
         ("li1", "qa_n", [(31, "p"), (31, "hi:r")]),
-        ("li1", "qa_n", [(23, "hi:m"), (23, "hi:r"), (35, "hi:r"), (35, "hi:m")]),
-        ("gate", "MT1", "hi:m"), ("pad", "qa", 29, "hi:m", "v"),
+        ("li1", "qa_n", [(20, "hi:m"), (20, "hi:r"), (34, "hi:r"), (34, "hi:m")]),
+        ("gate", "MT1", "hi:m"), ("pad", "qa", 26, "hi:m", "v"),
         ("gate", "MT3", "hi:m"), ("pad", "qa", 41, "hi:m", "v"),
         ("li1", "qa", [(39, "p"), (39, "hi:r"), (41, "hi:r"), (41, "hi:m")]),
-        ("mcon", "qa", 29, "hi:mp", "v"), ("mcon", "qa", 41, "hi:mp", "v"),
-        ("met1", "qa", [(29, "hi:mp"), (41, "hi:mp")]),
-        # the tree's inner nodes
-        *_strap("m1", (6, 32), "s1"), *_strap("m2", (20, 44), "s2"),
+        ("mcon", "qa", 26, "hi:mp", "v"), ("mcon", "qa", 41, "hi:mp", "v"),
+        ("met1", "qa", [(26, "hi:mp"), (41, "hi:mp")]),
+        # the tree's inner nodes on met2 over the row: m1 (over X) next to the rail, m2 (over
+        # X and X_N) inner; X leaves down its channel between m2's landing and qa's contact,
+        # X_N up over m2's strap
+        *_strap("m1", (4, 30), "s1"), *_strap("m2", (16, 44), "s2"),
     ],
 }
