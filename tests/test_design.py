@@ -298,6 +298,8 @@ def test_study_scales_only_the_named_device_class():
     assert _params(out, "X2") == _params(_EXTRACTED, "X2")          # the load as drawn
     load = ST.scaled(_EXTRACTED, {"load": 1.5}, "dsl_x", "dsl_x_load")
     assert math.isclose(_params(load, "X2")["w"], 1.2) and _params(load, "X1")["w"] == 0.59
+    bare = ST.scaled(_EXTRACTED.replace(".ends dsl_x", ".ends"), {}, "dsl_x", "dsl_x_v")
+    assert ".subckt dsl_x_v " in bare and bare.rstrip().endswith(".ends")      # as Magic writes it
 
 
 def test_study_refuses_what_it_cannot_scale():

@@ -78,10 +78,10 @@ def scaled(text: str, factors: dict, cell: str, name: str) -> str:
     out, n = re.subn(r"^X\S*\s.*sky130_fd_pr__[np]fet\S*\s.*$", one, text, flags=re.M)
     if not n:
         raise FsError(f"{cell}: no device in its extracted netlist")
-    out, n = re.subn(rf"^(\.subckt|\.ends)\s+{cell}\b", rf"\1 {name}", out, flags=re.M | re.I)
-    if n != 2:
+    out, n = re.subn(rf"^(\.subckt)\s+{cell}\b", rf"\1 {name}", out, flags=re.M | re.I)
+    if n != 1:
         raise FsError(f"{cell}: subckt {cell} not found once in its extracted netlist")
-    return out
+    return re.sub(rf"^(\.ends)\s+{cell}\b", rf"\1 {name}", out, flags=re.M | re.I)
 
 
 def extracted(cell: str, corner: str = "tt") -> int:
