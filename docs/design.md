@@ -519,6 +519,44 @@ toggles while asleep, SLEEP falls at 60 ns, ISO at 70 ns.
   capacitance (it grows with the island: more decap on vref_gen, or a vref_gen per
   island, shortens it). The bench's vref_gen is the schematic one (spice/bias.spice).
 
+## 10. XOR2 and AND2 on the stacked rows: sizing on the extracted cells (issue 23)
+
+Both cells are drawn on the stacked rows of issue 22 (`cells/dsl_xor2_x1.py`,
+`cells/dsl_and2_x1.py`; README, How a cell is drawn) with the library's sizes (tree
+nfet 0.59/0.15, cascode 0.59/0.30, load pfet_hvt 2 x 0.80/0.15, VREF from vref_gen). What
+was tried on the extracted cells, on `fractionswing compare`'s bench (tt, both histories,
+worst edge over every output-toggling transition, 0 / 5 fF per leg):
+
+| cell, variant | worst ps, 0 / 5 fF | vs kit | E/op 1 GHz, 5 fF | static 5 ns after an edge | how |
+|---|---|---|---|---|---|
+| dsl_and2_x1 as drawn, B at the bottom of the X_N series pair | 111.7 / 161.7 | 0.73x / 0.83x and2_1 | 135.5 fJ | 9.32 uA | compare's bench (`flows/compare.run` at tt, the layout of 2459669) run at e3f34cb |
+| dsl_and2_x1, A at the bottom (lower tree island mirrored: VGND MBA m MTB X_N) | 112.0 / 162.1 | 0.74x / 0.83x | 135.4 fJ | 9.25 uA | the same bench on that layout (not kept) |
+| dsl_xor2_x1 as drawn | 149.3 / 198.0 | 0.70x / 0.64x xor2_1 (212.9 / 311.6) | 143.6 fJ | 9.30 uA | `python -m fractionswing.design.study --extracted dsl_xor2_x1` at cb99193 (layout of c776efd) |
+| dsl_xor2_x1, every tree nfet W x2 (netlist only) | 119.6 / 146.4 | 0.56x / 0.47x | 149.4 fJ | 9.30 uA | the same run |
+| dsl_xor2_x1, every load pfet W x1.5 (netlist only) | 133.2 / 177.1 | 0.63x / 0.57x | 174.3 fJ | 12.51 uA | the same run |
+| dsl_xor2_x1, tree x2 and load x1.5 (netlist only) | 109.8 / 135.3 | 0.52x / 0.43x | 179.8 fJ | 12.51 uA | the same run |
+| dsl_xor2_x1 from its schematic (no layout parasitics) | 101.9 / 149.2 | 0.48x / 0.48x | 120.1 fJ | 8.19 uA | the same run: extraction penalty 1.47 / 1.33 |
+
+- **AND2's series order.** A at the bottom changes the worst delay by 0.3 % (112.0 against
+  111.7 ps); the worst edge moves from B rise (A=1) to A rise (B=1), both from DC. B stays at
+  the bottom (the schematic, CDL and Liberty are unchanged).
+- **Tree width and load width (XOR2).** Doubling every tree nfet is the one knob that comes
+  near issue 10's 0.45x at 5 fF; a 1.5x load buys less and costs the most energy and static
+  current. Neither is drawn: the stacked rows hold an NMOS finger of 0.59 um only, and
+  twelve tree fingers in one upper-row island do not fit twelve sites (the tree island with
+  its pads already spans 40 of the 42 quarter sites a 12-site row offers). The figures are an
+  estimate: `python -m fractionswing.design.study --extracted dsl_xor2_x1` scales W (and the
+  drain/source areas) of one device class in a copy of the extracted netlist; a wider
+  device's extra wiring and junction are not drawn.
+- **Cascode L and VREF** are the library's and were not varied: a change would move every
+  cell (section 2 gives L 0.30 for the cascode's large Vds).
+- **Width.** dsl_and2_x1 meets issue 23's 10 sites. dsl_xor2_x1 takes 12, not 11: four L 0.30
+  cascodes in one row need 39 quarter sites (a 6-quarter contacted pitch each, 5-quarter
+  diffusion gaps) where 11 sites offer 38, and putting two of them in the other row (as
+  AND2 does) leaves qa and qa_n in different channels, which the XOR tree needs together.
+  The 11-site XOR2 of the note "How narrow a DSL cell can be under our own template rules"
+  places its sources, drains and pads off the quarter-site grid of the stacked rows.
+
 ## Schematics
 
 `xschem/dsl_load.sch`, `dsl_tree_buf.sch`, `dsl_tree_xor2.sch`, `vref_gen.sch`, `vref_sw.sch`
