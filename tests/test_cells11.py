@@ -77,11 +77,33 @@ def test_switch_check_catches_swapped_legs():
     assert switch_errors("dsl_mux2_x1", bad)
 
 
+def placed_devices(mod):
+    """The devices a module places: its search rows (ROWS), or the gates of its stacked-row
+    plan's islands (PLAN; one entry per finger, so a device of nf fingers appears nf times)."""
+    if hasattr(mod, "PLAN"):
+        return [d for islands in mod.PLAN["rows"].values() for isl in islands
+                for d in isl[1::2]]
+    return [d for r in mod.ROWS.values() for d in r]
+
+
 @pytest.mark.parametrize("name", CELLS11)
 def test_rows_place_every_device(name):
-    mod = registry.get(name)
-    placed = [d for r in mod.ROWS.values() for d in r]
-    assert sorted(placed) == sorted(mod.DEVICES)
+    mod, sz = registry.get(name), registry.sizes()
+    placed = placed_devices(mod)
+    want = [d for d, (*_, key) in mod.DEVICES.items()
+            for _ in range(sz[key]["nf"] if hasattr(mod, "PLAN") else 1)]
+    assert sorted(placed) == sorted(want)
+
+
+def test_a_device_missing_from_the_plan_is_seen():
+    """Damage: dsl_and2_x1's plan with MTAN dropped from its upper tree island fails the
+    check above."""
+    import types
+    mod = registry.get("dsl_and2_x1")
+    rows = {r: [list(i) for i in isl] for r, isl in mod.PLAN["rows"].items()}
+    rows["hi"][0] = rows["hi"][0][:3]                  # VGND MTBN X, MTAN dropped
+    bad = types.SimpleNamespace(PLAN={"rows": rows})
+    assert "MTAN" not in placed_devices(bad) and "MTAN" in placed_devices(mod)
 
 
 # ---- schematic (the independent LVS reference) against the module's netlist

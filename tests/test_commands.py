@@ -263,8 +263,8 @@ def test_compare_one_cell_one_corner(tmp_path):
     rep = tmp_path / "compare.md"
     r = run("compare", "--corner", "tt", "--wire", "5", "--report", str(rep), "dsl_buf_x1")
     assert r.returncode == 0, r.stdout + r.stderr
-    m = re.search(r"^  tt_025C_1v80 dsl_buf_x1: X@5f worst (\d+) vs kit (\d+) ps \(([\d.]+)x\)",
-                  r.stdout, re.M)
+    m = re.search(r"^  tt_025C_1v80 dsl_buf_x1: X@5f worst (\d+) (?:from DC|after an edge) vs kit "
+                  r"(\d+) ps \(([\d.]+)x\)", r.stdout, re.M)
     assert m, r.stdout
     ours, kit, ratio = int(m.group(1)), int(m.group(2)), float(m.group(3))
     assert ours > 0 and kit > 0 and abs(ours / kit - ratio) < 0.01
