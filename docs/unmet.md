@@ -18,8 +18,8 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | extraction penalty, xor2 worst delay extracted / schematic | <= 1.35 | 1.83 | issue 10 table | 10 |
 | xor2 energy/op at 1 GHz vs xor2_1 | <= 1.5x | 3.5x with one input per op in turn (issue 10's pattern), 14.7x with both inputs at once (158 vs 11 fJ: the kit's output does not toggle; `make compare` at 6885e31) | `make compare` (docs/compare.md) | 10 |
 | xor2 static current 5 ns after an edge | <= 3 uA | 10.3 uA worst (tt, 5 fF/leg); 0.11 uA at DC | `make compare` (docs/compare.md) | 10 |
-| STA vs SPICE on the DSL path (ls_c2d_x1 -> dsl_buf_x1 -> dsl_buf_x1 -> dsl_xor2_x1 -> ls_d2c_x1), delay on rise and fall | within 10 % (issue 13) | ss_100C_1v60 wire 0 fF dsl3 r: STA 0.4661 ns, SPICE 0.4154 ns (+12.2%), the three DSL stages' rise with no wire at ss, since dsl_xor2_x1's redraw on the stacked rows (issue 23); their fall +10.0 % (0.4529 / 0.4118 ns), with 5 fF +2.5 / +4.4 %, the whole path +0.1..+5.1 %, tt within. STA is the pessimistic side: each cell's Liberty holds the slower of an idle pair and one 6 ns after an edge, while the path's SPICE takes one history for all three stages at once; which stage's table carries the excess was not probed. Plan: compare the XOR2's A arc at this point stage by stage (its Liberty against the path's u4 crossing) | `make pathcheck`, tests/test_sta_path.py (`make test` at bf40943) | 13 |
-| Liberty-based power on a toggling DSL path vs SPICE (100 MHz, 1 GHz), with no wire | within 20 % | 0 fF/leg at 100 MHz: tt +32.3 % (STA 122.3 vs SPICE 92.5 uW, `fractionswing pathcheck --corner tt` at c6ec745; +30.5 % against 92.7 uW before), ss +30.2 % (61.0 uW): the held input pair of xor2 is charged the after-edge static of a toggling pair, which Liberty leakage cannot tell from an idle one; 1 GHz +8.2 / +9.2 %, and 5 fF/leg within 10 % at both frequencies (issue 13 row met) | `make pathcheck` (flows/pathcheck.py), docs/design.md section 8 | 13 |
+| STA vs SPICE on the DSL path (ls_c2d_x1 -> dsl_buf_x1 -> dsl_buf_x1 -> dsl_xor2_x1 -> ls_d2c_x1), delay on rise and fall | within 10 % (issue 13) | ss_100C_1v60 wire 0 fF dsl3 r: STA 0.4661 ns, SPICE 0.4154 ns (+12.2%), the three DSL stages' rise with no wire at ss, since dsl_xor2_x1's redraw on the stacked rows (issue 23); their fall +10.0 % (0.4529 / 0.4118 ns), with 5 fF +2.5 / +4.4 %, the whole path +0.1..+5.1 %, tt within. STA is the pessimistic side: each cell's Liberty holds the slower of an idle pair and one 6 ns after an edge, while the path's SPICE takes one history for all three stages at once; which stage's table carries the excess was not probed. Plan: compare the XOR2's A arc at this point stage by stage (its Liberty against the path's u4 crossing) | `make pathcheck`, tests/test_sta_path.py (`fractionswing pathcheck --corner tt,ss` at 703d656) | 13 |
+| Liberty-based power on a toggling DSL path vs SPICE (100 MHz, 1 GHz), with no wire | within 20 % | 0 fF/leg at 100 MHz: tt +37.9 % (STA 108.3 vs SPICE 78.5 uW), ss +37.9 % (70.5 vs 51.1 uW) with the 12-site dsl_xor2_x1 of issue 23 (`fractionswing pathcheck --corner tt,ss` at 703d656; +32.3 % and +30.2 % at c6ec745 with the 21-site one): the held input pair of xor2 is charged the after-edge static of a toggling pair, which Liberty leakage cannot tell from an idle one; 1 GHz +8.5 / +7.7 %, and 5 fF/leg within 11 % at both frequencies (tt +10.9 / +2.0 %, ss +7.9 / -1.8 %; issue 13 row met) | `make pathcheck` (flows/pathcheck.py), docs/design.md section 8 | 13 |
 | Liberty leakage of a load stage at ss_n40C_1v60 vs its spot re-simulation (`make libcheck-all`) | within 10 % (libcheck.ACCURACY) | +17.3 % on every cell with a DSL input (dsl_term 1339.0 nW in the Liberty, 1141.4 nW re-simulated at slew 0.13 ns, 6.5 fF per leg); every timing table there within 2.6 % (idle pair 3.0 %), the other four committed corners' static values within 5.2 %. The after-edge static power of a load stage at ss -40 C grows 3.5x with the input slew (888..2602 nW at 5 fF, 0.02..1.2 ns) and with the wire; liberty.stage_static_nW takes the mean over all slews at 5 fF, which the spot's 0.13 ns edge does not see (the data agree with the re-simulation at its point: ~1150 nW interpolated). Plan: state the leakage at a reference slew (or per-slew energy) and re-render every corner, which moves the sign-off power figures (pathcheck) too | `make libcheck-all` (tests/test_liberty_arcs.py::test_spot_every_arc_every_corner[ss_n40C_1v60]) | 13 |
 | margins: dsl_buf_x1 rails over the issue-14 grid (full set) | every point passes (rails) | 3/135 grid points fail; nearest nominal fs_125C_1v80 VREF-5% (1.525 V); worst fs_125C_1v98 VREF-5% (1.663 V) (swing margin -79 mV); plan: re-size the load PMOS against the cascode (issue 10 layouts) so the ratioed low internal node stays below 0.2 VDD, or move VREF up there | docs/margins.md | 14 |
 | margins: dsl_buf_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 69/135 grid points fail, 201 MC samples; nearest nominal tt_025C_1v80 mc13 (1.604 V); worst sf_125C_1v98 mc1021 (1.808 V) (swing margin -243 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a change of the stated target: issue 30) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
