@@ -1,6 +1,6 @@
 """Comparison bench time (`fractionswing compare`): per corner, the one ngspice session
 with every compared cell, both wires and every side, split by analysis (start-up +
-edge run, each energy run, DC points); the wall time also holds the netlist stage
+edge run, the transients from DC, each energy run, DC points); the wall time also holds the netlist stage
 (Magic extraction of the kit cells, in every run). Default: tt, every cell in COMPARE
 that exists. Work goes to the run's own folder (flows/compare.run), removed at the end
 unless the run fails naming a file in it. Exit 1 on bench errors or a failed run.
