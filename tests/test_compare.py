@@ -536,3 +536,13 @@ def test_dc_history_starts_from_dc(results, work):
     edge = dict((lab, x) for x, lab in d["edge"]["X"])["A fall"]
     assert tout - tin == pytest.approx(dc, abs=0.2e-12), (tout - tin, dc)
     assert abs(dc / edge - 1) > 0.03, (dc, edge)
+
+
+def test_area_targets_are_whole_sites_at_their_limit():
+    """Issue 23's areas are 11 and 10 sites (stated rounded, 27.5 and 25.0 um^2): a cell of
+    exactly 10 sites meets dsl_and2_x1's, one 5 nm wider does not."""
+    want = dict((k, v) for k, v, _ in C.TARGETS["dsl_and2_x1"])["area_um2"]
+    assert want == C.sites_um2(10) and abs(want - 25.024) < 1e-9
+    assert C.our_area("dsl_and2_x1") <= want
+    assert not 4.605 * 5.44 <= want
+    assert C.sites_um2(11) in [v for k, v, _ in C.TARGETS["dsl_xor2_x1"] if k == "area_um2"]

@@ -78,7 +78,7 @@ from .. import BUILD
 from .. import corners as K
 from ..cells import describe, registry
 from ..errors import FsError
-from ..tech.sky130 import kit
+from ..tech.sky130 import CELL_H, SITE_W, kit
 from .sim import crossing
 
 KIT = "sky130_fd_sc_hd__"
@@ -98,11 +98,17 @@ COMPARE = {
 # unless stated, at tt with 5 fF per leg unless the figure names its corners and wires;
 # met at or below the bound, except the "faster than" figures (STRICT): below it. Every
 # cell also carries issue 10's "no slower than the kit with no wire" at tt (targets()).
+def sites_um2(n: int) -> float:
+    """The area of n sites of our SITE (issue 23 states 11 and 10 sites, rounded to 27.5
+    and 25.0 um^2)."""
+    return n * SITE_W * CELL_H / 1e6
+
+
 TARGETS = {
     "dsl_xor2_x1": [("delay_kit", 0.45, "10, 23"), ("delay_kit_every", 1.0, "23"),
-                    ("energy_1g_kit", 1.5, "10"), ("area_um2", 26.0, "10"), ("area_um2", 27.5, "23"),
+                    ("energy_1g_kit", 1.5, "10"), ("area_um2", 26.0, "10"), ("area_um2", sites_um2(11), "23"),
                     ("static_5ns_uA", 3.0, "10"), ("penalty", 1.35, "10, 23")],
-    "dsl_and2_x1": [("area_um2", 25.0, "23"), ("delay_kit_nowire_every", 1.0, "23")],
+    "dsl_and2_x1": [("area_um2", sites_um2(10), "23"), ("delay_kit_nowire_every", 1.0, "23")],
     "dsl_buf_x1": [("delay_kit", 0.6, "10"), ("area_um2", 13.0, "10")],
     "dsl_fa_x1": [("delay_kit_SUM", 0.35, "11"), ("delay_cvsl", 0.5, "11"),
                   ("energy_1g_kit", 1.0, "11"), ("area_kit", 2.0, "11")],

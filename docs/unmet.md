@@ -13,8 +13,8 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | xor2 worst delay vs sky130_fd_sc_hd__xor2_1 (tt, 5 fF/leg, extracted) | <= 0.45x | 0.62x (193 vs 312 ps) | `make compare` (docs/compare.md) | 10 |
 | buf worst delay vs sky130_fd_sc_hd__buf_1 (tt, 5 fF/leg, extracted) | <= 0.6x | 0.74x (124 vs 168 ps) on the 7-site stacked rows of issue 22 (0.84x, 142 ps, at 11 sites); ss 0.75x, ff 0.71x | `make compare` at 6885e31 (docs/compare.md) | 10 |
 | dsl_and2_x1 worst delay vs sky130_fd_sc_hd__and2_1 with no wire (issue 10: no cell slower than its kit counterpart with no wire) | <= 1.0x | 1.06x at tt (162 vs 152 ps), 1.04x ss, 1.06x ff; also slower with 5 fF/leg: 1.09x tt (214 vs 196 ps), 1.09x ss, 1.07x ff (`make compare` at 6885e31). The worst edge is A rise (B=1): A sits on top of the X_N series pair, so X_N falls through two devices; dsl_mux2_x1 is 0.47-0.62x mux2_1 everywhere | `make compare` (docs/compare.md) | 10 |
-| dsl_and3_x1 worst delay vs sky130_fd_sc_hd__and3_1 with no wire (issue 10: no cell slower than its kit counterpart with no wire) | <= 1.0x | 1.20x at tt (214 vs 178 ps), 1.17x ss (339 vs 291), 1.21x ff; also slower with 5 fF/leg: 1.17x tt (266 vs 228 ps), 1.10x ss. The worst edge is A rise (B=1, C=1): A on top of the three-high X_N series stack (qa over qb over qc), so X_N falls through three devices (`make compare` at 6885e31, the stacked-row dsl_buf_x1 driving every DSL bench) | `make compare` (docs/compare.md) | 10 |
-| dsl_ao21_x1 worst delay vs sky130_fd_sc_hd__a21o_1 with no wire (issue 10: no cell slower than its kit counterpart with no wire) | <= 1.0x | 1.05x at tt (195 vs 186 ps), 1.07x ss (302 vs 283), 0.98x ff; 1.03x tt with 5 fF/leg (234 vs 228 ps), 1.04x ss, 0.97x ff. Worst edge A2 fall (A1=1, B1=0) on both sides; dsl_maj3_x1 is 0.48-0.59x maj3_1 everywhere | `make compare` (docs/compare.md) | 10 |
+| dsl_and3_x1 worst delay vs sky130_fd_sc_hd__and3_1 with no wire (issue 10: no cell slower than its kit counterpart with no wire) | <= 1.0x | 1.20x at tt (214 vs 178 ps), 1.17x ss (339 vs 291), 1.21x ff; also slower with 5 fF/leg: 1.17x tt (266 vs 228 ps), 1.10x ss. The worst edge is A rise (B=1, C=1): A on top of the three-high X_N series stack (qa over qb over qc), so X_N falls through three devices (`make compare` at 6885e31, the stacked-row dsl_buf_x1 driving every DSL bench) | `make compare` at 6885e31 (each arc timed once, in its walk; docs/compare.md of issue 23 holds only the stacked-row cells, and this cell's both-history figures are not measured yet) | 10 |
+| dsl_ao21_x1 worst delay vs sky130_fd_sc_hd__a21o_1 with no wire (issue 10: no cell slower than its kit counterpart with no wire) | <= 1.0x | 1.05x at tt (195 vs 186 ps), 1.07x ss (302 vs 283), 0.98x ff; 1.03x tt with 5 fF/leg (234 vs 228 ps), 1.04x ss, 0.97x ff. Worst edge A2 fall (A1=1, B1=0) on both sides; dsl_maj3_x1 is 0.48-0.59x maj3_1 everywhere | `make compare` at 6885e31 (each arc timed once, in its walk; docs/compare.md of issue 23 holds only the stacked-row cells, and this cell's both-history figures are not measured yet) | 10 |
 | extraction penalty, xor2 worst delay extracted / schematic | <= 1.35 | 1.83 | issue 10 table | 10 |
 | xor2 energy/op at 1 GHz vs xor2_1 | <= 1.5x | 3.5x with one input per op in turn (issue 10's pattern), 14.7x with both inputs at once (158 vs 11 fJ: the kit's output does not toggle; `make compare` at 6885e31) | `make compare` (docs/compare.md) | 10 |
 | xor2 static current 5 ns after an edge | <= 3 uA | 10.3 uA worst (tt, 5 fF/leg); 0.11 uA at DC | `make compare` (docs/compare.md) | 10 |
