@@ -10,14 +10,13 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | dsl_xor2_x1 area | <= 26 um^2 | 30.0 um^2 (12 sites on the stacked rows since issue 23; 52.6 um^2 at 21 sites before) | lef/dsl_xor2_x1.lef | 10 |
 | dsl_xor2_x1 width on the stacked rows | <= 11 sites (27.5 um^2) | 12 sites (30.0 um^2): four L 0.30 cascodes in one row take 39 quarter sites (a 6-quarter contacted pitch each, 5-quarter diffusion gaps) where 11 sites offer 38, and two of them in the other row (the AND2 arrangement) leave qa and qa_n, which the XOR tree needs together, in different channels; docs/design.md section 10 | lef/dsl_xor2_x1.lef | 23 |
 | dsl_buf_x1 area | <= 13 um^2 | 17.5 um^2 (7 sites on stacked rows since issue 22; 27.5 um^2 at 11 sites before) | lef/dsl_buf_x1.lef | 10 |
-| xor2 worst delay vs sky130_fd_sc_hd__xor2_1 (tt, 5 fF/leg, extracted) | <= 0.45x | 0.62x (193 vs 312 ps) | `make compare` (docs/compare.md) | 10 |
-| buf worst delay vs sky130_fd_sc_hd__buf_1 (tt, 5 fF/leg, extracted) | <= 0.6x | 0.74x (124 vs 168 ps) on the 7-site stacked rows of issue 22 (0.84x, 142 ps, at 11 sites); ss 0.75x, ff 0.71x | `make compare` at 6885e31 (docs/compare.md) | 10 |
-| dsl_and2_x1 worst delay vs sky130_fd_sc_hd__and2_1 with no wire (issue 10: no cell slower than its kit counterpart with no wire) | <= 1.0x | 1.06x at tt (162 vs 152 ps), 1.04x ss, 1.06x ff; also slower with 5 fF/leg: 1.09x tt (214 vs 196 ps), 1.09x ss, 1.07x ff (`make compare` at 6885e31). The worst edge is A rise (B=1): A sits on top of the X_N series pair, so X_N falls through two devices; dsl_mux2_x1 is 0.47-0.62x mux2_1 everywhere | `make compare` (docs/compare.md) | 10 |
+| xor2 worst delay vs sky130_fd_sc_hd__xor2_1 (tt, 5 fF/leg, extracted) | <= 0.45x | 0.64x (198 vs 312 ps; worst edge B fall (A=0) from DC) on the 12-site stacked rows of issue 23, both histories timed; ss 0.70x, ff 0.56x; 0.74x (231 ps) for the 21-site layout on the same bench. A netlist-only estimate with every tree nfet twice as wide gives 0.47x (docs/design.md section 10), not drawable in 12 sites | `fractionswing compare --corner tt,ss,ff --wire 0,5 --report docs/compare.md dsl_buf_x1 dsl_xor2_x1 dsl_and2_x1` at 2b9291c (docs/compare.md) | 10, 23 |
+| buf worst delay vs sky130_fd_sc_hd__buf_1 (tt, 5 fF/leg, extracted) | <= 0.6x | 0.74x (124 vs 168 ps, A rise from DC, both histories timed) on the 7-site stacked rows of issue 22 (0.84x, 142 ps, at 11 sites); ss 0.75x, ff 0.71x | `fractionswing compare --corner tt,ss,ff --wire 0,5 --report docs/compare.md dsl_buf_x1 dsl_xor2_x1 dsl_and2_x1` at 2b9291c (docs/compare.md) | 10 |
 | dsl_and3_x1 worst delay vs sky130_fd_sc_hd__and3_1 with no wire (issue 10: no cell slower than its kit counterpart with no wire) | <= 1.0x | 1.20x at tt (214 vs 178 ps), 1.17x ss (339 vs 291), 1.21x ff; also slower with 5 fF/leg: 1.17x tt (266 vs 228 ps), 1.10x ss. The worst edge is A rise (B=1, C=1): A on top of the three-high X_N series stack (qa over qb over qc), so X_N falls through three devices (`make compare` at 6885e31, the stacked-row dsl_buf_x1 driving every DSL bench) | `make compare` at 6885e31 (each arc timed once, in its walk; docs/compare.md of issue 23 holds only the stacked-row cells, and this cell's both-history figures are not measured yet) | 10 |
 | dsl_ao21_x1 worst delay vs sky130_fd_sc_hd__a21o_1 with no wire (issue 10: no cell slower than its kit counterpart with no wire) | <= 1.0x | 1.05x at tt (195 vs 186 ps), 1.07x ss (302 vs 283), 0.98x ff; 1.03x tt with 5 fF/leg (234 vs 228 ps), 1.04x ss, 0.97x ff. Worst edge A2 fall (A1=1, B1=0) on both sides; dsl_maj3_x1 is 0.48-0.59x maj3_1 everywhere | `make compare` at 6885e31 (each arc timed once, in its walk; docs/compare.md of issue 23 holds only the stacked-row cells, and this cell's both-history figures are not measured yet) | 10 |
-| extraction penalty, xor2 worst delay extracted / schematic | <= 1.35 | 1.83 | issue 10 table | 10 |
-| xor2 energy/op at 1 GHz vs xor2_1 | <= 1.5x | 3.5x with one input per op in turn (issue 10's pattern), 14.7x with both inputs at once (158 vs 11 fJ: the kit's output does not toggle; `make compare` at 6885e31) | `make compare` (docs/compare.md) | 10 |
-| xor2 static current 5 ns after an edge | <= 3 uA | 10.3 uA worst (tt, 5 fF/leg); 0.11 uA at DC | `make compare` (docs/compare.md) | 10 |
+| extraction penalty, xor2 worst delay extracted / schematic, at every wire | <= 1.35 | 1.33 at tt with 5 fF per leg (ss 1.32, ff 1.30: met there), 1.47 with no wire (ss 1.47, ff 1.43); 1.37 / 1.50 for the 21-site layout on the same bench (1.83 in issue 10's table) | `fractionswing compare --corner tt,ss,ff --wire 0,5 --report docs/compare.md dsl_buf_x1 dsl_xor2_x1 dsl_and2_x1` at 2b9291c (docs/compare.md) | 10, 23 |
+| xor2 energy/op at 1 GHz vs xor2_1 | <= 1.5x | 3.2x with one input per op in turn (issue 10's pattern: 90.3 vs 28.2 fJ), 13.4x with both inputs at once (143.4 vs 10.7 fJ: the kit's output does not toggle), tt with 5 fF per leg, 12 sites; 98.6 / 157.3 fJ for the 21-site layout | `fractionswing compare --corner tt,ss,ff --wire 0,5 --report docs/compare.md dsl_buf_x1 dsl_xor2_x1 dsl_and2_x1` at 2b9291c (docs/compare.md) | 10 |
+| xor2 static current 5 ns after an edge | <= 3 uA | 9.30 uA worst (tt, 5 fF/leg; 10.25 uA for the 21-site layout); 0.11 uA at DC | `fractionswing compare --corner tt,ss,ff --wire 0,5 --report docs/compare.md dsl_buf_x1 dsl_xor2_x1 dsl_and2_x1` at 2b9291c (docs/compare.md) | 10 |
 | STA vs SPICE on the DSL path (ls_c2d_x1 -> dsl_buf_x1 -> dsl_buf_x1 -> dsl_xor2_x1 -> ls_d2c_x1), delay on rise and fall | within 10 % (issue 13) | ss_100C_1v60 wire 0 fF dsl3 r: STA 0.4661 ns, SPICE 0.4154 ns (+12.2%), the three DSL stages' rise with no wire at ss, since dsl_xor2_x1's redraw on the stacked rows (issue 23); their fall +10.0 % (0.4529 / 0.4118 ns), with 5 fF +2.5 / +4.4 %, the whole path +0.1..+5.1 %, tt within. STA is the pessimistic side: each cell's Liberty holds the slower of an idle pair and one 6 ns after an edge, while the path's SPICE takes one history for all three stages at once; which stage's table carries the excess was not probed. Plan: compare the XOR2's A arc at this point stage by stage (its Liberty against the path's u4 crossing) | `make pathcheck`, tests/test_sta_path.py (`fractionswing pathcheck --corner tt,ss` at 703d656) | 13 |
 | Liberty-based power on a toggling DSL path vs SPICE (100 MHz, 1 GHz), with no wire | within 20 % | 0 fF/leg at 100 MHz: tt +37.9 % (STA 108.3 vs SPICE 78.5 uW), ss +37.9 % (70.5 vs 51.1 uW) with the 12-site dsl_xor2_x1 of issue 23 (`fractionswing pathcheck --corner tt,ss` at 703d656; +32.3 % and +30.2 % at c6ec745 with the 21-site one): the held input pair of xor2 is charged the after-edge static of a toggling pair, which Liberty leakage cannot tell from an idle one; 1 GHz +8.5 / +7.7 %, and 5 fF/leg within 11 % at both frequencies (tt +10.9 / +2.0 %, ss +7.9 / -1.8 %; issue 13 row met) | `make pathcheck` (flows/pathcheck.py), docs/design.md section 8 | 13 |
 | Liberty leakage of a load stage at ss_n40C_1v60 vs its spot re-simulation (`make libcheck-all`) | within 10 % (libcheck.ACCURACY) | +17.3 % on every cell with a DSL input (dsl_term 1339.0 nW in the Liberty, 1141.4 nW re-simulated at slew 0.13 ns, 6.5 fF per leg); every timing table there within 2.6 % (idle pair 3.0 %), the other four committed corners' static values within 5.2 %. The after-edge static power of a load stage at ss -40 C grows 3.5x with the input slew (888..2602 nW at 5 fF, 0.02..1.2 ns) and with the wire; liberty.stage_static_nW takes the mean over all slews at 5 fF, which the spot's 0.13 ns edge does not see (the data agree with the re-simulation at its point: ~1150 nW interpolated). Plan: state the leakage at a reference slew (or per-slew energy) and re-render every corner, which moves the sign-off power figures (pathcheck) too | `make libcheck-all` (tests/test_liberty_arcs.py::test_spot_every_arc_every_corner[ss_n40C_1v60]) | 13 |
