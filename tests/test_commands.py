@@ -270,6 +270,8 @@ def test_compare_one_cell_one_corner(tmp_path):
     assert ours > 0 and kit > 0 and abs(ours / kit - ratio) < 0.01
     assert "compare: 1 cell(s) x 1 corner(s), 0 error(s)" in r.stdout
     assert "dsl_buf_x1" in rep.read_text()
+    # the page states the command that made it, its own path and the cell named
+    assert f"--corner tt --wire 5 --report {rep} dsl_buf_x1`" in rep.read_text()
     assert (tmp_path / "img" / "compare_tt.png").read_bytes()[:4] == b"\x89PNG"
 
 
