@@ -6,6 +6,7 @@ import subprocess
 import pytest
 
 from fractionswing.cells import registry
+from fractionswing.errors import FsError
 from fractionswing.flows import lef
 
 CELLS = registry.layout_names()
@@ -31,17 +32,133 @@ def test_lef_ports_lie_on_the_layout(name):
     assert lef.check(name, text) == []
 
 
-def test_damaged_lef_pin_moved_off_its_shape_is_caught():
-    name = "dsl_xor2_x1"
-    text = (lef.LEF_DIR / f"{name}.lef").read_text()
-    # move the first RECT of pin A 0.46 um to the right, onto another column
-    start = text.index("  PIN A\n")
-    m = re.compile(r"RECT ([\d.]+) ([\d.-]+) ([\d.]+) ([\d.-]+) ;").search(text, start)
-    x0, y0, x1, y1 = (float(v) for v in m.groups())
-    moved = "RECT %.3f %.3f %.3f %.3f ;" % (x0 + 0.46, y0, x1 + 0.46, y1)
-    damaged = text[:m.start()] + moved + text[m.end():]
-    problems = lef.check(name, damaged)
-    assert len(problems) == 1 and "pin A " in problems[0]
+# ---------------------------------------------------------------- damage, at the limit
+# The LEF's database unit is 0.001 um (sky130's DATABASE MICRONS 1000; every RECT is
+# written with three decimals), so one unit outside a pin's drawn shape is the least
+# damage lef.check must see, and the shape itself (or less) must pass.
+DMG = "dsl_xor2_x1"
+RECT = re.compile(r"^( +RECT) (\S+) (\S+) (\S+) (\S+) ;$", re.M)
+# a pin on each routing layer a port uses: li1 (A), met1 (VGND), met2 (VREF)
+LAYER_PINS = {"li1": "A", "met1": "VGND", "met2": "VREF"}
+SIDES = {"left": (0, -1), "down": (1, -1), "right": (2, 1), "up": (3, 1)}
+
+
+def committed(name=DMG) -> str:
+    return (lef.LEF_DIR / f"{name}.lef").read_text()
+
+
+def pin_block(text: str, pin: str) -> tuple[int, int]:
+    start = text.index(f"  PIN {pin}\n")
+    return start, text.index(f"  END {pin}\n", start)
+
+
+def _um(v: float) -> str:
+    """Three decimals as the LEF writes them, four for a value between two units."""
+    return f"{v:.3f}" if abs(v * 1000 - round(v * 1000)) < 1e-6 else f"{v:.4f}"
+
+
+def moved(text: str, pin: str, side: str, d: float, whole: bool) -> tuple[str, tuple]:
+    """The pin's RECT that reaches furthest toward `side`, its edge on that side moved
+    d um outward (d < 0: inward), or (whole) the RECT shifted d um that way. That edge is
+    on the outline of the pin's shape (the port's RECTs are the drawn shape), so any
+    outward move leaves the shape. Returns the text and the new RECT in nm."""
+    a, b = pin_block(text, pin)
+    ms = list(RECT.finditer(text, a, b))
+    k, sign = SIDES[side]
+    vals = [[float(v) for v in m.groups()[1:]] for m in ms]
+    i = (max if sign > 0 else min)(range(len(ms)), key=lambda j: vals[j][k])
+    r = list(vals[i])
+    for j in ((k - 2) % 4, k) if whole else (k,):
+        r[j] += sign * d
+    m = ms[i]
+    line = m.group(1) + "".join(f" {_um(v)}" for v in r) + " ;"
+    return text[:m.start()] + line + text[m.end():], tuple(round(v * 1000) for v in r)
+
+
+@pytest.mark.parametrize("layer", sorted(LAYER_PINS))
+@pytest.mark.parametrize("side", sorted(SIDES))
+@pytest.mark.parametrize("d", [0.001, 0.005])
+@pytest.mark.parametrize("whole", [False, True], ids=["edge", "shifted"])
+def test_pin_rect_one_unit_off_its_shape_is_caught(layer, side, d, whole):
+    """One RECT of one pin moved d um past its drawn shape (one database unit, and the
+    0.005 um manufacturing grid) on each side: lef.check names that pin and RECT alone."""
+    pin = LAYER_PINS[layer]
+    text, r = moved(committed(), pin, side, d, whole)
+    assert lef.check(DMG, text) == [f"{DMG}: pin {pin} {layer} rect {r} is off the layout's "
+                                    f"{pin} shape"]
+
+
+@pytest.mark.parametrize("layer", sorted(LAYER_PINS))
+@pytest.mark.parametrize("side", sorted(SIDES))
+@pytest.mark.parametrize("d", [0.0, 0.001, 0.005])
+def test_pin_rect_on_its_shape_passes(layer, side, d):
+    """The same RECT with its edge where it was drawn or d um inside: on the shape."""
+    text, _ = moved(committed(), LAYER_PINS[layer], side, -d, False)
+    assert (text == committed()) == (d == 0.0)
+    assert lef.check(DMG, text) == []
+
+
+def test_off_grid_coordinate_is_an_error():
+    """Half a database unit cannot be written in the LEF: refused, not rounded onto the
+    shape (0.0005 um outward would round back to the drawn edge)."""
+    text, _ = moved(committed(), "A", "right", 0.0005, False)
+    with pytest.raises(FsError, match="off the 0.001 um database grid"):
+        lef.check(DMG, text)
+
+
+def _cut(text: str, old: str, new: str = "", after: str = "") -> str:
+    at = text.index(old, text.index(after) if after else 0)
+    return text[:at] + new + text[at + len(old):]
+
+
+GARBLED = {
+    # truncated: inside a port, inside a RECT line, before END LIBRARY
+    "cut_in_a_port": lambda t: t[:t.index(" RECT ", t.index("  PIN B\n"))],
+    "cut_in_a_rect": lambda t: t[:t.index(" RECT ", t.index("  PIN B\n")) + 14],
+    "no_end_library": lambda t: _cut(t, "END LIBRARY\n"),
+    # unparsed lines
+    "unknown_statement": lambda t: _cut(t, "    USE SIGNAL ;\n", "    USE SIGNAL ;\n    PLACE A ;\n"),
+    "rect_three_numbers": lambda t: re.sub(r"(RECT \S+ \S+ \S+) \S+ ;", r"\1 ;", t, count=1),
+    "rect_no_semicolon": lambda t: re.sub(r"(RECT \S+ \S+ \S+ \S+) ;", r"\1", t, count=1),
+    "rect_not_a_number": lambda t: re.sub(r"RECT (\S+)", "RECT x", t, count=1),
+    "rect_no_area": lambda t: re.sub(r"RECT (\S+) (\S+) \S+", r"RECT \1 \2 \1", t, count=1),
+    "rect_outside_a_port": lambda t: _cut(t, "    PORT\n", "        RECT 0.000 0.000 1.000 1.000 ;\n    PORT\n"),
+    # a missing END: of a port, of a pin, of the macro
+    "port_not_closed": lambda t: _cut(t, "    END\n  END A\n", "  END A\n"),
+    "pin_not_closed": lambda t: _cut(t, "  END A\n"),
+    "macro_not_closed": lambda t: _cut(t, f"END {DMG}\n"),
+    "end_names_another_pin": lambda t: _cut(t, "  END A\n", "  END B\n"),
+    # a PIN without PORT, a PORT without RECT, a pin twice, text after the end
+    "pin_without_port": lambda t: re.sub(r"(  PIN A\n(?:.*\n)*?)    PORT\n(?:.*\n)*?    END\n",
+                                         r"\1", t, count=1),
+    "port_without_rect": lambda t: re.sub(r"(  PIN A\n(?:.*\n)*?    PORT\n)(?:.*\n)*?(    END\n)",
+                                          r"\1\2", t, count=1),
+    "pin_twice": lambda t: t.replace("  PIN A_N\n", "  PIN A\n", 1).replace("  END A_N\n", "  END A\n", 1),
+    "text_after_the_end": lambda t: t + "MACRO x\n",
+}
+
+
+@pytest.mark.parametrize("kind", sorted(GARBLED))
+def test_garbled_lef_is_an_error(kind):
+    text = GARBLED[kind](committed())
+    assert text != committed()
+    with pytest.raises(FsError, match="LEF"):
+        lef.check(DMG, text)
+
+
+@pytest.mark.parametrize("pin", ["A", "VGND", "VREF", "VPB"])
+def test_pin_missing_from_the_lef_is_caught(pin):
+    """A whole PIN left out parses, and lef.check names the pin the LEF lacks."""
+    a, b = pin_block(committed(), pin)
+    text = committed()[:a] + committed()[b + len(f"  END {pin}\n"):]
+    assert lef.check(DMG, text) == [f"{DMG}: pin {pin} has no port in the LEF"]
+
+
+def test_another_macro_is_not_this_cell():
+    text = committed("dsl_buf_x1")
+    got = lef.check(DMG, text)
+    assert sorted(got) == sorted(f"{DMG}: pin {p} has no port in the LEF"
+                                 for p in registry.get(DMG).PINS), got
 
 
 def test_openroad_reads_the_lef(tmp_path):

@@ -200,37 +200,110 @@ def write(path, text):
     return write_atomic(Path(path), text)
 
 
+# the statements a LEF written by macro() (or tech_lef()) holds, by the block they sit in;
+# each ends with ';'
+STATEMENTS = {
+    "top": {"VERSION", "BUSBITCHARS", "DIVIDERCHAR"},
+    "SITE": {"CLASS", "SYMMETRY", "SIZE"},
+    "MACRO": {"CLASS", "FOREIGN", "ORIGIN", "SIZE", "SYMMETRY", "SITE"},
+    "PIN": {"DIRECTION", "USE", "SHAPE", "ANTENNAGATEAREA", "ANTENNADIFFAREA"},
+    "PORT": set(),
+    "OBS": set(),
+}
+
+
+def _nm(v: str, where: str) -> int:
+    """A LEF coordinate (um) in nm, the database unit (DATABASE MICRONS 1000): a value
+    off that grid cannot be written exactly and is refused, not rounded."""
+    try:
+        x = float(v) * 1000
+    except ValueError:
+        raise FsError(f"{where}: '{v}' is not a number") from None
+    if abs(x - round(x)) > 1e-6:
+        raise FsError(f"{where}: {v} is off the 0.001 um database grid")
+    return int(round(x))
+
+
 def parse_ports(text):
-    """{(macro, pin): {layer: [rects nm]}} read back from LEF text."""
-    out, macro_, pin, layer = {}, None, None, None
-    in_port = False
-    for line in text.splitlines():
+    """{(macro, pin): {layer: [rects nm]}} read back from LEF text. Only the statements
+    macro() writes are read; any other line, a statement outside its block, a PIN
+    without a PORT, a PORT without a RECT, an END that does not close its block, a pin
+    named twice or text that stops before END LIBRARY is an FsError."""
+    out, stack = {}, []        # stack of (block, name); block in STATEMENTS
+    macro_ = pin = layer = None
+    pins_seen, ports, rects, done = set(), 0, 0, False
+    for n, line in enumerate(text.splitlines(), 1):
         t = line.split()
-        if not t:
+        if not t or t[0].startswith("#"):
             continue
-        if t[0] == "MACRO":
-            macro_ = t[1]
-        elif t[0] == "PIN":
-            pin = t[1]
-        elif t[0] == "PORT":
-            in_port = True
-        elif t[0] == "END" and in_port and len(t) == 1:
-            in_port = False
-        elif t[0] == "LAYER" and in_port:
+        where = f"LEF line {n} ({line.strip()!r})"
+        block = stack[-1][0] if stack else "top"
+        if done:
+            raise FsError(f"{where}: text after END LIBRARY")
+        if t[0] == "END":
+            if len(t) == 2 and t[1] == "LIBRARY" and not stack:
+                done = True
+            elif block in ("PORT", "OBS") and len(t) == 1:
+                if block == "PORT" and not rects:
+                    raise FsError(f"{where}: PORT of pin {pin} without a RECT")
+                stack.pop()
+            elif block in ("SITE", "MACRO", "PIN") and len(t) == 2 and t[1] == stack[-1][1]:
+                if block == "PIN" and not ports:
+                    raise FsError(f"{where}: PIN {pin} without a PORT")
+                stack.pop()
+            else:
+                raise FsError(f"{where}: END does not close the open "
+                              f"{block if stack else 'library'}"
+                              + (f" {stack[-1][1]}" if stack else ""))
+        elif t[0] in ("MACRO", "SITE") and block == "top" and len(t) == 2:
+            stack.append((t[0], t[1]))
+            macro_ = t[1] if t[0] == "MACRO" else macro_
+            pins_seen = set()
+        elif t[0] == "PIN" and block == "MACRO" and len(t) == 2:
+            if t[1] in pins_seen:
+                raise FsError(f"{where}: pin {t[1]} of {macro_} named twice")
+            pins_seen.add(t[1])
+            pin, ports = t[1], 0
+            stack.append(("PIN", pin))
+        elif t == ["PORT"] and block == "PIN":
+            ports, rects, layer = ports + 1, 0, None
+            stack.append(("PORT", pin))
+        elif t == ["OBS"] and block == "MACRO":
+            layer = None
+            stack.append(("OBS", macro_))
+        elif t[0] == "LAYER" and block in ("PORT", "OBS") and len(t) == 3 and t[2] == ";":
             layer = t[1]
-        elif t[0] == "RECT" and in_port:
-            r = tuple(int(round(float(v) * 1000)) for v in t[1:5])
-            out.setdefault((macro_, pin), {}).setdefault(layer, []).append(r)
+        elif t[0] == "RECT" and block in ("PORT", "OBS") and len(t) == 6 and t[5] == ";":
+            if layer is None:
+                raise FsError(f"{where}: RECT before any LAYER")
+            r = tuple(_nm(v, where) for v in t[1:5])
+            if not (r[0] < r[2] and r[1] < r[3]):
+                raise FsError(f"{where}: RECT has no area")
+            rects += 1
+            if block == "PORT":
+                out.setdefault((macro_, pin), {}).setdefault(layer, []).append(r)
+        elif t[0] in STATEMENTS[block] and len(t) >= 3 and t[-1] == ";":
+            pass
+        else:
+            raise FsError(f"{where}: not a statement of a {block if stack else 'library'}"
+                          " block")
+    if not done:
+        open_ = " ".join(f"{b} {nm}" for b, nm in stack) or "the library"
+        raise FsError(f"LEF text ends before END LIBRARY ({open_} left open): truncated")
     return out
 
 
 def check(name, lef_text, gds=None):
-    """Every LEF port rectangle must lie on the layout's shapes of that net and layer.
-    Returns a list of problems (empty when the LEF agrees with the layout)."""
+    """Every pin of the cell has a port in the LEF, and every LEF port rectangle on a
+    routing layer lies on the layout's shapes of that net and layer. Returns a list of
+    problems (empty when the LEF agrees with the layout); LEF text parse_ports cannot
+    read is an FsError."""
     cell = load(name, gds)
     pins, _ = pin_shapes(cell)
-    bad = []
-    for (m, net), layers in parse_ports(lef_text).items():
+    ports = parse_ports(lef_text)
+    bad = [f"{name}: pin {net} has no port in the LEF" for net in registry.get(name).PINS
+           if (name, net) not in ports]
+    for (m, net), layers in ports.items():
         if m != name:
             continue
         for layer, rects in layers.items():
