@@ -3,6 +3,7 @@ the committed characterization data; their numbers agree with the committed Libe
 pictures are small PNGs; bad input fails in one line."""
 from __future__ import annotations
 
+import functools
 import re
 import struct
 import subprocess
@@ -33,13 +34,24 @@ def first_arc(cell: str) -> dict:
     return liberty.char.load(liberty.data_path("tt_025C_1v80"))["cells"][cell]["arcs"][0]
 
 
-def table_delay(md_text: str, corner: str, cell: str = "dsl_buf_x1") -> tuple[float, float] | None:
+DELAY_ROW = r"^{head} [^|]+ \| {corner} \| ([0-9.]+) \| ([0-9.]+) \|"
+# ps: the datasheet prints delays to 0.1 ps, so a true value is within 0.05 of the print
+TOL_PS = 0.051
+TERMS = ("rise", "fall")
+
+
+def _row(md_text: str, corner: str, cell: str):
     a = first_arc(cell)
     head = re.escape(f"| {a['pin']} -> {a['out']} ({'+' if a['sense'] > 0 else '-'}) |")
-    m = re.search(rf"^{head} [^|]+ \| {corner} \| ([0-9.]+) \| ([0-9.]+) \|", md_text, re.M)
+    return re.search(DELAY_ROW.format(head=head, corner=corner), md_text, re.M)
+
+
+def table_delay(md_text: str, corner: str, cell: str = "dsl_buf_x1") -> tuple[float, float] | None:
+    m = _row(md_text, corner, cell)
     return (float(m.group(1)), float(m.group(2))) if m else None
 
 
+@functools.lru_cache(maxsize=None)
 def liberty_delay(cell: str, corner: str) -> tuple[float, float]:
     """The datasheet's first row from the committed Liberty text: the first arc, its
     output's rise and fall as the datasheet names them (rise/fall of the output)."""
@@ -60,12 +72,17 @@ def liberty_delay(cell: str, corner: str) -> tuple[float, float]:
 
 
 def delay_mismatch(md_text: str, cell: str) -> list[str]:
+    """One line per corner whose delay row is missing and per delay (rise, fall) further
+    than TOL_PS from the committed Liberty's."""
     bad = []
     for corner in char.CORNERS:
         got = table_delay(md_text, corner, cell)
-        want = liberty_delay(cell, corner)
-        if got is None or any(abs(g - w) > 0.051 for g, w in zip(got, want)):
-            bad.append(f"{cell} {corner}: datasheet {got} ps, Liberty {want}")
+        if got is None:
+            bad.append(f"{cell} {corner}: no delay row in the datasheet")
+            continue
+        for term, g, w in zip(TERMS, got, liberty_delay(cell, corner)):
+            if abs(g - w) > TOL_PS:
+                bad.append(f"{cell} {corner} {term}: datasheet {g} ps, Liberty {w:.4f} ps")
     return bad
 
 
@@ -76,12 +93,40 @@ def test_datasheet_delays_match_liberty(name):
     assert not delay_mismatch(md, cell)
 
 
-def test_delay_check_catches_damage():
+def planted(md_text: str, cell: str, corner: str, term: str, ps: float) -> str:
+    """The datasheet text with one delay of one corner's row written as `ps`."""
+    m = _row(md_text, corner, cell)
+    g = 1 + TERMS.index(term)
+    return md_text[:m.start(g)] + f"{ps:.4f}" + md_text[m.end(g):]
+
+
+# a DSL output and a CMOS output
+DAMAGED = ["dsl_buf_x1", "ls_d2c_x1"]
+
+
+@pytest.mark.parametrize("name", DAMAGED)
+@pytest.mark.parametrize("corner", list(char.CORNERS))
+@pytest.mark.parametrize("term", TERMS)
+@pytest.mark.parametrize("sign", [1, -1], ids=["high", "low"])
+def test_delay_check_at_its_tolerance(name, corner, term, sign):
+    """One delay of one corner written 0.052 ps from the Liberty's (just past TOL_PS,
+    too high and too low) is the one mismatch, the other corners and the other delay
+    passing; 0.050 ps from it (just inside) passes."""
+    cell = name
+    md = (datasheet.DOCS / f"{cell}.md").read_text()
+    want = liberty_delay(cell, corner)[TERMS.index(term)]
+    past = planted(md, cell, corner, term, want + sign * 0.052)
+    got = delay_mismatch(past, cell)
+    assert len(got) == 1 and got[0].startswith(f"{cell} {corner} {term}: "), got
+    assert delay_mismatch(planted(md, cell, corner, term, want + sign * 0.050), cell) == []
+
+
+@pytest.mark.parametrize("corner", list(char.CORNERS))
+def test_delay_check_a_missing_row_fails(corner):
     md = (datasheet.DOCS / "dsl_buf_x1.md").read_text()
-    rise, _ = table_delay(md, "tt_025C_1v80")
-    bad = md.replace(f"| tt_025C_1v80 | {rise:.1f} |", f"| tt_025C_1v80 | {rise * 1.2:.1f} |", 1)
-    assert bad != md
-    assert delay_mismatch(bad, "dsl_buf_x1")
+    m = _row(md, corner, "dsl_buf_x1")
+    cut = md[:m.start()] + md[md.index("\n", m.end()) + 1:]
+    assert delay_mismatch(cut, "dsl_buf_x1") == [f"dsl_buf_x1 {corner}: no delay row in the datasheet"]
 
 
 def png_size(path) -> tuple[int, int]:
