@@ -20,6 +20,7 @@ TOL = 0.0002     # V: the table is rounded to 0.1 mV; a re-simulation lands with
 
 def diffs(committed: dict, simulated: dict, tol=TOL) -> list[str]:
     out = [f"{c}: missing from the table" for c in simulated if c not in committed]
+    out += [f"{c}: in the table, not simulated" for c in committed if c not in simulated]
     out += [f"{c}: table {committed[c]:.4f} V, vref_gen gives {v:.4f} V"
             for c, v in simulated.items() if c in committed and abs(committed[c] - v) > tol]
     return out
@@ -78,6 +79,27 @@ def test_table_damage_detected():
     """A divider mistake (RB 5x shorter) moves VREF: the table no longer matches."""
     bad = bias.vref_table(["tt_025C_1v80"], gen={"rb_l": 12}, tag="test_vref_damaged")
     assert diffs(K.load_table(), bad)
+
+
+@pytest.mark.parametrize("cond", K.conditions())
+@pytest.mark.parametrize("sign", [1, -1], ids=["high", "low"])
+def test_table_check_at_its_tolerance(cond, sign):
+    """One condition re-simulated 0.21 mV from the table (just past TOL, above and
+    below) is the one difference, the other conditions agreeing; 0.19 mV passes."""
+    table = K.load_table()
+    assert set(table) == set(K.conditions())
+    past = dict(table, **{cond: table[cond] + sign * 0.00021})
+    got = diffs(table, past)
+    assert len(got) == 1 and got[0].startswith(f"{cond}: table "), got
+    assert diffs(table, dict(table, **{cond: table[cond] + sign * 0.00019})) == []
+
+
+@pytest.mark.parametrize("cond", K.conditions())
+def test_table_check_sees_a_condition_on_one_side_only(cond):
+    table = K.load_table()
+    fewer = {c: v for c, v in table.items() if c != cond}
+    assert diffs(fewer, table) == [f"{cond}: missing from the table"]
+    assert diffs(table, fewer) == [f"{cond}: in the table, not simulated"]
 
 
 def test_fingerprint_current():
