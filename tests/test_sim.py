@@ -6,7 +6,9 @@ session, so a damage cannot disturb the good benches). Each damage test asserts 
 check caught it."""
 from __future__ import annotations
 
+import os
 import re
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -273,6 +275,57 @@ def test_damage_verilog_expected_values_come_from_icarus(runs):
 
 
 # ---------------------------------------------------------------- inputs
+
+# ---------------------------------------------------------------- Icarus output
+
+def test_icarus_gives_the_model_on_the_vectors():
+    """The gate-level expectations: verilog/dsl_xor2_x1.v on its 13 vectors, by Icarus."""
+    vecs = sim.read_vectors(XOR)
+    assert sim.expected(XOR, vecs) == [{"X": a ^ b} for a, b in vecs]
+
+
+def fake_vvp(folder: Path, monkeypatch, sed: str) -> None:
+    """A vvp first on PATH: the real one, its output passed through the sed script `sed`
+    (its exit code sed's, 0), as a vvp whose output was cut or garbled would give it."""
+    real = shutil.which("vvp")
+    assert real, "vvp not on PATH"
+    folder.mkdir()
+    (folder / "edit.sed").write_text(sed + "\n")
+    exe = folder / "vvp"
+    exe.write_text(f'#!/bin/sh\n"{real}" "$@" | sed -f "{folder / "edit.sed"}"\n')
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    assert shutil.which("vvp") == str(exe)
+
+
+# vvp's output on dsl_xor2_x1's 13 vectors: lines 1-13 '@@ X X_N', line 14 '... $finish ...'
+SHORT_ICARUS = {
+    "first_rows_only": ("5q", "ends before the testbench's \\$finish"),
+    "no_finish_line": ("$d", "ends before the testbench's \\$finish"),
+    "nothing": ("d", "ends before the testbench's \\$finish"),
+    "a_row_dropped": ("7d", "Icarus gave 12 rows for 13 vectors"),
+    "an_unparsed_line": ("7i\\\nwarning: x", "line 7 is not a result row"),
+    "a_row_without_its_tag": ("7s/^@@ //", "line 7 is not a result row"),
+    "a_value_short": ("7s/ [01]$//", "row 7 .* holds 1 values for the 2 outputs X X_N"),
+    "a_value_more": ("7s/$/ 1/", "row 7 .* holds 3 values for the 2 outputs X X_N"),
+    "a_row_cut_after_its_tag": ("7s/ .*//", "line 7 is not a result row"),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(SHORT_ICARUS))
+def test_short_or_garbled_icarus_output_fails(kind, tmp_path, monkeypatch):
+    sed, msg = SHORT_ICARUS[kind]
+    fake_vvp(tmp_path / "bin", monkeypatch, sed)
+    with pytest.raises(FsError, match=msg):
+        sim.expected(XOR, sim.read_vectors(XOR))
+
+
+def test_icarus_output_passed_through_whole_passes(tmp_path, monkeypatch):
+    """The same fake vvp with nothing edited: the output is whole and read as before."""
+    fake_vvp(tmp_path / "bin", monkeypatch, "")
+    vecs = sim.read_vectors(XOR)
+    assert sim.expected(XOR, vecs) == [{"X": a ^ b} for a, b in vecs]
+
 
 def test_bad_corner_and_cell_are_errors():
     with pytest.raises(FsError, match="unknown corner"):

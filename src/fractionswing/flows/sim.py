@@ -274,7 +274,25 @@ def icarus(tb: str, model: Path, cell: str, workdir: Path | None = None) -> str:
         r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
         if r.returncode:
             raise FsError(f"vvp failed on {model}: {r.stderr.strip()[:200]}")
-    return r.stdout
+    return whole_output(r.stdout, model)
+
+
+# vvp's line when the testbench reaches its $finish (tb.v:13: $finish called at 3000 (1ps))
+_FINISH = re.compile(r"^.*:\d+: \$finish called at \d+ \(\w+\)$")
+
+
+def whole_output(out: str, model: Path) -> str:
+    """Icarus output of a testbench that prints '@@ ...' rows and then calls $finish:
+    every line a row but the last, the last vvp's $finish line. An output cut short (no
+    $finish line) or a line of anything else is an FsError."""
+    lines = [ln for ln in out.splitlines() if ln.strip()]
+    if not lines or not _FINISH.match(lines[-1]):
+        raise FsError(f"Icarus output on {model} ends before the testbench's $finish "
+                      f"(cut short after {len(lines)} line(s))")
+    for i, ln in enumerate(lines[:-1], 1):
+        if not ln.startswith("@@ "):
+            raise FsError(f"Icarus output on {model}, line {i} is not a result row: {ln[:80]!r}")
+    return out
 
 
 def expected(cell: str, vectors, verilog: Path | None = None, workdir: Path | None = None):
@@ -308,7 +326,10 @@ def expected(cell: str, vectors, verilog: Path | None = None, workdir: Path | No
     if len(rows) != len(vectors):
         raise FsError(f"Icarus gave {len(rows)} rows for {len(vectors)} vectors ({v})")
     res = []
-    for row in rows:
+    for i, row in enumerate(rows, 1):
+        if len(row) != len(outs):
+            raise FsError(f"Icarus row {i} on {v} holds {len(row)} values for the "
+                          f"{len(outs)} outputs {' '.join(outs)}")
         vals = dict(zip(outs, row))
         e = {}
         for p in io.outputs:
