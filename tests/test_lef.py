@@ -7,7 +7,7 @@ import pytest
 
 from fractionswing.cells import registry
 from fractionswing.errors import FsError
-from fractionswing.flows import lef
+from fractionswing.flows import lef, pex
 
 CELLS = registry.layout_names()
 
@@ -170,7 +170,7 @@ def test_openroad_reads_the_lef(tmp_path):
     script.write_text("".join(f"read_lef {f}\n" for f in files) +
                       "foreach m [[ord::get_db] getLibs] { foreach c [$m getMasters] "
                       "{ puts \"MASTER [$c getName] [$c getWidth] [$c getHeight] [[$c getSite] getName]\" } }\nexit\n")
-    r = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True,
+    r = subprocess.run([pex.tool("openroad"), "-no_init", "-exit", str(script)], capture_output=True,
                        text=True, cwd=tmp_path, timeout=120)
     masters = {l.split()[1]: l.split()[2:] for l in r.stdout.splitlines() if l.startswith("MASTER")}
     for n in CELLS:
