@@ -213,8 +213,8 @@ STATEMENTS = {
 
 
 def _nm(v: str, where: str) -> int:
-    """A LEF coordinate (um) in nm, the database unit (DATABASE MICRONS 1000): a value
-    off that grid cannot be written exactly and is refused, not rounded."""
+    """A LEF coordinate (um) in nm, the database unit of the kit's technology LEF
+    (DATABASE MICRONS 1000): a value off that grid is refused, not rounded."""
     try:
         x = float(v) * 1000
     except ValueError:
