@@ -155,19 +155,17 @@ def test_cdl_compare_catches_swapped_legs():
 @pytest.fixture(scope="module")
 def mux2_sch_lvs(tmp_path_factory):
     """netgen: the module's netlist against the hand-drawn dsl_mux2_x1 schematic, and
-    against a copy with the S and S_N legs swapped (issue 11 damage, schematic side)."""
+    against a copy with the S and S_N legs swapped (issue 11 damage, schematic side:
+    the planted fault lvs_mux2_swap_s_legs)."""
+    from conftest import fault_copy
     from fractionswing.flows import cdl, lvs
     d = tmp_path_factory.mktemp("mux2")
     lay = d / "module.spice"
     lay.write_text(module_spice("dsl_mux2_x1"))
-    sch = cdl.schematic("dsl_mux2_x1").read_text()
-    bad = sch.replace("lab=S}", "lab=@@}").replace("lab=S_N}", "lab=S}").replace("lab=@@}", "lab=S_N}")
-    assert bad != sch
+    sch = "xschem/dsl_mux2_x1.sch"
     out = {}
-    for tag, text in (("good", sch), ("swap", bad)):
-        f = d / tag / "dsl_mux2_x1.sch"
-        f.parent.mkdir()
-        f.write_text(text)
+    for tag, f in (("good", cdl.schematic("dsl_mux2_x1")),
+                   ("swap", fault_copy("lvs_mux2_swap_s_legs", [sch], d / "swap") / sch)):
         net = d / f"{tag}.spice"
         net.write_text(cdl.netlist(f))
         out[tag] = lvs.compare(lay, net, "dsl_mux2_x1")

@@ -1,15 +1,20 @@
 """LVS of every cell against its hand-drawn schematic, and damage tests: each damage
-is made on a copy (a flattened GDS copy or a schematic copy in a temp dir) and each
-asserts which check caught it (netgen's topology, pin or property verdict, the
-schematic's port order, or the contact audit). All LVS runs, real and damaged, happen
-once, in parallel. The schematic faults at the end are planted patches
-(tests/cases/faults/lvs_*.patch) applied to a copy of xschem/<cell>.sch."""
+is made on a copy (a flattened GDS copy, a copy of a committed CDL view, or a schematic
+copy in a temp dir) and each asserts which check caught it (netgen's topology, swap,
+pin or property verdict, the schematic's port order, or the contact audit). All LVS
+runs, real and damaged, happen once, in parallel (lvs_runs). The schematic faults are
+planted patches (tests/cases/faults/lvs_*.patch) applied to a copy of
+xschem/<cell>.sch. test_cell_matches_schematic is one test per cell, so a damaged cell
+fails its own case alone; `fractionswing lvs` over several cells is checked with one
+cell damaged and one intact (test_main_fails_one_cell_on_a_bad_report_or_schematic)."""
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -26,6 +31,7 @@ from fractionswing import cores
 
 XOR = "dsl_xor2_x1"
 BUF = "dsl_buf_x1"
+MUX = "dsl_mux2_x1"
 LI1_LABEL = (67, 5)
 # the cascode drain qa of the buffer's load stage: its source/drain in the lower NMOS row,
 # as the plan placed it
@@ -33,13 +39,15 @@ QA_COL = min((y0, x) for net, x, y0, _ in registry.draw(BUF).sd if net == "qa")[
 QA_Y = (T.N_DIFF_Y0 + 590 / 2) / 1000.0
 
 
-def _swap_labels(c, a, b):
-    n = 0
+def _swap_labels(c, *pairs):
+    """Exchange the li1 pin labels of each pair (a, b) in layout copy `c`."""
+    swap = {a: b for a, b in pairs} | {b: a for a, b in pairs}
+    seen = Counter()
     for lab in c.labels:
-        if (lab.layer, lab.texttype) == LI1_LABEL and lab.text in (a, b):
-            lab.text = b if lab.text == a else a
-            n += 1
-    assert n >= 2, f"labels {a}/{b} not found in {c.name}"
+        if (lab.layer, lab.texttype) == LI1_LABEL and lab.text in swap:
+            seen[lab.text] += 1
+            lab.text = swap[lab.text]
+    assert set(seen) == set(swap), f"labels {sorted(swap)} not all found in {c.name}: {seen}"
 
 
 def _remove(c, polys):
@@ -75,24 +83,41 @@ def _cascode_link(c):
     return hits
 
 
-def _sch_copy(src: Path, out: Path, edit) -> Path:
-    text = src.read_text()
-    new = edit(text)
-    assert new != text, "schematic edit changed nothing"
-    out.write_text(new)
+# ---------------------------------------------------------------- planted schematic faults
+# name: (cell, fault patch or None for a plain copy), each LVS'd against the cell's layout
+SCH_FAULTS = {"xor2_copy": (XOR, None), "xor2_port_swap": (XOR, "lvs_xor2_port_swap"),
+              "mux2_copy": (MUX, None), "mux2_port_swap": (MUX, "lvs_mux2_port_swap"),
+              "w_past": (XOR, "lvs_xor2_w_past"), "w_inside": (XOR, "lvs_xor2_w_inside"),
+              "l_past": (XOR, "lvs_xor2_l_past"), "l_inside": (XOR, "lvs_xor2_l_inside"),
+              "w_low_past": (XOR, "lvs_xor2_w_low_past"),
+              "w_low_inside": (XOR, "lvs_xor2_w_low_inside"),
+              "l_low_past": (XOR, "lvs_xor2_l_low_past"),
+              "l_low_inside": (XOR, "lvs_xor2_l_low_inside"),
+              "xor2_swap_ab": (XOR, "lvs_xor2_swap_ab"),
+              "xor2_swap_a_legs": (XOR, "lvs_xor2_swap_a_legs"),
+              "mux2_swap_s_legs": (MUX, "lvs_mux2_swap_s_legs"),
+              "mux2_swap_s_a0": (MUX, "lvs_mux2_swap_s_a0")}
+# the two ports each port swap exchanges in the .subckt line
+SWAPS = {"xor2_port_swap": ("A", "A_N"), "mux2_port_swap": ("A0", "A1")}
+# the committed CDL view of the buffer, copied, with MTX's W=0.59 changed (None: as is)
+CDL_W = {"cdl_copy": None, "cdl_w_past": "0.596", "cdl_w_inside": "0.5955"}
+
+
+def _sch_path(cell):
+    return f"xschem/{cell}.sch"
+
+
+def _cdl_copy(d: Path, w: str | None) -> Path:
+    """A copy of cdl/dsl_buf_x1.cdl under `d`, with device MTX's W=0.59 set to `w`."""
+    text = (cdl.CDL_DIR / f"{BUF}.cdl").read_text()
+    if w is not None:
+        new = re.sub(r"^(XMTX .* W=)0\.59 ", rf"\g<1>{w} ", text, count=1, flags=re.M)
+        assert new != text, "MTX W=0.59 not found in the committed CDL"
+        text = new
+    d.mkdir(parents=True)
+    out = d / f"{BUF}.cdl"
+    out.write_text(text)
     return out
-
-
-def _gate(name, net):
-    """Edit: the gate lab_pin of instance `name` (the one at the G terminal) -> net."""
-    def edit(text):
-        m = re.search(rf"^C \{{sky130_fd_pr/\w+\.sym\}} (-?\d+) (-?\d+) 0 0 \{{name={name} ",
-                      text, re.M)
-        assert m, f"instance {name} not found"
-        x, y = int(m.group(1)) - 20, int(m.group(2))
-        return re.sub(rf"^(C \{{lab_pin\.sym\}} {x} {y} .*lab=)\w+\}}$", rf"\g<1>{net}}}",
-                      text, count=1, flags=re.M)
-    return edit
 
 
 @pytest.fixture(scope="session")
@@ -103,8 +128,15 @@ def lvs_runs(tmp_path_factory, cells):
 
     # (a) true and complement of input A swapped in a layout copy of the XOR
     c = flat_copy(XOR, "xor_swap_a")
-    _swap_labels(c, "A", "A_N")
+    _swap_labels(c, ("A", "A_N"))
     jobs["swap_a_layout"] = dict(cell=XOR, gds=write_cell(c, d / "a.gds"), top=c.name)
+    # the MUX2's select legs S <-> S_N, and its inputs S <-> A0 (pair for pair), in
+    # layout copies
+    for tag, pairs in (("mux2_swap_s_legs_layout", [("S", "S_N")]),
+                       ("mux2_swap_s_a0_layout", [("S", "A0"), ("S_N", "A0_N")])):
+        c = flat_copy(MUX, tag)
+        _swap_labels(c, *pairs)
+        jobs[tag] = dict(cell=MUX, gds=write_cell(c, d / f"{tag}.gds"), top=c.name)
     # (b) the cascode node cut: the li1 from cascode drain to PMOS drain opened just above
     # the cascode's strip (its part from 1.0 um up stays: qa's other branches keep it)
     c = flat_copy(BUF, "buf_cut")
@@ -121,19 +153,18 @@ def lvs_runs(tmp_path_factory, cells):
         g = write_cell(c, d / f"{tag}.gds")
         jobs[tag] = dict(cell=BUF, gds=g, top=c.name)
         jobs[tag + ":audit"] = (g, c.name, node.where)
-    # (d) schematic copy: inputs A and B swapped in one branch of the XOR tree
-    src = cdl.schematic(XOR)
-    jobs["swap_ab_sch"] = dict(cell=XOR, sch=_sch_copy(
-        src, d / f"{XOR}.sch", lambda t: _gate("MB1", "qa")(_gate("MT1", "qb")(t))))
-    # (a') the same swap as (a) in a schematic copy (A <-> A_N on the cascodes and loads)
-    (d / "swapa").mkdir()
-    jobs["swap_a_sch"] = dict(cell=XOR, sch=_sch_copy(src, d / "swapa" / f"{XOR}.sch",
-                                                      _swap_pins_a))
-    # a wrong W in a schematic copy: matches uniquely but with a property error
-    (d / "w").mkdir()
-    jobs["wrong_w"] = dict(cell=XOR, sch=_sch_copy(
-        src, d / "w" / f"{XOR}.sch",
-        lambda t: t.replace("{name=MT1 W=0.59 ", "{name=MT1 W=0.80 ", 1)))
+    # schematic copies, plain or with a planted fault
+    for name, (cell, patch) in SCH_FAULTS.items():
+        root = d / name
+        if patch:
+            fault_copy(patch, [_sch_path(cell)], root)
+        else:
+            (root / "xschem").mkdir(parents=True)
+            shutil.copy2(cdl.schematic(cell), root / _sch_path(cell))
+        jobs[name] = dict(cell=cell, sch=root / _sch_path(cell))
+    # the buffer's layout against copies of its committed CDL view
+    for name, w in CDL_W.items():
+        jobs[name] = dict(cell=BUF, sch=_cdl_copy(d / name, w))
 
     def run(job):
         if isinstance(job, tuple):
@@ -152,12 +183,6 @@ def flat_write(cell, d):
     return write_cell(flat_copy(cell, cell), d / "flat" / f"{cell}.gds")
 
 
-def _swap_pins_a(text):
-    """A <-> A_N on every lab_pin of the schematic (ipins untouched)."""
-    return re.sub(r"lab=(A_N|A)\}$", lambda m: "lab=" + ("A" if m.group(1) == "A_N" else "A_N")
-                  + "}", text, flags=re.M)
-
-
 def _result(runs, name):
     r = runs[name]
     if isinstance(r, Exception):
@@ -171,12 +196,46 @@ def test_cell_matches_schematic(cell, lvs_runs):
     assert r.counts["layout"] == r.counts["schematic"] and r.counts["layout"][0] > 0
 
 
-@pytest.mark.parametrize("name", ["swap_a_layout", "swap_a_sch"])
-def test_damage_a_swapped_pair_fails(name, lvs_runs):
-    """A <-> A_N in a layout copy (labels) or a schematic copy: same graph, but the
-    port names pin it down, and netgen finds connections swapped."""
+def _implicated(r):
+    """The schematic nets netgen names where the two graphs part."""
+    return sorted({b for _, b in r.nets})
+
+
+@pytest.mark.parametrize("name,nets", [
+    ("swap_a_layout", ["m1", "m2"]), ("xor2_swap_a_legs", ["m1", "m2"]),
+    ("mux2_swap_s_legs_layout", ["m0", "m1"]), ("mux2_swap_s_legs", ["m0", "m1"])])
+def test_damage_a_swapped_pair_fails(name, nets, lvs_runs):
+    """A <-> A_N of the XOR, or S <-> S_N of the MUX2, in a layout copy (labels) or a
+    schematic copy (patch): same graph, but the port names pin it down, and netgen
+    finds connections swapped ("match locally but not globally") at the tree nodes the
+    swapped pair's stage drives (the XOR's A stage gates the top devices on m1/m2; the
+    MUX2's S stage gates MBS/MBSN, the drains m1/m0)."""
+    if name in SCH_FAULTS:
+        _schematic_only(name)
     r = _result(lvs_runs, name)
     assert not r.ok and r.reason == "swapped", lvs.short_report(r)
+    assert "match locally but not globally" in r.report and not r.pins, lvs.short_report(r)
+    assert _implicated(r) == nets, lvs.short_report(r)
+
+
+S_A0 = sorted([("S", "A0"), ("A0", "S"), ("S_N", "A0_N"), ("A0_N", "S_N")])
+
+
+@pytest.mark.parametrize("name", ["mux2_swap_s_a0_layout", "mux2_swap_s_a0"])
+def test_mux2_inputs_exchanged_fail_pin_matching(name, lvs_runs):
+    """Two inputs of an asymmetric cell exchanged: the MUX2's pair S/S_N with its pair
+    A0/A0_N, in a layout copy (labels) or a schematic copy (patch). The graph is the
+    same (every input has the same load stage), so netgen matches the netlists uniquely,
+    then fails pin matching: each of the four pins lands on the other input's net."""
+    if name in SCH_FAULTS:
+        _schematic_only(name)
+    r = _result(lvs_runs, name)
+    assert not r.ok and r.reason == "pins", lvs.short_report(r)
+    assert r.final == "Top level cell failed pin matching.", lvs.short_report(r)
+    assert "Netlists match uniquely." in r.report and not r.property_errors
+    assert sorted(r.pins) == S_A0, lvs.short_report(r)
+    rpt = lvs.short_report(r)
+    assert "verdict   FAIL (pins)" in rpt and "pin       layout S is schematic A0" in rpt
 
 
 def test_damage_b_cascode_node_cut_fails(lvs_runs):
@@ -206,23 +265,28 @@ def test_damage_c_one_of_pair_removed_audit_flags_lvs_passes(lvs_runs):
 
 
 def test_damage_d_inputs_swapped_in_schematic_fails(lvs_runs):
-    r = _result(lvs_runs, "swap_ab_sch")
+    _schematic_only("xor2_swap_ab")
+    r = _result(lvs_runs, "xor2_swap_ab")
     assert not r.ok and r.reason == "topology", lvs.short_report(r)
-
-
-def test_damage_wrong_width_is_a_property_error(lvs_runs):
-    r = _result(lvs_runs, "wrong_w")
-    assert not r.ok and r.reason == "property", lvs.short_report(r)
-    assert any("0.8" in p for p in r.property_errors)
 
 
 def test_parse_needs_the_last_final_result():
     ok = "Final result: Circuits match uniquely.\n"
     assert lvs.parse(ok, "c").ok
+    assert not lvs.parse("Final result: Circuits match uniquely\n", "c").ok
     assert lvs.parse(ok + "Final result: Netlists do not match.\n", "c").reason == "topology"
     assert lvs.parse("", "c").reason == "other"
     assert lvs.parse(ok + "Property errors were found.\n", "c").reason == "property"
     assert lvs.parse("Final result: Top level cell failed pin matching.\n", "c").reason == "pins"
+
+
+def test_parse_reads_pin_mismatches_and_implicated_nets():
+    rep = ("Net: a_1_2#      |Net: m0\nNet: a_3_4#      |\n"
+           "S                |A0 **Mismatch**\nA0               |S **Mismatch**\n"
+           "X                |X\nFinal result: Top level cell failed pin matching.\n")
+    r = lvs.parse(rep, "c")
+    assert r.reason == "pins" and r.pins == [("S", "A0"), ("A0", "S")]
+    assert r.nets == [("a_1_2#", "m0"), ("a_3_4#", "")]
 
 
 def test_schematic_pins_must_be_in_pins_order(tmp_path):
@@ -250,55 +314,127 @@ def test_main_exit_codes(cells, tmp_path, capsys):
     assert "PASS" in (tmp_path / f"{cells[0]}.rpt").read_text()
 
 
+# a damaged netgen: the real one, then the report of dsl_buf_x1 (the layout's top,
+# argv[3] "<netlist> <top>") removed, cut before its "Final result:" line, or emptied
+FAKE_NETGEN = """#!{python}
+import subprocess, sys
+from pathlib import Path
+rc = subprocess.run([{real!r}, *sys.argv[1:]]).returncode
+rep = Path(sys.argv[-1])
+if sys.argv[3].split()[-1] == {cell!r}:
+    {damage}
+sys.exit(rc)
+"""
+REPORT_DAMAGE = {
+    "report_missing": "rep.unlink()",
+    "report_cut": "t = rep.read_text(); rep.write_text(t[:t.index('\\nFinal result:') + 1])",
+    "report_empty": "rep.write_text('')"}
+
+
+def _cut_mid_instance(text):
+    """The schematic cut just after the "C " of its fifth instance line."""
+    at = [i for i in range(len(text)) if text.startswith("\nC {", i)][4]
+    return text[:at + 3]
+
+
+# a damaged copy of xschem/dsl_buf_x1.sch (None: the file removed)
+SCH_DAMAGE = {"sch_cut": _cut_mid_instance, "sch_garbage": lambda t: "not a schematic {\n",
+              "sch_empty": lambda t: "", "sch_missing": None}
+# what dsl_buf_x1's short report says for each damage: (verdict, a line)
+BAD_INPUT = {
+    "report_missing": ("error", f"netgen wrote no report for {BUF}"),
+    "report_cut": ("other", "final     (no final result)"),
+    "report_empty": ("other", "final     (no final result)"),
+    "sch_cut": ("error", f"xschem exited 10 netlisting {BUF}.sch"),
+    "sch_garbage": ("error", f"{BUF}.sch: xschem netlist has no device"),
+    "sch_empty": ("error", f"{BUF}.sch: xschem netlist has no device"),
+    "sch_missing": ("error", f"{BUF}.sch not found")}
+
+
+@pytest.mark.parametrize("damage", list(BAD_INPUT))
+def test_main_fails_one_cell_on_a_bad_report_or_schematic(damage, tmp_path, monkeypatch,
+                                                          capsys):
+    """`fractionswing lvs dsl_buf_x1 dsl_xor2_x1` (lvs.main) with one input of the
+    buffer's check missing or garbled: netgen's report removed, cut before its "Final
+    result:" line or emptied (by a wrapper around the real netgen), or the schematic
+    cut inside an instance line (xschem exits 10), made text xschem cannot parse or
+    empty (xschem writes an empty .subckt), or removed. The buffer fails, the intact
+    XOR beside it passes, and the run exits 1 naming the buffer alone."""
+    from fractionswing import ROOT
+    if damage in REPORT_DAMAGE:
+        fake = tmp_path / "bin" / "netgen"
+        fake.parent.mkdir()
+        fake.write_text(FAKE_NETGEN.format(python=sys.executable, real=shutil.which("netgen"),
+                                           cell=BUF, damage=REPORT_DAMAGE[damage]))
+        fake.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+        assert shutil.which("netgen") == str(fake)
+    else:
+        sch = tmp_path / "xschem"
+        sch.mkdir()
+        for c in (BUF, XOR):
+            shutil.copy2(ROOT / _sch_path(c), sch)
+        edit = SCH_DAMAGE[damage]
+        if edit is None:
+            (sch / f"{BUF}.sch").unlink()
+        else:
+            (sch / f"{BUF}.sch").write_text(edit((sch / f"{BUF}.sch").read_text()))
+        monkeypatch.setattr(cdl, "SCH_DIR", sch)
+    out = tmp_path / "out"
+    assert lvs.main([BUF, XOR], 2, outdir=out) == 1
+    printed = capsys.readouterr().out
+    assert f"lvs: 1/2 match" in printed and printed.rstrip().endswith(f"; failing: {BUF}"), \
+        printed
+    assert "verdict   PASS (match)" in (out / f"{XOR}.rpt").read_text()
+    verdict, line = BAD_INPUT[damage]
+    rpt = (out / f"{BUF}.rpt").read_text()
+    assert f"verdict   FAIL ({verdict})" in rpt and line in rpt, rpt
+    if damage == "report_cut":
+        cut = (out / f"{BUF}.netgen.out").read_text()
+        assert "Subcircuit summary" in cut and "Final result" not in cut, cut
+    if damage == "report_empty":
+        assert (out / f"{BUF}.netgen.out").read_text() == ""
+
+
 def test_committed_cdl_is_regenerated_exactly(cell, tmp_path):
     """cdl/<cell>.cdl is the xschem netlist of the hand-drawn schematic, as committed."""
     fresh = cdl.write(cell, tmp_path / f"{cell}.cdl").read_text()
-    assert (cdl.CDL_DIR / f"{cell}.cdl").read_text() == fresh
+    assert cdl.stale(cell, fresh=fresh) == []
 
 
-def test_damaged_cdl_differs_from_the_schematic(tmp_path):
-    fresh = cdl.write("dsl_buf_x1", tmp_path / "x.cdl").read_text()
-    damaged = (cdl.CDL_DIR / "dsl_buf_x1.cdl").read_text().replace("W=0.59", "W=0.60", 1)
-    assert damaged != (cdl.CDL_DIR / "dsl_buf_x1.cdl").read_text() and damaged != fresh
-
-
-# ---------------------------------------------------------------- planted schematic faults
-MUX = "dsl_mux2_x1"
-# name: (cell, fault patch or None for a plain copy)
-SCH_FAULTS = {"xor2_copy": (XOR, None), "xor2_port_swap": (XOR, "lvs_xor2_port_swap"),
-              "mux2_copy": (MUX, None), "mux2_port_swap": (MUX, "lvs_mux2_port_swap"),
-              "w_past": (XOR, "lvs_xor2_w_past"), "w_inside": (XOR, "lvs_xor2_w_inside"),
-              "l_past": (XOR, "lvs_xor2_l_past"), "l_inside": (XOR, "lvs_xor2_l_inside")}
-# the two ports each swap exchanges in the .subckt line
-SWAPS = {"xor2_port_swap": ("A", "A_N"), "mux2_port_swap": ("A0", "A1")}
-
-
-def _sch_path(cell):
-    return f"xschem/{cell}.sch"
-
-
-@pytest.fixture(scope="module")
-def sch_fault_runs(tmp_path_factory):
-    """{name: Result or FsError}: LVS of each cell's real layout against a copy of its
-    schematic, plain or with a fault patch applied, in parallel."""
-    d = tmp_path_factory.mktemp("lvs_faults")
-    jobs = {}
-    for name, (cell, patch) in SCH_FAULTS.items():
-        root = d / name
-        if patch:
-            fault_copy(patch, [_sch_path(cell)], root)
-        else:
-            (root / "xschem").mkdir(parents=True)
-            shutil.copy2(cdl.schematic(cell), root / _sch_path(cell))
-        jobs[name] = dict(cell=cell, sch=root / _sch_path(cell))
-
-    def run(job):
-        try:
-            return lvs.lvs(**job)
-        except FsError as e:
-            return e
-    with ThreadPoolExecutor(max_workers=cores()) as ex:
-        return dict(zip(jobs, ex.map(run, jobs.values())))
+def test_damaged_cdl_fails_the_regeneration_check(lvs_runs, tmp_path):
+    """The committed view's gate is exact text (cdl.stale): a copy of cdl/dsl_buf_x1.cdl
+    with MTX's W=0.59 changed by one digit fails it, both to 0.596 (netgen delta 1.01 %,
+    past the kit's 1 % W tolerance) and to 0.5955 (0.93 %, inside it); the identical
+    copy passes. LVS of the buffer's layout against the same copies shows why the gate
+    is exact: it fails 0.596 but passes 0.5955, so a size changed within netgen's
+    tolerance is caught by the regeneration check alone. (At 0.596 netgen resolves the
+    buffer's A/A_N symmetry by property value, so it reports the W property error and
+    then fails pin matching: verdict "pins".) A missing or empty view fails too."""
+    fresh = cdl.view(BUF)
+    d = tmp_path / "copies"
+    copies = {name: _cdl_copy(d / name, w) for name, w in CDL_W.items()}
+    assert cdl.stale(BUF, copies["cdl_copy"], fresh) == []
+    line = next(n for n, ln in enumerate(fresh.splitlines(), 1) if ln.startswith("XMTX "))
+    for name in ("cdl_w_past", "cdl_w_inside"):
+        w = CDL_W[name]
+        err = cdl.stale(BUF, copies[name], fresh)
+        assert len(err) == 1 and f": line {line} is 'XMTX " in err[0] \
+            and f" W={w} " in err[0] and " W=0.59 " in err[0].split(" gives ")[1], err
+    assert cdl.stale(BUF, d / "nokit.cdl", fresh) == [f"{d / 'nokit.cdl'}: not found"]
+    (d / "empty.cdl").write_text("")
+    assert cdl.stale(BUF, d / "empty.cdl", fresh)[0].endswith(
+        "line 1 is (end of file), xschem/dsl_buf_x1.sch gives '** sch_path: "
+        "xschem/dsl_buf_x1.sch'")
+    ok = _result(lvs_runs, "cdl_copy")
+    assert ok.ok, lvs.short_report(ok)
+    past = _result(lvs_runs, "cdl_w_past")
+    assert not past.ok and past.reason == "pins", lvs.short_report(past)
+    assert [p.split() for p in past.property_errors] == [
+        ["w", "circuit1:", "0.59", "circuit2:", "0.596", "(delta=1.01%,", "cutoff=1%)"]], \
+        past.property_errors
+    inside = _result(lvs_runs, "cdl_w_inside")
+    assert inside.ok, lvs.short_report(inside)
 
 
 def _schematic_only(name):
@@ -309,21 +445,21 @@ def _schematic_only(name):
 
 
 @pytest.mark.parametrize("name", ["xor2_copy", "mux2_copy"])
-def test_schematic_copy_matches(name, sch_fault_runs):
+def test_schematic_copy_matches(name, lvs_runs):
     """The unpatched copy, the control for the faults below: same path, same flow."""
-    r = _result(sch_fault_runs, name)
+    r = _result(lvs_runs, name)
     assert r.ok and not r.port_errors, lvs.short_report(r)
 
 
 @pytest.mark.parametrize("name", sorted(SWAPS))
-def test_ports_swapped_in_schematic_fail_lvs(name, sch_fault_runs):
+def test_ports_swapped_in_schematic_fail_lvs(name, lvs_runs):
     """Two ports exchanged in the schematic's .subckt line: netgen pairs pins by name
     and matches uniquely, so only LVS's port-order check against PINS catches it.
     The patch changes only xschem/<cell>.sch (checked here): the layout, and so its
     DRC, is untouched, and the fault fails LVS alone."""
     _schematic_only(name)
     cell = SCH_FAULTS[name][0]
-    r = _result(sch_fault_runs, name)
+    r = _result(lvs_runs, name)
     want = list(registry.get(cell).PINS)
     a, b = SWAPS[name]
     have = [b if p == a else a if p == b else p for p in want]
@@ -344,18 +480,21 @@ def _sizes(patch, key):
     return old, new, 2 * abs(new - old) / (new + old)
 
 
-@pytest.mark.parametrize("key,name,fails", [("W", "w_past", True), ("W", "w_inside", False),
-                                            ("L", "l_past", True), ("L", "l_inside", False)])
-def test_device_size_at_the_netgen_tolerance(key, name, fails, sch_fault_runs):
-    """MT1's W (0.59) or L (0.15) changed in a schematic copy, just past and just inside
-    the kit's 1 % tolerance (sky130A_setup.tcl: tolerance {w 0.01} {l 0.01}, delta =
-    2|a-b|/(a+b)): past is a property error, inside matches. The patch changes only
-    xschem/dsl_xor2_x1.sch (checked here): the layout, and so its DRC, is untouched,
-    and the fault past the tolerance fails LVS alone."""
+@pytest.mark.parametrize("key,name,fails", [
+    ("W", "w_past", True), ("W", "w_inside", False), ("L", "l_past", True),
+    ("L", "l_inside", False), ("W", "w_low_past", True), ("W", "w_low_inside", False),
+    ("L", "l_low_past", True), ("L", "l_low_inside", False)])
+def test_device_size_at_the_netgen_tolerance(key, name, fails, lvs_runs):
+    """MT1's W (0.59) or L (0.15) changed in a schematic copy, too high and too low,
+    just past and just inside the kit's 1 % tolerance (sky130A_setup.tcl: tolerance
+    {w 0.01} {l 0.01}, delta = 2|a-b|/(a+b)): W 0.596 / 0.5955 and 0.5841 / 0.5842,
+    L 0.1516 / 0.1515 and 0.1485 / 0.1486; past is a property error, inside matches.
+    The patch changes only xschem/dsl_xor2_x1.sch (checked here): the layout, and so
+    its DRC, is untouched, and the fault past the tolerance fails LVS alone."""
     _schematic_only(name)
     old, new, delta = _sizes(SCH_FAULTS[name][1], key)
     assert (delta > 0.01) == fails and 0.009 < delta < 0.011, (old, new, delta)
-    r = _result(sch_fault_runs, name)
+    r = _result(lvs_runs, name)
     if not fails:
         assert r.ok, lvs.short_report(r)
         return

@@ -25,7 +25,13 @@ Anything else fails, and `Result.reason` says which check caught it:
   "property"  matched with property errors (W, L, nf, m)
   "ports"     netgen matched, but the schematic's ports are not in PINS order
               (`Result.port_errors` names the cell and both orders)
-  "other"     any other final result (or none)
+  "other"     any other final result (or none: a report cut short or empty)
+A missing report, or a schematic xschem cannot netlist, is an FsError; main() writes
+it as a FAIL and exits 1, as it does for any verdict but a pass.
+`Result.pins` lists netgen's pin mismatches (layout pin, schematic pin it landed on)
+and `Result.nets` the nets it implicates when the graphs differ (layout, schematic).
+The schematic side is xschem/<cell>.sch, or a copy of it, or a netlist (a file whose
+suffix is not .sch, e.g. the committed cdl/<cell>.cdl), read as it is.
 Writes build/lvs/<cell>.rpt (short verdict) and build/lvs/<cell>.netgen.out (netgen's
 full report), each atomically; cells run in parallel.
 """
@@ -54,6 +60,8 @@ class Result:
     reason: str = "other"           # match | topology | swapped | pins | property | ports | other
     property_errors: list = field(default_factory=list)
     port_errors: list = field(default_factory=list)   # schematic port order vs PINS
+    pins: list = field(default_factory=list)     # [(layout pin, schematic pin)] mismatched
+    nets: list = field(default_factory=list)     # [(layout net, schematic net)] implicated
     counts: dict = field(default_factory=dict)   # {"layout": (dev, nets), "schematic": ...}
     report: str = ""                # netgen's full report
     seconds: dict = field(default_factory=dict)
@@ -82,6 +90,10 @@ def parse(report: str, cell: str) -> Result:
         report))
     if prop and not res.property_errors:
         res.property_errors = ["netgen reports property errors"]
+    res.pins = re.findall(r"^(\S+)\s+\|(\S+) \*\*Mismatch\*\*", report, re.M)
+    res.nets = [tuple(m.group(1) if m else "" for m in
+                      (re.search(r"Net: (\S+)", s) for s in ln.split("|", 1)))
+                for ln in report.splitlines() if "|" in ln and ln.startswith("Net: ")]
     m = re.findall(r"Number of devices:\s*(\d+)[^|\n]*\|Number of devices:\s*(\d+)", report)
     n = re.findall(r"Number of nets:\s*(\d+)[^|\n]*\|Number of nets:\s*(\d+)", report)
     if m and n:
@@ -130,8 +142,8 @@ def port_order(text: str, cell: str, top: str | None = None) -> list[str]:
 def lvs(cell: str, gds: Path | None = None, sch: Path | None = None,
         top: str | None = None) -> Result:
     """LVS of one cell, or of a changed copy of it: `gds` holding cell `top`, and/or
-    a schematic copy `sch` (its subckt named after its file stem); the result is named
-    `cell`, and the schematic's port order is checked against `cell`'s PINS."""
+    a schematic copy or netlist `sch` (its subckt named after its file stem); the result
+    is named `cell`, and the schematic's port order is checked against `cell`'s PINS."""
     top = top or cell
     t = {}
     with pex.scratch(f"fs_lvs_{top}_") as d:
@@ -142,7 +154,12 @@ def lvs(cell: str, gds: Path | None = None, sch: Path | None = None,
         t0 = time.monotonic()
         sch = Path(sch or cdl.schematic(cell))
         schnet = Path(d) / "schematic.spice"
-        text = cdl.netlist(sch)
+        if sch.suffix == ".sch":
+            text = cdl.netlist(sch)
+        elif sch.is_file():
+            text = sch.read_text()
+        else:
+            raise FsError(f"schematic netlist {sch} not found")
         schnet.write_text(text)
         t["netlist"] = time.monotonic() - t0
         t0 = time.monotonic()
@@ -164,6 +181,8 @@ def short_report(r: Result) -> str:
             lines.append(f"{side:<10}{r.counts[side][0]} devices, {r.counts[side][1]} nets")
     lines += [f"property  {p}" for p in r.property_errors]
     lines += [f"ports     {p}" for p in r.port_errors]
+    lines += [f"pin       layout {a} is schematic {b}" for a, b in r.pins]
+    lines += [f"net       layout {a or '-'} is schematic {b or '-'}" for a, b in r.nets]
     lines.append("seconds   " + ", ".join(f"{k} {v:.2f}" for k, v in r.seconds.items()))
     return "\n".join(lines) + "\n"
 
