@@ -124,7 +124,9 @@ def test_sta_catches_a_missed_period(routed, tmp_path):
     sdc = tmp_path / "fast.sdc"
     sdc.write_text(d["sdc"].read_text().replace("-period 10.0", "-period 0.3"))
     d["sdc"] = sdc
-    s = block.sta(d, OUT)
+    for f in (f"{D}.odb", f"{D}.spef", "openroad.log"):     # the routed run's own files kept
+        shutil.copy(OUT / f, tmp_path)
+    s = block.sta(d, tmp_path)
     assert all(v["wns"] < 0 for v in s.values())
     assert not block.ok(dict(routed, sta=s))
 
@@ -158,10 +160,73 @@ def test_spice_delay_beside_sta(routed):
     assert abs(s["error"]) <= block.SPICE_TOL, s
 
 
-def test_spice_tolerance_is_enforced(routed):
-    bad = dict(routed, spice=dict(routed["spice"], error=block.SPICE_TOL * 1.5))
-    assert not block.ok(bad)
+@pytest.mark.parametrize("sta_ns, passes", [(1.155, False), (0.845, False), (1.145, True),
+                                             (0.855, True), (None, False)])
+def test_spice_tolerance_is_enforced(routed, sta_ns, passes):
+    """SPICE_TOL is 15 %: STA's arrival 15.5 % above or below ngspice's 1.0 ns fails, 14.5 %
+    either side passes (no arrival fails), every other term of the slice's verdict
+    passing."""
+    assert block.SPICE_TOL == 0.15 and block.ok(routed)
+    spice = dict(routed["spice"], spice_ns=1.0)
+    sta = {c: dict(v, spice_path=sta_ns) for c, v in routed["sta"].items()}
+    s = block.beside_sta(spice, sta)
+    assert block.spice_ok(s["error"]) is passes, s["error"]
+    assert block.ok(dict(routed, spice=s)) is passes
     assert not block.ok(dict(routed, openroad=dict(routed["openroad"], antenna=1)))
+
+
+@pytest.mark.parametrize("corner", block.STA_CORNERS)
+@pytest.mark.parametrize("wns, passes", [(-0.001, False), (0.0, True)])
+def test_slack_verdict_at_each_corner(routed, corner, wns, passes):
+    """Worst slack >= 0 at every corner: 1 ps short at one corner fails while the other
+    two pass; exactly 0 passes."""
+    sta = {c: dict(v, wns=wns if c == corner else v["wns"]) for c, v in routed["sta"].items()}
+    assert all(v["wns"] > 0 for c, v in routed["sta"].items() if c != corner)
+    assert block.ok(dict(routed, sta=sta)) is passes
+
+
+@pytest.mark.parametrize("rise, fall", [("9.0e-10", "7.0e-10"), ("7.0e-10", "9.0e-10")])
+def test_spice_takes_the_slower_edge(rise, fall):
+    """The spice path's figure is the slower of its rising and falling delay, in either
+    order; a crossing ngspice did not find is no figure."""
+    d = block.spice_delays(f"x\nDELAY {rise} {fall}\n", "log")
+    assert (d["rise_ns"], d["fall_ns"]) == (pytest.approx(float(rise) * 1e9), pytest.approx(float(fall) * 1e9))
+    assert d["spice_ns"] == pytest.approx(0.9)
+    with pytest.raises(FsError, match="measured no delay"):
+        block.spice_delays(f"DELAY failed {fall}\n", "log")
+    with pytest.raises(FsError, match="measured no delay"):
+        block.spice_delays("", "log")
+
+
+def test_report_names_the_rc_corner_at_every_corner(routed):
+    """Each process corner's row names the RC corner the one SPEF was extracted at: the
+    platform's OpenRCX rules, model 0, read from this run's openroad.log."""
+    rc = block.rc_corner((OUT / "openroad.log").read_text())
+    assert rc == "OpenRCX sky130hd/rcx_patterns.rules model 0 (its only model, nominal)"
+    rep = (OUT / "report.md").read_text()
+    for c in block.STA_CORNERS:
+        assert routed["sta"][c]["rc"] == rc
+        assert re.search(rf"^\| {c} \| {re.escape(rc)} \| ", rep, re.M), c
+
+
+def test_sta_log_missing_a_section_fails(routed):
+    """The slice's own STA log with one corner's worst slack, spice path or a port path
+    taken out: an error, never a pass or a zero."""
+    log = (OUT / "sta.log").read_text()
+    cs = [(c, True) for c in block.STA_CORNERS]
+    good = block.sta_results(log, cs, [], "rc")
+    assert {c: v["wns"] for c, v in good.items()} == {c: v["wns"] for c, v in routed["sta"].items()}
+    for line, msg in (("WNS ss_100C_1v60 ", "0 worst slack lines at ss_100C_1v60"),
+                      ("SPICEPATH ff_n40C_1v95 ", "no spice path arrival at ff_n40C_1v95")):
+        cut = re.sub(rf"^{line}.*\n", "", log, flags=re.M)
+        assert cut != log
+        with pytest.raises(FsError, match=msg):
+            block.sta_results(cut, cs, [], "rc")
+    with pytest.raises(FsError, match="no path report at tt_025C_1v80 for a -> y"):
+        block.sta_results(log, cs, [("a", "y")], "rc")
+    garbled = re.sub(r"^(WNS tt_025C_1v80) \S+", r"\1 8..6", log, flags=re.M)
+    with pytest.raises(FsError, match="worst slack lines at tt_025C_1v80"):
+        block.sta_results(garbled, cs, [], "rc")
 
 
 def test_pair_legs_are_reported(routed):
@@ -204,6 +269,28 @@ def test_damaged_reference_is_caught(routed, tmp_path):
     bad = tmp_path / "ref.spice"
     bad.write_text(ref.replace(line, " ".join(n)))
     assert not lvs.compare(OUT / f"{D}_lay.spice", bad, D).ok
+
+
+def test_gate_level_log_cut_short_fails(routed):
+    """The slice's own vvp log passes only whole: cut before its SIM line or before
+    vvp's $finish, a run of fewer (or more) vectors than the testbench's 128, or two
+    verdict lines, each fails."""
+    log = (OUT / "vvp.log").read_text()
+    want = block.tb_vectors(block.load(D)["testbench"])
+    assert want == 128 and block.sim_verdict(log, want) == ("PASS", "128")
+    fin = re.search(r"^\S+: \$finish called", log, re.M).start()
+    for bad in (log[:log.index("SIM PASS")], log[:fin], log.replace("PASS 128", "PASS 127"),
+                log.replace("PASS 128", "PASS 129"), log + "SIM PASS 128 vectors\n", ""):
+        assert block.sim_verdict(bad, want)[0] == "FAIL", bad[-200:]
+
+
+def test_testbench_without_its_count_is_refused(routed, tmp_path):
+    """A testbench that states no vector count cannot be judged: an error."""
+    d = block.load(D)
+    tb = tmp_path / "slice_tb.v"
+    tb.write_text(d["testbench"].read_text().replace("checked == 128", "checked > 0"))
+    with pytest.raises(FsError, match="states 0 vector counts"):
+        block.simulate(D, OUT / f"{D}.v", tb, tmp_path, d["cells"])
 
 
 def test_damaged_model_is_caught_by_gate_level_check(routed, tmp_path):

@@ -183,11 +183,38 @@ def test_kit_synthesis_is_refused_when_broken(tmp_path):
         block.check_netlist(d, tmp_path)
 
 
+POWER_LOG = ("POWER tt\nGroup Internal Switching Leakage Total\n"
+             "Total                1.0e-05 2.0e-05 1.0e-10 3.0e-05 100.0%\nEND POWER tt\n")
+
+
+@pytest.mark.parametrize("first, second", [("1.2000", "0.9000"), ("0.9000", "1.2000")])
+def test_port_path_takes_the_worst_in_either_order(first, second):
+    """Two paths between one pair of ports, unequal, in both orders: the slower counts;
+    negative figures are kept as they are."""
+    paths = [("A[0]", "CO"), ("CI", "S[3]")]
+    log = (f"PORTPATH tt A[0] CO {first}\nPORTPATH tt CI S[3] -{second}\n"
+           f"PORTPATH tt A[0] CO {second}\nPORTPATH tt CI S[3] -{first}\n")
+    assert block.port_paths(log, "tt", paths) == {("A[0]", "CO"): 1.2, ("CI", "S[3]"): -0.9}
+
+
+def test_port_path_missing_from_the_log_fails():
+    """A log without the path report (or without one of the design's paths) fails."""
+    with pytest.raises(FsError, match=r"no path report at tt for A\[0\] -> CO, CI -> CO"):
+        block.port_paths(POWER_LOG, "tt", [("A[0]", "CO"), ("CI", "CO")])
+    with pytest.raises(FsError, match=r"no path report at tt for CI -> CO$"):
+        block.port_paths("PORTPATH tt A[0] CO 1.2\nPORTPATH ss CI CO 1.0\n", "tt",
+                         [("A[0]", "CO"), ("CI", "CO")])
+
+
+@pytest.mark.parametrize("first, second", [("0.8000", "0.6000"), ("0.6000", "0.8000")])
+def test_spice_path_arrival_takes_the_worst(first, second):
+    log = "".join(f"SPICEPATH tt {first}\nSPICEPATH tt {second}\nWNS tt 1.0\n")
+    assert block.sta_results(log, [("tt", True)], [], "rc")["tt"]["spice_path"] == 0.8
+
+
 def test_power_and_paths_are_read_from_the_log():
-    log = ("PORTPATH tt A[0] CO 1.2000\nPORTPATH tt A[0] CO 0.9000\nPOWER tt\n"
-           "Group Internal Switching Leakage Total\n"
-           "Total                1.0e-05 2.0e-05 1.0e-10 3.0e-05 100.0%\nEND POWER tt\n")
-    assert block.port_paths(log, "tt") == {("A[0]", "CO"): 1.2}
+    log = "PORTPATH tt A[0] CO 1.2000\nPORTPATH tt A[0] CO 0.9000\n" + POWER_LOG
+    assert block.port_paths(log, "tt", [("A[0]", "CO")]) == {("A[0]", "CO"): 1.2}
     assert block.power_total(log, "tt")["total"] == pytest.approx(3e-5)
     assert block.power_total(log, "ss") is None
     assert block.power_total(log.replace("Total       ", "Tot"), "tt") is None

@@ -12,13 +12,15 @@ design. Steps, each timed, everything written under build/block/<design>/:
             OpenRCX SPEF (the platform's rcx_patterns.rules, as ORFS does), the
             block's abstract LEF
   sta       block/sta.tcl: the routed database + SPEF at tt/ss/ff with the kit's and
-            our Liberty; worst slack >= 0 at each
+            our Liberty; worst slack >= 0 at each; the one SPEF's RC corner (the model
+            OpenRCX read, from openroad.log) named beside every process corner
   merge     GDS with KLayout (ORFS's def2stream.py), every routed net labelled (a
             text on its metal's label purpose: a net name for Magic, not a port)
   drc       Magic and KLayout DRC of the merged GDS
   lvs       netgen: Magic's extraction against the routed netlist (kit SPICE for kit
             cells, our CDL for ours), VPWR and VGND ports on both sides
-  sim       exhaustive gate-level simulation (the design's testbench, iverilog)
+  sim       exhaustive gate-level simulation (the design's testbench, iverilog): PASS
+            only with the testbench's own vector count and vvp's $finish after it
   pairs     routed length of each DSL pair's legs (X vs X_N) from the DEF
   spice     ngspice on Magic's R+C extraction of the block: the design's spice path
             (clock edge to a probed net) rising and falling, beside STA's arrival
@@ -366,27 +368,67 @@ def sta(d, out, lib_dir=None):
     spef = out / f"{d['top']}.spef"
     if not spef.is_file() or "*D_NET" not in spef.read_text():
         raise FsError(f"{spef} missing or empty: no parasitics for STA")
+    orlog = out / "openroad.log"
+    if not orlog.is_file():
+        raise FsError(f"{orlog} missing: no record of the RC corner the SPEF was extracted at")
+    rc = rc_corner(orlog.read_text())
     env = dict(_env(d, out), FS_CORNERS=" ".join(f"{c} {k} {o}" for c, k, o in cs))
     log = run([pex.tool("openroad"), "-no_init", "-exit", str(BLOCKS / "sta.tcl")],
               out / "sta.log", env=env, cwd=out)
     if re.search(r"^\[?(ERROR|Error)", log, re.M):
         raise FsError(f"STA reported an error (see {out / 'sta.log'})")
+    return sta_results(log, [(c, ours != "-") for c, _, ours in cs], d.get("paths", []), rc)
+
+
+NUM = r"(-?\d+(?:\.\d+)?)"
+
+
+def sta_results(log: str, cs: list, paths: list, rc: str) -> dict:
+    """{corner: worst slack, the spice path's arrival (its worst path), the design's
+    port-to-port paths, power, the RC corner} from sta.tcl's log; a corner whose slack
+    or spice path the log lacks is an error."""
     res = {}
-    for c, _, ours in cs:
-        wns = re.search(rf"^WNS {c} ([-\d.]+)", log, re.M)
-        sp = re.findall(rf"^SPICEPATH {c} ([-\d.]+)", log, re.M)
-        res[c] = {"wns": float(wns.group(1)) if wns else None,
-                  "spice_path": max(map(float, sp)) if sp else None, "ours": ours != "-",
-                  "paths": port_paths(log, c), "power": power_total(log, c)}
+    for c, ours in cs:
+        wns = re.findall(rf"^WNS {c} {NUM}$", log, re.M)
+        if len(wns) != 1:
+            raise FsError(f"STA log: {len(wns)} worst slack lines at {c} (want 1)")
+        sp = re.findall(rf"^SPICEPATH {c} {NUM}$", log, re.M)
+        if not sp:
+            raise FsError(f"STA log: no spice path arrival at {c}")
+        res[c] = {"wns": float(wns[0]), "spice_path": max(map(float, sp)), "ours": ours,
+                  "paths": port_paths(log, c, paths), "power": power_total(log, c), "rc": rc}
     return res
 
 
-def port_paths(log: str, corner: str) -> dict:
-    """{(from, to): worst delay in ns} of the design's `paths` from sta.tcl's log."""
-    out = {}
-    for a, b, v in re.findall(rf"^PORTPATH {corner} (\S+) (\S+) ([-\d.]+)", log, re.M):
-        out[(a, b)] = max(out.get((a, b), 0.0), float(v))
-    return out
+def port_paths(log: str, corner: str, paths: list) -> dict:
+    """{(from, to): worst delay in ns} of the design's `paths` from sta.tcl's log; a
+    path the log does not report is an error."""
+    got = {}
+    for a, b, v in re.findall(rf"^PORTPATH {corner} (\S+) (\S+) {NUM}$", log, re.M):
+        got.setdefault((a, b), []).append(float(v))
+    miss = [f"{a} -> {b}" for a, b in paths if (a, b) not in got]
+    if miss:
+        raise FsError(f"STA log: no path report at {corner} for {', '.join(miss)}")
+    return {(a, b): max(got[(a, b)]) for a, b in paths}
+
+
+def rc_corner(log: str) -> str:
+    """The RC corner OpenRCX extracted the SPEF at, from flow.tcl's openroad.log: the
+    one model file it read and the one model index it used, which that file must
+    define."""
+    idx = re.findall(r"Defined process_corner \S+ with ext_model_index (\d+)", log)
+    rules = re.findall(r"Reading extraction model file (\S+) \.\.\.", log)
+    if len(idx) != 1 or len(rules) != 1:
+        raise FsError(f"openroad.log: OpenRCX read {len(rules)} model file(s) with {len(idx)} "
+                      "process corner(s) (want one of each)")
+    f = Path(rules[0])
+    if not f.is_file():
+        raise FsError(f"OpenRCX model file {f} not found")
+    models = re.findall(r"^DensityModel (\d+)\s*$", f.read_text(), re.M)
+    if idx[0] not in models:
+        raise FsError(f"{f} defines no model {idx[0]} (models: {', '.join(models) or '-'})")
+    which = "its only model, nominal" if len(models) == 1 else f"of models {', '.join(models)}"
+    return f"OpenRCX {f.parent.name}/{f.name} model {idx[0]} ({which})"
 
 
 def power_total(log: str, corner: str) -> dict | None:
@@ -622,8 +664,28 @@ def simulate(top: str, vlog: Path, tb: Path, out: Path, cells: list,
          str(kit / "sky130_fd_sc_hd.v"), *map(str, ours), str(vlog), str(tb)],
         out / "iverilog.log", cwd=out)
     log = run([pex.tool("vvp"), "-n", str(exe)], out / "vvp.log", cwd=out)
-    ok = re.findall(r"^SIM (PASS|FAIL) (\d+) vectors", log, re.M)
-    return log, (ok[-1] if ok else ("FAIL", "0"))
+    return log, sim_verdict(log, tb_vectors(tb))
+
+
+def tb_vectors(tb: Path) -> int:
+    """The vector count the testbench requires of itself (`checked == N` in its PASS
+    condition)."""
+    n = re.findall(r"\bchecked\s*==\s*(\d+)\b", Path(tb).read_text())
+    if len(n) != 1:
+        raise FsError(f"{tb}: states {len(n)} vector counts (want one `checked == N`)")
+    return int(n[0])
+
+
+def sim_verdict(log: str, want: int) -> tuple[str, str]:
+    """("PASS", n) only for one `SIM PASS n vectors` line with n the testbench's count,
+    followed by vvp's $finish line (a log cut short or a run of fewer vectors fails)."""
+    lines = re.findall(r"^SIM (PASS|FAIL) (\d+) vectors.*$", log, re.M)
+    if len(lines) != 1:
+        return ("FAIL", "0")
+    verdict, n = lines[0]
+    tail = log[re.search(r"^SIM (PASS|FAIL) ", log, re.M).end():]
+    done = re.search(r"^\S+: \$finish called at \d+", tail, re.M)
+    return (verdict if done and int(n) == want else "FAIL", n)
 
 
 # ---- DSL pair legs ------------------------------------------------------------------
@@ -752,15 +814,21 @@ def spice_path(d, gds: Path, out: Path, corner="tt_025C_1v80"):
     from ..design.sim import env      # one thread per ngspice session
     log = run([pex.tool("ngspice"), "-b", str(bench)], out / "ngspice.log", cwd=out, timeout=1800,
               env=env())
-    m = re.search(r"^DELAY ([-\d.eE+]+) ([-\d.eE+]+)", log, re.M)
-    if not m:
-        raise FsError(f"ngspice measured no delay (see {out / 'ngspice.log'})")
-    rise, fall = float(m.group(1)) * 1e9, float(m.group(2)) * 1e9
-    res = {"corner": corner, "rise_ns": rise, "fall_ns": fall, "spice_ns": max(rise, fall),
-           "probe": probe}
+    res = {"corner": corner, **spice_delays(log, out / "ngspice.log"), "probe": probe}
     if sp.get("sleep"):
         res["sleep"] = sleep_result(log, sp["sleep"], corners.parse(corner)["vdd"])
     return res
+
+
+def spice_delays(log: str, where) -> dict:
+    """The bench's DELAY line in ns: rise, fall and the slower of the two (ngspice
+    prints `failed` for a crossing that never comes: no delay)."""
+    m = re.search(r"^DELAY ([-+]?\d[\d.]*(?:[eE][-+]?\d+)?) ([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)$",
+                  log, re.M)
+    if not m:
+        raise FsError(f"ngspice measured no delay (see {where})")
+    rise, fall = float(m.group(1)) * 1e9, float(m.group(2)) * 1e9
+    return {"rise_ns": rise, "fall_ns": fall, "spice_ns": max(rise, fall)}
 
 
 def beside_sta(res: dict, sta_res: dict) -> dict:
@@ -917,7 +985,7 @@ def run_all(design: str, lib_dir=None, log=print, spice=True, folder=None):
     got = {k: f.result() for k, f in futs.items()}       # the first failure, in step order
     res["sta"] = got["sta"]
     for c, v in res["sta"].items():
-        log(f"sta       {c}: worst slack {v['wns']} ns, spice path {v['spice_path']} ns"
+        log(f"sta       {c} with {v['rc']}: worst slack {v['wns']} ns, spice path {v['spice_path']} ns"
             f"{'' if v['ours'] else ' (no Liberty for our cells)'}")
         for (a, b), dl in v["paths"].items():
             log(f"  path    {a} -> {b}: {dl:.4f} ns")
@@ -968,14 +1036,18 @@ def result(design: str) -> dict:
     return pickle.loads(f.read_bytes())
 
 
+def spice_ok(error) -> bool:
+    """STA's spice-path arrival within SPICE_TOL of ngspice's worst edge, either side."""
+    return error is not None and abs(error) <= SPICE_TOL
+
+
 def ok(res) -> bool:
     r = res["openroad"]
     good = (res["magic"][0] == 0 and res["klayout"][0] == 0 and res["lvs"].ok
             and res["sim"][0] == "PASS" and r["router_violations"] == 0 and r["antenna"] == 0
             and all(v["wns"] is not None and v["wns"] >= 0 for v in res["sta"].values()))
     if "spice" in res:
-        e = res["spice"]["error"]
-        good = good and e is not None and abs(e) <= SPICE_TOL
+        good = good and spice_ok(res["spice"]["error"])
         if "sleep" in res["spice"]:
             good = good and res["spice"]["sleep"]["ok"]
     return good
@@ -988,8 +1060,9 @@ def write_report(d, res, path):
          f"- DRC: Magic {res['magic'][0]}, KLayout {res['klayout'][0]}; router {r['router_violations']}; "
          f"antenna {r['antenna']}",
          f"- LVS: {res['lvs'].final}", f"- gate level: {res['sim'][0]} {res['sim'][1]} vectors", "",
-         "| corner | worst slack (ns) | spice path arrival (ns) |", "|---|---|---|"]
-    o += [f"| {c} | {v['wns']} | {v['spice_path']} |" for c, v in res["sta"].items()]
+         "| corner | RC corner (one SPEF for every corner) | worst slack (ns) | spice path arrival (ns) |",
+         "|---|---|---|---|"]
+    o += [f"| {c} | {v['rc']} | {v['wns']} | {v['spice_path']} |" for c, v in res["sta"].items()]
     if d.get("paths"):
         o += ["", "| corner | " + " | ".join(f"{a} -> {b} (ns)" for a, b in d["paths"]) +
               " | power (uW) | leakage (uW) | energy per operation (fJ) |",
