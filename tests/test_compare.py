@@ -546,3 +546,60 @@ def test_area_targets_are_whole_sites_at_their_limit():
     assert C.our_area("dsl_and2_x1") <= want
     assert not 4.605 * 5.44 <= want
     assert C.sites_um2(11) in [v for k, v, _ in C.TARGETS["dsl_xor2_x1"] if k == "area_um2"]
+
+
+# ---------------------------------------------------------------- worst and best picks (issue 24)
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_arc_in_either_order(order):
+    """Three arcs of unequal delay listed in both orders (both histories alike): the
+    worst, best and each history's own worst and best are the same figures and name the
+    same edges; a pick that takes the first or last arc, or min for max, changes them."""
+    dc = [("A rise", 150), ("A fall", 100), ("B rise", 120)][::order]
+    edge = [("A rise", 140), ("A fall", 110), ("B rise", 115)][::order]
+    s, errs = C.summarize_delays(arcs(dc=dc, edge=edge))
+    assert errs == []
+    x = s["X"]
+    assert x["worst"] == pytest.approx(150e-12) and x["worst_edge"] == f"A rise, {C.HIST['dc']}"
+    assert x["best"] == pytest.approx(110e-12) and x["best_edge"] == f"A fall, {C.HIST['edge']}"
+    assert x["mean"] == pytest.approx((150 + 110 + 120) / 3 * 1e-12)
+    assert (x["hist"]["dc"]["worst"], x["hist"]["dc"]["worst_edge"]) == (pytest.approx(150e-12), "A rise")
+    assert (x["hist"]["edge"]["worst"], x["hist"]["edge"]["worst_edge"]) == (pytest.approx(140e-12), "A rise")
+    assert x["hist"]["dc"]["best"] == pytest.approx(100e-12)
+    assert x["hist"]["edge"]["best"] == pytest.approx(110e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_output_in_either_order(order):
+    """worst_of: the greatest worst delay over a cell's outputs, in both orders."""
+    outs = [("X", 150e-12), ("Y", 90e-12)][::order]
+    r = {"outputs": [o for o, _ in outs], "summary": {o: {"worst": w} for o, w in outs}}
+    assert C.worst_of(r) == pytest.approx(150e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_static_current_takes_the_greatest(order):
+    """The DC and 5 ns static currents reported as worst are the greatest of unequal
+    figures, in both orders; the mean lies between."""
+    r = {"delays": arcs(dc=[("A rise", 100)], edge=[("A rise", 90)]), "errors": [],
+         "e_1G": 2e-14, "e_100M": 1e-13, "idc": [2e-6, 5e-6][::order],
+         "static5": [7e-6, 3e-6][::order]}
+    C.summarize(r)
+    assert (r["idc_max"], r["idc_mean"]) == (pytest.approx(5e-6), pytest.approx(3.5e-6))
+    assert (r["s5_max"], r["s5_mean"]) == (pytest.approx(7e-6), pytest.approx(5e-6))
+
+
+@pytest.mark.parametrize("order", [(0.8, 1.2), (1.2, 0.8)])
+def test_reading_spans_least_to_greatest_ratio(order):
+    """The reading's every-corner line runs from the least DSL / kit ratio to the
+    greatest, named at their corners, whichever corner holds which."""
+    tt, ss = order
+    res = {}
+    for c, rt in (("tt", tt), ("ss", ss)):
+        d, k = (fake_result(CELL, side, WIRE, "dc", "edge", x, 100) for side, x in (("dsl", rt * 200), ("kit", 200)))
+        for r in (d, k):
+            r.update(e_100M=1e-13, e_100M_turn=1e-13, idc_max=1e-7)
+        res[K.library(c)] = [d, k]
+    lo, hi = ("tt", "ss") if tt < ss else ("ss", "tt")
+    line = next(l for l in C.reading(res, [CELL], [WIRE]) if "every corner and wire" in l)
+    assert f"from 0.80x ({lo}, 5 fF) to 1.20x ({hi}, 5 fF, X); **slower than the kit** there." in line

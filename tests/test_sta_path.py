@@ -158,3 +158,60 @@ def test_damage_old_power_model(path_spice, tmp_path, monkeypatch):
     _show(r for r in rows if r["seg"] == "power")
     bad = _power_errors(errs, corner)
     assert any("1000 MHz" in e for e in bad) and any("100 MHz" in e for e in bad), errs
+
+
+# ---- the slower history of each edge, on rows written here (no ngspice) ----------------
+TIMING = [{"tag": "t0", "wire": 0.0, "hist": "lo"}, {"tag": "t1", "wire": 0.0, "hist": "hi"}]
+
+
+def crossing(e, t0, a, x, o):
+    """`in` at t0 ns, the u2 input pair a ns later, the u4 output pair x ns after that,
+    `out` o ns after `in`: a row's field as the deck echoes it (seconds)."""
+    return f"{e}:{t0 * 1e-9:g}:{(t0 + a) * 1e-9:g}:{(t0 + a + x) * 1e-9:g}:{(t0 + o) * 1e-9:g}"
+
+
+def timing_rows(swap: bool, reverse: bool) -> list[dict]:
+    """Rise: from DC dsl3 0.30 / path 0.60 ns, after an edge 0.25 / 0.70 ns; fall: after an
+    edge 0.20 / 0.50 ns, from DC 0.22 / 0.45 ns (`swap`: each edge's two histories trade
+    figures; `reverse`: the rows come in the other order). The slower of each segment is
+    then rise 0.30 / 0.70 and fall 0.22 / 0.50 ns whichever history holds it."""
+    r = [(0.30, 0.60), (0.25, 0.70)]
+    f = [(0.20, 0.50), (0.22, 0.45)]
+    if swap:
+        r, f = r[::-1], f[::-1]
+    rows = [{"kind": "t", "tag": "t0", "e0": crossing("r", 1, 0.1, *r[0]),
+             "e1": crossing("f", 7, 0.1, *f[0]), "e2": crossing("r", 13, 0.1, *r[1])},
+            {"kind": "t", "tag": "t1", "e0": crossing("f", 1, 0.1, *f[1])},
+            {"kind": "done"}]
+    return rows[:2][::-1] + rows[2:] if reverse else rows
+
+
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_history_in_either_order(swap, reverse):
+    """Each segment of each edge at its slower history, the two segments picked apart
+    (rise: dsl3's worst from one history, path's from the other), in every order of the
+    inputs; taking the faster history or the first one changes a figure checked here."""
+    got = pathcheck.worst_histories(timing_rows(swap, reverse), TIMING, "tt")
+    assert [(t["wire"], t["edge"]) for t in got] == [(0.0, "f"), (0.0, "r")]
+    fall, rise = got
+    assert (rise["dsl3"], rise["path"]) == (pytest.approx(0.30), pytest.approx(0.70))
+    assert (fall["dsl3"], fall["path"]) == (pytest.approx(0.22), pytest.approx(0.50))
+    assert len(rise["hists"]) == len(fall["hists"]) == 2
+
+
+def test_worst_history_refuses_missing_rows():
+    """A copy of the deck with no row, an edge timed in one history only, or a crossing
+    ngspice did not find: an error, never a figure."""
+    rows = timing_rows(False, False)
+    with pytest.raises(FsError, match="timing rows for"):
+        pathcheck.worst_histories([r for r in rows if r.get("tag") != "t1"], TIMING, "tt")
+    cut = [dict(r) for r in rows]
+    del cut[0]["e2"]
+    with pytest.raises(FsError, match="edge r timed in 1 histories, want 2"):
+        pathcheck.worst_histories(cut, TIMING, "tt")
+    cut[0]["e2"] = "r:1.3e-08:failed:1.36e-08:1.37e-08"
+    with pytest.raises(FsError, match="a crossing was not found"):
+        pathcheck.worst_histories(cut, TIMING, "tt")
+    with pytest.raises(FsError, match="timing rows for no copy"):
+        pathcheck.worst_histories([{"kind": "done"}], TIMING, "tt")

@@ -206,35 +206,48 @@ def spice(corners, workroot: Path | None = None, log=None, parts=("timing", "pow
     out = {}
     for c in corners:
         rows, meta = got[c]["rows"], got[c]["meta"]
-        best = {}
-        for r in rows:
-            if r.get("kind") != "t":
-                continue
-            m = next(t for t in meta["timing"] if t["tag"] == r["tag"])
-            for k, v in r.items():
-                if not re.fullmatch(r"e\d", k):
-                    continue
-                e, ti, ta, tx, to = v.split(":")
-                try:
-                    ti, ta, tx, to = (float(x) for x in (ti, ta, tx, to))
-                except ValueError:
-                    raise FsError(f"pathcheck {c}: a crossing was not found ({r['tag']} {k}: {v})") from None
-                key = (m["wire"], e)
-                d = {"dsl3": (tx - ta) * 1e9, "path": (to - ti) * 1e9}
-                cur = best.setdefault(key, {"wire": m["wire"], "edge": e, "dsl3": 0.0, "path": 0.0,
-                                            "hists": []})
-                cur["hists"].append({"hist": m["hist"], "edge_no": k, **d})
-                cur["dsl3"] = max(cur["dsl3"], d["dsl3"])
-                cur["path"] = max(cur["path"], d["path"])
         power = []
         for r in rows:
             if r.get("kind") == "p":
                 m = next(t for t in meta["power"] if t["tag"] == r["tag"])
                 power.append({"freq": m["freq"], "wire": m["wire"], "W": r["pw"],
                               "inst": {u: r[u] for u in INSTS}})
-        out[c] = {"timing": sorted(best.values(), key=lambda x: (x["wire"], x["edge"])),
-                  "power": power}
+        out[c] = {"timing": worst_histories(rows, meta["timing"], c), "power": power}
     return out
+
+
+HISTS_PER_EDGE = 2      # each edge of `in`: from DC and after an edge
+
+
+def worst_histories(rows: list[dict], timing: list[dict], corner: str) -> list[dict]:
+    """[{wire, edge, dsl3, path, hists}] per wire and edge of `in`: dsl3 and path each at
+    their slowest history, from the timing rows of one corner's session. Every copy of
+    the deck must have one row and every edge both histories, each crossing a number."""
+    want = sorted(t["tag"] for t in timing)
+    have = sorted(r["tag"] for r in rows if r.get("kind") == "t")
+    if have != want:
+        raise FsError(f"pathcheck {corner}: timing rows for {have or 'no copy'}, want {want}")
+    best = {}
+    for r in (r for r in rows if r.get("kind") == "t"):
+        m = next(t for t in timing if t["tag"] == r["tag"])
+        for k, v in r.items():
+            if not re.fullmatch(r"e\d", k):
+                continue
+            try:
+                e, ti, ta, tx, to = str(v).split(":")
+                ti, ta, tx, to = (float(x) for x in (ti, ta, tx, to))
+            except ValueError:
+                raise FsError(f"pathcheck {corner}: a crossing was not found ({r['tag']} {k}: {v})") from None
+            cur = best.setdefault((m["wire"], e), {"wire": m["wire"], "edge": e, "hists": []})
+            cur["hists"].append({"hist": m["hist"], "edge_no": k, "dsl3": (tx - ta) * 1e9,
+                                 "path": (to - ti) * 1e9})
+    for (w, e), cur in best.items():
+        if len(cur["hists"]) != HISTS_PER_EDGE:
+            raise FsError(f"pathcheck {corner}: wire {w * 1e3:g} fF edge {e} timed in "
+                          f"{len(cur['hists'])} histories, want {HISTS_PER_EDGE}")
+        cur["dsl3"] = max(h["dsl3"] for h in cur["hists"])
+        cur["path"] = max(h["path"] for h in cur["hists"])
+    return sorted(best.values(), key=lambda x: (x["wire"], x["edge"]))
 
 
 # ---------------------------------------------------------------- OpenSTA
