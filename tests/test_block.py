@@ -278,7 +278,7 @@ def test_gate_level_log_cut_short_fails(routed):
     log = (OUT / "vvp.log").read_text()
     want = block.tb_vectors(block.load(D)["testbench"])
     assert want == 128 and block.sim_verdict(log, want) == ("PASS", "128")
-    fin = re.search(r"^\S+: \$finish called", log, re.M).start()
+    fin = re.search(r"^.+: \$finish called", log, re.M).start()
     for bad in (log[:log.index("SIM PASS")], log[:fin], log.replace("PASS 128", "PASS 127"),
                 log.replace("PASS 128", "PASS 129"), log + "SIM PASS 128 vectors\n", ""):
         assert block.sim_verdict(bad, want)[0] == "FAIL", bad[-200:]

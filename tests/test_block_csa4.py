@@ -172,6 +172,16 @@ def test_kit_block_delay_and_energy(kit):
     assert "energy per operation" in rep and "A[0] -> CO" in rep
 
 
+def test_kit_testbench_count_is_read_through_its_include(tmp_path):
+    """csa4_kit's testbench is csa4's, included: its vector count (1024) is read there; a
+    testbench whose include is missing states none, an error."""
+    assert block.tb_vectors(block.load(K)["testbench"]) == 1024
+    tb = tmp_path / "tb.v"
+    tb.write_text('`define CSA4_KIT\n`include "missing_tb.v"\n')
+    with pytest.raises(FsError, match="missing_tb.v not found"):
+        block.tb_vectors(tb)
+
+
 def test_kit_synthesis_is_refused_when_broken(tmp_path):
     """An RTL that does not parse stops the flow with Yosys named."""
     folder = tmp_path / K

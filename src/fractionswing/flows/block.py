@@ -667,10 +667,24 @@ def simulate(top: str, vlog: Path, tb: Path, out: Path, cells: list,
     return log, sim_verdict(log, tb_vectors(tb))
 
 
+def tb_text(tb: Path, depth: int = 0) -> str:
+    """A testbench's source with its `include files (beside it, as iverilog -I reads
+    them) put in."""
+    if depth > 8:
+        raise FsError(f"{tb}: `include nested deeper than 8")
+
+    def inc(m):
+        f = Path(tb).parent / m.group(1)
+        if not f.is_file():
+            raise FsError(f"{tb}: included {f} not found")
+        return tb_text(f, depth + 1)
+    return re.sub(r'^\s*`include\s+"([^"]+)"', inc, Path(tb).read_text(), flags=re.M)
+
+
 def tb_vectors(tb: Path) -> int:
     """The vector count the testbench requires of itself (`checked == N` in its PASS
-    condition)."""
-    n = re.findall(r"\bchecked\s*==\s*(\d+)\b", Path(tb).read_text())
+    condition, in it or a file it includes)."""
+    n = re.findall(r"\bchecked\s*==\s*(\d+)\b", tb_text(tb))
     if len(n) != 1:
         raise FsError(f"{tb}: states {len(n)} vector counts (want one `checked == N`)")
     return int(n[0])
@@ -684,7 +698,7 @@ def sim_verdict(log: str, want: int) -> tuple[str, str]:
         return ("FAIL", "0")
     verdict, n = lines[0]
     tail = log[re.search(r"^SIM (PASS|FAIL) ", log, re.M).end():]
-    done = re.search(r"^\S+: \$finish called at \d+", tail, re.M)
+    done = re.search(r"^.+: \$finish called at \d+", tail, re.M)
     return (verdict if done and int(n) == want else "FAIL", n)
 
 
