@@ -310,6 +310,17 @@ def test_sleep_bench_and_its_verdict(tmp_path):
         block.spice_bench(d, tmp_path / "x.spice", [], "tt_025C_1v80", "y")
 
 
+@pytest.mark.parametrize("asleep, level, wake, ok", [
+    (0, 0.171, 2.7e-09, True), (0, 0.189, 2.7e-09, False), (0, -0.171, 2.7e-09, True),
+    (0, -0.189, 2.7e-09, False), (1, 1.629, 2.7e-09, True), (1, 1.611, 2.7e-09, False),
+    (1, 1.971, 2.7e-09, True), (1, 1.989, 2.7e-09, False),
+    (0, 0.0, 1e-12, True), (0, 0.0, 0.0, False), (0, 0.0, -1e-12, False)])
+def test_sleep_verdict_at_its_limits(asleep, level, wake, ok):
+    """The clamp within 10 % of VDD (0.18 V at 1.8 V): 9.5 % off either side of the stated
+    level passes, 10.5 % fails; the wake delay must be above 0."""
+    assert block.sleep_result(f"SLEEP {level} {wake}\n", {"asleep": asleep}, 1.8)["ok"] is ok
+
+
 def test_block_fails_when_sleep_fails(island):
     """The verdict's sleep term: the island with STA on ngspice's figure passes, and fails
     once its sleep/wake cycle does."""
