@@ -172,6 +172,16 @@ def test_kit_block_delay_and_energy(kit):
     assert "energy per operation" in rep and "A[0] -> CO" in rep
 
 
+def test_kit_testbench_count_is_read_through_its_include(tmp_path):
+    """csa4_kit's testbench is csa4's, included: its vector count (1024) is read there; a
+    testbench whose include is missing states none, an error."""
+    assert block.tb_vectors(block.load(K)["testbench"]) == 1024
+    tb = tmp_path / "tb.v"
+    tb.write_text('`define CSA4_KIT\n`include "missing_tb.v"\n')
+    with pytest.raises(FsError, match="missing_tb.v not found"):
+        block.tb_vectors(tb)
+
+
 def test_kit_synthesis_is_refused_when_broken(tmp_path):
     """An RTL that does not parse stops the flow with Yosys named."""
     folder = tmp_path / K
@@ -183,11 +193,38 @@ def test_kit_synthesis_is_refused_when_broken(tmp_path):
         block.check_netlist(d, tmp_path)
 
 
+POWER_LOG = ("POWER tt\nGroup Internal Switching Leakage Total\n"
+             "Total                1.0e-05 2.0e-05 1.0e-10 3.0e-05 100.0%\nEND POWER tt\n")
+
+
+@pytest.mark.parametrize("first, second", [("1.2000", "0.9000"), ("0.9000", "1.2000")])
+def test_port_path_takes_the_worst_in_either_order(first, second):
+    """Two paths between one pair of ports, unequal, in both orders: the slower counts;
+    negative figures are kept as they are."""
+    paths = [("A[0]", "CO"), ("CI", "S[3]")]
+    log = (f"PORTPATH tt A[0] CO {first}\nPORTPATH tt CI S[3] -{second}\n"
+           f"PORTPATH tt A[0] CO {second}\nPORTPATH tt CI S[3] -{first}\n")
+    assert block.port_paths(log, "tt", paths) == {("A[0]", "CO"): 1.2, ("CI", "S[3]"): -0.9}
+
+
+def test_port_path_missing_from_the_log_fails():
+    """A log without the path report (or without one of the design's paths) fails."""
+    with pytest.raises(FsError, match=r"no path report at tt for A\[0\] -> CO, CI -> CO"):
+        block.port_paths(POWER_LOG, "tt", [("A[0]", "CO"), ("CI", "CO")])
+    with pytest.raises(FsError, match=r"no path report at tt for CI -> CO$"):
+        block.port_paths("PORTPATH tt A[0] CO 1.2\nPORTPATH ss CI CO 1.0\n", "tt",
+                         [("A[0]", "CO"), ("CI", "CO")])
+
+
+@pytest.mark.parametrize("first, second", [("0.8000", "0.6000"), ("0.6000", "0.8000")])
+def test_spice_path_arrival_takes_the_worst(first, second):
+    log = "".join(f"SPICEPATH tt {first}\nSPICEPATH tt {second}\nWNS tt 1.0\n")
+    assert block.sta_results(log, [("tt", True)], [], "rc")["tt"]["spice_path"] == 0.8
+
+
 def test_power_and_paths_are_read_from_the_log():
-    log = ("PORTPATH tt A[0] CO 1.2000\nPORTPATH tt A[0] CO 0.9000\nPOWER tt\n"
-           "Group Internal Switching Leakage Total\n"
-           "Total                1.0e-05 2.0e-05 1.0e-10 3.0e-05 100.0%\nEND POWER tt\n")
-    assert block.port_paths(log, "tt") == {("A[0]", "CO"): 1.2}
+    log = "PORTPATH tt A[0] CO 1.2000\nPORTPATH tt A[0] CO 0.9000\n" + POWER_LOG
+    assert block.port_paths(log, "tt", [("A[0]", "CO")]) == {("A[0]", "CO"): 1.2}
     assert block.power_total(log, "tt")["total"] == pytest.approx(3e-5)
     assert block.power_total(log, "ss") is None
     assert block.power_total(log.replace("Total       ", "Tot"), "tt") is None
@@ -271,6 +308,17 @@ def test_sleep_bench_and_its_verdict(tmp_path):
     d["spice"]["sleep"]["pin"] = "NAP"
     with pytest.raises(FsError, match="sleep pin NAP"):
         block.spice_bench(d, tmp_path / "x.spice", [], "tt_025C_1v80", "y")
+
+
+@pytest.mark.parametrize("asleep, level, wake, ok", [
+    (0, 0.171, 2.7e-09, True), (0, 0.189, 2.7e-09, False), (0, -0.171, 2.7e-09, True),
+    (0, -0.189, 2.7e-09, False), (1, 1.629, 2.7e-09, True), (1, 1.611, 2.7e-09, False),
+    (1, 1.971, 2.7e-09, True), (1, 1.989, 2.7e-09, False),
+    (0, 0.0, 1e-12, True), (0, 0.0, 0.0, False), (0, 0.0, -1e-12, False)])
+def test_sleep_verdict_at_its_limits(asleep, level, wake, ok):
+    """The clamp within 10 % of VDD (0.18 V at 1.8 V): 9.5 % off either side of the stated
+    level passes, 10.5 % fails; the wake delay must be above 0."""
+    assert block.sleep_result(f"SLEEP {level} {wake}\n", {"asleep": asleep}, 1.8)["ok"] is ok
 
 
 def test_block_fails_when_sleep_fails(island):
