@@ -11,6 +11,11 @@
 Damage tests plant the issue's faults in copies: X_N's function written as X's and
 regenerated; one arc's sense flipped in the tt data and regenerated; one (not the
 first) arc's delays halved in the tt data and regenerated; a Verilog model changed.
+Around the accuracy limit (issue 24): each table of one timing group set 11 % over or
+under its re-simulated value at the spot point fails, 9 % passes (tests/libtables.py
+edits the text), as do the static values; rise and fall swapped fail; a re-simulation
+missing a cell, arc, leg or state fails; text cut short or holding a line the parser
+cannot read raises FsError.
 """
 from __future__ import annotations
 
@@ -24,6 +29,8 @@ from fractionswing.errors import FsError
 from fractionswing.flows import char, libcheck, liberty
 
 from conftest import spot_corners
+
+import libtables
 
 CORNERS = list(char.CORNERS)
 # every committed corner (sign-off and liberty.EXTRA_DONE): functions, senses and legs are
@@ -233,3 +240,129 @@ def test_damage_tables_from_the_after_edge_history_only(spot):
     errs, _ = libcheck.spot_errors(liberty.render(d), spot["tt_025C_1v80"], SPOT_SLEW,
                                    SPOT_WIRE, SPOT_CLOAD, hist="dc")
     assert any(e.startswith(f"{XOR} A->X") and "cell_fall" in e for e in errs), errs
+
+
+# ---------------------------------------------------------------- the accuracy limit
+# planted table faults at the spot point (tests/libtables.py): the bilinear value of one
+# table of one timing group set to the re-simulated value times each factor; within
+# libcheck.ACCURACY (10 %) passes, past it fails, on either side
+FACTORS = libtables.FACTORS
+TT = "tt_025C_1v80"
+LATER = (XOR, "X", "B", "A")        # a later timing group of the xor2, under a condition
+
+
+def _row(rows, cell, arc, when, table):
+    key = (cell, arc, when, table)
+    r = [r for r in rows if (r["cell"], r["arc"], r["when"], r["table"]) == key]
+    assert len(r) == 1, (cell, arc, when, table, len(r))
+    return r[0]
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall", "rise_transition",
+                                   "fall_transition"])
+@pytest.mark.parametrize("factor", FACTORS)
+def test_spot_limit_each_side_each_table(spot, table, factor):
+    """Each of the four tables of one timing group (xor2 B -> X when A), 11 % over or
+    under its re-simulated value at the spot point: exactly that group and table fails,
+    every other group of every cell passes; 9 % over or under: nothing fails."""
+    text, res = committed(TT), spot[TT]
+    cell, pin, rel, when = LATER
+    sim = _row(_check(text, res)[1], cell, f"{rel}->{pin}", when, table)["sim"]
+    y = libtables.spot_load(text, "dsl", SPOT_WIRE, SPOT_CLOAD)
+    bad = libtables.set_at(text, LATER, table, SPOT_SLEW, y, sim * factor)
+    errs, rows = _check(bad, res)
+    assert _row(rows, cell, f"{rel}->{pin}", when, table)["dev"] == \
+        pytest.approx(factor - 1, abs=1e-4)
+    libtables.verdict(errs, factor, f"{cell} {rel}->{pin} when {when} {table}:")
+
+
+def test_spot_catches_swapped_rise_and_fall(spot):
+    """cell_rise and cell_fall of one timing group exchanged where they differ by over
+    20 % at the spot point (and2 B -> X when A): that group's two tables fail, nothing
+    else; its transitions are untouched and pass."""
+    text, res = committed(TT), spot[TT]
+    arc = ("dsl_and2_x1", "X", "B", "A")
+    y = libtables.spot_load(text, "dsl", SPOT_WIRE, SPOT_CLOAD)
+    r, f = (libtables.lookup(text, arc, t, SPOT_SLEW, y) for t in ("cell_rise", "cell_fall"))
+    assert abs(r - f) > 0.2 * min(r, f), (r, f)
+    errs, _ = _check(libtables.swap(text, arc, "cell_rise", "cell_fall"), res)
+    assert [e.split(":")[0] for e in errs] == ["dsl_and2_x1 B->X when A cell_rise",
+                                               "dsl_and2_x1 B->X when A cell_fall"], errs
+
+
+@pytest.mark.parametrize("factor", FACTORS)
+def test_spot_static_limit_each_side(spot, factor):
+    """Each static term of the spot check alone: the xor2's A_N pin capacitance, its
+    leakage_power when A&B, its cell_leakage_power, each set to the re-simulated value
+    times the factor."""
+    text, res = committed(TT), spot[TT]
+    rows = _check(text, res)[1]
+    for what, put in (("A_N capacitance", lambda v: libtables.set_cap(text, XOR, "A_N", v)),
+                      ("leakage_power when A&B",
+                       lambda v: libtables.set_leak(text, XOR, v, "A&B")),
+                      ("cell_leakage_power", lambda v: libtables.set_leak(text, XOR, v))):
+        sim = _row(rows, XOR, f"{XOR} {what}", None, "static")["sim"]
+        libtables.verdict(_check(put(sim * factor), res)[0], factor, f"{XOR} {what}: Liberty ")
+
+
+def test_spot_fails_what_was_not_resimulated(spot):
+    """A cell, one arc, one input leg's capacitance or one leakage state missing from the
+    re-simulation: the Liberty's value that has no re-simulated match fails, never
+    skipped."""
+    text, res = committed(TT), spot[TT]
+
+    def without(cell, **part):
+        return {**res, "cells": {**res["cells"], cell: {**res["cells"][cell], **part}}}
+    gone = {**res, "cells": {c: v for c, v in res["cells"].items() if c != "ls_d2c_x1"}}
+    assert _check(text, gone)[0] == ["ls_d2c_x1: not re-simulated"]
+    arcs = [a for a in res["cells"][XOR]["arcs"] if a["side"] != {"A": 1}]
+    errs = _check(text, without(XOR, arcs=arcs))[0]
+    assert sorted(errs) == sorted(f"{XOR}: {r} -> {o} when A: 0 re-simulated arcs match (want 1)"
+                                  for o in ("X", "X_N") for r in ("B", "B_N")), errs
+    cap = {k: v for k, v in res["cells"][XOR]["cap"].items() if k != "B_N"}
+    assert _check(text, without(XOR, cap=cap))[0] == [f"{XOR} B_N capacitance: not re-simulated"]
+    leak = [l for l in res["cells"][XOR]["leak"] if l["when"] != "A&B"]
+    errs = _check(text, without(XOR, leak=leak))[0]
+    assert f"{XOR} leakage_power when A&B: not re-simulated" in errs, errs
+    assert all(e.startswith(f"{XOR} ") for e in errs), errs
+
+
+# ---------------------------------------------------------------- garbled Liberty text
+def test_parse_fails_on_text_cut_short():
+    """The Liberty cut at fifteen places through the file (every sixteenth), inside a
+    values row, after an opening brace, after an attribute's name and just before the
+    library's closing brace: FsError every time, never a partial library; the whole text
+    without its final newline still reads."""
+    text = committed(TT)
+    libcheck.parse(text.rstrip("\n"))
+    k = text.index('cell ("dsl_xor2_x1")')
+    cuts = [len(text) * n // 16 for n in range(1, 16)]
+    cuts += [text.index('"', text.index("values (", k)) + 8, text.index("{", k) + 1,
+             text.index("capacitance", k) + len("capacitance"), text.rindex("}")]
+    for c in cuts:
+        with pytest.raises(FsError):
+            libcheck.parse(text[:c])
+    with pytest.raises(FsError):       # through the checks that read it
+        _check(text[:cuts[7]], {"cells": {}})
+
+
+def test_parse_fails_on_a_line_it_cannot_read():
+    """A line that is neither an attribute nor a group, an attribute without its ';', a
+    stray '}', a capacitance that is no number and a values row one entry short: each
+    FsError (the untouched text reads)."""
+    text = committed(TT)
+    k = text.index('cell ("dsl_xor2_x1")')
+    area = text.index("    area : ", k)
+    leak = text.index("cell_leakage_power : ", k)
+    semi = text.index(";", leak)
+    row = text.index('"', text.index("values (", k)) + 1
+    bad = [text[:area] + "    this line is not liberty\n" + text[area:],
+           text[:semi] + text[semi + 1:],
+           text[:area] + "    }\n" + text[area:],
+           text.replace("capacitance : 0.006659;", "capacitance : 0.0066x9;", 1),
+           text[:row] + text[text.index(",", row) + 2:]]
+    assert len(libcheck.cells(text)) == len(char.CELLS)
+    for b in bad:
+        assert b != text
+        with pytest.raises(FsError):
+            libcheck.cells(b)

@@ -13,7 +13,9 @@
               not from the data.
 
 The Liberty is read by a small generic group/attribute parser (`parse`), not by the
-regular expressions of liberty.py, so a change of the writer cannot hide from it.
+regular expressions of liberty.py, so a change of the writer cannot hide from it. Text
+it cannot read (cut short, a stray line or brace, a number that is none, a table not of
+its template's size) raises FsError: never a partial library.
 """
 from __future__ import annotations
 
@@ -68,15 +70,22 @@ def _tokens(text: str):
 
 
 def parse(text: str) -> Group:
-    """The Liberty text as a tree of groups (the library group is returned)."""
+    """The Liberty text as a tree of groups (the library group is returned). Text that
+    is not Liberty raises FsError: a file cut short (a group, attribute or argument list
+    left open), a line that is not an attribute or a group, a simple attribute without
+    its ';' (whose value would swallow the next line)."""
     toks = list(_tokens(text))
     i = 0
 
+    def tok():
+        if i >= len(toks):
+            raise FsError("Liberty: the text ends inside a group or attribute (cut short?)")
+        return toks[i]
+
     def expect(v):
         nonlocal i
-        if i >= len(toks) or toks[i] != ("p", v):
-            got = toks[i] if i < len(toks) else "end of file"
-            raise FsError(f"Liberty: expected '{v}', got {got}")
+        if tok() != ("p", v):
+            raise FsError(f"Liberty: expected '{v}', got {tok()}")
         i += 1
 
     def body(g: Group):
@@ -86,20 +95,26 @@ def parse(text: str) -> Group:
             if kind != "w":
                 raise FsError(f"Liberty: unexpected {name!r} in {g.kind}")
             i += 1
-            if toks[i] == ("p", ":"):
+            if tok() == ("p", ":"):
                 i += 1
-                vals = []
-                while toks[i] != ("p", ";"):
-                    vals.append(toks[i][1])
-                    i += 1
+                val = tok()
+                if val[0] == "p":
+                    raise FsError(f"Liberty: attribute {name} in {g.kind} has no value")
                 i += 1
-                g.attrs[name] = " ".join(vals)
-            elif toks[i] == ("p", "("):
+                if tok() != ("p", ";"):
+                    raise FsError(f"Liberty: attribute {name} : {val[1]} in {g.kind} is "
+                                  f"followed by {tok()[1]!r}, not ';'")
+                i += 1
+                g.attrs[name] = val[1]
+            elif tok() == ("p", "("):
                 i += 1
                 args = []
-                while toks[i] != ("p", ")"):
-                    if toks[i] != ("p", ","):
-                        args.append(toks[i][1])
+                while tok() != ("p", ")"):
+                    if tok()[0] != "p":
+                        args.append(tok()[1])
+                    elif tok() != ("p", ","):
+                        raise FsError(f"Liberty: {tok()[1]!r} in the arguments of {name} "
+                                      f"in {g.kind}")
                     i += 1
                 i += 1
                 if i < len(toks) and toks[i] == ("p", "{"):
@@ -113,10 +128,12 @@ def parse(text: str) -> Group:
                         i += 1
                     g.attrs[name] = args
             else:
-                raise FsError(f"Liberty: attribute {name} without ':' or '('")
+                raise FsError(f"Liberty: attribute {name} in {g.kind} without ':' or '('")
 
     root = Group("root", [])
     body(root)
+    if i != len(toks):
+        raise FsError("Liberty: a '}' closes no group")
     libs = root.sub("library")
     if len(libs) != 1:
         raise FsError(f"Liberty: {len(libs)} library groups (want 1)")
@@ -236,10 +253,25 @@ class LibCell:
     pins: list = field(default_factory=list)       # every signal pin (input or output)
 
 
-def _floats(s) -> list[float]:
+def _floats(s, what: str) -> list[float]:
     if isinstance(s, list):
         s = ",".join(s)
-    return [float(x) for x in re.split(r"[,\s]+", s.strip()) if x]
+    if not isinstance(s, str):
+        raise FsError(f"Liberty: {what} is not a list of numbers: {s!r}")
+    return [_num(x, what) for x in re.split(r"[,\s]+", s.strip()) if x]
+
+
+def _num(x, what: str) -> float:
+    try:
+        return float(x)
+    except (TypeError, ValueError):
+        raise FsError(f"Liberty: {what}: {x!r} is not a number") from None
+
+
+def _attr(g: Group, name: str, where: str):
+    if name not in g.attrs:
+        raise FsError(f"Liberty: {where} has no {name}")
+    return g.attrs[name]
 
 
 def cells(text: str) -> dict[str, LibCell]:
@@ -247,36 +279,48 @@ def cells(text: str) -> dict[str, LibCell]:
     tmpl = {}
     for kind in ("lu_table_template", "power_lut_template"):
         for g in lib.sub(kind):
-            tmpl[g.args[0]] = (_floats(g.attrs["index_1"]), _floats(g.attrs["index_2"]))
+            w = f"{kind} {g.args}"
+            tmpl[g.args[0]] = (_floats(_attr(g, "index_1", w), w),
+                               _floats(_attr(g, "index_2", w), w))
     out = {}
     for c in lib.sub("cell"):
         name = c.args[0]
         ins, funcs, arcs, caps = [], {}, [], {}
         for p in c.sub("pin"):
             d = p.attrs.get("direction")
+            w = f"{name} pin {p.args[0]}"
             if d == "input":
                 ins.append(p.args[0])
                 if "capacitance" in p.attrs:
-                    caps[p.args[0]] = float(p.attrs["capacitance"])
+                    caps[p.args[0]] = _num(p.attrs["capacitance"], f"{w} capacitance")
             elif d == "output":
                 if "function" in p.attrs:
                     funcs[p.args[0]] = p.attrs["function"]
                 for t in p.sub("timing"):
                     tabs = {}
                     for tg in t.groups:
+                        wt = f"{w} timing {t.attrs.get('related_pin')} {tg.kind}"
+                        if not tg.args or tg.args[0] not in tmpl:
+                            raise FsError(f"Liberty: {wt}: no template {tg.args}")
                         i1, i2 = tmpl[tg.args[0]]
-                        vals = [_floats(r) for r in tg.attrs["values"]]
+                        vals = [_floats(r, wt) for r in _attr(tg, "values", wt)]
+                        if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals):
+                            raise FsError(f"Liberty: {wt}: values are not "
+                                          f"{len(i1)} x {len(i2)}")
                         tabs[tg.kind] = (i1, i2, vals)
                     arcs.append(Arc(p.args[0], t.attrs.get("related_pin"),
                                     t.attrs.get("timing_sense"), t.attrs.get("when"), tabs))
             else:
                 raise FsError(f"Liberty: {name} pin {p.args[0]} has direction {d!r}")
         # a leakage_power without `when` is the cell's one state (a cell with no input): ""
-        lw = {g.attrs.get("when", ""): float(g.attrs["value"]) for g in c.sub("leakage_power")}
+        lw = {g.attrs.get("when", ""): _num(_attr(g, "value", f"{name} leakage_power"),
+                                            f"{name} leakage_power")
+              for g in c.sub("leakage_power")}
         lk = c.attrs.get("cell_leakage_power")
         pg = {g.args[0]: dict(g.attrs) for g in c.sub("pg_pin")}
-        out[name] = LibCell(name, ins, funcs, arcs, caps, float(lk) if lk else None, lw, pg,
-                            dict(c.attrs), [p.args[0] for p in c.sub("pin")])
+        out[name] = LibCell(name, ins, funcs, arcs, caps,
+                            None if lk is None else _num(lk, f"{name} cell_leakage_power"),
+                            lw, pg, dict(c.attrs), [p.args[0] for p in c.sub("pin")])
     return out
 
 
@@ -422,7 +466,9 @@ def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
     corner's char.run result at slew x and load y). Returns (errors, rows): one row per
     compared value, with the relative deviation. hist ('dc' or 'edge'): compare the
     delays and transitions of that history alone (char.EDGES) instead of the worst of
-    both; caps and leakage are then not compared."""
+    both; caps and leakage are then not compared. A value of either side without its
+    match on the other (a cell, arc, input leg or leakage state not re-simulated, or
+    re-simulated and missing from the Liberty) is an error."""
     errs, rows = [], []
     libc = cells(text)
     seen = set()
@@ -480,16 +526,23 @@ def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
         sd = spot["cells"].get(name)
         if sd is None or hist:
             continue
+        # every value of either side: one the spot lacks is an error, never skipped
+        legs = list(sd["cap"]) + [p for p in c.inputs + list(c.caps) if p not in sd["cap"]]
         pairs_ = [(f"{name} {leg} capacitance", c.caps.get(leg),
-                   sum(v.values()) / len(v)) for leg, v in sd["cap"].items()]
+                   _mean(sd["cap"][leg].values()) if leg in sd["cap"] else None)
+                  for leg in dict.fromkeys(legs)]
         from .liberty import leakage_nW
         lk = leakage_nW(name, spot)         # the re-simulated static power, same rule
-        pairs_ += [(f"{name} leakage_power when {w}", c.leak_when.get(w), v)
-                   for w, v in lk.items()]
-        pairs_.append((f"{name} cell_leakage_power", c.leakage, sum(lk.values()) / len(lk)))
+        pairs_ += [(f"{name} leakage_power when {w}", c.leak_when.get(w), lk.get(w))
+                   for w in list(lk) + [w for w in c.leak_when if w not in lk]]
+        pairs_.append((f"{name} cell_leakage_power", c.leakage,
+                       _mean(lk.values()) if lk else None))
         for what, got, sim in pairs_:
             if got is None:
                 errs.append(f"{what}: missing from the Liberty")
+                continue
+            if sim is None:
+                errs.append(f"{what}: not re-simulated")
                 continue
             dev = (got - sim) / abs(sim) if sim else float("inf")
             rows.append({"cell": name, "arc": what, "when": None, "table": "static",
@@ -497,11 +550,19 @@ def spot_errors(text: str, spot: dict, x: float, y_dsl: float, y_cmos: float,
             if abs(got - sim) > tol * abs(sim):
                 errs.append(f"{what}: Liberty {got:.6g}, re-simulated {sim:.6g} ({dev:+.1%})")
     for name, sd in spot["cells"].items():
+        if name not in libc:
+            errs.append(f"{name}: re-simulated but not in the Liberty")
+            continue
         for s in sd["arcs"]:
             if (name, id(s)) not in seen:
                 errs.append(f"{name}: re-simulated arc {s['pin']}->{s['out']} {s['side']} "
                             f"has no timing group in the Liberty")
     return errs, rows
+
+
+def _mean(vals) -> float:
+    vals = list(vals)
+    return sum(vals) / len(vals)
 
 
 def _side_values(side: dict, inputs: list[str]) -> dict:

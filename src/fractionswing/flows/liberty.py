@@ -582,14 +582,18 @@ def parse_tables(text: str) -> dict:
     return out
 
 
+def segment(ax, v) -> int:
+    """Index n of the axis interval ax[n]..ax[n + 1] that bilinear reads at v (the
+    first or last one outside the axis)."""
+    for n in range(len(ax) - 2):
+        if v < ax[n + 1]:
+            return n
+    return len(ax) - 2
+
+
 def bilinear(i1, i2, vals, x, y) -> float:
     """Bilinear interpolation (linear extrapolation outside), as STA does."""
-    def seg(ax, v):
-        for n in range(len(ax) - 2):
-            if v < ax[n + 1]:
-                return n
-        return len(ax) - 2
-    a, b = seg(i1, x), seg(i2, y)
+    a, b = segment(i1, x), segment(i2, y)
     fx = (x - i1[a]) / (i1[a + 1] - i1[a])
     fy = (y - i2[b]) / (i2[b + 1] - i2[b])
     v00, v01 = vals[a][b], vals[a][b + 1]
