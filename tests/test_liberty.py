@@ -20,6 +20,8 @@ import pytest
 
 from fractionswing.flows import char, libcheck, liberty
 
+import libtables
+
 CORNERS = list(char.CORNERS)
 # every committed corner: the sign-off ones and those of corners.EXTRA (the kit's other
 # temperature ends and 125 C) in liberty.EXTRA_DONE. Each is read by OpenSTA, regenerated exactly, current and complete;
@@ -147,8 +149,11 @@ def test_sta_reads_and_times(corner, tmp_path):
 
 def leakages(text: str) -> dict:
     """{cell: W} from a Liberty's cell_leakage_power (nW)."""
+    # within the cell's own group: a cell without the line has no value (it never takes
+    # the next cell's)
     return {c: float(v) * 1e-9 for c, v in re.findall(
-        r'cell \("(\w+)"\) \{\n(?:.*\n)*?\s*cell_leakage_power : ([0-9.eE+-]+);', text)}
+        r'cell \("(\w+)"\) \{\n(?:(?!  cell \().*\n)*?\s*cell_leakage_power : ([0-9.eE+-]+);',
+        text)}
 
 
 # Leakage bounds from the design's own figure: a DSL receiver leaks what its idle load
@@ -255,6 +260,102 @@ def test_leakage_bound_damage(design_idle):
     errs = leak_errors({**lib, "dsl_xor2_x1": lib["dsl_xor2_x1"] * 0.5}, c, design_idle[c],
                        band=False)
     assert any("dsl_xor2_x1" in e for e in errs), errs
+
+
+# planted leakage values around each limit of leak_errors, at tt: just past each limit
+# (fails, naming that one cell) and just inside it (passes), on each side, every other
+# cell as committed. STAGE_TOL 0.15: ratios 1.155 / 1.145 and 0.845 / 0.855; LEAK_BAND 2:
+# 2.02 / 1.98 and 1 / 2.02 / 1 / 1.98; the CMOS band (0, one idle stage): 1.01 / 0.99 of
+# the idle stage, and 0 / 1 fW; a bias cell's (0, inf): 0 / 1 fW.
+STAGE_CASES = {1.155: True, 1.145: False, 0.845: True, 0.855: False}
+BAND_CASES = {2.02: True, 1.98: False, 1 / 2.02: True, 1 / 1.98: False}
+LOW_CASES = {-1e-15: True, 0.0: True, 1e-15: False}     # W
+C0 = "tt_025C_1v80"
+
+
+def _stages(cell: str) -> int:
+    return sum(1 for _, kind in char.CELLS[cell]["inputs"] if kind == "dsl")
+
+
+def _one_each(errs: list, fails: bool, cell: str):
+    if fails:
+        assert len(errs) == 1 and errs[0].startswith(f"{C0} {cell}: "), errs
+    else:
+        assert errs == [], errs
+
+
+def _tt_leak(source: str) -> dict:
+    return (dc_leakages(char.load(liberty.data_path(C0))) if source == "dc"
+            else leakages(committed(C0).read_text()))
+
+
+# one cell of each load-stage count (dsl_term itself is the reference stage)
+BY_STAGES = {k: next(c for c, d in char.CELLS.items() if c != "dsl_term" and not d["bias"]
+                     and _stages(c) == k)
+             for k in sorted({_stages(c) for c in char.CELLS} - {0})}
+
+
+@pytest.mark.parametrize("source", ["dc", "lib"])
+@pytest.mark.parametrize("stages", BY_STAGES)
+@pytest.mark.parametrize("ratio", STAGE_CASES)
+def test_leakage_stage_limit_each_side(design_idle, source, stages, ratio):
+    """A DSL cell of each load-stage count leaking `ratio` times its stages' worth of
+    dsl_term, in the DC data and in the Liberty (band=False)."""
+    leak = _tt_leak(source)
+    cell = BY_STAGES[stages]
+    leak[cell] = ratio * stages * leak["dsl_term"]
+    errs = leak_errors(leak, C0, design_idle[C0], band=source == "dc")
+    _one_each(errs, STAGE_CASES[ratio], cell)
+
+
+@pytest.mark.parametrize("ratio", BAND_CASES)
+def test_leakage_band_limit_each_side(design_idle, ratio):
+    """dsl_term at `ratio` times the design's idle load stage, every cell with load
+    stages scaled with it (their per-stage ratios kept): only dsl_term's band decides."""
+    leak = _tt_leak("dc")
+    f = ratio * design_idle[C0] / leak["dsl_term"]
+    leak.update({c: leak[c] * f for c in char.CELLS if _stages(c)})
+    assert leak["dsl_term"] / design_idle[C0] == pytest.approx(ratio, rel=1e-12)
+    _one_each(leak_errors(leak, C0, design_idle[C0]), BAND_CASES[ratio], "dsl_term")
+
+
+CMOS = [c for c, d in char.CELLS.items() if not d["bias"] and not _stages(c)]
+
+
+@pytest.mark.parametrize("cmos", CMOS)
+def test_leakage_cmos_band_each_side(design_idle, cmos):
+    """A CMOS-input cell (no load stage): 1.01 and 0.99 of one idle load stage, then
+    -1 fW, 0 and +1 fW."""
+    assert len(CMOS) >= 2, CMOS
+    for v, fails in [(1.01 * design_idle[C0], True), (0.99 * design_idle[C0], False),
+                     *LOW_CASES.items()]:
+        leak = {**_tt_leak("dc"), cmos: v}
+        _one_each(leak_errors(leak, C0, design_idle[C0]), fails, cmos)
+
+
+@pytest.mark.parametrize("source", ["dc", "lib"])
+def test_leakage_bias_cell_above_zero(design_idle, source):
+    """A bias cell's leakage at -1 fW, 0 and +1 fW (its only term here: above 0)."""
+    cells = [c for c, d in char.CELLS.items() if d["bias"]]
+    assert cells
+    for cell in cells:
+        for v, fails in LOW_CASES.items():
+            leak = {**_tt_leak(source), cell: v}
+            _one_each(leak_errors(leak, C0, design_idle[C0], band=source == "dc"), fails, cell)
+
+
+def test_leakage_check_fails_a_missing_value(design_idle):
+    """One cell's cell_leakage_power line gone from the Liberty, or garbled: that cell
+    has no leakage, and leak_errors names it (not the next cell's value read instead)."""
+    text = committed(C0).read_text()
+    k = text.index('cell ("ls_c2d_x1")')
+    line = re.compile(r"\n    cell_leakage_power : [0-9.]+;").search(text, k)
+    for bad in (text[:line.start()] + text[line.end():],
+                text[:line.start()] + "\n    cell_leakage_power : 1..0x;" + text[line.end():]):
+        lk = leakages(bad)
+        assert "ls_c2d_x1" not in lk and len(lk) == len(char.CELLS) - 1, sorted(lk)
+        assert leak_errors(lk, C0, design_idle[C0], band=False) == \
+            ["ls_c2d_x1: no cell_leakage_power"]
 
 
 @pytest.mark.parametrize("corner", ALL)
@@ -446,45 +547,92 @@ def test_spot_point_is_off_grid():
     assert SPOT_SLEW not in char.SLEWS and SPOT_WIRE not in char.WIRE and SPOT_CLOAD not in char.CLOAD
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _pin_cap(lib_text: str, cell: str, leg: str) -> float | None:
+    m = re.search(rf'cell \("{cell}"\) \{{(?:(?!\n  cell \().)*?pin \("{leg}"\) \{{\s*'
+                  r'direction : "input";\s*capacitance : ([0-9.]+);', lib_text, re.S)
+    return float(m.group(1)) if m else None
+
+
 def spot_errors(lib_text: str, spot: dict) -> list[str]:
-    """Table values (bilinear) vs the re-simulated spot for one arc per cell; dsl_term
-    (no arcs): input caps and leakage (single values)."""
+    """Every timing group of the Liberty (liberty.parse_tables) against its re-simulated
+    arc in `spot` (bilinear at the spot point); cells without arcs (dsl_term, vref_gen):
+    input caps and leakage. Every cell of the Liberty must be in the spot and every timing
+    group must find exactly one re-simulated arc (and every re-simulated arc its groups):
+    one that was not re-simulated is an error, never skipped."""
     tabs = liberty.parse_tables(lib_text)
     errs = []
-    rx = sum(float(m) for m in re.findall(
-        r'cell \("dsl_term"\).*?pin \("A"\) \{\s*direction : "input";\s*capacitance : ([0-9.]+);'
-        r'.*?pin \("A_N"\) \{\s*direction : "input";\s*capacitance : ([0-9.]+);',
-        lib_text, re.S)[0]) / 2
-    for cell, cd in spot["cells"].items():
-        if not cd["arcs"]:
-            for leg, c in cd["cap"].items():
-                sim = sum(c.values()) / len(c)
-                m = re.search(rf'cell \("{cell}"\).*?pin \("{leg}"\) \{{\s*direction : "input";\s*'
-                              r"capacitance : ([0-9.]+);", lib_text, re.S)
-                tab = float(m.group(1))
-                if abs(tab - sim) > TOL * sim:
-                    errs.append(f"{cell} {leg} cap {tab} vs {sim}")
-            lk = liberty.leakage_nW(cell, spot)
-            sim = sum(lk.values()) / len(lk)
-            m = re.search(rf'cell \("{cell}"\).*?cell_leakage_power : ([0-9.]+);', lib_text, re.S)
-            if abs(float(m.group(1)) - sim) > TOL * sim:
-                errs.append(f"{cell} leakage {m.group(1)} vs {sim}")
+    rx = [_pin_cap(lib_text, "dsl_term", leg) for leg in ("A", "A_N")]
+    if None in rx:
+        return ["dsl_term: no pin capacitance of A and A_N in the Liberty"]
+    rx = sum(rx) / 2
+    used = set()
+    for cell in re.findall(r'^  cell \("(\w+)"\)', lib_text, re.M):
+        cd = spot["cells"].get(cell)
+        if cd is None:
+            errs.append(f"{cell}: in the Liberty, not re-simulated")
             continue
-        a = cd["arcs"][0]
-        kind = a["out_kind"]
-        # a DSL output's index_2 is the total cap: the receiver's pin cap plus wire
-        x, y = SPOT_SLEW, (rx + SPOT_WIRE) if kind == "dsl" else SPOT_CLOAD
-        when = "&".join(p if v else f"!{p}" for p, v in a["side"].items()) or None
-        er = "r" if a["sense"] > 0 else "f"
-        ef = "f" if er == "r" else "r"
-        for name, key in (("cell_rise", f"delay_{er}"), ("cell_fall", f"delay_{ef}"),
-                          ("rise_transition", f"slew_{er}"), ("fall_transition", f"slew_{ef}")):
-            i1, i2, vals = tabs[(cell, a["out"], a["pin"], when, name)]
-            tab = liberty.bilinear(i1, i2, vals, x, y)
-            sim = a[key][0][0]
-            if abs(tab - sim) > TOL * sim:
-                errs.append(f"{cell} {a['pin']}->{a['out']} {name}: table {tab:.4f} ns, "
-                            f"simulated {sim:.4f} ns at slew {x} ns, load {y} pF")
+        groups = sorted({k[1:4] for k in tabs if k[0] == cell and k[4] in DELAY_TABLES},
+                        key=str)
+        if not cd["arcs"]:
+            errs += [f"{cell}: timing group {g} not re-simulated" for g in groups]
+            errs += _static_errors(lib_text, cell, cd, spot)
+            continue
+        for oleg, rleg, when in groups:
+            # the char arc of this group: its output and input pairs, its side inputs
+            match = [a for a in cd["arcs"] if oleg in (a["out"], a["out"] + "_N")
+                     and rleg in (a["pin"], a["pin"] + "_N")
+                     and ("&".join(p if v else f"!{p}" for p, v in a["side"].items()) or None)
+                     == when]
+            if len(match) != 1:
+                errs.append(f"{cell} {rleg}->{oleg} when {when}: {len(match)} re-simulated "
+                            "arcs (want 1)")
+                continue
+            a = match[0]
+            used.add(id(a))
+            # the output leg's rise: the true output follows the sense, X_N the other way
+            po = 1 if oleg == a["out"] else -1
+            er = "r" if a["sense"] * po > 0 else "f"
+            ef = "f" if er == "r" else "r"
+            x, y = SPOT_SLEW, (rx + SPOT_WIRE) if a["out_kind"] == "dsl" else SPOT_CLOAD
+            for name, key in (("cell_rise", f"delay_{er}"), ("cell_fall", f"delay_{ef}"),
+                              ("rise_transition", f"slew_{er}"),
+                              ("fall_transition", f"slew_{ef}")):
+                t = tabs.get((cell, oleg, rleg, when, name))
+                if t is None:
+                    errs.append(f"{cell} {rleg}->{oleg} when {when}: no {name}")
+                    continue
+                tab = liberty.bilinear(*t, x, y)
+                sim = a[key][0][0]
+                if abs(tab - sim) > TOL * sim:
+                    errs.append(f"{cell} {rleg}->{oleg} when {when} {name}: table {tab:.4f} ns, "
+                                f"simulated {sim:.4f} ns at slew {x} ns, load {y} pF")
+    for cell, cd in spot["cells"].items():
+        for a in cd["arcs"]:
+            if id(a) not in used:
+                errs.append(f"{cell} {a['pin']}->{a['out']} {a['side']}: re-simulated, no "
+                            "timing group in the Liberty")
+    return errs
+
+
+def _static_errors(lib_text: str, cell: str, cd: dict, spot: dict) -> list[str]:
+    """Input caps and cell_leakage_power of a cell without arcs against the spot."""
+    errs = []
+    body = lib_text[lib_text.index(f'\n  cell ("{cell}")'):].split("\n  cell (")[1]
+    ins = re.findall(r'pin \("(\w+)"\) \{\s*direction : "input";', body)
+    for leg in dict.fromkeys(ins + list(cd["cap"])):     # either side's legs, none skipped
+        c = cd["cap"].get(leg)
+        sim = sum(c.values()) / len(c) if c else None
+        tab = _pin_cap(lib_text, cell, leg)
+        if tab is None or sim is None or abs(tab - sim) > TOL * sim:
+            errs.append(f"{cell} {leg} cap {tab} vs {sim}")
+    lk = liberty.leakage_nW(cell, spot)
+    sim = sum(lk.values()) / len(lk)
+    m = re.search(rf'cell \("{cell}"\) \{{[^}}]*?cell_leakage_power : ([0-9.]+);', lib_text)
+    if m is None or abs(float(m.group(1)) - sim) > TOL * sim:
+        errs.append(f"{cell} leakage {m and m.group(1)} vs {sim}")
     return errs
 
 
@@ -495,28 +643,80 @@ def test_spot_resimulation_matches_tables(spot):
     assert not errs, "\n".join(errs)
 
 
-def _nearest_grid(text: str) -> str:
-    """Halve the cell_rise of dsl_buf_x1 X<-A at the grid point next to the spot point."""
-    i = char.SLEWS.index(0.1)
-    j = char.WIRE.index(0.005)
-    m = re.search(r'cell \("dsl_buf_x1"\).*?pin \("X"\).*?related_pin : "A";.*?cell_rise \([^)]*\) \{\s*'
-                  r'values \( \\\n((?:\s*"[^"]*"(?:, \\\n)?)+)', text, re.S)
-    rows = re.findall(r'"([^"]*)"', m.group(1))
-    vals = [r.split(", ") for r in rows]
-    vals[i][j] = f"{float(vals[i][j]) / 2:.6f}"
-    new = m.group(1)
-    for old, nv in zip(rows, vals):
-        new = new.replace(f'"{old}"', f'"{", ".join(nv)}"', 1)
-    return text[:m.start(1)] + new + text[m.end(1):]
+# planted table faults at the spot point: the bilinear value set to the re-simulated one
+# times each factor; TOL is 10 %: 11 % off on either side fails, 9 % passes
+FACTORS = libtables.FACTORS
+# (cell, output leg, input leg, when, table, char arc key): a DSL and a CMOS output
+SPOT_ARCS = [("dsl_buf_x1", "X", "A", None, "cell_rise", "delay_r"),
+             ("ls_d2c_x1", "X", "A_N", None, "fall_transition", "slew_f")]
 
 
-def test_spot_check_catches_halved_delay(spot):
-    lib = committed("tt_025C_1v80")
-    text = lib.read_text()
-    bad = _nearest_grid(text)
-    assert bad != text
-    errs = spot_errors(bad, spot)
-    assert any("dsl_buf_x1" in e and "cell_rise" in e for e in errs), errs
+def _spot_y(text: str, out_kind: str) -> float:
+    return libtables.spot_load(text, out_kind, SPOT_WIRE, SPOT_CLOAD)
+
+
+@pytest.mark.parametrize("arc", SPOT_ARCS, ids=lambda a: f"{a[0]}-{a[4]}")
+@pytest.mark.parametrize("factor", FACTORS)
+def test_spot_check_limit_each_side(spot, arc, factor):
+    """One table of one timing group off the re-simulation by 11 % high or low: one error,
+    naming that group and table; 9 % high or low: none."""
+    cell, oleg, rleg, when, table, key = arc
+    text = committed("tt_025C_1v80").read_text()
+    sa = next(a for a in spot["cells"][cell]["arcs"] if a["pin"] == rleg.removesuffix("_N")
+              and a["out"] == oleg.removesuffix("_N") and not a["side"])
+    y = _spot_y(text, sa["out_kind"])
+    sim = sa[key][0][0]
+    bad = libtables.set_at(text, (cell, oleg, rleg, when), table, SPOT_SLEW, y, sim * factor)
+    got = libtables.lookup(bad, (cell, oleg, rleg, when), table, SPOT_SLEW, y)
+    assert got / sim == pytest.approx(factor, abs=1e-4)
+    libtables.verdict(spot_errors(bad, spot), factor, f"{cell} {rleg}->{oleg} when {when} {table}:")
+
+
+def test_spot_check_catches_swapped_rise_and_fall(spot):
+    """cell_rise and cell_fall of one timing group exchanged (they differ by over 20 % at
+    the spot point): that group's two tables fail, nothing else."""
+    text = committed("tt_025C_1v80").read_text()
+    arc = ("dsl_and2_x1", "X", "B", "A")
+    y = _spot_y(text, "dsl")
+    r, f = (libtables.lookup(text, arc, t, SPOT_SLEW, y) for t in ("cell_rise", "cell_fall"))
+    assert abs(r - f) > 0.2 * min(r, f), (r, f)
+    errs = spot_errors(libtables.swap(text, arc, "cell_rise", "cell_fall"), spot)
+    assert [e.split(":")[0] for e in errs] == [f"dsl_and2_x1 B->X when A {t}"
+                                               for t in ("cell_rise", "cell_fall")], errs
+
+
+@pytest.mark.parametrize("factor", FACTORS)
+def test_spot_check_static_limit_each_side(spot, factor):
+    """dsl_term (no arcs): its A capacitance, then its cell_leakage_power, set to the
+    re-simulated value times the factor."""
+    text = committed("tt_025C_1v80").read_text()
+    cap = spot["cells"]["dsl_term"]["cap"]["A"]
+    lk = liberty.leakage_nW("dsl_term", spot)
+    for bad, what in ((libtables.set_cap(text, "dsl_term", "A",
+                                         sum(cap.values()) / len(cap) * factor), "A cap"),
+                      (libtables.set_leak(text, "dsl_term",
+                                          sum(lk.values()) / len(lk) * factor), "leakage")):
+        libtables.verdict(spot_errors(bad, spot), factor, f"dsl_term {what} ")
+
+
+def test_spot_check_fails_what_was_not_resimulated(spot):
+    """A spot without one cell, or without one arc of a cell: the Liberty's groups that
+    have no re-simulation fail; none is skipped."""
+    text = committed("tt_025C_1v80").read_text()
+    gone = {**spot, "cells": {c: v for c, v in spot["cells"].items() if c != "ls_d2c_x1"}}
+    assert spot_errors(text, gone) == ["ls_d2c_x1: in the Liberty, not re-simulated"]
+    cells = dict(spot["cells"])
+    xor = cells["dsl_xor2_x1"]
+    cells["dsl_xor2_x1"] = {**xor, "arcs": [a for a in xor["arcs"] if a["side"] != {"A": 1}]}
+    errs = spot_errors(text, {**spot, "cells": cells})
+    # B (and B_N) to X and X_N when A: four groups
+    assert sorted(errs) == sorted(f"dsl_xor2_x1 {r}->{o} when A: 0 re-simulated arcs (want 1)"
+                                  for r in ("B", "B_N") for o in ("X", "X_N")), errs
+    cells = dict(spot["cells"])
+    cells["dsl_term"] = {**cells["dsl_term"], "cap": {"A": cells["dsl_term"]["cap"]["A"]}}
+    errs = spot_errors(text, {**spot, "cells": cells})
+    assert len(errs) == 1 and errs[0].startswith("dsl_term A_N cap ") and \
+        errs[0].endswith(" vs None"), errs
 
 
 def test_layout_fingerprint_sees_one_moved_shape_and_not_the_path(tmp_path):
