@@ -10,6 +10,7 @@ OpenSTA reads every Liberty and times a path through all five cells.
 """
 from __future__ import annotations
 
+import copy
 import json
 import re
 import shutil
@@ -18,6 +19,7 @@ from pathlib import Path
 
 import pytest
 
+from fractionswing.errors import FsError
 from fractionswing.flows import char, libcheck, liberty
 
 import libtables
@@ -405,6 +407,35 @@ def test_bias_check_catches_damage():
     assert any("is not VDD * I(VPWR)" in e for e in libcheck.made_errors(d))
 
 
+# libcheck.made_errors' limits: the made level within 1 mV of vref.yaml's, the static
+# power within 0.1 % of VDD * I(VPWR), at most 1e-5 uA out of the unloaded bias pin; each
+# set 5 % of the limit past it (fails) or inside it (passes), on each side
+MADE_CASES = {1.05: True, 0.95: False, -1.05: True, -0.95: False}
+
+
+@pytest.mark.parametrize("k", MADE_CASES)
+def test_made_check_limit_each_side(k):
+    from fractionswing import corners as K
+    d0 = char.load(liberty.data_path(C0))
+    cells = [c for c, s in char.CELLS.items() if s["bias"]]
+    for cell in cells:
+        for what in ("v_made", "power_nW", "i_vref_uA"):
+            d = copy.deepcopy(d0)
+            l = d["cells"][cell]["leak"][0]
+            if what == "v_made":
+                for p in l["v_made"]:
+                    l["v_made"][p] = K.vref(C0) + k * 0.001
+            elif what == "power_nW":
+                l["power_nW"] = l["i_vpwr_uA"] * d["vdd"] * 1e3 * (1 + k * 1e-3)
+            else:
+                l["i_vref_uA"] = k * 1e-5
+            errs = libcheck.made_errors(d)
+            if MADE_CASES[k]:
+                assert len(errs) == 1 and errs[0].startswith(f"{cell} {C0}: "), (what, errs)
+            else:
+                assert errs == [], (what, errs)
+
+
 def test_sta_warning_check_catches_damage(tmp_path):
     """Damage: a Liberty copy with a table template OpenSTA cannot read."""
     lib = committed("tt_025C_1v80")
@@ -490,6 +521,19 @@ def test_data_file_check_catches_damage():
     assert len(errs) == 2, errs
 
 
+@pytest.mark.parametrize("extra", [1, 0])
+def test_data_file_size_limit(extra):
+    """Canonical data of DATA_MAX + 1 bytes (a padding key added to the tt data) is over
+    the limit and nothing else; of exactly DATA_MAX bytes it passes."""
+    d = json.loads(liberty.data_path("tt_025C_1v80").read_text())
+    d["pad"] = ""
+    n = DATA_MAX + extra - len(char.dumps(d).encode())
+    d["pad"] = "x" * n
+    text = char.dumps(d)
+    assert len(text.encode()) == DATA_MAX + extra
+    assert data_file_errors(text) == ([f"{DATA_MAX + 1} bytes, over {DATA_MAX}"] if extra else [])
+
+
 @pytest.mark.parametrize("corner", ALL)
 def test_liberty_is_current(corner):
     """The committed data was characterized with today's VREF, layouts and extraction deck."""
@@ -569,7 +613,9 @@ def spot_errors(lib_text: str, spot: dict) -> list[str]:
         return ["dsl_term: no pin capacitance of A and A_N in the Liberty"]
     rx = sum(rx) / 2
     used = set()
-    for cell in re.findall(r'^  cell \("(\w+)"\)', lib_text, re.M):
+    libcells = re.findall(r'^  cell \("(\w+)"\)', lib_text, re.M)
+    errs += [f"{c}: re-simulated, not in the Liberty" for c in spot["cells"] if c not in libcells]
+    for cell in libcells:
         cd = spot["cells"].get(cell)
         if cd is None:
             errs.append(f"{cell}: in the Liberty, not re-simulated")
@@ -610,7 +656,7 @@ def spot_errors(lib_text: str, spot: dict) -> list[str]:
                     errs.append(f"{cell} {rleg}->{oleg} when {when} {name}: table {tab:.4f} ns, "
                                 f"simulated {sim:.4f} ns at slew {x} ns, load {y} pF")
     for cell, cd in spot["cells"].items():
-        for a in cd["arcs"]:
+        for a in cd["arcs"] if cell in libcells else []:
             if id(a) not in used:
                 errs.append(f"{cell} {a['pin']}->{a['out']} {a['side']}: re-simulated, no "
                             "timing group in the Liberty")
@@ -717,6 +763,18 @@ def test_spot_check_fails_what_was_not_resimulated(spot):
     errs = spot_errors(text, {**spot, "cells": cells})
     assert len(errs) == 1 and errs[0].startswith("dsl_term A_N cap ") and \
         errs[0].endswith(" vs None"), errs
+
+
+def test_spot_check_fails_on_text_cut_short(spot):
+    """The Liberty cut inside a table: FsError; cut just before a cell's group: that cell
+    and every later one (the groups are in name order) fail, arcs or not."""
+    text = committed("tt_025C_1v80").read_text()
+    k = text.index('\n  cell ("ls_d2c_x1")')
+    with pytest.raises(FsError):
+        spot_errors(text[:text.index("values (", k) + 30], spot)
+    errs = spot_errors(text[:k], spot)
+    lost = [c for c in sorted(char.CELLS) if c >= "ls_d2c_x1"]
+    assert "vref_gen" in lost and sorted({e.split()[0].rstrip(":") for e in errs}) == lost, errs
 
 
 def test_layout_fingerprint_sees_one_moved_shape_and_not_the_path(tmp_path):

@@ -572,12 +572,21 @@ def parse_tables(text: str) -> dict:
         if m:
             body = []
             k += 1
-            while not lines[k].strip().startswith("}"):
+            while k < len(lines) and not lines[k].strip().startswith("}"):
                 body.append(lines[k])
                 k += 1
             rows = re.findall(r'"([^"]+)"', "\n".join(body))
-            vals = [[float(x) for x in r.split(",")] for r in rows]
-            out[(cell, pin, rel, when, m.group(1))] = (*tmpl[m.group(2)], vals)
+            what = f"{cell} {pin} {rel} {when} {m.group(1)}"
+            if k == len(lines) or m.group(2) not in tmpl:
+                raise FsError(f"Liberty: table {what} is cut short or has no template")
+            try:
+                vals = [[float(x) for x in r.split(",")] for r in rows]
+            except ValueError:
+                raise FsError(f"Liberty: table {what} holds a value that is no number") from None
+            i1, i2 = tmpl[m.group(2)]
+            if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals):
+                raise FsError(f"Liberty: table {what} is not {len(i1)} x {len(i2)}")
+            out[(cell, pin, rel, when, m.group(1))] = (i1, i2, vals)
         k += 1
     return out
 
