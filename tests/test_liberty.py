@@ -268,7 +268,7 @@ def test_leakage_bound_damage(design_idle):
 # (fails, naming that one cell) and just inside it (passes), on each side, every other
 # cell as committed. STAGE_TOL 0.15: ratios 1.155 / 1.145 and 0.845 / 0.855; LEAK_BAND 2:
 # 2.02 / 1.98 and 1 / 2.02 / 1 / 1.98; the CMOS band (0, one idle stage): 1.01 / 0.99 of
-# the idle stage, and 0 / 1 fW; a bias cell's (0, inf): 0 / 1 fW.
+# the idle stage, and -1 fW, 0 / +1 fW; a bias cell's (0, inf): -1 fW, 0 / +1 fW.
 STAGE_CASES = {1.155: True, 1.145: False, 0.845: True, 0.855: False}
 BAND_CASES = {2.02: True, 1.98: False, 1 / 2.02: True, 1 / 1.98: False}
 LOW_CASES = {-1e-15: True, 0.0: True, 1e-15: False}     # W
