@@ -7,7 +7,9 @@ driven by a real ls_c2d_x1 and loaded by a real dsl_term (3 fF of wire per leg; 
 ls_d2c_x1's CMOS output), output rise and fall each after an edge: the event energy from
 every supply within powercheck.TOL (10 %, the spot checks' accuracy) of the Liberty's
 internal_power at the measured input slew plus the switching energy its convention
-leaves to STA. A miss passes only as the docs/unmet.md row that states it.
+leaves to STA. internal_power is 21 % or more of every event at tt, so x2 moves each
+past TOL there; at ss ls_c2d_x1's rise is 9 % internal (its fall 32 %).
+A miss passes only as the docs/unmet.md row that states it.
 Limits: every cell at default_max_transition and max_capacitance switches to its stated
 levels and its delay and transition agree with the table's corner entry within TOL;
 OpenSTA flags 1.05x the table's last load and slew and passes 0.95x.

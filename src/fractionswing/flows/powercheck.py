@@ -4,29 +4,34 @@ of their own (issue 24): a deck written here, not by char.py, on the same extrac
 Power. Each cell under test sits in a chain as a user wires it, every instance on VPWR
 and VREF sources of its own: a CMOS input `in` (ideal ramp, SLEW_IN) -> ls_c2d_x1 ->
 the DUT's input pair (WIRE_IN per leg) -> the DUT -> one extracted dsl_term plus
-WIRE_OUT per leg (ls_d2c_x1: CLOAD). A second chain, `in` -> ls_c2d_x1 -> dsl_term with
-WIRE_IN per leg, is ls_c2d_x1's own bench and gives the energy of one load stage driven
-by a real driver. `in` rises, falls 6 ns later and rises again; the fall and the second
-rise (each after an edge) are measured. The energy of a supply over an event: its
-integral from the start of `in`'s ramp to W_EVENT after the DUT's input 50 % point
-(the differential crossing of a DSL pair), less that time at the supply's mean power
-W_EVENT..W_STATIC after that point (the static part, same run). An event's energy, as
-the Liberty's header defines internal_power: the DUT's supplies plus its receiving load
-stage's, less its toggled input's load stage (the second chain's dsl_term: that stage is
-its driver's). It is compared with what the Liberty gives for the event at the input
-slew measured on the DUT's input pair and the load per leg STA sees (the receiver's pin
-capacitance as the Liberty states it, plus the wire): internal_power (rise_power when the
-output rises) plus the energy the Liberty's convention leaves to switching power, drawn
-from the supplies in the same event: C_total * VDD^2 for a DSL pair (both legs), C * VDD^2
-on a CMOS output's rise and none on its fall.
+WIRE_OUT per leg (ls_d2c_x1: CLOAD). Beside each chain a stage copy, `in` -> ls_c2d_x1
+-> dsl_term, whose legs carry WIRE_IN plus the DUT's input pin capacitance less
+dsl_term's (the Liberty's): its dsl_term stands for the DUT's input load stage under
+the same real driver. ls_c2d_x1's own event is its copy with no extra capacitance
+(driver plus receiving stage). `in` rises, falls 6 ns later and rises again; the fall and
+the second rise (each after an edge) are measured. The energy of a supply over an
+event: its integral from the start of `in`'s ramp to W_EVENT after the DUT's input 50 %
+point (the differential crossing of a DSL pair; `in`'s for ls_c2d_x1), less that time at
+the supply's mean power W_EVENT..W_STATIC after that point (the static part, same run).
+An event's energy, as the Liberty's header defines internal_power: the DUT's supplies
+plus its receiving load stage's, less its toggled input's load stage (the stage copy:
+that stage's energy is its driver's). It is compared with what the Liberty gives for the
+event at the input slew measured on the DUT's input pair and the load per leg STA sees
+(the receiver's pin capacitance as the Liberty states it, plus the wire): internal_power
+(rise_power when the output rises) plus the energy its convention leaves to switching
+power, drawn from the supplies in the same event: C_total * VDD^2 for a DSL pair (both
+legs), C * VDD^2 on a CMOS output's rise and none on its fall (OpenSTA adds half of that
+to each edge: the same per cycle).
 
 Limits. Each cell's output at its max_capacitance (the receiver plus wire = the limit,
 or a capacitor for a CMOS output) driven at default_max_transition (ideal ramps, the DSL
-pair between the Liberty's stated levels): it must switch to its full levels and its
-delay and transition (the slower of the pair idle at DC and after an edge) must agree
-with the table's corner entry (largest slew, largest load). OpenSTA, on a small netlist,
-must flag 1.05x the limit and pass 0.95x (max_capacitance by set_load on the output,
-default_max_transition by the output slew: OpenSTA checks slews on driver pins).
+pair between the Liberty's stated levels), from an idle pair and after an edge: each leg
+must be at its stated level 5 ns after the edge (where the Liberty reads its levels), and
+the slower history's delay and transition must agree with the table's corner entry
+(largest slew, largest load). OpenSTA, on a small netlist, must flag 1.05x the tables'
+largest load and slew and pass 0.95x (max_capacitance by set_load on the output,
+default_max_transition by the output slew: OpenSTA checks slews on driver pins), so the
+limits it enforces are where the tables end.
 """
 from __future__ import annotations
 
@@ -51,7 +56,7 @@ POWER_CELLS = ("ls_c2d_x1", "dsl_buf_x1", "dsl_xor2_x1", "ls_d2c_x1")
 LIMIT_ARCS = (("ls_c2d_x1", "A", None), ("dsl_buf_x1", "A", None),
               ("dsl_xor2_x1", "A", "!B"), ("ls_d2c_x1", "A", None))
 T1, T2, T3 = 0.5, 6.5, 12.5        # ns: edges of `in` (rise, fall, rise)
-TSTOP_P, TSTOP_L = 18.5, 12.5     # ns: power and limit benches
+TSTOP_P, TSTOP_L = 18.5, 12.5     # ns: the deck with the power chains, limit benches alone
 TSTEP = "5p"
 
 
