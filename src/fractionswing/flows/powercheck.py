@@ -298,8 +298,8 @@ def _limit_meas(meta: list[dict], lib: dict) -> list[str]:
 def deck(corner: str, lib: dict, points, nets: dict, power: bool = True) -> tuple[str, dict]:
     """The corner's ngspice deck: the power chains (power=True, 5 ps steps) and a limit
     bench per point ((cell, slew ns, load pF)); power=False: the limit benches alone at
-    20 ps steps (points far from the tables' corner: damaged limits). nets: {cell:
-    extracted netlist}."""
+    20 ps steps (any other limit points a caller asks for). nets: {cell: extracted
+    netlist}."""
     cc = K.parse(corner)
     L = [f"* fractionswing powercheck {corner}", models(cc["process"])]
     L += [f".include {p}" for p in nets.values()]
