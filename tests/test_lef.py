@@ -34,10 +34,13 @@ def test_lef_ports_lie_on_the_layout(name):
 
 # ---------------------------------------------------------------- damage, at the limit
 # The LEF's database unit is 0.001 um (sky130's DATABASE MICRONS 1000; every RECT is
-# written with three decimals), so one unit outside a pin's drawn shape is the least
-# damage lef.check must see, and the shape itself (or less) must pass.
+# written with three decimals), so one unit outside a pin's drawn shape, or one unit of
+# that shape left out of its port, is the least damage lef.check must see; the drawn
+# shape itself must pass.
 DMG = "dsl_xor2_x1"
 RECT = re.compile(r"^( +RECT) (\S+) (\S+) (\S+) (\S+) ;$", re.M)
+PART = re.compile(r"^(\S+): pin (\S+) (\S+) shape part \((-?\d+), (-?\d+), (-?\d+), (-?\d+)\) "
+                  r"is not in its LEF port$")
 # a pin on each routing layer a port uses: li1 (A), met1 (VGND), met2 (VREF)
 LAYER_PINS = {"li1": "A", "met1": "VGND", "met2": "VREF"}
 SIDES = {"left": (0, -1), "down": (1, -1), "right": (2, 1), "up": (3, 1)}
@@ -57,11 +60,12 @@ def _um(v: float) -> str:
     return f"{v:.3f}" if abs(v * 1000 - round(v * 1000)) < 1e-6 else f"{v:.4f}"
 
 
-def moved(text: str, pin: str, side: str, d: float, whole: bool) -> tuple[str, tuple]:
+def moved(text: str, pin: str, side: str, d: float, whole: bool) -> tuple[str, tuple, tuple]:
     """The pin's RECT that reaches furthest toward `side`, its edge on that side moved
     d um outward (d < 0: inward), or (whole) the RECT shifted d um that way. That edge is
     on the outline of the pin's shape (the port's RECTs are the drawn shape), so any
-    outward move leaves the shape. Returns the text and the new RECT in nm."""
+    outward move leaves the shape. Returns the text, the new RECT and the strip of the
+    old RECT the move left (in nm; empty for an outward edge)."""
     a, b = pin_block(text, pin)
     ms = list(RECT.finditer(text, a, b))
     k, sign = SIDES[side]
@@ -72,7 +76,25 @@ def moved(text: str, pin: str, side: str, d: float, whole: bool) -> tuple[str, t
         r[j] += sign * d
     m = ms[i]
     line = m.group(1) + "".join(f" {_um(v)}" for v in r) + " ;"
-    return text[:m.start()] + line + text[m.end():], tuple(round(v * 1000) for v in r)
+    new, old = tuple(round(v * 1000) for v in r), [round(v * 1000) for v in vals[i]]
+    left = list(old)
+    if whole:                   # the strip behind the shifted RECT
+        left[k] = new[(k + 2) % 4]
+    else:                       # the strip between the old and the new edge
+        left[(k + 2) % 4] = new[k]
+    return text[:m.start()] + line + text[m.end():], new, tuple(left)
+
+
+def parts_left(problems: list[str], pin: str, layer: str) -> list[tuple]:
+    """The boxes of the pin's shape that problems say its port left out; every problem
+    must be one of those, of that pin and layer."""
+    got = [PART.match(p) for p in problems]
+    assert all(g and g.group(1, 2, 3) == (DMG, pin, layer) for g in got), problems
+    return [tuple(int(v) for v in g.groups()[3:]) for g in got]
+
+
+def within(box: tuple, outer: tuple) -> bool:
+    return outer[0] <= box[0] < box[2] <= outer[2] and outer[1] <= box[1] < box[3] <= outer[3]
 
 
 @pytest.mark.parametrize("layer", sorted(LAYER_PINS))
@@ -81,27 +103,64 @@ def moved(text: str, pin: str, side: str, d: float, whole: bool) -> tuple[str, t
 @pytest.mark.parametrize("whole", [False, True], ids=["edge", "shifted"])
 def test_pin_rect_one_unit_off_its_shape_is_caught(layer, side, d, whole):
     """One RECT of one pin moved d um past its drawn shape (one database unit, and the
-    0.005 um manufacturing grid) on each side: lef.check names that pin and RECT alone."""
+    0.005 um manufacturing grid) on each side: lef.check names that pin and RECT first;
+    shifted, the strip it left behind is named too when no other RECT of the pin covers
+    it, and nothing else."""
     pin = LAYER_PINS[layer]
-    text, r = moved(committed(), pin, side, d, whole)
-    assert lef.check(DMG, text) == [f"{DMG}: pin {pin} {layer} rect {r} is off the layout's "
-                                    f"{pin} shape"]
+    text, r, behind = moved(committed(), pin, side, d, whole)
+    got = lef.check(DMG, text)
+    assert got[0] == f"{DMG}: pin {pin} {layer} rect {r} is off the layout's {pin} shape"
+    parts = parts_left(got[1:], pin, layer)
+    assert all(within(b, behind) for b in parts), (parts, behind)
+    if not whole:
+        assert parts == []
 
 
 @pytest.mark.parametrize("layer", sorted(LAYER_PINS))
 @pytest.mark.parametrize("side", sorted(SIDES))
-@pytest.mark.parametrize("d", [0.0, 0.001, 0.005])
-def test_pin_rect_on_its_shape_passes(layer, side, d):
-    """The same RECT with its edge where it was drawn or d um inside: on the shape."""
-    text, _ = moved(committed(), LAYER_PINS[layer], side, -d, False)
-    assert (text == committed()) == (d == 0.0)
-    assert lef.check(DMG, text) == []
+@pytest.mark.parametrize("d", [0.001, 0.005])
+def test_pin_rect_cut_short_of_its_shape_is_caught(layer, side, d):
+    """One RECT of one pin with its outline edge moved d um inside the drawn shape (one
+    database unit, and the manufacturing grid): the port no longer covers the pin, and
+    lef.check names that pin's left-out part, inside the strip the cut left, alone."""
+    pin = LAYER_PINS[layer]
+    text, _, strip = moved(committed(), pin, side, -d, False)
+    parts = parts_left(lef.check(DMG, text), pin, layer)
+    assert len(parts) == 1 and within(parts[0], strip), (parts, strip)
+
+
+@pytest.mark.parametrize("layer", sorted(LAYER_PINS))
+@pytest.mark.parametrize("side", sorted(SIDES))
+def test_pin_rect_on_its_shape_passes(layer, side):
+    """The same RECT with its edge moved by 0 um: the drawn shape, covered and on it."""
+    text, _, _ = moved(committed(), LAYER_PINS[layer], side, 0.0, False)
+    assert text == committed() and lef.check(DMG, text) == []
+
+
+def rects_of(text: str, pin: str) -> list:
+    a, b = pin_block(text, pin)
+    return list(RECT.finditer(text, a, b))
+
+
+@pytest.mark.parametrize("pin", sorted(LAYER_PINS.values()))
+def test_pin_rect_dropped_is_caught(pin):
+    """Each RECT of a pin left out in turn (the others kept, every other pin whole): the
+    part of the pin's drawn shape only that RECT covered is named, on its layer, and
+    nothing else."""
+    layer = next(k for k, v in LAYER_PINS.items() if v == pin)
+    ms = rects_of(committed(), pin)
+    assert len(ms) >= 2
+    for m in ms:
+        gone = tuple(round(float(v) * 1000) for v in m.groups()[1:])
+        text = committed()[:m.start()] + committed()[m.end() + 1:]
+        parts = parts_left(lef.check(DMG, text), pin, layer)
+        assert parts and all(within(b, gone) for b in parts), (gone, parts)
 
 
 def test_off_grid_coordinate_is_an_error():
     """Half a database unit cannot be written in the LEF: refused, not rounded onto the
     shape (0.0005 um outward would round back to the drawn edge)."""
-    text, _ = moved(committed(), "A", "right", 0.0005, False)
+    text, _, _ = moved(committed(), "A", "right", 0.0005, False)
     with pytest.raises(FsError, match="off the 0.001 um database grid"):
         lef.check(DMG, text)
 

@@ -293,11 +293,16 @@ def parse_ports(text):
     return out
 
 
+def _boxes(rects):
+    return [gdstk.rectangle((r[0], r[1]), (r[2], r[3])) for r in rects]
+
+
 def check(name, lef_text, gds=None):
-    """Every pin of the cell has a port in the LEF, and every LEF port rectangle on a
-    routing layer lies on the layout's shapes of that net and layer. Returns a list of
-    problems (empty when the LEF agrees with the layout); LEF text parse_ports cannot
-    read is an FsError."""
+    """Every pin of the cell has a port in the LEF; on each routing layer every LEF port
+    rectangle lies on the layout's shape of that net and layer, and the port's
+    rectangles together cover that whole shape (a rectangle dropped or cut short leaves
+    part of it out). Returns a list of problems (empty when the LEF agrees with the
+    layout); LEF text parse_ports cannot read is an FsError."""
     cell = load(name, gds)
     pins, _ = pin_shapes(cell)
     ports = parse_ports(lef_text)
@@ -306,15 +311,20 @@ def check(name, lef_text, gds=None):
     for (m, net), layers in ports.items():
         if m != name:
             continue
-        for layer, rects in layers.items():
-            if layer not in ROUTE_LAYERS:
-                continue
-            drawn = [gdstk.rectangle((r[0], r[1]), (r[2], r[3]))
-                     for r in pins.get(net, {}).get(layer, [])]
+        shape = pins.get(net, {})
+        for layer in ROUTE_LAYERS:
+            rects = layers.get(layer, [])
+            drawn = _boxes(shape.get(layer, []))
             for r in rects:
-                box = gdstk.rectangle((r[0], r[1]), (r[2], r[3]))
-                if not drawn or gdstk.boolean([box], drawn, "not"):
+                if not drawn or gdstk.boolean(_boxes([r]), drawn, "not"):
                     bad.append(f"{name}: pin {net} {layer} rect {r} is off the layout's {net} shape")
+            if not drawn:
+                continue
+            left = gdstk.boolean(drawn, _boxes(rects), "not") if rects else drawn
+            for poly in left:
+                (x0, y0), (x1, y1) = poly.bounding_box()
+                box = tuple(int(round(v)) for v in (x0, y0, x1, y1))
+                bad.append(f"{name}: pin {net} {layer} shape part {box} is not in its LEF port")
     return bad
 
 
