@@ -13,10 +13,18 @@ import pytest
 from fractionswing.errors import FsError
 from fractionswing.flows import block, lvs
 
-from conftest import fault_copy
+from conftest import apply_fault, fault_copy
 
 D = "slice"
 OUT = block.OUTROOT / D
+TB = "tests/cases/slice_tb.v"
+
+
+def faulted_design(fault: str, tmp_path: Path) -> Path:
+    """A copy of block/slice/ with the static-source fault `fault` applied: its folder."""
+    root = tmp_path / "src"
+    shutil.copytree(block.BLOCKS / D, root / "block" / D)
+    return apply_fault(fault, root) / "block" / D
 
 
 # The README's `make block DESIGN=slice` runs this command line (its recipe, checked
@@ -119,11 +127,11 @@ def test_sta_refuses_to_run_without_parasitics(routed, tmp_path):
 
 
 def test_sta_catches_a_missed_period(routed, tmp_path):
-    """The same block at 0.3 ns: negative slack, and the block fails."""
+    """The same block at 0.3 ns (fault block_slice_period_0p3): negative slack, and the
+    block fails."""
     d = block.load(D)
-    sdc = tmp_path / "fast.sdc"
-    sdc.write_text(d["sdc"].read_text().replace("-period 10.0", "-period 0.3"))
-    d["sdc"] = sdc
+    sdc = f"block/{D}/{D}.sdc"
+    d["sdc"] = fault_copy("block_slice_period_0p3", [sdc], tmp_path / "src") / sdc
     for f in (f"{D}.odb", f"{D}.spef", "openroad.log"):     # the routed run's own files kept
         shutil.copy(OUT / f, tmp_path)
     s = block.sta(d, tmp_path)
@@ -285,10 +293,10 @@ def test_gate_level_log_cut_short_fails(routed):
 
 
 def test_testbench_without_its_count_is_refused(routed, tmp_path):
-    """A testbench that states no vector count cannot be judged: an error."""
+    """A testbench that states no vector count (fault block_slice_tb_no_count) cannot be
+    judged: an error."""
     d = block.load(D)
-    tb = tmp_path / "slice_tb.v"
-    tb.write_text(d["testbench"].read_text().replace("checked == 128", "checked > 0"))
+    tb = fault_copy("block_slice_tb_no_count", [TB], tmp_path / "src") / TB
     with pytest.raises(FsError, match="states 0 vector counts"):
         block.simulate(D, OUT / f"{D}.v", tb, tmp_path, d["cells"])
 
@@ -351,11 +359,9 @@ def test_two_drivers_on_a_net_are_caught():
 
 
 def test_damaged_design_is_refused(tmp_path):
-    """design.yaml with two outputs tied: the flow stops before routing."""
-    folder = tmp_path / D
-    shutil.copytree(block.BLOCKS / D, folder)
-    y = folder / "design.yaml"
-    y.write_text(y.read_text().replace("{A: b_q, X: pb}", "{A: b_q, X: pa}"))
+    """design.yaml with two outputs tied (fault block_slice_two_drivers): the flow stops
+    before routing."""
+    folder = faulted_design("block_slice_two_drivers", tmp_path)
     d = block.load(D, folder)
     (folder / f"{D}.v").write_text(block.netlist(d))
     with pytest.raises(FsError, match="net pa has 2 drivers"):
@@ -418,11 +424,7 @@ def test_bad_descriptions_get_clear_errors(tmp_path):
         block.instances({"instances": [["u", "ls_c2d_x1", {"A": "a"}]]})
     with pytest.raises(FsError, match="has no pin"):
         block.instances({"instances": [["u", "ls_c2d_x1", {"A": "a", "X": "p", "Q": "q"}]]})
-    folder = tmp_path / D
-    shutil.copytree(block.BLOCKS / D, folder)
-    y = folder / "design.yaml"
-    y.write_text(y.read_text().replace("floorplan: {die: [60.72, 65.28], margin: [5.52, 5.44]}",
-                                       "floorplan: {utilization: 2}"))
+    folder = faulted_design("block_slice_floorplan_utilization_2", tmp_path)
     with pytest.raises(FsError, match="floorplan"):
         block.load(D, folder)
 

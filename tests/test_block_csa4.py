@@ -13,6 +13,8 @@ from fractionswing.errors import FsError
 from fractionswing import unmet
 from fractionswing.flows import block
 
+from conftest import apply_fault
+
 D, K = "csa4", "csa4_kit"
 FIRST_RELEASE = registry.CELL_MODULES + registry.SUPPORT_MODULES + registry.DESCRIBED_MODULES
 
@@ -183,12 +185,11 @@ def test_kit_testbench_count_is_read_through_its_include(tmp_path):
 
 
 def test_kit_synthesis_is_refused_when_broken(tmp_path):
-    """An RTL that does not parse stops the flow with Yosys named."""
-    folder = tmp_path / K
-    shutil.copytree(block.BLOCKS / K, folder)
-    rtl = folder / "csa4_kit_rtl.v"
-    rtl.write_text(rtl.read_text().replace("endmodule", ""))
-    d = block.load(K, folder)
+    """An RTL that does not parse (fault block_csa4_kit_rtl_no_endmodule) stops the flow
+    with Yosys named."""
+    root = tmp_path / "src"
+    shutil.copytree(block.BLOCKS / K, root / "block" / K)
+    d = block.load(K, apply_fault("block_csa4_kit_rtl_no_endmodule", root) / "block" / K)
     with pytest.raises(FsError, match="yosys failed"):
         block.check_netlist(d, tmp_path)
 
@@ -342,18 +343,16 @@ def test_spice_miss_passes_only_listed(island, monkeypatch, e, listed, ok):
     assert spice_within_or_listed(dict(island, spice=dict(island["spice"], error=e))) == ok
 
 
-@pytest.mark.parametrize("edit, msg", [
-    ("[ugen, vref_gen, {VREF: vref_in}]", "vref_gen's VREF must be on a net of its own"),
-    ("[usw, vref_sw, {SLEEP: SLEEP, VREF_IN: vref_in, VREF: VREF}]", "one vref_gen and one vref_sw"),
+@pytest.mark.parametrize("fault, msg", [
+    ("vref_island_gen_on_vref", "vref_gen's VREF must be on a net of its own"),
+    ("vref_island_no_vref_sw", "one vref_gen and one vref_sw"),
 ])
-def test_vref_inside_damage_is_refused(tmp_path, edit, msg):
+def test_vref_inside_damage_is_refused(tmp_path, fault, msg):
     """vref_gen on the island's VREF, or vref_sw left out: the flow stops."""
-    folder = tmp_path / V
-    shutil.copytree(VF, folder)
-    y = folder / "design.yaml"
-    new = "[ugen, vref_gen, {VREF: VREF}]" if "ugen" in edit else \
-        "[usw2, dsl_term, {A: pa}]"
-    y.write_text(y.read_text().replace(edit, new))
+    rel = VF.relative_to(block.ROOT)
+    root = tmp_path / "src"
+    shutil.copytree(VF, root / rel)
+    folder = apply_fault(fault, root) / rel
     d = block.load(V, folder)
     out = tmp_path / "out"
     out.mkdir()

@@ -289,20 +289,22 @@ def test_parse_reads_pin_mismatches_and_implicated_nets():
     assert r.nets == [("a_1_2#", "m0"), ("a_3_4#", "")]
 
 
+def buf_schematic_fault(fault: str, tmp_path: Path) -> Path:
+    """A copy of dsl_buf_x1's schematic with the static-source fault `fault` applied."""
+    return fault_copy(fault, [_sch_path(BUF)], tmp_path) / _sch_path(BUF)
+
+
 def test_schematic_pins_must_be_in_pins_order(tmp_path):
-    src = cdl.schematic(BUF).read_text()
-    bad = src.replace("{name=p1 lab=A}", "{name=p1 lab=TMP}").replace(
-        "{name=p2 lab=A_N}", "{name=p2 lab=A}").replace("{name=p1 lab=TMP}", "{name=p1 lab=A_N}")
-    assert bad != src
-    p = tmp_path / f"{BUF}.sch"
-    p.write_text(bad)
+    """Pins A and A_N drawn in swapped order (fault lvs_buf_pins_out_of_order)."""
+    assert cdl.check_ports(cdl.netlist(cdl.schematic(BUF)), BUF) is None
+    p = buf_schematic_fault("lvs_buf_pins_out_of_order", tmp_path)
     with pytest.raises(FsError, match="not PINS order"):
         cdl.check_ports(cdl.netlist(p), BUF)
 
 
 def test_missing_symbol_is_an_error(tmp_path):
-    p = tmp_path / f"{BUF}.sch"
-    p.write_text(cdl.schematic(BUF).read_text().replace("nfet_01v8.sym", "nfet_nosuch.sym"))
+    """Its nfets drawn with a symbol that does not exist (fault lvs_buf_missing_symbol)."""
+    p = buf_schematic_fault("lvs_buf_missing_symbol", tmp_path)
     with pytest.raises(FsError, match="symbol missing"):
         cdl.netlist(p)
 
