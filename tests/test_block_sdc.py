@@ -1,8 +1,10 @@
 """Block timing against its specification (issue 24), read from block/<design>/<design>.sdc
-and the flow (block/flow.tcl, block/sta.tcl, flows/block.py) without running a tool:
+(and the routed test block tests/cases/vref_island/vref_island.sdc) and the flow
+(block/flow.tcl, block/sta.tcl, flows/block.py) without running a tool:
 
   slice:           clock clk 10.0 ns on its clk port, input delay 1.0 ns, output delay 1.0 ns
-  csa4, csa4_kit:  virtual clock vclk 10.0 ns, input and output delay 0
+  csa4, csa4_kit   virtual clock vclk 10.0 ns, input and output delay 0
+  and vref_island:
   every block:     input transition 0.1 ns, output load 5 fF, no timing derate (1.0 early
                    and late), the limits the Liberty files' own (no set_max_transition,
                    set_max_capacitance or set_max_fanout), process corners tt, ss and ff
@@ -32,7 +34,10 @@ LOAD = 0.005        # pF (the Liberty files' unit): 5 fF
 DERATE = 1.0
 SPEC = {"slice": {"clock": "clk", "virtual": False, "delay": 1.0},
         "csa4": {"clock": "vclk", "virtual": True, "delay": 0.0},
-        "csa4_kit": {"clock": "vclk", "virtual": True, "delay": 0.0}}
+        "csa4_kit": {"clock": "vclk", "virtual": True, "delay": 0.0},
+        "vref_island": {"clock": "vclk", "virtual": True, "delay": 0.0}}
+# each design's folder under the repository: block/<design>, or a block only the tests route
+FOLDER = {d: f"block/{d}" for d in SPEC} | {"vref_island": "tests/cases/vref_island"}
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 RULES = "$::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules"
 LIMITS = ("set_max_transition", "set_max_capacitance", "set_max_fanout", "set_min_capacitance")
@@ -185,7 +190,7 @@ def read_sdc(text: str, bits: dict) -> dict:
 def differences(design: str, text: str) -> list[str]:
     """What in an SDC differs from the design's specification (an unreadable SDC is one
     difference)."""
-    spec, bits = SPEC[design], block.port_bits(block.load(design))
+    spec, bits = SPEC[design], block.port_bits(load(design))
     try:
         sdc = read_sdc(text, bits)
     except SdcError as e:
@@ -220,15 +225,26 @@ def differences(design: str, text: str) -> list[str]:
     return out
 
 
+def load(design: str) -> dict:
+    return block.load(design, block.ROOT / FOLDER[design])
+
+
+def sdc_path(design: str) -> str:
+    return f"{FOLDER[design]}/{design}.sdc"
+
+
 def sdc_text(design: str, root: Path = block.ROOT) -> str:
-    return (root / "block" / design / f"{design}.sdc").read_text()
+    return (root / sdc_path(design)).read_text()
 
 
 # ---- the committed SDCs ----------------------------------------------------------------
 def test_every_design_has_its_specification():
-    assert sorted(SPEC) == block.designs()
+    """Every design under block/ and the test block vref_island, each timed by the SDC
+    read here."""
+    assert sorted(d for d in SPEC if FOLDER[d].startswith("block/")) == block.designs()
+    assert set(SPEC) - set(block.designs()) == {"vref_island"}
     for d in SPEC:
-        assert block.load(d)["sdc"] == block.BLOCKS / d / f"{d}.sdc"
+        assert load(d)["sdc"] == block.ROOT / sdc_path(d)
 
 
 @pytest.mark.parametrize("design", sorted(SPEC))
@@ -270,12 +286,13 @@ SDC_FAULTS = [
     ("sdc_csa4_real_clock", "csa4", "clock vclk on ports ['CI']"),
     ("sdc_csa4_kit_period_short", "csa4_kit", "period 9.99 ns"),
     ("sdc_csa4_kit_load_past", "csa4_kit", "load on CO 0.0051 pF"),
+    ("sdc_vref_island_transition_short", "vref_island", "input transition of a 0.09 ns"),
 ]
 
 
 @pytest.mark.parametrize("fault, design, says", SDC_FAULTS, ids=[f[0] for f in SDC_FAULTS])
 def test_sdc_fault_fails(fault, design, says, tmp_path):
-    root = fault_copy(fault, [f"block/{design}/{design}.sdc"], tmp_path)
+    root = fault_copy(fault, [sdc_path(design)], tmp_path)
     diff = differences(design, sdc_text(design, root))
     assert any(says in x for x in diff), diff
 
