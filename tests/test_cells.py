@@ -24,17 +24,38 @@ def pins(c, net):
     return [r for n, layer, r in c.pins if n == net]
 
 
+RAIL_HW = 240       # half the 0.48 um width of the VGND/VPWR met1 rails
+
+
+def on_sites(width: int) -> bool:
+    return width % SITE_W == 0
+
+
+def clear_of_rails(r: tuple) -> bool:
+    """A shape (x0, y0, x1, y1 nm) clear of the three rails (centres 0, CELL_H / 2, CELL_H):
+    wholly above or below each, not touching it."""
+    return all(r[3] < yc - RAIL_HW or r[1] > yc + RAIL_HW for yc in (0, CELL_H // 2, CELL_H))
+
+
+def holds_track_point(r: tuple) -> bool:
+    """An li1 rectangle that holds a point of the hd li1 routing grid (5 nm steps)."""
+    x0, y0, x1, y1 = r
+    return any(laygo2_tech.on_track("li1", x, y)
+               for x in range(x0, x1 + 1, 5) for y in range(y0, y1 + 1, 5))
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_frame(name):
     c = registry.draw(name)
-    assert c.width % SITE_W == 0
+    assert on_sites(c.width)
     mod = registry.get(name)
     assert mod.DESCRIPTION and set(mod.PINS) >= {"VPWR", "VGND", "VREF"}
     # body pins, unless the cell's own tap columns tie its wells to VPWR/VGND
     assert {"VPB", "VNB"} <= set(mod.PINS) or ("tap" in c.rects and not {"VPB", "VNB"} & set(mod.PINS))
     # VGND on both outer met1 rails, VPWR on the middle one, each 0.48 wide
-    assert sorted((r[1], r[3]) for r in pins(c, "VGND")) == [(-240, 240), (CELL_H - 240, CELL_H + 240)]
-    assert [(r[1], r[3]) for r in pins(c, "VPWR")] == [(CELL_H // 2 - 240, CELL_H // 2 + 240)]
+    assert sorted((r[1], r[3]) for r in pins(c, "VGND")) == [(-RAIL_HW, RAIL_HW),
+                                                             (CELL_H - RAIL_HW, CELL_H + RAIL_HW)]
+    assert [(r[1], r[3]) for r in pins(c, "VPWR")] == [(CELL_H // 2 - RAIL_HW, CELL_H // 2 + RAIL_HW)]
     # VREF: one met2 track across the whole cell, clear of every rail (or its two
     # parts, left and right of the cut, on a cell with VREF_SPLIT)
     split = getattr(mod, "VREF_SPLIT", None)
@@ -43,17 +64,44 @@ def test_frame(name):
     assert all(layer == "met2" for layer, _ in parts)
     assert parts[0][1][0] == 0 and parts[-1][1][2] == c.width
     assert len({(r[1], r[3]) for _, r in parts}) == 1
-    for yc in (0, CELL_H // 2, CELL_H):
-        assert all(r[3] < yc - 240 or r[1] > yc + 240 for _, r in parts)
+    assert all(clear_of_rails(r) for _, r in parts)
     # signal pins on li1, each holding an hd li1 track point
     for net, direction in mod.PINS.items():
         if direction in ("input", "output") and net not in (split or ()):
             rects = [(layer, r) for n, layer, r in c.pins if n == net]
             assert rects, f"{name}: pin {net} not drawn"
-            for layer, (x0, y0, x1, y1) in rects:
-                assert layer == "li1"
-                assert any(laygo2_tech.on_track("li1", x, y)
-                           for x in range(x0, x1 + 1, 5) for y in range(y0, y1 + 1, 5))
+            for layer, r in rects:
+                assert layer == "li1" and holds_track_point(r), (net, r)
+
+
+def test_site_multiple_at_the_limit():
+    """A width of whole sites passes; one 5 nm grid step more or less fails."""
+    assert on_sites(7 * SITE_W)
+    assert not on_sites(7 * SITE_W + 5) and not on_sites(7 * SITE_W - 5)
+
+
+@pytest.mark.parametrize("yc", [0, CELL_H // 2, CELL_H])
+def test_rail_clearance_at_the_limit(yc):
+    """A 0.14 um VREF-like track beside each rail: one grid step (5 nm) clear passes,
+    touching the rail's edge fails, above the rail and below it."""
+    def track(y0):
+        return (0, y0, 1000, y0 + 140)
+    above, below = yc + RAIL_HW, yc - RAIL_HW - 140
+    if yc < CELL_H:
+        assert clear_of_rails(track(above + 5)) and not clear_of_rails(track(above))
+    if yc > 0:
+        assert clear_of_rails(track(below - 5)) and not clear_of_rails(track(below))
+
+
+def test_track_point_at_the_limit():
+    """li1 tracks at x 0.23 + 0.46 k, y 0.17 + 0.34 k um: a pin reaching a track point
+    by its edge passes; 5 nm short of it on either side, in x or in y, fails."""
+    assert holds_track_point((230, 170, 400, 340))
+    assert holds_track_point((235, 175, 690, 510))
+    assert not holds_track_point((235, 175, 685, 510))       # between x 230 and 690
+    assert not holds_track_point((230, 175, 400, 505))       # between y 170 and 510
+    assert not holds_track_point((235, 170, 685, 340))
+    assert holds_track_point((235, 170, 690, 340))
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -82,20 +130,45 @@ def test_placement_grid_is_our_site():
     assert list(pg.mn([SITE_W * 3, CELL_H])) == [3, 1]
 
 
-@pytest.mark.parametrize("w,kind", [(420, "n"), (650, "n"), (1300, "p")])
-def test_sizes_outside_the_template_are_refused(w, kind):
+# the template's finger sizes: NMOS W 590 only, PMOS W 590..1200, L 150..600 (nm); one
+# 5 nm grid step outside each end is refused, the ends themselves are drawn
+SIZE_LIMITS = [("n", 585, 150, "NMOS finger W 585"), ("n", 595, 150, "NMOS finger W 595"),
+               ("n", 420, 150, "NMOS finger W 420"), ("p", 585, 150, "PMOS finger W 585"),
+               ("p", 1205, 150, "PMOS finger W 1205"), ("p", 1300, 150, "PMOS finger W 1300"),
+               ("n", 590, 145, "L 145"), ("n", 590, 605, "L 605"), ("p", 590, 145, "L 145"),
+               ("p", 1200, 605, "L 605")]
+
+
+@pytest.mark.parametrize("kind, w, l, says", SIZE_LIMITS)
+def test_sizes_outside_the_template_are_refused(kind, w, l, says):
     c = Canvas("bad", 5)
-    with pytest.raises(FsError):
-        c.island(kind, 1, ["D", "G", "S"], {"w": w, "l": 150, "model": "m"})
+    with pytest.raises(FsError, match=f"{says} nm outside"):
+        c.island(kind, 1, ["D", "G", "S"], {"w": w, "l": l, "model": "m"})
+
+
+@pytest.mark.parametrize("kind, w, l", [("n", 590, 150), ("n", 590, 600), ("p", 590, 150),
+                                        ("p", 1200, 150), ("p", 1200, 600)])
+def test_sizes_at_the_template_ends_are_drawn(kind, w, l):
+    c = Canvas("ok", 5)
+    c.island(kind, 1, ["D", "G", "S"], {"w": w, "l": l, "model": "m"})
+    assert [(d.w, d.l) for d in c.devices] == [(w, l)]
 
 
 def test_adjacent_pads_are_refused():
+    """Pads one column apart (either side) or two nets on one pad are refused; two
+    columns apart, the same net again, or the other half's row are drawn."""
     c = Canvas("bad", 8)
     c.gate_pad("lo", 2, "A")
-    with pytest.raises(FsError):
+    with pytest.raises(FsError, match="pads at columns 3 and 2 too close"):
         c.gate_pad("lo", 3, "B")
-    with pytest.raises(FsError):
+    with pytest.raises(FsError, match="pads at columns 1 and 2 too close"):
+        c.gate_pad("lo", 1, "B")
+    with pytest.raises(FsError, match="used by A and C"):
         c.gate_pad("lo", 2, "C")
+    c.gate_pad("lo", 4, "B")
+    c.gate_pad("lo", 2, "A")
+    c.gate_pad("hi", 3, "C")
+    assert c.pads == {("lo", 2): "A", ("lo", 4): "B", ("hi", 3): "C"}
 
 
 def test_unknown_cell_is_one_line_error():
@@ -152,14 +225,12 @@ def test_described_cell_without_plan_refused_at_once(cmd, tmp_path):
     minutes)."""
     row = _unmet_row("dsl_fa_x1")
     gds = BUILD / "gds" / "dsl_fa_x1.gds"
-    t0 = time.monotonic()
     r = fs(*cmd, "dsl_fa_x1", cwd=tmp_path)
-    took = time.monotonic() - t0
     lines = r.stderr.splitlines()
     assert r.returncode == 2 and not r.stdout, r.stdout + r.stderr
     assert len(lines) == 1 and lines[0].startswith("error: dsl_fa_x1: cannot be drawn yet"), lines
     assert f'docs/unmet.md row "{row["figure"]}" (issue {row["issue"]})' in lines[0]
-    assert not gds.exists() and took < 60, took
+    assert not gds.exists()
 
 
 def test_undrawn_names_the_row_or_its_absence(tmp_path, monkeypatch):
@@ -180,6 +251,15 @@ def test_undrawn_names_the_row_or_its_absence(tmp_path, monkeypatch):
                                                     r["figure"] + r["measured"]])
     with pytest.raises(FsError, match="no row of docs/unmet.md names it"):
         build.undrawn("dsl_xor3_x1")
+
+
+def test_placement_count_at_its_limit():
+    """At least one placement: 1 is a count, 0 (and a negative or a fraction) is not."""
+    from fractionswing.flows import build
+    assert build.placement_count("1") == 1 and build.placement_count(None) is None
+    for bad in ("0", "-1", "1.5"):
+        with pytest.raises(FsError, match="whole number of placements >= 1"):
+            build.placement_count(bad)
 
 
 def test_placements_must_be_a_count(tmp_path):

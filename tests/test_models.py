@@ -41,16 +41,55 @@ def _run(tmp_path, name, models):
     return re.findall(r"^@@ .*$", r.stdout, re.M)
 
 
+MIN_CURRENT = 1e-6      # A: V1's current (into X1 and X3, gates at 0.9 V) is the devices', not a zero
+
+
+def currents(lines: list[str]) -> list[float]:
+    return [float(re.search(r"i1=(\S+)", x).group(1)) for x in lines]
+
+
+def figures_verdict(a: list[str], b: list[str], section: str) -> bool:
+    """Both runs printed the same two lines, to every digit; V1's current is above
+    MIN_CURRENT in each; the two seeds' draws differ at a mismatch section alone."""
+    if len(a) != 2 or a != b:
+        return False
+    i1 = currents(a)
+    return all(abs(i) > MIN_CURRENT for i in i1) and (i1[0] != i1[1]) == section.endswith("_mm")
+
+
 @pytest.mark.parametrize("section", ["tt", "ff", "ss_mm"])
 def test_same_results_as_dot_lib(tmp_path, section):
     lib = sky130.model_library()
     a = _run(tmp_path, "lib", f".lib {lib} {section}")
     b = _run(tmp_path, "models", sky130.models(section))
-    assert len(a) == 2 and a == b, (a, b)
-    # the figures are a device's, not zeros; mismatch draws differ from seed to seed
-    i1 = [float(re.search(r"i1=(\S+)", x).group(1)) for x in a]
-    assert all(abs(i) > 1e-6 for i in i1), a
-    assert (i1[0] != i1[1]) == section.endswith("_mm"), a
+    assert figures_verdict(a, b, section), (a, b)
+
+
+def _lines(*i1):
+    return [f"@@ seed={7 + k} i1={v} i2=0 ir=-1.2e-05 d=1.8" for k, v in enumerate(i1)]
+
+
+@pytest.mark.parametrize("i1, ok", [
+    ((-1.05e-06, -1.06e-06), True), ((1.05e-06, 1.06e-06), True),
+    ((-0.95e-06, -2.0e-05), False), ((-2.0e-05, 0.95e-06), False), ((0.0, -2.0e-05), False)])
+def test_current_floor_at_its_limit(i1, ok):
+    """MIN_CURRENT 1 uA: 1.05 uA passes either sign, 0.95 uA fails (one draw of the two,
+    the other well above), as does a zero; synthetic lines at a mismatch section."""
+    assert figures_verdict(_lines(*i1), _lines(*i1), "ss_mm") is ok
+
+
+def test_figures_verdict_sees_one_digit_and_the_draws():
+    """One printed digit different fails; equal draws at a mismatch section, or unequal
+    ones at a corner, fail; a third line or a missing one fails."""
+    a = _lines(-1.23456e-05, -1.23457e-05)
+    assert figures_verdict(a, list(a), "ss_mm")
+    assert not figures_verdict(a, [a[0], a[1].replace("d=1.8", "d=1.9")], "ss_mm")
+    assert not figures_verdict(a, _lines(-1.23456e-05, -1.23458e-05), "ss_mm")
+    assert not figures_verdict(a, a, "tt")
+    same = _lines(-1.23456e-05, -1.23456e-05)
+    assert figures_verdict(same, same, "tt") and not figures_verdict(same, same, "ss_mm")
+    assert not figures_verdict(a[:1], a[:1], "ss_mm")
+    assert not figures_verdict(a + a[:1], a + a[:1], "ss_mm")
 
 
 def test_the_lines_name_the_section_files():

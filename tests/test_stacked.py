@@ -3,6 +3,7 @@ and the widths the issue asks for."""
 import ast
 import copy
 import inspect
+import re
 import types
 
 import pytest
@@ -29,10 +30,11 @@ def within_target(name, width_nm):
 
 def listed_miss(name, width_nm, rows=None):
     """A width over its target passes only as the docs/unmet.md row that names the cell's
-    width and states that very width."""
-    sites = width_nm // SITE_W
-    return any(name in r["figure"] and "width" in r["figure"] and f"{sites} sites" in r["measured"]
-               for r in (unmet.rows() if rows is None else rows))
+    width and states that very width as its measured figure (the field's first words)."""
+    sites, rest = divmod(width_nm, SITE_W)
+    return not rest and any(name in r["figure"] and "width" in r["figure"]
+                            and re.match(rf"{sites} sites\b", r["measured"])
+                            for r in (unmet.rows() if rows is None else rows))
 
 
 @pytest.mark.parametrize("name", sorted(TARGET_SITES))
@@ -47,11 +49,14 @@ def test_width_target_check_fails_one_site_over():
 
 
 def test_a_width_miss_passes_only_as_its_listed_row():
-    """dsl_xor2_x1's listed width passes; one site wider, or with its row gone, fails."""
+    """dsl_xor2_x1's listed width passes; one site wider or narrower (a width the row's
+    text names elsewhere, "where 11 sites offer 38"), or with its row gone, fails."""
     w = registry.draw("dsl_xor2_x1").width
     rows = unmet.rows()
     assert not within_target("dsl_xor2_x1", w) and listed_miss("dsl_xor2_x1", w, rows)
     assert not listed_miss("dsl_xor2_x1", w + SITE_W, rows)
+    assert not listed_miss("dsl_xor2_x1", w - SITE_W, rows)
+    assert not listed_miss("dsl_xor2_x1", w + 5, rows)
     assert not listed_miss("dsl_xor2_x1", w, [r for r in rows if "dsl_xor2_x1" not in r["figure"]])
 
 
@@ -139,6 +144,19 @@ def test_notch_of_one_net_fails_unless_filled():
     assert not _checked([("met1", a, "zz", "wire"), ("met1", b, "zz", "wire")])
     fill = (350, 4200, 550, 4400)
     assert _checked([("met1", a, "zz", "wire"), ("met1", b, "zz", "wire"), ("met1", fill, "zz", "wire")])
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_notch_at_the_limit(axis):
+    """Two met1 shapes of one net side by side, in x or in y: a gap of the spacing
+    (S.SPACE, rule + MARGIN) passes, one 5 nm step less is a notch; touching passes."""
+    s = S.SPACE["met1"]
+    a = (200, 4200, 400, 4400)
+
+    def beside(gap):
+        return (400 + gap, 4200, 700, 4400) if axis == "x" else (200, 4400 + gap, 400, 4700)
+    for gap, ok in ((s, True), (s - 5, False), (0, True)):
+        assert _checked([("met1", a, "zz", "wire"), ("met1", beside(gap), "zz", "wire")]) is ok, gap
 
 
 def _diff(row="p"):
@@ -256,6 +274,18 @@ def test_one_threshold_per_pmos_island():
     m.PLAN["rows"]["p"] = [p[0] + ["MPI", (24, "X")]]
     with pytest.raises(FsError, match="one threshold per island"):
         stacked.Plan("bad", m, registry.sizes())
+
+
+@pytest.mark.parametrize("w", [585, 595, 650])
+def test_nmos_width_off_the_rows_is_refused(w):
+    """The stacked rows hold 0.59 um NMOS fingers only: a tree finger one 5 nm step
+    narrower or wider (or 0.65 um) is refused; at 0.59 um the plan is drawn."""
+    assert registry.sizes()["tree_n"]["w"] == 590
+    stacked.Plan("ok", _plan(), registry.sizes())
+    sz = copy.deepcopy(registry.sizes())
+    sz["tree_n"]["w"] = w
+    with pytest.raises(FsError, match=f"NMOS width {w} nm"):
+        stacked.Plan("bad", _plan(), sz)
 
 
 def test_nmos_widths_the_rows_hold():
