@@ -48,7 +48,9 @@ Delays (reported, not checked): from the crossing of the last changed input of t
 """
 from __future__ import annotations
 
+import functools
 import itertools
+import math
 import os
 import re
 import shutil
@@ -56,6 +58,7 @@ import subprocess
 import sys
 import tempfile
 import time
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -384,7 +387,11 @@ def bands_for(cell: str, path: Path | None = None) -> tuple[dict, str]:
         rel = str(src.relative_to(ROOT))
     except ValueError:
         rel = str(src)
-    data = yaml.safe_load(src.read_text()) or {}
+    try:
+        text = src.read_text()
+    except OSError as e:
+        raise FsError(f"cannot read the band table {rel}: {e}") from None
+    data = _band_table(text)
     roles = {n: rl for n, rl in net_roles(cell).items() if rl[0] != "cmos_out"}
     if not roles:
         return {}, rel                                  # no pair: no band to check
@@ -406,8 +413,19 @@ def bands_for(cell: str, path: Path | None = None) -> tuple[dict, str]:
             v = band.get(k)
             if not (isinstance(v, list) and len(v) == 2 and v[0] <= v[1]):
                 raise FsError(f"{where}: no valid {r} {leg}-leg {k} band for {cell} net {net}")
-        out[net] = band
+        out[net] = {k: list(band[k]) for k in ("low", "high")}
     return out, rel
+
+
+@functools.lru_cache(maxsize=8)
+def _band_table(text: str) -> dict:
+    """A band table's text parsed (once per text: analyse reads it for every bench);
+    shared, so never changed by a caller."""
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as e:
+        raise FsError(f"band table is not YAML: {str(e).splitlines()[0]}") from None
+    return data if isinstance(data, dict) else {}
 
 
 def pwl(bits, vdd) -> str:
@@ -465,6 +483,7 @@ class Deck:
 
     def text(self) -> str:
         from ..design.sim import models
+        self.probes, self.meta = [], []            # the deck's columns, this text's own
         L = [f"* fractionswing sim {self.corner}", models(self.lib),
              f".temp {self.temp}", ".option method=gear"]
         subs, seen = {}, set()
@@ -589,12 +608,80 @@ class Result:
                 + ("  | " + "; ".join(fails) if fails else ""))
 
 
+# ---- the verdicts, one level at a time (analyse applies them at every SAMPLE). A level
+# that is not a number (ngspice's nan) is never a pass: it reads unknown or out of limit.
+
+def pair_value(d: float):
+    """Logic value of a DSL pair split d = v(X) - v(X_N): 1 or 0, 'x' (unknown) when
+    |d| < MIN_DIFF."""
+    return "x" if not math.isfinite(d) or abs(d) < MIN_DIFF else int(d > 0)
+
+
+def cmos_value(v: float, vdd: float):
+    """A CMOS output: 1 above CMOS_HI * VDD, 0 below CMOS_LO * VDD, else 'x'."""
+    if not math.isfinite(v):
+        return "x"
+    return 1 if v > CMOS_HI * vdd else 0 if v < CMOS_LO * vdd else "x"
+
+
+def switched_value(v: float, vref: float, vdd: float):
+    """A switched bias output (vref_sw's VREF): 1 within SWITCHED_TOL of the deck's
+    VREF, 0 below CMOS_LO * VDD, else 'x'."""
+    if not math.isfinite(v):
+        return "x"
+    return 1 if abs(v - vref) < SWITCHED_TOL * vref else 0 if v < CMOS_LO * vdd else "x"
+
+
+def rail_limit(want_hi: bool, vdd: float) -> float:
+    """The level a load stage's internal node must pass: (1 - RAIL_HI) * VDD when its
+    leg is high (at or above), RAIL_LO * VDD when low (at or below)."""
+    return (1 - RAIL_HI) * vdd if want_hi else RAIL_LO * vdd
+
+
+def rail_ok(q: float, want_hi: bool, vdd: float) -> bool:
+    lim = rail_limit(want_hi, vdd)
+    return bool(q >= lim) if want_hi else bool(q <= lim)
+
+
+def envelope(values) -> list[float]:
+    """[least, greatest] of a leg's levels (a nan in them stays: out of every band)."""
+    a = np.asarray(values, dtype=float)
+    return [float(np.min(a)), float(np.max(a))]
+
+
+def in_band(mn: float, mx: float, band) -> bool:
+    """A leg whose levels span mn..mx sits in `band` [bottom, top] (edges included)."""
+    lo, hi = band
+    return bool(lo <= mn) and bool(mx <= hi)
+
+
+def asleep_ok(vt: float, vc: float, top: float) -> bool:
+    """A pair of a sleeping island: both legs at or below `top` (the low band's top)."""
+    return bool(vt <= top) and bool(vc <= top)
+
+
+def read_waves(path: Path, columns: int) -> np.ndarray:
+    """A deck's waveforms (wrdata: a header line, then time and one column per probe
+    on each line); unreadable, empty or of the wrong width is an FsError."""
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)      # an empty file: judged below
+            arr = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise FsError(f"cannot read the waveforms {path}: {e}") from None
+    if arr.shape[0] < 2 or arr.shape[1] != columns + 1:
+        raise FsError(f"{path}: {arr.shape[0]} line(s) of {arr.shape[1]} column(s), "
+                      f"want time and {columns} probe(s) over the run")
+    return arr
+
+
 def analyse(deck: Deck, data: Path | None = None, label: str | None = None,
             bands: bool = True) -> list[Result]:
     """Results of every bench of a deck, from its waveforms (`data`, default the deck's
     one run); `label` names the condition in the results (default the corner).
     bands=False only measures the levels (the swing bench, design/swing.py)."""
-    arr = np.loadtxt(data or deck.data, skiprows=1, ndmin=2)
+    path = Path(data or deck.data)
+    arr = read_waves(path, len(deck.probes))
     t = arr[:, 0]
     vdd = deck.vdd
     out = []
@@ -604,6 +691,9 @@ def analyse(deck: Deck, data: Path | None = None, label: str | None = None,
         bands_, bsrc = bands_for(b.cell, b.bands) if bands else ({}, "")
         r = Result(b.label, b.cell, label or deck.corner, bands_src=bsrc)
         samples = [i * PERIOD + SAMPLE for i in range(len(b.vectors))]
+        if t[-1] < samples[-1]:
+            raise FsError(f"{path}: waveforms end at {t[-1] * 1e9:.3f} ns, before {b.label}'s "
+                          f"last sample at {samples[-1] * 1e9:.3f} ns")
         at = lambda col, ts: np.interp(ts, t, arr[:, col])
         lv = {}
 
@@ -618,7 +708,7 @@ def analyse(deck: Deck, data: Path | None = None, label: str | None = None,
             for i, vec in enumerate(b.vectors):
                 if b.asleep and b.asleep[i]:
                     top = bands_.get(p, {}).get("low", [0, MIN_DIFF])[1]
-                    if max(vt[i], vc[i]) > top:
+                    if not asleep_ok(vt[i], vc[i], top):
                         r.swing_fail.append(f"vector {i} (asleep): pair {p} at {vt[i]:.3f}/"
                                             f"{vc[i]:.3f} V, not 0/0 (want both < {top} V)")
                     continue
@@ -631,8 +721,8 @@ def analyse(deck: Deck, data: Path | None = None, label: str | None = None,
                     want_hi = leg == hi_leg
                     r.internal.setdefault(leg, {"low": [], "high": []})[
                         "high" if want_hi else "low"].append(float(q))
-                    lim = (1 - RAIL_HI) * vdd if want_hi else RAIL_LO * vdd
-                    if (q < lim) if want_hi else (q > lim):
+                    lim = rail_limit(want_hi, vdd)
+                    if not rail_ok(q, want_hi, vdd):
                         r.rail_fail.append(f"vector {i}: internal node of {leg} at {q:.3f} V, "
                                            f"want {'>' if want_hi else '<'} {lim:.3f} V")
         # outputs: function, swing held by the receiving load
@@ -643,21 +733,18 @@ def analyse(deck: Deck, data: Path | None = None, label: str | None = None,
                 if kind[0] == "pair":
                     vt, vc = at(kind[1], samples[i]), at(kind[2], samples[i])
                     d = vt - vc
-                    got = "x" if abs(d) < MIN_DIFF else int(d > 0)
+                    got = pair_value(d)
                     hi_leg = p if d > 0 else f"{p}_N"
                     for net, v in ((p, vt), (f"{p}_N", vc)):
                         lv.setdefault(net, {"low": [], "high": []})["high" if net == hi_leg else "low"].append(v)
                 elif p == "VREF":
-                    v = at(kind[1], samples[i])
-                    got = 1 if abs(v - deck.vref) < SWITCHED_TOL * deck.vref else \
-                        0 if v < CMOS_LO * vdd else "x"
+                    got = switched_value(at(kind[1], samples[i]), deck.vref, vdd)
                 else:
-                    v = at(kind[1], samples[i])
-                    got = 1 if v > CMOS_HI * vdd else 0 if v < CMOS_LO * vdd else "x"
+                    got = cmos_value(at(kind[1], samples[i]), vdd)
                 if got != want:
                     r.mismatches.append((i, p, want, got))
         for net, d in lv.items():
-            r.levels[net] = {k: [float(min(v)), float(max(v))] for k, v in d.items() if v}
+            r.levels[net] = {k: envelope(v) for k, v in d.items() if v}
             if not bands:
                 continue
             if net not in bands_:
@@ -667,7 +754,7 @@ def analyse(deck: Deck, data: Path | None = None, label: str | None = None,
                     continue
                 lo, hi = bands_[net][k]
                 mn, mx = r.levels[net][k]
-                if mn < lo or mx > hi:
+                if not in_band(mn, mx, (lo, hi)):
                     rl, leg = net_roles(b.cell)[net]
                     r.swing_fail.append(f"{net} {k} {mn:.3f}..{mx:.3f} V outside [{lo}, {hi}] "
                                         f"({rl} {leg}-leg band, {bsrc})")
