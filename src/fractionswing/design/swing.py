@@ -102,6 +102,14 @@ def extracted_lib(cells=tuple(CELLS)) -> str:
     return "\n".join(out) + "\n"
 
 
+OUT_HI, OUT_LO = 0.9, 0.1     # ls_d2c_x1's full-swing out: at or above 0.9 VDD, at or below 0.1 VDD
+
+
+def _num(x) -> bool:
+    """A measured level: a float that is a number (ngspice's nan or a failed .meas is not)."""
+    return isinstance(x, float) and math.isfinite(x)
+
+
 def check(rows) -> list[str]:
     """Logic errors: every pair split by MIN_DIFF the right way, `out` full swing."""
     errs = []
@@ -110,7 +118,7 @@ def check(rows) -> list[str]:
         where = f"{r['corner']} {r['temp']:g}C t={TIMES[int(r['k'])]}ns"
         for pair, f in LOGIC.items():
             hi, lo = r.get(pair), r.get(pair + "_n")
-            if not isinstance(hi, float) or not isinstance(lo, float):
+            if not _num(hi) or not _num(lo):
                 errs.append(f"{where}: {pair} not measured")
                 continue
             d = (hi - lo) if f(p, q) else (lo - hi)
@@ -119,7 +127,7 @@ def check(rows) -> list[str]:
         o = r.get("out")
         want = LOGIC["x"](p, q)
         vdd = r.get("vdd", sim.VDD)
-        if not isinstance(o, float) or (want and o < 0.9 * vdd) or (not want and o > 0.1 * vdd):
+        if not _num(o) or (want and o < OUT_HI * vdd) or (not want and o > OUT_LO * vdd):
             errs.append(f"{where}: ls_d2c out {o} (want {want})")
     return errs
 
@@ -297,7 +305,7 @@ def input_excess(meas: dict, family: dict) -> list[str]:
                 for k in ("low", "high"):
                     lo, hi = lib_in[leg][k]
                     mn, mx = lv[k]
-                    if mn < lo or mx > hi:
+                    if not (lo <= mn and mx <= hi):
                         out.append(f"{cell} {net} {k} {mn:.3f}..{mx:.3f} V at {cond} "
                                    f"outside dsl_in {leg} [{lo}, {hi}]")
     return out
@@ -305,7 +313,11 @@ def input_excess(meas: dict, family: dict) -> list[str]:
 
 def band(values):
     """[min, max] to the mV, rounded outward so the stated band holds every level
-    that was measured (rounding to nearest once cut 0.0015 V to 0.002)."""
+    that was measured (rounding to nearest once cut 0.0015 V to 0.002). A level that is
+    not a number is an error (no band could hold it)."""
+    values = list(values)
+    if not values or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise FsError(f"a band over levels that are not all numbers: {values[:5]}")
     return [math.floor(min(values) * 1000) / 1000, math.ceil(max(values) * 1000) / 1000]
 
 
@@ -313,7 +325,7 @@ def overlaps(lv: dict, margin: float = MIN_DIFF) -> list[str]:
     """Role bands whose worst high is not above their worst low by `margin`."""
     return [f"{cell}.{rl}.{leg}: high min {d['high'][0]} - low max {d['low'][1]} < {margin}"
             for cell, roles in lv.items() for rl, legs in roles.items()
-            for leg, d in legs.items() if d["high"][0] - d["low"][1] < margin]
+            for leg, d in legs.items() if not d["high"][0] - d["low"][1] >= margin]
 
 
 HEAD = """\

@@ -209,21 +209,28 @@ def fit_law(rows, temp=25, vdd=sim.VDD, vt=None):
     ss_tot = float(np.sum((i - i.mean()) ** 2))
     r2 = 1 - ss_res / ss_tot if ss_tot > 0 else float("nan")
     rel = (i - pred) / i
-    order = np.argsort(v)
+    res = {"k": k, "vt_sum": vts, "r2": r2, "vref": v, "i": i, "pred": pred, "rel": rel,
+           "holds": holds(v, rel), "n": len(rs)}
+    if vt and vt.get("vtn") is not None and vt.get("vtp") is not None:
+        res["vt_sum_dev"] = vt["vtn"] + vt["vtp"]
+    return res
+
+
+LAW_TOL = 0.10       # the law holds where |(I - fit) / I| <= 10 %
+
+
+def holds(v, rel, tol=LAW_TOL) -> list[tuple[float, float]]:
+    """Runs of VREF (in rising order) where the relative residual is within `tol`."""
     spans, cur = [], []
-    for j in order:
-        if abs(rel[j]) <= 0.10:
+    for j in np.argsort(v, kind="stable"):
+        if abs(rel[j]) <= tol:
             cur.append(float(v[j]))
         elif cur:
             spans.append((cur[0], cur[-1]))
             cur = []
     if cur:
         spans.append((cur[0], cur[-1]))
-    res = {"k": k, "vt_sum": vts, "r2": r2, "vref": v, "i": i, "pred": pred, "rel": rel,
-           "holds": spans, "n": len(rs)}
-    if vt and vt.get("vtn") is not None and vt.get("vtp") is not None:
-        res["vt_sum_dev"] = vt["vtn"] + vt["vtp"]
-    return res
+    return spans
 
 
 def fmt(x, scale=1.0, spec="{:.1f}"):
@@ -718,7 +725,7 @@ def margin(v: float, win) -> float:
     margin is then a lower bound). An upper edge at the end of the sweep is no limit: the
     cell still worked at the highest VREF swept (VDD or vref_gen's +15 %), and above the
     window nothing fails, the stage only slows (docs/design.md section 3)."""
-    if win is None:
+    if win is None or not math.isfinite(v):
         return float("-inf")
     lo, hi, _lo_end, hi_end = win
     return v - lo if hi_end else min(v - lo, hi - v)
