@@ -65,15 +65,7 @@ def test_law_fit_damage():
     assert f["r2"] < 0.5
 
 
-def _row(**kw):
-    r = {"temp": 25.0, "vref": 1.5, "tr2": 1e-9, "tr4": 1.2e-9, "tf2": 6e-9, "tf4": 6.2e-9,
-         "i0": -1e-7, "i1": -5e-6, "i2": -5e-6, "i1e": -5e-6, "i2e": -5e-6,
-         "rh": 0.8, "rl": 0.01, "rh2": 0.8, "rl2": 0.01,
-         "fh": 1.8, "fl": 0.02, "fh2": 1.8, "fl2": 0.02}
-    for k in range(V.N_STAGES + 1):
-        r[f"a{k}"], r[f"b{k}"] = 0.7, -0.7
-    r.update(kw)
-    return r
+from test_design_limits import chain_row as _row  # noqa: E402
 
 
 def test_analyse_verdicts():
@@ -145,16 +137,44 @@ EDGE = {("tt", -40): 1.25, ("tt", 25): 1.30, ("tt", 125): 1.40,
         ("ss", -40): 1.20, ("ss", 25): 1.25, ("ss", 125): 1.40}
 
 
+GEN_MARGIN, GEN_TOP = 0.1, 1.75      # V: at least 0.1 V above the lower edge, at most 1.75 V
+
+
+def outside_window(v: dict) -> list[tuple]:
+    """(process, temp, VREF) of every EDGE point whose VREF is missing, not a number,
+    below its lower edge + GEN_MARGIN or above GEN_TOP."""
+    out = []
+    for (c, t), edge in EDGE.items():
+        x = v.get((c, float(t)))
+        if not (isinstance(x, float) and edge + GEN_MARGIN <= x <= GEN_TOP):
+            out.append((c, t, x))
+    return out
+
+
 def test_vref_gen_in_window():
     v = BI.gen_dc(("tt", "ss"), (-40, 25, 125))
-    for (c, t), edge in EDGE.items():
-        assert edge + 0.1 <= v[(c, float(t))] <= 1.75, (c, t, v[(c, float(t))])
+    assert outside_window(v) == [], v
+
+
+@pytest.mark.parametrize("point", sorted(EDGE))
+def test_vref_gen_window_at_its_limits(point):
+    """One point 0.5 mV below its edge + 0.1 V or above 1.75 V is the one named, the
+    other points in the window; 0.5 mV inside passes; missing or nan is named too."""
+    c, t = point
+    good = {(p, float(q)): e + 0.3 for (p, q), e in EDGE.items()}
+    key = (c, float(t))
+    lo = EDGE[point] + 0.1
+    for x, named in ((lo - 0.0005, True), (lo + 0.0005, False), (1.7505, True), (1.7495, False),
+                     (float("nan"), True), (None, True)):
+        v = {**good, key: x} if x is not None else {k: y for k, y in good.items() if k != key}
+        got = outside_window(v)
+        assert got == ([(c, t, x)] if named else []), (x, got)
 
 
 def test_vref_gen_damage():
     # RB 5x shorter (a divider mistake) pulls VREF below the window at tt
     v = BI.gen_dc(("tt",), (25,), gen={"rb_l": 12}, tag="vref_gen_damaged")
-    assert v[("tt", 25.0)] < EDGE[("tt", 25)] + 0.1
+    assert [p for p in outside_window(v) if p[2] is not None] == [("tt", 25, v[("tt", 25.0)])], v
 
 
 NUM_THREADS_DECK = "* num_threads\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho threads=$num_threads\n.endc\n.end\n"

@@ -22,7 +22,7 @@ def diffs(committed: dict, simulated: dict, tol=TOL) -> list[str]:
     out = [f"{c}: missing from the table" for c in simulated if c not in committed]
     out += [f"{c}: in the table, not simulated" for c in committed if c not in simulated]
     out += [f"{c}: table {committed[c]:.4f} V, vref_gen gives {v:.4f} V"
-            for c, v in simulated.items() if c in committed and abs(committed[c] - v) > tol]
+            for c, v in simulated.items() if c in committed and not abs(committed[c] - v) <= tol]
     return out
 
 
@@ -92,6 +92,12 @@ def test_table_check_at_its_tolerance(cond, sign):
     got = diffs(table, past)
     assert len(got) == 1 and got[0].startswith(f"{cond}: table "), got
     assert diffs(table, dict(table, **{cond: table[cond] + sign * 0.00019})) == []
+
+
+def test_table_check_fails_a_vref_not_a_number():
+    table = K.load_table()
+    got = diffs(table, dict(table, tt_025C_1v80=float("nan")))
+    assert len(got) == 1 and got[0].startswith("tt_025C_1v80: table "), got
 
 
 @pytest.mark.parametrize("cond", K.conditions())

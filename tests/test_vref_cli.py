@@ -144,8 +144,10 @@ def test_pvt_mc_report(proof):
     pvt = {(p, t, v): x for p, t, v, x in data["pvt"]}
     assert len(pvt) == 45 and len(data["sch"]) == 15
     assert {c: len(s) for c, s in data["mc"].items()} == {"tt_025C_1v80": 2, worst: 2}
-    # the extracted cell at tt, 25 C, 1.80 V is the committed table's tt_025C_1v80
-    assert abs(pvt[("tt", 25, 1.8)] - K.load_table()["tt_025C_1v80"]) <= TOL
+    # the extracted cell at every point that is a condition of the committed table
+    # (tt, ss and ff at 25 C, 1.80 V) gives the table's VREF
+    assert sorted(shared(pvt, K.load_table())) == ["ff_025C_1v80", "ss_025C_1v80", "tt_025C_1v80"]
+    assert pvt_vs_table(pvt, K.load_table()) == []
     # the worst point is the 1.80 V point of least VREF (one lower edge at every condition)
     low = min((x, p, t) for (p, t, v), x in pvt.items() if v == 1.8)
     assert worst == K.name_of(low[1], low[2], 1.8)
@@ -163,6 +165,38 @@ def test_pvt_mc_report(proof):
     assert len(wins) == 15 and all("| 1.200..>=1.800 | 1.300..>=1.800 |" in w for w in wins)
     mc = [line for line in rep.splitlines() if re.match(r"\| \w+_\w+C_\dv\d\d \| ", line)]
     assert [line.split(" | ")[0][2:] for line in mc] == ["tt_025C_1v80", worst]
+
+
+def shared(pvt: dict, table: dict) -> dict:
+    """{condition: VREF} of the PVT points that are conditions of the table."""
+    named = {K.name_of(p, t, v): x for (p, t, v), x in pvt.items()}
+    return {c: x for c, x in named.items() if c in table}
+
+
+def pvt_vs_table(pvt: dict, table: dict, tol=TOL) -> list[str]:
+    """Differences (tests/test_vref.py's diffs) between the table and the PVT run at
+    the conditions they share."""
+    from test_vref import diffs
+    got = shared(pvt, table)
+    return diffs({c: table[c] for c in got}, got, tol)
+
+
+@pytest.mark.parametrize("cond", ["tt_025C_1v80", "ss_025C_1v80", "ff_025C_1v80"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_pvt_vs_table_at_its_tolerance(cond, sign):
+    """A PVT grid whose point at `cond` is 0.21 mV from the table (above or below) and
+    the other shared points on it: that condition alone differs; 0.19 mV passes."""
+    table = K.load_table()
+    grid = {(p, float(t), v): 1.5 for p in K.PROCESSES for t in (-40, 25, 125) for v in (1.62, 1.8, 1.98)}
+    for c in ("tt_025C_1v80", "ss_025C_1v80", "ff_025C_1v80"):
+        q = K.parse(c)
+        grid[(q["process"], q["temp"], q["vdd"])] = table[c]
+    q = K.parse(cond)
+    key = (q["process"], q["temp"], q["vdd"])
+    got = pvt_vs_table({**grid, key: table[cond] + sign * 0.00021}, table)
+    assert len(got) == 1 and got[0].startswith(f"{cond}: table "), got
+    assert pvt_vs_table({**grid, key: table[cond] + sign * 0.00019}, table) == []
+    assert pvt_vs_table({**grid, key: float("nan")}, table)
 
 
 def test_render_writes_the_same_report(proof, windows, tmp_path):

@@ -70,10 +70,27 @@ def extracted_tt():
     return bias.gen_dc(("tt",), (25,), vdds=(1.8,), netlist=bias.resolve("extracted"), tag="test_vg_pex")
 
 
-def test_extracted_vref_matches_schematic_and_table(extracted_tt):
+EXTRACTED_TOL = 0.002       # V: the extracted cell at tt, 25 C, 1.80 V against the table
+
+
+def off_table(v, cond="tt_025C_1v80", tol=EXTRACTED_TOL) -> bool:
+    """VREF v is not within `tol` of the table's at `cond` (nan or missing: off)."""
     from fractionswing import corners as K
+    return not (isinstance(v, float) and abs(v - K.vref(cond)) < tol)
+
+
+def test_extracted_vref_matches_schematic_and_table(extracted_tt):
     v = extracted_tt[("tt", 25.0, 1.8)]
-    assert abs(v - K.vref("tt_025C_1v80")) < 0.002, v
+    assert not off_table(v), v
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_extracted_vref_check_at_its_tolerance(sign):
+    """2.1 mV from the table is off, 1.9 mV is not, above and below; nan is off."""
+    from fractionswing import corners as K
+    t = K.vref("tt_025C_1v80")
+    assert off_table(t + sign * 0.0021) and not off_table(t + sign * 0.0019)
+    assert off_table(float("nan")) and off_table(None)
 
 
 def test_extracted_damaged_divider_detected(damaged_gds, tmp_path):
