@@ -23,11 +23,11 @@ def bench(cell: str, label: str | None = None, bands: Path | None = None) -> sim
     return sim.make_bench(cell, netlist=CDL / f"{cell}.cdl", label=label, bands=bands)
 
 
-def deck(benches, work: Path, corner: str = "tt_025C_1v80") -> sim.Deck:
+def deck(benches, work: Path, corner: str = "tt_025C_1v80", vref: float | None = None) -> sim.Deck:
     drv = sim.read_netlist(CDL / f"{sim.DRIVER}.cdl", sim.DRIVER)
     ld = sim.read_netlist(CDL / f"{sim.LOAD}.cdl", sim.LOAD)
     work.mkdir(parents=True, exist_ok=True)
-    d = sim.Deck(corner, benches, drv, ld, work)
+    d = sim.Deck(corner, benches, drv, ld, work, vref=vref)
     d.text()                                    # fills d.probes and d.meta
     return d
 

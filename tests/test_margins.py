@@ -245,3 +245,171 @@ def test_runs_at_once_use_their_own_folders(monkeypatch, tmp_path):
     assert [p.name for p in kept.work.iterdir() if p.name.startswith("tt_025C_1v80")] == ["tt_025C_1v80.0"]
     mine = one(work=tmp_path / "mine")
     assert mine.work == tmp_path / "mine" / "one" and (mine.work / "vref_gen" / "gen_tt.log").is_file()
+
+
+# ---------------------------------------------------------------- limits (issue 24)
+# The verdict of every grid point is flows/sim.py's analyse(); here it runs on levels
+# the test writes (tests/simwaves.py, no ngspice) at the point's condition, and the
+# margins figures (failing, swing margin, worst point, cell summary, unmet rows, VREF
+# windows) are read from Points holding those results.
+
+import simwaves as W  # noqa: E402
+
+LIM_POINTS = [("tt_025C_1v80", 0.0, 1.6037), ("fs_125C_1v98", -0.05, 1.62), ("sf_n40C_1v62", 0.05, 1.45)]
+STEP = 0.0005
+
+
+def _grid(tmp_path, fault=None) -> M.Margins:
+    """Three grid points, dsl_buf_x1 and dsl_xor2_x1 at each; `fault` = (point index,
+    tweak factory taking the deck) applies one tweak at that point."""
+    benches = [W.bench("dsl_buf_x1"), W.bench("dsl_xor2_x1")]
+    m = M.Margins(M.SETS["ci"], [b.label for b in benches], {})
+    for k, (cond, step, vref) in enumerate(LIM_POINTS):
+        d = W.deck(benches, tmp_path / f"p{k}", cond, vref=vref)
+        tw = fault[1](d) if fault and fault[0] == k else None
+        p = M.Point(cond, step, vref, lib=K.parse(cond)["process"])
+        p.results = W.analyse(d, tw)
+        m.vnom[cond] = vref
+        m.grid.append(p)
+    return m
+
+
+def _swing_top(past):
+    def make(d):
+        hi = sim.bands_for("dsl_xor2_x1")[0]["X"]["high"][1]
+        i = W.vectors_where(d, "dsl_xor2_x1", "X", "high")[0]
+        return W.at("dsl_xor2_x1", "X", "high", i, hi + (STEP if past else -STEP))
+    return make
+
+
+def _rail_low(past):
+    def make(d):
+        i = W.vectors_where(d, "dsl_buf_x1", "q:A_N", "low")[0]
+        return W.at("dsl_buf_x1", "q:A_N", "low", i, (0.205 if past else 0.195) * d.vdd)
+    return make
+
+
+@pytest.mark.parametrize("k", range(len(LIM_POINTS)))
+@pytest.mark.parametrize("check,fault,name", [("swing", _swing_top, "dsl_xor2_x1"),
+                                              ("rails", _rail_low, "dsl_buf_x1")])
+def test_point_verdict_at_its_limit(tmp_path, k, check, fault, name):
+    """At grid point k (its own VDD and VREF) one name's X high leg 0.5 mV above its
+    band, or an internal low node at 0.205 VDD: that (name, check) fails at that point
+    alone, every other point and name passes, and an unmet row names it as nearest and
+    worst; 0.5 mV inside, or 0.195 VDD, every point passes."""
+    m = _grid(tmp_path / "past", (k, fault(True)))
+    bad = M.failing(m)
+    assert list(bad) == [(name, check)] and bad[(name, check)] == [m.grid[k]], \
+        {key: [p.label for p in v] for key, v in bad.items()}
+    rows = M.unmet_rows(m)
+    assert len(rows) == 1 and f"| margins: {name} {check} " in rows[0]
+    assert f"1/{len(m.grid)} grid points fail; nearest nominal {m.grid[k].label}; worst {m.grid[k].label}" in rows[0]
+    if check == "swing":
+        assert M.swing_margin(m.grid[k].results[name]) == pytest.approx(-STEP, abs=1e-9)
+    m = _grid(tmp_path / "inside", (k, fault(False)))
+    assert M.failing(m) == {}
+    if check == "swing":
+        assert M.swing_margin(m.grid[k].results[name]) == pytest.approx(STEP, abs=1e-9)
+
+
+def _res(cell="dsl_xor2_x1", top=0.1, bottom=0.05, fails=False, delay=None, label=None):
+    """A result whose X high leg sits `top` below its band's top and `bottom` above its
+    bottom (dsl_xor2_x1's comp low leg has a bottom above 0 V: X_N low at `bottom`)."""
+    b = sim.bands_for(cell)[0]
+    lo, hi = b["X"]["high"]
+    r = sim.Result(label or cell, cell, "c", delay=delay)
+    r.levels = {"X": {"high": [(lo + hi) / 2, hi - top]},
+                "X_N": {"low": [b["X_N"]["low"][0] + bottom, b["X_N"]["low"][0] + bottom]}}
+    if fails:
+        r.mismatches = [(0, "X", 1, "x")]
+    return r
+
+
+def test_swing_margin_least_in_both_orders():
+    """The swing margin is the least distance to a band edge over every leg: the top of
+    one leg or the bottom (above 0 V) of another, whichever net comes first; a bottom at
+    0 V is no margin."""
+    assert M.swing_margin(_res(top=0.02, bottom=0.01)) == pytest.approx(0.01)
+    assert M.swing_margin(_res(top=0.01, bottom=0.02)) == pytest.approx(0.01)
+    r = _res(top=0.02, bottom=0.01)
+    r.levels = dict(reversed(list(r.levels.items())))
+    assert M.swing_margin(r) == pytest.approx(0.01)
+    r.levels["X_N"]["low"] = [0.0005, 0.0005]          # 0.5 mV below the 1 mV bottom
+    assert sim.bands_for("dsl_xor2_x1")[0]["X_N"]["low"][0] == 0.001
+    assert M.swing_margin(r) == pytest.approx(-0.0005)
+    buf = sim.Result("b", "dsl_buf_x1", "c")
+    assert sim.bands_for("dsl_buf_x1")[0]["X_N"]["low"][0] == 0.0
+    buf.levels = {"X_N": {"low": [0.0, 0.03]}}          # on a 0 V bottom: only the top counts
+    assert M.swing_margin(buf) == pytest.approx(sim.bands_for("dsl_buf_x1")[0]["X_N"]["low"][1] - 0.03)
+
+
+def _points(specs) -> list[M.Point]:
+    """Points at the LIM_POINTS conditions, each {label: Result}."""
+    out = []
+    for (cond, step, vref), res in zip(LIM_POINTS, specs):
+        p = M.Point(cond, step, vref)
+        p.results = res
+        out.append(p)
+    return out
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_point_in_both_orders(reverse):
+    """Most failing cells first, then the least swing margin, whatever the grid order."""
+    m = M.Margins(M.SETS["ci"], ["a", "b"], {})
+    m.grid = _points([
+        {"a": _res(top=0.05, fails=True, label="a"), "b": _res(top=0.10, label="b")},
+        {"a": _res(top=0.002, label="a"), "b": _res(top=0.10, label="b")},
+        {"a": _res(top=0.03, fails=True, label="a"), "b": _res(top=0.10, label="b")}])
+    want = m.grid[2]            # one failing cell, as point 0, and the lesser margin
+    if reverse:
+        m.grid.reverse()
+    assert m.worst_point() is want
+    m.grid[0].results["b"] = _res(top=0.10, fails=True, label="b")
+    assert m.worst_point() is m.grid[0]          # two failing cells beat any margin
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cell_summary_worst_and_first_in_both_orders(reverse):
+    """A cell's worst delay is the greatest, its worst margin the least, its first
+    failure the one nearest nominal (then least margin); the unmet row names nearest
+    and worst; an MC block's worst margin is its least; in either order of points."""
+    m = M.Margins(M.SETS["ci"], ["a"], {})
+    m.grid = _points([{"a": _res(top=0.04, delay=90e-12, label="a")},
+                      {"a": _res(top=0.01, delay=150e-12, fails=True, label="a")},
+                      {"a": _res(top=0.03, delay=120e-12, fails=True, label="a")}])
+    tt, fs, sf = m.grid
+    mc = [M.Point("tt_025C_1v80", None, 1.6, f"mc{k}") for k in range(3)]
+    for p, top in zip(mc, (0.05, 0.02, 0.04)):
+        p.results = {"a": _res(top=top, label="a")}
+    if reverse:
+        m.grid.reverse()
+        mc.reverse()
+    m.mc = {"tt": (tt, mc)}
+    sm = M.cell_summary(m, "a")
+    assert sm["worst_delay"] == (150e-12, fs)
+    assert sm["worst_margin"][1] is fs and sm["worst_margin"][0] == pytest.approx(0.01)
+    # fs 125 C 1.98 V VREF-5 % and sf -40 C 1.62 V VREF+5 % are each 4 steps from
+    # nominal: the one of lesser margin first
+    assert fs.distance() == sf.distance() == 4 and sm["first_fail"][0] is fs
+    assert sm["mc_tt"]["worst_margin"] == pytest.approx(0.02)
+    row = M.unmet_rows(m)
+    assert len(row) == 1 and f"nearest nominal {fs.label}; worst {fs.label} (swing margin +10 mV)" in row[0]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_windows_in_both_orders(reverse):
+    """The VREF window: the run of passing points around the library's VREF, its lower
+    and upper edge the least and greatest of that run, in either order of points."""
+    cond, vr = "tt_025C_1v80", 1.6
+    m = M.Margins(M.SETS["window"], ["a"], {cond: vr})
+    oks = {1.12: False, 1.28: True, 1.44: True, 1.52: True, 1.6: True, 1.68: True, 1.76: False}
+    m.window = []
+    for v, ok in oks.items():
+        p = M.Point(cond, None, v, f"w{round(v * 1000)}")
+        p.results = {"a": _res(top=0.05, fails=not ok, label="a")}
+        m.window.append(p)
+    if reverse:
+        m.window.reverse()
+    w = M.windows(m)[("tt", 25.0)]
+    assert w["func"] == (1.28, 1.68, True, False, False) and w["all"] == w["func"]
