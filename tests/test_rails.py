@@ -99,3 +99,120 @@ def test_audit_main_reports_rail_damage(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "VREF met2 rail" in out, out
     assert "audit: 0 rail problem" not in out, out
+
+
+# ---------------------------------------------------------------- limits (issue 24)
+# The rail checks on cells the test draws (one grid step, 1 nm, is the least damage a
+# layout can hold): a pin shape 1 nm short of an edge, a pin shape 1 nm off its drawn
+# metal, a drawn rail cut by a 1 nm gap, a LEF rectangle 1 nm short, a cut VREF track
+# whose parts touch: each fails; the same shapes exactly at the edge, on the metal,
+# joined by 1 nm of metal, full width or 1 nm apart pass. The other rails of the cell
+# stay whole and are not named.
+
+W_ = 3.22
+RAIL_Y = {"VGND": ("met1", -0.24, 0.24), "VPWR": ("met1", 2.48, 2.96), "VREF": ("met2", 1.2, 1.5)}
+
+
+def _rail_cell(name="fs_rails", pin=None, drawn=None, extra=()):
+    """Every rail drawn and pinned from x 0 to W_; pin / drawn: {net: [(x0, x1, y0, y1)]}
+    replace that net's shapes; extra: (layer, datatype, box) added."""
+    c = gdstk.Cell(name)
+    for net, (layer, y0, y1) in RAIL_Y.items():
+        n = rails.LAYER[layer]
+        for dt, table in ((rails.DRAWING, drawn), (rails.PIN, pin)):
+            for x0, x1, a, b in (table or {}).get(net, [(0.0, W_, y0, y1)]):
+                c.add(gdstk.rectangle((x0, a), (x1, b), layer=n, datatype=dt))
+        c.add(gdstk.Label(net, (W_ / 2, (y0 + y1) / 2), layer=n, texttype=rails.LABEL))
+    for layer, dt, (x0, y0, x1, y1) in extra:
+        c.add(gdstk.rectangle((x0, y0), (x1, y1), layer=rails.LAYER[layer], datatype=dt))
+    return c
+
+
+def _named(errs, net):
+    return [e for e in errs if f" {net} " in e]
+
+
+def test_whole_drawn_rails_pass():
+    c = _rail_cell()
+    found, errs = rails.bands(c, W_)
+    assert errs == [] and sorted(n for n, *_ in found) == ["VGND", "VPWR", "VREF"]
+    assert rails.unbacked(c) == [] and rails.strip_errors(c, W_, found) == []
+
+
+@pytest.mark.parametrize("net", sorted(RAIL_Y))
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_pin_shape_span_at_the_edge(net, side):
+    """A rail's pin shape 1 nm short of the left or right edge fails (that net alone);
+    reaching it exactly passes."""
+    _, y0, y1 = RAIL_Y[net]
+    box = (0.001, W_, y0, y1) if side == "left" else (0.0, W_ - 0.001, y0, y1)
+    _, errs = rails.bands(_rail_cell(pin={net: [box]}), W_)
+    assert len(errs) == 1 and _named(errs, net) and "pin shape spans" in errs[0], errs
+    _, errs = rails.bands(_rail_cell(pin={net: [(0.0, W_, y0, y1)]}), W_)
+    assert errs == []
+
+
+@pytest.mark.parametrize("net", sorted(RAIL_Y))
+def test_pin_shape_on_drawn_metal(net):
+    """A pin shape reaching 1 nm above its drawn metal is a pin without drawn metal;
+    flush with it passes."""
+    layer, y0, y1 = RAIL_Y[net]
+    errs = rails.unbacked(_rail_cell(pin={net: [(0.0, W_, y0, y1 + 0.001)]}))
+    assert len(errs) == 1 and f"{layer} pin shape without drawn {layer}" in errs[0], errs
+    assert rails.unbacked(_rail_cell(pin={net: [(0.0, W_, y0, y1)]})) == []
+
+
+@pytest.mark.parametrize("net", sorted(RAIL_Y))
+@pytest.mark.parametrize("where", ["middle", "right_edge"])
+def test_drawn_rail_gap(net, where):
+    """The drawn rail cut across by a 1 nm gap (in the cell's middle, or 1 nm short of
+    its right edge) is not one net in the row, that rail alone; the same cut leaving 1
+    nm of metal across (or the rail reaching the edge) is one net."""
+    layer, y0, y1 = RAIL_Y[net]
+    x = W_ / 2 + 0.3 if where == "middle" else W_ - 0.001
+
+    def cell(keep):
+        parts = [(0.0, x, y0, y1)] + ([(x + 0.001, W_, y0, y1)] if where == "middle" else [])
+        bridge = [(x - 0.01, W_ if where == "right_edge" else x + 0.01, y1 - 0.001, y1)] if keep else []
+        return _rail_cell(drawn={net: parts + bridge})
+    c = cell(False)
+    found, _ = rails.bands(c, W_)
+    errs = rails.strip_errors(c, W_, found)
+    assert len(errs) == 1 and errs[0].startswith(f"fs_rails: {net} {layer} rail") and "not one net" in errs[0], errs
+    c = cell(True)
+    assert rails.strip_errors(c, W_, rails.bands(c, W_)[0]) == []
+
+
+def _lef_with(cell, net, old, new):
+    text = (lef.LEF_DIR / f"{cell}.lef").read_text()
+    block = text[text.index(f"  PIN {net}\n"):text.index(f"  END {net}\n")]
+    assert old in block, block
+    return text.replace(block, block.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_lef_rail_port_at_the_edge(side):
+    """dsl_buf_x1's committed LEF with its VGND port's rail rectangle 1 nm short of an
+    edge fails (VGND alone); the committed rectangle passes."""
+    cell = "dsl_buf_x1"
+    ld = arrays.load_cell(require(cell), cell)
+    found, _ = rails.bands(ld.top, ld.width)
+    text = (lef.LEF_DIR / f"{cell}.lef").read_text()
+    assert rails.lef_errors(cell, text, ld.width, found) == []
+    old = "RECT 0.000 -0.240 3.220 0.240 ;"
+    new = "RECT 0.001 -0.240 3.220 0.240 ;" if side == "left" else "RECT 0.000 -0.240 3.219 0.240 ;"
+    errs = rails.lef_errors(cell, _lef_with(cell, "VGND", old, new), ld.width, found)
+    assert len(errs) == 1 and "LEF pin VGND has no met1 rectangle" in errs[0], errs
+
+
+@pytest.mark.parametrize("gap,cut", [(0.0, False), (0.001, True)])
+def test_split_track_parts_apart(gap, cut):
+    """A VREF track cut into VREF_IN (from x 0) and VREF (to the right edge): parts that
+    touch are not cut; 1 nm apart they are."""
+    layer, y0, y1 = RAIL_Y["VREF"]
+    x = 1.0
+    c = _rail_cell("fs_split", pin={"VREF": [(x + gap, W_, y0, y1)]}, drawn={"VREF": [(x + gap, W_, y0, y1)]},
+                   extra=[("met2", rails.DRAWING, (0.0, y0, x, y1)), ("met2", rails.PIN, (0.0, y0, x, y1))])
+    c.add(gdstk.Label("VREF_IN", (x / 2, (y0 + y1) / 2), layer=rails.LAYER["met2"], texttype=rails.LABEL))
+    errs = rails.split_errors(c, W_, ("VREF_IN", "VREF"))
+    assert errs == (["fs_split: the VREF track is not cut between VREF_IN and VREF"] if not cut else []), errs
