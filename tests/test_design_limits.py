@@ -349,3 +349,22 @@ def test_mc_worst_sample_and_stats_in_both_orders(reverse):
     nan = {**s, 3: NAN}
     assert {r["cell"]: r["outside"] for r in V.check_mc("tt_025C_1v80", nan, WINS)} == {"a": 1, "b": 1}
     assert math.isnan(V.mc_stats(nan)["mean"])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cell_windows_least_and_greatest_in_both_orders(reverse):
+    """A cell's window from a margins window run: the least and greatest VREF of the
+    passing run around vref_gen's VREF, the ends flagged, whatever the order of the
+    points."""
+    from fractionswing.flows import margins as M
+    from fractionswing.flows import sim as fsim
+    cond = "tt_025C_1v80"
+    m = M.Margins(M.SETS["window"], ["c"], {cond: 1.6})
+    for v in (1.12, 1.28, 1.44, 1.6, 1.68, 1.76, 1.84):
+        p = M.Point(cond, None, v, f"w{round(v * 1000)}")
+        bad = [(0, "X", 1, 0)] if v in (1.12, 1.84) else []
+        p.results["c"] = fsim.Result("c", "c", cond, mismatches=bad)
+        m.window.append(p)
+    if reverse:
+        m.window.reverse()
+    assert V.cell_windows(m) == {"c": {("tt", 25.0, 1.8): (1.28, 1.76, False, False)}}

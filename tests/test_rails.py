@@ -216,3 +216,19 @@ def test_split_track_parts_apart(gap, cut):
     c.add(gdstk.Label("VREF_IN", (x / 2, (y0 + y1) / 2), layer=rails.LAYER["met2"], texttype=rails.LABEL))
     errs = rails.split_errors(c, W_, ("VREF_IN", "VREF"))
     assert errs == (["fs_split: the VREF track is not cut between VREF_IN and VREF"] if not cut else []), errs
+
+
+@pytest.mark.parametrize("gap,cut", [(0.0, False), (0.001, True)])
+def test_split_track_parts_apart_along_x(gap, cut):
+    """The same parts not joined (VREF 0.4 um lower, its own metal): ending where the
+    other begins along the track is not cut, 1 nm further along is."""
+    layer, y0, y1 = RAIL_Y["VREF"]
+    x, dy = 1.0, 0.4
+    part = [(x + gap, W_, y0 - dy, y1 - dy)]
+    c = _rail_cell("fs_split", pin={"VREF": part}, drawn={"VREF": part},
+                   extra=[("met2", rails.DRAWING, (0.0, y0, x, y1)), ("met2", rails.PIN, (0.0, y0, x, y1))])
+    c.remove(*[lb for lb in c.labels if lb.text == "VREF"])
+    c.add(gdstk.Label("VREF", (W_ / 2, (y0 + y1) / 2 - dy), layer=rails.LAYER["met2"], texttype=rails.LABEL))
+    c.add(gdstk.Label("VREF_IN", (x / 2, (y0 + y1) / 2), layer=rails.LAYER["met2"], texttype=rails.LABEL))
+    errs = rails.split_errors(c, W_, ("VREF_IN", "VREF"))
+    assert errs == (["fs_split: the VREF track is not cut between VREF_IN and VREF"] if not cut else []), errs
