@@ -15,6 +15,11 @@ simulated and printed, see POWER_WIRE). Damage: the same data
 rendered with the pre-issue-13/4 power model (event energy over a 6 ns window above the
 level at its end, the toggled input's load stage counted both in the cell and in its
 driver's eterm, leakage at the level 5 ns after an edge) fails it.
+
+Limits (issue 24), on figures written here (pathcheck.judge, no tool run): one segment at
++-10.5 % fails and +-9.5 % passes, one power total at +-20.5 % fails and +-19.5 % passes,
+every other item just inside; one corner past fails the run; a listed miss passes only as
+its row, and the same miss 0.1 % further, on the other side or at another edge fails.
 """
 from __future__ import annotations
 
@@ -215,3 +220,150 @@ def test_worst_history_refuses_missing_rows():
         pathcheck.worst_histories(cut, TIMING, "tt")
     with pytest.raises(FsError, match="timing rows for no copy"):
         pathcheck.worst_histories([{"kind": "done"}], TIMING, "tt")
+
+
+# ---- the verdict at its limits, on figures written here (no ngspice, no OpenSTA) --------
+# pathcheck.ACCURACY 10 %: STA at +-10.5 % of SPICE fails, +-9.5 % passes; POWER_ACCURACY
+# 20 %: +-20.5 % fails, +-19.5 % passes. Every other item sits just inside (+9 / -9 %,
+# +19 / -19 %), so the one planted item is the only error.
+EDGES, SEGS = ("f", "r"), ("dsl3", "path")
+DELAY_CASES = {0.105: True, -0.105: True, 0.095: False, -0.095: False}
+POWER_CASES = {0.205: True, -0.205: True, 0.195: False, -0.195: False}
+
+
+def synth(plant=None, k=0.0):
+    """(sp, sta_t, sta_p) of one corner: SPICE dsl3 0.40 / path 0.90 ns per edge and wire,
+    power 80 uW at 0 fF and 100 MHz ... (split unevenly over u1..u6); STA at alternately
+    +9 % and -9 % (power +19 / -19 %) of it, except the item `plant` ((wire, edge, seg) or
+    (wire, freq)) at 1 + k times its SPICE figure."""
+    sp, sta_t, sta_p, n = {"timing": [], "power": []}, {}, {}, 0
+    for w in pathcheck.WIRES:
+        for e in EDGES:
+            t = {"wire": w, "edge": e, "dsl3": 0.40 + w * 20, "path": 0.90 + w * 30}
+            sp["timing"].append(t)
+            for seg in SEGS:
+                n += 1
+                f = 1 + (k if plant == (w, e, seg) else 0.09 * (-1) ** n)
+                sta_t.setdefault(w, {}).setdefault(e, {})[seg] = t[seg] * f
+        for fr in pathcheck.FREQS:
+            W = 80e-6 * (1 + w * 100) * (1 + fr / 1e9)
+            share = dict(zip(pathcheck.INSTS, (0.30, 0.25, 0.20, 0.15, 0.06, 0.04)))
+            sp["power"].append({"freq": fr, "wire": w, "W": W, "inst": {u: W * s for u, s in share.items()}})
+            n += 1
+            f = 1 + (k if plant == (w, fr) else 0.19 * (-1) ** n)
+            sta_p[(w, fr)] = {u: {"internal": W * s * f, "switching": 0.0, "leakage": 0.0,
+                                  "total": W * s * f} for u, s in share.items()}
+    return sp, sta_t, sta_p
+
+
+def test_synthetic_figures_all_inside():
+    errs, rows = pathcheck.judge("tt", *synth())
+    assert errs == [] and len(rows) == len(pathcheck.WIRES) * (4 + len(pathcheck.FREQS))
+    devs = sorted(round(r["dev"], 6) for r in rows)
+    assert devs[0] == -0.19 and devs[-1] == 0.19 and 0.09 in devs and -0.09 in devs
+
+
+@pytest.mark.parametrize("k", DELAY_CASES)
+def test_delay_accuracy_at_its_limit(k):
+    """One segment (each wire, edge and segment in turn) at 1 + k times its SPICE delay,
+    STA too pessimistic (k > 0) and too optimistic (k < 0): just past ACCURACY it is the
+    one error, named; just inside it passes; the other seven pass either way."""
+    assert pathcheck.ACCURACY == 0.10
+    for w in pathcheck.WIRES:
+        for e in EDGES:
+            for seg in SEGS:
+                errs, rows = pathcheck.judge("tt", *synth((w, e, seg), k))
+                r = next(r for r in rows if (r["wire"], r["edge"], r["seg"]) == (w, e, seg))
+                assert r["dev"] == pytest.approx(k)
+                if DELAY_CASES[k]:
+                    assert len(errs) == 1 and errs[0].startswith(
+                        f"tt wire {w * 1e3:g} fF {seg} {e}: STA ") and errs[0].endswith(f"({k:+.1%})"), errs
+                else:
+                    assert errs == [], errs
+
+
+@pytest.mark.parametrize("k", POWER_CASES)
+def test_power_accuracy_at_its_limit(k):
+    """One (wire, frequency) power total at 1 + k times SPICE's, above and below: just
+    past POWER_ACCURACY the one error, just inside none; the other three pass."""
+    assert pathcheck.POWER_ACCURACY == 0.20
+    for w in pathcheck.WIRES:
+        for fr in pathcheck.FREQS:
+            errs, rows = pathcheck.judge("tt", *synth((w, fr), k))
+            want = f"tt power wire {w * 1e3:g} fF at {fr / 1e6:g} MHz: STA "
+            assert [r["dev"] for r in rows if r["edge"] == f"{fr / 1e6:g} MHz" and r["wire"] == w] == \
+                [pytest.approx(k)]
+            if POWER_CASES[k]:
+                assert len(errs) == 1 and errs[0].startswith(want), errs
+                assert _power_errors(errs, "tt", w) == errs
+            else:
+                assert errs == [], errs
+
+
+def test_power_is_the_total_of_every_instance():
+    """The verdict sums all six instances: each instance in turn raised by 25 % of the
+    total (the others as SPICE's own supply) fails; an instance missing from STA's report
+    is an error."""
+    sp, sta_t, _ = synth()
+    exact = {(p["wire"], p["freq"]): {u: {"total": w} for u, w in p["inst"].items()} for p in sp["power"]}
+    assert pathcheck.judge("tt", sp, sta_t, exact)[0] == []
+    p = sp["power"][0]
+    for u in pathcheck.INSTS:
+        more = {k: {v: dict(x) for v, x in ins.items()} for k, ins in exact.items()}
+        more[(p["wire"], p["freq"])][u]["total"] += 0.25 * p["W"]
+        errs, _ = pathcheck.judge("tt", sp, sta_t, more)
+        assert len(errs) == 1 and errs[0].endswith("(+25.0%)"), (u, errs)
+    del exact[(p["wire"], p["freq"])]["u6"]
+    with pytest.raises(FsError, match="no STA power of every instance"):
+        pathcheck.judge("tt", sp, sta_t, exact)
+
+
+def test_verdict_refuses_missing_or_garbled_figures():
+    """An STA segment missing or a power point missing: an error, never a pass; a delay
+    that is not a number, or a SPICE figure of 0, fails the comparison."""
+    sp, sta_t, sta_p = synth()
+    cut = {w: {e: dict(v) for e, v in d.items()} for w, d in sta_t.items()}
+    del cut[0.0]["r"]["path"]
+    with pytest.raises(FsError, match="no STA path r at wire 0 fF"):
+        pathcheck.judge("tt", sp, cut, sta_p)
+    with pytest.raises(FsError, match="no STA power"):
+        pathcheck.judge("tt", sp, sta_t, {k: v for k, v in sta_p.items() if k[1] != 1e9})
+    nan = {w: {e: dict(v) for e, v in d.items()} for w, d in sta_t.items()}
+    nan[0.0]["f"]["dsl3"] = float("nan")
+    errs, _ = pathcheck.judge("tt", sp, nan, sta_p)
+    assert len(errs) == 1 and errs[0].startswith("tt wire 0 fF dsl3 f:"), errs
+    zero = {**sp, "timing": [dict(t) for t in sp["timing"]]}
+    zero["timing"][0]["path"] = 0.0
+    errs, _ = pathcheck.judge("tt", zero, sta_t, sta_p)
+    assert len(errs) == 1 and " path " in errs[0], errs
+
+
+def test_one_corner_fails_the_run(monkeypatch, capsys, tmp_path):
+    """Two corners, one segment of one corner just past ACCURACY: the run fails and
+    names only that corner; every segment just inside: the run passes."""
+    for plant, rc in ((("ss_100C_1v60", (0.005, "f", "dsl3"), 0.105), 1),
+                      (("ss_100C_1v60", (0.005, "f", "dsl3"), 0.095), 0)):
+        corner, item, k = plant
+        figs = {c: synth(item if c == corner else None, k) for c in CORNERS}
+        monkeypatch.setattr(pathcheck, "spice", lambda cs, workroot=None: {c: figs[c][0] for c in cs})
+        monkeypatch.setattr(pathcheck, "compare",
+                            lambda lib, c, sp, wd: pathcheck.judge(c, sp, *figs[c][1:]))
+        assert pathcheck._main(CORNERS, tmp_path, tmp_path) == rc
+        fails = [l for l in capsys.readouterr().out.splitlines() if l.startswith("FAIL")]
+        assert len(fails) == rc, fails
+        assert all(l.startswith(f"FAIL {corner} wire 5 fF dsl3 f: STA ") for l in fails), fails
+
+
+def test_a_listed_miss_through_the_verdict():
+    """The verdict's own message of a miss passes as the row stating it; the same segment
+    0.1 % further, on the other side (STA optimistic by as much), or at another edge fails."""
+    def miss(k, edge="r"):
+        sp, sta_t, sta_p = synth((0.0, edge, "dsl3"), k)
+        errs, _ = pathcheck.judge("ss_100C_1v60", sp, sta_t, sta_p)
+        assert len(errs) == 1, errs
+        return errs
+    listed = miss(0.122)
+    rows = [{"figure": PATH_ROW + " (x)", "measured": f"{listed[0]}; more"}]
+    assert unlisted(listed, rows) == []
+    for other in (miss(0.123), miss(-0.122), miss(0.122, "f")):
+        assert unlisted(other, rows) == other

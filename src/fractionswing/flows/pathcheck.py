@@ -322,28 +322,56 @@ def sta_power(out: str) -> float:
 def compare(lib: Path, corner: str, sp: dict, workdir: Path) -> tuple[list[str], list[dict]]:
     """STA against the SPICE results `sp` (spice()[corner]) for every wire and edge, and
     report_power against SPICE power at each frequency. Returns (errors, rows)."""
+    sta_t = {w: sta_path(run_sta(lib, w, workdir / f"w{w:g}"))
+             for w in sorted({t["wire"] for t in sp["timing"]})}
+    sta_p = {(p["wire"], p["freq"]): sta_power_insts(
+        run_sta(lib, p["wire"], workdir / f"p{p['freq']:g}w{p['wire']:g}", period_ns=1e9 / p["freq"]))
+        for p in sp["power"]}
+    return judge(corner, sp, sta_t, sta_p)
+
+
+def deviation(sta: float, spice: float, limit: float) -> tuple[float, bool]:
+    """(STA - SPICE) / SPICE and whether it is within +-limit; a SPICE figure that is
+    not a positive number, or a deviation that is not a number, is never within."""
+    if not (isinstance(spice, (int, float)) and spice > 0):
+        return float("nan"), False
+    dev = (sta - spice) / spice
+    return dev, abs(dev) <= limit
+
+
+def judge(corner: str, sp: dict, sta_t: dict, sta_p: dict) -> tuple[list[str], list[dict]]:
+    """The verdict of compare on figures already read (no tool is run): sta_t {wire:
+    {edge: {seg: ns}}} from sta_path, sta_p {(wire, freq): {instance: {total, ...}}} from
+    sta_power_insts. Each delay segment within ACCURACY and each power within
+    POWER_ACCURACY of SPICE, on either side; a SPICE figure without its STA one is an
+    error, never a pass. Returns (errors, rows)."""
     errs, rows = [], []
     for w in sorted({t["wire"] for t in sp["timing"]}):
-        sta = sta_path(run_sta(lib, w, workdir / f"w{w:g}"))
         for t in (t for t in sp["timing"] if t["wire"] == w):
             for seg in ("dsl3", "path"):
-                s, g = t[seg], sta[t["edge"]][seg]
-                dev = (g - s) / s
+                try:
+                    g = sta_t[w][t["edge"]][seg]
+                except KeyError:
+                    raise FsError(f"pathcheck {corner}: no STA {seg} {t['edge']} at wire "
+                                  f"{w * 1e3:g} fF") from None
+                s = t[seg]
+                dev, ok = deviation(g, s, ACCURACY)
                 rows.append({"corner": corner, "wire": w, "edge": t["edge"], "seg": seg,
                              "sta": g, "spice": s, "dev": dev})
-                if abs(dev) > ACCURACY:
+                if not ok:
                     errs.append(f"{corner} wire {w * 1e3:g} fF {seg} {t['edge']}: STA {g:.4f} ns, "
                                 f"SPICE {s:.4f} ns ({dev:+.1%})")
     for p in sp["power"]:
-        out = run_sta(lib, p["wire"], workdir / f"p{p['freq']:g}w{p['wire']:g}",
-                      period_ns=1e9 / p["freq"])
-        ins = sta_power_insts(out)
+        ins = sta_p.get((p["wire"], p["freq"]))
+        if ins is None or sorted(ins) != sorted(INSTS):
+            raise FsError(f"pathcheck {corner}: no STA power of every instance at wire "
+                          f"{p['wire'] * 1e3:g} fF, {p['freq'] / 1e6:g} MHz")
         g = sum(v["total"] for v in ins.values())
-        dev = (g - p["W"]) / p["W"]
+        dev, ok = deviation(g, p["W"], POWER_ACCURACY)
         rows.append({"corner": corner, "wire": p["wire"], "edge": f"{p['freq'] / 1e6:g} MHz",
                      "seg": "power", "sta": g, "spice": p["W"], "dev": dev,
                      "inst": {u: {**ins[u], "spice": p["inst"][u]} for u in INSTS}})
-        if abs(dev) > POWER_ACCURACY:
+        if not ok:
             errs.append(f"{corner} power wire {p['wire'] * 1e3:g} fF at {p['freq'] / 1e6:g} MHz: STA {g * 1e6:.3f} uW, "
                         f"SPICE {p['W'] * 1e6:.3f} uW ({dev:+.1%})")
     return errs, rows
