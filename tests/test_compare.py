@@ -13,7 +13,12 @@ sky130_fd_sc_hd__buf_1, plus two damaged DSL netlists in the same ngspice sessio
     follows no edge are errors, never figures (waveforms written by the test, no
     ngspice); the report names the history of the worst edge; transient j from DC times
     the same as that transient alone in a fresh ngspice process (it starts from its DC
-    point, not from where transient j - 1 ended).
+    point, not from where transient j - 1 ended);
+  * limits (issue 24, results written by the test): every target of TARGETS at 1.01 times
+    its bound is not met and at 0.99 times it is, at each corner and wire it reads (one
+    point past while the others are inside); the extraction penalty at every wire; a pair
+    output split by 0.21 V reads its value and by 0.19 V (MIN_DIFF 0.2) unknown, a CMOS
+    output 0.805 / 0.195 VDD reads 1 / 0, 0.795 / 0.205 VDD unknown.
 """
 from __future__ import annotations
 
@@ -603,3 +608,182 @@ def test_reading_spans_least_to_greatest_ratio(order):
     lo, hi = ("tt", "ss") if tt < ss else ("ss", "tt")
     line = next(l for l in C.reading(res, [CELL], [WIRE]) if "every corner and wire" in l)
     assert f"from 0.80x ({lo}, 5 fF) to 1.20x ({hi}, 5 fF, X); **slower than the kit** there." in line
+
+
+# ---------------------------------------------------------------- targets at their bounds (issue 24)
+
+# every bound of TARGETS (and the no-wire row every cell carries), each figure planted at
+# 1.01 times its bound (fails) and 0.99 times (passes), every other figure well inside
+KIT_PS, KIT_FJ, KIT_AREA = 200.0, 10.0, 10.0
+BOUND_CASES = {1.01: False, 0.99: True}
+TARGET_CELLS = list(C.TARGETS)
+
+
+def target_rows(cell: str) -> list[tuple]:
+    """(key, term) per row targets() gives for `cell`, in its order: energy has two
+    terms (every input at once, in turn); the last row is the no-wire delay every cell
+    carries."""
+    out = []
+    for key, want, _ in C.TARGETS[cell]:
+        out += [(key, want, t) for t in (("all", "turn") if key == "energy_1g_kit" else (None,))]
+    return out + [("nowire", 1.0, None)]
+
+
+def bound_res(cell: str, plant=None) -> dict:
+    """Results at tt, ss, ff and 0, 5 fF, every figure well inside every target (delay
+    0.3x the kit and the CVSL side, penalty 1.0, energy 0.5x, area 10 um^2 = 1.0x,
+    static 1 uA); `plant` = (key, term, short corner, wire F, value) sets that one figure
+    to `value` (a ratio, um^2 or uA as the target states it)."""
+    outs = ["SUM", "COUT"] if cell == "dsl_fa_x1" else ["X"]
+    key, term, pc, pw, m = plant or (None, None, None, None, None)
+    res = {}
+    for c in C.SIGNOFF:
+        rs = []
+        for w in (0.0, WIRE):
+            here = (c, w) == (pc, pw)
+            rt = {o: 0.3 for o in outs}
+            if here and key in ("delay_kit", "delay_kit_every", "delay_kit_nowire_every", "nowire"):
+                rt = {o: m for o in outs}
+            elif here and key == "delay_kit_SUM":
+                rt["SUM"] = m
+            dsl_ps = {o: r * KIT_PS for o, r in rt.items()}
+            dw = max(dsl_ps.values())
+            e = {"all": 0.5 * KIT_FJ, "turn": 0.5 * KIT_FJ}
+            if here and key == "energy_1g_kit":
+                e[term] = m * KIT_FJ
+            area = (m if key == "area_um2" else m * KIT_AREA) if here and key.startswith("area") else KIT_AREA
+            s5 = m if here and key == "static_5ns_uA" else 1.0
+            sides = {"dsl": {o: dsl_ps[o] for o in outs}, "kit": {o: KIT_PS for o in outs},
+                     "cvsl": {o: dw / (m if here and key == "delay_cvsl" else 0.3) for o in outs},
+                     "schematic": {o: dw / (m if here and key == "penalty" else 1.0) for o in outs}}
+            for side, ps in sides.items():
+                rs.append({"cell": cell, "side": side, "wire": w, "part": side, "outputs": outs,
+                           "summary": {o: {"worst": x * 1e-12} for o, x in ps.items()}, "errors": [],
+                           "e_1G": (e["all"] if side == "dsl" else KIT_FJ) * 1e-15,
+                           "e_1G_turn": (e["turn"] if side == "dsl" else KIT_FJ) * 1e-15,
+                           "area": area if side == "dsl" else KIT_AREA,
+                           "s5_max": (s5 if side == "dsl" else 0.01) * 1e-6})
+        res[K.library(c)] = rs
+    return res
+
+
+def where(key: str) -> list[tuple]:
+    """The (short corner, wire F) points a target reads: every one of them is planted in
+    turn, the others staying inside."""
+    if key == "delay_kit_every":
+        return [(c, w) for c in C.SIGNOFF for w in (0.0, WIRE)]
+    if key == "delay_kit_nowire_every":
+        return [(c, 0.0) for c in C.SIGNOFF]
+    if key == "penalty":
+        return [("tt", 0.0), ("tt", WIRE)]
+    return [("tt", 0.0 if key == "nowire" else WIRE)]
+
+
+def test_bound_results_meet_every_target():
+    for cell in TARGET_CELLS:
+        rows = C.targets(bound_res(cell), cell)
+        assert len(rows) == len(target_rows(cell))
+        assert [C.met(op, want, have) for _, op, want, have, _ in rows] == [True] * len(rows), rows
+
+
+@pytest.mark.parametrize("factor", BOUND_CASES)
+@pytest.mark.parametrize("name", TARGET_CELLS)
+def test_every_target_at_its_bound(name, factor):
+    """Each target's figure at 1.01 (just past: not met) and 0.99 (just inside: met) times
+    its bound, at each corner and wire it reads in turn (one point past while every
+    other point is inside); every other row of the cell stays met unless it reads the
+    very figure planted (a tighter bound on it: dsl_xor2_x1's 26 um^2 beside 11 sites, the
+    tt 5 fF ratio beside the every-corner one)."""
+    cell, expect = name, BOUND_CASES[factor]
+    for i, (key, want, term) in enumerate(target_rows(cell)):
+        for c, w in where(key):
+            rows = C.targets(bound_res(cell, (key, term, c, w, want * factor)), cell)
+            verdicts = [C.met(op, b, have) for _, op, b, have, _ in rows]
+            assert rows[i][3] == pytest.approx(want * factor), (key, c, w, rows[i])
+            assert verdicts[i] is expect, (key, term, c, w, rows[i])
+            others = [rows[j] for j, v in enumerate(verdicts) if j != i and not v]
+            assert all(r[3] == pytest.approx(want * factor) for r in others), (key, c, w, others)
+
+
+def test_target_verdicts_at_the_bound_itself():
+    """At exactly its bound an "at or below" target is met and a "faster than" one is
+    not; a figure the run lacks is no verdict, and one that is not a number not met."""
+    assert C.met("<=", 1.35, 1.35) is True and C.met("<", 1.0, 1.0) is False
+    assert C.met("<=", 1.35, None) is None
+    assert C.met("<=", 1.35, float("nan")) is False and C.met("<", 1.0, float("nan")) is False
+
+
+def test_penalty_reads_every_wire():
+    """The extraction penalty is stated at every wire: with no wire at 1.47 and 5 fF at
+    1.33 it is not met and names 0 fF; a run without the no-wire schematic bench gives
+    no figure."""
+    res = bound_res("dsl_xor2_x1", ("penalty", None, "tt", 0.0, 1.47))
+    for r in res[TT]:
+        if r["side"] == "schematic" and r["wire"] == WIRE:
+            r["summary"]["X"]["worst"] = 0.3 * KIT_PS * 1e-12 / 1.33
+    row = next(t for t in C.targets(res, "dsl_xor2_x1") if t[0].startswith("extraction penalty"))
+    assert row[0].endswith("greatest at 0 fF") and row[3] == pytest.approx(1.47) and not C.met(*row[1:4])
+    res[TT] = [r for r in res[TT] if not (r["side"] == "schematic" and r["wire"] == 0.0)]
+    row = next(t for t in C.targets(res, "dsl_xor2_x1") if t[0].startswith("extraction penalty"))
+    assert row[3] is None
+
+
+# MIN_DIFF 0.2 V: a pair output split by 0.21 V reads its value, by 0.19 V unknown; a CMOS
+# output reads 1 above 0.8 VDD and 0 below 0.2 VDD (0.805 / 0.795 and 0.195 / 0.205 VDD)
+def read_outputs(levels: dict, pair: bool, want: dict) -> list[str]:
+    """Waves.check at one instant on outputs written here: levels {output: V} (a pair's
+    true - complement, split around 0.6 V; a CMOS net's level)."""
+    w = C.Waves.__new__(C.Waves)
+    w.vdd = 1.8
+    cols, col = [np.array([0.0, 1e-8])], {"out": {}}
+    for o, v in levels.items():
+        if pair:
+            cols += [np.full(2, 0.6 + v / 2), np.full(2, 0.6 - v / 2)]
+            col["out"][o] = (len(cols) - 2, len(cols) - 1)
+        else:
+            cols.append(np.full(2, v))
+            col["out"][o] = (len(cols) - 1, None)
+    w.E = np.column_stack(cols)
+    w.t = w.E[:, 0]
+    r = {"errors": []}
+    func = {o: ("A" if want[o] else "~A") for o in levels}
+    w.check(r, col, {o: describe.equations("x", f"{o} = {func[o]}", ["A"])[o] for o in levels},
+            ["A"], (1,), 5e-9, "")
+    return r["errors"]
+
+
+@pytest.mark.parametrize("split, reads", [(0.21, True), (0.19, False)])
+def test_min_diff_pair_each_side(split, reads):
+    """One of two pair outputs split by `split` (the other by 0.5 V), high and low: 0.21 V
+    reads its value, 0.19 V reads unknown and is the one error."""
+    assert C.MIN_DIFF == 0.2
+    for want in (1, 0):
+        v = split if want else -split
+        errs = read_outputs({"X": v, "Y": 0.5 if want else -0.5}, True, {"X": want, "Y": want})
+        assert errs == ([] if reads else [f"vector {{'A': 1}}: X reads ? ({v:.3f} V), want {want}"]), errs
+
+
+@pytest.mark.parametrize("frac, reads", [(0.805, 1), (0.795, None), (0.195, 0), (0.205, None)])
+def test_cmos_output_levels_each_side(frac, reads):
+    """A CMOS output at 0.805 VDD reads 1, 0.795 VDD unknown, 0.195 VDD 0, 0.205 VDD
+    unknown (an error whichever value the function wants)."""
+    for want in (1, 0):
+        errs = read_outputs({"X": frac * 1.8}, False, {"X": want})
+        assert (errs == []) is (reads == want), (frac, want, errs)
+
+
+def test_targets_are_the_stated_figures():
+    """The bounds as issues 10, 11 and 23 state them (a bound that drifted in TARGETS
+    would move both sides of the limit tests above with it)."""
+    got = {c: [(k, round(v, 4), i) for k, v, i in t] for c, t in C.TARGETS.items()}
+    assert got == {
+        "dsl_xor2_x1": [("delay_kit", 0.45, "10, 23"), ("delay_kit_every", 1.0, "23"),
+                        ("energy_1g_kit", 1.5, "10"), ("area_um2", 26.0, "10"),
+                        ("area_um2", 27.5264, "23"), ("static_5ns_uA", 3.0, "10"),
+                        ("penalty", 1.35, "10, 23")],
+        "dsl_and2_x1": [("area_um2", 25.024, "23"), ("delay_kit_nowire_every", 1.0, "23")],
+        "dsl_buf_x1": [("delay_kit", 0.6, "10"), ("area_um2", 13.0, "10")],
+        "dsl_fa_x1": [("delay_kit_SUM", 0.35, "11"), ("delay_cvsl", 0.5, "11"),
+                      ("energy_1g_kit", 1.0, "11"), ("area_kit", 2.0, "11")],
+        "dsl_xor3_x1": [("delay_kit", 0.35, "11"), ("delay_cvsl", 0.5, "11"), ("energy_1g_kit", 1.0, "11")]}
+    assert C.STRICT == {"delay_kit_every"}

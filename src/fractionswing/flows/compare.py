@@ -101,7 +101,8 @@ def sites_um2(n: int) -> float:
 
 
 # Targets of issues 10, 11 and 23, per cell: (figure, bound, issue). Ratio DSL / reference
-# unless stated, at tt with 5 fF per leg unless the figure names its corners and wires;
+# unless stated, at tt with 5 fF per leg unless the figure names its corners and wires
+# (the extraction penalty: at every wire, 0 and 5 fF);
 # met at or below the bound, except the "faster than" figures (STRICT): below it. Every
 # cell also carries issue 10's "no slower than the kit with no wire" at tt (targets()).
 TARGETS = {
@@ -1087,7 +1088,7 @@ def headline(res: dict, cells: list[str], wires: list[float]) -> list[str]:
           "| cell | figure | measured | target | met | issue |", "|---|---|---|---|---|---|"]
     for cell in cells:
         for fig, op, want, have, issue in targets(res, cell):
-            ok = "—" if have is None else ("yes" if (have < want if op == "<" else have <= want) else "**no**")
+            ok = {None: "—", True: "yes", False: "**no**"}[met(op, want, have)]
             L.append(f"| {cell} | {fig} | {'—' if have is None else f'{have:.3g}'} | {op} {want:g} | "
                      f"{ok} | {issue} |")
     return L + [""]
@@ -1186,15 +1187,23 @@ EARLIER_POWER = {"e_1G": ("E/op 1 GHz, every input at every op", "fJ", 1e15),
 SIGNOFF = ("tt", "ss", "ff")
 
 
-def greatest_ratio(res: dict, cell: str, corners, wires) -> tuple | None:
-    """(DSL / kit worst delay, corner, wire F) at its greatest over the corners (short
-    names) and wires (F); None unless the run holds a figure at every one of them."""
+def met(op: str, want: float, have: float | None) -> bool | None:
+    """A target's verdict: `have` below `want` (op "<") or at or below it ("<="); None
+    when the run holds no figure. A figure that is not a number is not met."""
+    if have is None:
+        return None
+    return bool(have < want) if op == "<" else bool(have <= want)
+
+
+def greatest_ratio(res: dict, cell: str, corners, wires, den: str = "kit") -> tuple | None:
+    """(DSL / `den` side worst delay, corner, wire F) at its greatest over the corners
+    (short names) and wires (F); None unless the run holds a figure at every one of them."""
     out = []
     for c in corners:
         full = K.library(c)
         rs = [r for r in res.get(full, []) if r["cell"] == cell]
         for w in wires:
-            a, b = worst_of(pick(rs, "dsl", w)), worst_of(pick(rs, "kit", w))
+            a, b = worst_of(pick(rs, "dsl", w)), worst_of(pick(rs, den, w))
             if not a or not b:
                 return None
             out.append((a / b, c, w))
@@ -1229,10 +1238,11 @@ def targets(res: dict, cell: str) -> list[tuple]:
             out.append((f"worst delay / kit{' ' + o if o else ''}", op, want, div(worst(d, o), worst(k, o)), issue))
         elif key == "delay_cvsl":
             out.append(("worst delay / CVSL", op, want, div(worst(d), worst(v)), issue))
-        elif key == "penalty":
-            s = pick(rs, "schematic", 5e-15)
-            out.append(("extraction penalty (extracted / schematic worst delay)", op, want,
-                        div(worst(d), worst(s)), issue))
+        elif key == "penalty":         # stated at every wire: the greatest at tt
+            g = greatest_ratio(res, cell, ("tt",), [0.0, 5e-15], den="schematic")
+            where = f", greatest at {g[2] * 1e15:g} fF" if g else ""
+            out.append((f"extraction penalty (extracted / schematic worst delay), every wire at tt{where}",
+                        op, want, g and g[0], issue))
         elif key == "energy_1g_kit":
             out.append(("E/op 1 GHz / kit, every input at every op", op, want,
                         div(d and d["e_1G"], k and k["e_1G"]), issue))
