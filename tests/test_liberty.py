@@ -121,8 +121,7 @@ def test_sta_reads_and_times(corner, tmp_path):
         assert inst in out, f"path does not go through {inst}:\n{out[-3000:]}"
     slack = re.findall(r"^\s*(-?[0-9.]+)\s+slack", out, re.M)
     assert len(slack) >= 2, out[-3000:]
-    arr = re.findall(r"^\s*([0-9.]+)\s+data arrival time", out, re.M)
-    assert arr and all(0.1 < float(a) < 5 for a in arr), out[-3000:]
+    assert arrival_errors(out) == [], out[-3000:]
     # arcs from each leg were loaded with the right sense (and the xor's conditions)
     edges = out[out.index("A -> X combinational"):]
     assert re.search(r"A -> X combinational\n  \^ -> \^ [0-9.]+:[0-9.]+\n  v -> v", edges), edges
@@ -140,13 +139,56 @@ def test_sta_reads_and_times(corner, tmp_path):
     cells = {"u3": "dsl_buf_x1", "u4": "dsl_xor2_x1", "u5": "ls_d2c_x1", "u6": "dsl_term",
              "u7": "vref_gen"}
     assert pw["u7"][:2] == [0.0, 0.0], pw["u7"]
-    for u, cell in cells.items():
-        assert pw[u][2] == pytest.approx(leak[cell], rel=1e-3), (u, pw[u], leak[cell])
+    assert sta_leak_errors(pw, leak, cells) == []
     assert pw["u1"][2] > 0, pw["u1"]
     # internal power was read and used; its sign is not fixed: it is the event energy
     # less the C_total*VDD^2 STA adds as switching (the legs swing VSW < VDD)
     for u in ("u1", "u3", "u4", "u5"):
         assert pw[u][0] != 0, (u, pw[u])
+
+
+# the two paths' arrivals (report_checks) lie within ARRIVAL ns: a path through five of our
+# cells and three kit buffers at 0.1 ns input slew; an arc read as 0 or a unit slip (ps as
+# ns) falls outside
+ARRIVAL = (0.1, 5.0)
+PATHS = 2
+
+
+def arrivals(out: str) -> list[float | None]:
+    """The data arrival time (ns) of each path report of run_sta, None where a report has
+    none."""
+    reps = re.split(r"(?m)^(?=Startpoint: )", out)[1:]
+    out = []
+    for rep in reps:
+        m = re.search(r"^\s*(-?[0-9.]+)\s+data arrival time", rep, re.M)
+        out.append(float(m.group(1)) if m else None)
+    return out
+
+
+def arrival_errors(out: str) -> list[str]:
+    arr = arrivals(out)
+    if len(arr) != PATHS:
+        return [f"{len(arr)} path reports, want {PATHS}"]
+    lo, hi = ARRIVAL
+    return [f"path {k}: " + ("no data arrival time" if a is None else f"arrival {a} ns outside {lo}..{hi} ns")
+            for k, a in enumerate(arr, 1) if a is None or not lo < a < hi]
+
+
+# STA's leakage of each instance is the cell's cell_leakage_power to this part (it prints
+# 7 digits; the Liberty states nW to 6 decimals)
+STA_LEAK_REL = 1e-3
+
+
+def sta_leak_errors(pw: dict, leak: dict, cells: dict) -> list[str]:
+    """pw {instance: [internal, switching, leakage] W} from report_power, leak {cell: W}:
+    each instance of `cells` {instance: cell} leaks its cell's figure within STA_LEAK_REL."""
+    errs = []
+    for u, cell in cells.items():
+        if u not in pw or cell not in leak:
+            errs.append(f"{u} ({cell}): no leakage reported or stated")
+        elif not abs(pw[u][2] - leak[cell]) <= STA_LEAK_REL * abs(leak[cell]):
+            errs.append(f"{u} ({cell}): STA leakage {pw[u][2]:.6g} W, Liberty {leak[cell]:.6g} W")
+    return errs
 
 
 def leakages(text: str) -> dict:
@@ -235,12 +277,33 @@ def test_liberty_leakage_is_the_after_edge_static():
     """Liberty leakage of dsl_term = one load stage's mean power 0.5..5 ns after an edge
     (char.W_EVENT..W_STATIC), far above its DC level (the reason it is written, issue 13
     item 4)."""
+    assert after_edge_errors(after_edge_figures()) == []
+
+
+# the Liberty's dsl_term leakage is stage_static_nW to AFTER_EDGE_REL (6 decimals of nW),
+# and more than AFTER_EDGE_DC times the DC level of the stage
+AFTER_EDGE_REL = 1e-4
+AFTER_EDGE_DC = 3.0
+
+
+def after_edge_figures() -> dict:
+    """{corner: (the Liberty's dsl_term leakage, stage_static_nW, DC leakage)} (W)."""
+    out = {}
     for corner in CORNERS:
         d = char.load(liberty.data_path(corner))
-        lk = leakages(committed(corner).read_text())
-        st = liberty.stage_static_nW(d) * 1e-9
-        assert lk["dsl_term"] == pytest.approx(st, rel=1e-4), corner
-        assert lk["dsl_term"] > 3 * dc_leakages(d)["dsl_term"], corner
+        out[corner] = (leakages(committed(corner).read_text())["dsl_term"],
+                       liberty.stage_static_nW(d) * 1e-9, dc_leakages(d)["dsl_term"])
+    return out
+
+
+def after_edge_errors(figs: dict) -> list[str]:
+    errs = []
+    for corner, (lk, st, dc) in figs.items():
+        if not abs(lk - st) <= AFTER_EDGE_REL * st:
+            errs.append(f"{corner}: dsl_term leakage {lk:.6g} W, after-edge static {st:.6g} W")
+        if not lk > AFTER_EDGE_DC * dc:
+            errs.append(f"{corner}: dsl_term leakage {lk:.6g} W not above {AFTER_EDGE_DC:g}x DC {dc:.6g} W")
+    return errs
 
 
 def test_leakage_bound_damage(design_idle):
@@ -794,3 +857,89 @@ def test_layout_fingerprint_sees_one_moved_shape_and_not_the_path(tmp_path):
     top.polygons[0].translate(0.005, 0)
     lib.write_gds(str(copy))
     assert pex.source_sha(cell, copy) != ref
+
+
+# ---------------------------------------------------------------- limits of the STA run and of the after-edge leakage (issue 24)
+
+def sta_text(a1, a2) -> str:
+    """run_sta's two path reports as OpenSTA prints them, with arrivals a1, a2 (ns; None:
+    the report has no arrival line)."""
+    def rep(a):
+        body = "" if a is None else f"            {a:.4f}   data arrival time\n"
+        return (f"Startpoint: in (input port clocked by vclk)\nEndpoint: out\n{body}"
+                f"             5.0000   data required time\n" +
+                ("" if a is None else f"            {-a:.4f}   data arrival time\n"))
+    return rep(a1) + rep(a2) + "A -> X combinational\n"
+
+
+ARRIVAL_CASES = {0.0995: True, 0.1005: False, 5.025: True, 4.975: False}
+
+
+@pytest.mark.parametrize("a", ARRIVAL_CASES)
+def test_arrival_bounds_each_side(a):
+    """One path's arrival just past 0.1 or 5 ns (0.0995, 5.025: the one error, naming that
+    path) or just inside (0.1005, 4.975: passes), the other path at 0.8 ns, in either
+    place."""
+    assert ARRIVAL == (0.1, 5.0)
+    for first in (True, False):
+        out = sta_text(a, 0.8) if first else sta_text(0.8, a)
+        errs = arrival_errors(out)
+        if ARRIVAL_CASES[a]:
+            assert errs == [f"path {1 if first else 2}: arrival {a} ns outside 0.1..5.0 ns"], errs
+        else:
+            assert errs == [], errs
+
+
+def test_arrival_check_fails_without_its_figures():
+    """A path report gone, one without its arrival, a negative arrival: errors."""
+    assert arrival_errors(sta_text(0.8, 0.8).split("Startpoint:", 2)[0] + "x") == \
+        ["0 path reports, want 2"]
+    one = sta_text(0.8, 0.8)
+    one = one[:one.index("Startpoint", 10)]
+    assert arrival_errors(one) == ["1 path reports, want 2"]
+    assert arrival_errors(sta_text(None, 0.8)) == ["path 1: no data arrival time"]
+    assert arrival_errors(sta_text(0.8, -0.8)) == ["path 2: arrival -0.8 ns outside 0.1..5.0 ns"]
+
+
+STA_LEAK_CASES = {1.0015: True, 0.9985: True, 1.0005: False, 0.9995: False}
+STA_CELLS = {"u3": "dsl_buf_x1", "u4": "dsl_xor2_x1", "u5": "ls_d2c_x1", "u6": "dsl_term",
+             "u7": "vref_gen"}
+
+
+@pytest.mark.parametrize("f", STA_LEAK_CASES)
+def test_sta_leakage_match_each_side(f):
+    """One instance's STA leakage (each in turn) at 1 +- 1.5e-3 of its cell's
+    cell_leakage_power fails, naming it; at 1 +- 0.5e-3 passes; the rest as stated."""
+    leak = leakages(committed(C0).read_text())
+    for u in STA_CELLS:
+        pw = {v: [0.0, 0.0, leak[c] * (f if v == u else 1.0)] for v, c in STA_CELLS.items()}
+        errs = sta_leak_errors(pw, leak, STA_CELLS)
+        if STA_LEAK_CASES[f]:
+            assert len(errs) == 1 and errs[0].startswith(f"{u} ({STA_CELLS[u]}): STA leakage"), errs
+        else:
+            assert errs == [], errs
+    pw = {v: [0.0, 0.0, leak[c]] for v, c in STA_CELLS.items() if v != "u6"}
+    assert sta_leak_errors(pw, leak, STA_CELLS) == ["u6 (dsl_term): no leakage reported or stated"]
+
+
+AFTER_EDGE_CASES = {("rel", 1 + 1.05e-4): True, ("rel", 1 - 1.05e-4): True,
+                    ("rel", 1 + 0.95e-4): False, ("rel", 1 - 0.95e-4): False,
+                    ("dc", 2.985): True, ("dc", 3.015): False}
+
+
+@pytest.mark.parametrize("case", AFTER_EDGE_CASES, ids=lambda c: f"{c[0]}-{c[1]:.6g}")
+def test_after_edge_leakage_each_side(case):
+    """At one corner (each in turn, the others as committed): the Liberty's dsl_term
+    leakage at 1 +- 1.05e-4 of stage_static_nW fails and at 1 +- 0.95e-4 passes; the DC
+    level set so that the leakage is 2.985x it fails (not above 3x), 3.015x passes."""
+    what, k = case
+    figs = after_edge_figures()
+    assert after_edge_errors(figs) == []
+    for corner in figs:
+        lk, st, dc = figs[corner]
+        planted = (st * k, st, dc) if what == "rel" else (lk, st, lk / k)
+        errs = after_edge_errors({**figs, corner: planted})
+        if AFTER_EDGE_CASES[case]:
+            assert len(errs) == 1 and errs[0].startswith(f"{corner}: dsl_term leakage"), errs
+        else:
+            assert errs == [], errs
