@@ -99,6 +99,46 @@ def test_damage_verilog_model(tmp_path):
     assert errs and all(e.startswith(f"{XOR}: X_N") for e in errs), errs
 
 
+TRUTH = "@@ 00 0 1\n@@ 01 1 0\n@@ 10 1 0\n@@ 11 0 1\n"
+
+
+def test_truth_rows_read_whole_rows_only():
+    """Two inputs, two outputs: the four rows read; a row one output value short or one
+    long, one input bit short or long, a value that is no logic level, a row twice or a
+    row missing: an error, never a row read short."""
+    got = libcheck.truth_rows(TRUTH, 2, ["X", "X_N"], "t.v")
+    assert got == {(0, 0): {"X": "0", "X_N": "1"}, (1, 0): {"X": "1", "X_N": "0"},
+                   (0, 1): {"X": "1", "X_N": "0"}, (1, 1): {"X": "0", "X_N": "1"}}
+    assert libcheck.truth_rows(TRUTH.replace("@@ 11 0 1", "@@ 11 x z"), 2, ["X", "X_N"], "t.v")[(1, 1)] == \
+        {"X": "x", "X_N": "z"}
+    for bad in ("@@ 11 0", "@@ 11 0 1 1", "@@ 1 0 1", "@@ 111 0 1", "@@ 11 0 2", "@@ 1x 0 1"):
+        with pytest.raises(FsError, match="is not 2 input bits and 2 output value"):
+            libcheck.truth_rows(TRUTH.replace("@@ 11 0 1", bad), 2, ["X", "X_N"], "t.v")
+    with pytest.raises(FsError, match="input 01 twice"):
+        libcheck.truth_rows(TRUTH + "@@ 01 1 0\n", 2, ["X", "X_N"], "t.v")
+    with pytest.raises(FsError, match="3 rows for 4 input combinations"):
+        libcheck.truth_rows(TRUTH.replace("@@ 11 0 1\n", ""), 2, ["X", "X_N"], "t.v")
+
+
+@pytest.mark.parametrize("cut", ["short", "long"])
+def test_function_check_fails_on_a_garbled_icarus_row(cut, monkeypatch):
+    """Icarus's real output for dsl_xor2_x1 with one row's last value cut or one value
+    added: the function check raises, it does not compare what is left."""
+    from fractionswing.flows import sim
+    real = sim.icarus
+
+    def garbled(tb, model, cell, workdir=None):
+        out = real(tb, model, cell, workdir)
+        i = out.index("@@ ")
+        j = out.index("\n", i)
+        row = out[i:j]
+        return out[:i] + (row.rsplit(" ", 1)[0] if cut == "short" else row + " 0") + out[j:]
+    monkeypatch.setattr(sim, "icarus", garbled)
+    text = committed("tt_025C_1v80")
+    with pytest.raises(FsError, match="Icarus row"):
+        libcheck.function_errors(text)
+
+
 def test_evaluate_liberty_syntax():
     v = {"A": 1, "B": 0, "C": 1}
     for expr, want in (("A B", 0), ("A*C", 1), ("A'", 0), ("!(A^B)", 0), ("B+C", 1),

@@ -343,16 +343,28 @@ def verilog_truth(cell: str, inputs: list[str], outputs: list[str],
           f"      i = k; #1 $display(\"@@ %b {fmt}\", i, {outs});\n    end\n"
           f"    $finish;\n  end\nendmodule\n")
     from .sim import icarus
-    out = icarus(tb, v, cell)
+    return truth_rows(icarus(tb, v, cell), n, outputs, v)
+
+
+def truth_rows(out: str, n: int, outputs: list[str], where) -> dict[tuple, dict]:
+    """The rows ("@@ <n input bits> <one value per output>") of verilog_truth's testbench
+    output: every input combination once, each row with exactly n input bits (0/1) and one
+    value (0, 1, x or z) per output; anything else is an error, never a row read short."""
     res = {}
     for ln in out.splitlines():
         if not ln.startswith("@@ "):
             continue
         t = ln.split()[1:]
-        bits = tuple(int(b) for b in reversed(t[0]))       # i[0] is inputs[0]
+        if (len(t) != 1 + len(outputs) or not re.fullmatch(f"[01]{{{max(n, 1)}}}", t[0] if t else "")
+                or any(x not in ("0", "1", "x", "z") for x in t[1:])):
+            raise FsError(f"Icarus row '{ln.strip()}' is not {max(n, 1)} input bits and "
+                          f"{len(outputs)} output value(s) ({where})")
+        bits = tuple(int(b) for b in reversed(t[0] if n else ""))     # i[0] is inputs[0]
+        if bits in res:
+            raise FsError(f"Icarus gave input {t[0]} twice ({where})")
         res[bits] = dict(zip(outputs, t[1:]))
     if len(res) != 2 ** n:
-        raise FsError(f"Icarus gave {len(res)} rows for {2 ** n} input combinations ({v})")
+        raise FsError(f"Icarus gave {len(res)} rows for {2 ** n} input combinations ({where})")
     return res
 
 
