@@ -1,8 +1,11 @@
 """No cell of ours, nor either half of one, equals a kit cell; and a fake cell
-that carries a kit cell's shapes as one half is reported."""
+that carries a kit cell's shapes as one half is reported. Limits: the area prefilter
+passes a layer 0.95e-4 um^2 off and stops one 1.05e-4 um^2 off (TOL 1e-4); the XOR then
+tells one 5 nm grid square or a 5 nm shift from an equal copy."""
 import math
 
 import gdstk
+import numpy as np
 import pytest
 
 from fractionswing.flows import arrays, kitxor
@@ -90,3 +93,48 @@ def test_main_nonzero_on_damage(cells, tmp_path, monkeypatch, capsys):
     assert g == tmp_path / "fs_fake.gds"
     assert kitxor.main(["fs_fake"]) != 0
     assert "EQUAL fs_fake" in capsys.readouterr().out
+
+
+# ---- limits (issue 24): the area prefilter's TOL and the XOR's one grid square ---------
+PREFILTER_CASES = {1.05e-4: False, -1.05e-4: False, 0.95e-4: True, -0.95e-4: True}
+
+
+@pytest.mark.parametrize("d", PREFILTER_CASES)
+def test_area_prefilter_at_its_limit(d):
+    """One layer's area (each in turn) 1.05e-4 um^2 off the kit cell's, the other three
+    equal: not passed on to the XOR; 0.95e-4 um^2 off: passed on (TOL 1e-4 um^2)."""
+    assert kitxor.TOL == 1e-4
+    kit = np.array([1.2345, 0.8765, 2.3456, 3.4567])
+    for k in range(len(kitxor.LAYERS)):
+        ours = kit.copy()
+        ours[k] += d
+        assert kitxor.areas_agree(ours, kit) is PREFILTER_CASES[d], (k, d)
+        assert kitxor.areas_agree(kit, ours) is PREFILTER_CASES[d], (k, d)
+
+
+def _kit_like(shapes: dict) -> kitxor.KitCell:
+    layers = {k: kitxor._merged([gdstk.rectangle(*r) for r in shapes.get(k, [])]) for k in kitxor.LAYERS}
+    areas = np.array([kitxor._area(layers[k]) for k in kitxor.LAYERS])
+    return kitxor.KitCell("kit_like", 1.38, 2.72, 3, layers, areas, True)
+
+
+SHAPES = {"diff": [((0.2, 0.3), (1.1, 0.9))], "poly": [((0.5, 0.1), (0.65, 2.5))],
+          "li1": [((0.1, 1.0), (0.3, 2.0))], "met1": [((0.0, 0.0), (1.38, 0.48))]}
+
+
+def test_xor_sees_one_grid_square():
+    """The XOR decides after the prefilter: the same shapes are equal; one 5 nm x 5 nm
+    square added on one layer (each in turn: 2.5e-5 um^2, inside the prefilter's TOL) or
+    one shape moved by 5 nm (equal areas) is not."""
+    kc = _kit_like(SHAPES)
+    assert kitxor._xor_empty(_kit_like(SHAPES).layers, kc)
+    for k in kitxor.LAYERS:
+        more = {**SHAPES, k: SHAPES[k] + [((1.2, 2.6), (1.205, 2.605))]}
+        ours = _kit_like(more)
+        assert kitxor.areas_agree(ours.areas, kc.areas), k
+        assert not kitxor._xor_empty(ours.layers, kc), k
+        (x0, y0), (x1, y1) = SHAPES[k][0]
+        moved = _kit_like({**SHAPES, k: [((x0 + 0.005, y0), (x1 + 0.005, y1))]})
+        assert kitxor.areas_agree(moved.areas, kc.areas) and not kitxor._xor_empty(moved.layers, kc), k
+    gone = _kit_like({k: v for k, v in SHAPES.items() if k != "li1"})
+    assert not kitxor._xor_empty(gone.layers, kc)

@@ -125,6 +125,11 @@ class Match:
                 f"equals kit cell {self.kit}")
 
 
+def areas_agree(a, b) -> bool:
+    """The prefilter: every layer's area within TOL of the other's (only then XOR)."""
+    return bool(np.all(np.abs(np.asarray(a) - np.asarray(b)) < TOL))
+
+
 def _xor_empty(ours: dict, kit: KitCell) -> bool:
     for k in LAYERS:
         a, b = ours[k], kit.layers[k]
@@ -161,8 +166,7 @@ def compare_cell(name: str, gds: Path, kit: list[KitCell]) -> list[Match]:
             # whole-window comparison (any kit cell of the same size)
             wa = _areas(win)
             for kc in same_h:
-                if abs(kc.w - ww) < 1e-6 and np.all(np.abs(kc.areas - wa) < TOL) \
-                        and _xor_empty(win, kc):
+                if abs(kc.w - ww) < 1e-6 and areas_agree(kc.areas, wa) and _xor_empty(win, kc):
                     matches.append(Match(name, wname, oname, 0.0, kc.name))
             if rotated:
                 continue
@@ -178,7 +182,7 @@ def compare_cell(name: str, gds: Path, kit: list[KitCell]) -> list[Match]:
             for kc in cands:
                 n = kc.sites
                 for off in range(0, N - n + 1):
-                    if not np.all(np.abs(pre[off + n] - pre[off] - kc.areas) < TOL):
+                    if not areas_agree(pre[off + n] - pre[off], kc.areas):
                         continue
                     x0 = off * SITE
                     sub = {}
