@@ -1,6 +1,10 @@
 """Parasitic extraction: both views of every cell exist with the PINS port order, the
 schematic's transistors (model, W, L) and nonzero parasitic caps (and resistors in
-the R+C view); each check has a damage test on a copy of a netlist."""
+the R+C view); each check has a damage test on a copy of a netlist. Limits: repeated
+extractions must agree to the last printed digit of every value (one capacitance 1 in
+its last digit off differs, Magic's line order, names and capacitor ends do not); a
+resistor segment 1e-4 um off the schematic's summed length differs, 0.4e-4 um does not
+(the sum is kept to 4 decimals)."""
 from __future__ import annotations
 
 import re
@@ -117,13 +121,77 @@ def test_rc_extraction_is_repeatable(tmp_path):
     """The same GDS extracts to the same netlist fingerprint every time on one host
     (char.sha): with address randomization, half of the runs of dsl_and2_x1 differed
     in one capacitance's last digit (pex.no_aslr)."""
-    from fractionswing.flows import arrays, char
+    from fractionswing.flows import arrays
     gds = arrays.cell_gds("dsl_and2_x1")
     with ThreadPoolExecutor(2) as ex:
         texts = list(ex.map(lambda _: pex.magic_extract(gds, "dsl_and2_x1", "rc"), range(6)))
-    prints = set()
+    prints = fingerprints(texts, tmp_path)
+    assert len(prints) == 1, f"{len(prints)} different R+C netlists from 6 extractions"
+
+
+def fingerprints(texts, tmp_path) -> set:
+    """char.sha of each netlist text (written to a file of its own)."""
+    from fractionswing.flows import char
+    out = set()
     for i, t in enumerate(texts):
         f = tmp_path / f"run{i}.spice"
         f.write_text(t)
-        prints.add(char.sha(f))
-    assert len(prints) == 1, f"{len(prints)} different R+C netlists from 6 extractions"
+        out.add(char.sha(f))
+    return out
+
+
+# ---- limits (issue 24) -----------------------------------------------------------------
+
+def test_repeatability_fingerprint_at_its_limit(pex_dir, tmp_path):
+    """The repeatability check allows no difference in any value: an extracted netlist
+    with what Magic varies from run to run changed (its parasitic lines in reverse order,
+    renumbered, each capacitor's and resistor's ends swapped) has the same fingerprint;
+    the same netlist with one capacitance 1 in its last printed digit higher (each of
+    the first three whose last digit is not 9, in turn) has another."""
+    text = (pex_dir / "pex" / "dsl_buf_x1.spice").read_text()
+    lines = text.splitlines()
+    par = [i for i, l in enumerate(lines) if l[:1] in "CR" and len(l.split()) >= 4]
+    assert len(par) > 10
+    shuffled = list(lines)
+    for n, (i, j) in enumerate(zip(par, reversed(par))):
+        w = lines[j].split()
+        shuffled[i] = " ".join([f"{w[0][0]}{n + 1000}", w[2], w[1]] + w[3:])
+    assert "\n".join(shuffled) != text
+    assert len(fingerprints([text, "\n".join(shuffled) + "\n"], tmp_path)) == 1
+    caps = [i for i in par if lines[i][0] == "C" and not re.match(r"[0-9.]*9[a-zA-Z]*$", lines[i].split()[3])]
+    assert len(caps) >= 3
+    for i in caps[:3]:
+        w = lines[i].split()
+        m = re.fullmatch(r"([0-9.]+?)(\d)([a-zA-Z]*)", w[3])
+        assert m, w
+        last = f"{m.group(1)}{int(m.group(2)) + 1}{m.group(3)}"
+        bumped = list(lines)
+        bumped[i] = " ".join(w[:3] + [last] + w[4:])
+        assert len(fingerprints([text, "\n".join(bumped) + "\n"], tmp_path)) == 2, (lines[i], last)
+
+
+@pytest.mark.parametrize("dl, differs", [(1e-4, True), (-1e-4, True), (0.4e-4, False), (-0.4e-4, False)])
+def test_resistor_length_at_its_limit(pex_dir, schematic_resistors, schematic_devices, tmp_path, dl, differs):
+    """pex.resistors sums each model's lengths to 4 decimals (um) and the check wants the
+    schematic's sum exactly: one segment of vref_gen's extracted resistors (each in turn)
+    1e-4 um longer or shorter differs; 0.4e-4 um (below the fourth decimal) does not."""
+    c = "vref_gen"
+    src = pex_dir / "pex" / f"{c}.spice"
+    text = src.read_text()
+    segs = [m for m in re.finditer(r"^X\S+ .*sky130_fd_pr__res_\S+ l=([0-9.]+)$", text, re.M)]
+    assert len(segs) >= 3 and pex.check(src, c, schematic_devices[c], schematic_resistors[c]) == []
+    for m in segs:
+        new = f"{float(m.group(1)) + dl:.5f}"
+        p = tmp_path / f"{c}.spice"
+        p.write_text(text[:m.start(1)] + new + text[m.end(1):])
+        errs = pex.check(p, c, schematic_devices[c], schematic_resistors[c])
+        assert errs == ([f"resistor lengths differ from the schematic: extracted {pex.resistors(p.read_text())}, "
+                         f"schematic {schematic_resistors[c]}"] if differs else []), (m.group(0), errs)
+
+
+def test_resistor_count_and_garble():
+    """A segment of mult=2 counts twice; a resistor line without a length is an error."""
+    one = "X0 a b VGND sky130_fd_pr__res_xhigh_po_0p35 l=60\n"
+    assert pex.resistors(one.replace("l=60", "l=60 mult=2")) == {"sky130_fd_pr__res_xhigh_po_0p35": 120.0}
+    with pytest.raises(FsError, match="resistor without a length"):
+        pex.resistors(one.replace(" l=60", ""))
