@@ -31,6 +31,7 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | margins: ls_d2c_x1 swing over the issue-14 grid (full set) | every point passes (swing) | 55/135 grid points fail, 200 MC samples; nearest nominal tt_025C_1v98 VREF (1.748 V); worst sf_125C_1v98 mc1166 (1.808 V) (swing margin -228 mV); plan: the bands (design/swing.yaml) are the 1.8 V tt/ss/ff envelope and the high level follows VREF - Vtn by design: restate them per VDD/VREF (a change of the stated target: issue 30) or hold VREF independent of VDD in vref_gen; re-size the tree/load ratio where the low level is high | docs/margins.md | 14 |
 | Liberty internal_power per event vs an independent bench (ls_c2d_x1 -> cell -> dsl_term, every instance on supplies of its own, output rise and fall each after an edge) | within 10 % (powercheck.TOL) | tt_025C_1v80 ls_d2c_x1 output fall (-15.3%): Liberty 4.38 fJ, bench 5.18 fJ at input slew 0.172 ns, 3.5 fF; ss_100C_1v60 ls_d2c_x1 output fall (-21.0%): 3.50 vs 4.43 fJ at 0.284 ns. Its rise is within +3.5 / +5.4 % and its rise + fall within 1.1 % (tt 22.39 vs 22.58 fJ, ss 17.91 vs 18.10 fJ): the real driver moves about 0.8 fJ of the cycle from the rise event to the fall event against the Liberty's ideal input ramps (the output inverter's gates sit on the input load stage's inner node; how the real pair's slower rising leg moves that node was not probed). Every event of ls_c2d_x1, dsl_buf_x1 and dsl_xor2_x1 within 5.2 % | `pytest tests/test_liberty_power.py` (flows/powercheck.py) | 24 |
 | DSL output levels at max_capacitance (each DSL output cell driven at default_max_transition, legs read 5 ns after the edge as the Liberty reads VLO / VHI) | each leg within 10 % of the swing of the Liberty's stated VLO / VHI | the high leg stays short of VHI: tt_025C_1v80 ls_c2d_x1 rise high leg (-14.7%), tt_025C_1v80 ls_c2d_x1 fall high leg (-14.5%), tt_025C_1v80 dsl_buf_x1 rise high leg (-14.0%), tt_025C_1v80 dsl_buf_x1 fall high leg (-14.0%), tt_025C_1v80 dsl_xor2_x1 rise high leg (-14.3%), tt_025C_1v80 dsl_xor2_x1 fall high leg (-14.3%), ss_100C_1v60 ls_c2d_x1 rise high leg (-20.7%), ss_100C_1v60 ls_c2d_x1 fall high leg (-20.1%), ss_100C_1v60 dsl_buf_x1 rise high leg (-19.4%), ss_100C_1v60 dsl_buf_x1 fall high leg (-19.3%), ss_100C_1v60 dsl_xor2_x1 rise high leg (-19.8%), ss_100C_1v60 dsl_xor2_x1 fall high leg (-19.9%) (0.80-0.81 V against 0.941 V at tt, 0.65-0.66 V against 0.822 V at ss, with 55 fF per leg); the low legs within +7.0 %, ls_d2c_x1's CMOS output at its rails, and every delay and transition there within 0.1 % of the tables' corner entries. The high leg is pulled up by the receiver's load stage, which charges 55 fF per leg more slowly than the light load the stated levels were read at | `pytest tests/test_liberty_power.py` (flows/powercheck.py) | 24 |
+| datasheet energies checked per arc against the Liberty | each printed energy within TOL_FJ (0.0056 fJ) of the Liberty | a pin with several arcs is checked as their mean: one arc is caught only past n x TOL_FJ (dsl_xor2_x1: 2 arcs, 0.0112 fJ); the Liberty states one internal_power per input pin and output, so a single arc's energy has no Liberty figure of its own | tests/test_datasheet.py::test_energy_check_at_its_tolerance | 24 |
 | first-release cell count | 22 cells | 17 in the library, laid out and signed off by DRC (Magic+KLayout, between taps and in the abutment arrays), audit, kit XOR, LVS and PEX (dsl_buf_x1, dsl_xor2_x1, dsl_term, ls_c2d_x1, ls_d2c_x1, ls_c2d_x2, ls_d2c_x2, ls_d2c_x4, iso_d2c_lo_x1, iso_d2c_hi_x1, vref_sw, vref_gen, dsl_and2_x1 10 sites on the stacked rows (issue 23; 27 before), dsl_mux2_x1 37, dsl_and3_x1 41, dsl_ao21_x1 43 and dsl_maj3_x1 53 sites, the last four with tap columns of their own); the issue-11 cells among them have Liberty at all eight committed corners and datasheets and pass sim at tt/ss (ff: the `fractionswing sim` row below). Since 88aa6df the generator's exact router (CP-SAT over the same route options, cells/generator.py route_exact) proves placements unroutable (6-12 s each as measured at 88aa6df; since fcd218b each placement's solve is bounded by 20000 CP-SAT conflicts on one worker, and3's unroutable placements proved in 2861-7543) where the depth-first search only ran out of budget; and3/ao21 routed at the 43rd placement of their block search, maj3 and xor3 once each tree piece sat beside the load stage driving it (1st and 2nd placement). Not registered: dsl_xor3_x1 (55 sites, two tap columns, DRC/LVS/audit/PEX clean, sim tt/ss pass) left the library in 60d8df0: its Liberty fails the idle-pair accuracy at ss (row below); dsl_ao22_x1 routes the same way (59 sites, DRC/LVS/audit clean, plan committed) but its A2_N comp leg idles at 1.288 V at tt, 1 mV above the family dsl_in band's 1.287 V, so its sim fails at tt; dsl_fa_x1: redesigned in 1a2ae24 with a two-stage sum (P = A ^ B on a load stage of its own, SUM = CIN ^ P, both depth 2, CIN on top), because the one-stage depth-3 sum tree has xor3's idle-pair fault (row below); 38 devices, module, hand-drawn schematic and CDL agree (tests/test_cells11.py), not routed: 13 block orders searched (61-89 columns, 1-70 placements each, 342-2066 s), 3-5 nets (qa_n, qcin, qb_n, P) left at the exact router's best; every order of its 10 pieces has a block boundary crossed by 6 nets where the routed cells need at most 4, so the channels need more trunks (a fourth lower-channel trunk or met2 over the lower NMOS row); its swing.yaml bands are still the one-stage schematic's (re-measure with `swing --described` once it routes); cvsl_xor3_x1 and cvsl_fa_x1 not yet searched with the exact router | src/fractionswing/cells/registry.py | 11 |
 | 4-bit carry-select adder block routed and signed off | done | block/csa4 described (design.yaml generated by block/csa4/make_design.py: 48 instances, all 22 first-release cells) and its exhaustive gate-level check passes (1024 = 512 vectors x awake/asleep, Verilog models); not routed: 10 of its cells have no layout (dsl_and2_x1, dsl_mux2_x1, dsl_xor3_x1, dsl_maj3_x1, dsl_fa_x1, dsl_ao21_x1, dsl_and3_x1, dsl_ao22_x1, cvsl_xor3_x1, cvsl_fa_x1), so no DRC/LVS/STA/ngspice of it; `make block DESIGN=csa4` refuses naming them; the VREF-inside scheme routes clean on tests/cases/vref_island | `make block DESIGN=csa4`, tests/test_block_csa4.py | 15 |
 | csa4 critical path A[0]/CI -> CO/S[3] vs the kit-only adder (tt, STA with OpenRCX) | <= 0.5x | not measured (csa4 not routed, its issue-11 cells have neither layout nor Liberty); the kit-only csa4_kit: A[0] -> CO 1.020 ns, A[0] -> S[3] 1.063 ns, CI -> CO 1.038 ns, CI -> S[3] 1.081 ns | `make block DESIGN=csa4_kit` (build/block/csa4_kit/report.md) | 15 |
