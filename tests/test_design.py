@@ -4,6 +4,7 @@ import re
 
 import pytest
 
+import design_bounds as B
 from conftest import fault_copy
 from fractionswing.design import sim, vref as V
 from fractionswing.errors import FsError
@@ -33,9 +34,9 @@ def test_sweep_finds_window(sweep, corner):
     w = V.window(rows)
     assert w is not None, V.table(corner, rows)
     op = sim.op_vref(corner)
-    assert w[0] < op < w[1], f"operating VREF {op} not inside window {w}"
+    assert B.inside_window(op, w), f"operating VREF {op} not inside window {w}"
     r = next(r for r in rows if abs(r["vref"] - op) < 0.06)
-    assert r["functional"] and 10e-12 < r["delay"] < 500e-12
+    assert r["functional"] and B.delay_ok(r["delay"]), V.table(corner, rows)
 
 
 def test_damaged_chain_not_functional(damaged):
@@ -51,9 +52,8 @@ def test_law_fit_reports_constants(sweep):
     d = sweep["tt"]
     f = V.fit_law(d["rows"], 25, vt=d["vt"])
     assert f is not None
-    assert f["k"] > 0 and math.isfinite(f["vt_sum"]) and -1 < f["vt_sum"] < 1
-    assert 0.9 < f["r2"] <= 1
-    assert math.isfinite(f["vt_sum_dev"])
+    assert B.k_ok(f["k"]) and B.vt_sum_ok(f["vt_sum"]) and B.r2_ok(f["r2"]), f
+    assert B.number(f["vt_sum_dev"]), f
 
 
 def test_law_fit_damage():
@@ -94,12 +94,7 @@ def test_cells_functional_and_swing_file():
     lv = S.levels(rows)
     committed = __import__("yaml").safe_load(S.YAML.read_text())["cells"]
     assert set(committed) == set(S.CELLS) | set(S.DESCRIBED) and S.overlaps(committed) == []
-    for cell, roles in lv.items():         # tt/25 C must lie inside the committed ranges
-        for rl, legs in roles.items():
-            for leg, d in legs.items():
-                for k in ("low", "high"):
-                    lo, hi = committed[cell][rl][leg][k]
-                    assert lo - 1e-3 <= d[k][0] and d[k][1] <= hi + 1e-3, (cell, rl, leg, k, d[k], (lo, hi))
+    assert set(lv) == set(S.CELLS) and B.outside_committed(lv, committed) == []   # tt/25 C inside
 
 
 def test_cells_damaged_xor_input_cut():

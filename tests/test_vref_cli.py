@@ -20,6 +20,7 @@ from pathlib import Path
 
 import pytest
 
+import design_bounds as B
 from fractionswing import corners as K
 from fractionswing.flows import margins as M
 from fractionswing.flows import sim as fsim
@@ -99,7 +100,7 @@ def test_sweep(tmp_path):
         assert i[0] > i[1] > i[2] > 0, r.stdout                  # the static current falls with VREF
         assert f"  {c} 25C: functional window 1.50..1.70 V;" in r.stdout
         m = re.search(rf"  law {c} 25C: .* R\^2 = (\d\.\d+) over 3 points", r.stdout)
-        assert m and float(m.group(1)) > 0.9, r.stdout
+        assert m and B.r2_ok(float(m.group(1))), r.stdout
     assert f"plot: {png}" in r.stdout and is_png(png)
 
 
@@ -247,7 +248,7 @@ def test_law(windows, tmp_path):
     i = [x for _, x, _ in rows]
     assert all(a > b > 0 for a, b in zip(i, i[1:])), r.stdout
     m = re.search(r"^\| tt \| 25 \| (\d+) \| ([-+]\d\.\d{3}) \| (\d\.\d{4}) \| .* \| 3 \|$", r.stdout, re.M)
-    assert m and int(m.group(1)) > 0 and float(m.group(3)) > 0.9, r.stdout
+    assert m and B.k_ok(int(m.group(1))) and B.r2_ok(float(m.group(3))), r.stdout
     assert f"plot: {png}" in r.stdout and is_png(png) and f"data: {data}" in r.stdout
     saved = json.loads(data.read_text())["tt"]["rows"]
     assert [x["why"] for x in saved] == ["below-window", "ok", "ok", "ok"]

@@ -16,6 +16,7 @@ from fractionswing.errors import FsError
 from fractionswing.flows import build, lvs
 from fractionswing.tech import passives as P
 
+import design_bounds as B
 from conftest import fault_copy, require
 
 V_SRC = "src/fractionswing/design/vref.py"
@@ -109,7 +110,7 @@ def test_mismatch_is_drawn_and_reproducible():
                       chunk=4)
     assert len(set(round(v, 6) for v in got.values())) == 3      # three draws differ
     st = V.mc_stats(got)
-    assert 0 < st["sigma"] < 0.05
+    assert B.sigma_ok(st["sigma"]), st
 
 
 WIN = {"dsl_buf_x1": {("tt", 25.0, 1.8): (1.30, 1.75, False, True)},
@@ -134,7 +135,7 @@ def test_law_on_extracted_load_stage():
     require("dsl_term")
     res = V.law_extracted(("tt",), [1.3, 1.4, 1.5, 1.6], tag="test_law")
     f = res["tt"]["fit"]
-    assert f and f["r2"] > 0.9 and f["k"] > 0
+    assert f and B.r2_ok(f["r2"]) and B.k_ok(f["k"]), f
     assert all(r["functional"] for r in res["tt"]["rows"])
 
 
