@@ -62,7 +62,7 @@ def test_law_fit_damage():
     rows = [{"temp": 25, "vref": v, "functional": True, "istat": i}
             for v, i in [(1.2, 1e-6), (1.3, 9e-6), (1.4, 2e-6), (1.5, 8e-6), (1.6, 1e-6)]]
     f = V.fit_law(rows, 25)
-    assert f["r2"] < 0.5
+    assert f["r2"] < 0.5 and not B.r2_ok(f["r2"])
 
 
 from test_design_limits import chain_row as _row  # noqa: E402
