@@ -28,7 +28,10 @@ def patches() -> list[Path]:
 
 
 def targets(p: Path) -> list[str]:
-    return re.findall(r"^\+\+\+ b/(\S+)", p.read_text(), re.M)
+    """The files a patch changes: each +++ b/<file>, and each --- a/<file> it deletes."""
+    text = p.read_text()
+    return (re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
+            + re.findall(r"^--- a/(\S+)\n\+\+\+ /dev/null$", text, re.M))
 
 
 def switches(files) -> list[str]:
@@ -60,7 +63,8 @@ def test_fault_patch_opens_with_its_line_and_applies(p, tmp_path):
     files = targets(p)
     assert files, f"{p.name}: no +++ b/<file> line"
     fault_copy(p.stem, files, tmp_path)
-    assert any((tmp_path / f).read_bytes() != (ROOT / f).read_bytes() for f in files)
+    assert any(not (tmp_path / f).is_file()
+               or (tmp_path / f).read_bytes() != (ROOT / f).read_bytes() for f in files)
 
 
 @pytest.mark.parametrize("p", patches(), ids=lambda p: p.stem)

@@ -333,15 +333,10 @@ REPORT_DAMAGE = {
     "report_empty": "rep.write_text('')"}
 
 
-def _cut_mid_instance(text):
-    """The schematic cut just after the "C " of its fifth instance line."""
-    at = [i for i in range(len(text)) if text.startswith("\nC {", i)][4]
-    return text[:at + 3]
-
-
-# a damaged copy of xschem/dsl_buf_x1.sch (None: the file removed)
-SCH_DAMAGE = {"sch_cut": _cut_mid_instance, "sch_garbage": lambda t: "not a schematic {\n",
-              "sch_empty": lambda t: "", "sch_missing": None}
+# planted faults on a copy of xschem/dsl_buf_x1.sch: cut inside its fifth instance line,
+# one line of text that is not a schematic, emptied, removed
+SCH_DAMAGE = {"sch_cut": "lvs_buf_sch_cut", "sch_garbage": "lvs_buf_sch_garbage",
+              "sch_empty": "lvs_buf_sch_empty", "sch_missing": "lvs_buf_sch_missing"}
 # what dsl_buf_x1's short report says for each damage: (verdict, a line)
 BAD_INPUT = {
     "report_missing": ("error", f"netgen wrote no report for {BUF}"),
@@ -362,7 +357,6 @@ def test_main_fails_one_cell_on_a_bad_report_or_schematic(damage, tmp_path, monk
     cut inside an instance line (xschem exits 10), made text xschem cannot parse or
     empty (xschem writes an empty .subckt), or removed. The buffer fails, the intact
     XOR beside it passes, and the run exits 1 naming the buffer alone."""
-    from fractionswing import ROOT
     if damage in REPORT_DAMAGE:
         fake = tmp_path / "bin" / "netgen"
         fake.parent.mkdir()
@@ -372,16 +366,9 @@ def test_main_fails_one_cell_on_a_bad_report_or_schematic(damage, tmp_path, monk
         monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
         assert shutil.which("netgen") == str(fake)
     else:
-        sch = tmp_path / "xschem"
-        sch.mkdir()
-        for c in (BUF, XOR):
-            shutil.copy2(ROOT / _sch_path(c), sch)
-        edit = SCH_DAMAGE[damage]
-        if edit is None:
-            (sch / f"{BUF}.sch").unlink()
-        else:
-            (sch / f"{BUF}.sch").write_text(edit((sch / f"{BUF}.sch").read_text()))
-        monkeypatch.setattr(cdl, "SCH_DIR", sch)
+        root = fault_copy(SCH_DAMAGE[damage], [_sch_path(c) for c in (BUF, XOR)],
+                          tmp_path / "copy")
+        monkeypatch.setattr(cdl, "SCH_DIR", root / "xschem")
     out = tmp_path / "out"
     assert lvs.main([BUF, XOR], 2, outdir=out) == 1
     printed = capsys.readouterr().out

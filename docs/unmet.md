@@ -46,4 +46,3 @@ note). Add a row whenever a target is stated and not met; never drop a target in
 | next release: dsl_mux4_x1 (4:1 multiplexer on DSL pairs) | laid out, signed off and in the library (LEF, Liberty at every committed corner, datasheet), no slower than sky130_fd_sc_hd__mux4_1 | not built: no module, schematic or layout. What exists: dsl_mux2_x1 (37 sites, own tap column) in the library | src/fractionswing/cells/registry.py | 31 |
 | next release: x2 drives of the DSL logic cells (dsl_buf_x2, dsl_xor2_x2 and the other first-release logic cells) | each laid out, signed off and in the library | not built: every DSL logic cell exists at x1 only. What exists: x2/x4 drives of the level shifters (ls_c2d_x2, ls_d2c_x2, ls_d2c_x4); the tree sizing leaves two tree fingers for an x2 drive (the design notes, section 2, Sizing) | src/fractionswing/cells/registry.py | 31 |
 | next release: a 4:2 compressor cell (or block) on DSL pairs | laid out, signed off and in the library, measured against two sky130_fd_sc_hd__fa_1 | not built: no module, schematic or layout. What exists: dsl_xor3_x1 and dsl_maj3_x1 trees (xor3 out of the library, its row above), dsl_fa_x1 described without a layout | src/fractionswing/cells/registry.py | 31 |
-| planted faults as patch files (issue 31 item 4) | every fault of a static source is a tests/cases/faults patch | the damage switches of the product are patches now (block_no_antenna_repair, vref_chain_stage2_cascode_cut, vref_law_term_unbiased, six lvs_* patches); older faults still edit copies with code inside the tests: the schematic faults of tests/test_lvs.py (swap_ab_sch, swap_a_sch, wrong_w) and the S/S_N swap of tests/test_cells11.py (static xschem sources, could be patches); faults on generated files (GDS copies, extracted netlists, LEF copies) stay code, a patch cannot name their content | tests/ | 24 |
