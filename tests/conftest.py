@@ -3,6 +3,7 @@ which `make test` runs first); with none built the tests fail, never skip."""
 from __future__ import annotations
 
 import os
+import time
 from pathlib import Path
 
 import gdstk
@@ -71,49 +72,109 @@ def write_cell(c: gdstk.Cell, out: Path) -> Path:
     return arrays.write_atomic(lib, out)
 
 
-MET1 = (68, 20)
+MET1, LI1 = (68, 20), (67, 20)
+GRID = 0.005      # the kit's manufacturing grid, um
 
 
-def met1_spacing_damage(c: gdstk.Cell, gap: float = 0.10) -> tuple:
-    """Add a legal-sized met1 square `gap` um from a power rail, where no other met1
-    is near, so that the one error it makes is a met1 spacing below 0.14 um.
+def _free(shapes, box) -> bool:
+    return not gdstk.boolean(gdstk.rectangle(box[:2], box[2:]), shapes, "and")
+
+
+def _covered(shapes, box) -> bool:
+    r = gdstk.rectangle(box[:2], box[2:])
+    return abs(sum(p.area() for p in gdstk.boolean(r, shapes, "and")) - r.area()) < 1e-9
+
+
+def _add_damage(c: gdstk.Cell, layer: tuple, tries, what: str) -> tuple:
+    """Add on `layer` the first box of `tries(shapes, width)` (box, keep, cover) whose
+    keep-out (inside the cell) holds none of the layer and whose `cover` (or None) the
+    layer covers whole. Returns the box."""
+    shapes = gdstk.boolean(c.get_polygons(layer=layer[0], datatype=layer[1]), [], "or")
+    width = arrays.cell_width(c)
+    for box, keep, cover in tries(shapes, width):
+        box = tuple(round(v, 4) for v in box)
+        inside = keep[0] >= 0 and keep[1] >= 0 and keep[2] <= width and keep[3] <= arrays.HEIGHT
+        if inside and _free(shapes, keep) and (cover is None or _covered(shapes, cover)):
+            c.add(gdstk.rectangle(box[:2], box[2:], *layer))
+            return box
+    pytest.fail(f"no free place for a {what} damage in {c.name}")
+
+
+def spacing_damage(c: gdstk.Cell, layer: tuple = MET1, gap: float = 0.135,
+                   size: float = 0.30, clear: float = 0.30) -> tuple:
+    """Add a legal-sized square of `layer` exactly `gap` um from a straight edge of the
+    layer (a rail) that runs along the whole square, with nothing else of the layer
+    within `clear`, so that the one thing it can break is the layer's spacing.
     Returns the square's box."""
-    met1 = c.get_polygons(layer=MET1[0], datatype=MET1[1])
-    size, clear = 0.30, 0.30
-    for y0, up in ((arrays.HALF + 0.24 + gap, True), (arrays.HALF - 0.24 - gap, False),
-                   (0.24 + gap, True), (arrays.HEIGHT - 0.24 - gap, False)):
-        ya, yb = (y0, y0 + size) if up else (y0 - size, y0)
-        x = 0.2
-        while x + size < arrays.cell_width(c) - 0.2:
-            # keep-out: the square grown by `clear`, except toward the rail
-            lo = ya - gap / 2 if up else ya - clear
-            hi = yb + clear if up else yb + gap / 2
-            keep = gdstk.rectangle((x - clear, lo), (x + size + clear, hi))
-            if not gdstk.boolean(keep, met1, "and"):
-                box = (x, ya, x + size, yb)
-                c.add(gdstk.rectangle(box[:2], box[2:], *MET1))
-                return box
-            x = round(x + 0.05, 3)
-    pytest.fail(f"no free place for a met1 spacing damage in {c.name}")
+    def tries(shapes, width):
+        for ye in sorted({round(float(y), 4) for p in shapes for y in p.points[:, 1]}):
+            x = clear
+            while x + size + clear <= width + 1e-9:
+                # the layer below the edge, the square above it; then the other way
+                ya = ye + gap
+                yield ((x, ya, x + size, ya + size),
+                       (x - clear, ye, x + size + clear, ya + size + clear),
+                       (x, ye - GRID, x + size, ye))
+                yb = ye - gap
+                yield ((x, yb - size, x + size, yb),
+                       (x - clear, yb - size - clear, x + size + clear, ye),
+                       (x, ye, x + size, ye + GRID))
+                x = round(x + 0.05, 3)
+    return _add_damage(c, layer, tries, f"spacing {gap}")
+
+
+def width_damage(c: gdstk.Cell, layer: tuple = MET1, w: float = 0.135,
+                 length: float = 1.0, clear: float = 0.30) -> tuple:
+    """Add a `w` um wide, `length` um long bar of `layer` (area above the layer's
+    minimum) with nothing else of the layer within `clear`: the one thing it can break
+    is the layer's width. Returns the bar's box."""
+    def tries(shapes, width):
+        y = clear
+        while y + w + clear <= arrays.HEIGHT:
+            x = clear
+            while x + length + clear <= width + 1e-9:
+                yield ((x, y, x + length, y + w),
+                       (x - clear, y - clear, x + length + clear, y + w + clear), None)
+                x = round(x + 0.05, 3)
+            y = round(y + 0.05, 3)
+    return _add_damage(c, layer, tries, f"width {w}")
+
+
+# The damaged copies of the first cell in the drc_runs batch, each with one shape added:
+# name -> (helper, layer, um). The kit's rules: m1.2 met1 spacing 0.14, li.3 li1 spacing
+# 0.17, m1.1 met1 width 0.14. Just past each rule on the kit's 5 nm grid, and at it.
+DRC_DAMAGES = {
+    "DAMAGE m1.2 0.135": (spacing_damage, MET1, 0.135),
+    "DAMAGE m1.2 0.14": (spacing_damage, MET1, 0.14),
+    "DAMAGE m1.2 0.139": (spacing_damage, MET1, 0.139),      # off the grid
+    "DAMAGE li.3 0.165": (spacing_damage, LI1, 0.165),
+    "DAMAGE li.3 0.17": (spacing_damage, LI1, 0.17),
+    "DAMAGE m1.1 0.135": (width_damage, MET1, 0.135),
+    "DAMAGE m1.1 0.14": (width_damage, MET1, 0.14),
+}
 
 
 @background.job("drc_runs")
 def _drc_runs(d: Path):
-    """Every DRC layout, checked once by both decks, all runs in parallel:
-    {name: Job}; 'DAMAGE' is a copy of the first cell with a met1 spacing cut."""
+    """Every DRC layout, checked once by both decks, all runs in parallel, with the
+    damaged copies of DRC_DAMAGES in the same batch: {name: Job}; a damage's job has
+    .cell (its cell, written to d/<cell>.gds) and .box (the shape added)."""
     from fractionswing.flows import drc
     cells = built_cells()
     jobs = drc.layouts(cells, d)
-    dmg = flat_copy(cells[0], "fs_damage")
-    box = met1_spacing_damage(dmg)
-    g = write_cell(dmg, d / "fs_damage.gds")
-    tg, tt = arrays.between_taps("fs_damage", d / "fs_damage__taps.gds", gds=g)
-    damage = drc.Job("DAMAGE", tg, tt)
-    damage.box = box
-    drc.run_jobs(jobs + [damage], cores())
-    out = {j.name: j for j in jobs}
-    out["DAMAGE"] = damage
-    return out
+    damages = []
+    for k, (name, (damage, layer, um)) in enumerate(DRC_DAMAGES.items()):
+        c = flat_copy(cells[0], f"fs_damage_{k}")
+        box = damage(c, layer, um)
+        g = write_cell(c, d / f"{c.name}.gds")
+        job = drc.Job(name, *arrays.between_taps(c.name, d / f"{c.name}__taps.gds", gds=g))
+        job.cell, job.box = c.name, box
+        damages.append(job)
+    t = time.monotonic()
+    drc.run_jobs(jobs + damages, cores())
+    print(f"drc_runs: {len(jobs)} layouts and {len(damages)} damaged copies in "
+          f"{time.monotonic() - t:.1f} s")
+    return {j.name: j for j in jobs + damages}
 
 
 @pytest.fixture(scope="session")

@@ -1,8 +1,11 @@
 """Both sign-off decks find nothing in our cells beside kit taps and in the
-abutment arrays, and both catch a spacing cut below the rule."""
+abutment arrays; both catch a spacing or width just below the rule and pass one at it;
+a tool's output cut short or garbled fails."""
+import re
+
 import pytest
 
-from conftest import flat_copy, met1_spacing_damage, write_cell
+from conftest import DRC_DAMAGES, flat_copy, spacing_damage, write_cell
 from fractionswing.errors import FsError
 from fractionswing.flows import arrays, drc
 
@@ -28,18 +31,71 @@ def test_abutment_arrays_clean(drc_runs, cells):
     assert not bad, "\n".join(f"{j.name}:\n{_report(j)}" for j in bad)
 
 
-def test_damage_spacing_caught_by_both_decks(drc_runs):
-    job = drc_runs["DAMAGE"]
+# What each deck gave each damaged copy of tests/conftest.py's DRC_DAMAGES (run in the
+# drc_runs batch): (Magic's rules, KLayout's rules). Just past a rule both decks flag
+# it, and nothing else; at the rule both are clean. A met1 gap of 0.139 um, off the
+# 5 nm grid: KLayout flags m1.2 and m1_OFFGRID, Magic nothing (it reads the square onto
+# its own grid), and the verdict, which needs both decks clean, fails.
+DECKS = {
+    "DAMAGE m1.2 0.135": ({"met1.2"}, {"m1.2"}),
+    "DAMAGE m1.2 0.14": (set(), set()),
+    "DAMAGE m1.2 0.139": (set(), {"m1.2", "m1_OFFGRID"}),
+    "DAMAGE li.3 0.165": ({"li.3"}, {"li.3"}),
+    "DAMAGE li.3 0.17": (set(), set()),
+    "DAMAGE m1.1 0.135": ({"met1.1"}, {"m1.1"}),
+    "DAMAGE m1.1 0.14": (set(), set()),
+}
+SPACING = "DAMAGE m1.2 0.135"
+
+
+def test_every_damage_has_its_verdict():
+    assert set(DECKS) == set(DRC_DAMAGES)
+
+
+def _magic_rule(text):
+    """'Metal1 spacing < 0.14um (met1.2)' -> 'met1.2'."""
+    m = re.search(r"\(([^()]+)\)$", text)
+    return m[1] if m else text
+
+
+@pytest.mark.parametrize("name", list(DECKS))
+def test_damage_each_deck_at_the_rule(drc_runs, name):
+    """Each deck's verdict on a copy with one shape just past a rule (fails, on that
+    rule's layer alone: the other layers pass) or exactly at it (passes)."""
+    job = drc_runs[name]
     assert not job.error, job.error
-    rules_m = {r for r, _ in job.magic[1]}
-    rules_k = {r for r, _, _ in job.klayout[1]}
-    assert any("met1.2" in r for r in rules_m), f"Magic missed it: {sorted(rules_m)}"
-    assert "m1.2" in rules_k, f"KLayout missed it: {sorted(rules_k)}"
-    # the Magic error sits at the damage (the cell is placed after one 0.46 tap)
-    x0, y0, x1, y1 = job.box
-    assert any(b[0] <= x1 + 0.46 + 0.15 and b[2] >= x0 + 0.46 - 0.15 and
-               b[1] <= y1 + 0.15 and b[3] >= y0 - 0.15
-               for r, b in job.magic[1] if "met1.2" in r)
+    magic, klayout = DECKS[name]
+    assert {_magic_rule(r) for r, _ in job.magic[1]} == magic, _report(job)
+    assert {r for r, _, _ in job.klayout[1]} == klayout, _report(job)
+    assert job.ok == (not magic and not klayout)
+
+
+def _near(box, x, y, dx=0.0, margin=0.2):
+    """(x, y) within `margin` of `box` moved right by dx (a cell placed after a tap)."""
+    x0, y0, x1, y1 = box
+    return x0 + dx - margin <= x <= x1 + dx + margin and y0 - margin <= y <= y1 + margin
+
+
+@pytest.mark.parametrize("name", [n for n, (m, k) in DECKS.items() if m and k])
+def test_damage_errors_lie_at_the_damage(drc_runs, name):
+    """Every error of both decks lies at the added shape (Magic's boxes in the layout
+    with the taps, the cell placed after one tap; KLayout's in the cell or that layout)."""
+    job = drc_runs[name]
+    assert all(_near(job.box, *xy, dx=arrays.TAP_W) for _, b in job.magic[1]
+               for xy in (b[:2], b[2:])), _report(job)
+    for _, cell, val in job.klayout[1]:
+        assert cell in (job.cell, job.top), _report(job)
+        dx = arrays.TAP_W if cell == job.top else 0.0
+        assert all(_near(job.box, x, y, dx) for x, y in drc._points(val)), _report(job)
+
+
+@pytest.mark.parametrize("magic,klayout,error,ok", [
+    (0, 0, "", True), (1, 0, "", False), (0, 1, "", False), (1, 1, "", False),
+    (0, 0, "klayout: broken; ", False)])
+def test_verdict_needs_both_decks_clean(magic, klayout, error, ok):
+    """One deck alone failing (or a run that broke) fails the layout."""
+    item = lambda n: (n, [("x.1", None)] * n)                 # noqa: E731
+    assert drc.Job("x", "x.gds", "x", item(magic), item(klayout), error).ok is ok
 
 
 def test_unknown_cell_is_an_error():
@@ -54,18 +110,135 @@ def test_missing_gds_is_an_error(tmp_path):
         drc.klayout_drc(tmp_path / "absent.gds", "x")
 
 
-def test_main_nonzero_on_damage(drc_runs, tmp_path, monkeypatch, capsys):
-    """`fractionswing drc` on the damaged copy alone fails and names the rule."""
+def _damage_gds(drc_runs, tmp_path, monkeypatch, *more):
+    """A gds folder holding the just-past m1.2 copy (and `more` of our cells), set as
+    the library's; returns the copy's cell name."""
     import shutil
-    from fractionswing.flows import arrays
+    dmg = drc_runs[SPACING]
     gds = tmp_path / "gds"
     gds.mkdir()
-    shutil.copy(drc_runs["DAMAGE"].gds.parent / "fs_damage.gds", gds / "fs_damage.gds")
+    shutil.copy(dmg.gds.parent / f"{dmg.cell}.gds", gds / f"{dmg.cell}.gds")
+    for c in more:
+        shutil.copy(arrays.cell_gds(c), gds / f"{c}.gds")
     monkeypatch.setattr(arrays, "gds_dir", lambda: gds)
-    monkeypatch.setattr(arrays, "cell_names", lambda: ["fs_damage"])
-    assert drc.main(["fs_damage"], 2, tmp_path / "out") != 0
+    monkeypatch.setattr(arrays, "cell_names", lambda: [dmg.cell, *more])
+    return dmg.cell
+
+
+def test_main_nonzero_on_damage(drc_runs, tmp_path, monkeypatch, capsys):
+    """`fractionswing drc` on the damaged copy alone fails and names the rule."""
+    cell = _damage_gds(drc_runs, tmp_path, monkeypatch)
+    assert drc.main([cell], 2, tmp_path / "out") != 0
     out = capsys.readouterr().out
-    assert "FAIL fs_damage" in out and "met1.2" in out and "m1.2" in out
+    assert f"FAIL {cell}" in out and "met1.2" in out and "m1.2" in out
+
+
+# ---------------------------------------------------------------- broken tool output
+# A fake tool first on PATH writes a given text where the real one writes its result
+# (Magic: $FS_OUT; KLayout: its -rd report=...). Cut short, garbled or missing, it must
+# give an error, never a clean count.
+
+def _fake_tool(tmp_path, monkeypatch, name, text):
+    """A fake `name` that writes `text` as its result (None: writes nothing)."""
+    import os
+    import sys
+    b = tmp_path / "bin"
+    b.mkdir(exist_ok=True)
+    src = b / f"{name}.result"
+    if text is not None:
+        src.write_text(text)
+    exe = b / name
+    exe.write_text(f"""#!{sys.executable}
+import os, shutil, sys
+out = os.environ.get("FS_OUT") or next(a[7:] for a in sys.argv if a.startswith("report="))
+if os.path.exists({str(src)!r}):
+    shutil.copy({str(src)!r}, out)
+""")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{b}{os.pathsep}{os.environ['PATH']}")
+
+
+MAGIC_BOX = "Metal1 spacing < 0.14um (met1.2)\t0.620 0.235 0.760 0.240"
+
+
+@pytest.mark.parametrize("text,count", [(f"COUNT 2\n{MAGIC_BOX}\n{MAGIC_BOX}\nEND\n", 2),
+                                        ("COUNT 0\nEND\n", 0), ("COUNT 3\nEND\n", 1)])
+def test_magic_result_read(tmp_path, monkeypatch, text, count):
+    """The fake's whole results read as Magic's: boxes, none, or a total with no box."""
+    _fake_tool(tmp_path, monkeypatch, "magic", text)
+    assert drc.magic_drc(arrays.cell_gds("dsl_term"), "dsl_term", tmp_path)[0] == count
+
+
+@pytest.mark.parametrize("text,why", [
+    (None, "gave no result"),
+    ("", "truncated"),
+    (f"COUNT 1\n{MAGIC_BOX}\n", "truncated"),                 # cut before END
+    ("COUNT 0\n", "truncated"),
+    (f"{MAGIC_BOX}\nEND\n", "truncated"),                      # no count line
+    ("COUNT\nEND\n", "truncated"),
+    ("COUNT \nEND\n", "unparsed error count"),
+    ("COUNT x\nEND\n", "unparsed error count"),
+    (f"COUNT 1\n{MAGIC_BOX[:-12]}\nEND\n", "unparsed line"),    # a box cut short
+    (f"COUNT 1\n{MAGIC_BOX.replace(chr(9), ' ')}\nEND\n", "unparsed line"),
+    (f"COUNT 1\n{MAGIC_BOX}\t1\nEND\n", "unparsed line")])
+def test_magic_broken_result_fails(tmp_path, monkeypatch, text, why):
+    _fake_tool(tmp_path, monkeypatch, "magic", text)
+    with pytest.raises(FsError, match=why):
+        drc.magic_drc(arrays.cell_gds("dsl_term"), "dsl_term", tmp_path)
+
+
+LYRDB_ITEM = """<item><tags/><category>'m1.2'</category><cell>dsl_term</cell>
+<visited>false</visited><multiplicity>1</multiplicity><values>
+<value>edge-pair: (0.263,0.24;0.637,0.24)/(0.6,0.375;0.3,0.375)</value></values></item>"""
+
+
+def _lyrdb(items=LYRDB_ITEM, top="dsl_term"):
+    """A report database as the kit deck writes it (categories and cells trimmed)."""
+    return f"""<?xml version="1.0" encoding="utf-8"?>
+<report-database><description>SKY130 DRC runset</description><top-cell>{top}</top-cell>
+<categories><category><name>m1.2</name><description>m1.2</description><categories>
+</categories></category></categories>
+<cells><cell><name>{top}</name><variant/><layout-name/><references/></cell></cells>
+<items>{items}</items></report-database>
+"""
+
+
+@pytest.mark.parametrize("text,count", [(_lyrdb(), 1), (_lyrdb(LYRDB_ITEM * 2), 2),
+                                        (_lyrdb(""), 0)])
+def test_klayout_report_read(tmp_path, monkeypatch, text, count):
+    _fake_tool(tmp_path, monkeypatch, "klayout", text)
+    assert drc.klayout_drc(arrays.cell_gds("dsl_term"), "dsl_term", tmp_path)[0] == count
+
+
+@pytest.mark.parametrize("text,why", [
+    (None, "failed"),                                            # no report
+    ("", "unreadable report"),
+    (_lyrdb()[:_lyrdb().index("</items>")], "unreadable report"),   # cut short
+    (_lyrdb().replace("<items>", "<itemz>").replace("</items>", "</itemz>"), "not a whole"),
+    (_lyrdb(top="other"), "not a whole"),
+    (_lyrdb(LYRDB_ITEM.replace("'m1.2'", "'m1.2x'")), "unparsed report item"),
+    (_lyrdb(LYRDB_ITEM.replace("<category>'m1.2'</category>", "")), "unparsed report item"),
+    (_lyrdb(LYRDB_ITEM.replace("<cell>dsl_term</cell>", "")), "unparsed report item"),
+    (_lyrdb(LYRDB_ITEM.split("<values>")[0] + "</item>"), "unparsed report item")])
+def test_klayout_broken_report_fails(tmp_path, monkeypatch, text, why):
+    _fake_tool(tmp_path, monkeypatch, "klayout", text)
+    with pytest.raises(FsError, match=why):
+        drc.klayout_drc(arrays.cell_gds("dsl_term"), "dsl_term", tmp_path)
+
+
+@pytest.mark.parametrize("magic,klayout,why", [
+    ("COUNT 0\n", _lyrdb("", "fs_drc_batch"), "magic: magic drc .* truncated"),
+    ("COUNT 0\nEND\n", "", "klayout: klayout drc .* unreadable report")])
+def test_main_fails_on_a_broken_deck(tmp_path, monkeypatch, capsys, magic, klayout, why):
+    """`fractionswing drc`: one deck's result cut short, the other's clean, fails every
+    layout and says why."""
+    _fake_tool(tmp_path, monkeypatch, "magic", magic)
+    _fake_tool(tmp_path, monkeypatch, "klayout", klayout)
+    assert drc.main(["dsl_term"], 1, tmp_path / "out") == 1
+    out = capsys.readouterr().out
+    fails = re.findall(r"^FAIL (\S+):", out, re.M)
+    assert "dsl_term" in fails and not re.search(r"^ok ", out, re.M), out
+    assert re.search(r"error: " + why, out), out
 
 
 # ---------------------------------------------------------------- the KLayout batch
@@ -73,15 +246,14 @@ def test_main_nonzero_on_damage(drc_runs, tmp_path, monkeypatch, capsys):
 # error back to the layout(s) it lies in.
 
 def test_batch_gives_the_damage_to_its_layout_alone(drc_runs):
-    dmg = drc_runs["DAMAGE"]
-    others = [j for n, j in drc_runs.items() if n != "DAMAGE"]
-    assert others and all(j.klayout == (0, []) for j in others), \
-        [j.name for j in others if j.klayout != (0, [])]
-    # the error is the cut's: in the damaged cell, between the square and the rail
-    x0, y0, x1, y1 = dmg.box
-    pts = [p for r, c, v in dmg.klayout[1] if r == "m1.2" for p in drc._points(v)]
-    assert pts and all(x0 - 0.15 <= x <= x1 + 0.15 and y0 - 0.15 <= y <= y1 + 0.15 for x, y in pts), \
-        (dmg.box, dmg.klayout)
+    """In the one KLayout run over every cell, array and damaged copy, each copy gets
+    its own rule's errors (test_damage_errors_lie_at_the_damage: where) and nothing
+    else; the cells, the arrays and the copies at the rule get none."""
+    assert set(DECKS) < set(drc_runs)
+    for name, job in drc_runs.items():
+        want = DECKS.get(name, (set(), set()))[1]
+        assert {r for r, _, _ in job.klayout[1]} == want, (name, job.klayout)
+        assert job.klayout[0] == len(job.klayout[1]) and (want or job.klayout[0] == 0)
 
 
 def test_batch_keeps_two_cells_of_one_name_apart(tmp_path):
@@ -93,7 +265,7 @@ def test_batch_keeps_two_cells_of_one_name_apart(tmp_path):
         for dmg in ((True, False) if damaged_first else (False, True)):
             c = flat_copy("dsl_term", name)
             if dmg:
-                met1_spacing_damage(c)
+                spacing_damage(c)
             d = tmp_path / f"{name}_{int(dmg)}"
             g = write_cell(c, d / f"{name}.gds")
             tg, tt = arrays.between_taps(name, d / f"{name}__taps.gds", gds=g)
@@ -207,30 +379,24 @@ def test_runs_at_once_use_their_own_folders(drc_runs, tmp_path, monkeypatch, cap
     """`fractionswing drc` without a folder: each run writes its layouts in a folder of
     its own under build/drc; a clean run leaves nothing, a failing one keeps its folder
     and names it."""
-    import re
     import shutil
     import threading
     from fractionswing import BUILD
-    gds = tmp_path / "gds"
-    gds.mkdir()
-    shutil.copy(drc_runs["DAMAGE"].gds.parent / "fs_damage.gds", gds / "fs_damage.gds")
-    shutil.copy(arrays.cell_gds("dsl_term"), gds / "dsl_term.gds")
-    monkeypatch.setattr(arrays, "gds_dir", lambda: gds)
-    monkeypatch.setattr(arrays, "cell_names", lambda: ["fs_damage", "dsl_term"])
+    cell = _damage_gds(drc_runs, tmp_path, monkeypatch, "dsl_term")
     before = set((BUILD / "drc").glob("run_*"))
     rc = {}
     ts = [threading.Thread(target=lambda c=c: rc.__setitem__(c, drc.main([c], 1)))
-          for c in ("fs_damage", "dsl_term")]
+          for c in (cell, "dsl_term")]
     for t in ts:
         t.start()
     for t in ts:
         t.join()
-    assert rc == {"fs_damage": 1, "dsl_term": 0}, rc
+    assert rc == {cell: 1, "dsl_term": 0}, rc
     kept = set((BUILD / "drc").glob("run_*")) - before
     named = re.findall(r"^drc: the layouts are kept in (\S+)$", capsys.readouterr().out, re.M)
     try:
         assert len(kept) == 1 and [str(k) for k in kept] == named, (kept, named)
-        assert (next(iter(kept)) / "fs_damage__taps.gds").is_file()
+        assert (next(iter(kept)) / f"{cell}__taps.gds").is_file()
     finally:
         for k in kept:
             shutil.rmtree(k, ignore_errors=True)

@@ -65,25 +65,34 @@ def magic_drc(gds, top: str, workdir: Path | None = None):
             tail = (r.stdout + r.stderr).strip().splitlines()[-5:]
             raise FsError(f"magic drc {top} gave no result: {' | '.join(tail)}")
         lines = out.read_text().splitlines()
-    if not lines or lines[-1] != "END" or not lines[0].startswith("COUNT"):
+    if not lines or lines[-1] != "END" or not lines[0].startswith("COUNT "):
         raise FsError(f"magic drc {top}: truncated result")
-    magic_total = lines[0].split(None, 1)[1].strip()
+    total = _magic_total(lines[0][len("COUNT "):], top)
     items = []
     for ln in lines[1:-1]:
-        rule, box = ln.split("\t")
-        items.append((rule, tuple(float(v) for v in box.split())))
+        rule, _, box = ln.partition("\t")
+        try:
+            xy = tuple(float(v) for v in box.split())
+        except ValueError:
+            xy = ()
+        if len(xy) != 4 or not rule.strip() or "\t" in box:
+            raise FsError(f"magic drc {top}: unparsed line '{ln}'")
+        items.append((rule, xy))
     # Magic's own total must agree that there is (or is not) something wrong
-    total = _magic_total(magic_total)
     if total and not items:
         items.append((f"magic reports {total} error(s) with no box", (0, 0, 0, 0)))
     return len(items), items
 
 
-def _magic_total(s: str) -> int:
-    """`drc listall count total` gives a number or a list of {cell count} pairs."""
-    nums = [int(t) for t in s.replace("{", " ").replace("}", " ").split()
-            if t.lstrip("-").isdigit()]
-    return sum(nums[1::2]) if len(nums) > 1 else (nums[0] if nums else 0)
+def _magic_total(s: str, top: str = "") -> int:
+    """`drc listall count total` gives a number or a list of {cell count} pairs;
+    anything else is a broken run, never a zero."""
+    t = s.replace("{", " ").replace("}", " ").split()
+    if len(t) == 1 and t[0].isdigit():
+        return int(t[0])
+    if t and len(t) % 2 == 0 and all(n.isdigit() for n in t[1::2]):
+        return sum(int(n) for n in t[1::2])
+    raise FsError(f"magic drc {top}: unparsed error count '{s}'")
 
 
 def klayout_drc(gds, top: str, workdir: Path | None = None, threads: int = 1,
@@ -104,14 +113,38 @@ def klayout_drc(gds, top: str, workdir: Path | None = None, threads: int = 1,
         if r.returncode != 0 or not rep.is_file():
             tail = (r.stdout + r.stderr).strip().splitlines()[-5:]
             raise FsError(f"klayout drc {top} failed (rc {r.returncode}): {' | '.join(tail)}")
-        root = ET.parse(rep).getroot()
-    items = []
-    for it in root.iter("item"):
-        vals = [v.text or "" for v in it.iter("value")]
-        row = ((it.findtext("category") or "?").strip("'"), it.findtext("cell") or "",
-               vals[0] if vals else "")
-        items.append(row + (vals,) if with_values else row)
+        items = _lyrdb_items(rep, top, with_values)
     return len(items), items
+
+
+def _lyrdb_items(rep: Path, top: str, with_values: bool) -> list[tuple]:
+    """The items of a KLayout report database. A report that is not whole (no XML, not
+    this run's top cell, no <items> section) or an item it cannot read (no category or
+    cell the report declares, no value) is an error, never a clean result."""
+    try:
+        root = ET.parse(rep).getroot()
+    except ET.ParseError as e:
+        raise FsError(f"klayout drc {top}: unreadable report: {e}") from None
+    found = root.find("items")
+    if root.tag != "report-database" or root.findtext("top-cell") != top or found is None:
+        raise FsError(f"klayout drc {top}: not a whole report of {top} (no <items> "
+                      f"or another top cell)")
+    rules = {c.findtext("name") for c in root.iter("category")}
+    cells = set()
+    for c in root.iter("cell"):
+        if c.find("name") is not None:
+            v = c.findtext("variant") or ""
+            cells.add(c.findtext("name") + (f":{v}" if v else ""))
+    items = []
+    for it in found.iter("item"):
+        rule, cell = (it.findtext("category") or "").strip("'"), it.findtext("cell") or ""
+        vals = [v.text or "" for v in it.iter("value")]
+        if rule not in rules or cell not in cells or not any(vals):
+            raise FsError(f"klayout drc {top}: unparsed report item (category '{rule}', "
+                          f"cell '{cell}', {len(vals)} value(s))")
+        row = (rule, cell, vals[0])
+        items.append(row + (vals,) if with_values else row)
+    return items
 
 
 # Room between the layouts of one KLayout batch: far beyond the reach of every rule of the
