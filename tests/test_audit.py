@@ -144,3 +144,65 @@ def test_main_nonzero_on_damage(cells, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(arrays, "gds_dir", lambda: tmp_path / "gds")
     assert audit.main([cell]) != 0
     assert "open gate" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- feed-through rails
+# A metal region that no contact touches is floating, unless it runs from the cell's left
+# edge to its right one (a rail joined by abutment). One such rail on each metal layer,
+# one of them a grid step (5 nm) short of an edge, or past both edges.
+RAIL_LAYERS = ["li1", "met1", "met2", "met3"]
+RAIL_W = 2.76
+
+
+def _rails(short: str, x0: float, x1: float) -> list[str]:
+    """The layers the audit reports floating when every layer has a rail from 0 to
+    RAIL_W except `short`, drawn from x0 to x1."""
+    import gdstk
+    c = gdstk.Cell("fs_rails")
+    for k, ld in enumerate(RAIL_LAYERS):
+        a, b = (x0, x1) if ld == short else (0.0, RAIL_W)
+        c.add(gdstk.rectangle((a, 1.0 + k), (b, 1.5 + k), *audit.L[ld]))
+    nodes = audit.nodes_of(c, c.name, RAIL_W)
+    assert all(n.kind.startswith("floating") for n in nodes), [str(n) for n in nodes]
+    return [n.kind.split()[1] for n in nodes if n.problem == "open"]
+
+
+@pytest.mark.parametrize("short", RAIL_LAYERS)
+@pytest.mark.parametrize("x0,x1,floating", [
+    (0.0, RAIL_W, False), (-0.005, RAIL_W + 0.005, False),
+    (0.005, RAIL_W, True), (0.0, RAIL_W - 0.005, True)])
+def test_feed_through_reaches_both_edges(short, x0, x1, floating):
+    """A rail that reaches both edges is a feed-through; 5 nm short of either one it is
+    floating, and only that layer is reported."""
+    assert _rails(short, x0, x1) == ([short] if floating else [])
+
+
+# ---------------------------------------------------------------- missing input
+def _cli(monkeypatch, capsys, *args):
+    """`fractionswing ARGS` in this process: (exit code, stdout, stderr lines)."""
+    import sys
+    from fractionswing import cli
+    monkeypatch.setattr(sys, "argv", ["fractionswing", *args])
+    with pytest.raises(SystemExit) as e:
+        cli.main()
+    out = capsys.readouterr()
+    return e.value.code, out.out, out.err.splitlines()
+
+
+@pytest.mark.parametrize("gone,why", [("gds", "not found"), ("cdl", "cannot read")])
+def test_missing_input_is_one_line_exit_2(gone, why, cells, tmp_path, monkeypatch, capsys):
+    """A cell's GDS or its netlist (cdl/<cell>.cdl) missing: one-line error, exit 2."""
+    from fractionswing.flows import cdl
+    cell = cells[0]
+    assert not [n for n in audit.audit_gds(require(cell), cell) if n.problem]
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    if gone == "gds":
+        monkeypatch.setattr(arrays, "gds_dir", lambda: empty)
+    else:
+        monkeypatch.setattr(cdl, "CDL_DIR", empty)
+    with pytest.raises(FsError, match=why) as e:
+        audit.audit_gds(arrays.cell_gds(cell), cell)
+    assert "\n" not in str(e.value)
+    code, out, err = _cli(monkeypatch, capsys, "audit", cell)
+    assert code == 2 and err == [f"error: {e.value}"], (code, out, err)

@@ -6,6 +6,7 @@ dsl_xor2_x1 with both its contacts removed; a piece of the XOR tree's stack node
 import gdstk
 import pytest
 
+from fractionswing.errors import FsError
 from fractionswing.flows import audit
 from fractionswing.flows.cdl import CDL_DIR
 
@@ -81,12 +82,54 @@ def _stack_layout():
 SD = [("a", 0.2, 0.3), ("n1", 1.1, 0.3), ("b", 1.8, 0.3)]
 
 
-@pytest.mark.parametrize("stacks,open_", [({"n1": 2}, False), ({}, True), ({"n1": 3}, True)])
+@pytest.mark.parametrize("stacks,open_", [({"n1": 2}, False), ({}, True), ({"n1": 3}, True),
+                                          ({"n1": 1}, True)])
 def test_exemption_follows_the_netlist(stacks, open_):
     """Exempt only when the netlist says n1 is a stack node with exactly the finger
-    sides this region touches; without netlist facts, or with a third side
-    elsewhere, the uncontacted middle region is open."""
+    sides this region touches; without netlist facts, with a third side elsewhere or
+    with one side fewer, the uncontacted middle region is open."""
     nodes = audit.nodes_of(_stack_layout(), "fs_stack", 2.0, SD, stacks)
     mid = [n for n in nodes if n.kind == "source/drain" and n.net == "n1"]
     assert len(mid) == 1 and mid[0].channels == 2 and mid[0].count == 0, [str(n) for n in nodes]
     assert (mid[0].problem == "open") == open_, str(mid[0])
+
+
+def test_exemption_needs_two_channels():
+    """An uncontacted region beside one channel is an open end, even when the netlist
+    gives its net one finger side; beside two (test above) it may be a stack node."""
+    c = _stack_layout()
+    c.remove(*[p for p in c.polygons if (p.layer, p.datatype) == audit.L["licon"]
+               and p.bounding_box()[0][0] > 1.7])
+    nodes = audit.nodes_of(c, "fs_stack", 2.0, [("a", 0.2, 0.3), ("n0", 1.1, 0.3),
+                                                 ("n1", 1.8, 0.3)], {"n0": 2, "n1": 1})
+    got = {n.net: (n.channels, n.count, n.problem) for n in nodes if n.kind == "source/drain"}
+    assert got == {"a": (1, 2, ""), "n0": (2, 0, ""), "n1": (1, 0, "open")}, got
+
+
+STACK_CDL = """* fs_stack
+.subckt fs_stack a b g1 g2 VNB
+XM1 a g1 n1 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.59 nf=1 m=1
+XM2 n1 g2 b VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.59 nf=1 m=1
+XM3 b n1 a VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.59 nf=1 m=1
+.ends
+"""
+
+
+@pytest.mark.parametrize("text,why", [
+    (STACK_CDL[:STACK_CDL.index("XM3")], "cut short"),
+    (STACK_CDL.replace(STACK_CDL.split("\n")[4], "XM3 b n1"), "unparsed device line"),
+    (STACK_CDL + STACK_CDL, "more than one .subckt"),
+    (STACK_CDL.replace(".subckt", "*.subckt"), "no .subckt")])
+def test_netlist_cut_short_or_garbled_fails(text, why, tmp_path):
+    """n1 is XM3's gate, so it is no stack node: the middle region is open. Without
+    XM3 (the file cut short, or its line garbled) n1 would look like one."""
+    good = tmp_path / "good.cdl"
+    good.write_text(STACK_CDL)
+    assert audit.stack_nets(good) == {}
+    mid = [n for n in audit.nodes_of(_stack_layout(), "fs_stack", 2.0, SD,
+                                     audit.stack_nets(good)) if n.net == "n1"]
+    assert [n.problem for n in mid] == ["open"]
+    bad = tmp_path / "bad.cdl"
+    bad.write_text(text)
+    with pytest.raises(FsError, match=why):
+        audit.stack_nets(bad)

@@ -99,20 +99,28 @@ def _index(regions, points):
 
 
 def cdl_devices(path: Path) -> tuple[set, list]:
-    """(ports, [(d, g, s, fingers)]) of the one .subckt in a CDL file."""
+    """(ports, [(d, g, s, fingers)]) of the one .subckt in a CDL file. A file cut short
+    (no .ends) or a device line it cannot read is an error: a lost device could make a
+    gate net look like a series-stack node."""
     try:
         text = Path(path).read_text()
     except OSError as e:
         raise FsError(f"cannot read {path}: {e}") from None
     text = text.replace("\n+", " ")
-    ports, devs = None, []
+    ports, devs, ended = None, [], False
     for ln in text.splitlines():
         t = ln.split()
         if not t or t[0].startswith("*"):
             continue
         if t[0].lower() == ".subckt":
+            if ports is not None:
+                raise FsError(f"{path}: more than one .subckt")
             ports = set(t[2:])
-        elif t[0][0] in "xXmM" and ports is not None and len(t) >= 6:
+        elif t[0].lower() == ".ends" and ports is not None:
+            ended = True
+        elif t[0][0] in "xXmM" and ports is not None and not ended:
+            if len(t) < 6:
+                raise FsError(f"{path}: unparsed device line '{ln.strip()}'")
             kv = dict(x.split("=", 1) for x in t[5:] if "=" in x)
             try:
                 n = int(float(kv.get("nf", 1))) * int(float(kv.get("m", 1)))
@@ -121,6 +129,8 @@ def cdl_devices(path: Path) -> tuple[set, list]:
             devs.append((t[1], t[2], t[3], n))
     if ports is None:
         raise FsError(f"{path}: no .subckt")
+    if not ended:
+        raise FsError(f"{path}: cut short (no .ends)")
     return ports, devs
 
 
