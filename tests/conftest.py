@@ -103,9 +103,9 @@ def _add_damage(c: gdstk.Cell, layer: tuple, tries, what: str) -> tuple:
 def spacing_damage(c: gdstk.Cell, layer: tuple = MET1, gap: float = 0.135,
                    size: float = 0.30, clear: float = 0.30) -> tuple:
     """Add a legal-sized square of `layer` exactly `gap` um from a straight edge of the
-    layer (a rail) that runs along the whole square, with nothing else of the layer
-    within `clear`, so that the one thing it can break is the layer's spacing.
-    Returns the square's box."""
+    layer that runs along the whole square (in the first cell, a rail's), with nothing
+    else of the layer within `clear`, so that the one thing it can break is the layer's
+    spacing. Returns the square's box."""
     def tries(shapes, width):
         for ye in sorted({round(float(y), 4) for p in shapes for y in p.points[:, 1]}):
             x = clear
@@ -142,7 +142,8 @@ def width_damage(c: gdstk.Cell, layer: tuple = MET1, w: float = 0.135,
 
 # The damaged copies of the first cell in the drc_runs batch, each with one shape added:
 # name -> (helper, layer, um). The kit's rules: m1.2 met1 spacing 0.14, li.3 li1 spacing
-# 0.17, m1.1 met1 width 0.14. Just past each rule on the kit's 5 nm grid, and at it.
+# 0.17, m1.1 met1 width 0.14. Just past each rule on the kit's 5 nm grid, and at it;
+# one met1 gap just past m1.2 off the grid.
 DRC_DAMAGES = {
     "DAMAGE m1.2 0.135": (spacing_damage, MET1, 0.135),
     "DAMAGE m1.2 0.14": (spacing_damage, MET1, 0.14),

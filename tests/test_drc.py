@@ -32,10 +32,7 @@ def test_abutment_arrays_clean(drc_runs, cells):
 
 
 # What each deck gave each damaged copy of tests/conftest.py's DRC_DAMAGES (run in the
-# drc_runs batch): (Magic's rules, KLayout's rules). Just past a rule both decks flag
-# it, and nothing else; at the rule both are clean. A met1 gap of 0.139 um, off the
-# 5 nm grid: KLayout flags m1.2 and m1_OFFGRID, Magic nothing (it reads the square onto
-# its own grid), and the verdict, which needs both decks clean, fails.
+# drc_runs batch): (Magic's rules, KLayout's rules).
 DECKS = {
     "DAMAGE m1.2 0.135": ({"met1.2"}, {"m1.2"}),
     "DAMAGE m1.2 0.14": (set(), set()),
@@ -60,8 +57,15 @@ def _magic_rule(text):
 
 @pytest.mark.parametrize("name", list(DECKS))
 def test_damage_each_deck_at_the_rule(drc_runs, name):
-    """Each deck's verdict on a copy with one shape just past a rule (fails, on that
-    rule's layer alone: the other layers pass) or exactly at it (passes)."""
+    """Each deck's verdict on a copy with one shape just past a rule or exactly at it.
+    Just past (met1 gap 0.135 um against m1.2's 0.14, li1 gap 0.165 against li.3's
+    0.17, met1 width 0.135 against m1.1's 0.14) both decks flag that rule and nothing
+    else: the one layer fails, the others pass. At the rule (0.14, 0.17, 0.14) both
+    are clean. A met1 gap of 0.139, off the 5 nm grid: KLayout flags m1.2 and
+    m1_OFFGRID; Magic's GDS reader snaps the square onto its grid ("Input off lambda
+    grid ... snapped to grid"; Magic then holds it at 0.380-0.680 over a rail edge at
+    0.240: a 0.14 gap) and finds nothing; the verdict, which needs both decks clean,
+    fails."""
     job = drc_runs[name]
     assert not job.error, job.error
     magic, klayout = DECKS[name]
