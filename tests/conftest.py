@@ -152,6 +152,7 @@ DRC_DAMAGES = {
     "DAMAGE li.3 0.17": (spacing_damage, LI1, 0.17),
     "DAMAGE m1.1 0.135": (width_damage, MET1, 0.135),
     "DAMAGE m1.1 0.14": (width_damage, MET1, 0.14),
+    "DAMAGE no taps": (None, None, None),        # the cell alone, no tap cells beside it
 }
 
 
@@ -159,16 +160,17 @@ DRC_DAMAGES = {
 def _drc_runs(d: Path):
     """Every DRC layout, checked once by both decks, all runs in parallel, with the
     damaged copies of DRC_DAMAGES in the same batch: {name: Job}; a damage's job has
-    .cell (its cell, written to d/<cell>.gds) and .box (the shape added)."""
+    .cell (its cell, written to d/<cell>.gds) and .box (the shape added, if any)."""
     from fractionswing.flows import drc
     cells = built_cells()
     jobs = drc.layouts(cells, d)
     damages = []
     for k, (name, (damage, layer, um)) in enumerate(DRC_DAMAGES.items()):
         c = flat_copy(cells[0], f"fs_damage_{k}")
-        box = damage(c, layer, um)
+        box = damage(c, layer, um) if damage else None
         g = write_cell(c, d / f"{c.name}.gds")
-        job = drc.Job(name, *arrays.between_taps(c.name, d / f"{c.name}__taps.gds", gds=g))
+        job = drc.Job(name, *(arrays.between_taps(c.name, d / f"{c.name}__taps.gds", gds=g)
+                              if damage else (g, c.name)))
         job.cell, job.box = c.name, box
         damages.append(job)
     t = time.monotonic()

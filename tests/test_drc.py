@@ -41,6 +41,7 @@ DECKS = {
     "DAMAGE li.3 0.17": (set(), set()),
     "DAMAGE m1.1 0.135": ({"met1.1"}, {"m1.1"}),
     "DAMAGE m1.1 0.14": (set(), set()),
+    "DAMAGE no taps": ({"nwell.4", "LU.2", "LU.3"}, set()),
 }
 SPACING = "DAMAGE m1.2 0.135"
 
@@ -65,7 +66,8 @@ def test_damage_each_deck_at_the_rule(drc_runs, name):
     m1_OFFGRID; Magic's GDS reader snaps the square onto its grid ("Input off lambda
     grid ... snapped to grid"; Magic then holds it at 0.380-0.680 over a rail edge at
     0.240: a 0.14 gap) and finds nothing; the verdict, which needs both decks clean,
-    fails."""
+    fails. The other way round, the cell alone without the tap cells beside it: Magic
+    flags nwell.4, LU.2 and LU.3 (no tap), KLayout's deck nothing; the verdict fails."""
     job = drc_runs[name]
     assert not job.error, job.error
     magic, klayout = DECKS[name]
