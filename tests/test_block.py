@@ -147,19 +147,23 @@ def test_block_lef_has_power_pins(routed):
     assert "PIN clk" in lef and "PIN y" in lef
 
 
-def test_damaged_layout_is_caught_by_block_drc(routed, tmp_path):
-    """Two met1 bars 0.05 um apart added to the routed block's top cell."""
+@pytest.mark.parametrize("gap,caught", [(0.135, True), (0.14, False)])
+def test_damaged_layout_is_caught_by_block_drc(gap, caught, routed, tmp_path):
+    """Two met1 bars `gap` um apart added in an empty corner of the routed block's top
+    cell: just past m1.2 (0.135 < 0.14 um) both decks flag them; at the rule (0.14 um) both
+    decks read the block clean, as it is without them (test_block_is_routed_clean)."""
     bad = tmp_path / f"{D}.gds"
     s = tmp_path / "damage.py"
     s.write_text("import pya\nly = pya.Layout()\n"
                  f"ly.read({str(OUT / f'{D}.gds')!r})\n"
                  "top = ly.top_cell()\nm1 = ly.layer(68, 20)\n"
                  "top.shapes(m1).insert(pya.DBox(1.0, 1.0, 3.0, 1.5))\n"
-                 "top.shapes(m1).insert(pya.DBox(1.0, 1.55, 3.0, 2.05))\n"
+                 f"top.shapes(m1).insert(pya.DBox(1.0, {1.5 + gap:.3f}, 3.0, {2.0 + gap:.3f}))\n"
                  f"ly.write({str(bad)!r})\n")
     block.run([block.pex.tool("klayout"), "-zz", "-r", str(s)], tmp_path / "damage.log")
-    assert block.drc.magic_drc(bad, D, tmp_path)[0] > 0
-    assert block.drc.klayout_drc(bad, D, tmp_path)[0] > 0
+    magic = block.drc.magic_drc(bad, D, tmp_path)[0]
+    klayout = block.drc.klayout_drc(bad, D, tmp_path)[0]
+    assert (magic > 0, klayout > 0) == (caught, caught), (gap, magic, klayout)
 
 
 def test_spice_delay_beside_sta(routed):

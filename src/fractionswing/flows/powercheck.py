@@ -65,11 +65,9 @@ def read(text: str) -> dict:
     """What the benches and checks take from a Liberty text (libcheck's generic parser):
     vdd, vref, temp, levels (vlo, vhi), max_tran, and per cell its input caps and per
     output pin its max_capacitance, internal_power and timing tables."""
-    try:
-        lib = libcheck.parse(text)
-    except (IndexError, ValueError) as e:        # a text cut short
-        raise FsError(f"Liberty: cannot read the text ({type(e).__name__}: {e})") from None
-    tmpl = {g.args[0]: (libcheck._floats(g.attrs["index_1"]), libcheck._floats(g.attrs["index_2"]))
+    lib = libcheck.parse(text)          # FsError on a text cut short or garbled
+    tmpl = {g.args[0]: (libcheck._floats(g.attrs["index_1"], f"{g.args[0]} index_1"),
+                        libcheck._floats(g.attrs["index_2"], f"{g.args[0]} index_2"))
             for k in ("lu_table_template", "power_lut_template") for g in lib.sub(k)}
     m = re.search(r"this corner: ([0-9.]+) V \.\. ([0-9.]+) V", text)
     vmap = {a[0]: float(a[1]) for a in _complex(text, "voltage_map")}
@@ -81,7 +79,7 @@ def read(text: str) -> dict:
         raise FsError(f"Liberty: no {e} (levels, nom_voltage, VREF, default_max_transition)") from None
 
     def tables(g):
-        return {t.kind: (*tmpl[t.args[0]], [libcheck._floats(r) for r in t.attrs["values"]])
+        return {t.kind: (*tmpl[t.args[0]], [libcheck._floats(r, f"{t.kind} values") for r in t.attrs["values"]])
                 for t in g.groups}
     for c in lib.sub("cell"):
         cd = out["cells"][c.args[0]] = {"caps": {}, "outs": {}}

@@ -214,6 +214,23 @@ numpy, pyyaml and matplotlib.
 
 ## Sign-off, views and the block
 
+- Every gate is tested at its limit (issue 24): a damage just past it fails and one just
+  inside it passes, on each side, and one item failing among passing ones names that item
+  alone; each least or greatest value is tested with its inputs in both orders; a missing,
+  cut or garbled input (a tool's report, a LEF, a Liberty, Icarus output, a schematic) is an
+  error, never a pass. DRC: a met1 gap of 0.135 um fails in both decks and 0.14 passes; a
+  0.139 um gap is caught by KLayout alone (m1.2 and its off-grid rule: Magic snaps the shape
+  onto its grid and reads 0.14), a cell without taps by Magic alone (nwell.4, LU.2, LU.3);
+  the verdict needs both decks clean. LVS: netgen's 1 % W and L tolerance (kit setup),
+  just past and just inside on both sides; `cdl/<cell>.cdl` is held to the schematic's
+  netlist exactly, since a size change inside netgen's tolerance still matches. LEF: every
+  port must cover its pin's drawn shape and lie on it, to one database unit (0.001 um).
+  Block SDC: tests/test_block_sdc.py holds every block's SDC to its stated timing and the
+  flow to one RC corner per process corner. Liberty internal_power and its max_transition /
+  max_capacitance limits are compared with a bench of their own (`flows/powercheck.py`,
+  tests/test_liberty_power.py: driver, cell and receiver on supplies of their own, and
+  OpenSTA at 0.95x / 1.05x the table edges). Planted faults on hand-written files are
+  patches in `tests/cases/faults/`.
 - LVS (`flows/lvs.py`): Magic `ext2spice lvs` against the xschem netlist of the
   hand-drawn schematic, netgen with the kit's `sky130A_setup.tcl`; a pass is a unique
   match with no property errors and the schematic's ports in the cell's PINS order (netgen
