@@ -140,6 +140,51 @@ def width_damage(c: gdstk.Cell, layer: tuple = MET1, w: float = 0.135,
     return _add_damage(c, layer, tries, f"width {w}")
 
 
+DIFF, NWELL, LICON, TAP_DIFF = (65, 20), (64, 20), (66, 44), (65, 44)
+# The kit's Magic deck grows each tap contact by 14.915 um (17 x 0.84 + 0.635: its
+# "grow total is 15um") and flags n- or p-diffusion outside that reach (LU.2, LU.3).
+MAGIC_TAP_REACH = 14.915
+
+
+def tap_reach_layout(c: gdstk.Cell, kind: str, reach: float, out: Path) -> tuple[Path, str]:
+    """`c` (flattened) in a row with one tap column, on its left only: placed R0 or MY,
+    whichever puts its `kind` ('n' or 'p') diffusion farthest from the tap, so that
+    diffusion's far edge lies exactly `reach` um right of the tap contacts' right edge,
+    the other kind's nearer; an nwell bar joins the cell's nwell to the tap's, so the
+    one thing the layout can break is that latch-up reach. Returns (gds, top)."""
+    tap = arrays.kit_cell(arrays.TAP)
+    w = arrays.cell_width(c)
+    nw = c.get_polygons(layer=NWELL[0], datatype=NWELL[1])
+    diff = c.get_polygons(layer=DIFF[0], datatype=DIFF[1])
+    inside = lambda p: bool(gdstk.boolean(p, nw, "and"))            # noqa: E731
+    def far(mirror):                                                   # {kind: far x}
+        xs = {"n": [], "p": []}
+        for p in diff:
+            (x0, _), (x1, _) = p.bounding_box()
+            xs["p" if inside(p) else "n"].append(w - x0 if mirror else x1)
+        return {k: max(v) for k, v in xs.items()}
+    mirror = far(True)[kind] - far(True)[{"n": "p", "p": "n"}[kind]] > \
+        far(False)[kind] - far(False)[{"n": "p", "p": "n"}[kind]]
+    ends = far(mirror)
+    if ends[kind] <= ends[{"n": "p", "p": "n"}[kind]]:
+        pytest.fail(f"{c.name}: no placement puts its {kind}-diffusion farthest")
+    lic = tap.get_polygons(layer=LICON[0], datatype=LICON[1])
+    tdiff = tap.get_polygons(layer=TAP_DIFF[0], datatype=TAP_DIFF[1])
+    edge = max(p.bounding_box()[1][0] for p in lic if gdstk.boolean(p, tdiff, "and"))
+    x = round(edge + reach - ends[kind], 4)
+    well = gdstk.boolean(nw, [], "or")
+    if len(well) != 1:
+        pytest.fail(f"{c.name}: nwell in {len(well)} parts")
+    (_, ny0), (_, ny1) = well[0].bounding_box()
+    top = gdstk.Cell(f"{c.name}__reach")
+    arrays._tap_pair(top, tap, 0.0)
+    arrays._place(top, c, x, w, mirror)
+    top.add(gdstk.rectangle((arrays.TAP_W / 2, ny0), (x + w / 2, ny1), *NWELL))
+    lib = gdstk.Library("fs_test", unit=1e-6, precision=1e-9)
+    lib.add(c, tap, top)
+    return arrays.write_atomic(lib, out), top.name
+
+
 # The damaged copies of the first cell in the drc_runs batch, each with one shape added:
 # name -> (helper, layer, um). The kit's rules: m1.2 met1 spacing 0.14, li.3 li1 spacing
 # 0.17, m1.1 met1 width 0.14. Just past each rule on the kit's 5 nm grid, and at it;
@@ -153,6 +198,12 @@ DRC_DAMAGES = {
     "DAMAGE m1.1 0.135": (width_damage, MET1, 0.135),
     "DAMAGE m1.1 0.14": (width_damage, MET1, 0.14),
     "DAMAGE no taps": (None, None, None),        # the cell alone, no tap cells beside it
+    # one tap column only, the farthest n- (LU.2) or p-diffusion (LU.3) at Magic's reach
+    # and 5 nm past it
+    "DAMAGE LU.2 14.915": (tap_reach_layout, "n", MAGIC_TAP_REACH),
+    "DAMAGE LU.2 14.92": (tap_reach_layout, "n", MAGIC_TAP_REACH + 0.005),
+    "DAMAGE LU.3 14.915": (tap_reach_layout, "p", MAGIC_TAP_REACH),
+    "DAMAGE LU.3 14.92": (tap_reach_layout, "p", MAGIC_TAP_REACH + 0.005),
 }
 
 
@@ -167,10 +218,14 @@ def _drc_runs(d: Path):
     damages = []
     for k, (name, (damage, layer, um)) in enumerate(DRC_DAMAGES.items()):
         c = flat_copy(cells[0], f"fs_damage_{k}")
-        box = damage(c, layer, um) if damage else None
-        g = write_cell(c, d / f"{c.name}.gds")
-        job = drc.Job(name, *(arrays.between_taps(c.name, d / f"{c.name}__taps.gds", gds=g)
-                              if damage else (g, c.name)))
+        if damage is tap_reach_layout:
+            box, where = None, tap_reach_layout(c, layer, um, d / f"{c.name}__reach.gds")
+        else:
+            box = damage(c, layer, um) if damage else None
+            g = write_cell(c, d / f"{c.name}.gds")
+            where = (arrays.between_taps(c.name, d / f"{c.name}__taps.gds", gds=g)
+                     if damage else (g, c.name))
+        job = drc.Job(name, *where)
         job.cell, job.box = c.name, box
         damages.append(job)
     t = time.monotonic()

@@ -42,6 +42,10 @@ DECKS = {
     "DAMAGE m1.1 0.135": ({"met1.1"}, {"m1.1"}),
     "DAMAGE m1.1 0.14": (set(), set()),
     "DAMAGE no taps": ({"nwell.4", "LU.2", "LU.3"}, set()),
+    "DAMAGE LU.2 14.915": (set(), set()),
+    "DAMAGE LU.2 14.92": ({"LU.2"}, set()),
+    "DAMAGE LU.3 14.915": (set(), set()),
+    "DAMAGE LU.3 14.92": ({"LU.3"}, set()),
 }
 SPACING = "DAMAGE m1.2 0.135"
 
@@ -67,7 +71,11 @@ def test_damage_each_deck_at_the_rule(drc_runs, name):
     grid ... snapped to grid"; Magic then holds it at 0.380-0.680 over a rail edge at
     0.240: a 0.14 gap) and finds nothing; the verdict, which needs both decks clean,
     fails. The other way round, the cell alone without the tap cells beside it: Magic
-    flags nwell.4, LU.2 and LU.3 (no tap), KLayout's deck nothing; the verdict fails."""
+    flags nwell.4, LU.2 and LU.3 (no tap), KLayout's deck nothing; the verdict fails.
+    Latch-up, with one tap column on the cell's left: the farthest n-diffusion (LU.2) or
+    p-diffusion (LU.3) at 14.915 um from the tap contacts, the reach of the kit's Magic
+    deck (its grow total, 85 nm inside the rules' 15 um), is clean; 5 nm farther Magic
+    flags that rule alone. KLayout's deck has no latch-up rule: Magic alone holds it."""
     job = drc_runs[name]
     assert not job.error, job.error
     magic, klayout = DECKS[name]
