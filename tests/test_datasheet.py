@@ -14,6 +14,7 @@ import sys
 import pytest
 
 from fractionswing.flows import libcheck, char, datasheet, liberty
+from fractionswing.errors import FsError
 
 CELLS = list(char.CELLS)
 
@@ -310,3 +311,13 @@ def test_bad_input_one_line_error(args, tmp_path):
     lines = [l for l in r.stderr.splitlines() if l.strip()]
     assert len(lines) == 1 and lines[0].startswith("error:"), r.stderr
     assert not r.stdout
+
+
+def test_no_page_without_its_picture(tmp_path, monkeypatch):
+    """A datasheet run that cannot draw the picture (klayout missing) writes no page."""
+    def no_picture(cell, out):
+        raise FsError("required tool 'klayout' not found on PATH")
+    monkeypatch.setattr(datasheet, "picture", no_picture)
+    with pytest.raises(FsError, match="klayout"):
+        datasheet.main(["dsl_buf_x1"], outdir=tmp_path)
+    assert not list(tmp_path.rglob("*.md"))

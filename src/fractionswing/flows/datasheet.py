@@ -279,8 +279,11 @@ def main(cells: list[str], outdir=None) -> int:
     outdir = Path(outdir) if outdir else DOCS
     data = corner_data()
     for cell in cells:
-        md = char.write_atomic(outdir / f"{cell}.md", render(cell, data))
+        # the picture first: a run that cannot draw it (no klayout) leaves no new page
+        # beside an old picture
+        text = render(cell, data)
         png = picture(cell, outdir / "img" / f"{cell}.png")
+        md = char.write_atomic(outdir / f"{cell}.md", text)
         print(f"datasheet: {md} ({png.stat().st_size // 1024} KiB picture)", file=sys.stderr,
               flush=True)
     return 0
