@@ -44,7 +44,8 @@ from .. import corners as K
 from ..errors import FsError
 from ..tech.sky130 import models
 from . import libcheck
-from .char import SLEW_FRAC, T_LEVEL, W_EVENT, W_STATIC
+from . import char
+from .char import SLEW_FRAC, T_LEVEL, W_EVENT, W_STATIC, _n
 
 TOL = libcheck.ACCURACY     # the accuracy the spot checks hold the tables to (10 %)
 SLEW_IN = 0.13              # ns, 20..80 % of the CMOS input `in` (off the slew grid)
@@ -108,18 +109,6 @@ def term_cap(lib: dict) -> float:
 
 
 # ---------------------------------------------------------------- deck
-def _n(x: float) -> str:
-    return f"{x:.6g}"
-
-
-def _x(name: str, cell: str, conn: dict) -> str:
-    from . import pex
-    try:
-        return f"X{name} " + " ".join(conn[p] for p in pex.ports(cell)) + f" {cell}"
-    except KeyError as e:
-        raise FsError(f"{cell}: port {e} not wired in the bench") from None
-
-
 def _sup(g: str, vdd: float, vref: float) -> tuple[list[str], dict]:
     """VPWR and VREF sources of their own for supply group `g`."""
     return ([f"V{g}p {g}_vp 0 {_n(vdd)}", f"V{g}r {g}_vr 0 {_n(vref)}"],
@@ -153,13 +142,13 @@ def _power_chains(lib: dict) -> tuple[list[str], list[dict]]:
                 extra = {p: max(0.0, lib["cells"][dut]["caps"][p] - tc[p]) for p in extra}
             L += s + [f"C{g}wa {g}_a 0 {_n(WIRE_IN + extra['A'])}p",
                       f"C{g}wb {g}_an 0 {_n(WIRE_IN + extra['A_N'])}p"]
-            L.append(_x(f"{g}d", "ls_c2d_x1", {**sd, "A": "in", "X": f"{g}_a", "X_N": f"{g}_an"}))
+            L.append(char.inst(f"{g}d", "ls_c2d_x1", {**sd, "A": "in", "X": f"{g}_a", "X_N": f"{g}_an"}))
             sups = {"drv": f"{g}d"}
             meta.append({"g": g, "cell": dut, "part": part, "sups": sups})
             s, su = _sup(f"{g}u", vdd, vref)
             L += s
             if part == "stage":
-                L.append(_x(f"{g}u", "dsl_term", {**su, "A": f"{g}_a", "A_N": f"{g}_an"}))
+                L.append(char.inst(f"{g}u", "dsl_term", {**su, "A": f"{g}_a", "A_N": f"{g}_an"}))
                 sups["stage"] = f"{g}u"
                 continue
             conn = {**su, "A": f"{g}_a", "A_N": f"{g}_an"}
@@ -167,17 +156,17 @@ def _power_chains(lib: dict) -> tuple[list[str], list[dict]]:
             if dut == "dsl_xor2_x1":            # B held at 0 by a level shifter of its own
                 s, sb = _sup(f"{g}b", vdd, vref)
                 L += s + [f"C{g}wc {g}_b 0 {_n(WIRE_IN)}p", f"C{g}wd {g}_bn 0 {_n(WIRE_IN)}p",
-                          _x(f"{g}b", "ls_c2d_x1", {**sb, "A": "0", "X": f"{g}_b", "X_N": f"{g}_bn"})]
+                          char.inst(f"{g}b", "ls_c2d_x1", {**sb, "A": "0", "X": f"{g}_b", "X_N": f"{g}_bn"})]
                 conn.update({"B": f"{g}_b", "B_N": f"{g}_bn"})
             if dut == "ls_d2c_x1":
                 conn["X"] = f"{g}_x"
-                L += [f"C{g}l {g}_x 0 {_n(CLOAD)}p", _x(f"{g}u", dut, conn)]
+                L += [f"C{g}l {g}_x 0 {_n(CLOAD)}p", char.inst(f"{g}u", dut, conn)]
                 continue
             conn.update({"X": f"{g}_x", "X_N": f"{g}_xn"})
             s, sr = _sup(f"{g}r", vdd, vref)
-            L += s + [_x(f"{g}u", dut, conn), f"C{g}wx {g}_x 0 {_n(WIRE_OUT)}p",
+            L += s + [char.inst(f"{g}u", dut, conn), f"C{g}wx {g}_x 0 {_n(WIRE_OUT)}p",
                       f"C{g}wy {g}_xn 0 {_n(WIRE_OUT)}p",
-                      _x(f"{g}r", "dsl_term", {**sr, "A": f"{g}_x", "A_N": f"{g}_xn"})]
+                      char.inst(f"{g}r", "dsl_term", {**sr, "A": f"{g}_x", "A_N": f"{g}_xn"})]
             sups["recv"] = f"{g}r"
     return L, meta
 
@@ -256,10 +245,10 @@ def _limit_benches(lib: dict, points) -> tuple[list[str], list[dict]]:
                 if w < -1e-6:       # the Liberty's six decimals round the receiver's cap
                     raise FsError(f"{cell}: load {load} pF is below one receiver's pin capacitance")
                 conn.update({"X": f"{g}_x", "X_N": f"{g}_xn"})
-                L += [_x(f"{g}r", "dsl_term", {**sup, "A": f"{g}_x", "A_N": f"{g}_xn"})]
+                L += [char.inst(f"{g}r", "dsl_term", {**sup, "A": f"{g}_x", "A_N": f"{g}_xn"})]
                 if w > 0:
                     L += [f"C{g}wx {g}_x 0 {_n(w)}p", f"C{g}wy {g}_xn 0 {_n(w)}p"]
-            L.append(_x(f"{g}u", cell, conn))
+            L.append(char.inst(f"{g}u", cell, conn))
             meta.append({"g": g, "cell": cell, "slew": slew, "load": load, "hist": h})
     return L, meta
 
@@ -320,10 +309,6 @@ def run(corners, points: dict, texts: dict, workroot: Path, extra: dict | None =
     texts: {corner: Liberty text} the benches take their supplies, levels and receiver
     capacitance from. One ngspice session per deck, one thread each, at most
     char.jobs_default() at once."""
-    from ..design.sim import env
-    from . import char
-    if not shutil.which("ngspice"):
-        raise FsError("ngspice not found on PATH")
     nets = char.netlists(list(POWER_CELLS) + ["dsl_term"])
     queue = []
     for c in corners:
@@ -338,11 +323,7 @@ def run(corners, points: dict, texts: dict, workroot: Path, extra: dict | None =
     while queue or running:
         while queue and len(running) < n:
             c, lib, meta, f = queue.pop(0)
-            log = open(f.with_suffix(".log"), "w")
-            running.append((c, lib, meta, f, subprocess.Popen(
-                ["ngspice", "-b", f.name], cwd=f.parent, stdout=log, stderr=subprocess.STDOUT,
-                env=env())))
-            log.close()
+            running.append((c, lib, meta, f, char.start(f)))
         running[0][4].wait()
         done += [r for r in running if r[4].poll() is not None]
         running = [r for r in running if r[4].poll() is None]
@@ -363,8 +344,7 @@ def _num(r: dict, k: str, what: str) -> float:
 
 
 def collect(log: str, lib: dict, meta: dict, corner: str) -> dict:
-    from ..design.sim import parse_rows
-    rows = parse_rows(log)
+    rows = char.parse_rows(log)
     if not rows or rows[-1].get("kind") != "done":
         tail = " | ".join(l for l in log.splitlines() if "rror" in l)[:300]
         raise FsError(f"powercheck {corner}: ngspice did not finish: {tail or 'no results'}")
