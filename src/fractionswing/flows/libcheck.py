@@ -41,6 +41,9 @@ class Group:
     args: list
     attrs: dict = field(default_factory=dict)      # simple and complex attributes
     groups: list = field(default_factory=list)
+    # every complex attribute's arguments in text order (attrs keeps the last of a name
+    # given more than once, as voltage_map is)
+    complex: dict = field(default_factory=dict)
 
     def sub(self, kind: str) -> list["Group"]:
         return [g for g in self.groups if g.kind == kind]
@@ -127,6 +130,7 @@ def parse(text: str) -> Group:
                     if i < len(toks) and toks[i] == ("p", ";"):
                         i += 1
                     g.attrs[name] = args
+                    g.complex.setdefault(name, []).append(args)
             else:
                 raise FsError(f"Liberty: attribute {name} in {g.kind} without ':' or '('")
 
@@ -274,14 +278,33 @@ def _attr(g: Group, name: str, where: str):
     return g.attrs[name]
 
 
-def cells(text: str) -> dict[str, LibCell]:
-    lib = parse(text)
+def templates(lib: Group) -> dict[str, tuple[list[float], list[float]]]:
+    """{template name: (index_1, index_2)} of the library's lu_table_template and
+    power_lut_template groups."""
     tmpl = {}
     for kind in ("lu_table_template", "power_lut_template"):
         for g in lib.sub(kind):
             w = f"{kind} {g.args}"
             tmpl[g.args[0]] = (_floats(_attr(g, "index_1", w), w),
                                _floats(_attr(g, "index_2", w), w))
+    return tmpl
+
+
+def table(tg: Group, tmpl: dict, wt: str) -> tuple[list[float], list[float], list[list[float]]]:
+    """(index_1, index_2, values) of table group `tg` (its template's axes); wt names it in
+    the error a missing template or values not of the template's size raise."""
+    if not tg.args or tg.args[0] not in tmpl:
+        raise FsError(f"Liberty: {wt}: no template {tg.args}")
+    i1, i2 = tmpl[tg.args[0]]
+    vals = [_floats(r, wt) for r in _attr(tg, "values", wt)]
+    if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals):
+        raise FsError(f"Liberty: {wt}: values are not {len(i1)} x {len(i2)}")
+    return i1, i2, vals
+
+
+def cells(text: str) -> dict[str, LibCell]:
+    lib = parse(text)
+    tmpl = templates(lib)
     out = {}
     for c in lib.sub("cell"):
         name = c.args[0]
@@ -297,17 +320,9 @@ def cells(text: str) -> dict[str, LibCell]:
                 if "function" in p.attrs:
                     funcs[p.args[0]] = p.attrs["function"]
                 for t in p.sub("timing"):
-                    tabs = {}
-                    for tg in t.groups:
-                        wt = f"{w} timing {t.attrs.get('related_pin')} {tg.kind}"
-                        if not tg.args or tg.args[0] not in tmpl:
-                            raise FsError(f"Liberty: {wt}: no template {tg.args}")
-                        i1, i2 = tmpl[tg.args[0]]
-                        vals = [_floats(r, wt) for r in _attr(tg, "values", wt)]
-                        if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals):
-                            raise FsError(f"Liberty: {wt}: values are not "
-                                          f"{len(i1)} x {len(i2)}")
-                        tabs[tg.kind] = (i1, i2, vals)
+                    tabs = {tg.kind: table(tg, tmpl, f"{w} timing {t.attrs.get('related_pin')} "
+                                                     f"{tg.kind}")
+                            for tg in t.groups}
                     arcs.append(Arc(p.args[0], t.attrs.get("related_pin"),
                                     t.attrs.get("timing_sense"), t.attrs.get("when"), tabs))
             else:

@@ -67,11 +67,9 @@ def read(text: str) -> dict:
     vdd, vref, temp, levels (vlo, vhi), max_tran, and per cell its input caps and per
     output pin its max_capacitance, internal_power and timing tables."""
     lib = libcheck.parse(text)          # FsError on a text cut short or garbled
-    tmpl = {g.args[0]: (libcheck._floats(g.attrs["index_1"], f"{g.args[0]} index_1"),
-                        libcheck._floats(g.attrs["index_2"], f"{g.args[0]} index_2"))
-            for k in ("lu_table_template", "power_lut_template") for g in lib.sub(k)}
+    tmpl = libcheck.templates(lib)
     m = re.search(r"this corner: ([0-9.]+) V \.\. ([0-9.]+) V", text)
-    vmap = {a[0]: float(a[1]) for a in _complex(text, "voltage_map")}
+    vmap = {a[0]: float(a[1]) for a in lib.complex.get("voltage_map", [])}
     try:
         out = {"vdd": float(lib.attrs["nom_voltage"]), "temp": float(lib.attrs["nom_temperature"]),
                "vref": vmap["VREF"], "max_tran": float(lib.attrs["default_max_transition"]),
@@ -79,27 +77,22 @@ def read(text: str) -> dict:
     except (KeyError, AttributeError) as e:
         raise FsError(f"Liberty: no {e} (levels, nom_voltage, VREF, default_max_transition)") from None
 
-    def tables(g):
-        return {t.kind: (*tmpl[t.args[0]], [libcheck._floats(r, f"{t.kind} values") for r in t.attrs["values"]])
-                for t in g.groups}
+    def tables(g, w):
+        w = f"{w} {g.kind} {g.attrs.get('related_pin')}"
+        return {t.kind: libcheck.table(t, tmpl, f"{w} {t.kind}") for t in g.groups}
     for c in lib.sub("cell"):
         cd = out["cells"][c.args[0]] = {"caps": {}, "outs": {}}
         for p in c.sub("pin"):
+            w = f"{c.args[0]} pin {p.args[0]}"
             if p.attrs.get("direction") == "input" and "capacitance" in p.attrs:
                 cd["caps"][p.args[0]] = float(p.attrs["capacitance"])
             elif p.attrs.get("direction") == "output":
                 cd["outs"][p.args[0]] = {
                     "max_cap": float(p.attrs["max_capacitance"]) if "max_capacitance" in p.attrs else None,
-                    "power": {g.attrs.get("related_pin"): tables(g) for g in p.sub("internal_power")},
-                    "timing": {(g.attrs.get("related_pin"), g.attrs.get("when")): tables(g)
+                    "power": {g.attrs.get("related_pin"): tables(g, w) for g in p.sub("internal_power")},
+                    "timing": {(g.attrs.get("related_pin"), g.attrs.get("when")): tables(g, w)
                                for g in p.sub("timing")}}
     return out
-
-
-def _complex(text: str, name: str) -> list[list[str]]:
-    """Every `name (a, b);` complex attribute of the text (the parser keeps the last)."""
-    return [[x.strip().strip('"') for x in m.group(1).split(",")]
-            for m in re.finditer(rf"\b{name}\s*\(([^)]*)\)\s*;", text)]
 
 
 def term_cap(lib: dict) -> float:
