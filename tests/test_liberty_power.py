@@ -409,9 +409,9 @@ def test_slower_history_and_worst_leg_are_taken_in_either_order(power_runs):
     assert P.extreme(asc) == 4 and P.extreme(desc) == 4
 
 
-def test_limit_check_fails_without_its_inputs(power_runs, tmp_path):
-    """No bench at the stated limit, a cell without max_capacitance, or an OpenSTA run
-    that does not finish: an error, never a pass."""
+def test_limit_check_fails_without_its_inputs(power_runs, tmp_path, monkeypatch):
+    """No bench at the stated limit, a cell without max_capacitance, a Liberty cut short,
+    or an OpenSTA run that does not finish: an error, never a pass."""
     res = copy.deepcopy(power_runs[DAMAGE])
     res["limits"] = {k: v for k, v in res["limits"].items() if k[0] != "ls_d2c_x1"}
     errs, _ = P.limit_errors(committed(DAMAGE), res, DAMAGE)
@@ -423,6 +423,9 @@ def test_limit_check_fails_without_its_inputs(power_runs, tmp_path):
     assert any("ls_d2c_x1: no output X with a max_capacitance" in e for e in errs), errs
     with pytest.raises(FsError):
         P.sta_limit_errors(text[:len(text) // 2], tmp_path)
+    monkeypatch.setattr(P, "STA_LIMITS", P.STA_LIMITS.replace("link_design", "no_such_command"))
+    with pytest.raises(FsError, match="OpenSTA did not finish"):
+        P.sta_limit_errors(text, tmp_path / "unfinished")
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -323,7 +323,7 @@ def run(corners, points: dict, texts: dict, workroot: Path, extra: dict | None =
     out = {}
     for c, lib, meta, f, _ in done:
         r = collect(f.with_suffix(".log").read_text(errors="replace"), lib, meta, c)
-        o = out.setdefault(c, {"power": {}, "limits": {}, "vdd": r["vdd"]})
+        o = out.setdefault(c, {"power": {}, "limits": {}})
         o["power"].update(r["power"])
         o["limits"].update(r["limits"])
     return out
@@ -342,7 +342,6 @@ def collect(log: str, lib: dict, meta: dict, corner: str) -> dict:
         tail = " | ".join(l for l in log.splitlines() if "rror" in l)[:300]
         raise FsError(f"powercheck {corner}: ngspice did not finish: {tail or 'no results'}")
     by = {r.get("g"): r for r in rows}
-    vdd = lib["vdd"]
     tc = term_cap(lib)
     power, stage = {}, {}
     for m in meta["power"]:
@@ -385,7 +384,7 @@ def collect(log: str, lib: dict, meta: dict, corner: str) -> dict:
             if m["cell"] != "ls_d2c_x1":
                 legs.append(_num(r, f"{e}l", what))
             h["legs"].append(legs)
-    return {"power": power, "limits": limits, "vdd": vdd}
+    return {"power": power, "limits": limits}
 
 
 # ---------------------------------------------------------------- checks
