@@ -58,10 +58,6 @@ def _values(text: str, span: tuple[int, int], table: str) -> tuple[int, int]:
     return m.start(1), m.end(1)
 
 
-def _rows(chunk: str) -> list[list[float]]:
-    return [[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]*)"', chunk)]
-
-
 def _put_rows(chunk: str, rows: list[list[float]]) -> str:
     it = iter(rows)
     return re.sub(r'"[^"]*"', lambda m: f'"{liberty._row(next(it))}"', chunk)
@@ -94,9 +90,9 @@ def set_at(text: str, arc: tuple, table: str, x: float, y: float, target: float)
     """A copy of `text` whose `table` of timing group `arc` reads `target` at (x, y): the
     four grid values of the bilinear cell holding the point scaled by one factor (the
     interpolated value scales with them; no other entry or table changes)."""
-    i1, i2, _ = _axes(text, arc, table)
+    i1, i2, vals = _axes(text, arc, table)
     a, b = _values(text, _timing(text, *arc), table)
-    rows = _rows(text[a:b])
+    rows = [list(r) for r in vals]
     f = target / liberty.bilinear(i1, i2, rows, x, y)
     i, j = liberty.segment(i1, x), liberty.segment(i2, y)
     for ii in (i, i + 1):

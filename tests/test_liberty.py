@@ -136,10 +136,8 @@ def test_sta_reads_and_times(corner, tmp_path):
     # (cell_leakage_power, nW), and STA adds exactly that
     leak = leakages(lib.read_text())
     # the bias cell (u7, vref_gen): its static power, and nothing else
-    cells = {"u3": "dsl_buf_x1", "u4": "dsl_xor2_x1", "u5": "ls_d2c_x1", "u6": "dsl_term",
-             "u7": "vref_gen"}
     assert pw["u7"][:2] == [0.0, 0.0], pw["u7"]
-    assert sta_leak_errors(pw, leak, cells) == []
+    assert sta_leak_errors(pw, leak, STA_CELLS) == []
     assert pw["u1"][2] > 0, pw["u1"]
     # internal power was read and used; its sign is not fixed: it is the event energy
     # less the C_total*VDD^2 STA adds as switching (the legs swing VSW < VDD)
@@ -177,6 +175,9 @@ def arrival_errors(out: str) -> list[str]:
 # STA's leakage of each instance is the cell's cell_leakage_power to this part (it prints
 # 7 digits; the Liberty states nW to 6 decimals)
 STA_LEAK_REL = 1e-3
+# the instances of run_sta's netlist whose leakage is checked, and their cells
+STA_CELLS = {"u3": "dsl_buf_x1", "u4": "dsl_xor2_x1", "u5": "ls_d2c_x1", "u6": "dsl_term",
+             "u7": "vref_gen"}
 
 
 def sta_leak_errors(pw: dict, leak: dict, cells: dict) -> list[str]:
@@ -902,8 +903,6 @@ def test_arrival_check_fails_without_its_figures():
 
 
 STA_LEAK_CASES = {1.0015: True, 0.9985: True, 1.0005: False, 0.9995: False}
-STA_CELLS = {"u3": "dsl_buf_x1", "u4": "dsl_xor2_x1", "u5": "ls_d2c_x1", "u6": "dsl_term",
-             "u7": "vref_gen"}
 
 
 @pytest.mark.parametrize("f", STA_LEAK_CASES)
