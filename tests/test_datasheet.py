@@ -152,8 +152,7 @@ def mismatch(md_text: str, cell: str) -> list[str]:
             if t is None:
                 bad.append(f"{cell} {corner} {pin} -> {out}: no {name} in the Liberty")
                 continue
-            i1, i2, y = _point(arcs[0][0], corner)
-            w = 1000 * liberty.bilinear(i1, t[1], t[2], datasheet.REF_SLEW, y)
+            w = 1000 * liberty.bilinear(*t, datasheet.REF_SLEW, _point(arcs[0][0], corner)[2])
             g = sum(e[col] - energy_offset(a, corner, col) for a, e in arcs) / len(arcs)
             if not abs(g - w) <= TOL_FJ:
                 bad.append(f"{cell} {corner} {pin} -> {out} {COLS[4 + col]}: datasheet {g:.4f} fJ "
@@ -225,9 +224,8 @@ def test_energy_check_at_its_tolerance(name, col, sign):
         arcs = corner_figures(corner)[1]["cells"][cell]["arcs"]
         for pin, out in dict.fromkeys((a["pin"], a["out"]) for a in arcs):
             mine = [a for a in arcs if (a["pin"], a["out"]) == (pin, out)]
-            i1, i2, y = _point(mine[0], corner)
             t = tabs[(cell, out, pin, None, ("rise_power", "fall_power")[col])]
-            w = 1000 * liberty.bilinear(i1, t[1], t[2], datasheet.REF_SLEW, y)
+            w = 1000 * liberty.bilinear(*t, datasheet.REF_SLEW, _point(mine[0], corner)[2])
             for step, fails in zip(STEPS["fJ"], (True, False)):
                 text = md
                 for a in mine:       # each arc's figure such that the mean lands at w + step
