@@ -169,7 +169,9 @@ def test_vref_gen_window_at_its_limits(point):
 def test_vref_gen_damage():
     # RB 5x shorter (a divider mistake) pulls VREF below the window at tt
     v = BI.gen_dc(("tt",), (25,), gen={"rb_l": 12}, tag="vref_gen_damaged")
-    assert [p for p in outside_window(v) if p[2] is not None] == [("tt", 25, v[("tt", 25.0)])], v
+    x = v[("tt", 25.0)]
+    assert [p for p in outside_window(v) if p[2] is not None] == [("tt", 25, x)], v
+    assert x < EDGE[("tt", 25)] + GEN_MARGIN, v          # below the window, not above it
 
 
 NUM_THREADS_DECK = "* num_threads\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho threads=$num_threads\n.endc\n.end\n"
