@@ -292,6 +292,7 @@ def described_levels(meas: dict, family: dict) -> dict:
 def input_excess(meas: dict, family: dict) -> list[str]:
     """Input legs of the described cells' bench outside the family's dsl_in band (the
     bench holds a leg high for several vectors; printed, not stated)."""
+    from ..flows import sim as fsim
     lib_in, out = family["dsl_xor2_x1"]["dsl_in"], []
     for cell, nets in meas.items():
         if cell.startswith("_"):
@@ -305,7 +306,7 @@ def input_excess(meas: dict, family: dict) -> list[str]:
                 for k in ("low", "high"):
                     lo, hi = lib_in[leg][k]
                     mn, mx = lv[k]
-                    if not (lo <= mn and mx <= hi):
+                    if not fsim.in_band(mn, mx, (lo, hi)):
                         out.append(f"{cell} {net} {k} {mn:.3f}..{mx:.3f} V at {cond} "
                                    f"outside dsl_in {leg} [{lo}, {hi}]")
     return out
