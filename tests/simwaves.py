@@ -1,10 +1,11 @@
 """Waveforms written by the test for flows/sim.py's analyse(), no ngspice: a real Deck of
 real benches (each cell on its schematic, cdl/<cell>.cdl, expected values from Icarus;
-the deck's text gives the probe columns), and a waves file holding one line at t = 0 and
-one at every SAMPLE and one at the end of the run, each column at the level the test chooses. By default every leg
-sits in the middle of its band (the cell's band table), every internal node on its rail,
-every CMOS output on its rail and a switched VREF on the deck's VREF: every check
-passes; `tweak` moves single levels."""
+the deck's text gives the probe columns), and the deck's waves file (where ngspice would
+write it) holding one line at t = 0, one at every SAMPLE and one at the end of the run,
+each column at the level the test chooses. By default every leg sits in the middle of its
+band (the cell's band table), every internal node and every CMOS input and output on its
+rail and a switched VREF on the deck's VREF: every check passes; `tweak` moves single
+levels."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -42,10 +43,10 @@ def times(d: sim.Deck) -> np.ndarray:
 
 
 def levels(d: sim.Deck, tweak=None) -> np.ndarray:
-    """[time, column...] at t = 0, every SAMPLE and the end of the run. tweak(label, net, what, i, v) -> v
-    may change the level v of `net` (a leg, or `q:<leg>` for the internal node behind
-    it, or a CMOS output) at vector i; `what` is 'high' or 'low' (the leg's role at that
-    vector), or 'asleep'."""
+    """[time, column...] at t = 0, every SAMPLE and the end of the run. tweak(label, net,
+    what, i, v) -> v may change the level v of `net` (a leg, or `q:<leg>` for the internal
+    node behind it, or a CMOS input or output) at vector i; `what` is 'high' or 'low' (the
+    leg's or output's role at that vector), 'asleep', or 'source' (a CMOS input)."""
     t = times(d)
     arr = np.zeros((len(t), len(d.probes) + 1))
     arr[:, 0] = t
@@ -89,16 +90,18 @@ def levels(d: sim.Deck, tweak=None) -> np.ndarray:
     return arr
 
 
-def write(d: sim.Deck, arr: np.ndarray, name: str = "waves.txt") -> Path:
-    f = d.work / name
+def write(d: sim.Deck, arr: np.ndarray) -> Path:
+    """The levels as the deck's waveforms (d.data: wrdata's layout, its header naming
+    the probes)."""
+    f = d.data_of()
     head = "time " + " ".join(f"v({p})" for p in d.probes)
     np.savetxt(f, arr, header=head, comments="", fmt="%.9e")
     return f
 
 
-def analyse(d: sim.Deck, tweak=None, name: str = "waves.txt") -> dict:
+def analyse(d: sim.Deck, tweak=None) -> dict:
     """{label: Result} of the deck on the levels (with `tweak`)."""
-    return {r.label: r for r in sim.analyse(d, write(d, levels(d, tweak), name))}
+    return {r.label: r for r in sim.analyse(d, write(d, levels(d, tweak)))}
 
 
 def at(label: str, net: str, what: str, i: int | None, value: float):
