@@ -274,8 +274,6 @@ def test_damage_verilog_expected_values_come_from_icarus(runs):
     assert not r.swing_fail and not r.rail_fail, r.line()
 
 
-# ---------------------------------------------------------------- inputs
-
 # ---------------------------------------------------------------- Icarus output
 
 def test_icarus_gives_the_model_on_the_vectors():
@@ -326,6 +324,8 @@ def test_icarus_output_passed_through_whole_passes(tmp_path, monkeypatch):
     vecs = sim.read_vectors(XOR)
     assert sim.expected(XOR, vecs) == [{"X": a ^ b} for a, b in vecs]
 
+
+# ---------------------------------------------------------------- inputs
 
 def test_bad_corner_and_cell_are_errors():
     with pytest.raises(FsError, match="unknown corner"):
