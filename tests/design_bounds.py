@@ -50,10 +50,10 @@ def _band(b) -> bool:
     return isinstance(b, (list, tuple)) and len(b) == 2 and all(map(number, b)) and b[0] <= b[1]
 
 
-def outside_committed(lv: dict, committed: dict, slack: float = SWING_SLACK) -> list[tuple]:
+def outside_committed(lv: dict, committed: dict) -> list[tuple]:
     """(cell, role, leg, kind, measured [min, max], committed [lo, hi]) of every measured
     band (swing.levels) whose least level is below the committed band's bottom, or
-    greatest above its top, by more than `slack`; a band the committed table lacks, or
+    greatest above its top, by more than SWING_SLACK; a band the committed table lacks, or
     one that is not an ordered pair of numbers, is named too; no levels at all: one
     row of Nones."""
     if not lv:
@@ -66,6 +66,6 @@ def outside_committed(lv: dict, committed: dict, slack: float = SWING_SLACK) -> 
                     mine = d.get(k)
                     stated = committed.get(cell, {}).get(rl, {}).get(leg, {}).get(k)
                     if not (_band(mine) and _band(stated)
-                            and stated[0] - slack <= mine[0] and mine[1] <= stated[1] + slack):
+                            and stated[0] - SWING_SLACK <= mine[0] and mine[1] <= stated[1] + SWING_SLACK):
                         out.append((cell, rl, leg, k, mine, stated))
     return out

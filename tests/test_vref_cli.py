@@ -27,7 +27,6 @@ from fractionswing.flows import sim as fsim
 
 EXE = Path(sys.executable).with_name("fractionswing")
 PNG = b"\x89PNG\r\n\x1a\n"
-TOL = 0.0002          # V, as tests/test_vref.py: the table is rounded to 0.1 mV
 # window lower edges (V) of the small window run, at every process and temperature
 LOW = {"dsl_buf_x1": 1.20, "ls_d2c_x1": 1.30}
 GRID = (1.10, 1.20, 1.30, 1.40, 1.60, 1.80)
@@ -174,12 +173,12 @@ def shared(pvt: dict, table: dict) -> dict:
     return {c: x for c, x in named.items() if c in table}
 
 
-def pvt_vs_table(pvt: dict, table: dict, tol=TOL) -> list[str]:
+def pvt_vs_table(pvt: dict, table: dict) -> list[str]:
     """Differences (tests/test_vref.py's diffs) between the table and the PVT run at
     the conditions they share."""
     from test_vref import diffs
     got = shared(pvt, table)
-    return diffs({c: table[c] for c in got}, got, tol)
+    return diffs({c: table[c] for c in got}, got)
 
 
 @pytest.mark.parametrize("cond", ["tt_025C_1v80", "ss_025C_1v80", "ff_025C_1v80"])

@@ -74,10 +74,11 @@ def extracted_tt():
 EXTRACTED_TOL = 0.002       # V: the extracted cell at tt, 25 C, 1.80 V against the table
 
 
-def off_table(v, cond="tt_025C_1v80", tol=EXTRACTED_TOL) -> bool:
-    """VREF v is not within `tol` of the table's at `cond` (nan or missing: off)."""
+def off_table(v) -> bool:
+    """VREF v is not within EXTRACTED_TOL of the table's at tt_025C_1v80 (nan or
+    missing: off)."""
     from fractionswing import corners as K
-    return not (isinstance(v, float) and abs(v - K.vref(cond)) < tol)
+    return not (isinstance(v, float) and abs(v - K.vref("tt_025C_1v80")) < EXTRACTED_TOL)
 
 
 def test_extracted_vref_matches_schematic_and_table(extracted_tt):

@@ -219,11 +219,11 @@ def fit_law(rows, temp=25, vdd=sim.VDD, vt=None):
 LAW_TOL = 0.10       # the law holds where |(I - fit) / I| <= 10 %
 
 
-def holds(v, rel, tol=LAW_TOL) -> list[tuple[float, float]]:
-    """Runs of VREF (in rising order) where the relative residual is within `tol`."""
+def holds(v, rel) -> list[tuple[float, float]]:
+    """Runs of VREF (in rising order) where the relative residual is within LAW_TOL."""
     spans, cur = [], []
     for j in np.argsort(v, kind="stable"):
-        if abs(rel[j]) <= tol:
+        if abs(rel[j]) <= LAW_TOL:
             cur.append(float(v[j]))
         elif cur:
             spans.append((cur[0], cur[-1]))
@@ -724,7 +724,8 @@ def margin(v: float, win) -> float:
     A lower edge at the end of the sweep counts as that value (the true edge is lower: the
     margin is then a lower bound). An upper edge at the end of the sweep is no limit: the
     cell still worked at the highest VREF swept (VDD or vref_gen's +15 %), and above the
-    window nothing fails, the stage only slows (docs/design.md section 3)."""
+    window nothing fails, the stage only slows (docs/design.md section 3). No window, or a
+    VREF that is not a number: -inf."""
     if win is None or not math.isfinite(v):
         return float("-inf")
     lo, hi, _lo_end, hi_end = win
