@@ -8,6 +8,7 @@ import design_bounds as B
 from conftest import fault_copy
 from fractionswing.design import sim, vref as V
 from fractionswing.errors import FsError
+from test_design_limits import chain_row
 
 VREFS = [1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8]
 
@@ -65,14 +66,11 @@ def test_law_fit_damage():
     assert f["r2"] < 0.5 and not B.r2_ok(f["r2"])
 
 
-from test_design_limits import chain_row as _row  # noqa: E402
-
-
 def test_analyse_verdicts():
-    assert V.analyse(_row())["functional"]
-    assert not V.analyse(_row(a3=-0.7))["functional"]          # wrong logic at stage 3
-    assert not V.analyse(_row(fl=0.9))["functional"]           # full-swing low not low
-    assert not V.analyse(_row(tr4="tr4"))["functional"]        # failed measurement
+    assert V.analyse(chain_row())["functional"]
+    assert not V.analyse(chain_row(a3=-0.7))["functional"]          # wrong logic at stage 3
+    assert not V.analyse(chain_row(fl=0.9))["functional"]           # full-swing low not low
+    assert not V.analyse(chain_row(tr4="tr4"))["functional"]        # failed measurement
 
 
 def test_bad_input_errors():

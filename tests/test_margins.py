@@ -23,6 +23,7 @@ from pathlib import Path
 
 import pytest
 
+import simwaves as W
 from fractionswing import unmet
 from fractionswing import corners as K
 from fractionswing.cells import registry
@@ -252,8 +253,6 @@ def test_runs_at_once_use_their_own_folders(monkeypatch, tmp_path):
 # the test writes (tests/simwaves.py, no ngspice) at the point's condition, and the
 # margins figures (failing, swing margin, worst point, cell summary, unmet rows, VREF
 # windows) are read from Points holding those results.
-
-import simwaves as W  # noqa: E402
 
 LIM_POINTS = [("tt_025C_1v80", 0.0, 1.6037), ("fs_125C_1v98", -0.05, 1.62), ("sf_n40C_1v62", 0.05, 1.45)]
 STEP = 0.0005
