@@ -8,6 +8,7 @@ import design_bounds as B
 from conftest import fault_copy
 from fractionswing.design import sim, vref as V
 from fractionswing.errors import FsError
+from test_design_limits import chain_row
 
 VREFS = [1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8]
 
@@ -65,14 +66,11 @@ def test_law_fit_damage():
     assert f["r2"] < 0.5 and not B.r2_ok(f["r2"])
 
 
-from test_design_limits import chain_row as _row  # noqa: E402
-
-
 def test_analyse_verdicts():
-    assert V.analyse(_row())["functional"]
-    assert not V.analyse(_row(a3=-0.7))["functional"]          # wrong logic at stage 3
-    assert not V.analyse(_row(fl=0.9))["functional"]           # full-swing low not low
-    assert not V.analyse(_row(tr4="tr4"))["functional"]        # failed measurement
+    assert V.analyse(chain_row())["functional"]
+    assert not V.analyse(chain_row(a3=-0.7))["functional"]          # wrong logic at stage 3
+    assert not V.analyse(chain_row(fl=0.9))["functional"]           # full-swing low not low
+    assert not V.analyse(chain_row(tr4="tr4"))["functional"]        # failed measurement
 
 
 def test_bad_input_errors():
@@ -169,7 +167,9 @@ def test_vref_gen_window_at_its_limits(point):
 def test_vref_gen_damage():
     # RB 5x shorter (a divider mistake) pulls VREF below the window at tt
     v = BI.gen_dc(("tt",), (25,), gen={"rb_l": 12}, tag="vref_gen_damaged")
-    assert [p for p in outside_window(v) if p[2] is not None] == [("tt", 25, v[("tt", 25.0)])], v
+    x = v[("tt", 25.0)]
+    assert [p for p in outside_window(v) if p[2] is not None] == [("tt", 25, x)], v
+    assert x < EDGE[("tt", 25)] + GEN_MARGIN, v          # below the window, not above it
 
 
 NUM_THREADS_DECK = "* num_threads\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho threads=$num_threads\n.endc\n.end\n"
