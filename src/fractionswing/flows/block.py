@@ -693,12 +693,11 @@ def tb_vectors(tb: Path) -> int:
 def sim_verdict(log: str, want: int) -> tuple[str, str]:
     """("PASS", n) only for one `SIM PASS n vectors` line with n the testbench's count,
     followed by vvp's $finish line (a log cut short or a run of fewer vectors fails)."""
-    lines = re.findall(r"^SIM (PASS|FAIL) (\d+) vectors.*$", log, re.M)
+    lines = list(re.finditer(r"^SIM (PASS|FAIL) (\d+) vectors.*$", log, re.M))
     if len(lines) != 1:
         return ("FAIL", "0")
-    verdict, n = lines[0]
-    tail = log[re.search(r"^SIM (PASS|FAIL) ", log, re.M).end():]
-    done = re.search(r"^.+: \$finish called at \d+", tail, re.M)
+    verdict, n = lines[0].groups()
+    done = re.search(r"^.+: \$finish called at \d+", log[lines[0].end():], re.M)
     return (verdict if done and int(n) == want else "FAIL", n)
 
 
