@@ -12,13 +12,15 @@
                    rules, model 0, nominal)
 
 The SDC reader is strict: a command, option or port it does not know, a value that is
-not a number or a line it cannot split fails. Every term has a planted fault (a patch in
+not a number or a line it cannot split fails. Every term of the SDCs, a derate set in
+block/sta.tcl and another RC model in block/flow.tcl have a planted fault (a patch in
 tests/cases/faults) that must fail; the spec's own value (the committed files) passes.
+The process corners are compared with the flow's own list (block.STA_CORNERS), the RC
+corner also as block.rc_corner reads it from an OpenRCX log written here.
 """
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -299,7 +301,7 @@ def test_sdc_fault_fails(fault, design, says, tmp_path):
 
 def test_one_port_off_fails_alone(tmp_path):
     """c's input delay 10 ps off, a and b at the specification: c alone is named."""
-    root = fault_copy("sdc_slice_in_delay_one_port", ["block/slice/slice.sdc"], tmp_path)
+    root = fault_copy("sdc_slice_in_delay_one_port", [sdc_path("slice")], tmp_path)
     assert differences("slice", sdc_text("slice", root)) == ["input delay of c (1.01, 'clk'), want (1.0, 'clk')"]
 
 
@@ -316,7 +318,7 @@ def test_one_port_off_fails_alone(tmp_path):
 def test_garbled_sdc_fails(text, says):
     """What the reader does not know fails it, never passes."""
     with pytest.raises(SdcError, match=re.escape(says)):
-        read_sdc(text, block.port_bits(block.load("slice")))
+        read_sdc(text, block.port_bits(load("slice")))
 
 
 # ---- the flow: corners, RC corner, no timing of its own ---------------------------------
