@@ -184,12 +184,17 @@ def test_kit_testbench_count_is_read_through_its_include(tmp_path):
         block.tb_vectors(tb)
 
 
+def faulted_folder(fault: str, folder, tmp_path):
+    """A copy of the repository's `folder` with fault `fault` applied: the copy's folder."""
+    rel = folder.relative_to(block.ROOT)
+    shutil.copytree(folder, tmp_path / "src" / rel)
+    return apply_fault(fault, tmp_path / "src") / rel
+
+
 def test_kit_synthesis_is_refused_when_broken(tmp_path):
     """An RTL that does not parse (fault block_csa4_kit_rtl_no_endmodule) stops the flow
     with Yosys named."""
-    root = tmp_path / "src"
-    shutil.copytree(block.BLOCKS / K, root / "block" / K)
-    d = block.load(K, apply_fault("block_csa4_kit_rtl_no_endmodule", root) / "block" / K)
+    d = block.load(K, faulted_folder("block_csa4_kit_rtl_no_endmodule", block.BLOCKS / K, tmp_path))
     with pytest.raises(FsError, match="yosys failed"):
         block.check_netlist(d, tmp_path)
 
@@ -219,7 +224,7 @@ def test_port_path_missing_from_the_log_fails():
 
 @pytest.mark.parametrize("first, second", [("0.8000", "0.6000"), ("0.6000", "0.8000")])
 def test_spice_path_arrival_takes_the_worst(first, second):
-    log = "".join(f"SPICEPATH tt {first}\nSPICEPATH tt {second}\nWNS tt 1.0\n")
+    log = f"SPICEPATH tt {first}\nSPICEPATH tt {second}\nWNS tt 1.0\n"
     assert block.sta_results(log, [("tt", True)], [], "rc")["tt"]["spice_path"] == 0.8
 
 
@@ -349,11 +354,7 @@ def test_spice_miss_passes_only_listed(island, monkeypatch, e, listed, ok):
 ])
 def test_vref_inside_damage_is_refused(tmp_path, fault, msg):
     """vref_gen on the island's VREF, or vref_sw left out: the flow stops."""
-    rel = VF.relative_to(block.ROOT)
-    root = tmp_path / "src"
-    shutil.copytree(VF, root / rel)
-    folder = apply_fault(fault, root) / rel
-    d = block.load(V, folder)
+    d = block.load(V, faulted_folder(fault, VF, tmp_path))
     out = tmp_path / "out"
     out.mkdir()
     (out / f"{V}_in.v").write_text(block.netlist(d))
