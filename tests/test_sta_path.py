@@ -341,9 +341,8 @@ def test_verdict_refuses_missing_or_garbled_figures():
 def test_one_corner_fails_the_run(monkeypatch, capsys, tmp_path):
     """Two corners, one segment of one corner just past ACCURACY: the run fails and
     names only that corner; every segment just inside: the run passes."""
-    for plant, rc in ((("ss_100C_1v60", (0.005, "f", "dsl3"), 0.105), 1),
-                      (("ss_100C_1v60", (0.005, "f", "dsl3"), 0.095), 0)):
-        corner, item, k = plant
+    corner, item = "ss_100C_1v60", (0.005, "f", "dsl3")
+    for k, rc in ((0.105, 1), (0.095, 0)):
         figs = {c: synth(item if c == corner else None, k) for c in CORNERS}
         monkeypatch.setattr(pathcheck, "spice", lambda cs, workroot=None: {c: figs[c][0] for c in cs})
         monkeypatch.setattr(pathcheck, "compare",
