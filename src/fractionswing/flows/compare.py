@@ -912,8 +912,7 @@ def ratio(a, b):
     return f"{a / b:.2f}" if a is not None and b else "—"
 
 
-def report(res: dict, cells: list[str], missing: list[str], wires: list[float],
-           path: str = "docs/compare.md") -> str:
+def report(res: dict, cells: list[str], missing: list[str], wires: list[float], path) -> str:
     corners = list(res)
     every = set(cells) | {m.split(":")[0] for m in missing} >= set(COMPARE)
     run = (f"`fractionswing compare --corner {','.join(short(c) for c in corners)} --wire "
