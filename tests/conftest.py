@@ -301,6 +301,19 @@ FAULTS = Path(__file__).parent / "cases" / "faults"
 FAULT_HEAD = "Deliberate test fault:"
 
 
+def first_on_path(folder: Path, name: str, script: str, monkeypatch) -> Path:
+    """An executable `folder`/`name` holding `script`, put first on PATH (for this test):
+    a fake or wrapped tool that the flows then start in place of the real one."""
+    import shutil
+    folder.mkdir(parents=True, exist_ok=True)
+    exe = folder / name
+    exe.write_text(script)
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    assert shutil.which(name) == str(exe)
+    return exe
+
+
 def fault_patch(name: str) -> Path:
     """tests/cases/faults/<name>.patch, checked to open with the fault line."""
     p = FAULTS / f"{name}.patch"

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from conftest import DRC_DAMAGES, flat_copy, spacing_damage, write_cell
+from conftest import DRC_DAMAGES, first_on_path, flat_copy, spacing_damage, write_cell
 from fractionswing.errors import FsError
 from fractionswing.flows import arrays, drc
 
@@ -154,22 +154,17 @@ def test_main_nonzero_on_damage(drc_runs, tmp_path, monkeypatch, capsys):
 
 def _fake_tool(tmp_path, monkeypatch, name, text):
     """A fake `name` that writes `text` as its result (None: writes nothing)."""
-    import os
     import sys
     b = tmp_path / "bin"
-    b.mkdir(exist_ok=True)
     src = b / f"{name}.result"
-    if text is not None:
-        src.write_text(text)
-    exe = b / name
-    exe.write_text(f"""#!{sys.executable}
+    first_on_path(b, name, f"""#!{sys.executable}
 import os, shutil, sys
 out = os.environ.get("FS_OUT") or next(a[7:] for a in sys.argv if a.startswith("report="))
 if os.path.exists({str(src)!r}):
     shutil.copy({str(src)!r}, out)
-""")
-    exe.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{b}{os.pathsep}{os.environ['PATH']}")
+""", monkeypatch)
+    if text is not None:
+        src.write_text(text)
 
 
 MAGIC_BOX = "Metal1 spacing < 0.14um (met1.2)\t0.620 0.235 0.760 0.240"

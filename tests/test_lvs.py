@@ -9,7 +9,6 @@ fails its own case alone; `fractionswing lvs` over several cells is checked with
 cell damaged and one intact (test_main_fails_one_cell_on_a_bad_report_or_schematic)."""
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -26,7 +25,7 @@ from fractionswing.errors import FsError
 from fractionswing.flows import audit, cdl, lvs
 from fractionswing.tech import template as T
 
-from conftest import fault_copy, fault_patch, flat_copy, write_cell
+from conftest import fault_copy, fault_patch, first_on_path, flat_copy, write_cell
 from fractionswing import cores
 
 XOR = "dsl_xor2_x1"
@@ -358,13 +357,9 @@ def test_main_fails_one_cell_on_a_bad_report_or_schematic(damage, tmp_path, monk
     empty (xschem writes an empty .subckt), or removed. The buffer fails, the intact
     XOR beside it passes, and the run exits 1 naming the buffer alone."""
     if damage in REPORT_DAMAGE:
-        fake = tmp_path / "bin" / "netgen"
-        fake.parent.mkdir()
-        fake.write_text(FAKE_NETGEN.format(python=sys.executable, real=shutil.which("netgen"),
-                                           cell=BUF, damage=REPORT_DAMAGE[damage]))
-        fake.chmod(0o755)
-        monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
-        assert shutil.which("netgen") == str(fake)
+        first_on_path(tmp_path / "bin", "netgen", FAKE_NETGEN.format(
+            python=sys.executable, real=shutil.which("netgen"), cell=BUF,
+            damage=REPORT_DAMAGE[damage]), monkeypatch)
     else:
         root = fault_copy(SCH_DAMAGE[damage], [_sch_path(c) for c in (BUF, XOR)],
                           tmp_path / "copy")
