@@ -163,10 +163,11 @@ def tap_reach_layout(c: gdstk.Cell, kind: str, reach: float, out: Path) -> tuple
             (x0, _), (x1, _) = p.bounding_box()
             xs["p" if inside(p) else "n"].append(w - x0 if mirror else x1)
         return {k: max(v) for k, v in xs.items()}
-    mirror = far(True)[kind] - far(True)[{"n": "p", "p": "n"}[kind]] > \
-        far(False)[kind] - far(False)[{"n": "p", "p": "n"}[kind]]
-    ends = far(mirror)
-    if ends[kind] <= ends[{"n": "p", "p": "n"}[kind]]:
+    other = {"n": "p", "p": "n"}[kind]
+    placed = {m: far(m) for m in (False, True)}
+    mirror = max((False, True), key=lambda m: placed[m][kind] - placed[m][other])
+    ends = placed[mirror]
+    if ends[kind] <= ends[other]:
         pytest.fail(f"{c.name}: no placement puts its {kind}-diffusion farthest")
     lic = tap.get_polygons(layer=LICON[0], datatype=LICON[1])
     tdiff = tap.get_polygons(layer=TAP_DIFF[0], datatype=TAP_DIFF[1])
@@ -186,9 +187,9 @@ def tap_reach_layout(c: gdstk.Cell, kind: str, reach: float, out: Path) -> tuple
 
 
 # The damaged copies of the first cell in the drc_runs batch, each with one shape added:
-# name -> (helper, layer, um). The kit's rules: m1.2 met1 spacing 0.14, li.3 li1 spacing
-# 0.17, m1.1 met1 width 0.14. Just past each rule on the kit's 5 nm grid, and at it;
-# one met1 gap just past m1.2 off the grid.
+# name -> (function, layer or diffusion kind, um). The kit's rules: m1.2 met1 spacing
+# 0.14, li.3 li1 spacing 0.17, m1.1 met1 width 0.14. Just past each rule on the kit's
+# 5 nm grid, and at it; one met1 gap just past m1.2 off the grid.
 DRC_DAMAGES = {
     "DAMAGE m1.2 0.135": (spacing_damage, MET1, 0.135),
     "DAMAGE m1.2 0.14": (spacing_damage, MET1, 0.14),

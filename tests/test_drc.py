@@ -262,7 +262,7 @@ def test_batch_gives_the_damage_to_its_layout_alone(drc_runs):
     for name, job in drc_runs.items():
         want = DECKS.get(name, (set(), set()))[1]
         assert {r for r, _, _ in job.klayout[1]} == want, (name, job.klayout)
-        assert job.klayout[0] == len(job.klayout[1]) and (want or job.klayout[0] == 0)
+        assert job.klayout[0] == len(job.klayout[1]), (name, job.klayout)
 
 
 def test_batch_keeps_two_cells_of_one_name_apart(tmp_path):

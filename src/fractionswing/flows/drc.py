@@ -84,7 +84,7 @@ def magic_drc(gds, top: str, workdir: Path | None = None):
     return len(items), items
 
 
-def _magic_total(s: str, top: str = "") -> int:
+def _magic_total(s: str, top: str) -> int:
     """`drc listall count total` gives a number or a list of {cell count} pairs;
     anything else is a broken run, never a zero."""
     t = s.replace("{", " ").replace("}", " ").split()
