@@ -55,6 +55,11 @@ def pin_block(text: str, pin: str) -> tuple[int, int]:
     return start, text.index(f"  END {pin}\n", start)
 
 
+def rects_of(text: str, pin: str) -> list:
+    a, b = pin_block(text, pin)
+    return list(RECT.finditer(text, a, b))
+
+
 def _um(v: float) -> str:
     """Three decimals as the LEF writes them, four for a value between two units."""
     return f"{v:.3f}" if abs(v * 1000 - round(v * 1000)) < 1e-6 else f"{v:.4f}"
@@ -66,8 +71,7 @@ def moved(text: str, pin: str, side: str, d: float, whole: bool) -> tuple[str, t
     on the outline of the pin's shape (the port's RECTs are the drawn shape), so any
     outward move leaves the shape. Returns the text, the new RECT and the strip of the
     old RECT the move left (in nm; empty for an outward edge)."""
-    a, b = pin_block(text, pin)
-    ms = list(RECT.finditer(text, a, b))
+    ms = rects_of(text, pin)
     k, sign = SIDES[side]
     vals = [[float(v) for v in m.groups()[1:]] for m in ms]
     i = (max if sign > 0 else min)(range(len(ms)), key=lambda j: vals[j][k])
@@ -137,22 +141,18 @@ def test_pin_rect_on_its_shape_passes(layer, side):
     assert text == committed() and lef.check(DMG, text) == []
 
 
-def rects_of(text: str, pin: str) -> list:
-    a, b = pin_block(text, pin)
-    return list(RECT.finditer(text, a, b))
-
-
 @pytest.mark.parametrize("pin", sorted(LAYER_PINS.values()))
 def test_pin_rect_dropped_is_caught(pin):
     """Each RECT of a pin left out in turn (the others kept, every other pin whole): the
     part of the pin's drawn shape only that RECT covered is named, on its layer, and
     nothing else."""
     layer = next(k for k, v in LAYER_PINS.items() if v == pin)
-    ms = rects_of(committed(), pin)
+    full = committed()
+    ms = rects_of(full, pin)
     assert len(ms) >= 2
     for m in ms:
         gone = tuple(round(float(v) * 1000) for v in m.groups()[1:])
-        text = committed()[:m.start()] + committed()[m.end() + 1:]
+        text = full[:m.start()] + full[m.end() + 1:]
         parts = parts_left(lef.check(DMG, text), pin, layer)
         assert parts and all(within(b, gone) for b in parts), (gone, parts)
 
