@@ -341,6 +341,16 @@ def apply_fault(name: str, root: Path) -> Path:
     return root
 
 
+def fault_folder(name: str, folder: Path, dest: Path) -> Path:
+    """A copy of the repository's `folder` under `dest` with fault `name` applied: the
+    copy's folder."""
+    import shutil
+    from fractionswing import ROOT
+    rel = Path(folder).resolve().relative_to(ROOT)
+    shutil.copytree(folder, Path(dest) / rel)
+    return apply_fault(name, dest) / rel
+
+
 def fault_copy(name: str, files: list[str], dest: Path) -> Path:
     """Copy `files` (paths relative to the repository root) under `dest`, then apply
     fault `name` there. Returns `dest`."""

@@ -13,18 +13,11 @@ import pytest
 from fractionswing.errors import FsError
 from fractionswing.flows import block, lvs
 
-from conftest import apply_fault, fault_copy
+from conftest import fault_copy, fault_folder
 
 D = "slice"
 OUT = block.OUTROOT / D
 TB = "tests/cases/slice_tb.v"
-
-
-def faulted_design(fault: str, tmp_path: Path) -> Path:
-    """A copy of block/slice/ with the static-source fault `fault` applied: its folder."""
-    root = tmp_path / "src"
-    shutil.copytree(block.BLOCKS / D, root / "block" / D)
-    return apply_fault(fault, root) / "block" / D
 
 
 # The README's `make block DESIGN=slice` runs this command line (its recipe, checked
@@ -365,7 +358,7 @@ def test_two_drivers_on_a_net_are_caught():
 def test_damaged_design_is_refused(tmp_path):
     """design.yaml with two outputs tied (fault block_slice_two_drivers): the flow stops
     before routing."""
-    folder = faulted_design("block_slice_two_drivers", tmp_path)
+    folder = fault_folder("block_slice_two_drivers", block.BLOCKS / D, tmp_path / "src")
     d = block.load(D, folder)
     (folder / f"{D}.v").write_text(block.netlist(d))
     with pytest.raises(FsError, match="net pa has 2 drivers"):
@@ -428,7 +421,8 @@ def test_bad_descriptions_get_clear_errors(tmp_path):
         block.instances({"instances": [["u", "ls_c2d_x1", {"A": "a"}]]})
     with pytest.raises(FsError, match="has no pin"):
         block.instances({"instances": [["u", "ls_c2d_x1", {"A": "a", "X": "p", "Q": "q"}]]})
-    folder = faulted_design("block_slice_floorplan_utilization_2", tmp_path)
+    folder = fault_folder("block_slice_floorplan_utilization_2", block.BLOCKS / D,
+                          tmp_path / "src")
     with pytest.raises(FsError, match="floorplan"):
         block.load(D, folder)
 

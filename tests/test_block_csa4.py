@@ -13,7 +13,7 @@ from fractionswing.errors import FsError
 from fractionswing import unmet
 from fractionswing.flows import block
 
-from conftest import apply_fault
+from conftest import fault_folder
 
 D, K = "csa4", "csa4_kit"
 FIRST_RELEASE = registry.CELL_MODULES + registry.SUPPORT_MODULES + registry.DESCRIBED_MODULES
@@ -184,17 +184,11 @@ def test_kit_testbench_count_is_read_through_its_include(tmp_path):
         block.tb_vectors(tb)
 
 
-def faulted_folder(fault: str, folder, tmp_path):
-    """A copy of the repository's `folder` with fault `fault` applied: the copy's folder."""
-    rel = folder.relative_to(block.ROOT)
-    shutil.copytree(folder, tmp_path / "src" / rel)
-    return apply_fault(fault, tmp_path / "src") / rel
-
-
 def test_kit_synthesis_is_refused_when_broken(tmp_path):
     """An RTL that does not parse (fault block_csa4_kit_rtl_no_endmodule) stops the flow
     with Yosys named."""
-    d = block.load(K, faulted_folder("block_csa4_kit_rtl_no_endmodule", block.BLOCKS / K, tmp_path))
+    d = block.load(K, fault_folder("block_csa4_kit_rtl_no_endmodule", block.BLOCKS / K,
+                                    tmp_path / "src"))
     with pytest.raises(FsError, match="yosys failed"):
         block.check_netlist(d, tmp_path)
 
@@ -354,7 +348,7 @@ def test_spice_miss_passes_only_listed(island, monkeypatch, e, listed, ok):
 ])
 def test_vref_inside_damage_is_refused(tmp_path, fault, msg):
     """vref_gen on the island's VREF, or vref_sw left out: the flow stops."""
-    d = block.load(V, faulted_folder(fault, VF, tmp_path))
+    d = block.load(V, fault_folder(fault, VF, tmp_path / "src"))
     out = tmp_path / "out"
     out.mkdir()
     (out / f"{V}_in.v").write_text(block.netlist(d))

@@ -6,7 +6,6 @@ session, so a damage cannot disturb the good benches). Each damage test asserts 
 check caught it."""
 from __future__ import annotations
 
-import os
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +16,8 @@ import pytest
 from fractionswing.cells import registry
 from fractionswing.errors import FsError
 from fractionswing.flows import sim
+
+from conftest import first_on_path
 
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 XOR = "dsl_xor2_x1"
@@ -289,11 +290,8 @@ def fake_vvp(folder: Path, monkeypatch, sed: str) -> None:
     assert real, "vvp not on PATH"
     folder.mkdir()
     (folder / "edit.sed").write_text(sed + "\n")
-    exe = folder / "vvp"
-    exe.write_text(f'#!/bin/sh\n"{real}" "$@" | sed -f "{folder / "edit.sed"}"\n')
-    exe.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    assert shutil.which("vvp") == str(exe)
+    first_on_path(folder, "vvp", f'#!/bin/sh\n"{real}" "$@" | sed -f "{folder / "edit.sed"}"\n',
+                  monkeypatch)
 
 
 # vvp's output on dsl_xor2_x1's 13 vectors: lines 1-13 '@@ X X_N', line 14 '... $finish ...'
