@@ -55,7 +55,7 @@ Targets (issues 10, 11 and 23; tt with 5 fF per leg unless the figure names its 
 | dsl_xor2_x1 | area um^2 | 30 | <= 26 | **no** | 10 |
 | dsl_xor2_x1 | area um^2 | 30 | <= 27.5264 | **no** | 23 |
 | dsl_xor2_x1 | static 5 ns after an edge, worst, uA | 9.3 | <= 3 | **no** | 10 |
-| dsl_xor2_x1 | extraction penalty (extracted / schematic worst delay) | 1.33 | <= 1.35 | yes | 10, 23 |
+| dsl_xor2_x1 | extraction penalty (extracted / schematic worst delay), every wire at tt, greatest at 0 fF | 1.47 | <= 1.35 | **no** | 10, 23 |
 | dsl_xor2_x1 | worst delay / kit, no wire | 0.701 | <= 1 | yes | 10 |
 | dsl_and2_x1 | area um^2 | 25 | <= 25.024 | yes | 23 |
 | dsl_and2_x1 | worst delay / kit, no wire, tt, ss and ff, greatest at tt 0 fF | 0.734 | <= 1 | yes | 23 |
